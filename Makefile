@@ -1,0 +1,37 @@
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= typ
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: setup lock test unit signoff bench clean
+
+# python packages, in a venv of the project's own
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the main job: the whole loop on transistors, locking at typical
+lock: setup
+	signoff sim signoff/txpll.toml lock_tt --corner typ
+
+# one bench at one corner, while designing
+bench: setup
+	signoff sim signoff/txpll.toml $(BENCH) --corner $(CORNER)
+
+# every test: the project's own, then the sign-off of each configuration
+test: unit signoff
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,170 @@
+pfd and cp: pump currents, static phase offset and gain
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../circuits/pfd.spice
+.include ../circuits/cp.spice
+.param vdd=1.2
+.param vtune=0.6 tref=1n tfb=1n
+.options method=trap
+
+* separate supplies so the detector and pump currents are read apart
+vddp vddp 0 {vdd}
+vddc vddc 0 {vdd}
+vddr vddr 0 {vdd}
+vss vss 0 0
+
+* ib as the bias block delivers it
+iref vddr ib 50u
+xref ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+
+* en low for the first 0.5 ns resets both flip-flops, since their dynamic nodes have no
+* defined operating point
+ven en 0 pulse(0 {vdd} 0.5n 40p 40p 1 2)
+
+* 156.25 MHz cmos edges through a source resistance
+vref refs 0 pulse(0 {vdd} {tref} 40p 40p 3.16n 6.4n)
+vfb fbs 0 pulse(0 {vdd} {tfb} 40p 40p 3.16n 6.4n)
+rref refs ref 100
+rfb fbs fb 100
+
+* vtune held by the ammeter
+vo vout 0 {vtune}
+
+xpfd vddp vss ref fb en up upb dn dnb pfd
+xcp vddc vss ib up upb dn dnb vout cp
+
+.control
+set num_threads=1
+let bad = 0
+let half = 0.6
+let iup = vector(3)
+let idn = vector(3)
+let lag = vector(5)
+let icp = vector(5)
+let zero = vector(4)
+
+* up alone and dn alone at three tune voltages
+* The edge of the other input is pushed past the run, so one output stays high from 1 ns on.
+* The dummy node rails on such a long pulse and kicks the pump bias, so the average is
+* taken from 48 ns, after the replica servo has settled.
+let k = 0
+foreach vt 0.35 0.6 0.85
+  alterparam vtune = $vt
+  alterparam tref = 1n
+  alterparam tfb = 100n
+  reset
+  tran 4p 64n
+  let i_avg = 1e30
+  meas tran i_avg avg i(vo) from=48n to=64n
+  if i_avg > 1e29
+    let bad = 1
+  end
+  let iup[k] = 1e6 * i_avg
+
+  alterparam tref = 100n
+  alterparam tfb = 1n
+  reset
+  tran 4p 64n
+  let i_avg = 1e30
+  meas tran i_avg avg i(vo) from=48n to=64n
+  if i_avg > 1e29
+    let bad = 1
+  end
+  let idn[k] = -1e6 * i_avg
+  let k = k + 1
+end
+
+* phase sweep at vtune = 0.6 V
+* 26 ns lets the replica servo settle against the steering kicks, then three whole
+* reference cycles are averaged. The zero-skew run goes last for the figures read after it.
+alterparam vtune = 0.6
+alterparam tref = 1n
+let k = 0
+foreach start 0.98n 0.99n 1.01n 1.02n 1n
+  alterparam tfb = $start
+  reset
+  tran 2p 45.6n
+  let charge = 1e30
+  meas tran charge integ i(vo) from=26.2n to=45.4n
+  let delay = 1e30
+  meas tran delay trig v(xpfd.refd) val=$&half rise=5 targ v(xpfd.fbd) val=$&half rise=5
+  if charge > 1e29 | delay > 1e29
+    let bad = 1
+  end
+  let icp[k] = 1e6 * charge / 19.2e-9
+  let lag[k] = 1e12 * delay
+  let k = k + 1
+end
+
+* overlap and supply currents, zero skew
+let t_rise = -1
+let t_fall = -1
+meas tran t_rise when v(up)=$&half rise=5
+meas tran t_fall when v(up)=$&half fall=1 td=$&t_rise
+if t_rise < 0 | t_fall < t_rise
+  let bad = 1
+end
+let i_pfd = 1
+let i_cp = 1
+meas tran i_pfd avg i(vddp) from=26.2n to=45.4n
+meas tran i_cp avg i(vddc) from=26.2n to=45.4n
+if i_pfd > 0 | i_cp > 0
+  let bad = 1
+end
+let zero[0] = 1e12 * (t_fall - t_rise)
+let zero[1] = -1e6 * i_pfd
+let zero[2] = -1e6 * i_pfd * mean(v(vddp))
+let zero[3] = -1e6 * i_cp
+
+setplot const
+let reset_pulse_ps = zero[0]
+let pfd_ua = zero[1]
+let pfd_uw = zero[2]
+let cp_ua = zero[3]
+
+* straight-line fit of average current against skew at the flip-flop inputs
+let count = length(lag)
+let sx = mean(lag) * count
+let sy = mean(icp) * count
+let sxy = mean(lag * icp) * count
+let sxx = mean(lag * lag) * count
+let ua_per_ps = (count * sxy - sx * sy) / (count * sxx - sx * sx)
+let static_offset_ps = -(sy - ua_per_ps * sx) / count / ua_per_ps
+
+let mismatch = 200 * (iup - idn) / (iup + idn)
+let iup_ua_at_0p35 = iup[0]
+let iup_ua_at_0p6 = iup[1]
+let iup_ua_at_0p85 = iup[2]
+let idn_ua_at_0p35 = idn[0]
+let idn_ua_at_0p6 = idn[1]
+let idn_ua_at_0p85 = idn[2]
+let mismatch_pct_at_0p35 = mismatch[0]
+let mismatch_pct_at_0p6 = mismatch[1]
+let mismatch_pct_at_0p85 = mismatch[2]
+let overlap_offset_ps = reset_pulse_ps * vecmax(abs(mismatch)) / 100
+let ua_per_ps_ideal = iup_ua_at_0p6 / 6400
+
+if bad = 0
+  echo "iup_ua_at_0p35 = $&iup_ua_at_0p35"
+  echo "idn_ua_at_0p35 = $&idn_ua_at_0p35"
+  echo "mismatch_pct_at_0p35 = $&mismatch_pct_at_0p35"
+  echo "iup_ua_at_0p6 = $&iup_ua_at_0p6"
+  echo "idn_ua_at_0p6 = $&idn_ua_at_0p6"
+  echo "mismatch_pct_at_0p6 = $&mismatch_pct_at_0p6"
+  echo "iup_ua_at_0p85 = $&iup_ua_at_0p85"
+  echo "idn_ua_at_0p85 = $&idn_ua_at_0p85"
+  echo "mismatch_pct_at_0p85 = $&mismatch_pct_at_0p85"
+  echo "reset_pulse_ps = $&reset_pulse_ps"
+  echo "overlap_offset_ps = $&overlap_offset_ps"
+  echo "static_offset_ps = $&static_offset_ps"
+  echo "ua_per_ps = $&ua_per_ps"
+  echo "ua_per_ps_ideal = $&ua_per_ps_ideal"
+  echo "pfd_ua = $&pfd_ua"
+  echo "pfd_uw = $&pfd_uw"
+  echo "cp_ua = $&cp_ua"
+else
+  echo "pfd_cp measures failed"
+end
+.endc
+.end

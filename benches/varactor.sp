@@ -1,0 +1,65 @@
+varactor: differential capacitance against vtune and oxide stress at full swing
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../circuits/varactor.spice
+
+.param vdd=1.2
+* chgtol below the default keeps the nqs varactor model from a time-step collapse
+.options method=trap chgtol=1e-16
+
+vdd vdd 0 {vdd}
+vtune vtune 0 0.6
+
+* differential drive: ac for the capacitance, 0.4 V a side at 5 GHz for the oxide
+vp outp 0 dc {vdd} ac 1 sin({vdd} 0.4 5e9)
+vn outn 0 dc {vdd} ac 1 180 sin({vdd} -0.4 5e9)
+xdm outp outn vtune vdd 0 varactor
+
+* common-mode drive at twice the carrier
+vc cm 0 dc {vdd} ac 1
+xcm cm cm vtune vdd 0 varactor
+
+.control
+set num_threads=1
+let vsup = @vdd[dc]
+let w5 = 2*pi*5e9
+let w10 = 2*pi*10e9
+
+* small-signal capacitance, c_dm as the differential tank sees it
+foreach tag 000 020 035 050 055 060 065 070 085 100 120
+  let vt = $tag/100
+  alter vtune dc = vt
+  ac lin 1 5e9 5e9
+  let cdm = imag(-i(vp))/(2*w5)*1e15
+  echo "cvar_v{$tag}_ff = $&cdm"
+  set c_$tag = "$&cdm"
+  if $tag = 060
+    ac lin 1 10e9 10e9
+    let ccm = imag(-i(vc))/(2*w10)*1e15
+    echo "ccm_v060_ff = $&ccm"
+  end
+end
+let slope = ($c_065 - $c_055)*10
+echo "dcdv_v060_ff_per_v = $&slope"
+
+* oxide at either rail of vtune, largest of gate to channel on both sides
+set oxmax = 0
+foreach vrail 0 $&vsup
+  alter vtune dc = $vrail
+  tran 2p 4n 0 2p
+  let gp = abs(v(xdm.gp) - v(xdm.com))
+  let gn = abs(v(xdm.gn) - v(xdm.com))
+  meas tran m1 max gp from=2n to=4n
+  meas tran m2 max gn from=2n to=4n
+  if m1 > $oxmax
+    set oxmax = "$&m1"
+  end
+  if m2 > $oxmax
+    set oxmax = "$&m2"
+  end
+end
+echo "oxide_var_v = $oxmax"
+.endc
+
+.end

@@ -1,0 +1,45 @@
+.subckt cp vdd vss ib up upb dn dnb vout
+
+* pmos reference from one ib unit
+xbn pg ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ one 50 uA unit of ib, drain near its own vgs
+xbp pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ 1:5 to the up source, low vov for headroom
+xcp pg vdd cap_cmim w=26u l=26u  $ about 1 pF, holds pg when sp jumps on a long steering pulse
+
+* up source and steering
+xup sp pg vdd vdd sg13_lv_pmos w=100u l=1u ng=20  $ 250 uA, stays saturated to vout = 0.85 V at 1.2 V
+xupo vout upb sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ keeps sp low enough for xup at the top of the window
+xupd dum up sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ same as xupo
+
+* down sink and steering
+xdno vout dn sn vss sg13_lv_nmos w=10u l=0.13u ng=5  $ same gate area as xupo so up and dn see equal loads
+xdnd dum dnb sn vss sg13_lv_nmos w=10u l=0.13u ng=5  $ same as xdno
+xdn sn nbias vss vss sg13_lv_nmos w=10u l=1u ng=5  $ vgs near 0.65 V keeps xsb saturated at vout = 0.85 V
+
+* replica branch at one fifth
+xrp rp pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ one fifth of xup
+xrpo rep vss rp rp sg13_lv_pmos w=2u l=0.13u ng=1  $ one fifth of xupo, always on
+xrno rep vdd rn vss sg13_lv_nmos w=2u l=0.13u ng=1  $ one fifth of xdno, always on
+xrn rn nbias vss vss sg13_lv_nmos w=2u l=1u ng=1  $ one fifth of xdn
+
+* replica servo, drives nbias until rep equals vout
+xst sa ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ 50 uA tail, one ib unit
+xsa sd rep sa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ near weak inversion so the pair works at vout = 0.35 V
+xsb nbias vout sa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ same as xsa
+xsc sd sd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ wide for low vsg, keeps xsa saturated up to vout = 0.85 V at 1.14 V
+xsd nbias sd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ same as xsc
+xcs nbias vss cap_cmim w=12u l=12u  $ about 0.22 pF, holds nbias against the steering kicks on sn
+
+* servo compensation
+* The servo is a two-stage loop (ota, then xrn into the high-impedance rep node), so it is Miller
+* compensated across xrn. xrz cancels the right-half-plane zero of xcc.
+xcc nbias cz cap_cmim w=36u l=36u  $ about 2 pF, servo unity gain near 40 MHz
+xrz cz rep vss rppd w=1u l=7.5u  $ about 2 kohm, near 1/gm of xrn
+
+* dummy follower, holds dum at vout
+xft fa ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ 50 uA tail, one ib unit
+xfa fd vout fa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ same pair as the servo
+xfb dum dum fa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ unity-gain feedback
+xfc fd fd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ same as xsc
+xfd dum fd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ same as xsc
+xcf dum vss cap_cmim w=20u l=20u  $ about 0.6 pF, absorbs the charge of one steering edge
+.ends cp

@@ -1,0 +1,25 @@
+.subckt loop_filter vdd vss vtune preset vref_mid
+
+* zero resistor and c1
+xr1 vtune c1 vss rppd w=1u l=62u  $ 16.0 kohm, 1 um wide like every bias rppd so icp times r tracks the sheet
+xc1a c1 vss cap_cmim w=70.7u l=70.7u  $ 7.5 pF, one quarter of c1 (one mim stays below 5625 um2)
+xc1b c1 vss cap_cmim w=70.7u l=70.7u  $ 7.5 pF, one quarter of c1
+xc1c c1 vss cap_cmim w=70.7u l=70.7u  $ 7.5 pF, one quarter of c1
+xc1d c1 vss cap_cmim w=70.7u l=70.7u  $ 7.5 pF, one quarter of c1
+
+* c2 on vtune
+* c2 is 0.6 pF in all. The mim gives 0.3 pF and the node itself the other 0.3 pF
+* (varactor channel and feed about 0.2 pF, pump output, both switches and the monitor gates about 0.1 pF).
+xc2 vtune vss cap_cmim w=14.1u l=14.1u  $ 0.30 pF
+xcw1 vtune vss cparasitic c=5f  $ 50 um of vtune wire to the pump and monitor
+
+* preset complement
+xinvn presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ drives only the two pmos switch gates
+xinvp presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ twice the nmos width for a balanced edge
+
+* preset switches to vref_mid
+xsc1n c1 preset vref_mid vss sg13_lv_nmos w=4u l=0.13u ng=2  $ 1.2 kohm with the pmos at mid-rail, where both devices have only 0.6 V of gate drive
+xsc1p c1 presetb vref_mid vdd sg13_lv_pmos w=8u l=0.13u ng=2  $ twice the nmos width for the weaker pmos
+xsvn vtune preset vref_mid vss sg13_lv_nmos w=1u l=0.13u ng=1  $ small, vtune carries only c2
+xsvp vtune presetb vref_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ small to keep leakage and load off vtune
+.ends loop_filter

@@ -1,0 +1,256 @@
+Bias, loop filter and tune-voltage monitor
+==========================================
+
+These three blocks set the currents of the loop, hold its filter and watch the tune voltage. Every figure below comes from the schematic (nothing is extracted yet) with estimated wire loads, and names the run that made it.
+
+Bias
+----
+
+The bias block is a current-mode bandgap reference on npn13G2 bipolars. Two matched PMOS devices feed 25 uA into two branches. One branch holds a unit bipolar with an rppd resistor R1 across it. The other holds eight unit bipolars behind an rppd resistor R2, with a second R1 across the pair. An NMOS-input amplifier forces both branch nodes to the same voltage, so each branch carries Vbe/R1 plus (kT/q) ln 8 / R2. The ratio R1/R2 is set so that the branch current times any rppd resistor is flat over temperature. Because the pump current is a mirror of this current and the filter resistor is rppd of the same 1 um width, Icp times R follows only a bandgap voltage and the ratio of two rppd lengths.
+
+The core current is mirrored by PMOS devices to four unit outputs (ib_cp, ib_vco, ib_cml, ib_buf). Each output is the gate and drain of its own diode-connected ``sg13_lv_nmos`` (w=2u, l=0.5u) carrying 50 uA. A receiving block mirrors it with devices of l=0.5u and width N times 2u to obtain N times 50 uA.
+
+A further 25 uA mirror into 24 kohm of rppd gives 0.6 V, which a unity-gain amplifier (NMOS pair, 50 uA tail) drives onto vref_mid. A 2 pF MIM capacitor on vref_mid keeps the amplifier stable when the filter's preset switches are open.
+
+With both bipolars off, the two branches are plain resistors and any current balances the amplifier. To remove that state the second R1 is made 5% shorter, so the amplifier sees vb below va and raises the current until the bipolars conduct. A start-up device also pulls the PMOS gate line down while va is below about one threshold voltage and turns off once the core runs.
+
+.. list-table:: Bias ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+   * - pd
+     - input
+     - high powers the block down
+   * - ib_cp, ib_vco, ib_cml, ib_buf
+     - output
+     - unit bias voltages, 50 uA per w=2u l=0.5u receiver device
+   * - vref_mid
+     - output
+     - 0.60 V preset voltage for the loop filter
+
+When pd is high the PMOS gate line is pulled to vdd, the start-up is disabled and every ib node is pulled to vss.
+
+Bias results
+~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``fast``), schematic. The unit current is measured in a w=2u l=0.5u receiver with its drain held at 0.6 V. icp_r_v is five unit currents times a 16 kohm rppd of the filter's geometry in the same deck. The supply current includes the four unit diodes. Start-up time is measured from a 1 us supply ramp, and restart from the release of pd, both to 95% of the final unit current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Budget or target
+   * - Unit current (uA)
+     - 50.18
+     - 44.43
+     - 56.75
+     - 50 at typical
+   * - icp_r_v (V)
+     - 4.013
+     - 3.987
+     - 4.050
+     - 4.0, within 7%
+   * - vref_mid (V)
+     - 0.601
+     - 0.599
+     - 0.603
+     - 0.60
+   * - Supply current (uA)
+     - 345
+     - 308
+     - 388
+     - 500 at typical
+   * - Supply current with pd high (uA)
+     - 0.002
+     - 0.023
+     - 0.001
+     - a few uA
+   * - Start-up from the supply ramp (us)
+     - 0.98
+     - 1.37
+     - 0.86
+     -
+   * - Restart after pd (us)
+     - 0.23
+     - 0.47
+     - 0.13
+     -
+
+Icp times R therefore holds within -0.7% and +0.9% of its typical value over the three corners. A hand run outside signoff of the same circuit at the crossings (ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, tt with the wcs and bcs passives) gave icp_r_v from 3.97 to 4.06 V, and the core started in every case. These crossing runs are not part of any registered bench.
+
+Loop filter
+-----------
+
+The filter is the passive second-order network of the loop. R is 16 kohm of 1 um wide rppd from vtune to node c1. C1 is 30 pF from c1 to vss, built from four repeated 7.5 pF cap_cmim instances of 70.7 by 70.7 um, because one MIM may not exceed 5,625 um2. C2 is 0.6 pF in all on vtune. The filter holds 0.3 pF of it as a cap_cmim, and the rest is the vtune node's own capacitance (varactor channel and feed, pump output, switches, monitor gates and wiring).
+
+Two CMOS transmission gates connect c1 and vtune to vref_mid while preset is high, and an inverter inside the block makes the complement. The c1 gate is 4u/8u (NMOS/PMOS) with about 1.2 kohm of on-resistance at mid-rail, and the vtune gate is 1u/2u. All switch devices have l=0.13u.
+
+.. list-table:: Loop filter ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - supply for the preset switches and inverter
+   * - vtune
+     - inout
+     - pump output and oscillator tune voltage
+   * - preset
+     - input
+     - high connects c1 and vtune to vref_mid
+   * - vref_mid
+     - input
+     - 0.60 V from the bias block
+
+The node between R and C1 is named c1, so a testbench can set it as ``xfilter.c1``.
+
+Loop filter results
+~~~~~~~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/txpll.toml loop_filter --corner typ`` (also ``slow`` and ``fast``), schematic. The testbench drives vtune with an AC current and reads the admittance. The low-frequency capacitance gives C1 plus C2, and the admittance at 300 MHz gives C2 and 1/R. The rest of the vtune node is represented by a 0.3 pF cap_cmim in the testbench. The preset run starts from vtune at 0.1 V and c1 at 1.0 V, with vref_mid driven by the bias block itself, and reports the time until each node stays within 5 mV of vref_mid. Leakage is the current into a filter held at 0.35 V or 0.85 V with preset low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Target
+   * - R (kohm)
+     - 15.98
+     - 17.93
+     - 14.27
+     - 16
+   * - C1 (pF)
+     - 30.05
+     - 33.06
+     - 27.04
+     - 30
+   * - C2 with the node load (pF)
+     - 0.613
+     - 0.673
+     - 0.552
+     - 0.6
+   * - Zero (MHz)
+     - 0.331
+     - 0.269
+     - 0.413
+     - 0.33
+   * - Third pole (MHz)
+     - 16.6
+     - 13.5
+     - 20.6
+     - 17
+   * - Preset settling of c1 (us)
+     - 0.35
+     - 0.52
+     - 0.22
+     - about 0.5
+   * - Preset settling of vtune (us)
+     - 0.22
+     - 0.32
+     - 0.12
+     -
+   * - Leakage at 0.35 V (nA)
+     - 0.004
+     - 0.76
+     - 0.010
+     - below 1 at typical
+   * - Leakage at 0.85 V (nA)
+     - 0.0002
+     - 0.29
+     - 0.0002
+     -
+
+The zero and pole move with the rppd and MIM corners as expected. Icp times R is held by the bias block, and C1 and C2 follow the cap_cmim spread.
+
+Tune-voltage monitor
+--------------------
+
+The monitor compares vtune with 0.35 V and 0.85 V. A stack of four 1 um wide NMOS devices of l=0.5u on ib draws 5.6 uA, which a PMOS mirror sends into an rppd chain of 62 kohm and 91 kohm. The chain taps are the two thresholds, so they are a bandgap voltage scaled by a ratio of rppd lengths. Narrower stacks were tried first and drifted by up to 8% with process because of narrow-width effects.
+
+The low comparator has a PMOS input pair, because its threshold is too close to vss for an NMOS pair. The high comparator has an NMOS input pair for the opposite reason. Each pair drives a mirror load and a single inverter that gives a rail-to-rail output. The input devices are w=0.5u l=0.5u, which keeps the load on vtune near 2 fF. The low tap is set 9 mV below 0.35 V to cancel the systematic offset of its comparator. The comparators have no deliberate hysteresis.
+
+.. list-table:: Monitor ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+   * - vtune
+     - input
+     - tune voltage
+   * - ib
+     - input
+     - unit bias from ib_cp
+   * - vt_low
+     - output
+     - high while vtune is below 0.35 V
+   * - vt_high
+     - output
+     - high while vtune is above 0.85 V
+
+Monitor results
+~~~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/txpll.toml vtune_monitor --corner typ`` (also ``slow`` and ``fast``), schematic, with ib from the bias block and a 5 fF load on each output. vtune is ramped from 0.2 V to 1.0 V and back at 40 mV/us through 1 kohm. A trip point is the value of vtune when the output crosses half the supply. Supply current, input leakage and input capacitance are taken with vtune at 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Target
+   * - vt_low trip, rising vtune (V)
+     - 0.352
+     - 0.348
+     - 0.364
+     - 0.35, within 15 mV at typical
+   * - vt_low trip, falling vtune (V)
+     - 0.349
+     - 0.345
+     - 0.361
+     - 0.35, within 15 mV at typical
+   * - vt_high trip, rising vtune (V)
+     - 0.850
+     - 0.842
+     - 0.878
+     - 0.85, within 15 mV at typical
+   * - vt_high trip, falling vtune (V)
+     - 0.849
+     - 0.841
+     - 0.878
+     - 0.85, within 15 mV at typical
+   * - Supply current (uA)
+     - 17.4
+     - 14.9
+     - 21.1
+     - 20 at typical
+   * - Input capacitance (fF)
+     - 2.2
+     - 2.4
+     - 1.9
+     - a few fF
+   * - Input leakage (pA)
+     - 0.30
+     - 0.09
+     - 0.68
+     -
+
+The difference of about 3 mV between rising and falling trips is the comparator delay on the ramp, not hysteresis. At the fast corner both thresholds sit 3% to 4% high because the stacked mirror and the comparator offsets shift with process.

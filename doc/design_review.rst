@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below comes with its failing case,
+its severity, the fix carried in the design, and the test or run that covers
+it. A case found by a second reading of the plan is numbered from 11 on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The band search counted one edge of clk_fb2, so one count was 39 MHz
+       against a 29.5 MHz band step. Searches ended up to 69 MHz high, lock
+       was asserted on a railed loop, and a near-miss calibration reported
+       lock without cal_fail.
+     - high
+     - Both edges of clk_fb2 are counted (19.5 MHz a count at W = 128). The
+       search keeps the nearer of the found code and its neighbour.
+       vtune_monitor adds comparators at 0.35 and 0.85 V, lock needs vtune
+       inside the window, and cal_fail is set when a step would pass code 0
+       or 31.
+     - Not covered yet. The control logic, its bench and the model are not
+       built (open items logic, logic_bench, model_bench). vtune_monitor is
+       built and its trip points are in the block results.
+   * - 2
+     - The transistor loop runs started at the mid-rail preset, up to half a
+       band step off frequency, and the step size made the oscillator read
+       0.13% slow. lock_tt was 13 to 19 ps from lock at 1.2 us.
+     - high
+     - lock_tt first finds the vtune that gives 5.000 GHz on the preset code
+       with the loop open (detector held in reset), on the same netlist,
+       corner and time step, within 0.5 MHz. It then sets the filter nodes,
+       the tank and the divider states by .ic and applies a 100 ps phase
+       error.
+     - lock_tt prints start_freq_error_mhz and start_phase_error_ps beside
+       its rows, in every CI run.
+   * - 3
+     - Icp times R followed the voltage across the bias resistor. A Vbe
+       reference loses 24% at 125 C, which gives 1.70 MHz bandwidth and
+       1.59 dB peaking at the slow corner. The vtune node's own capacitance
+       was left out of C2.
+     - medium
+     - The bias is a bandgap-derived voltage across rppd of the filter
+       resistor's sheet. C2 is 0.6 pF in all, counting the vtune node.
+     - The bias bench prints icp_r_v (see the block results).
+   * - 4
+     - The varactor gate sat on the tank at vdd plus half the swing with its
+       channel at vtune, so 1.0 V amplitude put 1.35 to 1.41 V across the
+       oxide.
+     - medium
+     - Amplitude at most 0.8 V peak differential at the fast corner. The
+       1.32 V limit applies to every gate oxide.
+     - The oscillator bench prints oxide_pair_v and oxide_var_v.
+   * - 5
+     - Nothing disabled the pump during START and SEARCH, so the detector
+       pushed about 125 uA into the preset path and moved the search
+       threshold.
+     - medium
+     - The detector has an en input that holds it in reset while low. The
+       sequencer raises it with the release of the preset at SETTLE.
+     - The detector bench shows en holding up and dn low. The logic bench
+       is not built yet (open item logic_bench).
+   * - 6
+     - The single-ended capacitance budget left out the differential bank's
+       switch nodes and the common-mode bank when off. The central estimate
+       broke the alignment by 3.6% at every code or pulled the top band
+       below 5.10 GHz at the slow corner.
+     - medium
+     - Lcm is 0.15 nH, so L_CM = 0.233 nH, C_cm = 543 fF at 5 GHz and
+       457 fF at the top band, with a step ratio of 1.37. Every capacitance
+       from a drain to ground is in the budget.
+     - The tank bench prints the alignment at codes 0, 15 and 31.
+   * - 7
+     - A varactor from each drain to vtune loads only the common mode at
+       10 GHz, and alignment reached -5.8% and +6.2% at the capacitor
+       corners.
+     - low
+     - The varactor's common node is fed from vtune through about 2 kohm of
+       rppd, so it loads the differential mode only.
+     - As finding 6.
+   * - 8
+     - The detector buffered ref but not fb, so pump mismatch times a 210 ps
+       overlap added 6 to 10 ps of static offset.
+     - medium
+     - Matched buffers on ref and fb inside pfd. The residual phase is
+       measured at the flip-flop inputs.
+     - The detector and pump bench prints static_offset_ps and
+       reset_pulse_ps. lock_tt measures at the flip-flop inputs.
+   * - 9
+     - The CPU budgets disagreed with one another and with the rate of the
+       simulator.
+     - medium
+     - Each deck's rate is measured on a 10 ns slice and the bench budgets
+       are set from it.
+     - Simulation rates (doc/simulation_rates.rst).
+   * - 10
+     - C1 = 30 pF as one cap_cmim is 20,000 um2, above the 5,625 um2 that
+       one MIM may have.
+     - low
+     - Four repeated 7.5 pF instances.
+     - The loop_filter netlist. Its layout is not drawn.
+   * - 11
+     - TRACK stepped the band under a healthy, locked link. A slow supply
+       rise from 1.14 to 1.26 V carries vtune above 0.85 V, and the step
+       moves the output by 29.5 MHz with a 350 ps phase excursion.
+     - high
+     - The band is stepped automatically only before lock is first
+       asserted. After lock, TRACK reports vt_low and vt_high and steps
+       only with auto_recal set (Control logic, band steps in TRACK).
+     - Not covered yet. The logic and its bench are not built (open items
+       logic and logic_supply_drift).
+   * - 12
+     - The common-mode tank closed through the supply, which had no
+       decoupling. A 0.5 nH supply connection moves f_cm to about 5.6 GHz,
+       so there is no second-harmonic resonance, while benches on an ideal
+       supply show perfect alignment.
+     - high
+     - cm_decap, about 50 pF of cap_cmim in repeated units, returns the
+       common-mode current from coil_cm's vdd end to the banks' vss locally.
+       Oscillator benches and lock_tt feed vdd through a stated supply
+       connection.
+     - The oscillator bench and lock_tt, fed through 0.5 nH.
+   * - 13
+     - A wrong override band or a failed calibration leaves vtune near 0 V
+       for as long as the mode lasts, which holds the varactor oxide at
+       1.66 V at the fast corner.
+     - medium
+     - The varactor gates are coupled to the tank through cap_cmim and biased
+       near 0.9 V, so the oxide peak stays at or below 1.32 V with vtune at
+       either rail.
+     - The varactor bench prints the oxide voltage with vtune at 0 V and at
+       vdd.
