@@ -142,6 +142,8 @@ foreach code 0 $preset 31
       meas tran isup avg i(vdd) from=10n to=20n
 
       * oxide across the pair, the varactor and the outer bank switches
+      * the first nanoseconds are left out, because the nqs varactor model starts with a spike of its own
+      let late = time gt 5n
       let gsp = abs(v(outn) - v(xvco.xcore.tail))
       let gsn = abs(v(outp) - v(xvco.xcore.tail))
       let gdx = abs(vd)
@@ -152,16 +154,16 @@ foreach code 0 $preset 31
       let bcp = abs(v(b4) - v(xvco.xbanks.cp4))
       let bda0 = abs(v(b0) - v(xvco.xbanks.da0))
       let bcp0 = abs(v(b0) - v(xvco.xbanks.cp0))
-      meas tran m1 max gsp from=5n to=20n
-      meas tran m2 max gsn from=5n to=20n
-      meas tran m3 max gdx from=5n to=20n
-      meas tran m4 max vgp from=5n to=20n
-      meas tran m5 max vgn from=5n to=20n
-      meas tran m6 max bda from=5n to=20n
-      meas tran m7 max bdb from=5n to=20n
-      meas tran m8 max bcp from=5n to=20n
-      meas tran m9 max bda0 from=5n to=20n
-      meas tran m10 max bcp0 from=5n to=20n
+      let m1 = vecmax(gsp*late)
+      let m2 = vecmax(gsn*late)
+      let m3 = vecmax(gdx*late)
+      let m4 = vecmax(vgp*late)
+      let m5 = vecmax(vgn*late)
+      let m6 = vecmax(bda*late)
+      let m7 = vecmax(bdb*late)
+      let m8 = vecmax(bcp*late)
+      let m9 = vecmax(bda0*late)
+      let m10 = vecmax(bcp0*late)
       if m1 > $oxpair
         set oxpair = "$&m1"
       end
@@ -288,10 +290,11 @@ alter vb4 dc = vsup*(floor(c/16) - 2*floor(c/32))
 foreach vt 0 $&vsup
   alter vtune dc = $vt
   tran 4p 20n 0 4p
+  let late = time gt 5n
   let vgp = abs(v(xvco.xvar.gp) - v(xvco.xvar.com))
   let vgn = abs(v(xvco.xvar.gn) - v(xvco.xvar.com))
-  meas tran m4 max vgp from=5n to=20n
-  meas tran m5 max vgn from=5n to=20n
+  let m4 = vecmax(vgp*late)
+  let m5 = vecmax(vgn*late)
   if m4 > $oxvar
     set oxvar = "$&m4"
   end

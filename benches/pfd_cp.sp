@@ -42,7 +42,7 @@ let iup = vector(3)
 let idn = vector(3)
 let lag = vector(5)
 let icp = vector(5)
-let zero = vector(4)
+let zero = vector(5)
 
 * up alone and dn alone at three tune voltages
 * The edge of the other input is pushed past the run, so one output stays high from 1 ns on.
@@ -98,13 +98,22 @@ foreach start 0.98n 0.99n 1.01n 1.02n 1n
 end
 
 * overlap and supply currents, zero skew
+* The overlap is read on upb, the gate of the up output switch.
 let t_rise = -1
 let t_fall = -1
-meas tran t_rise when v(up)=$&half rise=5
-meas tran t_fall when v(up)=$&half fall=1 td=$&t_rise
-if t_rise < 0 | t_fall < t_rise
+meas tran t_fall when v(upb)=$&half fall=5
+meas tran t_rise when v(upb)=$&half rise=1 td=$&t_fall
+if t_fall < 0 | t_rise < t_fall
   let bad = 1
 end
+let t_and = -1
+let t_reset = -1
+meas tran t_and when v(xpfd.rn)=$&half fall=5
+meas tran t_reset when v(xpfd.rst)=$&half rise=1 td=$&t_and
+if t_and < 0 | t_reset < t_and
+  let bad = 1
+end
+let zero[4] = 1e12 * (t_reset - t_and)
 let i_pfd = 1
 let i_cp = 1
 meas tran i_pfd avg i(vddp) from=26.2n to=45.4n
@@ -112,7 +121,7 @@ meas tran i_cp avg i(vddc) from=26.2n to=45.4n
 if i_pfd > 0 | i_cp > 0
   let bad = 1
 end
-let zero[0] = 1e12 * (t_fall - t_rise)
+let zero[0] = 1e12 * (t_rise - t_fall)
 let zero[1] = -1e6 * i_pfd
 let zero[2] = -1e6 * i_pfd * mean(v(vddp))
 let zero[3] = -1e6 * i_cp
@@ -122,6 +131,7 @@ let reset_pulse_ps = zero[0]
 let pfd_ua = zero[1]
 let pfd_uw = zero[2]
 let cp_ua = zero[3]
+let reset_delay_ps = zero[4]
 
 * straight-line fit of average current against skew at the flip-flop inputs
 let count = length(lag)
@@ -155,6 +165,7 @@ if bad = 0
   echo "iup_ua_at_0p85 = $&iup_ua_at_0p85"
   echo "idn_ua_at_0p85 = $&idn_ua_at_0p85"
   echo "mismatch_pct_at_0p85 = $&mismatch_pct_at_0p85"
+  echo "reset_delay_ps = $&reset_delay_ps"
   echo "reset_pulse_ps = $&reset_pulse_ps"
   echo "overlap_offset_ps = $&overlap_offset_ps"
   echo "static_offset_ps = $&static_offset_ps"

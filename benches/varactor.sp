@@ -44,14 +44,16 @@ let slope = ($c_065 - $c_055)*10
 echo "dcdv_v060_ff_per_v = $&slope"
 
 * oxide at either rail of vtune, largest of gate to channel on both sides
+* the first cycles are left out, because the nqs varactor model starts with a spike of its own
 set oxmax = 0
 foreach vrail 0 $&vsup
   alter vtune dc = $vrail
   tran 2p 4n 0 2p
+  let late = time gt 2n
   let gp = abs(v(xdm.gp) - v(xdm.com))
   let gn = abs(v(xdm.gn) - v(xdm.com))
-  meas tran m1 max gp from=2n to=4n
-  meas tran m2 max gn from=2n to=4n
+  let m1 = vecmax(gp*late)
+  let m2 = vecmax(gn*late)
   if m1 > $oxmax
     set oxmax = "$&m1"
   end

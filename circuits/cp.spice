@@ -3,10 +3,10 @@
 * pmos reference from one ib unit
 xbn pg ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ one 50 uA unit of ib, drain near its own vgs
 xbp pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ 1:5 to the up source, low vov for headroom
-xcp pg vdd cap_cmim w=26u l=26u  $ about 1 pF, holds pg when sp jumps on a long steering pulse
+xcg pg vdd cap_cmim w=26u l=26u  $ about 1 pF, holds pg when sp jumps on a long steering pulse
 
 * up source and steering
-xup sp pg vdd vdd sg13_lv_pmos w=100u l=1u ng=20  $ 250 uA, stays saturated to vout = 0.85 V at 1.2 V
+xup sp pg vdd vdd sg13_lv_pmos w=100u l=1u ng=20  $ 250 uA, low vov so it holds within 3% up to vout = 0.85 V
 xupo vout upb sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ keeps sp low enough for xup at the top of the window
 xupd dum up sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ same as xupo
 
@@ -14,6 +14,14 @@ xupd dum up sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ same as xupo
 xdno vout dn sn vss sg13_lv_nmos w=10u l=0.13u ng=5  $ same gate area as xupo so up and dn see equal loads
 xdnd dum dnb sn vss sg13_lv_nmos w=10u l=0.13u ng=5  $ same as xdno
 xdn sn nbias vss vss sg13_lv_nmos w=10u l=1u ng=5  $ vgs near 0.65 V keeps xsb saturated at vout = 0.85 V
+
+* estimated wire loads
+xcwup up vss cparasitic c=5f  $ 30 um from the detector
+xcwupb upb vss cparasitic c=5f  $ 30 um from the detector
+xcwdn dn vss cparasitic c=5f  $ 30 um from the detector
+xcwdnb dnb vss cparasitic c=5f  $ 30 um from the detector
+xcwsp sp vss cparasitic c=3f  $ 15 um across the up source and its switches
+xcwsn sn vss cparasitic c=3f  $ 15 um across the down sink and its switches
 
 * replica branch at one fifth
 xrp rp pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ one fifth of xup
@@ -31,9 +39,9 @@ xcs nbias vss cap_cmim w=12u l=12u  $ about 0.22 pF, holds nbias against the ste
 
 * servo compensation
 * The servo is a two-stage loop (ota, then xrn into the high-impedance rep node), so it is Miller
-* compensated across xrn. xrz cancels the right-half-plane zero of xcc.
-xcc nbias cz cap_cmim w=36u l=36u  $ about 2 pF, servo unity gain near 40 MHz
-xrz cz rep vss rppd w=1u l=7.5u  $ about 2 kohm, near 1/gm of xrn
+* compensated across xrn, with xrz in series to place the zero of xcc.
+xcc nbias cz cap_cmim w=36u l=36u  $ about 2 pF, sets the servo bandwidth
+xrz cz rep vss rppd w=1u l=15u  $ about 4 kohm, damps the servo at the slow corner where 2 kohm rings
 
 * dummy follower, holds dum at vout
 xft fa ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ 50 uA tail, one ib unit

@@ -5,7 +5,7 @@ xccp outp gp cap_cmim w=18.2u l=18.2u  $ 500 fF, 2.4 times the varactor at full 
 xccn outn gn cap_cmim w=18.2u l=18.2u  $ matched side
 
 * inversion-mode varactors, channel on the common node
-xvp com gp com vss sg13_lv_nmos w=42u l=0.25u ng=42 rfmode=1  $ 55 to 180 fF for about 120 MHz/V, l=0.25u keeps q near 16
+xvp com gp com vss sg13_lv_nmos w=42u l=0.25u ng=42 rfmode=1  $ 55 to 180 fF for 130 MHz/V at typical, l=0.25u keeps q near 16
 xvn com gn com vss sg13_lv_nmos w=42u l=0.25u ng=42 rfmode=1  $ matched side
 xrt vtune com vss rppd w=0.5u l=3.58u  $ 2 kohm, keeps the varactor out of the common-mode tank
 

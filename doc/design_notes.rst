@@ -80,3 +80,90 @@ False duty from a dead output
    A flat output crossed zero on numerical noise, and an early deck printed a
    duty cycle of 50.5%. The deck now requires a 200 +- 1 ps period and a swing
    above 0.2 V before it prints any figure.
+
+Oscillator
+----------
+
+Bias resistors on the bank switch nodes
+   One 50 kohm rppd on each bit's switch node broke the binary weighting
+   (LSB step -12%, MSB carry step +48%), because the resistor's own
+   capacitance does not scale with the bit weight. Resistors scaled with the
+   weight cut the differential bank's Q at code 0 to 71. Minimal pull-down
+   transistors (0.15 um by 1 um, gated by the bit) replaced the resistors.
+
+Scaled pull-downs
+   Pull-downs scaled with the bit weight dropped the common-mode Q at code 31
+   to 13. They are kept minimal and unscaled.
+
+Common-mode load of the differential switches
+   An on differential switch adds about 2 fF of common-mode capacitance per
+   unit, so the common-mode bank was made smaller to compensate. The bank
+   step ratio dC_dm/dC_cm is 1.21 alone, and the alignment of the whole
+   assembly is what sets it.
+
+Alignment read with the core off
+   f_cm measured with the core off reads 2 to 3% higher than with the core
+   biased, so the alignment is measured with the core on and centred about
+   0.5% low.
+
+Varactor oxide at the fast corner
+   The first sizing (1 pF coupling, gate bias at 0.72 vdd) gave 1.39 V across
+   the oxide at code 0 with vtune at 0 V. 500 fF coupling, a 42 um varactor
+   and a gate bias at 0.71 vdd give 1.20 V.
+
+Start-up margin at the slow corner
+   The start-up margin was 1.21 with a 32 um pair and is 1.33 with 40 um.
+
+Coupled coils and a later operating point
+   In a circuit with the K-coupled coil, an operating point or an .ac run
+   placed after a transient in the same ngspice session gave a wrong answer
+   (outp at -0.94 V instead of 1.19 V). Every .ac and .op run is placed
+   before the first transient.
+
+Time step collapse in the varactor
+   The rfmode=1 varactor model collapsed the time step in the first cycle at
+   the fast corner. chgtol=1e-16 avoids it and leaves the frequency unchanged.
+   The model also puts a 1.38 V spike on the gate within the first 45 fs, so
+   oxide measures skip the first time steps.
+
+Detector and pump
+-----------------
+
+Reset pulse of 785 ps
+   The reset delay inverters had l=0.5u. Minimum-length inverters with a
+   3 fF MIM give 149 ps at typical.
+
+Replica servo ringing
+   The servo is a two-stage loop with two high-impedance nodes, and it
+   oscillated. A 2 pF Miller capacitor with an rppd zero resistor fixed it at
+   typical. At 2 kohm it still rang at the slow corner (nbias swinging from
+   0.63 to 0.80 V with a period of about 30 ns), so the resistor is now about
+   4 kohm.
+
+Servo out of regulation at the top of the window
+   At the slow corner the 4u/0.5u PMOS loads had a Vsg of 0.66 V, so the
+   input device entered triode above about 0.77 V. The replica node ended up
+   at 0.83 to 1.03 V for vout = 0.85 V and the mismatch reached 10%. Loads of
+   16u and a sink of 10u/1u, which sits nbias about 0.25 V above the OTA tail,
+   fixed it.
+
+Steering glitches
+   Complementary gates crossing at mid-rail left both switches of a pair off
+   for 20 to 80 ps, so the switch sources moved and the static offset reached
+   about 50 ps. Cross-coupled NOR (up) and NAND (dn) drivers keep one switch
+   of each pair on, with a pass gate to match the logic depth.
+
+Dynamic nodes with no DC value
+   With en high, the TSPC nodes have no defined operating point, and in an
+   early bench dn came up near 0.6 V with the pump half on. Benches either
+   hold en low for the first 0.5 ns or set the detector's nodes by .ic.
+
+Dummy branch on long one-sided pulses
+   The dummy follower handles about 50 uA, so on one-sided pulses longer than
+   about 1 ns the dummy node rails and kicks the up source's gate bias. A 1 pF
+   capacitor on that gate reduces the kick. This happens only during
+   frequency acquisition.
+
+Vectors lost between analyses
+   In ngspice, vectors made with let after an analysis are gone at the next
+   tran, so accumulators are created before the first run.

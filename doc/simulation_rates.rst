@@ -1,7 +1,7 @@
 Simulation rates
 ================
 
-Every transistor run of the loop uses trap integration with a maximum step of 4 ps (50 steps in a 5 GHz cycle) and one ngspice thread. At that step the rate of a deck is set by its device count, and the 5 GHz waveform keeps the step at its maximum for the whole run. The figures below were measured on the schematic (nothing is extracted yet) at the typical corner (tt, 1.2 V, 25 C) on the project's build machine. The bench budgets in signoff/txpll.toml are set from them.
+Every transistor run of the loop uses trap integration with a maximum step of 4 ps (50 steps in a 5 GHz cycle) and one ngspice thread. At that step the rate of a deck is set by its device count, and the 5 GHz waveform keeps the step at its maximum for the whole run. The figures below were measured on the schematic (nothing is extracted yet) at the typical corner (tt, 1.2 V, 25 C) on the project's build machine. The minutes given to each bench in the sign-off configuration are set from these rates.
 
 Measured rates
 --------------
@@ -18,21 +18,21 @@ Measured rates
    * - Oscillator assembly alone
      - 32 MOS, 140 cap_cmim, 6 rppd, coil pi models
      - 10 ns
-     - RATE_OSC_STEPS
-     - RATE_OSC_CPU
-     - RATE_OSC_RATE
+     - 2,539 and 20
+     - 1.6 s
+     - 375 ns per CPU minute
    * - Whole loop, open (lock_tt search deck)
      - 255 MOS, 9 npn13G2, 27 rppd, 155 cap_cmim, coil pi models
      - 10 ns
-     - RATE_TOP_STEPS
-     - RATE_TOP_CPU
-     - RATE_TOP_RATE
+     - 2,557 and 23
+     - 11.9 s
+     - 50 ns per CPU minute
    * - Whole loop, closed (lock_tt loop run)
      - as above
-     - 1200 ns
-     - RATE_LOOP_STEPS
-     - RATE_LOOP_CPU
-     - RATE_LOOP_RATE
+     - 1,200 ns
+     - 303,507 and 33
+     - 1,257 s
+     - 57 ns per CPU minute
 
 Device counts are kit devices after flattening. MOS counts one instance for each ``sg13_lv_nmos`` or ``sg13_lv_pmos`` line whatever its finger count, and the whole loop includes the reference buffer (``sg13g2_buf_2``) of the testbench.
 
@@ -75,11 +75,13 @@ The oscillator slice is the deck below, saved in benches/ and run there with ``n
    .endc
    .end
 
-The whole-loop slice is the first search deck of lock_tt (``search1.sp`` in build/signoff/txpll.sim.lock_tt/spec/lock_tt/typ/ after ``signoff sim signoff/txpll.toml lock_tt --corner typ``) with its ``tran`` stop time changed to 10 ns and run with ``ngspice -b`` under the same start-up file. The loop with the pump enabled runs at the same rate, because the device count and the step are the same.
+The whole-loop slice is the first search deck of lock_tt (``search1.sp`` in build/signoff/txpll.sim.lock_tt/spec/lock_tt/typ/ after ``signoff sim signoff/txpll.toml lock_tt --corner typ``) with its ``tran`` stop time changed to 10 ns and run with ``ngspice -b`` and SPICE_USERINIT_DIR set to build/signoff/txpll.sim.lock_tt/spice (the start-up file that signoff writes). The loop with the pump enabled runs at the same rate, because the device count and the step are the same.
 
 The closed-loop figures are printed by the bench itself as ``loop_cpu_s`` and ``loop_timepoints`` (CPU time of the ngspice process of the loop run, from the operating system's accounting of child processes).
 
 Budget of lock_tt
 -----------------
 
-LOCK_BUDGET
+The bench makes up to six open-loop search runs of 30 ns and one closed-loop run of 1.2 us. From the whole-loop slice the loop run was projected at 1,200 ns / 50 ns per minute = 24 minutes. It measured 21 minutes (1,257 s). The transient alone runs at 57 ns per CPU minute in both decks, and the operating point and netlist parsing (about 1.3 s) weigh more in a 10 ns slice. The search runs took 29 to 34 s each, five of them in the run above, so the whole bench takes about 24 minutes of CPU time at typical. Its budget of ``minutes = 45`` leaves about 1.9 times that.
+
+The loop figures come from the schematic in ``signoff sim signoff/txpll.toml lock_tt --corner typ``.

@@ -6,6 +6,7 @@
 * feedback from the oscillator phase
 * The delay acts on the f0 part of the phase only, so an oscillator away from f0 moves
 * the edge by (f - f0) delay / f0 (0.6 ps at 10 MHz off and 300 ps).
+* An .ic of p cycles on the phase node brings every fb edge p / f0 earlier.
 bfb drive vss v = v(vdd, vss) / 2 * (1 + tanh(steep * sin(2 * pi * (f0 * (time - delay) + v(phase)) / ratio)))
 rout drive fb {rout}
 

@@ -1,0 +1,378 @@
+Oscillator
+==========
+
+The oscillator is a class-F2 LC oscillator: an NMOS cross-coupled pair on a
+centre-tapped coil whose centre tap reaches vdd through a second coil. The
+two coils give the tank a differential resonance at the carrier and a
+common-mode resonance near twice the carrier, which shapes the drain current
+and raises the drain minimum (Second-Harmonic Resonance in the Differential LC
+Oscillator, sections 3.1.2 and 3.2). A differential bank and a common-mode bank
+of cap_cmim step together on one 5-bit code, so that the second resonance
+follows every band, and a MOS varactor tunes finely.
+
+The assembly ``vco`` (circuits/vco.spice) joins six cells. It is a level above
+the cells and is included by the decks.
+
+.. list-table:: Assembly and cell ports
+   :header-rows: 1
+
+   * - Subcircuit
+     - Ports
+   * - vco
+     - vdd vss outp outn vtune ib pd b0 b1 b2 b3 b4
+   * - vco_core
+     - vdd vss outp outn ib pd
+   * - tank_banks
+     - outp outn vss b0 b1 b2 b3 b4
+   * - varactor
+     - outp outn vtune vdd vss
+   * - coil_diff
+     - outp outn ct vss
+   * - coil_cm
+     - ct vdd vss
+   * - cm_decap
+     - vdd vss
+
+The varactor has a vdd port ahead of vss, which feeds its gate-bias divider.
+outp and outn are the tank and are loaded at the top level by the inputs of
+cml_div2 and cml_buffer.
+
+Tank
+----
+
+The differential coil has halves of Lh = 0.333 nH coupled with k = 0.5
+(Ld = 2 Lh (1 + k) = 1.0 nH) and the common-mode coil has Lcm = 0.15 nH, so
+the common mode sees L_CM = Lh (1 - k) / 2 + Lcm = 0.233 nH. With a floating
+capacitance C_dm and a capacitance C_cm from each drain to ground,
+
+.. math::
+
+   f_{dm} = \frac{1}{2 \pi \sqrt{L_d (C_{dm} + C_{cm}/2)}}, \qquad
+   f_{cm} = \frac{1}{2 \pi \sqrt{2 L_{CM} C_{cm}}}
+
+which are equations 3.7 and 3.8 of the reference with the second coil added.
+The coils are pi models of ideal elements because the PDK has no inductor
+model. The series resistances give Q = 11 at 25 C (differential coil at
+5 GHz, common-mode coil at 10 GHz) and carry a temperature coefficient of
+1e-3 per kelvin, written relative to the simulator's nominal 27 C. Each coil
+end has a shunt capacitance to vss (10 fF on the differential coil, 5 fF on
+the common-mode coil).
+
+The 10 GHz common-mode current returns from the supply end of coil_cm to the
+banks' ground. cm_decap (eight 6.25 pF cap_cmim, 50 pF in all) closes that
+loop on chip. At 10 GHz its reactance is -0.32 ohm, which takes about 5 pH
+off L_CM, and the supply connection (0.5 nH) is then out of the
+common-mode tank.
+
+Core
+----
+
+The pair (2 x 40 um / 0.13 um) has a negative conductance 1.9 times the tank
+loss at typical and 1.3 times at slow, from a small-signal run at the
+quiescent point. The tail is 68 unit devices of 2 um / 0.5 um mirrored from
+ib, 3.4 mA. The tail gate is fed through 5 kohm of rppd and decoupled by
+2 pF, and pd high pulls it to vss. The tail current was set from the
+amplitude, which must stay within 0.5 to 0.8 V peak differential at the lock
+code of every corner.
+
+Banks
+-----
+
+Both banks switch on the same bit lines. A bit high adds capacitance, so
+code 0 is the highest band.
+
+.. list-table:: Bank units (one unit is the LSB, bit n repeats it 2^n times)
+   :header-rows: 1
+
+   * - Bank
+     - Unit
+     - Switch
+   * - differential
+     - two cap_cmim 4.14 x 4.14 um (26.4 fF), floating from each drain to
+       its switch node
+     - 12 um / 0.13 um a unit between the two switch nodes, plus one
+       pull-down of 0.15 um / 1 um on each node, gated by the bit
+   * - common mode
+     - cap_cmim 2.08 x 2.08 um (6.8 fF) from each drain
+     - 5 um / 0.13 um a unit from the switch node to vss
+   * - fixed
+     - 547 fF floating, 103 fF from each drain to vss
+     - none
+
+The switch nodes carry no bias resistor. With one rppd of 50 kohm a node for
+each bit (0.5 um x 96 um), the LSB step came out 12% small and the step at the
+MSB carry 48% large, because the resistor's own capacitance does not scale
+with the bit weight. Resistors scaled with the weight cut the differential
+bank Q at code 0 to 71 (1300 without them). The pull-downs
+hold the nodes at vss while a bit is on, and when it is off the nodes sit
+near vss on the leakage of the off devices. Note that the channel of an on
+differential switch adds about 2 fF of common-mode capacitance for each unit,
+so the common-mode bank is smaller than its 6.4 fF share would suggest.
+
+No gate in the banks sees more than vdd plus the switch-node ripple. The
+largest was 1.29 V at fast (oxide_bank_v).
+
+Varactor
+--------
+
+Two sg13_lv_nmos devices with rfmode=1 (42 um / 0.25 um, source and drain
+tied) have their channels on a common node, which is fed from vtune through
+2 kohm of rppd. The common node is a virtual ground for the differential mode
+only, so the varactor adds 4.1 fF of common-mode capacitance a side.
+
+The gates are coupled to the tank through 500 fF cap_cmim and biased at
+0.71 vdd from an rppd divider (43.5 and 106.5 kohm, 10 pF decoupling) through
+10 kohm to each gate. A gate tied to the tank would sit at vdd plus half the
+swing, and with vtune at 0 V the oxide would see about 1.66 V at fast (an
+estimate).
+With the coupling, the largest oxide voltage stays at or below 1.2 V with
+vtune at either rail. The coupling capacitor is 2.4 times the varactor at
+full inversion. A larger capacitor passes more of the swing to the gate. An
+earlier sizing with 1 pF and a bias of 0.72 vdd gave 1.39 V at fast at code 0
+with vtune at 0 V.
+
+Operation
+---------
+
+The preset code is 14. At typical it puts 5.000 GHz at vtune = 0.60 V
+(5.0005 GHz). The band search and the loop then keep vtune within the window
+of 0.35 to 0.85 V.
+
+A transient starts at full amplitude within 1 ns from
+``.ic v(xvco.outp)={vdd+0.025} v(xvco.outn)={vdd-0.025}`` (names as seen from
+a deck that instantiates the assembly as xvco). The 50 mV imbalance sets
+about 17 mA in the coil through the operating point, which is the energy of
+one swing. A larger imbalance overshoots because that coil current grows with
+it (0.4 V gave a first peak of 1.24 V).
+
+Benches
+-------
+
+Every oscillator bench feeds vdd through 0.5 nH and 0.2 ohm, and ib comes
+from a diode-connected unit device fed 50 uA. The tank is loaded with 25 fF a
+side for the divider and buffer inputs. Frequencies are read from 50 zero
+crossings of outp - outn between 8 and 18 ns, with trap integration at a 4 ps
+step. They are therefore about 0.13% low, and frequencies are only compared
+at the same step.
+
+.. list-table:: Benches
+   :header-rows: 1
+
+   * - Bench
+     - Contents
+   * - osc
+     - assembly: frequency at codes 0, 14 and 31 at vtune 0.35 and 0.85 V,
+       the lock code of the corner and its gain, amplitude, supply current,
+       common-mode alignment, start-up margin and oxide voltages
+   * - tank
+     - banks alone: capacitance per code (differential at 5 GHz, common mode
+       at 10 GHz), LSB values, step ratio and Q
+   * - varactor
+     - varactor alone: small-signal differential capacitance from 0 to 1.2 V
+       and the oxide voltage at 0.4 V a side with vtune at either rail
+
+The common-mode resonance f_cm is the frequency at which the common-mode
+impedance of the tank is real, from an ac run with the core biased on at its
+quiescent point. The alignment is f_cm / (2 f_dm) - 1 with f_dm from the
+transient at the same code. With the core off (pd high), f_cm reads 2.0 to 2.9%
+higher at typical (codes 31 and 0, from a hand run), because the pair's capacitance falls with
+its tail off. The alignment was therefore centred slightly below zero, so
+that it stays within 5% on either reading.
+
+The start-up margin is the pair's small-signal negative conductance divided
+by the tank loss at the preset code, from ac runs at the quiescent point
+with pd low and high.
+
+The lock code is the code whose band reaches 5.000 GHz at vtune = 0.6 V at
+the corner, estimated from 1/f^2 being linear in the code, and then
+simulated.
+
+Oxide voltages are the largest values from 5 ns on (2 ns in the varactor
+bench). The NQS varactor model starts every transient with a spike of its own
+in the first time step (1.38 V on the gate in 45 fs at typical), which is
+left out.
+
+osc.sp sets ``.options chgtol=1e-16``. With the default, the NQS varactor
+model collapsed the time step in the first cycle at fast. The frequency was
+unchanged (5.21468 against 5.21466 GHz).
+
+Every ac run in osc.sp comes before the first transient. After a transient,
+ngspice returned a wrong operating point for the assembly (outp at -0.94 V
+in place of 1.19 V), and it did so only with the coupled coil's K element in
+place. Any deck that runs an operating point or ac analysis after a
+transient on this assembly must do the same.
+
+Results
+-------
+
+All figures come from the schematic (nothing is extracted yet), from
+``signoff sim signoff/txpll.toml osc --corner typ`` (and ``slow``, ``fast``),
+``signoff sim signoff/txpll.toml tank --corner typ`` and
+``signoff sim signoff/txpll.toml varactor --corner typ`` (and ``fast``).
+
+.. list-table:: Oscillator (osc)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Target
+   * - f at code 0, vtune 0.35 / 0.85 V (GHz)
+     - 5.445 / 5.520
+     - 5.246 / 5.308
+     - 5.642 / 5.738
+     -
+   * - f at code 14, vtune 0.35 / 0.85 V (GHz)
+     - 4.953 / 5.014
+     - 4.751 / 4.800
+     - 5.160 / 5.239
+     -
+   * - f at code 31, vtune 0.35 / 0.85 V (GHz)
+     - 4.496 / 4.546
+     - 4.296 / 4.337
+     - 4.707 / 4.772
+     -
+   * - f at code 14, vtune 0.6 V (GHz)
+     - 5.0005
+     - 4.795
+     - 5.211
+     -
+   * - gain at code 14, vtune 0.6 V (MHz/V)
+     - 130.6
+     - 77.8
+     - 174.6
+     -
+   * - lock code of the corner
+     - 14
+     - 8
+     - 21
+     -
+   * - f at the lock code, vtune 0.6 V (GHz)
+     - 5.0005
+     - 4.991
+     - 5.007
+     -
+   * - gain at the lock code (MHz/V)
+     - 130.7
+     - 97.6
+     - 163.7
+     - 90 to 135
+   * - amplitude at the lock code (V peak differential)
+     - 0.667
+     - 0.552
+     - 0.742
+     - 0.5 to 0.8
+   * - amplitude at code 14 (V)
+     - 0.667
+     - 0.472
+     - 0.800
+     -
+   * - amplitude over codes 0, 14, 31 (V)
+     - 0.485 to 0.833
+     - 0.115 to 0.675
+     - 0.625 to 0.938
+     -
+   * - supply current (mA)
+     - 3.42
+     - 3.25
+     - 3.58
+     - 4.0 at typical
+   * - alignment over codes 0, 14, 31 and the window (%)
+     - -1.17 to +0.91
+     - +0.10 to +1.42
+     - -2.63 to +0.19
+     - within 5
+   * - start-up margin at code 14
+     - 1.90
+     - 1.33
+     - 2.41
+     - above 1
+   * - oxide, pair (V)
+     - 0.97
+     - 0.94
+     - 1.03
+     - 1.32
+   * - oxide, varactor, vtune 0.35 to 0.85 V and at 0 V and vdd (V)
+     - 1.13
+     - 1.04
+     - 1.20
+     - 1.32
+   * - oxide, outer bank switches (V)
+     - 1.22
+     - 1.15
+     - 1.29
+     - 1.32
+
+The supply current includes the 8 uA of the varactor's gate-bias divider.
+The band step near 5 GHz is 30 to 31 MHz at typical (codes 13, 14 and 15
+at vtune 0.6 V give 5.032, 5.0005 and 4.970 GHz, from a hand run of the same
+assembly), and the window at code 14 covers 61 MHz, two band steps.
+
+.. list-table:: Banks alone (tank, typ)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - C_dm at code 0 / 31 (fF)
+     - 547.4 / 821.7
+   * - C_cm at code 0 / 31 (fF a side)
+     - 355.2 / 582.6
+   * - LSB, differential / common mode (fF)
+     - 8.85 / 7.33
+   * - step ratio, mean (least and greatest single step)
+     - 1.21 (1.13 to 1.53)
+   * - Q at 5 GHz, differential, code 0 / 31
+     - 1317 / 89
+   * - Q at 10 GHz, common mode, code 0 / 31
+     - 590 / 39
+
+The mean step ratio is 1.21, not the 1.37 of the ideal tank. The ratio was
+set by the alignment of the whole assembly at codes 0, 14 and 31, which
+includes the pair, the varactor, the coil shunts and the decoupling. The
+single steps spread because the pull-downs do not scale with the weight, and
+the largest step is the LSB.
+
+At typical, f_cm at code 0 is 10.99 GHz. With the nominal L_CM this is a
+total of 450 fF from each drain to ground at the top band, within the
+457 fF budget. The banks account for 355 fF of it (103 fF fixed), and the pair,
+the coil shunt, the 10 fF of wiring, the 25 fF of divider and buffer input and
+the varactor for the rest.
+
+.. list-table:: Varactor alone (varactor)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - fast
+   * - C_dm at vtune 0 / 0.35 / 0.6 / 0.85 / 1.2 V (fF)
+     - 63.5 / 55.0 / 26.2 / 25.3 / 24.1
+     - 64.5 / 59.9 / 27.5 / 26.1 / 24.8
+   * - C_cm at 10 GHz, vtune 0.6 V (fF a side)
+     - 4.1
+     - 4.2
+   * - oxide at 0.4 V a side, vtune 0 V and vdd (V)
+     - 1.15
+     - 1.18
+
+The varactor capacitances are small-signal values at the quiescent point. In
+the oscillator the swing spreads the transition, and the gain from osc is the
+figure to use.
+
+Open items
+----------
+
+The gain at the lock code is 164 MHz/V at fast, above the 135 MHz/V limit.
+Typical and slow are within it. The varactor's transition follows its
+threshold and the gate bias follows vdd, so at fast the steep part of the
+curve moves up to vtune = 0.6 V (the small-signal slope at 0.6 V is 50 fF/V
+at fast against 13 fF/V at typical). A gate bias that tracks the varactor
+threshold, or two varactor halves at staggered biases, would flatten it.
+
+At slow the amplitude at code 31 (0.11 V after 20 ns) shows that the lowest
+bands barely start there. The lock code at slow is 8, where the amplitude is
+0.55 V.
+
+Phase noise has not been estimated. The gate-bias divider and the 10 kohm gate
+resistors add noise on the varactor gates in common, which modulates the
+frequency like vtune itself.
