@@ -22,17 +22,17 @@ Measured rates
      - 1.6 s
      - 375 ns per CPU minute
    * - Whole loop, open (lock_tt search deck)
-     - 255 MOS, 9 npn13G2, 27 rppd, 155 cap_cmim, coil pi models
+     - 269 MOS, 9 npn13G2, 27 rppd, 155 cap_cmim, coil pi models
      - 10 ns
-     - 2,557 and 23
-     - 11.9 s
-     - 50 ns per CPU minute
+     - 2,555 and 22
+     - 13.2 s
+     - 45 ns per CPU minute
    * - Whole loop, closed (lock_tt loop run)
      - as above
      - 1,200 ns
-     - 303,507 and 33
-     - 1,257 s
-     - 57 ns per CPU minute
+     - 303,968 and 23
+     - 1,375 s
+     - 52 ns per CPU minute
 
 Device counts are kit devices after flattening. MOS counts one instance for each ``sg13_lv_nmos`` or ``sg13_lv_pmos`` line whatever its finger count, and the whole loop includes the reference buffer (``sg13g2_buf_2``) of the testbench.
 
@@ -82,6 +82,6 @@ The closed-loop figures are printed by the bench itself as ``loop_cpu_s`` and ``
 Budget of lock_tt
 -----------------
 
-The bench makes up to six open-loop search runs of 30 ns and one closed-loop run of 1.2 us. From the whole-loop slice the loop run was projected at 1,200 ns / 50 ns per minute = 24 minutes. It measured 21 minutes (1,257 s). The transient alone runs at 57 ns per CPU minute in both decks, and the operating point and netlist parsing (about 1.3 s) weigh more in a 10 ns slice. The search runs took 29 to 34 s each, five of them in the run above, so the whole bench takes about 24 minutes of CPU time at typical. Its budget of ``minutes = 45`` leaves about 1.9 times that.
+The bench makes up to six open-loop search runs of 30 ns and one closed-loop run of 1.2 us. From the whole-loop slice the loop run was projected at 1,200 ns / 45 ns per minute = 27 minutes. It measured 23 minutes (1,375 s). The transient alone runs at 52 ns per CPU minute in both decks, and the operating point and netlist parsing (about 0.9 s) weigh more in a 10 ns slice. The search runs took 32 to 38 s each, five of them in the run above, so the whole bench takes about 26 minutes of CPU time at typical. Its budget of ``minutes = 45`` leaves about 1.7 times that. Note that the same slice repeated while other simulations loaded the machine took up to 17 s, so a margin of this size is needed.
 
 The loop figures come from the schematic in ``signoff sim signoff/txpll.toml lock_tt --corner typ``.
