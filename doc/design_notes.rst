@@ -167,3 +167,43 @@ Dummy branch on long one-sided pulses
 Vectors lost between analyses
    In ngspice, vectors made with let after an analysis are gone at the next
    tran, so accumulators are created before the first run.
+
+Whole loop
+----------
+
+Preset code 14 short of 5 GHz in the whole loop
+   The oscillator bench loads each tank node with a 25 fF estimate of the
+   divider and buffer inputs. In the whole loop the real inputs load it more
+   (about 31 fF from the divider and 14 fF from the buffer), and code 14 gave
+   4982 MHz at vtune 0.6 V and 4996 MHz at 0.84 V. The preset code of
+   lock_tt is 13, which reaches 5.000 GHz at vtune 0.509 V.
+
+Detector starting with dn asserted
+   With en tied high, the operating point left the TSPC detector with dn
+   asserted, and vtune fell from 0.51 V to 0.015 V within 6 ns. The run then
+   stopped with a time step too small at a bias bipolar. lock_tt sets the
+   detector's idle state by .ic, and the divider starts at a count of 7 so
+   that fb starts low and first rises about 3.5 ns into the run.
+
+Loop held in a slow swing by the pump's dummy branch
+   With an earlier pump, the loop swung with a period of about 190 ns (phase
+   error -50 to -290 ps, vtune 0.40 to 0.71 V) and ended 293 ps and
+   1952 ppm from lock at 1.2 us. The dummy node rose to 1.15 V and nbias
+   fell from 1.03 to 0.42 V, after which each reference edge added 150 to
+   220 mV to vtune. The revised pump (wider servo loads, compensated servo)
+   locks, with a residual phase of 3.9 ps and 5.0 ppm at 1.2 us.
+
+Behavioural phase node at 1e10 V
+   The behavioural oscillator's phase integrator has no DC solution, and the
+   operating point drove it to 1e10 V. Its current is held off at time zero
+   and the node stores only the phase against f0.
+
+Behavioural divider stalling a development deck
+   The behavioural divider's source drove the detector gates directly from a
+   stand-in supply with no decoupling, and the run stalled at a reference
+   edge. A 200 ohm output resistor in divider_phase cured it.
+
+Equal time stamps in the loop data
+   With ngspice's numdgt at 10, time steps finer than the printed precision
+   near breakpoints were written with equal times, and the edge reader
+   rejected the file. The lock_tt decks set numdgt to 16.
