@@ -48,20 +48,25 @@ tran 2n 11u uic
 let t_start = -1
 let t_restart = -1
 let i_pd = 1
+let iref_on = 0
+let iref_end = 0
+meas tran iref_on find i(vrc) at=4.9u
 meas tran iref_end find i(vrc) at=11u
 meas tran i_pd avg i(vdd) from=6u to=8u
-let i_target = 0.95*iref_end
-meas tran t_start when i(vrc)=i_target fall=1
-meas tran t_restart when i(vrc)=i_target fall=last
+* each time is taken to 95% of the current settled after it, and that current must be at least half a unit
+let i_on = 0.95*iref_on
+let i_end = 0.95*iref_end
+meas tran t_start when i(vrc)=i_on fall=1
+meas tran t_restart when i(vrc)=i_end fall=last
 let start_us = t_start*1e6
 let restart_us = (t_restart - 8.05e-6)*1e6
 let ipd_ua = -i_pd*1e6
-if t_start > 0
+if t_start > 0 & iref_on < -25e-6
   print start_us
 else
   echo "start-up after the supply ramp failed"
 end
-if t_restart > 8.05e-6
+if t_restart > 8.05e-6 & iref_end < -25e-6
   print restart_us
 else
   echo "restart after power-down failed"

@@ -50,7 +50,8 @@ meas tran vd_min min vd from=1.6n to=5.6n > /dev/null
 let swing_vpp_diff = vd_max - vd_min
 let i_avg = 1
 meas tran i_avg avg i(vdd) from=1.6n to=5.6n > /dev/null
-let i_buf_ma = -1e3 * i_avg
+* iref draws its 50 uA from vdd as well, so it is taken off
+let i_buf_ma = -1e3 * (i_avg + @iref[dc])
 
 * 20-80 % edges of the differential output
 let v20 = vd_min + 0.2 * swing_vpp_diff

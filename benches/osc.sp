@@ -9,6 +9,8 @@ oscillator assembly: frequency, amplitude, oxide stress, current and gain
 .include ../circuits/coil_cm.spice
 .include ../circuits/cm_decap.spice
 .include ../circuits/vco.spice
+.include ../circuits/cml_div2.spice
+.include ../circuits/cml_buffer.spice
 
 .param vdd=1.2
 * chgtol below the default keeps the nqs varactor model from a time-step collapse in the first cycle
@@ -32,11 +34,21 @@ vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
 
-xvco vdd 0 outp outn vtune ib pd b0 b1 b2 b3 b4 vco
+* the oscillator draws through its own meter, because the input stages share vdd
+vmeter vdd vddosc 0
+xvco vddosc 0 outp outn vtune ib pd b0 b1 b2 b3 b4 vco
 
-* gate load of the divider and output buffer inputs
-xlp outp 0 cparasitic c=25f
-xln outn 0 cparasitic c=25f
+* divider input stage as in the divider chain
+xdiv vdd 0 outp outn d2p d2n ib cml_div2
+xcwp outp 0 cparasitic c=8f  $ 80 um from the tank taps to the divider
+xcwn outn 0 cparasitic c=8f  $ 80 um from the tank taps to the divider
+xld2p d2p 0 cparasitic c=10f  $ converter input pair and 20 um of wire
+xld2n d2n 0 cparasitic c=10f  $ converter input pair and 20 um of wire
+
+* output buffer into the serializer clock load
+xbuf vdd 0 outp outn clkp clkn ib cml_buffer
+xlclkp clkp 0 cparasitic c=90f  $ serializer clock pins and 150 um of top metal
+xlclkn clkn 0 cparasitic c=90f  $ serializer clock pins and 150 um of top metal
 
 * ac probes, open in the transient: 1 A common mode into each side and 1 A differential
 iip 0 outp dc 0 ac 1
@@ -50,11 +62,12 @@ idn outn 0 dc 0 ac 1
 .control
 set num_threads=1
 let vsup = @vdd[dc]
-set preset = 14
+set preset = 13
 set failed = 0
 set oxpair = 0
 set oxvar = 0
 set oxbank = 0
+set oxfailed = 0
 set ampmin = 10
 set ampmax = 0
 
@@ -90,7 +103,7 @@ else
 end
 
 * common-mode resonance at the quiescent point, core on
-foreach code 0 $preset 31
+foreach code 0 15 31
   let c = $code
   alter vb0 dc = vsup*(floor(c/1) - 2*floor(c/2))
   alter vb1 dc = vsup*(floor(c/2) - 2*floor(c/4))
@@ -102,34 +115,43 @@ foreach code 0 $preset 31
   let fcm = -1
   meas ac fcm when pz=0
   if $code = 0
-    set fcm_low = "$&fcm"
+    set fcm_c0 = "$&fcm"
   end
-  if $code = $preset
-    set fcm_mid = "$&fcm"
+  if $code = 15
+    set fcm_c15 = "$&fcm"
   end
   if $code = 31
-    set fcm_high = "$&fcm"
+    set fcm_c31 = "$&fcm"
   end
 end
 
-* frequency at the window edges, gain, amplitude and oxide stress
-foreach code 0 $preset 31
+* frequency at the window edges, gain at the preset code, amplitude and oxide stress
+foreach code 0 $preset 15 31
   let c = $code
   alter vb0 dc = vsup*(floor(c/1) - 2*floor(c/2))
   alter vb1 dc = vsup*(floor(c/2) - 2*floor(c/4))
   alter vb2 dc = vsup*(floor(c/4) - 2*floor(c/8))
   alter vb3 dc = vsup*(floor(c/8) - 2*floor(c/16))
   alter vb4 dc = vsup*(floor(c/16) - 2*floor(c/32))
-  set fcm = $fcm_mid
-  if $code = 0
-    set fcm = $fcm_low
+  set table = 1
+  if $code = $preset
+    set table = 0
+  end
+  set fcm = $fcm_c0
+  if $code = 15
+    set fcm = $fcm_c15
   end
   if $code = 31
-    set fcm = $fcm_high
+    set fcm = $fcm_c31
   end
 
+  * the table codes run at the window edges and the preset code around 0.6 V
   foreach tag 035 055 060 065 085
-    if $code = $preset | $tag = 035 | $tag = 085
+    set edge = 0
+    if $tag = 035 | $tag = 085
+      set edge = 1
+    end
+    if $edge = $table
       let vt = $tag/100
       alter vtune dc = vt
       tran 4p 20n 0 4p
@@ -139,7 +161,7 @@ foreach code 0 $preset 31
       meas tran t1 when vd=0 rise=1 td=8n
       meas tran t2 when vd=0 rise=51 td=8n
       meas tran amp max vd from=10n to=20n
-      meas tran isup avg i(vdd) from=10n to=20n
+      meas tran isup avg i(vmeter) from=10n to=20n
 
       * oxide across the pair, the varactor and the outer bank switches
       * the first nanoseconds are left out, because the nqs varactor model starts with a spike of its own
@@ -154,6 +176,10 @@ foreach code 0 $preset 31
       let bcp = abs(v(b4) - v(xvco.xbanks.cp4))
       let bda0 = abs(v(b0) - v(xvco.xbanks.da0))
       let bcp0 = abs(v(b0) - v(xvco.xbanks.cp0))
+      * a node missing from the netlist leaves its maximum at -1, which fails the oxide figures
+      foreach m m1 m2 m3 m4 m5 m6 m7 m8 m9 m10
+        let $m = -1
+      end
       let m1 = vecmax(gsp*late)
       let m2 = vecmax(gsn*late)
       let m3 = vecmax(gdx*late)
@@ -164,6 +190,11 @@ foreach code 0 $preset 31
       let m8 = vecmax(bcp*late)
       let m9 = vecmax(bda0*late)
       let m10 = vecmax(bcp0*late)
+      foreach m m1 m2 m3 m4 m5 m6 m7 m8 m9 m10
+        if $m < 0
+          set oxfailed = 1
+        end
+      end
       if m1 > $oxpair
         set oxpair = "$&m1"
       end
@@ -204,7 +235,7 @@ foreach code 0 $preset 31
       if t1 > 0 & t2 > t1
         let f = 50/(t2 - t1)/1e9
         set f_$tag = "$&f"
-        if $tag = 035 | $tag = 085
+        if $table = 1
           echo "f_c{$code}_v{$tag}_ghz = $&f"
           set f_c{$code}_v{$tag} = "$&f"
           if $fcm > 0
@@ -216,7 +247,7 @@ foreach code 0 $preset 31
           end
         end
         if $code = $preset & $tag = 060
-          let ima = -isup*1e3
+          let ima = isup*1e3
           echo "f_preset_v060_ghz = $&f"
           echo "amp_vpk = $&amp"
           echo "i_core_ma = $&ima"
@@ -238,13 +269,13 @@ end
 * band that reaches 5 GHz at this corner, from 1/f^2 linear in the code
 if $failed = 0
   let x0 = 4/($f_c0_v035 + $f_c0_v085)^2
-  let x14 = 1/$f_060^2
+  let xp = 1/$f_060^2
   let x31 = 4/($f_c31_v035 + $f_c31_v085)^2
   let xt = 1/25
-  if xt < x14
-    let c = floor(0.5 + 14*(xt - x0)/(x14 - x0))
+  if xt < xp
+    let c = floor(0.5 + $preset*(xt - x0)/(xp - x0))
   else
-    let c = floor(0.5 + 14 + 17*(xt - x14)/(x31 - x14))
+    let c = floor(0.5 + $preset + (31 - $preset)*(xt - xp)/(x31 - xp))
   end
   echo "lock_code = $&c"
   alter vb0 dc = vsup*(floor(c/1) - 2*floor(c/2))
@@ -293,8 +324,13 @@ foreach vt 0 $&vsup
   let late = time gt 5n
   let vgp = abs(v(xvco.xvar.gp) - v(xvco.xvar.com))
   let vgn = abs(v(xvco.xvar.gn) - v(xvco.xvar.com))
+  let m4 = -1
+  let m5 = -1
   let m4 = vecmax(vgp*late)
   let m5 = vecmax(vgn*late)
+  if m4 < 0 | m5 < 0
+    set oxfailed = 1
+  end
   if m4 > $oxvar
     set oxvar = "$&m4"
   end
@@ -303,9 +339,13 @@ foreach vt 0 $&vsup
   end
 end
 
-echo "oxide_pair_v = $oxpair"
-echo "oxide_var_v = $oxvar"
-echo "oxide_bank_v = $oxbank"
+if $oxfailed = 0
+  echo "oxide_pair_v = $oxpair"
+  echo "oxide_var_v = $oxvar"
+  echo "oxide_bank_v = $oxbank"
+else
+  echo "error: an oxide node is missing"
+end
 echo "amp_min_vpk = $ampmin"
 echo "amp_max_vpk = $ampmax"
 .endc

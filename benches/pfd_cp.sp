@@ -139,7 +139,13 @@ let sx = mean(lag) * count
 let sy = mean(icp) * count
 let sxy = mean(lag * icp) * count
 let sxx = mean(lag * lag) * count
+let ua_per_ps = 0
 let ua_per_ps = (count * sxy - sx * sy) / (count * sxx - sx * sx)
+
+* a dead or reversed pump leaves no offset or mismatch to read, and the divisions below would fail
+if ua_per_ps <= 0 | vecmin(iup) <= 0 | vecmin(idn) <= 0
+  let bad = 1
+end
 let static_offset_ps = -(sy - ua_per_ps * sx) / count / ua_per_ps
 
 let mismatch = 200 * (iup - idn) / (iup + idn)

@@ -207,3 +207,15 @@ Equal time stamps in the loop data
    With ngspice's numdgt at 10, time steps finer than the printed precision
    near breakpoints were written with equal times, and the edge reader
    rejected the file. The lock_tt decks set numdgt to 16.
+
+Tuning with the real tank loads
+   With the divider and buffer input stages on the tank in place of the
+   25 fF estimate (benches/tuning_curves.sp, typical), code 14 sits about
+   21 MHz lower than the oscillator bench reports and never reaches 5 GHz
+   (4.9924 GHz at vtune 0.85 V). Code 13 crosses 5 GHz at 0.534 V, where the
+   gain is about 163 MHz/V against the planned 90 to 135 MHz/V. The curve is
+   steep between 0.4 and 0.5 V (209 MHz/V) and nearly flat above 0.7 V
+   (below 35 MHz/V), because the varactor's steep region sits where its gate
+   bias of 0.71 vdd less vtune crosses the threshold. This is not fixed yet.
+   Staggered gate biases on two halves of the varactor would spread the
+   steep region over the window. The open items list it.

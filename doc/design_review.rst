@@ -120,20 +120,28 @@ it. A case found by a second reading of the plan is numbered from 11 on.
      - The common-mode tank closed through the supply, which had no
        decoupling. A 0.5 nH supply connection moves f_cm to about 5.6 GHz,
        so there is no second-harmonic resonance, while benches on an ideal
-       supply show perfect alignment.
+       supply show perfect alignment. A hand run of the oscillator's
+       common-mode resonance (schematic, typical, code 14, vtune 0.6 V,
+       0.5 nH and 0.2 ohm supply connection) gave 5.63 GHz with cm_decap
+       deleted from a copy of the assembly, against 9.90 GHz with it.
      - high
-     - cm_decap, about 50 pF of cap_cmim in repeated units, returns the
+     - cm_decap, 50 pF of cap_cmim in eight repeated units, returns the
        common-mode current from coil_cm's vdd end to the banks' vss locally.
        Oscillator benches and lock_tt feed vdd through a stated supply
-       connection.
-     - The oscillator bench and lock_tt, fed through 0.5 nH.
+       connection of 0.5 nH and 0.2 ohm.
+     - The alignment rows of the project's own (osc bench, codes 0, 14 and
+       31 at both window edges, every corner) and lock_tt, both fed through
+       0.5 nH.
    * - 13
      - A wrong override band or a failed calibration leaves vtune near 0 V
        for as long as the mode lasts, which holds the varactor oxide at
-       1.66 V at the fast corner.
+       1.66 V at the fast corner. A hand run of the varactor bench at the
+       fast corner with the gates wired straight to the tank (no coupling,
+       no gate bias) gave 1.658 V with vtune at a rail.
      - medium
-     - The varactor gates are coupled to the tank through cap_cmim and biased
-       near 0.9 V, so the oxide peak stays at or below 1.32 V with vtune at
-       either rail.
-     - The varactor bench prints the oxide voltage with vtune at 0 V and at
-       vdd.
+     - The varactor gates are coupled to the tank through 500 fF of cap_cmim
+       and biased at 0.71 vdd from an rppd divider, so the oxide peak stays
+       at 1.18 V at the fast corner with vtune at either rail. The varactor
+       gains a vdd port for the divider.
+     - The row oxide_varactor of the project's own (osc bench, vtune at 0 V
+       and at vdd included, every corner).

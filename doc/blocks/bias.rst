@@ -38,7 +38,7 @@ When pd is high the PMOS gate line is pulled to vdd, the start-up is disabled an
 Bias results
 ~~~~~~~~~~~~
 
-Run: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``fast``), schematic. The unit current is measured in a w=2u l=0.5u receiver with its drain held at 0.6 V. icp_r_v is five unit currents times a 16 kohm rppd of the filter's geometry in the same deck. The supply current includes the four unit diodes. Start-up time is measured from a 1 us supply ramp, and restart from the release of pd, both to 95% of the final unit current.
+Run: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``fast``), schematic. The unit current is measured in a w=2u l=0.5u receiver with its drain held at 0.6 V. icp_r_v is five unit currents times a 16 kohm rppd of the filter's geometry in the same deck. The supply current includes the four unit diodes. Start-up time is measured from a 1 us supply ramp to 95% of the unit current settled before pd is raised at 5 us, and restart from the release of pd to 95% of the unit current at the end of the run. Either time is printed only when its reference current is at least half a unit (25 uA).
 
 .. list-table::
    :header-rows: 1

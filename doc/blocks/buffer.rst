@@ -122,9 +122,9 @@ All figures are from the schematic (nothing is drawn), with junction areas and e
      - 32.7
      - 25
    * - ``i_buf_ma``
-     - 5.64
-     - 4.62
-     - 6.11
+     - 5.59
+     - 4.57
+     - 6.06
      - 6.0 at typical
    * - ``duty_pct``
      - 50.0
@@ -158,7 +158,7 @@ The duty cycle under mismatch comes from ``signoff sim signoff/txpll.toml buffer
      - 0.50
      - 49.13, sample 13
 
-The row is met at the slow corner with about 1.1% to spare. Over the same samples the supply current spans 5.44 to 5.77 mA at typical.
+The row is met at the slow corner with about 1.1% to spare. Over the same samples the supply current spans 5.40 to 5.72 mA at typical.
 
 Offset budget
 -------------

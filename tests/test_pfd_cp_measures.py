@@ -1,0 +1,169 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+DECK = Path(__file__).resolve().parents[1] / "benches" / "pfd_cp.sp"
+CASES = Path(__file__).resolve().parent / "cases"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURES = ["iup_ua_at_0p35", "idn_ua_at_0p35", "mismatch_pct_at_0p35", "iup_ua_at_0p6", "idn_ua_at_0p6",
+           "mismatch_pct_at_0p6", "iup_ua_at_0p85", "idn_ua_at_0p85", "mismatch_pct_at_0p85", "reset_delay_ps",
+           "reset_pulse_ps", "overlap_offset_ps", "static_offset_ps", "ua_per_ps", "ua_per_ps_ideal", "pfd_ua",
+           "pfd_uw", "cp_ua"]
+VOLTAGES = ["0p35", "0p6", "0p85"]
+LAGS_PS = np.array([-20.0, -10.0, 10.0, 20.0, 0.0])
+
+# known answers of pfd_ideal.spice and cp_ideal.spice
+PERIOD_PS = 6400.0
+OVERLAP_PS = 300.0
+RESET_DELAY_PS = 150.0
+PFD_UA = 60.0
+CP_STATIC_UA = 400.0
+
+
+def replace_line(text, pattern, replacement, count=1, name=DECK.name):
+    text, found = re.subn(rf"^{pattern}$", replacement, text, flags=re.MULTILINE)
+    if found != count:
+        pytest.fail(f"expected {count} line(s) matching {pattern!r} in {name}, found {found}")
+    return text
+
+
+def require_line(text, pattern):
+    replace_line(text, pattern, r"\g<0>")
+
+
+# up and dn are in uA at vout = 0.35, 0.6 and 0.85 V, and the leak in uA is sourced into vout
+def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
+    text = DECK.read_text()
+    text = replace_line(text, r"\.lib \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/models/corner\w+\.lib \w+", "", count=3)
+    text = replace_line(text, r"\.include \.\./circuits/pfd\.spice", ".include pfd_ideal.spice")
+    currents = " ".join(f"{name}_{level}={value}u" for name, values in (("up", up), ("dn", dn))
+                        for level, value in zip(("low", "mid", "high"), values))
+    text = replace_line(text, r"\.include \.\./circuits/cp\.spice", f".include cp_ideal.spice\n.param {currents} leak={leak}u")
+    text = replace_line(text, r"xref ib ib vss vss sg13_lv_nmos .*", "rbias ib vss 12k")
+
+    # lines the stand-ins and the expected answers rely on
+    for line in [r"xpfd vddp vss ref fb en up upb dn dnb pfd", r"xcp vddc vss ib up upb dn dnb vout cp",
+                 r"vref refs 0 pulse\(0 \{vdd\} \{tref\} 40p 40p 3\.16n 6\.4n\)",
+                 r"vfb fbs 0 pulse\(0 \{vdd\} \{tfb\} 40p 40p 3\.16n 6\.4n\)",
+                 r"vo vout 0 \{vtune\}", r"foreach vt 0\.35 0\.6 0\.85", r"foreach start 0\.98n 0\.99n 1\.01n 1\.02n 1n",
+                 r"set num_threads=1"]:
+        require_line(text, line)
+
+    detector = (CASES / "pfd_ideal.spice").read_text()
+    for pattern, replacement in pfd_lines:
+        detector = replace_line(detector, pattern, replacement, name="pfd_ideal.spice")
+    (tmp_path / "pfd_ideal.spice").write_text(detector)
+    (tmp_path / "cp_ideal.spice").write_text((CASES / "cp_ideal.spice").read_text())
+
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    (tmp_path / "pfd_cp.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "pfd_cp.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures, run.stdout
+
+
+def expected(up, dn, leak):
+    up, dn = np.asarray(up, float), np.asarray(dn, float)
+    iup = up + leak
+    idn = dn - leak
+    mismatch = 200 * (iup - idn) / (iup + idn)
+
+    # average current over whole cycles at vout = 0.6 V, against the lag of fbd behind refd
+    up_width = np.maximum(LAGS_PS, 0) + OVERLAP_PS
+    dn_width = np.maximum(-LAGS_PS, 0) + OVERLAP_PS
+    average = (up[1] * up_width - dn[1] * dn_width) / PERIOD_PS + leak
+    slope, intercept = np.polyfit(LAGS_PS, average, 1)
+
+    answer = {}
+    for index, voltage in enumerate(VOLTAGES):
+        answer[f"iup_ua_at_{voltage}"] = iup[index]
+        answer[f"idn_ua_at_{voltage}"] = idn[index]
+        answer[f"mismatch_pct_at_{voltage}"] = mismatch[index]
+    answer.update(reset_delay_ps=RESET_DELAY_PS, reset_pulse_ps=OVERLAP_PS,
+                  overlap_offset_ps=OVERLAP_PS * np.max(np.abs(mismatch)) / 100,
+                  static_offset_ps=-intercept / slope, ua_per_ps=slope, ua_per_ps_ideal=iup[1] / PERIOD_PS,
+                  pfd_ua=PFD_UA, pfd_uw=PFD_UA * 1.2, cp_ua=CP_STATIC_UA + up[1] * OVERLAP_PS / PERIOD_PS)
+    return answer
+
+
+def assert_failed(figures, stdout):
+    assert "pfd_cp measures failed" in stdout
+    assert not set(FIGURES) & set(figures)
+
+
+# known answers
+
+# The leak sinks 0.5 uA in the first case and sources it in the second, for +12.8 ps and
+# -12.8 ps of offset, and the largest mismatch is last and negative, then first and positive.
+CASES_KNOWN = [
+    pytest.param([252.5, 250.0, 242.5], [250.0, 250.0, 250.0], -0.5, 12.8, -3.452, id="worst_last_negative"),
+    pytest.param([258.0, 250.0, 248.0], [250.0, 250.0, 250.0], 0.5, -12.8, 3.543, id="worst_first_positive"),
+]
+
+
+@pytest.mark.parametrize("up, dn, leak, offset_ps, worst_pct", CASES_KNOWN)
+def test_known_answer(tmp_path, up, dn, leak, offset_ps, worst_pct):
+    figures, _ = run_deck(tmp_path, up, dn, leak)
+    answer = expected(up, dn, leak)
+    assert answer["static_offset_ps"] == pytest.approx(offset_ps, abs=0.01)
+    mismatches = [answer[f"mismatch_pct_at_{voltage}"] for voltage in VOLTAGES]
+    assert max(mismatches, key=abs) == pytest.approx(worst_pct, abs=0.001)
+    assert set(FIGURES) <= set(figures)
+
+    for name in FIGURES:
+        assert figures[name] == pytest.approx(answer[name], rel=1e-4, abs=1e-6), name
+    assert figures["static_offset_ps"] == pytest.approx(offset_ps, abs=0.01)
+    assert figures["overlap_offset_ps"] == pytest.approx(OVERLAP_PS * abs(worst_pct) / 100, abs=0.01)
+
+
+def test_unequal_pumps_at_the_sweep_point(tmp_path):
+    # up 2 % strong at 0.6 V, so the overlap alone moves the zero-current skew early
+    up, dn = [250.0, 255.0, 250.0], [250.0, 250.0, 250.0]
+    figures, _ = run_deck(tmp_path, up, dn)
+    answer = expected(up, dn, 0.0)
+    assert answer["static_offset_ps"] == pytest.approx(-6.06, abs=0.01)
+    assert figures["static_offset_ps"] == pytest.approx(answer["static_offset_ps"], abs=0.01)
+    assert figures["ua_per_ps"] == pytest.approx(answer["ua_per_ps"], rel=1e-4)
+    assert figures["mismatch_pct_at_0p6"] == pytest.approx(1.980, abs=0.001)
+
+
+# inputs that must print no figure
+
+def test_upb_stuck_high_fails(tmp_path):
+    upb = (r"eupb upb vss vdd up 1", "vupb upb vss {vdd}")
+    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[upb]))
+
+
+def test_missing_feedback_clock_fails(tmp_path):
+    fbd = (r"efbd fbd vss fb vss 1", "vfbd fbd vss 0")
+    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[fbd]))
+
+
+def test_missing_reset_fails(tmp_path):
+    rst = (r"vrst rst vss pulse\(.*\)", "vrst rst vss 0")
+    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[rst]))
+
+
+def test_detector_that_stops_fails(tmp_path):
+    # upb pulses for the first four reference cycles only, short of the fifth that the overlap is read on
+    upb = (r"eupb upb vss vdd up 1", "vupb upb vss pulse({vdd} 0 {tref + 10p} 20p 20p 280p 6.4n 4)")
+    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[upb]))
+
+
+def test_skew_that_never_moves_fails(tmp_path):
+    # fbd copies ref, so every lag of the sweep reads zero and the fit has no slope
+    fbd = (r"efbd fbd vss fb vss 1", "efbd fbd vss ref vss 1")
+    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[fbd]))
+
+
+@pytest.mark.parametrize("up, dn", [([0] * 3, [0] * 3), ([0] * 3, [250] * 3), ([-250] * 3, [-250] * 3)],
+                         ids=["dead", "up_dead", "reversed"])
+def test_dead_pump_fails(tmp_path, up, dn):
+    assert_failed(*run_deck(tmp_path, up, dn))

@@ -1,0 +1,18 @@
+# Datasheet plots
+
+The plots in this folder are generated files. Each PNG is drawn by the Python script beside it from the output of one simulation of the schematic (nothing is extracted yet) at the typical corner (tt, 1.2 V, 25 C), and is committed together with that script. A plot must be redrawn with its script, never edited by hand. The scripts run in the project venv (`build/venv/bin/python3`, with matplotlib from requirements.txt) and are started from the repository root.
+
+| Plot | Generator | Command | Data source | Netlist and corner |
+| --- | --- | --- | --- | --- |
+| lock_tt.png | plot_lock.py | `signoff sim signoff/txpll.toml lock_tt --corner typ`, then `build/venv/bin/python3 doc/plots/plot_lock.py build/signoff/txpll.sim.lock_tt/spec/lock_tt/typ/loop.txt` | wrdata file of the closed-loop run (loop.txt) | schematic, typical |
+| tuning_typ.png | plot_tuning.py | `signoff sim signoff/txpll.toml tuning_curves --corner typ`, then `build/venv/bin/python3 doc/plots/plot_tuning.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves/typ/run.log` | ngspice output of the tuning deck | schematic, typical |
+
+## Lock transient
+
+The upper trace is the phase error at the detector flip-flop inputs (refd and fbd), feedback edge minus reference edge, taken once per reference cycle with the edge finder of benches/edges.py. A positive error means that the feedback lags. The lower trace is vtune, with its mean over each reference cycle drawn over the raw waveform because the pump ripple would otherwise hide the settling. The script fails when the wrdata file is missing, garbled or holds other vectors than the lock_tt loop run writes.
+
+## Tuning curves
+
+The tuning deck sweeps vtune from 0.2 to 1.0 V in 0.1 V steps, plus the window edges 0.35 and 0.85 V, at band codes 0, 7, 13, 14, 21 and 31. It loads the tank with one cml_div2 and one cml_buffer biased from the unit reference, with their outputs loaded as in the loop (10 fF on the divider outputs, 90 fF on the buffer outputs). The frequency at each point is taken from 50 zero crossings of the tank voltage after 8 ns of a 20 ns transient. The plot shades the vtune window (0.35 to 0.85 V) and the 4.90 to 5.10 GHz band. The script fails when any of the 66 points is missing or the log reports an error, and prints the frequencies at 0.35, 0.6 and 0.85 V of every code with the 5 GHz crossing where there is one.
+
+The deck is registered as the bench tuning_curves, which no row uses yet, so it runs only by `signoff sim` (about 6 minutes of one core). The plot in this folder was drawn from that run.
