@@ -209,13 +209,26 @@ Equal time stamps in the loop data
    rejected the file. The lock_tt decks set numdgt to 16.
 
 Tuning with the real tank loads
-   With the divider and buffer input stages on the tank in place of the
-   25 fF estimate (benches/tuning_curves.sp, typical), code 14 sits about
-   21 MHz lower than the oscillator bench reports and never reaches 5 GHz
-   (4.9924 GHz at vtune 0.85 V). Code 13 crosses 5 GHz at 0.534 V, where the
-   gain is about 163 MHz/V against the planned 90 to 135 MHz/V. The curve is
-   steep between 0.4 and 0.5 V (209 MHz/V) and nearly flat above 0.7 V
-   (below 35 MHz/V), because the varactor's steep region sits where its gate
-   bias of 0.71 vdd less vtune crosses the threshold. This is not fixed yet.
-   Staggered gate biases on two halves of the varactor would spread the
-   steep region over the window. The open items list it.
+   With the divider and buffer input stages on the tank in place of a 25 fF
+   estimate (benches/tuning_curves.sp, typical), code 14 sat about 21 MHz
+   lower than the first oscillator bench reported and never reached 5 GHz
+   (4.9924 GHz at vtune 0.85 V). The oscillator bench now loads the tank with
+   the real input stages too, and its preset code is 13, the same as the
+   whole loop's. Code 13 crosses 5 GHz at 0.534 V, where the gain is about
+   163 MHz/V against the planned 90 to 135 MHz/V. The curve is steep between
+   0.4 and 0.5 V (209 MHz/V) and nearly flat above 0.7 V (below 35 MHz/V),
+   because the varactor's steep region sits where its gate bias of 0.71 vdd
+   less vtune crosses the threshold. This is not fixed yet. Staggered gate
+   biases on two halves of the varactor would spread the steep region over
+   the window. The open items list it.
+
+Oscillator current read with its loads
+   With the real input stages on the tank, the oscillator bench's supply
+   current counted the divider and buffer too (10.07 mA at typical). The
+   oscillator is fed through a 0 V meter, so i_core_ma is its own current.
+
+Leading zeros lost in a control list
+   ngspice dropped the leading zeros from the items of a set list, so a list
+   ( 035 085 ) gave v35, and continue inside a nested foreach skipped too
+   much. The oscillator bench uses a plain foreach over the tags with a test
+   for the table points.

@@ -49,7 +49,9 @@ it. A case found by a second reading of the plan is numbered from 11 on.
      - medium
      - The bias is a bandgap-derived voltage across rppd of the filter
        resistor's sheet. C2 is 0.6 pF in all, counting the vtune node.
-     - The bias bench prints icp_r_v (see the block results).
+     - The row icp_r of the project's own (bias bench, every corner) holds
+       5 x I_unit times an rppd of the filter's geometry to 4.0 V within 7%.
+       The model's bandwidth rows are not built yet.
    * - 4
      - The varactor gate sat on the tank at vdd plus half the swing with its
        channel at vtune, so 1.0 V amplitude put 1.35 to 1.41 V across the
@@ -57,7 +59,8 @@ it. A case found by a second reading of the plan is numbered from 11 on.
      - medium
      - Amplitude at most 0.8 V peak differential at the fast corner. The
        1.32 V limit applies to every gate oxide.
-     - The oscillator bench prints oxide_pair_v and oxide_var_v.
+     - The rows oxide_pair, oxide_varactor and oxide_bank of the project's
+       own (oscillator bench, every corner).
    * - 5
      - Nothing disabled the pump during START and SEARCH, so the detector
        pushed about 125 uA into the preset path and moved the search
@@ -76,7 +79,10 @@ it. A case found by a second reading of the plan is numbered from 11 on.
      - Lcm is 0.15 nH, so L_CM = 0.233 nH, C_cm = 543 fF at 5 GHz and
        457 fF at the top band, with a step ratio of 1.37. Every capacitance
        from a drain to ground is in the budget.
-     - The tank bench prints the alignment at codes 0, 15 and 31.
+     - The oscillator bench, with the real divider and buffer input stages
+       on the tank, prints the alignment at codes 0, 15 and 31 at both window
+       edges. Six alignment rows of the project's own hold it within 5% at
+       every corner. The tuning bench on the drawn banks is not built yet.
    * - 7
      - A varactor from each drain to vtune loads only the common mode at
        10 GHz, and alignment reached -5.8% and +6.2% at the capacitor
@@ -91,8 +97,10 @@ it. A case found by a second reading of the plan is numbered from 11 on.
      - medium
      - Matched buffers on ref and fb inside pfd. The residual phase is
        measured at the flip-flop inputs.
-     - The detector and pump bench prints static_offset_ps and
-       reset_pulse_ps. lock_tt measures at the flip-flop inputs.
+     - The row pump_overlap_offset of the project's own (detector and pump
+       bench, every corner), open at the slow corner with 3.6 ps. The bench
+       also prints static_offset_ps. lock_tt measures at the flip-flop
+       inputs.
    * - 9
      - The CPU budgets disagreed with one another and with the rate of the
        simulator.
@@ -129,7 +137,7 @@ it. A case found by a second reading of the plan is numbered from 11 on.
        common-mode current from coil_cm's vdd end to the banks' vss locally.
        Oscillator benches and lock_tt feed vdd through a stated supply
        connection of 0.5 nH and 0.2 ohm.
-     - The alignment rows of the project's own (osc bench, codes 0, 14 and
+     - The alignment rows of the project's own (osc bench, codes 0, 15 and
        31 at both window edges, every corner) and lock_tt, both fed through
        0.5 nH.
    * - 13

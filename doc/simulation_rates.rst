@@ -85,3 +85,40 @@ Budget of lock_tt
 The bench makes up to six open-loop search runs of 30 ns and one closed-loop run of 1.2 us. From the whole-loop slice the loop run was projected at 1,200 ns / 45 ns per minute = 27 minutes. It measured 23 minutes (1,375 s). The transient alone runs at 52 ns per CPU minute in both decks, and the operating point and netlist parsing (about 0.9 s) weigh more in a 10 ns slice. The search runs took 32 to 38 s each, five of them in the run above, so the whole bench takes about 26 minutes of CPU time at typical. Its budget of ``minutes = 45`` leaves about 1.7 times that. Note that the same slice repeated while other simulations loaded the machine took up to 17 s, so a margin of this size is needed.
 
 The loop figures come from the schematic in ``signoff sim signoff/txpll.toml lock_tt --corner typ``.
+
+Bench budgets
+-------------
+
+Each bench's ``minutes`` in the sign-off configuration is about two to three
+times its measured run at the slowest corner, rounded up. The run times below
+come from one whole ``signoff run signoff/txpll.toml`` on the schematic, with
+the benches sharing the eight cores of the build machine, and from the block
+runs of ``signoff sim`` where no row uses the bench yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Measured run (one corner or sample)
+     - minutes
+   * - lock_tt
+     - 27.4 min at typical (five search runs of 41 to 46 s, loop run 1,436 s)
+     - 45
+   * - pfd_cp
+     - 3.2 min
+     - 8
+   * - osc
+     - 1.0 min (25 fF tank load estimate), more with the real input stages
+     - 6
+   * - divider
+     - 1.5 min
+     - 5
+   * - tuning_curves
+     - 5.6 min
+     - 15
+   * - bias, buffer, loop_filter, vtune_monitor, tank, varactor
+     - under 10 s each
+     - 2
+
+The whole sign-off run took 27.5 minutes for its spec check, set by lock_tt,
+since the other benches run beside it.

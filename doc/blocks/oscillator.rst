@@ -67,13 +67,13 @@ common-mode tank.
 Core
 ----
 
-The pair (2 x 40 um / 0.13 um) has a negative conductance 1.9 times the tank
-loss at typical and 1.3 times at slow, from a small-signal run at the
-quiescent point. The tail is 68 unit devices of 2 um / 0.5 um mirrored from
-ib, 3.4 mA. The tail gate is fed through 5 kohm of rppd and decoupled by
-2 pF, and pd high pulls it to vss. The tail current was set from the
-amplitude, which must stay within 0.5 to 0.8 V peak differential at the lock
-code of every corner.
+The pair (2 x 40 um / 0.13 um) has a negative conductance 1.87 times the tank
+loss at typical and 1.32 times at slow, from a small-signal run at the
+quiescent point with the divider and buffer input stages on the tank. The tail
+is 68 unit devices of 2 um / 0.5 um mirrored from ib, 3.4 mA. The tail gate is
+fed through 5 kohm of rppd and decoupled by 2 pF, and pd high pulls it to vss.
+The tail current was set from the amplitude, which must stay within 0.5 to
+0.8 V peak differential at the lock code of every corner.
 
 Banks
 -----
@@ -110,7 +110,7 @@ differential switch adds about 2 fF of common-mode capacitance for each unit,
 so the common-mode bank is smaller than its 6.4 fF share would suggest.
 
 No gate in the banks sees more than vdd plus the switch-node ripple. The
-largest was 1.29 V at fast (oxide_bank_v).
+largest is 1.29 V at fast (oxide_bank_v).
 
 Varactor
 --------
@@ -125,8 +125,8 @@ The gates are coupled to the tank through 500 fF cap_cmim and biased at
 10 kohm to each gate. A gate tied to the tank would sit at vdd plus half the
 swing, and with vtune at 0 V the oxide would see about 1.66 V at fast (an
 estimate).
-With the coupling, the largest oxide voltage stays at or below 1.2 V with
-vtune at either rail. The coupling capacitor is 2.4 times the varactor at
+With the coupling, the largest oxide voltage is 1.19 V at fast, vtune at
+either rail included. The coupling capacitor is 2.4 times the varactor at
 full inversion. A larger capacitor passes more of the swing to the gate. An
 earlier sizing with 1 pF and a bias of 0.72 vdd gave 1.39 V at fast at code 0
 with vtune at 0 V.
@@ -134,9 +134,10 @@ with vtune at 0 V.
 Operation
 ---------
 
-The preset code is 14. At typical it puts 5.000 GHz at vtune = 0.60 V
-(5.0005 GHz). The band search and the loop then keep vtune within the window
-of 0.35 to 0.85 V.
+The preset code is 13, the same as the preset of the whole loop. At typical
+it gives 5.011 GHz at vtune = 0.60 V, and by the gain at that code
+(131 MHz/V) the carrier reaches 5.000 GHz near vtune = 0.52 V. The band
+search and the loop then keep vtune within the window of 0.35 to 0.85 V.
 
 A transient starts at full amplitude within 1 ns from
 ``.ic v(xvco.outp)={vdd+0.025} v(xvco.outn)={vdd-0.025}`` (names as seen from
@@ -148,12 +149,16 @@ it (0.4 V gave a first peak of 1.24 V).
 Benches
 -------
 
-Every oscillator bench feeds vdd through 0.5 nH and 0.2 ohm, and ib comes
-from a diode-connected unit device fed 50 uA. The tank is loaded with 25 fF a
-side for the divider and buffer inputs. Frequencies are read from 50 zero
-crossings of outp - outn between 8 and 18 ns, with trap integration at a 4 ps
-step. They are therefore about 0.13% low, and frequencies are only compared
-at the same step.
+Every oscillator bench feeds vdd through 0.5 nH and 0.2 ohm, and ib comes from
+a diode-connected unit device fed 50 uA. The tank is loaded by the real input
+stages: one cml_div2 with 8 fF of wire a side to the tank and 10 fF on each
+output, and one cml_buffer with 90 fF on each output for the serializer clock
+pins. Both take ib from the same unit reference and share vdd with the
+oscillator. In osc.sp the oscillator is fed through a 0 V source of its own
+(vmeter), so that its current is read without the input stages. Frequencies
+are read from 50 zero crossings of outp - outn between 8 and 18 ns, with trap
+integration at a 4 ps step. They are therefore about 0.13% low, and
+frequencies are only compared at the same step.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -161,9 +166,13 @@ at the same step.
    * - Bench
      - Contents
    * - osc
-     - assembly: frequency at codes 0, 14 and 31 at vtune 0.35 and 0.85 V,
-       the lock code of the corner and its gain, amplitude, supply current,
-       common-mode alignment, start-up margin and oxide voltages
+     - assembly: frequency at codes 0, 15 and 31 at vtune 0.35 and 0.85 V,
+       frequency, gain, amplitude and supply current at the preset code 13,
+       the lock code of the corner and its gain, common-mode alignment,
+       start-up margin and oxide voltages
+   * - tuning_curves
+     - assembly on the same loads: frequency at codes 0, 7, 13, 14, 21 and
+       31 for vtune from 0.2 to 1.0 V
    * - tank
      - banks alone: capacitance per code (differential at 5 GHz, common mode
        at 10 GHz), LSB values, step ratio and Q
@@ -174,10 +183,11 @@ at the same step.
 The common-mode resonance f_cm is the frequency at which the common-mode
 impedance of the tank is real, from an ac run with the core biased on at its
 quiescent point. The alignment is f_cm / (2 f_dm) - 1 with f_dm from the
-transient at the same code. With the core off (pd high), f_cm reads 2.0 to 2.9%
-higher at typical (codes 31 and 0, from a hand run), because the pair's capacitance falls with
-its tail off. The alignment was therefore centred slightly below zero, so
-that it stays within 5% on either reading.
+transient at the same code, at codes 0, 15 and 31. With the core off (pd
+high), f_cm reads 2.0 to 2.9% higher at typical (codes 31 and 0, from a hand
+run), because the pair's capacitance falls with its tail off. The alignment
+was therefore centred slightly below zero, so that it stays within 5% on
+either reading.
 
 The start-up margin is the pair's small-signal negative conductance divided
 by the tank loss at the preset code, from ac runs at the quiescent point
@@ -206,7 +216,8 @@ Results
 -------
 
 All figures come from the schematic (nothing is extracted yet), from
-``signoff sim signoff/txpll.toml osc --corner typ`` (and ``slow``, ``fast``),
+``signoff sim -j 1 signoff/txpll.toml osc --corner typ`` (and ``slow``,
+``fast``) with the real divider and buffer input stages on the tank,
 ``signoff sim signoff/txpll.toml tank --corner typ`` and
 ``signoff sim signoff/txpll.toml varactor --corner typ`` (and ``fast``).
 
@@ -219,95 +230,97 @@ All figures come from the schematic (nothing is extracted yet), from
      - fast
      - Target
    * - f at code 0, vtune 0.35 / 0.85 V (GHz)
-     - 5.445 / 5.520
-     - 5.246 / 5.308
-     - 5.642 / 5.738
+     - 5.418 / 5.494
+     - 5.224 / 5.286
+     - 5.610 / 5.705
      -
-   * - f at code 14, vtune 0.35 / 0.85 V (GHz)
-     - 4.953 / 5.014
-     - 4.751 / 4.800
-     - 5.160 / 5.239
+   * - f at code 15, vtune 0.35 / 0.85 V (GHz)
+     - 4.902 / 4.962
+     - 4.704 / 4.753
+     - 5.106 / 5.183
      -
    * - f at code 31, vtune 0.35 / 0.85 V (GHz)
-     - 4.496 / 4.546
-     - 4.296 / 4.337
-     - 4.707 / 4.772
+     - 4.479 / 4.528
+     - 4.283 / 4.323
+     - 4.686 / 4.751
      -
-   * - f at code 14, vtune 0.6 V (GHz)
-     - 5.0005
-     - 4.795
-     - 5.211
+   * - f at code 13, vtune 0.6 V (GHz)
+     - 5.011
+     - 4.809
+     - 5.217
      -
-   * - gain at code 14, vtune 0.6 V (MHz/V)
-     - 130.6
-     - 77.8
-     - 174.6
+   * - gain at code 13, vtune 0.6 V (MHz/V)
+     - 131.1
+     - 77.3
+     - 177.1
      -
    * - lock code of the corner
-     - 14
-     - 8
-     - 21
+     - 13
+     - 7
+     - 20
      -
    * - f at the lock code, vtune 0.6 V (GHz)
-     - 5.0005
-     - 4.991
-     - 5.007
+     - 5.011
+     - 5.011
+     - 5.011
      -
    * - gain at the lock code (MHz/V)
-     - 130.7
-     - 97.6
-     - 163.7
+     - 131.1
+     - 97.7
+     - 165.8
      - 90 to 135
    * - amplitude at the lock code (V peak differential)
-     - 0.667
-     - 0.552
-     - 0.742
+     - 0.660
+     - 0.549
+     - 0.731
      - 0.5 to 0.8
-   * - amplitude at code 14 (V)
-     - 0.667
-     - 0.472
-     - 0.800
+   * - amplitude at code 13 (V)
+     - 0.660
+     - 0.468
+     - 0.790
      -
-   * - amplitude over codes 0, 14, 31 (V)
-     - 0.485 to 0.833
-     - 0.115 to 0.675
-     - 0.625 to 0.938
+   * - amplitude over codes 0, 13, 15, 31 (V)
+     - 0.472 to 0.816
+     - 0.077 to 0.658
+     - 0.609 to 0.921
      -
-   * - supply current (mA)
-     - 3.42
-     - 3.25
-     - 3.58
+   * - oscillator supply current (mA)
+     - 3.43
+     - 3.26
+     - 3.59
      - 4.0 at typical
-   * - alignment over codes 0, 14, 31 and the window (%)
-     - -1.17 to +0.91
-     - +0.10 to +1.42
-     - -2.63 to +0.19
+   * - alignment over codes 0, 15, 31 and the window (%)
+     - -1.33 to +0.55
+     - -0.26 to +0.94
+     - -2.75 to -0.11
      - within 5
-   * - start-up margin at code 14
-     - 1.90
-     - 1.33
-     - 2.41
+   * - start-up margin at code 13
+     - 1.87
+     - 1.32
+     - 2.37
      - above 1
    * - oxide, pair (V)
      - 0.97
-     - 0.94
-     - 1.03
+     - 0.93
+     - 1.02
      - 1.32
    * - oxide, varactor, vtune 0.35 to 0.85 V and at 0 V and vdd (V)
-     - 1.13
-     - 1.04
-     - 1.20
+     - 1.12
+     - 1.03
+     - 1.19
      - 1.32
    * - oxide, outer bank switches (V)
-     - 1.22
+     - 1.23
      - 1.15
      - 1.29
      - 1.32
 
-The supply current includes the 8 uA of the varactor's gate-bias divider.
-The band step near 5 GHz is 30 to 31 MHz at typical (codes 13, 14 and 15
-at vtune 0.6 V give 5.032, 5.0005 and 4.970 GHz, from a hand run of the same
-assembly), and the window at code 14 covers 61 MHz, two band steps.
+The supply current is the oscillator's alone and includes the 8 uA of the
+varactor's gate-bias divider. The pair, varactor and bank oxide figures are
+the largest over codes 0, 13, 15 and 31 in the window. The band step near
+5 GHz is 31 MHz at typical (codes 13 and 14 at vtune 0.6 V give 5.011 and
+4.979 GHz in ``signoff sim signoff/txpll.toml tuning_curves --corner typ``,
+on the same loads), and the window at code 15 covers 60 MHz, two band steps.
 
 .. list-table:: Banks alone (tank, typ)
    :header-rows: 1
@@ -327,17 +340,19 @@ assembly), and the window at code 14 covers 61 MHz, two band steps.
    * - Q at 10 GHz, common mode, code 0 / 31
      - 590 / 39
 
-The mean step ratio is 1.21, not the 1.37 of the ideal tank. The ratio was
-set by the alignment of the whole assembly at codes 0, 14 and 31, which
-includes the pair, the varactor, the coil shunts and the decoupling. The
-single steps spread because the pull-downs do not scale with the weight, and
-the largest step is the LSB.
+The mean step ratio is 1.21, not the 1.37 of the ideal tank. The ratio was set
+by the alignment of the whole assembly at codes 0, 14 and 31 (then on a 25 fF
+estimate of the input stages), which includes the pair, the varactor, the coil
+shunts and the decoupling. The single steps spread because the pull-downs do
+not scale with the weight, and the largest step is the LSB.
 
-At typical, f_cm at code 0 is 10.99 GHz. With the nominal L_CM this is a
-total of 450 fF from each drain to ground at the top band, within the
-457 fF budget. The banks account for 355 fF of it (103 fF fixed), and the pair,
-the coil shunt, the 10 fF of wiring, the 25 fF of divider and buffer input and
-the varactor for the rest.
+At typical, f_cm at code 0 is 10.90 GHz (osc, typ, from the alignment at
+code 0). With the nominal L_CM this is a total of 458 fF from each drain to
+ground at the top band, 1 fF above the 457 fF budget. The banks account for
+355 fF of it (103 fF fixed), and the pair, the coil shunt, the 10 fF of
+wiring, the divider and buffer input stages with their own wiring, and the
+varactor for the rest. Against the earlier 25 fF estimate, the input stages
+add about 8 fF a side.
 
 .. list-table:: Varactor alone (varactor)
    :header-rows: 1
@@ -362,16 +377,20 @@ figure to use.
 Open items
 ----------
 
-The gain at the lock code is 164 MHz/V at fast, above the 135 MHz/V limit.
+The gain at the lock code is 166 MHz/V at fast, above the 135 MHz/V limit.
 Typical and slow are within it. The varactor's transition follows its
 threshold and the gate bias follows vdd, so at fast the steep part of the
 curve moves up to vtune = 0.6 V (the small-signal slope at 0.6 V is 50 fF/V
 at fast against 13 fF/V at typical). A gate bias that tracks the varactor
 threshold, or two varactor halves at staggered biases, would flatten it.
 
-At slow the amplitude at code 31 (0.11 V after 20 ns) shows that the lowest
-bands barely start there. The lock code at slow is 8, where the amplitude is
-0.55 V.
+At slow the smallest amplitude over the table codes is 0.077 V after 20 ns,
+so the lowest bands barely start there. The lock code at slow is 7, where
+the amplitude is 0.55 V.
+
+The common-mode capacitance at the top band exceeds its budget by 1 fF a
+side at typical because of the input stages. The alignment stays within
+-2.8 to +0.9% at every corner, so the banks were not changed.
 
 Phase noise has not been estimated. The gate-bias divider and the 10 kohm gate
 resistors add noise on the varactor gates in common, which modulates the

@@ -1,0 +1,118 @@
+Whole-loop lock at typical
+==========================
+
+The bench lock_tt runs the whole loop on transistors at the typical corner
+(tt, 1.2 V, 25 C). Every analog block of circuits/txpll.spice is the
+schematic of its cell, with estimated wire loads. Nothing is behavioural and no
+control logic acts during the run, so en is tied high, preset and pd are tied
+low and the band code is tied to the preset code.
+
+Testbench
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Supply
+     - {vdd} through 0.5 nH and 0.2 ohm of package and grid
+   * - Reference
+     - 156.25 MHz pulse with 50 ps edges, through 50 ohm into a kit buffer
+       (sg13g2_buf_2) that drives ref
+   * - Output load
+     - 90 fF of cparasitic on each of outp and outn (serializer clock pins
+       and 150 um of top metal)
+   * - Other loads
+     - 5 fF on clk_ref2, clk_fb2, vt_low and vt_high
+   * - Preset code
+     - 13
+   * - Integration
+     - trap, maximum step 4 ps (50 steps a 5 GHz cycle), one thread
+
+Procedure
+---------
+
+The oscillator's frequency is first found with the loop open. The deck is run
+with en tied low, which holds the detector in reset, and with both filter nodes
+(xfilter.c1 and vtune), the tank and the divider stages set by .ic. The
+frequency is read from the zero crossings of the differential tank between
+15 and 30 ns. Secant steps on vtune continue until the frequency is within
+0.5 MHz of 5.000 GHz, at most six runs. The same netlist, corner and time step
+serve the loop run, because trap integration at 50 steps a cycle reads the
+oscillator about 0.13% slow.
+
+The last open-loop run gives the time of the first feedback edge at the
+detector's flip-flop input (fbd) and the delay of the reference path. The
+reference source is then delayed so that its first edge at refd arrives 100 ps
+before the first feedback edge. The loop run starts from the same .ic with
+the detector's idle state added and en high, and runs 1.2 us.
+
+Figures
+-------
+
+Edges are the rising crossings of vdd/2 at the detector's flip-flop inputs
+refd and fbd, found by linear interpolation (benches/edges.py, with its tests
+in tests/test_edges.py). Phase errors are fb minus ref, positive when fb lags.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - residual_phase_ps
+     - largest magnitude of the phase error over the last 16 reference cycles
+   * - freq_error_ppm
+     - magnitude of f_fb / f_ref - 1 over the last 16 reference cycles
+   * - start_freq_error_mhz
+     - oscillator frequency at the found vtune less 5000 MHz
+   * - start_phase_error_ps
+     - phase error of the first edge pair of the loop run
+   * - power_mw
+     - supply power over the last 16 cycles, including the testbench's
+       reference buffer
+
+Results
+-------
+
+From ``signoff run signoff/txpll.toml`` (bench lock_tt), schematic, typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - residual_phase_ps
+     - 3.89 (fb leading)
+     - at most 10
+   * - freq_error_ppm
+     - 5.02 (fb slow)
+     - at most 100
+   * - start_freq_error_mhz
+     - 0.090
+     - within 0.5
+   * - start_phase_error_ps
+     - 98.2 (reference leading)
+     -
+   * - vtune at the start and at the end (V)
+     - 0.509 and 0.504
+     -
+   * - power_mw
+     - 13.4
+     -
+   * - Open-loop runs of the search
+     - 5
+     -
+   * - CPU of the loop run
+     - 1,436 s for 303,968 time points
+     -
+
+The phase error falls within 10 ps after 106 ns, overshoots to -9.5 ps near
+320 ns and is still shrinking slowly at 1.2 us (-3.45 ps in the last cycle),
+which is the slow tail of the filter zero at 0.33 MHz. The lock transient is
+plotted in doc/plots/lock_tt.png.
+
+The loop settles at vtune 0.50 V on code 13, where the oscillator gain is
+about 160 MHz/V rather than the planned 90 to 135 MHz/V (open item
+oscillator_gain).
