@@ -1,9 +1,9 @@
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_copy import parse_unique_figures, require_line, run_ngspice, substitute
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bias.sp"
@@ -21,20 +21,14 @@ START_US = BASE["vstart"] / VDD + SETTLE_US
 RESTART_US = 8.025 + SETTLE_US - 8.05
 
 
-def swap(text, pattern, replacement, count):
-    text, found = re.subn(pattern, replacement, text, flags=re.M)
-    assert found == count, f"expected {count} lines matching {pattern!r} in {DECK.name}, found {found}"
-    return text
-
-
 def stub_deck(params, open_filter=False):
     text = DECK.read_text()
-    text = swap(text, r"^\.lib .*\n", "", 4)
-    text = swap(text, r"^\.include \.\./circuits/bias\.spice\n", "", 1)
-    text = swap(text, r"^x(r[cvmb]) (r[cvmb]) (ib_\w+) 0 0 sg13_lv_nmos .*$", r"g\1 \2 0 \3 0 {gm}", 4)
-    text = swap(text, r"^xrf rf 0 0 rppd .*$", "" if open_filter else "rrf rf 0 {rfilter}", 1)
-    text = swap(text, r"^xcl vref_mid 0 cap_cmim .*$", "ccl vref_mid 0 2p", 1)
-    swap(text, r"^xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid bias$", "", 1)
+    text = substitute(text, r"^\.lib .*\n", "", 4, DECK.name)
+    text = substitute(text, r"^\.include \.\./circuits/bias\.spice\n", "", 1, DECK.name)
+    text = substitute(text, r"^x(r[cvmb]) (r[cvmb]) (ib_\w+) 0 0 sg13_lv_nmos .*$", r"g\1 \2 0 \3 0 {gm}", 4, DECK.name)
+    text = substitute(text, r"^xrf rf 0 0 rppd .*$", "" if open_filter else "rrf rf 0 {rfilter}", 1, DECK.name)
+    text = substitute(text, r"^xcl vref_mid 0 cap_cmim .*$", "ccl vref_mid 0 2p", 1, DECK.name)
+    require_line(text, r"xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid bias", DECK.name)
     title, rest = text.split("\n", 1)
     values = " ".join(f"{name}={value!r}" for name, value in params.items())
     return f"{title}\n{STUB.read_text()}\n.param {values}\n{rest}"
@@ -43,13 +37,9 @@ def stub_deck(params, open_filter=False):
 def run(tmp_path, params, open_filter=False):
     deck = tmp_path / "bias.sp"
     deck.write_text(stub_deck(params, open_filter))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    result = run_ngspice(deck, timeout=60)
     log = result.stdout + result.stderr
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, flags=re.M):
-        assert name not in figures, f"{name} printed twice"
-        figures[name] = float(value)
-    return figures, log
+    return parse_unique_figures(log), log
 
 
 # operating point

@@ -1,24 +1,12 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from deck_copy import parse_figures, replace_line, require_line, run_ngspice, write_spiceinit
+
 DECK = Path(__file__).resolve().parents[1] / "benches" / "buffer.sp"
 FIGURES = ["swing_vpp_diff", "rise_ps", "fall_ps", "i_buf_ma", "duty_pct"]
 PERIOD = 200e-12
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def replace_line(text, pattern, replacement, count=1):
-    text, found = re.subn(rf"^{pattern}$", replacement, text, flags=re.MULTILINE)
-    if found != count:
-        pytest.fail(f"expected {count} line(s) matching {pattern!r} in {DECK.name}, found {found}")
-    return text
-
-
-def require_line(text, pattern):
-    replace_line(text, pattern, r"\g<0>")
 
 
 def output_pair(duty=0.6, rise=20e-12, fall=40e-12, low=0.6, high=1.2, period=PERIOD, delay=37e-12):
@@ -31,23 +19,20 @@ def output_pair(duty=0.6, rise=20e-12, fall=40e-12, low=0.6, high=1.2, period=PE
 
 def run_deck(tmp_path, outputs, extra=()):
     text = DECK.read_text()
-    text = replace_line(text, r"\.lib \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/models/corner\w+\.lib \w+", "", count=3)
-    text = replace_line(text, r"\.include \.\./circuits/cml_buffer\.spice", "")
-    text = replace_line(text, r"xref ib ib 0 0 sg13_lv_nmos .*", "rref ib 0 12k")
-    text = replace_line(text, r"xcloadp outp 0 cparasitic .*", "")
-    text = replace_line(text, r"xcloadn outn 0 cparasitic .*", "")
-    text = replace_line(text, r"xdut vdd 0 inp inn outp outn ib cml_buffer", "\n".join([*outputs, *extra]))
-    require_line(text, r"set num_threads=1")
+    text = replace_line(text, r"\.lib \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/models/corner\w+\.lib \w+", "", DECK.name,
+                        count=3)
+    text = replace_line(text, r"\.include \.\./circuits/cml_buffer\.spice", "", DECK.name)
+    text = replace_line(text, r"xref ib ib 0 0 sg13_lv_nmos .*", "rref ib 0 12k", DECK.name)
+    text = replace_line(text, r"xcloadp outp 0 cparasitic .*", "", DECK.name)
+    text = replace_line(text, r"xcloadn outn 0 cparasitic .*", "", DECK.name)
+    text = replace_line(text, r"xdut vdd 0 inp inn outp outn ib cml_buffer", "\n".join([*outputs, *extra]), DECK.name)
+    require_line(text, r"set num_threads=1", DECK.name)
 
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    (tmp_path / "buffer.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "buffer.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures, run.stdout
+    write_spiceinit(tmp_path)
+    deck = tmp_path / "buffer.sp"
+    deck.write_text(text)
+    run = run_ngspice(deck, timeout=120)
+    return parse_figures(run.stdout), run.stdout
 
 
 def assert_failed(figures, stdout):

@@ -1,9 +1,10 @@
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from deck_copy import parse_unique_figures, require_line, run_ngspice, substitute
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "osc.sp"
@@ -95,23 +96,17 @@ OXIDE_GROUPS = {
 }
 
 
-def swap(text, pattern, replacement, count):
-    text, found = re.subn(pattern, replacement, text, flags=re.M)
-    assert found == count, f"expected {count} lines matching {pattern!r} in {DECK.name}, found {found}"
-    return text
-
-
 def stub_deck(params, stub_text):
     text = DECK.read_text()
-    text = swap(text, r"^\.lib .*\n", "", 3)
-    text = swap(text, r"^\.include \.\./circuits/.*\n", "", 9)
-    text = swap(text, r"^xref ib ib 0 0 sg13_lv_nmos .*\n", "", 1)
-    text = swap(text, r"^xdiv vdd 0 outp outn d2p d2n ib cml_div2\n", "", 1)
-    text = swap(text, r"^xbuf vdd 0 outp outn clkp clkn ib cml_buffer\n", "", 1)
-    text = swap(text, r"^x\w+ \w+ 0 cparasitic c=\d+f .*\n", "", 6)
+    text = substitute(text, r"^\.lib .*\n", "", 3, DECK.name)
+    text = substitute(text, r"^\.include \.\./circuits/.*\n", "", 9, DECK.name)
+    text = substitute(text, r"^xref ib ib 0 0 sg13_lv_nmos .*\n", "", 1, DECK.name)
+    text = substitute(text, r"^xdiv vdd 0 outp outn d2p d2n ib cml_div2\n", "", 1, DECK.name)
+    text = substitute(text, r"^xbuf vdd 0 outp outn clkp clkn ib cml_buffer\n", "", 1, DECK.name)
+    text = substitute(text, r"^x\w+ \w+ 0 cparasitic c=\d+f .*\n", "", 6, DECK.name)
     # the start-up kick is dropped because its held voltage would drive the stand-in's ac network
-    text = swap(text, r"^\.ic .*\n", "", 1)
-    swap(text, r"^xvco vddosc 0 outp outn vtune ib pd b0 b1 b2 b3 b4 vco$", "", 1)
+    text = substitute(text, r"^\.ic .*\n", "", 1, DECK.name)
+    require_line(text, r"xvco vddosc 0 outp outn vtune ib pd b0 b1 b2 b3 b4 vco", DECK.name)
     title, rest = text.split("\n", 1)
     values = " ".join(f"{name}={value!r}" for name, value in params.items())
     return f"{title}\n{stub_text}\n.param {values}\n{rest}"
@@ -120,13 +115,10 @@ def stub_deck(params, stub_text):
 def run(tmp_path, params, stub_text=None):
     deck = tmp_path / "osc.sp"
     deck.write_text(stub_deck(params, stub_text or STUB.read_text()))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    result = run_ngspice(deck, timeout=120)
     log = result.stdout + result.stderr
     assert not re.search(r"^\w+ = \s*$", log, flags=re.M), "a figure was printed without a value"
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", log, flags=re.M):
-        assert name not in figures, f"{name} printed twice"
-        figures[name] = float(value)
+    figures = parse_unique_figures(log)
     errors = re.findall(r"^error: (.*)$", log, flags=re.M)
     return figures, errors
 

@@ -1,13 +1,12 @@
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from deck_copy import parse_figures, replace_line, require_line, run_ngspice, write_spiceinit
+
 DECK = Path(__file__).resolve().parents[1] / "benches" / "pfd_cp.sp"
 CASES = Path(__file__).resolve().parent / "cases"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ["iup_ua_at_0p35", "idn_ua_at_0p35", "mismatch_pct_at_0p35", "iup_ua_at_0p6", "idn_ua_at_0p6",
            "mismatch_pct_at_0p6", "iup_ua_at_0p85", "idn_ua_at_0p85", "mismatch_pct_at_0p85", "reset_delay_ps",
            "reset_pulse_ps", "overlap_offset_ps", "static_offset_ps", "ua_per_ps", "ua_per_ps_ideal", "pfd_ua",
@@ -23,26 +22,17 @@ PFD_UA = 60.0
 CP_STATIC_UA = 400.0
 
 
-def replace_line(text, pattern, replacement, count=1, name=DECK.name):
-    text, found = re.subn(rf"^{pattern}$", replacement, text, flags=re.MULTILINE)
-    if found != count:
-        pytest.fail(f"expected {count} line(s) matching {pattern!r} in {name}, found {found}")
-    return text
-
-
-def require_line(text, pattern):
-    replace_line(text, pattern, r"\g<0>")
-
-
 # up and dn are in uA at vout = 0.35, 0.6 and 0.85 V, and the leak in uA is sourced into vout
 def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
     text = DECK.read_text()
-    text = replace_line(text, r"\.lib \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/models/corner\w+\.lib \w+", "", count=3)
-    text = replace_line(text, r"\.include \.\./circuits/pfd\.spice", ".include pfd_ideal.spice")
+    text = replace_line(text, r"\.lib \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/models/corner\w+\.lib \w+", "", DECK.name,
+                        count=3)
+    text = replace_line(text, r"\.include \.\./circuits/pfd\.spice", ".include pfd_ideal.spice", DECK.name)
     currents = " ".join(f"{name}_{level}={value}u" for name, values in (("up", up), ("dn", dn))
                         for level, value in zip(("low", "mid", "high"), values))
-    text = replace_line(text, r"\.include \.\./circuits/cp\.spice", f".include cp_ideal.spice\n.param {currents} leak={leak}u")
-    text = replace_line(text, r"xref ib ib vss vss sg13_lv_nmos .*", "rbias ib vss 12k")
+    text = replace_line(text, r"\.include \.\./circuits/cp\.spice", f".include cp_ideal.spice\n.param {currents} leak={leak}u",
+                        DECK.name)
+    text = replace_line(text, r"xref ib ib vss vss sg13_lv_nmos .*", "rbias ib vss 12k", DECK.name)
 
     # lines the stand-ins and the expected answers rely on
     for line in [r"xpfd vddp vss ref fb en up upb dn dnb pfd", r"xcp vddc vss ib up upb dn dnb vout cp",
@@ -50,23 +40,19 @@ def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
                  r"vfb fbs 0 pulse\(0 \{vdd\} \{tfb\} 40p 40p 3\.16n 6\.4n\)",
                  r"vo vout 0 \{vtune\}", r"foreach vt 0\.35 0\.6 0\.85", r"foreach start 0\.98n 0\.99n 1\.01n 1\.02n 1n",
                  r"set num_threads=1"]:
-        require_line(text, line)
+        require_line(text, line, DECK.name)
 
     detector = (CASES / "pfd_ideal.spice").read_text()
     for pattern, replacement in pfd_lines:
-        detector = replace_line(detector, pattern, replacement, name="pfd_ideal.spice")
+        detector = replace_line(detector, pattern, replacement, "pfd_ideal.spice")
     (tmp_path / "pfd_ideal.spice").write_text(detector)
     (tmp_path / "cp_ideal.spice").write_text((CASES / "cp_ideal.spice").read_text())
 
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
-    (tmp_path / "pfd_cp.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "pfd_cp.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures, run.stdout
+    write_spiceinit(tmp_path)
+    deck = tmp_path / "pfd_cp.sp"
+    deck.write_text(text)
+    run = run_ngspice(deck, timeout=120)
+    return parse_figures(run.stdout), run.stdout
 
 
 def expected(up, dn, leak):

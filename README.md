@@ -23,7 +23,20 @@ The top level is circuits/txpll.spice. The oscillator assembly (circuits/vco.spi
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/txpll.toml`, each from the bench named beside it, all on the schematic. Rows not listed here are open: their benches (the loop model, the two-run loop bench, the tuning bench on drawn banks, the spur bench, the control logic and its flow) are not built yet.
+
+| Row | Limit | Result | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| lock_tt_phase: residual phase after 1.2 us, whole loop on transistors | at most 10 ps | 3.89 ps | typ | lock_tt | met |
+| lock_tt_frequency: feedback frequency error, whole loop on transistors | at most 100 ppm | 5.02 ppm | typ | lock_tt | met |
+| duty_cycle: buffer output into 90 fF, 20 mismatch samples, untrimmed | 48 to 52% | 49.13 to 50.93% | slow | buffer | met |
+| power: supply power in lock | at most 36 mW | 13.4 mW in lock_tt (the row's loop bench is not built) | typ | lock_tt | open |
+| icp_r (own): pump current times the filter's rppd | 3.72 to 4.28 V | 3.99 to 4.05 V | all three | bias | met |
+| oxide_pair, oxide_varactor, oxide_bank (own): largest gate-oxide voltage | at most 1.32 V | 1.02, 1.19 and 1.29 V | fast (worst) | osc | met |
+| alignment (own): f_cm / (2 f_dm) - 1 at codes 0, 15 and 31, both window edges | within 5% | -2.75 to +0.94% | all three | osc | met |
+| pump_overlap_offset (own): pump mismatch times up and down overlap | at most 3 ps | 1.14 to 3.60 ps | slow (worst) | pfd_cp | open |
+
+The whole loop locks at typical from a 98 ps phase error, 0.09 MHz from 5.000 GHz at the start, on band code 13 (doc/lock_tt.rst, doc/plots/lock_tt.png). The block benches and their figures at each corner are in doc/blocks/.
 
 Every figure above comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet. Rows that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints.
 
@@ -47,6 +60,8 @@ The project needs the `signoff` command, which judges the benches against the sp
 | Document | Contents |
 |---|---|
 | doc/blocks/ | design and bench results of each block |
+| doc/lock_tt.rst | the whole-loop lock bench at typical, its procedure and results |
+| doc/plots/ | tuning curves and lock transient, with the scripts that draw them |
 | doc/design_review.rst | findings of the plan's review, their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix |
 | doc/simulation_rates.rst | measured ngspice rates and the bench budgets set from them |
