@@ -39,7 +39,7 @@ Device counts are kit devices after flattening. MOS counts one instance for each
 How each figure was made
 ------------------------
 
-The oscillator slice is the deck below, saved in benches/ and run there with ``ngspice -b`` beside the kit's ``.spiceinit`` (with ``set num_threads=1`` added). The divider and buffer inputs are represented by 25 fF on each tank node, as in the oscillator bench. The CPU time is the process time reported by the shell, and the time points come from ``rusage all``.
+The oscillator slice is the deck below, run by hand with ``ngspice -b`` from a copy placed in benches/ (so that its relative includes resolve) beside the kit's ``.spiceinit`` with ``set num_threads=1`` added. The copy is not kept in the repository. The divider and buffer inputs are represented by 25 fF on each tank node, as in the first oscillator bench. The CPU time is the process time reported by the shell, and the time points come from ``rusage all``.
 
 .. code-block:: spice
 
@@ -108,7 +108,7 @@ runs of ``signoff sim`` where no row uses the bench yet.
      - 3.2 min
      - 8
    * - osc
-     - 1.0 min (25 fF tank load estimate), more with the real input stages
+     - 1.3 min with the real divider and buffer input stages on the tank
      - 6
    * - divider
      - 1.5 min

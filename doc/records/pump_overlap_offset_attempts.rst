@@ -1,0 +1,84 @@
+Pump overlap offset attempts
+============================
+
+The row pump_overlap_offset (figure ``pfd_cp.overlap_offset_ps``) takes the overlap of the up and dn pulses (the width of the upb low pulse at zero skew) times the largest pump mismatch at vout = 0.35, 0.6 and 0.85 V, and it must be at most 3 ps at every corner. The starting design misses it at the slow corner (ss, 1.14 V, 125 C). Every figure below comes from the schematic (nothing is extracted yet) and from the runs ``signoff sim -j 1 signoff/txpll.toml pfd_cp --corner slow``, ``--corner typ`` and ``--corner fast``.
+
+Starting point
+--------------
+
+The overlap is the reset delay (about 150 ps at typical, from the NAND of the requests to ``rst``) plus the logic that follows it: the flip-flop reset, the yu and yd inverters, and the cross-coupled gates that drive the pump switches. In exploratory runs at the slow corner the two last stages of the up drive took the largest share after the reset delay, about 130 ps for the fall of up and 175 ps for the rise of upb, because upb can only rise once up has fallen below the threshold of the series PMOS device. The mismatch at 0.85 V comes from a servo error of about 5 mV between rep and vout, which the up source turns into current error because it is near triode there (sp at 0.94 V, 0.2 V across the source).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typ
+     - fast
+   * - overlap_offset_ps
+     - 3.60
+     - 1.9
+     - 1.1
+   * - reset_pulse_ps
+     - 637
+     - 444
+     - 309
+   * - Mismatch at 0.35 / 0.6 / 0.85 V (%)
+     - -0.24 / 0.07 / 0.57
+     - -0.43 / -0.07 / -0.17
+     - -0.37 / -0.19 / -0.24
+   * - static_offset_ps
+     - -2.8
+     - 1.9
+     - 1.7
+
+Attempt 1
+---------
+
+Both levers were used together.
+
+* Detector: the output stages after the reset were made faster on both sides in the same proportion. The cross-coupled NOR and NAND gates were doubled (the upb NOR series PMOS devices 5 um, keeping their trim against the 8 um of the up NOR), the parallel NMOS devices that pull up low and the series NMOS devices that pull dn low were tripled (6 um and 12 um), the request inverters and pass gates were doubled, xur4 and xdf4 went from 3 um to 5 um, and the reset NAND, the reset gate and the reset discharge devices xur3 and xdf3 were doubled. The reset delay capacitor was left as it was.
+* Pump: the up source was doubled to w=200u ng=40 for a lower overdrive at vout = 0.85 V, with its replica at w=40u ng=8 and the reference diode at w=41u ng=8 to bring Icp back to 250 uA at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typ
+     - fast
+   * - overlap_offset_ps
+     - 3.30
+     - 2.09
+     - 1.09
+   * - reset_pulse_ps
+     - 554
+     - 387
+     - 270
+   * - reset_delay_ps
+     - 208
+     - 142
+     - 98
+   * - Mismatch at 0.35 / 0.6 / 0.85 V (%)
+     - -0.60 / 0.04 / 0.38
+     - -0.54 / -0.10 / -0.15
+     - -0.40 / -0.21 / -0.25
+   * - static_offset_ps
+     - -48.5
+     - -31.7
+     - -24.6
+   * - iup at 0.6 V (uA)
+     - 240.0
+     - 250.0
+     - 263.9
+   * - pfd_uw
+     - 112
+     - 126
+     - 142
+
+The overlap fell by 13% at the slow corner and the mismatch at 0.85 V fell to 0.38%, but the mismatch at 0.35 V grew to -0.60% and became the largest, so the row still misses at the slow corner (3.30 ps). The static offset grew to several tens of picoseconds, which means the up and dn pulses no longer carry equal charge at zero skew. The larger up source adds drain capacitance on sp, and the two drive chains were not scaled exactly alike, and the share of each was not separated. The attempt was rejected and both circuit files were returned to their starting state.
+
+Open points
+-----------
+
+The servo error between rep and vout changes sign between the slow corner (+5 mV) and typical (-5 mV) and follows the difference between nbias and the OTA mirror node sd. A servo with less systematic offset would lower the mismatch at both ends of the window without touching the detector. Any faster detector output stage must be retrimmed for equal up and dn charge, with the static offset checked in the same run.

@@ -66,3 +66,4 @@ The project needs the `signoff` command, which judges the benches against the sp
 | doc/design_notes.rst | design failures met while building, with cause and fix |
 | doc/simulation_rates.rst | measured ngspice rates and the bench budgets set from them |
 | doc/control_logic.rst | rules for the control logic, which is not built yet |
+| doc/records/ | recorded design attempts at rows that are still open |
