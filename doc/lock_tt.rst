@@ -116,3 +116,14 @@ plotted in doc/plots/lock_tt.png.
 The loop settles at vtune 0.50 V on code 13, where the oscillator gain is
 about 160 MHz/V rather than the planned 90 to 135 MHz/V (open item
 oscillator_gain).
+
+Behavioural oscillator and divider
+----------------------------------
+
+benches/behavioural/vco_phase.spice and benches/behavioural/divider_phase.spice
+model the oscillator as a phase integrator (f = f0 + kvco (vtune - v0)) whose
+only waveform is the 156.25 MHz feedback, and the divider as a delay of that
+feedback. They closed the loop around the detector, pump and filter before the
+transistor oscillator and divider were ready, and they serve the settling run
+of the loop bench at each corner, which is not built yet. No CI run uses them
+now.
