@@ -23,6 +23,12 @@ def require_line(text, pattern, name):
     replace_line(text, pattern, r"\g<0>", name)
 
 
+def with_stub(text, stub, params):
+    title, rest = text.split("\n", 1)
+    values = " ".join(f"{name}={value!r}" for name, value in params.items())
+    return f"{title}\n{stub}\n.param {values}\n{rest}"
+
+
 # running ngspice
 
 def write_spiceinit(folder):

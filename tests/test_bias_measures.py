@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from deck_copy import parse_unique_figures, require_line, run_ngspice, substitute
+from deck_copy import parse_unique_figures, require_line, run_ngspice, substitute, with_stub
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bias.sp"
@@ -29,9 +29,7 @@ def stub_deck(params, open_filter=False):
     text = substitute(text, r"^xrf rf 0 0 rppd .*$", "" if open_filter else "rrf rf 0 {rfilter}", 1, DECK.name)
     text = substitute(text, r"^xcl vref_mid 0 cap_cmim .*$", "ccl vref_mid 0 2p", 1, DECK.name)
     require_line(text, r"xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid bias", DECK.name)
-    title, rest = text.split("\n", 1)
-    values = " ".join(f"{name}={value!r}" for name, value in params.items())
-    return f"{title}\n{STUB.read_text()}\n.param {values}\n{rest}"
+    return with_stub(text, STUB.read_text(), params)
 
 
 def run(tmp_path, params, open_filter=False):

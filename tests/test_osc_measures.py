@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from deck_copy import parse_unique_figures, require_line, run_ngspice, substitute
+from deck_copy import parse_unique_figures, require_line, run_ngspice, substitute, with_stub
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "osc.sp"
@@ -107,9 +107,7 @@ def stub_deck(params, stub_text):
     # the start-up kick is dropped because its held voltage would drive the stand-in's ac network
     text = substitute(text, r"^\.ic .*\n", "", 1, DECK.name)
     require_line(text, r"xvco vddosc 0 outp outn vtune ib pd b0 b1 b2 b3 b4 vco", DECK.name)
-    title, rest = text.split("\n", 1)
-    values = " ".join(f"{name}={value!r}" for name, value in params.items())
-    return f"{title}\n{stub_text}\n.param {values}\n{rest}"
+    return with_stub(text, stub_text, params)
 
 
 def run(tmp_path, params, stub_text=None):

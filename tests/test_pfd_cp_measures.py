@@ -122,31 +122,20 @@ def test_unequal_pumps_at_the_sweep_point(tmp_path):
 
 # inputs that must print no figure
 
-def test_upb_stuck_high_fails(tmp_path):
-    upb = (r"eupb upb vss vdd up 1", "vupb upb vss {vdd}")
-    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[upb]))
-
-
-def test_missing_feedback_clock_fails(tmp_path):
-    fbd = (r"efbd fbd vss fb vss 1", "vfbd fbd vss 0")
-    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[fbd]))
-
-
-def test_missing_reset_fails(tmp_path):
-    rst = (r"vrst rst vss pulse\(.*\)", "vrst rst vss 0")
-    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[rst]))
-
-
-def test_detector_that_stops_fails(tmp_path):
+BROKEN_DETECTORS = {
+    "upb_stuck_high": (r"eupb upb vss vdd up 1", "vupb upb vss {vdd}"),
+    "missing_feedback_clock": (r"efbd fbd vss fb vss 1", "vfbd fbd vss 0"),
+    "missing_reset": (r"vrst rst vss pulse\(.*\)", "vrst rst vss 0"),
     # upb pulses for the first four reference cycles only, short of the fifth that the overlap is read on
-    upb = (r"eupb upb vss vdd up 1", "vupb upb vss pulse({vdd} 0 {tref + 10p} 20p 20p 280p 6.4n 4)")
-    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[upb]))
-
-
-def test_skew_that_never_moves_fails(tmp_path):
+    "detector_that_stops": (r"eupb upb vss vdd up 1", "vupb upb vss pulse({vdd} 0 {tref + 10p} 20p 20p 280p 6.4n 4)"),
     # fbd copies ref, so every lag of the sweep reads zero and the fit has no slope
-    fbd = (r"efbd fbd vss fb vss 1", "efbd fbd vss ref vss 1")
-    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[fbd]))
+    "skew_that_never_moves": (r"efbd fbd vss fb vss 1", "efbd fbd vss ref vss 1"),
+}
+
+
+@pytest.mark.parametrize("line", BROKEN_DETECTORS.values(), ids=BROKEN_DETECTORS.keys())
+def test_broken_detector_fails(tmp_path, line):
+    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, pfd_lines=[line]))
 
 
 @pytest.mark.parametrize("up, dn", [([0] * 3, [0] * 3), ([0] * 3, [250] * 3), ([-250] * 3, [-250] * 3)],
