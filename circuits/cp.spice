@@ -1,12 +1,17 @@
 .subckt cp vdd vss ib up upb dn dnb vout
 
 * pmos reference from one ib unit
-xbn pg ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ one 50 uA unit of ib, drain near its own vgs
-xbp pg pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ 1:5 to the up source, low vov for headroom
+* The receiver's drain is held near 0.6 V by a cascode, so the unit is copied at the drain voltage
+* the bias block is trimmed at and not at pg, which rises with the supply (4% more current at fast).
+xbn bn ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ one 50 uA unit of ib
+xbc pg gc bn vss sg13_lv_nmos w=12u l=0.5u ng=2  $ wide, holds bn about 0.45 V below gc, in triode at the slow corner where pg is low anyway
+xbf vss ib gc gc sg13_lv_pmos w=4u l=0.5u ng=1  $ follower, lifts ib by one vsg for the cascode gate
+xbi gc pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2  $ about 8 uA for the follower
+xbp pg pg vdd vdd sg13_lv_pmos w=60u l=1u ng=12  $ 1:5 to the up source, low vov for headroom
 xcg pg vdd cap_cmim w=26u l=26u  $ about 1 pF, holds pg when sp jumps on a long steering pulse
 
 * up source and steering
-xup sp pg vdd vdd sg13_lv_pmos w=100u l=1u ng=20  $ 250 uA, low vov so it holds within 3% up to vout = 0.85 V
+xup sp pg vdd vdd sg13_lv_pmos w=300u l=1u ng=60  $ 250 uA, vov low enough to stay out of triode at vout = 0.85 V and 1.14 V
 xupo vout upb sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ keeps sp low enough for xup at the top of the window
 xupd dum up sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ same as xupo
 
@@ -24,7 +29,7 @@ xcwsp sp vss cparasitic c=3f  $ 15 um across the up source and its switches
 xcwsn sn vss cparasitic c=3f  $ 15 um across the down sink and its switches
 
 * replica branch at one fifth
-xrp rp pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4  $ one fifth of xup
+xrp rp pg vdd vdd sg13_lv_pmos w=60u l=1u ng=12  $ one fifth of xup
 xrpo rep vss rp rp sg13_lv_pmos w=2u l=0.13u ng=1  $ one fifth of xupo, always on
 xrno rep vdd rn vss sg13_lv_nmos w=2u l=0.13u ng=1  $ one fifth of xdno, always on
 xrn rn nbias vss vss sg13_lv_nmos w=2u l=1u ng=1  $ one fifth of xdn
