@@ -46,17 +46,17 @@ let zero = vector(5)
 
 * up alone and dn alone at three tune voltages
 * The edge of the other input is pushed past the run, so one output stays high from 1 ns on.
-* The dummy node rails on such a long pulse and kicks the pump bias, so the average is
-* taken from 48 ns, after the replica servo has settled.
+* The dummy node rails on such a long pulse and kicks the up source's gate, which takes some
+* tens of nanoseconds to return, so the average is taken from 80 ns.
 let k = 0
 foreach vt 0.35 0.6 0.85
   alterparam vtune = $vt
   alterparam tref = 1n
   alterparam tfb = 100n
   reset
-  tran 4p 64n
+  tran 10p 96n
   let i_avg = 1e30
-  meas tran i_avg avg i(vo) from=48n to=64n
+  meas tran i_avg avg i(vo) from=80n to=96n
   if i_avg > 1e29
     let bad = 1
   end
@@ -65,9 +65,9 @@ foreach vt 0.35 0.6 0.85
   alterparam tref = 100n
   alterparam tfb = 1n
   reset
-  tran 4p 64n
+  tran 10p 96n
   let i_avg = 1e30
-  meas tran i_avg avg i(vo) from=48n to=64n
+  meas tran i_avg avg i(vo) from=80n to=96n
   if i_avg > 1e29
     let bad = 1
   end
