@@ -54,8 +54,9 @@ foreach vt 0.35 0.6 0.85
   let i_r = 1e30
   meas tran i_avg avg i(vo) from=80n to=96n
   meas tran i_r avg i(vrf) from=80n to=96n
-  if i_avg > 1e29 | i_r > 1e29
+  if i_avg > 1e29 | i_r > -1e-9
     let bad = 1
+    let i_r = -1
   end
   let iup[k] = 1e6 * i_avg
   let rup[k] = -0.1 / i_r
@@ -68,16 +69,17 @@ foreach vt 0.35 0.6 0.85
   let i_r = 1e30
   meas tran i_avg avg i(vo) from=80n to=96n
   meas tran i_r avg i(vrf) from=80n to=96n
-  if i_avg > 1e29 | i_r > 1e29
+  if i_avg > 1e29 | i_r > -1e-9
     let bad = 1
+    let i_r = -1
   end
   let idn[k] = -1e6 * i_avg
   let rdn[k] = -0.1 / i_r
   let k = k + 1
 end
 
-* a dead or reversed pump or an open resistor leaves no product to judge
-if vecmin(iup) <= 0 | vecmin(idn) <= 0 | vecmin(rup) <= 0 | vecmin(rdn) <= 0
+* a dead or reversed pump leaves no product to judge
+if vecmin(iup) <= 0 | vecmin(idn) <= 0
   let bad = 1
 end
 

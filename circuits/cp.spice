@@ -4,7 +4,7 @@
 * The receiver's drain is held near 0.6 V by a cascode, so the unit is copied at the drain voltage
 * the bias block is trimmed at and not at pg, which rises with the supply (4% more current at fast).
 xbn bn ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ one 50 uA unit of ib
-xbc pg gc bn vss sg13_lv_nmos w=12u l=0.5u ng=2  $ wide, holds bn about 0.45 V below gc, in triode at the slow corner where pg is low anyway
+xbc pg gc bn vss sg13_lv_nmos w=20u l=0.5u ng=4  $ wide, holds bn about 0.45 V below gc, in triode at the slow corner where pg is low anyway
 xbf vss ib gc gc sg13_lv_pmos w=4u l=0.5u ng=1  $ follower, lifts ib by one vsg for the cascode gate
 xbi gc pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2  $ about 8 uA for the follower
 xbp pg pg vdd vdd sg13_lv_pmos w=60u l=1u ng=12  $ 1:5 to the up source, low vov for headroom
@@ -48,11 +48,18 @@ xcs nbias vss cap_cmim w=12u l=12u  $ about 0.22 pF, holds nbias against the ste
 xcc nbias cz cap_cmim w=36u l=36u  $ about 2 pF, sets the servo bandwidth
 xrz cz rep vss rppd w=1u l=15u  $ about 4 kohm, damps the servo at the slow corner where 2 kohm rings
 
-* dummy follower, holds dum at vout
+* dummy buffer, holds dum at vout
+* A single-stage follower sat 10 to 17 mV off vout at the window edges, because its pair drains sit
+* at different voltages, and that offset on the steering nodes moved the static offset by about
+* 1 ps per mV. The second stage takes the pair's output at the diode's own level.
 xft fa ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ 50 uA tail, one ib unit
-xfa fd vout fa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ same pair as the servo
-xfb dum dum fa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ unity-gain feedback
+xfa fd dum fa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ same pair as the servo, feedback on the diode side
+xfb fo vout fa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ same as xfa
 xfc fd fd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ same as xsc
-xfd dum fd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ same as xsc
+xfd fo fd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ same as xsc
+xfo dum fo vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8  $ twice xfc, so it carries the sink's 50 uA with fo at the diode's level
+xfs dum ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ 50 uA sink, one ib unit
+xfm fo fz cap_cmim w=36u l=36u  $ about 2 pF, miller across the second stage
+xfz fz dum vss rppd w=1u l=15u  $ about 4 kohm, zero for the miller capacitor
 xcf dum vss cap_cmim w=20u l=20u  $ about 0.6 pF, absorbs the charge of one steering edge
 .ends cp

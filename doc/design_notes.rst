@@ -168,6 +168,42 @@ Vectors lost between analyses
    In ngspice, vectors made with let after an analysis are gone at the next
    tran, so accumulators are created before the first run.
 
+Up source near triode at the top of the window
+   At the slow corner with vtune at 0.85 V, the 100 um up source had
+   0.21 V across it, and the pump fed by the bias block gave 199.5 uA
+   against 214.3 uA at 0.6 V. Its current times the filter resistor fell
+   to 3.58 V, below the 3.72 V that the loop budget allows. The source is
+   now 300 um wide with its replica and reference diode scaled alike, so
+   the same 0.21 V keeps it out of deep triode and the fall is 3.3%.
+
+Reference receiver drain following the supply
+   The receiver of ib had its drain at the PMOS diode's gate, 0.67 V at
+   the slow corner and 0.80 V at the fast corner with the wider diode.
+   Channel-length modulation of the l=0.5u receiver then raised the pump
+   current by about 4% at the fast corner. A cascode whose gate is ib
+   lifted by a PMOS follower now holds the drain near 0.6 V, where the
+   bias block states its unit.
+
+Pump currents read before the source's gate returned
+   With the wider up source, a long one-sided dn pulse raises sp to the
+   rail and kicks pg through the larger gate-drain capacitance, and pg
+   took some tens of nanoseconds to return. Averaged from 48 to 64 ns,
+   the dn current at 0.35 V read 1.5% high at the slow corner and the
+   mismatch read -0.87% instead of +0.42%. pfd_cp and pump now average
+   from 80 to 96 ns, where the currents agree with the operating point
+   within 0.1%.
+
+Static offset from the dummy follower
+   With the 300 um up source the static offset went from -2.8 to -9.3 ps
+   at the slow corner. The single-stage dummy follower sat 6 mV above
+   vout at 0.6 V and 11 mV at 0.35 V, because its pair drains sit at
+   different voltages and the kit's devices have little intrinsic gain
+   (longer devices lowered it by a fifth at most). sp and sn change by
+   that offset at every switch, and sp now carries three times the
+   capacitance. A two-stage buffer, whose first stage sees equal drain
+   voltages, holds dum within 3 mV of vout and brought the offset at
+   0.6 V to -6.7 ps. The rest does not follow dum and is not traced yet.
+
 Whole loop
 ----------
 

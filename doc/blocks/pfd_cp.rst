@@ -39,11 +39,13 @@ The dynamic node of each flip-flop floats while it waits for a clock edge with t
 Charge pump
 -----------
 
-One 50 uA unit of ``ib`` flows through an NMOS receiver (w=2u, l=0.5u) into a PMOS diode, which is mirrored 1:5 to the up source (w=100u, l=1u). The low overdrive of the up source keeps it within 3% of its value at 0.6 V up to vout = 0.85 V at typical. The up current is steered by two PMOS switches either to vout or to a dummy node ``dum``, and the down sink (w=10u, l=1u) is steered by two NMOS switches in the same way.
+One 50 uA unit of ``ib`` flows through an NMOS receiver (w=2u, l=0.5u) into a PMOS diode, which is mirrored 1:5 to the up source (w=300u, l=1u). The receiver's drain is held near 0.6 V by an NMOS cascode, whose gate is ``ib`` lifted by a PMOS source follower. Without it the drain sat at the diode's gate, which rises with the supply, and the pump gave 4% more than five units at the fast corner. The bias block states the unit at a receiver drain of 0.6 V. At the slow corner the cascode runs in triode, which is harmless there because the diode's gate is already near 0.67 V.
 
-The down sink does not mirror ``ib`` directly. Its gate ``nbias`` is set by a replica servo. A one-fifth replica of the whole up and down path (source, switch held on, switch held on, sink) has its midpoint ``rep`` compared with vout by an NMOS-input OTA, which drives ``nbias`` until rep equals vout. The sink therefore carries exactly the up current at the present vout, and the pump matches over the tune window. The absolute pump current follows the up source alone. The sink is sized for a gate voltage near 0.65 V so that the OTA output stays above its tail node at vout = 0.85 V and 1.14 V. The servo is Miller compensated with 2 pF and about 4 kohm of rppd across the replica sink, because 2 kohm left it ringing at the slow corner.
+The up source is wide so that its overdrive stays low. At the slow corner, with 1.14 V and vtune at 0.85 V, only about 0.21 V remains across it, and its current then falls 3% from its value at 0.6 V. The up current is steered by two PMOS switches either to vout or to a dummy node ``dum``, and the down sink (w=10u, l=1u) is steered by two NMOS switches in the same way.
 
-A second OTA of the same input pair holds ``dum`` at vout with 0.6 pF on the node, so the current steered off the output keeps the same drain voltage and no charge is shared at a switching edge. This follower can source or sink only its 50 uA tail. On a one-sided pulse longer than about 1 ns (frequency acquisition), dum runs to a rail, the up source leaves saturation and kicks its gate, and the servo needs some tens of nanoseconds to recover. In exploratory runs at typical the current dipped by about a quarter during that time. Near lock the dummy node moves by a few tens of millivolts per cycle and this does not occur.
+The down sink does not mirror ``ib`` directly. Its gate ``nbias`` is set by a replica servo. A one-fifth replica of the whole up and down path (source, switch held on, switch held on, sink) has its midpoint ``rep`` compared with vout by an NMOS-input OTA, which drives ``nbias`` until rep equals vout. The sink therefore carries the up current at the present vout, and the pump matches over the tune window. The absolute pump current follows the up source alone. The sink is sized for a gate voltage near 0.65 V so that the OTA output stays above its tail node at vout = 0.85 V and 1.14 V. The servo is Miller compensated with 2 pF and about 4 kohm of rppd across the replica sink, because 2 kohm left it ringing at the slow corner.
+
+A two-stage buffer holds ``dum`` at vout with 0.6 pF on the node, so the current steered off the output keeps the same drain voltage and little charge is shared at a switching edge. Its first stage is the servo's NMOS pair with a PMOS mirror. Its second stage is a PMOS common-source device twice the mirror diode's size, loaded by one 50 uA unit, so the first stage's output sits at the diode's level at every vout and the buffer has no systematic offset to speak of. It is Miller compensated like the servo. A single-stage follower sat 10 to 17 mV off vout at the edges of the window, and each millivolt moved the static offset by about 1 ps with the wide up source. The buffer sources much more than 50 uA but sinks only its 50 uA unit. On a one-sided dn pulse longer than about 1 ns (frequency acquisition) dum therefore rises towards vdd, the up source leaves saturation and kicks its gate, and the pump needs some tens of nanoseconds to recover. Near lock the dummy node moves by a few millivolts per cycle and this does not occur.
 
 .. list-table:: cp ports
    :header-rows: 1
@@ -64,14 +66,16 @@ A second OTA of the same input pair holds ``dum`` at vout with 0.6 pF on the nod
      - output
      - pump output, vtune
 
-Testbench
----------
+Testbenches
+-----------
 
-``benches/pfd_cp.sp`` (bench ``pfd_cp``) drives ref and fb from 156.25 MHz pulse sources with 40 ps edges through 100 ohm and holds vout with a voltage source that serves as the ammeter. The bias is a 50 uA ideal current into a diode-connected unit device, so the pump figures assume the nominal unit current. The detector and the pump have separate supply sources.
+``benches/pfd_cp.sp`` (bench ``pfd_cp``) drives ref and fb from 156.25 MHz pulse sources with 40 ps edges through 100 ohm and holds vout with a voltage source that serves as the ammeter. The bias is a 50 uA ideal current into a diode-connected unit device, so its pump figures assume the nominal unit current. The detector and the pump have separate supply sources.
 
-* Pump currents: one input is delayed past the end of the run, so one output stays on. The current is averaged from 48 to 64 ns because the dummy node rails on such a pulse and the servo must recover first. The mismatch is (iup - idn) divided by their mean.
+* Pump currents: one input is delayed past the end of the run, so one output stays on. The current is averaged from 80 to 96 ns, because the dummy node rails on such a pulse and the up source's gate must return first. The mismatch is (iup - idn) divided by their mean.
 * Phase sweep at vout = 0.6 V: fb is moved by -20, -10, 0, +10 and +20 ps against ref, and after 26 ns of settling the current is averaged over three whole reference cycles. A straight-line fit of the average current against the skew measured between the rising edges of refd and fbd gives the gain (ua_per_ps) and the skew of zero current (static_offset_ps). A positive offset means that fbd lags refd in lock.
 * Overlap: the width of the upb low pulse at zero skew (reset_pulse_ps), and the reset delay from the NAND of the requests to ``rst`` (reset_delay_ps). overlap_offset_ps is the overlap times the largest mismatch of the three tune voltages.
+
+``benches/pump.sp`` (bench ``pump``) feeds the pump from the bias block's ``ib_cp`` and drives the four switch gates from pulse sources with 40 ps edges through 100 ohm. Up alone and dn alone are switched on at 1 ns and held, and the output current is averaged from 80 to 96 ns at vout = 0.35, 0.6 and 0.85 V. The same run reads the current of an rppd of the filter resistor's geometry (w=1u, l=62u) at 0.1 V. icp_r_min_v and icp_r_max_v are the least and greatest product of current and resistance over both currents and the three voltages, each current times the resistor of its own run.
 
 Results
 -------

@@ -78,7 +78,44 @@ Both levers were used together.
 
 The overlap fell by 13% at the slow corner and the mismatch at 0.85 V fell to 0.38%, but the mismatch at 0.35 V grew to -0.60% and became the largest, so the row still misses at the slow corner (3.30 ps). The static offset grew to several tens of picoseconds, which means the up and dn pulses no longer carry equal charge at zero skew. The larger up source adds drain capacitance on sp, and the two drive chains were not scaled exactly alike, and the share of each was not separated. The attempt was rejected and both circuit files were returned to their starting state.
 
-Open points
------------
+Attempt 2
+---------
 
-The servo error between rep and vout changes sign between the slow corner (+5 mV) and typical (-5 mV) and follows the difference between nbias and the OTA mirror node sd. A servo with less systematic offset would lower the mismatch at both ends of the window without touching the detector. Any faster detector output stage must be retrimmed for equal up and dn charge, with the static offset checked in the same run.
+The pump was changed alone, for the headroom of the up source at vtune 0.85 V and 1.14 V. The detector is the starting one.
+
+* The up source went from w=100u to w=300u (ng=60, l=1u), with its replica at w=60u and the reference diode at w=60u. At the slow corner the source still has only 0.21 V across it at vtune 0.85 V, but at a third of the current density its overdrive is low enough that, fed by the bias block, its current falls 3.3% from 0.6 V to 0.85 V instead of 6.9% (operating points, not a registered bench).
+* The receiver of ib got a cascode that holds its drain near 0.6 V, because pg, where the drain sat before, follows the supply and raised the pump current by 4% at the fast corner.
+
+The record's runs also changed in one respect. With the wider source, the kick that a long one-sided pulse puts on the source's gate takes longer to return, and the dn current at 0.35 V was still 1.5% high in the 48 to 64 ns window. The bench now averages the one-sided currents from 80 to 96 ns, when they agree with the operating point within 0.1%. The figures of the starting point and of attempt 1 were read in the earlier window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typ
+     - fast
+   * - overlap_offset_ps
+     - 2.68
+     - 1.35
+     - 1.07
+   * - reset_pulse_ps
+     - 638
+     - 444
+     - 310
+   * - Mismatch at 0.35 / 0.6 / 0.85 V (%)
+     - 0.42 / 0.07 / 0.35
+     - -0.30 / -0.05 / -0.10
+     - -0.34 / -0.20 / -0.24
+   * - static_offset_ps
+     - -9.3
+     - -3.7
+     - -3.2
+   * - iup at 0.6 V (uA)
+     - 244.4
+     - 252.0
+     - 257.0
+
+The row is met at every corner, with 2.68 ps at the slow corner. The mismatch at 0.85 V fell from 0.57% to 0.35% at the slow corner, because the source now has room to keep its output resistance there. The static offset moved by -6.5 ps at the slow corner. Hand runs of the detector and pump at zero skew (not a registered bench) traced it to the dummy follower, which sat +6 mV above vout at 0.6 V and +11 mV at 0.35 V at the slow corner: the steering nodes change voltage by that much at every switch, and the larger source puts three times the capacitance on sp. At the slow corner the static offset was -14.2, -9.2 and +3.2 ps at vtune 0.35, 0.6 and 0.85 V in those runs. The attempt was kept for its headroom and taken as the base of attempt 3.
+
+ATTEMPT3_PLACEHOLDER
