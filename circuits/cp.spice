@@ -4,7 +4,7 @@
 * The receiver's drain is held near 0.6 V by a cascode, so the unit is copied at the drain voltage
 * the bias block is trimmed at and not at pg, which rises with the supply (4% more current at fast).
 xbn bn ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ one 50 uA unit of ib
-xbc pg gc bn vss sg13_lv_nmos w=20u l=0.5u ng=4  $ wide, holds bn about 0.45 V below gc, in triode at the slow corner where pg is low anyway
+xbc pg gc bn vss sg13_lv_nmos w=20u l=0.5u ng=4  $ wide, holds bn near 0.6 V, in triode at the slow corner where pg is low anyway
 xbf vss ib gc gc sg13_lv_pmos w=4u l=0.5u ng=1  $ follower, lifts ib by one vsg for the cascode gate
 xbi gc pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2  $ about 8 uA for the follower
 xbp pg pg vdd vdd sg13_lv_pmos w=60u l=1u ng=12  $ 1:5 to the up source, low vov for headroom

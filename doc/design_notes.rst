@@ -170,11 +170,12 @@ Vectors lost between analyses
 
 Up source near triode at the top of the window
    At the slow corner with vtune at 0.85 V, the 100 um up source had
-   0.21 V across it, and the pump fed by the bias block gave 199.5 uA
-   against 214.3 uA at 0.6 V. Its current times the filter resistor fell
-   to 3.58 V, below the 3.72 V that the loop budget allows. The source is
-   now 300 um wide with its replica and reference diode scaled alike, so
-   the same 0.21 V keeps it out of deep triode and the fall is 3.3%.
+   0.21 V across it. Fed by the bias block, an operating point gave
+   199.5 uA against 214.3 uA at 0.6 V, and the current times the filter
+   resistor fell to 3.58 V, below the 3.72 V that the loop budget allows.
+   The source is now 300 um wide with its replica and reference diode
+   scaled alike, so the same 0.21 V keeps it out of deep triode and the
+   fall is 3.3%.
 
 Reference receiver drain following the supply
    The receiver of ib had its drain at the PMOS diode's gate, 0.67 V at

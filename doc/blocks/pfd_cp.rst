@@ -58,7 +58,7 @@ A two-stage buffer holds ``dum`` at vout with 0.6 pF on the node, so the current
      - 1.2 V supply and ground
    * - ib
      - input
-     - unit bias voltage, one w=2u l=0.5u receiver for the pump and one for each OTA tail
+     - unit bias voltage, one w=2u l=0.5u receiver each for the pump reference, the two OTA tails and the dummy buffer's sink
    * - up, upb, dn, dnb
      - input
      - switch gates from the detector
@@ -91,24 +91,24 @@ Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` 
      - fast
      - Budget or target
    * - iup / idn at vout = 0.35 V (uA)
-     - 250.8 / 251.9
-     - 239.8 / 240.4
-     - 265.1 / 266.1
+     - 255.0 / 255.8
+     - 247.3 / 246.3
+     - 260.2 / 261.1
      - 250
    * - iup / idn at vout = 0.6 V (uA)
-     - 249.5 / 249.6
-     - 237.9 / 237.7
-     - 263.7 / 264.2
+     - 253.6 / 253.7
+     - 245.8 / 245.6
+     - 258.6 / 259.1
      - 250
    * - iup / idn at vout = 0.85 V (uA)
-     - 242.2 / 242.6
-     - 217.8 / 216.6
-     - 258.0 / 258.6
+     - 247.5 / 247.7
+     - 236.5 / 235.7
+     - 252.6 / 253.2
      - 250
    * - Mismatch at 0.35 / 0.6 / 0.85 V (%)
-     - -0.43 / -0.07 / -0.17
-     - -0.24 / 0.07 / 0.57
-     - -0.37 / -0.19 / -0.24
+     - -0.31 / -0.05 / -0.10
+     - 0.41 / 0.07 / 0.36
+     - -0.35 / -0.20 / -0.24
      - none
    * - Reset delay (ps)
      - 149
@@ -116,38 +116,81 @@ Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` 
      - 102
      - about 150 at typical
    * - Overlap, upb low (ps)
-     - 444
-     - 637
-     - 309
+     - 445
+     - 638
+     - 310
      - none
    * - Overlap times largest mismatch (ps)
-     - 1.9
-     - 3.6
-     - 1.1
-     - below 3
+     - 1.38
+     - 2.63
+     - 1.07
+     - at most 3
    * - Static offset, refd to fbd (ps)
-     - 1.9
-     - -2.8
-     - 1.7
+     - -1.2
+     - -6.7
+     - 0.2
      - none
    * - Gain (uA/ps)
-     - 0.0408
-     - 0.0384
-     - 0.0432
-     - Icp / 6.4 ns (0.0390 at typical)
+     - 0.0420
+     - 0.0407
+     - 0.0427
+     - Icp / 6.4 ns (0.0396 at typical)
    * - Detector supply (uA / uW)
      - 63.9 / 76.7
-     - 60.0 / 68.4
-     - 68.6 / 86.4
+     - 60.1 / 68.5
+     - 68.6 / 86.5
      - 0.2 mW
    * - Pump supply (uA)
-     - 437.5
-     - 418.4
-     - 459.7
+     - 501
+     - 483
+     - 511
      - 600
 
-The pump meets its current and supply budgets, and the detector uses well under its power budget. The mismatch stays below 0.6% over the window at all three corners, and the static offset stays within 3 ps.
+Runs: ``signoff sim signoff/txpll.toml pump --corner typ``, ``--corner slow`` and ``--corner fast``, schematic, with the bias block's own unit current.
 
-The overlap product misses 3 ps at the slow corner. The overlap grows to 637 ps there, and the mismatch at vout = 0.85 V rises to 0.57% because the up source is close to triode at 1.14 V (iup falls by 8% from 0.6 V to 0.85 V), where a small servo offset changes the current more. At vout = 0.6 V the product is 0.4 ps. Shortening the logic after the reset gate and widening the up source are the two ways to recover it.
+.. list-table::
+   :header-rows: 1
 
-The gain is about 5% above the up current divided by the reference period at every corner. The fit spans ±20 ps at the pins, and the cause of the excess has not been traced.
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - iup / idn at vout = 0.35 V (uA)
+     - 253.4 / 254.2
+     - 221.9 / 221.7
+     - 288.0 / 289.0
+     - none
+   * - iup / idn at vout = 0.6 V (uA)
+     - 252.0 / 252.1
+     - 220.6 / 220.5
+     - 286.3 / 286.8
+     - none
+   * - iup / idn at vout = 0.85 V (uA)
+     - 245.9 / 246.2
+     - 213.3 / 213.0
+     - 279.7 / 280.3
+     - none
+   * - Filter rppd (kohm)
+     - 15.99
+     - 17.94
+     - 14.27
+     - none
+   * - icp_r_min_v (V)
+     - 3.934
+     - 3.822
+     - 3.992
+     - at least 3.72
+   * - icp_r_max_v (V)
+     - 4.065
+     - 3.981
+     - 4.125
+     - at most 4.28
+
+The pump's output current times the filter's rppd stays between 3.82 and 4.13 V over both currents, the three tune voltages and the three corners, inside 4.0 V within 7%. The pump current falls by about 3% from 0.6 V to 0.85 V at every corner, where the up source's headroom is least, and the spread between corners comes mostly from the bias block (3.99 to 4.05 V for five units) and from the receiver's remaining drain-voltage error.
+
+The pump meets its current and supply budgets, and the detector uses well under its power budget. The mismatch stays below 0.42% over the window at all three corners, and the overlap product meets 3 ps with 2.63 ps at the slow corner. The design attempts at that product are recorded in Pump overlap offset attempts.
+
+The static offset at the slow corner is -6.7 ps, against -2.8 ps with the earlier 100 um up source. The wider source raised it, and the two-stage dummy buffer recovered part of that. The static offset adds directly to the residual phase in lock, so the loop benches must allow for it.
+
+The gain is about 6% above the up current divided by the reference period at every corner. The fit spans ±20 ps at the pins, and the cause of the excess has not been traced.

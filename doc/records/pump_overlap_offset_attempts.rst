@@ -116,6 +116,53 @@ The record's runs also changed in one respect. With the wider source, the kick t
      - 252.0
      - 257.0
 
-The row is met at every corner, with 2.68 ps at the slow corner. The mismatch at 0.85 V fell from 0.57% to 0.35% at the slow corner, because the source now has room to keep its output resistance there. The static offset moved by -6.5 ps at the slow corner. Hand runs of the detector and pump at zero skew (not a registered bench) traced it to the dummy follower, which sat +6 mV above vout at 0.6 V and +11 mV at 0.35 V at the slow corner: the steering nodes change voltage by that much at every switch, and the larger source puts three times the capacitance on sp. At the slow corner the static offset was -14.2, -9.2 and +3.2 ps at vtune 0.35, 0.6 and 0.85 V in those runs. The attempt was kept for its headroom and taken as the base of attempt 3.
+The row is met at every corner, with 2.68 ps at the slow corner. The mismatch at 0.85 V fell from 0.57% to 0.35% at the slow corner, because the source now has room to keep its output resistance there. The static offset moved by -6.5 ps at the slow corner. Hand runs of the detector and pump at zero skew (not a registered bench) traced most of it to the dummy follower, which sat +6 mV above vout at 0.6 V and +11 mV at 0.35 V at the slow corner: the steering nodes change voltage by that much at every switch, and the larger source puts three times the capacitance on sp. At the slow corner the static offset was -14.2, -9.2 and +3.2 ps at vtune 0.35, 0.6 and 0.85 V in those runs. The attempt was kept for its headroom and taken as the base of attempt 3.
 
-ATTEMPT3_PLACEHOLDER
+Attempt 3
+---------
+
+Attempt 2 with a dummy buffer of less systematic offset. The single-stage follower's offset comes from its pair drains, one at the mirror diode (0.65 to 0.80 V over the corners) and one at vout, and the kit's devices have little intrinsic gain, so doubling or quadrupling the length of the pair and the mirror lowered it by a fifth at most. The follower became a two-stage buffer: the same pair and mirror, with the feedback on the diode side, and a PMOS common-source stage twice the diode's size on a 50 uA unit, Miller compensated with 2 pF and 4 kohm like the servo. Its first stage sees equal drain voltages at every vout, and dum now sits within 3 mV of vout over the window at every corner (operating points). The receiver cascode was also widened from 12 um to 20 um, which raised the pump current by 0.6% to centre the product of current and resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - typ
+     - fast
+   * - overlap_offset_ps
+     - 2.63
+     - 1.38
+     - 1.07
+   * - reset_pulse_ps
+     - 638
+     - 445
+     - 310
+   * - Mismatch at 0.35 / 0.6 / 0.85 V (%)
+     - 0.41 / 0.07 / 0.36
+     - -0.31 / -0.05 / -0.10
+     - -0.35 / -0.20 / -0.24
+   * - static_offset_ps
+     - -6.7
+     - -1.2
+     - 0.2
+   * - iup at 0.6 V (uA)
+     - 245.8
+     - 253.6
+     - 258.6
+   * - cp_ua
+     - 483
+     - 501
+     - 511
+
+The row stays met at every corner, 2.63 ps at the slow corner, and the mismatch is unchanged, as the buffer does not touch the replica servo. The static offset improved at every corner. The attempt was kept.
+
+Result
+------
+
+pump_overlap_offset is met at every corner by attempts 2 and 3 together, and the row was removed from the open items. The pump bench on the bias block holds the pump's output current times R between 3.82 and 4.13 V at the three corners.
+
+Open points
+-----------
+
+The static offset at the slow corner is -6.7 ps at vtune 0.6 V against -2.8 ps before attempt 2, and it still follows the up source's size: in hand runs of the detector and pump at zero skew (not a registered bench) a 200 um source gave -4.0 ps with the same buffer. Four times the capacitance on pg and on dum moved it by less than 0.5 ps, so it comes neither from the gate kick nor from the dummy node's ripple. The replica servo keeps its systematic offset (rep is -4 to -14 mV from vout at the typical and fast corners), and a servo of less offset would lower the mismatch at the window edges further.
