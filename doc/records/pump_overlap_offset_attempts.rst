@@ -165,4 +165,4 @@ pump_overlap_offset is met at every corner by attempts 2 and 3 together, and the
 Open points
 -----------
 
-The static offset at the slow corner is -6.7 ps at vtune 0.6 V against -2.8 ps before attempt 2, and it still follows the up source's size: in hand runs of the detector and pump at zero skew (not a registered bench) a 200 um source gave -4.0 ps with the same buffer. Four times the capacitance on pg and on dum moved it by less than 0.5 ps, so it comes neither from the gate kick nor from the dummy node's ripple. The replica servo keeps its systematic offset (rep is -4 to -14 mV from vout at the typical and fast corners), and a servo of less offset would lower the mismatch at the window edges further.
+The static offset at the slow corner is -6.7 ps at vtune 0.6 V against -2.8 ps before attempt 2, and it still follows the up source's size: in hand runs of the detector and pump at zero skew (not a registered bench) a 200 um source gave -4.0 ps with the same buffer. Four times the capacitance on pg and on dum moved it by less than 0.5 ps, so it comes neither from the gate kick nor from the dummy node's ripple. A MIM capacitor on sn of 0.22 pF brought it to -3.6 ps in the same runs, but 0.43 pF gave -11.9 ps, so that is no trim to rely on until the mechanism is known. The replica servo keeps its systematic offset (rep is -4 to -14 mV from vout at the typical and fast corners), and a servo of less offset would lower the mismatch at the window edges further.
