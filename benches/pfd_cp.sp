@@ -2,6 +2,7 @@ pfd and cp: pump currents, static phase offset and gain
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/pfd.spice
 .include ../circuits/cp.spice
 .param vdd=1.2
@@ -31,7 +32,7 @@ rfb fbs fb 100
 * vtune held by the ammeter
 vo vout 0 {vtune}
 
-xpfd vddp vss ref fb en up upb dn dnb pfd
+xpfd vddp vss ref fb en up upb dn dnb phase_ok pfd
 xcp vddc vss ib up upb dn dnb vout cp
 
 .control

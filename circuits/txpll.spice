@@ -1,10 +1,10 @@
-.subckt txpll vdd vss ref pd en preset b0 b1 b2 b3 b4 outp outn vt_low vt_high clk_ref2 clk_fb2
+.subckt txpll vdd vss ref pd en preset b0 b1 b2 b3 b4 outp outn vt_low vt_high clk_ref2 clk_fb2 phase_ok
 
 * bias and references
 xbias vdd vss pd ib_cp ib_vco ib_cml ib_buf vref_mid bias
 
 * detector, pump and filter
-xpfd vdd vss ref fb en up upb dn dnb pfd
+xpfd vdd vss ref fb en up upb dn dnb phase_ok pfd
 xcp vdd vss ib_cp up upb dn dnb vtune cp
 xfilter vdd vss vtune preset vref_mid loop_filter
 xmon vdd vss vtune ib_cp vt_low vt_high vtune_monitor

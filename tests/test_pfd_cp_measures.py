@@ -27,6 +27,8 @@ def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
     text = DECK.read_text()
     text = replace_line(text, r"\.lib \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/models/corner\w+\.lib \w+", "", DECK.name,
                         count=3)
+    text = replace_line(text, r"\.include \$PDK_ROOT/ihp-sg13g2/libs\.ref/sg13g2_stdcell/spice/sg13g2_stdcell\.spice",
+                        "", DECK.name)
     text = replace_line(text, r"\.include \.\./circuits/pfd\.spice", ".include pfd_ideal.spice", DECK.name)
     currents = " ".join(f"{name}_{level}={value}u" for name, values in (("up", up), ("dn", dn))
                         for level, value in zip(("low", "mid", "high"), values))
@@ -35,7 +37,7 @@ def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
     text = replace_line(text, r"xref ib ib vss vss sg13_lv_nmos .*", "rbias ib vss 12k", DECK.name)
 
     # lines the stand-ins and the expected answers rely on
-    for line in [r"xpfd vddp vss ref fb en up upb dn dnb pfd", r"xcp vddc vss ib up upb dn dnb vout cp",
+    for line in [r"xpfd vddp vss ref fb en up upb dn dnb phase_ok pfd", r"xcp vddc vss ib up upb dn dnb vout cp",
                  r"vref refs 0 pulse\(0 \{vdd\} \{tref\} 40p 40p 3\.16n 6\.4n\)",
                  r"vfb fbs 0 pulse\(0 \{vdd\} \{tfb\} 40p 40p 3\.16n 6\.4n\)",
                  r"vo vout 0 \{vtune\}", r"foreach vt 0\.35 0\.6 0\.85", r"foreach start 0\.98n 0\.99n 1\.01n 1\.02n 1n",

@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref fb en up upb dn dnb
+.subckt pfd vdd vss ref fb en up upb dn dnb phase_ok
 
 * flip-flop clocks
 erefd refd vss ref vss 1
@@ -13,6 +13,9 @@ eupb upb vss vdd up 1
 ednb dnb vss vdd dn 1
 vrn rn vss pulse({vdd} 0 {max(tref, tfb) + 10p} 20p 20p 200p 6.4n)
 vrst rst vss pulse(0 {vdd} {max(tref, tfb) + 160p} 20p 20p 100p 6.4n)
+
+* phase test passing
+vok phase_ok vss {vdd}
 
 * 60 uA supply
 rsupply vdd vss 20k
