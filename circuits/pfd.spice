@@ -128,7 +128,7 @@ xpd9 pdc pdy vss vss sg13_lv_nmos w=1u l=0.13u ng=1  $ same as xpd7
 
 * fail while either flag is set, either request is still alone, or en is low
 * uin and din catch a request that never gets its partner, since no later edge comes to sample it.
-xpg1 nolead lu vdd pg1 sg13_lv_pmos w=1u l=0.13u ng=1  $ nor of the two flags
+xpg1 nolead lu pg1 vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ nor of the two flags
 xpg2 pg1 ld vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ same as xpg1
 xpg3 nolead lu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ same as xpg1
 xpg4 nolead ld vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ same as xpg1
