@@ -168,6 +168,50 @@ Vectors lost between analyses
    In ngspice, vectors made with let after an analysis are gone at the next
    tran, so accumulators are created before the first run.
 
+Phase test four times slower to simulate
+   The first phase test used four sg13g2_dfrbp_1 flip-flops, nand2b gates and
+   and2 gates from the standard cells, about 190 devices against the
+   detector's 56. A 22 ns run of the detector took 50 s instead of 11.6 s,
+   and the pfd_cp bench would have run well past its time-out. Four TSPC
+   flip-flops of nine devices and gates of the project's own bring the phase
+   test to 98 devices. Only the two delay gates come from the standard cells.
+   pfd_cp still takes 14 to 16 minutes of one core at typical against 7
+   before, so its time-out is now 25 minutes.
+
+Phase test taps moving the static offset
+   The first taps of the phase test sat on ua and da, each with one inverter,
+   one gate input and one delay gate (about 2.7 um of gate). The static offset
+   of pfd_cp at typical went from 1.9 ps to 26.0 ps. The dn pulse ends only
+   when da has fallen, because dnb rises through the nand pair after da, so
+   load on da lengthens dn, while the same load on ua hardly moves up. In a
+   hand run the dn pulse grew by 28 ps and the upb pulse by 2 ps. A minimum
+   inverter on ua and da still lengthened dn by 5 ps. The requests are now
+   tapped at up and dn by minimum inverters, about 3% of the pump gate and
+   wire load there, and the retiming clock is taken from refd through a
+   minimum inverter matched by the same inverter on fbd. In a hand run both
+   pulses then stayed within 1 ps of their widths without the phase test, and
+   pfd_cp at typical gives a static offset of 0.17 ps against 1.92 ps without
+   the phase test, with the overlap product unchanged at 1.89 ps.
+
+Lead flag of fb ignored
+   In the first phase_test run at typical, fb leads of 400 to 797 ps all kept
+   phase_ok high. The upper PMOS of the nor gate that joins the two lead flags
+   had its source and bulk pins exchanged, so nolead followed the ref flag
+   alone. With the pins in order, the fb-lead threshold is 284 ps at typical.
+
+Hold runs without the late edge
+   The series sources that hold back one edge in the hold runs of phase_test
+   had their amplitude written as a conditional expression on the hold time,
+   which ngspice evaluated to zero after alterparam, so no edge moved and the
+   bench failed its hold check. The amplitude is now the supply times a 0 or 1
+   parameter, with a fixed 1 ns hold.
+
+Feedback edge lost after en rises
+   With the fb lead set by moving fb earlier, a lead of 800 ps put the first fb
+   edge 0.1 ns after en rose, and the detector missed it while its reset was
+   still releasing. That run failed for a lead of 5.6 ns instead of 800 ps.
+   The leading input now always starts at 1.2 ns and the other one follows.
+
 Whole loop
 ----------
 

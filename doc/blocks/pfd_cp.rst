@@ -35,6 +35,9 @@ The dynamic node of each flip-flop floats while it waits for a clock edge with t
    * - dn, dnb
      - output
      - gate of the output and of the dummy switch of the dn pump
+   * - phase_ok
+     - output
+     - high when neither request led the other by more than the phase-test threshold in the last two reference cycles, low while en is low
 
 Charge pump
 -----------
@@ -147,3 +150,131 @@ The pump meets its current and supply budgets, and the detector uses well under 
 The overlap product misses 3 ps at the slow corner. The overlap grows to 637 ps there, and the mismatch at vout = 0.85 V rises to 0.57% because the up source is close to triode at 1.14 V (iup falls by 8% from 0.6 V to 0.85 V), where a small servo offset changes the current more. At vout = 0.6 V the product is 0.4 ps. Shortening the logic after the reset gate and widening the up source are the two ways to recover it.
 
 The gain is about 5% above the up current divided by the reference period at every corner. The fit spans ±20 ps at the pins, and the cause of the excess has not been traced.
+
+Phase test
+----------
+
+The phase test tells the control logic whether the loop is locked in phase. It flags every reference cycle in which one request led the other by more than a kit delay, so that an open loop (en stuck low, a dead pump) or a loop slipping cycles is never reported as locked, while the residual error of a locked loop stays far below the threshold.
+
+Circuit
+~~~~~~~
+
+Each pump request is tapped at up and at dn by a minimum inverter and restored by a second inverter. One sg13g2_dlygate4sd3_1 after a request rises, a TSPC flip-flop samples whether that request is still high while the other is low. A failing sample sets the lead flag of that side (``lu`` when ref leads, ``ld`` when fb leads), and the next rising edge of the same request clears it again if that cycle passes. A request that never gets its partner (a dead feedback path, or a loop far off frequency) gives no later edge to sample it, so the present state of both requests (``uin`` and ``din``) enters the result beside the two flags. The result ``fail`` is high while either flag is set, either request is high alone, or en is low.
+
+The schematic of the phase test, with the ref side drawn and the fb side the same with up and dn exchanged:
+
+.. code-block:: text
+
+   up --[min inv]-- uab --[inv]-- uat --[dlygate4sd3]-- cku ------------+
+                     |             |                                    |
+   dn --[min inv]-- dab            +--[nand: uat, dab]-- uin --[TSPC D, clk cku]-- lu
+                                                          |
+   lu, ld --[nor]-- nolead --[nand: nolead, uin, din, en]-- fail
+                                                             |
+   refd --[min inv]--[inv]--[inv]-- refr           [TSPC D, clk refr]-- ok1 --[TSPC D, clk refr]-- fail2
+   fbd  --[min inv]--[inv] (dummy)                                       |
+                                          phase_ok = ok1 and en and not fail2
+
+``fail`` is sampled on every falling edge of ref by a third TSPC flip-flop (``ok1``, high when the latest cycle passed), and a fourth keeps the sample of the cycle before (``fail2``). phase_ok is ok1 and not fail2, gated by en. The retiming clock ``refr`` is taken from ``refd`` through a minimum inverter and two larger stages, and ``fbd`` carries the same minimum inverter and second stage as a dummy, so both flip-flop clocks keep equal loads.
+
+The taps sit on up and dn rather than on ua and da, because any load on ``da`` lengthens the dn pulse (the dn nand pair releases dn only after da has fallen) and moves the static offset. The taps are about 3% of the pump gate and wire load on up and dn, and they load both requests equally. The lead flags and the retiming flip-flops are dynamic, and they hold their state for at most a reference period in normal operation. If ref stops, phase_ok is not defined, and the reference watchdog of the control logic covers that case.
+
+Timing
+~~~~~~
+
+Apart from its fall when en falls, every edge of phase_ok follows a falling edge of ref, whatever the timing of fb, so phase_ok is stable around each rising edge of ref. The logic may rely on the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Property
+     - Value
+   * - Edges of phase_ok
+     - only between 225 ps (fast) and 475 ps (slow) after a falling edge of ref at the pin
+   * - Stable window
+     - from 475 ps after a falling edge of ref to 225 ps after the next one, which holds each rising edge of ref with at least 2.7 ns before it and 3.4 ns after it (duty cycle of ref 50%)
+   * - Failing cycle
+     - a lead above the threshold at rising edge n of ref, in either direction, clears phase_ok from the falling edge of cycle n to the falling edge of cycle n + 2, so phase_ok is low at rising edges n + 1 and n + 2
+   * - en low
+     - phase_ok low within a gate delay, and it rises at the earliest at the second falling edge of ref after en rises, when the reference cycle before that edge passed
+   * - Request alone
+     - a request still high alone at a falling edge of ref fails that cycle, so a missing fb or ref edge keeps phase_ok low for as long as it is missing
+
+clk_ref2 rises a TSPC delay after a rising edge of ref and samples one of every two of them, so one of the two low rising edges after a failing cycle is always sampled.
+
+Testbench
+~~~~~~~~~
+
+``benches/phase_test.sp`` (bench ``phase_test``) drives ref and fb with 156.25 MHz pulses with 40 ps edges through 100 ohm, raises en at 0.3 ns, and loads up, upb, dn and dnb with 20 fF each (a pump switch gate and 30 um of wire) and phase_ok with 5 fF. The leading input always starts at 1.2 ns. Every run reads phase_ok at 13 ns, after the samples of the first two reference cycles, and a level between 10% and 90% of the supply fails the bench.
+
+* Zero skew: phase_ok must be high at 13 ns and stay above 80% of the supply from 11.8 ns.
+* en held low: phase_ok must stay below 10% of the supply.
+* Thresholds: in each direction, a lead of 800 ps must clear phase_ok, and seven halvings of the bracket from 0 to 800 ps follow. The threshold printed is the middle of the last bracket, within 3.1 ps of the true value. The lead is set at the pins, where it equals the lead at refd and fbd because the input buffers are matched.
+* Hold: fb (and in a second run ref) is held back by 1 ns in reference cycle 2 only. phase_ok must be high at the rising edge of ref in cycles 2 and 5 and low in cycles 3 and 4. The delays of its falling and rising edges after the falling edges of ref in cycles 2 and 4 are printed.
+
+Results
+~~~~~~~
+
+Runs: ``signoff sim signoff/txpll.toml phase_test --corner typ``, ``--corner slow`` and ``--corner fast``, schematic. The rows of the project's own on the two thresholds hold them between 100 ps, ten times the residual phase error allowed in lock, and 1000 ps, less than a third of half the reference period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Bound
+   * - Threshold, ref leading (ps)
+     - 403.1
+     - 578.1
+     - 290.6
+     - 100 to 1000
+   * - Threshold, fb leading (ps)
+     - 284.4
+     - 403.1
+     - 209.4
+     - 100 to 1000
+   * - Falling edge of phase_ok after ref falls, ref / fb leading (ps)
+     - 337.6 / 337.1
+     - 474.8 / 474.0
+     - 244.6 / 244.2
+     - none
+   * - Rising edge of phase_ok after ref falls, ref / fb leading (ps)
+     - 315.6 / 315.6
+     - 450.7 / 450.7
+     - 224.8 / 224.8
+     - none
+   * - Highest phase_ok with en low (mV)
+     - 7.1
+     - 6.7
+     - 8.2
+     - below 10% of the supply
+
+Both thresholds lie well inside their bounds at every corner, and phase_ok held low over the two rising edges of ref after a failing cycle in both directions at every corner. The ref-lead threshold is about 40% above the fb-lead threshold at every corner. The tap on the up side sits on up, the gate of the dummy switch, which rises only after upb has fallen through the NOR pair, while dn is the gate of the output switch of the dn pump. The clock of the ref-lead flag starts from up and its data is released by dn, and the reverse holds for the fb-lead flag, so the lag counts twice. The lag itself was not measured on its own. Tapping upb instead would balance the two thresholds, at the cost of one more inversion on one side.
+
+With the phase test in place, ``signoff sim signoff/txpll.toml pfd_cp --corner typ`` (schematic) gives the figures below beside those of the same run without it. pfd_cp was not run again at the slow and fast corners, so the table of the pump above still holds the earlier runs there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at typ
+     - without the phase test
+     - with the phase test
+   * - Static offset, refd to fbd (ps)
+     - 1.92
+     - 0.17
+   * - Overlap times largest mismatch (ps)
+     - 1.89
+     - 1.89
+   * - Reset delay / overlap, upb low (ps)
+     - 149.0 / 443.6
+     - 149.0 / 444.3
+   * - Gain (uA/ps)
+     - 0.0408
+     - 0.0409
+   * - Detector supply (uA / uW)
+     - 63.9 / 76.7
+     - 90.4 / 108.5
+
+The static offset moves by 1.75 ps, from the small difference that the taps make between the up and dn pulse widths. The detector stays well under its 0.2 mW budget.
