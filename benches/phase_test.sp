@@ -38,7 +38,6 @@ set num_threads=1
 let bad = 0
 let half = 0.6
 let level = 0
-let ok = 0
 let low = 0
 let high = 0
 let lead = vector(2)

@@ -253,28 +253,31 @@ Runs: ``signoff sim signoff/txpll.toml phase_test --corner typ``, ``--corner slo
 
 Both thresholds lie well inside their bounds at every corner, and phase_ok held low over the two rising edges of ref after a failing cycle in both directions at every corner. The ref-lead threshold is about 40% above the fb-lead threshold at every corner. The tap on the up side sits on up, the gate of the dummy switch, which rises only after upb has fallen through the NOR pair, while dn is the gate of the output switch of the dn pump. The clock of the ref-lead flag starts from up and its data is released by dn, and the reverse holds for the fb-lead flag, so the lag counts twice. The lag itself was not measured on its own. Tapping upb instead would balance the two thresholds, at the cost of one more inversion on one side.
 
-With the phase test in place, ``signoff sim signoff/txpll.toml pfd_cp --corner typ`` (schematic) gives the figures below beside those of the same run without it. pfd_cp was not run again at the slow and fast corners, so the table of the pump above still holds the earlier runs there.
+With the phase test in place, ``signoff sim signoff/txpll.toml pfd_cp --corner typ`` and ``--corner slow`` (schematic) give the figures below beside those of the runs without it. pfd_cp was not run again at the fast corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at typ
-     - without the phase test
-     - with the phase test
+   * - Figure
+     - typ without / with
+     - slow without / with
    * - Static offset, refd to fbd (ps)
-     - 1.92
-     - 0.17
+     - 1.92 / 0.17
+     - -2.8 / -5.33
    * - Overlap times largest mismatch (ps)
-     - 1.89
-     - 1.89
-   * - Reset delay / overlap, upb low (ps)
-     - 149.0 / 443.6
-     - 149.0 / 444.3
+     - 1.89 / 1.89
+     - 3.60 / 3.61
+   * - Reset delay (ps)
+     - 149.0 / 149.0
+     - 218 / 218.3
+   * - Overlap, upb low (ps)
+     - 443.6 / 444.3
+     - 637 / 637.5
    * - Gain (uA/ps)
-     - 0.0408
-     - 0.0409
-   * - Detector supply (uA / uW)
-     - 63.9 / 76.7
-     - 90.4 / 108.5
+     - 0.0408 / 0.0409
+     - 0.0384 / 0.0385
+   * - Detector supply (uA)
+     - 63.9 / 90.4
+     - 60.0 / 84.4
 
-The static offset moves by 1.75 ps, from the small difference that the taps make between the up and dn pulse widths. The detector stays well under its 0.2 mW budget.
+The static offset moves by -1.75 ps at typical and -2.5 ps at the slow corner, from the small difference that the taps make between the up and dn pulse widths. The overlap product and the reset pulse are unchanged within 1 ps of overlap. The detector stays well under its 0.2 mW budget.
