@@ -48,12 +48,20 @@ xpdb ib_buf pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ pulls the bias node t
 * unit outputs
 xpoc ib_cp pg vdd vdd sg13_lv_pmos w=16u l=1u ng=2  $ two core units, 50 uA
 xnoc ib_cp ib_cp vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ unit diode every receiver mirrors
-xpov ib_vco pg vdd vdd sg13_lv_pmos w=16u l=1u ng=2  $ two core units, 50 uA
-xnov ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ unit diode every receiver mirrors
 xpom ib_cml pg vdd vdd sg13_lv_pmos w=16u l=1u ng=2  $ two core units, 50 uA
 xnom ib_cml ib_cml vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ unit diode every receiver mirrors
 xpob ib_buf pg vdd vdd sg13_lv_pmos w=16u l=1u ng=2  $ two core units, 50 uA
 xnob ib_buf ib_buf vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ unit diode every receiver mirrors
+
+* ptat unit for the oscillator tail
+* the tail follows absolute temperature, not the bandgap, so the pair's gm holds up at 125 C
+* and the amplitude stays below 0.8 V at -40 C
+xqv1 pv va vss vss npn13G2 Nx=1  $ copies the ptat current of xq1, about 9 uA
+xqv2 pv va vss vss npn13G2 Nx=1  $ second copy
+xpvd pv pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1  $ ptat diode
+xpvo ib_vco pv vdd vdd sg13_lv_pmos w=12u l=1u ng=3  $ three times the diode, 53 uA at typical
+xpvu pv pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ power-down pull-up
+xnov ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ unit diode the tail mirrors
 
 * mid-rail reference
 xpvr vr pg vdd vdd sg13_lv_pmos w=8u l=1u ng=1  $ one core unit, 25 uA

@@ -3,9 +3,9 @@
 * fixed capacitance, trimmed for 5.000 GHz at code 14 and for f_cm = 2 f_dm
 * the switch nodes have no bias resistor: its own parasitic spoiled the binary weights,
 * so the pull-downs hold them at vss when on and the off leakage holds them near vss when off
-xfd outp outn cap_cmim w=19.05u l=19.05u  $ floating part of c_dm
-xfp outp vss cap_cmim w=8.23u l=8.23u  $ rest of the 457 fF c_cm at code 0
-xfn outn vss cap_cmim w=8.23u l=8.23u  $ matched side
+xfd outp outn cap_cmim w=17.68u l=17.68u  $ floating part of c_dm
+xfp outp vss cap_cmim w=7.23u l=7.23u  $ rest of the 457 fF c_cm at code 0
+xfn outn vss cap_cmim w=7.23u l=7.23u  $ matched side
 
 * differential bank, bit 0
 xdp0_0 outp da0 cap_cmim w=4.14u l=4.14u  $ lsb unit, 8.8 fF differential when on
