@@ -1,7 +1,9 @@
-oscillator assembly: frequency, amplitude, oxide stress, current and gain
+oscillator assembly: start-up margin, amplitude, gain on the lock bands, alignment and oxide stress
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include ../circuits/bias.spice
 .include ../circuits/vco_core.spice
 .include ../circuits/tank_banks.spice
 .include ../circuits/varactor.spice
@@ -12,7 +14,7 @@ oscillator assembly: frequency, amplitude, oxide stress, current and gain
 .include ../circuits/cml_div2.spice
 .include ../circuits/cml_buffer.spice
 
-.param vdd=1.2
+* vdd is the corner's own parameter: a .param vdd here would override it
 * chgtol below the default keeps the nqs varactor model from a time-step collapse in the first cycle
 .options method=trap chgtol=1e-16
 
@@ -21,10 +23,9 @@ vdd sup 0 {vdd}
 lsup sup sup1 0.5n
 rsup sup1 vdd 0.2
 
-* unit bias reference, 50 uA into a diode-connected unit device
-vbias bsup 0 {vdd}
-ibias bsup ib 50u
-xref ib ib 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+* bias block, as at the top level
+vpdbias pdbias 0 0
+xbias vdd 0 pdbias ib_cp ib_vco ib_cml ib_buf vref_mid bias
 
 vtune vtune 0 0.6
 vpd pd 0 0
@@ -36,17 +37,17 @@ vb4 b4 0 0
 
 * the oscillator draws through its own meter, because the input stages share vdd
 vmeter vdd vddosc 0
-xvco vddosc 0 outp outn vtune ib pd b0 b1 b2 b3 b4 vco
+xvco vddosc 0 outp outn vtune ib_vco pd b0 b1 b2 b3 b4 vco
 
 * divider input stage as in the divider chain
-xdiv vdd 0 outp outn d2p d2n ib cml_div2
+xdiv vdd 0 outp outn d2p d2n ib_cml cml_div2
 xcwp outp 0 cparasitic c=8f  $ 80 um from the tank taps to the divider
 xcwn outn 0 cparasitic c=8f  $ 80 um from the tank taps to the divider
 xld2p d2p 0 cparasitic c=10f  $ converter input pair and 20 um of wire
 xld2n d2n 0 cparasitic c=10f  $ converter input pair and 20 um of wire
 
 * output buffer into the serializer clock load
-xbuf vdd 0 outp outn clkp clkn ib cml_buffer
+xbuf vdd 0 outp outn clkp clkn ib_buf cml_buffer
 xlclkp clkp 0 cparasitic c=90f  $ serializer clock pins and 150 um of top metal
 xlclkn clkn 0 cparasitic c=90f  $ serializer clock pins and 150 um of top metal
 
@@ -62,135 +63,267 @@ idn outn 0 dc 0 ac 1
 .control
 set num_threads=1
 let vsup = @vdd[dc]
-set preset = 13
 set failed = 0
 set oxpair = 0
 set oxvar = 0
 set oxbank = 0
 set oxfailed = 0
-set ampmin = 10
 set ampmax = 0
+
+* per-code results, made before the first analysis so that every plot sees them
+let margin = vector(32)
+let fscan = vector(32)
+let ascan = vector(32)
+let iscan = vector(32)
+let candidate = vector(32)*0
+let fsweep = vector(6)
+let asweep = vector(6)
+let code = 0
+let k = 0
+let j = 0
+let full = 0
+let nlock = 0
+let gmin = 1e9
+let gmax = -1e9
+let alockmin = 1e9
+let alockmax = -1e9
+let mlock = 1e9
+let stepmax = 0
+let step = 0
+let bestcode = -1
+let bestv = -1
+let bestdist = 1e9
+let v5 = -1
 
 * every ac run comes before the first transient, because ngspice keeps the
 * coupled coil's integration state and returns a wrong operating point after one
 
-* start-up margin at the preset code, pair conductance against the tank loss
-let c = $preset
-alter vb0 dc = vsup*(floor(c/1) - 2*floor(c/2))
-alter vb1 dc = vsup*(floor(c/2) - 2*floor(c/4))
-alter vb2 dc = vsup*(floor(c/4) - 2*floor(c/8))
-alter vb3 dc = vsup*(floor(c/8) - 2*floor(c/16))
-alter vb4 dc = vsup*(floor(c/16) - 2*floor(c/32))
-ac lin 401 4e9 6e9
-let yr = real(1/(v(outp) - v(outn)))
-let yi = imag(1/(v(outp) - v(outn)))
-let gon = 1
-meas ac gon find yr when yi=0
-set gon = "$&gon"
-alter vpd dc = vsup
-ac lin 401 4e9 6e9
-let yr = real(1/(v(outp) - v(outn)))
-let yi = imag(1/(v(outp) - v(outn)))
-let goff = -1
-meas ac goff find yr when yi=0
-alter vpd dc = 0
-if goff > 0 & $gon < 0
-  let margin = 1 - $gon/goff
-  echo "startup_margin = $&margin"
-else
-  echo "error: the pair does not cancel the tank loss"
-  set failed = 1
+* start-up margin at every code, pair conductance against the tank loss
+let code = 0
+while code < 32
+  alter vb0 dc = vsup*(floor(code/1) - 2*floor(code/2))
+  alter vb1 dc = vsup*(floor(code/2) - 2*floor(code/4))
+  alter vb2 dc = vsup*(floor(code/4) - 2*floor(code/8))
+  alter vb3 dc = vsup*(floor(code/8) - 2*floor(code/16))
+  alter vb4 dc = vsup*(floor(code/16) - 2*floor(code/32))
+  ac lin 201 4e9 6e9
+  let yr = real(1/(v(outp) - v(outn)))
+  let yi = imag(1/(v(outp) - v(outn)))
+  let gon = 1e3
+  meas ac gon find yr when yi=0
+  set gon = "$&gon"
+  alter vpd dc = vsup
+  ac lin 201 4e9 6e9
+  let yr = real(1/(v(outp) - v(outn)))
+  let yi = imag(1/(v(outp) - v(outn)))
+  let goff = -1
+  meas ac goff find yr when yi=0
+  alter vpd dc = 0
+  if goff > 0 & $gon < 1e2
+    let margin[code] = 1 - $gon/goff
+  else
+    echo "error: no tank resonance in the small-signal run at code $&code"
+    set failed = 1
+    let margin[code] = -1
+  end
+  destroy all
+  let code = code + 1
+end
+if $failed = 0
+  let m0 = margin[0]
+  let m31 = margin[31]
+  let mall = vecmin(margin)
+  echo "startup_margin_c0 = $&m0"
+  echo "startup_margin_c31 = $&m31"
+  echo "startup_margin_min = $&mall"
 end
 
 * common-mode resonance at the quiescent point, core on
-foreach code 0 15 31
-  let c = $code
-  alter vb0 dc = vsup*(floor(c/1) - 2*floor(c/2))
-  alter vb1 dc = vsup*(floor(c/2) - 2*floor(c/4))
-  alter vb2 dc = vsup*(floor(c/4) - 2*floor(c/8))
-  alter vb3 dc = vsup*(floor(c/8) - 2*floor(c/16))
-  alter vb4 dc = vsup*(floor(c/16) - 2*floor(c/32))
+foreach tcode 0 15 31
+  let code = $tcode
+  alter vb0 dc = vsup*(floor(code/1) - 2*floor(code/2))
+  alter vb1 dc = vsup*(floor(code/2) - 2*floor(code/4))
+  alter vb2 dc = vsup*(floor(code/4) - 2*floor(code/8))
+  alter vb3 dc = vsup*(floor(code/8) - 2*floor(code/16))
+  alter vb4 dc = vsup*(floor(code/16) - 2*floor(code/32))
   ac lin 2001 7e9 13e9
   let pz = ph(v(outp) + v(outn))
   let fcm = -1
   meas ac fcm when pz=0
-  if $code = 0
-    set fcm_c0 = "$&fcm"
-  end
-  if $code = 15
-    set fcm_c15 = "$&fcm"
-  end
-  if $code = 31
-    set fcm_c31 = "$&fcm"
-  end
+  set fcm_c{$tcode} = "$&fcm"
+  destroy all
 end
 
-* frequency at the window edges, gain at the preset code, amplitude and oxide stress
-foreach code 0 $preset 15 31
-  let c = $code
-  alter vb0 dc = vsup*(floor(c/1) - 2*floor(c/2))
-  alter vb1 dc = vsup*(floor(c/2) - 2*floor(c/4))
-  alter vb2 dc = vsup*(floor(c/4) - 2*floor(c/8))
-  alter vb3 dc = vsup*(floor(c/8) - 2*floor(c/16))
-  alter vb4 dc = vsup*(floor(c/16) - 2*floor(c/32))
-  set table = 1
-  if $code = $preset
-    set table = 0
-  end
-  set fcm = $fcm_c0
-  if $code = 15
-    set fcm = $fcm_c15
-  end
-  if $code = 31
-    set fcm = $fcm_c31
+* amplitude and frequency at vtune 0.6 V on every code, 7 ns from the start-up kick
+alter vtune dc = 0.6
+let code = 0
+while code < 32
+  alter vb0 dc = vsup*(floor(code/1) - 2*floor(code/2))
+  alter vb1 dc = vsup*(floor(code/2) - 2*floor(code/4))
+  alter vb2 dc = vsup*(floor(code/4) - 2*floor(code/8))
+  alter vb3 dc = vsup*(floor(code/8) - 2*floor(code/16))
+  alter vb4 dc = vsup*(floor(code/16) - 2*floor(code/32))
+  tran 4p 7n 0 4p
+  let vd = v(outp) - v(outn)
+  let t1 = -1
+  let t2 = -1
+  let amp = -1
+  meas tran t1 when vd=0 rise=1 td=3n
+  meas tran t2 when vd=0 rise=11 td=3n
+  meas tran amp max vd from=4n to=7n
+  let isup = 0
+  meas tran isup avg i(vmeter) from=4n to=7n
+  if t1 > 0 & t2 > t1 & amp > 0
+    let fscan[code] = 10/(t2 - t1)/1e9
+    let ascan[code] = amp
+    let iscan[code] = isup
+  else
+    echo "error: no oscillation at code $&code, vtune 060"
+    set failed = 1
+    let fscan[code] = 0
   end
 
-  * the table codes run at the window edges and the preset code around 0.6 V
-  foreach tag 035 055 060 065 085
+  * oxide across the pair and the outer bank switches
+  * the first nanoseconds are left out, because the nqs varactor model starts with a spike of its own
+  let late = time gt 2n
+  let gsp = abs(v(outn) - v(xvco.xcore.tail))
+  let gsn = abs(v(outp) - v(xvco.xcore.tail))
+  let gdx = abs(vd)
+  let bda = abs(v(b4) - v(xvco.xbanks.da4))
+  let bdb = abs(v(b4) - v(xvco.xbanks.db4))
+  let bcp = abs(v(b4) - v(xvco.xbanks.cp4))
+  let bda0 = abs(v(b0) - v(xvco.xbanks.da0))
+  let bcp0 = abs(v(b0) - v(xvco.xbanks.cp0))
+  * a node missing from the netlist leaves its maximum at -1, which fails the oxide figures
+  foreach m m1 m2 m3 m6 m7 m8 m9 m10
+    let $m = -1
+  end
+  let m1 = vecmax(gsp*late)
+  let m2 = vecmax(gsn*late)
+  let m3 = vecmax(gdx*late)
+  let m6 = vecmax(bda*late)
+  let m7 = vecmax(bdb*late)
+  let m8 = vecmax(bcp*late)
+  let m9 = vecmax(bda0*late)
+  let m10 = vecmax(bcp0*late)
+  foreach m m1 m2 m3 m6 m7 m8 m9 m10
+    if $m < 0
+      set oxfailed = 1
+    end
+  end
+  if m1 > $oxpair
+    set oxpair = "$&m1"
+  end
+  if m2 > $oxpair
+    set oxpair = "$&m2"
+  end
+  if m3 > $oxpair
+    set oxpair = "$&m3"
+  end
+  if m6 > $oxbank
+    set oxbank = "$&m6"
+  end
+  if m7 > $oxbank
+    set oxbank = "$&m7"
+  end
+  if m8 > $oxbank
+    set oxbank = "$&m8"
+  end
+  if m9 > $oxbank
+    set oxbank = "$&m9"
+  end
+  if m10 > $oxbank
+    set oxbank = "$&m10"
+  end
+  if amp > $ampmax
+    set ampmax = "$&amp"
+  end
+
+  * keep one transient in memory at a time
+  destroy all
+  let code = code + 1
+end
+if $failed = 0
+  let amin = vecmin(ascan)
+  echo "amp_min_vpk = $&amin"
+end
+
+* candidate lock bands: every code within 40 MHz of 5 GHz at vtune 0.6 V
+* (the window adds about 30 MHz either side), the table codes are measured anyway
+set candidates = ( )
+let code = 0
+while code < 32
+  if abs(fscan[code] - 5) < 0.04
+    let candidate[code] = 1
+    if code <> 0 & code <> 15 & code <> 31
+      set candidates = ( $candidates $&code )
+    end
+  end
+  let code = code + 1
+end
+
+* tune window at the table codes and across the window at the candidates, 10 ns each
+foreach tcode 0 15 31 $candidates
+  let code = $tcode
+  alter vb0 dc = vsup*(floor(code/1) - 2*floor(code/2))
+  alter vb1 dc = vsup*(floor(code/2) - 2*floor(code/4))
+  alter vb2 dc = vsup*(floor(code/4) - 2*floor(code/8))
+  alter vb3 dc = vsup*(floor(code/8) - 2*floor(code/16))
+  alter vb4 dc = vsup*(floor(code/16) - 2*floor(code/32))
+  let full = candidate[code]
+  let k = 0
+  while k < 6
+    let fsweep[k] = 0
+    let k = k + 1
+  end
+  let k = 0
+  foreach tag 035 045 055 065 075 085
     set edge = 0
     if $tag = 035 | $tag = 085
       set edge = 1
     end
-    if $edge = $table
+    if full > 0 | $edge = 1
       let vt = $tag/100
       alter vtune dc = vt
-      tran 4p 20n 0 4p
+      tran 4p 10n 0 4p
       let vd = v(outp) - v(outn)
       let t1 = -1
       let t2 = -1
-      meas tran t1 when vd=0 rise=1 td=8n
-      meas tran t2 when vd=0 rise=51 td=8n
-      meas tran amp max vd from=10n to=20n
-      meas tran isup avg i(vmeter) from=10n to=20n
+      let amp = -1
+      meas tran t1 when vd=0 rise=1 td=3.5n
+      meas tran t2 when vd=0 rise=25 td=3.5n
+      meas tran amp max vd from=4n to=10n
 
       * oxide across the pair, the varactor and the outer bank switches
-      * the first nanoseconds are left out, because the nqs varactor model starts with a spike of its own
-      let late = time gt 5n
+      let late = time gt 2n
       let gsp = abs(v(outn) - v(xvco.xcore.tail))
       let gsn = abs(v(outp) - v(xvco.xcore.tail))
       let gdx = abs(vd)
-      let vgp = abs(v(xvco.xvar.gp) - v(xvco.xvar.com))
-      let vgn = abs(v(xvco.xvar.gn) - v(xvco.xvar.com))
+      let vga = abs(v(xvco.xvar.ga) - v(xvco.xvar.com))
+      let vgb = abs(v(xvco.xvar.gb) - v(xvco.xvar.com))
+      let vgc = abs(v(xvco.xvar.vc) - v(xvco.xvar.gc))
+      let vgd = abs(v(xvco.xvar.vc) - v(xvco.xvar.gd))
       let bda = abs(v(b4) - v(xvco.xbanks.da4))
       let bdb = abs(v(b4) - v(xvco.xbanks.db4))
       let bcp = abs(v(b4) - v(xvco.xbanks.cp4))
       let bda0 = abs(v(b0) - v(xvco.xbanks.da0))
       let bcp0 = abs(v(b0) - v(xvco.xbanks.cp0))
-      * a node missing from the netlist leaves its maximum at -1, which fails the oxide figures
-      foreach m m1 m2 m3 m4 m5 m6 m7 m8 m9 m10
+      foreach m m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12
         let $m = -1
       end
       let m1 = vecmax(gsp*late)
       let m2 = vecmax(gsn*late)
       let m3 = vecmax(gdx*late)
-      let m4 = vecmax(vgp*late)
-      let m5 = vecmax(vgn*late)
+      let m4 = vecmax(vga*late)
+      let m5 = vecmax(vgb*late)
+      let m11 = vecmax(vgc*late)
+      let m12 = vecmax(vgd*late)
       let m6 = vecmax(bda*late)
       let m7 = vecmax(bdb*late)
       let m8 = vecmax(bcp*late)
       let m9 = vecmax(bda0*late)
       let m10 = vecmax(bcp0*late)
-      foreach m m1 m2 m3 m4 m5 m6 m7 m8 m9 m10
+      foreach m m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12
         if $m < 0
           set oxfailed = 1
         end
@@ -210,6 +343,12 @@ foreach code 0 $preset 15 31
       if m5 > $oxvar
         set oxvar = "$&m5"
       end
+      if m11 > $oxvar
+        set oxvar = "$&m11"
+      end
+      if m12 > $oxvar
+        set oxvar = "$&m12"
+      end
       if m6 > $oxbank
         set oxbank = "$&m6"
       end
@@ -225,111 +364,140 @@ foreach code 0 $preset 15 31
       if m10 > $oxbank
         set oxbank = "$&m10"
       end
-      if amp < $ampmin
-        set ampmin = "$&amp"
-      end
       if amp > $ampmax
         set ampmax = "$&amp"
       end
 
-      if t1 > 0 & t2 > t1
-        let f = 50/(t2 - t1)/1e9
-        set f_$tag = "$&f"
-        if $table = 1
-          echo "f_c{$code}_v{$tag}_ghz = $&f"
-          set f_c{$code}_v{$tag} = "$&f"
-          if $fcm > 0
-            let align = ($fcm/(2e9*f) - 1)*100
-            echo "align_c{$code}_v{$tag}_pct = $&align"
-          else
-            echo "error: no common-mode resonance at code $code"
-            set failed = 1
+      if t1 > 0 & t2 > t1 & amp > 0
+        let f = 24/(t2 - t1)/1e9
+        let fsweep[k] = f
+        let asweep[k] = amp
+        if $tcode = 0 | $tcode = 15 | $tcode = 31
+          if $edge = 1
+            echo "f_c{$tcode}_v{$tag}_ghz = $&f"
+            set fcm = $fcm_c0
+            if $tcode = 15
+              set fcm = $fcm_c15
+            end
+            if $tcode = 31
+              set fcm = $fcm_c31
+            end
+            if $fcm > 0
+              let align = ($fcm/(2e9*f) - 1)*100
+              echo "align_c{$tcode}_v{$tag}_pct = $&align"
+            else
+              echo "error: no common-mode resonance at code $tcode"
+              set failed = 1
+            end
           end
         end
-        if $code = $preset & $tag = 060
-          let ima = isup*1e3
-          echo "f_preset_v060_ghz = $&f"
-          echo "amp_vpk = $&amp"
-          echo "i_core_ma = $&ima"
-        end
       else
-        echo "error: no oscillation at code $code, vtune $tag"
+        echo "error: no oscillation at code $tcode, vtune $tag"
         set failed = 1
       end
+      destroy all
     end
+    let k = k + 1
   end
-end
 
-* gain at the preset code
-if $failed = 0
-  let kvco = ($f_065 - $f_055)*1e4
-  echo "kvco_mhz_per_v = $&kvco"
-end
-
-* band that reaches 5 GHz at this corner, from 1/f^2 linear in the code
-if $failed = 0
-  let x0 = 4/($f_c0_v035 + $f_c0_v085)^2
-  let xp = 1/$f_060^2
-  let x31 = 4/($f_c31_v035 + $f_c31_v085)^2
-  let xt = 1/25
-  if xt < xp
-    let c = floor(0.5 + $preset*(xt - x0)/(xp - x0))
-  else
-    let c = floor(0.5 + $preset + (31 - $preset)*(xt - xp)/(x31 - xp))
-  end
-  echo "lock_code = $&c"
-  alter vb0 dc = vsup*(floor(c/1) - 2*floor(c/2))
-  alter vb1 dc = vsup*(floor(c/2) - 2*floor(c/4))
-  alter vb2 dc = vsup*(floor(c/4) - 2*floor(c/8))
-  alter vb3 dc = vsup*(floor(c/8) - 2*floor(c/16))
-  alter vb4 dc = vsup*(floor(c/16) - 2*floor(c/32))
-  foreach tag 055 060 065
-    let vt = $tag/100
-    alter vtune dc = vt
-    tran 4p 20n 0 4p
-    let vd = v(outp) - v(outn)
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when vd=0 rise=1 td=8n
-    meas tran t2 when vd=0 rise=51 td=8n
-    meas tran amp max vd from=10n to=20n
-    if t1 > 0 & t2 > t1
-      let f = 50/(t2 - t1)/1e9
-      set g_$tag = "$&f"
-      if $tag = 060
-        echo "f_lock_v060_ghz = $&f"
-        echo "amp_lock_vpk = $&amp"
+  * a lock band reaches 5 GHz inside the window
+  if full > 0 & fsweep[0] > 0 & fsweep[5] > 0
+    if fsweep[0] <= 5 & fsweep[5] >= 5
+      let nlock = nlock + 1
+      let slopes = (fsweep[1,5] - fsweep[0,4])/0.1*1e3
+      if vecmin(slopes) < gmin
+        let gmin = vecmin(slopes)
       end
-    else
-      echo "error: no oscillation at the lock code, vtune $tag"
-      set failed = 1
+      if vecmax(slopes) > gmax
+        let gmax = vecmax(slopes)
+      end
+      if vecmin(asweep) < alockmin
+        let alockmin = vecmin(asweep)
+      end
+      if vecmax(asweep) > alockmax
+        let alockmax = vecmax(asweep)
+      end
+      if margin[code] < mlock
+        let mlock = margin[code]
+      end
+
+      * band step to either neighbour at vtune 0.6 V
+      if code > 0
+        let step = abs(fscan[code] - fscan[code - 1])*1e3
+        if step > stepmax
+          let stepmax = step
+        end
+      end
+      if code < 31
+        let step = abs(fscan[code + 1] - fscan[code])*1e3
+        if step > stepmax
+          let stepmax = step
+        end
+      end
+
+      * tune voltage at 5 GHz, for the band nearest the window centre
+      let j = 0
+      while j < 5
+        if fsweep[j] <= 5 & fsweep[j + 1] >= 5
+          let v5 = 0.35 + 0.1*j + 0.1*(5 - fsweep[j])/(fsweep[j + 1] - fsweep[j])
+          if abs(v5 - 0.6) < bestdist
+            let bestdist = abs(v5 - 0.6)
+            let bestcode = code
+            let bestv = v5
+          end
+        end
+        let j = j + 1
+      end
     end
   end
-  if $failed = 0
-    let klock = ($g_065 - $g_055)*1e4
-    echo "kvco_lock_mhz_per_v = $&klock"
+end
+
+if $failed = 0
+  if nlock > 0
+    let ima = iscan[bestcode]*1e3
+    let ratio = gmin*0.5/stepmax
+    echo "lock_bands = $&nlock"
+    echo "lock_code = $&bestcode"
+    echo "lock_vtune_v = $&bestv"
+    echo "gain_min_mhz_per_v = $&gmin"
+    echo "gain_max_mhz_per_v = $&gmax"
+    echo "band_step_mhz = $&stepmax"
+    echo "window_over_step = $&ratio"
+    echo "startup_margin_lock = $&mlock"
+    echo "amp_lock_min_vpk = $&alockmin"
+    echo "amp_lock_max_vpk = $&alockmax"
+    echo "i_core_ma = $&ima"
+  else
+    echo "error: no band reaches 5 GHz inside the window"
   end
 end
 
 * tuning voltage at either rail, for the varactor oxide, at the top band where the swing is largest
-let c = 0
-alter vb0 dc = vsup*(floor(c/1) - 2*floor(c/2))
-alter vb1 dc = vsup*(floor(c/2) - 2*floor(c/4))
-alter vb2 dc = vsup*(floor(c/4) - 2*floor(c/8))
-alter vb3 dc = vsup*(floor(c/8) - 2*floor(c/16))
-alter vb4 dc = vsup*(floor(c/16) - 2*floor(c/32))
+let code = 0
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+alter vb4 dc = 0
 foreach vt 0 $&vsup
   alter vtune dc = $vt
-  tran 4p 20n 0 4p
-  let late = time gt 5n
-  let vgp = abs(v(xvco.xvar.gp) - v(xvco.xvar.com))
-  let vgn = abs(v(xvco.xvar.gn) - v(xvco.xvar.com))
-  let m4 = -1
-  let m5 = -1
-  let m4 = vecmax(vgp*late)
-  let m5 = vecmax(vgn*late)
-  if m4 < 0 | m5 < 0
-    set oxfailed = 1
+  tran 4p 6n 0 4p
+  let late = time gt 2n
+  let vga = abs(v(xvco.xvar.ga) - v(xvco.xvar.com))
+  let vgb = abs(v(xvco.xvar.gb) - v(xvco.xvar.com))
+  let vgc = abs(v(xvco.xvar.vc) - v(xvco.xvar.gc))
+  let vgd = abs(v(xvco.xvar.vc) - v(xvco.xvar.gd))
+  foreach m m4 m5 m11 m12
+    let $m = -1
+  end
+  let m4 = vecmax(vga*late)
+  let m5 = vecmax(vgb*late)
+  let m11 = vecmax(vgc*late)
+  let m12 = vecmax(vgd*late)
+  foreach m m4 m5 m11 m12
+    if $m < 0
+      set oxfailed = 1
+    end
   end
   if m4 > $oxvar
     set oxvar = "$&m4"
@@ -337,6 +505,13 @@ foreach vt 0 $&vsup
   if m5 > $oxvar
     set oxvar = "$&m5"
   end
+  if m11 > $oxvar
+    set oxvar = "$&m11"
+  end
+  if m12 > $oxvar
+    set oxvar = "$&m12"
+  end
+  destroy all
 end
 
 if $oxfailed = 0
@@ -346,7 +521,6 @@ if $oxfailed = 0
 else
   echo "error: an oxide node is missing"
 end
-echo "amp_min_vpk = $ampmin"
 echo "amp_max_vpk = $ampmax"
 .endc
 

@@ -4,7 +4,7 @@ tank banks: capacitance per code in the differential and common modes
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../circuits/tank_banks.spice
 
-.param vdd=1.2
+* vdd is the corner's own parameter: a .param vdd here would override it
 
 * tank nodes held at the coil's dc level of vdd
 vp outp 0 dc {vdd} ac 1

@@ -2,6 +2,8 @@ oscillator tuning curves with the divider and buffer input stages on the tank
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include ../circuits/bias.spice
 .include ../circuits/vco_core.spice
 .include ../circuits/tank_banks.spice
 .include ../circuits/varactor.spice
@@ -12,7 +14,7 @@ oscillator tuning curves with the divider and buffer input stages on the tank
 .include ../circuits/cml_div2.spice
 .include ../circuits/cml_buffer.spice
 
-.param vdd=1.2
+* vdd is the corner's own parameter: a .param vdd here would override it
 * chgtol below the default keeps the nqs varactor model from a time-step collapse in the first cycle
 .options method=trap chgtol=1e-16
 
@@ -21,10 +23,9 @@ vdd sup 0 {vdd}
 lsup sup sup1 0.5n
 rsup sup1 vdd 0.2
 
-* unit bias reference, 50 uA into a diode-connected unit device
-vbias bsup 0 {vdd}
-ibias bsup ib 50u
-xref ib ib 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+* bias block, as at the top level
+vpdbias pdbias 0 0
+xbias vdd 0 pdbias ib_cp ib_vco ib_cml ib_buf vref_mid bias
 
 vtune vtune 0 0.6
 vpd pd 0 0
@@ -34,17 +35,17 @@ vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
 
-xvco vdd 0 outp outn vtune ib pd b0 b1 b2 b3 b4 vco
+xvco vdd 0 outp outn vtune ib_vco pd b0 b1 b2 b3 b4 vco
 
 * divider input stage as in the divider chain
-xdiv vdd 0 outp outn d2p d2n ib cml_div2
+xdiv vdd 0 outp outn d2p d2n ib_cml cml_div2
 xcwp outp 0 cparasitic c=8f  $ 80 um from the tank taps to the divider
 xcwn outn 0 cparasitic c=8f  $ 80 um from the tank taps to the divider
 xld2p d2p 0 cparasitic c=10f  $ converter input pair and 20 um of wire
 xld2n d2n 0 cparasitic c=10f  $ converter input pair and 20 um of wire
 
 * output buffer into the serializer clock load
-xbuf vdd 0 outp outn clkp clkn ib cml_buffer
+xbuf vdd 0 outp outn clkp clkn ib_buf cml_buffer
 xlclkp clkp 0 cparasitic c=90f  $ serializer clock pins and 150 um of top metal
 xlclkn clkn 0 cparasitic c=90f  $ serializer clock pins and 150 um of top metal
 
@@ -68,14 +69,14 @@ foreach code 0 7 13 14 21 31
   foreach tag 020 030 035 040 050 060 070 080 085 090 100
     let vt = $tag/100
     alter vtune dc = vt
-    tran 4p 20n 0 4p
+    tran 4p 12n 0 4p
     let vd = v(outp) - v(outn)
     let t1 = -1
     let t2 = -1
-    meas tran t1 when vd=0 rise=1 td=8n
-    meas tran t2 when vd=0 rise=51 td=8n
+    meas tran t1 when vd=0 rise=1 td=4n
+    meas tran t2 when vd=0 rise=31 td=4n
     if t1 > 0 & t2 > t1
-      let f = 50/(t2 - t1)/1e9
+      let f = 30/(t2 - t1)/1e9
       echo "f_c{$code}_v{$tag}_ghz = $&f"
     else
       echo "error: no oscillation at code $code, vtune $tag"

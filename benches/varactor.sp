@@ -4,7 +4,7 @@ varactor: differential capacitance against vtune and oxide stress at full swing
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../circuits/varactor.spice
 
-.param vdd=1.2
+* vdd is the corner's own parameter: a .param vdd here would override it
 * chgtol below the default keeps the nqs varactor model from a time-step collapse
 .options method=trap chgtol=1e-16
 
@@ -43,25 +43,64 @@ end
 let slope = ($c_065 - $c_055)*10
 echo "dcdv_v060_ff_per_v = $&slope"
 
-* oxide at either rail of vtune, largest of gate to channel on both sides
+* dc current the varactor draws from vtune in the window, and the upper slice's channel level
+* vtune feeds two instances here, so the current is halved
+set itune = 0
+foreach tag 035 060 085
+  let vt = $tag/100
+  alter vtune dc = vt
+  op
+  let ina = abs(i(vtune))/2*1e9
+  if ina > $itune
+    set itune = "$&ina"
+  end
+  let vc = v(xdm.vc)
+  echo "vc_v{$tag}_v = $&vc"
+end
+echo "itune_max_na = $itune"
+
+* oxide at either rail of vtune, largest of gate to channel of both slices on both sides
 * the first cycles are left out, because the nqs varactor model starts with a spike of its own
 set oxmax = 0
+set oxfailed = 0
 foreach vrail 0 $&vsup
   alter vtune dc = $vrail
   tran 2p 4n 0 2p
   let late = time gt 2n
-  let gp = abs(v(xdm.gp) - v(xdm.com))
-  let gn = abs(v(xdm.gn) - v(xdm.com))
-  let m1 = vecmax(gp*late)
-  let m2 = vecmax(gn*late)
+  let ga = abs(v(xdm.ga) - v(xdm.com))
+  let gb = abs(v(xdm.gb) - v(xdm.com))
+  let gc = abs(v(xdm.vc) - v(xdm.gc))
+  let gd = abs(v(xdm.vc) - v(xdm.gd))
+  foreach m m1 m2 m3 m4
+    let $m = -1
+  end
+  let m1 = vecmax(ga*late)
+  let m2 = vecmax(gb*late)
+  let m3 = vecmax(gc*late)
+  let m4 = vecmax(gd*late)
+  foreach m m1 m2 m3 m4
+    if $m < 0
+      set oxfailed = 1
+    end
+  end
   if m1 > $oxmax
     set oxmax = "$&m1"
   end
   if m2 > $oxmax
     set oxmax = "$&m2"
   end
+  if m3 > $oxmax
+    set oxmax = "$&m3"
+  end
+  if m4 > $oxmax
+    set oxmax = "$&m4"
+  end
 end
-echo "oxide_var_v = $oxmax"
+if $oxfailed = 0
+  echo "oxide_var_v = $oxmax"
+else
+  echo "error: an oxide node is missing"
+end
 .endc
 
 .end

@@ -126,6 +126,46 @@ Time step collapse in the varactor
    The model also puts a 1.38 V spike on the gate within the first 45 fs, so
    oxide measures skip the first time steps.
 
+Corner supply overridden by the deck
+   The oscillator decks set ``.param vdd=1.2`` after the corner header, and
+   the last definition wins in ngspice, so every oscillator corner ran at
+   1.2 V (a test deck with both lines reads 1.2 V). The oscillator decks no
+   longer define vdd. The other block decks still carry the same line.
+
+Varactor gain concentrated below mid-rail
+   One inversion-mode slice with its gate at 0.71 vdd gave 190 MHz/V near
+   vtune 0.45 V and under 35 MHz/V above 0.7 V, because its large-signal
+   transition is only about 0.45 V wide. A second nmos slice could not be
+   centred high enough, since its gate would need about 1.2 V and the oxide
+   sees that plus the gate swing with vtune at 0 V. The upper slice is a pmos
+   device with its gate on vtune and its channel near vdd, which has no body
+   effect and centres near 0.75 V. The lower slice's gate bias was lowered to
+   0.63 vdd so that the two transitions overlap evenly.
+
+Oxide clamp on the tune node
+   An nmos follower that held the upper slice's gate-bias node above about
+   0.25 V met the oxide limit with vtune at 0 V but leaked 2.3 uA into vtune
+   at 0.35 V (typical), which the pump would have to cancel with a static
+   phase offset. The clamp was moved to the slice's channel node: two pmos
+   diodes from that node to a pmos follower whose gate is vtune. Only gates
+   touch vtune (1 nA or less at every corner), and the clamp stays off inside
+   the window.
+
+Start-up on the real bias at the slow corner
+   The oscillator benches had fed the tail from an ideal 50 uA unit. On the
+   bias block at 1.14 V and 125 C the unit is 44.4 uA, and the margin at
+   code 31 was 0.98, so the lowest band did not start. A pair of twice the
+   width raised the margin by only 1.25 times, because the pair runs near
+   velocity saturation. The tail now follows a ptat unit copied from the
+   bandgap's bipolar branch (1.18 times its typical value at slow and 0.89
+   times at fast), with a 100 um pair and 64 tail units. The pair's extra
+   capacitance was taken out of the fixed bank capacitors.
+
+Crash with a short save list
+   With ``save`` limited to the measured nodes, ngspice ended with a
+   segmentation fault after 36 transients of the oscillator deck at the
+   slow corner. The deck saves every node.
+
 Detector and pump
 -----------------
 

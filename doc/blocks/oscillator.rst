@@ -67,13 +67,21 @@ common-mode tank.
 Core
 ----
 
-The pair (2 x 40 um / 0.13 um) has a negative conductance 1.87 times the tank
-loss at typical and 1.32 times at slow, from a small-signal run at the
-quiescent point with the divider and buffer input stages on the tank. The tail
-is 68 unit devices of 2 um / 0.5 um mirrored from ib, 3.4 mA. The tail gate is
-fed through 5 kohm of rppd and decoupled by 2 pF, and pd high pulls it to vss.
-The tail current was set from the amplitude, which must stay within 0.5 to
-0.8 V peak differential at the lock code of every corner.
+The pair is 2 x 100 um / 0.13 um. The tail is 64 unit devices of
+2 um / 0.5 um mirrored from ib, about 3.6 mA at typical. The tail gate is fed
+through 5 kohm of rppd and decoupled by 2 pF, and pd high pulls it to vss.
+
+ib comes from the bias block's ib_vco output, which is a ptat current and
+not the bandgap unit of the other blocks. It is copied from the bipolar
+branch of the bandgap core (two npn13G2 beside xq1 and a pmos mirror of
+three), so it is about 53 uA at typical, 1.18 times that at slow and 0.89
+times at fast. A unit that follows the bandgap falls to 44.4 uA at slow,
+where the pair's transconductance is also lowest, and rises at fast, where
+the amplitude is highest. With the ptat unit the tail is 4.1 mA at slow and
+3.4 mA at fast, so the start-up margin holds at 125 C and the amplitude stays
+below 0.8 V at -40 C with one pair size. A wider pair alone gains little,
+because at 0.13 um it runs near velocity saturation (twice the width raised
+the margin by 1.25 times). Amplitude control was not needed.
 
 Banks
 -----
@@ -115,29 +123,56 @@ largest is 1.29 V at fast (oxide_bank_v).
 Varactor
 --------
 
-Two sg13_lv_nmos devices with rfmode=1 (42 um / 0.25 um, source and drain
-tied) have their channels on a common node, which is fed from vtune through
-2 kohm of rppd. The common node is a virtual ground for the differential mode
-only, so the varactor adds 4.1 fF of common-mode capacitance a side.
+The varactor has two slices whose large-signal transitions are centred about
+0.35 V apart, so that their sum gives a nearly even gain across the window.
+Each slice has its channels on a node of its own, and both sides couple to
+the tank through cap_cmim.
 
-The gates are coupled to the tank through 500 fF cap_cmim and biased at
-0.71 vdd from an rppd divider (43.5 and 106.5 kohm, 10 pF decoupling) through
-10 kohm to each gate. A gate tied to the tank would sit at vdd plus half the
-swing, and with vtune at 0 V the oxide would see about 1.66 V at fast (an
-estimate).
-With the coupling, the largest oxide voltage is 1.19 V at fast, vtune at
-either rail included. The coupling capacitor is 2.4 times the varactor at
-full inversion. A larger capacitor passes more of the swing to the gate. An
-earlier sizing with 1 pF and a bias of 0.72 vdd gave 1.39 V at fast at code 0
-with vtune at 0 V.
+.. list-table:: Varactor slices
+   :header-rows: 1
+
+   * - Slice
+     - Devices
+     - Channel node
+     - Gate bias
+     - Coupling
+     - Steepest near vtune
+   * - lower
+     - sg13_lv_nmos rfmode=1, 2 x 22 um / 0.25 um
+     - com, fed from vtune through 2 kohm
+     - vb = 0.63 vdd from a 150 kohm divider with 10 pF, 10 kohm to each gate
+     - 260 fF a side
+     - 0.4 V
+   * - upper
+     - sg13_lv_pmos rfmode=1, 2 x 25 um / 0.25 um, well on its channel
+     - vc, fed from vdd through 10 kohm
+     - vtune, 5 kohm to each gate
+     - 385 fF a side
+     - 0.75 V
+
+The lower slice works as before: its capacitance falls as vtune rises
+towards vb less the threshold. An nmos slice cannot be centred near 0.75 V,
+because its gate would need about 1.2 V and its oxide would see that plus the
+gate swing with vtune at 0 V. The upper slice has its gate on vtune and its
+channel and well near vdd, so it inverts as vtune falls below vdd less its
+threshold, with no body effect. The 5 kohm gate resistors and the gate
+capacitance put a pole near 40 MHz in this slice's share of the gain.
+
+With vtune at 0 V the upper slice's oxide would see vdd plus the gate swing.
+Two pmos diodes (20 um / 0.13 um) from vc to a pmos follower whose gate is
+vtune pull vc down to about vtune + 0.9 V, which keeps the oxide below 1.32 V.
+In the window the clamp is off (vc is within 2 mV of vdd above vtune 0.6 V
+and 0.1 V below it at 0.35 V), and since only gates touch vtune the varactor
+draws 1 nA or less from the loop filter at every corner. The channel nodes
+are fed through resistors so that the slices load the differential mode only.
 
 Operation
 ---------
 
 The preset code is 13, the same as the preset of the whole loop. At typical
-it gives 5.011 GHz at vtune = 0.60 V, and by the gain at that code
-(131 MHz/V) the carrier reaches 5.000 GHz near vtune = 0.52 V. The band
-search and the loop then keep vtune within the window of 0.35 to 0.85 V.
+code 13 reaches 5.000 GHz near vtune = 0.51 V. The band search and the loop
+then keep vtune within the window of 0.35 to 0.85 V, where the gain of every
+band that can lock stays within 100 to 135 MHz/V.
 
 A transient starts at full amplitude within 1 ns from
 ``.ic v(xvco.outp)={vdd+0.025} v(xvco.outn)={vdd-0.025}`` (names as seen from
@@ -149,16 +184,14 @@ it (0.4 V gave a first peak of 1.24 V).
 Benches
 -------
 
-Every oscillator bench feeds vdd through 0.5 nH and 0.2 ohm, and ib comes from
-a diode-connected unit device fed 50 uA. The tank is loaded by the real input
-stages: one cml_div2 with 8 fF of wire a side to the tank and 10 fF on each
-output, and one cml_buffer with 90 fF on each output for the serializer clock
-pins. Both take ib from the same unit reference and share vdd with the
-oscillator. In osc.sp the oscillator is fed through a 0 V source of its own
-(vmeter), so that its current is read without the input stages. Frequencies
-are read from 50 zero crossings of outp - outn between 8 and 18 ns, with trap
-integration at a 4 ps step. They are therefore about 0.13% low, and
-frequencies are only compared at the same step.
+Every oscillator bench feeds vdd through 0.5 nH and 0.2 ohm and takes its
+bias from the bias block, as at the top level: ib_vco for the core, ib_cml
+for the divider input stage and ib_buf for the buffer. The tank is loaded by
+the real input stages: one cml_div2 with 8 fF of wire a side to the tank and
+10 fF on each output, and one cml_buffer with 90 fF on each output for the
+serializer clock pins. In osc.sp the oscillator is fed through a 0 V source
+of its own (vmeter), so that its current is read without the input stages.
+The decks take vdd from the corner and define no vdd of their own.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -166,10 +199,11 @@ frequencies are only compared at the same step.
    * - Bench
      - Contents
    * - osc
-     - assembly: frequency at codes 0, 15 and 31 at vtune 0.35 and 0.85 V,
-       frequency, gain, amplitude and supply current at the preset code 13,
-       the lock code of the corner and its gain, common-mode alignment,
-       start-up margin and oxide voltages
+     - assembly: start-up margin at every code, common-mode resonance at
+       codes 0, 15 and 31, amplitude and frequency at vtune 0.6 V on every
+       code, frequency and alignment at codes 0, 15 and 31 at both window
+       edges, gain and amplitude across the window on every lock band, band
+       step, oxide voltages
    * - tuning_curves
      - assembly on the same loads: frequency at codes 0, 7, 13, 14, 21 and
        31 for vtune from 0.2 to 1.0 V
@@ -177,40 +211,61 @@ frequencies are only compared at the same step.
      - banks alone: capacitance per code (differential at 5 GHz, common mode
        at 10 GHz), LSB values, step ratio and Q
    * - varactor
-     - varactor alone: small-signal differential capacitance from 0 to 1.2 V
-       and the oxide voltage at 0.4 V a side with vtune at either rail
+     - varactor alone: small-signal differential capacitance from 0 to 1.2 V,
+       the dc current drawn from vtune and the upper slice's channel level
+       in the window, and the oxide voltage at 0.4 V a side with vtune at
+       either rail
 
-The common-mode resonance f_cm is the frequency at which the common-mode
-impedance of the tank is real, from an ac run with the core biased on at its
-quiescent point. The alignment is f_cm / (2 f_dm) - 1 with f_dm from the
-transient at the same code, at codes 0, 15 and 31. With the core off (pd
-high), f_cm reads 2.0 to 2.9% higher at typical (codes 31 and 0, from a hand
-run), because the pair's capacitance falls with its tail off. The alignment
-was therefore centred slightly below zero, so that it stays within 5% on
-either reading.
+osc.sp runs in this order, because every ac run must come before the first
+transient (see below):
 
-The start-up margin is the pair's small-signal negative conductance divided
-by the tank loss at the preset code, from ac runs at the quiescent point
-with pd low and high.
+#. Start-up margin at every code: the pair's small-signal negative
+   conductance over the tank loss, from ac runs at the quiescent point with
+   pd low and high.
+#. Common-mode resonance f_cm at codes 0, 15 and 31: the frequency at which
+   the common-mode impedance of the tank is real, with the core biased on.
+#. A 7 ns transient at vtune 0.6 V on every code. The amplitude is the
+   largest outp - outn from 4 to 7 ns, and the frequency comes from 10 zero
+   crossings after 3 ns.
+#. 10 ns transients at codes 0, 15 and 31 at both window edges, and at
+   vtune 0.35, 0.45 ... 0.85 V on every code that lies within 40 MHz of
+   5.000 GHz at 0.6 V (the window adds about 30 MHz either side). The
+   frequency comes from 24 zero crossings after 3.5 ns.
+#. Code 0 with vtune at 0 V and at vdd, for the varactor oxide.
 
-The lock code is the code whose band reaches 5.000 GHz at vtune = 0.6 V at
-the corner, estimated from 1/f^2 being linear in the code, and then
-simulated.
+A lock band is a code whose frequency at 0.35 V is at most 5.000 GHz and at
+0.85 V at least 5.000 GHz. The gain figures are the least and greatest slope
+between adjacent points 0.1 V apart over all lock bands. The band step is the
+largest frequency difference at 0.6 V between a lock band and either
+neighbour, and window_over_step is 0.5 V times the least gain over that step.
+The lock code is the lock band whose 5.000 GHz crossing lies nearest 0.6 V.
+The alignment is f_cm / (2 f_dm) - 1 with f_dm from the transient at the same
+code. With the core off (pd high), f_cm reads 2.0 to 2.9% higher at typical
+(codes 31 and 0, from a hand run of the first design), because the pair's
+capacitance falls with its tail off. The alignment was therefore centred
+slightly below zero, so that it stays within 5% on either reading.
 
-Oxide voltages are the largest values from 5 ns on (2 ns in the varactor
-bench). The NQS varactor model starts every transient with a spike of its own
-in the first time step (1.38 V on the gate in 45 fs at typical), which is
-left out.
+Frequencies are read with trap integration at a 4 ps step. They are
+therefore about 0.13% low, and frequencies are only compared at the same
+step. The amplitude floor over all codes is read 7 ns after the start-up
+kick, so a band that starts slowly reads low there.
+
+Oxide voltages are the largest values from 2 ns on. The NQS varactor model
+starts every transient with a spike of its own in the first time step
+(1.38 V on the gate in 45 fs at typical), which is left out. The pair and
+bank oxides are taken over every transient, the varactor oxide over the
+window runs and the two rail runs.
 
 osc.sp sets ``.options chgtol=1e-16``. With the default, the NQS varactor
 model collapsed the time step in the first cycle at fast. The frequency was
 unchanged (5.21468 against 5.21466 GHz).
 
-Every ac run in osc.sp comes before the first transient. After a transient,
-ngspice returned a wrong operating point for the assembly (outp at -0.94 V
-in place of 1.19 V), and it did so only with the coupled coil's K element in
-place. Any deck that runs an operating point or ac analysis after a
-transient on this assembly must do the same.
+After a transient, ngspice returned a wrong operating point for the assembly
+(outp at -0.94 V in place of 1.19 V), and it did so only with the coupled
+coil's K element in place. Any deck that runs an operating point or ac
+analysis after a transient on this assembly must run it first. The deck
+drops each transient once its figures are taken, so that memory stays flat
+over its 60 or so runs.
 
 Results
 -------

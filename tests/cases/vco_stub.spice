@@ -5,12 +5,12 @@
 bcode code vss v = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4))/{vdd}
 
 * carrier in GHz, 1/f^2 linear in the code and f linear in vtune
-bfreq freq vss v = 1/sqrt({xzero} + {xstep}*v(code)) + {ktune}*(1 + v(code)/31)*(v(vtune) - 0.6)
-bamp amp vss v = {azero} + {aslope}*v(code)
+bfreq freq vss v = 1/sqrt({xzero} + {xstep}*v(code)) + {ktune}*(1 + v(code)/31)*(v(vtune) - 0.6) + {kbow}*(v(vtune) - 0.6)^2
+bamp amp vss v = {azero} + {aslope}*v(code) + {atune}*(v(vtune) - 0.6)
 
-* one chosen code and vtune stops oscillating at 12 ns and keeps a small offset
+* one chosen code and vtune stops oscillating at 2 ns and keeps a small offset
 bdead dead vss v = (abs(v(code) - {deadcode}) < 0.5 && abs(v(vtune) - {deadtune}) < 0.01) ? 1 : 0
-bswing swing vss v = sin(2*pi*1e9*v(freq)*time)*(1 - v(dead)*u(time - 12n)) + 0.05*v(dead)*u(time - 12n)
+bswing swing vss v = sin(2*pi*1e9*v(freq)*time)*(1 - v(dead)*u(time - 2n)) + 0.05*v(dead)*u(time - 2n)
 
 * the ac probe current is mirrored into the network below, which is at rest in the transient
 vsensp outp drivep 0
@@ -42,7 +42,7 @@ cmsbn netn msbn {16*cunit*cmsb}
 rdm netp netn {rdm}
 cdm netp netn {cdm}
 vgate gate vss pwl(0 1 1p 0)
-bneg netp netn i = -{gneg}*v(gate)*(v(pd) < 0.5*{vdd} ? 1 : 0)*v(netp, netn)
+bneg netp netn i = -{gneg}*(1 + {gcode}*v(code))*v(gate)*(v(pd) < 0.5*{vdd} ? 1 : 0)*v(netp, netn)
 
 * supply and bias loads
 icore vdd vss {icore}
@@ -62,8 +62,11 @@ btail tail vss v = {taildc} + {tailgain}*(v(outp) - {vdd}) + v(spike)
 
 .subckt varactor_stub outp outn vtune spike vss
 bcom com vss v = v(vtune)
-bgp gp vss v = {gatedc} + {gaingp}*(v(outp) - {vdd}) + v(spike)
-bgn gn vss v = {gatedc} + {gaingn}*(v(outn) - {vdd}) + v(spike)
+bga ga vss v = {gatedc} + {gainga}*(v(outp) - {vdd}) + v(spike)
+bgb gb vss v = {gatedc} + {gaingb}*(v(outn) - {vdd}) + v(spike)
+bvc vc vss v = {upperdc}
+bgc gc vss v = v(vtune) + {gaingc}*(v(outp) - {vdd}) - v(spike)
+bgd gd vss v = v(vtune) + {gaingd}*(v(outn) - {vdd}) - v(spike)
 .ends varactor_stub
 
 .subckt bank_stub outp outn b0 b4 spike vss
