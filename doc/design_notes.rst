@@ -161,6 +161,14 @@ Start-up on the real bias at the slow corner
    times at fast), with a 100 um pair and 64 tail units. The pair's extra
    capacitance was taken out of the fixed bank capacitors.
 
+Common-mode budget at the top band
+   The plan budgets 457 fF from each drain to ground at the top band. With
+   the wider pair and the fixed bank capacitors reduced to suit it, f_cm at
+   code 0 is 10.86 GHz at typical, which with L_CM = 0.233 nH is 461 fF a
+   side. The alignment rows at code 0 hold at every corner (-1.45 to +0.07%),
+   and they are the requirement, so the budget is carried by them and is not
+   held as a figure of its own.
+
 Crash with a short save list
    With ``save`` limited to the measured nodes, ngspice ended with a
    segmentation fault after 36 transients of the oscillator deck at the

@@ -247,7 +247,7 @@ def test_gain_extremes_move_with_the_bow():
 def test_least_amplitude(ordered):
     params, figures, _ = ordered
     assert figures["amp_min_vpk"] == pytest.approx(min(amplitude(params, code, 0.6) for code in CODES), rel=3e-3)
-    largest = max(amplitude(params, code, tune) for code, tune, _ in transient_runs(params))
+    largest = max(amplitude(params, code, tune) for code, tune, groups in transient_runs(params) if "rail" not in groups)
     assert figures["amp_max_vpk"] == pytest.approx(largest, rel=3e-3)
 
 

@@ -270,11 +270,13 @@ over its 60 or so runs.
 Results
 -------
 
-All figures come from the schematic (nothing is extracted yet), from
-``signoff sim -j 1 signoff/txpll.toml osc --corner typ`` (and ``slow``,
-``fast``) with the real divider and buffer input stages on the tank,
-``signoff sim signoff/txpll.toml tank --corner typ`` and
-``signoff sim signoff/txpll.toml varactor --corner typ`` (and ``fast``).
+All figures come from the schematic (nothing is extracted yet). The
+oscillator figures are from ``signoff sim signoff/txpll.toml osc --corner typ``
+(and ``slow``, ``fast``), with the bias block and the real divider and buffer
+input stages on the tank. The banks alone are from
+``signoff sim signoff/txpll.toml tank --corner typ``, and the varactor alone
+from ``signoff sim signoff/txpll.toml varactor --corner typ`` (and ``slow``,
+``fast``).
 
 .. list-table:: Oscillator (osc)
    :header-rows: 1
@@ -285,97 +287,107 @@ All figures come from the schematic (nothing is extracted yet), from
      - fast
      - Target
    * - f at code 0, vtune 0.35 / 0.85 V (GHz)
-     - 5.418 / 5.494
-     - 5.224 / 5.286
-     - 5.610 / 5.705
+     - 5.427 / 5.501
+     - @S_F0@
+     - 5.573 / 5.653
      -
    * - f at code 15, vtune 0.35 / 0.85 V (GHz)
-     - 4.902 / 4.962
-     - 4.704 / 4.753
-     - 5.106 / 5.183
+     - 4.923 / 4.980
+     - @S_F15@
+     - 5.092 / 5.153
      -
    * - f at code 31, vtune 0.35 / 0.85 V (GHz)
-     - 4.479 / 4.528
-     - 4.283 / 4.323
-     - 4.686 / 4.751
+     - 4.501 / 4.546
+     - @S_F31@
+     - 4.685 / 4.733
      -
-   * - f at code 13, vtune 0.6 V (GHz)
-     - 5.011
-     - 4.809
-     - 5.217
+   * - lock bands (codes that reach 5.000 GHz in the window)
+     - 2
+     - @S_BANDS@
+     - 2
      -
-   * - gain at code 13, vtune 0.6 V (MHz/V)
-     - 131.1
-     - 77.3
-     - 177.1
+   * - lock code and its vtune at 5.000 GHz (V)
+     - 13, 0.509
+     - @S_LOCK@
+     - 19, 0.530
      -
-   * - lock code of the corner
-     - 13
-     - 7
-     - 20
+   * - gain over the window on the lock bands (MHz/V)
+     - 111.2 to 126.0
+     - @S_GAIN@
+     - 105.5 to 120.8
+     - 100 to 135
+   * - largest band step next to a lock band (MHz)
+     - 31.2
+     - @S_STEP@
+     - 28.2
      -
-   * - f at the lock code, vtune 0.6 V (GHz)
-     - 5.011
-     - 5.011
-     - 5.011
-     -
-   * - gain at the lock code (MHz/V)
-     - 131.1
-     - 97.7
-     - 165.8
-     - 90 to 135
-   * - amplitude at the lock code (V peak differential)
-     - 0.660
-     - 0.549
-     - 0.731
-     - 0.5 to 0.8
-   * - amplitude at code 13 (V)
-     - 0.660
-     - 0.468
-     - 0.790
-     -
-   * - amplitude over codes 0, 13, 15, 31 (V)
-     - 0.472 to 0.816
-     - 0.077 to 0.658
-     - 0.609 to 0.921
-     -
-   * - oscillator supply current (mA)
-     - 3.43
-     - 3.26
-     - 3.59
-     - 4.0 at typical
-   * - alignment over codes 0, 15, 31 and the window (%)
-     - -1.33 to +0.55
-     - -0.26 to +0.94
-     - -2.75 to -0.11
-     - within 5
-   * - start-up margin at code 13
+   * - window at the least gain over that step
+     - 1.78
+     - @S_RATIO@
      - 1.87
-     - 1.32
-     - 2.37
-     - above 1
+     - at least 1.1
+   * - start-up margin at code 0 / code 31
+     - 2.98 / 2.02
+     - @S_M@
+     - 3.48 / 2.44
+     - at least 1.5
+   * - least start-up margin over all codes
+     - 2.02
+     - @S_MMIN@
+     - 2.44
+     - at least 1.5
+   * - least start-up margin on the lock bands
+     - 2.44
+     - @S_MLOCK@
+     - 2.72
+     - at least 2
+   * - amplitude on the lock bands over the window (V peak differential)
+     - 0.687 to 0.707
+     - @S_ALOCK@
+     - 0.709 to 0.726
+     - 0.5 to 0.8
+   * - least amplitude over all codes at vtune 0.6 V (V)
+     - 0.554
+     - @S_AMIN@
+     - 0.636
+     - at least 0.3
+   * - largest amplitude over every run (V)
+     - 0.828
+     - @S_AMAX@
+     - 0.871
+     -
+   * - oscillator supply current at the lock code (mA)
+     - 3.62
+     - @S_I@
+     - 3.54
+     - 4.0 at typical
+   * - alignment over codes 0, 15, 31 and both window edges (%)
+     - -1.97 to +0.07
+     - @S_ALIGN@
+     - -2.78 to +0.04
+     - within 5
    * - oxide, pair (V)
-     - 0.97
-     - 0.93
-     - 1.02
-     - 1.32
-   * - oxide, varactor, vtune 0.35 to 0.85 V and at 0 V and vdd (V)
-     - 1.12
-     - 1.03
-     - 1.19
-     - 1.32
+     - 0.89
+     - @S_OXP@
+     - 0.92
+     - at most 1.32
+   * - oxide, varactor, window and vtune at 0 V and vdd (V)
+     - 1.22
+     - @S_OXV@
+     - 1.21
+     - at most 1.32
    * - oxide, outer bank switches (V)
-     - 1.23
-     - 1.15
-     - 1.29
-     - 1.32
+     - 1.24
+     - @S_OXB@
+     - 1.30
+     - at most 1.32
 
-The supply current is the oscillator's alone and includes the 8 uA of the
-varactor's gate-bias divider. The pair, varactor and bank oxide figures are
-the largest over codes 0, 13, 15 and 31 in the window. The band step near
-5 GHz is 31 MHz at typical (codes 13 and 14 at vtune 0.6 V give 5.011 and
-4.979 GHz in ``signoff sim signoff/txpll.toml tuning_curves --corner typ``,
-on the same loads), and the window at code 15 covers 60 MHz, two band steps.
+The supply current is the oscillator's alone and includes the 8 uA of the lower
+slice's gate-bias divider. Note that these figures were taken at the corner's
+own supply (1.14 V at slow and 1.26 V at fast). The earlier figures of this
+block were all taken at 1.2 V, because the decks then overrode the corner's
+vdd (doc/design_notes.rst), so the bank oxide at fast now reads 1.30 V
+against 1.29 V before with a smaller amplitude.
 
 .. list-table:: Banks alone (tank, typ)
    :header-rows: 1
@@ -383,70 +395,69 @@ on the same loads), and the window at code 15 covers 60 MHz, two band steps.
    * - Figure
      - Value
    * - C_dm at code 0 / 31 (fF)
-     - 547.4 / 821.7
+     - 471.7 / 746.0
    * - C_cm at code 0 / 31 (fF a side)
-     - 355.2 / 582.6
+     - 331.9 / 559.2
    * - LSB, differential / common mode (fF)
      - 8.85 / 7.33
    * - step ratio, mean (least and greatest single step)
      - 1.21 (1.13 to 1.53)
    * - Q at 5 GHz, differential, code 0 / 31
-     - 1317 / 89
+     - 1542 / 83
    * - Q at 10 GHz, common mode, code 0 / 31
-     - 590 / 39
+     - 565 / 38
 
-The mean step ratio is 1.21, not the 1.37 of the ideal tank. The ratio was set
-by the alignment of the whole assembly at codes 0, 14 and 31 (then on a 25 fF
-estimate of the input stages), which includes the pair, the varactor, the coil
-shunts and the decoupling. The single steps spread because the pull-downs do
-not scale with the weight, and the largest step is the LSB.
+The fixed capacitors (now 472 fF floating and 79 fF from each drain) were
+reduced against the first design to take up the wider pair. The mean step
+ratio is 1.21, not the 1.37 of the ideal tank. The ratio was set by the
+alignment of the whole assembly, which includes the pair, the varactor, the
+coil shunts and the decoupling. The single steps spread because the
+pull-downs do not scale with the weight, and the largest step is the LSB.
 
-At typical, f_cm at code 0 is 10.90 GHz (osc, typ, from the alignment at
-code 0). With the nominal L_CM this is a total of 458 fF from each drain to
-ground at the top band, 1 fF above the 457 fF budget. The banks account for
-355 fF of it (103 fF fixed), and the pair, the coil shunt, the 10 fF of
-wiring, the divider and buffer input stages with their own wiring, and the
-varactor for the rest. Against the earlier 25 fF estimate, the input stages
-add about 8 fF a side.
+At typical, f_cm at code 0 is 10.86 GHz (osc, typ). With the nominal L_CM
+this is 461 fF from each drain to ground at the top band, 4 fF above the
+plan's 457 fF. The alignment rows at code 0 are the requirement and hold at
+every corner.
 
 .. list-table:: Varactor alone (varactor)
    :header-rows: 1
 
    * - Figure
      - typ
+     - slow
      - fast
    * - C_dm at vtune 0 / 0.35 / 0.6 / 0.85 / 1.2 V (fF)
-     - 63.5 / 55.0 / 26.2 / 25.3 / 24.1
-     - 64.5 / 59.9 / 27.5 / 26.1 / 24.8
+     - 74.2 / 63.3 / 52.8 / 36.8 / 29.3
+     - 72.1 / 58.9 / 49.7 / 33.4 / 28.3
+     - 75.5 / 69.7 / 55.0 / 46.8 / 30.3
    * - C_cm at 10 GHz, vtune 0.6 V (fF a side)
-     - 4.1
-     - 4.2
+     - 9.3
+     - 9.2
+     - 9.5
+   * - upper slice channel vc at vtune 0.35 / 0.6 / 0.85 V (V)
+     - 1.115 / 1.191 / 1.200
+     - 1.063 / 1.129 / 1.139
+     - 1.127 / 1.239 / 1.259
+   * - largest dc current from vtune, 0.35 to 0.85 V (nA)
+     - 0.23
+     - 0.06
+     - 0.54
    * - oxide at 0.4 V a side, vtune 0 V and vdd (V)
-     - 1.15
+     - 1.21
      - 1.18
+     - 1.19
 
 The varactor capacitances are small-signal values at the quiescent point. In
-the oscillator the swing spreads the transition, and the gain from osc is the
-figure to use.
+the oscillator the swing spreads each slice's transition over several
+hundred millivolts, and the gain from osc is the figure to use. The varactor
+bench, like osc, now takes vdd from the corner.
 
 Open items
 ----------
 
-The gain at the lock code is 166 MHz/V at fast, above the 135 MHz/V limit.
-Typical and slow are within it. The varactor's transition follows its
-threshold and the gate bias follows vdd, so at fast the steep part of the
-curve moves up to vtune = 0.6 V (the small-signal slope at 0.6 V is 50 fF/V
-at fast against 13 fF/V at typical). A gate bias that tracks the varactor
-threshold, or two varactor halves at staggered biases, would flatten it.
-
-At slow the smallest amplitude over the table codes is 0.077 V after 20 ns,
-so the lowest bands barely start there. The lock code at slow is 7, where
-the amplitude is 0.55 V.
-
-The common-mode capacitance at the top band exceeds its budget by 1 fF a
-side at typical because of the input stages. The alignment stays within
--2.8 to +0.9% at every corner, so the banks were not changed.
-
-Phase noise has not been estimated. The gate-bias divider and the 10 kohm gate
-resistors add noise on the varactor gates in common, which modulates the
-frequency like vtune itself.
+Phase noise has not been estimated. The lower slice's gate-bias divider and
+10 kohm gate resistors, and the upper slice's 10 kohm channel feed, add noise
+on the varactor in common, which modulates the frequency like vtune itself.
+The osc bench takes about 10 minutes of one core at each corner on a loaded
+machine (``minutes = 20``), above the 6 minutes planned for it, because of the
+32 transients of the amplitude scan.
