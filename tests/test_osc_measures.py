@@ -296,6 +296,14 @@ def test_oscillation_that_dies_in_the_scan(tmp_path):
     assert "startup_margin_min" in figures
 
 
+def test_no_differential_resonance(tmp_path):
+    figures, errors = run(tmp_path, {**BASE, "cdm": 3e-12})
+    assert errors == [f"no tank resonance in the small-signal run at code {code}" for code in CODES]
+    for name in ("startup_margin_c0", "startup_margin_c31", "startup_margin_min", "startup_margin_lock"):
+        assert name not in figures
+    assert figures["f_c0_v035_ghz"] == pytest.approx(frequency(BASE, 0, 0.35), rel=2e-4)
+
+
 def test_no_common_mode_resonance(tmp_path):
     figures, errors = run(tmp_path, {**BASE, "cmsb": 10})
     assert errors == ["no common-mode resonance at code 31"] * 2

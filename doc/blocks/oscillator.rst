@@ -288,100 +288,103 @@ from ``signoff sim signoff/txpll.toml varactor --corner typ`` (and ``slow``,
      - Target
    * - f at code 0, vtune 0.35 / 0.85 V (GHz)
      - 5.427 / 5.501
-     - @S_F0@
+     - 5.271 / 5.338
      - 5.573 / 5.653
      -
    * - f at code 15, vtune 0.35 / 0.85 V (GHz)
      - 4.923 / 4.980
-     - @S_F15@
+     - 4.751 / 4.802
      - 5.092 / 5.153
      -
    * - f at code 31, vtune 0.35 / 0.85 V (GHz)
      - 4.501 / 4.546
-     - @S_F31@
+     - 4.325 / 4.364
      - 4.685 / 4.733
      -
    * - lock bands (codes that reach 5.000 GHz in the window)
      - 2
-     - @S_BANDS@
+     - 1
      - 2
      -
    * - lock code and its vtune at 5.000 GHz (V)
      - 13, 0.509
-     - @S_LOCK@
+     - 8, 0.564
      - 19, 0.530
      -
    * - gain over the window on the lock bands (MHz/V)
      - 111.2 to 126.0
-     - @S_GAIN@
+     - 102.0 to 121.4
      - 105.5 to 120.8
      - 100 to 135
    * - largest band step next to a lock band (MHz)
      - 31.2
-     - @S_STEP@
+     - 38.4
      - 28.2
      -
    * - window at the least gain over that step
      - 1.78
-     - @S_RATIO@
+     - 1.33
      - 1.87
      - at least 1.1
    * - start-up margin at code 0 / code 31
      - 2.98 / 2.02
-     - @S_M@
+     - 2.43 / 1.57
      - 3.48 / 2.44
      - at least 1.5
    * - least start-up margin over all codes
      - 2.02
-     - @S_MMIN@
+     - 1.57
      - 2.44
      - at least 1.5
    * - least start-up margin on the lock bands
      - 2.44
-     - @S_MLOCK@
+     - 2.11
      - 2.72
      - at least 2
    * - amplitude on the lock bands over the window (V peak differential)
      - 0.687 to 0.707
-     - @S_ALOCK@
+     - 0.670 to 0.682
      - 0.709 to 0.726
      - 0.5 to 0.8
    * - least amplitude over all codes at vtune 0.6 V (V)
      - 0.554
-     - @S_AMIN@
+     - 0.470
      - 0.636
      - at least 0.3
    * - largest amplitude over every run (V)
      - 0.828
-     - @S_AMAX@
+     - 0.769
      - 0.871
      -
    * - oscillator supply current at the lock code (mA)
      - 3.62
-     - @S_I@
+     - 3.83
      - 3.54
      - 4.0 at typical
    * - alignment over codes 0, 15, 31 and both window edges (%)
      - -1.97 to +0.07
-     - @S_ALIGN@
+     - -1.48 to -0.19
      - -2.78 to +0.04
      - within 5
    * - oxide, pair (V)
      - 0.89
-     - @S_OXP@
+     - 0.87
      - 0.92
      - at most 1.32
    * - oxide, varactor, window and vtune at 0 V and vdd (V)
      - 1.22
-     - @S_OXV@
+     - 1.17
      - 1.21
      - at most 1.32
    * - oxide, outer bank switches (V)
      - 1.24
-     - @S_OXB@
+     - 1.17
      - 1.30
      - at most 1.32
 
+At slow only code 8 reaches 5.000 GHz inside the window, because the band
+step there (38 MHz) is larger than at the other corners, and its least gain
+(102.0 MHz/V) is the closest figure to its limit.
 The supply current is the oscillator's alone and includes the 8 uA of the lower
 slice's gate-bias divider. Note that these figures were taken at the corner's
 own supply (1.14 V at slow and 1.26 V at fast). The earlier figures of this
