@@ -157,8 +157,8 @@ Start-up on the real bias at the slow corner
    code 31 was 0.98, so the lowest band did not start. A pair of twice the
    width raised the margin by only 1.25 times, because the pair runs near
    velocity saturation. The tail now follows a ptat unit copied from the
-   bandgap's bipolar branch (1.18 times its typical value at slow and 0.89
-   times at fast), with a 100 um pair and 64 tail units. The pair's extra
+   bandgap's bipolar branch (55, 60 and 52 uA at typical, slow and fast),
+   with a 100 um pair and 64 tail units. The pair's extra
    capacitance was taken out of the fixed bank capacitors.
 
 Common-mode budget at the top band

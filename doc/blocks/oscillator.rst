@@ -74,11 +74,12 @@ through 5 kohm of rppd and decoupled by 2 pF, and pd high pulls it to vss.
 ib comes from the bias block's ib_vco output, which is a ptat current and
 not the bandgap unit of the other blocks. It is copied from the bipolar
 branch of the bandgap core (two npn13G2 beside xq1 and a pmos mirror of
-three), so it is about 53 uA at typical, 1.18 times that at slow and 0.89
-times at fast. A unit that follows the bandgap falls to 44.4 uA at slow,
-where the pair's transconductance is also lowest, and rises at fast, where
-the amplitude is highest. With the ptat unit the tail is 4.1 mA at slow and
-3.4 mA at fast, so the start-up margin holds at 125 C and the amplitude stays
+three), so it is 55 uA at typical, 60 uA at slow and 52 uA at fast (bias
+bench, whose deck still runs every corner at 1.2 V). A unit that follows the
+bandgap falls to 44.4 uA at slow, where the pair's transconductance is also
+lowest, and rises to 56.7 uA at fast, where the amplitude is highest. With
+the ptat unit the oscillator draws 3.62, 3.83 and 3.54 mA at typical, slow
+and fast (osc), so the start-up margin holds at 125 C and the amplitude stays
 below 0.8 V at -40 C with one pair size. A wider pair alone gains little,
 because at 0.13 um it runs near velocity saturation (twice the width raised
 the margin by 1.25 times). Amplitude control was not needed.
@@ -150,6 +151,18 @@ the tank through cap_cmim.
      - 385 fF a side
      - 0.75 V
 
+.. code-block:: text
+
+   outp ──┤├── ga ──┬── xvap (nmos) ── com ──2k── vtune        vb = 0.63 vdd
+          260f      └─10k── vb                                  (56k / 94k, 10 pF)
+   outn ──┤├── gb ──┬── xvan (nmos) ── com
+          260f      └─10k── vb
+
+   outp ──┤├── gc ──┬── xvbp (pmos) ── vc ──10k── vdd
+          385f      └─5k── vtune                  vc ── xcl1 (diode) ── ncl ── xcl2 (gate vtune) ── vss
+   outn ──┤├── gd ──┬── xvbn (pmos) ── vc
+          385f      └─5k── vtune
+
 The lower slice works as before: its capacitance falls as vtune rises
 towards vb less the threshold. An nmos slice cannot be centred near 0.75 V,
 because its gate would need about 1.2 V and its oxide would see that plus the
@@ -161,9 +174,11 @@ capacitance put a pole near 40 MHz in this slice's share of the gain.
 With vtune at 0 V the upper slice's oxide would see vdd plus the gate swing.
 Two pmos diodes (20 um / 0.13 um) from vc to a pmos follower whose gate is
 vtune pull vc down to about vtune + 0.9 V, which keeps the oxide below 1.32 V.
-In the window the clamp is off (vc is within 2 mV of vdd above vtune 0.6 V
-and 0.1 V below it at 0.35 V), and since only gates touch vtune the varactor
-draws 1 nA or less from the loop filter at every corner. The channel nodes
+From vtune 0.6 V up, where the upper slice tunes, vc stays within 25 mV of
+vdd. Near 0.35 V the clamp already pulls vc 80 to 130 mV down, where the
+upper slice is almost fully inverted and adds little gain. Since only gates
+touch vtune, the varactor draws at most 0.54 nA from the loop filter over the
+window at every corner (varactor bench). The channel nodes
 are fed through resistors so that the slices load the differential mode only.
 
 Operation
@@ -389,7 +404,7 @@ The supply current is the oscillator's alone and includes the 8 uA of the lower
 slice's gate-bias divider. Note that these figures were taken at the corner's
 own supply (1.14 V at slow and 1.26 V at fast). The earlier figures of this
 block were all taken at 1.2 V, because the decks then overrode the corner's
-vdd (doc/design_notes.rst), so the bank oxide at fast now reads 1.30 V
+vdd (Design notes, Oscillator), so the bank oxide at fast now reads 1.30 V
 against 1.29 V before with a smaller amplitude.
 
 .. list-table:: Banks alone (tank, typ)
