@@ -15,4 +15,4 @@ The upper trace is the phase error at the detector flip-flop inputs (refd and fb
 
 The tuning deck sweeps vtune from 0.2 to 1.0 V in 0.1 V steps, plus the window edges 0.35 and 0.85 V, at band codes 0, 7, 13, 14, 21 and 31. It loads the tank with one cml_div2 and one cml_buffer, with their outputs loaded as in the loop (10 fF on the divider outputs, 90 fF on the buffer outputs), and biases the oscillator and both stages from the bias block. The frequency at each point is taken from 30 zero crossings of the tank voltage after 4 ns of a 12 ns transient. The plot shades the vtune window (0.35 to 0.85 V) and the 4.90 to 5.10 GHz band. The script fails when any of the 66 points is missing or the log reports an error, and prints the frequencies at 0.35, 0.6 and 0.85 V of every code with the 5 GHz crossing where there is one.
 
-The deck is registered as the bench tuning_curves, which no row uses yet, so it runs only by `signoff sim` (about 6 minutes of one core). The plot in this folder was drawn from that run.
+The deck is registered as the bench tuning_curves, which no row uses yet, so it runs only by `signoff sim` (about 12 minutes of one core on a loaded machine). The plot in this folder was drawn from that run.
