@@ -67,13 +67,22 @@ common-mode tank.
 Core
 ----
 
-The pair (2 x 40 um / 0.13 um) has a negative conductance 1.87 times the tank
-loss at typical and 1.32 times at slow, from a small-signal run at the
-quiescent point with the divider and buffer input stages on the tank. The tail
-is 68 unit devices of 2 um / 0.5 um mirrored from ib, 3.4 mA. The tail gate is
-fed through 5 kohm of rppd and decoupled by 2 pF, and pd high pulls it to vss.
-The tail current was set from the amplitude, which must stay within 0.5 to
-0.8 V peak differential at the lock code of every corner.
+The pair is 2 x 100 um / 0.13 um. The tail is 64 unit devices of
+2 um / 0.5 um mirrored from ib, about 3.6 mA at typical. The tail gate is fed
+through 5 kohm of rppd and decoupled by 2 pF, and pd high pulls it to vss.
+
+ib comes from the bias block's ib_vco output, which is a ptat current and
+not the bandgap unit of the other blocks. It is copied from the bipolar
+branch of the bandgap core (two npn13G2 beside xq1 and a pmos mirror of
+three), so it is 55 uA at typical, 60 uA at slow and 52 uA at fast (bias
+bench, whose deck still runs every corner at 1.2 V). A unit that follows the
+bandgap falls to 44.4 uA at slow, where the pair's transconductance is also
+lowest, and rises to 56.7 uA at fast, where the amplitude is highest. With
+the ptat unit the oscillator draws 3.62, 3.83 and 3.54 mA at typical, slow
+and fast (osc), so the start-up margin holds at 125 C and the amplitude stays
+below 0.8 V at -40 C with one pair size. A wider pair alone gains little,
+because at 0.13 um it runs near velocity saturation (twice the width raised
+the margin by 1.25 times). Amplitude control was not needed.
 
 Banks
 -----
@@ -115,29 +124,70 @@ largest is 1.29 V at fast (oxide_bank_v).
 Varactor
 --------
 
-Two sg13_lv_nmos devices with rfmode=1 (42 um / 0.25 um, source and drain
-tied) have their channels on a common node, which is fed from vtune through
-2 kohm of rppd. The common node is a virtual ground for the differential mode
-only, so the varactor adds 4.1 fF of common-mode capacitance a side.
+The varactor has two slices whose large-signal transitions are centred about
+0.35 V apart, so that their sum gives a nearly even gain across the window.
+Each slice has its channels on a node of its own, and both sides couple to
+the tank through cap_cmim.
 
-The gates are coupled to the tank through 500 fF cap_cmim and biased at
-0.71 vdd from an rppd divider (43.5 and 106.5 kohm, 10 pF decoupling) through
-10 kohm to each gate. A gate tied to the tank would sit at vdd plus half the
-swing, and with vtune at 0 V the oxide would see about 1.66 V at fast (an
-estimate).
-With the coupling, the largest oxide voltage is 1.19 V at fast, vtune at
-either rail included. The coupling capacitor is 2.4 times the varactor at
-full inversion. A larger capacitor passes more of the swing to the gate. An
-earlier sizing with 1 pF and a bias of 0.72 vdd gave 1.39 V at fast at code 0
-with vtune at 0 V.
+.. list-table:: Varactor slices
+   :header-rows: 1
+
+   * - Slice
+     - Devices
+     - Channel node
+     - Gate bias
+     - Coupling
+     - Steepest near vtune
+   * - lower
+     - sg13_lv_nmos rfmode=1, 2 x 22 um / 0.25 um
+     - com, fed from vtune through 2 kohm
+     - vb = 0.63 vdd from a 150 kohm divider with 10 pF, 10 kohm to each gate
+     - 260 fF a side
+     - 0.4 V
+   * - upper
+     - sg13_lv_pmos rfmode=1, 2 x 25 um / 0.25 um, well on its channel
+     - vc, fed from vdd through 10 kohm
+     - vtune, 5 kohm to each gate
+     - 385 fF a side
+     - 0.75 V
+
+.. code-block:: text
+
+   outp ──┤├── ga ──┬── xvap (nmos) ── com ──2k── vtune        vb = 0.63 vdd
+          260f      └─10k── vb                                  (56k / 94k, 10 pF)
+   outn ──┤├── gb ──┬── xvan (nmos) ── com
+          260f      └─10k── vb
+
+   outp ──┤├── gc ──┬── xvbp (pmos) ── vc ──10k── vdd
+          385f      └─5k── vtune                  vc ── xcl1 (diode) ── ncl ── xcl2 (gate vtune) ── vss
+   outn ──┤├── gd ──┬── xvbn (pmos) ── vc
+          385f      └─5k── vtune
+
+The lower slice works as before: its capacitance falls as vtune rises
+towards vb less the threshold. An nmos slice cannot be centred near 0.75 V,
+because its gate would need about 1.2 V and its oxide would see that plus the
+gate swing with vtune at 0 V. The upper slice has its gate on vtune and its
+channel and well near vdd, so it inverts as vtune falls below vdd less its
+threshold, with no body effect. The 5 kohm gate resistors and the gate
+capacitance put a pole near 40 MHz in this slice's share of the gain.
+
+With vtune at 0 V the upper slice's oxide would see vdd plus the gate swing.
+Two pmos diodes (20 um / 0.13 um) from vc to a pmos follower whose gate is
+vtune pull vc down to about vtune + 0.9 V, which keeps the oxide below 1.32 V.
+From vtune 0.6 V up, where the upper slice tunes, vc stays within 25 mV of
+vdd. Near 0.35 V the clamp already pulls vc 80 to 130 mV down, where the
+upper slice is almost fully inverted and adds little gain. Since only gates
+touch vtune, the varactor draws at most 0.54 nA from the loop filter over the
+window at every corner (varactor bench). The channel nodes
+are fed through resistors so that the slices load the differential mode only.
 
 Operation
 ---------
 
 The preset code is 13, the same as the preset of the whole loop. At typical
-it gives 5.011 GHz at vtune = 0.60 V, and by the gain at that code
-(131 MHz/V) the carrier reaches 5.000 GHz near vtune = 0.52 V. The band
-search and the loop then keep vtune within the window of 0.35 to 0.85 V.
+code 13 reaches 5.000 GHz near vtune = 0.51 V. The band search and the loop
+then keep vtune within the window of 0.35 to 0.85 V, where the gain of every
+band that can lock stays within 100 to 135 MHz/V.
 
 A transient starts at full amplitude within 1 ns from
 ``.ic v(xvco.outp)={vdd+0.025} v(xvco.outn)={vdd-0.025}`` (names as seen from
@@ -149,16 +199,14 @@ it (0.4 V gave a first peak of 1.24 V).
 Benches
 -------
 
-Every oscillator bench feeds vdd through 0.5 nH and 0.2 ohm, and ib comes from
-a diode-connected unit device fed 50 uA. The tank is loaded by the real input
-stages: one cml_div2 with 8 fF of wire a side to the tank and 10 fF on each
-output, and one cml_buffer with 90 fF on each output for the serializer clock
-pins. Both take ib from the same unit reference and share vdd with the
-oscillator. In osc.sp the oscillator is fed through a 0 V source of its own
-(vmeter), so that its current is read without the input stages. Frequencies
-are read from 50 zero crossings of outp - outn between 8 and 18 ns, with trap
-integration at a 4 ps step. They are therefore about 0.13% low, and
-frequencies are only compared at the same step.
+Every oscillator bench feeds vdd through 0.5 nH and 0.2 ohm and takes its
+bias from the bias block, as at the top level: ib_vco for the core, ib_cml
+for the divider input stage and ib_buf for the buffer. The tank is loaded by
+the real input stages: one cml_div2 with 8 fF of wire a side to the tank and
+10 fF on each output, and one cml_buffer with 90 fF on each output for the
+serializer clock pins. In osc.sp the oscillator is fed through a 0 V source
+of its own (vmeter), so that its current is read without the input stages.
+The decks take vdd from the corner and define no vdd of their own.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -166,10 +214,11 @@ frequencies are only compared at the same step.
    * - Bench
      - Contents
    * - osc
-     - assembly: frequency at codes 0, 15 and 31 at vtune 0.35 and 0.85 V,
-       frequency, gain, amplitude and supply current at the preset code 13,
-       the lock code of the corner and its gain, common-mode alignment,
-       start-up margin and oxide voltages
+     - assembly: start-up margin at every code, common-mode resonance at
+       codes 0, 15 and 31, amplitude and frequency at vtune 0.6 V on every
+       code, frequency and alignment at codes 0, 15 and 31 at both window
+       edges, gain and amplitude across the window on every lock band, band
+       step, oxide voltages
    * - tuning_curves
      - assembly on the same loads: frequency at codes 0, 7, 13, 14, 21 and
        31 for vtune from 0.2 to 1.0 V
@@ -177,49 +226,72 @@ frequencies are only compared at the same step.
      - banks alone: capacitance per code (differential at 5 GHz, common mode
        at 10 GHz), LSB values, step ratio and Q
    * - varactor
-     - varactor alone: small-signal differential capacitance from 0 to 1.2 V
-       and the oxide voltage at 0.4 V a side with vtune at either rail
+     - varactor alone: small-signal differential capacitance from 0 to 1.2 V,
+       the dc current drawn from vtune and the upper slice's channel level
+       in the window, and the oxide voltage at 0.4 V a side with vtune at
+       either rail
 
-The common-mode resonance f_cm is the frequency at which the common-mode
-impedance of the tank is real, from an ac run with the core biased on at its
-quiescent point. The alignment is f_cm / (2 f_dm) - 1 with f_dm from the
-transient at the same code, at codes 0, 15 and 31. With the core off (pd
-high), f_cm reads 2.0 to 2.9% higher at typical (codes 31 and 0, from a hand
-run), because the pair's capacitance falls with its tail off. The alignment
-was therefore centred slightly below zero, so that it stays within 5% on
-either reading.
+osc.sp runs in this order, because every ac run must come before the first
+transient (see below):
 
-The start-up margin is the pair's small-signal negative conductance divided
-by the tank loss at the preset code, from ac runs at the quiescent point
-with pd low and high.
+#. Start-up margin at every code: the pair's small-signal negative
+   conductance over the tank loss, from ac runs at the quiescent point with
+   pd low and high.
+#. Common-mode resonance f_cm at codes 0, 15 and 31: the frequency at which
+   the common-mode impedance of the tank is real, with the core biased on.
+#. A 7 ns transient at vtune 0.6 V on every code. The amplitude is the
+   largest outp - outn from 4 to 7 ns, and the frequency comes from 10 zero
+   crossings after 3 ns.
+#. 10 ns transients at codes 0, 15 and 31 at both window edges, and at
+   vtune 0.35, 0.45 ... 0.85 V on every code that lies within 40 MHz of
+   5.000 GHz at 0.6 V (the window adds about 30 MHz either side). The
+   frequency comes from 24 zero crossings after 3.5 ns.
+#. Code 0 with vtune at 0 V and at vdd, for the varactor oxide.
 
-The lock code is the code whose band reaches 5.000 GHz at vtune = 0.6 V at
-the corner, estimated from 1/f^2 being linear in the code, and then
-simulated.
+A lock band is a code whose frequency at 0.35 V is at most 5.000 GHz and at
+0.85 V at least 5.000 GHz. The gain figures are the least and greatest slope
+between adjacent points 0.1 V apart over all lock bands. The band step is the
+largest frequency difference at 0.6 V between a lock band and either
+neighbour, and window_over_step is 0.5 V times the least gain over that step.
+The lock code is the lock band whose 5.000 GHz crossing lies nearest 0.6 V.
+The alignment is f_cm / (2 f_dm) - 1 with f_dm from the transient at the same
+code. With the core off (pd high), f_cm reads 2.0 to 2.9% higher at typical
+(codes 31 and 0, from a hand run of the first design), because the pair's
+capacitance falls with its tail off. The alignment was therefore centred
+slightly below zero, so that it stays within 5% on either reading.
 
-Oxide voltages are the largest values from 5 ns on (2 ns in the varactor
-bench). The NQS varactor model starts every transient with a spike of its own
-in the first time step (1.38 V on the gate in 45 fs at typical), which is
-left out.
+Frequencies are read with trap integration at a 4 ps step. They are
+therefore about 0.13% low, and frequencies are only compared at the same
+step. The amplitude floor over all codes is read 7 ns after the start-up
+kick, so a band that starts slowly reads low there.
+
+Oxide voltages are the largest values from 2 ns on. The NQS varactor model
+starts every transient with a spike of its own in the first time step
+(1.38 V on the gate in 45 fs at typical), which is left out. The pair and
+bank oxides are taken over every transient, the varactor oxide over the
+window runs and the two rail runs.
 
 osc.sp sets ``.options chgtol=1e-16``. With the default, the NQS varactor
 model collapsed the time step in the first cycle at fast. The frequency was
 unchanged (5.21468 against 5.21466 GHz).
 
-Every ac run in osc.sp comes before the first transient. After a transient,
-ngspice returned a wrong operating point for the assembly (outp at -0.94 V
-in place of 1.19 V), and it did so only with the coupled coil's K element in
-place. Any deck that runs an operating point or ac analysis after a
-transient on this assembly must do the same.
+After a transient, ngspice returned a wrong operating point for the assembly
+(outp at -0.94 V in place of 1.19 V), and it did so only with the coupled
+coil's K element in place. Any deck that runs an operating point or ac
+analysis after a transient on this assembly must run it first. The deck
+drops each transient once its figures are taken, so that memory stays flat
+over its 60 or so runs.
 
 Results
 -------
 
-All figures come from the schematic (nothing is extracted yet), from
-``signoff sim -j 1 signoff/txpll.toml osc --corner typ`` (and ``slow``,
-``fast``) with the real divider and buffer input stages on the tank,
-``signoff sim signoff/txpll.toml tank --corner typ`` and
-``signoff sim signoff/txpll.toml varactor --corner typ`` (and ``fast``).
+All figures come from the schematic (nothing is extracted yet). The
+oscillator figures are from ``signoff sim signoff/txpll.toml osc --corner typ``
+(and ``slow``, ``fast``), with the bias block and the real divider and buffer
+input stages on the tank. The banks alone are from
+``signoff sim signoff/txpll.toml tank --corner typ``, and the varactor alone
+from ``signoff sim signoff/txpll.toml varactor --corner typ`` (and ``slow``,
+``fast``).
 
 .. list-table:: Oscillator (osc)
    :header-rows: 1
@@ -230,97 +302,110 @@ All figures come from the schematic (nothing is extracted yet), from
      - fast
      - Target
    * - f at code 0, vtune 0.35 / 0.85 V (GHz)
-     - 5.418 / 5.494
-     - 5.224 / 5.286
-     - 5.610 / 5.705
+     - 5.427 / 5.501
+     - 5.271 / 5.338
+     - 5.573 / 5.653
      -
    * - f at code 15, vtune 0.35 / 0.85 V (GHz)
-     - 4.902 / 4.962
-     - 4.704 / 4.753
-     - 5.106 / 5.183
+     - 4.923 / 4.980
+     - 4.751 / 4.802
+     - 5.092 / 5.153
      -
    * - f at code 31, vtune 0.35 / 0.85 V (GHz)
-     - 4.479 / 4.528
-     - 4.283 / 4.323
-     - 4.686 / 4.751
+     - 4.501 / 4.546
+     - 4.325 / 4.364
+     - 4.685 / 4.733
      -
-   * - f at code 13, vtune 0.6 V (GHz)
-     - 5.011
-     - 4.809
-     - 5.217
+   * - lock bands (codes that reach 5.000 GHz in the window)
+     - 2
+     - 1
+     - 2
      -
-   * - gain at code 13, vtune 0.6 V (MHz/V)
-     - 131.1
-     - 77.3
-     - 177.1
+   * - lock code and its vtune at 5.000 GHz (V)
+     - 13, 0.509
+     - 8, 0.564
+     - 19, 0.530
      -
-   * - lock code of the corner
-     - 13
-     - 7
-     - 20
+   * - gain over the window on the lock bands (MHz/V)
+     - 111.2 to 126.0
+     - 102.0 to 121.4
+     - 105.5 to 120.8
+     - 100 to 135
+   * - largest band step next to a lock band (MHz)
+     - 31.2
+     - 38.4
+     - 28.2
      -
-   * - f at the lock code, vtune 0.6 V (GHz)
-     - 5.011
-     - 5.011
-     - 5.011
-     -
-   * - gain at the lock code (MHz/V)
-     - 131.1
-     - 97.7
-     - 165.8
-     - 90 to 135
-   * - amplitude at the lock code (V peak differential)
-     - 0.660
-     - 0.549
-     - 0.731
-     - 0.5 to 0.8
-   * - amplitude at code 13 (V)
-     - 0.660
-     - 0.468
-     - 0.790
-     -
-   * - amplitude over codes 0, 13, 15, 31 (V)
-     - 0.472 to 0.816
-     - 0.077 to 0.658
-     - 0.609 to 0.921
-     -
-   * - oscillator supply current (mA)
-     - 3.43
-     - 3.26
-     - 3.59
-     - 4.0 at typical
-   * - alignment over codes 0, 15, 31 and the window (%)
-     - -1.33 to +0.55
-     - -0.26 to +0.94
-     - -2.75 to -0.11
-     - within 5
-   * - start-up margin at code 13
+   * - window at the least gain over that step
+     - 1.78
+     - 1.33
      - 1.87
-     - 1.32
-     - 2.37
-     - above 1
+     - at least 1.1
+   * - start-up margin at code 0 / code 31
+     - 2.98 / 2.02
+     - 2.43 / 1.57
+     - 3.48 / 2.44
+     - at least 1.5
+   * - least start-up margin over all codes
+     - 2.02
+     - 1.57
+     - 2.44
+     - at least 1.5
+   * - least start-up margin on the lock bands
+     - 2.44
+     - 2.11
+     - 2.72
+     - at least 2
+   * - amplitude on the lock bands over the window (V peak differential)
+     - 0.687 to 0.707
+     - 0.670 to 0.682
+     - 0.709 to 0.726
+     - 0.5 to 0.8
+   * - least amplitude over all codes at vtune 0.6 V (V)
+     - 0.554
+     - 0.470
+     - 0.636
+     - at least 0.3
+   * - largest amplitude over every run (V)
+     - 0.828
+     - 0.769
+     - 0.871
+     -
+   * - oscillator supply current at the lock code (mA)
+     - 3.62
+     - 3.83
+     - 3.54
+     - 4.0 at typical
+   * - alignment over codes 0, 15, 31 and both window edges (%)
+     - -1.97 to +0.07
+     - -1.48 to -0.19
+     - -2.78 to +0.04
+     - within 5
    * - oxide, pair (V)
-     - 0.97
-     - 0.93
-     - 1.02
-     - 1.32
-   * - oxide, varactor, vtune 0.35 to 0.85 V and at 0 V and vdd (V)
-     - 1.12
-     - 1.03
-     - 1.19
-     - 1.32
+     - 0.89
+     - 0.87
+     - 0.92
+     - at most 1.32
+   * - oxide, varactor, window and vtune at 0 V and vdd (V)
+     - 1.22
+     - 1.17
+     - 1.21
+     - at most 1.32
    * - oxide, outer bank switches (V)
-     - 1.23
-     - 1.15
-     - 1.29
-     - 1.32
+     - 1.24
+     - 1.17
+     - 1.30
+     - at most 1.32
 
-The supply current is the oscillator's alone and includes the 8 uA of the
-varactor's gate-bias divider. The pair, varactor and bank oxide figures are
-the largest over codes 0, 13, 15 and 31 in the window. The band step near
-5 GHz is 31 MHz at typical (codes 13 and 14 at vtune 0.6 V give 5.011 and
-4.979 GHz in ``signoff sim signoff/txpll.toml tuning_curves --corner typ``,
-on the same loads), and the window at code 15 covers 60 MHz, two band steps.
+At slow only code 8 reaches 5.000 GHz inside the window, because the band
+step there (38 MHz) is larger than at the other corners, and its least gain
+(102.0 MHz/V) is the closest figure to its limit.
+The supply current is the oscillator's alone and includes the 8 uA of the lower
+slice's gate-bias divider. Note that these figures were taken at the corner's
+own supply (1.14 V at slow and 1.26 V at fast). The earlier figures of this
+block were all taken at 1.2 V, because the decks then overrode the corner's
+vdd (Design notes, Oscillator), so the bank oxide at fast now reads 1.30 V
+against 1.29 V before with a smaller amplitude.
 
 .. list-table:: Banks alone (tank, typ)
    :header-rows: 1
@@ -328,70 +413,69 @@ on the same loads), and the window at code 15 covers 60 MHz, two band steps.
    * - Figure
      - Value
    * - C_dm at code 0 / 31 (fF)
-     - 547.4 / 821.7
+     - 471.7 / 746.0
    * - C_cm at code 0 / 31 (fF a side)
-     - 355.2 / 582.6
+     - 331.9 / 559.2
    * - LSB, differential / common mode (fF)
      - 8.85 / 7.33
    * - step ratio, mean (least and greatest single step)
      - 1.21 (1.13 to 1.53)
    * - Q at 5 GHz, differential, code 0 / 31
-     - 1317 / 89
+     - 1542 / 83
    * - Q at 10 GHz, common mode, code 0 / 31
-     - 590 / 39
+     - 565 / 38
 
-The mean step ratio is 1.21, not the 1.37 of the ideal tank. The ratio was set
-by the alignment of the whole assembly at codes 0, 14 and 31 (then on a 25 fF
-estimate of the input stages), which includes the pair, the varactor, the coil
-shunts and the decoupling. The single steps spread because the pull-downs do
-not scale with the weight, and the largest step is the LSB.
+The fixed capacitors (now 472 fF floating and 79 fF from each drain) were
+reduced against the first design to take up the wider pair. The mean step
+ratio is 1.21, not the 1.37 of the ideal tank. The ratio was set by the
+alignment of the whole assembly, which includes the pair, the varactor, the
+coil shunts and the decoupling. The single steps spread because the
+pull-downs do not scale with the weight, and the largest step is the LSB.
 
-At typical, f_cm at code 0 is 10.90 GHz (osc, typ, from the alignment at
-code 0). With the nominal L_CM this is a total of 458 fF from each drain to
-ground at the top band, 1 fF above the 457 fF budget. The banks account for
-355 fF of it (103 fF fixed), and the pair, the coil shunt, the 10 fF of
-wiring, the divider and buffer input stages with their own wiring, and the
-varactor for the rest. Against the earlier 25 fF estimate, the input stages
-add about 8 fF a side.
+At typical, f_cm at code 0 is 10.86 GHz (osc, typ). With the nominal L_CM
+this is 461 fF from each drain to ground at the top band, 4 fF above the
+plan's 457 fF. The alignment rows at code 0 are the requirement and hold at
+every corner.
 
 .. list-table:: Varactor alone (varactor)
    :header-rows: 1
 
    * - Figure
      - typ
+     - slow
      - fast
    * - C_dm at vtune 0 / 0.35 / 0.6 / 0.85 / 1.2 V (fF)
-     - 63.5 / 55.0 / 26.2 / 25.3 / 24.1
-     - 64.5 / 59.9 / 27.5 / 26.1 / 24.8
+     - 74.2 / 63.3 / 52.8 / 36.8 / 29.3
+     - 72.1 / 58.9 / 49.7 / 33.4 / 28.3
+     - 75.5 / 69.7 / 55.0 / 46.8 / 30.3
    * - C_cm at 10 GHz, vtune 0.6 V (fF a side)
-     - 4.1
-     - 4.2
+     - 9.3
+     - 9.2
+     - 9.5
+   * - upper slice channel vc at vtune 0.35 / 0.6 / 0.85 V (V)
+     - 1.115 / 1.191 / 1.200
+     - 1.063 / 1.129 / 1.139
+     - 1.127 / 1.239 / 1.259
+   * - largest dc current from vtune, 0.35 to 0.85 V (nA)
+     - 0.23
+     - 0.06
+     - 0.54
    * - oxide at 0.4 V a side, vtune 0 V and vdd (V)
-     - 1.15
+     - 1.21
      - 1.18
+     - 1.19
 
 The varactor capacitances are small-signal values at the quiescent point. In
-the oscillator the swing spreads the transition, and the gain from osc is the
-figure to use.
+the oscillator the swing spreads each slice's transition over several
+hundred millivolts, and the gain from osc is the figure to use. The varactor
+bench, like osc, now takes vdd from the corner.
 
 Open items
 ----------
 
-The gain at the lock code is 166 MHz/V at fast, above the 135 MHz/V limit.
-Typical and slow are within it. The varactor's transition follows its
-threshold and the gate bias follows vdd, so at fast the steep part of the
-curve moves up to vtune = 0.6 V (the small-signal slope at 0.6 V is 50 fF/V
-at fast against 13 fF/V at typical). A gate bias that tracks the varactor
-threshold, or two varactor halves at staggered biases, would flatten it.
-
-At slow the smallest amplitude over the table codes is 0.077 V after 20 ns,
-so the lowest bands barely start there. The lock code at slow is 7, where
-the amplitude is 0.55 V.
-
-The common-mode capacitance at the top band exceeds its budget by 1 fF a
-side at typical because of the input stages. The alignment stays within
--2.8 to +0.9% at every corner, so the banks were not changed.
-
-Phase noise has not been estimated. The gate-bias divider and the 10 kohm gate
-resistors add noise on the varactor gates in common, which modulates the
-frequency like vtune itself.
+Phase noise has not been estimated. The lower slice's gate-bias divider and
+10 kohm gate resistors, and the upper slice's 10 kohm channel feed, add noise
+on the varactor in common, which modulates the frequency like vtune itself.
+The osc bench takes about 10 minutes of one core at each corner on a loaded
+machine (``minutes = 20``), above the 6 minutes planned for it, because of the
+32 transients of the amplitude scan.
