@@ -1,0 +1,352 @@
+import copy
+import math
+
+import numpy as np
+
+from . import tuning
+
+# tune voltage at which the detector's static offset is measured
+OFFSET_VTUNE_V = 0.6
+
+# Gauss-Legendre nodes for the phase integral, one panel for every 10 mV that vtune moves
+NODES, WEIGHTS = np.polynomial.legendre.leggauss(4)
+PANEL_V = 0.01
+MOST_PANELS = 64
+
+ROOT_TOLERANCE_S = 1e-16
+START_ITERATIONS = 8
+
+
+class Loop:
+    """Edge-by-edge model of the loop at one corner.
+
+    The caller may change band, enable, preset, power_down, reference_hz,
+    pump_scale and frequency_offset_hz between calls of advance().
+    """
+
+    def __init__(self, parameters, band, vtune, c1_v=None, phase_error_s=0.0):
+        self.parameters = parameters
+        self.band = band
+        self.enable = True
+        self.preset = False
+        self.power_down = False
+        self.reference_hz = parameters["reference_hz"]
+        self.pump_scale = 1.0
+        self.frequency_offset_hz = 0.0
+
+        block = parameters["filter"]
+        self._r, self._c1, self._c2 = block["r_ohm"], block["c1_f"], block["c2_f"]
+        self._rate = (self._c1 + self._c2) / (self._r * self._c1 * self._c2)
+        self._vdd = parameters["vdd_v"]
+        self._ratio = parameters["ratio"]
+        self._reset_delay = parameters["detector"]["reset_delay_s"]
+        self._threshold = parameters["detector"]["phase_ok_threshold_s"]
+        self._divider_delay = parameters["divider"]["delay_s"]
+        self._skew = parameters["detector"]["offset_s"] - self.pump_offset(OFFSET_VTUNE_V)
+        if self._skew > self._divider_delay:
+            raise ValueError("the detector offset exceeds the divider delay, so the model can't place it")
+        tuning.frequency(parameters, band, vtune)
+
+        self.time_s = 0.0
+        self._v1 = float(vtune if c1_v is None else c1_v)
+        self._v2 = float(vtune)
+        self.errors = []
+        self.phase_ok = None if self._threshold is None else False
+
+        # detector
+        self._up = False
+        self._down = False
+        self._reset_at = None
+
+        # reference
+        self._period = 1 / self.reference_hz
+        self._next_ref = self._period
+        self._last_ref = 0.0
+        self._seen = {"reference_hz": self.reference_hz, "power_down": False, "enable": True}
+
+        # oscillator and divider, phase in oscillator cycles
+        self._phase = 0.0
+        self._target = float(self._ratio)
+        self._fb_detector = None
+        self._fb_edge = None
+
+        # pairing of reference and feedback edges
+        self._open_ref = None
+        self._candidate = None
+        self._deadline = None
+        self._loose_fb = None
+        self._verdicts = []
+
+        self._place_first_edge(self._period + phase_error_s)
+
+    # outputs
+
+    @property
+    def vtune(self):
+        return self._v2
+
+    @property
+    def c1_v(self):
+        return self._v1
+
+    @property
+    def vt_low(self):
+        return self._v2 < self.parameters["monitor"]["low_v"]
+
+    @property
+    def vt_high(self):
+        return self._v2 > self.parameters["monitor"]["high_v"]
+
+    @property
+    def frequency_hz(self):
+        if self.power_down:
+            return 0.0
+        return float(tuning.frequency(self.parameters, self.band, self._v2)) + self.frequency_offset_hz
+
+    def pump_currents(self, vtune):
+        pump = self.parameters["pump"]
+        up = np.interp(vtune, pump["vtune_v"], pump["up_a"])
+        down = np.interp(vtune, pump["vtune_v"], pump["down_a"])
+        return float(up), float(down)
+
+    def pump_offset(self, vtune):
+        """fb minus ref at which the pump's own mismatch over the reset pulse leaves no net charge."""
+        up, down = self.pump_currents(vtune)
+        if down >= up:
+            return self._reset_delay * (down - up) / up
+        return self._reset_delay * (down - up) / down
+
+    # first edge
+
+    def _place_first_edge(self, fb_time):
+        """Sets the oscillator phase so that the first fb edge comes at fb_time.
+
+        The pump may run before that edge and move vtune, so a copy is run to the
+        edge and the phase corrected until the edge lands.
+        """
+        count_time = fb_time - self._divider_delay
+        if count_time <= 0:
+            raise ValueError("the phase error puts the first fb edge before the model starts")
+        self._phase = self._ratio - count_time * self.frequency_hz
+        for _ in range(START_ITERATIONS):
+            trial = copy.deepcopy(self)
+            found = None
+            while found is None and trial.time_s < fb_time + self._period:
+                for time, kind in trial.advance(trial.time_s + self._period / 4):
+                    if kind == "fb":
+                        found = time
+                        break
+            if found is None:
+                raise ValueError("the oscillator gives no fb edge near the one asked for")
+            miss = found - fb_time
+            if abs(miss) < ROOT_TOLERANCE_S * 10:
+                return
+            self._phase += miss * self.frequency_hz
+        raise ValueError("the first fb edge could not be placed")
+
+    # filter and oscillator between events
+
+    def _state(self, elapsed, current):
+        """Both filter nodes after elapsed seconds of constant pump current.
+
+        exp(A t) in closed form: A has the eigenvalues 0 (total charge) and
+        -rate (the voltage across R), so charge and difference advance apart.
+        """
+        charge = self._c1 * self._v1 + self._c2 * self._v2 + current * elapsed
+        decay = np.exp(-self._rate * elapsed)
+        difference = (self._v2 - self._v1) * decay + current / (self._c2 * self._rate) * (1 - decay)
+        total = self._c1 + self._c2
+        v1 = (charge - self._c2 * difference) / total
+        v2 = (charge + self._c1 * difference) / total
+        return v1, v2
+
+    def _instant_frequency(self, vtune):
+        vtune = np.clip(vtune, 0.0, self._vdd)
+        return tuning.frequency(self.parameters, self.band, vtune) + self.frequency_offset_hz
+
+    def _phase_gain(self, elapsed, current):
+        """Oscillator cycles over elapsed seconds from the present state."""
+        if elapsed <= 0:
+            return 0.0
+        _, end = self._state(elapsed, current)
+        panels = min(MOST_PANELS, 1 + int(abs(end - self._v2) / PANEL_V))
+        edges = np.linspace(0.0, elapsed, panels + 1)
+        middle = (edges[:-1] + edges[1:]) / 2
+        half = (edges[1] - edges[0]) / 2
+        times = (middle[:, None] + half * NODES[None, :]).ravel()
+        _, vtune = self._state(times, current)
+        values = self._instant_frequency(vtune).reshape(panels, len(NODES))
+        return float(half * np.sum(values * WEIGHTS[None, :]))
+
+    def _count_edge(self, span, current):
+        """Seconds from now to the next divider count, or None when it lies beyond span."""
+        needed = self._target - self._phase
+        if self._phase_gain(span, current) < needed:
+            return None
+        low, high = 0.0, span
+        guess = min(span, max(0.0, needed / max(float(self._instant_frequency(self._v2)), 1.0)))
+        for _ in range(100):
+            miss = self._phase_gain(guess, current) - needed
+            if miss < 0:
+                low = guess
+            else:
+                high = guess
+            _, vtune = self._state(guess, current)
+            step = miss / float(self._instant_frequency(vtune))
+            following = guess - step
+            if not low <= following <= high:
+                following = (low + high) / 2
+            if abs(following - guess) < ROOT_TOLERANCE_S or high - low < ROOT_TOLERANCE_S:
+                return following
+            guess = following
+        raise ArithmeticError("the divider count edge did not converge")
+
+    def _move(self, elapsed, current):
+        if elapsed > 0:
+            if not self.power_down:
+                self._phase += self._phase_gain(elapsed, current)
+            if self.preset:
+                self._v1 = self._v2 = self.parameters["preset_v"]
+            else:
+                self._v1, self._v2 = self._state(elapsed, current)
+                self._v2 = min(max(self._v2, 0.0), self._vdd)
+        elif self.preset:
+            self._v1 = self._v2 = self.parameters["preset_v"]
+        self.time_s += elapsed
+
+    def _pump_current(self):
+        if self.preset or self.power_down or not self.enable:
+            return 0.0
+        up, down = self.pump_currents(self._v2)
+        return self.pump_scale * (up * self._up - down * self._down)
+
+    # inputs changed between calls
+
+    def _apply_inputs(self):
+        tuning.frequency(self.parameters, self.band, self._v2)
+        if self.reference_hz != self._seen["reference_hz"]:
+            if self.reference_hz is None:
+                self._next_ref = None
+            else:
+                if self.reference_hz <= 0:
+                    raise ValueError("reference_hz must be positive or None")
+                self._period = 1 / self.reference_hz
+                start = self._last_ref if self._seen["reference_hz"] is not None else self.time_s
+                self._next_ref = max(start + self._period, self.time_s)
+            self._seen["reference_hz"] = self.reference_hz
+        if self.power_down != self._seen["power_down"]:
+            # the divider restarts with the oscillator, its first fb edge a whole count after wake-up
+            self._fb_detector = None
+            self._fb_edge = None
+            self._phase = 0.0
+            self._target = float(self._ratio)
+            self._seen["power_down"] = self.power_down
+        if not self.enable:
+            self._up = self._down = False
+            self._reset_at = None
+        self._seen["enable"] = self.enable
+        if self.preset:
+            self._v1 = self._v2 = self.parameters["preset_v"]
+
+    # events
+
+    def advance(self, until_s):
+        """Runs to until_s and returns the edges on the way as (time_s, "ref" | "fb")."""
+        if until_s < self.time_s:
+            raise ValueError(f"cannot run back from {self.time_s} to {until_s} s")
+        self._apply_inputs()
+        self._verdicts = []
+        found = []
+        while True:
+            current = self._pump_current()
+            events = {"until": until_s, "ref": self._next_ref, "reset": self._reset_at,
+                      "fb_detector": self._fb_detector, "fb": self._fb_edge, "deadline": self._deadline}
+            events = {kind: time for kind, time in events.items() if time is not None}
+            kind = min(events, key=lambda name: (events[name], name != "until"))
+            when = max(events[kind], self.time_s)
+            if not self.power_down:
+                count = self._count_edge(when - self.time_s, current)
+                if count is not None and self.time_s + count < when:
+                    kind, when = "count", self.time_s + count
+            self._move(when - self.time_s, current)
+            self.time_s = when
+            if kind == "until":
+                break
+            self._handle(kind, found)
+        self._judge()
+        return found
+
+    def _handle(self, kind, found):
+        now = self.time_s
+        if kind == "count":
+            self._target += self._ratio
+            self._fb_detector = now + self._divider_delay - self._skew
+            self._fb_edge = now + self._divider_delay
+        elif kind == "ref":
+            found.append((now, "ref"))
+            self._last_ref = now
+            self._next_ref = now + self._period
+            self._reference_edge(now)
+            self._request("up")
+        elif kind == "fb_detector":
+            self._fb_detector = None
+            self._request("down")
+        elif kind == "fb":
+            found.append((now, "fb"))
+            self._fb_edge = None
+            self._feedback_edge(now)
+        elif kind == "reset":
+            self._up = self._down = False
+            self._reset_at = None
+        elif kind == "deadline":
+            self._close_cycle()
+
+    def _request(self, side):
+        if not self.enable:
+            return
+        setattr(self, f"_{side}", True)
+        if self._up and self._down and self._reset_at is None:
+            self._reset_at = self.time_s + self._reset_delay
+
+    # pairing, as in the lock test: each reference edge with the nearest fb edge within half a period
+
+    def _reference_edge(self, now):
+        if self._open_ref is not None:
+            self._close_cycle()
+        self._open_ref = now
+        self._candidate = None
+        if self._loose_fb is not None and now - self._loose_fb < self._period / 2:
+            self._candidate = self._loose_fb
+            self._deadline = now + (now - self._loose_fb)
+        else:
+            self._deadline = now + self._period / 2
+        self._loose_fb = None
+
+    def _feedback_edge(self, now):
+        if self._open_ref is not None and now <= self._deadline:
+            self._candidate = now
+            self._close_cycle()
+        else:
+            self._loose_fb = now
+
+    def _close_cycle(self):
+        reference, feedback = self._open_ref, self._candidate
+        self._open_ref = self._candidate = self._deadline = None
+        if feedback is None:
+            self._verdicts.append(False)
+            return
+        error = feedback - reference
+        self.errors.append((reference, error))
+        limit = math.inf if self._threshold is None else self._threshold
+        self._verdicts.append(self.enable and abs(error) < limit)
+
+    def _judge(self):
+        """phase_ok is low when any cycle judged in the last call failed, so no failing cycle is missed."""
+        if self._threshold is None:
+            return
+        if not self.enable:
+            self.phase_ok = False
+        elif self._verdicts:
+            self.phase_ok = all(self._verdicts)
+        elif self.power_down or self.reference_hz is None:
+            self.phase_ok = False
