@@ -56,3 +56,23 @@ def response(parameters, gain_hz_per_v, pump_a):
     bandwidth = 10 ** brentq(lambda x: magnitude(parameters, gain_hz_per_v, pump_a, 10 ** x) - edge,
                              np.log10(frequency[index]), np.log10(frequency[index + 1]), xtol=1e-12)
     return float(bandwidth), float(peaking)
+
+
+def polynomials(parameters, gain_hz_per_v, pump_a):
+    """Numerator and denominator of G(s), highest power first."""
+    block = parameters["filter"]
+    r, c1, c2 = block["r_ohm"], block["c1_f"], block["c2_f"]
+    series = c1 * c2 / (c1 + c2)
+    numerator = pump_a * gain_hz_per_v * np.array([r * c1, 1.0])
+    denominator = parameters["ratio"] * (c1 + c2) * np.array([r * series, 1.0, 0.0, 0.0])
+    return numerator, denominator
+
+
+def phase_step(parameters, gain_hz_per_v, pump_a, times_s):
+    """Phase error after a unit phase step, 1 / (1 + G) driven by a step, at times_s."""
+    from scipy import signal
+
+    numerator, denominator = polynomials(parameters, gain_hz_per_v, pump_a)
+    closed = np.polyadd(denominator, numerator)
+    _, error = signal.step((denominator, closed), T=np.asarray(times_s, dtype=float))
+    return error

@@ -58,6 +58,7 @@ def plain(data):
 
 def check(data):
     """Checked copy of a parameter set, with the tables as numpy arrays."""
+    data = plain(data)
     if not isinstance(data, dict):
         raise ParameterError("the parameters must be a JSON object")
     result = {}

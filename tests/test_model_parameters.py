@@ -1,0 +1,120 @@
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import parameters, tuning
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def raw():
+    return json.loads((CASES / "model_hand.json").read_text())
+
+
+def write(tmp_path, data):
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data) if not isinstance(data, str) else data)
+    return path
+
+
+def test_reads_the_hand_file():
+    loaded = parameters.load(CASES / "model_hand.json")
+    assert loaded["filter"]["c1_f"] == 30e-12
+    assert loaded["tuning"]["freq_hz"].shape == (4, 3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(parameters.ParameterError, match="no such file"):
+        parameters.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("text", ["", "{", "not json", '{"filter": NaN}'])
+def test_garbled_file_fails(tmp_path, text):
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("damage", [
+    lambda data: data.pop("filter"),
+    lambda data: data["filter"].pop("c2_f"),
+    lambda data: data["detector"].pop("reset_delay_s"),
+    lambda data: data.pop("generated_by"),
+    lambda data: data["filter"].update(r_ohm="16k"),
+    lambda data: data["filter"].update(c1_f=-30e-12),
+    lambda data: data.update(ratio=32.0),
+    lambda data: data["tuning"]["freq_hz"].pop(),
+    lambda data: data["tuning"]["freq_hz"][1].pop(),
+    lambda data: data["tuning"].update(vtune_v=[0.9, 0.6, 0.3]),
+    lambda data: data["tuning"].update(codes=[0, 13, 13, 31]),
+    lambda data: data["tuning"].update(codes=[0, 13, 14, 32]),
+    lambda data: data["pump"].update(up_a=[250e-6, 250e-6]),
+    lambda data: data["pump"].update(down_a=[250e-6, 0.0, 250e-6]),
+    lambda data: data["monitor"].update(low_v=0.9),
+    lambda data: data["detector"].update(phase_ok_threshold_s=0.0),
+])
+def test_damaged_field_fails(tmp_path, raw, damage):
+    damage(raw)
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(write(tmp_path, raw))
+
+
+def test_threshold_may_be_absent(tmp_path, raw):
+    raw["detector"].pop("phase_ok_threshold_s")
+    assert parameters.load(write(tmp_path, raw))["detector"]["phase_ok_threshold_s"] is None
+
+
+def test_save_and_load_agree(tmp_path):
+    loaded = parameters.load(CASES / "model_hand.json")
+    path = tmp_path / "copy.json"
+    parameters.save(loaded, path)
+    again = parameters.load(path)
+    assert np.array_equal(again["tuning"]["freq_hz"], loaded["tuning"]["freq_hz"])
+
+
+# tuning table
+
+@pytest.fixture
+def hand():
+    return parameters.load(CASES / "model_hand.json")
+
+
+def test_measured_code_is_linear_in_vtune_and_held_at_the_ends(hand):
+    assert tuning.frequency(hand, 13, 0.45) == pytest.approx(4.985e9)
+    assert tuning.frequency(hand, 13, 0.1) == pytest.approx(4.97e9)
+    assert tuning.frequency(hand, 13, 1.1) == pytest.approx(5.03e9)
+    assert tuning.gain(hand, 13, 0.45) == pytest.approx(100e6)
+
+
+def test_unmeasured_code_is_linear_in_inverse_square(hand):
+    # code 6 lies 6/13 of the way from code 0 to code 13 in 1/f^2
+    x0, x13 = 5.45e9 ** -2, 5.00e9 ** -2
+    expected = (x0 + 6 / 13 * (x13 - x0)) ** -0.5
+    assert tuning.frequency(hand, 6, 0.6) == pytest.approx(expected, rel=1e-12)
+    assert 5.00e9 < expected < 5.45e9
+
+
+def test_code_outside_the_table_fails(hand):
+    hand["tuning"]["codes"] = np.array([2, 13, 14, 31])
+    with pytest.raises(ValueError):
+        tuning.frequency(hand, 1, 0.6)
+
+
+def test_lock_bands_and_best_band(hand):
+    assert tuning.lock_bands(hand, 5e9) == [13]
+    assert tuning.best_band(hand, 5e9) == 13
+    # 4.985 GHz: code 13 at 0.45 V and code 14 at 0.75 V, both inside the window
+    assert tuning.lock_bands(hand, 4.985e9) == [13, 14]
+    assert tuning.tune_voltage(hand, 14, 4.985e9) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("first, second, best", [(4.980e9, 4.995e9, 13), (4.995e9, 4.980e9, 14)])
+def test_best_band_picks_the_nearer_centre_in_both_orders(hand, first, second, best):
+    # at 100 MHz/V a row centred on 4.980 GHz reaches 4.985 GHz at 0.65 V, one on 4.995 GHz at 0.5 V
+    table = copy.deepcopy(hand)
+    table["tuning"]["freq_hz"][1] = np.array([-0.03e9, 0.0, 0.03e9]) + first
+    table["tuning"]["freq_hz"][2] = np.array([-0.03e9, 0.0, 0.03e9]) + second
+    assert tuning.best_band(table, 4.985e9) == best
