@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import lock_tt  # noqa: E402
+import measure  # noqa: E402
+from edges import MeasurementError  # noqa: E402
+from model import linear, tuning  # noqa: E402
+from model import parameters as model_parameters  # noqa: E402
+
+LOGIC_RUNNER = Path("tests/logic/run.py")
+
+
+def pump_at(parameters, vtune):
+    """Mean of the up and down currents, the pump's gain for small phase errors."""
+    pump = parameters["pump"]
+    up = np.interp(vtune, pump["vtune_v"], pump["up_a"])
+    down = np.interp(vtune, pump["vtune_v"], pump["down_a"])
+    return float((up + down) / 2)
+
+
+def response_points(parameters, target_hz=measure.F_TARGET):
+    """Loop response on every lock band at its lock point and at both ends of the window.
+
+    Before first lock the logic keeps a band while vtune stays inside the window,
+    and after lock a drifting supply can carry vtune to either end, so both ends count.
+    """
+    low, high = parameters["monitor"]["low_v"], parameters["monitor"]["high_v"]
+    points = []
+    for band in tuning.lock_bands(parameters, target_hz):
+        lock = tuning.tune_voltage(parameters, band, target_hz)
+        for name, vtune in (("low", low), ("lock", lock), ("high", high)):
+            gain = tuning.gain(parameters, band, vtune)
+            pump = pump_at(parameters, vtune)
+            if gain <= 0:
+                raise MeasurementError(f"band {band} does not tune at {vtune:.3f} V ({gain / 1e6:.1f} MHz/V)")
+            bandwidth, peaking = linear.response(parameters, gain, pump)
+            points.append({"band": band, "where": name, "vtune_v": vtune, "gain_hz_per_v": gain,
+                           "pump_a": pump, "bandwidth_hz": bandwidth, "peaking_db": peaking})
+    if not points:
+        raise MeasurementError(f"no band reaches {target_hz / 1e6:.0f} MHz inside the tune window")
+    return points
+
+
+def extremes(points):
+    """Least and greatest bandwidth and greatest peaking over the points."""
+    if not points:
+        raise MeasurementError("no response points")
+    return {
+        "bw_min_mhz": min(point["bandwidth_hz"] for point in points) / 1e6,
+        "bw_max_mhz": max(point["bandwidth_hz"] for point in points) / 1e6,
+        "peaking_db": max(point["peaking_db"] for point in points),
+    }
+
+
+def lock_time(path):
+    """lock_time_us from the logic bench's lock-from-reset case, or None when that bench is absent."""
+    if not LOGIC_RUNNER.is_file():
+        return None
+    done = subprocess.run([sys.executable, str(LOGIC_RUNNER), "--case", "lock_from_reset", "--parameters", str(path)],
+                          capture_output=True, text=True)
+    found = re.findall(r"^\s*lock_time_us\s*=\s*(\S+)\s*$", done.stdout, re.M)
+    if done.returncode != 0 or len(found) != 1:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        raise MeasurementError(f"the lock-from-reset case failed (exit {done.returncode}): {' | '.join(tail)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"lock_time_us reads {found[0]!r}") from None
+    if not np.isfinite(value) or value <= 0:
+        raise MeasurementError(f"lock_time_us reads {value}")
+    return value
+
+
+def revision():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
+
+
+def model_figures(folder, includes, corner):
+    parameters, notes = measure.measure(folder, includes, corner)
+    parameters["generated_by"] = (f"bench model (benches/loop.py) at the {corner} corner on the schematic, "
+                                  f"revision {revision()}")
+    path = folder / "parameters.json"
+    parameters = model_parameters.save(parameters, path)
+
+    points = response_points(parameters)
+    figures = extremes(points)
+    bands = sorted({point["band"] for point in points})
+    figures |= {"lock_bands": len(bands), "lock_band_low": bands[0], "lock_band_high": bands[-1]}
+    for point in points:
+        tag = f"c{point['band']}_{point['where']}"
+        figures[f"vtune_{tag}_v"] = point["vtune_v"]
+        figures[f"gain_{tag}_mhz_per_v"] = point["gain_hz_per_v"] / 1e6
+        figures[f"pump_{tag}_ua"] = point["pump_a"] * 1e6
+        figures[f"bw_{tag}_mhz"] = point["bandwidth_hz"] / 1e6
+        figures[f"peaking_{tag}_db"] = point["peaking_db"]
+    band, vtune, frequency = notes["lock_point"]
+    figures |= {
+        "best_band": band,
+        "divider_delay_ps": parameters["divider"]["delay_s"] * 1e12,
+        "pushing_mhz_per_v": parameters["pushing_hz_per_v"] / 1e6,
+        "reset_overlap_ps": parameters["detector"]["reset_delay_s"] * 1e12,
+        "static_offset_ps": parameters["detector"]["offset_s"] * 1e12,
+        "r_kohm": parameters["filter"]["r_ohm"] / 1e3,
+        "c1_pf": parameters["filter"]["c1_f"] * 1e12,
+        "c2_pf": parameters["filter"]["c2_f"] * 1e12,
+        "monitor_low_v": parameters["monitor"]["low_v"],
+        "monitor_high_v": parameters["monitor"]["high_v"],
+        "preset_v": parameters["preset_v"],
+    }
+    threshold = parameters["detector"]["phase_ok_threshold_s"]
+    if threshold is not None:
+        figures["phase_ok_threshold_ps"] = threshold * 1e12
+    time = lock_time(path)
+    if time is not None:
+        figures["lock_time_us"] = time
+    return parameters, figures
+
+
+def main():
+    mode = sys.argv[1] if len(sys.argv) == 2 else None
+    if mode not in ("model", "loop"):
+        print("usage: loop.py model | loop", file=sys.stderr)
+        return 2
+    folder, includes = lock_tt.environment()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise lock_tt.SimulationError("SIGNOFF_CORNER not set")
+    parameters, figures = model_figures(folder, includes, corner)
+    if mode == "loop":
+        import loop_runs
+
+        figures = loop_runs.run(folder, includes, parameters)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (lock_tt.SimulationError, MeasurementError, model_parameters.ParameterError, ValueError) as error:
+        print(f"loop.py failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,595 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import edges  # noqa: E402
+import lock_tt  # noqa: E402
+from edges import MeasurementError  # noqa: E402
+from model import parameters as model_parameters  # noqa: E402
+from model import tuning  # noqa: E402
+from model.loop import OFFSET_VTUNE_V  # noqa: E402
+
+F_TARGET = 5.0e9
+F_REF = 156.25e6
+RATIO = 32
+PERIOD = 1 / F_REF
+
+# oscillator runs: 6 ns at 4 ps, frequency over the last 4 ns (20 cycles)
+OSC_STEP = 4e-12
+OSC_STOP = 6e-9
+OSC_WINDOW = (2e-9, 6e-9)
+MAP_CODES = (0, 10, 20, 31)
+MAP_VTUNE = (0.3, 0.6, 0.9)
+BAND_VTUNE = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+MOST_BAND_PASSES = 3
+PUSHING_STEP_V = 0.03
+
+# divider run: the second fb edge of the start state lands near 9.6 ns
+DIVIDER_STOP = 11e-9
+
+# pump currents against vtune, up alone and then down alone
+PUMP_VTUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
+PUMP_FIRST = 80e-9
+PUMP_STEP = 45e-9
+PUMP_AVERAGE = 10e-9
+PUMP_SETTLED = 0.005
+PUMP_TMAX = 0.1e-9
+FILTER_VTUNE = 0.6
+FILTER_FIT = (1e3, 1e7)
+FILTER_RESIDUAL = 0.02
+MONITOR_SWEEP = (0.2, 1.0)
+
+# detector sweep: fb runs 5 ps a cycle slower than ref, so the skew walks across zero
+SWEEP_START = -40e-12
+SWEEP_STEP = 5e-12
+SWEEP_CYCLES = 20
+SWEEP_SETTLE = 4
+SWEEP_TMAX = 20e-12
+SOURCE_EDGE = 40e-12
+
+# phase_ok threshold: a sweep over a wide skew, both signs
+LOCK_TEST_SKEWS = (100e-12, 200e-12, 260e-12, 300e-12, 340e-12, 400e-12, 500e-12)
+
+TANKP, TANKN = "v(outp)", "v(outn)"
+CHAIN = ["v(xdiv.d2p)", "v(xdiv.d2n)", "v(xdiv.c1)", "v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(fb)"]
+
+
+def ensure(condition, message):
+    if not condition:
+        raise MeasurementError(message)
+
+
+def detector_has_lock_test(root=Path.cwd()):
+    """True once the detector carries its phase_ok output."""
+    path = root / "circuits" / "pfd.spice"
+    ensure(path.is_file(), f"{path}: no such file")
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".subckt pfd "):
+            return "phase_ok" in line.lower().split()
+    raise MeasurementError(f"{path}: no pfd subcircuit")
+
+
+def corner_supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    ensure(value is not None, "SIGNOFF_VDD is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD reads {value!r}") from None
+
+
+def header(title, includes):
+    return [f"* {title}"] + [f".include {path}" for path in includes]
+
+
+def bits(code, level):
+    return [f"alter vb{bit} dc = {level if code >> bit & 1 else 0:.6f}" for bit in range(5)]
+
+
+# oscillator
+
+def oscillator_deck(title, includes, name, runs, divider=False):
+    """One deck of oscillator runs, each (code, vtune, supply), every run written to NAME_k.txt.
+
+    The deck also writes its last run to NAME.txt for lock_tt.simulate.
+    """
+    saved = [TANKP, TANKN] + (CHAIN if divider else [])
+    lines = header(title, includes) + [
+        "",
+        "* supply through 0.5 nH and 0.2 ohm of package and grid",
+        "vsupply vdd_pad 0 {vdd}",
+        "lsupply vdd_pad vdd_pkg 0.5n",
+        "rsupply vdd_pkg vdd 0.2",
+        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
+        "vtune vtune 0 0.6",
+        *[f"vb{bit} b{bit} 0 0" for bit in range(5)],
+        "xvco vdd 0 outp outn vtune ib_vco 0 b0 b1 b2 b3 b4 vco",
+        "",
+    ]
+    if divider:
+        lines += [
+            "* whole divider chain, fb into the detector input",
+            "xdiv vdd 0 outp outn ib_cml fb fb_divider",
+            "xloadfb fb 0 cparasitic c=5f  $ detector input buffer",
+        ]
+        start = {node.replace("xpll.", "", 1): value for node, value in lock_tt.DIVIDER_IC.items()}
+    else:
+        lines += [
+            "* divider input stage as in the divider chain",
+            "xdiv vdd 0 outp outn d2p d2n ib_cml cml_div2",
+            "xcwp outp 0 cparasitic c=8f  $ 80 um from the tank taps to the divider",
+            "xcwn outn 0 cparasitic c=8f  $ 80 um from the tank taps to the divider",
+            "xld2p d2p 0 cparasitic c=10f  $ converter input pair and 20 um of wire",
+            "xld2n d2n 0 cparasitic c=10f  $ converter input pair and 20 um of wire",
+        ]
+        start = {}
+    start = {"outp": "{vdd+0.025}", "outn": "{vdd-0.025}", **start}
+    lines += [
+        "",
+        "* output buffer into the serializer clock load",
+        "xbuf vdd 0 outp outn clkp clkn ib_buf cml_buffer",
+        "xlclkp clkp 0 cparasitic c=90f  $ serializer clock pins and 150 um of top metal",
+        "xlclkn clkn 0 cparasitic c=90f  $ serializer clock pins and 150 um of top metal",
+        "",
+        ".ic " + "\n+ ".join(f"v({node})={value}" for node, value in start.items()),
+        "* chgtol below the default keeps the nqs varactor model from a time-step collapse in the first cycle",
+        ".options method=trap chgtol=1e-16",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set numdgt=16",
+        "save " + " ".join(saved),
+    ]
+    stop = DIVIDER_STOP if divider else OSC_STOP
+    for index, (code, vtune, supply) in enumerate(runs):
+        lines += bits(code, supply)
+        lines += [f"alter vtune dc = {vtune:.6f}", f"alter vsupply dc = {supply:.6f}",
+                  f"tran {OSC_STEP:g} {stop:g} 0 {OSC_STEP:g}",
+                  f"wrdata {name}_{index}.txt " + " ".join(saved)]
+        if index == len(runs) - 1:
+            lines.append(f"wrdata {name}.txt " + " ".join(saved))
+        lines.append("destroy all")
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", saved
+
+
+def tank_frequency(data, window=OSC_WINDOW):
+    time, positive = data[TANKP]
+    return edges.frequency(time, positive - data[TANKN][1], *window)
+
+
+def run_oscillator(folder, includes, name, runs, divider=False):
+    text, saved = oscillator_deck(f"bench model, oscillator runs {name}", includes, name, runs, divider)
+    _, cpu, _ = lock_tt.simulate(folder, name, text, saved)
+    results = []
+    for index, run in enumerate(runs):
+        data = edges.read_wrdata(folder / f"{name}_{index}.txt", saved)
+        frequency = tank_frequency(data, (OSC_WINDOW[0], DIVIDER_STOP) if divider else OSC_WINDOW)
+        ensure(4e9 < frequency < 6.5e9, f"{name} run {index} {run}: the tank runs at {frequency / 1e9:.3f} GHz")
+        results.append((frequency, data))
+    print(f"{name}: {len(runs)} runs, {cpu:.1f} s cpu", file=sys.stderr)
+    return results
+
+
+def rising_before(times, edge):
+    earlier = times[times < edge]
+    ensure(len(earlier) > 0, f"no driving edge before {edge:.4e} s")
+    return earlier[-1]
+
+
+def divider_delay(data, vdd):
+    """Tank crossing to fb edge, walked back stage by stage from the last fb edge.
+
+    Each stage toggles on a rising edge of the one before, so the driving edge of
+    every edge is the latest rising edge of the stage below it.
+    """
+    fb = edges.crossings(*data["v(fb)"], vdd / 2, "rise")
+    ensure(len(fb) >= 2, f"{len(fb)} fb edges in the divider run, 2 needed")
+    edge = fb[-1]
+    for node in ("v(xdiv.q3)", "v(xdiv.q2)", "v(xdiv.q1)", "v(xdiv.c1)"):
+        edge = rising_before(edges.crossings(*data[node], vdd / 2, "rise"), edge)
+    time, positive = data["v(xdiv.d2p)"]
+    edge = rising_before(edges.crossings(time, positive - data["v(xdiv.d2n)"][1], 0.0, "rise"), edge)
+    time, positive = data[TANKP]
+    edge = rising_before(edges.crossings(time, positive - data[TANKN][1], 0.0, "rise"), edge)
+    delay = fb[-1] - edge
+    ensure(50e-12 < delay < 2e-9, f"divider delay {delay * 1e12:.1f} ps is implausible")
+    return float(delay)
+
+
+def band_map(folder, includes, vdd):
+    runs = [(code, vtune, vdd) for code in MAP_CODES for vtune in MAP_VTUNE]
+    results = run_oscillator(folder, includes, "bandmap", runs)
+    rows = {code: {} for code in MAP_CODES}
+    for (code, vtune, _), (frequency, _) in zip(runs, results):
+        rows[code][vtune] = frequency
+    return rows
+
+
+def table(rows, grid):
+    """Tuning table on one grid; rows measured on fewer points are filled by linear interpolation."""
+    codes = sorted(rows)
+    frequency = []
+    for code in codes:
+        points = sorted(rows[code])
+        frequency.append(np.interp(grid, points, [rows[code][vtune] for vtune in points]))
+    return {"codes": codes, "vtune_v": list(grid), "freq_hz": np.array(frequency)}
+
+
+def provisional(rows, monitor):
+    return {"tuning": table(rows, BAND_VTUNE), "monitor": monitor}
+
+
+def tuning_table(folder, includes, vdd, monitor):
+    """Band map, then every code that can hold lock at 5 GHz on the whole grid."""
+    rows = band_map(folder, includes, vdd)
+    measured = set()
+    for attempt in range(MOST_BAND_PASSES):
+        candidates = set(tuning.lock_bands(provisional(rows, monitor), F_TARGET))
+        needed = sorted(candidates - measured)
+        if not needed:
+            break
+        runs = [(code, vtune, vdd) for code in needed for vtune in BAND_VTUNE]
+        results = run_oscillator(folder, includes, f"bands{attempt}", runs)
+        for (code, vtune, _), (frequency, _) in zip(runs, results):
+            rows.setdefault(code, {})[vtune] = frequency
+        measured |= set(needed)
+    else:
+        raise MeasurementError("the lock bands did not settle after the band passes")
+    return rows, sorted(measured)
+
+
+def lock_point_runs(folder, includes, vdd, parameters):
+    """Divider delay at the best band's lock point, and pushing from two supplies around it."""
+    band = tuning.best_band(parameters, F_TARGET)
+    vtune = tuning.tune_voltage(parameters, band, F_TARGET)
+    frequency, data = run_oscillator(folder, includes, "divider", [(band, vtune, vdd)], divider=True)[0]
+    delay = divider_delay(data, vdd)
+    runs = [(band, vtune, vdd - PUSHING_STEP_V), (band, vtune, vdd + PUSHING_STEP_V)]
+    (low, _), (high, _) = run_oscillator(folder, includes, "pushing", runs)
+    pushing = (high - low) / (2 * PUSHING_STEP_V)
+    return band, vtune, delay, pushing, frequency
+
+
+# pump, filter and monitor
+
+def steps(levels, first, step):
+    """(start, stop) of each level of a staircase that begins at time 0."""
+    bounds = [0.0, first] + [first + step * (index + 1) for index in range(len(levels) - 1)]
+    return list(zip(bounds[:-1], bounds[1:]))
+
+
+def staircase(levels, start, first, step, ramp=0.5e-9):
+    points = [(0.0, levels[0])]
+    for (begin, end), level in zip(steps(levels, first, step), levels):
+        points += [(start + begin + (ramp if begin > 0 else 0), level), (start + end, level)]
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
+
+
+def settled_average(time, value, start, stop, tolerance=PUMP_SETTLED):
+    """Average over [start, stop], failing when its two halves differ by more than tolerance."""
+    middle = (start + stop) / 2
+    first = edges.average(time, value, start, middle)
+    second = edges.average(time, value, middle, stop)
+    whole = (first + second) / 2
+    ensure(abs(second - first) <= tolerance * abs(whole),
+           f"not settled between {start * 1e9:.1f} and {stop * 1e9:.1f} ns: {first:.6g} then {second:.6g}")
+    return whole
+
+
+def pump_currents(time, current, start_up, start_down):
+    """Up and down currents at each PUMP_VTUNE level, both positive."""
+    up, down = [], []
+    for (begin, end) in steps(PUMP_VTUNE, PUMP_FIRST, PUMP_STEP):
+        up.append(settled_average(time, current, start_up + end - PUMP_AVERAGE, start_up + end))
+        down.append(-settled_average(time, current, start_down + end - PUMP_AVERAGE, start_down + end))
+    up, down = np.array(up), np.array(down)
+    ensure(np.all(up > 0) and np.all(down > 0), f"pump currents of the wrong sign: up {up}, down {down}")
+    return up, down
+
+
+def fit_filter(frequency, admittance):
+    """R, C1 and C2 of jw C2 + jw C1 / (1 + jw R C1) + G fitted to the admittance at vtune."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    inside = (frequency >= FILTER_FIT[0]) & (frequency <= FILTER_FIT[1])
+    ensure(np.count_nonzero(inside) >= 10, "too few points of the filter sweep to fit")
+    frequency, admittance = frequency[inside], admittance[inside]
+    omega = 2 * np.pi * frequency
+
+    # start: total capacitance at the low end, C2 and 1/R at the high end
+    total = admittance[0].imag / omega[0]
+    c2 = admittance[-1].imag / omega[-1]
+    ensure(total > 0 and c2 > 0 and total > c2, "the filter admittance is not capacitive")
+    resistance = 1 / max(admittance[-1].real, 1e-12)
+
+    def model(values):
+        r, c1, c2, g = np.exp(values[:3]).tolist() + [values[3]]
+        return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1) + g
+
+    def residual(values):
+        error = (model(values) - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    start = [np.log(resistance), np.log(total - c2), np.log(c2), 0.0]
+    fitted = least_squares(residual, start, x_scale=[1, 1, 1, 1e-9], xtol=1e-12, ftol=1e-12)
+    worst = float(np.max(np.abs(model(fitted.x) - admittance) / np.abs(admittance)))
+    ensure(worst <= FILTER_RESIDUAL, f"the filter fit misses the sweep by {worst * 100:.1f}%")
+    r, c1, c2 = np.exp(fitted.x[:3])
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
+
+
+def detector_circuit(vdd, ref, fb, enable, vout, lock_test):
+    extra = " phase_ok" if lock_test else ""
+    return [
+        "* detector and pump fed by the real bias, the pump output held by the ammeter",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
+        f"ven en 0 {enable}",
+        f"vref ref_src 0 {ref}",
+        f"vfb fb_src 0 {fb}",
+        "rref ref_src ref 100",
+        "rfb fb_src fb 100",
+        f"xpfd vdd 0 ref fb en up upb dn dnb{extra} pfd",
+        *(["xloadok phase_ok 0 cparasitic c=5f  $ synchroniser input"] if lock_test else []),
+        "xcp vdd 0 ib_cp up upb dn dnb vout cp",
+        f"vout vout 0 {vout}",
+    ]
+
+
+def pump_deck(title, includes, vdd, lock_test):
+    length = PUMP_FIRST + PUMP_STEP * (len(PUMP_VTUNE) - 1)
+    start_up, start_down = 2e-9, 2e-9 + length + 10e-9
+    # up latched by one ref edge, then reset by en and dn latched by one fb edge
+    ref = pwl([(0, 0), (start_up, 0), (start_up + SOURCE_EDGE, vdd), (start_up + length - 10e-9, vdd),
+               (start_up + length - 10e-9 + SOURCE_EDGE, 0)])
+    fb = pwl([(0, 0), (start_down, 0), (start_down + SOURCE_EDGE, vdd)])
+    enable = pwl([(0, 0), (1e-9, 0), (1e-9 + SOURCE_EDGE, vdd), (start_down - 6e-9, vdd),
+                  (start_down - 6e-9 + SOURCE_EDGE, 0), (start_down - 3e-9, 0), (start_down - 3e-9 + SOURCE_EDGE, vdd)])
+    vout = pwl(staircase(PUMP_VTUNE, start_up, PUMP_FIRST, PUMP_STEP)
+               + [(time + start_down - start_up, level)
+                  for time, level in staircase(PUMP_VTUNE, start_up, PUMP_FIRST, PUMP_STEP)])
+    stop = start_down + length
+    lines = header(title, includes) + [""] + detector_circuit(vdd, ref, fb, enable, vout, lock_test) + [
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set numdgt=16",
+        "save i(vout)",
+        f"tran {PUMP_TMAX:g} {stop:.6e} 0 {PUMP_TMAX:g}",
+        "wrdata pump.txt i(vout)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", start_up, start_down
+
+
+def filter_deck(title, includes, lock_test):
+    lines = header(title, includes) + [
+        "",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
+        "",
+        "* the vtune node: filter, idle pump held by a detector in reset, monitor and varactor",
+        "xpfd vdd 0 0 0 0 up upb dn dnb" + (" phase_ok" if lock_test else "") + " pfd",
+        "xcp vdd 0 ib_cp up upb dn dnb vtune cp",
+        "xfilter vdd 0 vtune 0 vref_mid loop_filter",
+        "xmon vdd 0 vtune ib_cp vtl vth vtune_monitor",
+        "xvar vdd vdd vtune vdd 0 varactor",
+        "xcw vtune 0 cparasitic c=5f  $ 50 um of vtune wire to the oscillator",
+        "* 1 Gohm sets the quiescent vtune against the leakage of the off switches, fitted as a conductance",
+        "rset vtune vset 1e9",
+        f"vset vset 0 {FILTER_VTUNE}",
+        "iac 0 vtune dc 0 ac 1",
+        "",
+        "* monitor thresholds on a swept input",
+        f"vramp ramp 0 {MONITOR_SWEEP[0]}",
+        "xmon2 vdd 0 ramp ib_cp vt_low vt_high vtune_monitor",
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=16",
+        "ac dec 20 1e3 1e9",
+        "let y = 1/v(vtune)",
+        "let y_re = real(y)",
+        "let y_im = imag(y)",
+        "wrdata filter.txt y_re y_im",
+        f"dc vramp {MONITOR_SWEEP[0]} {MONITOR_SWEEP[1]} 0.004",
+        "wrdata monitor.txt v(vt_low) v(vt_high)",
+        "* a short transient confirms the quiescent point and gives the preset level",
+        "set wr_vecnames",
+        "save v(vref_mid) v(vtune)",
+        "tran 10p 2n 0 10p",
+        "wrdata filterdeck.txt v(vref_mid) v(vtune)",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_filter(path):
+    """Frequency and complex admittance from the ac wrdata file (no header: f, re, f, im)."""
+    data = edges.read_wrdata(path, ["y_re", "y_im"])
+    frequency, real = data["y_re"]
+    return frequency, real + 1j * data["y_im"][1]
+
+
+def monitor_thresholds(path, vdd):
+    """Input voltages at which vt_low falls and vt_high rises on the rising sweep."""
+    data = edges.read_wrdata(path, ["v(vt_low)", "v(vt_high)"])
+    ramp, low = data["v(vt_low)"]
+    high = data["v(vt_high)"][1]
+    falls = edges.crossings(ramp, low, vdd / 2, "fall")
+    rises = edges.crossings(ramp, high, vdd / 2, "rise")
+    ensure(len(falls) == 1 and len(rises) == 1,
+           f"the monitor switched {len(falls)} and {len(rises)} times on the sweep, once each expected")
+    ensure(low[0] > vdd / 2 and high[-1] > vdd / 2, "the monitor outputs have the wrong sense")
+    low_v, high_v = float(falls[0]), float(rises[0])
+    ensure(low_v < high_v, f"monitor thresholds {low_v:.3f} and {high_v:.3f} V are out of order")
+    return {"low_v": low_v, "high_v": high_v}
+
+
+def measure_filter(folder, includes, vdd, lock_test):
+    for name in ("filter.txt", "monitor.txt"):
+        (folder / name).unlink(missing_ok=True)
+    vectors = ["v(vref_mid)", "v(vtune)"]
+    data, cpu, _ = lock_tt.simulate(folder, "filterdeck", filter_deck("bench model, filter and monitor", includes,
+                                                                       lock_test), vectors)
+    print(f"filter: {cpu:.1f} s cpu", file=sys.stderr)
+    vtune = data["v(vtune)"][1]
+    ensure(np.all(np.abs(vtune - FILTER_VTUNE) < 0.03), f"vtune leaves {FILTER_VTUNE} V in the filter deck")
+    preset = edges.average(*data["v(vref_mid)"], 0.0, data["v(vref_mid)"][0][-1])
+    filter_values = fit_filter(*read_filter(folder / "filter.txt"))
+    monitor = monitor_thresholds(folder / "monitor.txt", vdd)
+    return filter_values, monitor, preset
+
+
+def measure_pump(folder, includes, vdd, lock_test):
+    text, start_up, start_down = pump_deck("bench model, pump currents", includes, vdd, lock_test)
+    data, cpu, _ = lock_tt.simulate(folder, "pump", text, ["i(vout)"])
+    print(f"pump: {cpu:.1f} s cpu", file=sys.stderr)
+    up, down = pump_currents(*data["i(vout)"], start_up, start_down)
+    return {"vtune_v": list(PUMP_VTUNE), "up_a": up.tolist(), "down_a": down.tolist()}
+
+
+# detector
+
+def clock(first, period, cycles, vdd):
+    """Square wave as a piecewise-linear source with 40 ps edges."""
+    points = [(0.0, 0.0)]
+    for index in range(cycles):
+        rise = first + index * period
+        points += [(rise, 0.0), (rise + SOURCE_EDGE, vdd),
+                   (rise + period / 2, vdd), (rise + period / 2 + SOURCE_EDGE, 0.0)]
+    return pwl(points)
+
+
+def detector_deck(title, includes, vdd, lock_test):
+    cycles = SWEEP_CYCLES + 1
+    ref = clock(2e-9, PERIOD, cycles, vdd)
+    fb = clock(2e-9 + SWEEP_START, PERIOD + SWEEP_STEP, cycles, vdd)
+    enable = pwl([(0, 0), (1e-9, 0), (1e-9 + SOURCE_EDGE, vdd)])
+    stop = 2e-9 + (SWEEP_CYCLES + 0.5) * PERIOD
+    vectors = ["v(xpfd.refd)", "v(xpfd.fbd)", "v(upb)", "v(dn)", "i(vout)"]
+    lines = header(title, includes) + [""] + detector_circuit(vdd, ref, fb, enable, f"{OFFSET_VTUNE_V}", lock_test) + [
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set numdgt=16",
+        "save " + " ".join(vectors),
+        f"tran {SWEEP_TMAX:g} {stop:.6e} 0 {SWEEP_TMAX:g}",
+        "wrdata detector.txt " + " ".join(vectors),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", vectors
+
+
+def widths(time, value, level, high):
+    """(start, width) of every pulse of value above level (high) or below it."""
+    starts = edges.crossings(time, value, level, "rise" if high else "fall")
+    ends = edges.crossings(time, value, level, "fall" if high else "rise")
+    found = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            found.append((start, later[0] - start))
+    return np.array(found).reshape(-1, 2)
+
+
+def detector_sweep(data, vdd, period, up_a):
+    """Static offset and overlap width from the skew sweep.
+
+    Each reference cycle gives its skew (fbd minus refd) and the charge the pump
+    delivered around it. The offset is the skew of zero charge on a straight line.
+    """
+    ref = edges.crossings(*data["v(xpfd.refd)"], vdd / 2, "rise")
+    fb = edges.crossings(*data["v(xpfd.fbd)"], vdd / 2, "rise")
+    ref_times, skews = edges.phase_errors(ref, fb, period)
+    time, current = data["i(vout)"]
+    cycles = [(edge, skew) for edge, skew in zip(ref_times[SWEEP_SETTLE:], skews[SWEEP_SETTLE:])
+              if edge - period / 2 >= time[0] and edge + period / 2 <= time[-1]]
+    ensure(len(cycles) >= 10, f"{len(cycles)} cycles of the detector sweep, 10 needed")
+    charge = np.array([edges.average(time, current, edge - period / 2, edge + period / 2) * period
+                       for edge, _ in cycles])
+    skew = np.array([skew for _, skew in cycles])
+    ensure(skew.min() < 0 < skew.max(), "the detector sweep does not cross zero skew")
+    slope, intercept = np.polyfit(skew, charge, 1)
+    ensure(0.5 * up_a < slope < 1.5 * up_a,
+           f"charge per second of skew {slope * 1e6:.1f} uA against an up current of {up_a * 1e6:.1f} uA")
+    offset = -intercept / slope
+
+    # up is on while upb is low, dn while dn is high; the shorter of the pair is the overlap
+    ups = widths(*data["v(upb)"], vdd / 2, high=False)
+    downs = widths(*data["v(dn)"], vdd / 2, high=True)
+    overlaps = []
+    for edge, skew_value in cycles:
+        up = ups[np.abs(ups[:, 0] - edge) < period / 2] if len(ups) else ups
+        down = downs[np.abs(downs[:, 0] - edge) < period / 2] if len(downs) else downs
+        if len(up) == 1 and len(down) == 1 and abs(skew_value) < 30e-12:
+            overlaps.append((up[0, 1] + down[0, 1] - abs(skew_value)) / 2)
+    ensure(len(overlaps) >= 3, f"{len(overlaps)} cycles with one up and one down pulse near zero skew")
+    overlap = float(np.mean(overlaps))
+    ensure(20e-12 < overlap < 2e-9, f"overlap of {overlap * 1e12:.1f} ps is implausible")
+    return float(offset), overlap
+
+
+def measure_detector(folder, includes, vdd, up_a, lock_test):
+    text, vectors = detector_deck("bench model, detector skew sweep", includes, vdd, lock_test)
+    data, cpu, _ = lock_tt.simulate(folder, "detector", text, vectors)
+    print(f"detector: {cpu:.1f} s cpu", file=sys.stderr)
+    return detector_sweep(data, vdd, PERIOD, up_a)
+
+
+# all blocks
+
+def measure(folder, includes, corner):
+    vdd = corner_supply()
+    lock_test = detector_has_lock_test()
+    filter_values, monitor, preset = measure_filter(folder, includes, vdd, lock_test)
+    pump = measure_pump(folder, includes, vdd, lock_test)
+    up_at_offset = float(np.interp(OFFSET_VTUNE_V, pump["vtune_v"], pump["up_a"]))
+    offset, overlap = measure_detector(folder, includes, vdd, up_at_offset, lock_test)
+
+    rows, fine = tuning_table(folder, includes, vdd, monitor)
+    grid = BAND_VTUNE
+    parameters = {
+        "generated_by": "",
+        "corner": corner,
+        "source": "schematic",
+        "vdd_v": vdd,
+        "reference_hz": F_REF,
+        "ratio": RATIO,
+        "tuning": table(rows, grid),
+        "pushing_hz_per_v": 0.0,
+        "pump": pump,
+        "filter": filter_values,
+        "detector": {"reset_delay_s": overlap, "offset_s": offset},
+        "divider": {"delay_s": 0.0},
+        "monitor": monitor,
+        "preset_v": preset,
+    }
+    band, vtune, delay, pushing, frequency = lock_point_runs(folder, includes, vdd, model_parameters.check(parameters))
+    parameters["divider"]["delay_s"] = delay
+    parameters["pushing_hz_per_v"] = pushing
+    notes = {"fine_codes": fine, "map_codes": list(MAP_CODES), "lock_point": (band, vtune, frequency)}
+    return parameters, notes

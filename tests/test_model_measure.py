@@ -1,0 +1,251 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import edges  # noqa: E402
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+
+
+def square(time, edges_at, width, vdd=VDD, rise=20e-12):
+    """Trapezoid pulses of a given width starting at each time in edges_at."""
+    value = np.zeros_like(time)
+    for start in edges_at:
+        up = np.clip((time - start) / rise, 0, 1)
+        down = np.clip((time - start - width) / rise, 0, 1)
+        value += vdd * (up - down)
+    return value
+
+
+# oscillator
+
+def test_tank_frequency_of_a_known_sine():
+    time = np.arange(0, 6e-9, 4e-12)
+    data = {"v(outp)": (time, 1.2 + 0.3 * np.sin(2 * np.pi * 5.013e9 * time)),
+            "v(outn)": (time, 1.2 - 0.3 * np.sin(2 * np.pi * 5.013e9 * time))}
+    assert measure.tank_frequency(data) == pytest.approx(5.013e9, rel=2e-5)
+
+
+def divider_case(delays, period=200e-12, stop=11e-9):
+    """A divider chain whose every stage toggles a known time after the stage below."""
+    time = np.arange(0, stop, 1e-12)
+    tank = np.sin(2 * np.pi * time / period)
+    data = {"v(outp)": (time, 1.2 + 0.2 * tank), "v(outn)": (time, 1.2 - 0.2 * tank)}
+    rises = np.arange(period, stop, period)
+    d2 = rises[::2] + delays[0]
+    half = np.zeros_like(time)
+    for start in d2:
+        half += np.where((time >= start) & (time < start + period), 1.0, 0.0)
+    data["v(xdiv.d2p)"] = (time, 0.9 + 0.2 * (half - 0.5))
+    data["v(xdiv.d2n)"] = (time, 0.9 - 0.2 * (half - 0.5))
+    edge_times, stage_period = d2 + delays[1], 2 * period
+    data["v(xdiv.c1)"] = (time, square(time, edge_times, stage_period / 2))
+    for node, delay in zip(["v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(fb)"], delays[2:]):
+        edge_times = edge_times[::2] + delay
+        stage_period *= 2
+        data[node] = (time, square(time, edge_times, stage_period / 2))
+    return data
+
+
+def test_divider_delay_adds_every_stage():
+    delays = [60e-12, 40e-12, 70e-12, 50e-12, 55e-12, 65e-12]
+    # the trapezoids cross mid-rail half their 20 ps rise after they start
+    assert measure.divider_delay(divider_case(delays), VDD) == pytest.approx(sum(delays) + 10e-12, abs=2e-12)
+
+
+def test_divider_delay_needs_two_fb_edges():
+    data = divider_case([60e-12, 40e-12, 70e-12, 50e-12, 55e-12, 65e-12])
+    time, value = data["v(fb)"]
+    data["v(fb)"] = (time, np.where(time > 6e-9, 0.0, value))
+    with pytest.raises(edges.MeasurementError):
+        measure.divider_delay(data, VDD)
+
+
+def test_table_fills_coarse_rows_linearly():
+    rows = {0: {0.3: 5.4e9, 0.6: 5.5e9, 0.9: 5.52e9}, 13: {vtune: 5e9 + vtune * 1e8 for vtune in measure.BAND_VTUNE}}
+    result = measure.table(rows, measure.BAND_VTUNE)
+    assert result["codes"] == [0, 13]
+    assert result["freq_hz"][0][measure.BAND_VTUNE.index(0.4)] == pytest.approx(5.4e9 + 0.1e9 / 3)
+    assert result["freq_hz"][1][measure.BAND_VTUNE.index(0.7)] == pytest.approx(5.07e9)
+
+
+# pump
+
+def staircase_current(up, down, settle=20e-9):
+    start_up = 2e-9
+    length = measure.PUMP_FIRST + measure.PUMP_STEP * (len(measure.PUMP_VTUNE) - 1)
+    start_down = start_up + length + 10e-9
+    time = np.arange(0, start_down + length + 2e-9, 0.1e-9)
+    current = np.zeros_like(time)
+    for start, values, sign in ((start_up, up, 1), (start_down, down, -1)):
+        for (begin, end), value in zip(measure.steps(measure.PUMP_VTUNE, measure.PUMP_FIRST, measure.PUMP_STEP),
+                                       values):
+            inside = (time > start + begin + (0.5e-9 if begin > 0 else 0)) & (time < start + end + 1e-9)
+            kick = np.exp(-(time - start - begin) / (settle / 5))
+            current[inside] = sign * value * (1 - 0.3 * kick[inside])
+    return time, current, start_up, start_down
+
+
+def test_pump_currents_of_a_known_staircase():
+    up = np.array([251, 250, 248, 244, 236]) * 1e-6
+    down = np.array([252, 249, 247, 245, 238]) * 1e-6
+    time, current, start_up, start_down = staircase_current(up, down)
+    found_up, found_down = measure.pump_currents(time, current, start_up, start_down)
+    assert found_up == pytest.approx(up, rel=1e-3)
+    assert found_down == pytest.approx(down, rel=1e-3)
+
+
+def test_unsettled_pump_fails():
+    up = np.full(5, 250e-6)
+    time, current, start_up, start_down = staircase_current(up, up, settle=200e-9)
+    with pytest.raises(edges.MeasurementError, match="not settled"):
+        measure.pump_currents(time, current, start_up, start_down)
+
+
+def test_reversed_pump_fails():
+    up = np.full(5, 250e-6)
+    time, current, start_up, start_down = staircase_current(up, up)
+    with pytest.raises(edges.MeasurementError):
+        measure.pump_currents(time, -current, start_up, start_down)
+
+
+# filter and monitor
+
+def admittance(frequency, r, c1, c2, g=1e-9):
+    omega = 2 * np.pi * frequency
+    return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1) + g
+
+
+def test_filter_fit_recovers_known_values():
+    frequency = np.logspace(3, 9, 121)
+    found = measure.fit_filter(frequency, admittance(frequency, 16e3, 30e-12, 0.5e-12))
+    assert found["r_ohm"] == pytest.approx(16e3, rel=1e-3)
+    assert found["c1_f"] == pytest.approx(30e-12, rel=1e-3)
+    assert found["c2_f"] == pytest.approx(0.5e-12, rel=1e-3)
+
+
+def test_filter_fit_refuses_a_resistor_alone():
+    frequency = np.logspace(3, 9, 121)
+    with pytest.raises(edges.MeasurementError):
+        measure.fit_filter(frequency, np.full(len(frequency), 1e-4 + 0j))
+
+
+def test_filter_fit_refuses_a_second_pole():
+    frequency = np.logspace(3, 9, 121)
+    values = admittance(frequency, 16e3, 30e-12, 0.5e-12) + admittance(frequency, 50e3, 20e-12, 0.1e-12)
+    with pytest.raises(edges.MeasurementError, match="misses"):
+        measure.fit_filter(frequency, values)
+
+
+def write_columns(path, sweep, columns):
+    rows = [" ".join(f"{value:.12e}" for pair in zip([x] * len(columns), values) for value in pair)
+            for x, values in zip(sweep, zip(*columns))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_read_filter_of_a_file(tmp_path):
+    frequency = np.logspace(3, 9, 121)
+    values = admittance(frequency, 16e3, 30e-12, 0.5e-12)
+    write_columns(tmp_path / "filter.txt", frequency, [values.real, values.imag])
+    found_frequency, found = measure.read_filter(tmp_path / "filter.txt")
+    assert found == pytest.approx(values, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "nan.txt", "absent.txt"])
+def test_bad_filter_file_fails(name):
+    with pytest.raises(edges.MeasurementError):
+        measure.read_filter(CASES / name)
+
+
+def monitor_case(tmp_path, low_v, high_v, flip=False):
+    sweep = np.arange(0.2, 1.0005, 0.004)
+    low = np.where(sweep < low_v, VDD, 0.0)
+    high = np.where(sweep > high_v, VDD, 0.0)
+    if flip:
+        low, high = VDD - low, VDD - high
+    write_columns(tmp_path / "monitor.txt", sweep, [low, high])
+    return tmp_path / "monitor.txt"
+
+
+def test_monitor_thresholds_of_a_known_sweep(tmp_path):
+    found = measure.monitor_thresholds(monitor_case(tmp_path, 0.351, 0.849), VDD)
+    assert found["low_v"] == pytest.approx(0.351, abs=0.003)
+    assert found["high_v"] == pytest.approx(0.849, abs=0.003)
+
+
+def test_monitor_of_the_wrong_sense_fails(tmp_path):
+    with pytest.raises(edges.MeasurementError):
+        measure.monitor_thresholds(monitor_case(tmp_path, 0.351, 0.849, flip=True), VDD)
+
+
+def test_missing_monitor_file_fails(tmp_path):
+    with pytest.raises(edges.MeasurementError):
+        measure.monitor_thresholds(tmp_path / "monitor.txt", VDD)
+
+
+# detector
+
+def detector_case(offset, overlap, up_a=250e-6, down_a=250e-6, step=0.5e-12):
+    """refd and fbd with a skew walking across zero, and the pump's pulses of an ideal detector
+    whose ref flip-flop sees its edge offset late."""
+    period = measure.PERIOD
+    cycles = measure.SWEEP_CYCLES
+    skews = measure.SWEEP_START + np.arange(cycles) * measure.SWEEP_STEP
+    ref_edges = 2e-9 + np.arange(cycles) * period
+    fb_edges = ref_edges + skews
+    time = np.arange(0, ref_edges[-1] + period / 2, step)
+    data = {"v(xpfd.refd)": (time, square(time, ref_edges, period / 2)),
+            "v(xpfd.fbd)": (time, square(time, fb_edges, period / 2))}
+    current = np.zeros_like(time)
+    upb = np.full_like(time, VDD)
+    dn = np.zeros_like(time)
+    for ref, fb in zip(ref_edges + offset, fb_edges):
+        end = max(ref, fb) + overlap
+        up_on = (time >= ref) & (time < end)
+        down_on = (time >= fb) & (time < end)
+        current += up_a * up_on - down_a * down_on
+        upb[up_on] = 0.0
+        dn[down_on] = VDD
+    data |= {"v(upb)": (time, upb), "v(dn)": (time, dn), "i(vout)": (time, current)}
+    return data
+
+
+@pytest.mark.parametrize("offset", [12e-12, -7e-12])
+def test_detector_sweep_finds_offset_and_overlap(offset):
+    found_offset, found_overlap = measure.detector_sweep(detector_case(offset, 400e-12), VDD, measure.PERIOD, 250e-6)
+    assert found_offset == pytest.approx(offset, abs=0.5e-12)
+    assert found_overlap == pytest.approx(400e-12, abs=3e-12)
+
+
+def test_detector_sweep_sees_pump_mismatch_in_both_orders():
+    # a stronger up pump leaves charge at zero skew, so fb must lead, and the other way round
+    stronger_up, _ = measure.detector_sweep(detector_case(0, 400e-12, 260e-6, 240e-6), VDD, measure.PERIOD, 260e-6)
+    stronger_down, _ = measure.detector_sweep(detector_case(0, 400e-12, 240e-6, 260e-6), VDD, measure.PERIOD, 240e-6)
+    assert stronger_up == pytest.approx(-400e-12 * 20 / 260, rel=0.05)
+    assert stronger_down == pytest.approx(400e-12 * 20 / 240, rel=0.05)
+
+
+def test_dead_pump_fails_the_detector_sweep():
+    data = detector_case(0, 400e-12)
+    time, current = data["i(vout)"]
+    data["i(vout)"] = (time, 0 * current)
+    with pytest.raises(edges.MeasurementError):
+        measure.detector_sweep(data, VDD, measure.PERIOD, 250e-6)
+
+
+def test_lock_test_port_is_read_from_the_detector(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    path = tmp_path / "circuits" / "pfd.spice"
+    path.write_text(".subckt pfd vdd vss ref fb en up upb dn dnb\n.ends pfd\n")
+    assert measure.detector_has_lock_test(tmp_path) is False
+    path.write_text(".subckt pfd vdd vss ref fb en up upb dn dnb phase_ok\n.ends pfd\n")
+    assert measure.detector_has_lock_test(tmp_path) is True
+    path.write_text("* nothing\n")
+    with pytest.raises(edges.MeasurementError):
+        measure.detector_has_lock_test(tmp_path)
