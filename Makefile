@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup lock test unit signoff bench clean
+.PHONY: setup lock test unit signoff bench corners clean
 
 # python packages, in a venv of the project's own
 setup: $(VENV)/.installed
@@ -32,6 +32,14 @@ unit: setup
 signoff: setup
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# parameter files of the loop model at each corner, from bench model
+corners: setup
+	@for corner in typ slow fast; do \
+	  signoff sim signoff/txpll.toml model --corner $$corner || exit 1; \
+	  $(PYTHON) -m model.parameters build/signoff/txpll.sim.model/spec/model/$$corner/parameters.json \
+	    model/corners/$$corner.json "copied by make corners" || exit 1; \
+	done
 
 clean:
 	rm -rf build

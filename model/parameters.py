@@ -177,3 +177,21 @@ def _pump(block):
             raise ParameterError(f"pump.{key} must be positive")
         result[key] = current
     return result
+
+
+def copy(source, target, note):
+    """Checked copy of a parameter file whose generated_by also names how it was copied."""
+    data = load(source)
+    data["generated_by"] = f"{data['generated_by']}; {note}"
+    return save(data, target)
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 -m model.parameters SOURCE TARGET NOTE")
+    try:
+        copy(*sys.argv[1:])
+    except ParameterError as error:
+        sys.exit(f"model.parameters: {error}")
