@@ -117,9 +117,10 @@ def model_figures(folder, includes, corner):
         "monitor_high_v": parameters["monitor"]["high_v"],
         "preset_v": parameters["preset_v"],
     }
-    threshold = parameters["detector"]["phase_ok_threshold_s"]
-    if threshold is not None:
-        figures["phase_ok_threshold_ps"] = threshold * 1e12
+    if "lock_test" in notes:
+        lag, lead = notes["lock_test"]
+        figures |= {"phase_ok_lag_ps": lag * 1e12, "phase_ok_lead_ps": lead * 1e12,
+                    "phase_ok_threshold_ps": parameters["detector"]["phase_ok_threshold_s"] * 1e12}
     time = lock_time(path)
     if time is not None:
         figures["lock_time_us"] = time

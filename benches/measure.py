@@ -53,8 +53,9 @@ SWEEP_SETTLE = 4
 SWEEP_TMAX = 20e-12
 SOURCE_EDGE = 40e-12
 
-# phase_ok threshold: a sweep over a wide skew, both signs
-LOCK_TEST_SKEWS = (100e-12, 200e-12, 260e-12, 300e-12, 340e-12, 400e-12, 500e-12)
+# phase_ok threshold: fb lagging by a growing skew, a few cycles in step, then fb leading
+LOCK_TEST_SKEWS = tuple(200e-12 + 20e-12 * index for index in range(13))
+LOCK_TEST_RECOVERY = 6
 
 TANKP, TANKN = "v(outp)", "v(outn)"
 CHAIN = ["v(xdiv.d2p)", "v(xdiv.d2n)", "v(xdiv.c1)", "v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(fb)"]
@@ -65,9 +66,9 @@ def ensure(condition, message):
         raise MeasurementError(message)
 
 
-def detector_has_lock_test(root=Path.cwd()):
+def detector_has_lock_test(root=None):
     """True once the detector carries its phase_ok output."""
-    path = root / "circuits" / "pfd.spice"
+    path = (root or Path.cwd()) / "circuits" / "pfd.spice"
     ensure(path.is_file(), f"{path}: no such file")
     for line in path.read_text().splitlines():
         if line.lower().startswith(".subckt pfd "):
@@ -560,6 +561,78 @@ def measure_detector(folder, includes, vdd, up_a, lock_test):
     return detector_sweep(data, vdd, PERIOD, up_a)
 
 
+def edge_train(rises, width, vdd):
+    """Square pulses of a given width at the given rising times, as a piecewise-linear source."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + SOURCE_EDGE, vdd), (rise + width, vdd), (rise + width + SOURCE_EDGE, 0.0)]
+    return pwl(points)
+
+
+def lock_test_skews():
+    """fb minus ref of every cycle: lagging and growing, in step, then leading and growing."""
+    lag = list(LOCK_TEST_SKEWS)
+    return lag + [0.0] * LOCK_TEST_RECOVERY + [-skew for skew in lag] + [0.0]
+
+
+def lock_test_deck(title, includes, vdd):
+    skews = lock_test_skews()
+    ref_edges = [2e-9 + index * PERIOD for index in range(len(skews))]
+    fb_edges = [edge + skew for edge, skew in zip(ref_edges, skews)]
+    enable = pwl([(0, 0), (1e-9, 0), (1e-9 + SOURCE_EDGE, vdd)])
+    stop = ref_edges[-1] + PERIOD / 2
+    vectors = ["v(xpfd.refd)", "v(xpfd.fbd)", "v(phase_ok)"]
+    circuit = detector_circuit(vdd, edge_train(ref_edges, PERIOD / 2, vdd), edge_train(fb_edges, PERIOD / 2, vdd),
+                               enable, f"{OFFSET_VTUNE_V}", True)
+    lines = header(title, includes) + [""] + circuit + [
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set numdgt=16",
+        "save " + " ".join(vectors),
+        f"tran {SWEEP_TMAX:g} {stop:.6e} 0 {SWEEP_TMAX:g}",
+        "wrdata locktest.txt " + " ".join(vectors),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", vectors
+
+
+def lock_test_threshold(data, vdd, skews, period):
+    """Skew at which phase_ok first falls, for fb lagging and for fb leading.
+
+    Each fall belongs to the cycle whose reference edge lies nearest to it. The
+    threshold of each sign lies halfway between the last passing skew and the
+    first failing one.
+    """
+    ref = edges.crossings(*data["v(xpfd.refd)"], vdd / 2, "rise")
+    ensure(len(ref) == len(skews), f"{len(ref)} reference edges at the detector, {len(skews)} driven")
+    time, flag = data["v(phase_ok)"]
+    falls = edges.crossings(time, flag, vdd / 2, "fall")
+    lag_count = len(LOCK_TEST_SKEWS)
+    lead_start = lag_count + LOCK_TEST_RECOVERY
+    found = {}
+    for name, first, last in (("lag", 0, lag_count), ("lead", lead_start, lead_start + lag_count)):
+        window = falls[(falls > ref[first] - period / 2) & (falls < ref[last - 1] + period / 2)]
+        ensure(len(window) > 0, f"phase_ok never falls with fb {name}ging up to {abs(skews[last - 1]) * 1e12:.0f} ps")
+        index = int(np.argmin(np.abs(ref - window[0])))
+        ensure(first < index < last, f"phase_ok is low from the first {name}ging cycle on")
+        level = np.interp(ref[first] - period / 4, time, flag)
+        ensure(level > vdd / 2, f"phase_ok is low before the {name}ging cycles")
+        found[name] = (abs(skews[index - 1]) + abs(skews[index])) / 2
+    return found["lag"], found["lead"]
+
+
+def measure_lock_test(folder, includes, vdd):
+    text, vectors = lock_test_deck("bench model, detector lock test", includes, vdd)
+    data, cpu, _ = lock_tt.simulate(folder, "locktest", text, vectors)
+    print(f"locktest: {cpu:.1f} s cpu", file=sys.stderr)
+    return lock_test_threshold(data, vdd, lock_test_skews(), PERIOD)
+
+
 # all blocks
 
 def measure(folder, includes, corner):
@@ -569,11 +642,17 @@ def measure(folder, includes, corner):
     pump = measure_pump(folder, includes, vdd, lock_test)
     up_at_offset = float(np.interp(OFFSET_VTUNE_V, pump["vtune_v"], pump["up_a"]))
     offset, overlap = measure_detector(folder, includes, vdd, up_at_offset, lock_test)
+    detector = {"reset_delay_s": overlap, "offset_s": offset}
+    notes = {}
+    if lock_test:
+        lag, lead = measure_lock_test(folder, includes, vdd)
+        detector["phase_ok_threshold_s"] = (lag + lead) / 2
+        notes["lock_test"] = (lag, lead)
 
     rows, fine = tuning_table(folder, includes, vdd, monitor)
     grid = BAND_VTUNE
     parameters = {
-        "generated_by": "",
+        "generated_by": f"bench model at the {corner} corner on the schematic",
         "corner": corner,
         "source": "schematic",
         "vdd_v": vdd,
@@ -583,7 +662,7 @@ def measure(folder, includes, corner):
         "pushing_hz_per_v": 0.0,
         "pump": pump,
         "filter": filter_values,
-        "detector": {"reset_delay_s": overlap, "offset_s": offset},
+        "detector": detector,
         "divider": {"delay_s": 0.0},
         "monitor": monitor,
         "preset_v": preset,
@@ -591,5 +670,5 @@ def measure(folder, includes, corner):
     band, vtune, delay, pushing, frequency = lock_point_runs(folder, includes, vdd, model_parameters.check(parameters))
     parameters["divider"]["delay_s"] = delay
     parameters["pushing_hz_per_v"] = pushing
-    notes = {"fine_codes": fine, "map_codes": list(MAP_CODES), "lock_point": (band, vtune, frequency)}
+    notes |= {"fine_codes": fine, "map_codes": list(MAP_CODES), "lock_point": (band, vtune, frequency)}
     return parameters, notes

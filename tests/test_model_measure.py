@@ -249,3 +249,39 @@ def test_lock_test_port_is_read_from_the_detector(tmp_path):
     path.write_text("* nothing\n")
     with pytest.raises(edges.MeasurementError):
         measure.detector_has_lock_test(tmp_path)
+
+
+# lock test
+
+def lock_test_case(lag_limit, lead_limit, hold=2):
+    """refd at every cycle and a phase_ok that falls after the first cycle beyond either limit
+    and stays low for hold cycles."""
+    period = measure.PERIOD
+    skews = measure.lock_test_skews()
+    ref_edges = 2e-9 + np.arange(len(skews)) * period
+    time = np.arange(0, ref_edges[-1] + period / 2, 2e-12)
+    flag = np.full_like(time, VDD)
+    for edge, skew in zip(ref_edges, skews):
+        if (skew > 0 and skew > lag_limit) or (skew < 0 and -skew > lead_limit):
+            start = max(edge, edge + skew) + 150e-12
+            flag[(time >= start) & (time < start + hold * period)] = 0.0
+    return {"v(xpfd.refd)": (time, square(time, ref_edges, period / 2)), "v(phase_ok)": (time, flag)}, skews
+
+
+@pytest.mark.parametrize("lag, lead", [(290e-12, 330e-12), (330e-12, 290e-12)])
+def test_lock_test_threshold_of_each_sign(lag, lead):
+    data, skews = lock_test_case(lag, lead)
+    found = measure.lock_test_threshold(data, VDD, skews, measure.PERIOD)
+    assert found == pytest.approx((lag, lead), abs=0.5e-12)
+
+
+def test_lock_test_that_never_flags_fails():
+    data, skews = lock_test_case(1e-9, 1e-9)
+    with pytest.raises(edges.MeasurementError, match="never falls"):
+        measure.lock_test_threshold(data, VDD, skews, measure.PERIOD)
+
+
+def test_lock_test_low_from_the_start_fails():
+    data, skews = lock_test_case(100e-12, 300e-12)
+    with pytest.raises(edges.MeasurementError):
+        measure.lock_test_threshold(data, VDD, skews, measure.PERIOD)
