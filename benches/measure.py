@@ -35,8 +35,7 @@ DIVIDER_STOP = 11e-9
 
 # pump currents against vtune, up alone and then down alone
 PUMP_VTUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
-PUMP_FIRST = 80e-9
-PUMP_STEP = 45e-9
+PUMP_PHASE = 90e-9
 PUMP_AVERAGE = 10e-9
 PUMP_SETTLED = 0.005
 PUMP_TMAX = 0.1e-9
@@ -261,19 +260,6 @@ def lock_point_runs(folder, includes, vdd, parameters):
 
 # pump, filter and monitor
 
-def steps(levels, first, step):
-    """(start, stop) of each level of a staircase that begins at time 0."""
-    bounds = [0.0, first] + [first + step * (index + 1) for index in range(len(levels) - 1)]
-    return list(zip(bounds[:-1], bounds[1:]))
-
-
-def staircase(levels, start, first, step, ramp=0.5e-9):
-    points = [(0.0, levels[0])]
-    for (begin, end), level in zip(steps(levels, first, step), levels):
-        points += [(start + begin + (ramp if begin > 0 else 0), level), (start + end, level)]
-    return points
-
-
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
 
@@ -289,12 +275,13 @@ def settled_average(time, value, start, stop, tolerance=PUMP_SETTLED):
     return whole
 
 
-def pump_currents(time, current, start_up, start_down):
-    """Up and down currents at each PUMP_VTUNE level, both positive."""
+def pump_currents(data, start_up, start_down):
+    """Up and down currents of each pump copy at the end of its phase, both positive."""
     up, down = [], []
-    for (begin, end) in steps(PUMP_VTUNE, PUMP_FIRST, PUMP_STEP):
-        up.append(settled_average(time, current, start_up + end - PUMP_AVERAGE, start_up + end))
-        down.append(-settled_average(time, current, start_down + end - PUMP_AVERAGE, start_down + end))
+    for index in range(len(PUMP_VTUNE)):
+        time, current = data[f"i(vout{index})"]
+        up.append(settled_average(time, current, start_down - 6e-9 - PUMP_AVERAGE, start_down - 6e-9))
+        down.append(-settled_average(time, current, start_down + PUMP_PHASE - PUMP_AVERAGE, start_down + PUMP_PHASE))
     up, down = np.array(up), np.array(down)
     ensure(np.all(up > 0) and np.all(down > 0), f"pump currents of the wrong sign: up {up}, down {down}")
     return up, down
@@ -350,33 +337,52 @@ def detector_circuit(vdd, ref, fb, enable, vout, lock_test):
 
 
 def pump_deck(title, includes, vdd, lock_test):
-    length = PUMP_FIRST + PUMP_STEP * (len(PUMP_VTUNE) - 1)
-    start_up, start_down = 2e-9, 2e-9 + length + 10e-9
-    # up latched by one ref edge, then reset by en and dn latched by one fb edge
-    ref = pwl([(0, 0), (start_up, 0), (start_up + SOURCE_EDGE, vdd), (start_up + length - 10e-9, vdd),
-               (start_up + length - 10e-9 + SOURCE_EDGE, 0)])
+    """One detector and pump for each tune voltage, sharing ref, fb and en.
+
+    One ref edge latches up, en then resets the detectors and one fb edge latches down.
+    """
+    start_up = 2e-9
+    start_down = start_up + PUMP_PHASE + 10e-9
+    ref = pwl([(0, 0), (start_up, 0), (start_up + SOURCE_EDGE, vdd), (start_up + PUMP_PHASE - 10e-9, vdd),
+               (start_up + PUMP_PHASE - 10e-9 + SOURCE_EDGE, 0)])
     fb = pwl([(0, 0), (start_down, 0), (start_down + SOURCE_EDGE, vdd)])
     enable = pwl([(0, 0), (1e-9, 0), (1e-9 + SOURCE_EDGE, vdd), (start_down - 6e-9, vdd),
                   (start_down - 6e-9 + SOURCE_EDGE, 0), (start_down - 3e-9, 0), (start_down - 3e-9 + SOURCE_EDGE, vdd)])
-    vout = pwl(staircase(PUMP_VTUNE, start_up, PUMP_FIRST, PUMP_STEP)
-               + [(time + start_down - start_up, level)
-                  for time, level in staircase(PUMP_VTUNE, start_up, PUMP_FIRST, PUMP_STEP)])
-    stop = start_down + length
-    lines = header(title, includes) + [""] + detector_circuit(vdd, ref, fb, enable, vout, lock_test) + [
+    extra = " ok{index}" if lock_test else ""
+    vectors = [f"i(vout{index})" for index in range(len(PUMP_VTUNE))]
+    lines = header(title, includes) + [
+        "",
+        "* detectors and pumps fed by the real bias, each pump output held by its ammeter",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
+        f"ven en 0 {enable}",
+        f"vref ref_src 0 {ref}",
+        f"vfb fb_src 0 {fb}",
+        "rref ref_src ref 100",
+        "rfb fb_src fb 100",
+    ]
+    for index, vtune in enumerate(PUMP_VTUNE):
+        lines += [
+            f"xpfd{index} vdd 0 ref fb en up{index} upb{index} dn{index} dnb{index}{extra.format(index=index)} pfd",
+            f"xcp{index} vdd 0 ib_cp up{index} upb{index} dn{index} dnb{index} vout{index} cp",
+            f"vout{index} vout{index} 0 {vtune}",
+        ]
+    stop = start_down + PUMP_PHASE
+    lines += [
         "",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set numdgt=16",
-        "save i(vout)",
+        "save " + " ".join(vectors),
         f"tran {PUMP_TMAX:g} {stop:.6e} 0 {PUMP_TMAX:g}",
-        "wrdata pump.txt i(vout)",
+        "wrdata pump.txt " + " ".join(vectors),
         "rusage all",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", start_up, start_down
+    return "\n".join(lines) + "\n", start_up, start_down, vectors
 
 
 def filter_deck(title, includes, lock_test):
@@ -392,8 +398,8 @@ def filter_deck(title, includes, lock_test):
         "xmon vdd 0 vtune ib_cp vtl vth vtune_monitor",
         "xvar vdd vdd vtune vdd 0 varactor",
         "xcw vtune 0 cparasitic c=5f  $ 50 um of vtune wire to the oscillator",
-        "* 1 Gohm sets the quiescent vtune against the leakage of the off switches, fitted as a conductance",
-        "rset vtune vset 1e9",
+        "* a huge inductor holds the quiescent vtune against the leakage of the off switches and is open in the sweep",
+        "lset vtune vset 1e6",
         f"vset vset 0 {FILTER_VTUNE}",
         "iac 0 vtune dc 0 ac 1",
         "",
@@ -454,7 +460,7 @@ def measure_filter(folder, includes, vdd, lock_test):
                                                                        lock_test), vectors)
     print(f"filter: {cpu:.1f} s cpu", file=sys.stderr)
     vtune = data["v(vtune)"][1]
-    ensure(np.all(np.abs(vtune - FILTER_VTUNE) < 0.03), f"vtune leaves {FILTER_VTUNE} V in the filter deck")
+    ensure(np.all(np.abs(vtune - FILTER_VTUNE) < 0.01), f"vtune leaves {FILTER_VTUNE} V in the filter deck")
     preset = edges.average(*data["v(vref_mid)"], 0.0, data["v(vref_mid)"][0][-1])
     filter_values = fit_filter(*read_filter(folder / "filter.txt"))
     monitor = monitor_thresholds(folder / "monitor.txt", vdd)
@@ -462,10 +468,10 @@ def measure_filter(folder, includes, vdd, lock_test):
 
 
 def measure_pump(folder, includes, vdd, lock_test):
-    text, start_up, start_down = pump_deck("bench model, pump currents", includes, vdd, lock_test)
-    data, cpu, _ = lock_tt.simulate(folder, "pump", text, ["i(vout)"])
+    text, start_up, start_down, vectors = pump_deck("bench model, pump currents", includes, vdd, lock_test)
+    data, cpu, _ = lock_tt.simulate(folder, "pump", text, vectors)
     print(f"pump: {cpu:.1f} s cpu", file=sys.stderr)
-    up, down = pump_currents(*data["i(vout)"], start_up, start_down)
+    up, down = pump_currents(data, start_up, start_down)
     return {"vtune_v": list(PUMP_VTUNE), "up_a": up.tolist(), "down_a": down.tolist()}
 
 

@@ -77,42 +77,39 @@ def test_table_fills_coarse_rows_linearly():
 
 # pump
 
-def staircase_current(up, down, settle=20e-9):
+def pump_case(up, down, settle=20e-9):
+    """Each copy's current: up after a kick that decays, then down likewise."""
     start_up = 2e-9
-    length = measure.PUMP_FIRST + measure.PUMP_STEP * (len(measure.PUMP_VTUNE) - 1)
-    start_down = start_up + length + 10e-9
-    time = np.arange(0, start_down + length + 2e-9, 0.1e-9)
-    current = np.zeros_like(time)
-    for start, values, sign in ((start_up, up, 1), (start_down, down, -1)):
-        for (begin, end), value in zip(measure.steps(measure.PUMP_VTUNE, measure.PUMP_FIRST, measure.PUMP_STEP),
-                                       values):
-            inside = (time > start + begin + (0.5e-9 if begin > 0 else 0)) & (time < start + end + 1e-9)
-            kick = np.exp(-(time - start - begin) / (settle / 5))
-            current[inside] = sign * value * (1 - 0.3 * kick[inside])
-    return time, current, start_up, start_down
+    start_down = start_up + measure.PUMP_PHASE + 10e-9
+    time = np.arange(0, start_down + measure.PUMP_PHASE + 1e-9, 0.1e-9)
+    data = {}
+    for index, (up_value, down_value) in enumerate(zip(up, down)):
+        current = np.zeros_like(time)
+        for start, stop, value in ((start_up, start_down - 6e-9, up_value), (start_down, time[-1] + 1, -down_value)):
+            inside = (time >= start) & (time <= stop)
+            current[inside] = value * (1 - 0.3 * np.exp(-(time[inside] - start) / (settle / 5)))
+        data[f"i(vout{index})"] = (time, current)
+    return data, start_up, start_down
 
 
-def test_pump_currents_of_a_known_staircase():
+def test_pump_currents_of_known_copies():
     up = np.array([251, 250, 248, 244, 236]) * 1e-6
     down = np.array([252, 249, 247, 245, 238]) * 1e-6
-    time, current, start_up, start_down = staircase_current(up, down)
-    found_up, found_down = measure.pump_currents(time, current, start_up, start_down)
-    assert found_up == pytest.approx(up, rel=1e-3)
-    assert found_down == pytest.approx(down, rel=1e-3)
+    found_up, found_down = measure.pump_currents(*pump_case(up, down))
+    assert found_up == pytest.approx(up, rel=1e-4)
+    assert found_down == pytest.approx(down, rel=1e-4)
 
 
 def test_unsettled_pump_fails():
     up = np.full(5, 250e-6)
-    time, current, start_up, start_down = staircase_current(up, up, settle=200e-9)
     with pytest.raises(edges.MeasurementError, match="not settled"):
-        measure.pump_currents(time, current, start_up, start_down)
+        measure.pump_currents(*pump_case(up, up, settle=300e-9))
 
 
 def test_reversed_pump_fails():
     up = np.full(5, 250e-6)
-    time, current, start_up, start_down = staircase_current(up, up)
     with pytest.raises(edges.MeasurementError):
-        measure.pump_currents(time, -current, start_up, start_down)
+        measure.pump_currents(*pump_case(up, -up))
 
 
 # filter and monitor
