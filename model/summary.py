@@ -1,0 +1,96 @@
+"""Tables of doc/model.rst from the corner parameter files: python3 -m model.summary model/corners/*.json"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import linear, parameters, tuning
+
+TARGET_HZ = 5.0e9
+
+
+def pump_at(data, vtune):
+    pump = data["pump"]
+    return float((np.interp(vtune, pump["vtune_v"], pump["up_a"]) + np.interp(vtune, pump["vtune_v"], pump["down_a"])) / 2)
+
+
+def points(data):
+    low, high = data["monitor"]["low_v"], data["monitor"]["high_v"]
+    for band in tuning.lock_bands(data, TARGET_HZ):
+        lock = tuning.tune_voltage(data, band, TARGET_HZ)
+        for where, vtune in (("low end", low), ("lock", lock), ("high end", high)):
+            gain = tuning.gain(data, band, vtune)
+            bandwidth, peaking = linear.response(data, gain, pump_at(data, vtune))
+            yield band, where, vtune, gain, bandwidth, peaking
+
+
+def table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def parameter_rows(sets):
+    def each(label, read):
+        return [label] + [read(data) for data in sets]
+
+    pump = lambda data, key, vtune: f"{np.interp(vtune, data['pump']['vtune_v'], data['pump'][key]) * 1e6:.1f}"
+    threshold = lambda data: ("not measured" if data["detector"]["phase_ok_threshold_s"] is None
+                              else f"{data['detector']['phase_ok_threshold_s'] * 1e12:.0f}")
+    return [
+        each("vdd (V)", lambda data: f"{data['vdd_v']:.2f}"),
+        each("R (kohm)", lambda data: f"{data['filter']['r_ohm'] / 1e3:.2f}"),
+        each("C1 (pF)", lambda data: f"{data['filter']['c1_f'] * 1e12:.2f}"),
+        each("C2 (pF)", lambda data: f"{data['filter']['c2_f'] * 1e12:.3f}"),
+        each("up current at 0.3 / 0.6 / 0.9 V (uA)",
+             lambda data: " / ".join(pump(data, "up_a", vtune) for vtune in (0.3, 0.6, 0.9))),
+        each("down current at 0.3 / 0.6 / 0.9 V (uA)",
+             lambda data: " / ".join(pump(data, "down_a", vtune) for vtune in (0.3, 0.6, 0.9))),
+        each("reset overlap (ps)", lambda data: f"{data['detector']['reset_delay_s'] * 1e12:.0f}"),
+        each("static offset (ps)", lambda data: f"{data['detector']['offset_s'] * 1e12:.2f}"),
+        each("phase_ok threshold (ps)", threshold),
+        each("divider delay (ps)", lambda data: f"{data['divider']['delay_s'] * 1e12:.0f}"),
+        each("pushing (MHz/V)", lambda data: f"{data['pushing_hz_per_v'] / 1e6:.0f}"),
+        each("monitor thresholds (V)",
+             lambda data: f"{data['monitor']['low_v']:.3f} / {data['monitor']['high_v']:.3f}"),
+        each("preset level (V)", lambda data: f"{data['preset_v']:.3f}"),
+        each("measured codes", lambda data: ", ".join(str(code) for code in data["tuning"]["codes"])),
+        each("lock bands", lambda data: ", ".join(str(code) for code in tuning.lock_bands(data, TARGET_HZ))),
+    ]
+
+
+def main(paths):
+    sets = [parameters.load(path) for path in paths]
+    corners = [data["corner"] for data in sets]
+    print(table("Parameters by corner (schematic)", ["Parameter"] + corners, parameter_rows(sets)))
+    for data in sets:
+        print(f"{data['corner']}: {data['generated_by']}\n")
+
+    rows = []
+    for data in sets:
+        found = list(points(data))
+        for band in sorted({point[0] for point in found}):
+            mine = [point for point in found if point[0] == band]
+            rows.append([data["corner"], str(band), f"{mine[1][2]:.3f}",
+                         " / ".join(f"{point[3] / 1e6:.0f}" for point in mine),
+                         " / ".join(f"{point[4] / 1e6:.2f}" for point in mine),
+                         " / ".join(f"{point[5]:.2f}" for point in mine)])
+    print(table("Loop response on the lock bands at the low window end, the lock point and the high window end "
+                "(model, from the schematic's parameters)",
+                ["Corner", "Code", "Lock point (V)", "Gain (MHz/V)", "Bandwidth (MHz)", "Peaking (dB)"], rows))
+
+    rows = []
+    for data in sets:
+        found = list(points(data))
+        rows.append([data["corner"], f"{min(point[4] for point in found) / 1e6:.2f}",
+                     f"{max(point[4] for point in found) / 1e6:.2f}", f"{max(point[5] for point in found):.2f}"])
+    print(table("Rows of the loop response (model)", ["Corner", "bw_min_mhz (at least 2)",
+                                                     "bw_max_mhz (at most 4)", "peaking_db (at most 1.5)"], rows))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 2:
+        sys.exit(__doc__)
+    main([Path(path) for path in sys.argv[1:]])
