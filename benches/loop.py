@@ -121,9 +121,13 @@ def model_figures(folder, includes, corner):
         lag, lead = notes["lock_test"]
         figures |= {"phase_ok_lag_ps": lag * 1e12, "phase_ok_lead_ps": lead * 1e12,
                     "phase_ok_threshold_ps": parameters["detector"]["phase_ok_threshold_s"] * 1e12}
-    time = lock_time(path)
-    if time is not None:
-        figures["lock_time_us"] = time
+    # the logic's lock needs the detector's lock test, which the model lacks without its threshold
+    if parameters["detector"]["phase_ok_threshold_s"] is None:
+        print("no lock time: the detector has no phase_ok output, so the model has no lock test", file=sys.stderr)
+    else:
+        time = lock_time(path)
+        if time is not None:
+            figures["lock_time_us"] = time
     return parameters, figures
 
 
