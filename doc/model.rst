@@ -215,8 +215,8 @@ bias block.
      - loop_filter with an idle pump (its detector held by en low), vtune_monitor, varactor (tank nodes at vdd) and 5 fF of wire on vtune, held at 0.6 V through a 1 MH inductor; ac from 1 kHz to 1 GHz. A second monitor on a swept input, 0.2 to 1.0 V in 4 mV steps
      - R, C1 and C2 fitted over 1 kHz to 10 MHz (a fit missing any point by more than 2% fails); monitor thresholds; preset level
    * - pump
-     - pfd and cp with vtune held by the ammeter. One ref edge latches up, then en resets the detector and one fb edge latches down. vtune steps 0.3, 0.45, 0.6, 0.75, 0.9 V, 80 ns at the first level and 45 ns at each other
-     - currents averaged over the last 10 ns of each level; a level whose two halves differ by more than 0.5% fails, because the replica servo is still moving
+     - five detectors and pumps on one bias, each pump output held by its ammeter at 0.3, 0.45, 0.6, 0.75 or 0.9 V. One ref edge latches up, en then resets the detectors and one fb edge latches down, each for 90 ns
+     - currents averaged over the last 10 ns of each phase. A phase whose two halves differ by more than 0.5% fails, because the replica servo is still moving (at slow it rings for about 60 ns after the request latches)
    * - detector
      - pfd and cp at vtune 0.6 V, fb 5 ps a cycle slower than ref, so the skew at the flip-flop inputs walks from -20 to +55 ps over the cycles used
      - straight line of the charge of each cycle against its skew; its zero is the static offset. The overlap is the width of the shorter pump pulse near zero skew
@@ -255,3 +255,191 @@ case with the corner's parameter file, when that bench is in the project.
 Any failed simulation or measure stops the bench with a non-zero exit. It does
 not print the noise figures (model.jitter_ps, model.vco_fom_db), because the
 noise estimates are not built.
+
+Results by corner
+-----------------
+
+The tables below come from the corner files model/corners/typ.json,
+slow.json and fast.json, written by ``make corners``, which runs
+``signoff sim signoff/txpll.toml model --corner CORNER`` at each corner on the
+schematic (nothing is extracted yet). The typical file is from revision
+c71eb30, the slow and fast files from revision 1490ebe, with the same
+measurement. The tables are printed by ``python3 -m model.summary
+model/corners/typ.json model/corners/slow.json model/corners/fast.json`` from
+those files. Every bandwidth and peaking is a model figure computed from
+parameters measured on the schematic.
+
+.. list-table:: Parameters by corner (schematic)
+   :header-rows: 1
+
+   * - Parameter
+     - typ
+     - slow
+     - fast
+   * - vdd (V)
+     - 1.20
+     - 1.14
+     - 1.26
+   * - R (kohm)
+     - 15.95
+     - 17.88
+     - 14.24
+   * - C1 (pF)
+     - 30.05
+     - 33.06
+     - 27.04
+   * - C2 (pF)
+     - 0.488
+     - 0.516
+     - 0.464
+   * - up current at 0.3 / 0.6 / 0.9 V (uA)
+     - 249.5 / 248.0 / 236.5
+     - 215.9 / 214.3 / 186.7
+     - 291.5 / 289.8 / 280.9
+   * - down current at 0.3 / 0.6 / 0.9 V (uA)
+     - 250.9 / 248.1 / 237.3
+     - 215.8 / 214.2 / 186.4
+     - 293.2 / 290.3 / 281.9
+   * - reset overlap (ps)
+     - 423
+     - 599
+     - 301
+   * - static offset (ps)
+     - 2.80
+     - -0.00
+     - 3.09
+   * - phase_ok threshold (ps)
+     - not measured
+     - not measured
+     - not measured
+   * - divider delay (ps)
+     - 521
+     - 722
+     - 392
+   * - pushing (MHz/V)
+     - -158
+     - -169
+     - -143
+   * - monitor thresholds (V)
+     - 0.350 / 0.850
+     - 0.346 / 0.842
+     - 0.362 / 0.878
+   * - preset level (V)
+     - 0.601
+     - 0.599
+     - 0.603
+   * - measured codes
+     - 0, 10, 12, 13, 20, 31
+     - 0, 6, 7, 10, 20, 31
+     - 0, 10, 19, 20, 21, 31
+   * - lock bands
+     - 12, 13
+     - 6, 7
+     - 19, 20, 21
+
+
+.. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from the schematic's parameters)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Lock point (V)
+     - Gain (MHz/V)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+   * - typ
+     - 12
+     - 0.387
+     - 207 / 207 / 9
+     - 5.32 / 5.31 / 0.41
+     - 0.55 / 0.55 / 5.06
+   * - typ
+     - 13
+     - 0.537
+     - 242 / 157 / 9
+     - 6.33 / 3.92 / 0.40
+     - 0.49 / 0.69 / 5.16
+   * - slow
+     - 6
+     - 0.401
+     - 168 / 268 / 7
+     - 4.13 / 6.97 / 0.31
+     - 0.57 / 0.39 / 5.29
+   * - slow
+     - 7
+     - 0.569
+     - 298 / 118 / 7
+     - 7.88 / 2.81 / 0.31
+     - 0.36 / 0.75 / 5.39
+   * - fast
+     - 19
+     - 0.402
+     - 187 / 201 / 28
+     - 4.94 / 5.30 / 0.93
+     - 0.69 / 0.66 / 2.83
+   * - fast
+     - 20
+     - 0.555
+     - 196 / 169 / 27
+     - 5.17 / 4.39 / 0.91
+     - 0.67 / 0.76 / 2.91
+   * - fast
+     - 21
+     - 0.776
+     - 194 / 76 / 26
+     - 5.11 / 2.03 / 0.88
+     - 0.68 / 1.41 / 3.00
+
+.. list-table:: Rows of the loop response (model)
+   :header-rows: 1
+
+   * - Corner
+     - bw_min_mhz (at least 2)
+     - bw_max_mhz (at most 4)
+     - peaking_db (at most 1.5)
+   * - typ
+     - 0.40
+     - 6.33
+     - 5.16
+   * - slow
+     - 0.31
+     - 7.88
+     - 5.39
+   * - fast
+     - 0.88
+     - 5.30
+     - 3.00
+
+The loop misses all three rows of the loop response at every corner. At each
+band's lock point the bandwidth lies between 2.0 and 7.0 MHz, but the
+oscillator gain is 160 to 300 MHz/V at the low end of the tune window and
+falls to 7 to 28 MHz/V at the high end, where the bandwidth drops below
+1 MHz and the peaking rises to 3 to 5.4 dB. The pump and filter hold their
+part: Icp times R is 3.96 V at typ, 3.83 V at slow and 4.13 V at fast at
+vtune 0.6 V, and with an oscillator gain of 100 to 135 MHz/V the same
+parameters give 2.5 to 3.3 MHz with 0.8 to 1.0 dB at typ, 2.4 to 3.2 MHz with
+0.7 to 0.9 dB at slow and 2.6 to 3.5 MHz with 0.9 to 1.1 dB at fast (linear
+model on the corner files, pump current at 0.6 V). The oscillator's gain is
+being repaired separately, so these rows stay open until its tuning is
+measured again by this bench.
+
+The measured C2 is 0.46 to 0.52 pF against the 0.6 pF of the plan, because
+the vtune node adds less than the 0.3 pF estimated for it (about 0.2 pF at
+typ). This moves the third pole up and lowers the peaking slightly.
+
+The bench took 235 s of ngspice CPU time at typ (filter 4.6 s, pump 20.8 s,
+detector 22.0 s, band map 68.6 s for 12 runs, bands 85.6 s for 14 runs,
+divider 18.2 s, pushing 14.7 s) and 259 s at fast, with three lock bands. The
+slow run's log was not kept. These runs shared the machine with other
+simulations. Its budget in the sign-off configuration is 15 minutes.
+
+Planted fault
+-------------
+
+The fault filter_resistor_length (tests/faults/filter_resistor_length.patch)
+draws the filter's zero resistor 26 um long where 62 um was meant, which
+leaves less than half of the resistance. It must fail bandwidth_low: with an
+oscillator gain of 100 to 135 MHz/V the model gives 1.5 to 1.8 MHz at typ
+with the fault (R scaled by 26/62). No corner meets bandwidth_low yet, so the
+fault has no passing item to turn into a failing one, and it stays on the
+list of open items until the oscillator's gain is repaired.
