@@ -85,7 +85,7 @@ def revision():
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
-def model_figures(folder, includes, corner):
+def model_figures(folder, includes, corner, with_lock_time=True):
     parameters, notes = measure.measure(folder, includes, corner)
     parameters["generated_by"] = (f"bench model (benches/loop.py) at the {corner} corner on the schematic, "
                                   f"revision {revision()}")
@@ -122,9 +122,10 @@ def model_figures(folder, includes, corner):
         figures |= {"phase_ok_lag_ps": lag * 1e12, "phase_ok_lead_ps": lead * 1e12,
                     "phase_ok_threshold_ps": parameters["detector"]["phase_ok_threshold_s"] * 1e12}
     # the logic's lock needs the detector's lock test, which the model lacks without its threshold
-    if parameters["detector"]["phase_ok_threshold_s"] is None:
+    lock_test = parameters["detector"]["phase_ok_threshold_s"] is not None
+    if with_lock_time and not lock_test:
         print("no lock time: the detector has no phase_ok output, so the model has no lock test", file=sys.stderr)
-    else:
+    elif with_lock_time:
         time = lock_time(path)
         if time is not None:
             figures["lock_time_us"] = time
@@ -140,7 +141,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise lock_tt.SimulationError("SIGNOFF_CORNER not set")
-    parameters, figures = model_figures(folder, includes, corner)
+    parameters, figures = model_figures(folder, includes, corner, with_lock_time=mode == "model")
     if mode == "loop":
         import loop_runs
 
