@@ -117,10 +117,15 @@ def model_figures(folder, includes, corner, with_lock_time=True):
         "monitor_high_v": parameters["monitor"]["high_v"],
         "preset_v": parameters["preset_v"],
     }
+    # a sign whose flag never falls is printed as not flagged, since no threshold exists for it
     if "lock_test" in notes:
-        lag, lead = notes["lock_test"]
-        figures |= {"phase_ok_lag_ps": lag * 1e12, "phase_ok_lead_ps": lead * 1e12,
-                    "phase_ok_threshold_ps": parameters["detector"]["phase_ok_threshold_s"] * 1e12}
+        for name, value in zip(("lag", "lead"), notes["lock_test"]):
+            figures[f"phase_ok_{name}_flagged"] = int(value is not None)
+            if value is not None:
+                figures[f"phase_ok_{name}_ps"] = value * 1e12
+    threshold = parameters["detector"]["phase_ok_threshold_s"]
+    if threshold is not None:
+        figures["phase_ok_threshold_ps"] = threshold * 1e12
     # the logic's lock needs the detector's lock test, which the model lacks without its threshold
     lock_test = parameters["detector"]["phase_ok_threshold_s"] is not None
     if with_lock_time and not lock_test:

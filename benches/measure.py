@@ -52,9 +52,10 @@ SWEEP_SETTLE = 4
 SWEEP_TMAX = 20e-12
 SOURCE_EDGE = 40e-12
 
-# phase_ok threshold: fb lagging by a growing skew, a few cycles in step, then fb leading
-LOCK_TEST_SKEWS = tuple(200e-12 + 20e-12 * index for index in range(13))
-LOCK_TEST_RECOVERY = 6
+# phase_ok threshold: cycles in step, fb lagging by a growing skew, cycles in step, then fb leading
+LOCK_TEST_SKEWS = tuple(200e-12 + 40e-12 * index for index in range(14))
+LOCK_TEST_RECOVERY = 5
+LOCK_TEST_TMAX = 50e-12
 
 TANKP, TANKN = "v(outp)", "v(outn)"
 CHAIN = ["v(xdiv.d2p)", "v(xdiv.d2n)", "v(xdiv.c1)", "v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(fb)"]
@@ -337,9 +338,11 @@ def detector_circuit(vdd, ref, fb, enable, vout, lock_test):
 
 
 def pump_deck(title, includes, vdd, lock_test):
-    """One detector and pump for each tune voltage, sharing ref, fb and en.
+    """One pump for each tune voltage, all switched by one detector.
 
-    One ref edge latches up, en then resets the detectors and one fb edge latches down.
+    One ref edge latches up, en then resets the detector and one fb edge latches down.
+    The pumps are read only after their switches have settled, so the detector's
+    edges may be slow under five loads.
     """
     start_up = 2e-9
     start_down = start_up + PUMP_PHASE + 10e-9
@@ -348,11 +351,10 @@ def pump_deck(title, includes, vdd, lock_test):
     fb = pwl([(0, 0), (start_down, 0), (start_down + SOURCE_EDGE, vdd)])
     enable = pwl([(0, 0), (1e-9, 0), (1e-9 + SOURCE_EDGE, vdd), (start_down - 6e-9, vdd),
                   (start_down - 6e-9 + SOURCE_EDGE, 0), (start_down - 3e-9, 0), (start_down - 3e-9 + SOURCE_EDGE, vdd)])
-    extra = " ok{index}" if lock_test else ""
     vectors = [f"i(vout{index})" for index in range(len(PUMP_VTUNE))]
     lines = header(title, includes) + [
         "",
-        "* detectors and pumps fed by the real bias, each pump output held by its ammeter",
+        "* detector and pumps fed by the real bias, each pump output held by its ammeter",
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
         f"ven en 0 {enable}",
@@ -360,13 +362,10 @@ def pump_deck(title, includes, vdd, lock_test):
         f"vfb fb_src 0 {fb}",
         "rref ref_src ref 100",
         "rfb fb_src fb 100",
+        "xpfd vdd 0 ref fb en up upb dn dnb" + (" phase_ok" if lock_test else "") + " pfd",
     ]
     for index, vtune in enumerate(PUMP_VTUNE):
-        lines += [
-            f"xpfd{index} vdd 0 ref fb en up{index} upb{index} dn{index} dnb{index}{extra.format(index=index)} pfd",
-            f"xcp{index} vdd 0 ib_cp up{index} upb{index} dn{index} dnb{index} vout{index} cp",
-            f"vout{index} vout{index} 0 {vtune}",
-        ]
+        lines += [f"xcp{index} vdd 0 ib_cp up upb dn dnb vout{index} cp", f"vout{index} vout{index} 0 {vtune}"]
     stop = start_down + PUMP_PHASE
     lines += [
         "",
@@ -576,13 +575,15 @@ def edge_train(rises, width, vdd):
 
 
 def lock_test_skews():
-    """fb minus ref of every cycle: lagging and growing, in step, then leading and growing."""
+    """fb minus ref of every cycle, and the first cycle of the lagging and of the leading run."""
     lag = list(LOCK_TEST_SKEWS)
-    return lag + [0.0] * LOCK_TEST_RECOVERY + [-skew for skew in lag] + [0.0]
+    still = [0.0] * LOCK_TEST_RECOVERY
+    skews = still + lag + still + [-skew for skew in lag] + [0.0]
+    return skews, len(still), 2 * len(still) + len(lag)
 
 
 def lock_test_deck(title, includes, vdd):
-    skews = lock_test_skews()
+    skews, _, _ = lock_test_skews()
     ref_edges = [2e-9 + index * PERIOD for index in range(len(skews))]
     fb_edges = [edge + skew for edge, skew in zip(ref_edges, skews)]
     enable = pwl([(0, 0), (1e-9, 0), (1e-9 + SOURCE_EDGE, vdd)])
@@ -598,7 +599,7 @@ def lock_test_deck(title, includes, vdd):
         "set wr_vecnames",
         "set numdgt=16",
         "save " + " ".join(vectors),
-        f"tran {SWEEP_TMAX:g} {stop:.6e} 0 {SWEEP_TMAX:g}",
+        f"tran {LOCK_TEST_TMAX:g} {stop:.6e} 0 {LOCK_TEST_TMAX:g}",
         "wrdata locktest.txt " + " ".join(vectors),
         "rusage all",
         ".endc",
@@ -607,29 +608,39 @@ def lock_test_deck(title, includes, vdd):
     return "\n".join(lines) + "\n", vectors
 
 
-def lock_test_threshold(data, vdd, skews, period):
+def lock_test_threshold(data, vdd, sweep, period):
     """Skew at which phase_ok first falls, for fb lagging and for fb leading.
 
-    Each fall belongs to the cycle whose reference edge lies nearest to it. The
-    threshold of each sign lies halfway between the last passing skew and the
-    first failing one.
+    The detector retimes its flag on the falling edge of ref, so each fall belongs
+    to the latest cycle whose reference edge lies at least half a period before it.
+    The threshold of each sign lies halfway between the last passing skew and the
+    first failing one, and is None when the flag never falls over the whole run.
     """
+    skews, lag_start, lead_start = sweep
     ref = edges.crossings(*data["v(xpfd.refd)"], vdd / 2, "rise")
     ensure(len(ref) == len(skews), f"{len(ref)} reference edges at the detector, {len(skews)} driven")
     time, flag = data["v(phase_ok)"]
     falls = edges.crossings(time, flag, vdd / 2, "fall")
-    lag_count = len(LOCK_TEST_SKEWS)
-    lead_start = lag_count + LOCK_TEST_RECOVERY
+    count = len(LOCK_TEST_SKEWS)
     found = {}
-    for name, first, last in (("lag", 0, lag_count), ("lead", lead_start, lead_start + lag_count)):
-        window = falls[(falls > ref[first] - period / 2) & (falls < ref[last - 1] + period / 2)]
-        ensure(len(window) > 0, f"phase_ok never falls with fb {name}ging up to {abs(skews[last - 1]) * 1e12:.0f} ps")
-        index = int(np.argmin(np.abs(ref - window[0])))
-        ensure(first < index < last, f"phase_ok is low from the first {name}ging cycle on")
-        level = np.interp(ref[first] - period / 4, time, flag)
-        ensure(level > vdd / 2, f"phase_ok is low before the {name}ging cycles")
+    for name, first in (("lag", lag_start), ("lead", lead_start)):
+        last = first + count
+        level = np.interp(ref[first], time, flag)
+        ensure(level > vdd / 2, f"phase_ok is low before the cycles with fb {dict(lag='lagging', lead='leading')[name]}")
+        window = falls[(falls > ref[first]) & (falls < ref[last - 1] + period)]
+        if len(window) == 0:
+            found[name] = None
+            continue
+        index = int(np.searchsorted(ref + period / 2, window[0])) - 1
+        ensure(first < index < last, f"phase_ok is low from the first cycle with fb {dict(lag='lagging', lead='leading')[name]}")
         found[name] = (abs(skews[index - 1]) + abs(skews[index])) / 2
     return found["lag"], found["lead"]
+
+
+def model_threshold(lag, lead):
+    """The model has one threshold for both signs, so it takes the stricter of those found."""
+    found = [value for value in (lag, lead) if value is not None]
+    return min(found) if found else None
 
 
 def measure_lock_test(folder, includes, vdd):
@@ -652,7 +663,13 @@ def measure(folder, includes, corner):
     notes = {}
     if lock_test:
         lag, lead = measure_lock_test(folder, includes, vdd)
-        detector["phase_ok_threshold_s"] = (lag + lead) / 2
+        threshold = model_threshold(lag, lead)
+        if threshold is not None:
+            detector["phase_ok_threshold_s"] = threshold
+        for name, value in (("lagging", lag), ("leading", lead)):
+            if value is None:
+                print(f"phase_ok never fell with fb {name} by up to {LOCK_TEST_SKEWS[-1] * 1e12:.0f} ps",
+                      file=sys.stderr)
         notes["lock_test"] = (lag, lead)
 
     rows, fine = tuning_table(folder, includes, vdd, monitor)

@@ -251,31 +251,45 @@ def test_lock_test_port_is_read_from_the_detector(tmp_path):
 # lock test
 
 def lock_test_case(lag_limit, lead_limit, hold=2):
-    """refd at every cycle and a phase_ok that falls after the first cycle beyond either limit
-    and stays low for hold cycles."""
+    """refd at every cycle and a phase_ok that falls after the falling edge of ref in every
+    cycle beyond either limit and stays low for hold cycles."""
     period = measure.PERIOD
-    skews = measure.lock_test_skews()
+    sweep = measure.lock_test_skews()
+    skews = sweep[0]
     ref_edges = 2e-9 + np.arange(len(skews)) * period
     time = np.arange(0, ref_edges[-1] + period / 2, 2e-12)
     flag = np.full_like(time, VDD)
     for edge, skew in zip(ref_edges, skews):
         if (skew > 0 and skew > lag_limit) or (skew < 0 and -skew > lead_limit):
-            start = max(edge, edge + skew) + 150e-12
+            start = edge + period / 2 + 150e-12
             flag[(time >= start) & (time < start + hold * period)] = 0.0
-    return {"v(xpfd.refd)": (time, square(time, ref_edges, period / 2)), "v(phase_ok)": (time, flag)}, skews
+    return {"v(xpfd.refd)": (time, square(time, ref_edges, period / 2)), "v(phase_ok)": (time, flag)}, sweep
 
 
-@pytest.mark.parametrize("lag, lead", [(290e-12, 330e-12), (330e-12, 290e-12)])
+@pytest.mark.parametrize("lag, lead", [(420e-12, 580e-12), (580e-12, 420e-12)])
 def test_lock_test_threshold_of_each_sign(lag, lead):
     data, skews = lock_test_case(lag, lead)
     found = measure.lock_test_threshold(data, VDD, skews, measure.PERIOD)
     assert found == pytest.approx((lag, lead), abs=0.5e-12)
 
 
-def test_lock_test_that_never_flags_fails():
-    data, skews = lock_test_case(1e-9, 1e-9)
-    with pytest.raises(edges.MeasurementError, match="never falls"):
-        measure.lock_test_threshold(data, VDD, skews, measure.PERIOD)
+@pytest.mark.parametrize("lag, lead", [(420e-12, 580e-12), (580e-12, 420e-12)])
+def test_model_takes_the_stricter_threshold_in_both_orders(lag, lead):
+    assert measure.model_threshold(lag, lead) == 420e-12
+
+
+@pytest.mark.parametrize("lag, lead", [(420e-12, 2e-9), (2e-9, 420e-12)])
+def test_a_sign_that_never_flags_has_no_threshold(lag, lead):
+    data, skews = lock_test_case(lag, lead)
+    found = measure.lock_test_threshold(data, VDD, skews, measure.PERIOD)
+    assert found == (420e-12 if lag < 1e-9 else None, 420e-12 if lead < 1e-9 else None)
+    assert measure.model_threshold(*found) == 420e-12
+
+
+def test_no_flag_at_all_gives_no_threshold():
+    data, skews = lock_test_case(2e-9, 2e-9)
+    assert measure.lock_test_threshold(data, VDD, skews, measure.PERIOD) == (None, None)
+    assert measure.model_threshold(None, None) is None
 
 
 def test_lock_test_low_from_the_start_fails():
@@ -309,5 +323,6 @@ def test_pump_deck_has_one_pump_for_each_tune_voltage(lock_test):
     holds = [line for line in text.splitlines() if line.startswith("vout")]
     assert [float(line.split()[-1]) for line in holds] == list(measure.PUMP_VTUNE)
     assert vectors == [f"i(vout{index})" for index in range(len(measure.PUMP_VTUNE))]
-    assert ("ok0 pfd" in text) == lock_test
+    assert ("phase_ok pfd" in text) == lock_test
+    assert text.count(" pfd\n") == 1
     assert start_down > start_up + measure.PUMP_PHASE
