@@ -1,0 +1,465 @@
+module txpll_ctrl (
+    input  logic       clk_ref2,
+    input  logic       clk_fb2,
+    input  logic       rst_n,
+    input  logic       vt_low,
+    input  logic       vt_high,
+    input  logic       phase_ok,
+    input  logic [2:0] addr,
+    input  logic [7:0] wdata,
+    input  logic       we,
+    output logic [7:0] rdata,
+    output logic [4:0] band,
+    output logic       preset,
+    output logic       pfd_en,
+    output logic       pd,
+    output logic       lock
+);
+
+    // states
+    localparam logic [2:0] OFF    = 3'd0;
+    localparam logic [2:0] START  = 3'd1;
+    localparam logic [2:0] SEARCH = 3'd2;
+    localparam logic [2:0] SETTLE = 3'd3;
+    localparam logic [2:0] TRACK  = 3'd4;
+
+    // register addresses
+    localparam logic [2:0] CTRL      = 3'd0;
+    localparam logic [2:0] BAND_OVR  = 3'd1;
+    localparam logic [2:0] WINDOW    = 3'd2;
+    localparam logic [2:0] LOCK_CFG  = 3'd3;
+    localparam logic [2:0] STATUS    = 3'd4;
+    localparam logic [2:0] BAND      = 3'd5;
+    localparam logic [2:0] COUNT_ERR = 3'd6;
+    localparam logic [2:0] ID        = 3'd7;
+
+    localparam logic [7:0] ID_VALUE = 8'h32;
+
+    // lengths in clk_ref2 cycles
+    localparam logic [8:0] START_CYCLES  = 9'd64;
+    localparam logic [8:0] SETTLE_CYCLES = 9'd192;
+    localparam logic [8:0] GUARD_CYCLES  = 9'd8;
+    localparam logic [7:0] LEAST_WINDOW  = 8'd16;
+
+    localparam logic [4:0] FIRST_TRIAL = 5'd16;
+    localparam logic [4:0] LAST_CODE   = 5'd31;
+    localparam int         COUNT_BITS  = 10;
+
+    // reset and synchronisers
+    logic rst_ref_n;
+
+    txpll_reset_sync reset_sync (.clk(clk_ref2), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+
+    logic vt_low_s, vt_high_s, phase_ok_s;
+
+    txpll_sync #(.WIDTH(3)) monitor_sync (
+        .clk(clk_ref2), .rst_n(rst_ref_n),
+        .d({vt_low, vt_high, phase_ok}), .q({vt_low_s, vt_high_s, phase_ok_s})
+    );
+
+    logic [COUNT_BITS-1:0] gray_rise, gray_fall, gray_rise_s, gray_fall_s;
+    logic                  ref_lost, ref_lost_s;
+    logic [1:0]            ref_alive;
+    logic                  arm, ack;
+
+    txpll_sync #(.WIDTH(2 * COUNT_BITS + 1)) count_sync (
+        .clk(clk_ref2), .rst_n(rst_ref_n),
+        .d({gray_rise, gray_fall, ref_lost}), .q({gray_rise_s, gray_fall_s, ref_lost_s})
+    );
+
+    txpll_fb_clock #(.COUNT_BITS(COUNT_BITS)) fb_clock (
+        .clk_fb2(clk_fb2), .rst_n(rst_n),
+        .ref_alive(ref_alive), .arm(arm), .ack(ack),
+        .gray_rise(gray_rise), .gray_fall(gray_fall), .ref_lost(ref_lost)
+    );
+
+    // feedback edge count
+    function automatic logic [COUNT_BITS-1:0] binary(input logic [COUNT_BITS-1:0] gray);
+        logic [COUNT_BITS-1:0] value;
+        value = gray;
+        for (int shift = 1; shift < COUNT_BITS; shift++)
+            value = value ^ (gray >> shift);
+        return value;
+    endfunction
+
+    logic [COUNT_BITS-1:0] edge_total;
+
+    always_ff @(posedge clk_ref2 or negedge rst_ref_n)
+        if (!rst_ref_n)
+            edge_total <= '0;
+        else
+            edge_total <= binary(gray_rise_s) + binary(gray_fall_s);
+
+    // registers
+    logic       ctrl_pd, ctrl_override, ctrl_auto_recal;
+    logic [4:0] band_ovr;
+    logic [7:0] window_reg;
+    logic [3:0] lock_cfg;
+    logic       restart, clear_lol, clear_margin;
+
+    assign restart      = we && addr == CTRL && wdata[3];
+    assign clear_lol    = we && addr == STATUS && wdata[1];
+    assign clear_margin = we && addr == STATUS && wdata[4];
+
+    always_ff @(posedge clk_ref2 or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            ctrl_pd         <= 1'b0;
+            ctrl_override   <= 1'b0;
+            ctrl_auto_recal <= 1'b0;
+            band_ovr        <= 5'd16;
+            window_reg      <= 8'd128;
+            lock_cfg        <= 4'd4;
+        end else if (we) begin
+            case (addr)
+                CTRL:     {ctrl_auto_recal, ctrl_override, ctrl_pd} <= wdata[2:0];
+                BAND_OVR: band_ovr <= wdata[4:0];
+                WINDOW:   window_reg <= wdata;
+                LOCK_CFG: lock_cfg <= wdata[3:0];
+                default:  ;
+            endcase
+        end
+
+    // sequencer state
+    logic [2:0]  state;
+    logic [8:0]  timer;
+    logic [2:0]  step;
+    logic [4:0]  code, sar, first_code, last_code;
+    logic signed [10:0] first_err, last_err, cum_err;
+    logic [COUNT_BITS-1:0] mark;
+    logic        override_mode, good, lock_reg, ever_locked, stepped;
+    logic        win_out, win_low, win_high, win_phase, prev_low, prev_high;
+    logic [3:0]  phase_run;
+    logic        lol, cal_done, cal_fail, tune_margin;
+    logic [7:0]  count_err;
+
+    // window arithmetic
+    logic [7:0]            window_cycles;
+    logic [8:0]            target;
+    logic [COUNT_BITS-1:0] count;
+    logic signed [10:0]    err, err_size, first_size, last_size, cum_next, cum_size;
+
+    function automatic logic signed [10:0] magnitude(input logic signed [10:0] value);
+        return value < 0 ? -value : value;
+    endfunction
+
+    function automatic logic [7:0] saturate(input logic signed [10:0] value);
+        if (value > 127)
+            return 8'sd127;
+        if (value < -128)
+            return 8'h80;
+        return value[7:0];
+    endfunction
+
+    assign window_cycles = window_reg < LEAST_WINDOW ? LEAST_WINDOW : window_reg;
+    assign target        = {window_cycles, 1'b0};
+    assign count         = edge_total - mark;
+    assign err           = $signed({1'b0, count}) - $signed({2'b0, target});
+    assign err_size      = magnitude(err);
+    assign first_size    = magnitude(first_err);
+    assign last_size     = magnitude(last_err);
+    assign cum_next      = cum_err + err;
+    assign cum_size      = magnitude(cum_next);
+
+    // samples of the window in progress
+    logic win_out_n, win_low_n, win_high_n, win_phase_n;
+    logic window_end, search_end, mark_search;
+    logic good_window, phase_lol, count_lol, lol_event, lock_event;
+    logic steps_allowed, step_down, step_up, margin_event;
+    logic [3:0] run_length;
+    logic [4:0] wanted;
+    logic       at_edge, returning, go_back;
+
+    assign win_out_n   = win_out | vt_low_s | vt_high_s;
+    assign win_low_n   = win_low & vt_low_s;
+    assign win_high_n  = win_high & vt_high_s;
+    assign win_phase_n = win_phase & phase_ok_s;
+
+    assign window_end  = timer >= {1'b0, window_cycles} - 1'b1;
+    assign mark_search = timer == GUARD_CYCLES - 1'b1;
+    assign search_end  = timer >= {1'b0, window_cycles} + GUARD_CYCLES - 1'b1;
+
+    assign run_length  = lock_cfg == 4'd0 ? 4'd1 : lock_cfg;
+    assign good_window = err_size <= 1 && !win_out_n && win_phase_n;
+    assign phase_lol   = lock_reg && !phase_ok_s && phase_run >= run_length - 1'b1;
+    assign count_lol   = lock_reg && window_end && (err_size >= 2 || cum_size >= 2);
+    assign lol_event   = state == TRACK && (phase_lol || count_lol);
+    assign lock_event  = state == TRACK && window_end && !lock_reg && good && good_window;
+
+    // vt_low: the tune voltage sits below the window, so the band runs fast and a
+    // higher code (more capacitance) is wanted
+    assign steps_allowed = !override_mode && !cal_fail && (!ever_locked || ctrl_auto_recal);
+    assign step_down     = window_end && steps_allowed && win_low_n && prev_low;
+    assign step_up       = window_end && steps_allowed && win_high_n && prev_high && !step_down;
+    assign margin_event  = window_end && (win_low_n || win_high_n)
+                           && (ever_locked || override_mode || cal_fail);
+
+    assign wanted    = step_down ? code + 1'b1 : code - 1'b1;
+    assign at_edge   = step_down ? code == LAST_CODE : code == 5'd0;
+    assign returning = stepped && last_code == wanted;
+    assign go_back   = last_size < err_size;
+
+    // sequencer
+    logic lost_event;
+
+    assign lost_event = ref_lost_s && !ack;
+
+    always_ff @(posedge clk_ref2 or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            state         <= OFF;
+            timer         <= '0;
+            step          <= '0;
+            code          <= 5'd16;
+            sar           <= '0;
+            first_code    <= '0;
+            first_err     <= '0;
+            last_code     <= '0;
+            last_err      <= '0;
+            cum_err       <= '0;
+            mark          <= '0;
+            override_mode <= 1'b0;
+            good          <= 1'b0;
+            lock_reg      <= 1'b0;
+            ever_locked   <= 1'b0;
+            stepped       <= 1'b0;
+            win_out       <= 1'b0;
+            win_low       <= 1'b1;
+            win_high      <= 1'b1;
+            win_phase     <= 1'b1;
+            prev_low      <= 1'b0;
+            prev_high     <= 1'b0;
+            phase_run     <= '0;
+            lol           <= 1'b0;
+            cal_done      <= 1'b0;
+            cal_fail      <= 1'b0;
+            tune_margin   <= 1'b0;
+            count_err     <= '0;
+            ack           <= 1'b0;
+        end else begin
+            ack   <= ref_lost_s;
+            timer <= timer + 1'b1;
+
+            if (clear_lol)
+                lol <= 1'b0;
+            if (clear_margin)
+                tune_margin <= 1'b0;
+
+            // window samples, restarted below at each window's end
+            win_out   <= win_out_n;
+            win_low   <= win_low_n;
+            win_high  <= win_high_n;
+            win_phase <= win_phase_n;
+            phase_run <= (lock_reg && !phase_ok_s && phase_run != 4'd15) ? phase_run + 1'b1 : 4'd0;
+
+            if (lost_event && state != OFF) begin
+                // reference came back after the watchdog fired
+                lol      <= 1'b1;
+                lock_reg <= 1'b0;
+                good     <= 1'b0;
+                timer    <= '0;
+                if (ctrl_auto_recal || state == START || state == SEARCH) begin
+                    state         <= START;
+                    cal_done      <= 1'b0;
+                    cal_fail      <= 1'b0;
+                    ever_locked   <= 1'b0;
+                    stepped       <= 1'b0;
+                    override_mode <= ctrl_override;
+                    code          <= ctrl_override ? band_ovr : FIRST_TRIAL;
+                end else begin
+                    state <= SETTLE;
+                end
+            end else if (ctrl_pd) begin
+                state    <= OFF;
+                code     <= band_ovr;
+                lock_reg <= 1'b0;
+                good     <= 1'b0;
+            end else if (restart || state == OFF) begin
+                state         <= START;
+                timer         <= '0;
+                cal_done      <= 1'b0;
+                cal_fail      <= 1'b0;
+                ever_locked   <= 1'b0;
+                stepped       <= 1'b0;
+                lock_reg      <= 1'b0;
+                good          <= 1'b0;
+                override_mode <= ctrl_override;
+                code          <= ctrl_override ? band_ovr : FIRST_TRIAL;
+            end else begin
+                case (state)
+                    START:
+                        if (timer == START_CYCLES - 1'b1) begin
+                            timer <= '0;
+                            if (override_mode) begin
+                                cal_done <= 1'b1;
+                                state    <= SETTLE;
+                            end else begin
+                                state <= SEARCH;
+                                step  <= '0;
+                                sar   <= '0;
+                                code  <= FIRST_TRIAL;
+                            end
+                        end
+
+                    // binary search from the MSB: a count above 2W keeps the bit
+                    SEARCH: begin
+                        if (mark_search)
+                            mark <= edge_total;
+                        if (search_end) begin
+                            timer     <= '0;
+                            count_err <= saturate(err);
+                            step      <= step + 1'b1;
+                            if (step < 3'd4) begin
+                                sar  <= err > 0 ? code : sar;
+                                code <= (err > 0 ? code : sar) | (FIRST_TRIAL >> (step + 1'b1));
+                            end else if (step == 3'd4) begin
+                                first_code <= code;
+                                first_err  <= err;
+                                if (err <= 0)
+                                    code <= code - 1'b1;
+                                else if (code == LAST_CODE)
+                                    code <= LAST_CODE - 1'b1;
+                                else
+                                    code <= code + 1'b1;
+                            end else begin
+                                // keep the nearer of the found code and its neighbour
+                                cal_done <= 1'b1;
+                                state    <= SETTLE;
+                                if (err_size < first_size) begin
+                                    if ((code == LAST_CODE && err >= 2) || (code == 5'd0 && err <= -2))
+                                        cal_fail <= 1'b1;
+                                end else begin
+                                    code <= first_code;
+                                    if ((first_code == LAST_CODE && first_err >= 2)
+                                        || (first_code == 5'd0 && first_err <= -2))
+                                        cal_fail <= 1'b1;
+                                end
+                            end
+                        end
+                    end
+
+                    SETTLE:
+                        if (timer == SETTLE_CYCLES - 1'b1) begin
+                            state     <= TRACK;
+                            timer     <= '0;
+                            mark      <= edge_total;
+                            win_out   <= 1'b0;
+                            win_low   <= 1'b1;
+                            win_high  <= 1'b1;
+                            win_phase <= 1'b1;
+                            prev_low  <= 1'b0;
+                            prev_high <= 1'b0;
+                            good      <= 1'b0;
+                            cum_err   <= '0;
+                        end
+
+                    TRACK: begin
+                        if (window_end) begin
+                            timer     <= '0;
+                            mark      <= edge_total;
+                            count_err <= saturate(err);
+                            win_out   <= 1'b0;
+                            win_low   <= 1'b1;
+                            win_high  <= 1'b1;
+                            win_phase <= 1'b1;
+                            prev_low  <= win_low_n;
+                            prev_high <= win_high_n;
+                            good      <= good_window;
+                            if (lock_reg)
+                                cum_err <= cum_next;
+                            if (margin_event)
+                                tune_margin <= 1'b1;
+                        end
+
+                        if (lock_event) begin
+                            lock_reg    <= 1'b1;
+                            ever_locked <= 1'b1;
+                            stepped     <= 1'b0;
+                            cum_err     <= '0;
+                        end
+
+                        if (lol_event) begin
+                            lol       <= 1'b1;
+                            lock_reg  <= 1'b0;
+                            good      <= 1'b0;
+                            phase_run <= '0;
+                            if (ctrl_auto_recal) begin
+                                state         <= START;
+                                timer         <= '0;
+                                cal_done      <= 1'b0;
+                                cal_fail      <= 1'b0;
+                                ever_locked   <= 1'b0;
+                                stepped       <= 1'b0;
+                                override_mode <= ctrl_override;
+                                code          <= ctrl_override ? band_ovr : FIRST_TRIAL;
+                            end
+                        end else if (step_down || step_up) begin
+                            if (at_edge) begin
+                                cal_fail <= 1'b1;
+                            end else if (returning) begin
+                                // 5.000 GHz lies between two codes: keep the one whose
+                                // count came nearer and report from TRACK
+                                cal_fail <= 1'b1;
+                                if (go_back) begin
+                                    code     <= last_code;
+                                    state    <= SETTLE;
+                                    lock_reg <= 1'b0;
+                                    good     <= 1'b0;
+                                end
+                            end else begin
+                                last_code <= code;
+                                last_err  <= err;
+                                stepped   <= 1'b1;
+                                code      <= wanted;
+                                state     <= SETTLE;
+                                lock_reg  <= 1'b0;
+                                good      <= 1'b0;
+                            end
+                        end
+                    end
+
+                    default:
+                        state <= OFF;
+                endcase
+            end
+        end
+
+    // outputs to the analog side
+    logic pd_q, preset_q, en_q;
+
+    always_ff @(posedge clk_ref2 or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            pd_q      <= 1'b1;
+            preset_q  <= 1'b1;
+            en_q      <= 1'b0;
+            arm       <= 1'b0;
+            ref_alive <= '0;
+        end else begin
+            pd_q      <= state == OFF;
+            preset_q  <= state == OFF || state == START || state == SEARCH;
+            en_q      <= state == SETTLE || state == TRACK;
+            arm       <= state == SETTLE || state == TRACK;
+            ref_alive <= {ref_alive[0], ~ref_alive[1]};
+        end
+
+    assign band   = code;
+    assign pd     = pd_q;
+    assign preset = preset_q;
+    assign pfd_en = en_q && !ref_lost;
+    assign lock   = lock_reg && !ref_lost;
+
+    // register reads
+    always_ff @(posedge clk_ref2 or negedge rst_ref_n)
+        if (!rst_ref_n)
+            rdata <= '0;
+        else
+            case (addr)
+                CTRL:      rdata <= {5'd0, ctrl_auto_recal, ctrl_override, ctrl_pd};
+                BAND_OVR:  rdata <= {3'd0, band_ovr};
+                WINDOW:    rdata <= window_reg;
+                LOCK_CFG:  rdata <= {4'd0, lock_cfg};
+                STATUS:    rdata <= {state, tune_margin, cal_fail, cal_done, lol, lock_reg};
+                BAND:      rdata <= {1'b0, vt_high_s, vt_low_s, code};
+                COUNT_ERR: rdata <= count_err;
+                default:   rdata <= ID_VALUE;
+            endcase
+
+endmodule

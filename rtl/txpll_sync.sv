@@ -1,0 +1,40 @@
+module txpll_sync #(
+    parameter int WIDTH = 1
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
+);
+
+    logic [WIDTH-1:0] first;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            first <= '0;
+            q     <= '0;
+        end else begin
+            first <= d;
+            q     <= first;
+        end
+
+endmodule
+
+module txpll_reset_sync (
+    input  logic clk,
+    input  logic rst_n,
+    output logic rst_sync_n
+);
+
+    logic first;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            first      <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            first      <= 1'b1;
+            rst_sync_n <= first;
+        end
+
+endmodule
