@@ -1,0 +1,563 @@
+import copy
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from checks import Checks
+from closed_loop import (BAND, BAND_OVR, COUNT_ERR, CTRL, CTRL_AUTO_RECAL, CTRL_OVERRIDE, CTRL_PD,
+                         CTRL_RESTART, ID, LOCK_CFG, SEARCH, START, STATUS, STATUS_LOL, STATUS_MARGIN,
+                         TRACK, WINDOW, ClosedLoop, level)
+from model import parameters as model_parameters
+from model import tuning
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# the specification's stretch figure for lock from reset
+LOCK_TIME_LIMIT_S = 20e-6
+# longest wait for a lock in any case
+LOCK_WAIT_S = 30e-6
+# time a lock must then hold
+HOLD_S = 4e-6
+FREQUENCY_TOLERANCE = 100e-6
+
+WATCHDOG_LIMIT_S = 0.5e-6
+STOP_S = 3e-6
+RESET_HOLD_S = 200e-9
+DRIFT_S = 24e-6
+DRIFT_FROM_V, DRIFT_TO_V = 1.14, 1.26
+RAIL_OFFSET_HZ = 10e6
+FREE_RUN_OFFSET_HZ = 5e6
+ID_VALUE = 0x32
+BAND_RESET = 16
+
+
+def corner_parameters(corner):
+    folder = Path(os.environ.get("LOGIC_CORNERS", ROOT / "model" / "corners"))
+    return model_parameters.load(folder / f"{corner}.json")
+
+
+def typical():
+    return corner_parameters("typ")
+
+
+def target_hz(parameters):
+    return parameters["ratio"] * parameters["reference_hz"]
+
+
+def centre_v(parameters):
+    return (parameters["monitor"]["low_v"] + parameters["monitor"]["high_v"]) / 2
+
+
+def band_step_hz(parameters, code):
+    """Frequency between code and the next lower code at the window centre."""
+    other = code - 1 if code > 0 else code + 1
+    return abs(float(tuning.frequency(parameters, other, centre_v(parameters))
+                     - tuning.frequency(parameters, code, centre_v(parameters))))
+
+
+def with_reference(parameters, frequency_hz):
+    changed = copy.deepcopy(parameters)
+    changed["reference_hz"] = frequency_hz / changed["ratio"]
+    return changed
+
+
+async def begin(dut, parameters):
+    bench = ClosedLoop(dut, parameters)
+    bench.start()
+    await bench.release_reset()
+    return bench
+
+
+async def reset_and_lock(dut, checks, parameters):
+    """Releases reset and waits for the lock flag; returns the bench and the lock time."""
+    bench = await begin(dut, parameters)
+    locked = await bench.wait_for(lambda: bench.lock_rises, LOCK_WAIT_S)
+    checks.check("lock asserted from reset", locked, f"no lock within {LOCK_WAIT_S * 1e6:.0f} us")
+    lock_time = bench.lock_rises[0] - bench.release_s if locked else None
+    return bench, lock_time
+
+
+def closing_checks(checks, bench):
+    checks.check("outputs by state", not bench.state_violations, "; ".join(bench.state_violations))
+    checks.check("outputs known after reset", bench.unknown_outputs == 0,
+                 f"{bench.unknown_outputs} unknown output samples")
+    bench.stop()
+
+
+def band_wrapped(bench):
+    codes = [band for _, band in bench.bands]
+    return any(abs(second - first) > 16 for first, second in zip(codes, codes[1:]))
+
+
+async def locked_case(dut, checks, parameters, expect_band=True):
+    bench, lock_time = await reset_and_lock(dut, checks, parameters)
+    if lock_time is not None:
+        checks.check("lock time", lock_time <= LOCK_TIME_LIMIT_S, f"{lock_time * 1e6:.2f} us")
+        if expect_band:
+            best = tuning.best_band(parameters, target_hz(parameters))
+            checks.check("band against best_band", level(dut.band) == best, f"band {level(dut.band)}, best {best}")
+    return bench, lock_time
+
+
+# lock from reset at each corner
+
+async def lock_at_corner(dut, case, parameters):
+    checks = Checks(case)
+    bench, lock_time = await locked_case(dut, checks, parameters)
+    if lock_time is not None:
+        checks.figure("lock_time_us", lock_time * 1e6)
+        checks.figure("band", level(dut.band))
+        await bench.wait(HOLD_S)
+        checks.check("lock held", not bench.lock_falls, f"lock fell at {bench.lock_falls}")
+        status = await bench.status()
+        checks.check("status after lock", status["lock"] and status["cal_done"] and not status["cal_fail"]
+                     and not status["lol"], status)
+        error = bench.model.frequency_hz / target_hz(parameters) - 1
+        checks.check("frequency in lock", abs(error) < FREQUENCY_TOLERANCE, f"{error * 1e6:.1f} ppm")
+    checks.check("every state visited", {"START", "SEARCH", "SETTLE", "TRACK"} <= bench.states_seen,
+                 sorted(bench.states_seen))
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def lock_from_reset_typ(dut):
+    await lock_at_corner(dut, "lock_from_reset_typ", corner_parameters("typ"))
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def lock_from_reset_slow(dut):
+    await lock_at_corner(dut, "lock_from_reset_slow", corner_parameters("slow"))
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def lock_from_reset_fast(dut):
+    await lock_at_corner(dut, "lock_from_reset_fast", corner_parameters("fast"))
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def lock_from_reset(dut):
+    """One lock from reset on the parameter file named by LOGIC_PARAMETERS."""
+    await lock_at_corner(dut, "lock_from_reset", model_parameters.load(os.environ["LOGIC_PARAMETERS"]))
+
+
+# calibrations that can't succeed
+
+async def unreachable(dut, case, edge_code, factor):
+    checks = Checks(case)
+    base = typical()
+    edge_v = base["vdd_v"] if edge_code == 0 else 0.0
+    target = float(tuning.frequency(base, edge_code, edge_v)) * factor
+    parameters = with_reference(base, target)
+    bench = await begin(dut, parameters)
+    await bench.wait(25e-6)
+    status = await bench.status()
+    checks.check("cal_fail set", status["cal_fail"], status)
+    checks.check("lock never asserted", not bench.lock_rises, f"lock at {bench.lock_rises}")
+    checks.check("band held at the end code", level(dut.band) == edge_code, f"band {level(dut.band)}")
+    checks.check("no wrap of the code", not band_wrapped(bench), [band for _, band in bench.bands])
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def cal_fail_above_code_0(dut):
+    await unreachable(dut, "cal_fail_above_code_0", 0, 1.03)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def cal_fail_below_code_31(dut):
+    await unreachable(dut, "cal_fail_below_code_31", 31, 0.97)
+
+
+# band override
+
+async def override(dut, case, code, expect_lock):
+    checks = Checks(case)
+    parameters = typical()
+    bench = await begin(dut, parameters)
+    await bench.write(BAND_OVR, code)
+    await bench.write(CTRL, CTRL_OVERRIDE | CTRL_RESTART)
+    restarted = bench.now_s()
+    bench.states_seen.clear()
+    bands_before = len(bench.bands)
+    await bench.wait(2e-6)
+    checks.check("override code applied", level(dut.band) == code, f"band {level(dut.band)}")
+    locked = await bench.wait_for(lambda: bench.lock_rises, 16e-6)
+    await bench.wait(2e-6)
+    checks.check("search skipped", "SEARCH" not in bench.states_seen, sorted(bench.states_seen))
+    changes = [band for _, band in bench.bands[bands_before:]]
+    checks.check("no band step", changes in ([], [code]), changes)
+    if expect_lock:
+        checks.check("lock on the override code", locked, "no lock")
+        if locked:
+            lock_time = bench.lock_rises[0] - restarted
+            checks.check("lock time after restart", lock_time <= 10e-6, f"{lock_time * 1e6:.2f} us")
+    else:
+        checks.check("lock never asserted", not locked, f"lock at {bench.lock_rises}")
+        value = await bench.read(BAND)
+        checks.check("vt_low or vt_high reported", value is not None and value & 0x60, f"BAND {value}")
+        status = await bench.status()
+        checks.check("tune margin flag", status["margin"], status)
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def override_lock(dut):
+    parameters = typical()
+    await override(dut, "override_lock", tuning.best_band(parameters, target_hz(parameters)), True)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def override_unreachable(dut):
+    parameters = typical()
+    best = tuning.best_band(parameters, target_hz(parameters))
+    code = best + 5 if best + 5 <= 31 else best - 5
+    reach = [float(tuning.frequency(parameters, code, v)) for v in (0.0, parameters["vdd_v"])]
+    assert not min(reach) <= target_hz(parameters) <= max(reach), "the override code reaches the target"
+    await override(dut, "override_unreachable", code, False)
+
+
+# power-down
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def power_down_wake(dut):
+    checks = Checks("power_down_wake")
+    parameters = typical()
+    best = tuning.best_band(parameters, target_hz(parameters))
+    bench, lock_time = await locked_case(dut, checks, parameters)
+    await bench.write(CTRL, CTRL_PD)
+    await bench.wait(2e-6)
+    outputs = {name: level(getattr(dut, name)) for name in ("pd", "preset", "pfd_en", "lock", "band")}
+    checks.check("powered down", outputs == {"pd": 1, "preset": 1, "pfd_en": 0, "lock": 0, "band": BAND_RESET},
+                 outputs)
+    status = await bench.status()
+    checks.check("OFF without loss of lock", status["state"] == 0 and not status["lol"], status)
+
+    rises = len(bench.lock_rises)
+    await bench.write(CTRL, 0)
+    woke = bench.now_s()
+    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, LOCK_WAIT_S)
+    checks.check("lock after wake-up", locked, "no lock")
+    if locked:
+        relock = bench.lock_rises[-1] - woke
+        checks.check("lock time after wake-up", relock <= LOCK_TIME_LIMIT_S, f"{relock * 1e6:.2f} us")
+        checks.check("band after wake-up", level(dut.band) == best, f"band {level(dut.band)}, best {best}")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# loss of lock
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def loss_of_lock_reference_step(dut):
+    checks = Checks("loss_of_lock_reference_step")
+    parameters = typical()
+    bench, lock_time = await locked_case(dut, checks, parameters)
+    band = level(dut.band)
+
+    # beyond the band's reach at either rail
+    first_hz = float(tuning.frequency(parameters, band, parameters["vdd_v"])) + band_step_hz(parameters, band) / 2
+    bench.reference_hz = first_hz / parameters["ratio"]
+    stepped = bench.now_s()
+    falls = len(bench.lock_falls)
+    lost = await bench.wait_for(lambda: len(bench.lock_falls) > falls, 12e-6)
+    checks.check("lock cleared after the step", lost, "lock held")
+    await bench.wait(8e-6)
+    status = await bench.status()
+    checks.check("loss of lock set", status["lol"], status)
+    checks.check("no new search without auto_recal", level(dut.band) == band and status["state"] == TRACK,
+                 f"band {level(dut.band)}, {status}")
+    checks.check("no lock at the stepped reference", len(bench.lock_rises) == 1, bench.lock_rises)
+    await bench.write(STATUS, STATUS_LOL)
+    status = await bench.status()
+    checks.check("loss of lock cleared by writing it", not status["lol"], status)
+
+    # a new calibration at the stepped reference, then a second step with auto_recal
+    rises = len(bench.lock_rises)
+    await bench.write(CTRL, CTRL_AUTO_RECAL | CTRL_RESTART)
+    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, LOCK_WAIT_S)
+    checks.check("lock after restart at the stepped reference", locked, "no lock")
+    band = level(dut.band)
+    second_hz = float(tuning.frequency(parameters, band, parameters["vdd_v"])) + band_step_hz(parameters, band) / 2
+    second = with_reference(parameters, second_hz)
+    bench.reference_hz = second["reference_hz"]
+    bench.states_seen.clear()
+    rises = len(bench.lock_rises)
+    relocked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, LOCK_WAIT_S)
+    status = await bench.status()
+    checks.check("loss of lock set again", status["lol"], status)
+    checks.check("new search with auto_recal", "SEARCH" in bench.states_seen, sorted(bench.states_seen))
+    checks.check("lock after the new search", relocked, "no lock")
+    best = tuning.best_band(second, target_hz(second))
+    checks.check("band after the new search", level(dut.band) == best, f"band {level(dut.band)}, best {best}")
+    del stepped
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def railed_off_frequency(dut):
+    checks = Checks("railed_off_frequency")
+    parameters = typical()
+    bench, lock_time = await locked_case(dut, checks, parameters)
+    band = level(dut.band)
+    top = float(tuning.frequency(parameters, band, parameters["vdd_v"]))
+    bench.offset = target_hz(parameters) - RAIL_OFFSET_HZ - top
+    falls = len(bench.lock_falls)
+    lost = await bench.wait_for(lambda: len(bench.lock_falls) > falls, 15e-6)
+    checks.check("lock cleared on the railed loop", lost, "lock held")
+    status = await bench.status()
+    checks.check("loss of lock set", status["lol"], status)
+    checks.check("vtune railed", bench.model.vt_high, f"vtune {bench.model.vtune:.3f} V")
+    error = bench.model.frequency_hz - target_hz(parameters)
+    checks.check("output off by the offset", abs(error + RAIL_OFFSET_HZ) < 1e6, f"{error / 1e6:.2f} MHz")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# reset in the middle of a search
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def reset_in_search(dut):
+    checks = Checks("reset_in_search")
+    parameters = typical()
+    bench = await begin(dut, parameters)
+    searching = await bench.wait_for(lambda: level(dut.state) == SEARCH, 5e-6)
+    await bench.wait(3e-6)
+    checks.check("search under way", searching and level(dut.state) == SEARCH, f"state {level(dut.state)}")
+    dut.rst_n.value = 0
+    await bench.wait(20e-9)
+    outputs = {name: level(getattr(dut, name)) for name in ("pd", "preset", "pfd_en", "lock", "band", "rdata")}
+    checks.check("outputs at reset values", outputs == {"pd": 1, "preset": 1, "pfd_en": 0, "lock": 0,
+                                                        "band": BAND_RESET, "rdata": 0}, outputs)
+    await bench.release_reset(RESET_HOLD_S)
+    locked = await bench.wait_for(lambda: bench.lock_rises, LOCK_WAIT_S)
+    checks.check("lock after the second reset", locked, "no lock")
+    if locked:
+        lock_time = bench.lock_rises[0] - bench.release_s
+        checks.check("lock time", lock_time <= LOCK_TIME_LIMIT_S, f"{lock_time * 1e6:.2f} us")
+        best = tuning.best_band(parameters, target_hz(parameters))
+        checks.check("band against best_band", level(dut.band) == best, f"band {level(dut.band)}, best {best}")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# supply drift after lock
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def supply_drift(dut):
+    checks = Checks("supply_drift")
+    parameters = typical()
+    pushing = parameters["pushing_hz_per_v"]
+    vdd = parameters["vdd_v"]
+    target = target_hz(parameters)
+    best = tuning.best_band(parameters, target)
+
+    # The band is placed half a step from 5.000 GHz on the side the drift moves away from,
+    # so the rise carries vtune toward the window's edge.
+    side = -1 if pushing <= 0 else 1
+    centre = float(tuning.frequency(parameters, best, centre_v(parameters)))
+    shift = target + side * 0.45 * band_step_hz(parameters, best) - centre
+    start = shift + pushing * (DRIFT_FROM_V - vdd)
+
+    bench = ClosedLoop(dut, parameters)
+    bench.offset = start
+    bench.start()
+    await bench.release_reset()
+    locked = await bench.wait_for(lambda: bench.lock_rises, LOCK_WAIT_S)
+    checks.check("lock at 1.14 V", locked, "no lock")
+    band = level(dut.band)
+    vtune_start = bench.model.vtune
+    await bench.wait(2e-6)
+
+    began = bench.now_s()
+    bench.offset = lambda now: shift + pushing * (
+        DRIFT_FROM_V + (DRIFT_TO_V - DRIFT_FROM_V) * min(1.0, (now - began) / DRIFT_S) - vdd)
+    falls = len(bench.lock_falls)
+    vtunes = []
+    while bench.now_s() < began + DRIFT_S + 2e-6:
+        await bench.wait(0.5e-6)
+        vtunes.append(bench.model.vtune)
+    checks.check("band held through the drift", level(dut.band) == band and len(bench.bands) >= 1
+                 and all(code == band for _, code in bench.bands[-1:]), bench.bands)
+    checks.check("lock held through the drift", locked and len(bench.lock_falls) == falls, bench.lock_falls)
+    status = await bench.status()
+    checks.check("no loss of lock", not status["lol"], status)
+    low, high = parameters["monitor"]["low_v"], parameters["monitor"]["high_v"]
+    outside = any(v < low or v > high for v in vtunes)
+    checks.check("tune margin flag as the monitor saw it", status["margin"] == outside,
+                 f"vtune {vtune_start:.3f} to {min(vtunes):.3f}..{max(vtunes):.3f} V, {status}")
+    checks.figure("drift_vtune_from_v", vtune_start)
+    checks.figure("drift_vtune_to_v", vtunes[-1])
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# open loops after SETTLE
+
+@cocotb.test(timeout_time=50, timeout_unit="us")
+async def open_loop_enable_low(dut):
+    checks = Checks("open_loop_enable_low")
+    parameters = typical()
+    bench = ClosedLoop(dut, parameters)
+    bench.enable_stuck_low = True
+    bench.start()
+    await bench.release_reset()
+    await bench.wait(30e-6)
+    checks.check("windows judged in TRACK", "TRACK" in bench.states_seen, sorted(bench.states_seen))
+    checks.check("lock never asserted", not bench.lock_rises, f"lock at {bench.lock_rises}")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+@cocotb.test(timeout_time=50, timeout_unit="us")
+async def open_loop_dead_pump(dut):
+    checks = Checks("open_loop_dead_pump")
+    parameters = typical()
+    bench = await begin(dut, parameters)
+    settling = await bench.wait_for(lambda: level(dut.state) == 3, LOCK_WAIT_S, poll_s=10e-9)
+    checks.check("SETTLE reached", settling, f"state {level(dut.state)}")
+
+    # free-running a few MHz off, so the count alone would pass
+    bench.pump_scale = 0.0
+    model = bench.model
+    bench.offset = target_hz(parameters) + FREE_RUN_OFFSET_HZ - float(
+        tuning.frequency(parameters, model.band, model.vtune))
+    await bench.wait(25e-6)
+    checks.check("windows judged in TRACK", level(dut.state) == TRACK, f"state {level(dut.state)}")
+    error = bench.model.frequency_hz - target_hz(parameters)
+    checks.check("free-running within a count", abs(error) < 19.5e6, f"{error / 1e6:.2f} MHz")
+    checks.check("lock never asserted", not bench.lock_rises, f"lock at {bench.lock_rises}")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# 5.000 GHz between two mid-range codes
+
+def gap_parameters(parameters):
+    """Each band squeezed to half a step over the whole tune range, 5.000 GHz midway between two."""
+    changed = copy.deepcopy(parameters)
+    table = changed["tuning"]
+    middle = centre_v(parameters)
+    frequencies = np.array(table["freq_hz"], dtype=float)
+    span = max(float(row[-1] - row[0]) for row in frequencies)
+    smallest_step = min(band_step_hz(parameters, code) for code in range(1, 32))
+    squeeze = 0.5 * smallest_step / span
+    for index, row in enumerate(frequencies):
+        at_middle = np.interp(middle, table["vtune_v"], row)
+        frequencies[index] = at_middle + squeeze * (row - at_middle)
+    table["freq_hz"] = frequencies
+    lower, upper = 15, 16
+    gap = (float(tuning.frequency(changed, lower, middle)) + float(tuning.frequency(changed, upper, middle))) / 2
+    table["freq_hz"] = frequencies * target_hz(parameters) / gap
+    return changed, (lower, upper)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def gap_between_codes(dut):
+    checks = Checks("gap_between_codes")
+    parameters, pair = gap_parameters(typical())
+    reachable = tuning.lock_bands(parameters, target_hz(parameters))
+    checks.check("no band reaches the target", not reachable, reachable)
+    bench = await begin(dut, parameters)
+    await bench.wait(40e-6)
+    status = await bench.status()
+    checks.check("cal_fail set", status["cal_fail"], status)
+    checks.check("lock never asserted", not bench.lock_rises, f"lock at {bench.lock_rises}")
+    search_end = [index for index, (_, code) in enumerate(bench.bands) if code in pair]
+    after = [code for _, code in bench.bands[search_end[0]:]] if search_end else []
+    checks.check("kept one of the two codes", level(dut.band) in pair, f"band {level(dut.band)}")
+    checks.check("no band cycling", len(after) <= 4, after)
+    late = [time for time, _ in bench.bands if time > bench.now_s() - 15e-6]
+    checks.check("band settled", not late, f"band changes at {late}")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# reference stopped in lock
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def reference_stopped(dut):
+    checks = Checks("reference_stopped")
+    parameters = typical()
+    bench, lock_time = await locked_case(dut, checks, parameters)
+    band = level(dut.band)
+    falls, en_falls = len(bench.lock_falls), len(bench.en_falls)
+    bench.reference_hz = None
+    stopped = bench.now_s()
+    await bench.wait(STOP_S)
+    lock_fall = bench.lock_falls[falls] - stopped if len(bench.lock_falls) > falls else None
+    en_fall = bench.en_falls[en_falls] - stopped if len(bench.en_falls) > en_falls else None
+    checks.check("lock cleared by the watchdog", lock_fall is not None and lock_fall < WATCHDOG_LIMIT_S,
+                 f"after {lock_fall} s")
+    checks.check("pfd en dropped by the watchdog", en_fall is not None and en_fall < WATCHDOG_LIMIT_S,
+                 f"after {en_fall} s")
+    checks.check("lock low while stopped", level(dut.lock) == 0, f"lock {level(dut.lock)}")
+
+    rises = len(bench.lock_rises)
+    bench.reference_hz = parameters["reference_hz"]
+    await bench.wait(1e-6)
+    status = await bench.status()
+    checks.check("loss of lock set", status["lol"], status)
+    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, 12e-6)
+    checks.check("lock after the reference returns", locked, "no lock")
+    checks.check("band kept", level(dut.band) == band, f"band {level(dut.band)}")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# register block
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def registers(dut):
+    checks = Checks("registers")
+    parameters = typical()
+    bench = await begin(dut, parameters)
+
+    resets = {CTRL: 0, BAND_OVR: BAND_RESET, WINDOW: 128, LOCK_CFG: 4, ID: ID_VALUE}
+    for address, wanted in resets.items():
+        value = await bench.read(address)
+        checks.check(f"reset value at {address}", value == wanted, f"read {value}, wanted {wanted}")
+    status = await bench.status()
+    checks.check("state field after reset", status["state"] in (START, SEARCH), status)
+
+    writes = [(BAND_OVR, 0x15, 0x15), (BAND_OVR, 0xFF, 0x1F), (WINDOW, 0x40, 0x40), (LOCK_CFG, 0xA7, 0x07),
+              (LOCK_CFG, 0x04, 0x04), (CTRL, CTRL_AUTO_RECAL | CTRL_OVERRIDE, 0x06), (CTRL, 0, 0)]
+    for address, data, wanted in writes:
+        await bench.write(address, data)
+        value = await bench.read(address)
+        checks.check(f"write {data:#04x} to {address}", value == wanted, f"read {value}, wanted {wanted}")
+
+    # read-only registers keep their values
+    band_before = level(dut.band)
+    for address in (ID, BAND, COUNT_ERR):
+        before = await bench.read(address)
+        await bench.write(address, (before or 0) ^ 0xFF)
+        after = await bench.read(address)
+        checks.check(f"write to read-only {address} ignored", after == before, f"{before} then {after}")
+    checks.check("band output after the write to BAND", level(dut.band) == band_before, level(dut.band))
+    await bench.write(STATUS, 0xFF)
+    status = await bench.status()
+    checks.check("status after a write of ones", not status["lock"] and not status["cal_done"]
+                 and not status["lol"] and status["state"] == SEARCH, status)
+
+    # restart at a 64-cycle window
+    rises = len(bench.lock_rises)
+    await bench.write(CTRL, CTRL_RESTART)
+    restarted = bench.now_s()
+    value = await bench.read(CTRL)
+    checks.check("restart reads back zero", value == 0, value)
+    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, 20e-6)
+    checks.check("lock at a 64-cycle window", locked, "no lock")
+    if locked:
+        lock_time = bench.lock_rises[-1] - restarted
+        checks.check("lock time at a 64-cycle window", lock_time < 12.5e-6, f"{lock_time * 1e6:.2f} us")
+    value = await bench.read(COUNT_ERR)
+    signed = value - 256 if value is not None and value > 127 else value
+    checks.check("count error in lock", signed is not None and abs(signed) <= 1, value)
+    closing_checks(checks, bench)
+    checks.finish()
