@@ -95,9 +95,10 @@ module txpll_ctrl (
     logic [4:0] band_ovr;
     logic [7:0] window_reg;
     logic [3:0] lock_cfg;
-    logic       restart, clear_lol, clear_margin;
+    logic       restart, override_now, clear_lol, clear_margin;
 
     assign restart      = we && addr == CTRL && wdata[3];
+    assign override_now = we && addr == CTRL ? wdata[1] : ctrl_override;
     assign clear_lol    = we && addr == STATUS && wdata[1];
     assign clear_margin = we && addr == STATUS && wdata[4];
 
@@ -281,8 +282,8 @@ module txpll_ctrl (
                 stepped       <= 1'b0;
                 lock_reg      <= 1'b0;
                 good          <= 1'b0;
-                override_mode <= ctrl_override;
-                code          <= ctrl_override ? band_ovr : FIRST_TRIAL;
+                override_mode <= override_now;
+                code          <= override_now ? band_ovr : FIRST_TRIAL;
             end else begin
                 case (state)
                     START:

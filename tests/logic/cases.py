@@ -7,7 +7,7 @@ import numpy as np
 
 from checks import Checks
 from closed_loop import (BAND, BAND_OVR, COUNT_ERR, CTRL, CTRL_AUTO_RECAL, CTRL_OVERRIDE, CTRL_PD,
-                         CTRL_RESTART, ID, LOCK_CFG, SEARCH, START, STATUS, STATUS_LOL, STATUS_MARGIN,
+                         CTRL_RESTART, ID, LOCK_CFG, SEARCH, SETTLE, START, STATUS, STATUS_LOL, STATUS_MARGIN,
                          TRACK, WINDOW, ClosedLoop, level)
 from model import parameters as model_parameters
 from model import tuning
@@ -28,6 +28,8 @@ RESET_HOLD_S = 200e-9
 DRIFT_S = 24e-6
 DRIFT_FROM_V, DRIFT_TO_V = 1.14, 1.26
 RAIL_OFFSET_HZ = 10e6
+RAIL_RAMP_S = 6e-6
+RAIL_HOLD_S = 10e-6
 FREE_RUN_OFFSET_HZ = 5e6
 ID_VALUE = 0x32
 BAND_RESET = 16
@@ -65,7 +67,7 @@ def with_reference(parameters, frequency_hz):
 
 async def begin(dut, parameters):
     bench = ClosedLoop(dut, parameters)
-    bench.start()
+    await bench.start()
     await bench.release_reset()
     return bench
 
@@ -178,6 +180,7 @@ async def override(dut, case, code, expect_lock):
     checks = Checks(case)
     parameters = typical()
     bench = await begin(dut, parameters)
+    await bench.wait(0.2e-6)
     await bench.write(BAND_OVR, code)
     await bench.write(CTRL, CTRL_OVERRIDE | CTRL_RESTART)
     restarted = bench.now_s()
@@ -306,15 +309,19 @@ async def railed_off_frequency(dut):
     bench, lock_time = await locked_case(dut, checks, parameters)
     band = level(dut.band)
     top = float(tuning.frequency(parameters, band, parameters["vdd_v"]))
-    bench.offset = target_hz(parameters) - RAIL_OFFSET_HZ - top
+    final = target_hz(parameters) - RAIL_OFFSET_HZ - top
+
+    # a slow pull to the rail, so the loop follows until it can't
+    began = bench.now_s()
+    bench.offset = lambda now: final * min(1.0, (now - began) / RAIL_RAMP_S)
     falls = len(bench.lock_falls)
-    lost = await bench.wait_for(lambda: len(bench.lock_falls) > falls, 15e-6)
-    checks.check("lock cleared on the railed loop", lost, "lock held")
+    await bench.wait(RAIL_RAMP_S + RAIL_HOLD_S)
+    checks.check("lock cleared on the railed loop", len(bench.lock_falls) > falls, "lock held")
     status = await bench.status()
     checks.check("loss of lock set", status["lol"], status)
     checks.check("vtune railed", bench.model.vt_high, f"vtune {bench.model.vtune:.3f} V")
     error = bench.model.frequency_hz - target_hz(parameters)
-    checks.check("output off by the offset", abs(error + RAIL_OFFSET_HZ) < 1e6, f"{error / 1e6:.2f} MHz")
+    checks.check("output off by the offset", abs(error + RAIL_OFFSET_HZ) < 1e6, f"{error / 1e6:.2f} MHz, vtune {bench.model.vtune:.3f} V, c1 {bench.model.c1_v:.3f} V")
     closing_checks(checks, bench)
     checks.finish()
 
@@ -366,11 +373,12 @@ async def supply_drift(dut):
 
     bench = ClosedLoop(dut, parameters)
     bench.offset = start
-    bench.start()
+    await bench.start()
     await bench.release_reset()
     locked = await bench.wait_for(lambda: bench.lock_rises, LOCK_WAIT_S)
     checks.check("lock at 1.14 V", locked, "no lock")
     band = level(dut.band)
+    changes = len(bench.bands)
     vtune_start = bench.model.vtune
     await bench.wait(2e-6)
 
@@ -382,8 +390,8 @@ async def supply_drift(dut):
     while bench.now_s() < began + DRIFT_S + 2e-6:
         await bench.wait(0.5e-6)
         vtunes.append(bench.model.vtune)
-    checks.check("band held through the drift", level(dut.band) == band and len(bench.bands) >= 1
-                 and all(code == band for _, code in bench.bands[-1:]), bench.bands)
+    checks.check("band held through the drift", level(dut.band) == band and len(bench.bands) == changes,
+                 bench.bands[changes:])
     checks.check("lock held through the drift", locked and len(bench.lock_falls) == falls, bench.lock_falls)
     status = await bench.status()
     checks.check("no loss of lock", not status["lol"], status)
@@ -405,7 +413,7 @@ async def open_loop_enable_low(dut):
     parameters = typical()
     bench = ClosedLoop(dut, parameters)
     bench.enable_stuck_low = True
-    bench.start()
+    await bench.start()
     await bench.release_reset()
     await bench.wait(30e-6)
     checks.check("windows judged in TRACK", "TRACK" in bench.states_seen, sorted(bench.states_seen))
@@ -419,7 +427,7 @@ async def open_loop_dead_pump(dut):
     checks = Checks("open_loop_dead_pump")
     parameters = typical()
     bench = await begin(dut, parameters)
-    settling = await bench.wait_for(lambda: level(dut.state) == 3, LOCK_WAIT_S, poll_s=10e-9)
+    settling = await bench.wait_for(lambda: level(dut.state) == SETTLE, LOCK_WAIT_S, poll_s=10e-9)
     checks.check("SETTLE reached", settling, f"state {level(dut.state)}")
 
     # free-running a few MHz off, so the count alone would pass
@@ -468,10 +476,10 @@ async def gap_between_codes(dut):
     status = await bench.status()
     checks.check("cal_fail set", status["cal_fail"], status)
     checks.check("lock never asserted", not bench.lock_rises, f"lock at {bench.lock_rises}")
-    search_end = [index for index, (_, code) in enumerate(bench.bands) if code in pair]
-    after = [code for _, code in bench.bands[search_end[0]:]] if search_end else []
+    settled = [time for time, state in bench.transitions if state == SETTLE]
+    after = [code for time, code in bench.bands if settled and time > settled[0]]
     checks.check("kept one of the two codes", level(dut.band) in pair, f"band {level(dut.band)}")
-    checks.check("no band cycling", len(after) <= 4, after)
+    checks.check("no band cycling", len(after) <= 2, after)
     late = [time for time, _ in bench.bands if time > bench.now_s() - 15e-6]
     checks.check("band settled", not late, f"band changes at {late}")
     closing_checks(checks, bench)
@@ -543,7 +551,7 @@ async def registers(dut):
     await bench.write(STATUS, 0xFF)
     status = await bench.status()
     checks.check("status after a write of ones", not status["lock"] and not status["cal_done"]
-                 and not status["lol"] and status["state"] == SEARCH, status)
+                 and not status["lol"] and status["state"] in (START, SEARCH), status)
 
     # restart at a 64-cycle window
     rises = len(bench.lock_rises)

@@ -22,6 +22,7 @@ OUTPUTS_BY_STATE = {
 }
 # outputs follow the state one clk_ref2 cycle later, so a state is judged after this many steps
 STATE_SETTLED_STEPS = 3
+RESET_SETTLE_PS = 10000
 
 # register map
 CTRL, BAND_OVR, WINDOW, LOCK_CFG, STATUS, BAND, COUNT_ERR, ID = range(8)
@@ -50,7 +51,7 @@ class ClosedLoop:
         self.model.power_down = True
         self.model.preset = True
         self.model.enable = False
-        self.start_ps = get_sim_time("ps")
+        self.start_ps = None
 
         # conditions a case may set between steps
         self.reference_hz = self.parameters["reference_hz"]
@@ -81,6 +82,7 @@ class ClosedLoop:
         self.unknown_outputs = 0
         self.state_violations = []
         self.states_seen = set()
+        self.transitions = []
         self._lock = 0
         self._en = 0
         self._state = None
@@ -97,7 +99,11 @@ class ClosedLoop:
 
     # running
 
-    def start(self):
+    async def start(self):
+        """Puts the logic in reset with its clocks stopped, then starts the model at time zero."""
+        self.dut.rst_n.value = 0
+        await Timer(RESET_SETTLE_PS, unit="ps")
+        self.start_ps = get_sim_time("ps")
         self.task = cocotb.start_soon(self._run())
 
     def stop(self):
@@ -185,6 +191,7 @@ class ClosedLoop:
             self._state_steps += 1
         else:
             self._state, self._state_steps = state, 0
+            self.transitions.append((now, state))
         if state in OUTPUTS_BY_STATE:
             self.states_seen.add(STATE_NAMES[state])
             if self._state_steps >= STATE_SETTLED_STEPS and not level(dut.ref_lost):
