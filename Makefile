@@ -5,10 +5,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup lock test unit signoff bench clean
+.PHONY: setup icarus lock logic test unit signoff bench clean
 
-# python packages, in a venv of the project's own
-setup: $(VENV)/.installed
+# python packages, in a venv of the project's own, and Icarus Verilog for the logic
+setup: $(VENV)/.installed icarus
+
+icarus:
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -18,6 +21,10 @@ $(VENV)/.installed: requirements.txt
 # the main job: the whole loop on transistors, locking at typical
 lock: setup
 	signoff sim signoff/txpll.toml lock_tt --corner typ
+
+# the control logic's bench around the loop model, and its reset test
+logic: setup
+	signoff sim signoff/txpll.toml logic --corner typ
 
 # one bench at one corner, while designing
 bench: setup
