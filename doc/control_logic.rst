@@ -1,58 +1,299 @@
 Control logic
 =============
 
-The control logic (txpll_ctrl) is not built yet. It is listed in the open items
-(signoff/pending), with its bench, its reset test and its flow. This page holds
-the rules that it must follow, so that they are designed in from the start.
+txpll_ctrl (rtl/txpll_ctrl.sv) sequences the loop from reset or power-down to
+lock, chooses the oscillator's band, judges lock and loss of lock, and holds a
+small register block. It is synthesisable SystemVerilog with one clock edge per
+flip-flop, no initial blocks and no delays, and it is meant for the kit's
+sg13g2_stdcell flow.
 
-Clocks and counting
--------------------
+Most of the logic runs on clk_ref2, the reference halved by a tspc_div2 stage
+(78.125 MHz, 12.8 ns). Two Gray counters run on clk_fb2, the feedback halved,
+one on its rising and one on its falling edge, so together they count every
+feedback edge. Each counter is read in the clk_ref2 domain through a two-stage
+synchroniser, converted to binary and summed. Over a window of W clk_ref2
+cycles the target count is 2W, so one count is 5 GHz / 2W (19.5 MHz at
+W = 128). The count error of a window is its count less 2W.
 
-txpll_ctrl runs on clk_ref2, the reference halved by a tspc_div2 stage
-(78.125 MHz). A Gray counter pair runs on both edges of clk_fb2, the feedback
-halved, and is read in the clk_ref2 domain through two-stage synchronisers.
-Over a window of W clk_ref2 cycles the target count is 2W, so one count is
-5 GHz / 2W (19.5 MHz at W = 128). vt_low and vt_high from vtune_monitor are
-synchronised in the same domain.
+vt_low, vt_high (from vtune_monitor) and phase_ok (from pfd) are sampled once
+per clk_ref2 cycle through two-stage synchronisers. The detector holds a
+failing cycle's low phase_ok until the next-but-one reference edge, so every
+failing cycle is seen by at least one sample.
+
+A reference watchdog (rtl/txpll_fb_clock.sv) runs on clk_fb2, because every
+other part of the logic stops with the reference. The clk_ref2 domain drives a
+two-bit Gray count that advances every cycle. The watchdog samples it through a
+synchroniser and raises ref_lost when it has not moved for 16 clk_fb2 cycles
+while the sequencer is in SETTLE or TRACK. ref_lost clears lock and pfd_en at
+the outputs directly. It is held until the clk_ref2 domain has acknowledged it
+(a four-phase handshake), so the returning reference always sees it, sets lol
+and restarts SETTLE.
+
+rst_n is asserted asynchronously and released through a two-flip-flop reset
+synchroniser in each clock domain (rtl/txpll_sync.sv). The clk_fb2 domain leaves
+reset only once the oscillator runs. Every output is a flip-flop, or the AND of
+two flip-flops for lock and pfd_en, and each has a defined level in reset.
+
+Ports
+-----
+
+==========  =========  =====  ==========================================================
+Port        Direction  Width  Function
+==========  =========  =====  ==========================================================
+clk_ref2    in         1      reference halved, clock of the sequencer and register bus
+clk_fb2     in         1      feedback halved, clock of the counters and the watchdog
+rst_n       in         1      reset, asserted low asynchronously
+vt_low      in         1      vtune below the window (vtune_monitor, asynchronous)
+vt_high     in         1      vtune above the window (vtune_monitor, asynchronous)
+phase_ok    in         1      detector phase test, high while in phase (pfd, asynchronous)
+addr        in         3      register address
+wdata       in         8      write data
+we          in         1      write enable, sampled on the rising clk_ref2 edge
+rdata       out        8      read data of the address presented one cycle earlier
+band        out        5      band code to tank_banks, code 0 the highest band
+preset      out        1      holds both filter nodes at vref_mid
+pfd_en      out        1      detector enable, low holds pfd in reset
+pd          out        1      power-down of bias, oscillator and dividers
+lock        out        1      lock flag, cleared directly by the watchdog
+==========  =========  =====  ==========================================================
+
+Registers
+---------
+
+The bus is synchronous to clk_ref2. A write takes effect on the rising edge with
+we high. rdata is registered, so it shows the register at addr one cycle later.
+Writes to read-only registers and bits are ignored. Reset values hold from
+rst_n low.
+
+=======  =========  ======  =====  ======  ===========================================================
+Address  Register   Bits    Reset  Access  Function
+=======  =========  ======  =====  ======  ===========================================================
+0        CTRL       0       0      rw      pd: power-down, the sequencer goes to OFF
+0        CTRL       1       0      rw      override: the next calibration applies BAND_OVR
+0        CTRL       2       0      rw      auto_recal: loss of lock starts a new search, band steps after lock
+0        CTRL       3       0      w       restart: writing 1 starts a new calibration, reads 0
+1        BAND_OVR   4:0     16     rw      band code for override and for OFF
+2        WINDOW     7:0     128    rw      window W in clk_ref2 cycles, values below 16 act as 16
+3        LOCK_CFG   3:0     4      rw      phase_ok low samples in a row that set lol, 0 acts as 1
+4        STATUS     0       0      r       lock
+4        STATUS     1       0      r/w1c   lol: loss of lock, sticky, cleared by writing 1
+4        STATUS     2       0      r       cal_done: the band is chosen or applied
+4        STATUS     3       0      r       cal_fail: calibration can't reach 5.000 GHz
+4        STATUS     4       0      r/w1c   tune margin: vtune outside the window for a whole window, sticky
+4        STATUS     7:5     0      r       state (0 OFF, 1 START, 2 SEARCH, 3 SETTLE, 4 TRACK)
+5        BAND       4:0     16     r       band code in use
+5        BAND       5       0      r       vt_low, synchronised
+5        BAND       6       0      r       vt_high, synchronised
+6        COUNT_ERR  7:0     0      r       count error of the last window, two's complement, saturated
+7        ID         7:0     0x32   r       block identifier
+=======  =========  ======  =====  ======  ===========================================================
+
+Changes of override, BAND_OVR and WINDOW are applied by the next calibration
+(restart, wake-up from pd, or a new search after loss of lock). WINDOW should
+only be changed with a restart, because a window in progress is judged against
+the new length.
 
 Sequence
 --------
 
-==========  =====================================================  ======================
-State       Action                                                 Length (clk_ref2)
-==========  =====================================================  ======================
-OFF         pd high, detector en low, band from the register       while pd
-START       bias and oscillator start, filter preset to vref_mid   64
-SEARCH      binary search from the MSB, then the nearer of the     6 x (W + 8)
-            found code and its neighbour is kept
-SETTLE      preset released and en raised together                192
-TRACK       each window checks the count, vt_low and vt_high       until pd or restart
-==========  =====================================================  ======================
+After reset release CTRL.pd is low, so the sequencer passes through OFF to
+START and calibrates without any register access.
 
-Lock is asserted after two windows with a count error of at most 1 and vtune
-inside the window. Loss of lock is sticky and is set by a count error of 2 or
-more, or by vtune outside the window, after lock. cal_fail is set when the
-search or a band step would pass code 0 or 31. Band override skips SEARCH and
-applies the register's code.
+======  =========================================================  =====  ======  ======  ======================
+State   Action                                                     pd     preset  pfd_en  Length (clk_ref2)
+======  =========================================================  =====  ======  ======  ======================
+OFF     band from BAND_OVR, lock low                               1      1       0       while CTRL.pd
+START   bias and oscillator start, filter held at vref_mid         0      1       0       64
+SEARCH  binary search, then the nearer of two codes                0      1       0       6 x (W + 8)
+SETTLE  preset released and detector enabled together              0      0       1       192
+TRACK   windows judged for lock, loss of lock and band steps       0      0       1       until pd or restart
+======  =========================================================  =====  ======  ======  ======================
+
+The outputs pd, preset and pfd_en are registered from the state, so they
+follow it by one cycle.
+
+Band search
+-----------
+
+A higher code adds capacitance and lowers the frequency. The search starts at
+code 16 and decides one bit a step from the MSB. Each step waits 8 cycles for
+the band and the synchronisers to settle and then counts one window. A count
+above 2W means the band runs fast, so the bit is kept. After five steps the
+last trial code and its neighbour on the other side of 5.000 GHz straddle the
+target. The sixth step counts that neighbour, and the code whose count error is
+smaller is kept (the trial code on a tie). If the kept code is 31 with a count
+error of +2 or more, or 0 with -2 or less, the target lies beyond the bank and
+cal_fail is set. The band is then held and TRACK only reports.
+
+Lock and loss of lock
+---------------------
+
+Windows in TRACK follow each other without a gap. Lock is asserted at the end
+of the second of two windows in a row that each have:
+
+- a count error of -1, 0 or +1,
+- vt_low and vt_high low in every sample,
+- phase_ok high in every sample.
+
+The phase test is what tells a locked loop from an open or slipping one. A
+loop left open after SETTLE (pfd_en stuck low, or a dead pump) free-runs within
+a count of 2W with vtune held inside the window, and only phase_ok shows it.
+
+Once lock is asserted, any of these clears it and sets the sticky lol flag:
+
+- phase_ok low in LOCK_CFG samples in a row (4 by default),
+- a count error of 2 or more in one window,
+- a running count difference of 2 or more, summed over the windows since lock,
+- the reference watchdog.
+
+With auto_recal set, loss of lock starts a new calibration from START. Without
+it the sequencer stays in TRACK, keeps the band, and asserts lock again after
+two good windows. lol stays set until it is written with 1.
+
+vtune outside the window after lock is not a loss of lock, since the loop
+still holds the frequency there (a supply rising from 1.14 to 1.26 V moves
+vtune by about 0.1 V). A window with vt_low or vt_high in every sample sets
+the sticky tune-margin flag once lock has been asserted, in override, or after
+cal_fail.
 
 Band steps in TRACK
 -------------------
 
-The band is stepped automatically only before lock is first asserted. Two
-windows with vtune outside the tune window then step the band one code toward
-it and return to SETTLE.
+Two windows in a row with vt_low in every sample step the band one code up
+(more capacitance), and two with vt_high step it one code down. The
+sequencer then returns to SETTLE with pfd_en high. Steps are automatic until
+lock is first asserted. After that they need auto_recal, because a step moves
+the 5 GHz output by about 29.5 MHz (5900 ppm) and breaks the serial link. In
+override and after cal_fail the band never steps.
 
-After lock has been asserted, TRACK only reports vt_low and vt_high in STATUS
-and never steps the band by itself, unless auto_recal is set. A band step moves
-the 5 GHz output by about 29.5 MHz (5900 ppm) with a phase excursion of about
-350 ps, which breaks the serial link. vtune follows the supply because the
-varactor's tuning node is referred to vdd through the tank, so a slow supply
-rise from 1.14 V to 1.26 V on a healthy, locked loop can carry vtune above
-0.85 V without any fault. A step in that case would break a working link.
+cal_fail is set, and the step not taken, when a step would pass code 0 or 31,
+or when it would return to the code just left before lock has been asserted on
+it. The second case is 5.000 GHz in a gap between two codes. The logic keeps
+the code whose last window had the smaller count error, because with vtune
+railed that code's frequency, and so its tune voltage, ended nearer the
+window. The vtune monitor gives only the side, so the count error is the
+logic's measure of the distance. It then reports from TRACK.
 
-With auto_recal set, a loss of lock starts a new search. In band override TRACK
-reports and never steps.
+Override and power-down
+-----------------------
 
-The logic bench must include a supply-drift case: lock at 1.14 V on a band half
-a step low, then a slow supply rise to 1.26 V, with the expectation that the
-band code does not change and lock stays asserted.
+With CTRL.override set, a calibration skips SEARCH. START applies BAND_OVR,
+sets cal_done and goes to SETTLE, and TRACK then judges lock and reports
+vt_low, vt_high (BAND register) and the tune margin without stepping.
+
+CTRL.pd moves every state to OFF at once. The band returns to BAND_OVR, lock
+is cleared and lol is left as it was, since power-down is not a loss of lock.
+Clearing pd starts a new calibration.
+
+Timing from reset
+-----------------
+
+At W = 128 the lock flag rises 2 cycles of reset synchroniser, 1 cycle in OFF,
+64 in START, 816 in SEARCH, 192 in SETTLE and two windows of 128 after the
+release, 1331 cycles or 17.04 us, when the loop has settled within SETTLE. Each
+further window adds 1.64 us. A band step before lock adds SETTLE and two
+windows (5.75 us).
+
+Testbench
+---------
+
+The bench (tests/logic/) runs the RTL in Icarus Verilog through cocotb's runner
+and closes the loop around the edge-by-edge loop model (model.loop.Loop). The
+model is advanced one reference period (6.4 ns) at a time. Before each step its
+band, preset, enable and power_down inputs are taken from the RTL's outputs.
+Its ref and fb edges toggle clk_ref2 and clk_fb2, the two halved clocks, at
+their own times. After each step vt_low, vt_high and phase_ok are driven from
+the model, with a failing phase_ok held low for the next two reference edges as
+the detector holds it. Every case also checks pd, preset and pfd_en against the
+sequencer state throughout, and that no output is unknown after reset.
+
+Each case is a separate cocotb test and the checks in it are soft, so a case
+runs to its end and every failed check is counted. A case that stops without a
+verdict (an exception or a time-out) counts as one failed check.
+``python3 tests/logic/run.py`` runs every case and prints failed_checks and
+cases_run. ``python3 tests/logic/run.py --case lock_from_reset --parameters
+FILE`` runs one lock from reset and prints lock_time_us and band. Unless noted,
+a case uses the typical corner's parameters (model/corners/typ.json).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Condition
+     - Checks
+   * - lock_from_reset_typ, _slow, _fast
+     - each corner's parameter file
+     - lock within 20 us, band equal to model.tuning.best_band, lock held
+       4 us, STATUS, frequency within 100 ppm, every state visited
+   * - cal_fail_above_code_0, cal_fail_below_code_31
+     - reference 3% above code 0 at vtune 1.2 V, or 3% below code 31 at 0 V
+     - cal_fail set, lock never asserted, band held at 0 or 31, no wrap
+   * - override_lock
+     - BAND_OVR set to the best band, override and restart
+     - band applied, SEARCH skipped, no step, lock within 10 us
+   * - override_unreachable
+     - BAND_OVR set 5 codes from the best band, which can't reach 5.000 GHz
+     - band applied, SEARCH skipped, no step, lock never asserted, vt_low or
+       vt_high in BAND, tune margin set
+   * - power_down_wake
+     - CTRL.pd in lock, then cleared
+     - OFF levels and band 16, no lol, new lock within 20 us on the best band
+   * - loss_of_lock_reference_step
+     - reference stepped half a band step beyond the band's reach, then a
+       restart, then a second step with auto_recal
+     - lock cleared and lol set, no new search without auto_recal, lol
+       cleared by writing 1, then a new search and lock on the best band
+   * - railed_off_frequency
+     - after lock, an offset pulls the loop over 6 us to vtune at the rail
+       10 MHz below 5.000 GHz
+     - lock cleared, lol set, vtune railed, output 10 MHz low
+   * - reset_in_search
+     - rst_n asserted 3 us into SEARCH for 200 ns
+     - reset levels at once, then lock within 20 us on the best band
+   * - supply_drift
+     - lock at 1.14 V with the best band 0.45 of a step from 5.000 GHz, on
+       the side away from the drift, then 1.14 to 1.26 V over 24 us through
+       frequency_offset_hz and the corner's pushing
+     - band unchanged, lock held, no lol, tune margin set exactly when vtune
+       left the window
+   * - open_loop_enable_low
+     - the model's detector enable held low throughout
+     - TRACK reached, lock never asserted
+   * - open_loop_dead_pump
+     - pump current zero from SETTLE, oscillator 5 MHz from 5.000 GHz
+     - TRACK reached, lock never asserted
+   * - gap_between_codes
+     - every band squeezed to half the smallest step over the whole tune
+       range, 5.000 GHz midway between codes 15 and 16
+     - cal_fail set, lock never asserted, one of the two codes kept, at most
+       two band changes after SEARCH, none in the last 15 us
+   * - reference_stopped
+     - reference stopped for 3 us in lock
+     - lock and pfd_en dropped within 0.5 us, lol set when the reference
+       returns, lock again within 12 us on the same band
+   * - registers
+     - bus accesses from reset
+     - reset values and ID, written values and their widths, writes to ID,
+       BAND and COUNT_ERR ignored, STATUS unchanged by a write of ones, restart
+       self-clearing, lock within 12.5 us at W = 64
+
+The supply_drift case places the band on the side that makes the rise carry
+vtune toward the window's edge. With the negative pushing of the tuning bench
+that is half a step low, as the case was planned.
+
+The reset test (``python3 tests/logic/reset.py``, tests/logic/reset_tb.sv) is a
+plain Icarus testbench. It asserts rst_n, releases it at a time unrelated to
+either clock, runs clk_fb2 only while pd is low as the oscillator would, and
+samples every output at each rising edge of both clocks from two clk_ref2
+cycles after the release for 2000 cycles. It prints unknown_outputs, the number
+of output ports that were x or z at any sample.
+
+Both scripts run as the command bench logic in signoff/txpll.toml, which gives
+the figures logic.failed_checks, logic.cases_run and logic.unknown_outputs.
+The planted fault lock_without_phase_test (tests/faults/) drops the phase_ok
+term from the lock test, and the open-loop cases catch it.
+
+Results
+-------
+
+RESULTS
