@@ -14,7 +14,7 @@ RECORD = CASES / "logic_checks.jsonl"
 
 
 def test_counts_failed_checks_and_crashes():
-    count, failures, figures = run.read_results(RESULTS, RECORD, ["first", "second", "third"])
+    count, failures, figures, notes = run.read_results(RESULTS, RECORD, ["first", "second", "third"])
     assert count == 3
     assert len(failures) == 3
     assert failures[0].startswith("second: lock never asserted")

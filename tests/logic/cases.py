@@ -8,7 +8,7 @@ import numpy as np
 from checks import Checks
 from closed_loop import (BAND, BAND_OVR, COUNT_ERR, CTRL, CTRL_AUTO_RECAL, CTRL_OVERRIDE, CTRL_PD,
                          CTRL_RESTART, ID, LOCK_CFG, SEARCH, SETTLE, START, STATUS, STATUS_LOL, STATUS_MARGIN,
-                         TRACK, WINDOW, ClosedLoop, level)
+                         TRACK, WINDOW, PLANNED_PHASE_THRESHOLD_S, ClosedLoop, level)
 from model import parameters as model_parameters
 from model import tuning
 
@@ -82,6 +82,9 @@ async def reset_and_lock(dut, checks, parameters):
 
 
 def closing_checks(checks, bench):
+    if bench.planned_threshold:
+        checks.note(f"{bench.parameters['corner']} parameters carry no phase_ok threshold, "
+                    f"the planned {PLANNED_PHASE_THRESHOLD_S * 1e12:.0f} ps was used")
     checks.check("outputs by state", not bench.state_violations, "; ".join(bench.state_violations))
     checks.check("outputs known after reset", bench.unknown_outputs == 0,
                  f"{bench.unknown_outputs} unknown output samples")
@@ -364,12 +367,10 @@ async def supply_drift(dut):
     target = target_hz(parameters)
     best = tuning.best_band(parameters, target)
 
-    # The band is placed half a step from 5.000 GHz on the side the drift moves away from,
-    # so the rise carries vtune toward the window's edge.
-    side = -1 if pushing <= 0 else 1
+    # at 1.14 V the best band's window centre sits half a step below 5.000 GHz
     centre = float(tuning.frequency(parameters, best, centre_v(parameters)))
-    shift = target + side * 0.45 * band_step_hz(parameters, best) - centre
-    start = shift + pushing * (DRIFT_FROM_V - vdd)
+    start = target - band_step_hz(parameters, best) / 2 - centre
+    shift = start - pushing * (DRIFT_FROM_V - vdd)
 
     bench = ClosedLoop(dut, parameters)
     bench.offset = start
@@ -399,6 +400,7 @@ async def supply_drift(dut):
     outside = any(v < low or v > high for v in vtunes)
     checks.check("tune margin flag as the monitor saw it", status["margin"] == outside,
                  f"vtune {vtune_start:.3f} to {min(vtunes):.3f}..{max(vtunes):.3f} V, {status}")
+    checks.figure("drift_band", band)
     checks.figure("drift_vtune_from_v", vtune_start)
     checks.figure("drift_vtune_to_v", vtunes[-1])
     closing_checks(checks, bench)

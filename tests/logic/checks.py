@@ -22,6 +22,9 @@ class Checks:
             self.failed.append(f"{name} ({detail})" if detail else name)
         return passed
 
+    def note(self, text):
+        self._record({"case": self.case, "note": text})
+
     def figure(self, name, value):
         self._record({"case": self.case, "figure": name, "value": value})
 

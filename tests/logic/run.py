@@ -77,6 +77,7 @@ def read_results(results, record, cases):
 
     failures = []
     figures = {}
+    notes = sorted({entry["note"] for entry in entries if "note" in entry})
     for case in cases:
         own = [entry for entry in entries if entry["case"] == case]
         failed = [entry for entry in own if "check" in entry and not entry["passed"]]
@@ -89,7 +90,7 @@ def read_results(results, record, cases):
         for entry in own:
             if "figure" in entry:
                 figures[entry["figure"]] = entry["value"]
-    return len(cases), failures, figures
+    return len(cases), failures, figures, notes
 
 
 def run(cases, folder, environment):
@@ -149,11 +150,13 @@ def main():
         cases = CASES
 
     try:
-        count, failures, figures = run(cases, work_folder(), environment)
+        count, failures, figures, notes = run(cases, work_folder(), environment)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
+    for note in notes:
+        print(f"note: {note}")
     for failure in failures:
         print(f"failed check: {failure}".replace("=", ":"))
     if options.case == "lock_from_reset":
