@@ -128,7 +128,9 @@ def main():
     try:
         import cocotb_tools  # noqa: F401
     except ImportError:
-        if VENV_PYTHON.is_file() and Path(sys.executable).resolve() != VENV_PYTHON.resolve():
+        # the project's venv, when this interpreter is another one
+        if VENV_PYTHON.is_file() and not os.environ.get("LOGIC_VENV"):
+            os.environ["LOGIC_VENV"] = "1"
             os.execv(str(VENV_PYTHON), [str(VENV_PYTHON), *sys.argv])
         print("cocotb is not installed (make setup)", file=sys.stderr)
         return 2
