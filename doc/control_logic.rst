@@ -34,6 +34,22 @@ synchroniser in each clock domain (rtl/txpll_sync.sv). The clk_fb2 domain leaves
 reset only once the oscillator runs. Every output is a flip-flop, or the AND of
 two flip-flops for lock and pfd_en, and each has a defined level in reset.
 
+clk_ref2 and clk_fb2 are unrelated clocks, and every signal that crosses
+between them passes a two-flip-flop synchroniser:
+
+==========================  ==============  ==============  ========================================
+Signal                      From            To              Form
+==========================  ==============  ==============  ========================================
+rising and falling counts   clk_fb2         clk_ref2        10-bit Gray counts, one bit moves at a time
+ref_lost                    clk_fb2         clk_ref2        level, held until acknowledged
+ref_alive                   clk_ref2        clk_fb2         2-bit Gray count
+arm, ack                    clk_ref2        clk_fb2         levels
+vt_low, vt_high, phase_ok   analog          clk_ref2        levels
+==========================  ==============  ==============  ========================================
+
+lock and pfd_en are each the AND of a clk_ref2 flip-flop and ref_lost, so they
+carry both clocks to the outputs.
+
 Ports
 -----
 
@@ -251,8 +267,8 @@ a case uses the typical corner's parameters (model/corners/typ.json).
      - rst_n asserted 3 us into SEARCH for 200 ns
      - reset levels at once, then lock within 20 us on the best band
    * - supply_drift
-     - lock at 1.14 V with the best band 0.45 of a step from 5.000 GHz, on
-       the side away from the drift, then 1.14 to 1.26 V over 24 us through
+     - at 1.14 V the best band's window centre half a step below
+       5.000 GHz, lock, then 1.14 to 1.26 V over 24 us, both through
        frequency_offset_hz and the corner's pushing
      - band unchanged, lock held, no lol, tune margin set exactly when vtune
        left the window
@@ -276,10 +292,6 @@ a case uses the typical corner's parameters (model/corners/typ.json).
      - reset values and ID, written values and their widths, writes to ID,
        BAND and COUNT_ERR ignored, STATUS unchanged by a write of ones, restart
        self-clearing, lock within 12.5 us at W = 64
-
-The supply_drift case places the band on the side that makes the rise carry
-vtune toward the window's edge. With the negative pushing of the tuning bench
-that is half a step low, as the case was planned.
 
 The reset test (``python3 tests/logic/reset.py``, tests/logic/reset_tb.sv) is a
 plain Icarus testbench. It asserts rst_n, releases it at a time unrelated to
