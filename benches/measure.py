@@ -35,8 +35,7 @@ DIVIDER_STOP = 11e-9
 
 # pump currents against vtune, up alone and then down alone
 PUMP_VTUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
-PUMP_FIRST = 80e-9
-PUMP_STEP = 45e-9
+PUMP_PHASE = 90e-9
 PUMP_AVERAGE = 10e-9
 PUMP_SETTLED = 0.005
 PUMP_TMAX = 0.1e-9
@@ -53,8 +52,9 @@ SWEEP_SETTLE = 4
 SWEEP_TMAX = 20e-12
 SOURCE_EDGE = 40e-12
 
-# phase_ok threshold: a sweep over a wide skew, both signs
-LOCK_TEST_SKEWS = (100e-12, 200e-12, 260e-12, 300e-12, 340e-12, 400e-12, 500e-12)
+# phase_ok threshold: fb lagging by a growing skew, a few cycles in step, then fb leading
+LOCK_TEST_SKEWS = tuple(200e-12 + 20e-12 * index for index in range(13))
+LOCK_TEST_RECOVERY = 6
 
 TANKP, TANKN = "v(outp)", "v(outn)"
 CHAIN = ["v(xdiv.d2p)", "v(xdiv.d2n)", "v(xdiv.c1)", "v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(fb)"]
@@ -65,9 +65,9 @@ def ensure(condition, message):
         raise MeasurementError(message)
 
 
-def detector_has_lock_test(root=Path.cwd()):
+def detector_has_lock_test(root=None):
     """True once the detector carries its phase_ok output."""
-    path = root / "circuits" / "pfd.spice"
+    path = (root or Path.cwd()) / "circuits" / "pfd.spice"
     ensure(path.is_file(), f"{path}: no such file")
     for line in path.read_text().splitlines():
         if line.lower().startswith(".subckt pfd "):
@@ -260,19 +260,6 @@ def lock_point_runs(folder, includes, vdd, parameters):
 
 # pump, filter and monitor
 
-def steps(levels, first, step):
-    """(start, stop) of each level of a staircase that begins at time 0."""
-    bounds = [0.0, first] + [first + step * (index + 1) for index in range(len(levels) - 1)]
-    return list(zip(bounds[:-1], bounds[1:]))
-
-
-def staircase(levels, start, first, step, ramp=0.5e-9):
-    points = [(0.0, levels[0])]
-    for (begin, end), level in zip(steps(levels, first, step), levels):
-        points += [(start + begin + (ramp if begin > 0 else 0), level), (start + end, level)]
-    return points
-
-
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6f}" for time, value in points) + ")"
 
@@ -288,12 +275,13 @@ def settled_average(time, value, start, stop, tolerance=PUMP_SETTLED):
     return whole
 
 
-def pump_currents(time, current, start_up, start_down):
-    """Up and down currents at each PUMP_VTUNE level, both positive."""
+def pump_currents(data, start_up, start_down):
+    """Up and down currents of each pump copy at the end of its phase, both positive."""
     up, down = [], []
-    for (begin, end) in steps(PUMP_VTUNE, PUMP_FIRST, PUMP_STEP):
-        up.append(settled_average(time, current, start_up + end - PUMP_AVERAGE, start_up + end))
-        down.append(-settled_average(time, current, start_down + end - PUMP_AVERAGE, start_down + end))
+    for index in range(len(PUMP_VTUNE)):
+        time, current = data[f"i(vout{index})"]
+        up.append(settled_average(time, current, start_down - 6e-9 - PUMP_AVERAGE, start_down - 6e-9))
+        down.append(-settled_average(time, current, start_down + PUMP_PHASE - PUMP_AVERAGE, start_down + PUMP_PHASE))
     up, down = np.array(up), np.array(down)
     ensure(np.all(up > 0) and np.all(down > 0), f"pump currents of the wrong sign: up {up}, down {down}")
     return up, down
@@ -349,33 +337,52 @@ def detector_circuit(vdd, ref, fb, enable, vout, lock_test):
 
 
 def pump_deck(title, includes, vdd, lock_test):
-    length = PUMP_FIRST + PUMP_STEP * (len(PUMP_VTUNE) - 1)
-    start_up, start_down = 2e-9, 2e-9 + length + 10e-9
-    # up latched by one ref edge, then reset by en and dn latched by one fb edge
-    ref = pwl([(0, 0), (start_up, 0), (start_up + SOURCE_EDGE, vdd), (start_up + length - 10e-9, vdd),
-               (start_up + length - 10e-9 + SOURCE_EDGE, 0)])
+    """One detector and pump for each tune voltage, sharing ref, fb and en.
+
+    One ref edge latches up, en then resets the detectors and one fb edge latches down.
+    """
+    start_up = 2e-9
+    start_down = start_up + PUMP_PHASE + 10e-9
+    ref = pwl([(0, 0), (start_up, 0), (start_up + SOURCE_EDGE, vdd), (start_up + PUMP_PHASE - 10e-9, vdd),
+               (start_up + PUMP_PHASE - 10e-9 + SOURCE_EDGE, 0)])
     fb = pwl([(0, 0), (start_down, 0), (start_down + SOURCE_EDGE, vdd)])
     enable = pwl([(0, 0), (1e-9, 0), (1e-9 + SOURCE_EDGE, vdd), (start_down - 6e-9, vdd),
                   (start_down - 6e-9 + SOURCE_EDGE, 0), (start_down - 3e-9, 0), (start_down - 3e-9 + SOURCE_EDGE, vdd)])
-    vout = pwl(staircase(PUMP_VTUNE, start_up, PUMP_FIRST, PUMP_STEP)
-               + [(time + start_down - start_up, level)
-                  for time, level in staircase(PUMP_VTUNE, start_up, PUMP_FIRST, PUMP_STEP)])
-    stop = start_down + length
-    lines = header(title, includes) + [""] + detector_circuit(vdd, ref, fb, enable, vout, lock_test) + [
+    extra = " ok{index}" if lock_test else ""
+    vectors = [f"i(vout{index})" for index in range(len(PUMP_VTUNE))]
+    lines = header(title, includes) + [
+        "",
+        "* detectors and pumps fed by the real bias, each pump output held by its ammeter",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
+        f"ven en 0 {enable}",
+        f"vref ref_src 0 {ref}",
+        f"vfb fb_src 0 {fb}",
+        "rref ref_src ref 100",
+        "rfb fb_src fb 100",
+    ]
+    for index, vtune in enumerate(PUMP_VTUNE):
+        lines += [
+            f"xpfd{index} vdd 0 ref fb en up{index} upb{index} dn{index} dnb{index}{extra.format(index=index)} pfd",
+            f"xcp{index} vdd 0 ib_cp up{index} upb{index} dn{index} dnb{index} vout{index} cp",
+            f"vout{index} vout{index} 0 {vtune}",
+        ]
+    stop = start_down + PUMP_PHASE
+    lines += [
         "",
         ".options method=trap",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set numdgt=16",
-        "save i(vout)",
+        "save " + " ".join(vectors),
         f"tran {PUMP_TMAX:g} {stop:.6e} 0 {PUMP_TMAX:g}",
-        "wrdata pump.txt i(vout)",
+        "wrdata pump.txt " + " ".join(vectors),
         "rusage all",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", start_up, start_down
+    return "\n".join(lines) + "\n", start_up, start_down, vectors
 
 
 def filter_deck(title, includes, lock_test):
@@ -391,8 +398,8 @@ def filter_deck(title, includes, lock_test):
         "xmon vdd 0 vtune ib_cp vtl vth vtune_monitor",
         "xvar vdd vdd vtune vdd 0 varactor",
         "xcw vtune 0 cparasitic c=5f  $ 50 um of vtune wire to the oscillator",
-        "* 1 Gohm sets the quiescent vtune against the leakage of the off switches, fitted as a conductance",
-        "rset vtune vset 1e9",
+        "* a huge inductor holds the quiescent vtune against the leakage of the off switches and is open in the sweep",
+        "lset vtune vset 1e6",
         f"vset vset 0 {FILTER_VTUNE}",
         "iac 0 vtune dc 0 ac 1",
         "",
@@ -453,7 +460,7 @@ def measure_filter(folder, includes, vdd, lock_test):
                                                                        lock_test), vectors)
     print(f"filter: {cpu:.1f} s cpu", file=sys.stderr)
     vtune = data["v(vtune)"][1]
-    ensure(np.all(np.abs(vtune - FILTER_VTUNE) < 0.03), f"vtune leaves {FILTER_VTUNE} V in the filter deck")
+    ensure(np.all(np.abs(vtune - FILTER_VTUNE) < 0.01), f"vtune leaves {FILTER_VTUNE} V in the filter deck")
     preset = edges.average(*data["v(vref_mid)"], 0.0, data["v(vref_mid)"][0][-1])
     filter_values = fit_filter(*read_filter(folder / "filter.txt"))
     monitor = monitor_thresholds(folder / "monitor.txt", vdd)
@@ -461,10 +468,10 @@ def measure_filter(folder, includes, vdd, lock_test):
 
 
 def measure_pump(folder, includes, vdd, lock_test):
-    text, start_up, start_down = pump_deck("bench model, pump currents", includes, vdd, lock_test)
-    data, cpu, _ = lock_tt.simulate(folder, "pump", text, ["i(vout)"])
+    text, start_up, start_down, vectors = pump_deck("bench model, pump currents", includes, vdd, lock_test)
+    data, cpu, _ = lock_tt.simulate(folder, "pump", text, vectors)
     print(f"pump: {cpu:.1f} s cpu", file=sys.stderr)
-    up, down = pump_currents(*data["i(vout)"], start_up, start_down)
+    up, down = pump_currents(data, start_up, start_down)
     return {"vtune_v": list(PUMP_VTUNE), "up_a": up.tolist(), "down_a": down.tolist()}
 
 
@@ -560,6 +567,78 @@ def measure_detector(folder, includes, vdd, up_a, lock_test):
     return detector_sweep(data, vdd, PERIOD, up_a)
 
 
+def edge_train(rises, width, vdd):
+    """Square pulses of a given width at the given rising times, as a piecewise-linear source."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + SOURCE_EDGE, vdd), (rise + width, vdd), (rise + width + SOURCE_EDGE, 0.0)]
+    return pwl(points)
+
+
+def lock_test_skews():
+    """fb minus ref of every cycle: lagging and growing, in step, then leading and growing."""
+    lag = list(LOCK_TEST_SKEWS)
+    return lag + [0.0] * LOCK_TEST_RECOVERY + [-skew for skew in lag] + [0.0]
+
+
+def lock_test_deck(title, includes, vdd):
+    skews = lock_test_skews()
+    ref_edges = [2e-9 + index * PERIOD for index in range(len(skews))]
+    fb_edges = [edge + skew for edge, skew in zip(ref_edges, skews)]
+    enable = pwl([(0, 0), (1e-9, 0), (1e-9 + SOURCE_EDGE, vdd)])
+    stop = ref_edges[-1] + PERIOD / 2
+    vectors = ["v(xpfd.refd)", "v(xpfd.fbd)", "v(phase_ok)"]
+    circuit = detector_circuit(vdd, edge_train(ref_edges, PERIOD / 2, vdd), edge_train(fb_edges, PERIOD / 2, vdd),
+                               enable, f"{OFFSET_VTUNE_V}", True)
+    lines = header(title, includes) + [""] + circuit + [
+        "",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set numdgt=16",
+        "save " + " ".join(vectors),
+        f"tran {SWEEP_TMAX:g} {stop:.6e} 0 {SWEEP_TMAX:g}",
+        "wrdata locktest.txt " + " ".join(vectors),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", vectors
+
+
+def lock_test_threshold(data, vdd, skews, period):
+    """Skew at which phase_ok first falls, for fb lagging and for fb leading.
+
+    Each fall belongs to the cycle whose reference edge lies nearest to it. The
+    threshold of each sign lies halfway between the last passing skew and the
+    first failing one.
+    """
+    ref = edges.crossings(*data["v(xpfd.refd)"], vdd / 2, "rise")
+    ensure(len(ref) == len(skews), f"{len(ref)} reference edges at the detector, {len(skews)} driven")
+    time, flag = data["v(phase_ok)"]
+    falls = edges.crossings(time, flag, vdd / 2, "fall")
+    lag_count = len(LOCK_TEST_SKEWS)
+    lead_start = lag_count + LOCK_TEST_RECOVERY
+    found = {}
+    for name, first, last in (("lag", 0, lag_count), ("lead", lead_start, lead_start + lag_count)):
+        window = falls[(falls > ref[first] - period / 2) & (falls < ref[last - 1] + period / 2)]
+        ensure(len(window) > 0, f"phase_ok never falls with fb {name}ging up to {abs(skews[last - 1]) * 1e12:.0f} ps")
+        index = int(np.argmin(np.abs(ref - window[0])))
+        ensure(first < index < last, f"phase_ok is low from the first {name}ging cycle on")
+        level = np.interp(ref[first] - period / 4, time, flag)
+        ensure(level > vdd / 2, f"phase_ok is low before the {name}ging cycles")
+        found[name] = (abs(skews[index - 1]) + abs(skews[index])) / 2
+    return found["lag"], found["lead"]
+
+
+def measure_lock_test(folder, includes, vdd):
+    text, vectors = lock_test_deck("bench model, detector lock test", includes, vdd)
+    data, cpu, _ = lock_tt.simulate(folder, "locktest", text, vectors)
+    print(f"locktest: {cpu:.1f} s cpu", file=sys.stderr)
+    return lock_test_threshold(data, vdd, lock_test_skews(), PERIOD)
+
+
 # all blocks
 
 def measure(folder, includes, corner):
@@ -569,11 +648,17 @@ def measure(folder, includes, corner):
     pump = measure_pump(folder, includes, vdd, lock_test)
     up_at_offset = float(np.interp(OFFSET_VTUNE_V, pump["vtune_v"], pump["up_a"]))
     offset, overlap = measure_detector(folder, includes, vdd, up_at_offset, lock_test)
+    detector = {"reset_delay_s": overlap, "offset_s": offset}
+    notes = {}
+    if lock_test:
+        lag, lead = measure_lock_test(folder, includes, vdd)
+        detector["phase_ok_threshold_s"] = (lag + lead) / 2
+        notes["lock_test"] = (lag, lead)
 
     rows, fine = tuning_table(folder, includes, vdd, monitor)
     grid = BAND_VTUNE
     parameters = {
-        "generated_by": "",
+        "generated_by": f"bench model at the {corner} corner on the schematic",
         "corner": corner,
         "source": "schematic",
         "vdd_v": vdd,
@@ -583,7 +668,7 @@ def measure(folder, includes, corner):
         "pushing_hz_per_v": 0.0,
         "pump": pump,
         "filter": filter_values,
-        "detector": {"reset_delay_s": overlap, "offset_s": offset},
+        "detector": detector,
         "divider": {"delay_s": 0.0},
         "monitor": monitor,
         "preset_v": preset,
@@ -591,5 +676,5 @@ def measure(folder, includes, corner):
     band, vtune, delay, pushing, frequency = lock_point_runs(folder, includes, vdd, model_parameters.check(parameters))
     parameters["divider"]["delay_s"] = delay
     parameters["pushing_hz_per_v"] = pushing
-    notes = {"fine_codes": fine, "map_codes": list(MAP_CODES), "lock_point": (band, vtune, frequency)}
+    notes |= {"fine_codes": fine, "map_codes": list(MAP_CODES), "lock_point": (band, vtune, frequency)}
     return parameters, notes

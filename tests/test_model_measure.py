@@ -77,42 +77,39 @@ def test_table_fills_coarse_rows_linearly():
 
 # pump
 
-def staircase_current(up, down, settle=20e-9):
+def pump_case(up, down, settle=20e-9):
+    """Each copy's current: up after a kick that decays, then down likewise."""
     start_up = 2e-9
-    length = measure.PUMP_FIRST + measure.PUMP_STEP * (len(measure.PUMP_VTUNE) - 1)
-    start_down = start_up + length + 10e-9
-    time = np.arange(0, start_down + length + 2e-9, 0.1e-9)
-    current = np.zeros_like(time)
-    for start, values, sign in ((start_up, up, 1), (start_down, down, -1)):
-        for (begin, end), value in zip(measure.steps(measure.PUMP_VTUNE, measure.PUMP_FIRST, measure.PUMP_STEP),
-                                       values):
-            inside = (time > start + begin + (0.5e-9 if begin > 0 else 0)) & (time < start + end + 1e-9)
-            kick = np.exp(-(time - start - begin) / (settle / 5))
-            current[inside] = sign * value * (1 - 0.3 * kick[inside])
-    return time, current, start_up, start_down
+    start_down = start_up + measure.PUMP_PHASE + 10e-9
+    time = np.arange(0, start_down + measure.PUMP_PHASE + 1e-9, 0.1e-9)
+    data = {}
+    for index, (up_value, down_value) in enumerate(zip(up, down)):
+        current = np.zeros_like(time)
+        for start, stop, value in ((start_up, start_down - 6e-9, up_value), (start_down, time[-1] + 1, -down_value)):
+            inside = (time >= start) & (time <= stop)
+            current[inside] = value * (1 - 0.3 * np.exp(-(time[inside] - start) / (settle / 5)))
+        data[f"i(vout{index})"] = (time, current)
+    return data, start_up, start_down
 
 
-def test_pump_currents_of_a_known_staircase():
+def test_pump_currents_of_known_copies():
     up = np.array([251, 250, 248, 244, 236]) * 1e-6
     down = np.array([252, 249, 247, 245, 238]) * 1e-6
-    time, current, start_up, start_down = staircase_current(up, down)
-    found_up, found_down = measure.pump_currents(time, current, start_up, start_down)
-    assert found_up == pytest.approx(up, rel=1e-3)
-    assert found_down == pytest.approx(down, rel=1e-3)
+    found_up, found_down = measure.pump_currents(*pump_case(up, down))
+    assert found_up == pytest.approx(up, rel=1e-4)
+    assert found_down == pytest.approx(down, rel=1e-4)
 
 
 def test_unsettled_pump_fails():
     up = np.full(5, 250e-6)
-    time, current, start_up, start_down = staircase_current(up, up, settle=200e-9)
     with pytest.raises(edges.MeasurementError, match="not settled"):
-        measure.pump_currents(time, current, start_up, start_down)
+        measure.pump_currents(*pump_case(up, up, settle=300e-9))
 
 
 def test_reversed_pump_fails():
     up = np.full(5, 250e-6)
-    time, current, start_up, start_down = staircase_current(up, up)
     with pytest.raises(edges.MeasurementError):
-        measure.pump_currents(time, -current, start_up, start_down)
+        measure.pump_currents(*pump_case(up, -up))
 
 
 # filter and monitor
@@ -249,3 +246,39 @@ def test_lock_test_port_is_read_from_the_detector(tmp_path):
     path.write_text("* nothing\n")
     with pytest.raises(edges.MeasurementError):
         measure.detector_has_lock_test(tmp_path)
+
+
+# lock test
+
+def lock_test_case(lag_limit, lead_limit, hold=2):
+    """refd at every cycle and a phase_ok that falls after the first cycle beyond either limit
+    and stays low for hold cycles."""
+    period = measure.PERIOD
+    skews = measure.lock_test_skews()
+    ref_edges = 2e-9 + np.arange(len(skews)) * period
+    time = np.arange(0, ref_edges[-1] + period / 2, 2e-12)
+    flag = np.full_like(time, VDD)
+    for edge, skew in zip(ref_edges, skews):
+        if (skew > 0 and skew > lag_limit) or (skew < 0 and -skew > lead_limit):
+            start = max(edge, edge + skew) + 150e-12
+            flag[(time >= start) & (time < start + hold * period)] = 0.0
+    return {"v(xpfd.refd)": (time, square(time, ref_edges, period / 2)), "v(phase_ok)": (time, flag)}, skews
+
+
+@pytest.mark.parametrize("lag, lead", [(290e-12, 330e-12), (330e-12, 290e-12)])
+def test_lock_test_threshold_of_each_sign(lag, lead):
+    data, skews = lock_test_case(lag, lead)
+    found = measure.lock_test_threshold(data, VDD, skews, measure.PERIOD)
+    assert found == pytest.approx((lag, lead), abs=0.5e-12)
+
+
+def test_lock_test_that_never_flags_fails():
+    data, skews = lock_test_case(1e-9, 1e-9)
+    with pytest.raises(edges.MeasurementError, match="never falls"):
+        measure.lock_test_threshold(data, VDD, skews, measure.PERIOD)
+
+
+def test_lock_test_low_from_the_start_fails():
+    data, skews = lock_test_case(100e-12, 300e-12)
+    with pytest.raises(edges.MeasurementError):
+        measure.lock_test_threshold(data, VDD, skews, measure.PERIOD)
