@@ -320,6 +320,9 @@ async def railed_off_frequency(dut):
     falls = len(bench.lock_falls)
     await bench.wait(RAIL_RAMP_S + RAIL_HOLD_S)
     checks.check("lock cleared on the railed loop", len(bench.lock_falls) > falls, "lock held")
+    if len(bench.lock_falls) > falls:
+        checks.figure("railed_lock_fall_us", (bench.lock_falls[falls] - began) * 1e6)
+        checks.figure("railed_lock_fall_vtune_v", bench.fall_vtunes[falls])
     status = await bench.status()
     checks.check("loss of lock set", status["lol"], status)
     checks.check("vtune railed", bench.model.vt_high, f"vtune {bench.model.vtune:.3f} V")

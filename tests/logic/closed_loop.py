@@ -83,6 +83,7 @@ class ClosedLoop:
         self.release_s = None
         self.lock_rises = []
         self.lock_falls = []
+        self.fall_vtunes = []
         self.bands = []
         self.en_falls = []
         self.unknown_outputs = 0
@@ -185,6 +186,7 @@ class ClosedLoop:
             self.lock_rises.append(now)
         elif self._lock and not lock:
             self.lock_falls.append(now)
+            self.fall_vtunes.append(model.vtune)
         self._lock = lock
         en = values["pfd_en"] or 0
         if self._en and not en:
