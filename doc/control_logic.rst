@@ -308,4 +308,43 @@ term from the lock test, and the open-loop cases catch it.
 Results
 -------
 
-RESULTS
+The figures below come from ``signoff sim signoff/txpll.toml logic --corner
+typ`` (the bench logic, run.py then reset.py) on the RTL and bench at commit
+RUN_COMMIT, with the loop model's corner files from bench model on the
+schematic (model/corners/, each naming its run in generated_by). They are
+figures of the RTL against the model, not of transistors. The corner files do
+not carry the detector's phase_ok threshold yet, because pfd has no phase_ok
+output so far, so the bench uses the planned 300 ps and prints a note saying
+so.
+
+=======================  =====  ===================================
+Figure                   Value  Limit
+=======================  =====  ===================================
+logic.failed_checks      0      at most 0
+logic.cases_run          17     at least 6
+logic.unknown_outputs    0      at most 0
+=======================  =====  ===================================
+
+Lock from reset, W = 128:
+
+======  ===========  ====  ==========================  ===============
+Corner  Lock time    Band  model.tuning.best_band      Lock bands
+======  ===========  ====  ==========================  ===============
+typ     17.03 us     13    13                          12, 13
+slow    17.03 us     7     7                           6, 7
+fast    17.03 us     20    20                          19, 20, 21
+======  ===========  ====  ==========================  ===============
+
+At every corner the loop settles within SETTLE and the first two windows in
+TRACK pass, so the lock time is the fixed sequence. In supply_drift the
+search keeps code 13, which sits half a step low and can't reach 5.000 GHz at
+1.14 V (vtune would need more than the tuning curve gives above 0.7 V). The
+logic steps to code 12 before the first lock, locks there with vtune at
+0.50 V, and the rise to 1.26 V carries vtune to 0.64 V with the band, lock and
+lol unchanged. In railed_off_frequency the lock flag falls 4.7 us into the
+pull, when vtune reaches 1.04 V and the loop starts to slip.
+
+With the planted fault lock_without_phase_test applied to a copy, run.py gives
+failed_checks = 2: open_loop_enable_low and open_loop_dead_pump both assert
+lock. The full bench takes about 4 minutes on one core, nearly all of it in the
+loop model.

@@ -404,6 +404,7 @@ async def supply_drift(dut):
     checks.check("tune margin flag as the monitor saw it", status["margin"] == outside,
                  f"vtune {vtune_start:.3f} to {min(vtunes):.3f}..{max(vtunes):.3f} V, {status}")
     checks.figure("drift_band", band)
+    checks.figure("drift_band_history", [code for _, code in bench.bands])
     checks.figure("drift_vtune_from_v", vtune_start)
     checks.figure("drift_vtune_to_v", vtunes[-1])
     closing_checks(checks, bench)
