@@ -26,8 +26,9 @@ two-bit Gray count that advances every cycle. The watchdog samples it through a
 synchroniser and raises ref_lost when it has not moved for 16 clk_fb2 cycles
 while the sequencer is in SETTLE or TRACK. ref_lost clears lock and pfd_en at
 the outputs directly. It is held until the clk_ref2 domain has acknowledged it
-(a four-phase handshake), so the returning reference always sees it, sets lol
-and restarts SETTLE.
+(a four-phase handshake), so the returning reference always sees it and sets
+lol. The sequencer then restarts SETTLE on the same band, or starts a new
+calibration when auto_recal is set.
 
 rst_n is asserted asynchronously and released through a two-flip-flop reset
 synchroniser in each clock domain (rtl/txpll_sync.sv). The clk_fb2 domain leaves
@@ -47,7 +48,7 @@ arm, ack                    clk_ref2        clk_fb2         levels
 vt_low, vt_high, phase_ok   analog          clk_ref2        levels
 ==========================  ==============  ==============  ========================================
 
-lock and pfd_en are each the AND of a clk_ref2 flip-flop and ref_lost, so they
+lock and pfd_en are each a clk_ref2 flip-flop gated by ref_lost, so they
 carry both clocks to the outputs.
 
 Ports
@@ -183,8 +184,8 @@ the 5 GHz output by about 29.5 MHz (5900 ppm) and breaks the serial link. In
 override and after cal_fail the band never steps.
 
 cal_fail is set, and the step not taken, when a step would pass code 0 or 31,
-or when it would return to the code just left before lock has been asserted on
-it. The second case is 5.000 GHz in a gap between two codes. The logic keeps
+or when it would return to the code just left while no lock has been asserted
+since that step. The second case is 5.000 GHz in a gap between two codes. The logic keeps
 the code whose last window had the smaller count error, because with vtune
 railed that code's frequency, and so its tune voltage, ended nearer the
 window. The vtune monitor gives only the side, so the count error is the
@@ -310,7 +311,7 @@ Results
 
 The figures below come from ``signoff sim signoff/txpll.toml logic --corner
 typ`` (the bench logic, run.py then reset.py) on the RTL and bench at commit
-RUN_COMMIT, with the loop model's corner files from bench model on the
+62fd93d, with the loop model's corner files from bench model on the
 schematic (model/corners/, each naming its run in generated_by). They are
 figures of the RTL against the model, not of transistors. The corner files do
 not carry the detector's phase_ok threshold yet, because pfd has no phase_ok
