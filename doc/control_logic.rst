@@ -31,7 +31,7 @@ lol. The sequencer then restarts SETTLE on the same band, or starts a new
 calibration when auto_recal is set.
 
 rst_n is asserted asynchronously and released through a two-flip-flop reset
-synchroniser in each clock domain (rtl/txpll_sync.sv). The clk_fb2 domain leaves
+synchroniser in each clock domain (rtl/txpll_reset_sync.sv). The clk_fb2 domain leaves
 reset only once the oscillator runs. Every output is a flip-flop, or the AND of
 two flip-flops for lock and pfd_en, and each has a defined level in reset.
 

@@ -460,7 +460,7 @@ module txpll_ctrl (
                 STATUS:    rdata <= {state, tune_margin, cal_fail, cal_done, lol, lock_reg};
                 BAND:      rdata <= {1'b0, vt_high_s, vt_low_s, code};
                 COUNT_ERR: rdata <= count_err;
-                default:   rdata <= ID_VALUE;
+                ID:        rdata <= ID_VALUE;
             endcase
 
 endmodule

@@ -19,7 +19,7 @@ CASES = [
     "reset_in_search", "supply_drift", "open_loop_enable_low", "open_loop_dead_pump",
     "gap_between_codes", "reference_stopped", "registers",
 ]
-SOURCES = ["rtl/txpll_sync.sv", "rtl/txpll_fb_clock.sv", "rtl/txpll_ctrl.sv"]
+SOURCES = ["rtl/txpll_sync.sv", "rtl/txpll_reset_sync.sv", "rtl/txpll_fb_clock.sv", "rtl/txpll_ctrl.sv"]
 TOP = "txpll_ctrl"
 
 
