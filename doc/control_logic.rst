@@ -31,9 +31,10 @@ lol. The sequencer then restarts SETTLE on the same band, or starts a new
 calibration when auto_recal is set.
 
 rst_n is asserted asynchronously and released through a two-flip-flop reset
-synchroniser in each clock domain (rtl/txpll_reset_sync.sv). The clk_fb2 domain leaves
-reset only once the oscillator runs. Every output is a flip-flop, or the AND of
-two flip-flops for lock and pfd_en, and each has a defined level in reset.
+synchroniser in each clock domain (rtl/txpll_reset_sync.sv). The clk_fb2
+domain leaves reset only once the oscillator runs. Every output is a
+flip-flop, or the AND of two flip-flops for lock and pfd_en, and each has a
+defined level in reset.
 
 clk_ref2 and clk_fb2 are unrelated clocks, and every signal that crosses
 between them passes a two-flip-flop synchroniser:
@@ -311,7 +312,7 @@ Results
 
 The figures below come from ``signoff sim signoff/txpll.toml logic --corner
 typ`` (the bench logic, run.py then reset.py) on the RTL and bench at commit
-62fd93d, with the loop model's corner files from bench model on the
+3c67991, with the loop model's corner files from bench model on the
 schematic (model/corners/, each naming its run in generated_by). They are
 figures of the RTL against the model, not of transistors. The corner files do
 not carry the detector's phase_ok threshold yet, because pfd has no phase_ok
