@@ -312,7 +312,7 @@ Results
 
 The figures below come from ``signoff sim signoff/txpll.toml logic --corner
 typ`` (the bench logic, run.py then reset.py) on the RTL and bench at commit
-3c67991, with the loop model's corner files from bench model on the
+190a744, with the loop model's corner files from bench model on the
 schematic (model/corners/, each naming its run in generated_by). They are
 figures of the RTL against the model, not of transistors. The corner files do
 not carry the detector's phase_ok threshold yet, because pfd has no phase_ok
