@@ -265,6 +265,10 @@ a case uses the typical corner's parameters (model/corners/typ.json).
      - after lock, an offset pulls the loop over 6 us to vtune at the rail
        10 MHz below 5.000 GHz
      - lock cleared, lol set, vtune railed, output 10 MHz low
+   * - railed_count_only
+     - as railed_off_frequency, with phase_ok held high by the bench
+     - vtune reaches the rail, then lock cleared by the running count
+       difference alone, lol set
    * - reset_in_search
      - rst_n asserted 3 us into SEARCH for 200 ns
      - reset levels at once, then lock within 20 us on the best band
@@ -323,7 +327,7 @@ so.
 Figure                   Value  Limit
 =======================  =====  ===================================
 logic.failed_checks      0      at most 0
-logic.cases_run          17     at least 6
+logic.cases_run          18     at least 6
 logic.unknown_outputs    0      at most 0
 =======================  =====  ===================================
 
@@ -344,7 +348,9 @@ search keeps code 13, which sits half a step low and can't reach 5.000 GHz at
 logic steps to code 12 before the first lock, locks there with vtune at
 0.50 V, and the rise to 1.26 V carries vtune to 0.64 V with the band, lock and
 lol unchanged. In railed_off_frequency the lock flag falls 4.7 us into the
-pull, when vtune reaches 1.04 V and the loop starts to slip.
+pull, when vtune reaches 1.04 V and the loop starts to slip. With the phase
+test held high (railed_count_only) the running count difference clears lock
+6.3 us after vtune reaches the rail, as expected from half a count a window.
 
 With the planted fault lock_without_phase_test applied to a copy, run.py gives
 failed_checks = 2: open_loop_enable_low and open_loop_dead_pump both assert

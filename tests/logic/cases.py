@@ -332,6 +332,34 @@ async def railed_off_frequency(dut):
     checks.finish()
 
 
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def railed_count_only(dut):
+    """The railed loop with the phase test stuck high, so only the running count difference can see it."""
+    checks = Checks("railed_count_only")
+    parameters = typical()
+    bench, lock_time = await locked_case(dut, checks, parameters)
+    bench.phase_ok_stuck_high = True
+    band = level(dut.band)
+    top = float(tuning.frequency(parameters, band, parameters["vdd_v"]))
+    final = target_hz(parameters) - RAIL_OFFSET_HZ - top
+    began = bench.now_s()
+    bench.offset = lambda now: final * min(1.0, (now - began) / RAIL_RAMP_S)
+    falls = len(bench.lock_falls)
+    railed = await bench.wait_for(lambda: bench.model.vtune >= parameters["vdd_v"] - 0.05, RAIL_RAMP_S + RAIL_HOLD_S)
+    checks.check("vtune reaches the rail", railed, f"vtune {bench.model.vtune:.3f} V")
+    railed_at = bench.now_s()
+    await bench.wait(RAIL_HOLD_S)
+    checks.check("lock cleared by the count", len(bench.lock_falls) > falls, "lock held")
+    if len(bench.lock_falls) > falls:
+        delay = bench.lock_falls[falls] - railed_at
+        checks.figure("count_lock_fall_after_rail_us", delay * 1e6)
+        checks.check("lock held until the rail", delay > 0, f"{delay * 1e6:.2f} us")
+    status = await bench.status()
+    checks.check("loss of lock set", status["lol"], status)
+    closing_checks(checks, bench)
+    checks.finish()
+
+
 # reset in the middle of a search
 
 @cocotb.test(timeout_time=60, timeout_unit="us")

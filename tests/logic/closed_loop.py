@@ -62,6 +62,7 @@ class ClosedLoop:
         # conditions a case may set between steps
         self.reference_hz = self.parameters["reference_hz"]
         self.enable_stuck_low = False
+        self.phase_ok_stuck_high = False
         self.pump_scale = 1.0
         self.offset = 0.0
 
@@ -211,7 +212,9 @@ class ClosedLoop:
         model, dut = self.model, self.dut
         dut.vt_low.value = int(model.vt_low)
         dut.vt_high.value = int(model.vt_high)
-        if not model.phase_ok:
+        if self.phase_ok_stuck_high:
+            dut.phase_ok.value = 1
+        elif not model.phase_ok:
             self.phase_hold = PHASE_HOLD_EDGES
             dut.phase_ok.value = 0
         elif not self.phase_hold:

@@ -15,7 +15,7 @@ CASES = [
     "lock_from_reset_typ", "lock_from_reset_slow", "lock_from_reset_fast",
     "cal_fail_above_code_0", "cal_fail_below_code_31",
     "override_lock", "override_unreachable",
-    "power_down_wake", "loss_of_lock_reference_step", "railed_off_frequency",
+    "power_down_wake", "loss_of_lock_reference_step", "railed_off_frequency", "railed_count_only",
     "reset_in_search", "supply_drift", "open_loop_enable_low", "open_loop_dead_pump",
     "gap_between_codes", "reference_stopped", "registers",
 ]
