@@ -316,7 +316,7 @@ Results
 
 The figures below come from ``signoff sim signoff/txpll.toml logic --corner
 typ`` (the bench logic, run.py then reset.py) on the RTL and bench at commit
-190a744, with the loop model's corner files from bench model on the
+f386c24, with the loop model's corner files from bench model on the
 schematic (model/corners/, each naming its run in generated_by). They are
 figures of the RTL against the model, not of transistors. The corner files do
 not carry the detector's phase_ok threshold yet, because pfd has no phase_ok
@@ -354,5 +354,5 @@ test held high (railed_count_only) the running count difference clears lock
 
 With the planted fault lock_without_phase_test applied to a copy, run.py gives
 failed_checks = 2: open_loop_enable_low and open_loop_dead_pump both assert
-lock. The full bench takes about 4 minutes on one core, nearly all of it in the
+lock. The full bench takes about 4.5 minutes on one core, nearly all of it in the
 loop model.
