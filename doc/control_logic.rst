@@ -354,5 +354,5 @@ test held high (railed_count_only) the running count difference clears lock
 
 With the planted fault lock_without_phase_test applied to a copy, run.py gives
 failed_checks = 2: open_loop_enable_low and open_loop_dead_pump both assert
-lock. The full bench takes about 4.5 minutes on one core, nearly all of it in the
-loop model.
+lock. The full bench takes about 4.5 minutes on one core, nearly all of it in
+the loop model.
