@@ -232,3 +232,19 @@ Leading zeros lost in a control list
    ( 035 085 ) gave v35, and continue inside a nested foreach skipped too
    much. The oscillator bench uses a plain foreach over the tags with a test
    for the table points.
+
+Control logic
+-------------
+
+A lock point that the supply rise carries off the band
+   The first placement of the logic bench's supply-drift case put the window
+   centre of code 13 4.3 MHz below 5.000 GHz at 1.14 V (typical parameters
+   of bench model at revision f928061). The logic locked on code 13 just
+   above the centre, and the rise to 1.26 V then asked 23 MHz above the
+   centre (pushing -158 MHz/V), while code 13 gives only 12 MHz there
+   because its curve is flat above 0.7 V. vtune railed, the loop slipped and
+   the logic set lol, which is the right report. The case now places the
+   band half a step low at 1.14 V as planned, so the logic steps to code 12
+   before the first lock and the rise moves vtune from 0.50 to 0.64 V. The
+   cause is the oscillator's gain over the window, listed in the open items
+   (oscillator_gain).
