@@ -182,8 +182,8 @@ model/corners/CORNER.json, whose generated_by field names the run.
      - fb minus ref at the detector's inputs that leaves no net charge, at vtune 0.6 V
      - detector
    * - detector.phase_ok_threshold_s
-     - skew at which the lock test flags a cycle, mean of fb lagging and fb leading
-     - locktest (once the detector has its phase_ok output)
+     - skew at which the lock test flags a cycle, the smaller of the thresholds found for fb lagging and fb leading (absent when neither is flagged)
+     - locktest
    * - divider.delay_s
      - tank crossing to fb edge through the whole divider chain
      - divider
@@ -215,14 +215,14 @@ bias block.
      - loop_filter with an idle pump (its detector held by en low), vtune_monitor, varactor (tank nodes at vdd) and 5 fF of wire on vtune, held at 0.6 V through a 1 MH inductor; ac from 1 kHz to 1 GHz. A second monitor on a swept input, 0.2 to 1.0 V in 4 mV steps
      - R, C1 and C2 fitted over 1 kHz to 10 MHz (a fit missing any point by more than 2% fails); monitor thresholds; preset level
    * - pump
-     - five detectors and pumps on one bias, each pump output held by its ammeter at 0.3, 0.45, 0.6, 0.75 or 0.9 V. One ref edge latches up, en then resets the detectors and one fb edge latches down, each for 90 ns
+     - one detector switching five pumps on one bias, each pump output held by its ammeter at 0.3, 0.45, 0.6, 0.75 or 0.9 V. One ref edge latches up, en then resets the detector and one fb edge latches down, each for 90 ns
      - currents averaged over the last 10 ns of each phase. A phase whose two halves differ by more than 0.5% fails, because the replica servo is still moving (at slow it rings for about 60 ns after the request latches)
    * - detector
      - pfd and cp at vtune 0.6 V, fb 5 ps a cycle slower than ref, so the skew at the flip-flop inputs walks from -20 to +55 ps over the cycles used
      - straight line of the charge of each cycle against its skew; its zero is the static offset. The overlap is the width of the shorter pump pulse near zero skew
    * - locktest
-     - fb lagging by 200 to 440 ps in 20 ps steps, six cycles in step, then fb leading by the same skews
-     - threshold of each sign, halfway between the last passing and the first flagged skew
+     - pfd and cp at vtune 0.6 V: five cycles in step, fb lagging by 200 to 720 ps in 40 ps steps, five cycles in step, then fb leading by the same skews, at a 50 ps step
+     - threshold of each sign, halfway between the last passing and the first flagged skew. The detector retimes phase_ok on the falling edge of ref, so a fall belongs to the latest cycle whose reference edge lies half a period before it. A sign that is never flagged has no threshold
    * - bandmap
      - oscillator (vco with cml_div2 and cml_buffer input stages, their wire loads and the serializer load) at codes 0, 10, 20 and 31 and vtune 0.3, 0.6 and 0.9 V
      - frequency over the last 4 ns of a 6 ns run at a 4 ps step
@@ -250,7 +250,10 @@ current is the mean of the up and down currents. It prints model.bw_min_mhz,
 model.bw_max_mhz and model.peaking_db over all of these points, each point's
 gain, pump current, bandwidth and peaking, the lock bands, and the measured
 parameters. model.lock_time_us comes from the logic bench's lock-from-reset
-case with the corner's parameter file, when that bench is in the project.
+case (``python3 tests/logic/run.py --case lock_from_reset --parameters
+parameters.json``) with the corner's parameter file. It is left out, with a
+note on the error output, when the parameter file has no lock-test threshold,
+because the logic cannot assert lock without the detector's phase_ok.
 
 Any failed simulation or measure stops the bench with a non-zero exit. It does
 not print the noise figures (model.jitter_ps, model.vco_fom_db), because the
@@ -262,12 +265,11 @@ Results by corner
 The tables below come from the corner files model/corners/typ.json,
 slow.json and fast.json, written by ``make corners``, which runs
 ``signoff sim signoff/txpll.toml model --corner CORNER`` at each corner on the
-schematic (nothing is extracted yet). The typical file is from revision
-c71eb30, the slow and fast files from revision 1490ebe, with the same
-measurement. The tables are printed by ``python3 -m model.summary
-model/corners/typ.json model/corners/slow.json model/corners/fast.json`` from
-those files. Every bandwidth and peaking is a model figure computed from
-parameters measured on the schematic.
+schematic (nothing is extracted yet), all three from revision 10be813. The
+tables are printed by ``python3 -m model.summary model/corners/typ.json
+model/corners/slow.json model/corners/fast.json`` from those files. Every
+bandwidth and peaking is a model figure computed from parameters measured on
+the schematic.
 
 .. list-table:: Parameters by corner (schematic)
    :header-rows: 1
@@ -301,17 +303,17 @@ parameters measured on the schematic.
      - 215.8 / 214.2 / 186.4
      - 293.2 / 290.3 / 281.9
    * - reset overlap (ps)
-     - 423
+     - 424
      - 599
      - 301
    * - static offset (ps)
-     - 2.80
-     - -0.00
-     - 3.09
+     - 1.00
+     - -2.49
+     - 2.05
    * - phase_ok threshold (ps)
-     - not measured
-     - not measured
-     - not measured
+     - 420
+     - 580
+     - 300
    * - divider delay (ps)
      - 521
      - 722
@@ -410,6 +412,7 @@ parameters measured on the schematic.
      - 5.30
      - 3.00
 
+
 The loop misses all three rows of the loop response at every corner. At each
 band's lock point the bandwidth lies between 2.0 and 7.0 MHz, but the
 oscillator gain is 160 to 300 MHz/V at the low end of the tune window and
@@ -427,11 +430,21 @@ The measured C2 is 0.46 to 0.52 pF against the 0.6 pF of the plan, because
 the vtune node adds less than the 0.3 pF estimated for it (about 0.2 pF at
 typ). This moves the third pole up and lowers the peaking slightly.
 
-The bench took 235 s of ngspice CPU time at typ (filter 4.6 s, pump 20.8 s,
-detector 22.0 s, band map 68.6 s for 12 runs, bands 85.6 s for 14 runs,
-divider 18.2 s, pushing 14.7 s) and 259 s at fast, with three lock bands. The
-slow run's log was not kept. These runs shared the machine with other
-simulations. Its budget in the sign-off configuration is 15 minutes.
+The detector's lock test flags fb lagging from 420 ps at typ, 580 ps at slow
+and 300 ps at fast. It never flags fb leading by up to 720 ps at typ and fast
+(the slow run's log was not kept, and its file holds only the threshold). The
+model therefore applies the lagging threshold to both signs, and flags a
+leading fb that the detector passes. With these files the logic bench locks
+from reset in 17.03 us at each corner (model.lock_time_us, a stretch row of at
+most 20 us, met).
+
+The bench took 361 s of ngspice CPU time at fast, the corner with the most
+lock bands (filter 17.7 s, pump 18.3 s, detector 51.8 s, lock test 52.3 s,
+band map 65.5 s for 12 runs, bands 124.8 s for 21 runs, divider 17.9 s,
+pushing 12.4 s), and the lock-from-reset case adds about 12 s. The typ and
+slow logs of the same runs were not kept. The runs shared the machine with
+other simulations. The bench's budget in the sign-off configuration is
+15 minutes.
 
 Planted fault
 -------------
