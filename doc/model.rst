@@ -221,7 +221,7 @@ bias block.
      - pfd and cp at vtune 0.6 V, fb 5 ps a cycle slower than ref, so the skew at the flip-flop inputs walks from -20 to +55 ps over the cycles used
      - straight line of the charge of each cycle against its skew; its zero is the static offset. The overlap is the width of the shorter pump pulse near zero skew
    * - locktest
-     - pfd and cp at vtune 0.6 V: five cycles in step, fb lagging by 200 to 720 ps in 40 ps steps, five cycles in step, then fb leading by the same skews, at a 50 ps step
+     - pfd and cp at vtune 0.6 V: five cycles in step, fb lagging by 200 to 720 ps in 40 ps steps, five cycles in step, then fb leading by the same skews, at a 50 ps maximum time step
      - threshold of each sign, halfway between the last passing and the first flagged skew. The detector retimes phase_ok on the falling edge of ref, so a fall belongs to the latest cycle whose reference edge lies half a period before it. A sign that is never flagged has no threshold
    * - bandmap
      - oscillator (vco with cml_div2 and cml_buffer input stages, their wire loads and the serializer load) at codes 0, 10, 20 and 31 and vtune 0.3, 0.6 and 0.9 V
