@@ -3,12 +3,16 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
+CORNERS ?= typ slow fast
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup lock test unit signoff bench clean
+.PHONY: setup icarus lock logic test unit signoff bench corners clean
 
-# python packages, in a venv of the project's own
-setup: $(VENV)/.installed
+# python packages, in a venv of the project's own, and Icarus Verilog for the logic
+setup: $(VENV)/.installed icarus
+
+icarus:
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 
 $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
@@ -18,6 +22,10 @@ $(VENV)/.installed: requirements.txt
 # the main job: the whole loop on transistors, locking at typical
 lock: setup
 	signoff sim signoff/txpll.toml lock_tt --corner typ
+
+# the control logic's bench around the loop model, and its reset test
+logic: setup
+	signoff sim signoff/txpll.toml logic --corner typ
 
 # one bench at one corner, while designing
 bench: setup
@@ -32,6 +40,17 @@ unit: setup
 signoff: setup
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# parameter files of the loop model at each corner, from bench model
+# signoff sim exits non-zero while a row of the bench is missed, so the bench's own log is checked instead
+corners: setup
+	@for corner in $(CORNERS); do \
+	  run=build/signoff/txpll.sim.model/spec/model/$$corner; \
+	  rm -f $$run/parameters.json; \
+	  signoff sim signoff/txpll.toml model --corner $$corner; \
+	  if grep -q "loop.py failed" $$run/command.log; then exit 1; fi; \
+	  $(PYTHON) -m model.parameters $$run/parameters.json model/corners/$$corner.json "copied by make corners" || exit 1; \
+	done
 
 clean:
 	rm -rf build
