@@ -97,8 +97,8 @@ def band_bits(code):
     return ["vdd" if code >> bit & 1 else "vss" for bit in range(5)]
 
 
-def deck(title, includes, vtune, enabled, ref_delay, stop, vectors, output):
-    bits = " ".join(band_bits(PRESET_CODE))
+def deck(title, includes, vtune, enabled, ref_delay, stop, vectors, output, code=PRESET_CODE):
+    bits = " ".join(band_bits(code))
     states = {"xpll.vtune": f"{vtune:.6f}", "xpll.xfilter.c1": f"{vtune:.6f}", **TANK_IC, **DIVIDER_IC}
     if enabled:
         states |= DETECTOR_IC
@@ -181,11 +181,11 @@ def rising(data, name, level):
     return edges.crossings(time, value, level, "rise")
 
 
-def search_run(folder, includes, index, vtune):
+def search_run(folder, includes, index, vtune, code=PRESET_CODE, prefix="search"):
     vectors = [TANKP, TANKN, REFD, FBD, SUPPLY_NODE]
-    text = deck(f"lock_tt search {index}, vtune {vtune:.6f} V", includes, vtune, False, SEARCH_REF_DELAY,
-                SEARCH_STOP, vectors, folder / f"search{index}.txt")
-    data, cpu, steps = simulate(folder, f"search{index}", text, vectors)
+    text = deck(f"{prefix} {index} on code {code}, vtune {vtune:.6f} V", includes, vtune, False, SEARCH_REF_DELAY,
+                SEARCH_STOP, vectors, folder / f"{prefix}{index}.txt", code)
+    data, cpu, steps = simulate(folder, f"{prefix}{index}", text, vectors)
     time, tankp = data[TANKP]
     tank = tankp - data[TANKN][1]
     frequency = edges.frequency(time, tank, *SEARCH_WINDOW)
@@ -194,16 +194,16 @@ def search_run(folder, includes, index, vtune):
     return frequency, data
 
 
-def search(folder, includes):
+def search(folder, includes, code=PRESET_CODE, first=VTUNE_FIRST, second=VTUNE_SECOND, prefix="search"):
     points = []
-    vtune = VTUNE_FIRST
+    vtune = first
     for index in range(1, SEARCH_RUNS + 1):
-        frequency, data = search_run(folder, includes, index, vtune)
+        frequency, data = search_run(folder, includes, index, vtune, code, prefix)
         points.append((vtune, frequency))
         if abs(frequency - F_TARGET) <= SEARCH_TOLERANCE:
             return vtune, frequency, data, index
         if len(points) == 1:
-            vtune = VTUNE_SECOND
+            vtune = second
             continue
         (v_old, f_old), (v_new, f_new) = points[-2:]
         if f_new == f_old:
@@ -211,13 +211,13 @@ def search(folder, includes):
         vtune = v_new - (f_new - F_TARGET) * (v_new - v_old) / (f_new - f_old)
         if not VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
             raise SimulationError(f"the search asks for vtune {vtune:.3f} V, outside {VTUNE_LIMITS} "
-                                  f"(band code {PRESET_CODE} may not reach {F_TARGET / 1e6:.0f} MHz)")
+                                  f"(band code {code} may not reach {F_TARGET / 1e6:.0f} MHz)")
     raise SimulationError(f"no vtune within {SEARCH_TOLERANCE / 1e6:g} MHz of {F_TARGET / 1e6:.0f} MHz "
                           f"after {SEARCH_RUNS} runs: {points}")
 
 
-def place_reference(data, frequency):
-    """Source delay that brings the first reference edge at refd 100 ps ahead of the first feedback edge."""
+def place_reference(data, frequency, offset=START_OFFSET):
+    """Source delay that brings the first reference edge at refd offset ahead of the first feedback edge."""
     vdd = supply(data)
     ref_edges = rising(data, REFD, vdd / 2)
     fb_edges = rising(data, FBD, vdd / 2)
@@ -231,7 +231,7 @@ def place_reference(data, frequency):
     if not 0 < path_delay < 1e-9:
         raise edges.MeasurementError(f"reference path delay {path_delay * 1e12:.1f} ps is implausible")
 
-    delay = fb_edges[0] - START_OFFSET - path_delay - REF_EDGE / 2
+    delay = fb_edges[0] - offset - path_delay - REF_EDGE / 2
     if delay < EARLIEST_REF_DELAY:
         raise edges.MeasurementError(f"the first feedback edge at {fb_edges[0] * 1e9:.3f} ns comes too early to be "
                                      "paired; change the divider start state")

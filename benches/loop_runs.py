@@ -1,0 +1,376 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import edges  # noqa: E402
+import lock_tt  # noqa: E402
+from lock_tt import F_REF, F_TARGET, RATIO, REF_EDGE, SimulationError  # noqa: E402
+
+BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural"
+PERIOD = 1 / F_REF
+
+# settling runs
+PHASE_STEP = 110e-12
+PHASE_STEP_LEAST = 100e-12
+FREQUENCY_STEP = -2.5e6
+FREQUENCY_STEP_LEAST = 2.0e6
+FIRST_FB = 3.0e-9
+CALIBRATION_STOP = 6.0e-9
+CALIBRATION_REF_DELAY = 1.0e-9
+SETTLE_STOP = 2.0e-6
+SETTLE_TMAX = 20e-12
+SETTLE_BAND = 0.1
+SETTLE_OPTIONS = ""
+CYCLES = lock_tt.CYCLES
+
+# ten-cycle run on transistors
+TEN_OFFSET = 50e-12
+TEN_CYCLES = 10
+TEN_SECOND_STEP = 0.02
+
+# nodes of the settling deck
+REFD = "v(xpfd.refd)"
+FBD = "v(xpfd.fbd)"
+VTUNE = "v(vtune)"
+C1 = "v(xfilter.c1)"
+PHASE = "v(phase)"
+SETTLE_VECTORS = [REFD, FBD, VTUNE, C1, lock_tt.SUPPLY_NODE]
+TEN_VECTORS = [lock_tt.TANKP, lock_tt.TANKN, lock_tt.REFD, lock_tt.FBD, lock_tt.VTUNE, "v(xpll.xfilter.c1)",
+               lock_tt.SUPPLY_NODE, lock_tt.SUPPLY_CURRENT]
+
+TOP_LEVELS = ("vco.spice", "fb_divider.spice", "txpll.spice")
+
+
+# fitted oscillator
+
+def fitted_curve(parameters, code):
+    """Tune voltages and frequencies of the preset band at the measured tune voltages."""
+    from model import tuning
+
+    voltages = np.asarray(parameters["tuning"]["vtune_v"], dtype=float)
+    frequencies = np.array([tuning.frequency(parameters, code, float(voltage)) for voltage in voltages])
+    if len(voltages) < 2 or np.any(np.diff(voltages) <= 0) or not np.all(np.isfinite(frequencies)):
+        raise edges.MeasurementError("the tuning table gives no usable curve")
+    return voltages, frequencies
+
+
+def tune_voltage(voltages, frequencies, target):
+    """Tune voltage at which the piecewise-linear curve first reaches target, in the table's order."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    for index in range(len(voltages) - 1):
+        low, high = frequencies[index], frequencies[index + 1]
+        if min(low, high) <= target <= max(low, high) and low != high:
+            fraction = (target - low) / (high - low)
+            return float(voltages[index] + fraction * (voltages[index + 1] - voltages[index]))
+    raise edges.MeasurementError(f"the curve never reaches {target / 1e6:.3f} MHz "
+                                 f"({frequencies.min() / 1e6:.3f} to {frequencies.max() / 1e6:.3f} MHz)")
+
+
+def curve_source(voltages, frequencies):
+    """pwl of the frequency offset from F_TARGET in MHz, held flat beyond the table's ends."""
+    points = [(voltages[0] - 10, frequencies[0])] + list(zip(voltages, frequencies))
+    points.append((voltages[-1] + 10, frequencies[-1]))
+    pairs = ", ".join(f"{voltage:.6f}, {(frequency - F_TARGET) / 1e6:.6f}" for voltage, frequency in points)
+    return f"bfit fit vss v = pwl(v(vtune), {pairs})"
+
+
+# settling deck
+
+def port_count(netlist, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", Path(netlist).read_text(), re.I | re.M)
+    if not match:
+        raise SimulationError(f"{netlist}: no subcircuit {name}")
+    return len(match[1].split())
+
+
+def settling_includes(includes):
+    kept = [Path(path) for path in includes if Path(path).name not in TOP_LEVELS]
+    return kept + [BEHAVIOURAL / "vco_phase.spice", BEHAVIOURAL / "divider_phase.spice"]
+
+
+def settling_deck(title, includes, parameters, curve, vtune, enabled, ref_delay, stop, output):
+    voltages, frequencies = curve
+    detector = "xpfd vdd vss ref fb " + ("vdd" if enabled else "vss") + " up upb dn dnb"
+    if port_count(includes[1], "pfd") == 10:
+        detector += " phase_ok"
+    detector += " pfd"
+    delay = parameters["divider"]["delay_s"]
+    phase = (delay - FIRST_FB) * F_TARGET
+    states = {"vtune": f"{vtune:.6f}", "xfilter.c1": f"{vtune:.6f}", "phase": f"{phase:.6f}"}
+    if enabled:
+        states |= {node.removeprefix("xpll."): value for node, value in lock_tt.DETECTOR_IC.items()}
+    initial = "\n+ ".join(f"v({node})={value}" for node, value in states.items())
+
+    lines = [f"* {title}"]
+    lines += [f".include {path}" for path in settling_includes(includes)]
+    lines += [
+        "",
+        "* supply through 0.5 nH and 0.2 ohm of package and grid",
+        "vsupply vdd_pad 0 {vdd}",
+        "lsupply vdd_pad vdd_pkg 0.5n",
+        "rsupply vdd_pkg vdd 0.2",
+        "vground vss 0 0",
+        "",
+        "* reference from a cmos buffer through 50 ohm",
+        f"vref ref_src vss pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:g} {REF_EDGE:g} {PERIOD / 2 - REF_EDGE:.6e} "
+        f"{PERIOD:.6e})",
+        "rref ref_src ref_in 50",
+        "xrefbuf ref ref_in vdd vss sg13g2_buf_2",
+        "",
+        "* detector, pump, filter and bias on transistors",
+        "xbias vdd vss vss ib_cp ib_vco ib_cml ib_buf vref_mid bias",
+        detector,
+        "xcp vdd vss ib_cp up upb dn dnb vtune cp",
+        "xfilter vdd vss vtune vss vref_mid loop_filter",
+        "xmon vdd vss vtune ib_cp vt_low vt_high vtune_monitor",
+        "xvar vdd vdd vtune vdd vss varactor  $ loads vtune as in the oscillator, tank nodes at their dc level",
+        "xref2 vdd vss ref clk_ref2 clk_ref2b tspc_div2",
+        "xfb2 vdd vss fb clk_fb2 clk_fb2b tspc_div2",
+        "",
+        "* oscillator and divider fitted at this corner",
+        curve_source(voltages, frequencies),
+        "xvco fit phase vss vco_phase f0=5e9 kvco=1e6 v0=0",
+        f"xdiv vdd vss phase fb divider_phase f0=5e9 ratio={RATIO} delay={delay:.6e} edge=50p rout=200",
+        "",
+        "* loads",
+        "xcwfb fb vss cparasitic c=10f  $ 100 um to the detector and the halving stage",
+        "xloadl vt_low vss cparasitic c=5f",
+        "xloadh vt_high vss cparasitic c=5f",
+        "xloadr clk_ref2 vss cparasitic c=5f",
+        "xloadf clk_fb2 vss cparasitic c=5f",
+        "",
+        f".ic {initial}",
+        f".options method=trap {SETTLE_OPTIONS}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_vecnames",
+        "set numdgt=16",
+        "save " + " ".join(SETTLE_VECTORS),
+        f"tran {SETTLE_TMAX:g} {stop:.6e} 0 {SETTLE_TMAX:g}",
+        f"wrdata {output} " + " ".join(SETTLE_VECTORS),
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def detector_edges(data, refd=REFD, fbd=FBD):
+    vdd = lock_tt.supply(data)
+    return lock_tt.rising(data, refd, vdd / 2), lock_tt.rising(data, fbd, vdd / 2)
+
+
+def settling_run(folder, includes, parameters, code, curve, name, vtune, offset):
+    """One settling run from vtune with the first reference edge offset ahead of the first feedback edge."""
+    probe = folder / f"{name}_start.txt"
+    text = settling_deck(f"loop {name}, start, code {code}, vtune {vtune:.6f} V", includes, parameters, curve,
+                         vtune, False, CALIBRATION_REF_DELAY, CALIBRATION_STOP, probe)
+    data, _, _ = lock_tt.simulate(folder, f"{name}_start", text, SETTLE_VECTORS)
+    ref_edges, fb_edges = detector_edges(data)
+    if len(ref_edges) == 0 or len(fb_edges) == 0:
+        raise edges.MeasurementError(f"{name}: the start run shows no edges at refd or fbd")
+    path_delay = ref_edges[0] - (CALIBRATION_REF_DELAY + REF_EDGE / 2)
+    delay = fb_edges[0] - offset - path_delay - REF_EDGE / 2
+    if not 0 < path_delay < 1e-9 or delay < lock_tt.EARLIEST_REF_DELAY:
+        raise edges.MeasurementError(f"{name}: reference path {path_delay * 1e12:.1f} ps, source delay "
+                                     f"{delay * 1e9:.3f} ns")
+
+    text = settling_deck(f"loop {name}, code {code}, vtune {vtune:.6f} V", includes, parameters, curve, vtune,
+                         True, delay, SETTLE_STOP, folder / f"{name}.txt")
+    data, cpu, steps = lock_tt.simulate(folder, name, text, SETTLE_VECTORS)
+    ref_edges, fb_edges = detector_edges(data)
+    ref_times, errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
+    if abs(ref_times[0] - ref_edges[0]) > PERIOD / 4:
+        raise edges.MeasurementError(f"{name}: the first reference edge has no feedback edge")
+    np.savetxt(folder / f"{name}_raw_errors.txt", np.column_stack((ref_times, errors)))
+    residual = edges.worst_phase_error(ref_edges, fb_edges, PERIOD, CYCLES)
+    ratio_error = edges.frequency_error(ref_edges, fb_edges, CYCLES)
+    print(f"{name}: {len(errors)} cycles, start {errors[0] * 1e12:.2f} ps, residual {residual * 1e12:.2f} ps, "
+          f"{cpu:.1f} s cpu, {steps} steps", file=sys.stderr)
+    return {"ref_times": ref_times, "errors": errors, "residual": residual, "ratio_error": ratio_error,
+            "cpu": cpu, "steps": steps}
+
+
+# settling time
+
+def settling_time(times, errors, band=SETTLE_BAND, cycles=CYCLES):
+    """Time from the first error after which every error stays within band times the largest deviation.
+
+    The final value is the mean of the last cycles errors, and the largest deviation is taken from it.
+    A run whose errors enter the band less than three times cycles before its end has not settled.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1 or len(times) < 3 * cycles + 2:
+        raise edges.MeasurementError(f"{len(errors)} errors, at least {3 * cycles + 2} needed")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise edges.MeasurementError("the errors hold nan, or their times do not increase")
+    if not 0 < band < 1:
+        raise edges.MeasurementError(f"band {band} must lie between 0 and 1")
+    deviation = np.abs(errors - np.mean(errors[-cycles:]))
+    limit = band * deviation.max()
+    if limit <= 0:
+        raise edges.MeasurementError("the errors never move")
+    outside = np.nonzero(deviation > limit)[0]
+    last = outside[-1]
+    if last >= len(errors) - 3 * cycles:
+        raise edges.MeasurementError(f"the errors stay within the band for {len(errors) - last - 1} cycles only, "
+                                     f"{3 * cycles} needed")
+    return float(times[last + 1] - times[0])
+
+
+def step_error_pct(model, schematic):
+    if not schematic > 0 or not model > 0:
+        raise edges.MeasurementError(f"settling times {model!r} (model) and {schematic!r} (schematic)")
+    return (model - schematic) / schematic * 100
+
+
+def worse(first, second):
+    """The value of larger magnitude, either sign."""
+    values = [float(first), float(second)]
+    if not all(math.isfinite(value) for value in values):
+        raise edges.MeasurementError(f"cannot pick the worse of {first!r} and {second!r}")
+    return max(values, key=abs)
+
+
+# model runs
+
+def model_run(parameters, code, vtune, phase_error, stop):
+    from model.loop import Loop
+
+    loop = Loop(parameters, code, vtune, c1_v=vtune, phase_error_s=phase_error)
+    loop.advance(stop)
+    if not loop.errors:
+        raise edges.MeasurementError("the model gives no edge pairs")
+    times, errors = (np.array(column, dtype=float) for column in zip(*loop.errors))
+    return times, errors
+
+
+# ten cycles on transistors
+
+def divide_ratio(tank_time, tank_value, feedback, cycles=TEN_CYCLES):
+    """Oscillator periods per feedback period over the first cycles feedback periods."""
+    feedback = np.asarray(feedback, dtype=float)
+    if len(feedback) < cycles + 1:
+        raise edges.MeasurementError(f"{len(feedback)} feedback edges, {cycles + 1} needed")
+    start, stop = feedback[0], feedback[cycles]
+    crossings = edges.crossings(tank_time, tank_value, 0.0, "rise")
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(crossings) < 3:
+        raise edges.MeasurementError(f"{len(crossings)} oscillator cycles between the feedback edges")
+    oscillator = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
+    return (stop - start) / cycles / oscillator
+
+
+def correction(time, vtune, start_vtune, reference, start_error, gain, cycles=TEN_CYCLES):
+    """Mean vtune over the last of cycles reference cycles less the start, positive when it reduces the error.
+
+    A positive error (feedback lagging) needs a faster oscillator, so a rise of vtune
+    reduces it where the gain is positive.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if len(reference) < cycles + 1:
+        raise edges.MeasurementError(f"{len(reference)} reference edges, {cycles + 1} needed")
+    if start_error == 0 or gain == 0 or not math.isfinite(start_error) or not math.isfinite(gain):
+        raise edges.MeasurementError(f"no sign from start error {start_error!r} and gain {gain!r}")
+    change = edges.average(time, vtune, reference[cycles - 1], reference[cycles]) - start_vtune
+    return change * math.copysign(1, start_error) * math.copysign(1, gain)
+
+
+def ten_cycle_run(folder, includes, parameters, code, curve):
+    from model import tuning
+
+    voltages, frequencies = curve
+    first = tune_voltage(voltages, frequencies, F_TARGET)
+    second = first + TEN_SECOND_STEP if first + TEN_SECOND_STEP <= voltages[-1] else first - TEN_SECOND_STEP
+    vtune, frequency, data, iterations = lock_tt.search(folder, includes, code, first, second, "ten_search")
+    delay, first_fb, _ = lock_tt.place_reference(data, frequency, TEN_OFFSET)
+
+    stop = first_fb + TEN_CYCLES * PERIOD + 0.5e-9
+    text = lock_tt.deck(f"loop ten cycles, code {code}, vtune {vtune:.6f} V", includes, vtune, True, delay, stop,
+                        TEN_VECTORS, folder / "ten.txt", code)
+    data, cpu, steps = lock_tt.simulate(folder, "ten", text, TEN_VECTORS)
+    ref_edges, fb_edges = detector_edges(data, lock_tt.REFD, lock_tt.FBD)
+    ref_times, errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
+    if len(ref_times) < TEN_CYCLES + 1 or abs(ref_times[0] - ref_edges[0]) > PERIOD / 4:
+        raise edges.MeasurementError(f"ten-cycle run: {len(ref_times)} edge pairs from the first reference edge")
+    feedback = ref_times + errors
+
+    time, tankp = data[lock_tt.TANKP]
+    ratio = divide_ratio(time, tankp - data[lock_tt.TANKN][1], feedback)
+    gain = tuning.gain(parameters, code, vtune)
+    change = correction(*data[lock_tt.VTUNE], vtune, ref_times, errors[0], gain)
+    c1_change = correction(*data["v(xpll.xfilter.c1)"], vtune, ref_times, errors[0], gain)
+    start, stop = ref_times[0], ref_times[TEN_CYCLES]
+    current = data[lock_tt.SUPPLY_CURRENT][1]
+    power = -edges.average(time, current * data[lock_tt.SUPPLY_NODE][1], start, stop)
+    return {
+        "divide_ratio": ratio,
+        "correction_mv": change * 1e3,
+        "correction_c1_mv": c1_change * 1e3,
+        "power_mw": power * 1e3,
+        "start_freq_error_mhz": (frequency - F_TARGET) / 1e6,
+        "start_phase_error_ps": errors[0] * 1e12,
+        "ten_start_vtune_v": vtune,
+        "ten_search_iterations": iterations,
+        "ten_cpu_s": cpu,
+        "ten_timepoints": steps,
+    }
+
+
+# bench loop
+
+def run(folder, includes, parameters):
+    from model import tuning
+
+    folder = Path(folder)
+    code = int(tuning.best_band(parameters, F_TARGET))
+    curve = fitted_curve(parameters, code)
+    lock_voltage = tune_voltage(*curve, F_TARGET)
+    low_voltage = tune_voltage(*curve, F_TARGET + FREQUENCY_STEP)
+    figures = {"band": code, "lock_vtune_v": lock_voltage}
+
+    phase = settling_run(folder, includes, parameters, code, curve, "phase_step", lock_voltage, PHASE_STEP)
+    frequency = settling_run(folder, includes, parameters, code, curve, "frequency_step", low_voltage, 0.0)
+    if phase["errors"][0] < PHASE_STEP_LEAST:
+        raise edges.MeasurementError(f"the phase step starts at {phase['errors'][0] * 1e12:.1f} ps")
+    start_offset = float(np.interp(low_voltage, *curve)) - F_TARGET
+    if abs(start_offset) < FREQUENCY_STEP_LEAST:
+        raise edges.MeasurementError(f"the frequency step starts {start_offset / 1e6:.3f} MHz off")
+
+    for name, result, vtune in (("phase_step", phase, lock_voltage), ("freq_step", frequency, low_voltage)):
+        times = result["ref_times"] - result["ref_times"][0]
+        stop = times[-1] + PERIOD / 2
+        model_times, model_errors = model_run(parameters, code, vtune, float(result["errors"][0]), stop)
+        schematic_settle = settling_time(times, result["errors"])
+        model_settle = settling_time(model_times, model_errors)
+        error = step_error_pct(model_settle, schematic_settle)
+        result |= {"model_times": model_times, "model_errors": model_errors}
+        np.savetxt(folder / f"{name}_errors.txt", np.column_stack((times, result["errors"])),
+                   header="time_s fb_minus_ref_s (schematic)")
+        np.savetxt(folder / f"{name}_model_errors.txt", np.column_stack((model_times - model_times[0], model_errors)),
+                   header="time_s fb_minus_ref_s (model)")
+        figures |= {
+            f"{name}_settle_phase_ps": abs(result["residual"]) * 1e12,
+            f"{name}_settle_freq_ppm": abs(result["ratio_error"]) * 1e6,
+            f"{name}_start_phase_ps": result["errors"][0] * 1e12,
+            f"{name}_settle_ns": schematic_settle * 1e9,
+            f"{name}_model_settle_ns": model_settle * 1e9,
+            f"{name}_error_signed_pct": error,
+            f"{name}_error_pct": abs(error),
+            f"{name}_cpu_s": result["cpu"],
+        }
+    figures["freq_step_start_mhz"] = start_offset / 1e6
+    figures["settle_phase_ps"] = abs(worse(phase["residual"], frequency["residual"])) * 1e12
+    figures["settle_freq_ppm"] = abs(worse(phase["ratio_error"], frequency["ratio_error"])) * 1e6
+
+    figures |= ten_cycle_run(folder, includes, parameters, code, curve)
+    return figures

@@ -1,0 +1,178 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import edges  # noqa: E402
+import loop_runs  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 6.4e-9
+
+
+def decaying(step, overshoot=0.0, cycles=200, tau=40e-9, offset=0.0):
+    """Phase errors of a first-order decay from step, with a slower overshoot of the other sign."""
+    times = np.arange(cycles) * PERIOD
+    errors = step * np.exp(-times / tau) - overshoot * (np.exp(-times / (4 * tau)) - np.exp(-times / tau))
+    return times, errors + offset
+
+
+# settling time
+
+def test_settling_time_of_a_decay():
+    times, errors = decaying(100e-12)
+    # 10% of the step is reached after tau ln 10 = 92.1 ns, so at the next reference edge
+    expected = np.ceil(40e-9 * np.log(10) / PERIOD) * PERIOD
+    assert loop_runs.settling_time(times, errors) == pytest.approx(expected, abs=1e-15)
+    assert loop_runs.settling_time(times, errors, band=0.05) == pytest.approx(
+        np.ceil(40e-9 * np.log(20) / PERIOD) * PERIOD, abs=1e-15)
+
+
+def test_settling_time_ignores_sign_and_final_offset():
+    times, errors = decaying(100e-12)
+    reference = loop_runs.settling_time(times, errors)
+    assert loop_runs.settling_time(times, -errors) == pytest.approx(reference)
+    assert loop_runs.settling_time(times, errors + 7e-12) == pytest.approx(reference)
+    assert loop_runs.settling_time(times + 3e-9, errors) == pytest.approx(reference)
+
+
+def test_settling_time_waits_for_overshoot():
+    times, errors = decaying(100e-12, overshoot=40e-12)
+    deviation = np.abs(errors - errors[-16:].mean())
+    last_outside = np.nonzero(deviation > 0.1 * deviation.max())[0][-1]
+    assert errors[last_outside] < 0
+    settle = loop_runs.settling_time(times, errors)
+    assert settle == pytest.approx(times[last_outside + 1])
+    assert settle > 2 * loop_runs.settling_time(*decaying(100e-12))
+
+
+def test_settling_time_scales_with_the_loop():
+    fast = loop_runs.settling_time(*decaying(100e-12, tau=20e-9, cycles=400))
+    slow = loop_runs.settling_time(*decaying(100e-12, tau=80e-9, cycles=400))
+    assert slow / fast == pytest.approx(4, rel=0.1)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(100), np.full(100, np.nan), np.ones(10)])
+def test_settling_time_bad_input_fails(errors):
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.settling_time(np.arange(len(errors)) * PERIOD, errors)
+
+
+def test_unsettled_errors_fail():
+    times, errors = decaying(100e-12, tau=2e-6)
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.settling_time(times, errors)
+
+
+def test_settling_time_rejects_unordered_times():
+    times, errors = decaying(100e-12)
+    times[50] = times[49]
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.settling_time(times, errors)
+
+
+# comparison and worst picks
+
+def test_step_error_is_relative_to_the_schematic():
+    assert loop_runs.step_error_pct(120e-9, 100e-9) == pytest.approx(20)
+    assert loop_runs.step_error_pct(100e-9, 125e-9) == pytest.approx(-20)
+    assert loop_runs.step_error_pct(200e-9, 100e-9) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("model, schematic", [(0, 100e-9), (100e-9, 0), (float("nan"), 100e-9), (-1e-9, 1e-9)])
+def test_step_error_bad_input_fails(model, schematic):
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.step_error_pct(model, schematic)
+
+
+@pytest.mark.parametrize("first, second, worst", [(3e-12, -8e-12, -8e-12), (-8e-12, 3e-12, -8e-12),
+                                                  (8e-12, -3e-12, 8e-12), (-3e-12, 8e-12, 8e-12)])
+def test_worse_in_either_order(first, second, worst):
+    assert loop_runs.worse(first, second) == worst
+
+
+def test_worse_of_nan_fails():
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.worse(float("nan"), 1.0)
+
+
+# fitted curve
+
+def test_tune_voltage_interpolates_and_follows_either_slope():
+    voltages = [0.35, 0.5, 0.85]
+    assert loop_runs.tune_voltage(voltages, [4.95e9, 4.99e9, 5.03e9], 5.0e9) == pytest.approx(0.5 + 0.35 / 4)
+    assert loop_runs.tune_voltage(voltages, [5.03e9, 4.99e9, 4.95e9], 5.0e9) == pytest.approx(0.5 - 0.15 / 4)
+
+
+def test_tune_voltage_out_of_reach_fails():
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.tune_voltage([0.35, 0.85], [4.90e9, 4.95e9], 5.0e9)
+
+
+def test_curve_source_holds_ends():
+    line = loop_runs.curve_source([0.35, 0.85], [4.99e9, 5.02e9])
+    assert line.startswith("bfit fit vss v = pwl(v(vtune), -9.650000, -10.000000, 0.350000, -10.000000, ")
+    assert line.endswith("0.850000, 20.000000, 10.850000, 20.000000)")
+
+
+# ten-cycle figures
+
+def tank(frequency, stop, phase=0.3):
+    time = np.linspace(0, stop, int(stop * frequency * 40) + 1)
+    return time, np.sin(2 * np.pi * (frequency * time + phase))
+
+
+@pytest.mark.parametrize("ratio", [32, 31, 16])
+def test_divide_ratio_of_known_signals(ratio):
+    frequency = 5.0e9
+    time, value = tank(frequency, 70e-9)
+    feedback = 1.37e-9 + np.arange(12) * ratio / frequency
+    assert loop_runs.divide_ratio(time, value, feedback) == pytest.approx(ratio, abs=1e-3)
+
+
+def test_divide_ratio_needs_ten_feedback_periods():
+    time, value = tank(5e9, 70e-9)
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.divide_ratio(time, value, 1e-9 + np.arange(10) * PERIOD)
+
+
+def test_divide_ratio_without_oscillation_fails():
+    time = np.linspace(0, 70e-9, 1000)
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.divide_ratio(time, np.full_like(time, 0.3), 1e-9 + np.arange(11) * PERIOD)
+
+
+def ramp(rise_per_cycle, cycles=10):
+    time = np.linspace(0, (cycles + 1) * PERIOD, 2000)
+    return time, 0.5 + rise_per_cycle * time / PERIOD
+
+
+def test_correction_is_mean_of_the_last_cycle():
+    time, vtune = ramp(1e-3)
+    reference = np.arange(12) * PERIOD
+    # the mean over the tenth cycle lies 9.5 cycles of rise above the start
+    assert loop_runs.correction(time, vtune, 0.5, reference, 50e-12, 150e6) == pytest.approx(9.5e-3)
+
+
+@pytest.mark.parametrize("error, gain, sign", [(50e-12, 150e6, 1), (-50e-12, 150e6, -1), (50e-12, -150e6, -1),
+                                               (-50e-12, -150e6, 1)])
+def test_correction_sign(error, gain, sign):
+    time, vtune = ramp(1e-3)
+    reference = np.arange(12) * PERIOD
+    assert loop_runs.correction(time, vtune, 0.5, reference, error, gain) == pytest.approx(sign * 9.5e-3)
+
+
+def test_correction_without_sign_or_edges_fails():
+    time, vtune = ramp(1e-3)
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.correction(time, vtune, 0.5, np.arange(12) * PERIOD, 0.0, 150e6)
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.correction(time, vtune, 0.5, np.arange(8) * PERIOD, 50e-12, 150e6)
+
+
+def test_garbled_run_file_fails():
+    with pytest.raises(edges.MeasurementError):
+        edges.read_wrdata(CASES / "garbled.txt", loop_runs.SETTLE_VECTORS)
