@@ -23,10 +23,11 @@ FREQUENCY_STEP_LEAST = 2.0e6
 FIRST_FB = 3.0e-9
 CALIBRATION_STOP = 6.0e-9
 CALIBRATION_REF_DELAY = 1.0e-9
-SETTLE_STOP = 2.0e-6
-SETTLE_TMAX = 20e-12
-SETTLE_BAND = 0.1
-SETTLE_OPTIONS = ""
+SETTLE_STOP = 1.0e-6
+SETTLE_TMAX = 200e-12
+SETTLE_BAND = 0.2
+SETTLE_OPTIONS = "trtol=1"
+CURVE_STEP = 0.01
 CYCLES = lock_tt.CYCLES
 
 # ten-cycle run on transistors
@@ -50,27 +51,25 @@ TOP_LEVELS = ("vco.spice", "fb_divider.spice", "txpll.spice")
 # fitted oscillator
 
 def fitted_curve(parameters, code):
-    """Tune voltages and frequencies of the preset band at the measured tune voltages."""
+    """Tune voltages on a fine grid over the tuning table and the model's frequencies at them."""
     from model import tuning
 
-    voltages = np.asarray(parameters["tuning"]["vtune_v"], dtype=float)
-    frequencies = np.array([tuning.frequency(parameters, code, float(voltage)) for voltage in voltages])
-    if len(voltages) < 2 or np.any(np.diff(voltages) <= 0) or not np.all(np.isfinite(frequencies)):
-        raise edges.MeasurementError("the tuning table gives no usable curve")
+    table = parameters["tuning"]["vtune_v"]
+    points = max(2, int(round((table[-1] - table[0]) / CURVE_STEP)) + 1)
+    voltages = np.linspace(table[0], table[-1], points)
+    frequencies = np.asarray(tuning.frequency(parameters, code, voltages), dtype=float)
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise edges.MeasurementError(f"the tuning table gives no usable curve on code {code}")
     return voltages, frequencies
 
 
-def tune_voltage(voltages, frequencies, target):
-    """Tune voltage at which the piecewise-linear curve first reaches target, in the table's order."""
-    voltages = np.asarray(voltages, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    for index in range(len(voltages) - 1):
-        low, high = frequencies[index], frequencies[index + 1]
-        if min(low, high) <= target <= max(low, high) and low != high:
-            fraction = (target - low) / (high - low)
-            return float(voltages[index] + fraction * (voltages[index + 1] - voltages[index]))
-    raise edges.MeasurementError(f"the curve never reaches {target / 1e6:.3f} MHz "
-                                 f"({frequencies.min() / 1e6:.3f} to {frequencies.max() / 1e6:.3f} MHz)")
+def tune_voltage(parameters, code, target):
+    from model import tuning
+
+    vtune = tuning.tune_voltage(parameters, code, target)
+    if vtune is None:
+        raise edges.MeasurementError(f"code {code} never reaches {target / 1e6:.3f} MHz")
+    return vtune
 
 
 def curve_source(voltages, frequencies):
@@ -129,7 +128,6 @@ def settling_deck(title, includes, parameters, curve, vtune, enabled, ref_delay,
         detector,
         "xcp vdd vss ib_cp up upb dn dnb vtune cp",
         "xfilter vdd vss vtune vss vref_mid loop_filter",
-        "xmon vdd vss vtune ib_cp vt_low vt_high vtune_monitor",
         "xvar vdd vdd vtune vdd vss varactor  $ loads vtune as in the oscillator, tank nodes at their dc level",
         "xref2 vdd vss ref clk_ref2 clk_ref2b tspc_div2",
         "xfb2 vdd vss fb clk_fb2 clk_fb2b tspc_div2",
@@ -141,8 +139,7 @@ def settling_deck(title, includes, parameters, curve, vtune, enabled, ref_delay,
         "",
         "* loads",
         "xcwfb fb vss cparasitic c=10f  $ 100 um to the detector and the halving stage",
-        "xloadl vt_low vss cparasitic c=5f",
-        "xloadh vt_high vss cparasitic c=5f",
+        "xcmon vtune vss cparasitic c=4f  $ gates of the tune monitor's two comparators",
         "xloadr clk_ref2 vss cparasitic c=5f",
         "xloadf clk_fb2 vss cparasitic c=5f",
         "",
@@ -288,8 +285,8 @@ def correction(time, vtune, start_vtune, reference, start_error, gain, cycles=TE
 def ten_cycle_run(folder, includes, parameters, code, curve):
     from model import tuning
 
-    voltages, frequencies = curve
-    first = tune_voltage(voltages, frequencies, F_TARGET)
+    voltages = curve[0]
+    first = tune_voltage(parameters, code, F_TARGET)
     second = first + TEN_SECOND_STEP if first + TEN_SECOND_STEP <= voltages[-1] else first - TEN_SECOND_STEP
     vtune, frequency, data, iterations = lock_tt.search(folder, includes, code, first, second, "ten_search")
     delay, first_fb, _ = lock_tt.place_reference(data, frequency, TEN_OFFSET)
@@ -334,15 +331,15 @@ def run(folder, includes, parameters):
     folder = Path(folder)
     code = int(tuning.best_band(parameters, F_TARGET))
     curve = fitted_curve(parameters, code)
-    lock_voltage = tune_voltage(*curve, F_TARGET)
-    low_voltage = tune_voltage(*curve, F_TARGET + FREQUENCY_STEP)
+    lock_voltage = tune_voltage(parameters, code, F_TARGET)
+    low_voltage = tune_voltage(parameters, code, F_TARGET + FREQUENCY_STEP)
     figures = {"band": code, "lock_vtune_v": lock_voltage}
 
     phase = settling_run(folder, includes, parameters, code, curve, "phase_step", lock_voltage, PHASE_STEP)
     frequency = settling_run(folder, includes, parameters, code, curve, "frequency_step", low_voltage, 0.0)
     if phase["errors"][0] < PHASE_STEP_LEAST:
         raise edges.MeasurementError(f"the phase step starts at {phase['errors'][0] * 1e12:.1f} ps")
-    start_offset = float(np.interp(low_voltage, *curve)) - F_TARGET
+    start_offset = float(tuning.frequency(parameters, code, low_voltage)) - F_TARGET
     if abs(start_offset) < FREQUENCY_STEP_LEAST:
         raise edges.MeasurementError(f"the frequency step starts {start_offset / 1e6:.3f} MHz off")
 

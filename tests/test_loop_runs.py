@@ -4,10 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import edges  # noqa: E402
 import loop_runs  # noqa: E402
+from model import parameters  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 6.4e-9
@@ -26,9 +28,15 @@ def test_settling_time_of_a_decay():
     times, errors = decaying(100e-12)
     # 10% of the step is reached after tau ln 10 = 92.1 ns, so at the next reference edge
     expected = np.ceil(40e-9 * np.log(10) / PERIOD) * PERIOD
-    assert loop_runs.settling_time(times, errors) == pytest.approx(expected, abs=1e-15)
+    assert loop_runs.settling_time(times, errors, band=0.1) == pytest.approx(expected, abs=1e-15)
     assert loop_runs.settling_time(times, errors, band=0.05) == pytest.approx(
         np.ceil(40e-9 * np.log(20) / PERIOD) * PERIOD, abs=1e-15)
+
+
+def test_default_band_is_a_fifth_of_the_step():
+    times, errors = decaying(100e-12)
+    expected = np.ceil(40e-9 * np.log(5) / PERIOD) * PERIOD
+    assert loop_runs.settling_time(times, errors) == pytest.approx(expected, abs=1e-15)
 
 
 def test_settling_time_ignores_sign_and_final_offset():
@@ -44,14 +52,14 @@ def test_settling_time_waits_for_overshoot():
     deviation = np.abs(errors - errors[-16:].mean())
     last_outside = np.nonzero(deviation > 0.1 * deviation.max())[0][-1]
     assert errors[last_outside] < 0
-    settle = loop_runs.settling_time(times, errors)
+    settle = loop_runs.settling_time(times, errors, band=0.1)
     assert settle == pytest.approx(times[last_outside + 1])
-    assert settle > 2 * loop_runs.settling_time(*decaying(100e-12))
+    assert settle > 2 * loop_runs.settling_time(*decaying(100e-12), band=0.1)
 
 
 def test_settling_time_scales_with_the_loop():
-    fast = loop_runs.settling_time(*decaying(100e-12, tau=20e-9, cycles=400))
-    slow = loop_runs.settling_time(*decaying(100e-12, tau=80e-9, cycles=400))
+    fast = loop_runs.settling_time(*decaying(100e-12, tau=40e-9, cycles=400))
+    slow = loop_runs.settling_time(*decaying(100e-12, tau=160e-9, cycles=400))
     assert slow / fast == pytest.approx(4, rel=0.1)
 
 
@@ -62,7 +70,7 @@ def test_settling_time_bad_input_fails(errors):
 
 
 def test_unsettled_errors_fail():
-    times, errors = decaying(100e-12, tau=2e-6)
+    times, errors = decaying(100e-12, tau=20e-6, cycles=100)
     with pytest.raises(edges.MeasurementError):
         loop_runs.settling_time(times, errors)
 
@@ -101,15 +109,14 @@ def test_worse_of_nan_fails():
 
 # fitted curve
 
-def test_tune_voltage_interpolates_and_follows_either_slope():
-    voltages = [0.35, 0.5, 0.85]
-    assert loop_runs.tune_voltage(voltages, [4.95e9, 4.99e9, 5.03e9], 5.0e9) == pytest.approx(0.5 + 0.35 / 4)
-    assert loop_runs.tune_voltage(voltages, [5.03e9, 4.99e9, 4.95e9], 5.0e9) == pytest.approx(0.5 - 0.15 / 4)
-
-
-def test_tune_voltage_out_of_reach_fails():
+def test_fitted_curve_follows_the_table():
+    hand = parameters.load(CASES / "model_hand.json")
+    voltages, frequencies = loop_runs.fitted_curve(hand, 13)
+    assert voltages[0] == pytest.approx(0.3) and voltages[-1] == pytest.approx(0.9) and len(voltages) == 61
+    assert frequencies == pytest.approx(5.0e9 + (voltages - 0.6) * 100e6)
+    assert loop_runs.tune_voltage(hand, 13, 4.99e9) == pytest.approx(0.5)
     with pytest.raises(edges.MeasurementError):
-        loop_runs.tune_voltage([0.35, 0.85], [4.90e9, 4.95e9], 5.0e9)
+        loop_runs.tune_voltage(hand, 13, 5.1e9)
 
 
 def test_curve_source_holds_ends():
