@@ -194,7 +194,7 @@ def search_run(folder, includes, index, vtune, code=PRESET_CODE, prefix="search"
     return frequency, data
 
 
-def search(folder, includes, code=PRESET_CODE, first=VTUNE_FIRST, second=VTUNE_SECOND, prefix="search"):
+def search(folder, includes, code=PRESET_CODE, first=VTUNE_FIRST, second=VTUNE_SECOND, prefix="search", gain=None):
     points = []
     vtune = first
     for index in range(1, SEARCH_RUNS + 1):
@@ -202,8 +202,11 @@ def search(folder, includes, code=PRESET_CODE, first=VTUNE_FIRST, second=VTUNE_S
         points.append((vtune, frequency))
         if abs(frequency - F_TARGET) <= SEARCH_TOLERANCE:
             return vtune, frequency, data, index
-        if len(points) == 1:
+        if len(points) == 1 and gain is None:
             vtune = second
+            continue
+        if len(points) == 1:
+            vtune -= (frequency - F_TARGET) / gain
             continue
         (v_old, f_old), (v_new, f_new) = points[-2:]
         if f_new == f_old:

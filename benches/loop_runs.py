@@ -23,7 +23,8 @@ FREQUENCY_STEP_LEAST = 2.0e6
 FIRST_FB = 3.0e-9
 CALIBRATION_STOP = 6.0e-9
 CALIBRATION_REF_DELAY = 1.0e-9
-SETTLE_STOP = 1.0e-6
+PHASE_STEP_STOP = 1.0e-6
+FREQUENCY_STEP_STOP = 1.6e-6
 SETTLE_TMAX = 200e-12
 SETTLE_BAND = 0.2
 SETTLE_OPTIONS = "trtol=1"
@@ -33,7 +34,6 @@ CYCLES = lock_tt.CYCLES
 # ten-cycle run on transistors
 TEN_OFFSET = 50e-12
 TEN_CYCLES = 10
-TEN_SECOND_STEP = 0.02
 
 # nodes of the settling deck
 REFD = "v(xpfd.refd)"
@@ -165,7 +165,7 @@ def detector_edges(data, refd=REFD, fbd=FBD):
     return lock_tt.rising(data, refd, vdd / 2), lock_tt.rising(data, fbd, vdd / 2)
 
 
-def settling_run(folder, includes, parameters, code, curve, name, vtune, offset):
+def settling_run(folder, includes, parameters, code, curve, name, vtune, offset, stop):
     """One settling run from vtune with the first reference edge offset ahead of the first feedback edge."""
     probe = folder / f"{name}_start.txt"
     text = settling_deck(f"loop {name}, start, code {code}, vtune {vtune:.6f} V", includes, parameters, curve,
@@ -181,13 +181,14 @@ def settling_run(folder, includes, parameters, code, curve, name, vtune, offset)
                                      f"{delay * 1e9:.3f} ns")
 
     text = settling_deck(f"loop {name}, code {code}, vtune {vtune:.6f} V", includes, parameters, curve, vtune,
-                         True, delay, SETTLE_STOP, folder / f"{name}.txt")
+                         True, delay, stop, folder / f"{name}.txt")
     data, cpu, steps = lock_tt.simulate(folder, name, text, SETTLE_VECTORS)
     ref_edges, fb_edges = detector_edges(data)
     ref_times, errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
     if abs(ref_times[0] - ref_edges[0]) > PERIOD / 4:
         raise edges.MeasurementError(f"{name}: the first reference edge has no feedback edge")
-    np.savetxt(folder / f"{name}_raw_errors.txt", np.column_stack((ref_times, errors)))
+    np.savetxt(folder / f"{name}_errors.txt", np.column_stack((ref_times - ref_times[0], errors)),
+               header="time_s fb_minus_ref_s (schematic, behavioural oscillator and divider)")
     residual = edges.worst_phase_error(ref_edges, fb_edges, PERIOD, CYCLES)
     ratio_error = edges.frequency_error(ref_edges, fb_edges, CYCLES)
     print(f"{name}: {len(errors)} cycles, start {errors[0] * 1e12:.2f} ps, residual {residual * 1e12:.2f} ps, "
@@ -282,13 +283,12 @@ def correction(time, vtune, start_vtune, reference, start_error, gain, cycles=TE
     return change * math.copysign(1, start_error) * math.copysign(1, gain)
 
 
-def ten_cycle_run(folder, includes, parameters, code, curve):
+def ten_cycle_run(folder, includes, parameters, code):
     from model import tuning
 
-    voltages = curve[0]
     first = tune_voltage(parameters, code, F_TARGET)
-    second = first + TEN_SECOND_STEP if first + TEN_SECOND_STEP <= voltages[-1] else first - TEN_SECOND_STEP
-    vtune, frequency, data, iterations = lock_tt.search(folder, includes, code, first, second, "ten_search")
+    vtune, frequency, data, iterations = lock_tt.search(folder, includes, code, first, None, "ten_search",
+                                                        tuning.gain(parameters, code, first))
     delay, first_fb, _ = lock_tt.place_reference(data, frequency, TEN_OFFSET)
 
     stop = first_fb + TEN_CYCLES * PERIOD + 0.5e-9
@@ -328,6 +328,10 @@ def ten_cycle_run(folder, includes, parameters, code, curve):
 def run(folder, includes, parameters):
     from model import tuning
 
+    if isinstance(parameters, (str, Path)):
+        from model import parameters as parameter_file
+
+        parameters = parameter_file.load(parameters)
     folder = Path(folder)
     code = int(tuning.best_band(parameters, F_TARGET))
     curve = fitted_curve(parameters, code)
@@ -335,39 +339,41 @@ def run(folder, includes, parameters):
     low_voltage = tune_voltage(parameters, code, F_TARGET + FREQUENCY_STEP)
     figures = {"band": code, "lock_vtune_v": lock_voltage}
 
-    phase = settling_run(folder, includes, parameters, code, curve, "phase_step", lock_voltage, PHASE_STEP)
-    frequency = settling_run(folder, includes, parameters, code, curve, "frequency_step", low_voltage, 0.0)
-    if phase["errors"][0] < PHASE_STEP_LEAST:
-        raise edges.MeasurementError(f"the phase step starts at {phase['errors'][0] * 1e12:.1f} ps")
     start_offset = float(tuning.frequency(parameters, code, low_voltage)) - F_TARGET
     if abs(start_offset) < FREQUENCY_STEP_LEAST:
         raise edges.MeasurementError(f"the frequency step starts {start_offset / 1e6:.3f} MHz off")
 
-    for name, result, vtune in (("phase_step", phase, lock_voltage), ("freq_step", frequency, low_voltage)):
+    phase = settling_run(folder, includes, parameters, code, curve, "phase_step", lock_voltage, PHASE_STEP,
+                         PHASE_STEP_STOP)
+    if phase["errors"][0] < PHASE_STEP_LEAST:
+        raise edges.MeasurementError(f"the phase step starts at {phase['errors'][0] * 1e12:.1f} ps")
+    frequency = settling_run(folder, includes, parameters, code, curve, "frequency_step", low_voltage, 0.0,
+                             FREQUENCY_STEP_STOP)
+
+    runs = (("phase_step", "phase_step", phase, lock_voltage), ("freq_step", "frequency_step", frequency, low_voltage))
+    for prefix, name, result, vtune in runs:
         times = result["ref_times"] - result["ref_times"][0]
-        stop = times[-1] + PERIOD / 2
-        model_times, model_errors = model_run(parameters, code, vtune, float(result["errors"][0]), stop)
+        model_times, model_errors = model_run(parameters, code, vtune, float(result["errors"][0]),
+                                              times[-1] + PERIOD / 2)
+        model_times = model_times - model_times[0]
+        np.savetxt(folder / f"{name}_model_errors.txt", np.column_stack((model_times, model_errors)),
+                   header="time_s fb_minus_ref_s (model)")
         schematic_settle = settling_time(times, result["errors"])
         model_settle = settling_time(model_times, model_errors)
         error = step_error_pct(model_settle, schematic_settle)
-        result |= {"model_times": model_times, "model_errors": model_errors}
-        np.savetxt(folder / f"{name}_errors.txt", np.column_stack((times, result["errors"])),
-                   header="time_s fb_minus_ref_s (schematic)")
-        np.savetxt(folder / f"{name}_model_errors.txt", np.column_stack((model_times - model_times[0], model_errors)),
-                   header="time_s fb_minus_ref_s (model)")
         figures |= {
-            f"{name}_settle_phase_ps": abs(result["residual"]) * 1e12,
-            f"{name}_settle_freq_ppm": abs(result["ratio_error"]) * 1e6,
-            f"{name}_start_phase_ps": result["errors"][0] * 1e12,
-            f"{name}_settle_ns": schematic_settle * 1e9,
-            f"{name}_model_settle_ns": model_settle * 1e9,
-            f"{name}_error_signed_pct": error,
-            f"{name}_error_pct": abs(error),
-            f"{name}_cpu_s": result["cpu"],
+            f"{prefix}_settle_phase_ps": abs(result["residual"]) * 1e12,
+            f"{prefix}_settle_freq_ppm": abs(result["ratio_error"]) * 1e6,
+            f"{prefix}_start_phase_ps": result["errors"][0] * 1e12,
+            f"{prefix}_settle_ns": schematic_settle * 1e9,
+            f"{prefix}_model_settle_ns": model_settle * 1e9,
+            f"{prefix}_error_signed_pct": error,
+            f"{prefix}_error_pct": abs(error),
+            f"{prefix}_cpu_s": result["cpu"],
         }
     figures["freq_step_start_mhz"] = start_offset / 1e6
     figures["settle_phase_ps"] = abs(worse(phase["residual"], frequency["residual"])) * 1e12
     figures["settle_freq_ppm"] = abs(worse(phase["ratio_error"], frequency["ratio_error"])) * 1e6
 
-    figures |= ten_cycle_run(folder, includes, parameters, code, curve)
+    figures |= ten_cycle_run(folder, includes, parameters, code)
     return figures
