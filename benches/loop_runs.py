@@ -358,18 +358,29 @@ def run(folder, includes, parameters):
         model_times = model_times - model_times[0]
         np.savetxt(folder / f"{name}_model_errors.txt", np.column_stack((model_times, model_errors)),
                    header="time_s fb_minus_ref_s (model)")
-        schematic_settle = settling_time(times, result["errors"])
-        model_settle = settling_time(model_times, model_errors)
-        error = step_error_pct(model_settle, schematic_settle)
         figures |= {
             f"{prefix}_settle_phase_ps": abs(result["residual"]) * 1e12,
             f"{prefix}_settle_freq_ppm": abs(result["ratio_error"]) * 1e6,
             f"{prefix}_start_phase_ps": result["errors"][0] * 1e12,
+            f"{prefix}_cpu_s": result["cpu"],
+        }
+
+        # An unsettled run leaves its comparison figures out, so that their rows fail for want of a
+        # figure while the other runs still report.
+        try:
+            schematic_settle = settling_time(times, result["errors"])
+            model_settle = settling_time(model_times, model_errors)
+        except edges.MeasurementError as error:
+            print(f"{name}: no settling time ({error})", file=sys.stderr)
+            figures[f"{prefix}_settled"] = 0
+            continue
+        error = step_error_pct(model_settle, schematic_settle)
+        figures |= {
+            f"{prefix}_settled": 1,
             f"{prefix}_settle_ns": schematic_settle * 1e9,
             f"{prefix}_model_settle_ns": model_settle * 1e9,
             f"{prefix}_error_signed_pct": error,
             f"{prefix}_error_pct": abs(error),
-            f"{prefix}_cpu_s": result["cpu"],
         }
     figures["freq_step_start_mhz"] = start_offset / 1e6
     figures["settle_phase_ps"] = abs(worse(phase["residual"], frequency["residual"])) * 1e12

@@ -29,7 +29,7 @@ def main():
     parser.add_argument("--output", default=str(Path(__file__).resolve().parent / "loop_settling.png"))
     arguments = parser.parse_args()
 
-    figure, axes = plt.subplots(len(CORNERS), len(STEPS), sharex=True, figsize=(8, 7), dpi=100)
+    figure, axes = plt.subplots(len(CORNERS), len(STEPS), sharex="col", figsize=(8, 7), dpi=100)
     for row, corner in enumerate(CORNERS):
         for column, (name, title) in enumerate(STEPS):
             axis = axes[row, column]
