@@ -5,6 +5,7 @@ The plots in this folder are generated files. Each PNG is drawn by the Python sc
 | Plot | Generator | Command | Data source | Netlist and corner |
 | --- | --- | --- | --- | --- |
 | lock_tt.png | plot_lock.py | `signoff sim signoff/txpll.toml lock_tt --corner typ`, then `build/venv/bin/python3 doc/plots/plot_lock.py build/signoff/txpll.sim.lock_tt/spec/lock_tt/typ/loop.txt` | wrdata file of the closed-loop run (loop.txt) | schematic, typical |
+| loop_settling.png | plot_loop.py | `signoff sim signoff/txpll.toml loop --corner C` at typ, slow and fast, then `build/venv/bin/python3 doc/plots/plot_loop.py build/signoff/txpll.sim.loop/spec/loop` | phase errors of the settling runs and of the model, written by the bench (phase_step_errors.txt, frequency_step_errors.txt and their model_ counterparts) | schematic detector, pump, filter and bias with the behavioural oscillator and divider, and the model, at typ, slow and fast |
 | tuning_typ.png | plot_tuning.py | `signoff sim signoff/txpll.toml tuning_curves --corner typ`, then `build/venv/bin/python3 doc/plots/plot_tuning.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves/typ/run.log` | ngspice output of the tuning deck | schematic, typical |
 
 ## Lock transient
@@ -16,3 +17,7 @@ The upper trace is the phase error at the detector flip-flop inputs (refd and fb
 The tuning deck sweeps vtune from 0.2 to 1.0 V in 0.1 V steps, plus the window edges 0.35 and 0.85 V, at band codes 0, 7, 13, 14, 21 and 31. It loads the tank with one cml_div2 and one cml_buffer biased from the unit reference, with their outputs loaded as in the loop (10 fF on the divider outputs, 90 fF on the buffer outputs). The frequency at each point is taken from 50 zero crossings of the tank voltage after 8 ns of a 20 ns transient. The plot shades the vtune window (0.35 to 0.85 V) and the 4.90 to 5.10 GHz band. The script fails when any of the 66 points is missing or the log reports an error, and prints the frequencies at 0.35, 0.6 and 0.85 V of every code with the 5 GHz crossing where there is one.
 
 The deck is registered as the bench tuning_curves, which no row uses yet, so it runs only by `signoff sim` (about 6 minutes of one core). The plot in this folder was drawn from that run.
+
+## Settling runs against the model
+
+Each panel holds one settling run of bench loop at one corner, the phase step on the left and the frequency step on the right. The dots are the phase error of the schematic run at the detector flip-flop inputs, feedback minus reference, one per reference cycle; the line is the model's error from the same start. The script reads the six error files of each corner folder (typ, slow and fast under the folder given, by default the sign-off run folder of bench loop) and fails when one is missing or is not two columns of numbers. Note that `signoff sim` empties the bench folder at every run, so the three corners must be run one after the other into the same folder, or their folders copied side by side, before the plot is drawn.
