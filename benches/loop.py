@@ -85,7 +85,7 @@ def revision():
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
-def model_figures(folder, includes, corner):
+def model_figures(folder, includes, corner, with_lock_time=True):
     parameters, notes = measure.measure(folder, includes, corner)
     parameters["generated_by"] = (f"bench model (benches/loop.py) at the {corner} corner on the schematic, "
                                   f"revision {revision()}")
@@ -117,14 +117,20 @@ def model_figures(folder, includes, corner):
         "monitor_high_v": parameters["monitor"]["high_v"],
         "preset_v": parameters["preset_v"],
     }
+    # a sign whose flag never falls is printed as not flagged, since no threshold exists for it
     if "lock_test" in notes:
-        lag, lead = notes["lock_test"]
-        figures |= {"phase_ok_lag_ps": lag * 1e12, "phase_ok_lead_ps": lead * 1e12,
-                    "phase_ok_threshold_ps": parameters["detector"]["phase_ok_threshold_s"] * 1e12}
+        for name, value in zip(("lag", "lead"), notes["lock_test"]):
+            figures[f"phase_ok_{name}_flagged"] = int(value is not None)
+            if value is not None:
+                figures[f"phase_ok_{name}_ps"] = value * 1e12
+    threshold = parameters["detector"]["phase_ok_threshold_s"]
+    if threshold is not None:
+        figures["phase_ok_threshold_ps"] = threshold * 1e12
     # the logic's lock needs the detector's lock test, which the model lacks without its threshold
-    if parameters["detector"]["phase_ok_threshold_s"] is None:
+    lock_test = parameters["detector"]["phase_ok_threshold_s"] is not None
+    if with_lock_time and not lock_test:
         print("no lock time: the detector has no phase_ok output, so the model has no lock test", file=sys.stderr)
-    else:
+    elif with_lock_time:
         time = lock_time(path)
         if time is not None:
             figures["lock_time_us"] = time
@@ -140,7 +146,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise lock_tt.SimulationError("SIGNOFF_CORNER not set")
-    parameters, figures = model_figures(folder, includes, corner)
+    parameters, figures = model_figures(folder, includes, corner, with_lock_time=mode == "model")
     if mode == "loop":
         import loop_runs
 
