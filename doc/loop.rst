@@ -129,15 +129,20 @@ of the first feedback edge. The run lasts ten reference cycles.
 Results
 -------
 
-All figures below come from ``signoff sim signoff/txpll.toml loop --corner C``
-at each corner, on the schematic with estimated wire loads (nothing is
-extracted yet). The settling runs are schematic detector, pump, filter and
-bias around the behavioural oscillator and divider, the model figures come
-from ``model.loop.Loop``, and the ten-cycle run is the whole loop on
-transistors. The corners are typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V,
-125 C) and fast (ff, 1.26 V, -40 C).
+The figures below come from ``signoff sim signoff/txpll.toml loop --corner C``
+on the schematic with estimated wire loads (nothing is extracted yet). The
+settling runs are the schematic detector, pump, filter and bias around the
+behavioural oscillator and divider, the model figures come from
+``model.loop.Loop`` with the corner's measured parameters, and the ten-cycle
+run is the whole loop on transistors. The corners are typ (tt, 1.20 V, 25 C),
+slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). Typ and fast ran at
+revision 563f05c, with the detector's phase_ok port. Slow ran at revision
+5801b22, before that port, because at 563f05c the bench stops at slow in its
+block measurements: in the 2 ns transient of the filter and monitor deck
+vtune moves by up to 37 mV from 0.6 V, against the 10 mV that the
+measurement allows.
 
-.. list-table:: Settling runs (schematic, behavioural oscillator and divider)
+.. list-table:: Settling runs (schematic detector, pump, filter and bias; behavioural oscillator and divider)
    :header-rows: 1
 
    * - Figure
@@ -151,47 +156,37 @@ transistors. The corners are typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V,
      - 20, 0.555
      -
    * - phase step: start error (ps)
-     - 110.5
+     - 109.9
      - 110.9
-     - 110.3
+     - 111.0
      - at least 100
-   * - phase step: residual phase (ps)
-     - 2.85
-     - 47.8
-     - FAST_PR
-     -
-   * - phase step: frequency error (ppm)
-     - 6.63
-     - 519
-     - FAST_PF
+   * - phase step: residual phase (ps), frequency error (ppm)
+     - 1.99, 6.30
+     - 47.8, 519
+     - 1.45, 5.82
      -
    * - frequency step: start offset (MHz)
      - -2.5
      - -2.5
      - -2.5
      - at least 2 in magnitude
-   * - frequency step: residual phase (ps)
-     - 6.33
-     - 62.7
-     - FAST_FR
+   * - frequency step: residual phase (ps), frequency error (ppm)
+     - 4.51, 2.47
+     - 62.7, 577
+     - 3.06, 0.33
      -
-   * - frequency step: frequency error (ppm)
-     - 2.72
-     - 577
-     - FAST_FF
-     -
-   * - settle_phase_ps, the worse run
-     - 6.33
+   * - settle_phase_ps (the worse run)
+     - 4.51
      - 62.7
-     - FAST_SP
+     - 3.06
      - at most 10
-   * - settle_freq_ppm, the worse run
-     - 6.63
+   * - settle_freq_ppm (the worse run)
+     - 6.30
      - 577
-     - FAST_SF
+     - 5.82
      - at most 100
 
-.. list-table:: Settling times, schematic against model
+.. list-table:: Settling times, schematic settling run against the model
    :header-rows: 1
 
    * - Figure
@@ -202,32 +197,32 @@ transistors. The corners are typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V,
    * - phase step, schematic (ns)
      - 96.0
      - not settled
-     - FAST_PS
+     - 89.6
      -
    * - phase step, model (ns)
      - 70.4
      - 121.6
-     - FAST_PM
+     - 64.0
      -
    * - phase_step_error_pct
      - 26.7 (model faster)
      - not measured
-     - FAST_PE
+     - 28.6 (model faster)
      - at most 20
    * - frequency step, schematic (ns)
-     - 902
+     - 915
      - not settled
-     - FAST_FS
+     - 736
      -
    * - frequency step, model (ns)
      - 794
-     - 921.6
-     - FAST_FM
+     - 922
+     - 672
      -
    * - freq_step_error_pct
-     - 12.1 (model faster)
+     - 13.3 (model faster)
      - not measured
-     - FAST_FE
+     - 8.7 (model faster)
      - at most 20
 
 .. list-table:: Ten cycles on transistors (whole loop, schematic)
@@ -241,80 +236,81 @@ transistors. The corners are typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V,
    * - start_freq_error_mhz
      - 0.041
      - 0.091
-     - FAST_SFE
+     - -0.064
      - within 0.5
    * - start_phase_error_ps
-     - 48.0
+     - 47.8
      - 48.5
-     - FAST_SPE
+     - 48.5
      -
    * - search runs, start vtune (V)
      - 3, 0.509
      - 4, 0.487
-     - FAST_SR
+     - 2, 0.541
      -
    * - divide_ratio
      - 31.9997
      - 31.9992
-     - FAST_DR
+     - 31.9992
      - 31.99 to 32.01
    * - correction_mv
-     - 9.84
+     - 10.14
      - -13.4
-     - FAST_CM
+     - 10.12
      - at least 1
    * - C1 change over the ten cycles (mV)
-     - 2.11
+     - 2.18
      - 0.98
-     - FAST_C1
+     - 2.82
      -
    * - power_mw
-     - 13.4
-     - 10.4
-     - FAST_PW
+     - 13.46
+     - 10.38
+     - 16.62
      - at most 36, at typ
 
 The settling runs and the model are plotted in doc/plots/loop_settling.png.
+The start phase error of the ten-cycle run reads about 2 ps less than the
+50 ps asked for, because the first feedback edge moves slightly once the pump
+runs.
 
-At typical and fast both settling runs lock, and every lock row is met. The
-schematic settles more slowly than the model after the phase step, by 27% at
-typical and FAST_PE% at fast, which misses the model_phase_step row. In the
-first 40 ns after the step the pump's dummy node swings between 0.44 and
-0.80 V at typical (it should follow vtune near 0.55 V), and vtune rings
-around C1 at about 25 MHz, so the charge of each cycle follows the dummy
-follower and the replica servo as well as the phase error. The model uses
-the pump's static currents. In the model a pump scaled to 0.8 of its measured
-current settles within 7% of the schematic, so the schematic's first cycles
-behave like a loop with about a fifth less gain. The
-error also alternates by about 6 ps from one reference cycle to the next,
-because the reference halving stage on the ref net loads the kit buffer
-differently in its two states. This ripple is part of every residual.
+At typical and fast both settling runs lock and every lock row is met. After
+the phase step the schematic settles more slowly than the model, by 27% at
+typical and 29% at fast, which misses the model_phase_step row. In the first
+40 ns after the step (typical, revision 275afb3) the pump's dummy node swings
+between 0.44 and 0.80 V where it should follow vtune near 0.55 V, and vtune
+rings around C1 at about 25 MHz, so the charge of each cycle depends on the
+dummy follower and the replica servo as well as on the phase error. The model
+uses the pump's static currents. A model run with the pump scaled to 0.8 of
+its measured current settles within 7% of the schematic, so the schematic's
+first cycles act like a loop with about a fifth less gain. The error also
+alternates by about 6 ps from one reference cycle to the next, because the
+halving stage on the ref net loads the kit buffer differently in its two
+states. This ripple is part of every residual.
 
 At the slow corner neither settling run settles. After the phase step vtune
 swings between 0.42 and 0.99 V around C1 (0.57 to 0.66 V) at about 13 MHz,
 and the phase error cycles between about -50 and +140 ps to the end of the
-run. The frequency step follows it once its error passes about 45 ps. The
-model, with the same parameters, settles in 121.6 ns after the phase step
-and 921.6 ns after the frequency step.
-The ten-cycle run on transistors at slow counts right, but its vtune falls
-13.4 mV below the start by the tenth cycle while the feedback still lags by
-9 to 28 ps, and C1, having risen by 2.2 mV, falls back to +0.98 mV. The pump
-therefore delivers net down charge for a lagging feedback at slow, with the
-600 ps reset overlap measured there by bench model. The lock_settle_phase,
-lock_settle_frequency, lock_correction and both model rows stay open at slow
-(signoff/pending).
+run. The frequency step runs into the same cycle once its error passes about
+45 ps. The model, with the same parameters, settles in 121.6 ns after the
+phase step and 921.6 ns after the frequency step. The ten-cycle run on
+transistors at slow counts right, but vtune falls 13.4 mV below its start by
+the tenth cycle while the feedback still lags by 9 to 28 ps, and C1, having
+risen by 2.2 mV, falls back to +0.98 mV. The pump therefore delivers net down
+charge for a lagging feedback at slow, where bench model measures a reset
+overlap of 600 ps. The lock_settle_phase, lock_settle_frequency,
+lock_correction and both model rows stay open (signoff/pending).
 
 Run times
 ---------
 
 The settling deck was timed on a 10 ns slice (5.3 s with 3.7 s of netlist
 parsing and operating point) and on a 100 ns slice (about 17 s of transient,
-some 2,400 time points, at typical), which gives about 350 ns per CPU minute.
-The ten-cycle deck is the lock_tt deck, at 52 ns per CPU minute
-(doc/simulation_rates.rst). The whole bench was then measured while other
+some 2,400 time points, at typical), which gives about 350 ns per CPU minute
+on a quiet machine. The ten-cycle deck is the lock_tt deck, at 52 ns per CPU
+minute (doc/simulation_rates.rst). The bench runs below were made while other
 simulations loaded the machine, which stretched every run's CPU time (the
-30 ns search runs took 96 to 125 s against 32 to 46 s when the machine was
-quiet).
+30 ns search runs took 90 to 125 s against 32 to 46 s on a quiet machine).
 
 .. list-table::
    :header-rows: 1
@@ -324,29 +320,31 @@ quiet).
      - slow
      - fast
    * - block measurements
-     - 245
+     - 279
      - 261
-     - FAST_M
+     - 321
    * - phase step, 1.0 us
-     - 239
+     - 281
      - 257
-     - FAST_PC
+     - 296
    * - frequency step, 1.6 us
-     - 354
+     - 583
      - 348
-     - FAST_FC
+     - 551
    * - oscillator search
-     - 321 (3 runs)
+     - 276 (3 runs)
      - 442 (4 runs)
-     - FAST_SC
+     - 181 (2 runs)
    * - ten-cycle run
-     - 247
+     - 331
      - 224
-     - FAST_TC
+     - 325
    * - whole bench
-     - 1,406 (23 min)
+     - 1,751 (29 min)
      - 1,531 (26 min)
-     - FAST_W
+     - 1,672 (28 min)
 
-On a quiet machine the same runs take about 13 to 15 CPU minutes a corner.
-The bench's ``minutes = 40`` allows for the loaded case with some margin.
+From the quiet-machine rates the bench needs about 14 CPU minutes a corner
+(4 for the measurements, 7.5 for the settling runs, 1.5 for the search and
+1.4 for the ten-cycle run), near the planned 15. Under load it took up to
+29 minutes, so ``minutes = 60`` is set.
