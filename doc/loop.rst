@@ -37,8 +37,8 @@ oscillator and divider are behavioural and fitted at the corner.
      - the varactor cell with its tank nodes at their dc level, and 4 fF for
        the monitor's comparator gates
    * - Reference and feedback loads
-     - a tspc_div2 halving stage on each, as in the top level, and 10 fF of
-       feedback wire
+     - a tspc_div2 halving stage on each, as in the top level, 10 fF of
+       feedback wire, and 5 fF on phase_ok where the detector has it
    * - Reference
      - 156.25 MHz pulse with 50 ps edges through 50 ohm into sg13g2_buf_2
    * - Supply
@@ -69,8 +69,8 @@ starts with the wanted error. The filter nodes start at the same voltage.
 The frequency step runs longer because the phase error it leaves decays with
 the filter zero (about 0.5 us). The time step was chosen on a 100 ns slice at
 typical: with trtol=1 and a 200 ps maximum step the phase errors of every
-cycle stay within 1 ps of a run at a fixed 10 ps step, while the default
-trtol with a 50 ps step was off by up to 6 ps.
+cycle stay within about 1 ps of a run at a fixed 10 ps step, while the
+default trtol with a 50 ps step was off by up to 8 ps.
 
 Model comparison
 ----------------
