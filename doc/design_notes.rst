@@ -169,6 +169,14 @@ Common-mode budget at the top band
    and they are the requirement, so the budget is carried by them and is not
    held as a figure of its own.
 
+Whole-loop settling with the even gain
+   With the new oscillator the whole loop at typical locks (13.8 ppm) but
+   leaves 11.9 ps of phase error after 1.2 us against 3.9 ps before, because
+   the gain fell from about 190 to about 120 MHz/V and the loop now runs near
+   its planned bandwidth. The loop run also took 58 CPU minutes on a loaded
+   machine, so lock_tt was given 70 minutes. The row stays open with its
+   record (Whole-loop residual phase attempts).
+
 Crash with a short save list
    With ``save`` limited to the measured nodes, ngspice ended with a
    segmentation fault after 36 transients of the oscillator deck at the
