@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below comes with its failing case,
 its severity, the fix carried in the design, and the test or run that covers
-it. A case found by a second reading of the plan is numbered from 11 on.
+it. A case found by a second reading of the plan is numbered 11 to 13, and the findings of the review of
+the first loop on transistors are numbered 14 to 20.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +27,10 @@ it. A case found by a second reading of the plan is numbered from 11 on.
        vtune_monitor adds comparators at 0.35 and 0.85 V, lock needs vtune
        inside the window, and cal_fail is set when a step would pass code 0
        or 31.
-     - Not covered yet. The control logic, its bench and the model are not
-       built (open items logic, logic_bench, model_bench). vtune_monitor is
-       built and its trip points are in the block results.
+     - Logic bench cases cal_fail_above_code_0, cal_fail_below_code_31 and
+       supply_drift (RTL against the loop model at each corner's parameters).
+       The model sweep over band-grid offsets at every corner has not been
+       run.
    * - 2
      - The transistor loop runs started at the mid-rail preset, up to half a
        band step off frequency, and the step size made the oscillator read
@@ -51,7 +53,10 @@ it. A case found by a second reading of the plan is numbered from 11 on.
        resistor's sheet. C2 is 0.6 pF in all, counting the vtune node.
      - The row icp_r of the project's own (bias bench, every corner) holds
        5 x I_unit times an rppd of the filter's geometry to 4.0 V within 7%.
-       The model's bandwidth rows are not built yet.
+       The pump bench's rows pump_icp_r_low and pump_icp_r_high hold the
+       pump's output current, fed by the real bias, times the filter rppd at
+       every corner. The model's bandwidth rows read the measured pump and
+       filter, but bench model does not run on the present design (open).
    * - 4
      - The varactor gate sat on the tank at vdd plus half the swing with its
        channel at vtune, so 1.0 V amplitude put 1.35 to 1.41 V across the
@@ -68,8 +73,8 @@ it. A case found by a second reading of the plan is numbered from 11 on.
      - medium
      - The detector has an en input that holds it in reset while low. The
        sequencer raises it with the release of the preset at SETTLE.
-     - The detector bench shows en holding up and dn low. The logic bench
-       is not built yet (open item logic_bench).
+     - The detector bench shows en holding up and dn low. Every case of
+       the logic bench checks pd, preset and pfd en against the state.
    * - 6
      - The single-ended capacitance budget left out the differential bank's
        switch nodes and the common-mode bank when off. The central estimate
@@ -122,8 +127,8 @@ it. A case found by a second reading of the plan is numbered from 11 on.
      - The band is stepped automatically only before lock is first
        asserted. After lock, TRACK reports vt_low and vt_high and steps
        only with auto_recal set (Control logic, band steps in TRACK).
-     - Not covered yet. The logic and its bench are not built (open items
-       logic and logic_supply_drift).
+     - Logic bench case supply_drift: lock at 1.14 V half a band step low,
+       then a slow rise to 1.26 V, with band and lock unchanged.
    * - 12
      - The common-mode tank closed through the supply, which had no
        decoupling. A 0.5 nH supply connection moves f_cm to about 5.6 GHz,
@@ -153,3 +158,67 @@ it. A case found by a second reading of the plan is numbered from 11 on.
        gains a vdd port for the divider.
      - The row oxide_varactor of the project's own (osc bench, vtune at 0 V
        and at vdd included, every corner).
+   * - 14
+     - The varactor's gain was 190 MHz/V where lock_tt locked and under
+       35 MHz/V above vtune 0.7 V, so a band holding lock near the top of
+       the window gave 0.9 MHz of bandwidth with 2.4 dB of peaking.
+     - high
+     - Two varactor slices, an NMOS slice with its gate at 0.63 vdd and a
+       PMOS slice with its gate on vtune, give an even gain across the
+       window. The PMOS slice's channel is clamped for the oxide.
+     - Rows osc_gain_min and osc_gain_max of the project's own (osc
+       bench, every corner, 102.0 to 126.0 MHz/V). The model's bandwidth
+       rows are open because bench model does not run on the present
+       design.
+   * - 15
+     - At the slow corner code 31 reached 0.077 V after 20 ns and the
+       start-up margin at code 13 was 1.32, on an ideal 50 uA unit while
+       the real bias gave 44.4 uA.
+     - high
+     - The oscillator benches are fed by the bias block. The tail follows
+       a PTAT unit copied from the bandgap's bipolar branch, and the pair
+       is 2 x 100 um.
+     - Rows startup_margin_c0, startup_margin_c31, startup_margin_all,
+       startup_margin_lock, amplitude_lock_low, amplitude_lock_high and
+       amplitude_floor of the project's own (osc bench, every corner).
+   * - 16
+     - A loop left open after SETTLE, or railed 10 MHz off, read a count
+       error of 0 or 1 and was reported locked.
+     - high
+     - pfd gains phase_ok from two lead flags behind a kit delay, held
+       over two reference cycles. Lock needs phase_ok in both lock
+       windows, and a run of phase_ok low sets loss of lock.
+     - Rows phase_threshold_ref and phase_threshold_fb (phase_test bench,
+       every corner). Logic bench cases open_loop_enable_low,
+       open_loop_dead_pump, railed_off_frequency and railed_count_only.
+   * - 17
+     - At slow the band step is about 34 MHz and the window spanned 44.5
+       MHz at the 90 MHz/V floor, so a step of 1.5 mean steps opened a
+       gap between codes.
+     - medium
+     - Gain floor 100 MHz/V, and the window at the gain floor exceeds the
+       largest band step by 10%.
+     - Row window_over_step of the project's own (osc bench, every
+       corner, 1.33 at slow). The bank_steps row and the tuning bench on
+       the drawn banks are not built yet.
+   * - 18
+     - When 5.000 GHz falls between two codes, steps before first lock
+       cycled between them for ever.
+     - medium
+     - A step back to the code just left sets cal_fail and keeps the code
+       with the smaller count error in its last window.
+     - Logic bench case gap_between_codes.
+   * - 19
+     - A lost reference froze the logic with lock asserted.
+     - medium
+     - A watchdog on clk_fb2 clears lock, sets loss of lock and drops pfd
+       en after 16 of its cycles without a clk_ref2 edge.
+     - Logic bench case reference_stopped.
+   * - 20
+     - The pump's output current times R was 13% low at slow at vtune
+       0.85 V.
+     - medium
+     - The up source is 300 um wide, the reference receiver is cascoded,
+       and the dummy buffer has two stages.
+     - Rows pump_icp_r_low and pump_icp_r_high of the project's own (pump
+       bench, every corner, 3.82 to 4.13 V).

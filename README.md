@@ -16,29 +16,31 @@ txpll is a 5.000 GHz transmit-clock PLL for the half-rate serializer of a 10 Gb/
         |           | fb                                          cml_buffer --> outp/outn (90 fF each) <---+
         v           v
    tspc_div2    tspc_div2          bias: bandgap current in rppd, mirrored as ib_cp, ib_vco, ib_cml, ib_buf, vref_mid
-   clk_ref2     clk_fb2   ---> control logic (not built yet)
+   clk_ref2     clk_fb2   ---> txpll_ctrl (rtl/): sequencer, band search, lock detection, registers
+                                  <--- phase_ok from pfd; band, preset, pfd en, pd back to the analog side
 ```
 
 The top level is circuits/txpll.spice. The oscillator assembly (circuits/vco.spice) and the divider chain (circuits/fb_divider.spice) are included by the benches. The block designs and their bench results are in doc/blocks/.
 
 ## Results
 
-Figures from `signoff run signoff/txpll.toml`, each from the bench named beside it, all on the schematic. Rows not listed here are open: their benches (the loop model, the two-run loop bench, the tuning bench on drawn banks, the spur bench, the control logic and its flow) are not built yet.
+Figures by corner, each from the bench named beside it, on the schematic (nothing is drawn or extracted), or from the RTL against the loop model where marked. Every row of the specification that is not met, and every row whose bench does not run on the present design, is listed with its reason and best figure in signoff/pending, which CI prints.
 
-| Row | Limit | Result | Corner | Bench | Status |
+| Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| lock_tt_phase: residual phase after 1.2 us, whole loop on transistors | at most 10 ps | 3.89 ps | typ | lock_tt | met |
-| lock_tt_frequency: feedback frequency error, whole loop on transistors | at most 100 ppm | 5.02 ppm | typ | lock_tt | met |
-| duty_cycle: buffer output into 90 fF, 20 mismatch samples, untrimmed | 48 to 52% | 49.13 to 50.93% | slow | buffer | met |
-| power: supply power in lock | at most 36 mW | 13.4 mW in lock_tt (the row's loop bench is not built) | typ | lock_tt | open |
-| icp_r (own): pump current times the filter's rppd | 3.72 to 4.28 V | 3.99 to 4.05 V | all three | bias | met |
-| oxide_pair, oxide_varactor, oxide_bank (own): largest gate-oxide voltage | at most 1.32 V | 1.02, 1.19 and 1.29 V | fast (worst) | osc | met |
-| alignment (own): f_cm / (2 f_dm) - 1 at codes 0, 15 and 31, both window edges | within 5% | -2.75 to +0.94% | all three | osc | met |
-| pump_overlap_offset (own): pump mismatch times up and down overlap | at most 3 ps | 1.14 to 3.60 ps | slow (worst) | pfd_cp | open |
+| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 111.2 to 126.0 | 102.0 to 121.4 | 105.5 to 120.8 | osc |
+| window_over_step (own) | at least 1.1 | 1.78 | 1.33 | 1.87 | osc |
+| startup margin at codes 0 / 31 (own) | at least 1.5 | 2.98 / 2.02 | 2.43 / 1.57 | 3.48 / 2.44 | osc |
+| startup margin on the lock bands (own) | at least 2 | 2.44 | 2.11 | 2.72 | osc |
+| amplitude on the lock bands (own) | 0.5 to 0.8 V | 0.687 to 0.707 | 0.670 to 0.682 | 0.709 to 0.726 | osc |
+| oxide pair / varactor / bank (own) | at most 1.32 V | 0.89 / 1.22 / 1.24 | 0.87 / 1.17 / 1.17 | 0.92 / 1.21 / 1.30 | osc |
+| alignment (own) | within 5% | -1.97 to +0.07 | -1.48 to -0.19 | -2.78 to +0.04 | osc |
+| pump_icp_r (own): pump output current times rppd, real bias | 3.72 to 4.28 V | 3.93 to 4.07 | 3.82 to 3.98 | 3.99 to 4.13 | pump |
+| phase_threshold_ref / _fb (own) | 100 to 1000 ps | 403 / 284 | 578 / 403 | 291 / 209 | phase_test |
+| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 18, 0 (RTL against the model) | | | logic |
+| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 11.88 ps (open), 13.8 ppm | | | lock_tt, before the phase test and pump repair were merged |
 
-The whole loop locks at typical from a 98 ps phase error, 0.09 MHz from 5.000 GHz at the start, on band code 13 (doc/lock_tt.rst, doc/plots/lock_tt.png). The block benches and their figures at each corner are in doc/blocks/.
-
-Every figure above comes from the schematic with estimated wire loads. Nothing is drawn or extracted yet. Rows that are not met or not built yet are listed with their reasons in signoff/pending, which CI prints.
+The oscillator, pump and phase-test figures come from `signoff sim signoff/txpll.toml BENCH --corner C` on each block's own revision before the merge. The pump_overlap_offset row, bench model and bench loop have not been run on the merged design. Their earlier figures and the reasons they are open are in signoff/pending, doc/model.rst and doc/loop.rst.
 
 ## Running
 
@@ -47,6 +49,7 @@ Two commands set up and run everything on a fresh machine of this kind (ngspice 
 ```
 make lock     # the main job: the whole loop on transistors, locking at typical
 make test     # every test: the measurement tests, then signoff run on each configuration
+make logic    # the control logic's bench and reset test alone (Icarus and cocotb)
 ```
 
 Both create a Python venv in build/venv with the packages of requirements.txt first. CI runs `.ci/run`, which installs make and then runs `make setup` and `make test`. One bench at one corner runs with `make bench BENCH=osc CORNER=slow`.
@@ -65,5 +68,7 @@ The project needs the `signoff` command, which judges the benches against the sp
 | doc/design_review.rst | findings of the plan's review, their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix |
 | doc/simulation_rates.rst | measured ngspice rates and the bench budgets set from them |
-| doc/control_logic.rst | rules for the control logic, which is not built yet |
+| doc/control_logic.rst | the control logic as built, its registers, sequence and bench |
+| doc/model.rst | the loop model's equations, parameters and bench |
+| doc/loop.rst | bench loop, its settling runs, the ten-cycle run and the comparison with the model |
 | doc/records/ | recorded design attempts at rows that are still open |
