@@ -385,3 +385,22 @@ A lock point that the supply rise carries off the band
    before the first lock and the rise moves vtune from 0.50 to 0.64 V. The
    cause is the oscillator's gain over the window, listed in the open items
    (oscillator_gain).
+
+Filter fit of bench model after the oscillator repair
+   With the two-slice varactor merged, bench model stopped at every corner.
+   The upper slice hangs its gate capacitance on vtune through 5 kohm, so
+   the vtune admittance is no longer the three-element R, C1, C2 network,
+   and the fit missed the sweep by 7.6% at typ and 5.7% at fast. At slow the
+   filter deck's transient stopped with a time step too small at the bias
+   block's nb node. Neither is fixed yet, and bench loop, which shares the
+   measurements, stops with it. The model needs the slice's gate branch in
+   its filter description, or the fit a fourth element.
+
+Whole-loop run time on the build machine
+   The lock_tt loop run with the repaired oscillator took 3,485 s of CPU for
+   304,192 time points, against 1,436 s for the first loop on a faster
+   machine. A 3 ns slice of the whole loop runs at about 15 ms a time point
+   with the first oscillator's cells, 17.5 ms with the repaired oscillator,
+   and 21.6 ms with the detector's phase test and the repaired pump added,
+   so the present whole loop is projected past lock_tt's 70 minutes. No
+   whole-loop run of the merged design has been made.
