@@ -40,7 +40,7 @@ Figures by corner, each from the bench named beside it, on the schematic (nothin
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 18, 0 (RTL against the model) | | | logic |
 | lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 11.88 ps (open), 13.8 ppm | | | lock_tt, before the phase test and pump repair were merged |
 
-The oscillator, pump and phase-test figures come from `signoff sim signoff/txpll.toml BENCH --corner C` on each block's own revision before the merge. The pump_overlap_offset row, bench model and bench loop have not been run on the merged design. Their earlier figures and the reasons they are open are in signoff/pending, doc/model.rst and doc/loop.rst.
+The oscillator, pump and phase-test figures come from `signoff sim signoff/txpll.toml BENCH --corner C` on each block's own revision before the merge. The pump_overlap_offset row gives 2.64 ps at slow on the merged detector and pump (pfd_cp, schematic, static offset -9.1 ps); typ and fast were not rerun. Bench model and bench loop have not been run on the merged design. Their earlier figures and the reasons they are open are in signoff/pending, doc/model.rst and doc/loop.rst.
 
 ## Running
 
