@@ -130,20 +130,27 @@ def deck(title, includes, vtune, enabled, ref_delay, stop, vectors, output, code
         "xloadk phase_ok vss cparasitic c=5f",
         "",
         f".ic {initial}",
-        ".options method=trap",
+        *transient(vectors, TMAX, stop, output),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def transient(vectors, step, stop, output, options=""):
+    """Deck tail: one trap transient at a fixed maximum step, its vectors written to output."""
+    return [
+        f".options method=trap {options}".rstrip(),
         "",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set numdgt=16",
         "save " + " ".join(vectors),
-        f"tran {TMAX:g} {stop:.6e} 0 {TMAX:g}",
+        f"tran {step:g} {stop:.6e} 0 {step:g}",
         f"wrdata {output} " + " ".join(vectors),
         "rusage all",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def simulate(folder, name, text, vectors):

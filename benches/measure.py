@@ -369,17 +369,7 @@ def pump_deck(title, includes, vdd, lock_test):
     stop = start_down + PUMP_PHASE
     lines += [
         "",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set numdgt=16",
-        "save " + " ".join(vectors),
-        f"tran {PUMP_TMAX:g} {stop:.6e} 0 {PUMP_TMAX:g}",
-        "wrdata pump.txt " + " ".join(vectors),
-        "rusage all",
-        ".endc",
-        ".end",
+        *lock_tt.transient(vectors, PUMP_TMAX, stop, "pump.txt"),
     ]
     return "\n".join(lines) + "\n", start_up, start_down, vectors
 
@@ -495,17 +485,7 @@ def detector_deck(title, includes, vdd, lock_test):
     vectors = ["v(xpfd.refd)", "v(xpfd.fbd)", "v(upb)", "v(dn)", "i(vout)"]
     lines = header(title, includes) + [""] + detector_circuit(vdd, ref, fb, enable, f"{OFFSET_VTUNE_V}", lock_test) + [
         "",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set numdgt=16",
-        "save " + " ".join(vectors),
-        f"tran {SWEEP_TMAX:g} {stop:.6e} 0 {SWEEP_TMAX:g}",
-        "wrdata detector.txt " + " ".join(vectors),
-        "rusage all",
-        ".endc",
-        ".end",
+        *lock_tt.transient(vectors, SWEEP_TMAX, stop, "detector.txt"),
     ]
     return "\n".join(lines) + "\n", vectors
 
@@ -593,17 +573,7 @@ def lock_test_deck(title, includes, vdd):
                                enable, f"{OFFSET_VTUNE_V}", True)
     lines = header(title, includes) + [""] + circuit + [
         "",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set numdgt=16",
-        "save " + " ".join(vectors),
-        f"tran {LOCK_TEST_TMAX:g} {stop:.6e} 0 {LOCK_TEST_TMAX:g}",
-        "wrdata locktest.txt " + " ".join(vectors),
-        "rusage all",
-        ".endc",
-        ".end",
+        *lock_tt.transient(vectors, LOCK_TEST_TMAX, stop, "locktest.txt"),
     ]
     return "\n".join(lines) + "\n", vectors
 

@@ -165,7 +165,7 @@ The phase test tells the control logic whether the loop is locked in phase. It f
 Circuit
 ~~~~~~~
 
-Each pump request is tapped at up and at dn by a minimum inverter and restored by a second inverter. One sg13g2_dlygate4sd3_1 after a request rises, a TSPC flip-flop samples whether that request is still high while the other is low. A failing sample sets the lead flag of that side (``lu`` when ref leads, ``ld`` when fb leads), and the next rising edge of the same request clears it again if that cycle passes. A request that never gets its partner (a dead feedback path, or a loop far off frequency) gives no later edge to sample it, so the present state of both requests (``uin`` and ``din``) enters the result beside the two flags. The result ``fail`` is high while either flag is set, either request is high alone, or en is low.
+Each pump request is tapped at up and at dn by a minimum inverter and restored by a second inverter. One sg13g2_dlygate4sd3_1 after a request rises, a TSPC flip-flop samples whether that request is still high while the other is low. A failing sample sets that side's flag (``lu`` when ref leads, ``ld`` when fb leads), and the next rising edge of the same request clears it again if that cycle passes. A request that never gets its partner (a dead feedback path, or a loop far off frequency) gives no later edge to sample it, so the present state of both requests (``uin`` and ``din``) enters the result beside the two flags. The result ``fail`` is high while either flag is set, either request is high alone, or en is low.
 
 The schematic of the phase test, with the ref side drawn and the fb side the same with up and dn exchanged:
 
@@ -183,7 +183,7 @@ The schematic of the phase test, with the ref side drawn and the fb side the sam
 
 ``fail`` is sampled on every falling edge of ref by a third TSPC flip-flop (``ok1``, high when the latest cycle passed), and a fourth keeps the sample of the cycle before (``fail2``). phase_ok is ok1 and not fail2, gated by en. The retiming clock ``refr`` is taken from ``refd`` through a minimum inverter and two larger stages, and ``fbd`` carries the same minimum inverter and second stage as a dummy, so both flip-flop clocks keep equal loads.
 
-The taps sit on up and dn rather than on ua and da, because any load on ``da`` lengthens the dn pulse (the dn nand pair releases dn only after da has fallen) and moves the static offset. The taps are about 3% of the pump gate and wire load on up and dn, and they load both requests equally. The lead flags and the retiming flip-flops are dynamic, and they hold their state for at most a reference period in normal operation. If ref stops, phase_ok is not defined, and the reference watchdog of the control logic covers that case.
+The taps sit on up and dn rather than on ua and da, because any load on ``da`` lengthens the dn pulse (the dn nand pair releases dn only after da has fallen) and moves the static offset. The taps are about 3% of the pump gate and wire load on up and dn, and they load both requests equally. The two flags and the retiming flip-flops are dynamic, and they hold their state for at most a reference period in normal operation. If ref stops, phase_ok is not defined, and the reference watchdog of the control logic covers that case.
 
 Timing
 ~~~~~~
@@ -215,7 +215,7 @@ Testbench
 
 * Zero skew: phase_ok must be high at 13 ns and stay above 80% of the supply from 11.8 ns.
 * en held low: phase_ok must stay below 10% of the supply.
-* Thresholds: in each direction, a lead of 800 ps must clear phase_ok, and seven halvings of the bracket from 0 to 800 ps follow. The threshold printed is the middle of the last bracket, within 3.1 ps of the true value. The lead is set at the pins, where it equals the lead at refd and fbd because the input buffers are matched.
+* Thresholds: in each direction, a lead of 800 ps must clear phase_ok, and seven halvings of the bracket from 0 to 800 ps follow. The threshold printed is the middle of the last bracket, within 3.1 ps of the true value. The skew is set at the pins, where it equals the skew at refd and fbd because the input buffers are matched.
 * Hold: fb (and in a second run ref) is held back by 1 ns in reference cycle 2 only. phase_ok must be high at the rising edge of ref in cycles 2 and 5 and low in cycles 3 and 4. The delays of its falling and rising edges after the falling edges of ref in cycles 2 and 4 are printed.
 
 Results

@@ -7,7 +7,7 @@ vdn dn vss 0
 vdnb dnb vss {vdd}
 
 * phase_ok
-* It rises after the falling edge of ref in cycle 1 when en is high and the lead lies inside both
+* It rises after the falling edge of ref in cycle 1 when en is high and the skew lies inside both
 * thresholds, and in a hold run it is low from the falling edge in cycle 2 for held cycles.
 .param ok_level = {ten < 1n ? (lag < thr_ref ? (-lag < thr_fb ? vdd : 0) : 0) : 0}
 .param hold_level = {hold_ref + hold_fb > 0 ? 0 : ok_level}
