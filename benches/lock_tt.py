@@ -153,7 +153,8 @@ def transient(vectors, step, stop, output, options=""):
     ]
 
 
-def simulate(folder, name, text, vectors):
+def simulate(folder, name, text, vectors, transient=True):
+    """Runs the deck in folder and reads NAME.txt, or leaves that file to the caller for a deck with no transient."""
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     output = folder / f"{name}.txt"
@@ -171,6 +172,8 @@ def simulate(folder, name, text, vectors):
     if done.returncode != 0 or failures:
         found = [line.strip() for line in report.splitlines() if LOG_FAILURES.search(line)][:3]
         raise SimulationError(f"{path.name} failed (exit {done.returncode}): {'; '.join(found)}; see {log}")
+    if not transient:
+        return None, cpu, 0
     steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", report)
     if not steps:
         raise SimulationError(f"{log}: no transient statistics")

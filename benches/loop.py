@@ -113,6 +113,8 @@ def model_figures(folder, includes, corner, with_lock_time=True):
         "r_kohm": parameters["filter"]["r_ohm"] / 1e3,
         "c1_pf": parameters["filter"]["c1_f"] * 1e12,
         "c2_pf": parameters["filter"]["c2_f"] * 1e12,
+        "r3_kohm": parameters["filter"]["r3_ohm"] / 1e3,
+        "c3_pf": parameters["filter"]["c3_f"] * 1e12,
         "monitor_low_v": parameters["monitor"]["low_v"],
         "monitor_high_v": parameters["monitor"]["high_v"],
         "preset_v": parameters["preset_v"],

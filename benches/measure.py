@@ -40,8 +40,12 @@ PUMP_AVERAGE = 10e-9
 PUMP_SETTLED = 0.005
 PUMP_TMAX = 0.1e-9
 FILTER_VTUNE = 0.6
-FILTER_FIT = (1e3, 1e7)
+# The fit reaches 30 MHz to see the gate branch's corner (near 50 MHz). Above that the lower
+# varactor slice's channel feed and the pump output add corners that the filter description leaves out.
+FILTER_FIT = (1e3, 3e7)
 FILTER_RESIDUAL = 0.02
+FILTER_GATE_STARTS = (0.3, 1.0, 3.0)
+FILTER_BRANCH_LEAST = 0.05
 MONITOR_SWEEP = (0.2, 1.0)
 
 # detector sweep: fb runs 5 ps a cycle slower than ref, so the skew walks across zero
@@ -288,8 +292,20 @@ def pump_currents(data, start_up, start_down):
     return up, down
 
 
+def filter_admittance(frequency, r, c1, c2, r3, c3, g=0.0):
+    """jw C2 + jw C1 / (1 + jw R C1) + jw C3 / (1 + jw R3 C3) + G at the given frequencies."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return s * c2 + s * c1 / (1 + s * r * c1) + s * c3 / (1 + s * r3 * c3) + g
+
+
 def fit_filter(frequency, admittance):
-    """R, C1 and C2 of jw C2 + jw C1 / (1 + jw R C1) + G fitted to the admittance at vtune."""
+    """R, C1, C2, R3 and C3 of the filter fitted to the admittance at vtune.
+
+    Two series RC branches hang on vtune beside C2: the zero resistor with C1, and
+    the upper varactor slice's gate feed with its gate capacitance. The branch of the
+    larger capacitor is taken as R and C1. A fit whose second branch is tiny or has its
+    corner far outside the fitted band has not found that branch and fails.
+    """
     frequency = np.asarray(frequency, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     inside = (frequency >= FILTER_FIT[0]) & (frequency <= FILTER_FIT[1])
@@ -297,26 +313,37 @@ def fit_filter(frequency, admittance):
     frequency, admittance = frequency[inside], admittance[inside]
     omega = 2 * np.pi * frequency
 
-    # start: total capacitance at the low end, C2 and 1/R at the high end
+    # start: total capacitance at the low end, C2 and C3 at the high end
     total = admittance[0].imag / omega[0]
-    c2 = admittance[-1].imag / omega[-1]
-    ensure(total > 0 and c2 > 0 and total > c2, "the filter admittance is not capacitive")
+    high = admittance[-1].imag / omega[-1]
+    ensure(total > 0 and high > 0 and total > high, "the filter admittance is not capacitive")
     resistance = 1 / max(admittance[-1].real, 1e-12)
 
-    def model(values):
-        r, c1, c2, g = np.exp(values[:3]).tolist() + [values[3]]
-        return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1) + g
+    def error(values):
+        r, c1, c2, r3, c3 = np.exp(values[:5])
+        return (filter_admittance(frequency, r, c1, c2, r3, c3, values[5]) - admittance) / np.abs(admittance)
 
     def residual(values):
-        error = (model(values) - admittance) / np.abs(admittance)
-        return np.concatenate([error.real, error.imag])
+        found = error(values)
+        return np.concatenate([found.real, found.imag])
 
-    start = [np.log(resistance), np.log(total - c2), np.log(c2), 0.0]
-    fitted = least_squares(residual, start, x_scale=[1, 1, 1, 1e-9], xtol=1e-12, ftol=1e-12)
-    worst = float(np.max(np.abs(model(fitted.x) - admittance) / np.abs(admittance)))
+    # the gate branch's corner is tried below, at and above the top of the band
+    best = None
+    for corner in FILTER_GATE_STARTS:
+        gate_r = 1 / (2 * np.pi * corner * frequency[-1] * high / 2)
+        start = [np.log(resistance), np.log(total - high), np.log(high / 2), np.log(gate_r), np.log(high / 2), 0.0]
+        fitted = least_squares(residual, start, x_scale=[1, 1, 1, 1, 1, 1e-9], xtol=1e-12, ftol=1e-12)
+        if best is None or fitted.cost < best.cost:
+            best = fitted
+    worst = float(np.max(np.abs(error(best.x))))
     ensure(worst <= FILTER_RESIDUAL, f"the filter fit misses the sweep by {worst * 100:.1f}%")
-    r, c1, c2 = np.exp(fitted.x[:3])
-    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
+    r, c1, c2, r3, c3 = np.exp(best.x[:5])
+    if c3 > c1:
+        r, c1, r3, c3 = r3, c3, r, c1
+    gate_corner = 1 / (2 * np.pi * r3 * c3)
+    ensure(c3 > FILTER_BRANCH_LEAST * c2 and FILTER_FIT[0] / 10 < gate_corner < FILTER_FIT[1] * 10,
+           f"the filter fit finds no second branch (C3 {c3 * 1e12:.3g} pF, corner {gate_corner:.3g} Hz)")
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2), "r3_ohm": float(r3), "c3_f": float(c3)}
 
 
 def detector_circuit(vdd, ref, fb, enable, vout, lock_test):
@@ -396,10 +423,11 @@ def filter_deck(title, includes, lock_test):
         f"vramp ramp 0 {MONITOR_SWEEP[0]}",
         "xmon2 vdd 0 ramp ib_cp vt_low vt_high vtune_monitor",
         "",
-        ".options method=trap",
         ".control",
         "set num_threads=1",
         "set numdgt=16",
+        "op",
+        "print v(vref_mid) v(vtune) > filterdeck.txt",
         "ac dec 20 1e3 1e9",
         "let y = 1/v(vtune)",
         "let y_re = real(y)",
@@ -407,16 +435,32 @@ def filter_deck(title, includes, lock_test):
         "wrdata filter.txt y_re y_im",
         f"dc vramp {MONITOR_SWEEP[0]} {MONITOR_SWEEP[1]} 0.004",
         "wrdata monitor.txt v(vt_low) v(vt_high)",
-        "* a short transient confirms the quiescent point and gives the preset level",
-        "set wr_vecnames",
-        "save v(vref_mid) v(vtune)",
-        "tran 10p 2n 0 10p",
-        "wrdata filterdeck.txt v(vref_mid) v(vtune)",
         "rusage all",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def read_operating_point(path, names):
+    """Values of an ngspice print of the operating point, one "name = value" line each."""
+    path = Path(path)
+    ensure(path.is_file(), f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
+        try:
+            found[name.strip().lower()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable value in {line.strip()!r}") from None
+    values = {}
+    for name in names:
+        ensure(name.lower() in found, f"{path}: no value of {name}")
+        ensure(np.isfinite(found[name.lower()]), f"{path}: {name} reads {found[name.lower()]}")
+        values[name] = found[name.lower()]
+    return values
 
 
 def read_filter(path):
@@ -444,13 +488,12 @@ def monitor_thresholds(path, vdd):
 def measure_filter(folder, includes, vdd, lock_test):
     for name in ("filter.txt", "monitor.txt"):
         (folder / name).unlink(missing_ok=True)
-    vectors = ["v(vref_mid)", "v(vtune)"]
-    data, cpu, _ = lock_tt.simulate(folder, "filterdeck", filter_deck("bench model, filter and monitor", includes,
-                                                                       lock_test), vectors)
+    text = filter_deck("bench model, filter and monitor", includes, lock_test)
+    _, cpu, _ = lock_tt.simulate(folder, "filterdeck", text, None, transient=False)
     print(f"filter: {cpu:.1f} s cpu", file=sys.stderr)
-    vtune = data["v(vtune)"][1]
-    ensure(np.all(np.abs(vtune - FILTER_VTUNE) < 0.01), f"vtune leaves {FILTER_VTUNE} V in the filter deck")
-    preset = edges.average(*data["v(vref_mid)"], 0.0, data["v(vref_mid)"][0][-1])
+    point = read_operating_point(folder / "filterdeck.txt", ["v(vref_mid)", "v(vtune)"])
+    ensure(abs(point["v(vtune)"] - FILTER_VTUNE) < 0.01, f"vtune sits at {point['v(vtune)']:.4f} V in the filter deck")
+    preset = point["v(vref_mid)"]
     filter_values = fit_filter(*read_filter(folder / "filter.txt"))
     monitor = monitor_thresholds(folder / "monitor.txt", vdd)
     return filter_values, monitor, preset

@@ -5,12 +5,19 @@ SWEEP_DECADES = (3, 10)
 SWEEP_POINTS = 2001
 
 
-def impedance(parameters, s):
-    """Filter impedance at vtune: R and C1 in series, C2 across them."""
+def branches(parameters):
+    """Series RC branches on vtune beside C2: R with C1, then R3 with C3."""
     block = parameters["filter"]
-    r, c1, c2 = block["r_ohm"], block["c1_f"], block["c2_f"]
+    return [(block["r_ohm"], block["c1_f"]), (block["r3_ohm"], block["c3_f"])]
+
+
+def impedance(parameters, s):
+    """Filter impedance at vtune: C2 across the series branches R C1 and R3 C3."""
     s = np.asarray(s, dtype=complex)
-    return (1 + s * r * c1) / (s * (c1 + c2 + s * r * c1 * c2))
+    admittance = s * parameters["filter"]["c2_f"]
+    for resistance, capacitance in branches(parameters):
+        admittance = admittance + s * capacitance / (1 + s * resistance * capacitance)
+    return 1 / admittance
 
 
 def open_loop(parameters, gain_hz_per_v, pump_a, s):
@@ -61,10 +68,12 @@ def response(parameters, gain_hz_per_v, pump_a):
 def polynomials(parameters, gain_hz_per_v, pump_a):
     """Numerator and denominator of G(s), highest power first."""
     block = parameters["filter"]
-    r, c1, c2 = block["r_ohm"], block["c1_f"], block["c2_f"]
-    series = c1 * c2 / (c1 + c2)
-    numerator = pump_a * gain_hz_per_v * np.array([r * c1, 1.0])
-    denominator = parameters["ratio"] * (c1 + c2) * np.array([r * series, 1.0, 0.0, 0.0])
+    zero = np.array([block["r_ohm"] * block["c1_f"], 1.0])
+    gate = np.array([block["r3_ohm"] * block["c3_f"], 1.0])
+    capacitance = np.polyadd(block["c2_f"] * np.polymul(zero, gate),
+                             np.polyadd(block["c1_f"] * gate, block["c3_f"] * zero))
+    numerator = pump_a * gain_hz_per_v * np.polymul(zero, gate)
+    denominator = parameters["ratio"] * np.polymul(capacitance, [1.0, 0.0, 0.0])
     return numerator, denominator
 
 

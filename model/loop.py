@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from . import tuning
+from . import linear, tuning
 
 # tune voltage at which the detector's static offset is measured
 OFFSET_VTUNE_V = 0.6
@@ -34,9 +34,7 @@ class Loop:
         self.pump_scale = 1.0
         self.frequency_offset_hz = 0.0
 
-        block = parameters["filter"]
-        self._r, self._c1, self._c2 = block["r_ohm"], block["c1_f"], block["c2_f"]
-        self._rate = (self._c1 + self._c2) / (self._r * self._c1 * self._c2)
+        self._filter(parameters)
         self._vdd = parameters["vdd_v"]
         self._ratio = parameters["ratio"]
         self._reset_delay = parameters["detector"]["reset_delay_s"]
@@ -48,7 +46,8 @@ class Loop:
         tuning.frequency(parameters, band, vtune)
 
         self.time_s = 0.0
-        self._v1 = float(vtune if c1_v is None else c1_v)
+        # branch capacitors: C1, then the varactor gate (C3), which starts settled at vtune
+        self._branch = np.array([vtune if c1_v is None else c1_v, vtune], dtype=float)
         self._v2 = float(vtune)
         self.errors = []
         self.phase_ok = None if self._threshold is None else False
@@ -87,7 +86,11 @@ class Loop:
 
     @property
     def c1_v(self):
-        return self._v1
+        return float(self._branch[0])
+
+    @property
+    def gate_v(self):
+        return float(self._branch[1])
 
     @property
     def vt_low(self):
@@ -146,19 +149,48 @@ class Loop:
 
     # filter and oscillator between events
 
-    def _state(self, elapsed, current):
-        """Both filter nodes after elapsed seconds of constant pump current.
+    def _filter(self, parameters):
+        """Modes of the filter for _state.
 
-        exp(A t) in closed form: A has the eigenvalues 0 (total charge) and
-        -rate (the voltage across R), so charge and difference advance apart.
+        d holds the voltages across R and R3 (vtune less C1, vtune less C3) and obeys
+        d' = -[[p, q], [u, w]] d + [1, 1] I / C2, with p = 1 / (R C2) + 1 / (R C1),
+        q = 1 / (R3 C2), u = 1 / (R C2) and w = 1 / (R3 C2) + 1 / (R3 C3). Its two
+        rates are real and negative, so exp(M t) = V diag(exp(rate t)) V^-1. Under
+        constant current every node ramps at I / Ctotal, so d settles at R C I / Ctotal.
         """
-        charge = self._c1 * self._v1 + self._c2 * self._v2 + current * elapsed
-        decay = np.exp(-self._rate * elapsed)
-        difference = (self._v2 - self._v1) * decay + current / (self._c2 * self._rate) * (1 - decay)
-        total = self._c1 + self._c2
-        v1 = (charge - self._c2 * difference) / total
-        v2 = (charge + self._c1 * difference) / total
-        return v1, v2
+        (r1, c1), (r3, c3) = linear.branches(parameters)
+        c2 = parameters["filter"]["c2_f"]
+        self._c2 = c2
+        self._capacitance = np.array([c1, c3])
+        self._total = c1 + c2 + c3
+        self._settled = np.array([r1 * c1, r3 * c3]) / self._total
+        p, q, u, w = 1 / (r1 * c2) + 1 / (r1 * c1), 1 / (r3 * c2), 1 / (r1 * c2), 1 / (r3 * c2) + 1 / (r3 * c3)
+
+        # the slow rate as the determinant over the fast one, which keeps its digits when the two lie far apart
+        determinant = 1 / (r1 * c2 * r3 * c3) + 1 / (r1 * c1 * r3 * c2) + 1 / (r1 * c1 * r3 * c3)
+        fast = -((p + w) / 2 + np.hypot((p - w) / 2, np.sqrt(q * u)))
+        self._rates = np.array([fast, determinant / fast])
+
+        # each eigenvector from the row of M - rate I that does not cancel
+        columns = []
+        for rate in self._rates:
+            first, second = np.array([q, -p - rate]), np.array([-w - rate, u])
+            columns.append(first if np.abs(first).sum() >= np.abs(second).sum() else second)
+        self._vectors = np.column_stack(columns)
+        self._inverse = np.linalg.inv(self._vectors)
+
+    def _state(self, elapsed, current):
+        """Branch capacitor voltages (last axis) and vtune after elapsed seconds of constant pump current.
+
+        elapsed may be an array, and the results then have its shape in front.
+        """
+        elapsed = np.asarray(elapsed, dtype=float)
+        charge = self._capacitance @ self._branch + self._c2 * self._v2 + current * elapsed
+        settled = self._settled * current
+        modes = self._inverse @ (self._v2 - self._branch - settled)
+        across = settled + (np.exp(elapsed[..., None] * self._rates) * modes) @ self._vectors.T
+        vtune = (charge + across @ self._capacitance) / self._total
+        return vtune[..., None] - across, vtune
 
     def _instant_frequency(self, vtune):
         vtune = np.clip(vtune, 0.0, self._vdd)
@@ -206,12 +238,13 @@ class Loop:
             if not self.power_down:
                 self._phase += self._phase_gain(elapsed, current)
             if self.preset:
-                self._v1 = self._v2 = self.parameters["preset_v"]
+                self._hold_preset()
             else:
-                self._v1, self._v2 = self._state(elapsed, current)
-                self._v2 = min(max(self._v2, 0.0), self._vdd)
+                branch, vtune = self._state(elapsed, current)
+                self._branch = branch
+                self._v2 = min(max(float(vtune), 0.0), self._vdd)
         elif self.preset:
-            self._v1 = self._v2 = self.parameters["preset_v"]
+            self._hold_preset()
         self.time_s += elapsed
 
     def _pump_current(self):
@@ -246,7 +279,12 @@ class Loop:
             self._reset_at = None
         self._seen["enable"] = self.enable
         if self.preset:
-            self._v1 = self._v2 = self.parameters["preset_v"]
+            self._hold_preset()
+
+    def _hold_preset(self):
+        """The switches hold C1 and vtune at the preset level, and the gate follows within nanoseconds."""
+        self._branch = np.full(len(self._branch), self.parameters["preset_v"])
+        self._v2 = self.parameters["preset_v"]
 
     # events
 

@@ -12,7 +12,7 @@ class ParameterError(ValueError):
 SCALARS = ("vdd_v", "reference_hz", "pushing_hz_per_v", "preset_v")
 POSITIVE = ("vdd_v", "reference_hz")
 GROUPS = {
-    "filter": ("r_ohm", "c1_f", "c2_f"),
+    "filter": ("r_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"),
     "detector": ("reset_delay_s", "offset_s"),
     "divider": ("delay_s",),
     "monitor": ("low_v", "high_v"),

@@ -44,6 +44,8 @@ def parameter_rows(sets):
         each("R (kohm)", lambda data: f"{data['filter']['r_ohm'] / 1e3:.2f}"),
         each("C1 (pF)", lambda data: f"{data['filter']['c1_f'] * 1e12:.2f}"),
         each("C2 (pF)", lambda data: f"{data['filter']['c2_f'] * 1e12:.3f}"),
+        each("R3 (kohm)", lambda data: f"{data['filter']['r3_ohm'] / 1e3:.2f}"),
+        each("C3 (pF)", lambda data: f"{data['filter']['c3_f'] * 1e12:.3f}"),
         each("up current at 0.3 / 0.6 / 0.9 V (uA)",
              lambda data: " / ".join(pump(data, "up_a", vtune) for vtune in (0.3, 0.6, 0.9))),
         each("down current at 0.3 / 0.6 / 0.9 V (uA)",

@@ -19,7 +19,7 @@ def second_order(natural_hz, damping):
     c1 = PUMP * GAIN / (RATIO * omega ** 2)
     r = 2 * damping / (omega * c1)
     loop = copy.deepcopy(base)
-    loop["filter"] = {"r_ohm": r, "c1_f": c1, "c2_f": c1 * 1e-9}
+    loop["filter"] = {"r_ohm": r, "c1_f": c1, "c2_f": c1 * 1e-4, "r3_ohm": r / 10, "c3_f": c1 * 1e-4}
     return loop
 
 
@@ -48,7 +48,9 @@ def test_gain_and_pump_enter_as_a_product():
 
 def test_third_order_loop_of_the_plan():
     # 250 uA, 16 kohm, 30 pF, 0.6 pF and 110 MHz/V give 2.8 MHz with 0.9 dB of peaking
+    # as R3 goes to zero, C3 joins C2, so 0.3 pF and 0.3 pF make the plan's 0.6 pF
     loop = parameters.load(CASES / "model_hand.json")
+    loop["filter"] |= {"c2_f": 0.3e-12, "r3_ohm": 1e-3, "c3_f": 0.3e-12}
     bandwidth, peaking = linear.response(loop, 110e6, PUMP)
     assert bandwidth == pytest.approx(2.8e6, rel=0.02)
     assert peaking == pytest.approx(0.93, abs=0.03)
@@ -71,3 +73,43 @@ def test_phase_step_against_the_analytic_second_order():
     expected = np.exp(-damping * omega * times) * (np.cos(damped * times)
                                                    - damping / np.sqrt(1 - damping ** 2) * np.sin(damped * times))
     assert linear.phase_step(loop, GAIN, PUMP, times) == pytest.approx(expected, abs=0.01)
+
+
+def test_gate_branch_peaks_between_absent_and_merged():
+    # R3 hides C3 above its corner, so the peaking lies between C3 left out and C3 joined to C2
+    loop = parameters.load(CASES / "model_hand.json")
+    absent = copy.deepcopy(loop)
+    absent["filter"] |= {"r3_ohm": 1e-3, "c3_f": 1e-18}
+    merged = copy.deepcopy(loop)
+    merged["filter"] |= {"c2_f": 1.4e-12, "r3_ohm": 1e-3}
+    peaking = [linear.response(each, 110e6, PUMP)[1] for each in (absent, loop, merged)]
+    assert peaking[0] + 0.05 < peaking[1] < peaking[2] - 0.05
+
+
+def test_impedance_of_the_four_elements():
+    loop = parameters.load(CASES / "model_hand.json")
+    frequency = np.array([1e3, 1e5, 1e6, 2e7, 5e7, 1e9])
+    s = 2j * np.pi * frequency
+    admittance = s * 0.5e-12 + 1 / (16e3 + 1 / (s * 30e-12)) + 1 / (3e3 + 1 / (s * 0.9e-12))
+    assert linear.impedance(loop, s) == pytest.approx(1 / admittance, rel=1e-12)
+    # the low end sees every capacitor, the high end C2 alone beside both resistors
+    assert abs(1 / (s[0] * linear.impedance(loop, s[0]))).real == pytest.approx(31.4e-12, rel=1e-3)
+
+
+def test_branches_enter_in_either_order():
+    loop = parameters.load(CASES / "model_hand.json")
+    swapped = copy.deepcopy(loop)
+    swapped["filter"] |= {"r_ohm": 3e3, "c1_f": 0.9e-12, "r3_ohm": 16e3, "c3_f": 30e-12}
+    s = 2j * np.pi * np.logspace(3, 9, 13)
+    assert linear.impedance(swapped, s) == pytest.approx(linear.impedance(loop, s), rel=1e-12)
+    for mine, theirs in zip(linear.polynomials(loop, GAIN, PUMP), linear.polynomials(swapped, GAIN, PUMP)):
+        assert mine == pytest.approx(theirs, rel=1e-12)
+
+
+def test_polynomials_agree_with_the_open_loop():
+    loop = parameters.load(CASES / "model_hand.json")
+    numerator, denominator = linear.polynomials(loop, GAIN, PUMP)
+    assert len(denominator) == 5 and len(numerator) == 3
+    s = 2j * np.pi * np.logspace(4, 9, 11)
+    expected = linear.open_loop(loop, GAIN, PUMP, s)
+    assert np.polyval(numerator, s) / np.polyval(denominator, s) == pytest.approx(expected, rel=1e-9)

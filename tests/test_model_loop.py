@@ -18,11 +18,12 @@ def hand():
 
 
 def second_order(base, natural_hz, damping):
-    # C2 at C1 / 200 puts the third pole far above the loop
+    # C2 at C1 / 200 puts the third pole far above the loop, and a small fast gate branch adds nothing
     omega = 2 * np.pi * natural_hz
     c1 = PUMP * GAIN / (base["ratio"] * omega ** 2)
+    r = 2 * damping / (omega * c1)
     result = copy.deepcopy(base)
-    result["filter"] = {"r_ohm": 2 * damping / (omega * c1), "c1_f": c1, "c2_f": c1 / 200}
+    result["filter"] = {"r_ohm": r, "c1_f": c1, "c2_f": c1 / 200, "r3_ohm": r / 100, "c3_f": c1 / 2000}
     return result
 
 
@@ -110,11 +111,103 @@ def test_enable_low_holds_the_detector(hand):
     assert model.vtune != pytest.approx(0.6, abs=1e-4)
 
 
-def test_preset_holds_both_nodes(hand):
+def test_preset_holds_every_node(hand):
     model = loop.Loop(hand, 13, 0.45, c1_v=0.8, phase_error_s=400e-12)
     model.preset = True
     model.advance(0.5e-6)
-    assert (model.vtune, model.c1_v) == (0.6, 0.6)
+    assert (model.vtune, model.c1_v, model.gate_v) == (0.6, 0.6, 0.6)
+
+
+# filter state with three capacitors
+
+def filter_equations(block, current):
+    """Node equations of C1, vtune and the gate, written out for an independent integration."""
+    r, c1, c2, r3, c3 = (block[key] for key in ("r_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"))
+
+    def slope(_, state):
+        v1, v2, v3 = state
+        into_c1, into_c3 = (v2 - v1) / r, (v2 - v3) / r3
+        return [into_c1 / c1, (current - into_c1 - into_c3) / c2, into_c3 / c3]
+    return slope
+
+
+def started(parameters, v1, v2, v3):
+    model = loop.Loop(parameters, 13, v2, c1_v=v1)
+    model._branch = np.array([v1, v3])
+    model._v2 = v2
+    return model
+
+
+@pytest.mark.parametrize("current", [250e-6, -180e-6])
+def test_filter_state_against_an_integration(hand, current):
+    from scipy.integrate import solve_ivp
+
+    model = started(hand, 0.55, 0.62, 0.70)
+    times = np.array([0.3e-9, 2e-9, 10e-9, 60e-9, 400e-9])
+    branch, vtune = model._state(times, current)
+    found = solve_ivp(filter_equations(hand["filter"], current), (0, times[-1]), [0.55, 0.62, 0.70],
+                      method="Radau", t_eval=times, rtol=1e-10, atol=1e-13)
+    assert vtune == pytest.approx(found.y[1], abs=1e-8)
+    assert branch[:, 0] == pytest.approx(found.y[0], abs=1e-8)
+    assert branch[:, 1] == pytest.approx(found.y[2], abs=1e-8)
+
+
+def test_filter_state_with_the_branches_swapped(hand):
+    # R C1 and R3 C3 exchanged, with their start voltages: vtune must not change
+    swapped = copy.deepcopy(hand)
+    swapped["filter"] |= {"r_ohm": 3e3, "c1_f": 0.9e-12, "r3_ohm": 16e3, "c3_f": 30e-12}
+    times = np.linspace(0, 50e-9, 11)
+    branch, vtune = started(hand, 0.5, 0.6, 0.8)._state(times, 200e-6)
+    other, other_vtune = started(swapped, 0.8, 0.6, 0.5)._state(times, 200e-6)
+    assert other_vtune == pytest.approx(vtune, abs=1e-12)
+    assert other[:, ::-1] == pytest.approx(branch, abs=1e-12)
+
+
+def test_filter_state_conserves_charge(hand):
+    model = started(hand, 0.4, 0.6, 0.9)
+    times = np.array([0.0, 1e-9, 7e-9, 100e-9, 2e-6])
+    branch, vtune = model._state(times, 250e-6)
+    block = hand["filter"]
+    charge = block["c1_f"] * branch[:, 0] + block["c2_f"] * vtune + block["c3_f"] * branch[:, 1]
+    start = block["c1_f"] * 0.4 + block["c2_f"] * 0.6 + block["c3_f"] * 0.9
+    assert charge == pytest.approx(start + 250e-6 * times, rel=1e-12, abs=1e-24)
+    assert (branch[0, 0], vtune[0], branch[0, 1]) == pytest.approx((0.4, 0.6, 0.9), abs=1e-12)
+
+
+def test_filter_state_settles_to_a_common_ramp(hand):
+    # every node ramps at I / Ctotal, each branch capacitor R C I / Ctotal below vtune
+    block = hand["filter"]
+    total = block["c1_f"] + block["c2_f"] + block["c3_f"]
+    branch, vtune = started(hand, 0.6, 0.6, 0.6)._state(np.array([5e-6, 6e-6]), 100e-6)
+    assert np.diff(vtune)[0] == pytest.approx(100e-6 * 1e-6 / total, rel=1e-9)
+    assert vtune - branch[:, 0] == pytest.approx(block["r_ohm"] * block["c1_f"] * 100e-6 / total, rel=1e-9)
+    assert vtune - branch[:, 1] == pytest.approx(block["r3_ohm"] * block["c3_f"] * 100e-6 / total, rel=1e-9)
+
+
+def test_filter_state_as_r3_vanishes_joins_c3_to_c2(hand):
+    # closed form of the two-capacitor filter with C2 + C3 on vtune
+    short = copy.deepcopy(hand)
+    short["filter"]["r3_ohm"] = 1e-6
+    block = short["filter"]
+    r, c1, c2 = block["r_ohm"], block["c1_f"], block["c2_f"] + block["c3_f"]
+    rate = (c1 + c2) / (r * c1 * c2)
+    times = np.linspace(1e-9, 200e-9, 9)
+    current, v1, v2 = 250e-6, 0.5, 0.6
+    charge = c1 * v1 + c2 * v2 + current * times
+    difference = (v2 - v1) * np.exp(-rate * times) + current / (c2 * rate) * (1 - np.exp(-rate * times))
+    expected = (charge + c1 * difference) / (c1 + c2)
+    _, vtune = started(short, v1, v2, v2)._state(times, current)
+    assert vtune == pytest.approx(expected, abs=1e-9)
+
+
+def test_filter_state_of_one_time_matches_the_array(hand):
+    model = started(hand, 0.5, 0.6, 0.7)
+    times = np.array([1e-9, 3e-8, 4e-7])
+    branch, vtune = model._state(times, -150e-6)
+    for index, time in enumerate(times):
+        one_branch, one = model._state(time, -150e-6)
+        assert float(one) == pytest.approx(vtune[index], abs=1e-15)
+        assert one_branch == pytest.approx(branch[index], abs=1e-15)
 
 
 def test_power_down_stops_fb_and_wakes_from_a_defined_phase(hand):

@@ -114,17 +114,31 @@ def test_reversed_pump_fails():
 
 # filter and monitor
 
-def admittance(frequency, r, c1, c2, g=1e-9):
+def admittance(frequency, r, c1, c2, r3=3e3, c3=0.9e-12, g=1e-9):
     omega = 2 * np.pi * frequency
-    return 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1) + g
+    return (1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1) + 1j * omega * c3 / (1 + 1j * omega * r3 * c3)
+            + g)
 
 
-def test_filter_fit_recovers_known_values():
+# the gate branch faster and slower than the zero, and each written first
+@pytest.mark.parametrize("r3, c3", [(3e3, 0.9e-12), (40e3, 1.5e-12)])
+@pytest.mark.parametrize("swap", [False, True])
+def test_filter_fit_recovers_known_values(r3, c3, swap):
     frequency = np.logspace(3, 9, 121)
-    found = measure.fit_filter(frequency, admittance(frequency, 16e3, 30e-12, 0.5e-12))
+    values = admittance(frequency, *((r3, c3, 0.5e-12, 16e3, 30e-12) if swap else (16e3, 30e-12, 0.5e-12, r3, c3)))
+    found = measure.fit_filter(frequency, values)
     assert found["r_ohm"] == pytest.approx(16e3, rel=1e-3)
     assert found["c1_f"] == pytest.approx(30e-12, rel=1e-3)
     assert found["c2_f"] == pytest.approx(0.5e-12, rel=1e-3)
+    assert found["r3_ohm"] == pytest.approx(r3, rel=1e-3)
+    assert found["c3_f"] == pytest.approx(c3, rel=1e-3)
+
+
+def test_filter_admittance_of_known_elements():
+    frequency = np.array([1e3, 1e6, 1e9])
+    expected = admittance(frequency, 16e3, 30e-12, 0.5e-12, 3e3, 0.9e-12, g=0)
+    assert measure.filter_admittance(frequency, 16e3, 30e-12, 0.5e-12, 3e3, 0.9e-12) == pytest.approx(expected,
+                                                                                                       rel=1e-12)
 
 
 def test_filter_fit_refuses_a_resistor_alone():
@@ -133,9 +147,16 @@ def test_filter_fit_refuses_a_resistor_alone():
         measure.fit_filter(frequency, np.full(len(frequency), 1e-4 + 0j))
 
 
-def test_filter_fit_refuses_a_second_pole():
+def test_filter_fit_refuses_a_filter_without_the_gate_branch():
     frequency = np.logspace(3, 9, 121)
-    values = admittance(frequency, 16e3, 30e-12, 0.5e-12) + admittance(frequency, 50e3, 20e-12, 0.1e-12)
+    values = admittance(frequency, 16e3, 30e-12, 0.5e-12, c3=0.0)
+    with pytest.raises(edges.MeasurementError, match="no second branch"):
+        measure.fit_filter(frequency, values)
+
+
+def test_filter_fit_refuses_a_third_branch():
+    frequency = np.logspace(3, 9, 121)
+    values = admittance(frequency, 16e3, 30e-12, 0.5e-12) + admittance(frequency, 200e3, 10e-12, 0.0, c3=0.0, g=0)
     with pytest.raises(edges.MeasurementError, match="misses"):
         measure.fit_filter(frequency, values)
 
@@ -152,6 +173,34 @@ def test_read_filter_of_a_file(tmp_path):
     write_columns(tmp_path / "filter.txt", frequency, [values.real, values.imag])
     found_frequency, found = measure.read_filter(tmp_path / "filter.txt")
     assert found == pytest.approx(values, rel=1e-9)
+
+
+def test_operating_point_of_a_file(tmp_path):
+    path = tmp_path / "filterdeck.txt"
+    path.write_text("v(vref_mid) = 5.9767742538472213e-01\nv(vtune) = 6.0000000000000000e-01\n")
+    found = measure.read_operating_point(path, ["v(vtune)", "v(vref_mid)"])
+    assert found == {"v(vtune)": 0.6, "v(vref_mid)": pytest.approx(0.597677425, abs=1e-9)}
+
+
+@pytest.mark.parametrize("text", ["", "v(vtune) = 0.6\n", "v(vref_mid) = 0.6x\nv(vtune) = 0.6\n",
+                                  "v(vref_mid) = nan\nv(vtune) = 0.6\n"])
+def test_bad_operating_point_fails(tmp_path, text):
+    path = tmp_path / "filterdeck.txt"
+    path.write_text(text)
+    with pytest.raises(edges.MeasurementError):
+        measure.read_operating_point(path, ["v(vref_mid)", "v(vtune)"])
+
+
+def test_absent_operating_point_fails(tmp_path):
+    with pytest.raises(edges.MeasurementError, match="no such file"):
+        measure.read_operating_point(tmp_path / "filterdeck.txt", ["v(vtune)"])
+
+
+def test_filter_deck_reads_the_quiescent_point_without_a_transient():
+    text = measure.filter_deck("filter", ["header.spice"], True)
+    commands = [line.split()[0] for line in text[text.index(".control"):].splitlines() if line.strip()]
+    assert "op" in commands and "ac" in commands and "tran" not in commands
+    assert "print v(vref_mid) v(vtune) > filterdeck.txt" in text
 
 
 @pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "nan.txt", "absent.txt"])

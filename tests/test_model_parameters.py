@@ -41,6 +41,10 @@ def test_garbled_file_fails(tmp_path, text):
 @pytest.mark.parametrize("damage", [
     lambda data: data.pop("filter"),
     lambda data: data["filter"].pop("c2_f"),
+    lambda data: data["filter"].pop("r3_ohm"),
+    lambda data: data["filter"].pop("c3_f"),
+    lambda data: data["filter"].update(r3_ohm=0.0),
+    lambda data: data["filter"].update(c3_f=-0.9e-12),
     lambda data: data["detector"].pop("reset_delay_s"),
     lambda data: data.pop("generated_by"),
     lambda data: data["filter"].update(r_ohm="16k"),
