@@ -388,13 +388,29 @@ A lock point that the supply rise carries off the band
 
 Filter fit of bench model after the oscillator repair
    With the two-slice varactor merged, bench model stopped at every corner.
-   The upper slice hangs its gate capacitance on vtune through 5 kohm, so
-   the vtune admittance is no longer the three-element R, C1, C2 network,
-   and the fit missed the sweep by 7.6% at typ and 5.7% at fast. At slow the
-   filter deck's transient stopped with a time step too small at the bias
-   block's nb node. Neither is fixed yet, and bench loop, which shares the
-   measurements, stops with it. The model needs the slice's gate branch in
-   its filter description, or the fit a fourth element.
+   The upper slice hangs its gate capacitance (the PMOS gate in series with
+   385 fF to the tank) on vtune through two 5 kohm resistors, so the vtune
+   admittance is no longer the three-element R, C1, C2 network, and the fit
+   missed the sweep by 7.6% at typ and 5.7% at fast. That branch is real
+   loading of the loop filter, about 3 kohm in series with 0.9 pF. The filter
+   description now has a fourth and fifth element, R3 and C3, fitted from the
+   same sweep over 1 kHz to 30 MHz (at most 0.55% off), and the model carries
+   them, so the loop is of fourth order. It meets the bandwidth and peaking
+   rows at every corner (model on the schematic's parameters at revision
+   6aa63ca).
+
+Filter deck stopped at the slow corner
+   At slow the filter deck's 2 ns transient, which only read the quiescent
+   vtune and vref_mid, stopped at its first step with a time step too small,
+   naming the bias block's nb node. The operating point needed gmin stepping
+   but gave a sound bias (vref_mid 0.598 V, the core inputs 0.9 mV apart, the
+   start-up off). The bias block alone runs the same transient, and removing
+   any one of the inductor on vtune, either monitor or the varactor lets the
+   full deck run too. Without the filter, or at 120 C, it stops at the pump's
+   sp node or the mid-rail buffer's bd node instead. This is a convergence
+   failure of the first step, not a bias that fails to start or rings, and
+   the pump and detector decks on the same bias run at slow. The deck now reads both values from an operating point and
+   runs no transient.
 
 Whole-loop run time on the build machine
    The lock_tt loop run with the repaired oscillator took 3,485 s of CPU for

@@ -16,27 +16,52 @@ divider's count edges (the oscillator completing 32 cycles), the feedback
 edges a divider delay after them, the detector's reset, and the end of each
 reference cycle's pairing window.
 
-Between two events the pump current I is constant. The filter has C1 on the
-node behind R and C2 on vtune, with the pump driving vtune, as in
-circuits/loop_filter.spice:
+Between two events the pump current I is constant. Three capacitors hang on
+vtune: C2 on the node itself, C1 behind the zero resistor R
+(circuits/loop_filter.spice), and C3 behind R3. C3 and R3 stand for the upper
+varactor slice (circuits/varactor.spice), whose gate capacitance (the PMOS
+gate in series with its 385 fF coupling capacitor to the tank) reaches vtune
+through two 5 kohm gate resistors. That branch has its corner at 46 to
+68 MHz and 1.7 to 1.9 times the capacitance of C2, so it is part of the loop
+filter. With v1 on C1, v2 on vtune and v3 on C3:
 
 .. math::
 
    C_1 \frac{dv_1}{dt} = \frac{v_2 - v_1}{R}, \qquad
-   C_2 \frac{dv_2}{dt} = \frac{v_1 - v_2}{R} + I
+   C_3 \frac{dv_3}{dt} = \frac{v_2 - v_3}{R_3}, \qquad
+   C_2 \frac{dv_2}{dt} = I - \frac{v_2 - v_1}{R} - \frac{v_2 - v_3}{R_3}
 
-The state is advanced exactly by its matrix exponential. The matrix has the
-eigenvalues 0 and -lambda with lambda = (C1 + C2) / (R C1 C2), so the total
-charge q = C1 v1 + C2 v2 grows as q0 + I t and the voltage across R,
-d = v2 - v1, follows
+The state is advanced exactly. The total charge q = C1 v1 + C2 v2 + C3 v3
+grows as q0 + I t. The voltages across the two resistors,
+d1 = v2 - v1 and d3 = v2 - v3, obey
 
 .. math::
 
-   d(t) = d_0 e^{-\lambda t} + \frac{I}{\lambda C_2} \left(1 - e^{-\lambda t}\right), \qquad
-   v_2(t) = \frac{q(t) + C_1 d(t)}{C_1 + C_2}
+   \frac{d}{dt} \begin{pmatrix} d_1 \\ d_3 \end{pmatrix} = -A \begin{pmatrix} d_1 \\ d_3 \end{pmatrix} + \frac{I}{C_2} \begin{pmatrix} 1 \\ 1 \end{pmatrix}, \qquad
+   A = \begin{pmatrix} \frac{1}{R C_2} + \frac{1}{R C_1} & \frac{1}{R_3 C_2} \\
+                       \frac{1}{R C_2} & \frac{1}{R_3 C_2} + \frac{1}{R_3 C_3} \end{pmatrix}
 
-vtune (v2) is clamped to the rails, and while preset is asserted both nodes
-are held at preset_v.
+A has two real positive eigenvalues. With d the vector (d1, d3), V the
+eigenvectors of A and Lambda = diag(lambda_f, lambda_s),
+
+.. math::
+
+   \mathbf{d}(t) = \mathbf{d}_\infty + V e^{-\Lambda t} V^{-1} \left(\mathbf{d}_0 - \mathbf{d}_\infty\right), \qquad
+   \mathbf{d}_\infty = \frac{I}{C_1 + C_2 + C_3} \begin{pmatrix} R C_1 \\ R_3 C_3 \end{pmatrix}, \qquad
+   v_2(t) = \frac{q(t) + C_1 d_1(t) + C_3 d_3(t)}{C_1 + C_2 + C_3}
+
+d_inf is the state in which every node ramps at I / (C1 + C2 + C3). The
+eigenvalues and eigenvectors are written out in closed form, the slow
+eigenvalue as det A over the fast one, so that it keeps its digits when R3 C3
+is far shorter than the loop's own time constants. vtune (v2) is clamped to the rails, and while preset is asserted
+all three nodes are held at preset_v (the gate follows vtune within a few
+R3 C3).
+
+The oscillator is driven by vtune. The upper slice's capacitance follows its
+gate (v3), which lags vtune by about R3 C3 (2.3 to 3.5 ns), and the model
+leaves that lag out. The tuning table is measured with vtune at rest, where
+the two agree, so only the small-signal phase of the upper slice's share of
+the gain near the branch's corner is missing.
 
 The oscillator phase, in cycles, is the integral of the measured frequency
 plus the frequency offset input:
@@ -90,7 +115,7 @@ and f is linear in vtune between the table's points and held at its ends.
    * - enable
      - detector en; low holds the detector in reset and phase_ok low
    * - preset
-     - holds C1 and vtune at preset_v
+     - holds C1, vtune and the varactor gate at preset_v
    * - power_down
      - stops the oscillator and the pump; no feedback edges. On wake-up the divider restarts at a count of zero, so the first feedback edge comes 32 cycles plus the divider delay later
    * - reference_hz
@@ -107,8 +132,8 @@ and f is linear in vtune between the table's points and held at its ends.
      - Meaning
    * - time_s
      - model time
-   * - vtune, c1_v
-     - the two filter nodes
+   * - vtune, c1_v, gate_v
+     - the filter nodes: vtune, C1 and the upper varactor slice's gate (C3)
    * - vt_low, vt_high
      - vtune below the monitor's low threshold, or above its high threshold
    * - phase_ok
@@ -122,31 +147,40 @@ The constructor ``Loop(parameters, band, vtune, c1_v=None, phase_error_s=0.0)``
 starts with the first reference edge one period after time 0 and places the
 first feedback edge phase_error_s after it. The pump may act before that
 edge, so the starting phase is corrected on a copy of the model until the edge
-lands within a femtosecond.
+lands within a femtosecond. The varactor gate starts at vtune.
 
 Linear model
 ------------
 
 With Kvco the oscillator gain in Hz/V, Icp the mean of the up and down
-currents and N = 32, the open loop is
+currents, N = 32, tau1 = R C1 and tau3 = R3 C3, the open loop is
 
 .. math::
 
    G(s) = \frac{I_{cp} Z(s) \, 2 \pi K_{vco}}{2 \pi N s}, \qquad
-   Z(s) = \frac{1 + s R C_1}{s \left(C_1 + C_2 + s R C_1 C_2\right)}
+   Z(s) = \frac{(1 + s \tau_1)(1 + s \tau_3)}
+               {s \left[ C_2 (1 + s \tau_1)(1 + s \tau_3) + C_1 (1 + s \tau_3) + C_3 (1 + s \tau_1) \right]}
 
-and the closed loop from reference to feedback phase is G / (1 + G). The
--3 dB bandwidth is the first frequency above the peak at which its magnitude
-falls to 1/sqrt(2), and the peaking is its maximum in dB. Both are found on a
-log sweep from 1 kHz to 10 GHz and refined by root finding. ``phase_step``
-gives the phase error after a unit phase step, 1 / (1 + G).
+so the loop is of fourth order, with two integrators, the zero at 1/tau1, a
+zero at 1/tau3 and two poles above the loop bandwidth. The closed loop from
+reference to feedback phase is G / (1 + G). The -3 dB bandwidth is the first
+frequency above the peak at which its magnitude falls to 1/sqrt(2), and the
+peaking is its maximum in dB. Both are found on a log sweep from 1 kHz to
+10 GHz and refined by root finding. ``phase_step`` gives the phase error after
+a unit phase step, 1 / (1 + G).
 
 The tests check the linear model against the closed-form bandwidth and peaking
-of the second-order loop (C2 negligible) at three damping factors within 2%,
-the plan's third-order loop (250 uA, 16 kohm, 30 pF, 0.6 pF, 110 MHz/V gives
-2.8 MHz and 0.93 dB), and the step response against the analytic second-order
-response. The edge model follows the analytic phase step within 3% of the
-step and the linear third-order model within 5%.
+of the second-order loop (C2 and the gate branch negligible) at three damping
+factors within 2%, the plan's third-order loop as R3 goes to zero (250 uA,
+16 kohm, 30 pF, 0.3 pF plus 0.3 pF, 110 MHz/V gives 2.8 MHz and 0.93 dB), the
+impedance against the admittances summed by hand, and the step response
+against the analytic second-order response. The peaking with the gate branch
+lies between that with C3 left out and that with C3 joined to C2. The filter
+state is checked against a stiff numerical integration of the three node
+equations for both signs of current, for conservation of charge, for the
+common ramp it settles to, for the two-capacitor closed form as R3 goes to
+zero, and with the two branches exchanged. The edge model follows the analytic
+phase step within 3% of the step and the linear model within 5%.
 
 Parameters
 ----------
@@ -173,7 +207,7 @@ model/corners/CORNER.json, whose generated_by field names the run.
      - up and down currents against vtune
      - pump
    * - filter
-     - R, C1 and C2 fitted to the admittance at vtune
+     - R, C1, C2, R3 and C3 fitted to the admittance at vtune
      - filterdeck
    * - detector.reset_delay_s
      - overlap of the up and down pulses (both pump currents on)
@@ -212,8 +246,8 @@ bias block.
      - Circuit and stimulus
      - Result
    * - filterdeck
-     - loop_filter with an idle pump (its detector held by en low), vtune_monitor, varactor (tank nodes at vdd) and 5 fF of wire on vtune, held at 0.6 V through a 1 MH inductor; ac from 1 kHz to 1 GHz. A second monitor on a swept input, 0.2 to 1.0 V in 4 mV steps
-     - R, C1 and C2 fitted over 1 kHz to 10 MHz (a fit missing any point by more than 2% fails); monitor thresholds; preset level
+     - loop_filter with an idle pump (its detector held by en low), vtune_monitor, varactor (tank nodes at vdd) and 5 fF of wire on vtune, held at 0.6 V through a 1 MH inductor; an operating point, then ac from 1 kHz to 1 GHz. A second monitor on a swept input, 0.2 to 1.0 V in 4 mV steps
+     - R, C1, C2, R3 and C3 fitted over 1 kHz to 30 MHz; monitor thresholds; preset level (vref_mid at the operating point)
    * - pump
      - one detector switching five pumps on one bias, each pump output held by its ammeter at 0.3, 0.45, 0.6, 0.75 or 0.9 V. One ref edge latches up, en then resets the detector and one fb edge latches down, each for 90 ns
      - currents averaged over the last 10 ns of each phase. A phase whose two halves differ by more than 0.5% fails, because the replica servo is still moving (at slow it rings for about 60 ns after the request latches)
@@ -235,6 +269,19 @@ bias block.
    * - pushing
      - the oscillator at the same point with the supply 30 mV below and above the corner's
      - pushing
+
+The filter fit takes the admittance jw C2 + jw C1 / (1 + jw R C1) +
+jw C3 / (1 + jw R3 C3) + G, starts from the capacitance at both ends of the
+band with the gate branch's corner below, at and above its top, and keeps the
+best of the three. The branch with the larger capacitor is R and C1. The fit
+fails when it misses any point by more than 2%, and when its second branch is
+below 5% of C2 or has its corner more than a decade outside the band, since
+the gate branch was then not found. The band reaches 30 MHz so that the gate
+branch's corner is seen. Above about 50 MHz the lower slice's channel feed
+(2 kohm to its gate capacitance) and the pump output add corners of their own,
+which the four elements leave out. The fits miss their sweeps by at most 0.25% at
+typ, 0.55% at slow and 0.16% at fast, against 7.6%, 9.5% and 5.7% for the
+three-element filter over 1 kHz to 10 MHz.
 
 The band map rows are measured at three tune voltages only. They are filled
 onto the 0.1 V grid by linear interpolation, which is what the model would do
@@ -263,9 +310,9 @@ Results by corner
 -----------------
 
 The tables below come from the corner files model/corners/typ.json,
-slow.json and fast.json, written by ``make corners``, which runs
+slow.json and fast.json, copied from the runs of
 ``signoff sim signoff/txpll.toml model --corner CORNER`` at each corner on the
-schematic (nothing is extracted yet), all three from revision 10be813. The
+schematic (nothing is extracted yet), all three from revision 6aa63ca. The
 tables are printed by ``python3 -m model.summary model/corners/typ.json
 model/corners/slow.json model/corners/fast.json`` from those files. Every
 bandwidth and peaking is a model figure computed from parameters measured on
@@ -283,61 +330,69 @@ the schematic.
      - 1.14
      - 1.26
    * - R (kohm)
-     - 15.95
-     - 17.88
-     - 14.24
+     - 16.00
+     - 17.97
+     - 14.28
    * - C1 (pF)
-     - 30.05
-     - 33.06
+     - 30.04
+     - 33.05
      - 27.04
    * - C2 (pF)
-     - 0.488
-     - 0.516
-     - 0.464
+     - 0.478
+     - 0.553
+     - 0.436
+   * - R3 (kohm)
+     - 3.10
+     - 3.72
+     - 2.80
+   * - C3 (pF)
+     - 0.912
+     - 0.933
+     - 0.834
    * - up current at 0.3 / 0.6 / 0.9 V (uA)
-     - 249.5 / 248.0 / 236.5
-     - 215.9 / 214.3 / 186.7
-     - 291.5 / 289.8 / 280.9
+     - 253.4 / 251.9 / 243.4
+     - 221.6 / 220.2 / 206.9
+     - 288.1 / 286.2 / 277.4
    * - down current at 0.3 / 0.6 / 0.9 V (uA)
-     - 250.9 / 248.1 / 237.3
-     - 215.8 / 214.2 / 186.4
-     - 293.2 / 290.3 / 281.9
+     - 255.0 / 252.0 / 243.8
+     - 221.5 / 220.1 / 206.3
+     - 289.9 / 286.7 / 278.3
    * - reset overlap (ps)
      - 424
-     - 599
+     - 600
      - 301
    * - static offset (ps)
-     - 1.00
-     - -2.49
-     - 2.05
+     - -2.16
+     - -6.08
+     - 0.28
    * - phase_ok threshold (ps)
-     - 420
-     - 580
      - 300
+     - 420
+     - 220
    * - divider delay (ps)
      - 521
-     - 722
+     - 721
      - 392
    * - pushing (MHz/V)
-     - -158
-     - -169
-     - -143
+     - -60
+     - -31
+     - -69
    * - monitor thresholds (V)
      - 0.350 / 0.850
-     - 0.346 / 0.842
+     - 0.346 / 0.840
      - 0.362 / 0.878
    * - preset level (V)
      - 0.601
-     - 0.599
+     - 0.598
      - 0.603
    * - measured codes
-     - 0, 10, 12, 13, 20, 31
-     - 0, 6, 7, 10, 20, 31
-     - 0, 10, 19, 20, 21, 31
+     - 0, 10, 13, 14, 20, 31
+     - 0, 8, 10, 20, 31
+     - 0, 10, 19, 20, 31
    * - lock bands
-     - 12, 13
-     - 6, 7
-     - 19, 20, 21
+     - 13, 14
+     - 8
+     - 19, 20
 
 
 .. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from the schematic's parameters)
@@ -350,47 +405,35 @@ the schematic.
      - Bandwidth (MHz)
      - Peaking (dB)
    * - typ
-     - 12
-     - 0.387
-     - 207 / 207 / 9
-     - 5.32 / 5.31 / 0.41
-     - 0.55 / 0.55 / 5.06
-   * - typ
      - 13
-     - 0.537
-     - 242 / 157 / 9
-     - 6.33 / 3.92 / 0.40
-     - 0.49 / 0.69 / 5.16
+     - 0.511
+     - 112 / 123 / 106
+     - 3.14 / 3.43 / 2.86
+     - 1.04 / 0.98 / 1.11
+   * - typ
+     - 14
+     - 0.764
+     - 113 / 120 / 105
+     - 3.15 / 3.29 / 2.85
+     - 1.04 / 1.01 / 1.11
    * - slow
-     - 6
-     - 0.401
-     - 168 / 268 / 7
-     - 4.13 / 6.97 / 0.31
-     - 0.57 / 0.39 / 5.29
-   * - slow
-     - 7
-     - 0.569
-     - 298 / 118 / 7
-     - 7.88 / 2.81 / 0.31
-     - 0.36 / 0.75 / 5.39
+     - 8
+     - 0.567
+     - 112 / 124 / 92
+     - 3.07 / 3.37 / 2.41
+     - 0.91 / 0.86 / 1.07
    * - fast
      - 19
-     - 0.402
-     - 187 / 201 / 28
-     - 4.94 / 5.30 / 0.93
-     - 0.69 / 0.66 / 2.83
+     - 0.527
+     - 114 / 106 / 121
+     - 3.24 / 3.00 / 3.32
+     - 1.18 / 1.25 / 1.16
    * - fast
      - 20
-     - 0.555
-     - 196 / 169 / 27
-     - 5.17 / 4.39 / 0.91
-     - 0.67 / 0.76 / 2.91
-   * - fast
-     - 21
-     - 0.776
-     - 194 / 76 / 26
-     - 5.11 / 2.03 / 0.88
-     - 0.68 / 1.41 / 3.00
+     - 0.770
+     - 112 / 123 / 121
+     - 3.18 / 3.43 / 3.30
+     - 1.20 / 1.14 / 1.17
 
 .. list-table:: Rows of the loop response (model)
    :header-rows: 1
@@ -400,59 +443,49 @@ the schematic.
      - bw_max_mhz (at most 4)
      - peaking_db (at most 1.5)
    * - typ
-     - 0.40
-     - 6.33
-     - 5.16
+     - 2.85
+     - 3.43
+     - 1.11
    * - slow
-     - 0.31
-     - 7.88
-     - 5.39
+     - 2.41
+     - 3.37
+     - 1.07
    * - fast
-     - 0.88
-     - 5.30
      - 3.00
+     - 3.43
+     - 1.25
 
+The loop meets all three rows of the loop response at every corner, on every
+lock band and over the whole tune window. The bandwidth lies between 2.41 and
+3.43 MHz, and the peaking is at most 1.25 dB (fast, code 19 at its lock
+point). The oscillator gain stays between 92 and 124 MHz/V over the window,
+and Icp times R at vtune 0.6 V is 4.03 V at typ, 3.96 V at slow and 4.09 V at
+fast.
 
-The loop misses all three rows of the loop response at every corner. At each
-band's lock point the bandwidth lies between 2.0 and 7.0 MHz, but the
-oscillator gain is 160 to 300 MHz/V at the low end of the tune window and
-falls to 7 to 28 MHz/V at the high end, where the bandwidth drops below
-1 MHz and the peaking rises to 3 to 5.4 dB. The pump and filter hold their
-part: Icp times R is 3.96 V at typ, 3.83 V at slow and 4.13 V at fast at
-vtune 0.6 V, and with an oscillator gain of 100 to 135 MHz/V the same
-parameters give 2.5 to 3.3 MHz with 0.8 to 1.0 dB at typ, 2.4 to 3.2 MHz with
-0.7 to 0.9 dB at slow and 2.6 to 3.5 MHz with 0.9 to 1.1 dB at fast (linear
-model on the corner files, pump current at 0.6 V). The oscillator's gain is
-being repaired separately, so these rows stay open until its tuning is
-measured again by this bench.
-
-The measured C2 is 0.46 to 0.52 pF against the 0.6 pF of the plan, because
-the vtune node adds less than the 0.3 pF estimated for it (about 0.2 pF at
-typ). This moves the third pole up and lowers the peaking slightly.
+The gate branch of the upper varactor slice has R3 of 2.80 to 3.72 kohm and
+C3 of 0.83 to 0.93 pF, so its corner lies at 46 to 68 MHz. It raises the
+peaking by 0.15 to 0.17 dB and the bandwidth by 0.2 to 0.3 MHz over the same
+filter with C3 left out, and C3 joined to C2 would overstate the peaking by
+another 0.2 dB (linear model on the corner files). The fitted C2 is 0.44 to
+0.55 pF, and C2 plus C3 is 1.27 to 1.49 pF.
 
 The detector's lock test flags fb lagging from 420 ps at typ, 580 ps at slow
-and 300 ps at fast. It never flags fb leading by up to 720 ps at typ and fast
-(the slow run's log was not kept, and its file holds only the threshold). The
-model therefore applies the lagging threshold to both signs, and flags a
-leading fb that the detector passes. With these files the logic bench locks
-from reset in 17.03 us at each corner (model.lock_time_us, a stretch row of at
-most 20 us, met).
+and 300 ps at fast, and fb leading from 300, 420 and 220 ps. The model takes
+the smaller of each pair. With these files the logic bench locks from reset in
+17.03 us at each corner (model.lock_time_us, at most 20 us, met).
 
-The bench took 361 s of ngspice CPU time at fast, the corner with the most
-lock bands (filter 17.7 s, pump 18.3 s, detector 51.8 s, lock test 52.3 s,
-band map 65.5 s for 12 runs, bands 124.8 s for 21 runs, divider 17.9 s,
-pushing 12.4 s), and the lock-from-reset case adds about 12 s. The typ and
-slow logs of the same runs were not kept. The runs shared the machine with
-other simulations. The bench's budget in the sign-off configuration is
-15 minutes.
+The bench took 314 s of ngspice CPU time at typ (filter 9.8 s, pump 18.6 s,
+detector 39.4 s, lock test 64.7 s, band map 66.6 s for 12 runs, bands 79.8 s
+for 14 runs, divider 19.1 s, pushing 15.6 s), 287 s at slow and 328 s at
+fast, with the three corners run at once on the same machine. The bench's
+budget in the sign-off configuration is 15 minutes.
 
 Planted fault
 -------------
 
 The fault filter_resistor_length (tests/faults/filter_resistor_length.patch)
 draws the filter's zero resistor 26 um long where 62 um was meant, which
-leaves less than half of the resistance. It must fail bandwidth_low: with an
-oscillator gain of 100 to 135 MHz/V the model gives 1.5 to 1.8 MHz at typ
-with the fault (R scaled by 26/62). No corner meets bandwidth_low yet, so the
-fault has no passing item to turn into a failing one, and it stays on the
-list of open items until the oscillator's gain is repaired.
+leaves less than half of the resistance. It must fail bandwidth_low. With R
+scaled by 26/62 in the corner files, the linear model gives a least bandwidth
+of 1.53 MHz at typ, 1.28 MHz at slow and 1.71 MHz at fast, with 3.4 to 3.9 dB
+of peaking. The fault itself has not been run on this revision.

@@ -37,10 +37,13 @@ Figures by corner, each from the bench named beside it, on the schematic (nothin
 | alignment (own) | within 5% | -1.97 to +0.07 | -1.48 to -0.19 | -2.78 to +0.04 | osc |
 | pump_icp_r (own): pump output current times rppd, real bias | 3.72 to 4.28 V | 3.93 to 4.07 | 3.82 to 3.98 | 3.99 to 4.13 | pump |
 | phase_threshold_ref / _fb (own) | 100 to 1000 ps | 403 / 284 | 578 / 403 | 291 / 209 | phase_test |
+| bandwidth_low, bandwidth_high: loop bandwidth on every lock band over the window | 2 to 4 MHz | 2.85 to 3.43 | 2.41 to 3.37 | 3.00 to 3.43 | model (linear model on the schematic's parameters) |
+| peaking | at most 1.5 dB | 1.11 | 1.07 | 1.25 | model |
+| lock_time (stretch) | at most 20 us | 17.03 | 17.03 | 17.03 | model (RTL against the model) |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 18, 0 (RTL against the model) | | | logic |
 | lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 11.88 ps (open), 13.8 ppm | | | lock_tt, before the phase test and pump repair were merged |
 
-The oscillator, pump and phase-test figures come from `signoff sim signoff/txpll.toml BENCH --corner C` on each block's own revision before the merge. The pump_overlap_offset row gives 2.64 ps at slow on the merged detector and pump (pfd_cp, schematic, static offset -9.1 ps); typ and fast were not rerun. Bench model and bench loop have not been run on the merged design. Their earlier figures and the reasons they are open are in signoff/pending, doc/model.rst and doc/loop.rst.
+The oscillator, pump and phase-test figures come from `signoff sim signoff/txpll.toml BENCH --corner C` on each block's own revision before the merge. The pump_overlap_offset row gives 2.64 ps at slow on the merged detector and pump (pfd_cp, schematic, static offset -9.1 ps); typ and fast were not rerun. Bench model was run on the merged design at revision 6aa63ca at every corner, and its parameter files are model/corners. Bench loop has not been run on the merged design. Its earlier figures and the reasons they are open are in signoff/pending and doc/loop.rst.
 
 ## Running
 
