@@ -58,8 +58,8 @@ xnob ib_buf ib_buf vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ unit diode every rec
 * and the amplitude stays below 0.8 V at -40 C
 xqv1 pv va vss vss npn13G2 Nx=1  $ copies the ptat current of xq1, about 9 uA
 xqv2 pv va vss vss npn13G2 Nx=1  $ second copy
-xpvd pv pv vdd vdd sg13_lv_pmos w=4u l=1u ng=1  $ ptat diode
-xpvo ib_vco pv vdd vdd sg13_lv_pmos w=12u l=1u ng=3  $ three times the diode, 55 uA at typical
+xpvd pv pv vdd vdd sg13_lv_pmos w=12u l=1u ng=3  $ ptat diode, wide so pv stays within 0.1 V of va at ss, 1.14 V and 125 C
+xpvo ib_vco pv vdd vdd sg13_lv_pmos w=36u l=1u ng=9  $ three times the diode, 55 uA at typical
 xpvu pv pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ power-down pull-up
 xnov ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ unit diode the tail mirrors
 

@@ -420,3 +420,17 @@ Whole-loop run time on the build machine
    and 21.6 ms with the detector's phase test and the repaired pump added,
    so the present whole loop is projected past lock_tt's 70 minutes. No
    whole-loop run of the merged design has been made.
+
+Ten-cycle run stopped in the ptat unit at the slow corner
+   At slow the ten-cycle run on transistors stopped at 33.1 ns, on a falling
+   edge of the reference, with a time step too small at the internal
+   collector of xqv2 in the bias block. The operating point showed why: the
+   ptat diode (4 um) needed 0.75 V of source-gate voltage at ss, 1.14 V and
+   125 C, so pv sat at 0.39 V with the bases at 0.62 V, and both ptat copies
+   ran with their base-collector junctions 0.23 V forward. The supply kick at
+   each reference edge pushed them further. The diode is now three times
+   wider (12 um) and its output mirror with it (36 um), which keeps the ratio
+   and lifts pv to 0.58 V at slow, 0.66 V at typ and 0.77 V at fast (operating
+   points of the bias block alone). The oscillator tail current rises by 1.1
+   to 1.5% through the copies' Early effect. The same ten-cycle deck then runs
+   past the point where it stopped.
