@@ -60,14 +60,15 @@ starts with the wanted error. The filter nodes start at the same voltage.
    * - phase step
      - vtune where the fitted curve gives 5.000 GHz, reference 110 ps ahead
        of the feedback (at least 100 ps is required)
-     - 1.0 us
+     - 1.6 us
    * - frequency step
      - vtune where the fitted curve gives 4997.5 MHz (2.5 MHz low), edges
        aligned
      - 1.6 us
 
-The frequency step runs longer because the phase error it leaves decays with
-the filter zero (about 0.5 us). The time step was chosen on a 100 ns slice at
+Both runs last 1.6 us because the last part of either step decays with the
+filter zero (R times C1, 0.48 us at typ and 0.58 us at slow). At 1.0 us the
+phase step at slow still had about 5 ps of that tail left. The time step was chosen on a 100 ns slice at
 typical: with trtol=1 and a 200 ps maximum step the phase errors of every
 cycle stay within about 1 ps of a run at a fixed 10 ps step, while the
 default trtol with a 50 ps step was off by up to 8 ps.
