@@ -47,6 +47,20 @@ TEN_VECTORS = [lock_tt.TANKP, lock_tt.TANKN, lock_tt.REFD, lock_tt.FBD, lock_tt.
 
 TOP_LEVELS = ("vco.spice", "fb_divider.spice", "txpll.spice")
 
+# the top level's halving stages, each behind its own buffer
+HALVING_STAGES = [
+    "xrh1n refh1 ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1",
+    "xrh1p refh1 ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
+    "xrh2n refh refh1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1",
+    "xrh2p refh refh1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+    "xfh1n fbh1 fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1",
+    "xfh1p fbh1 fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1",
+    "xfh2n fbh fbh1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1",
+    "xfh2p fbh fbh1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1",
+    "xref2 vdd vss refh clk_ref2 clk_ref2b tspc_div2",
+    "xfb2 vdd vss fbh clk_fb2 clk_fb2b tspc_div2",
+]
+
 
 # fitted oscillator
 
@@ -129,8 +143,7 @@ def settling_deck(title, includes, parameters, curve, vtune, enabled, ref_delay,
         "xcp vdd vss ib_cp up upb dn dnb vtune cp",
         "xfilter vdd vss vtune vss vref_mid loop_filter",
         "xvar vdd vdd vtune vdd vss varactor  $ loads vtune as in the oscillator, tank nodes at their dc level",
-        "xref2 vdd vss ref clk_ref2 clk_ref2b tspc_div2",
-        "xfb2 vdd vss fb clk_fb2 clk_fb2b tspc_div2",
+        *HALVING_STAGES,
         "",
         "* oscillator and divider fitted at this corner",
         curve_source(voltages, frequencies),

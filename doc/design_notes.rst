@@ -434,3 +434,12 @@ Ten-cycle run stopped in the ptat unit at the slow corner
    points of the bias block alone). The oscillator tail current rises by 1.1
    to 1.5% through the copies' Early effect. The same ten-cycle deck then runs
    past the point where it stopped.
+
+Halving stages loaded the detector's inputs
+   The tspc_div2 stages that halve ref and fb for the control logic were
+   clocked straight from the ref and fb nets. Their clock input load depends
+   on their state, so the edges reaching the detector alternated from one
+   reference cycle to the next (about 1.7 ps either way in the slow settling
+   run, bench loop). Each halving stage is now clocked through a two-inverter
+   buffer whose first stage matches the detector's own input stage, so ref
+   and fb see the same load every cycle.

@@ -37,7 +37,8 @@ oscillator and divider are behavioural and fitted at the corner.
      - the varactor cell with its tank nodes at their dc level, and 4 fF for
        the monitor's comparator gates
    * - Reference and feedback loads
-     - a tspc_div2 halving stage on each, as in the top level, 10 fF of
+     - a tspc_div2 halving stage on each behind its own two-inverter
+       buffer, as in the top level, 10 fF of
        feedback wire, and 5 fF on phase_ok where the detector has it
    * - Reference
      - 156.25 MHz pulse with 50 ps edges through 50 ohm into sg13g2_buf_2
