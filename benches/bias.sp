@@ -5,7 +5,7 @@ bias block: unit current, mid-rail reference, supply current, icp times r
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .include ../circuits/bias.spice
 
-.param vdd=1.2
+* vdd comes from the corner's header
 
 * supply ramps up with pd low, then pd pulses high and is released
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})

@@ -3,7 +3,7 @@ cml_buffer into the serializer clock load
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../circuits/cml_buffer.spice
-.param vdd=1.2
+* vdd comes from the corner's header
 .options method=trap
 
 vdd vdd 0 {vdd}

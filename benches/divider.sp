@@ -6,7 +6,8 @@ fb_divider from a tank stand-in, 5.000 GHz and the band edges
 .include ../circuits/cml_to_cmos.spice
 .include ../circuits/tspc_div2.spice
 .include ../circuits/fb_divider.spice
-.param vdd=1.2 fin=5e9 amp=0.35 acm=0.1
+* vdd comes from the corner's header
+.param fin=5e9 amp=0.35 acm=0.1
 .options method=trap
 
 vdd vdd 0 {vdd}

@@ -6,7 +6,7 @@ loop filter: impedance at vtune and preset settling
 .include ../circuits/bias.spice
 .include ../circuits/loop_filter.spice
 
-.param vdd=1.2
+* vdd comes from the corner's header
 vdd vdd 0 {vdd}
 vpd pd 0 0
 vpre preset 0 dc 0 pwl(0 0 50p {vdd})

@@ -5,8 +5,9 @@ pfd and cp: pump currents, static phase offset and gain
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/pfd.spice
 .include ../circuits/cp.spice
-.param vdd=1.2
+* vdd comes from the corner's header
 .param vtune=0.6 tref=1n tfb=1n
+.csparam half={vdd/2}
 .options method=trap
 
 * separate supplies so the detector and pump currents are read apart
@@ -38,7 +39,6 @@ xcp vddc vss ib up upb dn dnb vout cp
 .control
 set num_threads=1
 let bad = 0
-let half = 0.6
 let iup = vector(3)
 let idn = vector(3)
 let lag = vector(5)

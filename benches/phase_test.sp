@@ -4,8 +4,9 @@ pfd phase test: lead threshold of phase_ok in each direction, its hold and its s
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/pfd.spice
-.param vdd=1.2
+* vdd comes from the corner's header
 .param lag=0 ten=0.3n hold_ref=0 hold_fb=0
+.csparam half={vdd/2}
 .options method=trap
 
 vdd vdd 0 {vdd}
@@ -36,7 +37,6 @@ xcok phase_ok vss cparasitic c=5f
 .control
 set num_threads=1
 let bad = 0
-let half = 0.6
 let level = 0
 let low = 0
 let high = 0

@@ -5,7 +5,7 @@ pump on the bias block: output currents against vtune, times an rppd of the filt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .include ../circuits/bias.spice
 .include ../circuits/cp.spice
-.param vdd=1.2
+* vdd comes from the corner's header
 .param vtune=0.6 tup=1n tdn=100n
 .options method=trap
 

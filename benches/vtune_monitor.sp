@@ -6,7 +6,7 @@ vtune monitor: trip points on a slow ramp and supply current
 .include ../circuits/bias.spice
 .include ../circuits/vtune_monitor.spice
 
-.param vdd=1.2
+* vdd comes from the corner's header
 vdd vdd 0 {vdd}
 vmon vmon 0 {vdd}
 vpd pd 0 0

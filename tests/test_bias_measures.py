@@ -12,7 +12,7 @@ STUB = ROOT / "tests" / "cases" / "bias_stub.spice"
 VDD = 1.2
 VGATE = 0.5
 TAU = 100e-9
-BASE = dict(vstart=0.9, latch=0, vleak=0, vgate=VGATE, gm=1.004e-4, vmid=0.6015, isupply=345e-6, ileak=2e-6, rfilter=15.9e3)
+BASE = dict(vdd=VDD, vstart=0.9, latch=0, vleak=0, vgate=VGATE, gm=1.004e-4, vmid=0.6015, isupply=345e-6, ileak=2e-6, rfilter=15.9e3)
 
 # the stand-in turns on when the supply (ramped to 1.2 V in 1 us) passes vstart, and again when pd
 # falls through half the supply at 8.025 us, and it settles to 95% tau ln 20 later

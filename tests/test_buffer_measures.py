@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from deck_copy import parse_figures, replace_line, require_line, run_ngspice, write_spiceinit
+from deck_copy import parse_figures, replace_line, require_line, run_ngspice, with_stub, write_spiceinit
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "buffer.sp"
 FIGURES = ["swing_vpp_diff", "rise_ps", "fall_ps", "i_buf_ma", "duty_pct"]
@@ -30,7 +30,7 @@ def run_deck(tmp_path, outputs, extra=()):
 
     write_spiceinit(tmp_path)
     deck = tmp_path / "buffer.sp"
-    deck.write_text(text)
+    deck.write_text(with_stub(text, "", dict(vdd=1.2)))
     run = run_ngspice(deck, timeout=120)
     return parse_figures(run.stdout), run.stdout
 

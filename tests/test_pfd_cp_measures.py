@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from deck_copy import parse_figures, replace_line, require_line, run_ngspice, write_spiceinit
+from deck_copy import parse_figures, replace_line, require_line, run_ngspice, with_stub, write_spiceinit
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "pfd_cp.sp"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -52,7 +52,7 @@ def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
 
     write_spiceinit(tmp_path)
     deck = tmp_path / "pfd_cp.sp"
-    deck.write_text(text)
+    deck.write_text(with_stub(text, "", dict(vdd=1.2)))
     run = run_ngspice(deck, timeout=120)
     return parse_figures(run.stdout), run.stdout
 

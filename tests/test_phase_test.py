@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from deck_copy import parse_figures, replace_line, require_line, run_ngspice, write_spiceinit
+from deck_copy import parse_figures, replace_line, require_line, run_ngspice, with_stub, write_spiceinit
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "phase_test.sp"
 STUB = Path(__file__).resolve().parent / "cases" / "pfd_phase_stub.spice"
@@ -47,7 +47,7 @@ def run_deck(tmp_path, thr_ref=250e-12, thr_fb=400e-12, delay_fall=300e-12, dela
     (tmp_path / STUB.name).write_text(stub)
     write_spiceinit(tmp_path)
     deck = tmp_path / DECK.name
-    deck.write_text(text)
+    deck.write_text(with_stub(text, "", dict(vdd=1.2)))
     run = run_ngspice(deck, timeout=120)
     return parse_figures(run.stdout), run.stdout
 

@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 FIGURES = ["iup_ua_at_0p35", "idn_ua_at_0p35", "iup_ua_at_0p6", "idn_ua_at_0p6", "iup_ua_at_0p85", "idn_ua_at_0p85",
            "r_filter_kohm", "icp_r_min_v", "icp_r_max_v"]
 VOLTAGES = ["0p35", "0p6", "0p85"]
-BIAS = dict(vstart=0.9, latch=0, vleak=0, vgate=0.5, vmid=0.6, isupply=345e-6, ileak=0)
+BIAS = dict(vdd=1.2, vstart=0.9, latch=0, vleak=0, vgate=0.5, vmid=0.6, isupply=345e-6, ileak=0)
 
 
 # up and dn are in uA at vout = 0.35, 0.6 and 0.85 V, the resistor in ohm
