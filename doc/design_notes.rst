@@ -130,7 +130,8 @@ Corner supply overridden by the deck
    The oscillator decks set ``.param vdd=1.2`` after the corner header, and
    the last definition wins in ngspice, so every oscillator corner ran at
    1.2 V (a test deck with both lines reads 1.2 V). The oscillator decks no
-   longer define vdd. The other block decks still carry the same line.
+   longer define vdd. The other block decks carried the same line until
+   revision e8e0baf (Testbenches, Supply line in the block decks).
 
 Varactor gain concentrated below mid-rail
    One inversion-mode slice with its gate at 0.71 vdd gave 190 MHz/V near
@@ -404,3 +405,28 @@ Whole-loop run time on the build machine
    and 21.6 ms with the detector's phase test and the repaired pump added,
    so the present whole loop is projected past lock_tt's 70 minutes. No
    whole-loop run of the merged design has been made.
+
+Testbenches
+-----------
+
+Supply line in the block decks
+   The decks of bias, buffer, divider, loop_filter, pfd_cp, pump, phase_test
+   and vtune_monitor set ``.param vdd=1.2`` after the corner header. Since
+   ngspice keeps the last definition, that line alone would hold every
+   corner at 1.2 V. The deck that signoff writes repeats the corner's
+   ``.param vdd`` after the deck's own lines, however, so these benches ran
+   at 1.14 V at slow and 1.26 V at fast (node vdd reads 1.14 V in the slow
+   logs). The line is removed, because a run without the repeated line
+   would fall back to 1.2 V, and a test keeps ``.param vdd`` out of every
+   deck. Runs at revisions d842e6f and e8e0baf agree in every printed figure
+   of bias, buffer, divider, loop_filter and vtune_monitor at all three
+   corners, and of pump at slow.
+
+Edge threshold fixed at 0.6 V
+   pfd_cp and phase_test read their edges at a fixed 0.6 V, which is not
+   half the supply at slow or fast. They now read them at half the corner's
+   supply (``.csparam half={vdd/2}``). At slow this shortens the upb low
+   pulse from 638.7 to 630.3 ps and moves pump_overlap_offset from 2.64 to
+   2.60 ps (pfd_cp at revisions d842e6f and e8e0baf). The lead thresholds
+   of the phase test read as before, and the delays of phase_ok's edges at
+   slow and fast differ by up to 4 ps from the earlier figures.

@@ -103,9 +103,9 @@ the first loop on transistors are numbered 14 to 20.
      - Matched buffers on ref and fb inside pfd. The residual phase is
        measured at the flip-flop inputs.
      - The row pump_overlap_offset of the project's own (detector and pump
-       bench, every corner), open at the slow corner with 3.6 ps. The bench
-       also prints static_offset_ps. lock_tt measures at the flip-flop
-       inputs.
+       bench, every corner), met with 1.38, 2.60 and 1.09 ps at typ, slow
+       and fast (pfd_cp at revision e8e0baf, schematic). The bench also
+       prints static_offset_ps. lock_tt measures at the flip-flop inputs.
    * - 9
      - The CPU budgets disagreed with one another and with the rate of the
        simulator.

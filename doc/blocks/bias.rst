@@ -8,7 +8,7 @@ Bias
 
 The bias block is a current-mode bandgap reference on npn13G2 bipolars. Two matched PMOS devices feed 25 uA into two branches. One branch holds a unit bipolar with an rppd resistor R1 across it. The other holds eight unit bipolars behind an rppd resistor R2, with a second R1 across the pair. An NMOS-input amplifier forces both branch nodes to the same voltage, so each branch carries Vbe/R1 plus (kT/q) ln 8 / R2. The ratio R1/R2 is set so that the branch current times any rppd resistor is flat over temperature. Because the pump current is a mirror of this current and the filter resistor is rppd of the same 1 um width, Icp times R follows only a bandgap voltage and the ratio of two rppd lengths.
 
-The core current is mirrored by PMOS devices to four unit outputs (ib_cp, ib_vco, ib_cml, ib_buf). Each output is the gate and drain of its own diode-connected ``sg13_lv_nmos`` (w=2u, l=0.5u) carrying 50 uA. A receiving block mirrors it with devices of l=0.5u and width N times 2u to obtain N times 50 uA.
+The core current is mirrored by PMOS devices to three unit outputs (ib_cp, ib_cml, ib_buf). Each output is the gate and drain of its own diode-connected ``sg13_lv_nmos`` (w=2u, l=0.5u) carrying 50 uA. A receiving block mirrors it with devices of l=0.5u and width N times 2u to obtain N times 50 uA. The fourth output, ib_vco, has the same diode but carries a PTAT current of about 55 uA at typical, copied from the bipolar branch of the core for the oscillator tail (Oscillator, Core).
 
 A further 25 uA mirror into 24 kohm of rppd gives 0.6 V, which a unity-gain amplifier (NMOS pair, 50 uA tail) drives onto vref_mid. A 2 pF MIM capacitor on vref_mid keeps the amplifier stable when the filter's preset switches are open.
 
@@ -38,7 +38,7 @@ When pd is high the PMOS gate line is pulled to vdd, the start-up is disabled an
 Bias results
 ~~~~~~~~~~~~
 
-Run: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``fast``), schematic. The unit current is measured in a w=2u l=0.5u receiver with its drain held at 0.6 V. icp_r_v is five unit currents times a 16 kohm rppd of the filter's geometry in the same deck. The supply current includes the four unit diodes. Start-up time is measured from a 1 us supply ramp to 95% of the unit current settled before pd is raised at 5 us, and restart from the release of pd to 95% of the unit current at the end of the run. Either time is printed only when its reference current is at least half a unit (25 uA).
+Runs: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``fast``) at revision e8e0baf, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V). The unit current is measured in a w=2u l=0.5u receiver with its drain held at 0.6 V. icp_r_v is five unit currents times a 16 kohm rppd of the filter's geometry in the same deck. The supply current includes the four unit diodes. Start-up time is measured from a 1 us supply ramp to 95% of the unit current settled before pd is raised at 5 us, and restart from the release of pd to 95% of the unit current at the end of the run. Either time is printed only when its reference current is at least half a unit (25 uA).
 
 .. list-table::
    :header-rows: 1
@@ -49,24 +49,29 @@ Run: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``f
      - fast
      - Budget or target
    * - Unit current (uA)
-     - 50.18
-     - 44.43
-     - 56.75
+     - 50.16
+     - 44.35
+     - 56.74
      - 50 at typical
+   * - ib_vco current (uA)
+     - 55.00
+     - 60.47
+     - 51.98
+     - PTAT, 55 at typical
    * - icp_r_v (V)
-     - 4.013
-     - 3.987
-     - 4.050
+     - 4.011
+     - 3.979
+     - 4.049
      - 4.0, within 7%
    * - vref_mid (V)
      - 0.601
-     - 0.599
+     - 0.598
      - 0.603
      - 0.60
    * - Supply current (uA)
+     - 368
      - 345
-     - 308
-     - 388
+     - 400
      - 500 at typical
    * - Supply current with pd high (uA)
      - 0.002
@@ -74,17 +79,17 @@ Run: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``f
      - 0.001
      - a few uA
    * - Start-up from the supply ramp (us)
-     - 0.98
-     - 1.37
-     - 0.86
+     - 0.95
+     - 1.31
+     - 0.85
      -
    * - Restart after pd (us)
-     - 0.23
-     - 0.47
-     - 0.13
+     - 0.20
+     - 0.42
+     - 0.11
      -
 
-Icp times R therefore holds within -0.7% and +0.9% of its typical value over the three corners. A hand run outside signoff of the same circuit at the crossings (ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, tt with the wcs and bcs passives) gave icp_r_v from 3.97 to 4.06 V, and the core started in every case. These crossing runs are not part of any registered bench.
+Icp times R therefore holds within -0.8% and +0.9% of its typical value over the three corners. A hand run outside signoff of the same circuit at the crossings (ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, tt with the wcs and bcs passives) gave icp_r_v from 3.97 to 4.06 V, and the core started in every case. These crossing runs are not part of any registered bench.
 
 Loop filter
 -----------
@@ -117,7 +122,7 @@ The node between R and C1 is named c1, so a testbench can set it as ``xfilter.c1
 Loop filter results
 ~~~~~~~~~~~~~~~~~~~
 
-Run: ``signoff sim signoff/txpll.toml loop_filter --corner typ`` (also ``slow`` and ``fast``), schematic. The testbench drives vtune with an AC current and reads the admittance. The low-frequency capacitance gives C1 plus C2, and the admittance at 300 MHz gives C2 and 1/R. The rest of the vtune node is represented by a 0.3 pF cap_cmim in the testbench. The preset run starts from vtune at 0.1 V and c1 at 1.0 V, with vref_mid driven by the bias block itself, and reports the time until each node stays within 5 mV of vref_mid. Leakage is the current into a filter held at 0.35 V or 0.85 V with preset low.
+Runs: ``signoff sim signoff/txpll.toml loop_filter --corner typ`` (also ``slow`` and ``fast``) at revision e8e0baf, schematic, each corner at its own supply. The testbench drives vtune with an AC current and reads the admittance. The low-frequency capacitance gives C1 plus C2, and the admittance at 300 MHz gives C2 and 1/R. The rest of the vtune node is represented by a 0.3 pF cap_cmim in the testbench. The preset run starts from vtune at 0.1 V and c1 at 1.0 V, with vref_mid driven by the bias block itself, and reports the time until each node stays within 5 mV of vref_mid. Leakage is the current into a filter held at 0.35 V or 0.85 V with preset low.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +164,7 @@ Run: ``signoff sim signoff/txpll.toml loop_filter --corner typ`` (also ``slow`` 
      - about 0.5
    * - Preset settling of vtune (us)
      - 0.22
-     - 0.32
+     - 0.33
      - 0.12
      -
    * - Leakage at 0.35 V (nA)
@@ -207,7 +212,7 @@ The low comparator has a PMOS input pair, because its threshold is too close to 
 Monitor results
 ~~~~~~~~~~~~~~~
 
-Run: ``signoff sim signoff/txpll.toml vtune_monitor --corner typ`` (also ``slow`` and ``fast``), schematic, with ib from the bias block and a 5 fF load on each output. vtune is ramped from 0.2 V to 1.0 V and back at 40 mV/us through 1 kohm. A trip point is the value of vtune when the output crosses half the supply. Supply current, input leakage and input capacitance are taken with vtune at 0.6 V.
+Runs: ``signoff sim signoff/txpll.toml vtune_monitor --corner typ`` (also ``slow`` and ``fast``) at revision e8e0baf, schematic, each corner at its own supply, with ib from the bias block and a 5 fF load on each output. vtune is ramped from 0.2 V to 1.0 V and back at 40 mV/us through 1 kohm. A trip point is the value of vtune when the output crosses half the supply. Supply current, input leakage and input capacitance are taken with vtune at 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -224,22 +229,22 @@ Run: ``signoff sim signoff/txpll.toml vtune_monitor --corner typ`` (also ``slow`
      - 0.35, within 15 mV at typical
    * - vt_low trip, falling vtune (V)
      - 0.349
-     - 0.345
+     - 0.344
      - 0.361
      - 0.35, within 15 mV at typical
    * - vt_high trip, rising vtune (V)
      - 0.850
-     - 0.842
+     - 0.840
      - 0.878
      - 0.85, within 15 mV at typical
    * - vt_high trip, falling vtune (V)
      - 0.849
-     - 0.841
+     - 0.840
      - 0.878
      - 0.85, within 15 mV at typical
    * - Supply current (uA)
      - 17.4
-     - 14.9
+     - 14.8
      - 21.1
      - 20 at typical
    * - Input capacitance (fF)

@@ -86,7 +86,7 @@ Every measure starts from a value that it can't return, and the deck prints its 
 Results
 -------
 
-All figures are from the schematic (nothing is drawn), with junction areas and estimated wire loads. The first table is the nominal run, from ``signoff sim signoff/txpll.toml buffer --corner CORNER --samples 0``.
+All figures are from the schematic (nothing is drawn), with junction areas and estimated wire loads. The first table is the nominal run, from ``signoff sim signoff/txpll.toml buffer --corner CORNER --samples 0`` at revision e8e0baf, each corner at its own supply (1.2, 1.14 and 1.26 V).
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ All figures are from the schematic (nothing is drawn), with junction areas and e
      - 50.0
      - 50 +- 2
 
-The duty cycle under mismatch comes from ``signoff sim signoff/txpll.toml buffer --corner CORNER --samples 20``, with the kit's mismatch models and 20 fixed seeds, untrimmed. The specification's row (Specification: 5 GHz transmit-clock PLL on IHP SG13G2, Binding rows) holds it to 50 +- 2% at the slow corner.
+The duty cycle under mismatch comes from ``signoff sim signoff/txpll.toml buffer --corner CORNER`` at revision e8e0baf, which runs the row's 20 samples, with the kit's mismatch models and 20 fixed seeds, untrimmed. The specification's row (Specification: 5 GHz transmit-clock PLL on IHP SG13G2, Binding rows) holds it to 50 +- 2% at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ The duty cycle under mismatch comes from ``signoff sim signoff/txpll.toml buffer
      - 0.50
      - 49.13, sample 13
 
-The row is met at the slow corner with about 1.1% to spare. Over the same samples the supply current spans 5.40 to 5.72 mA at typical.
+The row is met at the slow corner with about 1.1% to spare. Over the same samples the supply current spans 5.39 to 5.72 mA at typical.
 
 Offset budget
 -------------

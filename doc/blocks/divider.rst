@@ -82,7 +82,7 @@ The division ratio is the second fb period over the input period. The delay is t
 Results
 ~~~~~~~
 
-Runs: ``signoff sim signoff/txpll.toml divider --corner typ`` and ``--corner slow``, schematic. The fast corner has not been run with this bench.
+Runs: ``signoff sim signoff/txpll.toml divider --corner typ``, ``--corner slow`` and ``--corner fast`` at revision e8e0baf, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V).
 
 .. list-table::
    :header-rows: 1
@@ -90,60 +90,74 @@ Runs: ``signoff sim signoff/txpll.toml divider --corner typ`` and ``--corner slo
    * - Figure
      - typ
      - slow
+     - fast
      - Budget or target
    * - fb_freq_mhz at 5.000 GHz
      - 156.250
      - 156.251
+     - 156.250
      - 156.25
    * - ratio at 5.000, 5.45, 4.55 GHz
      - 32.0000
      - 31.9999
+     - 32.0000
      - 32
    * - ratio_first, first fb period after the start state
      - 32.022
      - 32.009
+     - 32.019
      -
    * - fb_first_ns, first fb rising edge after t = 0
      - 0.516
      - 0.712
+     - 0.394
      -
    * - delay_ps at 5.000 GHz (5.45, 4.55 GHz)
      - 519 (520, 517)
      - 712 (710, 713)
+     - 396 (397, 395)
      -
    * - duty_pct of the converter at 5.000 GHz
      - 50.1
      - 49.9
+     - 50.0
      - near 50
    * - i_cml_div2_ma
      - 1.07
      - 0.91
+     - 1.15
      - 2.0 at typical
    * - i_cml_to_cmos_ma
      - 0.27
      - 0.24
+     - 0.29
      - 0.8 at typical
    * - p_tspc_mw, four stages
      - 0.112
      - 0.100
+     - 0.126
      - 1.0 for six at typical
    * - i_fb_divider_ma, whole chain
      - 1.44
      - 1.24
+     - 1.54
      -
    * - cin_ff per side, wire included
      - 31.0
      - 31.1
+     - 30.6
      -
    * - sensitivity_mv, peak differential at 5.45 GHz
+     - 200
      - 200
      - 200
      - below 500
    * - fmax_ghz
      - 9.5
      - 6.5
+     - 10.5
      - above 5.45
 
-The delay is the total from the input crossing to the fb edge and is more than two input periods, so the model must carry it as a time and not as a phase. Duty cycles at the band edges are within 0.2% of those at 5.000 GHz. The two extra tspc_div2 stages at the top level run at 156.25 MHz and are not in the power figure, and at half the clock rate of xt4 they add little to it. At the slow corner the chain divides at 6.5 GHz and not at 7.5 GHz, so at least 19% is left above the top band.
+The delay is the total from the input crossing to the fb edge and is more than two input periods, so the model must carry it as a time and not as a phase. Duty cycles at the band edges are within 0.2% of those at 5.000 GHz. The two extra tspc_div2 stages at the top level run at 156.25 MHz and are not in the power figure, and at half the clock rate of xt4 they add little to it. At the slow corner the chain divides at 6.5 GHz and not at 7.5 GHz, so at least 19% is left above the top band. At the fast corner it divides at 10.5 GHz, the last point of the sweep.
 
-The bench's bias stand-in is an ideal 50 uA into a unit diode at every corner, so the slow-corner currents do not include the bias block's own spread. In exploratory hand runs with the start state above, the chain also started cleanly at the fast corner (ff, 1.26 V, -40 C), with the first fb edge at 0.394 ns and a first period of 32.02 input periods.
+The bench's bias stand-in is an ideal 50 uA into a unit diode at every corner, so the slow-corner currents do not include the bias block's own spread.

@@ -75,7 +75,7 @@ ib comes from the bias block's ib_vco output, which is a ptat current and
 not the bandgap unit of the other blocks. It is copied from the bipolar
 branch of the bandgap core (two npn13G2 beside xq1 and a pmos mirror of
 three), so it is 55 uA at typical, 60 uA at slow and 52 uA at fast (bias
-bench, whose deck still runs every corner at 1.2 V). A unit that follows the
+bench at revision e8e0baf, each corner at its own supply). A unit that follows the
 bandgap falls to 44.4 uA at slow, where the pair's transconductance is also
 lowest, and rises to 56.7 uA at fast, where the amplitude is highest. With
 the ptat unit the oscillator draws 3.62, 3.83 and 3.54 mA at typical, slow

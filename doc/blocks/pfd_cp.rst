@@ -76,14 +76,14 @@ Testbenches
 
 * Pump currents: one input is delayed past the end of the run, so one output stays on. The current is averaged from 80 to 96 ns, because the dummy node rails on such a pulse and the up source's gate must return first. The mismatch is (iup - idn) divided by their mean.
 * Phase sweep at vout = 0.6 V: fb is moved by -20, -10, 0, +10 and +20 ps against ref, and after 26 ns of settling the current is averaged over three whole reference cycles. A straight-line fit of the average current against the skew measured between the rising edges of refd and fbd gives the gain (ua_per_ps) and the skew of zero current (static_offset_ps). A positive offset means that fbd lags refd in lock.
-* Overlap: the width of the upb low pulse at zero skew (reset_pulse_ps), and the reset delay from the NAND of the requests to ``rst`` (reset_delay_ps). overlap_offset_ps is the overlap times the largest mismatch of the three tune voltages.
+* Overlap: the width of the upb low pulse at zero skew (reset_pulse_ps), and the reset delay from the NAND of the requests to ``rst`` (reset_delay_ps), both read at half the supply. overlap_offset_ps is the overlap times the largest mismatch of the three tune voltages.
 
 ``benches/pump.sp`` (bench ``pump``) feeds the pump from the bias block's ``ib_cp`` and drives the four switch gates from pulse sources with 40 ps edges through 100 ohm. Up alone and dn alone are switched on at 1 ns and held, and the output current is averaged from 80 to 96 ns at vout = 0.35, 0.6 and 0.85 V. The same run reads the current of an rppd of the filter resistor's geometry (w=1u, l=62u) at 0.1 V. icp_r_min_v and icp_r_max_v are the least and greatest product of current and resistance over both currents and the three voltages, each current times the resistor of its own run.
 
 Results
 -------
 
-Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` and ``--corner fast``, schematic.
+Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` and ``--corner fast`` at revision e8e0baf, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V), with the detector's phase test and the repaired pump.
 
 .. list-table::
    :header-rows: 1
@@ -115,33 +115,33 @@ Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` 
      - none
    * - Reset delay (ps)
      - 149
-     - 218
-     - 102
+     - 214
+     - 104
      - about 150 at typical
    * - Overlap, upb low (ps)
      - 445
-     - 638
-     - 310
+     - 630
+     - 314
      - none
    * - Overlap times largest mismatch (ps)
      - 1.38
-     - 2.63
-     - 1.07
+     - 2.60
+     - 1.09
      - at most 3
    * - Static offset, refd to fbd (ps)
-     - -1.2
-     - -6.7
-     - 0.2
+     - -2.9
+     - -9.1
+     - -1.0
      - none
    * - Gain (uA/ps)
-     - 0.0420
-     - 0.0407
-     - 0.0427
+     - 0.0421
+     - 0.0408
+     - 0.0428
      - Icp / 6.4 ns (0.0396 at typical)
    * - Detector supply (uA / uW)
-     - 63.9 / 76.7
-     - 60.1 / 68.5
-     - 68.6 / 86.5
+     - 90.4 / 108.5
+     - 84.5 / 96.3
+     - 97.5 / 122.9
      - 0.2 mW
    * - Pump supply (uA)
      - 501
@@ -149,13 +149,54 @@ Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` 
      - 511
      - 600
 
-Runs: ``signoff sim signoff/txpll.toml pump --corner typ``, ``--corner slow`` and ``--corner fast``, schematic, with the bias block's own unit current.
+Runs: ``signoff sim signoff/txpll.toml pump --corner typ``, ``--corner slow`` and ``--corner fast`` at revision e8e0baf, schematic, each corner at its own supply, with the bias block's own unit current.
 
 .. list-table::
    :header-rows: 1
 
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - iup / idn at vout = 0.35 V (uA)
+     - 253.3 / 254.1
+     - 221.5 / 221.3
+     - 288.0 / 289.0
+     - none
+   * - iup / idn at vout = 0.6 V (uA)
+     - 251.9 / 252.0
+     - 220.2 / 220.1
+     - 286.2 / 286.7
+     - none
+   * - iup / idn at vout = 0.85 V (uA)
+     - 245.8 / 246.1
+     - 212.9 / 212.6
+     - 279.7 / 280.2
+     - none
+   * - Filter rppd (kohm)
+     - 15.99
+     - 17.94
+     - 14.27
+     - none
+   * - icp_r_min_v (V)
+     - 3.932
+     - 3.815
+     - 3.991
+     - at least 3.72
+   * - icp_r_max_v (V)
+     - 4.064
+     - 3.974
+     - 4.125
+     - at most 4.28
 
-The gain is about 5% above the up current divided by the reference period at every corner. The fit spans ±20 ps at the pins, and the cause of the excess has not been traced.
+The pump's output current times the filter's rppd stays between 3.82 and 4.12 V over both currents, the three tune voltages and the three corners, inside 4.0 V within 7%. The pump current falls by about 3% from 0.6 V to 0.85 V at every corner, where the up source's headroom is least, and the spread between corners comes mostly from the bias block (3.98 to 4.05 V for five units) and from the receiver's remaining drain-voltage error.
+
+The pump meets its current and supply budgets, and the detector uses well under its power budget. The mismatch stays below 0.42% over the window at all three corners, and the overlap product meets 3 ps with 2.60 ps at the slow corner. The design attempts at that product are recorded in Pump overlap offset attempts.
+
+The static offset at the slow corner is -9.1 ps. Without the phase test it was -6.7 ps, and -2.8 ps with the earlier 100 um up source. The wider source raised it, the two-stage dummy buffer recovered part of that, and the phase test's taps add about -2.5 ps. The static offset adds directly to the residual phase in lock, so the loop benches must allow for it.
+
+The gain is about 6% above the up current divided by the reference period at every corner. The fit spans ±20 ps at the pins, and the cause of the excess has not been traced.
 
 Phase test
 ----------
@@ -216,12 +257,12 @@ Testbench
 * Zero skew: phase_ok must be high at 13 ns and stay above 80% of the supply from 11.8 ns.
 * en held low: phase_ok must stay below 10% of the supply.
 * Thresholds: in each direction, a lead of 800 ps must clear phase_ok, and seven halvings of the bracket from 0 to 800 ps follow. The threshold printed is the middle of the last bracket, within 3.1 ps of the true value. The skew is set at the pins, where it equals the skew at refd and fbd because the input buffers are matched.
-* Hold: fb (and in a second run ref) is held back by 1 ns in reference cycle 2 only. phase_ok must be high at the rising edge of ref in cycles 2 and 5 and low in cycles 3 and 4. The delays of its falling and rising edges after the falling edges of ref in cycles 2 and 4 are printed.
+* Hold: fb (and in a second run ref) is held back by 1 ns in reference cycle 2 only. phase_ok must be high at the rising edge of ref in cycles 2 and 5 and low in cycles 3 and 4. The delays of its falling and rising edges after the falling edges of ref in cycles 2 and 4 are printed, each edge read at half the supply.
 
 Results
 ~~~~~~~
 
-Runs: ``signoff sim signoff/txpll.toml phase_test --corner typ``, ``--corner slow`` and ``--corner fast``, schematic. The rows of the project's own on the two thresholds hold them between 100 ps, ten times the residual phase error allowed in lock, and 1000 ps, less than a third of half the reference period.
+Runs: ``signoff sim signoff/txpll.toml phase_test --corner typ``, ``--corner slow`` and ``--corner fast`` at revision e8e0baf, schematic, each corner at its own supply. The rows of the project's own on the two thresholds hold them between 100 ps, ten times the residual phase error allowed in lock, and 1000 ps, less than a third of half the reference period.
 
 .. list-table::
    :header-rows: 1
@@ -230,46 +271,6 @@ Runs: ``signoff sim signoff/txpll.toml phase_test --corner typ``, ``--corner slo
      - typ
      - slow
      - fast
-     - Limit
-   * - iup / idn at vout = 0.35 V (uA)
-     - 253.4 / 254.2
-     - 221.9 / 221.7
-     - 288.0 / 289.0
-     - none
-   * - iup / idn at vout = 0.6 V (uA)
-     - 252.0 / 252.1
-     - 220.6 / 220.5
-     - 286.3 / 286.8
-     - none
-   * - iup / idn at vout = 0.85 V (uA)
-     - 245.9 / 246.2
-     - 213.3 / 213.0
-     - 279.7 / 280.3
-     - none
-   * - Filter rppd (kohm)
-     - 15.99
-     - 17.94
-     - 14.27
-     - none
-   * - icp_r_min_v (V)
-     - 3.934
-     - 3.822
-     - 3.992
-     - at least 3.72
-   * - icp_r_max_v (V)
-     - 4.065
-     - 3.981
-     - 4.125
-     - at most 4.28
-
-The pump's output current times the filter's rppd stays between 3.82 and 4.13 V over both currents, the three tune voltages and the three corners, inside 4.0 V within 7%. The pump current falls by about 3% from 0.6 V to 0.85 V at every corner, where the up source's headroom is least, and the spread between corners comes mostly from the bias block (3.99 to 4.05 V for five units) and from the receiver's remaining drain-voltage error.
-
-The pump meets its current and supply budgets, and the detector uses well under its power budget. The mismatch stays below 0.42% over the window at all three corners, and the overlap product meets 3 ps with 2.63 ps at the slow corner. The design attempts at that product are recorded in Pump overlap offset attempts.
-
-The static offset at the slow corner is -6.7 ps, against -2.8 ps with the earlier 100 um up source. The wider source raised it, and the two-stage dummy buffer recovered part of that. The static offset adds directly to the residual phase in lock, so the loop benches must allow for it.
-
-The gain is about 6% above the up current divided by the reference period at every corner. The fit spans ±20 ps at the pins, and the cause of the excess has not been traced.
-
      - Bound
    * - Threshold, ref leading (ps)
      - 403.1
@@ -283,13 +284,13 @@ The gain is about 6% above the up current divided by the reference period at eve
      - 100 to 1000
    * - Falling edge of phase_ok after ref falls, ref / fb leading (ps)
      - 337.6 / 337.1
-     - 474.8 / 474.0
-     - 244.6 / 244.2
+     - 475.4 / 474.6
+     - 244.8 / 244.5
      - none
    * - Rising edge of phase_ok after ref falls, ref / fb leading (ps)
      - 315.6 / 315.6
-     - 450.7 / 450.7
-     - 224.8 / 224.8
+     - 446.8 / 446.8
+     - 226.9 / 226.9
      - none
    * - Highest phase_ok with en low (mV)
      - 7.1
@@ -299,7 +300,7 @@ The gain is about 6% above the up current divided by the reference period at eve
 
 Both thresholds lie well inside their bounds at every corner, and phase_ok held low over the two rising edges of ref after a failing cycle in both directions at every corner. The ref-lead threshold is about 40% above the fb-lead threshold at every corner. The tap on the up side sits on up, the gate of the dummy switch, which rises only after upb has fallen through the NOR pair, while dn is the gate of the output switch of the dn pump. The clock of the ref-lead flag starts from up and its data is released by dn, and the reverse holds for the fb-lead flag, so the lag counts twice. The lag itself was not measured on its own. Tapping upb instead would balance the two thresholds, at the cost of one more inversion on one side.
 
-With the phase test in place, ``signoff sim signoff/txpll.toml pfd_cp --corner typ`` and ``--corner slow`` (schematic) give the figures below beside those of the runs without it. pfd_cp was not run again at the fast corner.
+Before the repaired pump was merged, ``signoff sim signoff/txpll.toml pfd_cp --corner typ`` and ``--corner slow`` (schematic, first pump, edges read at 0.6 V) gave the figures below with and without the phase test. The Results table above holds the merged design at every corner.
 
 .. list-table::
    :header-rows: 1

@@ -35,12 +35,15 @@ Figures by corner, each from the bench named beside it, on the schematic (nothin
 | amplitude on the lock bands (own) | 0.5 to 0.8 V | 0.687 to 0.707 | 0.670 to 0.682 | 0.709 to 0.726 | osc |
 | oxide pair / varactor / bank (own) | at most 1.32 V | 0.89 / 1.22 / 1.24 | 0.87 / 1.17 / 1.17 | 0.92 / 1.21 / 1.30 | osc |
 | alignment (own) | within 5% | -1.97 to +0.07 | -1.48 to -0.19 | -2.78 to +0.04 | osc |
-| pump_icp_r (own): pump output current times rppd, real bias | 3.72 to 4.28 V | 3.93 to 4.07 | 3.82 to 3.98 | 3.99 to 4.13 | pump |
+| icp_r (own): five bias units times rppd | 3.72 to 4.28 V | 4.011 | 3.979 | 4.049 | bias |
+| pump_icp_r (own): pump output current times rppd, real bias | 3.72 to 4.28 V | 3.93 to 4.06 | 3.82 to 3.97 | 3.99 to 4.12 | pump |
+| pump_overlap_offset (own): overlap times worst pump mismatch | at most 3 ps | 1.38 | 2.60 | 1.09 | pfd_cp |
+| duty_cycle: buffer output, 20 mismatch samples, set at slow | 48 to 52% | | 49.13 to 50.93 | | buffer |
 | phase_threshold_ref / _fb (own) | 100 to 1000 ps | 403 / 284 | 578 / 403 | 291 / 209 | phase_test |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 18, 0 (RTL against the model) | | | logic |
 | lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 11.88 ps (open), 13.8 ppm | | | lock_tt, before the phase test and pump repair were merged |
 
-The oscillator, pump and phase-test figures come from `signoff sim signoff/txpll.toml BENCH --corner C` on each block's own revision before the merge. The pump_overlap_offset row gives 2.64 ps at slow on the merged detector and pump (pfd_cp, schematic, static offset -9.1 ps); typ and fast were not rerun. Bench model and bench loop have not been run on the merged design. Their earlier figures and the reasons they are open are in signoff/pending, doc/model.rst and doc/loop.rst.
+The oscillator figures come from `signoff sim signoff/txpll.toml osc --corner C` on the oscillator's own revision before the merge. The bias, buffer, pump, pfd_cp and phase_test figures come from `signoff sim signoff/txpll.toml BENCH --corner C` at revision e8e0baf on the merged design, each corner at its own supply (static offset of the merged detector and pump -2.9, -9.1 and -1.0 ps at typ, slow and fast). Bench model and bench loop have not been run on the merged design. Their earlier figures and the reasons they are open are in signoff/pending, doc/model.rst and doc/loop.rst.
 
 ## Running
 
