@@ -427,6 +427,9 @@ Edge threshold fixed at 0.6 V
    half the supply at slow or fast. They now read them at half the corner's
    supply (``.csparam half={vdd/2}``). At slow this shortens the upb low
    pulse from 638.7 to 630.3 ps and moves pump_overlap_offset from 2.64 to
-   2.60 ps (pfd_cp at revisions d842e6f and e8e0baf). The lead thresholds
-   of the phase test read as before, and the delays of phase_ok's edges at
-   slow and fast differ by up to 4 ps from the earlier figures.
+   2.60 ps, and at fast it lengthens the pulse from 310.5 to 314.3 ps and
+   moves the row from 1.07 to 1.09 ps (pfd_cp at revisions d842e6f and
+   e8e0baf). At typ half the supply is 0.6 V, so nothing moves there. The
+   lead thresholds of the phase test read as before, and the delays of
+   phase_ok's edges at slow and fast differ by up to 4 ps from the earlier
+   figures.
