@@ -318,10 +318,11 @@ The figures below come from ``signoff sim signoff/txpll.toml logic --corner
 typ`` (the bench logic, run.py then reset.py) on the RTL and bench at commit
 f386c24, with the loop model's corner files from bench model on the
 schematic (model/corners/, each naming its run in generated_by). They are
-figures of the RTL against the model, not of transistors. The corner files do
-not carry the detector's phase_ok threshold yet, because pfd has no phase_ok
-output so far, so the bench uses the planned 300 ps and prints a note saying
-so.
+figures of the RTL against the model, not of transistors. Each corner file
+carries the phase_ok threshold that bench model measured on the detector, and
+a file without one stops the bench. The same figures were printed by
+``python3 tests/logic/run.py`` with the corner files from bench model at
+revision 6aa63ca.
 
 =======================  =====  ===================================
 Figure                   Value  Limit

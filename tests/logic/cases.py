@@ -8,7 +8,7 @@ import numpy as np
 from checks import Checks
 from closed_loop import (BAND, BAND_OVR, COUNT_ERR, CTRL, CTRL_AUTO_RECAL, CTRL_OVERRIDE, CTRL_PD,
                          CTRL_RESTART, ID, LOCK_CFG, SEARCH, SETTLE, START, STATUS, STATUS_LOL, STATUS_MARGIN,
-                         TRACK, WINDOW, PLANNED_PHASE_THRESHOLD_S, ClosedLoop, level)
+                         TRACK, WINDOW, ClosedLoop, level)
 from model import parameters as model_parameters
 from model import tuning
 
@@ -82,9 +82,6 @@ async def reset_and_lock(dut, checks, parameters):
 
 
 def closing_checks(checks, bench):
-    if bench.planned_threshold:
-        checks.note(f"{bench.parameters['corner']} parameters carry no phase_ok threshold, "
-                    f"the planned {PLANNED_PHASE_THRESHOLD_S * 1e12:.0f} ps was used")
     checks.check("outputs by state", not bench.state_violations, "; ".join(bench.state_violations))
     checks.check("outputs known after reset", bench.unknown_outputs == 0,
                  f"{bench.unknown_outputs} unknown output samples")

@@ -31,8 +31,6 @@ STATUS_LOCK, STATUS_LOL, STATUS_CAL_DONE, STATUS_CAL_FAIL, STATUS_MARGIN = 1, 2,
 
 # The detector holds a failing cycle's low phase_ok until the next-but-one reference edge.
 PHASE_HOLD_EDGES = 2
-# the detector's planned phase test, for parameter files made before pfd carried it
-PLANNED_PHASE_THRESHOLD_S = 300e-12
 
 
 def level(signal):
@@ -49,10 +47,8 @@ class ClosedLoop:
     def __init__(self, dut, parameters):
         self.dut = dut
         self.parameters = copy.deepcopy(parameters)
-        detector = self.parameters["detector"]
-        self.planned_threshold = detector.get("phase_ok_threshold_s") is None
-        if self.planned_threshold:
-            detector["phase_ok_threshold_s"] = PLANNED_PHASE_THRESHOLD_S
+        if self.parameters["detector"].get("phase_ok_threshold_s") is None:
+            raise ValueError(f"the {self.parameters['corner']} parameters carry no phase_ok threshold")
         self.model = model_loop.Loop(self.parameters, band=16, vtune=self.parameters["preset_v"])
         self.model.power_down = True
         self.model.preset = True
