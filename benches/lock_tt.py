@@ -130,7 +130,8 @@ def deck(title, includes, vtune, enabled, ref_delay, stop, vectors, output, code
         "xloadk phase_ok vss cparasitic c=5f",
         "",
         f".ic {initial}",
-        *transient(vectors, TMAX, stop, output),
+        "* chgtol below the default keeps the nqs varactor model from a time-step collapse in the first cycle",
+        *transient(vectors, TMAX, stop, output, "chgtol=1e-16"),
     ]
     return "\n".join(lines) + "\n"
 

@@ -472,3 +472,11 @@ Edge threshold fixed at 0.6 V
    lead thresholds of the phase test read as before, and the delays of
    phase_ok's edges at slow and fast differ by up to 4 ps from the earlier
    figures.
+
+Whole-loop search run stopped at the fast corner
+   In bench loop at fast, the second search run of the ten-cycle part (code
+   19, vtune 0.507 V) stopped 0.2 ns after its start with a time step too
+   small at the tank. It is the first-cycle collapse of the nqs varactor
+   model that the oscillator benches had met before. The whole-loop decks of
+   lock_tt and bench loop now use the same remedy, chgtol=1e-16, and the same
+   deck then runs through (a hand run of the failed deck).
