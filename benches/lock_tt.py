@@ -97,6 +97,22 @@ def band_bits(code):
     return ["vdd" if code >> bit & 1 else "vss" for bit in range(5)]
 
 
+def supply_and_reference(ref_delay):
+    return [
+        "* supply through 0.5 nH and 0.2 ohm of package and grid",
+        "vsupply vdd_pad 0 {vdd}",
+        "lsupply vdd_pad vdd_pkg 0.5n",
+        "rsupply vdd_pkg vdd 0.2",
+        "vground vss 0 0",
+        "",
+        "* reference from a cmos buffer through 50 ohm",
+        f"vref ref_src vss pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:g} {REF_EDGE:g} {1 / F_REF / 2 - REF_EDGE:.6e} "
+        f"{1 / F_REF:.6e})",
+        "rref ref_src ref_in 50",
+        "xrefbuf ref ref_in vdd vss sg13g2_buf_2",
+    ]
+
+
 def deck(title, includes, vtune, enabled, ref_delay, stop, vectors, output, code=PRESET_CODE):
     bits = " ".join(band_bits(code))
     states = {"xpll.vtune": f"{vtune:.6f}", "xpll.xfilter.c1": f"{vtune:.6f}", **TANK_IC, **DIVIDER_IC}
@@ -107,16 +123,7 @@ def deck(title, includes, vtune, enabled, ref_delay, stop, vectors, output, code
     lines += [f".include {path}" for path in includes]
     lines += [
         "",
-        "* supply through 0.5 nH and 0.2 ohm of package and grid",
-        "vsupply vdd_pad 0 {vdd}",
-        "lsupply vdd_pad vdd_pkg 0.5n",
-        "rsupply vdd_pkg vdd 0.2",
-        "vground vss 0 0",
-        "",
-        "* reference from a cmos buffer through 50 ohm",
-        f"vref ref_src vss pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:g} {REF_EDGE:g} {1 / F_REF / 2 - REF_EDGE:.6e} {1 / F_REF:.6e})",
-        "rref ref_src ref_in 50",
-        "xrefbuf ref ref_in vdd vss sg13g2_buf_2",
+        *supply_and_reference(ref_delay),
         "",
         "xpll vdd vss ref vss " + ("vdd" if enabled else "vss") + f" vss {bits} outp outn vt_low vt_high clk_ref2 clk_fb2 phase_ok txpll",
         "",

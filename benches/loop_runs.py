@@ -125,17 +125,7 @@ def settling_deck(title, includes, parameters, curve, vtune, enabled, ref_delay,
     lines += [f".include {path}" for path in settling_includes(includes)]
     lines += [
         "",
-        "* supply through 0.5 nH and 0.2 ohm of package and grid",
-        "vsupply vdd_pad 0 {vdd}",
-        "lsupply vdd_pad vdd_pkg 0.5n",
-        "rsupply vdd_pkg vdd 0.2",
-        "vground vss 0 0",
-        "",
-        "* reference from a cmos buffer through 50 ohm",
-        f"vref ref_src vss pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:g} {REF_EDGE:g} {PERIOD / 2 - REF_EDGE:.6e} "
-        f"{PERIOD:.6e})",
-        "rref ref_src ref_in 50",
-        "xrefbuf ref ref_in vdd vss sg13g2_buf_2",
+        *lock_tt.supply_and_reference(ref_delay),
         "",
         "* detector, pump, filter and bias on transistors",
         "xbias vdd vss vss ib_cp ib_vco ib_cml ib_buf vref_mid bias",

@@ -346,10 +346,10 @@ def fit_filter(frequency, admittance):
     return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2), "r3_ohm": float(r3), "c3_f": float(c3)}
 
 
-def detector_circuit(vdd, ref, fb, enable, vout, lock_test):
+def detector_drive(ref, fb, enable, lock_test):
+    """Supply, bias and the detector driven through 100 ohm."""
     extra = " phase_ok" if lock_test else ""
     return [
-        "* detector and pump fed by the real bias, the pump output held by the ammeter",
         "vsupply vdd 0 {vdd}",
         "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
         f"ven en 0 {enable}",
@@ -358,6 +358,13 @@ def detector_circuit(vdd, ref, fb, enable, vout, lock_test):
         "rref ref_src ref 100",
         "rfb fb_src fb 100",
         f"xpfd vdd 0 ref fb en up upb dn dnb{extra} pfd",
+    ]
+
+
+def detector_circuit(vdd, ref, fb, enable, vout, lock_test):
+    return [
+        "* detector and pump fed by the real bias, the pump output held by the ammeter",
+        *detector_drive(ref, fb, enable, lock_test),
         *(["xloadok phase_ok 0 cparasitic c=5f  $ synchroniser input"] if lock_test else []),
         "xcp vdd 0 ib_cp up upb dn dnb vout cp",
         f"vout vout 0 {vout}",
@@ -382,14 +389,7 @@ def pump_deck(title, includes, vdd, lock_test):
     lines = header(title, includes) + [
         "",
         "* detector and pumps fed by the real bias, each pump output held by its ammeter",
-        "vsupply vdd 0 {vdd}",
-        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
-        f"ven en 0 {enable}",
-        f"vref ref_src 0 {ref}",
-        f"vfb fb_src 0 {fb}",
-        "rref ref_src ref 100",
-        "rfb fb_src fb 100",
-        "xpfd vdd 0 ref fb en up upb dn dnb" + (" phase_ok" if lock_test else "") + " pfd",
+        *detector_drive(ref, fb, enable, lock_test),
     ]
     for index, vtune in enumerate(PUMP_VTUNE):
         lines += [f"xcp{index} vdd 0 ib_cp up upb dn dnb vout{index} cp", f"vout{index} vout{index} 0 {vtune}"]
