@@ -104,6 +104,9 @@ def model_figures(folder, includes, corner, with_lock_time=True):
         figures[f"bw_{tag}_mhz"] = point["bandwidth_hz"] / 1e6
         figures[f"peaking_{tag}_db"] = point["peaking_db"]
     band, vtune, frequency = notes["lock_point"]
+    # printed only: the model still uses the static pump currents (see doc/model.rst)
+    share, share_vtune = notes["filter_share"]
+    figures |= {"pump_filter_share": share, "pump_filter_share_vtune_v": share_vtune}
     figures |= {
         "best_band": band,
         "divider_delay_ps": parameters["divider"]["delay_s"] * 1e12,

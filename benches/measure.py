@@ -61,6 +61,14 @@ LOCK_TEST_SKEWS = tuple(200e-12 + 40e-12 * index for index in range(14))
 LOCK_TEST_RECOVERY = 5
 LOCK_TEST_TMAX = 50e-12
 
+# charge into the filter: blocks of cycles at one skew, lagging then leading
+SHARE_SKEW = 60e-12
+SHARE_BLOCK = 8
+SHARE_REPEATS = 2
+SHARE_SKIP = 4
+SHARE_TMAX = 20e-12
+SHARE_RANGE = (0.3, 1.2)
+
 TANKP, TANKN = "v(outp)", "v(outn)"
 CHAIN = ["v(xdiv.d2p)", "v(xdiv.d2n)", "v(xdiv.c1)", "v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(fb)"]
 
@@ -589,6 +597,93 @@ def measure_detector(folder, includes, vdd, up_a, lock_test):
     return detector_sweep(data, vdd, PERIOD, up_a)
 
 
+# charge into the filter: the pump on its own filter, where vtune jumps with every pulse
+
+def share_skews():
+    """Skew of each reference cycle: blocks of fb lagging, then of fb leading, by SHARE_SKEW."""
+    block = [SHARE_SKEW] * SHARE_BLOCK + [-SHARE_SKEW] * SHARE_BLOCK
+    return block * SHARE_REPEATS
+
+
+def share_deck(title, includes, vdd, lock_test):
+    """Detector and pump driving the loop filter, the varactor and the monitor, as in the loop.
+
+    The held-output sweep of the detector deck sees none of the vtune jump that each pulse
+    makes on C2. The pump's own switch nodes follow that jump while a switch is on and carry
+    its charge away when it opens, so only part of the pump's charge stays on the filter.
+    """
+    skews = share_skews()
+    ref_edges = [2e-9 + index * PERIOD for index in range(len(skews) + 1)]
+    fb_edges = [edge + skew for edge, skew in zip(ref_edges, skews + [0.0])]
+    ref = edge_train(ref_edges, PERIOD / 2, vdd)
+    fb = edge_train(fb_edges, PERIOD / 2, vdd)
+    enable = pwl([(0, 0), (1e-9, 0), (1e-9 + SOURCE_EDGE, vdd)])
+    stop = ref_edges[-1] + PERIOD / 2
+    vectors = ["v(xpfd.refd)", "v(xpfd.fbd)", "i(vpump)", "v(vtune)"]
+    extra = ["xloadok phase_ok 0 cparasitic c=5f  $ synchroniser input"] if lock_test else []
+    lines = header(title, includes) + [
+        "",
+        "* detector and pump fed by the real bias, the pump output through the ammeter into the vtune node",
+        *detector_drive(ref, fb, enable, lock_test),
+        *extra,
+        "xcp vdd 0 ib_cp up upb dn dnb pumpout cp",
+        "vpump pumpout vtune 0",
+        "xfilter vdd 0 vtune 0 vref_mid loop_filter",
+        "xmon vdd 0 vtune ib_cp vtl vth vtune_monitor",
+        "xvar vdd vdd vtune vdd 0 varactor",
+        "xcw vtune 0 cparasitic c=5f  $ 50 um of vtune wire to the oscillator",
+        f".ic v(vtune)={OFFSET_VTUNE_V} v(xfilter.c1)={OFFSET_VTUNE_V}",
+        "",
+        *lock_tt.transient(vectors, SHARE_TMAX, stop, "share.txt"),
+    ]
+    return "\n".join(lines) + "\n", vectors
+
+
+def filter_share(data, vdd, period, pump, skip=SHARE_SKIP):
+    """Charge that stays on the filter per second of skew, over the pump's static current.
+
+    Each reference cycle gives its skew and the charge through the ammeter around it. The
+    first skip cycles of each block are left out while the switch nodes and the dummy settle.
+    The slope of charge against skew is divided by the mean of the up and down currents at
+    the mean vtune of those cycles.
+    """
+    ref = edges.crossings(*data["v(xpfd.refd)"], vdd / 2, "rise")
+    fb = edges.crossings(*data["v(xpfd.fbd)"], vdd / 2, "rise")
+    ref_times, skews = edges.phase_errors(ref, fb, period)
+    time, current = data["i(vpump)"]
+    vtime, vtune = data["v(vtune)"]
+    kept, signs = [], []
+    run, previous = 0, None
+    for edge, skew in zip(ref_times, skews):
+        sign = None if abs(skew) < SHARE_SKEW / 2 else skew > 0
+        run = run + 1 if sign is not None and sign == previous else 0
+        previous = sign
+        inside = edge - period / 2 >= time[0] and edge + period / 2 <= time[-1]
+        if sign is not None and run >= skip and inside:
+            kept.append((edge, skew))
+            signs.append(sign)
+    ensure(sum(signs) >= 3 and len(signs) - sum(signs) >= 3,
+           f"{sum(signs)} lagging and {len(signs) - sum(signs)} leading cycles kept from the share deck, 3 of each needed")
+    charge = np.array([edges.average(time, current, edge - period / 2, edge + period / 2) * period
+                       for edge, _ in kept])
+    skew = np.array([value for _, value in kept])
+    slope = np.polyfit(skew, charge, 1)[0]
+    level = float(np.mean([np.interp(edge, vtime, vtune) for edge, _ in kept]))
+    static = (np.interp(level, pump["vtune_v"], pump["up_a"]) + np.interp(level, pump["vtune_v"], pump["down_a"])) / 2
+    share = float(slope / static)
+    ensure(SHARE_RANGE[0] < share < SHARE_RANGE[1],
+           f"charge per second of skew {slope * 1e6:.1f} uA against a static {static * 1e6:.1f} uA (share {share:.3f})")
+    return share, level
+
+
+def measure_share(folder, includes, vdd, pump, lock_test):
+    text, vectors = share_deck("bench model, pump charge into the filter", includes, vdd, lock_test)
+    data, cpu, _ = lock_tt.simulate(folder, "share", text, vectors)
+    share, level = filter_share(data, vdd, PERIOD, pump)
+    print(f"share: {share:.4f} at vtune {level:.4f} V, {cpu:.1f} s cpu", file=sys.stderr)
+    return share, level
+
+
 def edge_train(rises, width, vdd):
     """Square pulses of a given width at the given rising times, as a piecewise-linear source."""
     points = [(0.0, 0.0)]
@@ -673,7 +768,7 @@ def measure(folder, includes, corner):
     up_at_offset = float(np.interp(OFFSET_VTUNE_V, pump["vtune_v"], pump["up_a"]))
     offset, overlap = measure_detector(folder, includes, vdd, up_at_offset, lock_test)
     detector = {"reset_delay_s": overlap, "offset_s": offset}
-    notes = {}
+    notes = {"filter_share": measure_share(folder, includes, vdd, pump, lock_test)}
     if lock_test:
         lag, lead = measure_lock_test(folder, includes, vdd)
         threshold = model_threshold(lag, lead)

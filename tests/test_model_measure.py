@@ -285,6 +285,68 @@ def test_dead_pump_fails_the_detector_sweep():
         measure.detector_sweep(data, VDD, measure.PERIOD, 250e-6)
 
 
+# charge into the filter
+
+PUMP = {"vtune_v": [0.3, 0.6, 0.9], "up_a": [250e-6, 250e-6, 250e-6], "down_a": [250e-6, 250e-6, 250e-6]}
+
+
+def share_case(early, late, vtune=0.6, step=0.5e-12, overlap=400e-12):
+    """refd and fbd in the share deck's blocks, and a pump that delivers early times its
+    static current in the first SHARE_SKIP cycles of each block and late times it after."""
+    period = measure.PERIOD
+    skews = np.array(measure.share_skews())
+    ref_edges = 2e-9 + np.arange(len(skews)) * period
+    fb_edges = ref_edges + skews
+    time = np.arange(0, ref_edges[-1] + period / 2, step)
+    data = {"v(xpfd.refd)": (time, square(time, ref_edges, period / 2)),
+            "v(xpfd.fbd)": (time, square(time, fb_edges, period / 2))}
+    current = np.zeros_like(time)
+    for index, (ref, fb) in enumerate(zip(ref_edges, fb_edges)):
+        scale = early if index % measure.SHARE_BLOCK < measure.SHARE_SKIP else late
+        end = max(ref, fb) + overlap
+        current += scale * 250e-6 * (((time >= ref) & (time < end)).astype(float) - ((time >= fb) & (time < end)))
+    data |= {"i(vpump)": (time, current), "v(vtune)": (time, np.full_like(time, vtune))}
+    return data
+
+
+@pytest.mark.parametrize("share", [0.7, 0.95])
+def test_filter_share_of_a_known_pump(share):
+    found, level = measure.filter_share(share_case(1.0, share), VDD, measure.PERIOD, PUMP)
+    assert found == pytest.approx(share, rel=0.01)
+    assert level == pytest.approx(0.6)
+
+
+def test_filter_share_leaves_out_the_first_cycles_of_each_block():
+    # the first cycles of a block deliver twice the charge, and must not move the figure
+    found, _ = measure.filter_share(share_case(1.0, 0.5), VDD, measure.PERIOD, PUMP)
+    assert found == pytest.approx(0.5, rel=0.01)
+    found, _ = measure.filter_share(share_case(0.5, 1.0), VDD, measure.PERIOD, PUMP)
+    assert found == pytest.approx(1.0, rel=0.01)
+
+
+@pytest.mark.parametrize("vtune, share", [(0.3, 0.8), (0.9, 0.4)])
+def test_filter_share_takes_the_static_current_at_the_measured_vtune(vtune, share):
+    # the pump's static current doubles from 0.3 to 0.9 V, the delivered charge does not
+    pump = {"vtune_v": [0.3, 0.9], "up_a": [250e-6, 500e-6], "down_a": [250e-6, 500e-6]}
+    found, _ = measure.filter_share(share_case(0.8, 0.8, vtune=vtune), VDD, measure.PERIOD, pump)
+    assert found == pytest.approx(share, rel=0.01)
+
+
+def test_dead_pump_fails_the_filter_share():
+    data = share_case(1.0, 0.7)
+    time, current = data["i(vpump)"]
+    data["i(vpump)"] = (time, 0 * current)
+    with pytest.raises(edges.MeasurementError):
+        measure.filter_share(data, VDD, measure.PERIOD, PUMP)
+
+
+def test_filter_share_needs_both_signs():
+    data = share_case(1.0, 0.7)
+    data["v(xpfd.fbd)"] = data["v(xpfd.refd)"]
+    with pytest.raises(edges.MeasurementError):
+        measure.filter_share(data, VDD, measure.PERIOD, PUMP)
+
+
 def test_lock_test_port_is_read_from_the_detector(tmp_path):
     (tmp_path / "circuits").mkdir()
     path = tmp_path / "circuits" / "pfd.spice"
@@ -375,3 +437,16 @@ def test_pump_deck_has_one_pump_for_each_tune_voltage(lock_test):
     assert ("phase_ok pfd" in text) == lock_test
     assert text.count(" pfd\n") == 1
     assert start_down > start_up + measure.PUMP_PHASE
+
+
+def test_share_deck_feeds_the_filter_through_the_ammeter():
+    text, vectors = measure.share_deck("title", [], VDD, True)
+    lines = text.splitlines()
+    assert "xcp vdd 0 ib_cp up upb dn dnb pumpout cp" in lines
+    assert "vpump pumpout vtune 0" in lines
+    assert any(line.startswith("xfilter vdd 0 vtune ") for line in lines)
+    assert any(line.startswith("xvar ") and " vtune " in line for line in lines)
+    assert vectors == ["v(xpfd.refd)", "v(xpfd.fbd)", "i(vpump)", "v(vtune)"]
+    skews = measure.share_skews()
+    assert skews[:measure.SHARE_BLOCK] == [measure.SHARE_SKEW] * measure.SHARE_BLOCK
+    assert skews[measure.SHARE_BLOCK:2 * measure.SHARE_BLOCK] == [-measure.SHARE_SKEW] * measure.SHARE_BLOCK
