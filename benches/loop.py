@@ -20,11 +20,12 @@ LOGIC_RUNNER = Path("tests/logic/run.py")
 
 
 def pump_at(parameters, vtune):
-    """Mean of the up and down currents, the pump's gain for small phase errors."""
+    """Mean of the up and down currents times the share that stays on the filter,
+    the pump's gain for small phase errors."""
     pump = parameters["pump"]
     up = np.interp(vtune, pump["vtune_v"], pump["up_a"])
     down = np.interp(vtune, pump["vtune_v"], pump["down_a"])
-    return float((up + down) / 2)
+    return float((up + down) / 2 * pump["filter_share"])
 
 
 def response_points(parameters, target_hz=measure.F_TARGET):
@@ -104,9 +105,8 @@ def model_figures(folder, includes, corner, with_lock_time=True):
         figures[f"bw_{tag}_mhz"] = point["bandwidth_hz"] / 1e6
         figures[f"peaking_{tag}_db"] = point["peaking_db"]
     band, vtune, frequency = notes["lock_point"]
-    # printed only: the model still uses the static pump currents (see doc/model.rst)
-    share, share_vtune = notes["filter_share"]
-    figures |= {"pump_filter_share": share, "pump_filter_share_vtune_v": share_vtune}
+    figures |= {"pump_filter_share": parameters["pump"]["filter_share"],
+                "pump_filter_share_vtune_v": notes["filter_share_vtune"]}
     figures |= {
         "best_band": band,
         "divider_delay_ps": parameters["divider"]["delay_s"] * 1e12,

@@ -768,7 +768,9 @@ def measure(folder, includes, corner):
     up_at_offset = float(np.interp(OFFSET_VTUNE_V, pump["vtune_v"], pump["up_a"]))
     offset, overlap = measure_detector(folder, includes, vdd, up_at_offset, lock_test)
     detector = {"reset_delay_s": overlap, "offset_s": offset}
-    notes = {"filter_share": measure_share(folder, includes, vdd, pump, lock_test)}
+    share, share_vtune = measure_share(folder, includes, vdd, pump, lock_test)
+    pump["filter_share"] = share
+    notes = {"filter_share_vtune": share_vtune}
     if lock_test:
         lag, lead = measure_lock_test(folder, includes, vdd)
         threshold = model_threshold(lag, lead)

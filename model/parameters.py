@@ -176,6 +176,11 @@ def _pump(block):
         if np.any(current <= 0):
             raise ParameterError(f"pump.{key} must be positive")
         result[key] = current
+    # share of the pump's charge that stays on the filter while vtune jumps with each pulse
+    share = _number(block, "filter_share", "pump")
+    if not 0 < share <= 1.5:
+        raise ParameterError(f"pump.filter_share must lie above 0 and at most 1.5, not {share}")
+    result["filter_share"] = share
     return result
 
 

@@ -11,7 +11,8 @@ TARGET_HZ = 5.0e9
 
 def pump_at(data, vtune):
     pump = data["pump"]
-    return float((np.interp(vtune, pump["vtune_v"], pump["up_a"]) + np.interp(vtune, pump["vtune_v"], pump["down_a"])) / 2)
+    static = (np.interp(vtune, pump["vtune_v"], pump["up_a"]) + np.interp(vtune, pump["vtune_v"], pump["down_a"])) / 2
+    return float(static * pump["filter_share"])
 
 
 def points(data):
@@ -50,6 +51,7 @@ def parameter_rows(sets):
              lambda data: " / ".join(pump(data, "up_a", vtune) for vtune in (0.3, 0.6, 0.9))),
         each("down current at 0.3 / 0.6 / 0.9 V (uA)",
              lambda data: " / ".join(pump(data, "down_a", vtune) for vtune in (0.3, 0.6, 0.9))),
+        each("share of the pump's charge on the filter", lambda data: f"{data['pump']['filter_share']:.3f}"),
         each("reset overlap (ps)", lambda data: f"{data['detector']['reset_delay_s'] * 1e12:.0f}"),
         each("static offset (ps)", lambda data: f"{data['detector']['offset_s'] * 1e12:.2f}"),
         each("phase_ok threshold (ps)", threshold),

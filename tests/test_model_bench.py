@@ -52,6 +52,13 @@ def test_pump_gain_is_the_mean_in_both_orders(hand, up, down):
     assert bench.pump_at(skewed, 0.6) == pytest.approx(250e-6)
 
 
+@pytest.mark.parametrize("share", [0.5, 0.8])
+def test_pump_gain_takes_the_share_on_the_filter(hand, share):
+    shared = copy.deepcopy(hand)
+    shared["pump"]["filter_share"] = share
+    assert bench.pump_at(shared, 0.6) == pytest.approx(250e-6 * share)
+
+
 def test_no_lock_band_fails(hand):
     far = copy.deepcopy(hand)
     far["tuning"]["freq_hz"] = far["tuning"]["freq_hz"] * 1.2

@@ -260,3 +260,24 @@ def test_pump_mismatch_offset_in_both_orders(hand):
         assert model.errors[-1][1] == pytest.approx(0.0, abs=0.2e-12)
         expected = 150e-12 * (down - up) / min(up, down)
         assert model.pump_offset(0.6) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("share", [0.5, 0.8])
+def test_pump_charge_takes_the_share_on_the_filter(hand, share):
+    # one 100 ps lagging edge pair: the charge added to the filter is the share of Icp times 100 ps
+    # (the pulses' common overlap cancels with equal currents)
+    block = hand["filter"]
+
+    def charge(model):
+        return block["c1_f"] * model.c1_v + block["c2_f"] * model.vtune + block["c3_f"] * model.gate_v
+
+    results = []
+    for value in (1.0, share):
+        shared = copy.deepcopy(hand)
+        shared["pump"]["filter_share"] = value
+        model = loop.Loop(shared, 13, 0.6, phase_error_s=100e-12)
+        start = charge(model)
+        model.advance(PERIOD / 2)
+        results.append(charge(model) - start)
+    assert results[0] == pytest.approx(250e-6 * 100e-12, rel=0.02)
+    assert results[1] == pytest.approx(share * results[0], rel=1e-6)

@@ -57,6 +57,10 @@ def test_garbled_file_fails(tmp_path, text):
     lambda data: data["tuning"].update(codes=[0, 13, 14, 32]),
     lambda data: data["pump"].update(up_a=[250e-6, 250e-6]),
     lambda data: data["pump"].update(down_a=[250e-6, 0.0, 250e-6]),
+    lambda data: data["pump"].pop("filter_share"),
+    lambda data: data["pump"].update(filter_share=0.0),
+    lambda data: data["pump"].update(filter_share=2.0),
+    lambda data: data["pump"].update(filter_share="0.7"),
     lambda data: data["monitor"].update(low_v=0.9),
     lambda data: data["detector"].update(phase_ok_threshold_s=0.0),
 ])
