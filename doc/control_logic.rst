@@ -322,7 +322,8 @@ figures of the RTL against the model, not of transistors. Each corner file
 carries the phase_ok threshold that bench model measured on the detector, and
 a file without one stops the bench. The same figures were printed by
 ``python3 tests/logic/run.py`` with the corner files from bench model at
-revision 6aa63ca.
+revision 6aa63ca, and again with those of revision fc5d1db, which carry the
+share of the pump's charge that stays on the filter.
 
 =======================  =====  ===================================
 Figure                   Value  Limit

@@ -56,8 +56,10 @@ the first loop on transistors are numbered 14 to 20.
        The pump bench's rows pump_icp_r_low and pump_icp_r_high hold the
        pump's output current, fed by the real bias, times the filter rppd at
        every corner. The model's bandwidth rows read the measured pump and
-       filter, and meet 2.41 to 3.43 MHz with at most 1.25 dB of peaking
-       (bench model, every corner, revision 6aa63ca).
+       filter with the share of the pump's charge that stays on the filter
+       (0.71 to 0.79): 1.85 to 2.71 MHz with at most 1.57 dB of peaking
+       (bench model, every corner, revision fc5d1db), so bandwidth_low at
+       slow and peaking at fast are missed and open in signoff/pending.
    * - 4
      - The varactor gate sat on the tank at vdd plus half the swing with its
        channel at vtune, so 1.0 V amplitude put 1.35 to 1.41 V across the
@@ -169,8 +171,10 @@ the first loop on transistors are numbered 14 to 20.
        window. The PMOS slice's channel is clamped for the oxide.
      - Rows osc_gain_min and osc_gain_max of the project's own (osc
        bench, every corner, 102.0 to 126.0 MHz/V). The model's bandwidth
-       and peaking rows (bench model, every corner, revision 6aa63ca), whose
-       points include both ends of the window on every lock band.
+       and peaking rows (bench model, every corner, revision fc5d1db), whose
+       points include both ends of the window on every lock band; they miss
+       at slow (1.85 MHz) and fast (1.57 dB) through the pump's charge
+       share, not through the oscillator's gain.
    * - 15
      - At the slow corner code 31 reached 0.077 V after 20 ns and the
        start-up margin at code 13 was 1.32, on an ideal 50 uA unit while

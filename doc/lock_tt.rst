@@ -75,7 +75,9 @@ in tests/test_edges.py). Phase errors are fb minus ref, positive when fb lags.
 Results
 -------
 
-From ``signoff run signoff/txpll.toml`` (bench lock_tt), schematic, typical.
+From ``signoff sim signoff/txpll.toml lock_tt --corner typ`` at revision
+cacc280 (the run's time limit raised outside the repository so that it would
+finish on a loaded machine), schematic, typical.
 
 .. list-table::
    :header-rows: 1
@@ -84,38 +86,39 @@ From ``signoff run signoff/txpll.toml`` (bench lock_tt), schematic, typical.
      - Value
      - Limit
    * - residual_phase_ps
-     - 3.89 (fb leading)
+     - 17.90 (fb leading), missed
      - at most 10
    * - freq_error_ppm
-     - 5.02 (fb slow)
+     - 14.6 (fb fast)
      - at most 100
    * - start_freq_error_mhz
-     - 0.090
+     - 0.410
      - within 0.5
    * - start_phase_error_ps
-     - 98.2 (reference leading)
+     - 97.9 (reference leading)
      -
    * - vtune at the start and at the end (V)
-     - 0.509 and 0.504
+     - 0.484 and 0.463
      -
    * - power_mw
-     - 13.4
+     - 13.9
      -
    * - Open-loop runs of the search
-     - 5
+     - 3
      -
    * - CPU of the loop run
-     - 1,436 s for 303,968 time points
+     - 1,897 s for 302,660 time points
      -
 
-The phase error falls within 10 ps after 106 ns, overshoots to -9.5 ps near
-320 ns and is still shrinking slowly at 1.2 us (-3.45 ps in the last cycle),
-which is the slow tail of the filter zero at 0.33 MHz. The lock transient is
+The phase error crosses zero at about 120 ns, overshoots to -35.5 ps near
+350 ns and is still shrinking at 1.2 us (-16.5 ps in the last cycle). The
+loop is locked in frequency but not settled in phase, and lock_tt_phase stays
+open in signoff/pending; doc/records/lock_tt_phase_attempts.rst holds the
+attempts and what is known of the cause. The lock transient of this run is
 plotted in doc/plots/lock_tt.png.
 
-The loop settles at vtune 0.50 V on code 13, where the oscillator gain is
-about 160 MHz/V rather than the planned 90 to 135 MHz/V (open item
-oscillator_gain).
+The loop settles at vtune 0.46 V on code 13, where the oscillator gain is
+about 120 MHz/V (osc bench, typ).
 
 Behavioural oscillator and divider
 ----------------------------------
@@ -124,6 +127,6 @@ benches/behavioural/vco_phase.spice and benches/behavioural/divider_phase.spice
 model the oscillator as a phase integrator (f = f0 + kvco (vtune - v0)) whose
 only waveform is the 156.25 MHz feedback, and the divider as a delay of that
 feedback. They closed the loop around the detector, pump and filter before the
-transistor oscillator and divider were ready, and they serve the settling run
-of the loop bench at each corner, which is not built yet. No CI run uses them
-now.
+transistor oscillator and divider were ready, and bench loop's settling runs
+use them at each corner with the oscillator curve and divider delay measured
+there (doc/loop.rst).

@@ -132,17 +132,14 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/txpll.toml loop --corner C``
-on the schematic with estimated wire loads (nothing is extracted yet). The
-settling runs are the schematic detector, pump, filter and bias around the
-behavioural oscillator and divider, the model figures come from
-``model.loop.Loop`` with the corner's measured parameters, and the ten-cycle
-run is the whole loop on transistors. The corners are typ (tt, 1.20 V, 25 C),
-slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). Typ and fast ran at
-revision 563f05c, with the detector's phase_ok port. Slow ran at revision
-5801b22, before that port, because at 563f05c the bench stops at slow in its
-block measurements: in the 2 ns transient of the filter and monitor deck
-vtune moves by up to 37 mV from 0.6 V, against the 10 mV that the
-measurement allows.
+at revision fc5d1db on the schematic with estimated wire loads (nothing is
+extracted yet). The settling runs are the schematic detector, pump, filter and
+bias around the behavioural oscillator and divider, the model figures come
+from ``model.loop.Loop`` with the corner's measured parameters, and the
+ten-cycle run is the whole loop on transistors. The corners are typ (tt,
+1.20 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The
+schematic figures are the same as at revision 2287997, whose runs differ only
+in the model (it then used the pump's static currents).
 
 .. list-table:: Settling runs (schematic detector, pump, filter and bias; behavioural oscillator and divider)
    :header-rows: 1
@@ -153,39 +150,39 @@ measurement allows.
      - fast
      - Limit
    * - preset band, 5.000 GHz vtune of the fitted curve (V)
-     - 13, 0.537
-     - 7, 0.569
-     - 20, 0.555
-     -
+     - 13, 0.513
+     - 8, 0.569
+     - 19, 0.533
+     - 
    * - phase step: start error (ps)
-     - 109.9
-     - 110.9
-     - 111.0
+     - 110.1
+     - 112.0
+     - 109.7
      - at least 100
    * - phase step: residual phase (ps), frequency error (ppm)
-     - 1.99, 6.30
-     - 47.8, 519
-     - 1.45, 5.82
-     -
+     - 2.52, 0.63
+     - 5.45, 3.44
+     - 0.65, 0.61
+     - 
    * - frequency step: start offset (MHz)
      - -2.5
      - -2.5
      - -2.5
      - at least 2 in magnitude
    * - frequency step: residual phase (ps), frequency error (ppm)
-     - 4.51, 2.47
-     - 62.7, 577
-     - 3.06, 0.33
-     -
+     - 0.55, 3.02
+     - 1.55, 5.59
+     - 0.12, 1.57
+     - 
    * - settle_phase_ps (the worse run)
-     - 4.51
-     - 62.7
-     - 3.06
+     - 2.52
+     - 5.45
+     - 0.65
      - at most 10
    * - settle_freq_ppm (the worse run)
-     - 6.30
-     - 577
-     - 5.82
+     - 3.02
+     - 5.59
+     - 1.57
      - at most 100
 
 .. list-table:: Settling times, schematic settling run against the model
@@ -197,34 +194,34 @@ measurement allows.
      - fast
      - Limit
    * - phase step, schematic (ns)
-     - 96.0
-     - not settled
-     - 89.6
-     -
+     - 108.8
+     - 108.8
+     - 128.0
+     - 
    * - phase step, model (ns)
-     - 70.4
+     - 115.2
      - 121.6
-     - 64.0
-     -
+     - 128.0
+     - 
    * - phase_step_error_pct
-     - 26.7 (model faster)
-     - not measured
-     - 28.6 (model faster)
+     - 5.9 (model slower)
+     - 11.8 (model slower)
+     - 0.0
      - at most 20
    * - frequency step, schematic (ns)
-     - 915
-     - not settled
-     - 736
-     -
+     - 800.0
+     - 915.2
+     - 716.8
+     - 
    * - frequency step, model (ns)
-     - 794
-     - 922
-     - 672
-     -
+     - 800.0
+     - 889.6
+     - 729.6
+     - 
    * - freq_step_error_pct
-     - 13.3 (model faster)
-     - not measured
-     - 8.7 (model faster)
+     - 0.0
+     - 2.8 (model faster)
+     - 1.8 (model slower)
      - at most 20
 
 .. list-table:: Ten cycles on transistors (whole loop, schematic)
@@ -236,117 +233,65 @@ measurement allows.
      - fast
      - Limit
    * - start_freq_error_mhz
-     - 0.041
-     - 0.091
-     - -0.064
+     - 0.234
+     - 0.062
+     - -0.006
      - within 0.5
    * - start_phase_error_ps
-     - 47.8
-     - 48.5
-     - 48.5
-     -
+     - 47.7
+     - 48.4
+     - 48.4
+     - 
    * - search runs, start vtune (V)
-     - 3, 0.509
-     - 4, 0.487
-     - 2, 0.541
-     -
+     - 2, 0.482
+     - 2, 0.526
+     - 2, 0.506
+     - 
    * - divide_ratio
-     - 31.9997
-     - 31.9992
-     - 31.9992
+     - 32.0002
+     - 32.0007
+     - 31.9994
      - 31.99 to 32.01
    * - correction_mv
-     - 10.14
-     - -13.4
-     - 10.12
+     - 18.02
+     - 18.88
+     - 17.78
      - at least 1
    * - C1 change over the ten cycles (mV)
-     - 2.18
-     - 0.98
-     - 2.82
-     -
+     - 2.22
+     - 2.01
+     - 2.58
+     - 
    * - power_mw
-     - 13.46
-     - 10.38
-     - 16.62
+     - 13.89
+     - 11.80
+     - 16.20
      - at most 36, at typ
 
-The settling runs and the model are plotted in doc/plots/loop_settling.png.
-The start phase error of the ten-cycle run reads about 2 ps less than the
-50 ps asked for, because the first feedback edge moves slightly once the pump
-runs.
+Every row of bench loop is met at every corner. The settling runs and the
+model are plotted in doc/plots/loop_settling.png. The start phase error of the
+ten-cycle run reads about 2 ps less than the 50 ps asked for, because the
+first feedback edge moves slightly once the pump runs.
 
-At typical and fast both settling runs lock and every lock row is met. After
-the phase step the schematic settles more slowly than the model, by 27% at
-typical and 29% at fast, which misses the model_phase_step row. In the first
-40 ns after the step (typical, revision 275afb3) the pump's dummy node swings
-between 0.44 and 0.80 V where it should follow vtune near 0.55 V, and vtune
-rings around C1 at about 25 MHz, so the charge of each cycle depends on the
-dummy follower and the replica servo as well as on the phase error. The model
-uses the pump's static currents. A model run with the pump scaled to 0.8 of
-its measured current settles within 7% of the schematic, so the schematic's
-first cycles act like a loop with about a fifth less gain. The error also
-alternates by about 6 ps from one reference cycle to the next, because the
-halving stage on the ref net loads the kit buffer differently in its two
-states. This ripple is part of every residual.
+At revision 2287997 the model, with the pump's static currents, settled 17.6%
+faster than the schematic at typ, 11.8% at slow and 25.0% at fast after the
+phase step, which missed model_phase_step at fast. In the loop each pump
+pulse lifts vtune, and the pump's switch node takes part of the pulse's charge
+with it (doc/model.rst). With the share of the pump's charge that stays on the
+filter, which bench model now measures, the model agrees within 12% after both
+steps at every corner. The records of the attempts are in
+doc/records/model_phase_step_attempts.rst.
 
-At the slow corner neither settling run settles. After the phase step vtune
-swings between 0.42 and 0.99 V around C1 (0.57 to 0.66 V) at about 13 MHz,
-and the phase error cycles between about -50 and +140 ps to the end of the
-run. The frequency step runs into the same cycle once its error passes about
-45 ps. The model, with the same parameters, settles in 121.6 ns after the
-phase step and 921.6 ns after the frequency step. The ten-cycle run on
-transistors at slow counts right, but vtune falls 13.4 mV below its start by
-the tenth cycle while the feedback still lags by 9 to 28 ps, and C1, having
-risen by 2.2 mV, falls back to +0.98 mV. The pump therefore delivers net down
-charge for a lagging feedback at slow, where bench model measures a reset
-overlap of 600 ps. The lock_settle_phase, lock_settle_frequency,
-lock_correction and both model rows stay open (signoff/pending).
+Over the last cycles of the slow phase-step run the error still steps by up
+to 0.9 ps between some reference cycles (-4.54 to -5.45 ps), while at typ it
+holds within 0.01 ps; the cause of the slow corner's steps was not looked
+into, and settle_phase_ps takes the worst of them.
 
 Run times
 ---------
 
-The settling deck was timed on a 10 ns slice (5.3 s with 3.7 s of netlist
-parsing and operating point) and on a 100 ns slice (about 17 s of transient,
-some 2,400 time points, at typical), which gives about 350 ns per CPU minute
-on a quiet machine. The ten-cycle deck is the lock_tt deck, at 52 ns per CPU
-minute (doc/simulation_rates.rst). The bench runs below were made while other
-simulations loaded the machine, which stretched every run's CPU time (the
-30 ns search runs took 90 to 125 s against 32 to 46 s on a quiet machine).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part (CPU seconds)
-     - typ
-     - slow
-     - fast
-   * - block measurements
-     - 279
-     - 261
-     - 321
-   * - phase step, 1.0 us
-     - 281
-     - 257
-     - 296
-   * - frequency step, 1.6 us
-     - 583
-     - 348
-     - 551
-   * - oscillator search
-     - 276 (3 runs)
-     - 442 (4 runs)
-     - 181 (2 runs)
-   * - ten-cycle run
-     - 331
-     - 224
-     - 325
-   * - whole bench
-     - 1,751 (29 min)
-     - 1,531 (26 min)
-     - 1,672 (28 min)
-
-From the quiet-machine rates the bench needs about 14 CPU minutes a corner
-(4 for the measurements, 7.5 for the settling runs, 1.5 for the search and
-1.4 for the ten-cycle run), near the planned 15. Under load it took up to
-29 minutes, so ``minutes = 60`` is set.
+The runs above were made while five other simulations shared the machine.
+Each settling run of 1.6 us took 252 to 282 s of CPU (about 39,000 time
+points), each 30 ns search run 57 to 79 s and each ten-cycle run 114 to 148 s,
+and the block measurements of bench model about 3 minutes, so the bench takes
+about 15 minutes a corner. Its budget is ``minutes = 60``.

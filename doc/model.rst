@@ -81,10 +81,11 @@ the reset delay. While they are set the pump delivers
 
 .. math::
 
-   I = s_{pump} \left( u \, I_{up}(v_2) - d \, I_{dn}(v_2) \right)
+   I = s_{pump} \, k_f \left( u \, I_{up}(v_2) - d \, I_{dn}(v_2) \right)
 
-with the up and down currents measured at the present vtune and s_pump the
-pump_scale input. The pump's own mismatch over the overlap already gives a
+with the up and down currents measured at the present vtune, k_f the share of
+the pump's charge that stays on the filter (pump.filter_share, below) and
+s_pump the pump_scale input. The pump's own mismatch over the overlap already gives a
 static offset of t_rd (I_dn - I_up) / I_up (fb lagging). The detector sees the
 feedback edge earlier by the rest of the measured static offset (its value at
 vtune 0.6 V less that of the mismatch), so that the loop settles at the
@@ -153,7 +154,7 @@ Linear model
 ------------
 
 With Kvco the oscillator gain in Hz/V, Icp the mean of the up and down
-currents, N = 32, tau1 = R C1 and tau3 = R3 C3, the open loop is
+currents times k_f, N = 32, tau1 = R C1 and tau3 = R3 C3, the open loop is
 
 .. math::
 
@@ -254,6 +255,9 @@ bias block.
    * - detector
      - pfd and cp at vtune 0.6 V, fb 5 ps a cycle slower than ref, so the skew at the flip-flop inputs walks from -20 to +55 ps over the cycles used
      - straight line of the charge of each cycle against its skew; its zero is the static offset. The overlap is the width of the shorter pump pulse near zero skew
+   * - share
+     - pfd and cp at their bias, the pump output through an ammeter into the vtune node of the loop (loop_filter, vtune_monitor, varactor with its tank nodes at vdd, 5 fF of wire), both filter nodes started at 0.6 V; fb lagging by 60 ps for 8 cycles, then leading by 60 ps for 8 cycles, twice, at a 20 ps maximum time step
+     - share of the pump's charge that stays on the filter: the straight-line slope of each cycle's charge against its skew, over the last 4 cycles of each block, divided by the mean static up and down current at the mean vtune of those cycles. Printed as model.pump_filter_share; the model does not use it yet (see below)
    * - locktest
      - pfd and cp at vtune 0.6 V: five cycles in step, fb lagging by 200 to 720 ps in 40 ps steps, five cycles in step, then fb leading by the same skews, at a 50 ps maximum time step
      - threshold of each sign, halfway between the last passing and the first flagged skew. The detector retimes phase_ok on the falling edge of ref, so a fall belongs to the latest cycle whose reference edge lies half a period before it. A sign that is never flagged has no threshold
@@ -269,6 +273,21 @@ bias block.
    * - pushing
      - the oscillator at the same point with the supply 30 mV below and above the corner's
      - pushing
+
+The pump deck holds each output at a fixed voltage, so it gives the pump's
+static currents. In the loop each pulse lifts vtune by the pulse's charge over
+C2 (about 60 mV for a 110 ps error at fast), and the pump's switch node, which
+is connected to vtune while its switch is on, follows that jump and carries
+its charge to the dummy branch when the switch opens. The up source's drain
+and its gate overlap make that node about 0.1 pF (an ac run of the pump at
+fast, read by hand, with the up switch on against off). The share deck measures
+how much of the pump's charge stays on the filter with vtune free to jump, and
+the model and its linear response multiply the static currents by it
+(pump.filter_share, printed as model.pump_filter_share). Without it the model
+settled 18 to 25% faster than the schematic after a phase step (bench loop at
+revision 2287997); doc/records/model_phase_step_attempts.rst holds the runs.
+The share is measured at vtune 0.6 V with 60 ps errors and used at every
+vtune and error.
 
 The filter fit takes the admittance jw C2 + jw C1 / (1 + jw R C1) +
 jw C3 / (1 + jw R3 C3) + G, starts from the capacitance at both ends of the
@@ -293,7 +312,8 @@ and both window ends (the measured monitor thresholds). Before first lock the
 logic keeps a band while vtune stays inside the window, and after lock a
 drifting supply can carry vtune to either end, so the response must hold over
 the whole window. The gain is the slope of the tuning table there and the pump
-current is the mean of the up and down currents. It prints model.bw_min_mhz,
+current is the mean of the up and down currents times the share on the
+filter. It prints model.bw_min_mhz,
 model.bw_max_mhz and model.peaking_db over all of these points, each point's
 gain, pump current, bandwidth and peaking, the lock bands, and the measured
 parameters. model.lock_time_us comes from the logic bench's lock-from-reset
@@ -312,7 +332,7 @@ Results by corner
 The tables below come from the corner files model/corners/typ.json,
 slow.json and fast.json, copied from the runs of
 ``signoff sim signoff/txpll.toml model --corner CORNER`` at each corner on the
-schematic (nothing is extracted yet), all three from revision 6aa63ca. The
+schematic (nothing is extracted yet), all three from revision fc5d1db. The
 tables are printed by ``python3 -m model.summary model/corners/typ.json
 model/corners/slow.json model/corners/fast.json`` from those files. Every
 bandwidth and peaking is a model figure computed from parameters measured on
@@ -357,6 +377,10 @@ the schematic.
      - 255.0 / 252.0 / 243.8
      - 221.5 / 220.1 / 206.3
      - 289.9 / 286.7 / 278.3
+   * - share of the pump's charge on the filter
+     - 0.787
+     - 0.776
+     - 0.710
    * - reset overlap (ps)
      - 424
      - 600
@@ -374,9 +398,9 @@ the schematic.
      - 721
      - 392
    * - pushing (MHz/V)
-     - -60
+     - -61
      - -31
-     - -69
+     - -71
    * - monitor thresholds (V)
      - 0.350 / 0.850
      - 0.346 / 0.840
@@ -394,6 +418,11 @@ the schematic.
      - 8
      - 19, 20
 
+typ: bench model (benches/loop.py) at the typ corner on the schematic, revision fc5d1db; copied from the run of signoff sim signoff/txpll.toml model --corner typ
+
+slow: bench model (benches/loop.py) at the slow corner on the schematic, revision fc5d1db; copied from the run of signoff sim signoff/txpll.toml model --corner slow
+
+fast: bench model (benches/loop.py) at the fast corner on the schematic, revision fc5d1db; copied from the run of signoff sim signoff/txpll.toml model --corner fast
 
 .. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from the schematic's parameters)
    :header-rows: 1
@@ -406,34 +435,34 @@ the schematic.
      - Peaking (dB)
    * - typ
      - 13
-     - 0.511
-     - 112 / 123 / 106
-     - 3.14 / 3.43 / 2.86
-     - 1.04 / 0.98 / 1.11
+     - 0.513
+     - 112 / 124 / 105
+     - 2.46 / 2.71 / 2.23
+     - 1.23 / 1.15 / 1.31
    * - typ
      - 14
-     - 0.764
-     - 113 / 120 / 105
-     - 3.15 / 3.29 / 2.85
-     - 1.04 / 1.01 / 1.11
+     - 0.767
+     - 112 / 119 / 104
+     - 2.46 / 2.56 / 2.22
+     - 1.22 / 1.19 / 1.32
    * - slow
      - 8
-     - 0.567
-     - 112 / 124 / 92
-     - 3.07 / 3.37 / 2.41
-     - 0.91 / 0.86 / 1.07
+     - 0.569
+     - 112 / 124 / 91
+     - 2.37 / 2.63 / 1.85
+     - 1.08 / 1.01 / 1.28
    * - fast
      - 19
-     - 0.527
-     - 114 / 106 / 121
-     - 3.24 / 3.00 / 3.32
-     - 1.18 / 1.25 / 1.16
+     - 0.533
+     - 114 / 107 / 120
+     - 2.31 / 2.17 / 2.35
+     - 1.50 / 1.57 / 1.48
    * - fast
      - 20
-     - 0.770
-     - 112 / 123 / 121
-     - 3.18 / 3.43 / 3.30
-     - 1.20 / 1.14 / 1.17
+     - 0.775
+     - 111 / 122 / 119
+     - 2.25 / 2.42 / 2.33
+     - 1.53 / 1.45 / 1.49
 
 .. list-table:: Rows of the loop response (model)
    :header-rows: 1
@@ -443,30 +472,36 @@ the schematic.
      - bw_max_mhz (at most 4)
      - peaking_db (at most 1.5)
    * - typ
-     - 2.85
-     - 3.43
-     - 1.11
+     - 2.22
+     - 2.71
+     - 1.32
    * - slow
-     - 2.41
-     - 3.37
-     - 1.07
+     - 1.85
+     - 2.63
+     - 1.28
    * - fast
-     - 3.00
-     - 3.43
-     - 1.25
+     - 2.17
+     - 2.42
+     - 1.57
 
-The loop meets all three rows of the loop response at every corner, on every
-lock band and over the whole tune window. The bandwidth lies between 2.41 and
-3.43 MHz, and the peaking is at most 1.25 dB (fast, code 19 at its lock
-point). The oscillator gain stays between 92 and 124 MHz/V over the window,
-and Icp times R at vtune 0.6 V is 4.03 V at typ, 3.96 V at slow and 4.09 V at
-fast.
+With the share of the pump's charge that stays on the filter (0.71 to 0.79)
+the loop misses two rows of the loop response: the least bandwidth at slow is
+1.85 MHz (code 8 at the window's top, 0.84 V, where the gain is 91 MHz/V)
+against at least 2 MHz, and the peaking at fast reaches 1.57 dB (code 19 at
+its lock point) against at most 1.5 dB. Typ meets all three (2.22 to 2.71 MHz,
+1.32 dB). Icp times R at vtune 0.6 V, with the static currents, is 4.03 V at
+typ, 3.96 V at slow and 4.09 V at fast; times the share it is 3.17, 3.07 and
+2.90 V. Before the share was measured (revision cacc280) the same files gave
+2.38 to 3.45 MHz and at most 1.24 dB. Both misses are open in
+signoff/pending: the remedy is a pump whose switch node does not take the
+charge of vtune's jump.
 
 The gate branch of the upper varactor slice has R3 of 2.80 to 3.72 kohm and
 C3 of 0.83 to 0.93 pF, so its corner lies at 46 to 68 MHz. It raises the
 peaking by 0.15 to 0.17 dB and the bandwidth by 0.2 to 0.3 MHz over the same
 filter with C3 left out, and C3 joined to C2 would overstate the peaking by
-another 0.2 dB (linear model on the corner files). The fitted C2 is 0.44 to
+another 0.2 dB (linear model on the corner files of revision 6aa63ca, with
+the static pump currents). The fitted C2 is 0.44 to
 0.55 pF, and C2 plus C3 is 1.27 to 1.49 pF.
 
 The detector's lock test flags fb lagging from 420 ps at typ, 580 ps at slow
@@ -474,11 +509,12 @@ and 300 ps at fast, and fb leading from 300, 420 and 220 ps. The model takes
 the smaller of each pair. With these files the logic bench locks from reset in
 17.03 us at each corner (model.lock_time_us, at most 20 us, met).
 
-The bench took 314 s of ngspice CPU time at typ (filter 9.8 s, pump 18.6 s,
-detector 39.4 s, lock test 64.7 s, band map 66.6 s for 12 runs, bands 79.8 s
-for 14 runs, divider 19.1 s, pushing 15.6 s), 287 s at slow and 328 s at
-fast, with the three corners run at once on the same machine. The bench's
-budget in the sign-off configuration is 15 minutes.
+The bench took 188 s of ngspice CPU time at typ (filter 5.0 s, pump 10.7 s,
+detector 21.8 s, share 39.7 s, lock test 23.3 s, band map 31.8 s for 12 runs,
+bands 41.9 s for 14 runs, divider 7.7 s, pushing 6.4 s), 171 s at slow and
+191 s at fast, with the three corners and a lock_tt run at once on the same
+machine (revision cacc280, the same decks as fc5d1db). The bench's budget in
+the sign-off configuration is 15 minutes.
 
 Planted fault
 -------------
@@ -488,4 +524,6 @@ draws the filter's zero resistor 26 um long where 62 um was meant, which
 leaves less than half of the resistance. It must fail bandwidth_low. With R
 scaled by 26/62 in the corner files, the linear model gives a least bandwidth
 of 1.53 MHz at typ, 1.28 MHz at slow and 1.71 MHz at fast, with 3.4 to 3.9 dB
-of peaking. The fault itself has not been run on this revision.
+of peaking (corner files of revision 6aa63ca, static pump currents). Since the
+design now misses bandwidth_low at slow without the fault, the fault has no
+passing row to break, and it stands open in signoff/pending.

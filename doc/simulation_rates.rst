@@ -82,7 +82,7 @@ The closed-loop figures are printed by the bench itself as ``loop_cpu_s`` and ``
 Budget of lock_tt
 -----------------
 
-The bench makes up to six open-loop search runs of 30 ns and one closed-loop run of 1.2 us. From the whole-loop slice the loop run was projected at 1,200 ns / 45 ns per minute = 27 minutes. It measured 23 minutes (1,375 s). The transient alone runs at 52 ns per CPU minute in both decks, and the operating point and netlist parsing (about 0.9 s) weigh more in a 10 ns slice. The search runs took 32 to 38 s each, five of them in the run above, so the whole bench takes about 26 minutes of CPU time at typical. Its budget of ``minutes = 45`` leaves about 1.7 times that. Note that the same slice repeated while other simulations loaded the machine took up to 17 s, so a margin of this size is needed.
+The bench makes up to six open-loop search runs of 30 ns and one closed-loop run of 1.2 us. From the whole-loop slice the loop run was projected at 1,200 ns / 45 ns per minute = 27 minutes, and with the first oscillator it measured 23 minutes (1,375 s). The present whole loop (two-slice varactor, repaired pump, the detector's phase test and buffered halving stages) took 1,897 s of CPU for 302,660 time points, and the whole bench 34.5 minutes of wall time with three search runs, while five other simulations shared the machine (revision cacc280). An earlier run of the loop on a more heavily loaded machine took 3,485 s. ``minutes = 90`` leaves about 2.6 times the measured bench for the full sign-off load.
 
 The loop figures come from the schematic in ``signoff sim signoff/txpll.toml lock_tt --corner typ``.
 
@@ -102,23 +102,32 @@ runs of ``signoff sim`` where no row uses the bench yet.
      - Measured run (one corner or sample)
      - minutes
    * - lock_tt
-     - 27.4 min at typical (five search runs of 41 to 46 s, loop run 1,436 s)
-     - 45
+     - 34.5 min at typical beside five other simulations (three search runs, loop run 1,897 s), revision cacc280
+     - 90
+   * - model
+     - about 4 min a corner (171 to 191 s of ngspice CPU), revision cacc280
+     - 15
+   * - loop
+     - about 15 min a corner (block measurements, two 1.6 us settling runs of 250 to 290 s, two search runs and the ten-cycle run), revision 2287997
+     - 60
    * - pfd_cp
-     - 3.2 min
-     - 8
+     - 3.2 min (first detector and pump)
+     - 30
    * - osc
-     - 1.3 min with the real divider and buffer input stages on the tank
-     - 6
+     - 1.3 min with the real divider and buffer input stages on the tank (first oscillator)
+     - 20
    * - divider
      - 1.5 min
      - 5
    * - tuning_curves
-     - 5.6 min
-     - 15
+     - 5.6 min (first oscillator)
+     - 25
    * - bias, buffer, loop_filter, vtune_monitor, tank, varactor
      - under 10 s each
      - 2
 
-The whole sign-off run took 27.5 minutes for its spec check, set by lock_tt,
-since the other benches run beside it.
+The rows marked as first designs were measured before the oscillator, detector
+and pump repairs, and their budgets were raised with those repairs; they have
+not been timed again one by one. The whole sign-off run of the first loop took
+27.5 minutes for its spec check, set by lock_tt, since the other benches run
+beside it.

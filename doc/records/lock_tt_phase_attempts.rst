@@ -46,3 +46,66 @@ minutes of CPU on a loaded machine, and no second run fitted in the time
 available. The next attempts are a longer loop run (the run length is set in
 lock_tt.py) or a start closer to lock, and a check of the settling against
 the loop model once it is built.
+
+Attempt 2: the repaired bias and halving stages, and a shorter run
+------------------------------------------------------------------
+
+Between the runs the bias block's ptat diode was widened (it had saturated
+the ptat copies at slow), the halving stages were buffered so that the
+detector's inputs see the same load every cycle, and the whole-loop decks took
+the oscillator benches' chgtol. The loop run was tried at 0.8 us to fit the
+bench's time limit and then run at the planned 1.2 us. Both runs are of the
+same revision's circuit (2287997 and cacc280 differ only in bench model), on
+a machine carrying three to six other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Attempt 1 (1.2 us)
+     - Attempt 2, 0.8 us (revision 2287997)
+     - Attempt 2, 1.2 us (revision cacc280)
+   * - residual_phase_ps (limit 10)
+     - 11.88 (fb leads)
+     - 26.46 (fb leads)
+     - 17.90 (fb leads)
+   * - freq_error_ppm (limit 100)
+     - 13.8
+     - 26.4
+     - 14.6
+   * - start frequency error (MHz), start phase error (ps)
+     - -
+     - 0.410, 97.9
+     - 0.410, 97.9
+   * - start vtune / final vtune (V)
+     - 0.481 / 0.460
+     - 0.484 / 0.465
+     - 0.484 / 0.463
+   * - loop run CPU time (s), time points
+     - 3,485, 304,192
+     - 1,377, 201,760
+     - 1,897, 302,660
+   * - whole bench wall time
+     - -
+     - -
+     - 34.5 min
+
+The error crosses zero at about 120 ns, overshoots to -35.5 ps near 350 ns
+and then decays by about 2% a reference cycle: -24.1 ps at 0.8 us, -19.5 ps at
+1.0 us and -16.5 ps in the last cycle at 1.2 us (edges read by hand from the
+1.2 us run's loop.txt). The behavioural settling run of bench loop at typ,
+with the same detector, pump and filter on transistors, overshoots to only
+-15.6 ps after a 110 ps step and ends within 2.52 ps at 1.6 us (bench loop at
+revision 2287997). In lock_tt vtune ends 21 mV below the value that the
+open-loop search found, where the 0.41 MHz start error asks for about 3.4 mV,
+so the oscillator in the closed loop runs about 2 MHz faster than in the
+search at the same vtune (by the gain of about 120 MHz/V). The loop then also
+settles that frequency offset, which takes about 800 ns at typ in bench loop.
+Which node moves the oscillator between the search and the loop run was not
+found in this attempt; the varactor's gate bias node (10 pF behind 35 kohm,
+about 350 ns) is the slowest node near the oscillator and was not probed.
+
+The figure is missed with the planned 1.2 us run. The next attempt is to find
+the oscillator's drift between the open-loop search and the loop run (probe
+the varactor bias, the tank's common mode and the oscillator's tail through a
+whole run), and to start the loop run from that settled state.
