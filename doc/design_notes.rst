@@ -508,3 +508,15 @@ Whole-loop search run stopped at the fast corner
    model that the oscillator benches had met before. The whole-loop decks of
    lock_tt and bench loop now use the same remedy, chgtol=1e-16, and the same
    deck then runs through (a hand run of the failed deck).
+
+Oscillator bench crashed once at the slow corner
+   In a whole sign-off run on a clean clone of revision c3e7290, with every
+   bench sharing the eight cores, the oscillator bench at slow ended with
+   ngspice exit code -11 during the transient of the code scan at code 3;
+   the kernel log put the segmentation fault inside libc. Every row of that
+   bench then had no value, which fails the run. The same bench run alone on
+   the same clone (``signoff sim signoff/txpll.toml osc --corner slow``)
+   passed all 19 rows, and the earlier whole sign-off run of the same
+   oscillator had passed. The cause was not found: the deck's vectors are
+   all sized before they are indexed, and the crash did not repeat.
+
