@@ -14,18 +14,10 @@ import lock_tt  # noqa: E402
 import measure  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 from model import linear, tuning  # noqa: E402
+from model import pump as model_pump  # noqa: E402
 from model import parameters as model_parameters  # noqa: E402
 
 LOGIC_RUNNER = Path("tests/logic/run.py")
-
-
-def pump_at(parameters, vtune):
-    """Mean of the up and down currents times the share that stays on the filter,
-    the pump's gain for small phase errors."""
-    pump = parameters["pump"]
-    up = np.interp(vtune, pump["vtune_v"], pump["up_a"])
-    down = np.interp(vtune, pump["vtune_v"], pump["down_a"])
-    return float((up + down) / 2 * pump["filter_share"])
 
 
 def response_points(parameters, target_hz=measure.F_TARGET):
@@ -40,7 +32,7 @@ def response_points(parameters, target_hz=measure.F_TARGET):
         lock = tuning.tune_voltage(parameters, band, target_hz)
         for name, vtune in (("low", low), ("lock", lock), ("high", high)):
             gain = tuning.gain(parameters, band, vtune)
-            pump = pump_at(parameters, vtune)
+            pump = model_pump.gain(parameters["pump"], vtune)
             if gain <= 0:
                 raise MeasurementError(f"band {band} does not tune at {vtune:.3f} V ({gain / 1e6:.1f} MHz/V)")
             bandwidth, peaking = linear.response(parameters, gain, pump)

@@ -12,6 +12,7 @@ import edges  # noqa: E402
 import lock_tt  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 from model import parameters as model_parameters  # noqa: E402
+from model import pump as model_pump  # noqa: E402
 from model import tuning  # noqa: E402
 from model.loop import OFFSET_VTUNE_V  # noqa: E402
 
@@ -67,7 +68,6 @@ SHARE_BLOCK = 8
 SHARE_REPEATS = 2
 SHARE_SKIP = 4
 SHARE_TMAX = 20e-12
-SHARE_RANGE = (0.3, 1.2)
 
 TANKP, TANKN = "v(outp)", "v(outn)"
 CHAIN = ["v(xdiv.d2p)", "v(xdiv.d2n)", "v(xdiv.c1)", "v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(fb)"]
@@ -553,24 +553,39 @@ def widths(time, value, level, high):
     return np.array(found).reshape(-1, 2)
 
 
+def detector_cycles(data, vdd, period, ammeter):
+    """Every reference cycle of a detector deck: its edge at refd, its skew (fbd minus refd), and
+    whether the run holds the whole period centred on it. Also the ammeter's time and current."""
+    ref = edges.crossings(*data["v(xpfd.refd)"], vdd / 2, "rise")
+    fb = edges.crossings(*data["v(xpfd.fbd)"], vdd / 2, "rise")
+    ref_times, skews = edges.phase_errors(ref, fb, period)
+    time, current = data[ammeter]
+    whole = [edge - period / 2 >= time[0] and edge + period / 2 <= time[-1] for edge in ref_times]
+    return list(zip(ref_times, skews, whole)), time, current
+
+
+def charge_line(cycles, time, current, period):
+    """Straight line (slope, intercept) of the charge through the ammeter over each cycle's
+    period, centred on its reference edge, against the cycle's skew."""
+    charge = np.array([edges.average(time, current, edge - period / 2, edge + period / 2) * period
+                       for edge, _ in cycles])
+    skew = np.array([value for _, value in cycles])
+    slope, intercept = np.polyfit(skew, charge, 1)
+    return float(slope), float(intercept)
+
+
 def detector_sweep(data, vdd, period, up_a):
     """Static offset and overlap width from the skew sweep.
 
     Each reference cycle gives its skew (fbd minus refd) and the charge the pump
     delivered around it. The offset is the skew of zero charge on a straight line.
     """
-    ref = edges.crossings(*data["v(xpfd.refd)"], vdd / 2, "rise")
-    fb = edges.crossings(*data["v(xpfd.fbd)"], vdd / 2, "rise")
-    ref_times, skews = edges.phase_errors(ref, fb, period)
-    time, current = data["i(vout)"]
-    cycles = [(edge, skew) for edge, skew in zip(ref_times[SWEEP_SETTLE:], skews[SWEEP_SETTLE:])
-              if edge - period / 2 >= time[0] and edge + period / 2 <= time[-1]]
+    found, time, current = detector_cycles(data, vdd, period, "i(vout)")
+    cycles = [(edge, skew) for edge, skew, whole in found[SWEEP_SETTLE:] if whole]
     ensure(len(cycles) >= 10, f"{len(cycles)} cycles of the detector sweep, 10 needed")
-    charge = np.array([edges.average(time, current, edge - period / 2, edge + period / 2) * period
-                       for edge, _ in cycles])
-    skew = np.array([skew for _, skew in cycles])
-    ensure(skew.min() < 0 < skew.max(), "the detector sweep does not cross zero skew")
-    slope, intercept = np.polyfit(skew, charge, 1)
+    ensure(min(skew for _, skew in cycles) < 0 < max(skew for _, skew in cycles),
+           "the detector sweep does not cross zero skew")
+    slope, intercept = charge_line(cycles, time, current, period)
     ensure(0.5 * up_a < slope < 1.5 * up_a,
            f"charge per second of skew {slope * 1e6:.1f} uA against an up current of {up_a * 1e6:.1f} uA")
     offset = -intercept / slope
@@ -647,31 +662,24 @@ def filter_share(data, vdd, period, pump, skip=SHARE_SKIP):
     The slope of charge against skew is divided by the mean of the up and down currents at
     the mean vtune of those cycles.
     """
-    ref = edges.crossings(*data["v(xpfd.refd)"], vdd / 2, "rise")
-    fb = edges.crossings(*data["v(xpfd.fbd)"], vdd / 2, "rise")
-    ref_times, skews = edges.phase_errors(ref, fb, period)
-    time, current = data["i(vpump)"]
+    found, time, current = detector_cycles(data, vdd, period, "i(vpump)")
     vtime, vtune = data["v(vtune)"]
     kept, signs = [], []
     run, previous = 0, None
-    for edge, skew in zip(ref_times, skews):
+    for edge, skew, whole in found:
         sign = None if abs(skew) < SHARE_SKEW / 2 else skew > 0
         run = run + 1 if sign is not None and sign == previous else 0
         previous = sign
-        inside = edge - period / 2 >= time[0] and edge + period / 2 <= time[-1]
-        if sign is not None and run >= skip and inside:
+        if sign is not None and run >= skip and whole:
             kept.append((edge, skew))
             signs.append(sign)
     ensure(sum(signs) >= 3 and len(signs) - sum(signs) >= 3,
            f"{sum(signs)} lagging and {len(signs) - sum(signs)} leading cycles kept from the share deck, 3 of each needed")
-    charge = np.array([edges.average(time, current, edge - period / 2, edge + period / 2) * period
-                       for edge, _ in kept])
-    skew = np.array([value for _, value in kept])
-    slope = np.polyfit(skew, charge, 1)[0]
+    slope, _ = charge_line(kept, time, current, period)
     level = float(np.mean([np.interp(edge, vtime, vtune) for edge, _ in kept]))
-    static = (np.interp(level, pump["vtune_v"], pump["up_a"]) + np.interp(level, pump["vtune_v"], pump["down_a"])) / 2
+    static = model_pump.static_mean(pump, level)
     share = float(slope / static)
-    ensure(SHARE_RANGE[0] < share < SHARE_RANGE[1],
+    ensure(model_pump.SHARE_LIMITS[0] < share < model_pump.SHARE_LIMITS[1],
            f"charge per second of skew {slope * 1e6:.1f} uA against a static {static * 1e6:.1f} uA (share {share:.3f})")
     return share, level
 

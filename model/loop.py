@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from . import linear, tuning
+from . import linear, pump, tuning
 
 # tune voltage at which the detector's static offset is measured
 OFFSET_VTUNE_V = 0.6
@@ -107,10 +107,7 @@ class Loop:
         return float(tuning.frequency(self.parameters, self.band, self._v2)) + self.frequency_offset_hz
 
     def pump_currents(self, vtune):
-        pump = self.parameters["pump"]
-        up = np.interp(vtune, pump["vtune_v"], pump["up_a"])
-        down = np.interp(vtune, pump["vtune_v"], pump["down_a"])
-        return float(up), float(down)
+        return pump.currents(self.parameters["pump"], vtune)
 
     def pump_offset(self, vtune):
         """fb minus ref at which the pump's own mismatch over the reset pulse leaves no net charge."""

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import pump
+
 
 class ParameterError(ValueError):
     pass
@@ -178,8 +180,9 @@ def _pump(block):
         result[key] = current
     # share of the pump's charge that stays on the filter while vtune jumps with each pulse
     share = _number(block, "filter_share", "pump")
-    if not 0 < share <= 1.5:
-        raise ParameterError(f"pump.filter_share must lie above 0 and at most 1.5, not {share}")
+    low, high = pump.SHARE_LIMITS
+    if not low < share < high:
+        raise ParameterError(f"pump.filter_share must lie between {low} and {high}, not {share}")
     result["filter_share"] = share
     return result
 

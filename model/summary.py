@@ -2,17 +2,10 @@
 import sys
 from pathlib import Path
 
-import numpy as np
 
-from . import linear, parameters, tuning
+from . import linear, parameters, pump, tuning
 
 TARGET_HZ = 5.0e9
-
-
-def pump_at(data, vtune):
-    pump = data["pump"]
-    static = (np.interp(vtune, pump["vtune_v"], pump["up_a"]) + np.interp(vtune, pump["vtune_v"], pump["down_a"])) / 2
-    return float(static * pump["filter_share"])
 
 
 def points(data):
@@ -21,7 +14,7 @@ def points(data):
         lock = tuning.tune_voltage(data, band, TARGET_HZ)
         for where, vtune in (("low end", low), ("lock", lock), ("high end", high)):
             gain = tuning.gain(data, band, vtune)
-            bandwidth, peaking = linear.response(data, gain, pump_at(data, vtune))
+            bandwidth, peaking = linear.response(data, gain, pump.gain(data["pump"], vtune))
             yield band, where, vtune, gain, bandwidth, peaking
 
 
@@ -37,7 +30,7 @@ def parameter_rows(sets):
     def each(label, read):
         return [label] + [read(data) for data in sets]
 
-    pump = lambda data, key, vtune: f"{np.interp(vtune, data['pump']['vtune_v'], data['pump'][key]) * 1e6:.1f}"
+    current = lambda data, side, vtune: f"{pump.currents(data['pump'], vtune)[side] * 1e6:.1f}"
     threshold = lambda data: ("not measured" if data["detector"]["phase_ok_threshold_s"] is None
                               else f"{data['detector']['phase_ok_threshold_s'] * 1e12:.0f}")
     return [
@@ -48,9 +41,9 @@ def parameter_rows(sets):
         each("R3 (kohm)", lambda data: f"{data['filter']['r3_ohm'] / 1e3:.2f}"),
         each("C3 (pF)", lambda data: f"{data['filter']['c3_f'] * 1e12:.3f}"),
         each("up current at 0.3 / 0.6 / 0.9 V (uA)",
-             lambda data: " / ".join(pump(data, "up_a", vtune) for vtune in (0.3, 0.6, 0.9))),
+             lambda data: " / ".join(current(data, 0, vtune) for vtune in (0.3, 0.6, 0.9))),
         each("down current at 0.3 / 0.6 / 0.9 V (uA)",
-             lambda data: " / ".join(pump(data, "down_a", vtune) for vtune in (0.3, 0.6, 0.9))),
+             lambda data: " / ".join(current(data, 1, vtune) for vtune in (0.3, 0.6, 0.9))),
         each("share of the pump's charge on the filter", lambda data: f"{data['pump']['filter_share']:.3f}"),
         each("reset overlap (ps)", lambda data: f"{data['detector']['reset_delay_s'] * 1e12:.0f}"),
         each("static offset (ps)", lambda data: f"{data['detector']['offset_s'] * 1e12:.2f}"),

@@ -44,21 +44,6 @@ def test_response_points_of_the_hand_loop(hand):
     assert (lock["bandwidth_hz"], lock["peaking_db"]) == pytest.approx(linear.response(hand, 100e6, 250e-6))
 
 
-@pytest.mark.parametrize("up, down", [(260e-6, 240e-6), (240e-6, 260e-6)])
-def test_pump_gain_is_the_mean_in_both_orders(hand, up, down):
-    skewed = copy.deepcopy(hand)
-    skewed["pump"]["up_a"] = np.full(3, up)
-    skewed["pump"]["down_a"] = np.full(3, down)
-    assert bench.pump_at(skewed, 0.6) == pytest.approx(250e-6)
-
-
-@pytest.mark.parametrize("share", [0.5, 0.8])
-def test_pump_gain_takes_the_share_on_the_filter(hand, share):
-    shared = copy.deepcopy(hand)
-    shared["pump"]["filter_share"] = share
-    assert bench.pump_at(shared, 0.6) == pytest.approx(250e-6 * share)
-
-
 def test_no_lock_band_fails(hand):
     far = copy.deepcopy(hand)
     far["tuning"]["freq_hz"] = far["tuning"]["freq_hz"] * 1.2

@@ -60,6 +60,7 @@ def test_garbled_file_fails(tmp_path, text):
     lambda data: data["pump"].pop("filter_share"),
     lambda data: data["pump"].update(filter_share=0.0),
     lambda data: data["pump"].update(filter_share=2.0),
+    lambda data: data["pump"].update(filter_share=1.25),
     lambda data: data["pump"].update(filter_share="0.7"),
     lambda data: data["monitor"].update(low_v=0.9),
     lambda data: data["detector"].update(phase_ok_threshold_s=0.0),

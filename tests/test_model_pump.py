@@ -1,0 +1,40 @@
+import copy
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import parameters, pump
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def table():
+    return parameters.load(CASES / "model_hand.json")["pump"]
+
+
+def test_currents_interpolate_between_table_points(table):
+    sloped = copy.deepcopy(table)
+    sloped["vtune_v"] = np.array([0.3, 0.6, 0.9])
+    sloped["up_a"] = np.array([300e-6, 250e-6, 200e-6])
+    sloped["down_a"] = np.array([200e-6, 250e-6, 300e-6])
+    assert pump.currents(sloped, 0.45) == pytest.approx((275e-6, 225e-6))
+    assert pump.currents(sloped, 0.75) == pytest.approx((225e-6, 275e-6))
+
+
+@pytest.mark.parametrize("up, down", [(260e-6, 240e-6), (240e-6, 260e-6)])
+def test_gain_is_the_mean_in_both_orders(table, up, down):
+    skewed = copy.deepcopy(table)
+    skewed["up_a"] = np.full(3, up)
+    skewed["down_a"] = np.full(3, down)
+    assert pump.static_mean(skewed, 0.6) == pytest.approx(250e-6)
+    assert pump.gain(skewed, 0.6) == pytest.approx(250e-6)
+
+
+@pytest.mark.parametrize("share", [0.5, 0.8])
+def test_gain_takes_the_share_on_the_filter(table, share):
+    shared = copy.deepcopy(table)
+    shared["filter_share"] = share
+    assert pump.gain(shared, 0.6) == pytest.approx(250e-6 * share)
+    assert pump.static_mean(shared, 0.6) == pytest.approx(250e-6)
