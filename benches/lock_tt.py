@@ -115,7 +115,7 @@ def supply_and_reference(ref_delay):
 
 def deck(title, includes, vtune, enabled, ref_delay, stop, vectors, output, code=PRESET_CODE):
     bits = " ".join(band_bits(code))
-    states = {"xpll.vtune": f"{vtune:.6f}", "xpll.xfilter.c1": f"{vtune:.6f}", **TANK_IC, **DIVIDER_IC}
+    states = {"xpll.vtune": f"{vtune:.6f}", "xpll.vint": f"{vtune:.6f}", **TANK_IC, **DIVIDER_IC}
     if enabled:
         states |= DETECTOR_IC
     initial = "\n+ ".join(f"v({node})={value}" for node, value in states.items())

@@ -12,7 +12,7 @@ vpd pd 0 0
 vpre preset 0 dc 0 pwl(0 0 50p {vdd})
 
 xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid bias
-xfilter vdd 0 vtune preset vref_mid loop_filter
+xfilter vdd 0 vtune preset vref_mid vint loop_filter
 
 * rest of the vtune node: varactor channel and feed, pump output, monitor gates
 xcnode vtune 0 cap_cmim w=14.1u l=14.1u
@@ -22,11 +22,11 @@ iac 0 vtune dc 0 ac 1
 
 * two more filters held at the window edges with preset low, for the open-switch leakage
 vlow vlow 0 0.35
-xfilter_low vdd 0 vlow 0 vref_mid loop_filter
+xfilter_low vdd 0 vlow 0 vref_mid vint_low loop_filter
 vhigh vhigh 0 0.85
-xfilter_high vdd 0 vhigh 0 vref_mid loop_filter
+xfilter_high vdd 0 vhigh 0 vref_mid vint_high loop_filter
 
-.ic v(vtune)=0.1 v(xfilter.c1)=1.0
+.ic v(vtune)=0.1 v(vint)=1.0
 
 .options method=trap
 .control
@@ -55,7 +55,7 @@ print r_kohm c1_pf c2_pf fz_mhz fp_mhz
 
 * preset from vtune at 0.1 V and c1 at 1.0 V
 tran 1n 1u
-let e_c1 = abs(v(xfilter.c1) - v(vref_mid))
+let e_c1 = abs(v(vint) - v(vref_mid))
 let e_vt = abs(v(vtune) - v(vref_mid))
 let t_c1 = 0
 let t_vt = 0

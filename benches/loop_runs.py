@@ -39,10 +39,10 @@ TEN_CYCLES = 10
 REFD = "v(xpfd.refd)"
 FBD = "v(xpfd.fbd)"
 VTUNE = "v(vtune)"
-C1 = "v(xfilter.c1)"
+C1 = "v(vint)"
 PHASE = "v(phase)"
 SETTLE_VECTORS = [REFD, FBD, VTUNE, C1, lock_tt.SUPPLY_NODE]
-TEN_VECTORS = [lock_tt.TANKP, lock_tt.TANKN, lock_tt.REFD, lock_tt.FBD, lock_tt.VTUNE, "v(xpll.xfilter.c1)",
+TEN_VECTORS = [lock_tt.TANKP, lock_tt.TANKN, lock_tt.REFD, lock_tt.FBD, lock_tt.VTUNE, "v(xpll.vint)",
                lock_tt.SUPPLY_NODE, lock_tt.SUPPLY_CURRENT]
 
 TOP_LEVELS = ("vco.spice", "fb_divider.spice", "txpll.spice")
@@ -116,7 +116,7 @@ def settling_deck(title, includes, parameters, curve, vtune, enabled, ref_delay,
     detector += " pfd"
     delay = parameters["divider"]["delay_s"]
     phase = (delay - FIRST_FB) * F_TARGET
-    states = {"vtune": f"{vtune:.6f}", "xfilter.c1": f"{vtune:.6f}", "phase": f"{phase:.6f}"}
+    states = {"vtune": f"{vtune:.6f}", "vint": f"{vtune:.6f}", "phase": f"{phase:.6f}"}
     if enabled:
         states |= {node.removeprefix("xpll."): value for node, value in lock_tt.DETECTOR_IC.items()}
     initial = "\n+ ".join(f"v({node})={value}" for node, value in states.items())
@@ -130,8 +130,8 @@ def settling_deck(title, includes, parameters, curve, vtune, enabled, ref_delay,
         "* detector, pump, filter and bias on transistors",
         "xbias vdd vss vss ib_cp ib_vco ib_cml ib_buf vref_mid bias",
         detector,
-        "xcp vdd vss ib_cp up upb dn dnb vtune cp",
-        "xfilter vdd vss vtune vss vref_mid loop_filter",
+        "xcp vdd vss ib_cp up upb dn dnb vtune vint cp",
+        "xfilter vdd vss vtune vss vref_mid vint loop_filter",
         "xvar vdd vdd vtune vdd vss varactor  $ loads vtune as in the oscillator, tank nodes at their dc level",
         *HALVING_STAGES,
         "",
@@ -298,7 +298,7 @@ def ten_cycle_run(folder, includes, parameters, code):
     ratio = divide_ratio(time, tankp - data[lock_tt.TANKN][1], feedback)
     gain = tuning.gain(parameters, code, vtune)
     change = correction(*data[lock_tt.VTUNE], vtune, ref_times, errors[0], gain)
-    c1_change = correction(*data["v(xpll.xfilter.c1)"], vtune, ref_times, errors[0], gain)
+    c1_change = correction(*data["v(xpll.vint)"], vtune, ref_times, errors[0], gain)
     start, stop = ref_times[0], ref_times[TEN_CYCLES]
     current = data[lock_tt.SUPPLY_CURRENT][1]
     power = -edges.average(time, current * data[lock_tt.SUPPLY_NODE][1], start, stop)

@@ -27,7 +27,9 @@ OSC_STOP = 6e-9
 OSC_WINDOW = (2e-9, 6e-9)
 MAP_CODES = (0, 10, 20, 31)
 MAP_VTUNE = (0.3, 0.6, 0.9)
-BAND_VTUNE = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+# 50 mV apart, so that the gain at each end of the monitor's window (about 0.35 and 0.84 V)
+# comes from points no more than 50 mV away from it
+BAND_VTUNE = tuple(round(0.3 + 0.05 * index, 2) for index in range(13))
 MOST_BAND_PASSES = 3
 PUSHING_STEP_V = 0.03
 
@@ -374,7 +376,7 @@ def detector_circuit(vdd, ref, fb, enable, vout, lock_test):
         "* detector and pump fed by the real bias, the pump output held by the ammeter",
         *detector_drive(ref, fb, enable, lock_test),
         *(["xloadok phase_ok 0 cparasitic c=5f  $ synchroniser input"] if lock_test else []),
-        "xcp vdd 0 ib_cp up upb dn dnb vout cp",
+        "xcp vdd 0 ib_cp up upb dn dnb vout vout cp",
         f"vout vout 0 {vout}",
     ]
 
@@ -400,7 +402,7 @@ def pump_deck(title, includes, vdd, lock_test):
         *detector_drive(ref, fb, enable, lock_test),
     ]
     for index, vtune in enumerate(PUMP_VTUNE):
-        lines += [f"xcp{index} vdd 0 ib_cp up upb dn dnb vout{index} cp", f"vout{index} vout{index} 0 {vtune}"]
+        lines += [f"xcp{index} vdd 0 ib_cp up upb dn dnb vout{index} vout{index} cp", f"vout{index} vout{index} 0 {vtune}"]
     stop = start_down + PUMP_PHASE
     lines += [
         "",
@@ -417,8 +419,8 @@ def filter_deck(title, includes, lock_test):
         "",
         "* the vtune node: filter, idle pump held by a detector in reset, monitor and varactor",
         "xpfd vdd 0 0 0 0 up upb dn dnb" + (" phase_ok" if lock_test else "") + " pfd",
-        "xcp vdd 0 ib_cp up upb dn dnb vtune cp",
-        "xfilter vdd 0 vtune 0 vref_mid loop_filter",
+        "xcp vdd 0 ib_cp up upb dn dnb vtune vint cp",
+        "xfilter vdd 0 vtune 0 vref_mid vint loop_filter",
         "xmon vdd 0 vtune ib_cp vtl vth vtune_monitor",
         "xvar vdd vdd vtune vdd 0 varactor",
         "xcw vtune 0 cparasitic c=5f  $ 50 um of vtune wire to the oscillator",
@@ -641,13 +643,13 @@ def share_deck(title, includes, vdd, lock_test):
         "* detector and pump fed by the real bias, the pump output through the ammeter into the vtune node",
         *detector_drive(ref, fb, enable, lock_test),
         *extra,
-        "xcp vdd 0 ib_cp up upb dn dnb pumpout cp",
+        "xcp vdd 0 ib_cp up upb dn dnb pumpout vint cp",
         "vpump pumpout vtune 0",
-        "xfilter vdd 0 vtune 0 vref_mid loop_filter",
+        "xfilter vdd 0 vtune 0 vref_mid vint loop_filter",
         "xmon vdd 0 vtune ib_cp vtl vth vtune_monitor",
         "xvar vdd vdd vtune vdd 0 varactor",
         "xcw vtune 0 cparasitic c=5f  $ 50 um of vtune wire to the oscillator",
-        f".ic v(vtune)={OFFSET_VTUNE_V} v(xfilter.c1)={OFFSET_VTUNE_V}",
+        f".ic v(vtune)={OFFSET_VTUNE_V} v(vint)={OFFSET_VTUNE_V}",
         "",
         *lock_tt.transient(vectors, SHARE_TMAX, stop, "share.txt"),
     ]

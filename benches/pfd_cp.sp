@@ -34,7 +34,7 @@ rfb fbs fb 100
 vo vout 0 {vtune}
 
 xpfd vddp vss ref fb en up upb dn dnb phase_ok pfd
-xcp vddc vss ib up upb dn dnb vout cp
+xcp vddc vss ib up upb dn dnb vout vout cp
 
 .control
 set num_threads=1

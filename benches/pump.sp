@@ -26,7 +26,7 @@ rdnb dnbs dnb 100
 
 * vtune held by the ammeter
 vo vout 0 {vtune}
-xcp vdd vss ib_cp up upb dn dnb vout cp
+xcp vdd vss ib_cp up upb dn dnb vout vout cp
 
 * rppd of the filter resistor's geometry
 vrf rf 0 0.1

@@ -1,4 +1,4 @@
-.subckt cp vdd vss ib up upb dn dnb vout
+.subckt cp vdd vss ib up upb dn dnb vout vsense
 
 * pmos reference from one ib unit
 * The receiver's drain is held near 0.6 V by a cascode, so the unit is copied at the drain voltage
@@ -37,7 +37,10 @@ xrn rn nbias vss vss sg13_lv_nmos w=2u l=1u ng=1  $ one fifth of xdn
 * replica servo, drives nbias until rep equals vout
 xst sa ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ 50 uA tail, one ib unit
 xsa sd rep sa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ near weak inversion so the pair works at vout = 0.35 V
-xsb nbias vout sa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ same as xsa
+* The servo's reference is vsense, the filter's integrating node C1, which carries vtune's level
+* without the jump of each pump pulse. Sensing vtune itself, the jump moved nbias and the down
+* current within the same cycle, and part of the down side's charge did not reach the filter.
+xsb nbias vsense sa vss sg13_lv_nmos w=10u l=0.5u ng=2  $ same as xsa
 xsc sd sd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ wide for low vsg, keeps xsa saturated up to vout = 0.85 V at 1.14 V
 xsd nbias sd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4  $ same as xsc
 xcs nbias vss cap_cmim w=12u l=12u  $ about 0.22 pF, holds nbias against the steering kicks on sn

@@ -1,4 +1,4 @@
-.subckt loop_filter vdd vss vtune preset vref_mid
+.subckt loop_filter vdd vss vtune preset vref_mid c1
 
 * zero resistor and c1
 xr1 vtune c1 vss rppd w=1u l=62u  $ 16.0 kohm, 1 um wide like every bias rppd so icp times r tracks the sheet

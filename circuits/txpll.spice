@@ -5,8 +5,8 @@ xbias vdd vss pd ib_cp ib_vco ib_cml ib_buf vref_mid bias
 
 * detector, pump and filter
 xpfd vdd vss ref fb en up upb dn dnb phase_ok pfd
-xcp vdd vss ib_cp up upb dn dnb vtune cp
-xfilter vdd vss vtune preset vref_mid loop_filter
+xcp vdd vss ib_cp up upb dn dnb vtune vint cp
+xfilter vdd vss vtune preset vref_mid vint loop_filter
 xmon vdd vss vtune ib_cp vt_low vt_high vtune_monitor
 
 * class-f2 oscillator

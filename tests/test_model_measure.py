@@ -442,9 +442,9 @@ def test_pump_deck_has_one_pump_for_each_tune_voltage(lock_test):
 def test_share_deck_feeds_the_filter_through_the_ammeter():
     text, vectors = measure.share_deck("title", [], VDD, True)
     lines = text.splitlines()
-    assert "xcp vdd 0 ib_cp up upb dn dnb pumpout cp" in lines
+    assert "xcp vdd 0 ib_cp up upb dn dnb pumpout vint cp" in lines
     assert "vpump pumpout vtune 0" in lines
-    assert any(line.startswith("xfilter vdd 0 vtune ") for line in lines)
+    assert any(line.startswith("xfilter vdd 0 vtune ") and line.endswith(" vint loop_filter") for line in lines)
     assert any(line.startswith("xvar ") and " vtune " in line for line in lines)
     assert vectors == ["v(xpfd.refd)", "v(xpfd.fbd)", "i(vpump)", "v(vtune)"]
     skews = measure.share_skews()

@@ -37,7 +37,7 @@ def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
     text = replace_line(text, r"xref ib ib vss vss sg13_lv_nmos .*", "rbias ib vss 12k", DECK.name)
 
     # lines the stand-ins and the expected answers rely on
-    for line in [r"xpfd vddp vss ref fb en up upb dn dnb phase_ok pfd", r"xcp vddc vss ib up upb dn dnb vout cp",
+    for line in [r"xpfd vddp vss ref fb en up upb dn dnb phase_ok pfd", r"xcp vddc vss ib up upb dn dnb vout vout cp",
                  r"vref refs 0 pulse\(0 \{vdd\} \{tref\} 40p 40p 3\.16n 6\.4n\)",
                  r"vfb fbs 0 pulse\(0 \{vdd\} \{tfb\} 40p 40p 3\.16n 6\.4n\)",
                  r"vo vout 0 \{vtune\}", r"foreach vt 0\.35 0\.6 0\.85", r"foreach start 0\.98n 0\.99n 1\.01n 1\.02n 1n",

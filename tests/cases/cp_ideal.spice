@@ -1,4 +1,4 @@
-.subckt cp vdd vss ib up upb dn dnb vout
+.subckt cp vdd vss ib up upb dn dnb vout vsense
 
 * pump currents against vout
 bup vdd vout i = v(up, vss) / v(vdd, vss) * pwl(v(vout, vss), 0.35, {up_low}, 0.6, {up_mid}, 0.85, {up_high})
