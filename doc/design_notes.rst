@@ -170,6 +170,28 @@ Common-mode budget at the top band
    and they are the requirement, so the budget is carried by them and is not
    held as a figure of its own.
 
+Bank switch nodes drifting after the oscillator starts
+   In lock_tt the closed loop ends with vtune 21 mV below the open-loop
+   search's value. An open-loop run of the lock_tt deck at the search's
+   vtune (0.484 V, code 13, 1 us, outside the repository on revision
+   4954b2e) shows the oscillator rising from 5000.45 MHz at 15 ns to
+   5002.23 MHz at 965 ns and still rising, with vtune, the varactor's gate
+   bias, both slices' nodes, the tank's common mode and the tail all flat to
+   within 1 mV. A second run (300 ns) shows the cause: the switch nodes of
+   the bits that are off float. Each swings about 0.28 V either way with the
+   tank, and on its negative peak the bit's pull-down (gate at 0 V, source
+   at vss) conducts below threshold and charges the node. The nodes of bit 1
+   rose from +0.014 to +0.080 V in 300 ns and those of bit 4 from -0.003 to
+   +0.020 V; the off-state capacitance falls as they rise. The common-mode
+   nodes of the off bits sat at 0.37 and 0.62 V, set by the start state, and
+   did not move. The drift ends where the negative peak no longer turns the
+   pull-down on, some tenths of a volt up, after microseconds to
+   milliseconds. The remedy is a defined level for the switch nodes of an
+   off bit, above the swing and below the oxide limit (a pull-up to about
+   half the supply, on only while the bit is off); a pull-up to vdd would
+   put 1.56 V across the off switch's gate at fast. It is not in the design
+   yet; the banks are drawn next, and the remedy goes in with them.
+
 Whole-loop settling with the even gain
    With the new oscillator the whole loop at typical locks (13.8 ppm) but
    leaves 11.9 ps of phase error after 1.2 us against 3.9 ps before, because
@@ -448,8 +470,8 @@ Halving stages loaded the detector's inputs
 Pump charge lost to its switch node
    After a phase step at fast the schematic settling run settles 25% more
    slowly than the loop model (bench loop at revision 2287997), against the
-   20% allowed. In the loop each pump pulse lifts vtune by its charge over C2,
-   and the up source's switch node (its drain and gate overlap, about 0.1 pF)
+   20% allowed. In the loop each pump pulse lifts vtune by its charge over
+   C2, and the up source's switch node (its drain and gate overlap, about 0.1 pF)
    follows vtune while the switch is on and carries that charge to the dummy
    branch when it opens. Only 0.71 of the pump's charge stays on the filter at
    fast, 0.79 at typ and 0.78 at slow (model.pump_filter_share, bench model at
@@ -458,10 +480,31 @@ Pump charge lost to its switch node
    recovered only a small part of it. Bench model now measures the share and
    the model and its linear response use it, which brings the model within
    12% of the schematic after both steps at every corner (doc/loop.rst), and
-   the linear response then misses two rows: 1.85 MHz of bandwidth at slow
-   and 1.57 dB of peaking at fast (bench model at revision fc5d1db). The
-   pump is not changed yet: its switch node has to stop taking the charge
-   of vtune's jump.
+   the linear response then missed two rows: 1.85 MHz of bandwidth at slow
+   and 1.57 dB of peaking at fast (bench model at revision fc5d1db).
+
+Down current moved by the jump of vtune
+   Hand runs of the share deck at fast with a 0 V meter in each switch and
+   source branch (outside the repository, on revision 1e953e5) split the
+   loss: the up switch passed 70% and the down switch 73% of the charge that
+   a longer pulse should add. Holding nbias with an ideal 100 pF raised the
+   share at fast from 0.71 to 0.81, and an ideal down sink to 0.83: the
+   replica servo sensed vout directly, so each pulse's jump of vtune moved
+   nbias, and with it the down current, within the same cycle. The servo
+   now senses the filter's integrating node C1 (a new port vsense of the
+   pump, the port c1 of the filter), which carries vtune's level without
+   the jumps. A 60 kohm and 0.5 pF filter in front of the servo did the
+   same, but it hung an RC branch on vtune that the model's four-element
+   filter fit could not follow (misses of 5.7 to 7.1%). The share is now
+   0.862 at typ, 0.840 at slow and 0.798 at fast (bench model at revision
+   c02cbd4). The rest of the loss is the up side: an ideal 286 uA source in
+   place of the up transistor gave 0.97 at fast and the same source with
+   123 fF on its drain 0.85. A shorter up source (150 um by 0.5 um) removes
+   half of that drain capacitance, but its output conductance then drops
+   the current at vtune 0.85 V at slow below pump_icp_r_low (about 3.69 V
+   against at least 3.72 V, interpolated between the pump deck's 0.75 and
+   0.9 V points of that hand run), and a cascode has no headroom there (the up
+   source is 10 mV out of triode). Neither is in the design.
 
 Testbenches
 -----------
@@ -478,6 +521,16 @@ Supply line in the block decks
    deck. Runs at revisions d842e6f and e8e0baf agree in every printed figure
    of bias, buffer, divider, loop_filter and vtune_monitor at all three
    corners, and of pump at slow.
+
+Gain at the window's ends from points outside it
+   Bench model read the lock bands' tuning on a 0.1 V grid, so the gain at
+   the monitor's upper threshold at slow (0.84 V) was the slope from 0.8 to
+   0.9 V, which runs 60 mV past the window, where the varactor flattens:
+   91.3 MHz/V, and model.bw_min_mhz 1.993 MHz against at least 2 (bench
+   model on the tree of revision c02cbd4, before the grid changed). The
+   oscillator bench's slope from 0.75 to 0.85 V is 102.0 MHz/V there. The
+   grid is now 50 mV, so each end's slope comes from points within 50 mV of
+   it: 96.4 MHz/V and 2.105 MHz at slow (bench model at revision c02cbd4).
 
 Edge threshold fixed at 0.6 V
    pfd_cp and phase_test read their edges at a fixed 0.6 V, which is not

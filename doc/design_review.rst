@@ -57,9 +57,10 @@ the first loop on transistors are numbered 14 to 20.
        pump's output current, fed by the real bias, times the filter rppd at
        every corner. The model's bandwidth rows read the measured pump and
        filter with the share of the pump's charge that stays on the filter
-       (0.71 to 0.79): 1.85 to 2.71 MHz with at most 1.57 dB of peaking
-       (bench model, every corner, revision fc5d1db), so bandwidth_low at
-       slow and peaking at fast are missed and open in signoff/pending.
+       (0.80 to 0.86 since the pump's servo senses the filter's C1 node):
+       2.10 to 2.88 MHz with at most 1.46 dB of peaking (bench model, every
+       corner, revision c02cbd4), so bandwidth_low, bandwidth_high and
+       peaking are met at every corner.
    * - 4
      - The varactor gate sat on the tank at vdd plus half the swing with its
        channel at vtune, so 1.0 V amplitude put 1.35 to 1.41 V across the

@@ -35,7 +35,7 @@ Procedure
 
 The oscillator's frequency is first found with the loop open. The deck is run
 with en tied low, which holds the detector in reset, and with both filter nodes
-(xfilter.c1 and vtune), the tank and the divider stages set by .ic. The
+(vint, the filter's C1 node, and vtune), the tank and the divider stages set by .ic. The
 frequency is read from the zero crossings of the differential tank between
 15 and 30 ns. Secant steps on vtune continue until the frequency is within
 0.5 MHz of 5.000 GHz, at most six runs. The same netlist, corner and time step

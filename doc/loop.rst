@@ -132,14 +132,14 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/txpll.toml loop --corner C``
-at revision fc5d1db on the schematic with estimated wire loads (nothing is
+at revision b244939 on the schematic with estimated wire loads (nothing is
 extracted yet). The settling runs are the schematic detector, pump, filter and
 bias around the behavioural oscillator and divider, the model figures come
 from ``model.loop.Loop`` with the corner's measured parameters, and the
 ten-cycle run is the whole loop on transistors. The corners are typ (tt,
-1.20 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). The
-schematic figures are the same as at revision 2287997, whose runs differ only
-in the model (it then used the pump's static currents).
+1.20 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). Since
+revision fc5d1db the pump's servo senses the filter's C1 node and bench
+model reads the lock bands on a 50 mV grid.
 
 .. list-table:: Settling runs (schematic detector, pump, filter and bias; behavioural oscillator and divider)
    :header-rows: 1
@@ -150,19 +150,19 @@ in the model (it then used the pump's static currents).
      - fast
      - Limit
    * - preset band, 5.000 GHz vtune of the fitted curve (V)
-     - 13, 0.513
+     - 13, 0.514
      - 8, 0.569
-     - 19, 0.533
+     - 19, 0.534
      - 
    * - phase step: start error (ps)
-     - 110.1
-     - 112.0
+     - 111.8
+     - 110.8
      - 109.7
      - at least 100
    * - phase step: residual phase (ps), frequency error (ppm)
-     - 2.52, 0.63
-     - 5.45, 3.44
-     - 0.65, 0.61
+     - 2.53, 0.36
+     - 5.48, 0.17
+     - 0.80, 1.29
      - 
    * - frequency step: start offset (MHz)
      - -2.5
@@ -170,19 +170,19 @@ in the model (it then used the pump's static currents).
      - -2.5
      - at least 2 in magnitude
    * - frequency step: residual phase (ps), frequency error (ppm)
-     - 0.55, 3.02
-     - 1.55, 5.59
-     - 0.12, 1.57
+     - 0.57, 1.53
+     - 1.81, 5.05
+     - 0.89, 1.06
      - 
    * - settle_phase_ps (the worse run)
-     - 2.52
-     - 5.45
-     - 0.65
+     - 2.53
+     - 5.48
+     - 0.89
      - at most 10
    * - settle_freq_ppm (the worse run)
-     - 3.02
-     - 5.59
-     - 1.57
+     - 1.53
+     - 5.05
+     - 1.29
      - at most 100
 
 .. list-table:: Settling times, schematic settling run against the model
@@ -194,34 +194,34 @@ in the model (it then used the pump's static currents).
      - fast
      - Limit
    * - phase step, schematic (ns)
+     - 102.4
      - 108.8
-     - 108.8
-     - 128.0
+     - 115.2
      - 
    * - phase step, model (ns)
+     - 108.8
      - 115.2
-     - 121.6
-     - 128.0
+     - 115.2
      - 
    * - phase_step_error_pct
+     - 6.2 (model slower)
      - 5.9 (model slower)
-     - 11.8 (model slower)
      - 0.0
      - at most 20
    * - frequency step, schematic (ns)
-     - 800.0
-     - 915.2
-     - 716.8
+     - 755.2
+     - 870.4
+     - 691.2
      - 
    * - frequency step, model (ns)
-     - 800.0
-     - 889.6
-     - 729.6
+     - 793.6
+     - 876.8
+     - 716.8
      - 
    * - freq_step_error_pct
-     - 0.0
-     - 2.8 (model faster)
-     - 1.8 (model slower)
+     - 5.1 (model slower)
+     - 0.7 (model slower)
+     - 3.7 (model slower)
      - at most 20
 
 .. list-table:: Ten cycles on transistors (whole loop, schematic)
@@ -233,9 +233,9 @@ in the model (it then used the pump's static currents).
      - fast
      - Limit
    * - start_freq_error_mhz
-     - 0.234
-     - 0.062
-     - -0.006
+     - 0.123
+     - 0.115
+     - -0.052
      - within 0.5
    * - start_phase_error_ps
      - 47.7
@@ -243,8 +243,8 @@ in the model (it then used the pump's static currents).
      - 48.4
      - 
    * - search runs, start vtune (V)
-     - 2, 0.482
-     - 2, 0.526
+     - 2, 0.481
+     - 2, 0.527
      - 2, 0.506
      - 
    * - divide_ratio
@@ -253,14 +253,14 @@ in the model (it then used the pump's static currents).
      - 31.9994
      - 31.99 to 32.01
    * - correction_mv
-     - 18.02
-     - 18.88
-     - 17.78
+     - 20.65
+     - 21.44
+     - 19.83
      - at least 1
    * - C1 change over the ten cycles (mV)
-     - 2.22
-     - 2.01
-     - 2.58
+     - 2.31
+     - 1.83
+     - 2.82
      - 
    * - power_mw
      - 13.89
@@ -278,20 +278,23 @@ faster than the schematic at typ, 11.8% at slow and 25.0% at fast after the
 phase step, which missed model_phase_step at fast. In the loop each pump
 pulse lifts vtune, and the pump's switch node takes part of the pulse's charge
 with it (doc/model.rst). With the share of the pump's charge that stays on the
-filter, which bench model now measures, the model agrees within 12% after both
-steps at every corner. The records of the attempts are in
+filter, which bench model now measures, the model agreed within 12% after
+both steps at every corner (revision fc5d1db), and within 6.2% once the pump's
+servo moved its reference to the filter's C1 node and the share rose to 0.80
+to 0.86 (revision b244939). The records of the attempts are in
 doc/records/model_phase_step_attempts.rst.
 
-Over the last cycles of the slow phase-step run the error still steps by up
-to 0.9 ps between some reference cycles (-4.54 to -5.45 ps), while at typ it
-holds within 0.01 ps; the cause of the slow corner's steps was not looked
-into, and settle_phase_ps takes the worst of them.
+Over the last cycles of the slow phase-step run the error still stepped by up
+to 0.9 ps between some reference cycles at revision fc5d1db (-4.54 to
+-5.45 ps), while at typ it held within 0.01 ps; the cause of the slow corner's
+steps was not looked into, the error files of the present run were not read
+for it, and settle_phase_ps takes the worst of them.
 
 Run times
 ---------
 
-The runs above were made while five other simulations shared the machine.
-Each settling run of 1.6 us took 252 to 282 s of CPU (about 39,000 time
-points), each 30 ns search run 57 to 79 s and each ten-cycle run 114 to 148 s,
+The runs above were made with the three corners and a lock_tt run on the
+machine at once. Each settling run of 1.6 us took 240 to 259 s of CPU, each
+30 ns search run 51 to 56 s and each ten-cycle run 108 to 115 s,
 and the block measurements of bench model about 3 minutes, so the bench takes
 about 15 minutes a corner. Its budget is ``minutes = 60``.

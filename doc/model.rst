@@ -332,7 +332,9 @@ Results by corner
 The tables below come from the corner files model/corners/typ.json,
 slow.json and fast.json, copied from the runs of
 ``signoff sim signoff/txpll.toml model --corner CORNER`` at each corner on the
-schematic (nothing is extracted yet), all three from revision fc5d1db. The
+schematic (nothing is extracted yet). The runs were made on the tree that was
+then committed as revision c02cbd4, so each file's generated_by names the
+parent revision 1e953e5 as the bench printed it. The
 tables are printed by ``python3 -m model.summary model/corners/typ.json
 model/corners/slow.json model/corners/fast.json`` from those files. Every
 bandwidth and peaking is a model figure computed from parameters measured on
@@ -350,25 +352,25 @@ the schematic.
      - 1.14
      - 1.26
    * - R (kohm)
-     - 16.00
-     - 17.97
-     - 14.28
+     - 15.99
+     - 17.95
+     - 14.27
    * - C1 (pF)
-     - 30.04
-     - 33.05
-     - 27.04
+     - 30.06
+     - 33.07
+     - 27.05
    * - C2 (pF)
      - 0.478
-     - 0.553
-     - 0.436
+     - 0.497
+     - 0.450
    * - R3 (kohm)
-     - 3.10
-     - 3.72
-     - 2.80
+     - 3.09
+     - 3.22
+     - 2.92
    * - C3 (pF)
-     - 0.912
-     - 0.933
-     - 0.834
+     - 0.897
+     - 0.971
+     - 0.806
    * - up current at 0.3 / 0.6 / 0.9 V (uA)
      - 253.4 / 251.9 / 243.4
      - 221.6 / 220.2 / 206.9
@@ -378,9 +380,9 @@ the schematic.
      - 221.5 / 220.1 / 206.3
      - 289.9 / 286.7 / 278.3
    * - share of the pump's charge on the filter
-     - 0.787
-     - 0.776
-     - 0.710
+     - 0.863
+     - 0.840
+     - 0.798
    * - reset overlap (ps)
      - 424
      - 600
@@ -418,11 +420,11 @@ the schematic.
      - 8
      - 19, 20
 
-typ: bench model (benches/loop.py) at the typ corner on the schematic, revision fc5d1db; copied from the run of signoff sim signoff/txpll.toml model --corner typ
+typ: bench model (benches/loop.py) at the typ corner on the schematic, revision 1e953e5; run on the tree committed as revision c02cbd4, before that commit (so the field above names its parent); copied from the run of signoff sim signoff/txpll.toml model --corner typ
 
-slow: bench model (benches/loop.py) at the slow corner on the schematic, revision fc5d1db; copied from the run of signoff sim signoff/txpll.toml model --corner slow
+slow: bench model (benches/loop.py) at the slow corner on the schematic, revision 1e953e5; run on the tree committed as revision c02cbd4, before that commit (so the field above names its parent); copied from the run of signoff sim signoff/txpll.toml model --corner slow
 
-fast: bench model (benches/loop.py) at the fast corner on the schematic, revision fc5d1db; copied from the run of signoff sim signoff/txpll.toml model --corner fast
+fast: bench model (benches/loop.py) at the fast corner on the schematic, revision 1e953e5; run on the tree committed as revision c02cbd4, before that commit (so the field above names its parent); copied from the run of signoff sim signoff/txpll.toml model --corner fast
 
 .. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from the schematic's parameters)
    :header-rows: 1
@@ -435,34 +437,34 @@ fast: bench model (benches/loop.py) at the fast corner on the schematic, revisio
      - Peaking (dB)
    * - typ
      - 13
-     - 0.513
-     - 112 / 124 / 105
-     - 2.46 / 2.71 / 2.23
-     - 1.23 / 1.15 / 1.31
+     - 0.514
+     - 112 / 120 / 106
+     - 2.70 / 2.88 / 2.47
+     - 1.15 / 1.10 / 1.22
    * - typ
      - 14
-     - 0.767
-     - 112 / 119 / 104
-     - 2.46 / 2.56 / 2.22
-     - 1.22 / 1.19 / 1.32
+     - 0.766
+     - 112 / 117 / 105
+     - 2.70 / 2.77 / 2.45
+     - 1.15 / 1.13 / 1.22
    * - slow
      - 8
      - 0.569
-     - 112 / 124 / 91
-     - 2.37 / 2.63 / 1.85
-     - 1.08 / 1.01 / 1.28
+     - 107 / 125 / 96
+     - 2.46 / 2.87 / 2.10
+     - 1.05 / 0.95 / 1.17
    * - fast
      - 19
-     - 0.533
-     - 114 / 107 / 120
-     - 2.31 / 2.17 / 2.35
-     - 1.50 / 1.57 / 1.48
+     - 0.534
+     - 112 / 105 / 117
+     - 2.53 / 2.38 / 2.56
+     - 1.40 / 1.46 / 1.39
    * - fast
      - 20
      - 0.775
-     - 111 / 122 / 119
-     - 2.25 / 2.42 / 2.33
-     - 1.53 / 1.45 / 1.49
+     - 111 / 123 / 116
+     - 2.51 / 2.73 / 2.54
+     - 1.41 / 1.33 / 1.40
 
 .. list-table:: Rows of the loop response (model)
    :header-rows: 1
@@ -472,49 +474,50 @@ fast: bench model (benches/loop.py) at the fast corner on the schematic, revisio
      - bw_max_mhz (at most 4)
      - peaking_db (at most 1.5)
    * - typ
-     - 2.22
-     - 2.71
-     - 1.32
+     - 2.45
+     - 2.88
+     - 1.22
    * - slow
-     - 1.85
-     - 2.63
-     - 1.28
+     - 2.10
+     - 2.87
+     - 1.17
    * - fast
-     - 2.17
-     - 2.42
-     - 1.57
+     - 2.38
+     - 2.73
+     - 1.46
 
-With the share of the pump's charge that stays on the filter (0.71 to 0.79)
-the loop misses two rows of the loop response: the least bandwidth at slow is
-1.85 MHz (code 8 at the window's top, 0.84 V, where the gain is 91 MHz/V)
-against at least 2 MHz, and the peaking at fast reaches 1.57 dB (code 19 at
-its lock point) against at most 1.5 dB. Typ meets all three (2.22 to 2.71 MHz,
-1.32 dB). Icp times R at vtune 0.6 V, with the static currents, is 4.03 V at
-typ, 3.96 V at slow and 4.09 V at fast; times the share it is 3.17, 3.07 and
-2.90 V. Before the share was measured (revision cacc280) the same files gave
-2.38 to 3.45 MHz and at most 1.24 dB. Both misses are open in
-signoff/pending: the remedy is a pump whose switch node does not take the
-charge of vtune's jump.
 
-The gate branch of the upper varactor slice has R3 of 2.80 to 3.72 kohm and
-C3 of 0.83 to 0.93 pF, so its corner lies at 46 to 68 MHz. It raises the
-peaking by 0.15 to 0.17 dB and the bandwidth by 0.2 to 0.3 MHz over the same
-filter with C3 left out, and C3 joined to C2 would overstate the peaking by
-another 0.2 dB (linear model on the corner files of revision 6aa63ca, with
-the static pump currents). The fitted C2 is 0.44 to
-0.55 pF, and C2 plus C3 is 1.27 to 1.49 pF.
+Every row of the loop response is met at every corner. The least bandwidth is
+2.10 MHz at slow (code 8 at the window's top, 0.84 V, 96 MHz/V), and the
+greatest peaking 1.46 dB at fast (code 19 at its lock point, 0.53 V,
+105 MHz/V), 0.04 dB inside its limit. Icp times R at vtune 0.6 V, with the
+static currents, is 4.03 V at typ, 3.95 V at slow and 4.09 V at fast; times
+the share it is 3.48, 3.32 and 3.26 V. The share rose from 0.71 to 0.79
+(revision fc5d1db) to 0.80 to 0.86 when the pump's servo moved its reference
+to the filter's C1 node, and the lock bands are read on a 50 mV grid since
+the same revision; Loop bandwidth and peaking attempts (doc/records) gives
+the figures of each step.
+
+The gate branch of the upper varactor slice has R3 of 2.92 to 3.22 kohm and
+C3 of 0.81 to 0.97 pF in the present files, so its corner lies at 51 to
+68 MHz. On the corner files of revision 6aa63ca, with the static pump
+currents, it raised the peaking by 0.15 to 0.17 dB and the bandwidth by 0.2
+to 0.3 MHz over the same filter with C3 left out, and C3 joined to C2 would
+have overstated the peaking by another 0.2 dB (linear model; not rerun on the
+present files). The fitted C2 is 0.45 to 0.50 pF, and C2 plus C3 is 1.26 to
+1.47 pF.
 
 The detector's lock test flags fb lagging from 420 ps at typ, 580 ps at slow
 and 300 ps at fast, and fb leading from 300, 420 and 220 ps. The model takes
 the smaller of each pair. With these files the logic bench locks from reset in
 17.03 us at each corner (model.lock_time_us, at most 20 us, met).
 
-The bench took 188 s of ngspice CPU time at typ (filter 5.0 s, pump 10.7 s,
-detector 21.8 s, share 39.7 s, lock test 23.3 s, band map 31.8 s for 12 runs,
-bands 41.9 s for 14 runs, divider 7.7 s, pushing 6.4 s), 171 s at slow and
-191 s at fast, with the three corners and a lock_tt run at once on the same
-machine (revision cacc280, the same decks as fc5d1db). The bench's budget in
-the sign-off configuration is 15 minutes.
+The bench took 225 s of ngspice CPU time at typ (filter 4.6 s, pump 8.5 s,
+detector 18.8 s, share 40.5 s, lock test 25.5 s, band map 39.3 s for 12 runs,
+bands 75.0 s for 26 runs on the 50 mV grid, divider 7.7 s, pushing 5.4 s),
+187 s at slow and 232 s at fast, with the three corners running at once
+beside a lock_tt run on the same machine (the runs of the corner files). The
+bench's budget in the sign-off configuration is 15 minutes.
 
 Planted fault
 -------------
@@ -523,7 +526,7 @@ The fault filter_resistor_length (tests/faults/filter_resistor_length.patch)
 draws the filter's zero resistor 26 um long where 62 um was meant, which
 leaves less than half of the resistance. It must fail bandwidth_low. With R
 scaled by 26/62 in the corner files, the linear model gives a least bandwidth
-of 1.53 MHz at typ, 1.28 MHz at slow and 1.71 MHz at fast, with 3.4 to 3.9 dB
-of peaking (corner files of revision 6aa63ca, static pump currents). Since the
-design now misses bandwidth_low at slow without the fault, the fault has no
-passing row to break, and it stands open in signoff/pending.
+of 1.39 MHz at typ, 1.17 MHz at slow and 1.47 MHz at fast, with 3.7 to 4.5 dB
+of peaking (the present corner files, with the measured share). Without the
+fault bandwidth_low is met at every corner, so the row the fault must break
+passes in the design.

@@ -116,8 +116,9 @@ Two CMOS transmission gates connect c1 and vtune to vref_mid while preset is hig
    * - vref_mid
      - input
      - 0.60 V from the bias block
-
-The node between R and C1 is named c1, so a testbench can set it as ``xfilter.c1``.
+   * - c1
+     - output
+     - the node between R and C1, the pump's servo reference (vsense); in txpll it is the net vint, which a testbench sets by .ic
 
 Loop filter results
 ~~~~~~~~~~~~~~~~~~~

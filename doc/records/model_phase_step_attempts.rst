@@ -125,3 +125,10 @@ falls from 2.38 to 1.85 MHz and the peaking at fast rises from 1.24 to
 peaking are now missed and open in signoff/pending. Their remedy is in the
 pump (a switch node that does not follow vtune's jump, or one small against
 C2), which is not attempted yet.
+
+Since then the pump's servo senses the filter's C1 node, so more of the
+pump's charge reaches the filter (share 0.80 to 0.86), and the schematic and
+the model agree within 6.2% after the phase step and 5.1% after the frequency
+step at every corner (bench loop at revision b244939, Loop simulation,
+"Results"). bandwidth_low and peaking are met again; Loop bandwidth and
+peaking attempts holds those runs.
