@@ -192,6 +192,18 @@ Bank switch nodes drifting after the oscillator starts
    put 1.56 V across the off switch's gate at fast. It is not in the design
    yet; the banks are drawn next, and the remedy goes in with them.
 
+   One trial of that remedy was run by hand outside the repository on
+   revision b244939 and not committed: a pmos keeper (0.15 um wide, 0.13 or
+   0.5 um long) on every switch node, its gate on the bit and its source on
+   a node at half the supply (two 100 kohm rppd and 2 pF). The off nodes sat
+   near 0.5 V, which moved code 13 and 14 up by about 10 MHz and code 0 by
+   about 22 MHz, but the oscillator still drifted by 1 to 4 MHz/us over the
+   first 300 ns of the open-loop run, while the keepers charged the nodes
+   from their start state. The keeper alone is therefore not the finished
+   remedy: the nodes also need their defined level before the oscillator
+   starts (a start state from the operating point, or a stronger keeper
+   whose own capacitance is then part of the bank's step).
+
 Whole-loop settling with the even gain
    With the new oscillator the whole loop at typical locks (13.8 ppm) but
    leaves 11.9 ps of phase error after 1.2 us against 3.9 ps before, because
@@ -479,7 +491,7 @@ Pump charge lost to its switch node
    with its output held, sees none of it. A larger capacitor on the dummy node
    recovered only a small part of it. Bench model now measures the share and
    the model and its linear response use it, which brings the model within
-   12% of the schematic after both steps at every corner (doc/loop.rst), and
+   12% of the schematic after both steps at every corner ("Lock at every corner"), and
    the linear response then missed two rows: 1.85 MHz of bandwidth at slow
    and 1.57 dB of peaking at fast (bench model at revision fc5d1db).
 

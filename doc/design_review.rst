@@ -116,7 +116,7 @@ the first loop on transistors are numbered 14 to 20.
      - medium
      - Each deck's rate is measured on a 10 ns slice and the bench budgets
        are set from it.
-     - Simulation rates (doc/simulation_rates.rst).
+     - "Simulation rates", bench budgets.
    * - 10
      - C1 = 30 pF as one cap_cmim is 20,000 um2, above the 5,625 um2 that
        one MIM may have.

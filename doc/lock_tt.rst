@@ -76,8 +76,7 @@ Results
 -------
 
 From ``signoff sim signoff/txpll.toml lock_tt --corner typ`` at revision
-cacc280 (the run's time limit raised outside the repository so that it would
-finish on a loaded machine), schematic, typical.
+b244939, schematic, typical, alone on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -86,10 +85,10 @@ finish on a loaded machine), schematic, typical.
      - Value
      - Limit
    * - residual_phase_ps
-     - 17.90 (fb leading), missed
+     - 16.57 (fb leading), missed
      - at most 10
    * - freq_error_ppm
-     - 14.6 (fb fast)
+     - 12.0 (fb fast)
      - at most 100
    * - start_freq_error_mhz
      - 0.410
@@ -107,15 +106,21 @@ finish on a loaded machine), schematic, typical.
      - 3
      -
    * - CPU of the loop run
-     - 1,897 s for 302,660 time points
+     - 2,128 s for 302,655 time points (whole bench 39 min)
      -
 
-The phase error crosses zero at about 120 ns, overshoots to -35.5 ps near
-350 ns and is still shrinking at 1.2 us (-16.5 ps in the last cycle). The
-loop is locked in frequency but not settled in phase, and lock_tt_phase stays
-open in signoff/pending; doc/records/lock_tt_phase_attempts.rst holds the
-attempts and what is known of the cause. The lock transient of this run is
-plotted in doc/plots/lock_tt.png.
+The phase error crosses zero at 119 ns, overshoots to -34.3 ps at 285 ns and
+is still shrinking at 1.2 us (-15.4 ps in the last cycle), with a time
+constant of about 1.1 us. The loop is locked in frequency but not settled in
+phase. The cause is a drift of the transistor oscillator itself: the switch
+nodes of the bank bits that are off float and are pumped up by the swing, so
+the oscillator rises by about 2 MHz over the first microsecond at a fixed
+vtune (design notes, "Bank switch nodes drifting after the oscillator
+starts"), and the loop follows that ramp with a standing phase error.
+lock_tt_phase stays open in signoff/pending with its best figure after three
+recorded attempts (records, "Whole-loop residual phase attempts"); the remedy
+goes in with the drawn banks. The lock transient of this run is plotted in
+doc/plots/lock_tt.png.
 
 The loop settles at vtune 0.46 V on code 13, where the oscillator gain is
 about 120 MHz/V (osc bench, typ).
@@ -129,4 +134,4 @@ only waveform is the 156.25 MHz feedback, and the divider as a delay of that
 feedback. They closed the loop around the detector, pump and filter before the
 transistor oscillator and divider were ready, and bench loop's settling runs
 use them at each corner with the oscillator curve and divider delay measured
-there (doc/loop.rst).
+there ("Lock at every corner").

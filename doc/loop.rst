@@ -2,7 +2,7 @@ Lock at every corner
 ====================
 
 A whole-transistor settling run takes about 25 CPU minutes at typical
-(doc/lock_tt.rst), too long for every corner. Bench loop therefore shows lock
+("Whole-loop lock at typical"), too long for every corner. Bench loop therefore shows lock
 at each corner in two runs of its own and compares the first with the loop
 model. The bench is ``python3 benches/loop.py loop``. It first measures every
 block at the corner through the sign-off netlist (the same measurements as
@@ -277,12 +277,12 @@ At revision 2287997 the model, with the pump's static currents, settled 17.6%
 faster than the schematic at typ, 11.8% at slow and 25.0% at fast after the
 phase step, which missed model_phase_step at fast. In the loop each pump
 pulse lifts vtune, and the pump's switch node takes part of the pulse's charge
-with it (doc/model.rst). With the share of the pump's charge that stays on the
+with it ("Loop model"). With the share of the pump's charge that stays on the
 filter, which bench model now measures, the model agreed within 12% after
 both steps at every corner (revision fc5d1db), and within 6.2% once the pump's
 servo moved its reference to the filter's C1 node and the share rose to 0.80
-to 0.86 (revision b244939). The records of the attempts are in
-doc/records/model_phase_step_attempts.rst.
+to 0.86 (revision b244939). The attempts are recorded in
+"Model phase-step attempts" (doc/records).
 
 Over the last cycles of the slow phase-step run the error still stepped by up
 to 0.9 ps between some reference cycles at revision fc5d1db (-4.54 to

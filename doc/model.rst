@@ -285,7 +285,7 @@ how much of the pump's charge stays on the filter with vtune free to jump, and
 the model and its linear response multiply the static currents by it
 (pump.filter_share, printed as model.pump_filter_share). Without it the model
 settled 18 to 25% faster than the schematic after a phase step (bench loop at
-revision 2287997); doc/records/model_phase_step_attempts.rst holds the runs.
+revision 2287997); the records ("Model phase-step attempts") hold the runs.
 The share is measured at vtune 0.6 V with 60 ps errors and used at every
 vtune and error.
 

@@ -82,7 +82,7 @@ The closed-loop figures are printed by the bench itself as ``loop_cpu_s`` and ``
 Budget of lock_tt
 -----------------
 
-The bench makes up to six open-loop search runs of 30 ns and one closed-loop run of 1.2 us. From the whole-loop slice the loop run was projected at 1,200 ns / 45 ns per minute = 27 minutes, and with the first oscillator it measured 23 minutes (1,375 s). The present whole loop (two-slice varactor, repaired pump, the detector's phase test and buffered halving stages) took 1,897 s of CPU for 302,660 time points, and the whole bench 34.5 minutes of wall time with three search runs, while five other simulations shared the machine (revision cacc280). An earlier run of the loop on a more heavily loaded machine took 3,485 s. ``minutes = 90`` leaves about 2.6 times the measured bench for the full sign-off load.
+The bench makes up to six open-loop search runs of 30 ns and one closed-loop run of 1.2 us. From the whole-loop slice the loop run was projected at 1,200 ns / 45 ns per minute = 27 minutes, and with the first oscillator it measured 23 minutes (1,375 s). The present whole loop (two-slice varactor, repaired pump, the detector's phase test and buffered halving stages) took 1,897 s of CPU for 302,660 time points, and the whole bench 34.5 minutes of wall time with three search runs, while five other simulations shared the machine (revision cacc280). An earlier run of the loop on a more heavily loaded machine took 3,485 s. With the pump's servo on the filter's C1 node (revision b244939) the loop run took 2,128 s for 302,655 time points and the whole bench 39 minutes, alone on the machine. ``minutes = 90`` leaves about 2.3 times that for the full sign-off load.
 
 The loop figures come from the schematic in ``signoff sim signoff/txpll.toml lock_tt --corner typ``.
 
@@ -102,7 +102,7 @@ runs of ``signoff sim`` where no row uses the bench yet.
      - Measured run (one corner or sample)
      - minutes
    * - lock_tt
-     - 34.5 min at typical beside five other simulations (three search runs, loop run 1,897 s), revision cacc280
+     - 39 min at typical alone on the machine (three search runs, loop run 2,128 s), revision b244939; 34.5 min beside five other simulations at revision cacc280
      - 90
    * - model
      - about 4 min a corner (171 to 191 s of ngspice CPU), revision cacc280

@@ -109,3 +109,68 @@ The figure is missed with the planned 1.2 us run. The next attempt is to find
 the oscillator's drift between the open-loop search and the loop run (probe
 the varactor bias, the tank's common mode and the oscillator's tail through a
 whole run), and to start the loop run from that settled state.
+
+Attempt 3: the pump's servo on the filter's integrating node, and the cause
+---------------------------------------------------------------------------
+
+Between attempts 2 and 3 the pump's replica servo was moved from vtune to the
+filter's integrating node (C1), so that the jump of vtune at every pump pulse
+no longer moves the down current; the share of the pump's charge that stays
+on the filter rose from 0.79 to 0.86 at typ (bench model). The run is
+``signoff sim signoff/txpll.toml lock_tt --corner typ`` at revision b244939,
+alone on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Attempt 2, 1.2 us (revision cacc280)
+     - Attempt 3 (revision b244939)
+   * - residual_phase_ps (limit 10)
+     - 17.90 (fb leads)
+     - 16.57 (fb leads)
+   * - freq_error_ppm (limit 100)
+     - 14.6
+     - 12.0
+   * - start frequency error (MHz), start phase error (ps)
+     - 0.410, 97.9
+     - 0.410, 97.9
+   * - start vtune / final vtune (V)
+     - 0.484 / 0.463
+     - 0.484 / 0.463
+   * - least error and its time
+     - -35.5 ps near 350 ns
+     - -34.3 ps at 285 ns
+   * - error at 0.6, 0.8 and 1.0 us (ps)
+     - -
+     - -26.7, -22.2, -18.5 (edges at 579, 771 and 963 ns)
+   * - loop run CPU time (s), time points
+     - 1,897, 302,660
+     - 2,128, 302,655
+   * - whole bench wall time
+     - 34.5 min
+     - 39 min
+
+The error crosses zero at 119 ns, reaches -34.3 ps at 285 ns and then decays
+with a time constant of about 1.1 us (-34.3 to -15.4 ps between 291 and
+1,194 ns), so the pump change moved the figure by only 1.3 ps. The same
+revision's settling runs of bench loop, with a behavioural oscillator, end
+within 2.53 ps at typ.
+
+The cause was found by open-loop runs of the lock_tt deck outside the
+repository (design notes, "Bank switch nodes drifting after the oscillator
+starts"): at the search's vtune the transistor oscillator rises from
+5000.45 MHz at 15 ns to 5002.23 MHz at 965 ns while every bias node stays
+flat, because the switch nodes of the bank bits that are off float and are
+pumped up by the pull-downs conducting on each negative swing. A type-II loop
+follows a frequency that ramps at about 2 MHz/us with a standing phase error,
+and the error shrinks only as the ramp slows, which matches the slow tail
+above and the 21 mV by which vtune ends below the search's value. A trial
+with pmos keepers on the switch nodes (same note) set the nodes to a defined
+level but still drifted while the keepers charged them over the first
+300 ns, so it was not committed.
+
+After three recorded attempts the row stays open with its best figure,
+16.57 ps (attempt 3). The remedy, a defined level on the switch nodes of the
+off bits that is settled before the oscillator starts, belongs to the banks,
+which are drawn next; lock_tt is run again on the drawn banks.

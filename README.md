@@ -40,20 +40,20 @@ Figures by corner, each from the bench named beside it, on the schematic (nothin
 | pump_overlap_offset (own): overlap times worst pump mismatch | at most 3 ps | 1.38 | 2.60 | 1.09 | pfd_cp |
 | duty_cycle: buffer output, 20 mismatch samples, set at slow | 48 to 52% | | 49.13 to 50.93 | | buffer |
 | phase_threshold_ref / _fb (own) | 100 to 1000 ps | 403 / 284 | 578 / 403 | 291 / 209 | phase_test |
-| bandwidth_low, bandwidth_high: loop bandwidth on every lock band over the window | 2 to 4 MHz | 2.22 to 2.71 | 1.85 (open) to 2.63 | 2.17 to 2.42 | model (linear model on the schematic's parameters, with the pump's charge share on the filter) |
-| peaking | at most 1.5 dB | 1.32 | 1.28 | 1.57 (open) | model |
-| pump_filter_share (printed): share of the pump's charge that stays on the filter | | 0.787 | 0.776 | 0.710 | model |
+| bandwidth_low, bandwidth_high: loop bandwidth on every lock band over the window | 2 to 4 MHz | 2.45 to 2.88 | 2.10 to 2.87 | 2.38 to 2.73 | model (linear model on the schematic's parameters, with the pump's charge share on the filter) |
+| peaking | at most 1.5 dB | 1.22 | 1.17 | 1.46 | model |
+| pump_filter_share (printed): share of the pump's charge that stays on the filter | | 0.863 | 0.840 | 0.798 | model |
 | lock_time (stretch) | at most 20 us | 17.03 | 17.03 | 17.03 | model (RTL against the model) |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 18, 0 (RTL against the model) | | | logic |
-| lock_settle_phase: worse settling run | at most 10 ps | 2.52 | 5.45 | 0.65 | loop (schematic detector, pump, filter, bias; behavioural oscillator and divider) |
-| lock_settle_frequency | at most 100 ppm | 3.02 | 5.59 | 1.57 | loop |
-| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 5.9, 0.0 | 11.8, 2.8 | 0.0, 1.8 | loop |
+| lock_settle_phase: worse settling run | at most 10 ps | 2.53 | 5.48 | 0.89 | loop (schematic detector, pump, filter, bias; behavioural oscillator and divider) |
+| lock_settle_frequency | at most 100 ppm | 1.53 | 5.05 | 1.29 | loop |
+| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 6.2, 5.1 | 5.9, 0.7 | 0.0, 3.7 | loop |
 | lock_count: ten cycles on transistors | 31.99 to 32.01 | 32.0002 | 32.0007 | 31.9994 | loop (whole loop, schematic) |
-| lock_correction | at least 1 mV | 18.02 | 18.88 | 17.78 | loop |
+| lock_correction | at least 1 mV | 20.65 | 21.44 | 19.83 | loop |
 | power | at most 36 mW | 13.89 | 11.80 | 16.20 | loop |
-| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 17.90 ps (open), 14.6 ppm | | | lock_tt (whole loop on transistors, 1.2 us) |
+| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 16.57 ps (open), 12.0 ppm | | | lock_tt (whole loop on transistors, 1.2 us) |
 
-The oscillator figures come from `signoff sim signoff/txpll.toml osc --corner C` on the oscillator's own revision before the merge. The bias, buffer, pump, pfd_cp and phase_test figures come from `signoff sim signoff/txpll.toml BENCH --corner C` at revision e8e0baf on the merged design, each corner at its own supply (static offset of the merged detector and pump -2.9, -9.1 and -1.0 ps at typ, slow and fast). Bench model and bench loop were run at revision fc5d1db at every corner (model/corners holds the model's parameter files from those runs), and lock_tt at revision cacc280, which has the same circuits. The logic rows were printed with the corner files of fc5d1db. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
+The oscillator figures come from `signoff sim signoff/txpll.toml osc --corner C` on the oscillator's own revision before the merge. The bias, buffer, pump, pfd_cp and phase_test figures come from `signoff sim signoff/txpll.toml BENCH --corner C` at revision e8e0baf on the merged design, each corner at its own supply (static offset of the merged detector and pump -2.9, -9.1 and -1.0 ps at typ, slow and fast); the pump's servo has sensed the filter's C1 node since revision c02cbd4, and the held-output decks of bench pump and pfd_cp tie that input to the output, so they simulate the same circuit as at e8e0baf. Bench model was run at every corner on the tree of revision c02cbd4 (model/corners holds the parameter files from those runs, committed as b244939), bench loop at revision b244939 at every corner, and lock_tt at revision b244939. The logic rows come from `signoff sim signoff/txpll.toml logic --corner typ` with the corner files of b244939. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
 ## Running
 
