@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below comes with its failing case,
 its severity, the fix carried in the design, and the test or run that covers
 it. A case found by a second reading of the plan is numbered 11 to 13, and the findings of the review of
-the first loop on transistors are numbered 14 to 20.
+the first loop on transistors are numbered 14 to 20 here; they are that review's findings 11 to 17, in
+the same order (14 here is its finding 11, 20 here its finding 17).
 
 .. list-table::
    :header-rows: 1
@@ -172,10 +173,10 @@ the first loop on transistors are numbered 14 to 20.
        window. The PMOS slice's channel is clamped for the oxide.
      - Rows osc_gain_min and osc_gain_max of the project's own (osc
        bench, every corner, 102.0 to 126.0 MHz/V). The model's bandwidth
-       and peaking rows (bench model, every corner, revision fc5d1db), whose
-       points include both ends of the window on every lock band; they miss
-       at slow (1.85 MHz) and fast (1.57 dB) through the pump's charge
-       share, not through the oscillator's gain.
+       and peaking rows (bench model, every corner, on the tree of revision
+       c02cbd4), whose points include both ends of the window on every lock
+       band: 2.10 to 2.88 MHz and at most 1.46 dB, met at every corner
+       (model figures on the schematic's parameters).
    * - 15
      - At the slow corner code 31 reached 0.077 V after 20 ns and the
        start-up margin at code 13 was 1.32, on an ideal 50 uA unit while

@@ -131,3 +131,14 @@ and pump repairs, and their budgets were raised with those repairs; they have
 not been timed again one by one. The whole sign-off run of the first loop took
 27.5 minutes for its spec check, set by lock_tt, since the other benches run
 beside it.
+
+CI wall time
+------------
+
+The last whole ``.ci/run`` on a clean clone of revision ff51829, with an empty
+HOME on the 8-core build machine, took 2,628 s (43.8 minutes) from start to
+its SIGNOFF OPEN verdict: the spec check 2,289 s (38.2 minutes, set by
+lock_tt, whose loop run is the longest single simulation), the two planted
+faults 224 s, and set-up and the project's tests the remaining 115 s (pytest
+95 s). The budget is 120 minutes and the aim 30; the aim is missed by the
+length of lock_tt's whole-transistor loop run of the planned 1.2 us.

@@ -24,17 +24,17 @@ The top level is circuits/txpll.spice. The oscillator assembly (circuits/vco.spi
 
 ## Results
 
-Figures by corner, each from the bench named beside it, on the schematic (nothing is drawn or extracted), or from the RTL against the loop model where marked. Every row of the specification that is not met, and every row whose bench does not run on the present design, is listed with its reason and best figure in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/txpll.toml`) on a clean clone of revision ff51829, on the schematic (nothing is drawn or extracted), or from the RTL against the loop model where marked. Every row of the specification that is not met, and every row whose bench does not run on the present design, is listed with its reason and best figure in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 111.2 to 126.0 | 102.0 to 121.4 | 105.5 to 120.8 | osc |
-| window_over_step (own) | at least 1.1 | 1.78 | 1.33 | 1.87 | osc |
-| startup margin at codes 0 / 31 (own) | at least 1.5 | 2.98 / 2.02 | 2.43 / 1.57 | 3.48 / 2.44 | osc |
-| startup margin on the lock bands (own) | at least 2 | 2.44 | 2.11 | 2.72 | osc |
-| amplitude on the lock bands (own) | 0.5 to 0.8 V | 0.687 to 0.707 | 0.670 to 0.682 | 0.709 to 0.726 | osc |
-| oxide pair / varactor / bank (own) | at most 1.32 V | 0.89 / 1.22 / 1.24 | 0.87 / 1.17 / 1.17 | 0.92 / 1.21 / 1.30 | osc |
-| alignment (own) | within 5% | -1.97 to +0.07 | -1.48 to -0.19 | -2.78 to +0.04 | osc |
+| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 110.8 to 126.3 | 101.4 to 121.5 | 105.4 to 121.0 | osc |
+| window_over_step (own) | at least 1.1 | 1.78 | 1.32 | 1.87 | osc |
+| startup margin at codes 0 / 31 (own) | at least 1.5 | 3.00 / 2.03 | 2.46 / 1.59 | 3.51 / 2.46 | osc |
+| startup margin on the lock bands (own) | at least 2 | 2.45 | 2.13 | 2.74 | osc |
+| amplitude on the lock bands (own) | 0.5 to 0.8 V | 0.694 to 0.714 | 0.679 to 0.691 | 0.717 to 0.735 | osc |
+| oxide pair / varactor / bank (own) | at most 1.32 V | 0.90 / 1.22 / 1.24 | 0.88 / 1.17 / 1.17 | 0.92 / 1.21 / 1.30 | osc |
+| alignment (own) | within 5% | -1.97 to +0.08 | -1.49 to -0.19 | -2.78 to +0.05 | osc |
 | icp_r (own): five bias units times rppd | 3.72 to 4.28 V | 4.011 | 3.979 | 4.049 | bias |
 | pump_icp_r (own): pump output current times rppd, real bias | 3.72 to 4.28 V | 3.93 to 4.06 | 3.82 to 3.97 | 3.99 to 4.12 | pump |
 | pump_overlap_offset (own): overlap times worst pump mismatch | at most 3 ps | 1.38 | 2.60 | 1.09 | pfd_cp |
@@ -50,10 +50,10 @@ Figures by corner, each from the bench named beside it, on the schematic (nothin
 | model_phase_step, model_frequency_step: model against the settling run | at most 20% | 6.2, 5.1 | 5.9, 0.7 | 0.0, 3.7 | loop |
 | lock_count: ten cycles on transistors | 31.99 to 32.01 | 32.0002 | 32.0007 | 31.9994 | loop (whole loop, schematic) |
 | lock_correction | at least 1 mV | 20.65 | 21.44 | 19.83 | loop |
-| power | at most 36 mW | 13.89 | 11.80 | 16.20 | loop |
+| power (the row is at typ; slow and fast as bench loop printed them) | at most 36 mW | 13.89 | 11.80 | 16.20 | loop |
 | lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 16.57 ps (open), 12.0 ppm | | | lock_tt (whole loop on transistors, 1.2 us) |
 
-The oscillator figures come from `signoff sim signoff/txpll.toml osc --corner C` on the oscillator's own revision before the merge. The bias, buffer, pump, pfd_cp and phase_test figures come from `signoff sim signoff/txpll.toml BENCH --corner C` at revision e8e0baf on the merged design, each corner at its own supply (static offset of the merged detector and pump -2.9, -9.1 and -1.0 ps at typ, slow and fast); the pump's servo has sensed the filter's C1 node since revision c02cbd4, and the held-output decks of bench pump and pfd_cp tie that input to the output, so they simulate the same circuit as at e8e0baf. Bench model was run at every corner on the tree of revision c02cbd4 (model/corners holds the parameter files from those runs, committed as b244939), bench loop at revision b244939 at every corner, and lock_tt at revision b244939. The logic rows come from `signoff sim signoff/txpll.toml logic --corner typ` with the corner files of b244939. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
+Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured on the schematic at the same corner, and the logic rows come from the RTL against the loop model with the corner files of revision b244939 (model/corners). The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
 ## Running
 
