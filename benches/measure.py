@@ -775,7 +775,7 @@ def measure(folder, includes, corner):
     lock_test = detector_has_lock_test()
     filter_values, monitor, preset = measure_filter(folder, includes, vdd, lock_test)
     pump = measure_pump(folder, includes, vdd, lock_test)
-    up_at_offset = float(np.interp(OFFSET_VTUNE_V, pump["vtune_v"], pump["up_a"]))
+    up_at_offset, _ = model_pump.currents(pump, OFFSET_VTUNE_V)
     offset, overlap = measure_detector(folder, includes, vdd, up_at_offset, lock_test)
     detector = {"reset_delay_s": overlap, "offset_s": offset}
     share, share_vtune = measure_share(folder, includes, vdd, pump, lock_test)

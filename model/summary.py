@@ -2,7 +2,6 @@
 import sys
 from pathlib import Path
 
-
 from . import linear, parameters, pump, tuning
 
 TARGET_HZ = 5.0e9
