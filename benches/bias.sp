@@ -11,7 +11,7 @@ bias block: unit current, mid-rail reference, supply current, icp times r
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vpd pd 0 dc 0 pwl(0 0 5u 0 5.05u {vdd} 8u {vdd} 8.05u 0)
 
-xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid bias
+xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias
 
 * one receiver on each output, drains held near 0.6 V from their own supplies
 vrc rc 0 0.6

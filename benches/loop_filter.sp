@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 vpre preset 0 dc 0 pwl(0 0 50p {vdd})
 
-xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid bias
+xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias
 xfilter vdd 0 vtune preset vref_mid vint loop_filter
 
 * rest of the vtune node: varactor channel and feed, pump output, monitor gates

@@ -121,10 +121,10 @@ def oscillator_deck(title, includes, name, runs, divider=False):
         "vsupply vdd_pad 0 {vdd}",
         "lsupply vdd_pad vdd_pkg 0.5n",
         "rsupply vdd_pkg vdd 0.2",
-        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
+        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias",
         "vtune vtune 0 0.6",
         *[f"vb{bit} b{bit} 0 0" for bit in range(5)],
-        "xvco vdd 0 outp outn vtune ib_vco 0 b0 b1 b2 b3 b4 vco",
+        "xvco vdd 0 outp outn vtune ib_vco 0 vbank b0 b1 b2 b3 b4 vco",
         "",
     ]
     if divider:
@@ -361,7 +361,7 @@ def detector_drive(ref, fb, enable, lock_test):
     extra = " phase_ok" if lock_test else ""
     return [
         "vsupply vdd 0 {vdd}",
-        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
+        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias",
         f"ven en 0 {enable}",
         f"vref ref_src 0 {ref}",
         f"vfb fb_src 0 {fb}",
@@ -415,7 +415,7 @@ def filter_deck(title, includes, lock_test):
     lines = header(title, includes) + [
         "",
         "vsupply vdd 0 {vdd}",
-        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid bias",
+        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias",
         "",
         "* the vtune node: filter, idle pump held by a detector in reset, monitor and varactor",
         "xpfd vdd 0 0 0 0 up upb dn dnb" + (" phase_ok" if lock_test else "") + " pfd",

@@ -12,7 +12,7 @@ pump on the bias block: output currents against vtune, times an rppd of the filt
 vdd vdd 0 {vdd}
 vss vss 0 0
 vpd pd 0 0
-xbias vdd vss pd ib_cp ib_vco ib_cml ib_buf vref_mid bias
+xbias vdd vss pd ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias
 
 * switch gates, 40 ps edges through 100 ohm
 vup ups 0 pulse(0 {vdd} {tup} 40p 40p 1 2)

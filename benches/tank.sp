@@ -2,6 +2,8 @@ tank banks: capacitance per code in the differential and common modes
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include ../circuits/bias.spice
 .include ../circuits/tank_banks.spice
 
 * vdd is the corner's own parameter: a .param vdd here would override it
@@ -16,7 +18,12 @@ vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
 
-xbanks outp outn 0 b0 b1 b2 b3 b4 tank_banks
+* supply and keeper level from the bias block
+vsup sup 0 {vdd}
+vpdbias pdbias 0 0
+xbias sup 0 pdbias ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias
+
+xbanks outp outn sup 0 vbank b0 b1 b2 b3 b4 tank_banks
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ rsup sup1 vdd 0.2
 
 * bias block, as at the top level
 vpdbias pdbias 0 0
-xbias vdd 0 pdbias ib_cp ib_vco ib_cml ib_buf vref_mid bias
+xbias vdd 0 pdbias ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias
 
 vtune vtune 0 0.6
 vpd pd 0 0
@@ -35,7 +35,7 @@ vb2 b2 0 0
 vb3 b3 0 0
 vb4 b4 0 0
 
-xvco vdd 0 outp outn vtune ib_vco pd b0 b1 b2 b3 b4 vco
+xvco vdd 0 outp outn vtune ib_vco pd vbank b0 b1 b2 b3 b4 vco
 
 * divider input stage as in the divider chain
 xdiv vdd 0 outp outn d2p d2n ib_cml cml_div2

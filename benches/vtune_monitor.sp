@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 vmon vmon 0 {vdd}
 vpd pd 0 0
 
-xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid bias
+xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias
 xmon vmon 0 vtune ib_cp vt_low vt_high vtune_monitor
 
 * pump's unit mirror also hangs on ib_cp

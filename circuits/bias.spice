@@ -1,4 +1,4 @@
-.subckt bias vdd vss pd ib_cp ib_vco ib_cml ib_buf vref_mid
+.subckt bias vdd vss pd ib_cp ib_vco ib_cml ib_buf vref_mid vbank
 
 * power-down complement
 xpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ minimum inverter, drives two gates
@@ -74,4 +74,11 @@ xbp1 bd bd vdd vdd sg13_lv_pmos w=8u l=1u ng=1  $ 25 uA, same density as the cor
 xbp2 vref_mid bd vdd vdd sg13_lv_pmos w=8u l=1u ng=1  $ matched to xbp1
 xbt bt nb vss vss sg13_lv_nmos w=20u l=1u ng=4  $ ten times xnb, 50 uA so 30 pF slews 0.4 V in 0.25 us
 xcr vref_mid vss cap_cmim w=36.5u l=36.5u  $ 2 pF keeps the buffer's unity-gain bandwidth below its mirror pole
+
+* keeper level of the bank switch nodes
+* kept apart from the varactor's bias, so that a bit switching off never kicks the tuning curve
+xpvk vkt pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ opens the divider in power-down
+xrvk1 vkt vbank vss rppd w=0.5u l=27.4u  $ 14.4 kohm, with xrvk2 sets vbank at 0.7 vdd
+xrvk2 vbank vss vss rppd w=0.5u l=64.3u  $ 33.6 kohm, 25 uA keeps the keepers' leakage droop small
+xcvk vbank vss cap_cmim w=57.7u l=57.7u  $ 5 pF absorbs the charge of a bit switching off
 .ends bias

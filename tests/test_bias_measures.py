@@ -28,7 +28,7 @@ def stub_deck(params, open_filter=False):
     text = substitute(text, r"^x(r[cvmb]) (r[cvmb]) (ib_\w+) 0 0 sg13_lv_nmos .*$", r"g\1 \2 0 \3 0 {gm}", 4, DECK.name)
     text = substitute(text, r"^xrf rf 0 0 rppd .*$", "" if open_filter else "rrf rf 0 {rfilter}", 1, DECK.name)
     text = substitute(text, r"^xcl vref_mid 0 cap_cmim .*$", "ccl vref_mid 0 2p", 1, DECK.name)
-    require_line(text, r"xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid bias", DECK.name)
+    require_line(text, r"xbias vdd 0 pd ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias", DECK.name)
     return with_stub(text, STUB.read_text(), params)
 
 

@@ -156,13 +156,13 @@ def stub_deck(params, stub_text):
     text = DECK.read_text()
     text = substitute(text, r"^\.lib .*\n", "", 4, DECK.name)
     text = substitute(text, r"^\.include \.\./circuits/.*\n", "", 10, DECK.name)
-    text = substitute(text, r"^xbias vdd 0 pdbias ib_cp ib_vco ib_cml ib_buf vref_mid bias\n", "", 1, DECK.name)
+    text = substitute(text, r"^xbias vdd 0 pdbias ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias\n", "", 1, DECK.name)
     text = substitute(text, r"^xdiv vdd 0 outp outn d2p d2n ib_cml cml_div2\n", "", 1, DECK.name)
     text = substitute(text, r"^xbuf vdd 0 outp outn clkp clkn ib_buf cml_buffer\n", "", 1, DECK.name)
     text = substitute(text, r"^x\w+ \w+ 0 cparasitic c=\d+f .*\n", "", 6, DECK.name)
     # the start-up kick is dropped because its held voltage would drive the stand-in's ac network
     text = substitute(text, r"^\.ic .*\n", "", 1, DECK.name)
-    require_line(text, r"xvco vddosc 0 outp outn vtune ib_vco pd b0 b1 b2 b3 b4 vco", DECK.name)
+    require_line(text, r"xvco vddosc 0 outp outn vtune ib_vco pd vbank b0 b1 b2 b3 b4 vco", DECK.name)
     return with_stub(text, stub_text, params)
 
 

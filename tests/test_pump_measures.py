@@ -26,7 +26,7 @@ def run_deck(tmp_path, up, dn, resistor=16e3, lines=()):
     text = replace_line(text, r"xrf rf 0 0 rppd w=1u l=62u", f"rrf rf 0 {resistor}", DECK.name)
 
     # lines the stand-ins and the expected answers rely on
-    for line in [r"xbias vdd vss pd ib_cp ib_vco ib_cml ib_buf vref_mid bias", r"xcp vdd vss ib_cp up upb dn dnb vout vout cp",
+    for line in [r"xbias vdd vss pd ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias", r"xcp vdd vss ib_cp up upb dn dnb vout vout cp",
                  r"vo vout 0 \{vtune\}", r"vrf rf 0 0\.1", r"foreach vt 0\.35 0\.6 0\.85", r"set num_threads=1"]:
         require_line(text, line, DECK.name)
     for pattern, replacement in lines:

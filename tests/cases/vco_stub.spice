@@ -1,6 +1,6 @@
 * ideal stand-in for the oscillator assembly, parameters set by tests/test_osc_measures.py
 
-.subckt vco vdd vss outp outn vtune ib pd b0 b1 b2 b3 b4
+.subckt vco vdd vss outp outn vtune ib pd vbank b0 b1 b2 b3 b4
 
 bcode code vss v = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4))/{vdd}
 
