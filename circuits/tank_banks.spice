@@ -3,7 +3,7 @@
 * fixed capacitance, trimmed for 5.000 GHz at code 14 and for f_cm = 2 f_dm
 * Every switch node is pulled to vss while its bit is on and held at vbank by a small pmos keeper
 * while it is off. A floating node is pumped by the swing and drifts the oscillator for microseconds.
-xfd outp outn cap_cmim w=17.68u l=17.68u  $ floating part of c_dm
+xfd outp outn cap_cmim w=17.66u l=17.66u  $ floating part of c_dm
 xfp outp vss cap_cmim w=7.23u l=7.23u  $ rest of the 457 fF c_cm at code 0
 xfn outn vss cap_cmim w=7.23u l=7.23u  $ matched side
 

@@ -17,10 +17,10 @@ xrgb vb gb vss rppd w=0.5u l=18.96u  $ matched side
 
 * upper slice: pmos, gate on vtune, channel and well near vdd, steepest near vtune 0.75 V
 * no body effect, so its transition sits higher in the window than an nmos slice could
-xcbp outp gc cap_cmim w=16u l=16u  $ 385 fF
-xcbn outn gd cap_cmim w=16u l=16u  $ matched side
-xvbp vc gc vc vc sg13_lv_pmos w=25u l=0.25u ng=25 rfmode=1  $ inversion-mode varactor in its own well
-xvbn vc gd vc vc sg13_lv_pmos w=25u l=0.25u ng=25 rfmode=1  $ matched side
+xcbp outp gc cap_cmim w=16.3u l=16.3u  $ 400 fF, scaled with the slice
+xcbn outn gd cap_cmim w=16.3u l=16.3u  $ matched side
+xvbp vc gc vc vc sg13_lv_pmos w=26u l=0.25u ng=26 rfmode=1  $ inversion-mode varactor in its own well, 26 fingers hold 100 MHz/V at the top of the window at slow
+xvbn vc gd vc vc sg13_lv_pmos w=26u l=0.25u ng=26 rfmode=1  $ matched side
 xrc vdd vc vss rppd w=0.5u l=18.96u  $ 10 kohm, keeps the slice out of the common-mode tank
 xrgc vtune gc vss rppd w=0.5u l=9.3u  $ 5 kohm, tuning pole near 40 MHz with the gate capacitance
 xrgd vtune gd vss rppd w=0.5u l=9.3u  $ matched side
