@@ -2,11 +2,15 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan. Each finding below comes with its failing case,
+specification and the plan, and the design was reviewed again after the first
+loop on transistors and after the control logic, the loop model and the loop
+at every corner had landed. Each finding below comes with its failing case,
 its severity, the fix carried in the design, and the test or run that covers
-it. A case found by a second reading of the plan is numbered 11 to 13, and the findings of the review of
-the first loop on transistors are numbered 14 to 20 here; they are that review's findings 11 to 17, in
-the same order (14 here is its finding 11, 20 here its finding 17).
+it. The findings keep the numbers of the reviews themselves. Cases found by a
+second reading of the plan are numbered S1 to S3.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +128,7 @@ the same order (14 here is its finding 11, 20 here its finding 17).
      - low
      - Four repeated 7.5 pF instances.
      - The loop_filter netlist. Its layout is not drawn.
-   * - 11
+   * - S1
      - TRACK stepped the band under a healthy, locked link. A slow supply
        rise from 1.14 to 1.26 V carries vtune above 0.85 V, and the step
        moves the output by 29.5 MHz with a 350 ps phase excursion.
@@ -134,7 +138,7 @@ the same order (14 here is its finding 11, 20 here its finding 17).
        only with auto_recal set (Control logic, band steps in TRACK).
      - Logic bench case supply_drift: lock at 1.14 V half a band step low,
        then a slow rise to 1.26 V, with band and lock unchanged.
-   * - 12
+   * - S2
      - The common-mode tank closed through the supply, which had no
        decoupling. A 0.5 nH supply connection moves f_cm to about 5.6 GHz,
        so there is no second-harmonic resonance, while benches on an ideal
@@ -150,7 +154,7 @@ the same order (14 here is its finding 11, 20 here its finding 17).
      - The alignment rows of the project's own (osc bench, codes 0, 15 and
        31 at both window edges, every corner) and lock_tt, both fed through
        0.5 nH.
-   * - 13
+   * - S3
      - A wrong override band or a failed calibration leaves vtune near 0 V
        for as long as the mode lasts, which holds the varactor oxide at
        1.66 V at the fast corner. A hand run of the varactor bench at the
@@ -163,7 +167,22 @@ the same order (14 here is its finding 11, 20 here its finding 17).
        gains a vdd port for the divider.
      - The row oxide_varactor of the project's own (osc bench, vtune at 0 V
        and at vdd included, every corner).
-   * - 14
+
+Review of the first loop on transistors
+---------------------------------------
+
+The first loop on transistors was read as at a design review (netlists, bench results and the lock transient), and the revised plan was read once more by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
      - The varactor's gain was 190 MHz/V where lock_tt locked and under
        35 MHz/V above vtune 0.7 V, so a band holding lock near the top of
        the window gave 0.9 MHz of bandwidth with 2.4 dB of peaking.
@@ -177,7 +196,7 @@ the same order (14 here is its finding 11, 20 here its finding 17).
        c02cbd4), whose points include both ends of the window on every lock
        band: 2.10 to 2.88 MHz and at most 1.46 dB, met at every corner
        (model figures on the schematic's parameters).
-   * - 15
+   * - 12
      - At the slow corner code 31 reached 0.077 V after 20 ns and the
        start-up margin at code 13 was 1.32, on an ideal 50 uA unit while
        the real bias gave 44.4 uA.
@@ -188,7 +207,7 @@ the same order (14 here is its finding 11, 20 here its finding 17).
      - Rows startup_margin_c0, startup_margin_c31, startup_margin_all,
        startup_margin_lock, amplitude_lock_low, amplitude_lock_high and
        amplitude_floor of the project's own (osc bench, every corner).
-   * - 16
+   * - 13
      - A loop left open after SETTLE, or railed 10 MHz off, read a count
        error of 0 or 1 and was reported locked.
      - high
@@ -198,7 +217,7 @@ the same order (14 here is its finding 11, 20 here its finding 17).
      - Rows phase_threshold_ref and phase_threshold_fb (phase_test bench,
        every corner). Logic bench cases open_loop_enable_low,
        open_loop_dead_pump, railed_off_frequency and railed_count_only.
-   * - 17
+   * - 14
      - At slow the band step is about 34 MHz and the window spanned 44.5
        MHz at the 90 MHz/V floor, so a step of 1.5 mean steps opened a
        gap between codes.
@@ -208,20 +227,20 @@ the same order (14 here is its finding 11, 20 here its finding 17).
      - Row window_over_step of the project's own (osc bench, every
        corner, 1.33 at slow). The bank_steps row and the tuning bench on
        the drawn banks are not built yet.
-   * - 18
+   * - 15
      - When 5.000 GHz falls between two codes, steps before first lock
        cycled between them for ever.
      - medium
      - A step back to the code just left sets cal_fail and keeps the code
        with the smaller count error in its last window.
      - Logic bench case gap_between_codes.
-   * - 19
+   * - 16
      - A lost reference froze the logic with lock asserted.
      - medium
      - A watchdog on clk_fb2 clears lock, sets loss of lock and drops pfd
        en after 16 of its cycles without a clk_ref2 edge.
      - Logic bench case reference_stopped.
-   * - 20
+   * - 17
      - The pump's output current times R was 13% low at slow at vtune
        0.85 V.
      - medium

@@ -20,7 +20,7 @@ At revision 563f05c the model was 26.7% faster than the schematic at typ and
 node swung between 0.44 and 0.80 V after the step where it should follow
 vtune. The pump was then repaired for its output current at the window's top
 (a 300 um up source, a cascoded reference receiver and a two-stage dummy
-buffer, design review finding 20), and the settling runs were lengthened to
+buffer, "Design review", finding 17 of the first loop), and the settling runs were lengthened to
 1.6 us (design notes, "Settling tail at the slow corner").
 
 .. list-table::
