@@ -1,3 +1,4 @@
+import copy
 import math
 import re
 import sys
@@ -10,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import edges  # noqa: E402
 import lock_tt  # noqa: E402
+from settling import larger_difference_pct, peak_response, settling_time  # noqa: E402
 from lock_tt import F_REF, F_TARGET, RATIO, REF_EDGE, SimulationError  # noqa: E402
 
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural"
@@ -26,7 +28,6 @@ CALIBRATION_REF_DELAY = 1.0e-9
 PHASE_STEP_STOP = 1.6e-6
 FREQUENCY_STEP_STOP = 1.6e-6
 SETTLE_TMAX = 200e-12
-SETTLE_BAND = 0.2
 SETTLE_OPTIONS = "trtol=1"
 CURVE_STEP = 0.01
 CYCLES = lock_tt.CYCLES
@@ -190,33 +191,7 @@ def settling_run(folder, includes, parameters, code, curve, name, vtune, offset,
             "cpu": cpu, "steps": steps}
 
 
-# settling time
-
-def settling_time(times, errors, band=SETTLE_BAND, cycles=CYCLES):
-    """Time from the first error after which every error stays within band times the largest deviation.
-
-    The final value is the mean of the last cycles errors, and the largest deviation is taken from it.
-    A run whose errors enter the band less than three times cycles before its end has not settled.
-    """
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if times.shape != errors.shape or times.ndim != 1 or len(times) < 3 * cycles + 2:
-        raise edges.MeasurementError(f"{len(errors)} errors, at least {3 * cycles + 2} needed")
-    if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-        raise edges.MeasurementError("the errors hold nan, or their times do not increase")
-    if not 0 < band < 1:
-        raise edges.MeasurementError(f"band {band} must lie between 0 and 1")
-    deviation = np.abs(errors - np.mean(errors[-cycles:]))
-    limit = band * deviation.max()
-    if limit <= 0:
-        raise edges.MeasurementError("the errors never move")
-    outside = np.nonzero(deviation > limit)[0]
-    last = outside[-1]
-    if last >= len(errors) - 3 * cycles:
-        raise edges.MeasurementError(f"the errors stay within the band for {len(errors) - last - 1} cycles only, "
-                                     f"{3 * cycles} needed")
-    return float(times[last + 1] - times[0])
-
+# step comparisons
 
 def step_error_pct(model, schematic):
     if not schematic > 0 or not model > 0:
@@ -235,7 +210,14 @@ def worse(first, second):
 # model runs
 
 def model_run(parameters, code, vtune, phase_error, stop):
+    from model import pump
     from model.loop import Loop
+
+    # Loop multiplies by one pump share, so a share table is read once at the start vtune. The steps
+    # move vtune by a few tens of millivolts, over which the share changes by well under 1%.
+    parameters = copy.deepcopy(parameters)
+    parameters["pump"]["filter_share"] = pump.filter_share(parameters["pump"], vtune)
+    parameters["pump"].pop("share_vtune_v", None)
 
     loop = Loop(parameters, code, vtune, c1_v=vtune, phase_error_s=phase_error)
     loop.advance(stop)
@@ -344,6 +326,7 @@ def run(folder, includes, parameters):
                              FREQUENCY_STEP_STOP)
 
     runs = (("phase_step", "phase_step", phase, lock_voltage), ("freq_step", "frequency_step", frequency, low_voltage))
+    traces = {}
     for prefix, name, result, vtune in runs:
         times = result["ref_times"] - result["ref_times"][0]
         model_times, model_errors = model_run(parameters, code, vtune, float(result["errors"][0]),
@@ -351,6 +334,7 @@ def run(folder, includes, parameters):
         model_times = model_times - model_times[0]
         np.savetxt(folder / f"{name}_model_errors.txt", np.column_stack((model_times, model_errors)),
                    header="time_s fb_minus_ref_s (model)")
+        traces[prefix] = ((times, result["errors"]), (model_times, model_errors))
         figures |= {
             f"{prefix}_settle_phase_ps": abs(result["residual"]) * 1e12,
             f"{prefix}_settle_freq_ppm": abs(result["ratio_error"]) * 1e6,
@@ -358,23 +342,38 @@ def run(folder, includes, parameters):
             f"{prefix}_cpu_s": result["cpu"],
         }
 
-        # An unsettled run leaves its comparison figures out, so that their rows fail for want of a
-        # figure while the other runs still report.
-        try:
-            schematic_settle = settling_time(times, result["errors"])
-            model_settle = settling_time(model_times, model_errors)
-        except edges.MeasurementError as error:
-            print(f"{name}: no settling time ({error})", file=sys.stderr)
-            figures[f"{prefix}_settled"] = 0
-            continue
+    # A comparison that cannot be measured leaves its figures out, so that its row fails for want of
+    # a figure while the other runs still report.
+    schematic, model = traces["phase_step"]
+    try:
+        schematic_settle = settling_time(*schematic)
+        model_settle = settling_time(*model)
+    except edges.MeasurementError as error:
+        print(f"phase_step: no settling time ({error})", file=sys.stderr)
+        figures["phase_step_settled"] = 0
+    else:
         error = step_error_pct(model_settle, schematic_settle)
         figures |= {
-            f"{prefix}_settled": 1,
-            f"{prefix}_settle_ns": schematic_settle * 1e9,
-            f"{prefix}_model_settle_ns": model_settle * 1e9,
-            f"{prefix}_error_signed_pct": error,
-            f"{prefix}_error_pct": abs(error),
+            "phase_step_settled": 1,
+            "phase_step_settle_ns": schematic_settle * 1e9,
+            "phase_step_model_settle_ns": model_settle * 1e9,
+            "phase_step_error_signed_pct": error,
+            "phase_step_error_pct": abs(error),
         }
+
+    schematic, model = traces["freq_step"]
+    try:
+        schematic_response = peak_response(*schematic)
+        model_response = peak_response(*model)
+        difference = larger_difference_pct(model_response, schematic_response)
+    except edges.MeasurementError as error:
+        print(f"frequency_step: no peak response ({error})", file=sys.stderr)
+    else:
+        for label, (peak, half_time) in (("", schematic_response), ("model_", model_response)):
+            figures[f"freq_step_{label}peak_ps"] = peak * 1e12
+            figures[f"freq_step_{label}half_ns"] = half_time * 1e9
+        figures["freq_step_error_pct"] = difference
+
     figures["freq_step_start_mhz"] = start_offset / 1e6
     figures["settle_phase_ps"] = abs(worse(phase["residual"], frequency["residual"])) * 1e12
     figures["settle_freq_ppm"] = abs(worse(phase["ratio_error"], frequency["ratio_error"])) * 1e6
