@@ -32,12 +32,14 @@ def response_points(parameters, target_hz=measure.F_TARGET):
         lock = tuning.tune_voltage(parameters, band, target_hz)
         for name, vtune in (("low", low), ("lock", lock), ("high", high)):
             gain = tuning.gain(parameters, band, vtune)
+            share = model_pump.filter_share(parameters["pump"], vtune)
             pump = model_pump.gain(parameters["pump"], vtune)
             if gain <= 0:
                 raise MeasurementError(f"band {band} does not tune at {vtune:.3f} V ({gain / 1e6:.1f} MHz/V)")
             bandwidth, peaking = linear.response(parameters, gain, pump)
             points.append({"band": band, "where": name, "vtune_v": vtune, "gain_hz_per_v": gain,
-                           "pump_a": pump, "bandwidth_hz": bandwidth, "peaking_db": peaking})
+                           "filter_share": share, "pump_a": pump, "bandwidth_hz": bandwidth,
+                           "peaking_db": peaking})
     if not points:
         raise MeasurementError(f"no band reaches {target_hz / 1e6:.0f} MHz inside the tune window")
     return points
@@ -97,8 +99,9 @@ def model_figures(folder, includes, corner, with_lock_time=True):
         figures[f"bw_{tag}_mhz"] = point["bandwidth_hz"] / 1e6
         figures[f"peaking_{tag}_db"] = point["peaking_db"]
     band, vtune, frequency = notes["lock_point"]
-    figures |= {"pump_filter_share": parameters["pump"]["filter_share"],
-                "pump_filter_share_vtune_v": notes["filter_share_vtune"]}
+    for where, (share, level) in notes["filter_share"].items():
+        figures[f"pump_filter_share_{where}"] = share
+        figures[f"pump_filter_share_{where}_vtune_v"] = level
     figures |= {
         "best_band": band,
         "divider_delay_ps": parameters["divider"]["delay_s"] * 1e12,

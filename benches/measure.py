@@ -622,7 +622,7 @@ def share_skews():
     return block * SHARE_REPEATS
 
 
-def share_deck(title, includes, vdd, lock_test):
+def share_deck(title, includes, vdd, lock_test, vtune=OFFSET_VTUNE_V, name="share"):
     """Detector and pump driving the loop filter, the varactor and the monitor, as in the loop.
 
     The held-output sweep of the detector deck sees none of the vtune jump that each pulse
@@ -649,9 +649,9 @@ def share_deck(title, includes, vdd, lock_test):
         "xmon vdd 0 vtune ib_cp vtl vth vtune_monitor",
         "xvar vdd vdd vtune vdd 0 varactor",
         "xcw vtune 0 cparasitic c=5f  $ 50 um of vtune wire to the oscillator",
-        f".ic v(vtune)={OFFSET_VTUNE_V} v(vint)={OFFSET_VTUNE_V}",
+        f".ic v(vtune)={vtune:.6f} v(vint)={vtune:.6f}",
         "",
-        *lock_tt.transient(vectors, SHARE_TMAX, stop, "share.txt"),
+        *lock_tt.transient(vectors, SHARE_TMAX, stop, f"{name}.txt"),
     ]
     return "\n".join(lines) + "\n", vectors
 
@@ -686,12 +686,25 @@ def filter_share(data, vdd, period, pump, skip=SHARE_SKIP):
     return share, level
 
 
-def measure_share(folder, includes, vdd, pump, lock_test):
-    text, vectors = share_deck("bench model, pump charge into the filter", includes, vdd, lock_test)
-    data, cpu, _ = lock_tt.simulate(folder, "share", text, vectors)
+def measure_share(folder, includes, vdd, pump, lock_test, vtune=OFFSET_VTUNE_V, name="share"):
+    text, vectors = share_deck(f"bench model, pump charge into the filter from vtune {vtune:.4f} V", includes, vdd,
+                               lock_test, vtune, name)
+    data, cpu, _ = lock_tt.simulate(folder, name, text, vectors)
     share, level = filter_share(data, vdd, PERIOD, pump)
-    print(f"share: {share:.4f} at vtune {level:.4f} V, {cpu:.1f} s cpu", file=sys.stderr)
+    print(f"{name}: {share:.4f} at vtune {level:.4f} V, {cpu:.1f} s cpu", file=sys.stderr)
     return share, level
+
+
+def share_table(folder, includes, vdd, pump, lock_test, points):
+    """Share at each named start vtune, and the table over the measured vtune levels."""
+    found = {where: measure_share(folder, includes, vdd, pump, lock_test, vtune, f"share_{where}")
+             for where, vtune in points.items()}
+    rows = sorted(found.values(), key=lambda row: row[1])
+    levels = [level for _, level in rows]
+    ensure(all(later > earlier for earlier, later in zip(levels, levels[1:])),
+           f"the share decks settled at vtune {', '.join(f'{level:.4f}' for level in levels)} V, not in order")
+    table = {"share_vtune_v": levels, "filter_share": [share for share, _ in rows]}
+    return table, found
 
 
 def edge_train(rises, width, vdd):
@@ -778,9 +791,7 @@ def measure(folder, includes, corner):
     up_at_offset, _ = model_pump.currents(pump, OFFSET_VTUNE_V)
     offset, overlap = measure_detector(folder, includes, vdd, up_at_offset, lock_test)
     detector = {"reset_delay_s": overlap, "offset_s": offset}
-    share, share_vtune = measure_share(folder, includes, vdd, pump, lock_test)
-    pump["filter_share"] = share
-    notes = {"filter_share_vtune": share_vtune}
+    notes = {}
     if lock_test:
         lag, lead = measure_lock_test(folder, includes, vdd)
         threshold = model_threshold(lag, lead)
@@ -793,6 +804,14 @@ def measure(folder, includes, corner):
         notes["lock_test"] = (lag, lead)
 
     rows, fine = tuning_table(folder, includes, vdd, monitor)
+
+    # pump share at both window ends and at the lock point of the band that bench loop uses
+    window = provisional(rows, monitor)
+    lock_vtune = tuning.tune_voltage(window, tuning.best_band(window, F_TARGET), F_TARGET)
+    share_points = {"low": monitor["low_v"], "lock": lock_vtune, "high": monitor["high_v"]}
+    table, notes["filter_share"] = share_table(folder, includes, vdd, pump, lock_test, share_points)
+    pump |= table
+
     grid = BAND_VTUNE
     parameters = {
         "generated_by": f"bench model at the {corner} corner on the schematic",

@@ -178,10 +178,19 @@ def _pump(block):
         if np.any(current <= 0):
             raise ParameterError(f"pump.{key} must be positive")
         result[key] = current
-    # share of the pump's charge that stays on the filter while vtune jumps with each pulse
-    share = _number(block, "filter_share", "pump")
+    # share of the pump's charge that stays on the filter while vtune jumps with each pulse,
+    # either one number or a table over vtune
     low, high = pump.SHARE_LIMITS
-    if not low < share < high:
+    if "share_vtune_v" in block:
+        share_vtune = _array(block, "share_vtune_v", "pump", 1)
+        _ascending(share_vtune, "pump.share_vtune_v")
+        share = _array(block, "filter_share", "pump", 1)
+        if share.shape != share_vtune.shape:
+            raise ParameterError("pump.filter_share must have one value for each of pump.share_vtune_v")
+        result["share_vtune_v"] = share_vtune
+    else:
+        share = _number(block, "filter_share", "pump")
+    if not np.all((low < share) & (share < high)):
         raise ParameterError(f"pump.filter_share must lie between {low} and {high}, not {share}")
     result["filter_share"] = share
     return result

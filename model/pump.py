@@ -2,11 +2,12 @@
 
 The pump deck holds the output at fixed tune voltages and gives the static
 currents I_up(v) and I_dn(v), read here by linear interpolation. In the loop
-each pulse lifts vtune, and only the share k_f of the pump's charge stays on
-the filter (pump.filter_share, measured by the share deck). For small phase
-errors the pump's gain is then
+each pulse lifts vtune, and only the share k_f(v) of the pump's charge stays
+on the filter (pump.filter_share against pump.share_vtune_v, measured by the
+share deck at a few tune voltages and read by linear interpolation, or one
+number for every vtune). For small phase errors the pump's gain is then
 
-    I_cp(v) = k_f (I_up(v) + I_dn(v)) / 2
+    I_cp(v) = k_f(v) (I_up(v) + I_dn(v)) / 2
 """
 import numpy as np
 
@@ -28,6 +29,13 @@ def static_mean(pump, vtune):
     return (up + down) / 2
 
 
+def filter_share(pump, vtune):
+    """Share of the pump's charge that stays on the filter at vtune, held flat beyond the table's ends."""
+    if "share_vtune_v" not in pump:
+        return float(pump["filter_share"])
+    return float(np.interp(vtune, pump["share_vtune_v"], pump["filter_share"]))
+
+
 def gain(pump, vtune):
     """I_cp at vtune: the static mean times the share that stays on the filter."""
-    return static_mean(pump, vtune) * pump["filter_share"]
+    return static_mean(pump, vtune) * filter_share(pump, vtune)
