@@ -168,6 +168,12 @@ def _tuning(block):
 def _pump(block):
     if not isinstance(block, dict):
         raise ParameterError("pump is missing")
+    # numpy would read a quoted number in a table as the number itself
+    for key in ("vtune_v", "up_a", "down_a", "share_vtune_v", "filter_share"):
+        values = block.get(key)
+        if isinstance(values, list) and not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                                for value in values):
+            raise ParameterError(f"pump.{key} must be a list of numbers")
     vtune = _array(block, "vtune_v", "pump", 1)
     _ascending(vtune, "pump.vtune_v")
     result = {"vtune_v": vtune}

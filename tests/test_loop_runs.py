@@ -125,6 +125,18 @@ def test_curve_source_holds_ends():
     assert line.endswith("0.850000, 20.000000, 10.850000, 20.000000)")
 
 
+# model runs
+
+def test_model_run_reads_the_share_table_at_its_start():
+    table = parameters.load(CASES / "model_share_table.json")
+    single = parameters.load(CASES / "model_hand.json")
+    single["pump"]["filter_share"] = 0.75
+    found = loop_runs.model_run(table, 13, 0.475, 50e-12, 20 * PERIOD)
+    expected = loop_runs.model_run(single, 13, 0.475, 50e-12, 20 * PERIOD)
+    assert np.array_equal(found[1], expected[1])
+    assert "share_vtune_v" in table["pump"]
+
+
 # ten-cycle figures
 
 def tank(frequency, stop, phase=0.3):

@@ -84,3 +84,14 @@ def test_a_failed_lock_case_fails(tmp_path, monkeypatch, script):
 def test_no_logic_bench_gives_no_lock_time(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "LOGIC_RUNNER", tmp_path / "absent.py")
     assert bench.lock_time(tmp_path / "parameters.json") is None
+
+
+def test_response_points_take_the_share_at_each_point():
+    shares = parameters.load(CASES / "model_share_table.json")
+    points = bench.response_points(shares)
+    assert [entry["filter_share"] for entry in points] == pytest.approx([0.7, 0.8, 0.9])
+    for entry in points:
+        pump = 250e-6 * entry["filter_share"]
+        assert entry["pump_a"] == pytest.approx(pump)
+        response = linear.response(shares, entry["gain_hz_per_v"], pump)
+        assert (entry["bandwidth_hz"], entry["peaking_db"]) == pytest.approx(response)

@@ -450,3 +450,34 @@ def test_share_deck_feeds_the_filter_through_the_ammeter():
     skews = measure.share_skews()
     assert skews[:measure.SHARE_BLOCK] == [measure.SHARE_SKEW] * measure.SHARE_BLOCK
     assert skews[measure.SHARE_BLOCK:2 * measure.SHARE_BLOCK] == [-measure.SHARE_SKEW] * measure.SHARE_BLOCK
+
+
+def test_share_deck_starts_the_filter_at_the_asked_vtune():
+    text, _ = measure.share_deck("title", [], VDD, True, 0.35, "share_low")
+    lines = text.splitlines()
+    assert ".ic v(vtune)=0.350000 v(vint)=0.350000" in lines
+    assert any(line.startswith("wrdata share_low.txt ") for line in lines)
+
+
+def fake_shares(levels):
+    def measure_share(folder, includes, vdd, pump, lock_test, vtune, name):
+        return levels[name], vtune + 0.002
+    return measure_share
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_share_table_is_ordered_by_vtune(monkeypatch, order):
+    names = [("low", 0.35), ("lock", 0.55), ("high", 0.84)][::order]
+    levels = {"share_low": 0.75, "share_lock": 0.8, "share_high": 0.86}
+    monkeypatch.setattr(measure, "measure_share", fake_shares(levels))
+    table, found = measure.share_table(None, [], VDD, PUMP, True, dict(names))
+    assert table["share_vtune_v"] == pytest.approx([0.352, 0.552, 0.842])
+    assert table["filter_share"] == pytest.approx([0.75, 0.8, 0.86])
+    assert found["lock"] == pytest.approx((0.8, 0.552))
+
+
+def test_share_decks_on_one_vtune_fail(monkeypatch):
+    levels = {"share_low": 0.75, "share_lock": 0.8, "share_high": 0.86}
+    monkeypatch.setattr(measure, "measure_share", fake_shares(levels))
+    with pytest.raises(edges.MeasurementError):
+        measure.share_table(None, [], VDD, PUMP, True, {"low": 0.35, "lock": 0.35, "high": 0.84})

@@ -38,3 +38,27 @@ def test_gain_takes_the_share_on_the_filter(table, share):
     shared["filter_share"] = share
     assert pump.gain(shared, 0.6) == pytest.approx(250e-6 * share)
     assert pump.static_mean(shared, 0.6) == pytest.approx(250e-6)
+
+
+# share table over vtune
+
+@pytest.fixture
+def shares():
+    return parameters.load(CASES / "model_share_table.json")["pump"]
+
+
+@pytest.mark.parametrize("vtune, share", [(0.35, 0.7), (0.475, 0.75), (0.6, 0.8), (0.7, 0.84), (0.85, 0.9)])
+def test_share_interpolates_over_vtune(shares, vtune, share):
+    assert pump.filter_share(shares, vtune) == pytest.approx(share)
+    assert pump.gain(shares, vtune) == pytest.approx(250e-6 * share)
+
+
+@pytest.mark.parametrize("vtune, share", [(0.2, 0.7), (1.0, 0.9)])
+def test_share_is_held_beyond_the_table(shares, vtune, share):
+    assert pump.filter_share(shares, vtune) == pytest.approx(share)
+
+
+def test_single_share_holds_for_every_vtune(table):
+    single = copy.deepcopy(table)
+    single["filter_share"] = 0.8
+    assert [pump.filter_share(single, vtune) for vtune in (0.3, 0.6, 0.9)] == pytest.approx([0.8] * 3)
