@@ -79,24 +79,53 @@ Model comparison
 
 ``model.loop.Loop`` runs each step with the same corner's parameters, on the
 preset band, from the same vtune on both filter nodes and with the first
-edge pair's error taken from the schematic run. The settling time is defined
-once for both.
+edge pair's error taken from the schematic run. The phase error is feedback
+minus reference, once per reference cycle, and every time is counted from the
+first reference edge. Each figure below is computed the same way on the
+schematic run and on the model run.
 
-   The settling time of a run is the time from its first reference edge to
-   the first reference edge after which the phase error (feedback minus
-   reference, once per reference cycle) stays within 20% of its largest
-   deviation from the final value. The final value is the mean over the last
-   16 reference cycles. A run whose error enters that band less than 48
-   cycles before its end has not settled and fails.
+.. list-table::
+   :header-rows: 1
 
-The band is a fifth of the step because the filter zero leaves a slow tail
-that holds about a tenth of the step (an overshoot of -9.5 ps after a 98 ps
-step in lock_tt). With a band near the tail's size, a small change of its
-amplitude would move the settling time by hundreds of nanoseconds. Taking the
-largest deviation makes one definition serve both steps, since the frequency
-step starts with no phase error and peaks later. The model's error is the
-relative difference of the two settling times, in percent of the schematic
-figure.
+   * - Figure
+     - Definition
+   * - settling time (phase step)
+     - time to the first reference edge after which the error stays within
+       20% of its largest deviation from the final value, the final value
+       being the mean over the last 16 reference cycles. A run whose error
+       enters that band less than 48 cycles before its end has not settled
+       and fails
+   * - peak (frequency step)
+     - the error of largest magnitude, with its sign. A peak on the last
+       cycle of the run fails
+   * - half-peak time (frequency step)
+     - time at which the error first reaches half the peak, interpolated
+       linearly between the two reference cycles that straddle it
+   * - phase_step_error_pct
+     - model settling time less the schematic's, in percent of the
+       schematic's
+   * - freq_step_error_pct
+     - the larger magnitude of the two differences in peak and in half-peak
+       time, model less schematic, each in percent of the schematic's figure
+
+The settling band is a fifth of the step because the filter zero leaves a
+slow tail that holds about a tenth of the step (an overshoot of -9.5 ps after
+a 98 ps step in lock_tt). With a band near the tail's size, a small change of
+its amplitude would move the settling time by hundreds of nanoseconds.
+
+The frequency step is not compared on its settling time, because that time is
+set by the same tail and hardly moves with the loop gain. With the pump current
+doubled the model's settling time moved by only -7.6% at typ, so a model with
+twice the bandwidth would have passed. The time of the peak itself is no
+better, since the error is flat there and a 1 ps difference between two traces
+moved it by -24% to +28%. The half-peak time lies on the steep rising edge of
+the error, where the same difference moved it by about 2.7 ns of 38 ns.
+
+The tests of the step measurements run the model on the hand-written test
+loop with the pump current halved and doubled. Every compared figure then
+moves by 40% or more (model, both steps), and a 1 ps change of the whole
+frequency-step trace, or of any one of its cycles, moves the half-peak time by
+less than 6%.
 
 Ten cycles on transistors
 -------------------------

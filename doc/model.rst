@@ -282,12 +282,23 @@ its charge to the dummy branch when the switch opens. The up source's drain
 and its gate overlap make that node about 0.1 pF (an ac run of the pump at
 fast, read by hand, with the up switch on against off). The share deck measures
 how much of the pump's charge stays on the filter with vtune free to jump, and
-the model and its linear response multiply the static currents by it
-(pump.filter_share, printed as model.pump_filter_share). Without it the model
-settled 18 to 25% faster than the schematic after a phase step (bench loop at
-revision 2287997); the records ("Model phase-step attempts") hold the runs.
-The share is measured at vtune 0.6 V with 60 ps errors and used at every
-vtune and error.
+the model and its linear response multiply the static currents by it.
+Without it the model settled 18 to 25% faster than the schematic after a phase
+step (bench loop at revision 2287997), and the records ("Model phase-step
+attempts") hold the runs. The share deck is run three times, with both filter
+nodes started by .ic at the monitor's low threshold, at the best band's lock
+point and at the high threshold, because the peaking at fast sits close to its
+limit and a share 3.6% lower than the one measured at 0.6 V would break it.
+The parameters hold the three shares against the mean vtune of the cycles
+that each deck used (pump.filter_share against pump.share_vtune_v), read by
+linear interpolation and held flat beyond the ends. Bench model prints them as
+pump_filter_share_low, pump_filter_share_lock and pump_filter_share_high, each
+with its vtune. The share is measured with 60 ps errors and used at every
+error. A parameter file with a single pump.filter_share and no
+pump.share_vtune_v is still read, and its share then holds at every vtune.
+The edge-by-edge model multiplies by one share, so bench loop hands it the
+table's share at the start vtune of each step. A step moves vtune by a few
+tens of millivolts, over which the share changes by well under 1%.
 
 The filter fit takes the admittance jw C2 + jw C1 / (1 + jw R C1) +
 jw C3 / (1 + jw R3 C3) + G, starts from the capacitance at both ends of the
