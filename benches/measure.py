@@ -703,8 +703,7 @@ def share_table(folder, includes, vdd, pump, lock_test, points):
     levels = [level for _, level in rows]
     ensure(all(later > earlier for earlier, later in zip(levels, levels[1:])),
            f"the share decks settled at vtune {', '.join(f'{level:.4f}' for level in levels)} V, not in order")
-    table = {"share_vtune_v": levels, "filter_share": [share for share, _ in rows]}
-    return table, found
+    return {"share_vtune_v": levels, "filter_share": [share for share, _ in rows]}, found
 
 
 def edge_train(rises, width, vdd):
@@ -809,8 +808,8 @@ def measure(folder, includes, corner):
     window = provisional(rows, monitor)
     lock_vtune = tuning.tune_voltage(window, tuning.best_band(window, F_TARGET), F_TARGET)
     share_points = {"low": monitor["low_v"], "lock": lock_vtune, "high": monitor["high_v"]}
-    table, notes["filter_share"] = share_table(folder, includes, vdd, pump, lock_test, share_points)
-    pump |= table
+    shares, notes["filter_share"] = share_table(folder, includes, vdd, pump, lock_test, share_points)
+    pump |= shares
 
     grid = BAND_VTUNE
     parameters = {
