@@ -213,11 +213,10 @@ def model_run(parameters, code, vtune, phase_error, stop):
     from model import pump
     from model.loop import Loop
 
-    # Loop multiplies by one pump share, so a share table is read once at the start vtune. The steps
-    # move vtune by a few tens of millivolts, over which the share changes by well under 1%.
+    # Loop multiplies by one pump share, the lock point's, so it is given the table's share at the
+    # start vtune instead. Each step then moves vtune by a few tens of millivolts.
     parameters = copy.deepcopy(parameters)
     parameters["pump"]["filter_share"] = pump.filter_share(parameters["pump"], vtune)
-    parameters["pump"].pop("share_vtune_v", None)
 
     loop = Loop(parameters, code, vtune, c1_v=vtune, phase_error_s=phase_error)
     loop.advance(stop)

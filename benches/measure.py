@@ -696,14 +696,15 @@ def measure_share(folder, includes, vdd, pump, lock_test, vtune=OFFSET_VTUNE_V, 
 
 
 def share_table(folder, includes, vdd, pump, lock_test, points):
-    """Share at each named start vtune, and the table over the measured vtune levels."""
+    """Share at each named start vtune, the table over the measured vtune levels, and the lock point's share."""
     found = {where: measure_share(folder, includes, vdd, pump, lock_test, vtune, f"share_{where}")
              for where, vtune in points.items()}
     rows = sorted(found.values(), key=lambda row: row[1])
     levels = [level for _, level in rows]
     ensure(all(later > earlier for earlier, later in zip(levels, levels[1:])),
            f"the share decks settled at vtune {', '.join(f'{level:.4f}' for level in levels)} V, not in order")
-    return {"share_vtune_v": levels, "filter_share": [share for share, _ in rows]}, found
+    shares = {"filter_share": found["lock"][0], "share_vtune_v": levels, "share_table": [share for share, _ in rows]}
+    return shares, found
 
 
 def edge_train(rises, width, vdd):

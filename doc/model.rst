@@ -290,15 +290,16 @@ nodes started by .ic at the monitor's low threshold, at the best band's lock
 point and at the high threshold, because the peaking at fast sits close to its
 limit and a share 3.6% lower than the one measured at 0.6 V would break it.
 The parameters hold the three shares against the mean vtune of the cycles
-that each deck used (pump.filter_share against pump.share_vtune_v), read by
-linear interpolation and held flat beyond the ends. Bench model prints them as
+that each deck used (pump.share_table against pump.share_vtune_v), read by
+linear interpolation and held flat beyond the ends, and the bandwidth and
+peaking at each point take the share there. Bench model prints them as
 pump_filter_share_low, pump_filter_share_lock and pump_filter_share_high, each
 with its vtune. The share is measured with 60 ps errors and used at every
-error. A parameter file with a single pump.filter_share and no
-pump.share_vtune_v is still read, and its share then holds at every vtune.
-The edge-by-edge model multiplies by one share, so bench loop hands it the
-table's share at the start vtune of each step. A step moves vtune by a few
-tens of millivolts, over which the share changes by well under 1%.
+error. pump.filter_share holds the lock point's share for readers that take
+one number. The edge-by-edge model is such a reader, and bench loop hands it
+the table's share at the start vtune of each step instead. A parameter file
+without the table is still read, and its single share then holds at every
+vtune.
 
 The filter fit takes the admittance jw C2 + jw C1 / (1 + jw R C1) +
 jw C3 / (1 + jw R3 C3) + G, starts from the capacitance at both ends of the

@@ -169,7 +169,7 @@ def _pump(block):
     if not isinstance(block, dict):
         raise ParameterError("pump is missing")
     # numpy would read a quoted number in a table as the number itself
-    for key in ("vtune_v", "up_a", "down_a", "share_vtune_v", "filter_share"):
+    for key in ("vtune_v", "up_a", "down_a", "share_vtune_v", "share_table"):
         values = block.get(key)
         if isinstance(values, list) and not all(isinstance(value, (int, float)) and not isinstance(value, bool)
                                                 for value in values):
@@ -184,21 +184,23 @@ def _pump(block):
         if np.any(current <= 0):
             raise ParameterError(f"pump.{key} must be positive")
         result[key] = current
-    # share of the pump's charge that stays on the filter while vtune jumps with each pulse,
-    # either one number or a table over vtune
+
+    # Share of the pump's charge that stays on the filter while vtune jumps with each pulse. filter_share
+    # is the share at the lock point, for readers that take one number, and the optional table holds it
+    # over vtune.
     low, high = pump.SHARE_LIMITS
-    if "share_vtune_v" in block:
+    shares = [_number(block, "filter_share", "pump")]
+    result["filter_share"] = shares[0]
+    if "share_vtune_v" in block or "share_table" in block:
         share_vtune = _array(block, "share_vtune_v", "pump", 1)
         _ascending(share_vtune, "pump.share_vtune_v")
-        share = _array(block, "filter_share", "pump", 1)
-        if share.shape != share_vtune.shape:
-            raise ParameterError("pump.filter_share must have one value for each of pump.share_vtune_v")
-        result["share_vtune_v"] = share_vtune
-    else:
-        share = _number(block, "filter_share", "pump")
-    if not np.all((low < share) & (share < high)):
-        raise ParameterError(f"pump.filter_share must lie between {low} and {high}, not {share}")
-    result["filter_share"] = share
+        table = _array(block, "share_table", "pump", 1)
+        if table.shape != share_vtune.shape:
+            raise ParameterError("pump.share_table must have one value for each of pump.share_vtune_v")
+        result |= {"share_vtune_v": share_vtune, "share_table": table}
+        shares += table.tolist()
+    if not all(low < share < high for share in shares):
+        raise ParameterError(f"pump shares must lie between {low} and {high}, not {shares}")
     return result
 
 

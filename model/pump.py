@@ -3,9 +3,10 @@
 The pump deck holds the output at fixed tune voltages and gives the static
 currents I_up(v) and I_dn(v), read here by linear interpolation. In the loop
 each pulse lifts vtune, and only the share k_f(v) of the pump's charge stays
-on the filter (pump.filter_share against pump.share_vtune_v, measured by the
-share deck at a few tune voltages and read by linear interpolation, or one
-number for every vtune). For small phase errors the pump's gain is then
+on the filter. The share deck measures it at a few tune voltages
+(pump.share_table against pump.share_vtune_v), read here by linear
+interpolation. A file without the table has one share for every vtune
+(pump.filter_share). For small phase errors the pump's gain is then
 
     I_cp(v) = k_f(v) (I_up(v) + I_dn(v)) / 2
 """
@@ -31,9 +32,9 @@ def static_mean(pump, vtune):
 
 def filter_share(pump, vtune):
     """Share of the pump's charge that stays on the filter at vtune, held flat beyond the table's ends."""
-    if "share_vtune_v" not in pump:
+    if "share_table" not in pump:
         return float(pump["filter_share"])
-    return float(np.interp(vtune, pump["share_vtune_v"], pump["filter_share"]))
+    return float(np.interp(vtune, pump["share_vtune_v"], pump["share_table"]))
 
 
 def gain(pump, vtune):

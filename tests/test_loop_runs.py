@@ -134,7 +134,7 @@ def test_model_run_reads_the_share_table_at_its_start():
     found = loop_runs.model_run(table, 13, 0.475, 50e-12, 20 * PERIOD)
     expected = loop_runs.model_run(single, 13, 0.475, 50e-12, 20 * PERIOD)
     assert np.array_equal(found[1], expected[1])
-    assert "share_vtune_v" in table["pump"]
+    assert table["pump"]["filter_share"] == 0.8
 
 
 # ten-cycle figures

@@ -283,16 +283,18 @@ def test_pump_charge_takes_the_share_on_the_filter(hand, share):
     assert results[1] == pytest.approx(share * results[0], rel=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="Loop multiplies by pump.filter_share as one number, "
-                                       "so it cannot read a share table over vtune")
+@pytest.mark.xfail(strict=True, reason="Loop multiplies by pump.filter_share, the lock point's share, "
+                                       "and does not read the share table")
 def test_pump_charge_takes_the_share_at_its_vtune():
     shares = parameters.load(CASES / "model_share_table.json")
     single = copy.deepcopy(shares)
-    single["pump"].pop("share_vtune_v")
+    for key in ("share_vtune_v", "share_table"):
+        single["pump"].pop(key)
     single["pump"]["filter_share"] = 0.75
     runs = []
     for case in (shares, single):
         model = loop.Loop(case, 13, 0.475, phase_error_s=100e-12)
-        model.advance(PERIOD / 2)
-        runs.append((model.vtune, model.c1_v))
-    assert runs[0] == pytest.approx(runs[1], rel=1e-3)
+        model.advance(1.5 * PERIOD)
+        runs.append(model.c1_v - 0.475)
+    # vtune jumps by about 11 mV during the pulse, which moves the table's share by under 1%
+    assert runs[0] == pytest.approx(runs[1], rel=0.02)

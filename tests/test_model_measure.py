@@ -472,7 +472,8 @@ def test_share_table_is_ordered_by_vtune(monkeypatch, order):
     monkeypatch.setattr(measure, "measure_share", fake_shares(levels))
     table, found = measure.share_table(None, [], VDD, PUMP, True, dict(names))
     assert table["share_vtune_v"] == pytest.approx([0.352, 0.552, 0.842])
-    assert table["filter_share"] == pytest.approx([0.75, 0.8, 0.86])
+    assert table["share_table"] == pytest.approx([0.75, 0.8, 0.86])
+    assert table["filter_share"] == 0.8
     assert found["lock"] == pytest.approx((0.8, 0.552))
 
 

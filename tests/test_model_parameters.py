@@ -84,29 +84,35 @@ def table_raw():
 def test_share_table_loads_and_saves(tmp_path):
     loaded = parameters.load(CASES / "model_share_table.json")
     assert loaded["pump"]["share_vtune_v"] == pytest.approx([0.35, 0.6, 0.85])
-    assert loaded["pump"]["filter_share"] == pytest.approx([0.7, 0.8, 0.9])
+    assert loaded["pump"]["share_table"] == pytest.approx([0.7, 0.8, 0.9])
+    assert loaded["pump"]["filter_share"] == 0.8
     parameters.save(loaded, tmp_path / "copy.json")
     again = parameters.load(tmp_path / "copy.json")
-    assert again["pump"]["filter_share"] == pytest.approx([0.7, 0.8, 0.9])
+    assert again["pump"]["share_table"] == pytest.approx([0.7, 0.8, 0.9])
 
 
 def test_single_share_still_loads():
-    assert parameters.load(CASES / "model_hand.json")["pump"]["filter_share"] == 1.0
+    pump = parameters.load(CASES / "model_hand.json")["pump"]
+    assert pump["filter_share"] == 1.0
+    assert "share_table" not in pump
 
 
 @pytest.mark.parametrize("damage", [
-    lambda pump: pump.update(filter_share=[0.7, 0.8]),
+    lambda pump: pump.update(share_table=[0.7, 0.8]),
     lambda pump: pump.update(share_vtune_v=[0.35, 0.6]),
     lambda pump: pump.update(share_vtune_v=[0.85, 0.6, 0.35]),
     lambda pump: pump.update(share_vtune_v=[0.35, 0.35, 0.85]),
-    lambda pump: pump.update(share_vtune_v=[0.6], filter_share=[0.8]),
-    lambda pump: pump.update(filter_share=[0.7, 0.8, 1.25]),
-    lambda pump: pump.update(filter_share=[0.2, 0.8, 0.9]),
-    lambda pump: pump.update(filter_share=0.8),
-    lambda pump: pump.update(filter_share=[0.7, "0.8", 0.9]),
-    lambda pump: pump.update(filter_share=[0.7, None, 0.9]),
-    lambda pump: pump.update(filter_share=[[0.7, 0.8, 0.9]]),
+    lambda pump: pump.update(share_vtune_v=[0.6], share_table=[0.8]),
+    lambda pump: pump.update(share_table=[0.7, 0.8, 1.25]),
+    lambda pump: pump.update(share_table=[0.2, 0.8, 0.9]),
+    lambda pump: pump.update(share_table=0.8),
+    lambda pump: pump.update(share_table=[0.7, "0.8", 0.9]),
+    lambda pump: pump.update(share_table=[0.7, None, 0.9]),
+    lambda pump: pump.update(share_table=[[0.7, 0.8, 0.9]]),
+    lambda pump: pump.update(filter_share=[0.7, 0.8, 0.9]),
+    lambda pump: pump.update(filter_share=0.2),
     lambda pump: pump.pop("filter_share"),
+    lambda pump: pump.pop("share_table"),
     lambda pump: pump.pop("share_vtune_v"),
     lambda pump: pump.update(up_a=[250e-6, "250e-6", 250e-6]),
 ])

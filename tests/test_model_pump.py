@@ -62,3 +62,8 @@ def test_single_share_holds_for_every_vtune(table):
     single = copy.deepcopy(table)
     single["filter_share"] = 0.8
     assert [pump.filter_share(single, vtune) for vtune in (0.3, 0.6, 0.9)] == pytest.approx([0.8] * 3)
+
+
+def test_table_wins_over_the_single_share(shares):
+    shares["filter_share"] = 0.5
+    assert pump.filter_share(shares, 0.35) == pytest.approx(0.7)
