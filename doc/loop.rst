@@ -237,21 +237,36 @@ model reads the lock bands on a 50 mV grid.
      - 5.9 (model slower)
      - 0.0
      - at most 20
-   * - frequency step, schematic (ns)
-     - 755.2
-     - 870.4
-     - 691.2
-     - 
-   * - frequency step, model (ns)
-     - 793.6
-     - 876.8
-     - 716.8
-     - 
+
+The frequency step was compared on settling times at revision b244939, which
+the present definition replaces, so those figures are left out. The table
+below comes from bench loop at typ at revision 114ae75 (schematic settling
+run against the model, which carries the pump share measured at three tune
+voltages). Slow and fast have not been run on this definition.
+
+.. list-table:: Frequency step at typ, revision 114ae75
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Model
+     - Difference
+   * - peak (ps)
+     - 31.88
+     - 31.39
+     - -1.6%
+   * - half-peak time (ns)
+     - 37.60
+     - 36.95
+     - -1.7%
    * - freq_step_error_pct
-     - 5.1 (model slower)
-     - 0.7 (model slower)
-     - 3.7 (model slower)
-     - at most 20
+     - 
+     - 
+     - 1.7 (at most 20)
+
+The same run at typ settled both the schematic and the model in 102.4 ns
+after the phase step (phase_step_error_pct 0.0), on band 14 with its
+5.000 GHz vtune at 0.592 V, and met every row of bench loop.
 
 .. list-table:: Ten cycles on transistors (whole loop, schematic)
    :header-rows: 1

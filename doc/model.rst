@@ -287,8 +287,8 @@ Without it the model settled 18 to 25% faster than the schematic after a phase
 step (bench loop at revision 2287997), and the records ("Model phase-step
 attempts") hold the runs. The share deck is run three times, with both filter
 nodes started by .ic at the monitor's low threshold, at the best band's lock
-point and at the high threshold, because the peaking at fast sits close to its
-limit and a share 3.6% lower than the one measured at 0.6 V would break it.
+point and at the high threshold, because the peaking at fast sat close to its
+limit and a share 3.6% below the one measured at 0.6 V was enough to break it.
 The parameters hold the three shares against the mean vtune of the cycles
 that each deck used (pump.share_table against pump.share_vtune_v), read by
 linear interpolation and held flat beyond the ends, and the bandwidth and
@@ -300,6 +300,16 @@ one number. The edge-by-edge model is such a reader, and bench loop hands it
 the table's share at the start vtune of each step instead. A parameter file
 without the table is still read, and its single share then holds at every
 vtune.
+
+The share is not flat over the window. Bench model at fast (revision 114ae75,
+schematic) measured 0.810 at 0.365 V, 0.763 at 0.672 V and 0.628 at 0.881 V.
+With the share at the high end the peaking there reaches 1.64 dB against the
+specification's 1.5 dB (code 20 at 0.878 V, 175.5 uA, 116.7 MHz/V), while the
+lock point of the same band gives 1.37 dB. At typ the parameters measured by
+bench loop at the same revision give 0.803 at 0.354 V, 0.866 at 0.595 V and
+0.689 at 0.853 V, and the linear model on them gives 1.98 MHz of bandwidth at
+the high end of code 14 against the specification's 2 MHz. Bench model itself
+was not run at typ or slow on this revision.
 
 The filter fit takes the admittance jw C2 + jw C1 / (1 + jw R C1) +
 jw C3 / (1 + jw R3 C3) + G, starts from the capacitance at both ends of the
