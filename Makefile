@@ -41,15 +41,20 @@ signoff: setup
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# parameter files of the loop model at each corner, from bench model
-# signoff sim exits non-zero while a row of the bench is missed, so the bench's own log is checked instead
+# parameter files of the loop model at each corner from bench model, the logic bench's test inputs
+# signoff sim exits non-zero while a row of the bench is missed, so the bench's own log is checked instead,
+# and a run that failed only on its comparison with the old files still gives new ones
 corners: setup
-	@for corner in $(CORNERS); do \
+	@if [ -n "$$(git status --porcelain -- circuits benches model)" ]; then \
+	  echo "make corners: circuits, benches or model differ from the revision that the files would name"; exit 1; fi
+	@revision=$$(git rev-parse --short HEAD); \
+	for corner in $(CORNERS); do \
 	  run=build/signoff/txpll.sim.model/spec/model/$$corner; \
 	  rm -f $$run/parameters.json; \
 	  signoff sim signoff/txpll.toml model --corner $$corner; \
-	  if grep -q "loop.py failed" $$run/command.log; then exit 1; fi; \
-	  $(PYTHON) -m model.parameters $$run/parameters.json model/corners/$$corner.json "copied by make corners" || exit 1; \
+	  if grep "loop.py failed" $$run/command.log | grep -qv "loop.py failed: parameter drift:"; then exit 1; fi; \
+	  $(PYTHON) -m model.parameters $$run/parameters.json tests/cases/corners/$$corner.json \
+	    "written by make corners from bench model at the $$corner corner, revision $$revision, on the schematic" || exit 1; \
 	done
 
 clean:

@@ -13,11 +13,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import lock_tt  # noqa: E402
 import measure  # noqa: E402
 from edges import MeasurementError  # noqa: E402
-from model import linear, tuning  # noqa: E402
+from model import drift, linear, tuning  # noqa: E402
 from model import pump as model_pump  # noqa: E402
 from model import parameters as model_parameters  # noqa: E402
 
 LOGIC_RUNNER = Path("tests/logic/run.py")
+COMMITTED = Path(__file__).resolve().parents[1] / "tests" / "cases" / "corners"
 
 
 def response_points(parameters, target_hz=measure.F_TARGET):
@@ -131,6 +132,14 @@ def model_figures(folder, includes, corner, with_lock_time=True):
         time = lock_time(path)
         if time is not None:
             figures["lock_time_us"] = time
+
+    # last, so that make corners can take the parameters of a run that failed only here
+    try:
+        worst, source = drift.drift(parameters, model_parameters.load(COMMITTED / f"{corner}.json"))
+    except model_parameters.ParameterError as error:
+        raise MeasurementError(f"parameter drift: {error}") from None
+    figures["parameter_drift"] = worst
+    print(f"parameter drift {worst:.3g} tolerances, set by {source}", file=sys.stderr)
     return parameters, figures
 
 

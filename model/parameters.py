@@ -188,9 +188,9 @@ def _pump(block):
 
 
 def copy(source, target, note):
-    """Checked copy of a parameter file whose generated_by also names how it was copied."""
+    """Checked copy of a parameter file with note as its generated_by."""
     data = load(source)
-    data["generated_by"] = f"{data['generated_by']}; {note}"
+    data["generated_by"] = note
     return save(data, target)
 
 

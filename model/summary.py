@@ -1,4 +1,4 @@
-"""Tables of doc/model.rst from the corner parameter files: python3 -m model.summary model/corners/*.json"""
+"""Tables of doc/model.rst from the corner parameter files: python3 -m model.summary tests/cases/corners/*.json"""
 import sys
 from pathlib import Path
 

@@ -36,7 +36,7 @@ BAND_RESET = 16
 
 
 def corner_parameters(corner):
-    folder = Path(os.environ.get("LOGIC_CORNERS", ROOT / "model" / "corners"))
+    folder = Path(os.environ.get("LOGIC_CORNERS", ROOT / "tests" / "cases" / "corners"))
     return model_parameters.load(folder / f"{corner}.json")
 
 

@@ -31,7 +31,7 @@ def arguments():
     parser = argparse.ArgumentParser(description="logic bench of txpll_ctrl, closed around the loop model")
     parser.add_argument("--case", help="run one case (lock_from_reset takes --parameters)")
     parser.add_argument("--parameters", help="parameter file for --case lock_from_reset")
-    parser.add_argument("--corners", help="folder of corner parameter files (default model/corners)")
+    parser.add_argument("--corners", help="folder of corner parameter files (default tests/cases/corners)")
     return parser.parse_args()
 
 
