@@ -231,7 +231,7 @@ verdict (an exception or a time-out) counts as one failed check.
 ``python3 tests/logic/run.py`` runs every case and prints failed_checks and
 cases_run. ``python3 tests/logic/run.py --case lock_from_reset --parameters
 FILE`` runs one lock from reset and prints lock_time_us and band. Unless noted,
-a case uses the typical corner's parameters (model/corners/typ.json).
+a case uses the typical corner's parameters (tests/cases/corners/typ.json).
 
 .. list-table::
    :header-rows: 1
@@ -317,7 +317,7 @@ Results
 The figures below come from ``signoff sim signoff/txpll.toml logic --corner
 typ`` (the bench logic, run.py then reset.py) on the RTL and bench at commit
 f386c24, with the loop model's corner files from bench model on the
-schematic (model/corners/, each naming its run in generated_by). They are
+schematic (tests/cases/corners/, each naming its run in generated_by). They are
 figures of the RTL against the model, not of transistors. Each corner file
 carries the phase_ok threshold that bench model measured on the detector, and
 a file without one stops the bench. The same figures were printed by

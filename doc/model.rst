@@ -188,9 +188,13 @@ Parameters
 
 A parameter set is one JSON file for one corner, in SI units, read and checked
 by ``model.parameters.load`` (a missing, garbled or non-finite field fails).
-Bench model writes it as parameters.json in its run folder, and
-``make corners`` runs the bench at each corner and copies the file to
-model/corners/CORNER.json, whose generated_by field names the run.
+Bench model writes it as parameters.json in its run folder.
+
+The corner files tests/cases/corners/CORNER.json are the logic bench's test
+inputs. ``make corners`` runs bench model at each corner and writes them from
+its runs, with a generated_by field that names the corner and the revision
+that ran. It refuses to run while circuits, benches or model differ from that
+revision.
 
 .. list-table:: Parameters and where they are measured
    :header-rows: 1
@@ -257,7 +261,7 @@ bias block.
      - straight line of the charge of each cycle against its skew; its zero is the static offset. The overlap is the width of the shorter pump pulse near zero skew
    * - share
      - pfd and cp at their bias, the pump output through an ammeter into the vtune node of the loop (loop_filter, vtune_monitor, varactor with its tank nodes at vdd, 5 fF of wire), both filter nodes started at 0.6 V; fb lagging by 60 ps for 8 cycles, then leading by 60 ps for 8 cycles, twice, at a 20 ps maximum time step
-     - share of the pump's charge that stays on the filter: the straight-line slope of each cycle's charge against its skew, over the last 4 cycles of each block, divided by the mean static up and down current at the mean vtune of those cycles. Printed as model.pump_filter_share; the model does not use it yet (see below)
+     - share of the pump's charge that stays on the filter: the straight-line slope of each cycle's charge against its skew, over the last 4 cycles of each block, divided by the mean static up and down current at the mean vtune of those cycles. Printed as model.pump_filter_share and used by the model and its linear response (see below)
    * - locktest
      - pfd and cp at vtune 0.6 V: five cycles in step, fb lagging by 200 to 720 ps in 40 ps steps, five cycles in step, then fb leading by the same skews, at a 50 ps maximum time step
      - threshold of each sign, halfway between the last passing and the first flagged skew. The detector retimes phase_ok on the falling edge of ref, so a fall belongs to the latest cycle whose reference edge lies half a period before it. A sign that is never flagged has no threshold
@@ -265,7 +269,7 @@ bias block.
      - oscillator (vco with cml_div2 and cml_buffer input stages, their wire loads and the serializer load) at codes 0, 10, 20 and 31 and vtune 0.3, 0.6 and 0.9 V
      - frequency over the last 4 ns of a 6 ns run at a 4 ps step
    * - bands
-     - the same at every code that the table so far shows reaching 5.000 GHz inside the monitor window, at vtune 0.3 to 0.9 V in 0.1 V steps, repeated until no new code appears
+     - the same at every code that the table so far shows reaching 5.000 GHz inside the monitor window, at vtune 0.3 to 0.9 V in 50 mV steps, repeated until no new code appears
      - rows of the tuning table
    * - divider
      - the oscillator with the whole fb_divider at the best band's 5.000 GHz tune voltage, 11 ns from the divider start state of lock_tt
@@ -303,7 +307,7 @@ typ, 0.55% at slow and 0.16% at fast, against 7.6%, 9.5% and 5.7% for the
 three-element filter over 1 kHz to 10 MHz.
 
 The band map rows are measured at three tune voltages only. They are filled
-onto the 0.1 V grid by linear interpolation, which is what the model would do
+onto the 50 mV grid by linear interpolation, which is what the model would do
 between their own points, so they add no information of their own.
 
 The bench then runs the linear model on every band that reaches 5.000 GHz
@@ -326,17 +330,56 @@ Any failed simulation or measure stops the bench with a non-zero exit. It does
 not print the noise figures (model.jitter_ps, model.vco_fom_db), because the
 noise estimates are not built.
 
+Drift from the corner files
+---------------------------
+
+As its last step, bench model compares its fresh parameters with the corner
+file of its corner and prints the largest deviation, in units of each
+parameter's tolerance, as model.parameter_drift. The row parameter_drift holds
+it to at most 1, so the logic bench cannot pass on files that the circuits
+have left behind. The parameter that sets the figure is named on the error
+output. Deviations of R, C1, the currents and the share are taken relative to
+the file's value.
+
+.. list-table:: Tolerances of parameter_drift
+   :header-rows: 1
+
+   * - Parameter
+     - Compared at
+     - Tolerance
+   * - R and C1
+     - the fitted values
+     - 2%
+   * - Icp
+     - the pump table's static up and down currents, at every point of either table
+     - 2%
+   * - charge share
+     - the single value, or every point of either set's share table
+     - 2%
+   * - tuning table
+     - every lock band of either set, at the grid points that both tables share
+     - 2 MHz
+   * - gain
+     - the slope of those rows between neighbouring shared grid points
+     - 5 MHz/V
+
+A missing or garbled corner file fails the bench, and so does a lock band of
+either set that has no row in the other's tuning table. Because the comparison
+comes last, a run that fails only on it has made every other check, and
+``make corners`` still takes its parameters. This is how the files are renewed
+after a change moves a lock band to a code that the old files never measured.
+
 Results by corner
 -----------------
 
-The tables below come from the corner files model/corners/typ.json,
+The tables below come from the corner files tests/cases/corners/typ.json,
 slow.json and fast.json, copied from the runs of
 ``signoff sim signoff/txpll.toml model --corner CORNER`` at each corner on the
 schematic (nothing is extracted yet). The runs were made on the tree that was
 then committed as revision c02cbd4, so each file's generated_by names the
 parent revision 1e953e5 as the bench printed it. The
-tables are printed by ``python3 -m model.summary model/corners/typ.json
-model/corners/slow.json model/corners/fast.json`` from those files. Every
+tables are printed by ``python3 -m model.summary tests/cases/corners/typ.json
+tests/cases/corners/slow.json tests/cases/corners/fast.json`` from those files. Every
 bandwidth and peaking is a model figure computed from parameters measured on
 the schematic.
 
@@ -529,4 +572,5 @@ scaled by 26/62 in the corner files, the linear model gives a least bandwidth
 of 1.39 MHz at typ, 1.17 MHz at slow and 1.47 MHz at fast, with 3.7 to 4.5 dB
 of peaking (the present corner files, with the measured share). Without the
 fault bandwidth_low is met at every corner, so the row the fault must break
-passes in the design.
+passes in the design. The fault leaves R at 26/62 of the corner files' value,
+29 tolerances away, so it also fails parameter_drift.

@@ -1,0 +1,204 @@
+import copy
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loop as bench  # noqa: E402
+import measure  # noqa: E402
+from edges import MeasurementError  # noqa: E402
+from model import drift, parameters  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def hand():
+    return json.loads((CASES / "model_hand.json").read_text())
+
+
+def moved(data, change):
+    result = copy.deepcopy(data)
+    change(result)
+    return result
+
+
+def scale(group, key, factor, index=None):
+    def change(data):
+        if index is None:
+            data[group][key] *= factor
+        else:
+            data[group][key][index] *= factor
+    return change
+
+
+def shift_row(code_index, offsets):
+    def change(data):
+        row = data["tuning"]["freq_hz"][code_index]
+        data["tuning"]["freq_hz"][code_index] = [value + offset for value, offset in zip(row, offsets)]
+    return change
+
+
+# known answers
+
+@pytest.mark.parametrize("name", ["typ", "slow", "fast"])
+def test_a_corner_file_against_itself_is_zero(name):
+    data = parameters.load(CASES / "corners" / f"{name}.json")
+    assert drift.drift(data, copy.deepcopy(data))[0] == 0
+
+
+def test_raw_and_checked_sets_agree(hand):
+    assert drift.drift(hand, parameters.check(hand))[0] == 0
+
+
+@pytest.mark.parametrize("change, name", [
+    (scale("filter", "r_ohm", 1.03), "filter.r_ohm"),
+    (scale("filter", "c1_f", 0.97), "filter.c1_f"),
+    (scale("pump", "up_a", 1.03, 1), "pump.up_a at 0.600 V"),
+    (scale("pump", "down_a", 0.97, 2), "pump.down_a at 0.900 V"),
+    (scale("pump", "filter_share", 1.03), "pump.filter_share"),
+    (shift_row(1, [3e6, 3e6, 3e6]), "tuning code 13 at 0.300 V"),
+    # a tilt of 7.5 MHz/V about 0.6 V moves the row by at most 2.25 MHz
+    (shift_row(1, [-2.25e6, 0, 2.25e6]), "gain of code 13 from 0.300 to 0.600 V"),
+])
+def test_one_parameter_moved_by_one_and_a_half_tolerances(hand, change, name):
+    worst, found = drift.drift(moved(hand, change), hand)
+    assert worst == pytest.approx(1.5)
+    assert found == name
+
+
+def test_the_committed_value_sets_the_scale(hand):
+    fresh = moved(hand, scale("filter", "r_ohm", 1.03))
+    assert drift.drift(hand, fresh)[0] == pytest.approx(0.03 / 1.03 / 0.02)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("pair", [
+    ((scale("filter", "r_ohm", 1.024), "filter.r_ohm"), (scale("filter", "c1_f", 1.036), "filter.c1_f")),
+    ((shift_row(1, [2.4e6, 2.4e6, 2.4e6]), "tuning code 13 at 0.300 V"),
+     (scale("pump", "filter_share", 0.964), "pump.filter_share")),
+])
+def test_the_worst_wins_in_both_orders(hand, pair, order):
+    (first, first_name), (second, second_name) = pair[::order]
+    fresh = moved(moved(hand, first), second)
+    worst, found = drift.drift(fresh, hand)
+    assert worst == pytest.approx(1.8)
+    assert found == (second_name if order == 1 else first_name)
+
+
+# share against vtune
+
+def test_a_share_list_against_a_number(hand):
+    fresh = copy.deepcopy(hand)
+    fresh["pump"]["filter_share"] = [1.0, 1.03, 1.0]
+    fresh["pump"]["share_vtune_v"] = [0.35, 0.6, 0.85]
+    assert drift.drift(fresh, hand) == (pytest.approx(1.5), "pump.filter_share at 0.600 V")
+    assert drift.drift(hand, fresh) == (pytest.approx(0.03 / 1.03 / 0.02), "pump.filter_share at 0.600 V")
+
+
+def test_share_lists_on_different_grids(hand):
+    fresh, committed = copy.deepcopy(hand), copy.deepcopy(hand)
+    fresh["pump"] |= {"filter_share": [0.9, 0.96], "share_vtune_v": [0.4, 0.8]}
+    committed["pump"] |= {"filter_share": [0.9, 0.9, 0.88], "share_vtune_v": [0.35, 0.6, 0.85]}
+    # the fresh share is held at 0.96 beyond its last point
+    assert drift.drift(fresh, committed) == (pytest.approx(0.08 / 0.88 / 0.02), "pump.filter_share at 0.850 V")
+
+
+# missing and garbled input
+
+def without_code(data, code):
+    result = copy.deepcopy(data)
+    index = result["tuning"]["codes"].index(code)
+    del result["tuning"]["codes"][index]
+    del result["tuning"]["freq_hz"][index]
+    return result
+
+
+@pytest.mark.parametrize("side", ["fresh", "committed"])
+def test_a_lock_band_missing_from_either_table_fails(hand, side):
+    short = without_code(hand, 13)
+    pair = (short, hand) if side == "fresh" else (hand, short)
+    with pytest.raises(parameters.ParameterError, match="lock band"):
+        drift.drift(*pair)
+
+
+def test_a_set_without_a_lock_band_fails(hand):
+    far = copy.deepcopy(hand)
+    far["tuning"]["freq_hz"] = [[value + 1e9 for value in row] for row in far["tuning"]["freq_hz"]]
+    with pytest.raises(parameters.ParameterError, match="no lock band"):
+        drift.drift(far, hand)
+
+
+def test_tables_without_a_common_grid_fail(hand):
+    shifted = copy.deepcopy(hand)
+    shifted["tuning"]["vtune_v"] = [0.31, 0.61, 0.91]
+    with pytest.raises(parameters.ParameterError, match="grid"):
+        drift.drift(shifted, hand)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["filter"].pop("c1_f"),
+    lambda data: data["filter"].update(r_ohm="16k"),
+    lambda data: data["filter"].update(r_ohm=float("nan")),
+    lambda data: data["pump"].update(up_a=[2.5e-4, 2.5e-4]),
+    lambda data: data["pump"].update(filter_share=[1.0, 1.0]),
+    lambda data: data["tuning"]["freq_hz"][1].__setitem__(1, None),
+    lambda data: data.pop("monitor"),
+    lambda data: data.pop("tuning"),
+])
+@pytest.mark.parametrize("side", ["fresh", "committed"])
+def test_garbled_sets_fail(hand, change, side):
+    garbled = moved(hand, change)
+    pair = (garbled, hand) if side == "fresh" else (hand, garbled)
+    with pytest.raises(parameters.ParameterError):
+        drift.drift(*pair)
+
+
+# the bench's figure
+
+@pytest.fixture
+def measured(monkeypatch, hand, tmp_path):
+    notes = {"lock_point": (13, 0.6, 5e9), "filter_share_vtune": 0.6}
+    monkeypatch.setattr(measure, "measure", lambda folder, includes, corner: (copy.deepcopy(hand), notes))
+    committed = tmp_path / "committed"
+    committed.mkdir()
+    monkeypatch.setattr(bench, "COMMITTED", committed)
+    run = tmp_path / "run"
+    run.mkdir()
+    return run, committed
+
+
+def test_the_bench_prints_the_drift(measured, hand, capsys):
+    run, committed = measured
+    (committed / "typ.json").write_text(json.dumps(moved(hand, scale("filter", "c1_f", 1.03))))
+    _, figures = bench.model_figures(run, [], "typ", with_lock_time=False)
+    assert figures["parameter_drift"] == pytest.approx(0.03 / 1.03 / 0.02)
+    assert "set by filter.c1_f" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", [None, "", "{\"corner\": \"typ\"", (CASES / "garbled.txt").read_text()])
+def test_the_bench_fails_without_a_sound_committed_file(measured, text):
+    run, committed = measured
+    if text is not None:
+        (committed / "typ.json").write_text(text)
+    with pytest.raises(MeasurementError, match="parameter drift"):
+        bench.model_figures(run, [], "typ", with_lock_time=False)
+
+
+def test_the_bench_fails_on_a_lock_band_missing_from_the_committed_file(measured, hand):
+    run, committed = measured
+    (committed / "typ.json").write_text(json.dumps(without_code(hand, 13)))
+    with pytest.raises(MeasurementError, match="lock band 13"):
+        bench.model_figures(run, [], "typ", with_lock_time=False)
+
+
+def test_the_corner_files_name_their_generator():
+    for path in sorted((CASES / "corners").glob("*.json")):
+        data = parameters.load(path)
+        assert data["corner"] == path.stem
+        assert "bench model" in data["generated_by"] and "revision" in data["generated_by"]
+        assert np.all(np.diff(data["tuning"]["vtune_v"]) == pytest.approx(0.05))
