@@ -79,7 +79,7 @@ def revision():
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
-def model_figures(folder, includes, corner, with_lock_time=True):
+def model_figures(folder, includes, corner, with_lock_time=True, with_drift=True):
     parameters, notes = measure.measure(folder, includes, corner)
     parameters["generated_by"] = (f"bench model (benches/loop.py) at the {corner} corner on the schematic, "
                                   f"revision {revision()}")
@@ -134,12 +134,13 @@ def model_figures(folder, includes, corner, with_lock_time=True):
             figures["lock_time_us"] = time
 
     # last, so that make corners can take the parameters of a run that failed only here
-    try:
-        worst, source = drift.drift(parameters, model_parameters.load(COMMITTED / f"{corner}.json"))
-    except model_parameters.ParameterError as error:
-        raise MeasurementError(f"parameter drift: {error}") from None
-    figures["parameter_drift"] = worst
-    print(f"parameter drift {worst:.3g} tolerances, set by {source}", file=sys.stderr)
+    if with_drift:
+        try:
+            worst, source = drift.drift(parameters, model_parameters.load(COMMITTED / f"{corner}.json"))
+        except model_parameters.ParameterError as error:
+            raise MeasurementError(f"parameter drift: {error}") from None
+        figures["parameter_drift"] = worst
+        print(f"parameter drift {worst:.3g} tolerances, set by {source}", file=sys.stderr)
     return parameters, figures
 
 
@@ -152,7 +153,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise lock_tt.SimulationError("SIGNOFF_CORNER not set")
-    parameters, figures = model_figures(folder, includes, corner, with_lock_time=mode == "model")
+    parameters, figures = model_figures(folder, includes, corner, with_lock_time=mode == "model",
+                                        with_drift=mode == "model")
     if mode == "loop":
         import loop_runs
 

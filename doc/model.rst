@@ -339,7 +339,8 @@ parameter's tolerance, as model.parameter_drift. The row parameter_drift holds
 it to at most 1, so the logic bench cannot pass on files that the circuits
 have left behind. The parameter that sets the figure is named on the error
 output. Deviations of R, C1, the currents and the share are taken relative to
-the file's value.
+the file's value. Bench loop measures the same parameters but makes no
+comparison.
 
 .. list-table:: Tolerances of parameter_drift
    :header-rows: 1

@@ -189,6 +189,12 @@ def test_the_bench_fails_without_a_sound_committed_file(measured, text):
         bench.model_figures(run, [], "typ", with_lock_time=False)
 
 
+def test_the_loop_bench_needs_no_committed_file(measured):
+    run, _ = measured
+    _, figures = bench.model_figures(run, [], "typ", with_lock_time=False, with_drift=False)
+    assert "parameter_drift" not in figures
+
+
 def test_the_bench_fails_on_a_lock_band_missing_from_the_committed_file(measured, hand):
     run, committed = measured
     (committed / "typ.json").write_text(json.dumps(without_code(hand, 13)))
