@@ -573,5 +573,6 @@ scaled by 26/62 in the corner files, the linear model gives a least bandwidth
 of 1.39 MHz at typ, 1.17 MHz at slow and 1.47 MHz at fast, with 3.7 to 4.5 dB
 of peaking (the present corner files, with the measured share). Without the
 fault bandwidth_low is met at every corner, so the row the fault must break
-passes in the design. The fault leaves R at 26/62 of the corner files' value,
-29 tolerances away, so it also fails parameter_drift.
+passes in the design. Scaled the same way, R lies 29 tolerances from the
+corner files' value, so the fault also fails parameter_drift (by that scaling,
+not run with the fault).
