@@ -24,7 +24,7 @@ class Loop:
     pump_scale and frequency_offset_hz between calls of advance().
     """
 
-    def __init__(self, parameters, band, vtune, c1_v=None, phase_error_s=0.0):
+    def __init__(self, parameters, band, vtune, c1_v=None, phase_error_s=0.0, frequency_offset_hz=0.0):
         self.parameters = parameters
         self.band = band
         self.enable = True
@@ -32,7 +32,10 @@ class Loop:
         self.power_down = False
         self.reference_hz = parameters["reference_hz"]
         self.pump_scale = 1.0
-        self.frequency_offset_hz = 0.0
+        # set ahead of the first edge, which is placed with the oscillator's start frequency
+        self.frequency_offset_hz = float(frequency_offset_hz)
+        if not math.isfinite(self.frequency_offset_hz):
+            raise ValueError(f"frequency offset {frequency_offset_hz!r} is not a number")
 
         self._filter(parameters)
         self._vdd = parameters["vdd_v"]

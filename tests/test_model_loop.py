@@ -91,6 +91,26 @@ def test_frequency_offset_moves_vtune_by_offset_over_gain(hand, offset_hz):
     assert abs(model.errors[-1][1]) < 1e-12
 
 
+@pytest.mark.parametrize("offset_hz", [0.4e6, -0.5e6])
+def test_start_frequency_offset_keeps_the_first_edge(hand, offset_hz):
+    step = 100e-12
+    model = loop.Loop(hand, 13, 0.6, phase_error_s=step, frequency_offset_hz=offset_hz)
+    assert model.frequency_hz == pytest.approx(5e9 + offset_hz, abs=1)
+    model.advance(2 * PERIOD)
+    assert model.errors[0][1] == pytest.approx(step, abs=1e-15)
+
+    # set after the start, the offset misplaces the first edge by about offset times the first count
+    late = loop.Loop(hand, 13, 0.6, phase_error_s=step)
+    late.frequency_offset_hz = offset_hz
+    late.advance(2 * PERIOD)
+    assert abs(late.errors[0][1] - step) > 0.5 * abs(offset_hz) / 5e9 * PERIOD
+
+
+def test_start_frequency_offset_must_be_a_number(hand):
+    with pytest.raises(ValueError):
+        loop.Loop(hand, 13, 0.6, frequency_offset_hz=float("nan"))
+
+
 def test_phase_ok_against_the_threshold(hand):
     model = loop.Loop(hand, 13, 0.6, phase_error_s=20e-12)
     model.advance(1.5 * PERIOD)
