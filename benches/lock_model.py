@@ -1,0 +1,134 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import lock_tt  # noqa: E402
+import measure  # noqa: E402
+import settling  # noqa: E402
+from edges import MeasurementError  # noqa: E402
+from model import parameters as model_parameters  # noqa: E402
+from model import pump as model_pump  # noqa: E402
+from model import tuning  # noqa: E402
+from model.loop import OFFSET_VTUNE_V, Loop  # noqa: E402
+
+SUBFOLDER = "model"
+CYCLES = lock_tt.CYCLES
+LEAST_CYCLES = 2 * CYCLES
+PERIOD_TOLERANCE = 0.25
+
+
+def neighbour(code):
+    return code + 1 if code < 31 else code - 1
+
+
+def measure_parameters(folder, includes, corner, code, vtune):
+    """Model parameters for one band code, from decks in a subfolder of folder."""
+    folder = Path(folder) / SUBFOLDER
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = measure.corner_supply()
+    lock_test = measure.detector_has_lock_test()
+
+    # filter, monitor and preset
+    filter_values, monitor, preset = measure.measure_filter(folder, includes, vdd, lock_test)
+
+    # pump, detector and charge share
+    pump = measure.measure_pump(folder, includes, vdd, lock_test)
+    up_at_offset, _ = model_pump.currents(pump, OFFSET_VTUNE_V)
+    offset, overlap = measure.measure_detector(folder, includes, vdd, up_at_offset, lock_test)
+    share, _ = measure.measure_share(folder, includes, vdd, pump, lock_test)
+    pump["filter_share"] = share
+
+    # The parameter format needs two codes, so the neighbouring code is measured on the
+    # band map's three points. The model never leaves the code it is started on.
+    other = neighbour(code)
+    runs = [(code, point, vdd) for point in measure.BAND_VTUNE] + [(other, point, vdd) for point in measure.MAP_VTUNE]
+    results = measure.run_oscillator(folder, includes, "bands", runs)
+    rows = {code: {}, other: {}}
+    for (band, point, _), (frequency, _) in zip(runs, results):
+        rows[band][point] = frequency
+
+    # divider delay at the lock point
+    _, data = measure.run_oscillator(folder, includes, "divider", [(code, vtune, vdd)], divider=True)[0]
+    delay = measure.divider_delay(data, vdd)
+
+    return model_parameters.check({
+        "generated_by": f"lock_tt at the {corner} corner on the schematic, band code {code} alone",
+        "corner": corner,
+        "source": "schematic",
+        "vdd_v": vdd,
+        "reference_hz": measure.F_REF,
+        "ratio": measure.RATIO,
+        "tuning": measure.table(rows, measure.BAND_VTUNE),
+        "pushing_hz_per_v": 0.0,
+        "pump": pump,
+        "filter": filter_values,
+        "detector": {"reset_delay_s": overlap, "offset_s": offset},
+        "divider": {"delay_s": delay},
+        "monitor": monitor,
+        "preset_v": preset,
+    })
+
+
+def check_trace(times, errors):
+    """Phase error trace as arrays, one value per reference cycle, failing on a garbled one."""
+    try:
+        times = np.asarray(times, dtype=float)
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("the phase error trace is not numeric") from None
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise MeasurementError(f"the phase error trace has {times.shape} times and {errors.shape} errors")
+    if len(times) < LEAST_CYCLES:
+        raise MeasurementError(f"the phase error trace has {len(times)} cycles, {LEAST_CYCLES} needed")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasurementError("the phase error trace holds nan or inf")
+    steps = np.diff(times)
+    period = float(np.median(steps))
+    if period <= 0 or np.any(np.abs(steps - period) > PERIOD_TOLERANCE * period):
+        raise MeasurementError("the phase error trace is not one value per reference cycle")
+    return times, errors
+
+
+def start_offset(parameters, code, vtune, start_frequency_error_hz):
+    """Oscillator frequency at the start less the table's frequency at the start vtune."""
+    target = parameters["ratio"] * parameters["reference_hz"]
+    return float(target + start_frequency_error_hz - tuning.frequency(parameters, code, vtune))
+
+
+def model_trace(parameters, code, vtune, start_phase_error_s, offset_hz, length_s):
+    """The model's error trace over length_s from its first reference edge, both filter nodes at vtune."""
+    loop = Loop(parameters, code, vtune, c1_v=vtune, phase_error_s=start_phase_error_s, frequency_offset_hz=offset_hz)
+    first = 1 / parameters["reference_hz"]
+    loop.advance(first + length_s + first / 2)
+    if not loop.errors:
+        raise MeasurementError("the model gives no edge pairs")
+    times, errors = (np.array(column, dtype=float) for column in zip(*loop.errors))
+    times = times - times[0]
+    inside = times <= length_s + first / 2
+    return times[inside], errors[inside]
+
+
+def model_comparison(parameters, code, vtune, start_phase_error_s, start_frequency_error_hz, times, errors):
+    """Model from the schematic run's start against the schematic's error trace, as figures."""
+    times, errors = check_trace(times, errors)
+    times = times - times[0]
+    offset = start_offset(parameters, code, vtune, start_frequency_error_hz)
+    model_times, model_errors = model_trace(parameters, code, vtune, start_phase_error_s, offset, times[-1])
+    check_trace(model_times, model_errors)
+
+    model = settling.peak_response(model_times, model_errors, after_crossing=True)
+    schematic = settling.peak_response(times, errors, after_crossing=True)
+    last = model_errors[-CYCLES:]
+    return {
+        "model_error_pct": settling.larger_difference_pct(model, schematic),
+        "model_peak_ps": model[0] * 1e12,
+        "schematic_peak_ps": schematic[0] * 1e12,
+        "model_half_time_ns": model[1] * 1e9,
+        "schematic_half_time_ns": schematic[1] * 1e9,
+        "model_residual_phase_ps": float(last[np.argmax(np.abs(last))]) * 1e12,
+        "model_start_offset_mhz": offset / 1e6,
+    }

@@ -1,0 +1,118 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import lock_model  # noqa: E402
+from edges import MeasurementError  # noqa: E402
+from model import loop, parameters  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+CODE = 13
+VTUNE = 0.6
+STEP = 100e-12
+START_ERROR = 0.4e6
+LENGTH = 0.8e-6
+# schematic edges carry the search run's delay, so the trace does not start at zero
+SCHEMATIC_START = 41.3e-9
+
+
+@pytest.fixture(scope="module")
+def hand():
+    return parameters.load(CASES / "model_hand.json")
+
+
+@pytest.fixture(scope="module")
+def own(hand):
+    # code 13 gives exactly 5 GHz at 0.6 V in the hand table, so the start error is the whole offset
+    model = loop.Loop(hand, CODE, VTUNE, c1_v=VTUNE, phase_error_s=STEP, frequency_offset_hz=START_ERROR)
+    model.advance(LENGTH)
+    times, errors = (np.array(column) for column in zip(*model.errors))
+    return times - times[0] + SCHEMATIC_START, errors
+
+
+def compare(hand, times, errors):
+    return lock_model.model_comparison(hand, CODE, VTUNE, STEP, START_ERROR, times, errors)
+
+
+def after_crossing(errors, factor):
+    crossing = np.nonzero(np.sign(errors) != np.sign(errors[0]))[0][0]
+    scaled = errors.copy()
+    scaled[crossing:] *= factor
+    return scaled
+
+
+def test_own_trace_gives_no_difference(hand, own):
+    figures = compare(hand, *own)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["model_peak_ps"] == pytest.approx(figures["schematic_peak_ps"], rel=1e-9)
+    assert figures["model_peak_ps"] < -5
+    assert figures["model_start_offset_mhz"] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_model_peak_larger_by_a_third(hand, own):
+    times, errors = own
+    figures = compare(hand, times, after_crossing(errors, 1 / 1.3))
+    assert figures["model_error_pct"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["model_half_time_ns"] == pytest.approx(figures["schematic_half_time_ns"], rel=1e-9)
+
+
+def test_schematic_peak_larger_by_a_third(hand, own):
+    times, errors = own
+    figures = compare(hand, times, after_crossing(errors, 1.3))
+    assert figures["model_error_pct"] == pytest.approx(100 * 0.3 / 1.3, rel=1e-6)
+
+
+def test_schematic_settling_faster(hand, own):
+    times, errors = own
+    times = SCHEMATIC_START + (times - SCHEMATIC_START) / 1.25
+    figures = compare(hand, times, errors)
+    assert figures["model_peak_ps"] == pytest.approx(figures["schematic_peak_ps"], rel=1e-9)
+    assert figures["model_error_pct"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_offset_from_the_table(hand):
+    # 0.63 V gives 5.003 GHz in the hand table, so a search that ended 0.4 MHz high sits 2.6 MHz below the table
+    assert lock_model.start_offset(hand, CODE, 0.63, START_ERROR) == pytest.approx(-2.6e6, abs=1)
+    assert lock_model.start_offset(hand, CODE, 0.57, -START_ERROR) == pytest.approx(2.6e6, abs=1)
+
+
+def test_model_residual_is_the_worst_of_the_last_cycles(hand, own):
+    times, errors = own
+    figures = compare(hand, times, errors)
+    last = errors[-lock_model.CYCLES:]
+    assert figures["model_residual_phase_ps"] == pytest.approx(last[np.argmax(np.abs(last))] * 1e12, rel=1e-9)
+
+
+def garbled(times, errors, kind):
+    times, errors = times.copy(), errors.copy()
+    if kind == "nan":
+        errors[30] = np.nan
+    elif kind == "backwards":
+        times[[20, 21]] = times[[21, 20]]
+    elif kind == "missing cycle":
+        times, errors = np.delete(times, 25), np.delete(errors, 25)
+    elif kind == "lengths":
+        errors = errors[:-1]
+    elif kind == "short":
+        times, errors = times[:10], errors[:10]
+    elif kind == "text":
+        errors = errors.astype(str)
+        errors[5] = "x"
+    return times, errors
+
+
+@pytest.mark.parametrize("kind", ["nan", "backwards", "missing cycle", "lengths", "short", "text"])
+def test_garbled_trace_fails(hand, own, kind):
+    with pytest.raises(MeasurementError):
+        compare(hand, *garbled(*own, kind))
+
+
+def test_neighbour_stays_inside_the_codes():
+    assert lock_model.neighbour(13) == 14
+    assert lock_model.neighbour(31) == 30
