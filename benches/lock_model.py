@@ -27,7 +27,15 @@ def neighbour(code):
 
 def measure_parameters(folder, includes, corner, code, vtune):
     """Model parameters for one band code, from decks in a subfolder of folder."""
-    folder = Path(folder) / SUBFOLDER
+    # Failures come back as MeasurementError because lock_tt runs as __main__, where the
+    # SimulationError of the imported lock_tt module is another class and escapes its handler.
+    try:
+        return measured_parameters(Path(folder) / SUBFOLDER, includes, corner, code, vtune)
+    except (lock_tt.SimulationError, model_parameters.ParameterError) as error:
+        raise MeasurementError(f"loop model parameters: {error}") from None
+
+
+def measured_parameters(folder, includes, corner, code, vtune):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = measure.corner_supply()
     lock_test = measure.detector_has_lock_test()
@@ -116,6 +124,9 @@ def model_comparison(parameters, code, vtune, start_phase_error_s, start_frequen
     """Model from the schematic run's start against the schematic's error trace, as figures."""
     times, errors = check_trace(times, errors)
     times = times - times[0]
+    grid = parameters["tuning"]["vtune_v"]
+    if not grid[0] <= vtune <= grid[-1]:
+        raise MeasurementError(f"start vtune {vtune:.3f} V lies outside the tuning table's {grid[0]:.2f} to {grid[-1]:.2f} V")
     offset = start_offset(parameters, code, vtune, start_frequency_error_hz)
     model_times, model_errors = model_trace(parameters, code, vtune, start_phase_error_s, offset, times[-1])
     check_trace(model_times, model_errors)

@@ -113,6 +113,73 @@ def test_garbled_trace_fails(hand, own, kind):
         compare(hand, *garbled(*own, kind))
 
 
+@pytest.mark.parametrize("vtune", [0.29, 0.91])
+def test_start_outside_the_table_fails(hand, own, vtune):
+    with pytest.raises(MeasurementError, match="outside the tuning table"):
+        lock_model.model_comparison(hand, CODE, vtune, STEP, START_ERROR, *own)
+
+
 def test_neighbour_stays_inside_the_codes():
     assert lock_model.neighbour(13) == 14
     assert lock_model.neighbour(31) == 30
+
+
+# parameter assembly, with the decks replaced by fixed answers
+
+@pytest.fixture
+def stand_ins(monkeypatch, hand):
+    import lock_tt
+    import measure
+
+    used = {}
+    row = dict(zip(measure.BAND_VTUNE, 4.9e9 + 0.1e9 * np.array(measure.BAND_VTUNE)))
+
+    def oscillator(folder, includes, name, runs, divider=False):
+        used.setdefault("folders", set()).add(folder)
+        used[name] = runs
+        if divider:
+            return [(5e9, None)]
+        return [(row[vtune] - (0 if code == CODE else 30e6), None) for code, vtune, _ in runs]
+
+    def record(result):
+        def stand_in(folder, *_):
+            used.setdefault("folders", set()).add(folder)
+            return result() if callable(result) else result
+        return stand_in
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(measure, "detector_has_lock_test", lambda: True)
+    monkeypatch.setattr(measure, "measure_filter", record((dict(hand["filter"]), dict(hand["monitor"]), 0.61)))
+    monkeypatch.setattr(measure, "measure_pump", record(lambda: {key: list(value) for key, value in hand["pump"].items()
+                                                                 if key != "filter_share"}))
+    monkeypatch.setattr(measure, "measure_detector", record((-3e-12, 140e-12)))
+    monkeypatch.setattr(measure, "measure_share", record((0.85, 0.6)))
+    monkeypatch.setattr(measure, "run_oscillator", oscillator)
+    monkeypatch.setattr(measure, "divider_delay", lambda data, vdd: 310e-12)
+    return used, lock_tt
+
+
+def test_parameters_of_the_preset_code(tmp_path, stand_ins):
+    used, _ = stand_ins
+    found = lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52)
+    assert used["folders"] == {tmp_path / lock_model.SUBFOLDER}
+    assert list(found["tuning"]["codes"]) == [CODE, CODE + 1]
+    assert found["tuning"]["freq_hz"][0] == pytest.approx(4.9e9 + 0.1e9 * found["tuning"]["vtune_v"])
+    assert used["divider"] == [(CODE, 0.52, 1.2)]
+    assert found["divider"]["delay_s"] == 310e-12
+    assert (found["detector"]["offset_s"], found["detector"]["reset_delay_s"]) == (-3e-12, 140e-12)
+    assert found["pump"]["filter_share"] == 0.85
+    assert found["preset_v"] == 0.61
+    assert found["detector"]["phase_ok_threshold_s"] is None
+
+
+def test_deck_failure_comes_back_as_a_measurement_error(tmp_path, stand_ins, monkeypatch):
+    import measure
+
+    _, lock_tt = stand_ins
+
+    def failing(*_):
+        raise lock_tt.SimulationError("share.sp failed (exit 1)")
+    monkeypatch.setattr(measure, "measure_share", failing)
+    with pytest.raises(MeasurementError, match="share.sp"):
+        lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52)
