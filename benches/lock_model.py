@@ -47,7 +47,8 @@ def measured_parameters(folder, includes, corner, code, vtune):
     pump = measure.measure_pump(folder, includes, vdd, lock_test)
     up_at_offset, _ = model_pump.currents(pump, OFFSET_VTUNE_V)
     offset, overlap = measure.measure_detector(folder, includes, vdd, up_at_offset, lock_test)
-    share, _ = measure.measure_share(folder, includes, vdd, pump, lock_test)
+    # one share at the start vtune, since the loop run never leaves its neighbourhood
+    share, _ = measure.measure_share(folder, includes, vdd, pump, lock_test, vtune)
     pump["filter_share"] = share
 
     # The parameter format needs two codes, so the neighbouring code is measured on the

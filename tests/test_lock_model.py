@@ -142,8 +142,9 @@ def stand_ins(monkeypatch, hand):
         return [(row[vtune] - (0 if code == CODE else 30e6), None) for code, vtune, _ in runs]
 
     def record(result):
-        def stand_in(folder, *_):
+        def stand_in(folder, *arguments):
             used.setdefault("folders", set()).add(folder)
+            used.setdefault("arguments", []).append(arguments)
             return result() if callable(result) else result
         return stand_in
 
@@ -169,6 +170,7 @@ def test_parameters_of_the_preset_code(tmp_path, stand_ins):
     assert found["divider"]["delay_s"] == 310e-12
     assert (found["detector"]["offset_s"], found["detector"]["reset_delay_s"]) == (-3e-12, 140e-12)
     assert found["pump"]["filter_share"] == 0.85
+    assert used["arguments"][-1][-1] == 0.52
     assert found["preset_v"] == 0.61
     assert found["detector"]["phase_ok_threshold_s"] is None
 
