@@ -64,6 +64,7 @@ def measured_parameters(folder, includes, corner, code, vtune):
     _, data = measure.run_oscillator(folder, includes, "divider", [(code, vtune, vdd)], divider=True)[0]
     delay = measure.divider_delay(data, vdd)
 
+    # no pushing runs, because lock_tt holds the supply and the loop model never reads the figure
     return model_parameters.check({
         "generated_by": f"lock_tt at the {corner} corner on the schematic, band code {code} alone",
         "corner": corner,
