@@ -251,7 +251,7 @@ class Loop:
         if self.preset or self.power_down or not self.enable:
             return 0.0
         up, down = self.pump_currents(self._v2)
-        share = self.parameters["pump"]["filter_share"]
+        share = pump.filter_share(self.parameters["pump"], self._v2)
         return self.pump_scale * share * (up * self._up - down * self._down)
 
     # inputs changed between calls

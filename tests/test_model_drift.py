@@ -162,7 +162,7 @@ def test_garbled_sets_fail(hand, change, side):
 
 @pytest.fixture
 def measured(monkeypatch, hand, tmp_path):
-    notes = {"lock_point": (13, 0.6, 5e9), "filter_share_vtune": 0.6}
+    notes = {"lock_point": (13, 0.6, 5e9), "filter_share": {"lock": (0.86, 0.6)}}
     monkeypatch.setattr(measure, "measure", lambda folder, includes, corner: (copy.deepcopy(hand), notes))
     committed = tmp_path / "committed"
     committed.mkdir()

@@ -303,8 +303,6 @@ def test_pump_charge_takes_the_share_on_the_filter(hand, share):
     assert results[1] == pytest.approx(share * results[0], rel=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="Loop multiplies by pump.filter_share, the lock point's share, "
-                                       "and does not read the share table")
 def test_pump_charge_takes_the_share_at_its_vtune():
     shares = parameters.load(CASES / "model_share_table.json")
     single = copy.deepcopy(shares)
