@@ -248,3 +248,162 @@ The first loop on transistors was read as at a design review (netlists, bench re
        and the dummy buffer has two stages.
      - Rows pump_icp_r_low and pump_icp_r_high of the project's own (pump
        bench, every corner, 3.82 to 4.13 V).
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landed control logic, loop model and three-corner loop were read as at a design review, with short runs of the reviewers' own, and the revised plan was then read by one more reviewer who had only the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The switch nodes of the banks' off bits had no DC path. They were
+       pumped up by the swing, so the oscillator drifted about 2 MHz/us at
+       fixed vtune and the whole loop followed the ramp with a standing
+       error of 13 to 15 ps, which was lock_tt's 16.57 ps.
+     - high
+     - A pmos keeper on every switch node, gated by its bit, holds an off
+       node at vbank (0.7 vdd from the bias block, on its own 5 pF
+       cap_cmim). The keepers raised the bands by about 20 MHz, so code
+       14 is now the typical lock code, and the varactor's pmos slice was
+       made 4% larger to hold the gain floor at the top of the window at
+       slow.
+     - Row osc_drift of the project's own (osc bench, every corner).
+       lock_tt_phase and model_lock_tt (lock_tt at typical).
+   * - 19
+     - The frequency-step comparison of model and settling run used the
+       settling time, which the filter zero's tail sets, so a model with
+       twice the loop gain passed.
+     - medium
+     - The frequency step is compared on its peak phase error and on the
+       time at which the error first reaches half that peak (finding 30).
+       The phase step keeps its settling time.
+     - model_frequency_step (bench loop, every corner). The model test
+       tests/test_settling.py scales the pump current by 0.5 and by 2 and
+       moves every compared figure by 40% or more.
+   * - 20
+     - The model's tuning table sat about 3 MHz below the whole-loop
+       oscillator at the same code and vtune, because the two decks started
+       from different kicks, and no transistor step response of the whole
+       loop was compared with the model.
+     - medium
+     - One start state for every oscillator deck: the operating point with
+       25 mV each way on the tank, and the off-bit nodes and vbank at the
+       running levels of a long oscillator-only run on the same code.
+       lock_tt runs the model from its own start.
+     - Rows start_state and table_offset of the project's own (bench
+       model, every corner). model_lock_tt (lock_tt at typical).
+   * - 21
+     - The logic bench closed its loops on parameter files written outside
+       CI, so it passed on 16 kohm with the planted filter fault applied.
+     - medium
+     - The files are test inputs in tests/cases/corners, written by
+       ``make corners`` from bench model and naming their revision. Bench
+       model holds its fresh parameters against them (finding 31).
+     - Row parameter_drift of the project's own (bench model, every
+       corner).
+   * - 22
+     - On a count tie the band search kept the code with the low bit set,
+       whichever was farther.
+     - high
+     - Each candidate of a tie is measured again over W and its counts are
+       added before one is kept.
+     - Not built yet. The logic's repairs and its flow come next, with a
+       logic bench sweep over 80 alignments of the band grid.
+   * - 23
+     - A comparator dithering at its threshold passed neither the lock test
+       nor the step test, and TRACK had no time-out.
+     - high
+     - A window counts as low when vt_low was seen in any sample and
+       vt_high in none, and the converse. 16 TRACK windows without a first
+       lock set cal_fail.
+     - Not built yet. The logic's repairs come next, with logic bench
+       cases for a dithering comparator and a loop that never meets the
+       lock test.
+   * - 24
+     - pfd_cp.sp, buffer.sp and divider.sp fed their blocks from an ideal
+       50 uA, where the bias block gives 44.4 uA at slow and 56.7 uA at
+       fast.
+     - medium
+     - Every block bench instantiates the bias block. The divider's
+       sensitivity is swept over 4.3 to 5.7 GHz.
+     - The benches themselves. duty_cycle (buffer, slow, 20 samples),
+       pump_overlap_offset (pfd_cp, every corner) and amplitude_floor
+       (osc, every corner, on the divider's swept sensitivity).
+   * - 25
+     - The oscillator gain left 100 to 135 MHz/V at the crossings of the
+       specification's ranges.
+     - medium
+     - The nmos slice's gate bias tracks its threshold, and the pmos slice
+       is made tolerant of the shift (finding 28).
+     - Not built yet. The crossings and the varactor that holds its gain
+       there come later, as rows run at both crossings.
+   * - 26
+     - Smaller faults of the logic: the end-of-search cal_fail test in
+       counts, a second reference stop during the watchdog's handshake, a
+       WINDOW write cutting a window short, no lol on a band step after
+       lock, and a falling-edge counter of clock inverters.
+     - low
+     - cal_fail test in frequency, pfd en gated by a stalled-reference flag,
+       WINDOW latched at calibration start, lol on a step after lock, the
+       counter clocked by clk_fb2b through a port.
+     - Not built yet. The logic's repairs come next, with a logic bench
+       case for each.
+   * - 27
+     - The divider's sensitivity was read at 5.45 GHz only, pump_icp_r_low
+       had 0.1% of margin at ss and -40 C, and the peaking at fast rested
+       on a pump charge share measured at vtune 0.6 V only.
+     - low
+     - The divider is swept over the band. The share is measured at the
+       lock point and at both ends of the window, and the bandwidth and
+       peaking rows use the share at each point.
+     - The divider and model benches. The crossings record, which is not
+       built yet.
+   * - 28
+     - The revised plan asked both varactor slices to track their
+       thresholds, but the pmos slice's channel would then need a level
+       above vdd at ss and -40 C.
+     - high
+     - Only the nmos slice tracks. The pmos channel stays on vdd, and its
+       C-V step is widened by sub-slices of different channel length.
+     - Not built yet, as finding 25.
+   * - 29
+     - Reading every oscillator deck only after 300 ns of keeper settling
+       would have made bench model 33 CPU-minutes a corner and lock_tt about
+       91 minutes alone.
+     - high
+     - Each bench settles the switch nodes once in a long run on a code
+       and starts its short decks from the recorded levels by .ic.
+     - Row start_state (bench model, every corner). Simulation rates,
+       from a named CI run.
+   * - 30
+     - The time of the frequency step's peak error moved by -24% to +28%
+       for a 1 ps difference between traces.
+     - medium
+     - The time at which the error first reaches half its peak,
+       interpolated between cycles.
+     - tests/test_settling.py: a 1 ps shift of the trace moves the
+       half-peak time by 3.4%.
+   * - 31
+     - A deviation of the committed parameter files that was only printed
+       gated nothing, while the bank change moved code 13 by about 22 MHz.
+     - medium
+     - A row of the project's own with stated tolerances.
+     - Row parameter_drift (bench model, every corner).
+   * - 32
+     - Smaller faults of the revision: the tie re-measure over 4W, the
+       keeper's settling given as both 100 ns and 300 ns, and a band step
+       after lock starting a full search.
+     - low
+     - Tie re-measure over W added to the first count, one keeper time
+       constant with a 400 ns recovery, and only the lock-loss causes start
+       a search.
+     - lock_time from the model at every corner. The logic's part is not
+       built yet.
