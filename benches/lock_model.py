@@ -2,6 +2,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -12,13 +13,14 @@ import settling  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 from model import parameters as model_parameters  # noqa: E402
 from model import pump as model_pump  # noqa: E402
-from model import tuning  # noqa: E402
+from model import linear, tuning  # noqa: E402
 from model.loop import OFFSET_VTUNE_V, Loop  # noqa: E402
 
 SUBFOLDER = "model"
 CYCLES = lock_tt.CYCLES
 LEAST_CYCLES = 2 * CYCLES
 PERIOD_TOLERANCE = 0.25
+FIT_SCALES = (0.25, 4.0)
 
 
 def neighbour(code):
@@ -109,9 +111,10 @@ def start_offset(parameters, code, vtune, start_frequency_error_hz):
     return float(target + start_frequency_error_hz - tuning.frequency(parameters, code, vtune))
 
 
-def model_trace(parameters, code, vtune, start_phase_error_s, offset_hz, length_s):
+def model_trace(parameters, code, vtune, start_phase_error_s, offset_hz, length_s, pump_scale=1.0):
     """The model's error trace over length_s from its first reference edge, both filter nodes at vtune."""
     loop = Loop(parameters, code, vtune, c1_v=vtune, phase_error_s=start_phase_error_s, frequency_offset_hz=offset_hz)
+    loop.pump_scale = pump_scale
     first = 1 / parameters["reference_hz"]
     loop.advance(first + length_s + first / 2)
     if not loop.errors:
@@ -144,4 +147,38 @@ def model_comparison(parameters, code, vtune, start_phase_error_s, start_frequen
         "schematic_half_time_ns": schematic[1] * 1e9,
         "model_residual_phase_ps": float(last[np.argmax(np.abs(last))]) * 1e12,
         "model_start_offset_mhz": offset / 1e6,
+    }
+
+
+def fitted_bandwidth(parameters, code, vtune, start_phase_error_s, start_frequency_error_hz, times, errors):
+    """Linear bandwidth at the start vtune for the loop gain that fits the schematic trace best.
+
+    The model is run from the schematic's start with its pump current scaled by k, and k is chosen to
+    minimise the rms difference between the two error traces. The linear response at the start vtune
+    then gives the bandwidth at k and at 1, so the fit reads the loop gain of the transistor loop.
+    """
+    times, errors = check_trace(times, errors)
+    times = times - times[0]
+    offset = start_offset(parameters, code, vtune, start_frequency_error_hz)
+
+    def misfit(log_scale):
+        model_times, model_errors = model_trace(parameters, code, vtune, start_phase_error_s, offset, times[-1],
+                                                float(np.exp(log_scale)))
+        count = min(len(model_errors), len(errors))
+        return float(np.sqrt(np.mean((model_errors[:count] - errors[:count]) ** 2)))
+
+    low, high = np.log(FIT_SCALES)
+    found = minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-3})
+    scale = float(np.exp(found.x))
+    if not found.success or min(abs(found.x - low), abs(found.x - high)) < 1e-2:
+        raise MeasurementError(f"the loop-gain fit ends at the edge of its range (scale {scale:.3f})")
+    gain = tuning.gain(parameters, code, vtune)
+    pump = model_pump.gain(parameters["pump"], vtune)
+    model_bandwidth, _ = linear.response(parameters, gain, pump)
+    fit_bandwidth, _ = linear.response(parameters, gain, pump * scale)
+    return {
+        "model_bandwidth_mhz": model_bandwidth / 1e6,
+        "fit_bandwidth_mhz": fit_bandwidth / 1e6,
+        "fit_pump_scale": scale,
+        "fit_rms_ps": found.fun * 1e12,
     }

@@ -185,3 +185,46 @@ def test_deck_failure_comes_back_as_a_measurement_error(tmp_path, stand_ins, mon
     monkeypatch.setattr(measure, "measure_share", failing)
     with pytest.raises(MeasurementError, match="share.sp"):
         lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52)
+
+
+# loop-gain fit
+
+def trace_at_scale(hand, scale):
+    model = loop.Loop(hand, CODE, VTUNE, c1_v=VTUNE, phase_error_s=STEP, frequency_offset_hz=START_ERROR)
+    model.pump_scale = scale
+    model.advance(LENGTH)
+    times, errors = (np.array(column) for column in zip(*model.errors))
+    return times - times[0] + SCHEMATIC_START, errors
+
+
+def fit(hand, times, errors):
+    return lock_model.fitted_bandwidth(hand, CODE, VTUNE, STEP, START_ERROR, times, errors)
+
+
+def test_fit_of_the_model_own_trace(hand, own):
+    found = fit(hand, *own)
+    assert found["fit_pump_scale"] == pytest.approx(1.0, abs=0.01)
+    assert found["fit_bandwidth_mhz"] == pytest.approx(found["model_bandwidth_mhz"], rel=0.01)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_fit_finds_a_scaled_loop_gain(hand, scale):
+    found = fit(hand, *trace_at_scale(hand, scale))
+    assert found["fit_pump_scale"] == pytest.approx(scale, rel=0.02)
+    if scale > 1:
+        assert found["fit_bandwidth_mhz"] > 1.5 * found["model_bandwidth_mhz"]
+    else:
+        assert found["fit_bandwidth_mhz"] < 0.75 * found["model_bandwidth_mhz"]
+
+
+def test_fit_of_a_garbled_trace_fails(hand, own):
+    times, errors = own
+    broken = errors.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasurementError):
+        fit(hand, times, broken)
+
+
+def test_fit_outside_its_range_fails(hand):
+    with pytest.raises(MeasurementError, match="edge of its range"):
+        fit(hand, *trace_at_scale(hand, 8.0))
