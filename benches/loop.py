@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import lock_tt  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 from model import linear, tuning  # noqa: E402
@@ -101,6 +101,8 @@ def model_figures(folder, includes, corner, with_lock_time=True):
                 "pump_filter_share_vtune_v": notes["filter_share_vtune"]}
     figures |= {
         "best_band": band,
+        "start_check_mhz": notes["start_check"] / 1e6,
+        "table_offset_mhz": notes["table_offset"] / 1e6,
         "divider_delay_ps": parameters["divider"]["delay_s"] * 1e12,
         "pushing_mhz_per_v": parameters["pushing_hz_per_v"] / 1e6,
         "reset_overlap_ps": parameters["detector"]["reset_delay_s"] * 1e12,
@@ -139,10 +141,10 @@ def main():
     if mode not in ("model", "loop"):
         print("usage: loop.py model | loop", file=sys.stderr)
         return 2
-    folder, includes = lock_tt.environment()
+    folder, includes = decks.environment()
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
-        raise lock_tt.SimulationError("SIGNOFF_CORNER not set")
+        raise decks.SimulationError("SIGNOFF_CORNER not set")
     parameters, figures = model_figures(folder, includes, corner, with_lock_time=mode == "model")
     if mode == "loop":
         import loop_runs
@@ -156,6 +158,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (lock_tt.SimulationError, MeasurementError, model_parameters.ParameterError, ValueError) as error:
+    except (decks.SimulationError, MeasurementError, model_parameters.ParameterError, ValueError) as error:
         print(f"loop.py failed: {error}", file=sys.stderr)
         sys.exit(1)

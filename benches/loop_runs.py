@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import edges  # noqa: E402
-import lock_tt  # noqa: E402
-from lock_tt import F_REF, F_TARGET, RATIO, REF_EDGE, SimulationError  # noqa: E402
+import decks  # noqa: E402
+from decks import F_REF, F_TARGET, RATIO, REF_EDGE, SimulationError  # noqa: E402
 
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural"
 PERIOD = 1 / F_REF
@@ -29,7 +29,7 @@ SETTLE_TMAX = 200e-12
 SETTLE_BAND = 0.2
 SETTLE_OPTIONS = "trtol=1"
 CURVE_STEP = 0.01
-CYCLES = lock_tt.CYCLES
+CYCLES = decks.CYCLES
 
 # ten-cycle run on transistors
 TEN_OFFSET = 50e-12
@@ -41,9 +41,9 @@ FBD = "v(xpfd.fbd)"
 VTUNE = "v(vtune)"
 C1 = "v(vint)"
 PHASE = "v(phase)"
-SETTLE_VECTORS = [REFD, FBD, VTUNE, C1, lock_tt.SUPPLY_NODE]
-TEN_VECTORS = [lock_tt.TANKP, lock_tt.TANKN, lock_tt.REFD, lock_tt.FBD, lock_tt.VTUNE, "v(xpll.vint)",
-               lock_tt.SUPPLY_NODE, lock_tt.SUPPLY_CURRENT]
+SETTLE_VECTORS = [REFD, FBD, VTUNE, C1, decks.SUPPLY_NODE]
+TEN_VECTORS = [decks.TANKP, decks.TANKN, decks.REFD, decks.FBD, decks.VTUNE, "v(xpll.vint)",
+               decks.SUPPLY_NODE, decks.SUPPLY_CURRENT]
 
 TOP_LEVELS = ("vco.spice", "fb_divider.spice", "txpll.spice")
 
@@ -118,14 +118,14 @@ def settling_deck(title, includes, parameters, curve, vtune, enabled, ref_delay,
     phase = (delay - FIRST_FB) * F_TARGET
     states = {"vtune": f"{vtune:.6f}", "vint": f"{vtune:.6f}", "phase": f"{phase:.6f}"}
     if enabled:
-        states |= {node.removeprefix("xpll."): value for node, value in lock_tt.DETECTOR_IC.items()}
+        states |= {node.removeprefix("xpll."): value for node, value in decks.DETECTOR_IC.items()}
     initial = "\n+ ".join(f"v({node})={value}" for node, value in states.items())
 
     lines = [f"* {title}"]
     lines += [f".include {path}" for path in settling_includes(includes)]
     lines += [
         "",
-        *lock_tt.supply_and_reference(ref_delay),
+        *decks.supply_and_reference(ref_delay),
         "",
         "* detector, pump, filter and bias on transistors",
         "xbias vdd vss vss ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias",
@@ -148,14 +148,14 @@ def settling_deck(title, includes, parameters, curve, vtune, enabled, ref_delay,
         "xloadk phase_ok vss cparasitic c=5f",
         "",
         f".ic {initial}",
-        *lock_tt.transient(SETTLE_VECTORS, SETTLE_TMAX, stop, output, SETTLE_OPTIONS),
+        *decks.transient(SETTLE_VECTORS, SETTLE_TMAX, stop, output, SETTLE_OPTIONS),
     ]
     return "\n".join(lines) + "\n"
 
 
 def detector_edges(data, refd=REFD, fbd=FBD):
-    vdd = lock_tt.supply(data)
-    return lock_tt.rising(data, refd, vdd / 2), lock_tt.rising(data, fbd, vdd / 2)
+    vdd = decks.supply(data)
+    return decks.rising(data, refd, vdd / 2), decks.rising(data, fbd, vdd / 2)
 
 
 def settling_run(folder, includes, parameters, code, curve, name, vtune, offset, stop):
@@ -163,19 +163,19 @@ def settling_run(folder, includes, parameters, code, curve, name, vtune, offset,
     probe = folder / f"{name}_start.txt"
     text = settling_deck(f"loop {name}, start, code {code}, vtune {vtune:.6f} V", includes, parameters, curve,
                          vtune, False, CALIBRATION_REF_DELAY, CALIBRATION_STOP, probe)
-    data, _, _ = lock_tt.simulate(folder, f"{name}_start", text, SETTLE_VECTORS)
+    data, _, _ = decks.simulate(folder, f"{name}_start", text, SETTLE_VECTORS)
     ref_edges, fb_edges = detector_edges(data)
     if len(ref_edges) == 0 or len(fb_edges) == 0:
         raise edges.MeasurementError(f"{name}: the start run shows no edges at refd or fbd")
     path_delay = ref_edges[0] - (CALIBRATION_REF_DELAY + REF_EDGE / 2)
     delay = fb_edges[0] - offset - path_delay - REF_EDGE / 2
-    if not 0 < path_delay < 1e-9 or delay < lock_tt.EARLIEST_REF_DELAY:
+    if not 0 < path_delay < 1e-9 or delay < decks.EARLIEST_REF_DELAY:
         raise edges.MeasurementError(f"{name}: reference path {path_delay * 1e12:.1f} ps, source delay "
                                      f"{delay * 1e9:.3f} ns")
 
     text = settling_deck(f"loop {name}, code {code}, vtune {vtune:.6f} V", includes, parameters, curve, vtune,
                          True, delay, stop, folder / f"{name}.txt")
-    data, cpu, steps = lock_tt.simulate(folder, name, text, SETTLE_VECTORS)
+    data, cpu, steps = decks.simulate(folder, name, text, SETTLE_VECTORS)
     ref_edges, fb_edges = detector_edges(data)
     ref_times, errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
     if abs(ref_times[0] - ref_edges[0]) > PERIOD / 4:
@@ -280,28 +280,29 @@ def ten_cycle_run(folder, includes, parameters, code):
     from model import tuning
 
     first = tune_voltage(parameters, code, F_TARGET)
-    vtune, frequency, data, iterations = lock_tt.search(folder, includes, code, first, None, "ten_search",
-                                                        tuning.gain(parameters, code, first))
-    delay, first_fb, _ = lock_tt.place_reference(data, frequency, TEN_OFFSET)
+    state = decks.long_run(folder, includes, code, first, decks.corner_supply(), True, "ten_long")
+    vtune, frequency, data, iterations = decks.search(folder, includes, state, first, None, "ten_search",
+                                                      tuning.gain(parameters, code, first))
+    delay, first_fb, _ = decks.place_reference(data, frequency, TEN_OFFSET)
 
     stop = first_fb + TEN_CYCLES * PERIOD + 0.5e-9
-    text = lock_tt.deck(f"loop ten cycles, code {code}, vtune {vtune:.6f} V", includes, vtune, True, delay, stop,
-                        TEN_VECTORS, folder / "ten.txt", code)
-    data, cpu, steps = lock_tt.simulate(folder, "ten", text, TEN_VECTORS)
-    ref_edges, fb_edges = detector_edges(data, lock_tt.REFD, lock_tt.FBD)
+    text = decks.deck(f"loop ten cycles, code {code}, vtune {vtune:.6f} V", includes, state, vtune, True, delay,
+                      stop, TEN_VECTORS, folder / "ten.txt")
+    data, cpu, steps = decks.simulate(folder, "ten", text, TEN_VECTORS)
+    ref_edges, fb_edges = detector_edges(data, decks.REFD, decks.FBD)
     ref_times, errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
     if len(ref_times) < TEN_CYCLES + 1 or abs(ref_times[0] - ref_edges[0]) > PERIOD / 4:
         raise edges.MeasurementError(f"ten-cycle run: {len(ref_times)} edge pairs from the first reference edge")
     feedback = ref_times + errors
 
-    time, tankp = data[lock_tt.TANKP]
-    ratio = divide_ratio(time, tankp - data[lock_tt.TANKN][1], feedback)
+    time, tankp = data[decks.TANKP]
+    ratio = divide_ratio(time, tankp - data[decks.TANKN][1], feedback)
     gain = tuning.gain(parameters, code, vtune)
-    change = correction(*data[lock_tt.VTUNE], vtune, ref_times, errors[0], gain)
+    change = correction(*data[decks.VTUNE], vtune, ref_times, errors[0], gain)
     c1_change = correction(*data["v(xpll.vint)"], vtune, ref_times, errors[0], gain)
     start, stop = ref_times[0], ref_times[TEN_CYCLES]
-    current = data[lock_tt.SUPPLY_CURRENT][1]
-    power = -edges.average(time, current * data[lock_tt.SUPPLY_NODE][1], start, stop)
+    current = data[decks.SUPPLY_CURRENT][1]
+    power = -edges.average(time, current * data[decks.SUPPLY_NODE][1], start, stop)
     return {
         "divide_ratio": ratio,
         "correction_mv": change * 1e3,
@@ -313,6 +314,7 @@ def ten_cycle_run(folder, includes, parameters, code):
         "ten_search_iterations": iterations,
         "ten_cpu_s": cpu,
         "ten_timepoints": steps,
+        **decks.start_figures(state, "ten_long"),
     }
 
 

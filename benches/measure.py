@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import edges  # noqa: E402
-import lock_tt  # noqa: E402
+import decks  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 from model import parameters as model_parameters  # noqa: E402
 from model import pump as model_pump  # noqa: E402
@@ -22,8 +21,6 @@ RATIO = 32
 PERIOD = 1 / F_REF
 
 # oscillator runs: 6 ns at 4 ps, frequency over the last 4 ns (20 cycles)
-OSC_STEP = 4e-12
-OSC_STOP = 6e-9
 OSC_WINDOW = (2e-9, 6e-9)
 MAP_CODES = (0, 10, 20, 31)
 MAP_VTUNE = (0.3, 0.6, 0.9)
@@ -31,10 +28,15 @@ MAP_VTUNE = (0.3, 0.6, 0.9)
 # comes from points no more than 50 mV away from it
 BAND_VTUNE = tuple(round(0.3 + 0.05 * index, 2) for index in range(13))
 MOST_BAND_PASSES = 3
+
+# start states: a shorter run on the preset code seeds the band map and the band passes, and a
+# run at the lock point, started from the seed's levels, seeds every deck at the lock point
+SEED_STOP = 200e-9
+LOCK_STOP = 300e-9
 PUSHING_STEP_V = 0.03
 
 # divider run: the second fb edge of the start state lands near 9.6 ns
-DIVIDER_STOP = 11e-9
+DIVIDER_STOP = decks.DIVIDER_STOP
 
 # pump currents against vtune, up alone and then down alone
 PUMP_VTUNE = (0.3, 0.45, 0.6, 0.75, 0.9)
@@ -71,8 +73,7 @@ SHARE_REPEATS = 2
 SHARE_SKIP = 4
 SHARE_TMAX = 20e-12
 
-TANKP, TANKN = "v(outp)", "v(outn)"
-CHAIN = ["v(xdiv.d2p)", "v(xdiv.d2n)", "v(xdiv.c1)", "v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(fb)"]
+TANKP, TANKN = decks.OSC_TANKP, decks.OSC_TANKN
 
 
 def ensure(condition, message):
@@ -90,105 +91,40 @@ def detector_has_lock_test(root=None):
     raise MeasurementError(f"{path}: no pfd subcircuit")
 
 
-def corner_supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    ensure(value is not None, "SIGNOFF_VDD is not set")
-    try:
-        return float(value)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_VDD reads {value!r}") from None
-
-
 def header(title, includes):
     return [f"* {title}"] + [f".include {path}" for path in includes]
 
 
-def bits(code, level):
-    return [f"alter vb{bit} dc = {level if code >> bit & 1 else 0:.6f}" for bit in range(5)]
-
-
 # oscillator
-
-def oscillator_deck(title, includes, name, runs, divider=False):
-    """One deck of oscillator runs, each (code, vtune, supply), every run written to NAME_k.txt.
-
-    The deck also writes its last run to NAME.txt for lock_tt.simulate.
-    """
-    saved = [TANKP, TANKN] + (CHAIN if divider else [])
-    lines = header(title, includes) + [
-        "",
-        "* supply through 0.5 nH and 0.2 ohm of package and grid",
-        "vsupply vdd_pad 0 {vdd}",
-        "lsupply vdd_pad vdd_pkg 0.5n",
-        "rsupply vdd_pkg vdd 0.2",
-        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias",
-        "vtune vtune 0 0.6",
-        *[f"vb{bit} b{bit} 0 0" for bit in range(5)],
-        "xvco vdd 0 outp outn vtune ib_vco 0 vbank b0 b1 b2 b3 b4 vco",
-        "",
-    ]
-    if divider:
-        lines += [
-            "* whole divider chain, fb into the detector input",
-            "xdiv vdd 0 outp outn ib_cml fb fb_divider",
-            "xloadfb fb 0 cparasitic c=5f  $ detector input buffer",
-        ]
-        start = {node.replace("xpll.", "", 1): value for node, value in lock_tt.DIVIDER_IC.items()}
-    else:
-        lines += [
-            "* divider input stage as in the divider chain",
-            "xdiv vdd 0 outp outn d2p d2n ib_cml cml_div2",
-            "xcwp outp 0 cparasitic c=8f  $ 80 um from the tank taps to the divider",
-            "xcwn outn 0 cparasitic c=8f  $ 80 um from the tank taps to the divider",
-            "xld2p d2p 0 cparasitic c=10f  $ converter input pair and 20 um of wire",
-            "xld2n d2n 0 cparasitic c=10f  $ converter input pair and 20 um of wire",
-        ]
-        start = {}
-    start = {"outp": "{vdd+0.025}", "outn": "{vdd-0.025}", **start}
-    lines += [
-        "",
-        "* output buffer into the serializer clock load",
-        "xbuf vdd 0 outp outn clkp clkn ib_buf cml_buffer",
-        "xlclkp clkp 0 cparasitic c=90f  $ serializer clock pins and 150 um of top metal",
-        "xlclkn clkn 0 cparasitic c=90f  $ serializer clock pins and 150 um of top metal",
-        "",
-        ".ic " + "\n+ ".join(f"v({node})={value}" for node, value in start.items()),
-        "* chgtol below the default keeps the nqs varactor model from a time-step collapse in the first cycle",
-        ".options method=trap chgtol=1e-16",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_vecnames",
-        "set numdgt=16",
-        "save " + " ".join(saved),
-    ]
-    stop = DIVIDER_STOP if divider else OSC_STOP
-    for index, (code, vtune, supply) in enumerate(runs):
-        lines += bits(code, supply)
-        lines += [f"alter vtune dc = {vtune:.6f}", f"alter vsupply dc = {supply:.6f}",
-                  f"tran {OSC_STEP:g} {stop:g} 0 {OSC_STEP:g}",
-                  f"wrdata {name}_{index}.txt " + " ".join(saved)]
-        if index == len(runs) - 1:
-            lines.append(f"wrdata {name}.txt " + " ".join(saved))
-        lines.append("destroy all")
-    lines += ["rusage all", ".endc", ".end"]
-    return "\n".join(lines) + "\n", saved
-
 
 def tank_frequency(data, window=OSC_WINDOW):
     time, positive = data[TANKP]
     return edges.frequency(time, positive - data[TANKN][1], *window)
 
 
-def run_oscillator(folder, includes, name, runs, divider=False):
-    text, saved = oscillator_deck(f"bench model, oscillator runs {name}", includes, name, runs, divider)
-    _, cpu, _ = lock_tt.simulate(folder, name, text, saved)
-    results = []
-    for index, run in enumerate(runs):
-        data = edges.read_wrdata(folder / f"{name}_{index}.txt", saved)
-        frequency = tank_frequency(data, (OSC_WINDOW[0], DIVIDER_STOP) if divider else OSC_WINDOW)
-        ensure(4e9 < frequency < 6.5e9, f"{name} run {index} {run}: the tank runs at {frequency / 1e9:.3f} GHz")
-        results.append((frequency, data))
+def nearest(states, code):
+    """The start state on code, or else the one on the nearest code."""
+    ensure(len(states) > 0, "no start state")
+    return min(states, key=lambda state: (abs(state.code - code), state.code))
+
+
+def run_oscillator(folder, includes, name, runs, states, divider=False):
+    """Oscillator runs, one deck for each code, each deck started from the nearest start state."""
+    results = [None] * len(runs)
+    cpu = 0.0
+    for code in dict.fromkeys(code for code, _, _ in runs):
+        indices = [index for index, run in enumerate(runs) if run[0] == code]
+        part = f"{name}_c{code}"
+        text, saved = decks.oscillator_deck(f"bench model, oscillator runs {part}", includes, part,
+                                            [runs[index] for index in indices], divider, nearest(states, code))
+        _, used, _ = decks.simulate(folder, part, text, saved)
+        cpu += used
+        for order, index in enumerate(indices):
+            data = edges.read_wrdata(folder / f"{part}_{order}.txt", saved)
+            frequency = tank_frequency(data, (OSC_WINDOW[0], DIVIDER_STOP) if divider else OSC_WINDOW)
+            ensure(4e9 < frequency < 6.5e9,
+                   f"{name} run {index} {runs[index]}: the tank runs at {frequency / 1e9:.3f} GHz")
+            results[index] = (frequency, data)
     print(f"{name}: {len(runs)} runs, {cpu:.1f} s cpu", file=sys.stderr)
     return results
 
@@ -219,9 +155,9 @@ def divider_delay(data, vdd):
     return float(delay)
 
 
-def band_map(folder, includes, vdd):
+def band_map(folder, includes, vdd, states):
     runs = [(code, vtune, vdd) for code in MAP_CODES for vtune in MAP_VTUNE]
-    results = run_oscillator(folder, includes, "bandmap", runs)
+    results = run_oscillator(folder, includes, "bandmap", runs, states)
     rows = {code: {} for code in MAP_CODES}
     for (code, vtune, _), (frequency, _) in zip(runs, results):
         rows[code][vtune] = frequency
@@ -242,9 +178,9 @@ def provisional(rows, monitor):
     return {"tuning": table(rows, BAND_VTUNE), "monitor": monitor}
 
 
-def tuning_table(folder, includes, vdd, monitor):
+def tuning_table(folder, includes, vdd, monitor, states):
     """Band map, then every code that can hold lock at 5 GHz on the whole grid."""
-    rows = band_map(folder, includes, vdd)
+    rows = band_map(folder, includes, vdd, states)
     measured = set()
     for attempt in range(MOST_BAND_PASSES):
         candidates = set(tuning.lock_bands(provisional(rows, monitor), F_TARGET))
@@ -252,7 +188,7 @@ def tuning_table(folder, includes, vdd, monitor):
         if not needed:
             break
         runs = [(code, vtune, vdd) for code in needed for vtune in BAND_VTUNE]
-        results = run_oscillator(folder, includes, f"bands{attempt}", runs)
+        results = run_oscillator(folder, includes, f"bands{attempt}", runs, states)
         for (code, vtune, _), (frequency, _) in zip(runs, results):
             rows.setdefault(code, {})[vtune] = frequency
         measured |= set(needed)
@@ -261,16 +197,37 @@ def tuning_table(folder, includes, vdd, monitor):
     return rows, sorted(measured)
 
 
-def lock_point_runs(folder, includes, vdd, parameters):
-    """Divider delay at the best band's lock point, and pushing from two supplies around it."""
+def seed_state(folder, includes, vdd):
+    return decks.long_run(folder, includes, decks.PRESET_CODE, decks.VTUNE_FIRST, vdd, False, "long_seed", SEED_STOP)
+
+
+def lock_point_runs(folder, includes, vdd, parameters, rows, seed):
+    """Long run at the best band's lock point, then its row, divider delay and pushing from its levels.
+
+    The start check compares a short deck at the long run's own code and vtune with its late frequency.
+    """
     band = tuning.best_band(parameters, F_TARGET)
     vtune = tuning.tune_voltage(parameters, band, F_TARGET)
-    frequency, data = run_oscillator(folder, includes, "divider", [(band, vtune, vdd)], divider=True)[0]
+    state = decks.long_run(folder, includes, band, vtune, vdd, False, "long_lock", LOCK_STOP, seed)
+    (short, _), = run_oscillator(folder, includes, "startcheck", [(band, vtune, vdd)], [state])
+    check = short - state.frequency
+
+    # the best band's row again from its own levels
+    runs = [(band, point, vdd) for point in BAND_VTUNE]
+    for (_, point, _), (frequency, _) in zip(runs, run_oscillator(folder, includes, "lockband", runs, [state])):
+        rows[band][point] = frequency
+    parameters = model_parameters.check(parameters | {"tuning": table(rows, BAND_VTUNE)})
+    moved = tuning.best_band(parameters, F_TARGET)
+    ensure(moved == band, f"the best band moved from {band} to {moved} with its own levels")
+    vtune = tuning.tune_voltage(parameters, band, F_TARGET)
+
+    frequency, data = run_oscillator(folder, includes, "divider", [(band, vtune, vdd)], [state], divider=True)[0]
     delay = divider_delay(data, vdd)
     runs = [(band, vtune, vdd - PUSHING_STEP_V), (band, vtune, vdd + PUSHING_STEP_V)]
-    (low, _), (high, _) = run_oscillator(folder, includes, "pushing", runs)
+    (low, _), (high, _) = run_oscillator(folder, includes, "pushing", runs, [state])
     pushing = (high - low) / (2 * PUSHING_STEP_V)
-    return band, vtune, delay, pushing, frequency
+    return {"band": band, "vtune": vtune, "delay": delay, "pushing": pushing, "frequency": frequency,
+            "start_check": check, "state": state}
 
 
 # pump, filter and monitor
@@ -406,7 +363,7 @@ def pump_deck(title, includes, vdd, lock_test):
     stop = start_down + PUMP_PHASE
     lines += [
         "",
-        *lock_tt.transient(vectors, PUMP_TMAX, stop, "pump.txt"),
+        *decks.transient(vectors, PUMP_TMAX, stop, "pump.txt"),
     ]
     return "\n".join(lines) + "\n", start_up, start_down, vectors
 
@@ -499,7 +456,7 @@ def measure_filter(folder, includes, vdd, lock_test):
     for name in ("filter.txt", "monitor.txt"):
         (folder / name).unlink(missing_ok=True)
     text = filter_deck("bench model, filter and monitor", includes, lock_test)
-    _, cpu, _ = lock_tt.simulate(folder, "filterdeck", text, None, transient=False)
+    _, cpu, _ = decks.simulate(folder, "filterdeck", text, None, transient=False)
     print(f"filter: {cpu:.1f} s cpu", file=sys.stderr)
     point = read_operating_point(folder / "filterdeck.txt", ["v(vref_mid)", "v(vtune)"])
     ensure(abs(point["v(vtune)"] - FILTER_VTUNE) < 0.01, f"vtune sits at {point['v(vtune)']:.4f} V in the filter deck")
@@ -511,7 +468,7 @@ def measure_filter(folder, includes, vdd, lock_test):
 
 def measure_pump(folder, includes, vdd, lock_test):
     text, start_up, start_down, vectors = pump_deck("bench model, pump currents", includes, vdd, lock_test)
-    data, cpu, _ = lock_tt.simulate(folder, "pump", text, vectors)
+    data, cpu, _ = decks.simulate(folder, "pump", text, vectors)
     print(f"pump: {cpu:.1f} s cpu", file=sys.stderr)
     up, down = pump_currents(data, start_up, start_down)
     return {"vtune_v": list(PUMP_VTUNE), "up_a": up.tolist(), "down_a": down.tolist()}
@@ -538,7 +495,7 @@ def detector_deck(title, includes, vdd, lock_test):
     vectors = ["v(xpfd.refd)", "v(xpfd.fbd)", "v(upb)", "v(dn)", "i(vout)"]
     lines = header(title, includes) + [""] + detector_circuit(vdd, ref, fb, enable, f"{OFFSET_VTUNE_V}", lock_test) + [
         "",
-        *lock_tt.transient(vectors, SWEEP_TMAX, stop, "detector.txt"),
+        *decks.transient(vectors, SWEEP_TMAX, stop, "detector.txt"),
     ]
     return "\n".join(lines) + "\n", vectors
 
@@ -609,7 +566,7 @@ def detector_sweep(data, vdd, period, up_a):
 
 def measure_detector(folder, includes, vdd, up_a, lock_test):
     text, vectors = detector_deck("bench model, detector skew sweep", includes, vdd, lock_test)
-    data, cpu, _ = lock_tt.simulate(folder, "detector", text, vectors)
+    data, cpu, _ = decks.simulate(folder, "detector", text, vectors)
     print(f"detector: {cpu:.1f} s cpu", file=sys.stderr)
     return detector_sweep(data, vdd, PERIOD, up_a)
 
@@ -651,7 +608,7 @@ def share_deck(title, includes, vdd, lock_test):
         "xcw vtune 0 cparasitic c=5f  $ 50 um of vtune wire to the oscillator",
         f".ic v(vtune)={OFFSET_VTUNE_V} v(vint)={OFFSET_VTUNE_V}",
         "",
-        *lock_tt.transient(vectors, SHARE_TMAX, stop, "share.txt"),
+        *decks.transient(vectors, SHARE_TMAX, stop, "share.txt"),
     ]
     return "\n".join(lines) + "\n", vectors
 
@@ -688,7 +645,7 @@ def filter_share(data, vdd, period, pump, skip=SHARE_SKIP):
 
 def measure_share(folder, includes, vdd, pump, lock_test):
     text, vectors = share_deck("bench model, pump charge into the filter", includes, vdd, lock_test)
-    data, cpu, _ = lock_tt.simulate(folder, "share", text, vectors)
+    data, cpu, _ = decks.simulate(folder, "share", text, vectors)
     share, level = filter_share(data, vdd, PERIOD, pump)
     print(f"share: {share:.4f} at vtune {level:.4f} V, {cpu:.1f} s cpu", file=sys.stderr)
     return share, level
@@ -721,7 +678,7 @@ def lock_test_deck(title, includes, vdd):
                                enable, f"{OFFSET_VTUNE_V}", True)
     lines = header(title, includes) + [""] + circuit + [
         "",
-        *lock_tt.transient(vectors, LOCK_TEST_TMAX, stop, "locktest.txt"),
+        *decks.transient(vectors, LOCK_TEST_TMAX, stop, "locktest.txt"),
     ]
     return "\n".join(lines) + "\n", vectors
 
@@ -763,7 +720,7 @@ def model_threshold(lag, lead):
 
 def measure_lock_test(folder, includes, vdd):
     text, vectors = lock_test_deck("bench model, detector lock test", includes, vdd)
-    data, cpu, _ = lock_tt.simulate(folder, "locktest", text, vectors)
+    data, cpu, _ = decks.simulate(folder, "locktest", text, vectors)
     print(f"locktest: {cpu:.1f} s cpu", file=sys.stderr)
     return lock_test_threshold(data, vdd, lock_test_skews(), PERIOD)
 
@@ -771,7 +728,7 @@ def measure_lock_test(folder, includes, vdd):
 # all blocks
 
 def measure(folder, includes, corner):
-    vdd = corner_supply()
+    vdd = decks.corner_supply()
     lock_test = detector_has_lock_test()
     filter_values, monitor, preset = measure_filter(folder, includes, vdd, lock_test)
     pump = measure_pump(folder, includes, vdd, lock_test)
@@ -792,7 +749,8 @@ def measure(folder, includes, corner):
                       file=sys.stderr)
         notes["lock_test"] = (lag, lead)
 
-    rows, fine = tuning_table(folder, includes, vdd, monitor)
+    seed = seed_state(folder, includes, vdd)
+    rows, fine = tuning_table(folder, includes, vdd, monitor, [seed])
     grid = BAND_VTUNE
     parameters = {
         "generated_by": f"bench model at the {corner} corner on the schematic",
@@ -810,8 +768,11 @@ def measure(folder, includes, corner):
         "monitor": monitor,
         "preset_v": preset,
     }
-    band, vtune, delay, pushing, frequency = lock_point_runs(folder, includes, vdd, model_parameters.check(parameters))
-    parameters["divider"]["delay_s"] = delay
-    parameters["pushing_hz_per_v"] = pushing
-    notes |= {"fine_codes": fine, "map_codes": list(MAP_CODES), "lock_point": (band, vtune, frequency)}
+    lock = lock_point_runs(folder, includes, vdd, model_parameters.check(parameters), rows, seed)
+    parameters["tuning"] = table(rows, grid)
+    parameters["divider"]["delay_s"] = lock["delay"]
+    parameters["pushing_hz_per_v"] = lock["pushing"]
+    notes |= {"fine_codes": fine, "map_codes": list(MAP_CODES),
+              "lock_point": (lock["band"], lock["vtune"], lock["frequency"]),
+              "start_check": lock["start_check"], "table_offset": lock["frequency"] - F_TARGET}
     return parameters, notes

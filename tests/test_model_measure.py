@@ -411,23 +411,6 @@ def test_lock_test_low_from_the_start_fails():
 
 # decks
 
-def test_oscillator_deck_sets_the_band_bits_and_writes_every_run():
-    text, saved = measure.oscillator_deck("title", [Path("header.spice")], "osc", [(13, 0.6, 1.2), (2, 0.4, 1.17)])
-    lines = text.splitlines()
-    first = lines.index("alter vtune dc = 0.600000")
-    assert lines[first - 5:first] == ["alter vb0 dc = 1.200000", "alter vb1 dc = 0.000000", "alter vb2 dc = 1.200000",
-                                      "alter vb3 dc = 1.200000", "alter vb4 dc = 0.000000"]
-    assert "alter vsupply dc = 1.170000" in lines and "alter vb1 dc = 1.170000" in lines
-    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["osc_0.txt", "osc_1.txt", "osc.txt"]
-    assert saved == ["v(outp)", "v(outn)"]
-
-
-def test_divider_deck_starts_the_chain_in_its_known_state():
-    text, saved = measure.oscillator_deck("title", [], "divider", [(13, 0.6, 1.2)], divider=True)
-    assert "xdiv vdd 0 outp outn ib_cml fb fb_divider" in text
-    assert "v(xdiv.q4b)={vdd}" in text and "v(fb)" in saved
-
-
 @pytest.mark.parametrize("lock_test", [False, True])
 def test_pump_deck_has_one_pump_for_each_tune_voltage(lock_test):
     text, start_up, start_down, vectors = measure.pump_deck("title", [], VDD, lock_test)

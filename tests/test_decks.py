@@ -1,0 +1,185 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import decks  # noqa: E402
+import edges  # noqa: E402
+
+
+def state(code=13, levels=None, vbank=0.821):
+    if levels is None:
+        levels = {node: 0.75 + 0.001 * index for index, node in enumerate(decks.off_nodes(code))}
+    return decks.StartState(code, 0.6, 1.2, 5.0e9, {**levels, "vbank": vbank})
+
+
+def initial(text):
+    """Node and value of every .ic entry of a deck."""
+    block = text.split(".ic ", 1)[1].split("\n*", 1)[0]
+    entries = [item for line in block.splitlines() for item in line.removeprefix("+ ").split()]
+    return dict(entry.removeprefix("v(").split(")=") for entry in entries)
+
+
+# running average
+
+def oscillation(frequency=5.013e9, drift=0.0, stop=40e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    phase = 2 * np.pi * (frequency * time + drift * time ** 2 / 2)
+    data = {"v(outp)": (time, 1.2 + 0.3 * np.sin(phase)), "v(outn)": (time, 1.2 - 0.3 * np.sin(phase))}
+    for index, vector in enumerate(decks.level_vectors(13)):
+        data[vector] = (time, 0.7 + 0.01 * index + 0.05 * np.sin(phase + 0.3 * index))
+    return data
+
+
+def test_running_levels_of_a_known_oscillation():
+    frequency, levels, drift, window = decks.running_levels(oscillation(), 13, 0.0, 40e-9)
+    assert frequency == pytest.approx(5.013e9, rel=1e-5)
+    names = [vector[2:-1].removeprefix(decks.BANKS) for vector in decks.level_vectors(13)]
+    assert list(levels) == names
+    for index, name in enumerate(names):
+        assert levels[name] == pytest.approx(0.7 + 0.01 * index, abs=2e-4)
+    assert abs(drift) < 1e12
+    assert 0 < window[0] < 0.3e-9 and 39.7e-9 < window[1] < 40e-9
+
+
+def test_running_levels_average_whole_cycles_of_a_slow_ramp():
+    data = oscillation()
+    time = data["v(vbank)"][0]
+    data["v(vbank)"] = (time, 0.80 + time * 1e6)
+    _, levels, _, (first, last) = decks.running_levels(data, 13, 10e-9, 30e-9)
+    assert levels["vbank"] == pytest.approx(0.80 + (first + last) / 2 * 1e6, abs=1e-6)
+    assert 10e-9 <= first < 10.2e-9 and 29.8e-9 < last <= 30e-9
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_running_levels_find_the_drift_and_its_sign(sign):
+    # 100 MHz/us of chirp
+    _, _, drift, _ = decks.running_levels(oscillation(drift=sign * 1e14), 13, 0.0, 40e-9)
+    assert drift == pytest.approx(sign * 1e14, rel=0.05)
+
+
+def test_running_levels_without_a_node_fail():
+    data = oscillation()
+    del data["v(xvco.xbanks.cn4)"]
+    with pytest.raises(edges.MeasurementError):
+        decks.running_levels(data, 13, 0.0, 40e-9)
+
+
+def test_running_levels_without_oscillation_fail():
+    data = oscillation()
+    time = data["v(outp)"][0]
+    data["v(outp)"] = (time, np.full_like(time, 1.2))
+    data["v(outn)"] = (time, np.full_like(time, 1.2))
+    with pytest.raises(edges.MeasurementError):
+        decks.running_levels(data, 13, 0.0, 40e-9)
+
+
+# start entries
+
+def test_off_nodes_of_code_13():
+    # 13 sets bits 0, 2 and 3
+    assert decks.off_nodes(13) == ["da1", "db1", "cp1", "cn1", "da4", "db4", "cp4", "cn4"]
+    assert decks.off_nodes(31) == []
+    assert len(decks.off_nodes(0)) == 20
+
+
+def test_oscillator_deck_sets_off_nodes_and_vbank_only():
+    text, _ = decks.oscillator_deck("title", [], "osc", [(13, 0.6, 1.2), (13, 0.5, 1.2)], start=state())
+    found = initial(text)
+    assert found["xvco.xbanks.da1"] == "0.750000" and found["xvco.xbanks.cn4"] == "0.757000"
+    assert found["vbank"] == "0.821000"
+    assert found["outp"] == "{vdd+0.025}" and found["outn"] == "{vdd-0.025}"
+    for bit in (0, 2, 3):
+        assert not any(node.endswith(f"{kind}{bit}") for node in found for kind in decks.BANK_KINDS)
+    assert len(found) == 2 + 8 + 1
+
+
+def test_whole_loop_deck_sets_the_levels_under_xpll():
+    text = decks.deck("title", [], state(), 0.55, False, 2e-9, 30e-9, [decks.TANKP], "out.txt")
+    found = initial(text)
+    banks = {node: value for node, value in found.items() if ".xbanks." in node}
+    assert sorted(banks) == sorted(f"xpll.xvco.xbanks.{node}" for node in decks.off_nodes(13))
+    assert found["xpll.vbank"] == "0.821000"
+    assert "vbank" not in found and "xvco.xbanks.da1" not in found
+    assert found["xpll.tankp"] == "{vdd+0.025}" and found["xpll.vtune"] == "0.550000"
+    assert " vdd vss vdd vdd vss outp " in text
+
+
+def test_levels_of_another_code_take_the_mean_of_their_kind():
+    entries = decks.start_entries(state(levels={"da1": 0.74, "db1": 0.75, "cp1": 0.76, "cn1": 0.77,
+                                                "da4": 0.76, "db4": 0.77, "cp4": 0.78, "cn4": 0.79}), 0)
+    assert entries["xvco.xbanks.da0"] == "0.750000" and entries["xvco.xbanks.da4"] == "0.760000"
+    assert entries["xvco.xbanks.cn2"] == "0.780000" and len(entries) == 21
+
+
+def test_a_missing_level_fails():
+    levels = {node: 0.75 for node in decks.off_nodes(13) if node != "db4"}
+    with pytest.raises(decks.SimulationError):
+        decks.start_entries(state(levels=levels), 13)
+    with pytest.raises(decks.SimulationError):
+        decks.deck("title", [], state(levels=levels), 0.55, False, 2e-9, 30e-9, [decks.TANKP], "out.txt")
+
+
+def test_a_missing_vbank_or_kind_fails():
+    broken = state()
+    del broken.levels["vbank"]
+    with pytest.raises(decks.SimulationError):
+        decks.start_entries(broken, 13)
+    with pytest.raises(decks.SimulationError):
+        decks.start_entries(state(31, levels={}), 0)
+
+
+def test_an_implausible_level_fails():
+    with pytest.raises(decks.SimulationError):
+        decks.start_entries(state(vbank=float("nan")), 13)
+
+
+def test_one_start_state_serves_one_code():
+    with pytest.raises(decks.SimulationError):
+        decks.oscillator_deck("title", [], "osc", [(13, 0.6, 1.2), (12, 0.6, 1.2)], start=state())
+
+
+# oscillator decks
+
+def test_oscillator_deck_sets_the_band_bits_and_writes_every_run():
+    text, saved = decks.oscillator_deck("title", [Path("header.spice")], "osc", [(13, 0.6, 1.2), (2, 0.4, 1.17)])
+    lines = text.splitlines()
+    first = lines.index("alter vtune dc = 0.600000")
+    assert lines[first - 5:first] == ["alter vb0 dc = 1.200000", "alter vb1 dc = 0.000000", "alter vb2 dc = 1.200000",
+                                      "alter vb3 dc = 1.200000", "alter vb4 dc = 0.000000"]
+    assert "alter vsupply dc = 1.170000" in lines and "alter vb1 dc = 1.170000" in lines
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["osc_0.txt", "osc_1.txt", "osc.txt"]
+    assert saved == ["v(outp)", "v(outn)"]
+
+
+def test_divider_deck_starts_the_chain_in_its_known_state():
+    text, saved = decks.oscillator_deck("title", [], "divider", [(13, 0.6, 1.2)], divider=True)
+    assert "xdiv vdd 0 outp outn ib_cml fb fb_divider" in text
+    assert "v(xdiv.q4b)={vdd}" in text and "v(fb)" in saved
+
+
+def test_long_run_deck_keeps_the_late_window_and_the_levels():
+    text, saved = decks.oscillator_deck("title", [], "long", [(13, 0.6, 1.2)], stop=400e-9, record=360e-9,
+                                        extra=decks.level_vectors(13))
+    assert "tran 4e-12 4e-07 3.6e-07 4e-12" in text.splitlines()
+    assert saved[-1] == "v(vbank)" and "v(xvco.xbanks.da4)" in saved
+
+
+# runner
+
+def test_a_failed_run_fails(tmp_path):
+    text = "* broken\nx1 a 0 nosuch\n.control\ntran 1n 10n\n.endc\n.end\n"
+    with pytest.raises(decks.SimulationError):
+        decks.simulate(tmp_path, "broken", text, ["v(a)"])
+
+
+def test_a_long_run_that_fails_raises(tmp_path, monkeypatch):
+    def broken(folder, name, text, vectors, transient=True):
+        raise decks.SimulationError(f"{name} failed")
+
+    monkeypatch.setattr(decks, "simulate", broken)
+    with pytest.raises(decks.SimulationError):
+        decks.long_run(tmp_path, [], 13, 0.6, 1.2, True, "long")
