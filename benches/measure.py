@@ -1,4 +1,5 @@
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +35,7 @@ MOST_BAND_PASSES = 3
 SEED_STOP = 200e-9
 LOCK_STOP = 300e-9
 PUSHING_STEP_V = 0.03
+VBANK_SHARE = 33.6 / 48
 
 # divider run: the second fb edge of the start state lands near 9.6 ns
 DIVIDER_STOP = decks.DIVIDER_STOP
@@ -223,8 +225,14 @@ def lock_point_runs(folder, includes, vdd, parameters, rows, seed):
 
     frequency, data = run_oscillator(folder, includes, "divider", [(band, vtune, vdd)], [state], divider=True)[0]
     delay = divider_delay(data, vdd)
-    runs = [(band, vtune, vdd - PUSHING_STEP_V), (band, vtune, vdd + PUSHING_STEP_V)]
-    (low, _), (high, _) = run_oscillator(folder, includes, "pushing", runs, [state])
+    # vbank is 0.7 of the supply and the off-bit nodes sit a fixed drop below it, so both supplies
+    # start from the levels moved by 0.7 of their step, as a slow supply change would leave them
+    results = []
+    for step in (-PUSHING_STEP_V, PUSHING_STEP_V):
+        moved = replace(state, levels={node: level + VBANK_SHARE * step for node, level in state.levels.items()})
+        name = "pushing_low" if step < 0 else "pushing_high"
+        results.append(run_oscillator(folder, includes, name, [(band, vtune, vdd + step)], [moved])[0][0])
+    low, high = results
     pushing = (high - low) / (2 * PUSHING_STEP_V)
     return {"band": band, "vtune": vtune, "delay": delay, "pushing": pushing, "frequency": frequency,
             "start_check": check, "state": state}

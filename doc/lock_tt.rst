@@ -33,9 +33,25 @@ Testbench
 Procedure
 ---------
 
-The oscillator's frequency is first found with the loop open. The deck is run
+The switch nodes of the bank bits that are off are held at vbank by keepers,
+and while the oscillator runs they settle 60 to 75 mV below it, with vbank
+itself falling by about 20 mV. That takes about three time constants of 85 ns
+(typical) to 130 ns (slow), far longer than any of the short decks. The bench
+therefore starts with one long oscillator-only run of 400 ns on the preset
+code at vtune 0.6 V, with the loads that the oscillator sees in the whole loop
+(the whole divider chain into 5 fF and the output buffer into 90 fF a side).
+It starts from the operating point with the tank pulled 25 mV apart each way.
+Every off-bit switch node (da, db, cp and cn of each bit that is off) and
+vbank are averaged over the whole tank cycles of the last 40 ns, and the
+frequency is read over the same window. Every whole-loop deck after it sets
+those nodes (xpll.xvco.xbanks.da4, for example, and xpll.vbank) at these
+levels by .ic and starts its tank from the same 25 mV kick. Nodes of bits
+that are on sit at vss from the operating point and are not set.
+
+The oscillator's frequency is then found with the loop open. The deck is run
 with en tied low, which holds the detector in reset, and with both filter nodes
-(vint, the filter's C1 node, and vtune), the tank and the divider stages set by .ic. The
+(vint, the filter's C1 node, and vtune), the tank, the divider stages and the
+start state set by .ic. The
 frequency is read from the zero crossings of the differential tank between
 15 and 30 ns. Secant steps on vtune continue until the frequency is within
 0.5 MHz of 5.000 GHz, at most six runs. The same netlist, corner and time step
@@ -71,6 +87,13 @@ in tests/test_edges.py). Phase errors are fb minus ref, positive when fb lags.
    * - power_mw
      - supply power over the last 16 cycles, including the testbench's
        reference buffer
+   * - long_freq_mhz
+     - frequency of the long run over its last 40 ns
+   * - long_drift_mhz_per_us
+     - change of that frequency between the two halves of the window
+   * - long_<node>_v
+     - level of each off-bit switch node and of vbank (long_vbank_v) over
+       the window
 
 Results
 -------

@@ -326,6 +326,35 @@ Any failed simulation or measure stops the bench with a non-zero exit. It does
 not print the noise figures (model.jitter_ps, model.vco_fom_db), because the
 noise estimates are not built.
 
+Start state of the oscillator decks
+-----------------------------------
+
+While the oscillator runs, the switch nodes of the bank bits that are off
+settle 60 to 75 mV below vbank and vbank falls by about 20 mV, with a time
+constant of 85 ns at typ and up to 130 ns at slow. A common shift of these
+levels by 1 mV moves the frequency by about 0.03 MHz, so every oscillator
+deck of the bench sets them by .ic (with the tank pulled 25 mV apart each way)
+at levels recorded in a longer oscillator-only run with the same loads. A full
+run on every code of the table would cost about 4 CPU minutes each, so two
+runs serve the bench. A seed run of 200 ns on the preset code (13) at vtune
+0.6 V, from the operating point, gives the levels for the band map and the
+band passes. A code whose bits differ from the seed's takes, for each node
+that the seed did not record, the mean level of the seed's nodes of the same
+kind (da, db, cp or cn). These decks choose the lock bands and give the gain,
+which a residual common offset of a few tenths of a megahertz leaves
+unchanged. A run of 300 ns at the best band's 5.000 GHz point, started from
+the seed's levels so that it begins near its running state, then gives the
+levels for every deck at the lock point. The best band's row is measured again
+from them, and the divider and pushing decks run at its new 5.000 GHz point.
+The bench fails when the best band changes with its own row.
+
+Two figures check the scheme. model.start_check_mhz is the frequency of a 6 ns
+deck at the long run's code and vtune, started from its levels, less the long
+run's frequency over its last 40 ns (start_state, within 0.5 MHz).
+model.table_offset_mhz is the frequency of the divider deck less 5000 MHz,
+which is how far the table's 5.000 GHz point lies from the transistors in the
+same start state (table_offset, within 1 MHz).
+
 Results by corner
 -----------------
 

@@ -33,6 +33,12 @@ Measured rates
      - 303,968 and 23
      - 1,375 s
      - 52 ns per CPU minute
+   * - Long oscillator-only run of the start state (lock_tt, code 13, vtune 0.6 V), beside seven other simulations, revision 7b6af77
+     - the oscillator assembly with the bias block, the whole divider chain into 5 fF and the output buffer into 90 fF a side
+     - 400 ns
+     - 100,026 and 1
+     - 283 s
+     - 85 ns per CPU minute
 
 Device counts are kit devices after flattening. MOS counts one instance for each ``sg13_lv_nmos`` or ``sg13_lv_pmos`` line whatever its finger count, and the whole loop includes the reference buffer (``sg13g2_buf_2``) of the testbench.
 
