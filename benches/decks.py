@@ -153,7 +153,10 @@ def start_entries(state, code, prefix=""):
     """.ic entries that set the off-bit nodes of code and vbank, for a deck whose oscillator sits at prefix.
 
     A bit that was on in the long run has no recorded level, and its nodes then take the
-    mean of the recorded nodes of their own kind (da, db, cp or cn).
+    mean of the recorded nodes of their own kind (da, db, cp or cn). Each node also takes the
+    tank kick of its own side (da and cp hang on outp), so that its mim starts with its running
+    charge. Without that the kick leaves up to 23 mV on the nodes of bit 4, which the keepers
+    take some 100 ns to remove.
     """
     entries = {}
     recorded = set(off_nodes(state.code))
@@ -167,7 +170,7 @@ def start_entries(state, code, prefix=""):
             if not kind:
                 raise SimulationError(f"the start state of code {state.code} holds no {node[:2]} node for {node}")
             value = float(np.mean(kind))
-        entries[f"{prefix}{BANKS}{node}"] = value
+        entries[f"{prefix}{BANKS}{node}"] = value + (TANK_KICK if node[1] in "ap" else -TANK_KICK)
     if "vbank" not in state.levels:
         raise SimulationError(f"the start state of code {state.code} holds no level for vbank")
     entries[f"{prefix}vbank"] = state.levels["vbank"]

@@ -45,8 +45,12 @@ Every off-bit switch node (da, db, cp and cn of each bit that is off) and
 vbank are averaged over the whole tank cycles of the last 40 ns, and the
 frequency is read over the same window. Every whole-loop deck after it sets
 those nodes (xpll.xvco.xbanks.da4, for example, and xpll.vbank) at these
-levels by .ic and starts its tank from the same 25 mV kick. Nodes of bits
-that are on sit at vss from the operating point and are not set.
+levels by .ic and starts its tank from the same 25 mV kick. The nodes on the
+outp side (da and cp) are set 25 mV above their level and those on the outn
+side 25 mV below it, so that every bank mim starts with its running charge.
+Without that shift the kick leaves up to 23 mV on the nodes of bit 4, which
+the keepers take about 100 ns to remove. Nodes of bits that are on sit at vss
+from the operating point and are not set.
 
 The oscillator's frequency is then found with the loop open. The deck is run
 with en tied low, which holds the detector in reset, and with both filter nodes

@@ -333,8 +333,10 @@ While the oscillator runs, the switch nodes of the bank bits that are off
 settle 60 to 75 mV below vbank and vbank falls by about 20 mV, with a time
 constant of 85 ns at typ and up to 130 ns at slow. A common shift of these
 levels by 1 mV moves the frequency by about 0.03 MHz, so every oscillator
-deck of the bench sets them by .ic (with the tank pulled 25 mV apart each way)
-at levels recorded in a longer oscillator-only run with the same loads. A full
+deck of the bench sets them by .ic at levels recorded in a longer
+oscillator-only run with the same loads. The tank is pulled 25 mV apart each
+way, and each node takes the kick of its own side of the tank on top of its
+level, as in lock_tt ("Whole-loop lock at typical"). A full
 run on every code of the table would cost about 4 CPU minutes each, so two
 runs serve the bench. A seed run of 200 ns on the preset code (13) at vtune
 0.6 V, from the operating point, gives the levels for the band map and the

@@ -89,7 +89,8 @@ def test_off_nodes_of_code_13():
 def test_oscillator_deck_sets_off_nodes_and_vbank_only():
     text, _ = decks.oscillator_deck("title", [], "osc", [(13, 0.6, 1.2), (13, 0.5, 1.2)], start=state())
     found = initial(text)
-    assert found["xvco.xbanks.da1"] == "0.750000" and found["xvco.xbanks.cn4"] == "0.757000"
+    assert found["xvco.xbanks.da1"] == "0.775000" and found["xvco.xbanks.db1"] == "0.726000"
+    assert found["xvco.xbanks.cp4"] == "0.781000" and found["xvco.xbanks.cn4"] == "0.732000"
     assert found["vbank"] == "0.821000"
     assert found["outp"] == "{vdd+0.025}" and found["outn"] == "{vdd-0.025}"
     for bit in (0, 2, 3):
@@ -111,8 +112,8 @@ def test_whole_loop_deck_sets_the_levels_under_xpll():
 def test_levels_of_another_code_take_the_mean_of_their_kind():
     entries = decks.start_entries(state(levels={"da1": 0.74, "db1": 0.75, "cp1": 0.76, "cn1": 0.77,
                                                 "da4": 0.76, "db4": 0.77, "cp4": 0.78, "cn4": 0.79}), 0)
-    assert entries["xvco.xbanks.da0"] == "0.750000" and entries["xvco.xbanks.da4"] == "0.760000"
-    assert entries["xvco.xbanks.cn2"] == "0.780000" and len(entries) == 21
+    assert entries["xvco.xbanks.da0"] == "0.775000" and entries["xvco.xbanks.da4"] == "0.785000"
+    assert entries["xvco.xbanks.cn2"] == "0.755000" and entries["vbank"] == "0.821000" and len(entries) == 21
 
 
 def test_a_missing_level_fails():
