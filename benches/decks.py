@@ -153,11 +153,16 @@ def start_entries(state, code, prefix=""):
     """.ic entries that set the off-bit nodes of code and vbank, for a deck whose oscillator sits at prefix.
 
     A bit that was on in the long run has no recorded level, and its nodes then take the
-    mean of the recorded nodes of their own kind (da, db, cp or cn). Each node also takes the
-    tank kick of its own side (da and cp hang on outp), so that its mim starts with its running
-    charge. Without that the kick leaves up to 23 mV on the nodes of bit 4, which the keepers
-    take some 100 ns to remove.
+    mean of the recorded nodes of their own kind (da, db, cp or cn). Each node is also moved by
+    the step from the running mean of its own tank side to that side's kicked start (da and cp
+    hang on outp), so that its mim starts with its running charge. Without that the start leaves
+    up to 23 mV on the nodes of bit 4, which the keepers take some 100 ns to remove.
     """
+    for side in ("outp", "outn"):
+        if side not in state.levels:
+            raise SimulationError(f"the start state of code {state.code} holds no level for {side}")
+    shift = {True: state.supply + TANK_KICK - state.levels["outp"],
+             False: state.supply - TANK_KICK - state.levels["outn"]}
     entries = {}
     recorded = set(off_nodes(state.code))
     for node in off_nodes(code):
@@ -170,7 +175,7 @@ def start_entries(state, code, prefix=""):
             if not kind:
                 raise SimulationError(f"the start state of code {state.code} holds no {node[:2]} node for {node}")
             value = float(np.mean(kind))
-        entries[f"{prefix}{BANKS}{node}"] = value + (TANK_KICK if node[1] in "ap" else -TANK_KICK)
+        entries[f"{prefix}{BANKS}{node}"] = value + shift[node[1] in "ap"]
     if "vbank" not in state.levels:
         raise SimulationError(f"the start state of code {state.code} holds no level for vbank")
     entries[f"{prefix}vbank"] = state.levels["vbank"]
@@ -187,7 +192,8 @@ def level_vectors(code):
 def running_levels(data, code, start, stop):
     """Late frequency, levels averaged over whole tank cycles in [start, stop], and the drift in Hz/s.
 
-    The drift compares the frequency of the window's two halves.
+    The levels hold both tank nodes beside the off-bit nodes and vbank. The drift compares the
+    frequency of the window's two halves.
     """
     time, positive = data[OSC_TANKP]
     tank = positive - data[OSC_TANKN][1]
@@ -197,7 +203,8 @@ def running_levels(data, code, start, stop):
         raise edges.MeasurementError(f"{len(crossings)} tank cycles between {start:g} and {stop:g} s")
     first, last = crossings[0], crossings[-1]
     frequency = (len(crossings) - 1) / (last - first)
-    levels = {}
+    levels = {"outp": edges.average(time, positive, first, last),
+              "outn": edges.average(time, data[OSC_TANKN][1], first, last)}
     for vector in level_vectors(code):
         if vector not in data:
             raise edges.MeasurementError(f"the long run holds no {vector}")

@@ -226,10 +226,13 @@ def lock_point_runs(folder, includes, vdd, parameters, rows, seed):
     frequency, data = run_oscillator(folder, includes, "divider", [(band, vtune, vdd)], [state], divider=True)[0]
     delay = divider_delay(data, vdd)
     # vbank is 0.7 of the supply and the off-bit nodes sit a fixed drop below it, so both supplies
-    # start from the levels moved by 0.7 of their step, as a slow supply change would leave them
+    # start from those levels moved by 0.7 of their step and the tank by the whole step, as a slow
+    # supply change would leave them
     results = []
     for step in (-PUSHING_STEP_V, PUSHING_STEP_V):
-        moved = replace(state, levels={node: level + VBANK_SHARE * step for node, level in state.levels.items()})
+        levels = {node: level + (1 if node in ("outp", "outn") else VBANK_SHARE) * step
+                  for node, level in state.levels.items()}
+        moved = replace(state, levels=levels)
         name = "pushing_low" if step < 0 else "pushing_high"
         results.append(run_oscillator(folder, includes, name, [(band, vtune, vdd + step)], [moved])[0][0])
     low, high = results

@@ -13,7 +13,9 @@ import edges  # noqa: E402
 def state(code=13, levels=None, vbank=0.821):
     if levels is None:
         levels = {node: 0.75 + 0.001 * index for index, node in enumerate(decks.off_nodes(code))}
-    return decks.StartState(code, 0.6, 1.2, 5.0e9, {**levels, "vbank": vbank})
+    # the tank runs 5 mV below the supply on outp and 10 mV below it on outn
+    tank = {"outp": 1.195, "outn": 1.19}
+    return decks.StartState(code, 0.6, 1.2, 5.0e9, {**levels, **tank, "vbank": vbank})
 
 
 def initial(text):
@@ -38,9 +40,10 @@ def test_running_levels_of_a_known_oscillation():
     frequency, levels, drift, window = decks.running_levels(oscillation(), 13, 0.0, 40e-9)
     assert frequency == pytest.approx(5.013e9, rel=1e-5)
     names = [vector[2:-1].removeprefix(decks.BANKS) for vector in decks.level_vectors(13)]
-    assert list(levels) == names
+    assert list(levels) == ["outp", "outn"] + names
     for index, name in enumerate(names):
         assert levels[name] == pytest.approx(0.7 + 0.01 * index, abs=2e-4)
+    assert levels["outp"] == pytest.approx(1.2, abs=2e-4) and levels["outn"] == pytest.approx(1.2, abs=2e-4)
     assert abs(drift) < 1e12
     assert 0 < window[0] < 0.3e-9 and 39.7e-9 < window[1] < 40e-9
 
@@ -89,8 +92,9 @@ def test_off_nodes_of_code_13():
 def test_oscillator_deck_sets_off_nodes_and_vbank_only():
     text, _ = decks.oscillator_deck("title", [], "osc", [(13, 0.6, 1.2), (13, 0.5, 1.2)], start=state())
     found = initial(text)
-    assert found["xvco.xbanks.da1"] == "0.775000" and found["xvco.xbanks.db1"] == "0.726000"
-    assert found["xvco.xbanks.cp4"] == "0.781000" and found["xvco.xbanks.cn4"] == "0.732000"
+    # outp starts 30 mV above its running mean and outn 15 mV below it
+    assert found["xvco.xbanks.da1"] == "0.780000" and found["xvco.xbanks.db1"] == "0.736000"
+    assert found["xvco.xbanks.cp4"] == "0.786000" and found["xvco.xbanks.cn4"] == "0.742000"
     assert found["vbank"] == "0.821000"
     assert found["outp"] == "{vdd+0.025}" and found["outn"] == "{vdd-0.025}"
     for bit in (0, 2, 3):
@@ -112,8 +116,8 @@ def test_whole_loop_deck_sets_the_levels_under_xpll():
 def test_levels_of_another_code_take_the_mean_of_their_kind():
     entries = decks.start_entries(state(levels={"da1": 0.74, "db1": 0.75, "cp1": 0.76, "cn1": 0.77,
                                                 "da4": 0.76, "db4": 0.77, "cp4": 0.78, "cn4": 0.79}), 0)
-    assert entries["xvco.xbanks.da0"] == "0.775000" and entries["xvco.xbanks.da4"] == "0.785000"
-    assert entries["xvco.xbanks.cn2"] == "0.755000" and entries["vbank"] == "0.821000" and len(entries) == 21
+    assert entries["xvco.xbanks.da0"] == "0.780000" and entries["xvco.xbanks.da4"] == "0.790000"
+    assert entries["xvco.xbanks.cn2"] == "0.765000" and entries["vbank"] == "0.821000" and len(entries) == 21
 
 
 def test_a_missing_level_fails():
@@ -124,9 +128,10 @@ def test_a_missing_level_fails():
         decks.deck("title", [], state(levels=levels), 0.55, False, 2e-9, 30e-9, [decks.TANKP], "out.txt")
 
 
-def test_a_missing_vbank_or_kind_fails():
+@pytest.mark.parametrize("node", ["vbank", "outp", "outn"])
+def test_a_missing_vbank_tank_or_kind_fails(node):
     broken = state()
-    del broken.levels["vbank"]
+    del broken.levels[node]
     with pytest.raises(decks.SimulationError):
         decks.start_entries(broken, 13)
     with pytest.raises(decks.SimulationError):
