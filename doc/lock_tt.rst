@@ -36,7 +36,7 @@ Procedure
 The switch nodes of the bank bits that are off are held at vbank by keepers,
 and while the oscillator runs they settle 60 to 75 mV below it, with vbank
 itself falling by about 20 mV. That takes about three time constants of 85 ns
-(typical) to 130 ns (slow), far longer than any of the short decks. The bench
+(typical) to 130 ns (slow), far longer than a 30 ns search run. The bench
 therefore starts with one long oscillator-only run of 400 ns on the preset
 code at vtune 0.6 V, with the loads that the oscillator sees in the whole loop
 (the whole divider chain into 5 fF and the output buffer into 90 fF a side).
@@ -45,19 +45,28 @@ Every off-bit switch node (da, db, cp and cn of each bit that is off) and
 vbank are averaged over the whole tank cycles of the last 40 ns, and the
 frequency is read over the same window. Every whole-loop deck after it sets
 those nodes (xpll.xvco.xbanks.da4, for example, and xpll.vbank) at these
-levels by .ic and starts its tank from the same 25 mV kick. The nodes on the
-outp side (da and cp) are set 25 mV above their level and those on the outn
-side 25 mV below it, so that every bank mim starts with its running charge.
-Without that shift the kick leaves up to 23 mV on the nodes of bit 4, which
-the keepers take about 100 ns to remove. Nodes of bits that are on sit at vss
-from the operating point and are not set.
+levels by .ic and starts its tank from the same 25 mV kick. The long run also
+records the mean of each tank node, which runs about 8 mV below vdd. Each
+switch node is moved from its level by the step from that mean to the kicked
+start of its own side of the tank (da and cp hang on outp, db and cn on outn),
+so that every bank mim starts with its running charge. Without that step the
+kick leaves up to 23 mV on the nodes of bit 4, which the keepers take about
+100 ns to remove. Nodes of bits that are on sit at vss from the operating
+point and are not set.
+
+An open-loop deck of 150 ns built this way (code 13 at vtune 0.328 V, the
+levels from a long run at that vtune, run by hand on the bench's decks at
+revision c072464, schematic, typical) rises by 0.11 MHz over its first 50 ns
+and then stays within 0.01 MHz of 5000.275 MHz, which is 0.14 MHz/us between
+the windows at 30 to 50 ns and 130 to 150 ns. The switch nodes and vbank are
+within 1 mV of their levels by 30 ns, so the node behind the first 50 ns has
+not been found.
 
 The oscillator's frequency is then found with the loop open. The deck is run
 with en tied low, which holds the detector in reset, and with both filter nodes
 (vint, the filter's C1 node, and vtune), the tank, the divider stages and the
-start state set by .ic. The
-frequency is read from the zero crossings of the differential tank between
-15 and 30 ns. Secant steps on vtune continue until the frequency is within
+start state set by .ic. The frequency is read from the zero crossings of the
+differential tank between 15 and 30 ns. Secant steps on vtune continue until the frequency is within
 0.5 MHz of 5.000 GHz, at most six runs. The same netlist, corner and time step
 serve the loop run, because trap integration at 50 steps a cycle reads the
 oscillator about 0.13% slow.

@@ -332,23 +332,27 @@ Start state of the oscillator decks
 While the oscillator runs, the switch nodes of the bank bits that are off
 settle 60 to 75 mV below vbank and vbank falls by about 20 mV, with a time
 constant of 85 ns at typ and up to 130 ns at slow. A common shift of these
-levels by 1 mV moves the frequency by about 0.03 MHz, so every oscillator
-deck of the bench sets them by .ic at levels recorded in a longer
-oscillator-only run with the same loads. The tank is pulled 25 mV apart each
-way, and each node takes the kick of its own side of the tank on top of its
-level, as in lock_tt ("Whole-loop lock at typical"). A full
-run on every code of the table would cost about 4 CPU minutes each, so two
-runs serve the bench. A seed run of 200 ns on the preset code (13) at vtune
+levels by 1 mV moves the frequency by about 0.03 MHz, so every oscillator deck
+of the bench sets them by .ic at levels recorded in a longer oscillator-only
+run with the same loads. The tank is pulled 25 mV apart each way, and each
+node is moved from its level by the step from the running mean of its own side
+of the tank to that side's start, as in lock_tt ("Whole-loop lock at
+typical").
+
+A full run on every code of the table would cost about 4 CPU minutes each, so
+two runs serve the bench. A seed run of 200 ns on the preset code (13) at vtune
 0.6 V, from the operating point, gives the levels for the band map and the
-band passes. A code whose bits differ from the seed's takes, for each node
-that the seed did not record, the mean level of the seed's nodes of the same
-kind (da, db, cp or cn). These decks choose the lock bands and give the gain,
-which a residual common offset of a few tenths of a megahertz leaves
-unchanged. A run of 300 ns at the best band's 5.000 GHz point, started from
-the seed's levels so that it begins near its running state, then gives the
-levels for every deck at the lock point. The best band's row is measured again
-from them, and the divider and pushing decks run at its new 5.000 GHz point.
-The bench fails when the best band changes with its own row.
+band passes. A code whose bits differ from the seed's takes, for each node that
+the seed did not record, the mean level of the seed's nodes of the same kind
+(da, db, cp or cn). These decks choose the lock bands and give the gain, which
+a residual common offset of a few tenths of a megahertz leaves unchanged. A run
+of 300 ns at the best band's 5.000 GHz point, started from the seed's levels so
+that it begins near its running state, then gives the levels for every deck at
+the lock point. The best band's row is measured again from them, and the
+divider and pushing decks run at its new 5.000 GHz point. The pushing decks
+start from the levels moved by 0.7 of their supply step (vbank is 0.7 vdd) and
+from tank means moved by the whole step. The bench fails when the best band
+changes with its own row.
 
 Two figures check the scheme. model.start_check_mhz is the frequency of a 6 ns
 deck at the long run's code and vtune, started from its levels, less the long
@@ -356,6 +360,37 @@ run's frequency over its last 40 ns (start_state, within 0.5 MHz).
 model.table_offset_mhz is the frequency of the divider deck less 5000 MHz,
 which is how far the table's 5.000 GHz point lies from the transistors in the
 same start state (table_offset, within 1 MHz).
+
+.. list-table:: Start state at revision c072464 (``signoff sim signoff/txpll.toml model``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+   * - best band and its 5.000 GHz point
+     - 14 at 0.601 V
+     - 9 at 0.602 V
+   * - model.start_check_mhz
+     - -0.083
+     - 0.007
+   * - model.table_offset_mhz
+     - -0.153
+     - 0.082
+   * - drift of the long run over its last 40 ns (MHz/us)
+     - -0.04
+     - -0.50
+   * - model.pushing_mhz_per_v
+     - -80.4
+     - -63.7
+   * - whole bench, wall time
+     - 532 s
+     - 538 s
+
+Both corners ran one after the other beside five to seven other simulations.
+The bench's ngspice CPU time was 522 s at typ, of which the two long runs took
+274 s. The fast corner was not run. The pushing figures are larger than those
+of the present corner files (-61.4 and -30.8 MHz/V), which come from the banks
+before the keepers held the off-bit nodes at vbank.
 
 Results by corner
 -----------------
