@@ -57,7 +57,7 @@ point and are not set.
 An open-loop deck of 150 ns built this way (code 13 at vtune 0.328 V, the
 levels from a long run at that vtune, run by hand on the bench's decks at
 revision c072464, schematic, typical) rises by 0.11 MHz over its first 50 ns
-and then stays within 0.01 MHz of 5000.275 MHz, which is 0.14 MHz/us between
+and then stays within 0.01 MHz of 5000.277 MHz, which is 0.14 MHz/us between
 the windows at 30 to 50 ns and 130 to 150 ns. The switch nodes and vbank are
 within 1 mV of their levels by 30 ns, so the node behind the first 50 ns has
 not been found.
