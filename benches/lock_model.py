@@ -7,7 +7,7 @@ from scipy.optimize import minimize_scalar
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-import lock_tt  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
 import settling  # noqa: E402
 from edges import MeasurementError  # noqa: E402
@@ -17,7 +17,7 @@ from model import linear, tuning  # noqa: E402
 from model.loop import OFFSET_VTUNE_V, Loop  # noqa: E402
 
 SUBFOLDER = "model"
-CYCLES = lock_tt.CYCLES
+CYCLES = decks.CYCLES
 LEAST_CYCLES = 2 * CYCLES
 PERIOD_TOLERANCE = 0.25
 FIT_SCALES = (0.25, 4.0)
@@ -27,19 +27,17 @@ def neighbour(code):
     return code + 1 if code < 31 else code - 1
 
 
-def measure_parameters(folder, includes, corner, code, vtune):
-    """Model parameters for one band code, from decks in a subfolder of folder."""
-    # Failures come back as MeasurementError because lock_tt runs as __main__, where the
-    # SimulationError of the imported lock_tt module is another class and escapes its handler.
+def measure_parameters(folder, includes, corner, code, vtune, state):
+    """Model parameters for one band code, from decks in a subfolder of folder, started from state."""
     try:
-        return measured_parameters(Path(folder) / SUBFOLDER, includes, corner, code, vtune)
-    except (lock_tt.SimulationError, model_parameters.ParameterError) as error:
+        return measured_parameters(Path(folder) / SUBFOLDER, includes, corner, code, vtune, state)
+    except (decks.SimulationError, model_parameters.ParameterError) as error:
         raise MeasurementError(f"loop model parameters: {error}") from None
 
 
-def measured_parameters(folder, includes, corner, code, vtune):
+def measured_parameters(folder, includes, corner, code, vtune, state):
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = measure.corner_supply()
+    vdd = decks.corner_supply()
     lock_test = measure.detector_has_lock_test()
 
     # filter, monitor and preset
@@ -57,13 +55,13 @@ def measured_parameters(folder, includes, corner, code, vtune):
     # band map's three points. The model never leaves the code it is started on.
     other = neighbour(code)
     runs = [(code, point, vdd) for point in measure.BAND_VTUNE] + [(other, point, vdd) for point in measure.MAP_VTUNE]
-    results = measure.run_oscillator(folder, includes, "bands", runs)
+    results = measure.run_oscillator(folder, includes, "bands", runs, [state])
     rows = {code: {}, other: {}}
     for (band, point, _), (frequency, _) in zip(runs, results):
         rows[band][point] = frequency
 
     # divider delay at the lock point
-    _, data = measure.run_oscillator(folder, includes, "divider", [(code, vtune, vdd)], divider=True)[0]
+    _, data = measure.run_oscillator(folder, includes, "divider", [(code, vtune, vdd)], [state], divider=True)[0]
     delay = measure.divider_delay(data, vdd)
 
     # no pushing runs, because lock_tt holds the supply and the loop model never reads the figure

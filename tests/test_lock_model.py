@@ -20,6 +20,8 @@ START_ERROR = 0.4e6
 LENGTH = 0.8e-6
 # schematic edges carry the search run's delay, so the trace does not start at zero
 SCHEMATIC_START = 41.3e-9
+# stands for the long run's start state, which the stand-in decks only pass on
+STATE = object()
 
 
 @pytest.fixture(scope="module")
@@ -128,13 +130,14 @@ def test_neighbour_stays_inside_the_codes():
 
 @pytest.fixture
 def stand_ins(monkeypatch, hand):
-    import lock_tt
+    import decks
     import measure
 
     used = {}
     row = dict(zip(measure.BAND_VTUNE, 4.9e9 + 0.1e9 * np.array(measure.BAND_VTUNE)))
 
-    def oscillator(folder, includes, name, runs, divider=False):
+    def oscillator(folder, includes, name, runs, states, divider=False):
+        assert states == [STATE]
         used.setdefault("folders", set()).add(folder)
         used[name] = runs
         if divider:
@@ -157,12 +160,12 @@ def stand_ins(monkeypatch, hand):
     monkeypatch.setattr(measure, "measure_share", record((0.85, 0.6)))
     monkeypatch.setattr(measure, "run_oscillator", oscillator)
     monkeypatch.setattr(measure, "divider_delay", lambda data, vdd: 310e-12)
-    return used, lock_tt
+    return used, decks
 
 
 def test_parameters_of_the_preset_code(tmp_path, stand_ins):
     used, _ = stand_ins
-    found = lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52)
+    found = lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52, STATE)
     assert used["folders"] == {tmp_path / lock_model.SUBFOLDER}
     assert list(found["tuning"]["codes"]) == [CODE, CODE + 1]
     assert found["tuning"]["freq_hz"][0] == pytest.approx(4.9e9 + 0.1e9 * found["tuning"]["vtune_v"])
@@ -178,13 +181,13 @@ def test_parameters_of_the_preset_code(tmp_path, stand_ins):
 def test_deck_failure_comes_back_as_a_measurement_error(tmp_path, stand_ins, monkeypatch):
     import measure
 
-    _, lock_tt = stand_ins
+    _, decks = stand_ins
 
     def failing(*_):
-        raise lock_tt.SimulationError("share.sp failed (exit 1)")
+        raise decks.SimulationError("share.sp failed (exit 1)")
     monkeypatch.setattr(measure, "measure_share", failing)
     with pytest.raises(MeasurementError, match="share.sp"):
-        lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52)
+        lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52, STATE)
 
 
 # loop-gain fit

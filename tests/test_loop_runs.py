@@ -127,14 +127,17 @@ def test_curve_source_holds_ends():
 
 # model runs
 
-def test_model_run_reads_the_share_table_at_its_start():
+def test_model_run_reads_the_share_table_not_the_lock_share():
     table = parameters.load(CASES / "model_share_table.json")
+    flat = table | {"pump": {**table["pump"], "share_table": [0.75, 0.75, 0.75]}}
     single = parameters.load(CASES / "model_hand.json")
     single["pump"]["filter_share"] = 0.75
-    found = loop_runs.model_run(table, 13, 0.475, 50e-12, 20 * PERIOD)
+    found = loop_runs.model_run(flat, 13, 0.475, 50e-12, 20 * PERIOD)
     expected = loop_runs.model_run(single, 13, 0.475, 50e-12, 20 * PERIOD)
-    assert np.array_equal(found[1], expected[1])
-    assert table["pump"]["filter_share"] == 0.8
+    assert flat["pump"]["filter_share"] == 0.8
+    assert np.allclose(found[1], expected[1], rtol=0, atol=1e-16)
+    assert not np.allclose(loop_runs.model_run(table, 13, 0.475, 50e-12, 20 * PERIOD)[1], expected[1],
+                           rtol=0, atol=1e-13)
 
 
 # ten-cycle figures
