@@ -65,7 +65,7 @@ def measured_parameters(folder, includes, corner, code, vtune, state):
     delay = measure.divider_delay(data, vdd)
 
     # no pushing runs, because lock_tt holds the supply and the loop model never reads the figure
-    return model_parameters.check({
+    parameters = model_parameters.check({
         "generated_by": f"lock_tt at the {corner} corner on the schematic, band code {code} alone",
         "corner": corner,
         "source": "schematic",
@@ -81,6 +81,7 @@ def measured_parameters(folder, includes, corner, code, vtune, state):
         "monitor": monitor,
         "preset_v": preset,
     })
+    return model_parameters.save(parameters, folder / "parameters.json")
 
 
 def check_trace(times, errors):
