@@ -11,7 +11,7 @@ import edges  # noqa: E402
 import lock_model  # noqa: E402
 from decks import F_REF, F_TARGET, FBD, REFD, SUPPLY_CURRENT, SUPPLY_NODE, VTUNE  # noqa: E402
 
-LOOP_STOP = 1.2e-6
+LOOP_STOP = 1.0e-6
 CYCLES = decks.CYCLES
 
 
