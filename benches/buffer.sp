@@ -2,15 +2,18 @@ cml_buffer into the serializer clock load
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include ../circuits/bias.spice
 .include ../circuits/cml_buffer.spice
 * vdd comes from the corner's header
 .options method=trap
 
 vdd vdd 0 {vdd}
 
-* bias reference
-iref vdd ib 50u
-xref ib ib 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+* bias block on a supply of its own, so that i(vdd) is the buffer alone
+vddb vddb 0 {vdd}
+vpd pd 0 0
+xbias vddb 0 pd ib_cp ib_vco ib_cml ib vref_mid vbank bias
 
 * tank stand-in
 * the 10 GHz common mode is phased to peak at the differential zero crossings, where it moves the duty cycle most
@@ -50,8 +53,7 @@ meas tran vd_min min vd from=1.6n to=5.6n > /dev/null
 let swing_vpp_diff = vd_max - vd_min
 let i_avg = 1
 meas tran i_avg avg i(vdd) from=1.6n to=5.6n > /dev/null
-* iref draws its 50 uA from vdd as well, so it is taken off
-let i_buf_ma = -1e3 * (i_avg + @iref[dc])
+let i_buf_ma = -1e3 * i_avg
 
 * 20-80 % edges of the differential output
 let v20 = vd_min + 0.2 * swing_vpp_diff

@@ -2,6 +2,8 @@ fb_divider from a tank stand-in, 5.000 GHz and the band edges
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.include ../circuits/bias.spice
 .include ../circuits/cml_div2.spice
 .include ../circuits/cml_to_cmos.spice
 .include ../circuits/tspc_div2.spice
@@ -12,11 +14,11 @@ fb_divider from a tank stand-in, 5.000 GHz and the band edges
 
 vdd vdd 0 {vdd}
 
-* bias references, one for each copy of the chain
-iref vdd ib 50u
-xref ib ib 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-irefs vdd ibs 50u
-xrefs ibs ibs 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+* bias block on a supply of its own
+* The second copy of the chain takes the ib_buf unit, which is the same mirror as ib_cml.
+vddb vddb 0 {vdd}
+vpd pd 0 0
+xbias vddb 0 pd ib_cp ib_vco ib ibs vref_mid vbank bias
 
 * tank stand-in, second harmonic on the common mode
 vcm cm 0 sin({vdd} {acm} {2*fin} 0 0 0)
@@ -72,6 +74,16 @@ xloads fbs 0 cparasitic c=5f
 
 .control
 set num_threads=1
+let bad = 0
+let sensitivity = vector(8)
+let band_ghz = 4.3 + 0.2 * vector(8)
+
+* sweep state, made before the first analysis so that it outlives each run's plot
+let k = 0
+let trial = 0
+let amp_try = 0
+let amp_pass = 0
+let amp_fail = 0
 
 * input capacitance per side at 5 GHz, wiring included
 ac lin 1 5G 5G
@@ -147,7 +159,7 @@ foreach f 5.00e9 5.45e9 4.55e9
   let i_cml_div2_ma = -1e3 * i_cml
   let i_cml_to_cmos_ma = -1e3 * i_conv
   let p_tspc_mw = -1e3 * i_tspc * v(vdd)[0]
-  let i_fb_divider_ma = -1e3 * (i_div + 100u)
+  let i_fb_divider_ma = -1e3 * i_div
 
 
   if t_fb1 < 0 | t_fb2 < 0 | t_fb3 < 0 | t_q3 < 0 | t_q2 < 0 | t_q1 < 0 | t_c1 < 0 | t_d2 < 0 | t_in < 0
@@ -183,35 +195,79 @@ end
 * a sweep run passes when fb has three rising edges and its second period is 32 input periods
 * edges are counted before any measure, so that a failing run leaves no failed measure behind
 
-* sensitivity at 5.45 GHz, peak differential input
-set lowest = 0
-foreach a 0.25 0.15 0.10 0.07 0.05
-  alterparam fin=5.45e9
-  alterparam amp=$a
-  reset
-  let tstep = 1 / (50 * 5.45e9)
-  let tstop = 2e-9 + 64 / 5.45e9
-  tran $&tstep $&tstop 0 $&tstep
-  let vmid = v(vdd)[0] / 2
-  let high = v(fb) gt vmid
-  let points = length(high)
-  let rises = mean((high[1,points-1] - high[0,points-2]) gt 0) * (points - 1)
-  let passed = 0
-  if rises >= 3
-    meas tran t_fb2 when v(fb)=$&vmid rise=2
-    meas tran t_fb3 when v(fb)=$&vmid rise=3
-    if abs((t_fb3 - t_fb2) * 5.45e9 - 32) < 0.01
-      let passed = 1
+* sensitivity over the band, peak differential input
+* Each frequency is bisected six times between 0.025 and 0.25 V peak a side, and the least passing
+* amplitude is kept, which reads at most 7 mV high. When no trial passes, a last run at 0.25 V
+* must pass, or the sweep fails.
+let k = 0
+foreach f 4.3e9 4.5e9 4.7e9 4.9e9 5.1e9 5.3e9 5.5e9 5.7e9
+  let amp_pass = 0.25
+  let amp_fail = 0.025
+  let trial = 0
+  while trial <= 6
+    let amp_try = (amp_pass + amp_fail) / 2
+    if trial = 6
+      if amp_pass < 0.25
+        break
+      end
+      let amp_try = amp_pass
     end
+    alterparam fin=$f
+    alterparam amp=$&amp_try
+    reset
+    let tstep = 1 / (50 * $f)
+    let tstop = 2e-9 + 64 / $f
+    tran $&tstep $&tstop 0 $&tstep
+    let vmid = v(vdd)[0] / 2
+    let high = v(fb) gt vmid
+    let points = length(high)
+    let rises = mean((high[1,points-1] - high[0,points-2]) gt 0) * (points - 1)
+    let passed = 0
+    if rises >= 3
+      let t_fb2 = -1
+      let t_fb3 = -1
+      meas tran t_fb2 when v(fb)=$&vmid rise=2
+      meas tran t_fb3 when v(fb)=$&vmid rise=3
+      if t_fb2 > 0 & abs((t_fb3 - t_fb2) * $f - 32) < 0.01
+        let passed = 1
+      end
+    end
+    if trial = 6 & passed = 0
+      let bad = 1
+    end
+    if passed = 1
+      let amp_pass = amp_try
+    else
+      let amp_fail = amp_try
+    end
+    let trial = trial + 1
   end
-  if passed = 0
-    break
-  end
-  set lowest = $a
+  let sensitivity[k] = 2e3 * amp_pass
+  let k = k + 1
 end
-let sensitivity_mv = 2e3 * $lowest
-if sensitivity_mv > 0
-  print sensitivity_mv
+
+* worst point of the band, the first of equal ones
+let worst = 0
+let index = 1
+while index < 8
+  if sensitivity[index] > sensitivity[worst]
+    let worst = index
+  end
+  let index = index + 1
+end
+let sensitivity_mv = sensitivity[worst]
+let sensitivity_ghz = band_ghz[worst]
+if bad = 0 & vecmin(sensitivity) > 0
+  let index = 0
+  foreach label 4p3 4p5 4p7 4p9 5p1 5p3 5p5 5p7
+    let value = sensitivity[index]
+    echo "sensitivity_mv_at_$label = $&value"
+    let index = index + 1
+  end
+  echo "sensitivity_mv = $&sensitivity_mv"
+  echo "sensitivity_ghz = $&sensitivity_ghz"
+else
+  echo "divider sensitivity failed"
 end
 
 * top input frequency at 0.7 V peak differential

@@ -2,7 +2,9 @@ pfd and cp: pump currents, static phase offset and gain
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../circuits/bias.spice
 .include ../circuits/pfd.spice
 .include ../circuits/cp.spice
 * vdd comes from the corner's header
@@ -10,15 +12,13 @@ pfd and cp: pump currents, static phase offset and gain
 .csparam half={vdd/2}
 .options method=trap
 
-* separate supplies so the detector and pump currents are read apart
+* separate supplies so the detector, pump and bias currents are read apart
 vddp vddp 0 {vdd}
 vddc vddc 0 {vdd}
-vddr vddr 0 {vdd}
+vddb vddb 0 {vdd}
 vss vss 0 0
-
-* ib as the bias block delivers it
-iref vddr ib 50u
-xref ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+vpd pd 0 0
+xbias vddb vss pd ib ib_vco ib_cml ib_buf vref_mid vbank bias
 
 * en low for the first 0.5 ns resets both flip-flops, since their dynamic nodes have no
 * defined operating point

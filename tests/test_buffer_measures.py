@@ -6,7 +6,9 @@ from deck_copy import parse_figures, replace_line, require_line, run_ngspice, wi
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "buffer.sp"
 FIGURES = ["swing_vpp_diff", "rise_ps", "fall_ps", "i_buf_ma", "duty_pct"]
+CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 200e-12
+BIAS = dict(vdd=1.2, vstart=0.9, latch=0, vleak=0, vgate=0.5, vmid=0.6, isupply=345e-6, ileak=0)
 
 
 def output_pair(duty=0.6, rise=20e-12, fall=40e-12, low=0.6, high=1.2, period=PERIOD, delay=37e-12):
@@ -20,17 +22,19 @@ def output_pair(duty=0.6, rise=20e-12, fall=40e-12, low=0.6, high=1.2, period=PE
 def run_deck(tmp_path, outputs, extra=()):
     text = DECK.read_text()
     text = replace_line(text, r"\.lib \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/models/corner\w+\.lib \w+", "", DECK.name,
-                        count=3)
+                        count=4)
+    text = replace_line(text, r"\.include \.\./circuits/bias\.spice", ".include bias_stub.spice", DECK.name)
     text = replace_line(text, r"\.include \.\./circuits/cml_buffer\.spice", "", DECK.name)
-    text = replace_line(text, r"xref ib ib 0 0 sg13_lv_nmos .*", "rref ib 0 12k", DECK.name)
+    require_line(text, r"xbias vddb 0 pd ib_cp ib_vco ib_cml ib vref_mid vbank bias", DECK.name)
     text = replace_line(text, r"xcloadp outp 0 cparasitic .*", "", DECK.name)
     text = replace_line(text, r"xcloadn outn 0 cparasitic .*", "", DECK.name)
     text = replace_line(text, r"xdut vdd 0 inp inn outp outn ib cml_buffer", "\n".join([*outputs, *extra]), DECK.name)
     require_line(text, r"set num_threads=1", DECK.name)
 
     write_spiceinit(tmp_path)
+    (tmp_path / "bias_stub.spice").write_text((CASES / "bias_stub.spice").read_text())
     deck = tmp_path / "buffer.sp"
-    deck.write_text(with_stub(text, "", dict(vdd=1.2)))
+    deck.write_text(with_stub(text, "", BIAS))
     run = run_ngspice(deck, timeout=120)
     return parse_figures(run.stdout), run.stdout
 
@@ -79,7 +83,7 @@ def test_offset_output_keeps_thresholds_on_its_own_swing(tmp_path):
     assert figures["duty_pct"] == pytest.approx(100 * high / PERIOD, abs=0.05)
 
 
-def test_supply_current_leaves_out_the_bench_reference(tmp_path):
+def test_supply_current_leaves_out_the_bias_block(tmp_path):
     figures, _ = run_deck(tmp_path, output_pair(), extra=["rload vdd 0 240"])
     assert figures["i_buf_ma"] == pytest.approx(5.0, abs=0.005)
 

@@ -20,13 +20,14 @@ OVERLAP_PS = 300.0
 RESET_DELAY_PS = 150.0
 PFD_UA = 60.0
 CP_STATIC_UA = 400.0
+BIAS = dict(vdd=1.2, vstart=0.9, latch=0, vleak=0, vgate=0.5, vmid=0.6, isupply=345e-6, ileak=0)
 
 
 # up and dn are in uA at vout = 0.35, 0.6 and 0.85 V, and the leak in uA is sourced into vout
 def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
     text = DECK.read_text()
     text = replace_line(text, r"\.lib \$PDK_ROOT/ihp-sg13g2/libs\.tech/ngspice/models/corner\w+\.lib \w+", "", DECK.name,
-                        count=3)
+                        count=4)
     text = replace_line(text, r"\.include \$PDK_ROOT/ihp-sg13g2/libs\.ref/sg13g2_stdcell/spice/sg13g2_stdcell\.spice",
                         "", DECK.name)
     text = replace_line(text, r"\.include \.\./circuits/pfd\.spice", ".include pfd_ideal.spice", DECK.name)
@@ -34,10 +35,11 @@ def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
                         for level, value in zip(("low", "mid", "high"), values))
     text = replace_line(text, r"\.include \.\./circuits/cp\.spice", f".include cp_ideal.spice\n.param {currents} leak={leak}u",
                         DECK.name)
-    text = replace_line(text, r"xref ib ib vss vss sg13_lv_nmos .*", "rbias ib vss 12k", DECK.name)
+    text = replace_line(text, r"\.include \.\./circuits/bias\.spice", ".include bias_stub.spice", DECK.name)
 
     # lines the stand-ins and the expected answers rely on
-    for line in [r"xpfd vddp vss ref fb en up upb dn dnb phase_ok pfd", r"xcp vddc vss ib up upb dn dnb vout vout cp",
+    for line in [r"xbias vddb vss pd ib ib_vco ib_cml ib_buf vref_mid vbank bias",
+                 r"xpfd vddp vss ref fb en up upb dn dnb phase_ok pfd", r"xcp vddc vss ib up upb dn dnb vout vout cp",
                  r"vref refs 0 pulse\(0 \{vdd\} \{tref\} 40p 40p 3\.16n 6\.4n\)",
                  r"vfb fbs 0 pulse\(0 \{vdd\} \{tfb\} 40p 40p 3\.16n 6\.4n\)",
                  r"vo vout 0 \{vtune\}", r"foreach vt 0\.35 0\.6 0\.85", r"foreach start 0\.98n 0\.99n 1\.01n 1\.02n 1n",
@@ -49,10 +51,11 @@ def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
         detector = replace_line(detector, pattern, replacement, "pfd_ideal.spice")
     (tmp_path / "pfd_ideal.spice").write_text(detector)
     (tmp_path / "cp_ideal.spice").write_text((CASES / "cp_ideal.spice").read_text())
+    (tmp_path / "bias_stub.spice").write_text((CASES / "bias_stub.spice").read_text())
 
     write_spiceinit(tmp_path)
     deck = tmp_path / "pfd_cp.sp"
-    deck.write_text(with_stub(text, "", dict(vdd=1.2)))
+    deck.write_text(with_stub(text, "", BIAS))
     run = run_ngspice(deck, timeout=120)
     return parse_figures(run.stdout), run.stdout
 
