@@ -68,9 +68,18 @@ xloads fbs 0 cparasitic c=5f
 + v(xt1.b)={vdd} v(xt2.b)={vdd} v(xt3.b)={vdd} v(xt4.b)={vdd}
 + v(xconv.x)={0.57*vdd} v(xconv.g)={0.5*vdd}
 
-* the same state as a guess for the ac operating point, where the latches would otherwise balance
+* the whole start state as a guess for the ac operating point, where the latches would otherwise
+* balance and the bias block's core does not converge
 .nodeset v(xdiv.xcml.mp)={vdd} v(xdiv.xcml.mn)={vdd-0.4} v(xdiv.d2p)={vdd-0.4} v(xdiv.d2n)={vdd}
++ v(xdiv.q1b)={vdd} v(xdiv.q2b)={vdd} v(xdiv.q3b)={vdd} v(xdiv.q4b)={vdd}
++ v(xdiv.xt1.a)=0 v(xdiv.xt2.a)=0 v(xdiv.xt3.a)=0 v(xdiv.xt4.a)=0
++ v(xdiv.xt1.b)={vdd} v(xdiv.xt2.b)={vdd} v(xdiv.xt3.b)={vdd} v(xdiv.xt4.b)={vdd}
++ v(xdiv.xconv.x)={0.57*vdd} v(xdiv.xconv.g)={0.5*vdd}
 .nodeset v(xcml.mp)={vdd} v(xcml.mn)={vdd-0.4} v(d2p)={vdd-0.4} v(d2n)={vdd}
++ v(q1b)={vdd} v(q2b)={vdd} v(q3b)={vdd} v(q4b)={vdd}
++ v(xt1.a)=0 v(xt2.a)=0 v(xt3.a)=0 v(xt4.a)=0
++ v(xt1.b)={vdd} v(xt2.b)={vdd} v(xt3.b)={vdd} v(xt4.b)={vdd}
++ v(xconv.x)={0.57*vdd} v(xconv.g)={0.5*vdd}
 
 .control
 set num_threads=1
