@@ -59,7 +59,7 @@ The estimated wire loads are 2 fF on each input (20 um from the tank taps) and 3
 Testbench
 ---------
 
-``benches/buffer.sp`` drives the buffer from a tank stand-in: each input is fed through 50 ohm from a 5.000 GHz sine of 0.35 V peak (0.7 V peak differential) in antiphase, on a common mode of vdd with a 10 GHz component of 0.1 V peak. The 10 GHz component is phased to peak at the differential zero crossings, because that phase moves the duty cycle most when mismatch converts it to a differential signal. Each output is loaded by 90 fF of ``cparasitic``. The bias comes from a bench diode-connected unit NMOS fed 50 uA.
+``benches/buffer.sp`` drives the buffer from a tank stand-in: each input is fed through 50 ohm from a 5.000 GHz sine of 0.35 V peak (0.7 V peak differential) in antiphase, on a common mode of vdd with a 10 GHz component of 0.1 V peak. The 10 GHz component is phased to peak at the differential zero crossings, because that phase moves the duty cycle most when mismatch converts it to a differential signal. Each output is loaded by 90 fF of ``cparasitic``. ``ib`` is the ``ib_buf`` output of the bias block, which has a supply source of its own, so the tails follow the bias block's unit at each corner and the supply current is that of the buffer alone.
 
 The deck first runs two AC points at the operating point, then a 6 ns transient with steps of at most 0.5 ps. Figures are taken from 1.6 ns onward.
 
@@ -77,7 +77,7 @@ The deck first runs two AC points at the operating point, then a 6 ns transient 
    * - ``rise_ps``, ``fall_ps``
      - 20 to 80% of the differential peak-to-peak swing
    * - ``i_buf_ma``
-     - average supply current of the buffer (the bench reference excluded)
+     - average supply current of the buffer
    * - ``duty_pct``
      - share of the period with v(outp) > v(outn), summed over 20 successive periods from the zero crossings
 
@@ -86,7 +86,7 @@ Every measure starts from a value that it can't return, and the deck prints its 
 Results
 -------
 
-All figures are from the schematic (nothing is drawn), with junction areas and estimated wire loads. The first table is the nominal run, from ``signoff sim signoff/txpll.toml buffer --corner CORNER --samples 0`` at revision e8e0baf, each corner at its own supply (1.2, 1.14 and 1.26 V).
+All figures are from the schematic (nothing is drawn), with junction areas and estimated wire loads. The first table is the nominal run, from ``signoff sim signoff/txpll.toml buffer --corner CORNER --samples 0`` at revision ba69013, each corner at its own supply (1.2, 1.14 and 1.26 V), with the buffer fed from the bias block.
 
 .. list-table::
    :header-rows: 1
@@ -98,33 +98,33 @@ All figures are from the schematic (nothing is drawn), with junction areas and e
      - Aim
    * - ``cin_ff`` (fF)
      - 13.6
-     - 13.0
-     - 14.1
+     - 12.9
+     - 14.2
      - 15 or less
    * - ``cin_cm_ff`` (fF)
      - 8.2
-     - 9.8
+     - 9.4
      - 8.0
      -
    * - ``swing_vpp_diff`` (V)
      - 1.22
-     - 0.98
-     - 1.23
+     - 0.94
+     - 1.34
      - 1.6
    * - ``rise_ps``
      - 35.5
      - 38.5
-     - 32.7
+     - 32.6
      - 25
    * - ``fall_ps``
      - 35.5
      - 38.5
-     - 32.7
+     - 32.6
      - 25
    * - ``i_buf_ma``
-     - 5.59
-     - 4.57
-     - 6.06
+     - 5.57
+     - 4.39
+     - 6.60
      - 6.0 at typical
    * - ``duty_pct``
      - 50.0
@@ -132,7 +132,7 @@ All figures are from the schematic (nothing is drawn), with junction areas and e
      - 50.0
      - 50 +- 2
 
-The duty cycle under mismatch comes from ``signoff sim signoff/txpll.toml buffer --corner CORNER`` at revision e8e0baf, which runs the row's 20 samples, with the kit's mismatch models and 20 fixed seeds, untrimmed. The specification's row (Specification: 5 GHz transmit-clock PLL on IHP SG13G2, Binding rows) holds it to 50 +- 2% at the slow corner.
+The duty cycle under mismatch comes from ``signoff sim signoff/txpll.toml buffer --corner CORNER`` at revision ba69013, which runs the row's 20 samples, with the kit's mismatch models and 20 fixed seeds, untrimmed. The mismatch models apply to every device of the deck, so each sample draws the bias block's mismatch as well as the buffer's. The specification's row (Specification: 5 GHz transmit-clock PLL on IHP SG13G2, Binding rows) holds it to 50 +- 2% at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -143,22 +143,22 @@ The duty cycle under mismatch comes from ``signoff sim signoff/txpll.toml buffer
      - Sigma (%)
      - Worst sample
    * - slow
-     - 49.13
-     - 50.93
+     - 49.07
+     - 51.12
      - 0.53
-     - 50.93, sample 11
+     - 51.12, sample 10
    * - typ
-     - 49.16
-     - 50.83
-     - 0.49
-     - 49.16, sample 13
+     - 49.10
+     - 50.93
+     - 0.46
+     - 50.93, sample 10
    * - fast
-     - 49.13
+     - 49.09
      - 50.81
-     - 0.50
-     - 49.13, sample 13
+     - 0.44
+     - 49.09, sample 2
 
-The row is met at the slow corner with about 1.1% to spare. Over the same samples the supply current spans 5.39 to 5.72 mA at typical.
+The row is met at the slow corner with about 0.9% to spare. With the earlier ideal 50 uA unit the same seeds gave 49.13 to 50.93% at the slow corner (revision e8e0baf). Over the same samples the supply current spans 5.32 to 5.87 mA at typical.
 
 Offset budget
 -------------

@@ -75,7 +75,7 @@ A two-stage buffer holds ``dum`` at vout with 0.6 pF on the node, so the current
 Testbenches
 -----------
 
-``benches/pfd_cp.sp`` (bench ``pfd_cp``) drives ref and fb from 156.25 MHz pulse sources with 40 ps edges through 100 ohm and holds vout with a voltage source that serves as the ammeter. The bias is a 50 uA ideal current into a diode-connected unit device, so its pump figures assume the nominal unit current. The detector and the pump have separate supply sources.
+``benches/pfd_cp.sp`` (bench ``pfd_cp``) drives ref and fb from 156.25 MHz pulse sources with 40 ps edges through 100 ohm and holds vout with a voltage source that serves as the ammeter. The pump's ``ib`` is the ``ib_cp`` output of the bias block, so its currents follow the bias block's own unit at each corner. The detector, the pump and the bias block have separate supply sources.
 
 * Pump currents: one input is delayed past the end of the run, so one output stays on. The current is averaged from 80 to 96 ns, because the dummy node rails on such a pulse and the up source's gate must return first. The mismatch is (iup - idn) divided by their mean.
 * Phase sweep at vout = 0.6 V: fb is moved by -20, -10, 0, +10 and +20 ps against ref, and after 26 ns of settling the current is averaged over three whole reference cycles. A straight-line fit of the average current against the skew measured between the rising edges of refd and fbd gives the gain (ua_per_ps) and the skew of zero current (static_offset_ps). A positive offset means that fbd lags refd in lock.
@@ -86,7 +86,7 @@ Testbenches
 Results
 -------
 
-Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` and ``--corner fast`` at revision e8e0baf, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V), with the detector's phase test and the repaired pump.
+Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` and ``--corner fast`` at revision ba69013, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V), with the pump fed from the bias block.
 
 .. list-table::
    :header-rows: 1
@@ -97,24 +97,24 @@ Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` 
      - fast
      - Budget or target
    * - iup / idn at vout = 0.35 V (uA)
-     - 255.0 / 255.8
-     - 247.3 / 246.3
-     - 260.2 / 261.1
+     - 253.3 / 254.1
+     - 221.5 / 221.3
+     - 288.0 / 289.0
      - 250
    * - iup / idn at vout = 0.6 V (uA)
-     - 253.6 / 253.7
-     - 245.8 / 245.6
-     - 258.6 / 259.1
+     - 251.9 / 252.0
+     - 220.2 / 220.1
+     - 286.2 / 286.7
      - 250
    * - iup / idn at vout = 0.85 V (uA)
-     - 247.5 / 247.7
-     - 236.5 / 235.7
-     - 252.6 / 253.2
+     - 245.8 / 246.1
+     - 212.9 / 212.6
+     - 279.7 / 280.2
      - 250
    * - Mismatch at 0.35 / 0.6 / 0.85 V (%)
      - -0.31 / -0.05 / -0.10
-     - 0.41 / 0.07 / 0.36
-     - -0.35 / -0.20 / -0.24
+     - 0.07 / 0.03 / 0.13
+     - -0.34 / -0.17 / -0.21
      - none
    * - Reset delay (ps)
      - 149
@@ -127,29 +127,29 @@ Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` 
      - 314
      - none
    * - Overlap times largest mismatch (ps)
-     - 1.38
-     - 2.60
-     - 1.09
+     - 1.39
+     - 0.84
+     - 1.08
      - at most 3
    * - Static offset, refd to fbd (ps)
      - -2.9
-     - -9.1
-     - -1.0
+     - -6.9
+     - -1.4
      - none
    * - Gain (uA/ps)
-     - 0.0421
-     - 0.0408
-     - 0.0428
-     - Icp / 6.4 ns (0.0396 at typical)
+     - 0.0419
+     - 0.0367
+     - 0.0473
+     - Icp / 6.4 ns (0.0394 at typical)
    * - Detector supply (uA / uW)
      - 90.4 / 108.5
      - 84.5 / 96.3
-     - 97.5 / 122.9
+     - 97.6 / 122.9
      - 0.2 mW
    * - Pump supply (uA)
-     - 501
-     - 483
-     - 511
+     - 498
+     - 434
+     - 566
      - 600
 
 Runs: ``signoff sim signoff/txpll.toml pump --corner typ``, ``--corner slow`` and ``--corner fast`` at revision e8e0baf, schematic, each corner at its own supply, with the bias block's own unit current.
@@ -195,9 +195,9 @@ Runs: ``signoff sim signoff/txpll.toml pump --corner typ``, ``--corner slow`` an
 
 The pump's output current times the filter's rppd stays between 3.82 and 4.12 V over both currents, the three tune voltages and the three corners, inside 4.0 V within 7%. The pump current falls by about 3% from 0.6 V to 0.85 V at every corner, where the up source's headroom is least, and the spread between corners comes mostly from the bias block (3.98 to 4.05 V for five units) and from the receiver's remaining drain-voltage error.
 
-The pump meets its current and supply budgets, and the detector uses well under its power budget. The mismatch stays below 0.42% over the window at all three corners, and the overlap product meets 3 ps with 2.60 ps at the slow corner. The design attempts at that product are recorded in Pump overlap offset attempts.
+On the bias block the pump current follows the bias unit, 220.2 uA at the slow corner and 286.2 uA at the fast corner at vout = 0.6 V, because the bias holds Icp times R rather than Icp (pump bench above). The pump meets its supply budget and the detector uses well under its power budget. The mismatch stays below 0.35% over the window at every corner, and the overlap product meets 3 ps at every corner, with 1.39 ps at typical as its largest. With the earlier ideal 50 uA unit the slow corner gave 2.60 ps (revision e8e0baf). The design attempts at that product are recorded in Pump overlap offset attempts.
 
-The static offset at the slow corner is -9.1 ps. Without the phase test it was -6.7 ps, and -2.8 ps with the earlier 100 um up source. The wider source raised it, the two-stage dummy buffer recovered part of that, and the phase test's taps add about -2.5 ps. The static offset adds directly to the residual phase in lock, so the loop benches must allow for it.
+The static offset at the slow corner is -6.9 ps on the bias block, against -9.1 ps with the ideal 50 uA unit (revision e8e0baf). With that unit and without the phase test it was -6.7 ps, and -2.8 ps with the earlier 100 um up source. The wider source raised it, the two-stage dummy buffer recovered part of that, and the phase test's taps add about -2.5 ps. The static offset adds directly to the residual phase in lock, so the loop benches must allow for it.
 
 The gain is about 6% above the up current divided by the reference period at every corner. The fit spans ±20 ps at the pins, and the cause of the excess has not been traced.
 
