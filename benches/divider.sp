@@ -95,6 +95,9 @@ let amp_pass = 0
 let amp_fail = 0
 
 * input capacitance per side at 5 GHz, wiring included
+* The operating point of bias block and chain does not converge at the slow corner without a
+* 100 Mohm shunt on every node. The reset before each transient run drops it again.
+option rshunt=1e8
 ac lin 1 5G 5G
 let cin_ff = 1e15 * imag((v(srcp) - v(inp)) / 50 / v(inp)) / (2 * pi * 5e9)
 print cin_ff
