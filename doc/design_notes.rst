@@ -43,6 +43,14 @@ CML latch with no headroom
    stays above one at half the tail current. Sensitivity improved from 0.4 V
    to 0.16 V peak differential.
 
+Divider short of sensitivity on the bias block's unit
+   Fed from the bias block, whose unit is 44.4 uA at the slow corner, the
+   divider with 10 um hold pairs and 12-unit tails needed 268 mV of peak
+   differential input at 4.3 GHz and 254 mV at 5.5 GHz (divider bench at
+   slow, sensitivity bisected over 4.3 to 5.7 GHz, revision 1abc60c,
+   schematic). The hold pairs are now 14 um wide and the tails 14 units, so
+   the worst over the band is 120 to 155 mV at every corner.
+
 Tank load of the divider
    The first cut loaded each tank node with about 23 fF. Clock pairs of 6 um
    (about 17 fF) lost sensitivity at the slow corner, so the 8 um pairs were
