@@ -212,6 +212,37 @@ Bank switch nodes drifting after the oscillator starts
    starts (a start state from the operating point, or a stronger keeper
    whose own capacitance is then part of the bank's step).
 
+   The keepers went into the banks at revision 2438b47, with their sources
+   on vbank, an output of the bias block at about 0.7 vdd on its own 5 pF
+   cap_cmim. The swing still pumps each off node down through its keeper,
+   which conducts harder while the node rides above vbank. In a 400 ns run
+   from the operating point (code 13, vtune 0.6 V, typical, outside the
+   repository on revision 2438b47) the off nodes settled 60 to 75 mV below
+   vbank with a time constant near 85 ns (120 to 130 ns at slow), vbank fell
+   from 0.84 V to 0.821 V, and the oscillator fell from 5033.01 MHz at 20 to
+   40 ns to 5032.42 MHz at 380 to 400 ns. The keepers also lowered the off
+   capacitance enough to raise the bands by about 20 MHz, so code 14 became
+   the typical lock code, and at slow they cost about 2% of gain at the top
+   of the window (99.5 MHz/V on code 9), which a 4% larger pmos varactor
+   slice restored (103.6 MHz/V).
+
+   The whole-loop decks and bench model therefore start from levels
+   recorded in a long oscillator-only run on the same code, with each node
+   moved by the tank kick of its own side ("Whole-loop lock at typical",
+   Procedure). A start from the recorded levels alone still drifted by
+   about 3 MHz/us, because the 25 mV kick shifts the two switch nodes of an
+   off bit by up to 23 mV in opposite directions through their mims. With
+   that shift taken off, the open-loop whole-loop deck and the oscillator
+   bench's trial start state both read 0.12 to 0.16 MHz/us between windows
+   about 80 to 100 ns apart (typical, slow and fast), positive at every
+   corner, against the 0.1 MHz/us of the row osc_drift. The trial start state
+   of the oscillator bench (vbank and the twenty switch nodes on .ic
+   parameters changed by alterparam and reset) ran whole at typical only. At
+   slow ngspice stopped with a corrupted heap at the first run after a reset,
+   and the bench took three to four times its former CPU, so it was not
+   merged and the osc and tuning_curves benches still start from the
+   operating point (records, "Oscillator drift attempts").
+
 Whole-loop settling with the even gain
    With the new oscillator the whole loop at typical locks (13.8 ppm) but
    leaves 11.9 ps of phase error after 1.2 us against 3.9 ps before, because
