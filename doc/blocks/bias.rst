@@ -12,6 +12,8 @@ The core current is mirrored by PMOS devices to three unit outputs (ib_cp, ib_cm
 
 A further 25 uA mirror into 24 kohm of rppd gives 0.6 V, which a unity-gain amplifier (NMOS pair, 50 uA tail) drives onto vref_mid. A 2 pF MIM capacitor on vref_mid keeps the amplifier stable when the filter's preset switches are open.
 
+vbank is the level at which the keepers of the tank banks hold the switch nodes of the bits that are off (Oscillator, Banks). An rppd divider of 14.4 kohm over 33.6 kohm sets it at 0.7 vdd (0.84 V at typical with no swing) and draws 25 uA, and a 5 pF cap_cmim of its own absorbs the charge of a bit switching off. It is kept apart from the varactor's gate bias, so that a bit switching off does not move the tuning curve. A pmos device opens the divider in power-down. While the oscillator runs, the keepers draw the off nodes' pumped current from vbank and it settles about 20 mV below its operating point (0.821 V at typical, lock_tt's long run at revision 12438ff).
+
 With both bipolars off, the two branches are plain resistors and any current balances the amplifier. To remove that state the second R1 is made 5% shorter, so the amplifier sees vb below va and raises the current until the bipolars conduct. A start-up device also pulls the PMOS gate line down while va is below about one threshold voltage and turns off once the core runs.
 
 .. list-table:: Bias ports
@@ -32,6 +34,9 @@ With both bipolars off, the two branches are plain resistors and any current bal
    * - vref_mid
      - output
      - 0.60 V preset voltage for the loop filter
+   * - vbank
+     - output
+     - 0.7 vdd keeper level for the switch nodes of the tank banks
 
 When pd is high the PMOS gate line is pulled to vdd, the start-up is disabled and every ib node is pulled to vss.
 

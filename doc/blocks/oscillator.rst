@@ -100,23 +100,35 @@ code 0 is the highest band.
      - two cap_cmim 4.14 x 4.14 um (26.4 fF), floating from each drain to
        its switch node
      - 12 um / 0.13 um a unit between the two switch nodes, plus one
-       pull-down of 0.15 um / 1 um on each node, gated by the bit
+       pull-down of 0.15 um / 1 um and one pmos keeper of 0.15 um / 0.5 um on
+       each node, both gated by the bit
    * - common mode
      - cap_cmim 2.08 x 2.08 um (6.8 fF) from each drain
-     - 5 um / 0.13 um a unit from the switch node to vss
+     - 5 um / 0.13 um a unit from the switch node to vss, plus one pmos
+       keeper of 0.15 um / 0.5 um
    * - fixed
-     - 547 fF floating, 103 fF from each drain to vss
+     - 17.66 x 17.66 um floating, 7.23 x 7.23 um from each drain to vss
      - none
+
+Every switch node has a DC path in both states. While its bit is on it is
+pulled to vss by the switch or the pull-down. While the bit is off a pmos
+keeper, its gate on the bit, its source on vbank and its well on vdd, holds
+the node near vbank, which the bias block sets at 0.7 vdd on its own 5 pF
+cap_cmim. A node left floating is pumped by the swing through the off
+devices and creeps for microseconds, which drifts the oscillator by about
+2 MHz/us and leaves a standing phase error in lock (design notes, "Bank
+switch nodes drifting after the oscillator starts"). While oscillating the
+off nodes run 60 to 75 mV below vbank with about 0.28 V of swing, settling
+with a time constant of about 85 ns at typical and 130 ns at slow, and vbank
+falls from its operating point of 0.84 V to about 0.82 V at typical. The
+keepers lower the off capacitance, which raised every band by about 20 MHz.
 
 The switch nodes carry no bias resistor. With one rppd of 50 kohm a node for
 each bit (0.5 um x 96 um), the LSB step came out 12% small and the step at the
 MSB carry 48% large, because the resistor's own capacitance does not scale
-with the bit weight. Resistors scaled with the weight cut the differential
-bank Q at code 0 to 71 (1300 without them). The pull-downs
-hold the nodes at vss while a bit is on, and when it is off the nodes sit
-near vss on the leakage of the off devices. Note that the channel of an on
-differential switch adds about 2 fF of common-mode capacitance for each unit,
-so the common-mode bank is smaller than its 6.4 fF share would suggest.
+with the bit weight. Note that the channel of an on differential switch adds
+about 2 fF of common-mode capacitance for each unit, so the common-mode bank
+is smaller than its 6.4 fF share would suggest.
 
 No gate in the banks sees more than vdd plus the switch-node ripple. The
 largest is 1.29 V at fast (oxide_bank_v).
@@ -145,10 +157,10 @@ the tank through cap_cmim.
      - 260 fF a side
      - 0.4 V
    * - upper
-     - sg13_lv_pmos rfmode=1, 2 x 25 um / 0.25 um, well on its channel
+     - sg13_lv_pmos rfmode=1, 2 x 26 um / 0.25 um, well on its channel
      - vc, fed from vdd through 10 kohm
      - vtune, 5 kohm to each gate
-     - 385 fF a side
+     - 400 fF a side
      - 0.75 V
 
 .. code-block:: text
@@ -159,17 +171,19 @@ the tank through cap_cmim.
           260f      └─10k── vb
 
    outp ──┤├── gc ──┬── xvbp (pmos) ── vc ──10k── vdd
-          385f      └─5k── vtune                  vc ── xcl1 (diode) ── ncl ── xcl2 (gate vtune) ── vss
+          400f      └─5k── vtune                  vc ── xcl1 (diode) ── ncl ── xcl2 (gate vtune) ── vss
    outn ──┤├── gd ──┬── xvbn (pmos) ── vc
-          385f      └─5k── vtune
+          400f      └─5k── vtune
 
 The lower slice works as before: its capacitance falls as vtune rises
 towards vb less the threshold. An nmos slice cannot be centred near 0.75 V,
 because its gate would need about 1.2 V and its oxide would see that plus the
 gate swing with vtune at 0 V. The upper slice has its gate on vtune and its
 channel and well near vdd, so it inverts as vtune falls below vdd less its
-threshold, with no body effect. The 5 kohm gate resistors and the gate
-capacitance put a pole near 40 MHz in this slice's share of the gain.
+threshold, with no body effect. The 5 kohm gate resistors with the coupling
+capacitor and the gate put a pole at 64 to 69 MHz in this slice's share of
+the gain. The slice has 26 fingers because with the keepers 25 gave
+99.5 MHz/V at the top of the window on code 9 at slow.
 
 With vtune at 0 V the upper slice's oxide would see vdd plus the gate swing.
 Two pmos diodes (20 um / 0.13 um) from vc to a pmos follower whose gate is
@@ -184,8 +198,8 @@ are fed through resistors so that the slices load the differential mode only.
 Operation
 ---------
 
-The preset code is 13, the same as the preset of the whole loop. At typical
-code 13 reaches 5.000 GHz near vtune = 0.51 V. The band search and the loop
+The preset code is 14, the same as the preset of the whole loop. At typical
+code 14 reaches 5.000 GHz near vtune = 0.61 V. The band search and the loop
 then keep vtune within the window of 0.35 to 0.85 V, where the gain of every
 band that can lock stays within 100 to 135 MHz/V.
 
