@@ -26,7 +26,7 @@ Testbench
    * - Other loads
      - 5 fF on clk_ref2, clk_fb2, vt_low and vt_high
    * - Preset code
-     - 13
+     - 14
    * - Integration
      - trap, maximum step 4 ps (50 steps a 5 GHz cycle), one thread
 
@@ -75,7 +75,44 @@ The last open-loop run gives the time of the first feedback edge at the
 detector's flip-flop input (fbd) and the delay of the reference path. The
 reference source is then delayed so that its first edge at refd arrives 100 ps
 before the first feedback edge. The loop run starts from the same .ic with
-the detector's idle state added and en high, and runs 1.2 us.
+the detector's idle state added and en high, and runs 1.0 us.
+
+Run length
+----------
+
+The loop run's length was chosen from the loop model's prediction of its
+settling. With the parameters of bench model at typical (revision 12438ff,
+schematic) the model started from the bench's own start (code 14, vtune
+0.609 V, 99.5 ps of phase error and the search's frequency offset) gives a
+worst phase error over the last 16 reference cycles of 6.9 ps at 0.8 us,
+5.0 ps at 1.0 us and 3.9 ps at 1.2 us. At 1.0 us the row holds with about
+half its limit to spare in the model, and the loop run costs about 1,790 s
+of CPU against 2,128 s at 1.2 us. A shorter run was not chosen because the
+transistor loop overshot 20% more than the model in a 0.3 us trial (below).
+
+Model from the same start
+-------------------------
+
+While the loop runs, a second process measures the loop model's parameters
+for the preset code alone, in decks of its own under the run folder's
+subfolder model/: the filter, the pump currents, the detector's offset and
+overlap, the pump's charge share at the start vtune, the monitor thresholds,
+the preset code's tuning row on the model's 50 mV grid and the divider delay
+at the lock point, every oscillator deck started from the bench's long-run
+levels. The model then runs from the loop run's start: the start vtune on
+both filter nodes, the first edge pair's phase error, and the oscillator's
+offset from the tuning table (the search's frequency less the table's at the
+start vtune). Its error trace is compared with the loop run's on the peak
+phase error after the first zero crossing and on the time at which the error
+first reaches half that peak (interpolated between cycles). model_error_pct
+is the larger of the two differences in percent of the transistor figure,
+held by the row model_lock_tt at 20%.
+
+The same model is also fitted to the transistor trace with its pump current
+scaled by a free factor (least rms difference between the traces), and the
+linear response at the start vtune is printed at the fitted factor
+(fit_bandwidth_mhz) and at the measured one (model_bandwidth_mhz). The
+comparison is recorded in "Lock at every corner".
 
 Figures
 -------
