@@ -15,7 +15,7 @@ txpll is a 5.000 GHz transmit-clock PLL for the half-rate serializer of a 10 Gb/
         |   +-----------------------------------------------+                                               |
         |           | fb                                          cml_buffer --> outp/outn (90 fF each) <---+
         v           v
-   tspc_div2    tspc_div2          bias: bandgap current in rppd, mirrored as ib_cp, ib_vco, ib_cml, ib_buf, vref_mid
+   tspc_div2    tspc_div2          bias: bandgap current in rppd, mirrored as ib_cp, ib_vco, ib_cml, ib_buf; vref_mid and the banks' keeper level vbank
    clk_ref2     clk_fb2   ---> txpll_ctrl (rtl/): sequencer, band search, lock detection, registers
                                   <--- phase_ok from pfd; band, preset, pfd en, pd back to the analog side
 ```
@@ -65,7 +65,7 @@ make test     # every test: the measurement tests, then signoff run on each conf
 make logic    # the control logic's bench and reset test alone (Icarus and cocotb)
 ```
 
-Both create a Python venv in build/venv with the packages of requirements.txt first. CI runs `.ci/run`, which installs make and then runs `make setup` and `make test`. One bench at one corner runs with `make bench BENCH=osc CORNER=slow`.
+Both create a Python venv in build/venv with the packages of requirements.txt first. CI runs `.ci/run`, which installs make and then runs `make setup` and `make test`. One bench at one corner runs with `make bench BENCH=osc CORNER=slow`. `make corners` writes the logic bench's parameter files (tests/cases/corners/) from bench model at every corner on a clean tree; the row parameter_drift fails when they no longer match the circuits.
 
 ## Sign-off
 
@@ -78,7 +78,7 @@ The project needs the `signoff` command, which judges the benches against the sp
 | doc/blocks/ | design and bench results of each block |
 | doc/lock_tt.rst | the whole-loop lock bench at typical, its procedure and results |
 | doc/plots/ | tuning curves and lock transient, with the scripts that draw them |
-| doc/design_review.rst | findings of the plan's review, their fixes and the runs that cover them |
+| doc/design_review.rst | findings of the design reviews, their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix |
 | doc/simulation_rates.rst | measured ngspice rates and the bench budgets set from them |
 | doc/control_logic.rst | the control logic as built, its registers, sequence and bench |
