@@ -12,8 +12,11 @@ xcg pg vdd cap_cmim w=26u l=26u  $ about 1 pF, holds pg when sp jumps on a long 
 
 * up source and steering
 xup sp pg vdd vdd sg13_lv_pmos w=300u l=1u ng=60  $ 250 uA, vov low enough to stay out of triode at vout = 0.85 V and 1.14 V
-xupo vout upb sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ keeps sp low enough for xup at the top of the window
-xupd dum up sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ same as xupo
+* The switch wells sit on vdd, not on sp. At the top of the window sp is near 0.93 V, and with
+* the well on sp both switches conduct so well during an edge that the current divides by the
+* voltage between vout and dum. The body effect raises the threshold and the share at 0.85 V.
+xupo vout upb sp vdd sg13_lv_pmos w=10u l=0.13u ng=5  $ keeps sp low enough for xup at the top of the window
+xupd dum up sp vdd sg13_lv_pmos w=10u l=0.13u ng=5  $ same as xupo
 
 * down sink and steering
 xdno vout dn sn vss sg13_lv_nmos w=10u l=0.13u ng=5  $ same gate area as xupo so up and dn see equal loads
@@ -64,5 +67,8 @@ xfo dum fo vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8  $ twice xfc, so it carries th
 xfs dum ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1  $ 50 uA sink, one ib unit
 xfm fo fz cap_cmim w=36u l=36u  $ about 2 pF, miller across the second stage
 xfz fz dum vss rppd w=1u l=15u  $ about 4 kohm, zero for the miller capacitor
-xcf dum vss cap_cmim w=20u l=20u  $ about 0.6 pF, absorbs the charge of one steering edge
+* While one pump leads, dum carries the other pump's whole current and the buffer cannot follow
+* within the pulse. With 0.6 pF dum moved 20 mV against vout, and the up current that both
+* switches divided during an edge went to the lower node, which cost the share about 0.08 at 0.85 V.
+xcf dum vss cap_cmim w=56.6u l=56.6u  $ about 4.7 pF, holds dum within about 4 mV of its level over a 60 ps lead
 .ends cp
