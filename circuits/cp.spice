@@ -12,11 +12,8 @@ xcg pg vdd cap_cmim w=26u l=26u  $ about 1 pF, holds pg when sp jumps on a long 
 
 * up source and steering
 xup sp pg vdd vdd sg13_lv_pmos w=300u l=1u ng=60  $ 250 uA, vov low enough to stay out of triode at vout = 0.85 V and 1.14 V
-* The switch wells sit on vdd, not on sp. At the top of the window sp is near 0.93 V, and with
-* the well on sp both switches conduct so well during an edge that the current divides by the
-* voltage between vout and dum. The body effect raises the threshold and the share at 0.85 V.
-xupo vout upb sp vdd sg13_lv_pmos w=10u l=0.13u ng=5  $ keeps sp low enough for xup at the top of the window
-xupd dum up sp vdd sg13_lv_pmos w=10u l=0.13u ng=5  $ same as xupo
+xupo vout upb sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ keeps sp low enough for xup at the top of the window
+xupd dum up sp sp sg13_lv_pmos w=10u l=0.13u ng=5  $ same as xupo
 
 * down sink and steering
 xdno vout dn sn vss sg13_lv_nmos w=10u l=0.13u ng=5  $ same gate area as xupo so up and dn see equal loads

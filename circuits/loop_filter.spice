@@ -8,9 +8,10 @@ xc1c c1 vss cap_cmim w=70.7u l=70.7u  $ 7.5 pF, one quarter of c1
 xc1d c1 vss cap_cmim w=70.7u l=70.7u  $ 7.5 pF, one quarter of c1
 
 * c2 on vtune
-* c2 is 0.6 pF in all. The mim gives 0.3 pF and the node itself the other 0.3 pF
-* (varactor channel and feed about 0.2 pF, pump output, both switches and the monitor gates about 0.1 pF).
-xc2 vtune vss cap_cmim w=14.1u l=14.1u  $ 0.30 pF
+* c2 is about 1.0 pF in all, the mim and about 0.17 pF of the node itself. Each pump pulse lifts
+* vtune by its charge over c2, and the pump's switch nodes carry part of that jump's charge away,
+* so a larger c2 keeps more of the pump's charge on the filter at the ends of the window.
+xc2 vtune vss cap_cmim w=23.1u l=23.1u  $ 0.80 pF
 xcw1 vtune vss cparasitic c=5f  $ 50 um of vtune wire to the pump and monitor
 
 * preset complement
