@@ -4,6 +4,8 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 CORNERS ?= typ slow fast
+comma := ,
+space := $(subst ,, )
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup icarus lock logic test unit signoff bench corners clean
@@ -48,10 +50,11 @@ corners: setup
 	@if [ -n "$$(git status --porcelain -- circuits benches model)" ]; then \
 	  echo "make corners: circuits, benches or model differ from the revision that the files would name"; exit 1; fi
 	@revision=$$(git rev-parse --short HEAD); \
+	runs=build/signoff/txpll.sim.model/spec/model; \
+	rm -f $(foreach corner,$(CORNERS),$$runs/$(corner)/parameters.json); \
+	signoff sim -j 3 signoff/txpll.toml model --corner $(subst $(space),$(comma),$(strip $(CORNERS))); \
 	for corner in $(CORNERS); do \
-	  run=build/signoff/txpll.sim.model/spec/model/$$corner; \
-	  rm -f $$run/parameters.json; \
-	  signoff sim signoff/txpll.toml model --corner $$corner; \
+	  run=$$runs/$$corner; \
 	  if grep "loop.py failed" $$run/command.log | grep -qv "loop.py failed: parameter drift:"; then exit 1; fi; \
 	  $(PYTHON) -m model.parameters $$run/parameters.json tests/cases/corners/$$corner.json \
 	    "written by make corners from bench model at the $$corner corner, revision $$revision, on the schematic" || exit 1; \
