@@ -557,6 +557,31 @@ Down current moved by the jump of vtune
    0.9 V points of that hand run), and a cascode has no headroom there (the up
    source is 10 mV out of triode). Neither is in the design.
 
+Pump charge share at the ends of the tune window
+   With the share measured at the lock point and at both ends of the window
+   (bench model at revision 114ae75), it fell from 0.866 at the lock point
+   to 0.689 at 0.853 V at typ and to 0.628 at 0.881 V at fast, where peaking
+   reached 1.636 dB against 1.5 dB, and bandwidth_low read about 1.98 MHz at
+   the top of code 14 at typ. These rows had been met only on a share taken
+   at 0.6 V. Hand runs of the share deck with a 0 V meter in each branch
+   (outside the repository) put the loss on the up side: during each
+   make-before-break edge both up switches conduct, and the up current
+   divides by the voltage between vout, which jumps about 30 mV on C2, and
+   dum, which the dummy buffer cannot follow. At slow with vout at 0.85 V
+   the up source also leaves saturation when sp follows the jump (vds
+   0.198 V against a vdsat of 0.195 V), and at 0.35 V the sink does the
+   same. Three changes now hold the rows. The dummy node carries 4.7 pF in
+   place of 0.6 pF. C2 is about 1.0 pF in place of 0.47 pF (0.8 pF of
+   cap_cmim; the node itself gives about 0.17 pF, not the 0.3 pF assumed),
+   so each pulse lifts vtune by half as much. The varactor's pmos slice has
+   27 fingers, which raises the gain at the top of the window at slow.
+   Putting the up switches' wells on vdd raised the share at typ a little
+   more but moved the pump mismatch at 0.35 V at slow to -0.78%, and
+   pump_overlap_offset to 4.93 ps against 3 ps (pfd_cp at revision
+   95ac1b0 with the pump of 2e2cc07), so the wells stay on the switches'
+   sources (1.78 ps). A larger up source or wider switches lowered the share
+   at slow (0.56 to 0.64), since they add capacitance on sp.
+
 Testbenches
 -----------
 

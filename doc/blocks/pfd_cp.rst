@@ -48,7 +48,7 @@ The up source is wide so that its overdrive stays low. At the slow corner, with 
 
 The down sink does not mirror ``ib`` directly. Its gate ``nbias`` is set by a replica servo. A one-fifth replica of the whole up and down path (source, switch held on, switch held on, sink) has its midpoint ``rep`` compared with the pump's input ``vsense`` by an NMOS-input OTA, which drives ``nbias`` until rep equals vsense. In the loop vsense is the filter's integrating node C1, which follows vtune's level but not the jump of each pump pulse; when the OTA read vout itself, that jump moved nbias and the down current within the same cycle, and only 0.71 to 0.79 of the pump's charge reached the filter (0.80 to 0.86 with C1, bench model at revisions fc5d1db and c02cbd4; Design notes, "Down current moved by the jump of vtune"). The benches that hold the output tie vsense to it. The sink therefore carries the up current at the loop's tune voltage, and the pump matches over the tune window. The absolute pump current follows the up source alone. The sink is sized for a gate voltage near 0.65 V so that the OTA output stays above its tail node at vout = 0.85 V and 1.14 V. The servo is Miller compensated with 2 pF and about 4 kohm of rppd across the replica sink, because 2 kohm left it ringing at the slow corner.
 
-A two-stage buffer holds ``dum`` at vout with 0.6 pF on the node, so the current steered off the output keeps the same drain voltage and little charge is shared at a switching edge. Its first stage is the servo's NMOS pair with a PMOS mirror. Its second stage is a PMOS common-source device twice the mirror diode's size, loaded by one 50 uA unit, so the first stage's output sits at the diode's level at every vout and the buffer has no systematic offset to speak of. It is Miller compensated like the servo. A single-stage follower sat 10 to 17 mV off vout at the edges of the window, and each millivolt moved the static offset by about 1 ps with the wide up source. The buffer sources much more than 50 uA but sinks only its 50 uA unit. On a one-sided dn pulse longer than about 1 ns (frequency acquisition) dum therefore rises towards vdd, the up source leaves saturation and kicks its gate, and the pump needs some tens of nanoseconds to recover. Near lock the dummy node moves by a few millivolts per cycle and this does not occur.
+A two-stage buffer holds ``dum`` at vout with 4.7 pF on the node, so the current steered off the output keeps the same drain voltage and little charge is shared at a switching edge. With 0.6 pF the dummy node moved about 20 mV against vout's jump during a 60 ps lead, and during each make-before-break edge the up current divided by that voltage, so less of the pump's charge stayed on the filter at the ends of the window (Design notes, "Pump charge share at the ends of the tune window"). Its first stage is the servo's NMOS pair with a PMOS mirror. Its second stage is a PMOS common-source device twice the mirror diode's size, loaded by one 50 uA unit, so the first stage's output sits at the diode's level at every vout and the buffer has no systematic offset to speak of. It is Miller compensated like the servo. A single-stage follower sat 10 to 17 mV off vout at the edges of the window, and each millivolt moved the static offset by about 1 ps with the wide up source. The buffer sources much more than 50 uA but sinks only its 50 uA unit. On a one-sided dn pulse longer than several nanoseconds (frequency acquisition) dum therefore rises towards vdd, the up source leaves saturation and kicks its gate, and the pump needs some tens of nanoseconds to recover. Near lock the dummy node moves by a few millivolts per cycle and this does not occur.
 
 .. list-table:: cp ports
    :header-rows: 1
