@@ -99,7 +99,7 @@ Icp times R therefore holds within -0.8% and +0.9% of its typical value over the
 Loop filter
 -----------
 
-The filter is the passive second-order network of the loop. R is 16 kohm of 1 um wide rppd from vtune to node c1. C1 is 30 pF from c1 to vss, built from four repeated 7.5 pF cap_cmim instances of 70.7 by 70.7 um, because one MIM may not exceed 5,625 um2. C2 is 0.6 pF in all on vtune. The filter holds 0.3 pF of it as a cap_cmim, and the rest is the vtune node's own capacitance (varactor channel and feed, pump output, switches, monitor gates and wiring).
+The filter is the passive second-order network of the loop. R is 16 kohm of 1 um wide rppd from vtune to node c1. C1 is 30 pF from c1 to vss, built from four repeated 7.5 pF cap_cmim instances of 70.7 by 70.7 um, because one MIM may not exceed 5,625 um2. C2 is about 1.0 pF in all on vtune. The filter holds 0.8 pF of it as a cap_cmim, and the rest (about 0.17 pF, bench model's filter fit) is the vtune node's own capacitance (varactor channel and feed, pump output, switches, monitor gates and wiring). The plan had 0.6 pF, with 0.3 pF of the node's own. C2 was raised because each pump pulse lifts vtune by its charge over C2, and the pump keeps less of its charge on the filter at the ends of the window the larger that jump (Design notes, "Pump charge share at the ends of the tune window").
 
 Two CMOS transmission gates connect c1 and vtune to vref_mid while preset is high, and an inverter inside the block makes the complement. The c1 gate is 4u/8u (NMOS/PMOS) with about 1.2 kohm of on-resistance at mid-rail, and the vtune gate is 1u/2u. All switch devices have l=0.13u.
 
