@@ -29,13 +29,18 @@ def hand():
     return parameters.load(CASES / "model_hand.json")
 
 
-@pytest.fixture(scope="module")
-def own(hand):
-    # code 13 gives exactly 5 GHz at 0.6 V in the hand table, so the start error is the whole offset
+def trace_at_scale(hand, scale):
     model = loop.Loop(hand, CODE, VTUNE, c1_v=VTUNE, phase_error_s=STEP, frequency_offset_hz=START_ERROR)
+    model.pump_scale = scale
     model.advance(LENGTH)
     times, errors = (np.array(column) for column in zip(*model.errors))
     return times - times[0] + SCHEMATIC_START, errors
+
+
+@pytest.fixture(scope="module")
+def own(hand):
+    # code 13 gives exactly 5 GHz at 0.6 V in the hand table, so the start error is the whole offset
+    return trace_at_scale(hand, 1.0)
 
 
 def compare(hand, times, errors):
@@ -191,14 +196,6 @@ def test_deck_failure_comes_back_as_a_measurement_error(tmp_path, stand_ins, mon
 
 
 # loop-gain fit
-
-def trace_at_scale(hand, scale):
-    model = loop.Loop(hand, CODE, VTUNE, c1_v=VTUNE, phase_error_s=STEP, frequency_offset_hz=START_ERROR)
-    model.pump_scale = scale
-    model.advance(LENGTH)
-    times, errors = (np.array(column) for column in zip(*model.errors))
-    return times - times[0] + SCHEMATIC_START, errors
-
 
 def fit(hand, times, errors):
     return lock_model.fitted_bandwidth(hand, CODE, VTUNE, STEP, START_ERROR, times, errors)
