@@ -160,15 +160,14 @@ of the first feedback edge. The run lasts ten reference cycles.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/txpll.toml loop --corner C``
-at revision b244939 on the schematic with estimated wire loads (nothing is
-extracted yet). The settling runs are the schematic detector, pump, filter and
-bias around the behavioural oscillator and divider, the model figures come
-from ``model.loop.Loop`` with the corner's measured parameters, and the
-ten-cycle run is the whole loop on transistors. The corners are typ (tt,
-1.20 V, 25 C), slow (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). Since
-revision fc5d1db the pump's servo senses the filter's C1 node and bench
-model reads the lock bands on a 50 mV grid.
+The figures below come from one whole run of ``.ci/run`` on a clean clone of
+revision e64780f (bench loop at each corner), on the schematic with
+estimated wire loads (nothing is extracted yet). The settling runs are the
+schematic detector, pump, filter and bias around the behavioural oscillator
+and divider, the model figures come from ``model.loop.Loop`` with the
+corner's measured parameters, and the ten-cycle run is the whole loop on
+transistors. The corners are typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V,
+125 C) and fast (ff, 1.26 V, -40 C).
 
 .. list-table:: Settling runs (schematic detector, pump, filter and bias; behavioural oscillator and divider)
    :header-rows: 1
@@ -179,42 +178,37 @@ model reads the lock bands on a 50 mV grid.
      - fast
      - Limit
    * - preset band, 5.000 GHz vtune of the fitted curve (V)
-     - 13, 0.514
-     - 8, 0.569
-     - 19, 0.534
-     - 
+     - 14, 0.630
+     - 9, 0.631
+     - 20, 0.706
+     -
    * - phase step: start error (ps)
-     - 111.8
-     - 110.8
-     - 109.7
+     - 110.5
+     - 106.2
+     - 109.4
      - at least 100
-   * - phase step: residual phase (ps), frequency error (ppm)
-     - 2.53, 0.36
-     - 5.48, 0.17
-     - 0.80, 1.29
-     - 
-   * - frequency step: start offset (MHz)
-     - -2.5
-     - -2.5
-     - -2.5
-     - at least 2 in magnitude
-   * - frequency step: residual phase (ps), frequency error (ppm)
-     - 0.57, 1.53
-     - 1.81, 5.05
-     - 0.89, 1.06
-     - 
+   * - phase step: residual phase (ps)
+     - 1.27
+     - 4.01
+     - 1.18
+     -
+   * - frequency step: residual phase (ps), start offset -2.5 MHz
+     - 0.90
+     - 1.24
+     - 1.53
+     -
    * - settle_phase_ps (the worse run)
-     - 2.53
-     - 5.48
-     - 0.89
+     - 1.27
+     - 4.01
+     - 1.53
      - at most 10
    * - settle_freq_ppm (the worse run)
-     - 1.53
-     - 5.05
-     - 1.29
+     - 7.66
+     - 3.17
+     - 0.90
      - at most 100
 
-.. list-table:: Settling times, schematic settling run against the model
+.. list-table:: Schematic settling run against the model
    :header-rows: 1
 
    * - Figure
@@ -222,51 +216,31 @@ model reads the lock bands on a 50 mV grid.
      - slow
      - fast
      - Limit
-   * - phase step, schematic (ns)
-     - 102.4
-     - 108.8
-     - 115.2
-     - 
-   * - phase step, model (ns)
-     - 108.8
-     - 115.2
-     - 115.2
-     - 
+   * - phase step settling time, schematic / model (ns)
+     - 96.0 / 96.0
+     - 108.8 / 115.2
+     - 96.0 / 96.0
+     -
    * - phase_step_error_pct
-     - 6.2 (model slower)
-     - 5.9 (model slower)
+     - 0.0
+     - 5.9
      - 0.0
      - at most 20
-
-The frequency step was compared on settling times at revision b244939, which
-the present definition replaces, so those figures are left out. The table
-below comes from bench loop at typ at revision 114ae75 (schematic settling
-run against the model, which carries the pump share measured at three tune
-voltages). Slow and fast have not been run on this definition.
-
-.. list-table:: Frequency step at typ, revision 114ae75
-   :header-rows: 1
-
-   * - Figure
-     - Schematic
-     - Model
-     - Difference
-   * - peak (ps)
-     - 31.88
-     - 31.39
-     - -1.6%
-   * - half-peak time (ns)
-     - 37.60
-     - 36.95
-     - -1.7%
+   * - frequency step peak, schematic / model (ps)
+     - 30.81 / 30.39
+     - 32.00 / 31.20
+     - 31.82 / 33.02
+     -
+   * - frequency step half-peak time, schematic / model (ns)
+     - 32.21 / 32.14
+     - 47.01 / 47.09
+     - 32.76 / 34.77
+     -
    * - freq_step_error_pct
-     - 
-     - 
-     - 1.7 (at most 20)
-
-The same run at typ settled both the schematic and the model in 102.4 ns
-after the phase step (phase_step_error_pct 0.0), on band 14 with its
-5.000 GHz vtune at 0.592 V, and met every row of bench loop.
+     - 1.3
+     - 2.5
+     - 6.1
+     - at most 20
 
 .. list-table:: Ten cycles on transistors (whole loop, schematic)
    :header-rows: 1
@@ -277,68 +251,57 @@ after the phase step (phase_step_error_pct 0.0), on band 14 with its
      - fast
      - Limit
    * - start_freq_error_mhz
-     - 0.123
-     - 0.115
-     - -0.052
+     - -0.028
+     - -0.029
+     - -0.022
      - within 0.5
    * - start_phase_error_ps
-     - 47.7
-     - 48.4
-     - 48.4
-     - 
+     - 49.6
+     - 51.5
+     - 49.8
+     -
    * - search runs, start vtune (V)
-     - 2, 0.481
-     - 2, 0.527
-     - 2, 0.506
-     - 
+     - 2, 0.636
+     - 2, 0.635
+     - 2, 0.710
+     -
    * - divide_ratio
-     - 32.0002
-     - 32.0007
-     - 31.9994
+     - 31.9992
+     - 31.9998
+     - 31.9989
      - 31.99 to 32.01
    * - correction_mv
-     - 20.65
-     - 21.44
-     - 19.83
+     - 20.87
+     - 21.98
+     - 19.96
      - at least 1
    * - C1 change over the ten cycles (mV)
-     - 2.31
-     - 1.83
-     - 2.82
-     - 
+     - 2.02
+     - 1.62
+     - 2.52
+     -
    * - power_mw
-     - 13.89
-     - 11.80
-     - 16.20
+     - 14.12
+     - 11.96
+     - 16.49
      - at most 36, at typ
 
-Every row of bench loop is met at every corner. The settling runs and the
-model are plotted in doc/plots/loop_settling.png. The start phase error of the
-ten-cycle run reads about 2 ps less than the 50 ps asked for, because the
-first feedback edge moves slightly once the pump runs.
+Every row of bench loop is met at every corner. The ten-cycle run starts from
+a long oscillator-only run on its band at the model's vtune, like lock_tt
+("Whole-loop lock at typical"), and its search then needs two runs.
 
-At revision 2287997 the model, with the pump's static currents, settled 17.6%
-faster than the schematic at typ, 11.8% at slow and 25.0% at fast after the
-phase step, which missed model_phase_step at fast. In the loop each pump
-pulse lifts vtune, and the pump's switch node takes part of the pulse's charge
-with it ("Loop model"). With the share of the pump's charge that stays on the
-filter, which bench model now measures, the model agreed within 12% after
-both steps at every corner (revision fc5d1db), and within 6.2% once the pump's
-servo moved its reference to the filter's C1 node and the share rose to 0.80
-to 0.86 (revision b244939). The attempts are recorded in
-"Model phase-step attempts" (doc/records).
-
-Over the last cycles of the slow phase-step run the error still stepped by up
-to 0.9 ps between some reference cycles at revision fc5d1db (-4.54 to
--5.45 ps), while at typ it held within 0.01 ps; the cause of the slow corner's
-steps was not looked into, the error files of the present run were not read
-for it, and settle_phase_ps takes the worst of them.
+Before the pump's share was measured, the model with the pump's static
+currents settled 17.6% faster than the schematic at typ, 11.8% at slow and
+25.0% at fast after the phase step (revision 2287997). With the measured
+share the model agreed within 12% (revision fc5d1db), and it now carries the
+share measured at the lock point and at both window ends. The attempts are
+recorded in "Model phase-step attempts" (doc/records).
 
 Run times
 ---------
 
-The runs above were made with the three corners and a lock_tt run on the
-machine at once. Each settling run of 1.6 us took 240 to 259 s of CPU, each
-30 ns search run 51 to 56 s and each ten-cycle run 108 to 115 s,
-and the block measurements of bench model about 3 minutes, so the bench takes
-about 15 minutes a corner. Its budget is ``minutes = 60``.
+The runs above were made beside every other bench of the sign-off run. Each
+settling run of 1.6 us took 269 to 320 s of CPU, the long oscillator-only run
+of the ten-cycle run 299 to 322 s and the ten-cycle run itself 132 to 184 s,
+on top of the block measurements of bench model. Its budget is
+``minutes = 60``.
