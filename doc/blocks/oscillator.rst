@@ -300,14 +300,18 @@ Results
 -------
 
 All figures come from the schematic (nothing is extracted yet). The
-oscillator figures are from ``signoff sim signoff/txpll.toml osc --corner typ``
-(and ``slow``, ``fast``), with the bias block and the real divider and buffer
-input stages on the tank. The banks alone are from
-``signoff sim signoff/txpll.toml tank --corner typ``, and the varactor alone
-from ``signoff sim signoff/txpll.toml varactor --corner typ`` (and ``slow``,
-``fast``).
+oscillator figures are from one whole run of ``.ci/run`` on a clean clone of
+revision e64780f (bench osc at each corner), with the bias block and the real
+divider and buffer input stages on the tank. Every run of the osc bench
+starts from the operating point with the 25 mV kick, so the off-bit switch
+nodes start at their operating level (near vbank) and not at their running
+level 60 to 75 mV lower; over a 10 ns run that moves a frequency by a few
+tenths of a megahertz and leaves the gain unchanged. The banks alone are from
+``signoff sim signoff/txpll.toml tank --corner typ`` at revision 2438b47, and
+the varactor alone from ``signoff sim signoff/txpll.toml varactor`` at
+revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
 
-.. list-table:: Oscillator (osc)
+.. list-table:: Oscillator (osc, revision e64780f)
    :header-rows: 1
 
    * - Figure
@@ -316,19 +320,19 @@ from ``signoff sim signoff/txpll.toml varactor --corner typ`` (and ``slow``,
      - fast
      - Target
    * - f at code 0, vtune 0.35 / 0.85 V (GHz)
-     - 5.427 / 5.501
-     - 5.271 / 5.338
-     - 5.573 / 5.653
+     - 5.466 / 5.542
+     - 5.314 / 5.382
+     - 5.612 / 5.694
      -
    * - f at code 15, vtune 0.35 / 0.85 V (GHz)
-     - 4.923 / 4.980
-     - 4.751 / 4.802
-     - 5.092 / 5.153
+     - 4.937 / 4.997
+     - 4.767 / 4.821
+     - 5.107 / 5.171
      -
    * - f at code 31, vtune 0.35 / 0.85 V (GHz)
-     - 4.501 / 4.546
-     - 4.325 / 4.364
-     - 4.685 / 4.733
+     - 4.497 / 4.544
+     - 4.323 / 4.364
+     - 4.681 / 4.731
      -
    * - lock bands (codes that reach 5.000 GHz in the window)
      - 2
@@ -336,90 +340,87 @@ from ``signoff sim signoff/txpll.toml varactor --corner typ`` (and ``slow``,
      - 2
      -
    * - lock code and its vtune at 5.000 GHz (V)
-     - 13, 0.509
-     - 8, 0.564
-     - 19, 0.530
+     - 14, 0.624
+     - 9, 0.618
+     - 20, 0.708
      -
    * - gain over the window on the lock bands (MHz/V)
-     - 111.2 to 126.0
-     - 102.0 to 121.4
-     - 105.5 to 120.8
+     - 112.4 to 134.6
+     - 106.9 to 127.1
+     - 107.1 to 129.6
      - 100 to 135
    * - largest band step next to a lock band (MHz)
-     - 31.2
-     - 38.4
-     - 28.2
+     - 32.7
+     - 36.2
+     - 30.0
      -
    * - window at the least gain over that step
+     - 1.72
+     - 1.48
      - 1.78
-     - 1.33
-     - 1.87
      - at least 1.1
    * - start-up margin at code 0 / code 31
      - 2.98 / 2.02
-     - 2.43 / 1.57
-     - 3.48 / 2.44
-     - at least 1.5
-   * - least start-up margin over all codes
-     - 2.02
-     - 1.57
-     - 2.44
+     - 2.46 / 1.58
+     - 3.45 / 2.45
      - at least 1.5
    * - least start-up margin on the lock bands
      - 2.44
-     - 2.11
-     - 2.72
+     - 2.10
+     - 2.71
      - at least 2
    * - amplitude on the lock bands over the window (V peak differential)
-     - 0.687 to 0.707
-     - 0.670 to 0.682
-     - 0.709 to 0.726
+     - 0.700 to 0.723
+     - 0.684 to 0.699
+     - 0.714 to 0.736
      - 0.5 to 0.8
    * - least amplitude over all codes at vtune 0.6 V (V)
-     - 0.554
-     - 0.470
-     - 0.636
+     - 0.559
+     - 0.476
+     - 0.642
      - at least 0.3
    * - largest amplitude over every run (V)
-     - 0.828
-     - 0.769
-     - 0.871
+     - 0.878
+     - 0.834
+     - 0.918
      -
    * - oscillator supply current at the lock code (mA)
-     - 3.62
-     - 3.83
-     - 3.54
+     - 3.65
+     - 3.89
+     - 3.59
      - 4.0 at typical
    * - alignment over codes 0, 15, 31 and both window edges (%)
-     - -1.97 to +0.07
-     - -1.48 to -0.19
-     - -2.78 to +0.04
+     - -2.02 to +2.64
+     - -1.29 to +2.37
+     - -2.81 to +2.86
      - within 5
    * - oxide, pair (V)
-     - 0.89
-     - 0.87
+     - 0.93
      - 0.92
+     - 0.96
      - at most 1.32
    * - oxide, varactor, window and vtune at 0 V and vdd (V)
+     - 1.23
+     - 1.19
      - 1.22
-     - 1.17
-     - 1.21
      - at most 1.32
    * - oxide, outer bank switches (V)
      - 1.24
-     - 1.17
+     - 1.18
      - 1.30
      - at most 1.32
 
-At slow only code 8 reaches 5.000 GHz inside the window, because the band
-step there (38 MHz) is larger than at the other corners, and its least gain
-(102.0 MHz/V) is the closest figure to its limit.
-The supply current is the oscillator's alone and includes the 8 uA of the lower
-slice's gate-bias divider. Note that these figures were taken at the corner's
-own supply (1.14 V at slow and 1.26 V at fast). The earlier figures of this
-block were all taken at 1.2 V, because the decks then overrode the corner's
-vdd (Design notes, Oscillator), so the bank oxide at fast now reads 1.30 V
-against 1.29 V before with a smaller amplitude.
+The greatest gain at typical, 134.6 MHz/V, lies 0.4% inside its limit since
+the pmos slice grew to 27 fingers for the loop bandwidth at the top of the
+window at slow (Design notes, "Pump charge share at the ends of the tune
+window"); the least gain at slow is 106.9 MHz/V. The alignment now spans
+about 4.6% from code 31 to code 0 at every corner, against about 2% before
+the keepers, because the keepers lower the common-mode bank's off
+capacitance more than the differential bank's, so the step ratio of the banks
+no longer matches the coils. It is centred and stays within 5%; the step
+ratio is set again with the drawn banks. The supply current is the
+oscillator's alone and includes the 8 uA of the lower slice's gate-bias
+divider.
 
 .. list-table:: Banks alone (tank, typ)
    :header-rows: 1
