@@ -422,30 +422,31 @@ ratio is set again with the drawn banks. The supply current is the
 oscillator's alone and includes the 8 uA of the lower slice's gate-bias
 divider.
 
-.. list-table:: Banks alone (tank, typ)
+.. list-table:: Banks alone (tank, typ, revision 2438b47, keepers in)
    :header-rows: 1
 
    * - Figure
      - Value
    * - C_dm at code 0 / 31 (fF)
-     - 471.7 / 746.0
+     - 471.7 / 745.9
    * - C_cm at code 0 / 31 (fF a side)
-     - 331.9 / 559.2
+     - 302.0 / 559.5
    * - LSB, differential / common mode (fF)
-     - 8.85 / 7.33
+     - 8.84 / 8.30
    * - step ratio, mean (least and greatest single step)
-     - 1.21 (1.13 to 1.53)
+     - 1.07 (1.04 to 1.14)
    * - Q at 5 GHz, differential, code 0 / 31
-     - 1542 / 83
+     - 373 / 83
    * - Q at 10 GHz, common mode, code 0 / 31
-     - 565 / 38
+     - 173 / 38
 
-The fixed capacitors (now 472 fF floating and 79 fF from each drain) were
-reduced against the first design to take up the wider pair. The mean step
-ratio is 1.21, not the 1.37 of the ideal tank. The ratio was set by the
-alignment of the whole assembly, which includes the pair, the varactor, the
-coil shunts and the decoupling. The single steps spread because the
-pull-downs do not scale with the weight, and the largest step is the LSB.
+The keepers lowered the common-mode bank's off capacitance (C_cm at code 0
+from 331.9 to 302.0 fF), which raised its step and brought the mean step
+ratio from 1.21 to 1.07, further from the 1.37 of the ideal tank; this is
+why the alignment now spans more between codes 0 and 31. The keeper's
+channel on each off node also lowers the banks' Q at code 0 from 1542 to
+373 (differential) and from 565 to 173 (common mode), still far above the
+coils' Q of 11. The fixed floating capacitor is now 17.66 um square.
 
 At typical, f_cm at code 0 is 10.86 GHz (osc, typ). With the nominal L_CM
 this is 461 fF from each drain to ground at the top band, 4 fF above the
