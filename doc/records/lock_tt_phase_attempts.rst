@@ -174,3 +174,46 @@ After three recorded attempts the row stays open with its best figure,
 16.57 ps (attempt 3). The remedy, a defined level on the switch nodes of the
 off bits that is settled before the oscillator starts, belongs to the banks,
 which are drawn next; lock_tt is run again on the drawn banks.
+
+Attempt 4: the bank switch nodes held at vbank, and one start state
+-------------------------------------------------------------------
+
+Between attempts 3 and 4 every switch node of both banks gained a pmos
+keeper that holds it at vbank (0.7 vdd from the bias block) while its bit is
+off, and every oscillator deck of lock_tt now starts from the levels of a
+400 ns oscillator-only run on the preset code, with each node moved by the
+25 mV tank kick of its own side ("Whole-loop lock at typical", Procedure). The
+keepers raised the bands by about 20 MHz, so the preset code is now 14, and
+the loop run was shortened to 1.0 us from the loop model's prediction of
+5.0 ps there. The run is bench lock_tt of one whole ``.ci/run`` on a clean
+clone of revision e64780f, schematic, typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Attempt 3 (revision b244939, 1.2 us)
+     - Attempt 4 (revision e64780f, 1.0 us)
+   * - residual_phase_ps (limit 10)
+     - 16.57 (fb leads)
+     - 5.55 (fb leads), met
+   * - freq_error_ppm (limit 100)
+     - 12.0
+     - 5.7
+   * - start frequency error (MHz), start phase error (ps)
+     - 0.410, 97.9
+     - 0.006, 99.5
+   * - start vtune / final vtune (V)
+     - 0.484 / 0.463
+     - 0.636 / 0.635
+   * - least error after the crossing
+     - -34.3 ps at 285 ns
+     - -23.1 ps
+   * - loop run CPU time (s), time points
+     - 2,128, 302,655
+     - 1,905, 252,020
+
+vtune now ends 1 mV below the search's value, where attempt 3 ended 21 mV
+below it, so the oscillator no longer drifts between the search and the
+loop run, and the phase error decays with the loop's own tail. The cause of
+attempts 1 to 3 was the floating switch nodes, and the row is met.
