@@ -144,12 +144,18 @@ in tests/test_edges.py). Phase errors are fb minus ref, positive when fb lags.
    * - long_<node>_v
      - level of each off-bit switch node and of vbank (long_vbank_v) over
        the window
+   * - model_error_pct
+     - larger difference of the model's peak after the crossing and
+       half-peak time from the loop run's, in percent of the loop run's
+   * - model_bandwidth_mhz, fit_bandwidth_mhz
+     - linear bandwidth at the start vtune with the measured loop gain and
+       with the gain that fits the loop run's trace best
 
 Results
 -------
 
-From ``signoff sim signoff/txpll.toml lock_tt --corner typ`` at revision
-b244939, schematic, typical, alone on the machine.
+From bench lock_tt of one whole ``.ci/run`` on a clean clone of revision
+e64780f, schematic, typical, beside every other bench of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -158,45 +164,49 @@ b244939, schematic, typical, alone on the machine.
      - Value
      - Limit
    * - residual_phase_ps
-     - 16.57 (fb leading), missed
+     - 5.55 (fb leading)
      - at most 10
    * - freq_error_ppm
-     - 12.0 (fb fast)
+     - 5.7 (fb slow)
      - at most 100
    * - start_freq_error_mhz
-     - 0.410
+     - 0.006
      - within 0.5
    * - start_phase_error_ps
-     - 97.9 (reference leading)
+     - 99.5 (reference leading)
      -
    * - vtune at the start and at the end (V)
-     - 0.484 and 0.463
+     - 0.636 and 0.635
+     -
+   * - long run: frequency at vtune 0.6 V, vbank (MHz, V)
+     - 4995.62, 0.821
      -
    * - power_mw
-     - 13.9
+     - 14.1
      -
    * - Open-loop runs of the search
      - 3
      -
    * - CPU of the loop run
-     - 2,128 s for 302,655 time points (whole bench 39 min)
+     - 1,905 s for 252,020 time points
+     -
+   * - model_error_pct (peak -23.13 ps against the model's -17.59 ps; half-peak time 140.1 ns against 142.7 ns)
+     - 23.9, missed
+     - at most 20
+   * - model's residual phase at the end of the run
+     - -3.87 ps
+     -
+   * - bandwidth at the start vtune, model / fitted to the trace
+     - 3.58 / 3.49 MHz (fitted pump scale 0.97, rms difference 2.66 ps)
      -
 
-The phase error crosses zero at 119 ns, overshoots to -34.3 ps at 285 ns and
-is still shrinking at 1.2 us (-15.4 ps in the last cycle), with a time
-constant of about 1.1 us. The loop is locked in frequency but not settled in
-phase. The cause is a drift of the transistor oscillator itself: the switch
-nodes of the bank bits that are off float and are pumped up by the swing, so
-the oscillator rises by about 2 MHz over the first microsecond at a fixed
-vtune (design notes, "Bank switch nodes drifting after the oscillator
-starts"), and the loop follows that ramp with a standing phase error.
-lock_tt_phase stays open in signoff/pending with its best figure after three
-recorded attempts (records, "Whole-loop residual phase attempts"); the remedy
-goes in with the drawn banks. The lock transient of this run is plotted in
-doc/plots/lock_tt.png.
-
-The loop settles at vtune 0.46 V on code 13, where the oscillator gain is
-about 120 MHz/V (osc bench, typ).
+The loop ends at the search's vtune within 1 mV, so the oscillator no longer
+drifts between the search and the loop run, and lock_tt_phase is met with
+5.55 ps after 1.0 us (records, "Whole-loop residual phase attempts",
+attempt 4). The transistor loop overshoots about a quarter further than the
+model from the same start, while its loop gain, fitted, is within 3% of the
+model's, so model_lock_tt is missed and stays open (records, "Whole-loop
+model comparison attempts").
 
 Behavioural oscillator and divider
 ----------------------------------
