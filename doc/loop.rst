@@ -297,6 +297,22 @@ share the model agreed within 12% (revision fc5d1db), and it now carries the
 share measured at the lock point and at both window ends. The attempts are
 recorded in "Model phase-step attempts" (doc/records).
 
+Whole loop against the model
+----------------------------
+
+The whole loop on transistors (lock_tt at typical, revision e64780f, clean-clone
+``.ci/run``) gives the one step response with the oscillator and divider on
+transistors too. Its error trace was fitted by the loop model run from the
+same start with its pump current scaled by a free factor. The fit finds 0.97
+of the measured loop gain (rms difference 2.66 ps over the 1.0 us run), so the
+linear bandwidth at the typical lock point is 3.49 MHz from the fit against
+3.58 MHz from the model's own parameters (lock_tt's parameters at vtune
+0.636 V). Bench model gives 3.58 MHz at code 14's lock point at 0.630 V in the
+same run. The loop gain of the model is therefore right within about 3%, but
+the transistor loop overshoots about a quarter further than the model after
+the crossing (model_lock_tt, 23.9%), so its damping is lower than the model's
+("Whole-loop lock at typical", Results).
+
 Run times
 ---------
 
