@@ -462,15 +462,14 @@ Results by corner
 -----------------
 
 The tables below come from the corner files tests/cases/corners/typ.json,
-slow.json and fast.json, copied from the runs of
-``signoff sim signoff/txpll.toml model --corner CORNER`` at each corner on the
-schematic (nothing is extracted yet). The runs were made on the tree that was
-then committed as revision c02cbd4, so each file's generated_by names the
-parent revision 1e953e5 as the bench printed it. The
-tables are printed by ``python3 -m model.summary tests/cases/corners/typ.json
-tests/cases/corners/slow.json tests/cases/corners/fast.json`` from those files. Every
-bandwidth and peaking is a model figure computed from parameters measured on
-the schematic.
+slow.json and fast.json, written by ``make corners`` from bench model at
+each corner at revision adcb103 on the schematic (nothing is extracted yet),
+and bench model of the clean-clone ``.ci/run`` of revision e64780f read the
+same parameters (parameter_drift 0 at every corner). The tables are printed by
+``python3 -m model.summary tests/cases/corners/typ.json
+tests/cases/corners/slow.json tests/cases/corners/fast.json`` from those
+files. Every bandwidth and peaking is a model figure computed from parameters
+measured on the schematic.
 
 .. list-table:: Parameters by corner (schematic)
    :header-rows: 1
@@ -492,49 +491,49 @@ the schematic.
      - 33.07
      - 27.05
    * - C2 (pF)
-     - 0.478
-     - 0.497
-     - 0.450
+     - 0.984
+     - 1.025
+     - 0.927
    * - R3 (kohm)
-     - 3.09
-     - 3.22
-     - 2.92
+     - 3.01
+     - 2.99
+     - 3.00
    * - C3 (pF)
-     - 0.897
-     - 0.971
-     - 0.806
+     - 0.966
+     - 1.073
+     - 0.847
    * - up current at 0.3 / 0.6 / 0.9 V (uA)
      - 253.4 / 251.9 / 243.4
      - 221.6 / 220.2 / 206.9
      - 288.1 / 286.2 / 277.4
    * - down current at 0.3 / 0.6 / 0.9 V (uA)
-     - 255.0 / 252.0 / 243.8
-     - 221.5 / 220.1 / 206.3
-     - 289.9 / 286.7 / 278.3
+     - 255.3 / 252.0 / 243.8
+     - 221.8 / 220.2 / 206.3
+     - 290.0 / 286.7 / 278.3
    * - share of the pump's charge on the filter
-     - 0.863
-     - 0.840
-     - 0.798
+     - 0.950
+     - 0.902
+     - 0.886
    * - reset overlap (ps)
      - 424
      - 600
      - 301
    * - static offset (ps)
-     - -2.16
-     - -6.08
-     - 0.28
+     - -1.50
+     - -5.54
+     - 0.82
    * - phase_ok threshold (ps)
      - 300
      - 420
      - 220
    * - divider delay (ps)
-     - 521
-     - 721
-     - 392
+     - 524
+     - 725
+     - 396
    * - pushing (MHz/V)
-     - -61
-     - -31
-     - -71
+     - -84
+     - -66
+     - -98
    * - monitor thresholds (V)
      - 0.350 / 0.850
      - 0.346 / 0.840
@@ -545,18 +544,18 @@ the schematic.
      - 0.603
    * - measured codes
      - 0, 10, 13, 14, 20, 31
-     - 0, 8, 10, 20, 31
+     - 0, 9, 10, 20, 31
      - 0, 10, 19, 20, 31
    * - lock bands
      - 13, 14
-     - 8
+     - 9
      - 19, 20
 
-typ: bench model (benches/loop.py) at the typ corner on the schematic, revision 1e953e5; run on the tree committed as revision c02cbd4, before that commit (so the field above names its parent); copied from the run of signoff sim signoff/txpll.toml model --corner typ
+typ: written by make corners from bench model at the typ corner, revision adcb103, on the schematic
 
-slow: bench model (benches/loop.py) at the slow corner on the schematic, revision 1e953e5; run on the tree committed as revision c02cbd4, before that commit (so the field above names its parent); copied from the run of signoff sim signoff/txpll.toml model --corner slow
+slow: written by make corners from bench model at the slow corner, revision adcb103, on the schematic
 
-fast: bench model (benches/loop.py) at the fast corner on the schematic, revision 1e953e5; run on the tree committed as revision c02cbd4, before that commit (so the field above names its parent); copied from the run of signoff sim signoff/txpll.toml model --corner fast
+fast: written by make corners from bench model at the fast corner, revision adcb103, on the schematic
 
 .. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from the schematic's parameters)
    :header-rows: 1
@@ -569,34 +568,34 @@ fast: bench model (benches/loop.py) at the fast corner on the schematic, revisio
      - Peaking (dB)
    * - typ
      - 13
-     - 0.514
-     - 112 / 120 / 106
-     - 2.70 / 2.88 / 2.47
-     - 1.15 / 1.10 / 1.22
+     - 0.364
+     - 116 / 113 / 113
+     - 2.94 / 2.90 / 2.71
+     - 1.23 / 1.24 / 1.29
    * - typ
      - 14
-     - 0.766
-     - 112 / 117 / 105
-     - 2.70 / 2.77 / 2.45
-     - 1.15 / 1.13 / 1.22
+     - 0.630
+     - 114 / 136 / 113
+     - 2.90 / 3.58 / 2.72
+     - 1.24 / 1.10 / 1.29
    * - slow
-     - 8
-     - 0.569
-     - 107 / 125 / 96
-     - 2.46 / 2.87 / 2.10
-     - 1.05 / 0.95 / 1.17
+     - 9
+     - 0.631
+     - 110 / 129 / 102
+     - 2.34 / 3.16 / 2.12
+     - 1.23 / 1.05 / 1.30
    * - fast
      - 19
-     - 0.534
-     - 112 / 105 / 117
-     - 2.53 / 2.38 / 2.56
-     - 1.40 / 1.46 / 1.39
+     - 0.449
+     - 113 / 110 / 126
+     - 2.98 / 2.89 / 2.97
+     - 1.40 / 1.42 / 1.40
    * - fast
      - 20
-     - 0.775
-     - 111 / 123 / 116
-     - 2.51 / 2.73 / 2.54
-     - 1.41 / 1.33 / 1.40
+     - 0.706
+     - 112 / 132 / 126
+     - 2.97 / 3.34 / 2.96
+     - 1.40 / 1.30 / 1.40
 
 .. list-table:: Rows of the loop response (model)
    :header-rows: 1
@@ -606,50 +605,17 @@ fast: bench model (benches/loop.py) at the fast corner on the schematic, revisio
      - bw_max_mhz (at most 4)
      - peaking_db (at most 1.5)
    * - typ
-     - 2.45
-     - 2.88
-     - 1.22
+     - 2.71
+     - 3.58
+     - 1.29
    * - slow
-     - 2.10
-     - 2.87
-     - 1.17
+     - 2.12
+     - 3.16
+     - 1.30
    * - fast
-     - 2.38
-     - 2.73
-     - 1.46
-
-
-Every row of the loop response is met at every corner. The least bandwidth is
-2.10 MHz at slow (code 8 at the window's top, 0.84 V, 96 MHz/V), and the
-greatest peaking 1.46 dB at fast (code 19 at its lock point, 0.53 V,
-105 MHz/V), 0.04 dB inside its limit. Icp times R at vtune 0.6 V, with the
-static currents, is 4.03 V at typ, 3.95 V at slow and 4.09 V at fast; times
-the share it is 3.48, 3.32 and 3.26 V. The share rose from 0.71 to 0.79
-(revision fc5d1db) to 0.80 to 0.86 when the pump's servo moved its reference
-to the filter's C1 node, and the lock bands are read on a 50 mV grid since
-the same revision; Loop bandwidth and peaking attempts (doc/records) gives
-the figures of each step.
-
-The gate branch of the upper varactor slice has R3 of 2.92 to 3.22 kohm and
-C3 of 0.81 to 0.97 pF in the present files, so its corner lies at 51 to
-68 MHz. On the corner files of revision 6aa63ca, with the static pump
-currents, it raised the peaking by 0.15 to 0.17 dB and the bandwidth by 0.2
-to 0.3 MHz over the same filter with C3 left out, and C3 joined to C2 would
-have overstated the peaking by another 0.2 dB (linear model; not rerun on the
-present files). The fitted C2 is 0.45 to 0.50 pF, and C2 plus C3 is 1.26 to
-1.47 pF.
-
-The detector's lock test flags fb lagging from 420 ps at typ, 580 ps at slow
-and 300 ps at fast, and fb leading from 300, 420 and 220 ps. The model takes
-the smaller of each pair. With these files the logic bench locks from reset in
-17.03 us at each corner (model.lock_time_us, at most 20 us, met).
-
-The bench took 225 s of ngspice CPU time at typ (filter 4.6 s, pump 8.5 s,
-detector 18.8 s, share 40.5 s, lock test 25.5 s, band map 39.3 s for 12 runs,
-bands 75.0 s for 26 runs on the 50 mV grid, divider 7.7 s, pushing 5.4 s),
-187 s at slow and 232 s at fast, with the three corners running at once
-beside a lock_tt run on the same machine (the runs of the corner files). The
-bench's budget in the sign-off configuration is 15 minutes.
+     - 2.89
+     - 3.34
+     - 1.42
 
 Planted fault
 -------------
@@ -659,7 +625,8 @@ draws the filter's zero resistor 26 um long where 62 um was meant, which
 leaves less than half of the resistance. It must fail bandwidth_low. With R
 scaled by 26/62 in the corner files, the linear model gives a least bandwidth
 of 1.39 MHz at typ, 1.17 MHz at slow and 1.47 MHz at fast, with 3.7 to 4.5 dB
-of peaking (the present corner files, with the measured share). Without the
+of peaking (the corner files of revision b244939, with the share then
+measured at one tune voltage; not recomputed on the present files). Without the
 fault bandwidth_low is met at every corner, so the row the fault must break
 passes in the design. Scaled the same way, R lies 29 tolerances from the
 corner files' value, so the fault also fails parameter_drift (by that scaling,
