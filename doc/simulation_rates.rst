@@ -97,9 +97,10 @@ Bench budgets
 
 Each bench's ``minutes`` in the sign-off configuration is about two to three
 times its measured run at the slowest corner, rounded up. The run times below
-come from one whole ``signoff run signoff/txpll.toml`` on the schematic, with
-the benches sharing the eight cores of the build machine, and from the block
-runs of ``signoff sim`` where no row uses the bench yet.
+are wall times of each bench in one whole ``.ci/run`` on a clean clone of
+revision e64780f on the schematic, with the benches sharing the eight cores of
+the build machine, and from the block runs of ``signoff sim`` where no row
+uses the bench.
 
 .. list-table::
    :header-rows: 1
@@ -108,43 +109,44 @@ runs of ``signoff sim`` where no row uses the bench yet.
      - Measured run (one corner or sample)
      - minutes
    * - lock_tt
-     - 39 min at typical alone on the machine (three search runs, loop run 2,128 s), revision b244939; 34.5 min beside five other simulations at revision cacc280
+     - 41 min at typical (a 400 ns long run of 296 s of CPU, three search runs, a loop run of 1.0 us and 1,905 s, and the model's parameters in a process beside the loop run)
      - 90
    * - model
-     - about 4 min a corner (171 to 191 s of ngspice CPU), revision cacc280
-     - 15
+     - 12 to 13 min a corner (the seed and lock-point long runs, three share decks)
+     - 25
    * - loop
-     - about 15 min a corner (block measurements, two 1.6 us settling runs of 250 to 290 s, two search runs and the ten-cycle run), revision 2287997
+     - 31 to 33 min a corner (block measurements, two 1.6 us settling runs of 269 to 320 s, a long run of about 300 s, two search runs and the ten-cycle run)
      - 60
    * - pfd_cp
-     - 3.2 min (first detector and pump)
-     - 30
+     - 8 min a corner
+     - 25
    * - osc
-     - 1.3 min with the real divider and buffer input stages on the tank (first oscillator)
+     - 5 min a corner
      - 20
    * - divider
-     - 1.5 min
-     - 5
+     - 10 to 11 min a corner with the sensitivity bisected over 4.3 to 5.7 GHz (block runs at revision afffee8; no row uses the bench)
+     - 30
+   * - buffer
+     - about 3.3 min of CPU for the 20 mismatch samples at slow
+     - 2 a sample
    * - tuning_curves
-     - 5.6 min (first oscillator)
+     - 5.6 min (first oscillator; no row uses the bench)
      - 25
-   * - bias, buffer, loop_filter, vtune_monitor, tank, varactor
-     - under 10 s each
+   * - bias, loop_filter, vtune_monitor, tank, varactor
+     - under 20 s each
      - 2
-
-The rows marked as first designs were measured before the oscillator, detector
-and pump repairs, and their budgets were raised with those repairs; they have
-not been timed again one by one. The whole sign-off run of the first loop took
-27.5 minutes for its spec check, set by lock_tt, since the other benches run
-beside it.
 
 CI wall time
 ------------
 
-The last whole ``.ci/run`` on a clean clone of revision ff51829, with an empty
-HOME on the 8-core build machine, took 2,628 s (43.8 minutes) from start to
-its SIGNOFF OPEN verdict: the spec check 2,289 s (38.2 minutes, set by
-lock_tt, whose loop run is the longest single simulation), the two planted
-faults 224 s, and set-up and the project's tests the remaining 115 s (pytest
-95 s). The budget is 120 minutes and the aim 30; the aim is missed by the
-length of lock_tt's whole-transistor loop run of the planned 1.2 us.
+The whole ``.ci/run`` on a clean clone of revision e64780f, with an empty
+HOME on the 8-core build machine, took 3,382 s (56.4 minutes) from start to
+its verdict: set-up and the project's tests about 3 minutes (pytest 149 s),
+the spec check 2,486 s (41.4 minutes, set by lock_tt, the longest bench,
+whose loop run is the longest single simulation), and the two planted faults
+701 s. The faults take three times their former 224 s because
+filter_resistor_length reruns bench model at every corner, and bench model
+now makes two long oscillator runs and three share decks a corner. The budget
+is 120 minutes and the aim 30. The aim is missed by lock_tt (41 minutes with
+its loop run shortened to 1.0 us) and by the fault's reruns of bench model
+after it.
