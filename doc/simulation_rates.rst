@@ -127,8 +127,8 @@ uses the bench.
      - 10 to 11 min a corner with the sensitivity bisected over 4.3 to 5.7 GHz (block runs at revision afffee8; no row uses the bench)
      - 30
    * - buffer
-     - about 3.3 min of CPU for the 20 mismatch samples at slow
-     - 2 a sample
+     - 10 to 17 s a sample, 20 mismatch samples at slow (block runs at revision ba69013)
+     - 2
    * - tuning_curves
      - 5.6 min (first oscillator; no row uses the bench)
      - 25
