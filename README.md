@@ -24,36 +24,40 @@ The top level is circuits/txpll.spice. The oscillator assembly (circuits/vco.spi
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/txpll.toml`) on a clean clone of revision ff51829, on the schematic (nothing is drawn or extracted), or from the RTL against the loop model where marked. Every row of the specification that is not met, and every row whose bench does not run on the present design, is listed with its reason and best figure in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/txpll.toml`) on a clean clone of revision e64780f, on the schematic (nothing is drawn or extracted), or from the RTL against the loop model where marked. That run ended SIGNOFF FAIL only because the pending list still named lock_tt_phase, which it met, and lacked model_lock_tt, logic_bench and the phase-test fault, which it missed; the list was then brought up to date without any change to the circuits, benches or model. Every row of the specification that is not met, and every row whose bench does not run on the present design, is listed with its reason and best figure in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 110.8 to 126.3 | 101.4 to 121.5 | 105.4 to 121.0 | osc |
-| window_over_step (own) | at least 1.1 | 1.78 | 1.32 | 1.87 | osc |
-| startup margin at codes 0 / 31 (own) | at least 1.5 | 3.00 / 2.03 | 2.46 / 1.59 | 3.51 / 2.46 | osc |
-| startup margin on the lock bands (own) | at least 2 | 2.45 | 2.13 | 2.74 | osc |
-| amplitude on the lock bands (own) | 0.5 to 0.8 V | 0.694 to 0.714 | 0.679 to 0.691 | 0.717 to 0.735 | osc |
-| oxide pair / varactor / bank (own) | at most 1.32 V | 0.90 / 1.22 / 1.24 | 0.88 / 1.17 / 1.17 | 0.92 / 1.21 / 1.30 | osc |
-| alignment (own) | within 5% | -1.97 to +0.08 | -1.49 to -0.19 | -2.78 to +0.05 | osc |
+| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 112.4 to 134.6 | 106.9 to 127.1 | 107.1 to 129.6 | osc |
+| window_over_step (own) | at least 1.1 | 1.72 | 1.48 | 1.78 | osc |
+| startup margin at codes 0 / 31 (own) | at least 1.5 | 2.98 / 2.02 | 2.46 / 1.58 | 3.45 / 2.45 | osc |
+| startup margin on the lock bands (own) | at least 2 | 2.44 | 2.10 | 2.71 | osc |
+| amplitude on the lock bands (own) | 0.5 to 0.8 V | 0.700 to 0.723 | 0.684 to 0.699 | 0.714 to 0.736 | osc |
+| oxide pair / varactor / bank (own) | at most 1.32 V | 0.93 / 1.23 / 1.24 | 0.92 / 1.19 / 1.18 | 0.96 / 1.22 / 1.30 | osc |
+| alignment (own) | within 5% | -2.02 to +2.64 | -1.29 to +2.37 | -2.81 to +2.86 | osc |
+| osc_drift (own) | at most 0.1 MHz/us | not printed (open) | | | osc |
 | icp_r (own): five bias units times rppd | 3.72 to 4.28 V | 4.011 | 3.979 | 4.049 | bias |
-| pump_icp_r (own): pump output current times rppd, real bias | 3.72 to 4.28 V | 3.93 to 4.06 | 3.82 to 3.97 | 3.99 to 4.12 | pump |
-| pump_overlap_offset (own): overlap times worst pump mismatch | at most 3 ps | 1.38 | 2.60 | 1.09 | pfd_cp |
-| duty_cycle: buffer output, 20 mismatch samples, set at slow | 48 to 52% | | 49.13 to 50.93 | | buffer |
+| pump_icp_r (own): pump output current times rppd, real bias | 3.72 to 4.28 V | 3.93 to 4.07 | 3.82 to 3.98 | 3.99 to 4.13 | pump |
+| pump_overlap_offset (own): overlap times worst pump mismatch, real bias | at most 3 ps | 1.72 | 1.78 | 1.12 | pfd_cp |
+| duty_cycle: buffer output, 20 mismatch samples of the buffer and bias, set at slow | 48 to 52% | | 49.07 to 51.12 | | buffer |
 | phase_threshold_ref / _fb (own) | 100 to 1000 ps | 403 / 284 | 578 / 403 | 291 / 209 | phase_test |
-| bandwidth_low, bandwidth_high: loop bandwidth on every lock band over the window | 2 to 4 MHz | 2.45 to 2.88 | 2.10 to 2.87 | 2.38 to 2.73 | model (linear model on the schematic's parameters, with the pump's charge share on the filter) |
-| peaking | at most 1.5 dB | 1.22 | 1.17 | 1.46 | model |
-| pump_filter_share (printed): share of the pump's charge that stays on the filter | | 0.863 | 0.840 | 0.798 | model |
+| bandwidth_low, bandwidth_high: loop bandwidth on every lock band at the window ends and the lock point | 2 to 4 MHz | 2.71 to 3.58 | 2.12 to 3.16 | 2.89 to 3.34 | model (linear model on the schematic's parameters, with the pump's charge share measured at each point) |
+| peaking | at most 1.5 dB | 1.29 | 1.30 | 1.42 | model |
+| start_state (own): short deck from the recorded levels less the long run | within 0.5 MHz | +0.09 | +0.28 | -0.26 | model |
+| table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.46 | -0.21 | -0.67 | model |
+| parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0 | 0 | 0 | model |
 | lock_time (stretch) | at most 20 us | 17.03 | 17.03 | 17.03 | model (RTL against the model) |
-| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 18, 0 (RTL against the model) | | | logic |
-| lock_settle_phase: worse settling run | at most 10 ps | 2.53 | 5.48 | 0.89 | loop (schematic detector, pump, filter, bias; behavioural oscillator and divider) |
-| lock_settle_frequency | at most 100 ppm | 1.53 | 5.05 | 1.29 | loop |
-| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 6.2, 5.1 | 5.9, 0.7 | 0.0, 3.7 | loop |
-| lock_count: ten cycles on transistors | 31.99 to 32.01 | 32.0002 | 32.0007 | 31.9994 | loop (whole loop, schematic) |
-| lock_correction | at least 1 mV | 20.65 | 21.44 | 19.83 | loop |
-| power (the row is at typ; slow and fast as bench loop printed them) | at most 36 mW | 13.89 | 11.80 | 16.20 | loop |
-| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 16.57 ps (open), 12.0 ppm | | | lock_tt (whole loop on transistors, 1.2 us) |
+| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 2 (open), 18, 0 (RTL against the model) | | | logic |
+| lock_settle_phase: worse settling run | at most 10 ps | 1.27 | 4.01 | 1.53 | loop (schematic detector, pump, filter, bias; behavioural oscillator and divider) |
+| lock_settle_frequency | at most 100 ppm | 7.66 | 3.17 | 0.90 | loop |
+| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 0.0, 1.3 | 5.9, 2.5 | 0.0, 6.1 | loop |
+| lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9998 | 31.9989 | loop (whole loop, schematic) |
+| lock_correction | at least 1 mV | 20.87 | 21.98 | 19.96 | loop |
+| power (the row is at typ; slow and fast as bench loop printed them) | at most 36 mW | 14.12 | 11.96 | 16.49 | loop |
+| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 5.55 ps, 5.7 ppm | | | lock_tt (whole loop on transistors, 1.0 us) |
+| model_lock_tt: model from lock_tt's start | at most 20% | 23.9 (open) | | | lock_tt |
 
-Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured on the schematic at the same corner, and the logic rows come from the RTL against the loop model with the corner files of revision b244939 (model/corners). The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
+Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured on the schematic at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision adcb103 (the circuits, benches and model of e64780f). The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
 ## Running
 
