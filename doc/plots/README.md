@@ -8,6 +8,8 @@ The plots in this folder are generated files. Each PNG is drawn by the Python sc
 | loop_settling.png | plot_loop.py | `signoff sim signoff/txpll.toml loop --corner C` at typ, slow and fast, then `build/venv/bin/python3 doc/plots/plot_loop.py build/signoff/txpll.sim.loop/spec/loop` | phase errors of the settling runs and of the model, written by the bench (phase_step_errors.txt, frequency_step_errors.txt and their model_ counterparts) | schematic detector, pump, filter and bias with the behavioural oscillator and divider, and the model, at typ, slow and fast |
 | tuning_typ.png | plot_tuning.py | `signoff sim signoff/txpll.toml tuning_curves --corner typ`, then `build/venv/bin/python3 doc/plots/plot_tuning.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves/typ/run.log` | ngspice output of the tuning deck | schematic, typical |
 
+lock_tt.png and loop_settling.png in this folder were drawn from the run folders of lock_tt and bench loop of one whole `.ci/run` on a clean clone of revision e64780f (the same decks as `signoff sim`), and tuning_typ.png from an earlier tuning_curves run, before the keepers and the larger pmos varactor slice.
+
 ## Lock transient
 
 The upper trace is the phase error at the detector flip-flop inputs (refd and fbd), feedback edge minus reference edge, taken once per reference cycle with the edge finder of benches/edges.py. A positive error means that the feedback lags. The lower trace is vtune, with its mean over each reference cycle drawn over the raw waveform because the pump ripple would otherwise hide the settling. The script fails when the wrdata file is missing, garbled or holds other vectors than the lock_tt loop run writes.
