@@ -275,8 +275,10 @@ The landed control logic, loop model and three-corner loop were read as at a des
        14 is now the typical lock code, and the varactor's pmos slice was
        made 4% larger to hold the gain floor at the top of the window at
        slow.
-     - Row osc_drift of the project's own (osc bench, every corner).
-       lock_tt_phase and model_lock_tt (lock_tt at typical).
+     - lock_tt_phase, met with 5.55 ps (lock_tt at typical, clean-clone
+       run of revision e64780f). Row osc_drift of the project's own, open:
+       the osc bench's start state for it was not merged (records,
+       "Oscillator drift attempts").
    * - 19
      - The frequency-step comparison of model and settling run used the
        settling time, which the filter zero's tail sets, so a model with
@@ -299,7 +301,9 @@ The landed control logic, loop model and three-corner loop were read as at a des
        running levels of a long oscillator-only run on the same code.
        lock_tt runs the model from its own start.
      - Rows start_state and table_offset of the project's own (bench
-       model, every corner). model_lock_tt (lock_tt at typical).
+       model, every corner, within 0.28 and 0.67 MHz). model_lock_tt
+       (lock_tt at typical), open at 23.9% (records, "Whole-loop model
+       comparison attempts").
    * - 21
      - The logic bench closed its loops on parameter files written outside
        CI, so it passed on 16 kohm with the planted filter fault applied.
@@ -308,7 +312,8 @@ The landed control logic, loop model and three-corner loop were read as at a des
        ``make corners`` from bench model and naming their revision. Bench
        model holds its fresh parameters against them (finding 31).
      - Row parameter_drift of the project's own (bench model, every
-       corner).
+       corner, 0 on the present files). On those files the logic bench
+       misses two tie cases of finding 22 (logic_bench, open).
    * - 22
      - On a count tie the band search kept the code with the low bit set,
        whichever was farther.
