@@ -366,7 +366,7 @@ of the tank to that side's start, as in lock_tt ("Whole-loop lock at
 typical").
 
 A full run on every code of the table would cost about 4 CPU minutes each, so
-two runs serve the bench. A seed run of 200 ns on the preset code (14 since the keepers, 13 at revision c072464) at vtune
+two runs serve the bench. A seed run of 200 ns on the preset code (14; 13 at revision c072464, where the table below was made) at vtune
 0.6 V, from the operating point, gives the levels for the band map and the
 band passes. A code whose bits differ from the seed's takes, for each node that
 the seed did not record, the mean level of the seed's nodes of the same kind
