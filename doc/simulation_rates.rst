@@ -146,7 +146,11 @@ the spec check 2,486 s (41.4 minutes, set by lock_tt, the longest bench,
 whose loop run is the longest single simulation), and the two planted faults
 701 s. The faults take three times their former 224 s because
 filter_resistor_length reruns bench model at every corner, and bench model
-now makes two long oscillator runs and three share decks a corner. The budget
+now makes two long oscillator runs and three share decks a corner. A second whole ``.ci/run`` on a clean clone of revision 0eb6924, which
+differs from e64780f only in the pending list, took 2,883 s (48.1 minutes)
+to its SIGNOFF OPEN verdict: the spec check 2,134 s (35.6 minutes, with no
+other simulation on the machine), the faults 603 s and pytest 124 s, with
+the same figures. The budget
 is 120 minutes and the aim 30. The aim is missed by lock_tt (41 minutes with
 its loop run shortened to 1.0 us) and by the fault's reruns of bench model
 after it.
