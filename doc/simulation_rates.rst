@@ -146,8 +146,9 @@ the spec check 2,486 s (41.4 minutes, set by lock_tt, the longest bench,
 whose loop run is the longest single simulation), and the two planted faults
 701 s. The faults take three times their former 224 s because
 filter_resistor_length reruns bench model at every corner, and bench model
-now makes two long oscillator runs and three share decks a corner. A second whole ``.ci/run`` on a clean clone of revision 0eb6924, which
-differs from e64780f only in the pending list, took 2,883 s (48.1 minutes)
+now makes two long oscillator runs and three share decks a corner. A second whole ``.ci/run`` on a clean clone of revision 0eb6924, whose circuits,
+benches and model are those of e64780f (it changes the pending list, one
+test file and documents), took 2,883 s (48.1 minutes)
 to its SIGNOFF OPEN verdict: the spec check 2,134 s (35.6 minutes, with no
 other simulation on the machine), the faults 603 s and pytest 124 s, with
 the same figures. The budget

@@ -24,7 +24,7 @@ The top level is circuits/txpll.spice. The oscillator assembly (circuits/vco.spi
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/txpll.toml`) on a clean clone of revision e64780f, on the schematic (nothing is drawn or extracted), or from the RTL against the loop model where marked. That run ended SIGNOFF FAIL only because the pending list still named lock_tt_phase, which it met, and lacked model_lock_tt, logic_bench and the phase-test fault, which it missed; the list was then brought up to date without any change to the circuits, benches or model, and a second whole run on a clean clone of revision 0eb6924 gave the same figures and ended SIGNOFF OPEN with exit 0 in 48 minutes. Every row of the specification that is not met, and every row whose bench does not run on the present design, is listed with its reason and best figure in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/txpll.toml`) on a clean clone of revision e64780f, on the schematic (nothing is drawn or extracted), or from the RTL against the loop model where marked. That run ended SIGNOFF FAIL only because the pending list still named lock_tt_phase, which it met, and lacked model_lock_tt, logic_bench and the phase-test fault, which it missed; the list was then brought up to date without any change to the circuits, benches or model, and a second whole run on a clean clone of revision 0eb6924 (the pending list, one test file and documents changed) gave the same figures and ended SIGNOFF OPEN with exit 0 in 48 minutes. Every row of the specification that is not met, and every row whose bench does not run on the present design, is listed with its reason and best figure in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
