@@ -1,3 +1,5 @@
+import pickle
+import subprocess
 import sys
 from pathlib import Path
 
@@ -33,6 +35,48 @@ def measure_parameters(folder, includes, corner, code, vtune, state):
         return measured_parameters(Path(folder) / SUBFOLDER, includes, corner, code, vtune, state)
     except (decks.SimulationError, model_parameters.ParameterError) as error:
         raise MeasurementError(f"loop model parameters: {error}") from None
+
+
+def start_measuring(folder, includes, corner, code, vtune, state):
+    """Starts measure_parameters in a Python process of its own and returns (process, answer file).
+
+    A plain child process needs no shared-memory semaphores, which a process pool does and which
+    some hosts do not provide.
+    """
+    folder = Path(folder)
+    job = folder / "model_job.pickle"
+    answer = folder / "model_answer.pickle"
+    answer.unlink(missing_ok=True)
+    with open(job, "wb") as handle:
+        pickle.dump((str(folder), includes, corner, code, vtune, state), handle)
+    with open(folder / "model_job.log", "w") as log:
+        process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), str(job), str(answer)],
+                                   stdout=log, stderr=subprocess.STDOUT)
+    return process, answer
+
+
+def collect(process, answer):
+    """Waits for a process of start_measuring and returns its parameters, or raises MeasurementError."""
+    status = process.wait()
+    if not answer.exists():
+        raise MeasurementError(f"loop model parameters: the measuring process ended with exit {status} "
+                               "and no answer")
+    with open(answer, "rb") as handle:
+        outcome, value = pickle.load(handle)
+    if outcome != "parameters" or status != 0:
+        raise MeasurementError(value if outcome == "error" else f"loop model parameters: exit {status}")
+    return value
+
+
+def measure_job(job, answer):
+    with open(job, "rb") as handle:
+        folder, includes, corner, code, vtune, state = pickle.load(handle)
+    try:
+        outcome = ("parameters", measure_parameters(folder, includes, corner, code, vtune, state))
+    except MeasurementError as error:
+        outcome = ("error", str(error))
+    with open(answer, "wb") as handle:
+        pickle.dump(outcome, handle)
 
 
 def measured_parameters(folder, includes, corner, code, vtune, state):
@@ -181,3 +225,9 @@ def fitted_bandwidth(parameters, code, vtune, start_phase_error_s, start_frequen
         "fit_pump_scale": scale,
         "fit_rms_ps": found.fun * 1e12,
     }
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: lock_model.py JOB ANSWER")
+    measure_job(Path(sys.argv[1]), Path(sys.argv[2]))

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -32,11 +31,13 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise decks.SimulationError("SIGNOFF_CORNER not set")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
-        measuring = pool.submit(lock_model.measure_parameters, folder, includes, corner, decks.PRESET_CODE, vtune,
-                                state)
+    measuring, answer = lock_model.start_measuring(folder, includes, corner, decks.PRESET_CODE, vtune, state)
+    try:
         data, cpu, steps = decks.simulate(folder, "loop", text, vectors)
-        failure = measuring.exception()
+    except BaseException:
+        measuring.kill()
+        measuring.wait()
+        raise
 
     vdd = decks.supply(data)
     ref_edges = decks.rising(data, REFD, vdd / 2)
@@ -60,9 +61,7 @@ def main():
     # that fails leaves its figures out, so that model_lock_tt fails while the lock rows still report.
     model = {}
     try:
-        if failure is not None:
-            raise failure
-        parameters = measuring.result()
+        parameters = lock_model.collect(measuring, answer)
         model = lock_model.model_comparison(parameters, decks.PRESET_CODE, vtune, errors[0], frequency - F_TARGET,
                                             ref_times, errors)
         model |= lock_model.fitted_bandwidth(parameters, decks.PRESET_CODE, vtune, errors[0], frequency - F_TARGET,

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -228,3 +229,22 @@ def test_fit_of_a_garbled_trace_fails(hand, own):
 def test_fit_outside_its_range_fails(hand):
     with pytest.raises(MeasurementError, match="edge of its range"):
         fit(hand, *trace_at_scale(hand, 8.0))
+
+
+def test_measuring_process_reports_its_error(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    process, answer = lock_model.start_measuring(tmp_path, [], "typ", CODE, 0.52, STATE)
+    with pytest.raises(lock_model.MeasurementError, match="SIGNOFF_VDD"):
+        lock_model.collect(process, answer)
+    assert process.returncode == 0
+
+
+def test_measuring_process_with_a_garbled_job_fails(tmp_path):
+    job = tmp_path / "job.pickle"
+    job.write_bytes(b"not a pickle")
+    answer = tmp_path / "answer.pickle"
+    process = subprocess.Popen([sys.executable, lock_model.__file__, str(job), str(answer)],
+                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    with pytest.raises(lock_model.MeasurementError, match="no answer"):
+        lock_model.collect(process, answer)
+    assert process.returncode != 0
