@@ -649,3 +649,16 @@ Oscillator bench crashed once at the slow corner
    oscillator had passed. The cause was not found: the deck's vectors are
    all sized before they are indexed, and the crash did not repeat.
 
+
+Whole sign-off failed on the project's CI host at revision a127808
+   The CI run of revision a127808 ended SIGNOFF FAIL in the spec group after
+   2650 s, where two whole runs of the same circuits on a clean clone here
+   had ended SIGNOFF OPEN (revisions e64780f and 0eb6924). Only the end of
+   its log was kept, so the failing row was not seen. lock_tt measured its
+   model parameters in a ``concurrent.futures`` process pool, which needs
+   POSIX semaphores in /dev/shm; with /dev/shm read-only here the pool stops
+   with ``OSError: [Errno 30]`` at its start, which would end lock_tt with a
+   traceback and leave both of its lock rows without a value. lock_tt now
+   starts the measurement as a plain child process that exchanges its job
+   and answer through files in the run folder, so it needs no shared memory.
+   The whole run at the end of this work names the outcome.
