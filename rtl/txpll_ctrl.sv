@@ -37,7 +37,7 @@ module txpll_ctrl (
 
     // lengths in clk_ref2 cycles
     localparam logic [8:0] START_CYCLES  = 9'd64;
-    localparam logic [8:0] SETTLE_CYCLES = 9'd192;
+    localparam logic [8:0] SETTLE_CYCLES = 9'd128;
     localparam logic [8:0] GUARD_CYCLES  = 9'd8;
     localparam logic [7:0] LEAST_WINDOW  = 8'd16;
 
@@ -124,9 +124,9 @@ module txpll_ctrl (
     logic [2:0]  state;
     logic [8:0]  timer;
     logic [2:0]  step;
-    logic [4:0]  code, sar, first_code, last_code;
-    logic signed [10:0] first_err, last_err, cum_err;
-    logic [COUNT_BITS-1:0] mark;
+    logic [4:0]  code, sar, first_code, other_code, last_code;
+    logic signed [10:0] first_err, other_err, last_err, cum_err;
+    logic [COUNT_BITS-1:0] mark, pair_mark;
     logic        override_mode, good, lock_reg, ever_locked, stepped;
     logic        win_out, win_low, win_high, win_phase, prev_low, prev_high;
     logic [3:0]  phase_run;
@@ -199,6 +199,26 @@ module txpll_ctrl (
     assign returning = stepped && last_code == wanted;
     assign go_back   = last_size < err_size;
 
+    // end of the search
+    logic [COUNT_BITS-1:0]        span_target;
+    logic signed [COUNT_BITS-1:0] span_err;
+    logic                         pair_tie, remeasured, keep_other, edge_fail;
+    logic [4:0]                   kept_code;
+    logic signed [10:0]           kept_err;
+
+    // The four windows of a tied pair and the guards between them are read as one
+    // count, so their quantisation errors cancel but for one count. 8W + 48 is kept
+    // to COUNT_BITS and the difference read modulo the counter, like every window.
+    assign span_target = {window_cycles[6:0], 3'b0} + COUNT_BITS'(48);
+    assign span_err    = $signed(edge_total - pair_mark - span_target);
+
+    assign pair_tie   = err_size == first_size;
+    assign remeasured = step == 3'd7;
+    assign keep_other = remeasured ? (span_err >= 0) == (other_code > first_code) : err_size < first_size;
+    assign kept_code  = !keep_other ? first_code : remeasured ? other_code : code;
+    assign kept_err   = !keep_other ? first_err : remeasured ? other_err : err;
+    assign edge_fail  = (kept_code == LAST_CODE && kept_err >= 2) || (kept_code == 5'd0 && kept_err <= -2);
+
     // sequencer
     logic lost_event;
 
@@ -213,6 +233,9 @@ module txpll_ctrl (
             sar           <= '0;
             first_code    <= '0;
             first_err     <= '0;
+            other_code    <= '0;
+            other_err     <= '0;
+            pair_mark     <= '0;
             last_code     <= '0;
             last_err      <= '0;
             cum_err       <= '0;
@@ -304,6 +327,8 @@ module txpll_ctrl (
                     SEARCH: begin
                         if (mark_search)
                             mark <= edge_total;
+                        if (mark_search && step == 3'd4)
+                            pair_mark <= edge_total;
                         if (search_end) begin
                             timer     <= '0;
                             count_err <= saturate(err);
@@ -320,19 +345,20 @@ module txpll_ctrl (
                                     code <= LAST_CODE - 1'b1;
                                 else
                                     code <= code + 1'b1;
+                            end else if (step == 3'd5 && pair_tie) begin
+                                // equal errors: the neighbour once more, then the found code
+                                other_code <= code;
+                                other_err  <= err;
+                            end else if (step == 3'd6) begin
+                                code <= first_code;
                             end else begin
-                                // keep the nearer of the found code and its neighbour
+                                // keep the nearer of the found code and its neighbour; after a
+                                // tie, the higher code unless the span count fell short
                                 cal_done <= 1'b1;
                                 state    <= SETTLE;
-                                if (err_size < first_size) begin
-                                    if ((code == LAST_CODE && err >= 2) || (code == 5'd0 && err <= -2))
-                                        cal_fail <= 1'b1;
-                                end else begin
-                                    code <= first_code;
-                                    if ((first_code == LAST_CODE && first_err >= 2)
-                                        || (first_code == 5'd0 && first_err <= -2))
-                                        cal_fail <= 1'b1;
-                                end
+                                code     <= kept_code;
+                                if (edge_fail)
+                                    cal_fail <= 1'b1;
                             end
                         end
                     end
