@@ -33,6 +33,10 @@ RAIL_HOLD_S = 10e-6
 FREE_RUN_OFFSET_HZ = 5e6
 ID_VALUE = 0x32
 BAND_RESET = 16
+# target from the midpoint of a pair toward its upper code, in steps
+TIE_FRACTIONS = (0.14, 0.16, 0.18, 0.2, 0.22)
+TIE_WINDOW, TIE_GUARD = 128, 8
+TIE_SEARCH_WAIT_S = 20e-6
 
 
 def corner_parameters(corner):
@@ -513,6 +517,62 @@ async def gap_between_codes(dut):
     checks.check("no band cycling", len(after) <= 2, after)
     late = [time for time, _ in bench.bands if time > bench.now_s() - 15e-6]
     checks.check("band settled", not late, f"band changes at {late}")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# 5.000 GHz near the midpoint of two codes
+
+def tie_alignments(parameters):
+    """Frequency offsets that put 5.000 GHz a set fraction of a step above the midpoint of a pair at vref_mid.
+
+    Each pair's lower code is odd, so it is the search's last trial code and the farther of the two.
+    Over these fractions it reads at least one count, and a fair comparison can only tie or keep
+    the upper code.
+    """
+    target = target_hz(parameters)
+    best = tuning.best_band(parameters, target)
+    found = []
+    for lower in (code for code in range(best - 2, best + 2) if code % 2 == 1):
+        high = float(tuning.frequency(parameters, lower, parameters["preset_v"]))
+        low = float(tuning.frequency(parameters, lower + 1, parameters["preset_v"]))
+        for fraction in TIE_FRACTIONS:
+            place = (high + low) / 2 - fraction * (high - low)
+            found.append((f"{lower}/{lower + 1} at {fraction:.2f}", target - place))
+    return found
+
+
+@cocotb.test(timeout_time=300, timeout_unit="us")
+async def search_ties(dut):
+    checks = Checks("search_ties")
+    parameters = typical()
+    target = target_hz(parameters)
+    window_s = (TIE_WINDOW + TIE_GUARD) * 2 / parameters["reference_hz"]
+    alignments = tie_alignments(parameters)
+    bench = ClosedLoop(dut, parameters)
+    bench.offset = alignments[0][1]
+    await bench.start()
+    await bench.release_reset()
+
+    remeasured = 0
+    for index, (label, offset) in enumerate(alignments):
+        if index:
+            bench.offset = offset
+            await bench.write(CTRL, CTRL_RESTART)
+        began = bench.now_s()
+        searches = lambda: [time for time, state in bench.transitions if time > began and state == SEARCH]
+        settles = lambda: [time for time, state in bench.transitions if time > began and state == SETTLE]
+        done = await bench.wait_for(lambda: searches() and settles(), TIE_SEARCH_WAIT_S, poll_s=20e-9)
+        if not checks.check(f"search done, {label}", done, f"state {level(dut.state)}"):
+            break
+        windows = round((settles()[0] - searches()[0]) / window_s)
+        remeasured += windows == 8
+        best = tuning.best_band(parameters, target - offset)
+        checks.check(f"band against best_band, {label}", level(dut.band) == best,
+                     f"band {level(dut.band)}, best {best}, {windows} windows")
+
+    checks.check("a tie measured again", remeasured > 0, f"{remeasured} of {len(alignments)} searches")
+    checks.figure("search_ties_remeasured", remeasured)
     closing_checks(checks, bench)
     checks.finish()
 

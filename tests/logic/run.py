@@ -17,7 +17,7 @@ CASES = [
     "override_lock", "override_unreachable",
     "power_down_wake", "loss_of_lock_reference_step", "railed_off_frequency", "railed_count_only",
     "reset_in_search", "supply_drift", "open_loop_enable_low", "open_loop_dead_pump",
-    "gap_between_codes", "reference_stopped", "registers",
+    "gap_between_codes", "search_ties", "reference_stopped", "registers",
 ]
 SOURCES = ["rtl/txpll_sync.sv", "rtl/txpll_reset_sync.sv", "rtl/txpll_fb_clock.sv", "rtl/txpll_ctrl.sv"]
 TOP = "txpll_ctrl"
