@@ -122,8 +122,8 @@ State   Action                                                     pd     preset
 ======  =========================================================  =====  ======  ======  ======================
 OFF     band from BAND_OVR, lock low                               1      1       0       while CTRL.pd
 START   bias and oscillator start, filter held at vref_mid         0      1       0       64
-SEARCH  binary search, then the nearer of two codes                0      1       0       6 x (W + 8)
-SETTLE  preset released and detector enabled together              0      0       1       192
+SEARCH  binary search, then the nearer of two codes                0      1       0       6 x (W + 8), 8 after a tie
+SETTLE  preset released and detector enabled together              0      0       1       128
 TRACK   windows judged for lock, loss of lock and band steps       0      0       1       until pd or restart
 ======  =========================================================  =====  ======  ======  ======================
 
@@ -139,9 +139,25 @@ the band and the synchronisers to settle and then counts one window. A count
 above 2W means the band runs fast, so the bit is kept. After five steps the
 last trial code and its neighbour on the other side of 5.000 GHz straddle the
 target. The sixth step counts that neighbour, and the code whose count error is
-smaller is kept (the trial code on a tie). If the kept code is 31 with a count
-error of +2 or more, or 0 with -2 or less, the target lies beyond the bank and
-cal_fail is set. The band is then held and TRACK only reports.
+smaller is kept.
+
+A band step is only about 1.6 counts at W = 128, so the two errors are often
+equal in size (+1 and -1). On such a tie the neighbour is counted again over
+W, in place, and then the trial code. The four windows of the pair and the
+guards between them are then read as one count from the trial code's first
+mark to the end of its second window, 4W + 24 cycles with a target of
+8W + 48. The quantisation of that count is one count in all, not one per
+window, so its error has the sign of the two codes' summed errors unless it
+reads exactly on target. When the count lies above its target, the pair's
+midpoint lies above 5.000 GHz and the higher code (the one running slow) is
+nearer. Below the target the lower code is kept. Exactly on target the higher
+code is kept. The count reads on target only when 5.000 GHz lies within about
+0.15 of a step of the pair's midpoint, where the count cannot tell the codes
+apart.
+
+If the kept code is 31 with a count error of +2 or more in its first window,
+or 0 with -2 or less, the target lies beyond the bank and cal_fail is set. The
+band is then held and TRACK only reports.
 
 Lock and loss of lock
 ---------------------
@@ -207,10 +223,11 @@ Timing from reset
 -----------------
 
 At W = 128 the lock flag rises 2 cycles of reset synchroniser, 1 cycle in OFF,
-64 in START, 816 in SEARCH, 192 in SETTLE and two windows of 128 after the
-release, 1331 cycles or 17.04 us, when the loop has settled within SETTLE. Each
+64 in START, 816 in SEARCH, 128 in SETTLE and two windows of 128 after the
+release, 1267 cycles or 16.22 us, when the loop has settled within SETTLE. A
+tie at the end of SEARCH adds 272 cycles (3.48 us, 19.70 us in all). Each
 further window adds 1.64 us. A band step before lock adds SETTLE and two
-windows (5.75 us).
+windows (4.92 us).
 
 Testbench
 ---------
@@ -289,6 +306,17 @@ a case uses the typical corner's parameters (tests/cases/corners/typ.json).
        range, 5.000 GHz midway between codes 15 and 16
      - cal_fail set, lock never asserted, one of the two codes kept, at most
        two band changes after SEARCH, none in the last 15 us
+   * - search_ties
+     - for the two pairs beside the best band whose lower code is odd (the
+       search's last trial code), 5.000 GHz placed 0.14, 0.16, 0.18, 0.20
+       and 0.22 of a step from the pair's midpoint at vref_mid toward the
+       upper code through frequency_offset_hz. The first search runs from
+       reset and the others after a restart
+     - band equal to model.tuning.best_band after each search, and at least
+       one search measuring a tie again (8 windows). Over these placements
+       the trial code reads at least one count, so a fair comparison may
+       tie but never keeps it, and a rule that keeps the trial code on a tie
+       fails here
    * - reference_stopped
      - reference stopped for 3 us in lock
      - lock and pfd_en dropped within 0.5 us, lol set when the reference
@@ -315,21 +343,18 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/txpll.toml logic --corner
-typ`` (the bench logic, run.py then reset.py) on the RTL and bench at commit
-f386c24, with the loop model's corner files from bench model on the
-schematic (tests/cases/corners/, each naming its run in generated_by). They are
-figures of the RTL against the model, not of transistors. Each corner file
-carries the phase_ok threshold that bench model measured on the detector, and
-a file without one stops the bench. The same figures were printed by
-``python3 tests/logic/run.py`` with the corner files from bench model at
-revision 6aa63ca, and again with those of revision fc5d1db, which carry the
-share of the pump's charge that stays on the filter.
+typ`` (the bench logic, run.py then reset.py) on the RTL and bench at
+revision 90611f6, with the loop model's corner files written from bench model
+on the schematic at revision adcb103 (tests/cases/corners/, each naming its
+run in generated_by). They are figures of the RTL against the model, not of
+transistors. Each corner file carries the phase_ok threshold that bench model
+measured on the detector, and a file without one stops the bench.
 
 =======================  =====  ===================================
 Figure                   Value  Limit
 =======================  =====  ===================================
 logic.failed_checks      0      at most 0
-logic.cases_run          18     at least 6
+logic.cases_run          19     at least 6
 logic.unknown_outputs    0      at most 0
 =======================  =====  ===================================
 
@@ -338,23 +363,37 @@ Lock from reset, W = 128:
 ======  ===========  ====  ==========================  ===============
 Corner  Lock time    Band  model.tuning.best_band      Lock bands
 ======  ===========  ====  ==========================  ===============
-typ     17.03 us     13    13                          12, 13
-slow    17.03 us     7     7                           6, 7
-fast    17.03 us     20    20                          19, 20, 21
+typ     16.21 us     14    14                          13, 14
+slow    16.21 us     9     9                           9
+fast    19.70 us     20    20                          19, 20
 ======  ===========  ====  ==========================  ===============
 
 At every corner the loop settles within SETTLE and the first two windows in
-TRACK pass, so the lock time is the fixed sequence. In supply_drift the
-search keeps code 13, which sits half a step low and can't reach 5.000 GHz at
-1.14 V (vtune would need more than the tuning curve gives above 0.7 V). The
-logic steps to code 12 before the first lock, locks there with vtune at
-0.50 V, and the rise to 1.26 V carries vtune to 0.64 V with the band, lock and
-lol unchanged. In railed_off_frequency the lock flag falls 4.7 us into the
-pull, when vtune reaches 1.04 V and the loop starts to slip. With the phase
-test held high (railed_count_only) the running count difference clears lock
-6.3 us after vtune reaches the rail, as expected from half a count a window.
+TRACK pass, so the lock time is the fixed sequence. At fast the search ties,
+which adds the two windows of the second count. The ties that decided a
+failing case before the second count was built are these (count errors of
+each window, span count against its target of 1072):
 
-With the planted fault lock_without_phase_test applied to a copy, run.py gives
-failed_checks = 2: open_loop_enable_low and open_loop_dead_pump both assert
-lock. The full bench takes about 4.5 minutes on one core, nearly all of it in
-the loop model.
+=================================  ============  ============  ============  ====
+Search                             Trial code    Neighbour     Span count    Kept
+=================================  ============  ============  ============  ====
+lock_from_reset_fast               19: +1, +1    20: -1, -1    1072 (on)     20
+loss_of_lock_reference_step, 2nd   11: -1, -1    10: +1, 0     1071 (below)  10
+=================================  ============  ============  ============  ====
+
+In lock_from_reset_fast 5.000 GHz lies 0.065 of a step from the midpoint of
+codes 19 and 20 at vref_mid, too close for the count, and the rule for a count
+on target keeps code 20. search_ties measured 5 of its 10 searches again and
+kept the best band in all of them. In supply_drift the search ties between
+codes 13 and 14, which sit half a step either side of 5.000 GHz at 1.14 V by
+the case's construction. It keeps code 14, locks with vtune at 0.72 V, and
+the rise to 1.26 V carries vtune to 0.80 V with the band, lock and lol
+unchanged. In railed_off_frequency the lock flag falls 5.3 us into the pull,
+when vtune reaches 1.12 V and the loop starts to slip. With the phase test
+held high (railed_count_only) the running count difference clears lock 4.4 us
+after vtune reaches the rail.
+
+With the planted fault lock_without_phase_test applied to a copy of revision
+90611f6, run.py gives failed_checks = 2: open_loop_enable_low and
+open_loop_dead_pump both assert lock. The full bench takes about 2.5 minutes
+on one core, nearly all of it in the loop model.

@@ -460,6 +460,23 @@ A lock point that the supply rise carries off the band
    cause is the oscillator's gain over the window, listed in the open items
    (oscillator_gain).
 
+Band search keeping the farther code of a tie
+   A band step is about 1.6 counts at W = 128, so the search's last trial
+   code and its neighbour often read +1 and -1, and the search kept the
+   trial code. On the corner files of revision adcb103 it kept code 19 at
+   fast, 16.9 MHz above 5.000 GHz at vref_mid where code 20 is 13.0 MHz
+   below, and code 11 in the second search of loss_of_lock_reference_step
+   where code 10 is nearer. The rising and falling counters were already
+   summed, so one count was already one feedback period and no finer count
+   existed. A tie now counts the neighbour and then the trial code once
+   more, and the four windows with their guards are read as one count
+   against 8W + 48, whose error has the sign of the two codes' summed
+   errors. The second search reads 1071 and keeps code 10. At fast the
+   count reads exactly on target, since 5.000 GHz lies 0.065 of a step from
+   the pair's midpoint, and the higher code (20) is kept. SETTLE went from
+   192 to the planned 128 cycles so that lock after a tie stays within
+   20 us (19.70 us at fast, logic bench on the model at revision 90611f6).
+
 Filter fit of bench model after the oscillator repair
    With the two-slice varactor merged, bench model stopped at every corner.
    The upper slice hangs its gate capacitance (the PMOS gate in series with

@@ -318,10 +318,14 @@ The landed control logic, loop model and three-corner loop were read as at a des
      - On a count tie the band search kept the code with the low bit set,
        whichever was farther.
      - high
-     - Each candidate of a tie is measured again over W and its counts are
-       added before one is kept.
-     - Not built yet. The logic's repairs and its flow come next, with a
-       logic bench sweep over 80 alignments of the band grid.
+     - Each candidate of a tie is measured again over W, and the four
+       windows of the pair are read as one count against 8W + 48. Exactly
+       on target the higher code is kept.
+     - logic bench on the model at revision 90611f6: lock_from_reset_fast,
+       loss_of_lock_reference_step and search_ties (10 placements 0.14 to
+       0.22 of a step past a pair's midpoint) keep the best band, and lock
+       after a tie takes 19.70 us. The sweep over 80 alignments at two
+       gains is not built.
    * - 23
      - A comparator dithering at its threshold passed neither the lock test
        nor the step test, and TRACK had no time-out.
