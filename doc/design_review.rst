@@ -313,7 +313,8 @@ The landed control logic, loop model and three-corner loop were read as at a des
        model holds its fresh parameters against them (finding 31).
      - Row parameter_drift of the project's own (bench model, every
        corner, 0 on the present files). On those files the logic bench
-       misses two tie cases of finding 22 (logic_bench, open).
+       met every check once the tie of finding 22 was repaired (logic bench
+       at revision 90611f6).
    * - 22
      - On a count tie the band search kept the code with the low bit set,
        whichever was farther.
