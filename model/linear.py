@@ -20,10 +20,19 @@ def impedance(parameters, s):
     return 1 / admittance
 
 
+def gate(parameters, s):
+    """Varactor gate voltage over vtune, the pole of the gate feed R3 C3."""
+    block = parameters["filter"]
+    return 1 / (1 + np.asarray(s, dtype=complex) * block["r3_ohm"] * block["c3_f"])
+
+
 def open_loop(parameters, gain_hz_per_v, pump_a, s):
-    """G(s) = Icp Z(s) 2 pi Kvco / (2 pi N s), phase at the detector over phase error."""
+    """G(s) = Icp Z(s) H3(s) 2 pi Kvco / (2 pi N s), phase at the detector over phase error.
+
+    H3 is the gate feed's pole, since the oscillator is tuned by the varactor gate.
+    """
     s = np.asarray(s, dtype=complex)
-    return pump_a * impedance(parameters, s) * gain_hz_per_v / (parameters["ratio"] * s)
+    return pump_a * impedance(parameters, s) * gate(parameters, s) * gain_hz_per_v / (parameters["ratio"] * s)
 
 
 def closed_loop(parameters, gain_hz_per_v, pump_a, s):
@@ -66,13 +75,16 @@ def response(parameters, gain_hz_per_v, pump_a):
 
 
 def polynomials(parameters, gain_hz_per_v, pump_a):
-    """Numerator and denominator of G(s), highest power first."""
+    """Numerator and denominator of G(s), highest power first.
+
+    Z(s) carries the factor (1 + s R3 C3) above, and the gate pole cancels it.
+    """
     block = parameters["filter"]
     zero = np.array([block["r_ohm"] * block["c1_f"], 1.0])
-    gate = np.array([block["r3_ohm"] * block["c3_f"], 1.0])
-    capacitance = np.polyadd(block["c2_f"] * np.polymul(zero, gate),
-                             np.polyadd(block["c1_f"] * gate, block["c3_f"] * zero))
-    numerator = pump_a * gain_hz_per_v * np.polymul(zero, gate)
+    feed = np.array([block["r3_ohm"] * block["c3_f"], 1.0])
+    capacitance = np.polyadd(block["c2_f"] * np.polymul(zero, feed),
+                             np.polyadd(block["c1_f"] * feed, block["c3_f"] * zero))
+    numerator = pump_a * gain_hz_per_v * zero
     denominator = parameters["ratio"] * np.polymul(capacitance, [1.0, 0.0, 0.0])
     return numerator, denominator
 

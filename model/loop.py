@@ -8,7 +8,7 @@ from . import linear, pump, tuning
 # tune voltage at which the detector's static offset is measured
 OFFSET_VTUNE_V = 0.6
 
-# Gauss-Legendre nodes for the phase integral, one panel for every 10 mV that vtune moves
+# Gauss-Legendre nodes for the phase integral, one panel for every 10 mV that the gate moves
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(4)
 PANEL_V = 0.01
 MOST_PANELS = 64
@@ -20,6 +20,8 @@ START_ITERATIONS = 8
 class Loop:
     """Edge-by-edge model of the loop at one corner.
 
+    The oscillator is tuned by the varactor gate node (C3 behind R3), not by vtune
+    itself, so each pump pulse reaches the frequency through the gate feed's pole.
     The caller may change band, enable, preset, power_down, reference_hz,
     pump_scale and frequency_offset_hz between calls of advance().
     """
@@ -107,7 +109,7 @@ class Loop:
     def frequency_hz(self):
         if self.power_down:
             return 0.0
-        return float(tuning.frequency(self.parameters, self.band, self._v2)) + self.frequency_offset_hz
+        return float(tuning.frequency(self.parameters, self.band, self.gate_v)) + self.frequency_offset_hz
 
     def pump_currents(self, vtune):
         return pump.currents(self.parameters["pump"], vtune)
@@ -192,22 +194,22 @@ class Loop:
         vtune = (charge + across @ self._capacitance) / self._total
         return vtune[..., None] - across, vtune
 
-    def _instant_frequency(self, vtune):
-        vtune = np.clip(vtune, 0.0, self._vdd)
-        return tuning.frequency(self.parameters, self.band, vtune) + self.frequency_offset_hz
+    def _instant_frequency(self, gate):
+        gate = np.clip(gate, 0.0, self._vdd)
+        return tuning.frequency(self.parameters, self.band, gate) + self.frequency_offset_hz
 
     def _phase_gain(self, elapsed, current):
         """Oscillator cycles over elapsed seconds from the present state."""
         if elapsed <= 0:
             return 0.0
-        _, end = self._state(elapsed, current)
-        panels = min(MOST_PANELS, 1 + int(abs(end - self._v2) / PANEL_V))
+        branch, _ = self._state(elapsed, current)
+        panels = min(MOST_PANELS, 1 + int(abs(branch[1] - self._branch[1]) / PANEL_V))
         edges = np.linspace(0.0, elapsed, panels + 1)
         middle = (edges[:-1] + edges[1:]) / 2
         half = (edges[1] - edges[0]) / 2
         times = (middle[:, None] + half * NODES[None, :]).ravel()
-        _, vtune = self._state(times, current)
-        values = self._instant_frequency(vtune).reshape(panels, len(NODES))
+        branch, _ = self._state(times, current)
+        values = self._instant_frequency(branch[:, 1]).reshape(panels, len(NODES))
         return float(half * np.sum(values * WEIGHTS[None, :]))
 
     def _count_edge(self, span, current):
@@ -216,15 +218,15 @@ class Loop:
         if self._phase_gain(span, current) < needed:
             return None
         low, high = 0.0, span
-        guess = min(span, max(0.0, needed / max(float(self._instant_frequency(self._v2)), 1.0)))
+        guess = min(span, max(0.0, needed / max(float(self._instant_frequency(self._branch[1])), 1.0)))
         for _ in range(100):
             miss = self._phase_gain(guess, current) - needed
             if miss < 0:
                 low = guess
             else:
                 high = guess
-            _, vtune = self._state(guess, current)
-            step = miss / float(self._instant_frequency(vtune))
+            branch, _ = self._state(guess, current)
+            step = miss / float(self._instant_frequency(branch[1]))
             following = guess - step
             if not low <= following <= high:
                 following = (low + high) / 2

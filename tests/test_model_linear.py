@@ -102,14 +102,24 @@ def test_branches_enter_in_either_order():
     swapped["filter"] |= {"r_ohm": 3e3, "c1_f": 0.9e-12, "r3_ohm": 16e3, "c3_f": 30e-12}
     s = 2j * np.pi * np.logspace(3, 9, 13)
     assert linear.impedance(swapped, s) == pytest.approx(linear.impedance(loop, s), rel=1e-12)
-    for mine, theirs in zip(linear.polynomials(loop, GAIN, PUMP), linear.polynomials(swapped, GAIN, PUMP)):
-        assert mine == pytest.approx(theirs, rel=1e-12)
+    # the oscillator hangs on the second branch, so only the denominator is the same
+    mine, theirs = linear.polynomials(loop, GAIN, PUMP)[1], linear.polynomials(swapped, GAIN, PUMP)[1]
+    assert mine == pytest.approx(theirs, rel=1e-12)
+
+
+def test_gate_pole_at_its_corner():
+    loop = parameters.load(CASES / "model_hand.json")
+    corner = 1j / (3e3 * 0.9e-12)
+    assert linear.gate(loop, corner) == pytest.approx(0.5 - 0.5j, rel=1e-12)
+    assert linear.gate(loop, 1e-3j) == pytest.approx(1.0, rel=1e-9)
+    at_vtune = PUMP * linear.impedance(loop, corner) * GAIN / (RATIO * corner)
+    assert linear.open_loop(loop, GAIN, PUMP, corner) == pytest.approx(at_vtune * (0.5 - 0.5j), rel=1e-12)
 
 
 def test_polynomials_agree_with_the_open_loop():
     loop = parameters.load(CASES / "model_hand.json")
     numerator, denominator = linear.polynomials(loop, GAIN, PUMP)
-    assert len(denominator) == 5 and len(numerator) == 3
+    assert len(denominator) == 5 and len(numerator) == 2
     s = 2j * np.pi * np.logspace(4, 9, 11)
     expected = linear.open_loop(loop, GAIN, PUMP, s)
     assert np.polyval(numerator, s) / np.polyval(denominator, s) == pytest.approx(expected, rel=1e-9)

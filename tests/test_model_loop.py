@@ -138,6 +138,20 @@ def test_preset_holds_every_node(hand):
     assert (model.vtune, model.c1_v, model.gate_v) == (0.6, 0.6, 0.6)
 
 
+def test_oscillator_follows_the_gate(hand):
+    # C2 far above C3, so vtune holds while the gate rises exponentially from 50 mV below it
+    block = {"r_ohm": 16e3, "c1_f": 30e-12, "c2_f": 100e-12, "r3_ohm": 300e3, "c3_f": 10e-15}
+    case = copy.deepcopy(hand)
+    case["filter"] = block
+    model = loop.Loop(case, 13, 0.6)
+    model._branch = np.array([0.6, 0.55])
+    assert model.frequency_hz == pytest.approx(5e9 - GAIN * 0.05, rel=1e-12)
+    tau = block["r3_ohm"] * block["c3_f"] * block["c2_f"] / (block["c2_f"] + block["c3_f"])
+    span = 10e-9
+    lost = 5e9 * span - model._phase_gain(span, 0.0)
+    assert lost == pytest.approx(GAIN * 0.05 * tau * (1 - np.exp(-span / tau)), rel=2e-3)
+
+
 # filter state with three capacitors
 
 def filter_equations(block, current):
