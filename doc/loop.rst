@@ -300,18 +300,18 @@ recorded in "Model phase-step attempts" (doc/records).
 Whole loop against the model
 ----------------------------
 
-The whole loop on transistors (lock_tt at typical, revision e64780f, clean-clone
-``.ci/run``) gives the one step response with the oscillator and divider on
-transistors too. Its error trace was fitted by the loop model run from the
-same start with its pump current scaled by a free factor. The fit finds 0.97
-of the measured loop gain (rms difference 2.66 ps over the 1.0 us run), so the
-linear bandwidth at the typical lock point is 3.49 MHz from the fit against
-3.58 MHz from the model's own parameters (lock_tt's parameters at vtune
-0.636 V). Bench model gives 3.58 MHz at code 14's lock point at 0.630 V in the
-same run. The loop gain of the model is therefore right within about 3%, but
-the transistor loop overshoots about a quarter further than the model after
-the crossing (model_lock_tt, 23.9%), so its damping is lower than the model's
-("Whole-loop lock at typical", Results).
+The whole loop on transistors (lock_tt at typical) gives the one step
+response with the oscillator and divider on transistors too. Its error trace
+is fitted by the loop model run from the same start with its pump current
+scaled by a free factor. At revision be9bf58 the fit finds 0.97 of the
+measured loop gain (rms difference 2.24 ps over the 1.0 us run), so the
+linear bandwidth at the start vtune (0.636 V) is 3.63 MHz from the fit
+against 3.72 MHz from the model's own parameters. Bench model gives 3.72 MHz
+at code 14's lock point at 0.630 V. The model's loop gain is right within
+about 3%. Its peak after the crossing is -19.12 ps against the schematic's
+-23.13 ps, so model_lock_tt is met with 17.3% (records, "Whole-loop model
+comparison attempts"). Before the oscillator was tuned by the varactor gate,
+the model overshot less (-17.59 ps, 23.9% at revision e64780f).
 
 Run times
 ---------

@@ -20,10 +20,10 @@ Between two events the pump current I is constant. Three capacitors hang on
 vtune: C2 on the node itself, C1 behind the zero resistor R
 (circuits/loop_filter.spice), and C3 behind R3. C3 and R3 stand for the upper
 varactor slice (circuits/varactor.spice), whose gate capacitance (the PMOS
-gate in series with its 385 fF coupling capacitor to the tank) reaches vtune
-through two 5 kohm gate resistors. That branch has its corner at 46 to
-68 MHz and 1.7 to 1.9 times the capacitance of C2, so it is part of the loop
-filter. With v1 on C1, v2 on vtune and v3 on C3:
+gate in series with its 415 fF coupling capacitor to the tank) reaches vtune
+through two 5 kohm gate resistors. That branch has its corner at 50 to
+63 MHz and about the capacitance of C2 (0.91 to 1.05 times), so it is part of
+the loop filter. With v1 on C1, v2 on vtune and v3 on C3:
 
 .. math::
 
@@ -57,21 +57,24 @@ is far shorter than the loop's own time constants. vtune (v2) is clamped to the 
 all three nodes are held at preset_v (the gate follows vtune within a few
 R3 C3).
 
-The oscillator is driven by vtune. The upper slice's capacitance follows its
-gate (v3), which lags vtune by about R3 C3 (2.3 to 3.5 ns), and the model
-leaves that lag out. The tuning table is measured with vtune at rest, where
-the two agree, so only the small-signal phase of the upper slice's share of
-the gain near the branch's corner is missing.
+The oscillator is tuned by the gate voltage v3, which lags vtune by about
+R3 C3 (2.5 to 3.2 ns). The tuning table is measured with vtune at rest, where
+v3 equals vtune, so the table is read at v3 unchanged. Each pump pulse lifts
+vtune by tens of millivolts for a few nanoseconds, and through the gate feed
+that jump reaches the frequency late and smoothed, which the loop sees as a
+pole at 1/(2 pi R3 C3). Driven by vtune itself, the model's phase error fell
+faster than the transistor loop's over the first reference cycles after a
+step and then overshot less (Whole-loop model comparison attempts).
 
 The oscillator phase, in cycles, is the integral of the measured frequency
 plus the frequency offset input:
 
 .. math::
 
-   \phi(t) = \phi_0 + \int_{t_0}^{t} \left( f(\mathrm{code}, v_2(\tau)) + \Delta f \right) d\tau
+   \phi(t) = \phi_0 + \int_{t_0}^{t} \left( f(\mathrm{code}, v_3(\tau)) + \Delta f \right) d\tau
 
 The integral is taken by 4-point Gauss-Legendre quadrature on panels of at
-most 10 mV of vtune movement, and the count edge (phi reaching the next
+most 10 mV of gate movement, and the count edge (phi reaching the next
 multiple of 32) is found by a safeguarded Newton iteration to 0.1 fs. The
 feedback edge follows it by the divider delay.
 
@@ -124,7 +127,7 @@ and f is linear in vtune between the table's points and held at its ends.
    * - pump_scale
      - 1 in normal operation, 0 for a dead pump
    * - frequency_offset_hz
-     - added to f(band, vtune), for supply drift and forced offsets
+     - added to f(band, v3), for supply drift and forced offsets
 
 .. list-table:: Outputs of ``Loop``
    :header-rows: 1
@@ -140,7 +143,7 @@ and f is linear in vtune between the table's points and held at its ends.
    * - phase_ok
      - lock test, as described above; None when the parameter file has no threshold
    * - frequency_hz
-     - oscillator frequency, 0 in power-down
+     - oscillator frequency at the present gate voltage, 0 in power-down
    * - errors
      - (reference edge time, fb minus ref) of every paired cycle
 
@@ -158,12 +161,13 @@ currents times k_f, N = 32, tau1 = R C1 and tau3 = R3 C3, the open loop is
 
 .. math::
 
-   G(s) = \frac{I_{cp} Z(s) \, 2 \pi K_{vco}}{2 \pi N s}, \qquad
+   G(s) = \frac{I_{cp} Z(s) \, 2 \pi K_{vco}}{2 \pi N s (1 + s \tau_3)}, \qquad
    Z(s) = \frac{(1 + s \tau_1)(1 + s \tau_3)}
                {s \left[ C_2 (1 + s \tau_1)(1 + s \tau_3) + C_1 (1 + s \tau_3) + C_3 (1 + s \tau_1) \right]}
 
-so the loop is of fourth order, with two integrators, the zero at 1/tau1, a
-zero at 1/tau3 and two poles above the loop bandwidth. The closed loop from
+where 1 / (1 + s tau3) carries vtune to the gate that tunes the oscillator.
+It cancels the zero of Z at 1/tau3, so the loop is of fourth order, with two
+integrators, the zero at 1/tau1 and two poles above the loop bandwidth. The closed loop from
 reference to feedback phase is G / (1 + G). The -3 dB bandwidth is the first
 frequency above the peak at which its magnitude falls to 1/sqrt(2), and the
 peaking is its maximum in dB. Both are found on a log sweep from 1 kHz to
@@ -176,7 +180,10 @@ factors within 2%, the plan's third-order loop as R3 goes to zero (250 uA,
 16 kohm, 30 pF, 0.3 pF plus 0.3 pF, 110 MHz/V gives 2.8 MHz and 0.93 dB), the
 impedance against the admittances summed by hand, and the step response
 against the analytic second-order response. The peaking with the gate branch
-lies between that with C3 left out and that with C3 joined to C2. The filter
+lies between that with C3 left out and that with C3 joined to C2, and the
+gate's transfer is checked at its corner (0.5 - 0.5j). The edge model's
+phase over 10 ns, with the gate started 50 mV below vtune, loses the cycles
+of an exponential with time constant R3 C3. The filter
 state is checked against a stiff numerical integration of the three node
 equations for both signs of current, for conservation of charge, for the
 common ramp it settles to, for the two-capacitor closed form as R3 goes to
@@ -465,10 +472,12 @@ The tables below come from the corner files tests/cases/corners/typ.json,
 slow.json and fast.json, written by ``make corners`` from bench model at
 each corner at revision adcb103 on the schematic (nothing is extracted yet),
 and bench model of the clean-clone ``.ci/run`` of revision e64780f read the
-same parameters (parameter_drift 0 at every corner). The tables are printed by
+same parameters (parameter_drift 0 at every corner), as did bench model at
+revision be9bf58. The tables are printed by
 ``python3 -m model.summary tests/cases/corners/typ.json
 tests/cases/corners/slow.json tests/cases/corners/fast.json`` from those
-files. Every bandwidth and peaking is a model figure computed from parameters
+files with the model of revision be9bf58, whose oscillator is tuned by the
+varactor gate. Every bandwidth and peaking is a model figure computed from parameters
 measured on the schematic.
 
 .. list-table:: Parameters by corner (schematic)
@@ -570,32 +579,32 @@ fast: written by make corners from bench model at the fast corner, revision adcb
      - 13
      - 0.364
      - 116 / 113 / 113
-     - 2.94 / 2.90 / 2.71
-     - 1.23 / 1.24 / 1.29
+     - 3.05 / 3.00 / 2.80
+     - 1.28 / 1.29 / 1.34
    * - typ
      - 14
      - 0.630
      - 114 / 136 / 113
-     - 2.90 / 3.58 / 2.72
-     - 1.24 / 1.10 / 1.29
+     - 3.01 / 3.72 / 2.81
+     - 1.29 / 1.18 / 1.33
    * - slow
      - 9
      - 0.631
      - 110 / 129 / 102
-     - 2.34 / 3.16 / 2.12
-     - 1.23 / 1.05 / 1.30
+     - 2.41 / 3.27 / 2.19
+     - 1.27 / 1.13 / 1.34
    * - fast
      - 19
      - 0.449
      - 113 / 110 / 126
-     - 2.98 / 2.89 / 2.97
-     - 1.40 / 1.42 / 1.40
+     - 3.09 / 2.99 / 3.07
+     - 1.44 / 1.47 / 1.45
    * - fast
      - 20
      - 0.706
      - 112 / 132 / 126
-     - 2.97 / 3.34 / 2.96
-     - 1.40 / 1.30 / 1.40
+     - 3.08 / 3.46 / 3.06
+     - 1.45 / 1.35 / 1.45
 
 .. list-table:: Rows of the loop response (model)
    :header-rows: 1
@@ -605,17 +614,17 @@ fast: written by make corners from bench model at the fast corner, revision adcb
      - bw_max_mhz (at most 4)
      - peaking_db (at most 1.5)
    * - typ
-     - 2.71
-     - 3.58
-     - 1.29
+     - 2.80
+     - 3.72
+     - 1.34
    * - slow
-     - 2.12
-     - 3.16
-     - 1.30
+     - 2.19
+     - 3.27
+     - 1.34
    * - fast
-     - 2.89
-     - 3.34
-     - 1.42
+     - 2.99
+     - 3.46
+     - 1.47
 
 Planted fault
 -------------
@@ -623,10 +632,9 @@ Planted fault
 The fault filter_resistor_length (tests/faults/filter_resistor_length.patch)
 draws the filter's zero resistor 26 um long where 62 um was meant, which
 leaves less than half of the resistance. It must fail bandwidth_low. With R
-scaled by 26/62 in the corner files, the linear model gives a least bandwidth
-of 1.39 MHz at typ, 1.17 MHz at slow and 1.47 MHz at fast, with 3.7 to 4.5 dB
-of peaking (the corner files of revision b244939, with the share then
-measured at one tune voltage; not recomputed on the present files). Without the
+scaled by 26/62 in the present corner files, the linear model of revision
+be9bf58 gives a least bandwidth of 1.48 MHz at typ, 1.17 MHz at slow and
+1.66 MHz at fast, with 3.9 to 4.3 dB of peaking. Without the
 fault bandwidth_low is met at every corner, so the row the fault must break
 passes in the design. Scaled the same way, R lies 29 tolerances from the
 corner files' value, so the fault also fails parameter_drift (by that scaling,

@@ -15,23 +15,175 @@ figures below are from the schematic.
      - Peak, schematic / model (ps)
      - Half-peak time, schematic / model (ns)
      - model_error_pct
-   * - trial of 0.3 us (scratch copy of revision 12438ff with the loop run cut to 0.3 us, code 14)
+   * - attempt 1, trial of 0.3 us (scratch copy of revision 12438ff with the loop run cut to 0.3 us, code 14)
      - -18.59 / -15.05 (the schematic's still near its peak at the end)
      - 152.7 / 157.6
      - 19.0
-   * - lock_tt at revision e64780f, 1.0 us (clean-clone ``.ci/run``)
+   * - attempt 1, lock_tt at revision e64780f, 1.0 us (clean-clone ``.ci/run``)
      - -23.13 / -17.59
      - 140.1 / 142.7
      - 23.9
 
-Both runs show the same shape. The two traces agree within a few
-picoseconds until the zero crossing, the transistor loop then overshoots
-about a quarter further than the model, and the half-peak times agree within
-2%. A fit of the model's pump current to the transistor trace (least rms
-difference) finds a loop gain 0.97 and 1.0 times the measured one, so the
-difference is in the loop's damping rather than its gain. Two causes are
-open, neither tried yet: the pump's charge share is measured with 60 ps
-pulses while the step starts near 100 ps, and the model tunes the oscillator
-from vtune itself while the pmos varactor slice sees vtune through its 5 kohm
-gate feed (a pole near 65 MHz). The row stays open in signoff/pending with
-its best figure, 23.9% over the full run.
+In attempt 1 the model tuned its oscillator from vtune itself. Both runs show the same shape. The
+two traces agree within a few picoseconds until the zero crossing, the
+transistor loop then overshoots about a quarter further than the model, and
+the half-peak times agree within 2%. A fit of the model's pump current to the
+transistor trace (least rms difference) finds a loop gain 0.97 and 1.0 times
+the measured one, so the difference is in the loop's damping rather than its
+gain.
+
+Attempts 2 and 3 were first checked against the saved lock_tt run of revision
+0eb6924 (the same circuits and benches, its loop waveforms and model
+parameters kept), where the model reruns in seconds. Its parameters are the
+ones that lock_tt measures again at revision be9bf58, identical to the last
+digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Peak, schematic / model (ps)
+     - Half-peak time, schematic / model (ns)
+     - model_error_pct
+   * - attempt 2, model against the saved run of revision 0eb6924
+     - -23.13 / -19.12
+     - 140.1 / 140.7
+     - 17.34
+   * - attempt 2, lock_tt at revision be9bf58 (``signoff sim signoff/txpll.toml lock_tt --corner typ``)
+     - -23.13 / -19.12
+     - 140.1 / 140.7
+     - 17.34, met
+   * - attempt 3, model against the saved run of revision 0eb6924 (not kept)
+     - -23.13 / -19.05
+     - 140.1 / 141.9
+     - 17.65
+
+Attempt 2: the oscillator tuned by the varactor gate
+----------------------------------------------------
+
+The model tuned the oscillator from vtune itself, while the upper varactor
+slice sees vtune through its two 5 kohm gate resistors, the branch R3 C3 of
+the filter (about 3.0 kohm and 0.97 pF at typ, a pole near 55 MHz). Each pump
+pulse lifts vtune by tens of millivolts for a few nanoseconds, and in the
+model that jump reached the frequency at once. The check was made on the
+transistor loop alone. The model's oscillator (tuning table and start offset)
+was driven by the loop's own vtune waveform and its count edges compared with
+the loop's feedback edges. Driven by vtune, the predicted edges ran up to
+3.8 ps ahead of the real ones within the first 12 reference cycles. Driven by
+vtune through the R3 C3 pole, they stayed within 1.1 ps over the same cycles.
+
+The model now integrates the frequency at the gate node (C3), which its
+filter state already held, and the linear model carries the same pole, which
+cancels the zero of the filter impedance at 1/(R3 C3). A test checks the
+phase lost while the gate settles from 50 mV below vtune, and the linear
+model's gate transfer at its corner. In lock_tt at revision be9bf58 the model
+matches the schematic's first cycles within 1.5 ps, meets the row with 17.3%,
+and the fit of its pump current finds 0.97 of the measured gain (rms
+difference 2.24 ps, bandwidth 3.63 MHz fitted against 3.72 MHz).
+
+The pole also raises the linear model's peaking by 0.04 to 0.05 dB. Bench
+model at revision be9bf58 gives the rows below, all met, with fast peaking
+0.03 dB inside its limit.
+
+.. list-table:: Bench model at revision be9bf58 (model, from the schematic's parameters)
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - bandwidth_low (MHz)
+     - 2.80
+     - 2.19
+     - 2.99
+     - at least 2
+   * - bandwidth_high (MHz)
+     - 3.72
+     - 3.27
+     - 3.46
+     - at most 4
+   * - peaking (dB)
+     - 1.34
+     - 1.34
+     - 1.47
+     - at most 1.5
+   * - lock_time (us)
+     - 17.03
+     - 17.03
+     - 17.03
+     - at most 20
+   * - parameter_drift
+     - 0
+     - 0
+     - 0
+     - at most 1
+   * - start_state (MHz)
+     - +0.09
+     - +0.28
+     - -0.26
+     - within 0.5
+   * - table_offset (MHz)
+     - -0.46
+     - -0.21
+     - -0.67
+     - within 1
+
+Attempt 3: a charge share that depends on the pulse width
+---------------------------------------------------------
+
+The share is measured with 60 ps pulses, while the step starts near 100 ps.
+Scratch copies of the share deck of the saved run (pump, detector, filter,
+varactor and monitor, started at 0.636 V) were run with 20 ps and 100 ps
+blocks and read with the bench's own measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse width (ps)
+     - 20
+     - 60
+     - 100
+   * - Share of the pump's charge on the filter
+     - 0.950
+     - 0.948
+     - 0.928
+
+The share falls by 2% from 60 to 100 ps. The model run with the share read
+at the last cycle's error gave 17.65% against the saved run, slightly worse,
+because only the first six cycles carry pulses above 60 ps. The change was not
+kept, and the model keeps one share at the start vtune.
+
+What remains
+------------
+
+A replay deck (scratch, not in the repository) drove the detector, pump,
+filter, varactor and monitor with the transistor loop's own reference and
+feedback edges for 60 cycles at a 4 ps step, the varactor's tank nodes driven
+by a 5 GHz sine of the tank's swing (0.36 V on each side about 1.17 V). The
+model's filter, fed the same edges, follows the replay's C1 within 0.1 mV over
+the first 40 cycles, so the pump, its share and offset, C2 and the gate
+branch are described well enough. The second filter node, the divider delay
+and the detector's reset pulse were not changed for that reason.
+
+Two effects of the whole-loop deck are left.
+
+- The oscillator drifts after the deck starts. In the search runs its
+  frequency rises by about 0.17 MHz from 6 to 27 ns, and the search's
+  window of 15 to 30 ns sets the model's start offset. From cycle 30 on,
+  the real oscillator runs 0.13 MHz faster than the tuning table with that
+  offset predicts from the loop's own vtune. The start state restores the
+  banks' switch nodes and vbank, while the varactor's bias nodes and the
+  rest of the oscillator start from the operating point. Fed to the model's
+  frequency offset input, a drift read from the loop's trace brings the
+  figure to 11.4%. That drift comes from the trace, so it only sizes the
+  effect and is not part of the model.
+- From cycle 6 on, the loop's vtune rises above the replay's by about
+  0.04 mV a cycle, as if about 200 nA more reached the filter. Through the
+  model's oscillator that adds about 3.9 ps of phase between cycles 18 and
+  32, which is the size of the gap at the peak. The replay lacks the supply
+  through the package, the bias shared with the oscillator and the tank's
+  common-mode ripple (about 0.9 mV at 10 GHz on the loop's vtune), and which
+  of them carries the current was not found.
+
+The row is met at revision be9bf58 with 17.3%.
