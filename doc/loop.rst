@@ -290,6 +290,11 @@ Every row of bench loop is met at every corner. The ten-cycle run starts from
 a long oscillator-only run on its band at the model's vtune, like lock_tt
 ("Whole-loop lock at typical"), and its search then needs two runs.
 
+With the oscillator of the model tuned by the varactor gate (revision
+be9bf58), bench loop at fast gives model_phase_step 0.0% and
+model_frequency_step 6.8%, and every row of the bench is met. Typ and slow
+were not rerun with that model.
+
 Before the pump's share was measured, the model with the pump's static
 currents settled 17.6% faster than the schematic at typ, 11.8% at slow and
 25.0% at fast after the phase step (revision 2287997). With the measured

@@ -129,6 +129,15 @@ model at revision be9bf58 gives the rows below, all met, with fast peaking
      - -0.67
      - within 1
 
+Bench loop compares the model with settling runs whose behavioural
+oscillator is driven by vtune itself. It was rerun at fast, the corner with
+the largest model_frequency_step, at revision be9bf58 and meets every row:
+model_phase_step 0.0% (96.0 ns both) and model_frequency_step 6.8% (peak
+31.82 ps against the model's 33.61 ps, half-peak time 32.76 ns against
+34.99 ns). At typ and slow it was not rerun. The present model against the
+settling traces saved by the clean-clone run of revision e64780f gives 0.0%
+and 1.1% at typ and 5.9% and 0.6% at slow.
+
 Attempt 3: a charge share that depends on the pulse width
 ---------------------------------------------------------
 
