@@ -302,7 +302,8 @@ The landed control logic, loop model and three-corner loop were read as at a des
        lock_tt runs the model from its own start.
      - Rows start_state and table_offset of the project's own (bench
        model, every corner, within 0.28 and 0.67 MHz). model_lock_tt
-       (lock_tt at typical), open at 23.9% (records, "Whole-loop model
+       (lock_tt at typical), met at 17.3% with the oscillator tuned by the
+       varactor gate (records, "Whole-loop model
        comparison attempts").
    * - 21
      - The logic bench closed its loops on parameter files written outside

@@ -191,7 +191,10 @@ e64780f, schematic, typical, beside every other bench of the sign-off run.
      - 1,905 s for 252,020 time points
      -
    * - model_error_pct (peak -23.13 ps against the model's -17.59 ps; half-peak time 140.1 ns against 142.7 ns)
-     - 23.9, missed
+     - 23.9, missed, with the oscillator tuned from vtune itself
+     - at most 20
+   * - model_error_pct with the oscillator tuned by the varactor gate (peak -23.13 ps against -19.12 ps; half-peak time 140.1 ns against 140.7 ns), bench lock_tt alone at revision be9bf58
+     - 17.3, met
      - at most 20
    * - model's residual phase at the end of the run
      - -3.87 ps
@@ -205,8 +208,11 @@ drifts between the search and the loop run, and lock_tt_phase is met with
 5.55 ps after 1.0 us (records, "Whole-loop residual phase attempts",
 attempt 4). The transistor loop overshoots about a quarter further than the
 model from the same start, while its loop gain, fitted, is within 3% of the
-model's, so model_lock_tt is missed and stays open (records, "Whole-loop
-model comparison attempts").
+model's. Most of that difference came from the model tuning its oscillator
+from vtune, where the upper varactor slice sees vtune through the R3 C3 gate
+feed. With the oscillator tuned from the gate node the model's peak is
+-19.12 ps and model_lock_tt is met with 17.3% (records, "Whole-loop model
+comparison attempts", attempt 2).
 
 Behavioural oscillator and divider
 ----------------------------------
