@@ -27,7 +27,13 @@ rsup sup1 vdd 0.2
 vpdbias pdbias 0 0
 xbias vdd 0 pdbias ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias
 
-vtune vtune 0 0.6
+vtune vtune vstep 0.6
+
+* tune points of the settled run on each candidate band, 20 ns each after 800 ns at 0.6 V
+* Every other transient of the deck ends long before the first step, so it sees vtune alone.
+vstep vstep 0 pwl(0 0 800n 0 800.1n -0.25 820n -0.25 820.1n -0.15 840n -0.15 840.1n -0.05 860n -0.05
++ 860.1n 0.05 880n 0.05 880.1n 0.15 900n 0.15 900.1n 0.25 920n 0.25)
+
 vpd pd 0 0
 vb0 b0 0 0
 vb1 b1 0 0
@@ -94,6 +100,20 @@ let bestcode = -1
 let bestv = -1
 let bestdist = 1e9
 let v5 = -1
+let drift = vector(32)
+let settled = vector(32)*0
+let driftmax = -1
+
+* settled runs, as set by vstep: drift windows of 80 ns ending 100 ns apart, samples kept from 600 ns
+let tsettle = 800n
+let tplateau = 20n
+let tstop = 920n
+let trecord = 600n
+let twindow = vector(4)
+let twindow[0] = 620n
+let twindow[1] = 700n
+let twindow[2] = 720n
+let twindow[3] = 800n
 
 * every ac run comes before the first transient, because ngspice keeps the
 * coupled coil's integration state and returns a wrong operating point after one
@@ -262,7 +282,8 @@ while code < 32
   let code = code + 1
 end
 
-* tune window at the table codes and across the window at the candidates, 10 ns each
+* tune window at the table codes, 10 ns at each window edge from the start-up kick, and across the
+* window at the candidates in one settled run each
 foreach tcode 0 15 31 $candidates
   let code = $tcode
   alter vb0 dc = vsup*(floor(code/1) - 2*floor(code/2))
@@ -276,23 +297,81 @@ foreach tcode 0 15 31 $candidates
     let fsweep[k] = 0
     let k = k + 1
   end
-  let k = 0
-  foreach tag 035 045 055 065 075 085
-    set edge = 0
-    if $tag = 035 | $tag = 085
-      set edge = 1
+
+  * run 0 is the settled run, the others start from the kick at one window edge
+  foreach run 0 035 085
+    set skip = 0
+    if full > 0 & $run > 0
+      set skip = 1
     end
-    if full > 0 | $edge = 1
-      let vt = $tag/100
-      alter vtune dc = vt
-      tran 4p 10n 0 4p
+    if full = 0 & $run = 0
+      set skip = 1
+    end
+    if $skip = 0
+      if $run = 0
+        alter vtune dc = 0.6
+        tran 4p $&tstop $&trecord 4p
+      else
+        let vt = $run/100
+        alter vtune dc = vt
+        tran 4p 10n 0 4p
+      end
       let vd = v(outp) - v(outn)
-      let t1 = -1
-      let t2 = -1
-      let amp = -1
-      meas tran t1 when vd=0 rise=1 td=3.5n
-      meas tran t2 when vd=0 rise=25 td=3.5n
-      meas tran amp max vd from=4n to=10n
+
+      * periods of the settled run, a least-squares fit to the rising crossings of each window:
+      * the two drift windows, then the last 6.5 ns of every tune point
+      * The crossings are interpolated here from the samples, because meas keeps 7 digits of a
+      * time, which is 0.1 ps at 800 ns and would move a tune point by 0.1 MHz.
+      if $run = 0
+        let size = length(vd) - 1
+        let va = vd[0,size - 1]
+        let vb = vd[1,size]
+        let ta = time[0,size - 1]
+        let tb = time[1,size]
+        let rising = (va lt 0)*(vb ge 0)
+        let tc = ta - va*(tb - ta)/(vb - va + 1 - rising)
+        let wfrom = vector(8)
+        let wto = vector(8)
+        let wfreq = vector(8)*0
+        let wtime = vector(8)
+        let wfrom[0] = twindow[0]
+        let wto[0] = twindow[1]
+        let wfrom[1] = twindow[2]
+        let wto[1] = twindow[3]
+        let w = 2
+        while w < 8
+          let wto[w] = tsettle + (w - 1)*tplateau
+          let wfrom[w] = wto[w] - 6.5n
+          let w = w + 1
+        end
+        let w = 0
+        while w < 8
+          let inside = rising*(tc gt wfrom[w])*(tc lt wto[w])
+          let count = mean(inside)*size
+          if count > 20
+            let first = vecmin(tc*inside + 1 - inside)
+            let last = vecmax(tc*inside)
+            let cycle = floor((tc - first)/((last - first)/(count - 1)) + 0.5)*inside
+            let tmean = mean(tc*inside)*size/count
+            let cmean = mean(cycle)*size/count
+            let slope = mean(inside*(cycle - cmean)*(tc - tmean))/mean(inside*(cycle - cmean)^2)
+            let wfreq[w] = 1/slope/1e9
+            let wtime[w] = tmean
+          end
+          let w = w + 1
+        end
+
+        * drift between the two windows
+        if wfreq[0] > 0 & wfreq[1] > 0
+          let dr = (wfreq[1] - wfreq[0])*1e3/((wtime[1] - wtime[0])*1e6)
+          let drift[code] = dr
+          let settled[code] = 1
+          echo "drift_c{$tcode}_mhz_per_us = $&dr"
+        else
+          echo "error: no oscillation in the drift windows at code $tcode"
+          set failed = 1
+        end
+      end
 
       * oxide across the pair, the varactor and the outer bank switches
       let late = time gt 2n
@@ -364,40 +443,70 @@ foreach tcode 0 15 31 $candidates
       if m10 > $oxbank
         set oxbank = "$&m10"
       end
-      if amp > $ampmax
-        set ampmax = "$&amp"
-      end
 
-      if t1 > 0 & t2 > t1 & amp > 0
-        let f = 24/(t2 - t1)/1e9
-        let fsweep[k] = f
-        let asweep[k] = amp
-        if $tcode = 0 | $tcode = 15 | $tcode = 31
-          if $edge = 1
-            echo "f_c{$tcode}_v{$tag}_ghz = $&f"
-            set fcm = $fcm_c0
-            if $tcode = 15
-              set fcm = $fcm_c15
-            end
-            if $tcode = 31
-              set fcm = $fcm_c31
-            end
-            if $fcm > 0
-              let align = ($fcm/(2e9*f) - 1)*100
-              echo "align_c{$tcode}_v{$tag}_pct = $&align"
-            else
-              echo "error: no common-mode resonance at code $tcode"
-              set failed = 1
+      * frequency and amplitude at each tune point, after the start-up kick or late in its step
+      foreach tag 035 045 055 065 075 085
+        set measured = 1
+        if $run > 0 & $tag <> $run
+          set measured = 0
+        end
+        if $measured = 1
+          let k = floor(($tag/100 - 0.35)*10 + 0.5)
+          let f = -1
+          let amp = -1
+          if $run = 0
+            let tto = tsettle + (k + 1)*tplateau
+            let tfrom = tto - 6n
+            meas tran amp max vd from=$&tfrom to=$&tto
+            let f = wfreq[k + 2]
+          else
+            let t1 = -1
+            let t2 = -1
+            meas tran t1 when vd=0 rise=1 td=3.5n
+            meas tran t2 when vd=0 rise=25 td=3.5n
+            meas tran amp max vd from=4n to=10n
+            if t1 > 0 & t2 > t1
+              let f = 24/(t2 - t1)/1e9
             end
           end
+          if amp > $ampmax
+            set ampmax = "$&amp"
+          end
+
+          if f > 0 & amp > 0
+            let fsweep[k] = f
+            let asweep[k] = amp
+            echo "f_c{$tcode}_v{$tag}_ghz = $&f"
+            set edge = 0
+            if $tag = 035 | $tag = 085
+              set edge = 1
+            end
+            if $tcode = 0 | $tcode = 15 | $tcode = 31
+              if $edge = 1
+                set fcm = $fcm_c0
+                if $tcode = 15
+                  set fcm = $fcm_c15
+                end
+                if $tcode = 31
+                  set fcm = $fcm_c31
+                end
+                if $fcm > 0
+                  let align = ($fcm/(2e9*f) - 1)*100
+                  echo "align_c{$tcode}_v{$tag}_pct = $&align"
+                else
+                  echo "error: no common-mode resonance at code $tcode"
+                  set failed = 1
+                end
+              end
+            end
+          else
+            echo "error: no oscillation at code $tcode, vtune $tag"
+            set failed = 1
+          end
         end
-      else
-        echo "error: no oscillation at code $tcode, vtune $tag"
-        set failed = 1
       end
       destroy all
     end
-    let k = k + 1
   end
 
   * a lock band reaches 5 GHz inside the window
@@ -419,6 +528,9 @@ foreach tcode 0 15 31 $candidates
       end
       if margin[code] < mlock
         let mlock = margin[code]
+      end
+      if settled[code] > 0 & abs(drift[code]) > driftmax
+        let driftmax = abs(drift[code])
       end
 
       * band step to either neighbour at vtune 0.6 V
@@ -467,6 +579,11 @@ if $failed = 0
     echo "amp_lock_min_vpk = $&alockmin"
     echo "amp_lock_max_vpk = $&alockmax"
     echo "i_core_ma = $&ima"
+    if driftmax >= 0
+      echo "drift_mhz_per_us = $&driftmax"
+    else
+      echo "error: no settled run on a lock band"
+    end
   else
     echo "error: no band reaches 5 GHz inside the window"
   end

@@ -32,7 +32,7 @@ BASE = dict(
     deadcode=-10, deadtune=0, rcm=RCM, lcm=LCM, ccm=CCM, cunit=CUNIT, cmsb=1, rdm=RDM, cdm=0.75e-12,
     gneg=3e-3, gcode=0.01, icore=3.4e-3,
     taildc=0.3, tailgain=0.5, gatedc=0.85, gainga=0.5, gaingb=0.2, upperdc=1.0, gaingc=0.3, gaingd=0.05,
-    rda4=0.4, rdb4=0.1, rcp4=0.1, rda0=0.1, rcp0=0.1,
+    rda4=0.4, rdb4=0.1, rcp4=0.1, rda0=0.1, rcp0=0.1, kdrift=0, kdcode=0, tquit=1,
 )
 
 # the same stand-in with every slope reversed, so that each worst pick moves to the other end
@@ -98,9 +98,8 @@ def transient_runs(params):
     runs = [(code, 0.6, ("pair", "bank")) for code in CODES]
     full = set(candidates(params))
     for code in list(TABLE) + [code for code in sorted(full) if code not in TABLE]:
-        for tune in TAGS:
-            if code in full or tune in EDGES:
-                runs.append((code, tune, ("pair", "var", "bank")))
+        tunes = (0.6, *TAGS) if code in full else EDGES
+        runs += [(code, tune, ("pair", "var", "bank")) for tune in tunes]
     runs += [(0, tune, ("rail",)) for tune in RAILS]
     return runs
 
@@ -256,11 +255,14 @@ def test_least_amplitude(ordered):
 def test_frequency_and_alignment(ordered):
     params, figures, _ = ordered
     table = {name for name in figures if re.fullmatch(r"f_c\d+_v\d+_ghz", name)}
-    assert table == {f"f_c{code}_v{tag(tune)}_ghz" for code in TABLE for tune in EDGES}
+    points = {(code, tune) for code in TABLE for tune in EDGES} | {(code, tune) for code in candidates(params)
+                                                                   for tune in TAGS}
+    assert table == {f"f_c{code}_v{tag(tune)}_ghz" for code, tune in points}
+    for code, tune in points:
+        name = f"f_c{code}_v{tag(tune)}_ghz"
+        assert figures[name] == pytest.approx(frequency(params, code, tune), rel=2e-4), name
     for code in TABLE:
         for tune in EDGES:
-            name = f"f_c{code}_v{tag(tune)}_ghz"
-            assert figures[name] == pytest.approx(frequency(params, code, tune), rel=2e-4), name
             expected = (cm_resonance(code) / (2e9 * frequency(params, code, tune)) - 1) * 100
             assert figures[f"align_c{code}_v{tag(tune)}_pct"] == pytest.approx(expected, abs=0.02)
 
@@ -331,3 +333,39 @@ def test_missing_oxide_node(tmp_path, line):
     assert errors == ["an oxide node is missing"]
     for name in ("oxide_pair_v", "oxide_var_v", "oxide_bank_v"):
         assert name not in figures
+
+
+# drift of the settled runs
+
+DRIFT = 300.0
+
+
+def drift(params, code):
+    """Frequency change of the stand-in in MHz/us (its rate is in GHz/s)."""
+    return params["kdrift"] * (1 + params["kdcode"] * (code - 17)) / 1e3
+
+
+@pytest.mark.parametrize("rate, slope, worst", [(DRIFT, 0.5, 18), (DRIFT, -0.5, 16), (-DRIFT, 0.5, 18)])
+def test_drift(tmp_path, rate, slope, worst):
+    params = {**BASE, "kdrift": rate, "kdcode": slope}
+    assert abs(drift(params, 16)) != abs(drift(params, 18))
+    figures, errors = run(tmp_path, params)
+    assert errors == []
+    for code in candidates(params):
+        assert figures[f"drift_c{code}_mhz_per_us"] == pytest.approx(drift(params, code), rel=1e-2), code
+    assert figures["drift_mhz_per_us"] == pytest.approx(abs(drift(params, worst)), rel=1e-2)
+    assert figures["drift_mhz_per_us"] == pytest.approx(max(abs(drift(params, code)) for code in lock_bands(params)),
+                                                        rel=1e-2)
+
+
+def test_oscillation_that_stops_in_the_settled_run(tmp_path):
+    figures, errors = run(tmp_path, {**BASE, "tquit": 700e-9})
+    expected = []
+    for code in candidates(BASE):
+        expected.append(f"no oscillation in the drift windows at code {code}")
+        expected += [f"no oscillation at code {code}, vtune {tag(tune)}" for tune in TAGS]
+    assert errors == expected
+    for name in ("drift_mhz_per_us", "lock_code", "gain_min_mhz_per_v"):
+        assert name not in figures
+    assert not [name for name in figures if name.startswith("drift_c")]
+    assert figures["f_c0_v035_ghz"] == pytest.approx(frequency(BASE, 0, 0.35), rel=2e-4)

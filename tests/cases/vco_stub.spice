@@ -10,7 +10,10 @@ bamp amp vss v = {azero} + {aslope}*v(code) + {atune}*(v(vtune) - 0.6)
 
 * one chosen code and vtune stops oscillating at 2 ns and keeps a small offset
 bdead dead vss v = (abs(v(code) - {deadcode}) < 0.5 && abs(v(vtune) - {deadtune}) < 0.01) ? 1 : 0
-bswing swing vss v = sin(2*pi*1e9*v(freq)*time)*(1 - v(dead)*u(time - 2n)) + 0.05*v(dead)*u(time - 2n)
+* the carrier drifts by kdrift GHz/s at code 17, scaled by kdcode for each code away from it, and stops at tquit
+bdrift rate vss v = {kdrift}*(1 + {kdcode}*(v(code) - 17))
+bswing swing vss v = sin(2*pi*1e9*(v(freq)*time + 0.5*v(rate)*time^2))*(1 - v(dead)*u(time - 2n))*(1 - u(time - {tquit}))
++ + 0.05*v(dead)*u(time - 2n)
 
 * the ac probe current is mirrored into the network below, which is at rest in the transient
 vsensp outp drivep 0
@@ -48,8 +51,8 @@ bneg netp netn i = -{gneg}*(1 + {gcode}*v(code))*v(gate)*(v(pd) < 0.5*{vdd} ? 1 
 icore vdd vss {icore}
 rib ib vss 10k
 
-* stress nodes, each with a 3 V spike at 1 ns that the oxide figures must leave out
-vspike spike vss pulse(0 3 1n 50p 50p 500p 100n)
+* stress nodes, each with a 3 V spike at 1 ns that the oxide figures must leave out, once in every run
+vspike spike vss pulse(0 3 1n 50p 50p 500p 1u)
 xcore outp outn spike vss core_stub
 xvar outp outn vtune spike vss varactor_stub
 xbanks outp outn b0 b4 spike vss bank_stub
