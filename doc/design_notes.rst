@@ -240,8 +240,24 @@ Bank switch nodes drifting after the oscillator starts
    parameters changed by alterparam and reset) ran whole at typical only. At
    slow ngspice stopped with a corrupted heap at the first run after a reset,
    and the bench took three to four times its former CPU, so it was not
-   merged and the osc and tuning_curves benches still start from the
-   operating point (records, "Oscillator drift attempts").
+   merged (records, "Oscillator drift attempts").
+
+   Two 800 ns runs from the operating point (oscillator-only deck of bench
+   model, code 14 at vtune 0.624 V at typical and code 9 at 0.618 V at slow,
+   outside the repository on revision 6cdc9e4, schematic) show where that
+   drift comes from. At typical the oscillator fell by 0.78 MHz and moved by
+   less than 5 kHz after 500 ns. At slow it still fell by 0.13 MHz/us between
+   500 and 600 ns and by about 0.03 MHz/us after 700 ns, the tail of the
+   slowest node (da4, about 140 ns). A start from levels averaged at 360 to
+   400 ns leaves a few percent of that settling in place, and the short decks
+   read its tail. The settled oscillator itself shows no drift that matters.
+
+   The osc bench therefore settles each candidate band in one transient with
+   no restart. vtune is held at 0.6 V for 800 ns, the drift is read between
+   two windows (620 to 700 ns and 720 to 800 ns), and vtune then steps
+   through the six tune points of the window for 20 ns each. The scan of all
+   32 codes, the window edges of codes 0, 15 and 31 and the rail runs still
+   start from the operating point with the kick, and so does tuning_curves.
 
 Whole-loop settling with the even gain
    With the new oscillator the whole loop at typical locks (13.8 ppm) but

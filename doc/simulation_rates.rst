@@ -39,6 +39,12 @@ Measured rates
      - 100,026 and 1
      - 283 s
      - 85 ns per CPU minute
+   * - Oscillator-only run on the osc bench's loads (bench model's deck, code 14, vtune 0.624 V), beside five other simulations, revision 6cdc9e4
+     - the oscillator assembly with the bias block, the divider input stage and the output buffer into 90 fF a side
+     - 800 ns
+     - 200,019 and 1
+     - 348 s
+     - 138 ns per CPU minute
 
 Device counts are kit devices after flattening. MOS counts one instance for each ``sg13_lv_nmos`` or ``sg13_lv_pmos`` line whatever its finger count, and the whole loop includes the reference buffer (``sg13g2_buf_2``) of the testbench.
 

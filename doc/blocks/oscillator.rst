@@ -256,10 +256,14 @@ transient (see below):
 #. A 7 ns transient at vtune 0.6 V on every code. The amplitude is the
    largest outp - outn from 4 to 7 ns, and the frequency comes from 10 zero
    crossings after 3 ns.
-#. 10 ns transients at codes 0, 15 and 31 at both window edges, and at
-   vtune 0.35, 0.45 ... 0.85 V on every code that lies within 40 MHz of
-   5.000 GHz at 0.6 V (the window adds about 30 MHz either side). The
-   frequency comes from 24 zero crossings after 3.5 ns.
+#. 10 ns transients at codes 0, 15 and 31 at both window edges, with the
+   frequency from 24 zero crossings after 3.5 ns.
+#. One settled run on every code that lies within 40 MHz of 5.000 GHz at
+   0.6 V (the window adds about 30 MHz either side), which replaces that
+   code's edge runs. vtune is held at 0.6 V for 800 ns and then steps to
+   0.35, 0.45 ... 0.85 V for 20 ns each (source vstep, in series with
+   vtune). The drift and each tune point are read from this run without a
+   restart, as described below.
 #. Code 0 with vtune at 0 V and at vdd, for the varactor oxide.
 
 A lock band is a code whose frequency at 0.35 V is at most 5.000 GHz and at
@@ -273,6 +277,22 @@ code. With the core off (pd high), f_cm reads 2.0 to 2.9% higher at typical
 (codes 31 and 0, from a hand run of the first design), because the pair's
 capacitance falls with its tail off. The alignment was therefore centred
 slightly below zero, so that it stays within 5% on either reading.
+
+The settled run starts from the operating point and the kick like every
+other run, and the off-bit switch nodes and vbank reach their running levels
+in it (time constants up to about 140 ns at slow). Its samples are kept
+from 600 ns on. The frequency of each window is a least-squares fit of the
+period to every rising zero crossing of outp - outn in it, interpolated
+from the samples, because meas keeps 7 digits of a time (0.1 ps at
+800 ns). The drift is the frequency of the window from 720 to 800 ns less
+that of the window from 620 to 700 ns, over the time between their mean
+crossings. A tune point is read over the last 6.5 ns of its step (the
+varactor's gate feed settles with about 2.4 ns) and its amplitude over the
+last 6 ns. The figure drift_mhz_per_us is the largest magnitude of the
+drift over the lock bands, and every candidate prints its own signed
+drift (drift_c13_mhz_per_us, for example) and its six tune points. The
+settled run and six separate short decks started from a long run's levels
+by .ic agree as shown under Results.
 
 Frequencies are read with trap integration at a 4 ps step. They are
 therefore about 0.13% low, and frequencies are only compared at the same
