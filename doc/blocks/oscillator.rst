@@ -290,9 +290,7 @@ crossings. A tune point is read over the last 6.5 ns of its step (the
 varactor's gate feed settles with about 2.4 ns) and its amplitude over the
 last 6 ns. The figure drift_mhz_per_us is the largest magnitude of the
 drift over the lock bands, and every candidate prints its own signed
-drift (drift_c13_mhz_per_us, for example) and its six tune points. The
-settled run and six separate short decks started from a long run's levels
-by .ic agree as shown under Results.
+drift (drift_c13_mhz_per_us, for example) and its six tune points.
 
 Frequencies are read with trap integration at a 4 ps step. They are
 therefore about 0.13% low, and frequencies are only compared at the same
@@ -320,13 +318,13 @@ Results
 -------
 
 All figures come from the schematic (nothing is extracted yet). The
-oscillator figures are from one whole run of ``.ci/run`` on a clean clone of
-revision e64780f (bench osc at each corner), with the bias block and the real
-divider and buffer input stages on the tank. Every run of the osc bench
-starts from the operating point with the 25 mV kick, so the off-bit switch
-nodes start at their operating level (near vbank) and not at their running
-level 60 to 75 mV lower; over a 10 ns run that moves a frequency by a few
-tenths of a megahertz and leaves the gain unchanged. The banks alone are from
+oscillator figures are from ``signoff sim signoff/txpll.toml osc`` at each
+corner on revision 1cd3f91, with the bias block and the real divider and
+buffer input stages on the tank. The lock bands are read in their settled
+runs. The 32-code scan and the window edges of codes 0, 15 and 31 still
+start from the operating point, where the off-bit switch nodes sit near
+vbank and not 60 to 75 mV lower, so those frequencies read a few tenths of
+a megahertz high. The band step also comes from the scan. The banks alone are from
 ``signoff sim signoff/txpll.toml tank --corner typ`` at revision 2438b47, and
 the varactor alone from ``signoff sim signoff/txpll.toml varactor`` at
 revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
@@ -430,10 +428,13 @@ revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
      - 1.30
      - at most 1.32
 
-The greatest gain at typical, 134.6 MHz/V, lies 0.4% inside its limit since
-the pmos slice grew to 27 fingers for the loop bandwidth at the top of the
-window at slow (Design notes, "Pump charge share at the ends of the tune
-window"); the least gain at slow is 106.9 MHz/V. The alignment now spans
+Before the settled runs (revision e64780f, every run from the operating
+point) the greatest gain at typical was 134.6 MHz/V, 0.4% inside its limit,
+since the pmos slice grew to 27 fingers for the loop bandwidth at the top of
+the window at slow (Design notes, "Pump charge share at the ends of the tune
+window"). The settled runs read it lower (131.0 MHz/V), and the comparison
+below shows that the steps of the settled run compress the tune points by
+up to 2.6% of a slope, so that figure is optimistic by about that much. The alignment now spans
 about 4.6% from code 31 to code 0 at every corner, against about 2% before
 the keepers, because the keepers lower the common-mode bank's off
 capacitance more than the differential bank's, so the step ratio of the banks
@@ -441,6 +442,51 @@ no longer matches the coils. It is centred and stays within 5%; the step
 ratio is set again with the drawn banks. The supply current is the
 oscillator's alone and includes the 8 uA of the lower slice's gate-bias
 divider.
+
+The settled run was checked once against separate short decks. A long
+oscillator-only run of 800 ns at vtune 0.6 V on code 13 (bench model's
+deck builders, typical, revision 1cd3f91, schematic, outside the
+repository) recorded the switch-node and vbank levels, and six 10 ns decks
+started from them by .ic, each read as the edge runs of osc are read.
+
+.. list-table:: Settled run against short decks (typ, code 13)
+   :header-rows: 1
+
+   * - vtune (V)
+     - Settled run (MHz)
+     - Short deck (MHz)
+     - Difference (MHz)
+   * - 0.35
+     - 4998.18
+     - 4997.88
+     - +0.30
+   * - 0.45
+     - 5009.58
+     - 5009.41
+     - +0.17
+   * - 0.55
+     - 5021.70
+     - 5021.64
+     - +0.06
+   * - 0.65
+     - 5034.80
+     - 5035.09
+     - -0.29
+   * - 0.75
+     - 5047.51
+     - 5048.02
+     - -0.51
+   * - 0.85
+     - 5059.75
+     - 5060.09
+     - -0.34
+
+Every point agrees within 0.51 MHz, but the differences follow vtune, so
+the slopes differ by up to 3.5 MHz/V (131.0 against 134.5 MHz/V between
+0.55 and 0.65 V). The settled run reads each step 13.5 ns after it, and a
+part of the varactor's response is slower than that. The gain rows are
+therefore read with about 3% less margin than they show, until the steps
+are lengthened or the tune points are read from decks of their own.
 
 .. list-table:: Banks alone (tank, typ, revision 2438b47, keepers in)
    :header-rows: 1
@@ -512,6 +558,8 @@ Open items
 Phase noise has not been estimated. The lower slice's gate-bias divider and
 10 kohm gate resistors, and the upper slice's 10 kohm channel feed, add noise
 on the varactor in common, which modulates the frequency like vtune itself.
-The osc bench takes about 10 minutes of one core at each corner on a loaded
-machine (``minutes = 20``), above the 6 minutes planned for it, because of the
-32 transients of the amplitude scan.
+The osc bench takes about 24 minutes of one core at typical and at slow on a
+loaded machine (``minutes = 60``), most of it in the three settled runs of
+920 ns. The tune points of the settled run read the slopes up to 2.6% low
+against separate short decks (Results). tuning_curves still starts every
+run from the operating point.
