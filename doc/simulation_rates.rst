@@ -127,7 +127,7 @@ uses the bench.
      - 8 min a corner
      - 25
    * - osc
-     - 24 min at typical and at slow, three settled runs of 920 ns a corner (block runs at revision 1cd3f91 beside other simulations)
+     - 24 min at typical and at slow and 26 at fast, three settled runs of 920 ns a corner (block runs at revision 1cd3f91 beside other simulations)
      - 60
    * - divider
      - 10 to 11 min a corner with the sensitivity bisected over 4.3 to 5.7 GHz (block runs at revision afffee8; no row uses the bench)

@@ -131,7 +131,7 @@ about 2 fF of common-mode capacitance for each unit, so the common-mode bank
 is smaller than its 6.4 fF share would suggest.
 
 No gate in the banks sees more than vdd plus the switch-node ripple. The
-largest is 1.29 V at fast (oxide_bank_v).
+largest is 1.30 V at fast (oxide_bank_v).
 
 Varactor
 --------
@@ -199,7 +199,7 @@ Operation
 ---------
 
 The preset code is 14, the same as the preset of the whole loop. At typical
-code 14 reaches 5.000 GHz near vtune = 0.61 V. The band search and the loop
+code 14 reaches 5.000 GHz near vtune = 0.63 V. The band search and the loop
 then keep vtune within the window of 0.35 to 0.85 V, where the gain of every
 band that can lock stays within 100 to 135 MHz/V.
 
@@ -329,7 +329,7 @@ a megahertz high. The band step also comes from the scan. The banks alone are fr
 the varactor alone from ``signoff sim signoff/txpll.toml varactor`` at
 revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
 
-.. list-table:: Oscillator (osc, revision e64780f)
+.. list-table:: Oscillator (osc, revision 1cd3f91)
    :header-rows: 1
 
    * - Figure
@@ -343,7 +343,7 @@ revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
      - 5.612 / 5.694
      -
    * - f at code 15, vtune 0.35 / 0.85 V (GHz)
-     - 4.937 / 4.997
+     - 4.936 / 4.996
      - 4.767 / 4.821
      - 5.107 / 5.171
      -
@@ -354,28 +354,28 @@ revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
      -
    * - lock bands (codes that reach 5.000 GHz in the window)
      - 2
-     - 1
+     - 2
      - 2
      -
    * - lock code and its vtune at 5.000 GHz (V)
-     - 14, 0.624
-     - 9, 0.618
-     - 20, 0.708
+     - 14, 0.634
+     - 9, 0.635
+     - 20, 0.709
      -
    * - gain over the window on the lock bands (MHz/V)
-     - 112.4 to 134.6
-     - 106.9 to 127.1
-     - 107.1 to 129.6
+     - 112.5 to 131.0
+     - 109.3 to 126.5
+     - 107.8 to 128.2
      - 100 to 135
    * - largest band step next to a lock band (MHz)
      - 32.7
-     - 36.2
+     - 41.5
      - 30.0
      -
    * - window at the least gain over that step
      - 1.72
-     - 1.48
-     - 1.78
+     - 1.32
+     - 1.80
      - at least 1.1
    * - start-up margin at code 0 / code 31
      - 2.98 / 2.02
@@ -388,9 +388,9 @@ revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
      - 2.71
      - at least 2
    * - amplitude on the lock bands over the window (V peak differential)
-     - 0.700 to 0.723
-     - 0.684 to 0.699
-     - 0.714 to 0.736
+     - 0.692 to 0.715
+     - 0.680 to 0.706
+     - 0.705 to 0.726
      - 0.5 to 0.8
    * - least amplitude over all codes at vtune 0.6 V (V)
      - 0.559
@@ -427,6 +427,11 @@ revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
      - 1.18
      - 1.30
      - at most 1.32
+   * - drift on the lock bands after 800 ns, largest magnitude (MHz/us)
+     - 0.0027
+     - 0.0440
+     - 0.0022
+     - at most 0.1
 
 Before the settled runs (revision e64780f, every run from the operating
 point) the greatest gain at typical was 134.6 MHz/V, 0.4% inside its limit,
@@ -558,8 +563,8 @@ Open items
 Phase noise has not been estimated. The lower slice's gate-bias divider and
 10 kohm gate resistors, and the upper slice's 10 kohm channel feed, add noise
 on the varactor in common, which modulates the frequency like vtune itself.
-The osc bench takes about 24 minutes of one core at typical and at slow on a
-loaded machine (``minutes = 60``), most of it in the three settled runs of
+The osc bench takes about 24 minutes of one core at typical and at slow and 26 at fast
+on a loaded machine (``minutes = 60``), most of it in the three settled runs of
 920 ns. The tune points of the settled run read the slopes up to 2.6% low
 against separate short decks (Results). tuning_curves still starts every
 run from the operating point.

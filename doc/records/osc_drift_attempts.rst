@@ -61,8 +61,8 @@ over the lock bands.
      - **8**: -0.0440, **9**: -0.0386, 10: -0.0333
      - 0.0440
    * - fast
-     - FASTCODES
-     - FASTWORST
+     - **19**: -0.0022, **20**: -0.0018, 21: +0.0001
+     - 0.0022
 
 The drift left at slow is the tail of the slowest switch node (da4, about
 140 ns), which still moves the frequency by about 0.04 MHz/us at 700 ns.
@@ -72,4 +72,4 @@ ngspice with a corrupted heap ("corrupted double-linked list", exit -6) at
 the first run after a reset, its fast run exceeded the bench's 20 minutes,
 and its typical run took 21.2 CPU-minutes against about 5 before. The
 bench of attempt 4 ran whole at every corner and took about 24 minutes of
-one core at typical and at slow, beside other simulations.
+one core at typical and at slow and 26 at fast, beside other simulations.
