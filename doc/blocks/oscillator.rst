@@ -490,8 +490,12 @@ Every point agrees within 0.51 MHz, but the differences follow vtune, so
 the slopes differ by up to 3.5 MHz/V (131.0 against 134.5 MHz/V between
 0.55 and 0.65 V). The settled run reads each step 13.5 ns after it, and a
 part of the varactor's response is slower than that. The gain rows are
-therefore read with about 3% less margin than they show, until the steps
-are lengthened or the tune points are read from decks of their own.
+therefore read with about 3% less margin than they show. Steps of 40 ns in
+place of 20 ns (osc bench at typ, slow and fast on a scratch copy of revision
+1cd3f91, schematic) moved the greatest gain only from 131.0 to 131.2 MHz/V
+and the least from 107.8 to 107.9 MHz/V, so the difference is not the
+varactor settling within a step, and its cause is open. The bench keeps the
+20 ns steps.
 
 .. list-table:: Banks alone (tank, typ, revision 2438b47, keepers in)
    :header-rows: 1
