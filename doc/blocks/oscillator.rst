@@ -131,7 +131,7 @@ about 2 fF of common-mode capacitance for each unit, so the common-mode bank
 is smaller than its 6.4 fF share would suggest.
 
 No gate in the banks sees more than vdd plus the switch-node ripple. The
-largest is 1.29 V at fast (oxide_bank_v).
+largest is 1.30 V at fast (oxide_bank_v).
 
 Varactor
 --------
@@ -199,7 +199,7 @@ Operation
 ---------
 
 The preset code is 14, the same as the preset of the whole loop. At typical
-code 14 reaches 5.000 GHz near vtune = 0.61 V. The band search and the loop
+code 14 reaches 5.000 GHz near vtune = 0.63 V. The band search and the loop
 then keep vtune within the window of 0.35 to 0.85 V, where the gain of every
 band that can lock stays within 100 to 135 MHz/V.
 
@@ -256,10 +256,14 @@ transient (see below):
 #. A 7 ns transient at vtune 0.6 V on every code. The amplitude is the
    largest outp - outn from 4 to 7 ns, and the frequency comes from 10 zero
    crossings after 3 ns.
-#. 10 ns transients at codes 0, 15 and 31 at both window edges, and at
-   vtune 0.35, 0.45 ... 0.85 V on every code that lies within 40 MHz of
-   5.000 GHz at 0.6 V (the window adds about 30 MHz either side). The
-   frequency comes from 24 zero crossings after 3.5 ns.
+#. 10 ns transients at codes 0, 15 and 31 at both window edges, with the
+   frequency from 24 zero crossings after 3.5 ns.
+#. One settled run on every code that lies within 40 MHz of 5.000 GHz at
+   0.6 V (the window adds about 30 MHz either side), which replaces that
+   code's edge runs. vtune is held at 0.6 V for 800 ns and then steps to
+   0.35, 0.45 ... 0.85 V for 20 ns each (source vstep, in series with
+   vtune). The drift and each tune point are read from this run without a
+   restart, as described below.
 #. Code 0 with vtune at 0 V and at vdd, for the varactor oxide.
 
 A lock band is a code whose frequency at 0.35 V is at most 5.000 GHz and at
@@ -273,6 +277,20 @@ code. With the core off (pd high), f_cm reads 2.0 to 2.9% higher at typical
 (codes 31 and 0, from a hand run of the first design), because the pair's
 capacitance falls with its tail off. The alignment was therefore centred
 slightly below zero, so that it stays within 5% on either reading.
+
+The settled run starts from the operating point and the kick like every
+other run, and the off-bit switch nodes and vbank reach their running levels
+in it (time constants up to about 140 ns at slow). Its samples are kept
+from 600 ns on. The frequency of each window is a least-squares fit of the
+period to every rising zero crossing of outp - outn in it, interpolated
+from the samples, because meas keeps 7 digits of a time (0.1 ps at
+800 ns). The drift is the frequency of the window from 720 to 800 ns less
+that of the window from 620 to 700 ns, over the time between their mean
+crossings. A tune point is read over the last 6.5 ns of its step (the
+varactor's gate feed settles with about 2.4 ns) and its amplitude over the
+last 6 ns. The figure drift_mhz_per_us is the largest magnitude of the
+drift over the lock bands, and every candidate prints its own signed
+drift (drift_c13_mhz_per_us, for example) and its six tune points.
 
 Frequencies are read with trap integration at a 4 ps step. They are
 therefore about 0.13% low, and frequencies are only compared at the same
@@ -300,18 +318,18 @@ Results
 -------
 
 All figures come from the schematic (nothing is extracted yet). The
-oscillator figures are from one whole run of ``.ci/run`` on a clean clone of
-revision e64780f (bench osc at each corner), with the bias block and the real
-divider and buffer input stages on the tank. Every run of the osc bench
-starts from the operating point with the 25 mV kick, so the off-bit switch
-nodes start at their operating level (near vbank) and not at their running
-level 60 to 75 mV lower; over a 10 ns run that moves a frequency by a few
-tenths of a megahertz and leaves the gain unchanged. The banks alone are from
+oscillator figures are from ``signoff sim signoff/txpll.toml osc`` at each
+corner on revision 1cd3f91, with the bias block and the real divider and
+buffer input stages on the tank. The lock bands are read in their settled
+runs. The 32-code scan and the window edges of codes 0, 15 and 31 still
+start from the operating point, where the off-bit switch nodes sit near
+vbank and not 60 to 75 mV lower, so those frequencies read a few tenths of
+a megahertz high. The band step also comes from the scan. The banks alone are from
 ``signoff sim signoff/txpll.toml tank --corner typ`` at revision 2438b47, and
 the varactor alone from ``signoff sim signoff/txpll.toml varactor`` at
 revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
 
-.. list-table:: Oscillator (osc, revision e64780f)
+.. list-table:: Oscillator (osc, revision 1cd3f91)
    :header-rows: 1
 
    * - Figure
@@ -325,7 +343,7 @@ revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
      - 5.612 / 5.694
      -
    * - f at code 15, vtune 0.35 / 0.85 V (GHz)
-     - 4.937 / 4.997
+     - 4.936 / 4.996
      - 4.767 / 4.821
      - 5.107 / 5.171
      -
@@ -336,28 +354,28 @@ revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
      -
    * - lock bands (codes that reach 5.000 GHz in the window)
      - 2
-     - 1
+     - 2
      - 2
      -
    * - lock code and its vtune at 5.000 GHz (V)
-     - 14, 0.624
-     - 9, 0.618
-     - 20, 0.708
+     - 14, 0.634
+     - 9, 0.635
+     - 20, 0.709
      -
    * - gain over the window on the lock bands (MHz/V)
-     - 112.4 to 134.6
-     - 106.9 to 127.1
-     - 107.1 to 129.6
+     - 112.5 to 131.0
+     - 109.3 to 126.5
+     - 107.8 to 128.2
      - 100 to 135
    * - largest band step next to a lock band (MHz)
      - 32.7
-     - 36.2
+     - 41.5
      - 30.0
      -
    * - window at the least gain over that step
      - 1.72
-     - 1.48
-     - 1.78
+     - 1.32
+     - 1.80
      - at least 1.1
    * - start-up margin at code 0 / code 31
      - 2.98 / 2.02
@@ -370,9 +388,9 @@ revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
      - 2.71
      - at least 2
    * - amplitude on the lock bands over the window (V peak differential)
-     - 0.700 to 0.723
-     - 0.684 to 0.699
-     - 0.714 to 0.736
+     - 0.692 to 0.715
+     - 0.680 to 0.706
+     - 0.705 to 0.726
      - 0.5 to 0.8
    * - least amplitude over all codes at vtune 0.6 V (V)
      - 0.559
@@ -409,11 +427,19 @@ revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
      - 1.18
      - 1.30
      - at most 1.32
+   * - drift on the lock bands after 800 ns, largest magnitude (MHz/us)
+     - 0.0027
+     - 0.0440
+     - 0.0022
+     - at most 0.1
 
-The greatest gain at typical, 134.6 MHz/V, lies 0.4% inside its limit since
-the pmos slice grew to 27 fingers for the loop bandwidth at the top of the
-window at slow (Design notes, "Pump charge share at the ends of the tune
-window"); the least gain at slow is 106.9 MHz/V. The alignment now spans
+Before the settled runs (revision e64780f, every run from the operating
+point) the greatest gain at typical was 134.6 MHz/V, 0.4% inside its limit,
+since the pmos slice grew to 27 fingers for the loop bandwidth at the top of
+the window at slow (Design notes, "Pump charge share at the ends of the tune
+window"). The settled runs read it lower (131.0 MHz/V), and the comparison
+below shows that the steps of the settled run compress the tune points by
+up to 2.6% of a slope, so that figure is optimistic by about that much. The alignment now spans
 about 4.6% from code 31 to code 0 at every corner, against about 2% before
 the keepers, because the keepers lower the common-mode bank's off
 capacitance more than the differential bank's, so the step ratio of the banks
@@ -421,6 +447,55 @@ no longer matches the coils. It is centred and stays within 5%; the step
 ratio is set again with the drawn banks. The supply current is the
 oscillator's alone and includes the 8 uA of the lower slice's gate-bias
 divider.
+
+The settled run was checked once against separate short decks. A long
+oscillator-only run of 800 ns at vtune 0.6 V on code 13 (bench model's
+deck builders, typical, revision 1cd3f91, schematic, outside the
+repository) recorded the switch-node and vbank levels, and six 10 ns decks
+started from them by .ic, each read as the edge runs of osc are read.
+
+.. list-table:: Settled run against short decks (typ, code 13)
+   :header-rows: 1
+
+   * - vtune (V)
+     - Settled run (MHz)
+     - Short deck (MHz)
+     - Difference (MHz)
+   * - 0.35
+     - 4998.18
+     - 4997.88
+     - +0.30
+   * - 0.45
+     - 5009.58
+     - 5009.41
+     - +0.17
+   * - 0.55
+     - 5021.70
+     - 5021.64
+     - +0.06
+   * - 0.65
+     - 5034.80
+     - 5035.09
+     - -0.29
+   * - 0.75
+     - 5047.51
+     - 5048.02
+     - -0.51
+   * - 0.85
+     - 5059.75
+     - 5060.09
+     - -0.34
+
+Every point agrees within 0.51 MHz, but the differences follow vtune, so
+the slopes differ by up to 3.5 MHz/V (131.0 against 134.5 MHz/V between
+0.55 and 0.65 V). The settled run reads each step 13.5 ns after it, and a
+part of the varactor's response is slower than that. The gain rows are
+therefore read with about 3% less margin than they show. Steps of 40 ns in
+place of 20 ns (osc bench at typ, slow and fast on a scratch copy of revision
+1cd3f91, schematic) moved the greatest gain only from 131.0 to 131.2 MHz/V
+and the least from 107.8 to 107.9 MHz/V, so the difference is not the
+varactor settling within a step, and its cause is open. The bench keeps the
+20 ns steps.
 
 .. list-table:: Banks alone (tank, typ, revision 2438b47, keepers in)
    :header-rows: 1
@@ -492,6 +567,8 @@ Open items
 Phase noise has not been estimated. The lower slice's gate-bias divider and
 10 kohm gate resistors, and the upper slice's 10 kohm channel feed, add noise
 on the varactor in common, which modulates the frequency like vtune itself.
-The osc bench takes about 10 minutes of one core at each corner on a loaded
-machine (``minutes = 20``), above the 6 minutes planned for it, because of the
-32 transients of the amplitude scan.
+The osc bench takes about 24 minutes of one core at typical and at slow and 26 at fast
+on a loaded machine (``minutes = 60``), most of it in the three settled runs of
+920 ns. The tune points of the settled run read the slopes up to 2.6% low
+against separate short decks (Results). tuning_curves still starts every
+run from the operating point.
