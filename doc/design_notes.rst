@@ -694,4 +694,5 @@ Whole sign-off failed on the project's CI host at revision a127808
    traceback and leave both of its lock rows without a value. lock_tt now
    starts the measurement as a plain child process that exchanges its job
    and answer through files in the run folder, so it needs no shared memory.
-   The whole run at the end of this work names the outcome.
+   A whole run on a clean clone of revision a4b5fdc was started to confirm
+   it and had not ended when this note was written.
