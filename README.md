@@ -46,7 +46,7 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/txp
 | start_state (own): short deck from the recorded levels less the long run | within 0.5 MHz | +0.09 | +0.28 | -0.26 | model |
 | table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.46 | -0.21 | -0.67 | model |
 | parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0 | 0 | 0 | model |
-| lock_time (stretch) | at most 20 us | 17.03 | 17.03 | 17.03 | model (RTL against the model) |
+| lock_time (stretch) | at most 20 us | 16.21 † | 16.21 † | 19.70 † (a tie of the band search) | model (RTL against the model) |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 19, 0 * (RTL against the model) | | | logic |
 | lock_settle_phase: worse settling run | at most 10 ps | 1.27 | 4.01 | 1.53 | loop (schematic detector, pump, filter, bias; behavioural oscillator and divider) |
 | lock_settle_frequency | at most 100 ppm | 7.66 | 3.17 | 0.90 | loop |
@@ -57,7 +57,7 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/txp
 | lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 5.55 ps, 5.7 ppm | | | lock_tt (whole loop on transistors, 1.0 us) |
 | model_lock_tt: model from lock_tt's start | at most 20% | 17.3 * | | | lock_tt |
 
-Figures marked * come instead from single-bench runs (`signoff sim signoff/txpll.toml BENCH --corner C`, schematic) of the changes made after that run: osc at revision 1cd3f91 (each candidate band settled in one run), bench model and lock_tt at revision be9bf58 (the model's oscillator tuned by the varactor gate), and the logic bench at revision 90611f6 (the band search's tie measured again). A whole run of `.ci/run` on a clean clone of revision a4b5fdc, which holds all three, was started and had not ended when these figures were written.
+Figures marked * come instead from single-bench runs (`signoff sim signoff/txpll.toml BENCH --corner C`, schematic) of the changes made after that run: osc at revision 1cd3f91 (each candidate band settled in one run), bench model and lock_tt at revision be9bf58 (the model's oscillator tuned by the varactor gate), and the logic bench at revision 90611f6 (the band search's tie measured again). A whole run of `.ci/run` on a clean clone of revision a4b5fdc, which holds all three, was started and had not ended when these figures were written. Its bench model had printed the lock times marked †.
 
 Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured on the schematic at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision adcb103 (the circuits, benches and model of e64780f). The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
