@@ -694,5 +694,6 @@ Whole sign-off failed on the project's CI host at revision a127808
    traceback and leave both of its lock rows without a value. lock_tt now
    starts the measurement as a plain child process that exchanges its job
    and answer through files in the run folder, so it needs no shared memory.
-   A whole run on a clean clone of revision a4b5fdc was started to confirm
-   it and had not ended when this note was written.
+   The CI run of the next submission (revision ce6d0d7) passed in 3,476 s,
+   and a whole run on a clean clone of the same revision here ended SIGNOFF
+   OPEN in 3,655 s with both lock rows measured.

@@ -157,7 +157,17 @@ benches and model are those of e64780f (it changes the pending list, one
 test file and documents), took 2,883 s (48.1 minutes)
 to its SIGNOFF OPEN verdict: the spec check 2,134 s (35.6 minutes, with no
 other simulation on the machine), the faults 603 s and pytest 124 s, with
-the same figures. The budget
-is 120 minutes and the aim 30. The aim is missed by lock_tt (41 minutes with
-its loop run shortened to 1.0 us) and by the fault's reruns of bench model
-after it.
+the same figures.
+
+The latest whole ``.ci/run``, on a clean clone of revision ce6d0d7 (the
+repaired banks with their keepers, the settled osc bench and the band
+search's tie rule), took 3,655 s (60.9 minutes) to its SIGNOFF OPEN verdict:
+pytest 454 s (the osc deck tests alone take about 7 minutes), the spec check
+2,532 s and the faults 644 s. In its spec check lock_tt took 2,449 s
+(40.8 minutes), bench loop 31 to 33 minutes a corner, the osc bench 31
+minutes a corner (started after bench model, beside lock_tt and loop), bench
+model 10 to 11 minutes and pfd_cp 7 to 10 minutes a corner, so lock_tt is
+still the longest bench. The budget is 120 minutes and the aim 30. The aim
+is missed by lock_tt (41 minutes with its loop run shortened to 1.0 us), by
+the osc bench's settled runs beside it and by the fault's reruns of bench
+model after them.
