@@ -8,7 +8,7 @@ comma := ,
 space := $(subst ,, )
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup icarus lock logic test unit signoff bench corners clean
+.PHONY: setup icarus lock logic test unit signoff layout bench corners clean
 
 # python packages, in a venv of the project's own, and Icarus Verilog for the logic
 setup: $(VENV)/.installed icarus
@@ -39,7 +39,13 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+# drawn blocks, from their klayout.db scripts
+layout: build/gds/tank_banks.gds
+
+build/gds/tank_banks.gds: layout/tank_banks.py
+	$(PYTHON_EXE) layout/tank_banks.py
+
+signoff: setup layout
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
