@@ -1,0 +1,261 @@
+Tank banks layout
+=================
+
+The differential and common-mode banks of circuits/tank_banks.spice are drawn
+by layout/tank_banks.py, a klayout.db script that places the kit's PCells
+(cmim, nmos, pmos, ptap1, ntap1 and via_stack) and draws the wiring between
+them. ``make layout`` runs it with $PYTHON_EXE and writes
+build/gds/tank_banks.gds, a single flat cell named tank_banks. The GDS is
+built on every run and is not committed.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - outp, outn
+     - TopMetal2
+     - lower end of the spine on each side (outp left, outn right)
+   * - vss, vdd, vbank
+     - Metal4
+     - lines along the bottom edge, pin at the left end
+   * - b0 to b4
+     - Metal2
+     - line below each bit's band, pin at the left end
+
+The pins are labelled on their metal in the top cell. The switch nodes
+(da0 to da4, db0 to db4, cp0 to cp4, cn0 to cn4) carry text labels on their
+Metal5 plates, which are not ports.
+
+Floorplan
+---------
+
+The block is drawn mirrored about a vertical axis. The outp side, with the
+nodes da and cp, is on the left and the outn side, with db and cn, is on the
+right. Each bit has a horizontal band, bit 4 at the bottom next to the supply
+lines and bit 0 at the top, with the fixed capacitors above bit 0. From the
+axis outward a band contains:
+
+- the differential switch, on the axis,
+- the differential units (4.14 um), two to a row at a pitch of 5.5 um,
+- a device column with the pull-down, the two keepers, the vdd, vbank and vss
+  rails and the common-mode switch,
+- the common-mode units (2.08 um), two to a row at a pitch of 3.6 um.
+
+Every row holds the same number of differential and common-mode units, so the
+two units of a bit sit side by side in one row on each side.
+
+.. list-table:: Bands
+   :header-rows: 1
+
+   * - Bit
+     - Units per side (each kind)
+     - Rows
+     - Band height (um)
+     - Differential switch
+     - Common-mode switch
+   * - 4
+     - 16
+     - 8
+     - 44.0
+     - 2 x 96 um, 32 fingers each
+     - 80 um, 32 fingers
+   * - 3
+     - 8
+     - 4
+     - 22.0
+     - 2 x 48 um, 16 fingers each
+     - 40 um, 16 fingers
+   * - 2
+     - 4
+     - 2
+     - 11.0
+     - 2 x 24 um, 8 fingers each
+     - 20 um, 8 fingers
+   * - 1
+     - 2
+     - 1
+     - 8.5
+     - 2 x 12 um, 4 fingers each
+     - 10 um, 4 fingers
+   * - 0
+     - 1
+     - 1
+     - 8.5
+     - 2 x 6 um, 2 fingers each
+     - 5 um, 2 fingers
+
+The bands are 1.6 um apart, and the b line of each bit runs in that gap on
+Metal2 across the whole width. The switches are turned by 90 degrees, so that
+their fingers (3 um differential, 2.5 um common mode) run outward from the
+axis. Their gates are joined by a poly bar with contacts at both ends and
+reach the b line on Metal1. xfp and xfn (7.23 um) sit above bit 0 beside the
+vss rails, and xfd (17.66 um) is centred on the axis above them. The block is
+69.0 um wide, and its area is 9413.1 um2.
+
+Tank nodes
+----------
+
+Every mim top plate connects through one TopVia2 to a TopMetal2 strip 2.5 um
+wide that runs along its row, and the strips of a side meet a TopMetal2 spine
+3 um wide, so the tank current stays on the thickest metal up to the unit.
+The top plate of a 2.08 um unit is widened on TopMetal1 to 1.92 um, because
+the PCell's plate (1.26 um) cannot enclose a TopVia2 by 0.5 um. Plates of
+separate units are not joined on TopMetal1, which keeps TopMetal1 off the mim
+edges (MIM.e asks 0.6 um from a mim), and they must be 1.64 um apart (TM1.b).
+This sets the differential pitch at 5.5 um, 0.16 um more than the PCell's own
+Metal5 outline.
+
+xfd has outp on its top plate. Its bottom plate reaches outn through a
+TopVia1 and TopVia2 pad on the right of the cap, and outp's TopMetal2 covers
+the cap from the left spine.
+
+Switch nodes
+------------
+
+The bottom plates of a bit's units are one Metal5 plate on each side. A
+differential plate reaches the switch through Metal2 to Metal5 stacks on a
+Metal2 bus beside the switch, and a tongue of the plate reaches the drains of
+its pull-down and keeper. A common-mode plate reaches its switch bus and its
+keeper in the same way.
+
+The differential switch of each bit is drawn as two devices of half the width
+with source and drain exchanged, so da and db are each on the same number of
+diffusion strips. LVS merges the two halves into the schematic's device.
+Each strip is picked up by Via1 only on the half that faces its own bus, so
+the Metal2 of da and db never runs side by side over the fingers. The
+coupling that is left across the switch is mostly that of the PCell's Metal1
+strips.
+
+Supplies and substrate
+----------------------
+
+vss, vbank and vdd run as Metal3 rails in each device column, and vss also
+runs along the axis over the differential switches. The rails are joined by
+the Metal4 lines at the bottom edge. Every nmos group has a ptap1 tied to vss
+beside it, and vss is the only net that ties the substrate. Each keeper's
+NWell is tied to vdd by its own ntap1 (1 um wide, NBL.a), which is placed at
+least 1 um from the pull-down's N+ Activ (NBL.e).
+
+Matching
+--------
+
+Both sides are the same drawing, mirrored. Only the differential switches and
+xfd cross the axis. The switch nodes of the two sides match within 0.05 fF in
+the extraction below. The tank nodes differ by 3.1 fF, almost all to vss,
+because xfd's bottom plate and its pad are on outn.
+
+Verification
+------------
+
+The figures below come from ``signoff run signoff/tank_banks.toml`` and
+``signoff extract signoff/tank_banks.toml tank_banks`` on the layout of
+revision 5e0c3ba (extracted layout, capacitance only).
+
+.. list-table:: Sign-off of the drawn block
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no violation in the kit's KLayout deck (density and antenna rules not run)
+   * - lvs
+     - 172 devices and 10 ports match circuits/tank_banks.spice
+   * - pex
+     - 545.2 fF of wiring capacitance (tank_banks.wiring_fF)
+   * - area
+     - 9413.1 um2 (tank_banks.area_um2)
+   * - spec
+     - bank_steps is open until the banks bench is in the repository
+
+The extracted netlist keeps the schematic's net names, so a deck can set the
+switch nodes by name (for example ``.ic v(xbanks.da0)``).
+
+Extracted capacitance
+---------------------
+
+Each value is the sum of every capacitor on the net in
+build/extracted/tank_banks.spice. The schematic has no wiring capacitance, so
+its value is 0 fF on every net. The device capacitances of the mims and
+transistors are in their models and are not counted here.
+
+.. list-table:: Wiring capacitance per net (fF)
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Of which to vss
+     - Net
+     - Extracted
+     - Of which to vss
+   * - outp
+     - 58.97
+     - 17.60
+     - outn
+     - 62.06
+     - 20.69
+   * - da0
+     - 5.84
+     - 2.30
+     - db0
+     - 5.79
+     - 2.33
+   * - da1
+     - 8.69
+     - 2.39
+     - db1
+     - 8.65
+     - 2.41
+   * - da2
+     - 15.19
+     - 3.44
+     - db2
+     - 15.15
+     - 3.44
+   * - da3
+     - 27.54
+     - 5.81
+     - db3
+     - 27.49
+     - 5.79
+   * - da4
+     - 52.08
+     - 10.73
+     - db4
+     - 52.03
+     - 10.75
+   * - cp0
+     - 3.43
+     - 2.21
+     - cn0
+     - 3.43
+     - 2.21
+   * - cp1
+     - 5.14
+     - 2.98
+     - cn1
+     - 5.14
+     - 2.98
+   * - cp2
+     - 8.58
+     - 4.88
+     - cn2
+     - 8.58
+     - 4.88
+   * - cp3
+     - 15.28
+     - 8.94
+     - cn3
+     - 15.28
+     - 8.94
+   * - cp4
+     - 28.30
+     - 17.25
+     - cn4
+     - 28.30
+     - 17.25
+
+Of a differential node's total, the coupling across its own switch (da to db)
+is 1.66, 3.16, 6.20, 12.28 and 24.49 fF for bits 0 to 4, which is nearly
+binary. outp and outn couple by 7.35 fF outside xfd.

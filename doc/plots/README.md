@@ -1,14 +1,19 @@
 # Datasheet plots
 
-The plots in this folder are generated files. Each PNG is drawn by the Python script beside it from the output of one simulation of the schematic (nothing is extracted yet) at the typical corner (tt, 1.2 V, 25 C), and is committed together with that script. A plot must be redrawn with its script, never edited by hand. The scripts run in the project venv (`build/venv/bin/python3`, with matplotlib from requirements.txt) and are started from the repository root.
+The plots in this folder are generated files. Each PNG is drawn by the Python script beside it and is committed together with that script. The simulation plots come from the output of one simulation of the schematic (no plot uses an extracted netlist yet) at the typical corner (tt, 1.2 V, 25 C), and the layout view comes from the drawn GDS. A plot must be redrawn with its script, never edited by hand. The simulation scripts run in the project venv (`build/venv/bin/python3`, with matplotlib from requirements.txt), and every script is started from the repository root.
 
 | Plot | Generator | Command | Data source | Netlist and corner |
 | --- | --- | --- | --- | --- |
 | lock_tt.png | plot_lock.py | `signoff sim signoff/txpll.toml lock_tt --corner typ`, then `build/venv/bin/python3 doc/plots/plot_lock.py build/signoff/txpll.sim.lock_tt/spec/lock_tt/typ/loop.txt` | wrdata file of the closed-loop run (loop.txt) | schematic, typical |
 | loop_settling.png | plot_loop.py | `signoff sim signoff/txpll.toml loop --corner C` at typ, slow and fast, then `build/venv/bin/python3 doc/plots/plot_loop.py build/signoff/txpll.sim.loop/spec/loop` | phase errors of the settling runs and of the model, written by the bench (phase_step_errors.txt, frequency_step_errors.txt and their model_ counterparts) | schematic detector, pump, filter and bias with the behavioural oscillator and divider, and the model, at typ, slow and fast |
+| tank_banks_layout.png | plot_layout.py | `make layout`, then `$PYTHON_EXE doc/plots/plot_layout.py` | build/gds/tank_banks.gds, written by layout/tank_banks.py | drawn layout of tank_banks, no corner |
 | tuning_typ.png | plot_tuning.py | `signoff sim signoff/txpll.toml tuning_curves --corner typ`, then `build/venv/bin/python3 doc/plots/plot_tuning.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves/typ/run.log` | ngspice output of the tuning deck | schematic, typical |
 
 lock_tt.png and loop_settling.png in this folder were drawn from the run folders of lock_tt and bench loop of one whole `.ci/run` on a clean clone of revision e64780f (the same decks as `signoff sim`), and tuning_typ.png from an earlier tuning_curves run, before the keepers and the larger pmos varactor slice.
+
+## Tank banks layout
+
+The layout view is drawn by KLayout itself, so plot_layout.py runs with $PYTHON_EXE (which has the klayout module) rather than the venv. It shows the drawn layers with the kit's layer colours, from Activ up to TopMetal2, and writes the note that it is generated below the block. The script fails when the GDS is missing or does not hold the cell tank_banks. The plot in this folder was drawn from the layout of revision 5e0c3ba.
 
 ## Lock transient
 
