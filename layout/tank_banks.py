@@ -5,7 +5,7 @@ kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+import sg13g2_pycell_lib  # registers SG13_dev
 
 GDS = "build/gds/tank_banks.gds"
 
@@ -16,15 +16,15 @@ LAYERS = {
 }
 
 # floorplan, in um from the mirror axis outward (u) and from the bottom edge (y)
-DIFF_U = 3.4           # first differential column
+DIFF_U = 3.4
 DIFF_PITCH = 5.5       # 4.14 um mim, with TopMetal1 plates 1.64 um apart
-CM_PITCH = 3.6         # 2.08 um mim
-COLUMN_U = 14.6        # device column between the two arrays
-CM_U = 28.2            # first common-mode column
+CM_PITCH = 3.6
+COLUMN_U = 14.6
+CM_U = 28.2
 RAILS = {"vdd": 19.6, "vbank": 20.6, "vss": 21.6}
 RAIL_WIDTH = 0.6
-SPINE = (3.9, 6.9)     # TopMetal2 spine of the tank node
-CHANNEL = 1.6          # between bands, holds the b line
+SPINE = (3.9, 6.9)
+CHANNEL = 1.6
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -77,7 +77,6 @@ def via1_row(u1, u2, y):
 
 
 def switch(centre, y0, finger, fingers, nets, inner, outer, gate_down):
-    """Rotated nmos: strips run along u, inner strips reach u=inner, outer ones u=outer."""
     half = finger / 2
     place("nmos", centre + half, y0, rotate=True,
           w=f"{snap(finger * fingers):.3f}u", l="0.13u", ng=fingers)
@@ -109,7 +108,6 @@ def switch(centre, y0, finger, fingers, nets, inner, outer, gate_down):
 
 
 def keeper(u0, y0, pull_down):
-    """pmos keeper to vbank, with the weak nmos pull-down to vss below it when asked."""
     def rect(name, x1, y1, x2, y2):
         box(name, u0 + x1, y0 + y1, u0 + x2, y0 + y2)
 
@@ -156,7 +154,6 @@ def bus_stacks(u, y1, y2):
 
 
 def unit_top(u, y, size, via_plates):
-    """TopVia2 from a mim top plate to the TopMetal2 row above it."""
     centre_u, centre_y = u + size / 2, y + size / 2
     for du, dy in via_plates:
         box("TopVia2", centre_u + du - 0.45, centre_y + dy - 0.45, centre_u + du + 0.45, centre_y + dy + 0.45)
@@ -178,7 +175,7 @@ def band(bit, y_bottom, height, node, cm_node):
             unit_top(CM_U + c * CM_PITCH, y - 1.04, 2.08, [(0, 0)])
         box("TopMetal2", SPINE[0], y - 1.25, CM_U + (columns - 1) * CM_PITCH + 3.04, y + 1.25)
 
-    # bottom plates: the switch nodes
+    # switch-node plates
     plate_y = (row_y[0] - 2.67, row_y[-1] + 2.67)
     diff_edge = DIFF_U + (columns - 1) * DIFF_PITCH + 4.74
     box("Metal5", 2.0, plate_y[0], diff_edge, plate_y[1])
@@ -193,7 +190,7 @@ def band(bit, y_bottom, height, node, cm_node):
     keeper(COLUMN_U + 1.4, y_bottom + 4.6, False)
     box("Metal2", COLUMN_U - 0.6, y_bottom - 1.0, COLUMN_U - 0.3, y_bottom + 5.625)
 
-    # common-mode switch, vss strips in to the rail and cp strips out to the bus
+    # common-mode switch
     fingers = 2 * units
     length = 0.51 * fingers + 0.3
     y0 = snap(y_bottom + height / 2 - length / 2)
@@ -209,7 +206,7 @@ def band(bit, y_bottom, height, node, cm_node):
 
 
 def differential_switch(bit, y_bottom, height):
-    """Two halves with source and drain exchanged, so da and db get equal junctions."""
+    # two halves with source and drain exchanged give da and db the same junctions
     fingers = 2 * 2 ** bit
     length = 0.51 * fingers + 0.3
     y0 = snap(y_bottom + height / 2 - (2 * length + 1.6) / 2)
@@ -222,11 +219,11 @@ def differential_switch(bit, y_bottom, height):
     for sign in (-1, 1):
         box("Metal2", sign * 2.1, y0, sign * 2.7, y_end)
         bus_stacks(sign * 2.4, y0, y_end)
-        # joins the two halves' gate bars across the tap gap
+        # gate bars across the tap
         box("GatPoly", sign * 1.68, y0 + length - 0.3, sign * 2.08, y0 + length + 1.9)
 
 
-# bands, largest bit at the bottom next to the supply lines
+# bands, largest bit at the bottom
 heights = {4: 44.0, 3: 22.0, 2: 11.0, 1: 8.5, 0: 8.5}
 y = 4.0 + CHANNEL
 bands = {}
@@ -244,7 +241,7 @@ for bit, y_bottom in bands.items():
     for side, node, cm_node in ((-1, f"da{bit}", f"cp{bit}"), (1, f"db{bit}", f"cn{bit}")):
         band(bit, y_bottom, heights[bit], node, cm_node)
 
-# fixed capacitors: xfp and xfn to vss beside the rails, xfd across the axis above them
+# fixed capacitors
 fixed_y = band_top + 1.6
 for side in (-1, 1):
     place("cmim", COLUMN_U + 0.2, fixed_y, w="7.23u", l="7.23u")
@@ -253,6 +250,7 @@ for side in (-1, 1):
     stack("Metal3", "Metal5", RAILS["vss"] + 0.3, fixed_y + 3.6)
     box("TopMetal2", SPINE[0], fixed_y + 0.5, COLUMN_U + 7.4, fixed_y + 6.7)
 
+# xfd across the axis, its outn pad on the right
 side = 1
 xfd_y = fixed_y + 7.23 + 2.0
 place("cmim", -8.83, xfd_y, w="17.66u", l="17.66u")
@@ -267,7 +265,7 @@ box("TopVia2", 11.25, pad_y - 0.45, 12.15, pad_y + 0.45)
 box("TopMetal2", 10.35, fixed_y + 2.4, 13.3, pad_y + 1.8)
 box("TopMetal2", -8.0, xfd_y + 0.5, 8.0, xfd_y + 17.16)
 
-# tank nodes on TopMetal2 spines
+# tank-node spines
 spine_bottom = bands[4] + heights[4] / 2 - 3.5 * DIFF_PITCH - 1.25
 side = -1
 box("TopMetal2", SPINE[0], spine_bottom, SPINE[1], xfd_y + 8.0)
@@ -276,12 +274,11 @@ side = 1
 box("TopMetal2", SPINE[0], spine_bottom, SPINE[1], fixed_y + 4.8)
 label("TopMetal2", "outn", 5.4, spine_bottom + 1.0, pin=(SPINE[0], spine_bottom, SPINE[1], spine_bottom + 2.0))
 
-# supply rails down to the lines along the bottom edge
+# supply rails and lines
 lines = {"vss": 0.0, "vdd": 1.4, "vbank": 2.8}
 for net, line_y in lines.items():
-    rails = [-1, 1]
     box("Metal4", -RAILS["vss"] - RAIL_WIDTH, line_y, RAILS["vss"] + RAIL_WIDTH, line_y + 1.0)
-    for side in rails:
+    for side in (-1, 1):
         rail_top = fixed_y + 4.0 if net == "vss" else band_top
         box("Metal3", RAILS[net], 0.0, RAILS[net] + RAIL_WIDTH, rail_top)
         stack("Metal3", "Metal4", RAILS[net] + 0.3, line_y + 0.5)
