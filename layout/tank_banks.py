@@ -10,8 +10,8 @@ import sg13g2_pycell_lib  # registers SG13_dev
 GDS = "build/gds/tank_banks.gds"
 
 LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
-    "Via2": 29, "Metal3": 30, "NWell": 31, "MIM": 36, "Via3": 49, "Metal4": 50, "Via4": 66,
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19,
+    "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66,
     "Metal5": 67, "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134,
 }
 
@@ -104,7 +104,6 @@ def switch(centre, y0, finger, fingers, nets, inner, outer, gate_down):
             box("Cont", u1 + 0.12, y - 0.08, u1 + 0.28, y + 0.08)
         box("Metal1", u1 + 0.07, gate_down, u1 + 0.33, top_y)
         box("Via1", u1 + 0.105, gate_down + 0.105, u1 + 0.295, gate_down + 0.295)
-    return y0 + 0.51 * fingers + 0.3
 
 
 def keeper(u0, y0, pull_down):
