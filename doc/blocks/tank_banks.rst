@@ -26,7 +26,10 @@ built on every run and is not committed.
 
 The pins are labelled on their metal in the top cell. The switch nodes
 (da0 to da4, db0 to db4, cp0 to cp4, cn0 to cn4) carry text labels on their
-Metal5 plates, which are not ports.
+Metal5 plates, which are not ports. The extraction names them from the
+schematic even without these labels, but a planted layout fault breaks that
+match, and then only labelled nets keep their names for the benches' .ic
+lines.
 
 Floorplan
 ---------
