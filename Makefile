@@ -22,7 +22,7 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # the main job: the whole loop on transistors, locking at typical
-lock: setup
+lock: setup layout
 	signoff sim signoff/txpll.toml lock_tt --corner typ
 
 # the control logic's bench around the loop model, and its reset test
@@ -30,7 +30,7 @@ logic: setup
 	signoff sim signoff/txpll.toml logic --corner typ
 
 # one bench at one corner, while designing
-bench: setup
+bench: setup layout
 	signoff sim signoff/txpll.toml $(BENCH) --corner $(CORNER)
 
 # every test: the project's own, then the sign-off of each configuration
@@ -40,10 +40,15 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # drawn blocks, from their klayout.db scripts
-layout: build/gds/tank_banks.gds
+layout: build/extracted/tank_banks.reduced.spice
 
 build/gds/tank_banks.gds: layout/tank_banks.py
 	$(PYTHON_EXE) layout/tank_banks.py
+
+# the benches simulate the extracted banks with their fingers as multipliers
+build/extracted/tank_banks.reduced.spice: build/gds/tank_banks.gds circuits/tank_banks.spice layout/reduce_extracted.py
+	signoff extract -D banks_netlist= signoff/tank_banks.toml tank_banks
+	python3 layout/reduce_extracted.py build/extracted/tank_banks.spice $@
 
 signoff: setup layout
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending

@@ -1,15 +1,16 @@
 .subckt tank_banks outp outn vdd vss vbank b0 b1 b2 b3 b4
 
-* fixed capacitance, trimmed for 5.000 GHz at code 14 and for f_cm = 2 f_dm
+* fixed capacitance, trimmed for 5.000 GHz at code 14 and for f_cm = 2 f_dm on the extracted banks,
+* whose wiring adds about 60 fF differential and 70 fF common mode a side at code 14
 * Every switch node is pulled to vss while its bit is on and held at vbank by a small pmos keeper
 * while it is off. A floating node is pumped by the swing and drifts the oscillator for microseconds.
-xfd outp outn cap_cmim w=17.66u l=17.66u  $ floating part of c_dm
-xfp outp vss cap_cmim w=7.23u l=7.23u  $ rest of the 457 fF c_cm at code 0
-xfn outn vss cap_cmim w=7.23u l=7.23u  $ matched side
+xfd outp outn cap_cmim w=17.20u l=17.20u  $ floating part of c_dm
+xfp outp vss cap_cmim w=2.17u l=2.17u  $ trim of c_cm, the drawn wiring carries the rest
+xfn outn vss cap_cmim w=2.17u l=2.17u  $ matched side
 
 * differential bank, bit 0
-xdp0_0 outp da0 cap_cmim w=4.14u l=4.14u  $ lsb unit, 8.8 fF differential when on
-xdn0_0 outn db0 cap_cmim w=4.14u l=4.14u  $ matched side
+xdp0_0 outp da0 cap_cmim w=4.33u l=4.33u  $ lsb unit, 9% above 4.14 um for the switch node's fixed wiring
+xdn0_0 outn db0 cap_cmim w=4.33u l=4.33u  $ matched side
 xsd0 da0 b0 db0 vss sg13_lv_nmos w=12u l=0.13u ng=4  $ 12 um a unit, binary-weighted with its mims
 xpda0 da0 b0 vss vss sg13_lv_nmos w=0.15u l=1u ng=1  $ weak pull-down, holds the switch node at vss when on
 xkda0 da0 b0 vbank vdd sg13_lv_pmos w=0.15u l=0.5u ng=1  $ keeper, holds the node at vbank while the bit is off
@@ -17,18 +18,18 @@ xpdb0 db0 b0 vss vss sg13_lv_nmos w=0.15u l=1u ng=1  $ matched side
 xkdb0 db0 b0 vbank vdd sg13_lv_pmos w=0.15u l=0.5u ng=1  $ matched side
 
 * common-mode bank, bit 0
-xcp0_0 outp cp0 cap_cmim w=2.08u l=2.08u  $ lsb unit, 6.4 fF common mode when on
-xcn0_0 outn cn0 cap_cmim w=2.08u l=2.08u  $ matched side
+xcp0_0 outp cp0 cap_cmim w=2.19u l=2.19u  $ lsb unit, 11% above 2.08 um for the switch node's fixed wiring
+xcn0_0 outn cn0 cap_cmim w=2.19u l=2.19u  $ matched side
 xscp0 cp0 b0 vss vss sg13_lv_nmos w=5u l=0.13u ng=2  $ 5 um a unit, binary-weighted with its mims
 xkcp0 cp0 b0 vbank vdd sg13_lv_pmos w=0.15u l=0.5u ng=1  $ keeper, holds the node at vbank while the bit is off
 xscn0 cn0 b0 vss vss sg13_lv_nmos w=5u l=0.13u ng=2  $ matched side
 xkcn0 cn0 b0 vbank vdd sg13_lv_pmos w=0.15u l=0.5u ng=1  $ matched side
 
 * differential bank, bit 1
-xdp1_0 outp da1 cap_cmim w=4.14u l=4.14u  $ repeated lsb unit
-xdn1_0 outn db1 cap_cmim w=4.14u l=4.14u  $ matched side
-xdp1_1 outp da1 cap_cmim w=4.14u l=4.14u  $ repeated lsb unit
-xdn1_1 outn db1 cap_cmim w=4.14u l=4.14u  $ matched side
+xdp1_0 outp da1 cap_cmim w=4.23u l=4.23u  $ 4% above 4.14 um, as bit 0
+xdn1_0 outn db1 cap_cmim w=4.23u l=4.23u  $ matched side
+xdp1_1 outp da1 cap_cmim w=4.23u l=4.23u  $ repeated lsb unit
+xdn1_1 outn db1 cap_cmim w=4.23u l=4.23u  $ matched side
 xsd1 da1 b1 db1 vss sg13_lv_nmos w=24u l=0.13u ng=8  $ 12 um a unit, binary-weighted with its mims
 xpda1 da1 b1 vss vss sg13_lv_nmos w=0.15u l=1u ng=1  $ weak pull-down, holds the switch node at vss when on
 xkda1 da1 b1 vbank vdd sg13_lv_pmos w=0.15u l=0.5u ng=1  $ keeper, holds the node at vbank while the bit is off
@@ -36,10 +37,10 @@ xpdb1 db1 b1 vss vss sg13_lv_nmos w=0.15u l=1u ng=1  $ matched side
 xkdb1 db1 b1 vbank vdd sg13_lv_pmos w=0.15u l=0.5u ng=1  $ matched side
 
 * common-mode bank, bit 1
-xcp1_0 outp cp1 cap_cmim w=2.08u l=2.08u  $ repeated lsb unit
-xcn1_0 outn cn1 cap_cmim w=2.08u l=2.08u  $ matched side
-xcp1_1 outp cp1 cap_cmim w=2.08u l=2.08u  $ repeated lsb unit
-xcn1_1 outn cn1 cap_cmim w=2.08u l=2.08u  $ matched side
+xcp1_0 outp cp1 cap_cmim w=2.13u l=2.13u  $ 5% above 2.08 um, as bit 0
+xcn1_0 outn cn1 cap_cmim w=2.13u l=2.13u  $ matched side
+xcp1_1 outp cp1 cap_cmim w=2.13u l=2.13u  $ repeated lsb unit
+xcn1_1 outn cn1 cap_cmim w=2.13u l=2.13u  $ matched side
 xscp1 cp1 b1 vss vss sg13_lv_nmos w=10u l=0.13u ng=4  $ 5 um a unit, binary-weighted with its mims
 xkcp1 cp1 b1 vbank vdd sg13_lv_pmos w=0.15u l=0.5u ng=1  $ keeper, holds the node at vbank while the bit is off
 xscn1 cn1 b1 vss vss sg13_lv_nmos w=10u l=0.13u ng=4  $ matched side

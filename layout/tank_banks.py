@@ -19,6 +19,12 @@ LAYERS = {
 DIFF_U = 3.4
 DIFF_PITCH = 5.5       # 4.14 um mim, with TopMetal1 plates 1.64 um apart
 CM_PITCH = 3.6
+
+# the two low bits carry larger units, since their switch nodes hold more wiring for each unit
+DIFF_SIZE = {0: 4.33, 1: 4.23, 2: 4.14, 3: 4.14, 4: 4.14}
+CM_SIZE = {0: 2.19, 1: 2.13, 2: 2.08, 3: 2.08, 4: 2.08}
+FIXED_CM = 2.17
+FIXED_DM = 17.20
 COLUMN_U = 14.6
 CM_U = 28.2
 RAILS = {"vdd": 19.6, "vbank": 20.6, "vss": 21.6}
@@ -163,22 +169,26 @@ def band(bit, y_bottom, height, node, cm_node):
     rows = max(units // 2, 1)
     row_y = [y_bottom + height / 2 + (r - (rows - 1) / 2) * DIFF_PITCH for r in range(rows)]
     columns = min(units, 2)
+    size, cm_size = DIFF_SIZE[bit], CM_SIZE[bit]
+    pitch, cm_pitch = DIFF_PITCH + size - 4.14, CM_PITCH + cm_size - 2.08
 
     # differential and common-mode units, side by side in each row
     for r, y in enumerate(row_y):
         for c in range(columns):
-            place("cmim", DIFF_U + c * DIFF_PITCH, y - 2.07, w="4.14u", l="4.14u")
-            unit_top(DIFF_U + c * DIFF_PITCH, y - 2.07, 4.14, [(0, 0)])
-            place("cmim", CM_U + c * CM_PITCH, y - 1.04, w="2.08u", l="2.08u")
-            box("TopMetal1", CM_U + c * CM_PITCH + 0.08, y - 0.96, CM_U + c * CM_PITCH + 2.0, y + 0.96)
-            unit_top(CM_U + c * CM_PITCH, y - 1.04, 2.08, [(0, 0)])
-        box("TopMetal2", SPINE[0], y - 1.25, CM_U + (columns - 1) * CM_PITCH + 3.04, y + 1.25)
+            place("cmim", DIFF_U + c * pitch, snap(y - size / 2), w=f"{size:.2f}u", l=f"{size:.2f}u")
+            unit_top(DIFF_U + c * pitch, snap(y - size / 2), size, [(0, 0)])
+            u = CM_U + c * cm_pitch
+            place("cmim", u, snap(y - cm_size / 2), w=f"{cm_size:.2f}u", l=f"{cm_size:.2f}u")
+            box("TopMetal1", u + 0.08, snap(y - cm_size / 2) + 0.08, u + cm_size - 0.08, snap(y - cm_size / 2) + cm_size - 0.08)
+            unit_top(u, snap(y - cm_size / 2), cm_size, [(0, 0)])
+        box("TopMetal2", SPINE[0], y - 1.25, CM_U + (columns - 1) * cm_pitch + cm_size + 0.96, y + 1.25)
 
     # switch-node plates
-    plate_y = (row_y[0] - 2.67, row_y[-1] + 2.67)
-    diff_edge = DIFF_U + (columns - 1) * DIFF_PITCH + 4.74
+    reach = max(2.67, size / 2 + 0.6)
+    plate_y = (row_y[0] - reach, row_y[-1] + reach)
+    diff_edge = DIFF_U + (columns - 1) * pitch + size + 0.6
     box("Metal5", 2.0, plate_y[0], diff_edge, plate_y[1])
-    box("Metal5", 26.3, plate_y[0], CM_U + (columns - 1) * CM_PITCH + 2.68, plate_y[1])
+    box("Metal5", 26.3, plate_y[0], CM_U + (columns - 1) * cm_pitch + cm_size + 0.6, plate_y[1])
     box("Metal5", diff_edge - 0.6, y_bottom + 1.75, COLUMN_U + 3.0, y_bottom + 2.75)
     box("Metal5", COLUMN_U + 2.4, y_bottom + 5.35, 26.3, y_bottom + 6.35)
     label("Metal5", node, 2.4, row_y[0])
@@ -230,7 +240,7 @@ for bit in (4, 3, 2, 1, 0):
     bands[bit] = y
     y += heights[bit] + CHANNEL
 band_top = y - CHANNEL
-width = CM_U + CM_PITCH + 2.68
+width = CM_U + CM_PITCH + 2 * CM_SIZE[1] - 2.08 + 0.6
 
 for bit, y_bottom in bands.items():
     side = 1
@@ -243,8 +253,16 @@ for bit, y_bottom in bands.items():
 # fixed capacitors
 fixed_y = band_top + 1.6
 for side in (-1, 1):
-    place("cmim", COLUMN_U + 0.2, fixed_y, w="7.23u", l="7.23u")
-    unit_top(COLUMN_U + 0.2, fixed_y, 7.23, [(du, dy) for du in (-1.6, 1.6) for dy in (-1.6, 1.6)])
+    # trimmed mim centred in the footprint of a 7.23 um one
+    corner = snap((7.23 - FIXED_CM) / 2)
+    place("cmim", COLUMN_U + 0.2 + corner, fixed_y + corner, w=f"{FIXED_CM:.2f}u", l=f"{FIXED_CM:.2f}u")
+    if FIXED_CM < 4.0:
+        box("TopMetal1", COLUMN_U + 0.28 + corner, fixed_y + corner + 0.08,
+            COLUMN_U + 0.12 + corner + FIXED_CM, fixed_y + corner + FIXED_CM - 0.08)
+        unit_top(COLUMN_U + 0.2 + corner, fixed_y + corner, FIXED_CM, [(0, 0)])
+    else:
+        unit_top(COLUMN_U + 0.2 + corner, fixed_y + corner, FIXED_CM,
+                 [(du, dy) for du in (-1.6, 1.6) for dy in (-1.6, 1.6)])
     box("Metal5", COLUMN_U - 0.4, fixed_y - 0.6, RAILS["vss"] + 0.8, fixed_y + 7.83)
     stack("Metal3", "Metal5", RAILS["vss"] + 0.3, fixed_y + 3.6)
     box("TopMetal2", SPINE[0], fixed_y + 0.5, COLUMN_U + 7.4, fixed_y + 6.7)
@@ -252,8 +270,9 @@ for side in (-1, 1):
 # xfd across the axis, its outn pad on the right
 side = 1
 xfd_y = fixed_y + 7.23 + 2.0
-place("cmim", -8.83, xfd_y, w="17.66u", l="17.66u")
-unit_top(-8.83, xfd_y, 17.66, [(du, dy) for du in (-5.5, 0, 5.5) for dy in (-5.5, 0, 5.5)])
+corner = snap((17.66 - FIXED_DM) / 2)
+place("cmim", -8.83 + corner, xfd_y + corner, w=f"{FIXED_DM:.2f}u", l=f"{FIXED_DM:.2f}u")
+unit_top(-8.83 + corner, xfd_y + corner, FIXED_DM, [(du, dy) for du in (-5.5, 0, 5.5) for dy in (-5.5, 0, 5.5)])
 pad_y = xfd_y + 8.83
 box("Metal5", 8.0, xfd_y - 0.6, 13.3, xfd_y + 18.26)
 box("TopMetal1", 10.5, pad_y - 1.8, 12.9, pad_y + 1.8)
