@@ -697,3 +697,37 @@ Whole sign-off failed on the project's CI host at revision a127808
    The CI run of the next submission (revision ce6d0d7) passed in 3,476 s,
    and a whole run on a clean clone of the same revision here ended SIGNOFF
    OPEN in 3,655 s with both lock rows measured.
+
+
+Bank steps missed on the extracted banks
+   The first extraction of the drawn banks (revision 237d419) gave
+   banks.step_dnl_lsb of 0.33 to 0.36 at the three corners, against 0.25,
+   with the worst step from code 15 to 16, where the schematic gave 0.16 to
+   0.19. A unit of bit 0 changed the differential capacitance by 10.5 fF and
+   a unit of bit 4 by 11.6 fF at typical (bench banks, each bit alone). Every
+   switch node carries wiring, a keeper and a pull-down that do not scale
+   with its bit, and on the small bits this fixed share is a larger part of
+   the node, so less of their units' capacitance is switched. The units of
+   bit 0 were made 4.33 um (differential) and 2.19 um (common mode) and those
+   of bit 1 4.23 and 2.13 um, which brings the extracted figure to 0.118,
+   0.120 and 0.126 at typ, slow and fast (revision 8b9e360).
+
+Drawn wiring moved the band centre
+   The extracted banks carried about 60 fF more between the tank nodes and
+   70 fF more on each side than the schematic at code 14 (bench banks at
+   typical), which would have moved 5.000 GHz about five codes down and the
+   common-mode resonance below twice the carrier. The fixed mims were
+   trimmed on the extracted netlist until the banks at typical gave the
+   schematic's capacitance at code 14 within 0.7 fF (xfd 17.20 um, xfp and
+   xfn 2.17 um). The step stays 11% smaller than on the schematic.
+
+Extracted fingers made the oscillator decks three times slower
+   Magic extracts every gate stripe as its own transistor, 278 in the banks
+   against 45 instances in the schematic, and a 5 ns oscillator deck took
+   14.6 s of analysis against 4.5 s. The extracted netlist is now reduced
+   by layout/reduce_extracted.py, which writes identical fingers as one
+   instance with the kit device's multiplier m (3.9 s, and the banks bench's
+   figures unchanged to every printed digit). Merging fingers into one
+   device with ng fingers, tried first, moved the banks' common-mode
+   capacitance by 45 fF at code 14, because the model treats junctions and
+   widths of a multi-finger device differently.

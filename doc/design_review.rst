@@ -225,8 +225,9 @@ The first loop on transistors was read as at a design review (netlists, bench re
      - Gain floor 100 MHz/V, and the window at the gain floor exceeds the
        largest band step by 10%.
      - Row window_over_step of the project's own (osc bench, every
-       corner, 1.33 at slow). The bank_steps row and the tuning bench on
-       the drawn banks are not built yet.
+       corner, 1.33 at slow). Row bank_steps on the extracted banks
+       (bench banks of signoff/tank_banks.toml, every corner, 0.126 at
+       fast) and the range rows of the tuning bench on the extracted banks.
    * - 15
      - When 5.000 GHz falls between two codes, steps before first lock
        cycled between them for ever.

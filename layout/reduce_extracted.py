@@ -4,7 +4,7 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 # Magic extracts every gate stripe as a device of its own, which makes the oscillator
-# decks 2.4 times slower. Fingers with the same nodes and the same parameters are
+# decks three times slower. Fingers with the same nodes and the same parameters are
 # written back as one instance with m set to their count, which the kit's device
 # passes on as its multiplier, so the netlist simulates exactly as before. Merging
 # them into one device with ng fingers would not: the model then moves the junction

@@ -19,11 +19,11 @@ the cells and is included by the decks.
    * - Subcircuit
      - Ports
    * - vco
-     - vdd vss outp outn vtune ib pd b0 b1 b2 b3 b4
+     - vdd vss outp outn vtune ib pd vbank b0 b1 b2 b3 b4
    * - vco_core
      - vdd vss outp outn ib pd
-   * - tank_banks
-     - outp outn vss b0 b1 b2 b3 b4
+   * - tank_banks (drawn, doc/blocks/tank_banks.rst)
+     - outp outn vdd vss vbank b0 b1 b2 b3 b4
    * - varactor
      - outp outn vtune vdd vss
    * - coil_diff

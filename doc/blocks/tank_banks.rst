@@ -47,7 +47,14 @@ axis outward a band contains:
 - the common-mode units (2.08 um), two to a row at a pitch of 3.6 um.
 
 Every row holds the same number of differential and common-mode units, so the
-two units of a bit sit side by side in one row on each side.
+two units of a bit sit side by side in one row on each side. The units of
+bits 0 and 1 are larger (4.33 and 4.23 um differential, 2.19 and 2.13 um
+common mode), and the pitch of bit 1 grows with them. Each switch node carries
+a share of wiring, keeper and pull-down that does not scale with its bit, and
+on the small bits this share is a larger part of the node, so their units
+lose more of their capacitance when off. With equal units the extracted step
+from code 15 to 16 was 0.33 to 0.36 of a mean step above the mean (bench
+banks on the drawing of revision 237d419), against 0.25 allowed.
 
 .. list-table:: Bands
    :header-rows: 1
@@ -93,9 +100,11 @@ The bands are 1.6 um apart, and the b line of each bit runs in that gap on
 Metal2 across the whole width. The switches are turned by 90 degrees, so that
 their fingers (3 um differential, 2.5 um common mode) run outward from the
 axis. Their gates are joined by a poly bar with contacts at both ends and
-reach the b line on Metal1. xfp and xfn (7.23 um) sit above bit 0 beside the
-vss rails, and xfd (17.66 um) is centred on the axis above them. The block is
-69.0 um wide, and its area is 9413.1 um2.
+reach the b line on Metal1. xfp and xfn (2.17 um) sit above bit 0 beside the
+vss rails, and xfd (17.20 um) is centred on the axis above them. Both are
+centred in the footprints of the 7.23 and 17.66 um mims drawn first, whose
+straps and pads are kept. The block is 69.1 um wide, and its area is
+9440.1 um2.
 
 Tank nodes
 ----------
@@ -153,8 +162,8 @@ Verification
 ------------
 
 The figures below come from ``signoff run signoff/tank_banks.toml`` and
-``signoff extract signoff/tank_banks.toml tank_banks`` on the layout of
-revision 5e0c3ba (extracted layout, capacitance only).
+``signoff extract -D banks_netlist= signoff/tank_banks.toml tank_banks`` on
+the layout of revision 8b9e360 (extracted layout, capacitance only).
 
 .. list-table:: Sign-off of the drawn block
    :header-rows: 1
@@ -166,11 +175,13 @@ revision 5e0c3ba (extracted layout, capacitance only).
    * - lvs
      - 172 devices and 10 ports match circuits/tank_banks.spice
    * - pex
-     - 545.2 fF of wiring capacitance (tank_banks.wiring_fF)
+     - 544.2 fF of wiring capacitance
    * - area
-     - 9413.1 um2 (tank_banks.area_um2)
+     - 9440.1 um2 (tank_banks.area_um2)
    * - spec
-     - bank_steps is open until the banks bench is in the repository
+     - bank_steps met at typ, slow and fast (table below)
+   * - faults
+     - layout_missing_cm_unit caught by lvs
 
 The extracted netlist keeps the schematic's net names, so a deck can set the
 switch nodes by name (for example ``.ic v(xbanks.da0)``).
@@ -179,7 +190,7 @@ Extracted capacitance
 ---------------------
 
 Each value is the sum of every capacitor on the net in
-build/extracted/tank_banks.spice. The schematic has no wiring capacitance, so
+build/extracted/tank_banks.spice (Magic's netlist). The schematic has no wiring capacitance, so
 its value is 0 fF on every net. The device capacitances of the mims and
 transistors are in their models and are not counted here.
 
@@ -193,25 +204,25 @@ transistors are in their models and are not counted here.
      - Extracted
      - Of which to vss
    * - outp
-     - 58.97
-     - 17.60
+     - 57.93
+     - 17.30
      - outn
-     - 62.06
-     - 20.69
+     - 61.04
+     - 20.41
    * - da0
-     - 5.84
-     - 2.30
+     - 5.85
+     - 2.31
      - db0
-     - 5.79
-     - 2.33
+     - 5.80
+     - 2.35
    * - da1
      - 8.69
      - 2.39
      - db1
      - 8.65
-     - 2.41
+     - 2.42
    * - da2
-     - 15.19
+     - 15.20
      - 3.44
      - db2
      - 15.15
@@ -229,17 +240,17 @@ transistors are in their models and are not counted here.
      - 52.03
      - 10.75
    * - cp0
-     - 3.43
-     - 2.21
+     - 3.48
+     - 2.23
      - cn0
-     - 3.43
-     - 2.21
+     - 3.48
+     - 2.23
    * - cp1
-     - 5.14
-     - 2.98
+     - 5.18
+     - 2.99
      - cn1
-     - 5.14
-     - 2.98
+     - 5.18
+     - 2.99
    * - cp2
      - 8.58
      - 4.88
@@ -261,4 +272,84 @@ transistors are in their models and are not counted here.
 
 Of a differential node's total, the coupling across its own switch (da to db)
 is 1.66, 3.16, 6.20, 12.28 and 24.49 fF for bits 0 to 4, which is nearly
-binary. outp and outn couple by 7.35 fF outside xfd.
+binary. outp and outn couple by 6.65 fF outside xfd.
+
+Simulated netlist
+-----------------
+
+Magic extracts every gate stripe as a device, 278 transistors in all, which
+made an oscillator deck over three times slower than on the schematic (14.6
+against 4.5 s of analysis for 5 ns of the oscillator assembly at typical). ``make layout`` therefore writes
+build/extracted/tank_banks.reduced.spice with layout/reduce_extracted.py,
+which writes the fingers that share their nodes and every parameter as one
+instance with the kit device's multiplier m, 62 instances in all, and passes
+every capacitor and mim unchanged. Both configurations simulate this netlist
+through their ``extracted`` key. It gives the banks bench's figures of Magic's
+netlist to every printed digit and runs the 5 ns deck in 3.9 s. Merging the
+fingers into one device is not equivalent. With ng fingers the model moves
+the off capacitance of a two-finger switch by 16%, and as one wide finger it
+moves the on conductance of 64 fingers by 23%.
+
+Bank steps
+----------
+
+Bench banks drives outp and outn of the block alone in antiphase at 5 GHz
+(ac analysis, tank nodes at vdd, vbank from a source at the bias block's
+level through its output resistance and decoupling) for each of the 32 codes,
+and in phase at 10 GHz for the common-mode capacitance of each side. The
+figures below come from ``signoff run signoff/tank_banks.toml`` (extracted)
+and ``signoff sim signoff/tank_banks.toml banks --schematic`` at revision
+8b9e360.
+
+.. list-table:: Bank figures (row bank_steps: step_dnl_lsb at most 0.25)
+   :header-rows: 1
+
+   * - Figure
+     - typ schematic
+     - typ extracted
+     - slow extracted
+     - fast extracted
+   * - step_dnl_lsb
+     - 0.164
+     - 0.118
+     - 0.120
+     - 0.126
+   * - mean step (fF)
+     - 13.07
+     - 11.58
+     - 12.96
+     - 10.20
+   * - C_dm at code 0 / 31 (fF)
+     - 562.3 / 967.4
+     - 641.3 / 1000.3
+     - 693.2 / 1094.9
+     - 589.3 / 905.4
+   * - cm_step_dnl_lsb
+     - 0.127
+     - 0.164
+     - 0.134
+     - 0.196
+   * - common-mode mean step (fF)
+     - 8.31
+     - 6.70
+     - 7.22
+     - 6.17
+   * - C_cm a side at code 0 / 31 (fF)
+     - 231.5 / 489.2
+     - 324.9 / 532.6
+     - 337.7 / 561.4
+     - 312.3 / 503.5
+
+The drawn wiring adds about 60 fF between the tank nodes and 70 fF on each
+side at code 14, and it loads the off switch nodes, so the mean step falls by
+11% and the common-mode step by 19% against the schematic. The fixed mims
+were trimmed on the extracted banks (xfd from 17.66 to 17.20 um, xfp and xfn
+from 7.23 to 2.17 um), so that the extracted banks at typical give the
+capacitance of the schematic banks before the trim at code 14 (802.8 fF
+against 803.4 fF differential, 418.3 against 418.6 fF common mode), which
+keeps 5.000 GHz at code 14 and the common-mode tank on twice the carrier
+there.
+
+A planted fault, tests/faults/layout_missing_cm_unit.patch, leaves one
+common-mode unit of bit 4 off the outn side. lvs fails on it in the fault
+run of ``signoff run signoff/tank_banks.toml``.
