@@ -731,3 +731,21 @@ Extracted fingers made the oscillator decks three times slower
    device with ng fingers, tried first, moved the banks' common-mode
    capacitance by 45 fF at code 14, because the model treats junctions and
    widths of a multi-finger device differently.
+
+Oscillator bench crashed on the extracted banks
+   The osc bench at typical on the extracted banks ended with ngspice exit
+   code -11 twice in a row (revision 8b9e360), in the transient of the code
+   scan at code 1 and at code 4, and a copy of the deck with Magic's netlist
+   crashed at code 16. The faulting instructions compute
+   sqrt(fabs(L1 L2)) from two instance pointers, which is the mutual
+   inductor's temperature update (MUTtemp). In the ngspice source that
+   routine builds lists of coupled inductors, frees them at its end and
+   leaves each inductor pointing at the freed list, so every analysis after
+   the first writes into freed memory. This is also the likely cause of the
+   single crash of the osc bench at slow noted above. coil_diff now writes
+   its coupled halves as their T equivalent (0.5 nH legs and -0.16665 nH to
+   the centre tap), which has no K element and the same differential and
+   common-mode inductance. On the 32-code scan of the osc deck the
+   frequencies moved by -0.01 to -1.0 MHz, a difference of the trapezoidal
+   integration's error on the two forms of the same network (hand runs of
+   the scan at typical, copies of the bench's deck).
