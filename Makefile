@@ -68,7 +68,7 @@ corners: setup
 	  run=$$runs/$$corner; \
 	  if grep "loop.py failed" $$run/command.log | grep -qv "loop.py failed: parameter drift:"; then exit 1; fi; \
 	  $(PYTHON) -m model.parameters $$run/parameters.json tests/cases/corners/$$corner.json \
-	    "written by make corners from bench model at the $$corner corner, revision $$revision, on the schematic" || exit 1; \
+	    "written by make corners from bench model at the $$corner corner, revision $$revision, on the schematic with the tank banks from their extracted layout" || exit 1; \
 	done
 
 clean:

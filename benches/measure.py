@@ -1,3 +1,4 @@
+import os
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -77,6 +78,16 @@ SHARE_TMAX = 20e-12
 
 TANKP, TANKN = decks.OSC_TANKP, decks.OSC_TANKN
 
+
+
+def netlist_source():
+    """Which blocks of the netlist that signoff hands over are drawn."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        drawn = sorted({line.split()[1].rstrip(",") for line in handle
+                        if line.startswith("* ") and ", extracted" in line})
+    if not drawn:
+        return "schematic"
+    return f"schematic, with {', '.join(drawn)} from the extracted layout"
 
 def ensure(condition, message):
     if not condition:
@@ -782,10 +793,11 @@ def measure(folder, includes, corner):
     pump |= shares
 
     grid = BAND_VTUNE
+    source = netlist_source()
     parameters = {
-        "generated_by": f"bench model at the {corner} corner on the schematic",
+        "generated_by": f"bench model at the {corner} corner, {source}",
         "corner": corner,
-        "source": "schematic",
+        "source": source,
         "vdd_v": vdd,
         "reference_hz": F_REF,
         "ratio": RATIO,

@@ -6,7 +6,7 @@ txpll is a 5.000 GHz transmit-clock PLL for the half-rate serializer of a 10 Gb/
 
 ```
                  +-----+  up/dn  +----+        +-------------+ vtune  +------------------------------+
- ref 156.25M --->| pfd |-------->| cp |------->| loop_filter |------->| vco: vco_core, tank_banks,   |---> tankp/tankn
+ ref 156.25M --->| pfd |-------->| cp |------->| loop_filter |------->| vco: vco_core, tank_banks*,  |---> tankp/tankn
         |        +-----+         +----+        +-------------+   |    | varactor, coil_diff, coil_cm,|       |
         |           ^ fb                                          |    | cm_decap                     |       |
         |           |                                             |    +------------------------------+       |
@@ -20,7 +20,7 @@ txpll is a 5.000 GHz transmit-clock PLL for the half-rate serializer of a 10 Gb/
                                   <--- phase_ok from pfd; band, preset, pfd en, pd back to the analog side
 ```
 
-The top level is circuits/txpll.spice. The oscillator assembly (circuits/vco.spice) and the divider chain (circuits/fb_divider.spice) are included by the benches. The block designs and their bench results are in doc/blocks/.
+The block marked * (tank_banks, the differential and common-mode banks) is drawn by layout/tank_banks.py, checked by DRC and LVS in signoff/tank_banks.toml, and simulated from its extracted layout in every bench that holds it; every other block is simulated from its schematic. The top level is circuits/txpll.spice. The oscillator assembly (circuits/vco.spice) and the divider chain (circuits/fb_divider.spice) are included by the benches. The block designs and their bench results are in doc/blocks/.
 
 ## Results
 
