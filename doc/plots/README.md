@@ -13,7 +13,7 @@ lock_tt.png and loop_settling.png in this folder were drawn from the run folders
 
 ## Tank banks layout
 
-The layout view is drawn by KLayout itself, so plot_layout.py runs with $PYTHON_EXE (which has the klayout module) rather than the venv. It shows the drawn layers with the kit's layer colours, from Activ up to TopMetal2, and writes the note that it is generated below the block. The script fails when the GDS is missing or does not hold the cell tank_banks. The plot in this folder was drawn from the layout of revision 5e0c3ba.
+The layout view is drawn by KLayout itself, so plot_layout.py runs with $PYTHON_EXE (which has the klayout module) rather than the venv. It shows the drawn layers with the kit's layer colours, from Activ up to TopMetal2, and writes the note that it is generated below the block. The script fails when the GDS is missing or does not hold the cell tank_banks. The plot in this folder was drawn from the layout of revision 8b9e360.
 
 ## Lock transient
 
