@@ -141,9 +141,13 @@ last trial code and its neighbour on the other side of 5.000 GHz straddle the
 target. The sixth step counts that neighbour, and the code whose count error is
 smaller is kept.
 
-A band step is only about 1.6 counts at W = 128, so the two errors are often
-equal in size (+1 and -1). On such a tie the neighbour is counted again over
-W, in place, and then the trial code. The four windows of the pair and the
+A band step is only about 1.4 to 1.6 counts at W = 128, so the two errors are
+often equal in size (+1 and -1) or one count apart. On such a close pair
+(errors within one count in size) the neighbour is counted again over W, in
+place, and then the trial code. Errors one count apart are treated as close
+because each window can read one count off, so with the smaller step of the
+extracted banks a pair 0.14 of a step past its midpoint read one count
+the wrong way round and the farther code was kept. The four windows of the pair and the
 guards between them are then read as one count from the trial code's first
 mark to the end of its second window, 4W + 24 cycles with a target of
 8W + 48. The quantisation of that count is one count in all, not one per
@@ -305,7 +309,7 @@ a case uses the typical corner's parameters (tests/cases/corners/typ.json).
      - every band squeezed to half the smallest step over the whole tune
        range, 5.000 GHz midway between codes 15 and 16
      - cal_fail set, lock never asserted, one of the two codes kept, at most
-       two band changes after SEARCH, none in the last 15 us
+       two band changes after SEARCH, none in the last 15 us of a 45 us run
    * - search_ties
      - for the two pairs beside the best band whose lower code is odd (the
        search's last trial code), 5.000 GHz placed 0.14, 0.16, 0.18, 0.20
@@ -314,9 +318,9 @@ a case uses the typical corner's parameters (tests/cases/corners/typ.json).
        reset and the others after a restart
      - band equal to model.tuning.best_band after each search, and at least
        one search measuring a tie again (8 windows). Over these placements
-       the trial code reads at least one count, so a fair comparison may
-       tie but never keeps it, and a rule that keeps the trial code on a tie
-       fails here
+       the trial code reads at least one count, or the pair's true errors lie
+       within one count and the pair is counted again, so a rule that keeps
+       the trial code on a tie fails here
    * - reference_stopped
      - reference stopped for 3 us in lock
      - lock and pfd_en dropped within 0.5 us, lol set when the reference

@@ -749,3 +749,19 @@ Oscillator bench crashed on the extracted banks
    frequencies moved by -0.01 to -1.0 MHz, a difference of the trapezoidal
    integration's error on the two forms of the same network (hand runs of
    the scan at typical, copies of the bench's deck).
+
+Band search kept the farther code on the extracted banks
+   With the parameter files from the extracted banks (band step about 1.4 counts
+   at W = 128 instead of 1.6), the logic bench's search_ties case kept code
+   15 where code 16 lay 0.14 of a step nearer 5.000 GHz: the one-window
+   errors read one count apart the wrong way round, which the tie rule did
+   not count again. A pair whose errors differ by at most one count in size
+   is now counted again and decided by the four-window span (rtl/
+   txpll_ctrl.sv), and the search takes its 19.70 us path on such pairs.
+   The premise test of the case now asks that the trial code reads a count
+   or that the pair lies within a count. The case gap_between_codes also
+   failed its last check, because its step back to the code just left
+   came at 26.35 us, inside the 15 us of quiet that the case asked for at
+   the end of a 40 us run. The run is now 45 us, and its other checks
+   (cal_fail, no lock, at most two band changes, one of the two codes)
+   are unchanged.

@@ -321,10 +321,13 @@ The landed control logic, loop model and three-corner loop were read as at a des
      - On a count tie the band search kept the code with the low bit set,
        whichever was farther.
      - high
-     - Each candidate of a tie is measured again over W, and the four
-       windows of the pair are read as one count against 8W + 48. Exactly
-       on target the higher code is kept.
-     - logic bench on the model at revision 90611f6: lock_from_reset_fast,
+     - Each candidate of a tie, or of a pair whose errors differ by one
+       count, is measured again over W, and the four windows of the pair
+       are read as one count against 8W + 48. Exactly on target the higher
+       code is kept.
+     - logic bench on the model at revision 90611f6, and with one-count
+       pairs counted again on the extracted banks' parameter files
+       (0 failed checks at typical): lock_from_reset_fast,
        loss_of_lock_reference_step and search_ties (10 placements 0.14 to
        0.22 of a step past a pair's midpoint) keep the best band, and lock
        after a tie takes 19.70 us. The sweep over 80 alignments at two

@@ -206,13 +206,15 @@ module txpll_ctrl (
     logic [4:0]                   kept_code;
     logic signed [10:0]           kept_err;
 
-    // The four windows of a tied pair and the guards between them are read as one
+    // The four windows of a close pair and the guards between them are read as one
     // count, so their quantisation errors cancel but for one count. 8W + 48 is kept
     // to COUNT_BITS and the difference read modulo the counter, like every window.
+    // Errors one count apart are close too: each window can read one count off, so
+    // such a pair can lie either side of its midpoint.
     assign span_target = {window_cycles[6:0], 3'b0} + COUNT_BITS'(48);
     assign span_err    = $signed(edge_total - pair_mark - span_target);
 
-    assign pair_tie   = err_size == first_size;
+    assign pair_tie   = err_size - first_size <= 11'sd1 && first_size - err_size <= 11'sd1;
     assign remeasured = step == 3'd7;
     assign keep_other = remeasured ? (span_err >= 0) == (other_code > first_code) : err_size < first_size;
     assign kept_code  = !keep_other ? first_code : remeasured ? other_code : code;
@@ -346,14 +348,14 @@ module txpll_ctrl (
                                 else
                                     code <= code + 1'b1;
                             end else if (step == 3'd5 && pair_tie) begin
-                                // equal errors: the neighbour once more, then the found code
+                                // errors within a count: the neighbour once more, then the found code
                                 other_code <= code;
                                 other_err  <= err;
                             end else if (step == 3'd6) begin
                                 code <= first_code;
                             end else begin
                                 // keep the nearer of the found code and its neighbour; after a
-                                // tie, the higher code unless the span count fell short
+                                // close pair, the higher code unless the span count fell short
                                 cal_done <= 1'b1;
                                 state    <= SETTLE;
                                 code     <= kept_code;

@@ -39,13 +39,15 @@ def test_target_placed_past_the_midpoint(parameters):
         assert (lower_error + upper_error) / 2 / step == pytest.approx(fraction, abs=1e-9)
 
 
-def test_trial_code_reads_a_count(parameters):
-    # below one count the trial code could read 0 and a fair comparison could keep it
+def test_trial_code_reads_a_count_or_the_pair_is_measured_again(parameters):
+    # below one count the trial code could read 0 and a one-window comparison could keep it,
+    # unless the two true errors are within a count, so their readings are too and the span decides
     window = 128
     for label, offset in cases.tie_alignments(parameters):
         lower = int(label.split("/")[0])
-        lower_error = errors(parameters, lower, offset)[0]
-        assert lower_error / cases.target_hz(parameters) * 2 * window > 1, label
+        upper_error, lower_error = errors(parameters, lower, offset)[::-1]
+        counts = 2 * window / cases.target_hz(parameters)
+        assert lower_error * counts > 1 or (lower_error + upper_error) * counts < 1, label
 
 
 def test_upper_code_is_best(parameters):

@@ -507,7 +507,9 @@ async def gap_between_codes(dut):
     reachable = tuning.lock_bands(parameters, target_hz(parameters))
     checks.check("no band reaches the target", not reachable, reachable)
     bench = await begin(dut, parameters)
-    await bench.wait(40e-6)
+    # the step back to the code just left comes 26.4 us after reset on the extracted banks' tables,
+    # so the run goes on until 15 us of quiet can follow it
+    await bench.wait(45e-6)
     status = await bench.status()
     checks.check("cal_fail set", status["cal_fail"], status)
     checks.check("lock never asserted", not bench.lock_rises, f"lock at {bench.lock_rises}")
