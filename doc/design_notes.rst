@@ -765,3 +765,18 @@ Band search kept the farther code on the extracted banks
    the end of a 40 us run. The run is now 45 us, and its other checks
    (cal_fail, no lock, at most two band changes, one of the two codes)
    are unchanged.
+
+model_lock_tt missed on the extracted banks
+   With the banks simulated from their extracted layout, lock_tt's model
+   comparison reads 20.03% against at most 20% (whole clean-clone run of
+   revision e5631f4; 19.58% in a single lock_tt run of revision 8b9e360,
+   before the coil's T equivalent; 17.34% on the schematic banks). The
+   transistor loop's peak after the first zero crossing is -23.72 ps and the
+   model's -18.97 ps, while the half-peak times agree within 3% (138.3 and
+   142.4 ns) and the loop gain that fits the transistor trace best is the
+   model's own (pump scale 0.996, rms misfit 2.7 ps). About 2 ps of the
+   4.75 ps gap is the settled offset, -5.92 ps on transistors against
+   -3.89 ps in the model, so the model's static phase offset (detector
+   offset, pump mismatch and charge share at the lock point) is read wrong
+   on these banks; the rest is in the shape of the overshoot. The cause is
+   not found yet, and the row is not met.

@@ -46,6 +46,8 @@ Measured rates
      - 348 s
      - 138 ns per CPU minute
 
+The tank banks are simulated from their extracted layout (doc/blocks/tank_banks.rst). Magic's netlist holds every gate stripe as its own transistor, and a 5 ns slice of the oscillator assembly at typical took 14.6 s of analysis on it against 4.5 s on the schematic banks. The netlist that the benches simulate writes identical fingers as one instance with the kit device's multiplier, and the same slice then took 3.9 s (hand runs beside other simulations, revision 8b9e360).
+
 Device counts are kit devices after flattening. MOS counts one instance for each ``sg13_lv_nmos`` or ``sg13_lv_pmos`` line whatever its finger count, and the whole loop includes the reference buffer (``sg13g2_buf_2``) of the testbench.
 
 How each figure was made
