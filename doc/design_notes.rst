@@ -780,3 +780,16 @@ model_lock_tt missed on the extracted banks
    offset, pump mismatch and charge share at the lock point) is read wrong
    on these banks; the rest is in the shape of the overshoot. The cause is
    not found yet, and the row is not met.
+
+Start-state check missed at fast on the extracted banks
+   In the same whole run bench model's start_state read -0.62 MHz at fast
+   (at most 0.5) and +0.44 MHz at slow, where the schematic banks gave
+   -0.26 and +0.28 MHz. At fast the lock band is code 20 and the long run at
+   its lock point starts from the seed run's levels on code 14, and it was
+   still drifting by -0.153 MHz/us in its last window (260 to 300 ns). A
+   bench model run at fast with that long run lengthened to 450 ns
+   (revision 23f4342 with LOCK_STOP changed, not kept) read the same late
+   frequency (5000.571 MHz at 410 to 450 ns, drift +0.086 MHz/us) and the
+   same start_state (-0.620 MHz), so the long run had settled and the
+   difference lies in the short deck's start. The cause is not found, and
+   the row is not met.

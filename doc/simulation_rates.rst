@@ -169,7 +169,11 @@ pytest 454 s (the osc deck tests alone take about 7 minutes), the spec check
 (40.8 minutes), bench loop 31 to 33 minutes a corner, the osc bench 31
 minutes a corner (started after bench model, beside lock_tt and loop), bench
 model 10 to 11 minutes and pfd_cp 7 to 10 minutes a corner, so lock_tt is
-still the longest bench. The budget is 120 minutes and the aim 30. The aim
+still the longest bench. A whole ``.ci/run`` on a clean clone of revision e5631f4, the first with
+the tank banks simulated from their extracted layout and with the drawn
+banks' own configuration, took 4,244 s (70.7 minutes) to its verdict:
+pytest 542 s, the banks' configuration under a minute, the PLL's spec check
+2,853 s and its faults 808 s. The budget is 120 minutes and the aim 30. The aim
 is missed by lock_tt (41 minutes with its loop run shortened to 1.0 us), by
 the osc bench's settled runs beside it and by the fault's reruns of bench
 model after them.

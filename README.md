@@ -24,41 +24,42 @@ The block marked * (tank_banks, the differential and common-mode banks) is drawn
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/txpll.toml`) on a clean clone of revision ce6d0d7, on the schematic (nothing is drawn or extracted), or from the RTL against the loop model where marked. The run took 61 minutes on the eight cores of the build machine and ended SIGNOFF OPEN with exit 0: every item that failed is on the list of open items. Every row of the specification that is not met, and every row whose bench does not run on the present design, is listed with its reason and best figure in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision e5631f4. The tank banks are simulated from their extracted layout in every bench that holds them (osc, model, loop and lock_tt); every other block is simulated from its schematic, and the logic rows come from the RTL against the loop model. The tank banks' configuration ended SIGNOFF PASS. The PLL's configuration ended SIGNOFF FAIL, because two rows that were met on the schematic banks were missed on the extracted ones: model_lock_tt (20.03% against at most 20%) and start_state at fast (-0.62 MHz against 0.5 MHz). What is known of their causes is in doc/design_notes.rst; neither is mended yet. Every other row of the specification that is not met, and every row whose bench does not run on the present design, is listed with its reason in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 112.5 to 131.0 | 109.3 to 126.5 | 107.8 to 128.2 | osc |
-| window_over_step (own) | at least 1.1 | 1.72 | 1.32 | 1.80 | osc |
-| startup margin at codes 0 / 31 (own) | at least 1.5 | 2.98 / 2.02 | 2.46 / 1.58 | 3.45 / 2.45 | osc |
-| startup margin on the lock bands (own) | at least 2 | 2.44 | 2.10 | 2.71 | osc |
-| amplitude on the lock bands (own) | 0.5 to 0.8 V | 0.692 to 0.715 | 0.680 to 0.706 | 0.705 to 0.726 | osc |
-| amplitude_floor (own): every code, 7 ns after the kick | at least 0.3 V | 0.559 | 0.476 | 0.642 | osc |
-| oxide pair / varactor / bank (own) | at most 1.32 V | 0.93 / 1.23 / 1.24 | 0.92 / 1.19 / 1.18 | 0.96 / 1.22 / 1.30 | osc |
-| alignment (own) | within 5% | -2.02 to +2.64 | -1.29 to +2.37 | -2.81 to +2.86 | osc |
-| osc_drift (own) | at most 0.1 MHz/us | 0.0027 | 0.044 | 0.0022 | osc |
+| bank_steps: largest step deviation of the extracted banks | at most 0.25 of a mean step | 0.118 | 0.120 | 0.126 | banks (extracted banks alone) |
+| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 112.7 to 130.6 | 109.5 to 125.9 | 106.9 to 128.4 | osc |
+| window_over_step (own) | at least 1.1 | 1.88 | 1.62 | 2.08 | osc |
+| startup margin at codes 0 / 31 (own) | at least 1.5 | 2.94 / 2.04 | 2.43 / 1.60 | 3.40 / 2.47 | osc |
+| startup margin on the lock bands (own) | at least 2 | 2.44 | 2.09 | 2.69 | osc |
+| amplitude on the lock bands (own) | 0.5 to 0.8 V | 0.691 to 0.713 | 0.676 to 0.703 | 0.701 to 0.726 | osc |
+| amplitude_floor (own): every code, 7 ns after the kick | at least 0.3 V | 0.567 | 0.484 | 0.649 | osc |
+| oxide pair / varactor / bank (own) | at most 1.32 V | 0.93 / 1.23 / 1.24 | 0.91 / 1.19 / 1.19 | 0.95 / 1.22 / 1.30 | osc |
+| alignment (own) | within 5% | -1.10 to +1.28 | -0.33 to +1.31 | -1.94 to +1.17 | osc |
+| osc_drift (own) | at most 0.1 MHz/us | 0.0003 | 0.024 | 0.0003 | osc |
 | icp_r (own): five bias units times rppd | 3.72 to 4.28 V | 4.011 | 3.979 | 4.049 | bias |
 | pump_icp_r (own): pump output current times rppd, real bias | 3.72 to 4.28 V | 3.93 to 4.07 | 3.82 to 3.98 | 3.99 to 4.13 | pump |
 | pump_overlap_offset (own): overlap times worst pump mismatch, real bias | at most 3 ps | 1.72 | 1.78 | 1.12 | pfd_cp |
 | duty_cycle: buffer output, 20 mismatch samples of the buffer and bias, set at slow | 48 to 52% | | 49.07 to 51.12 | | buffer |
 | phase_threshold_ref / _fb (own) | 100 to 1000 ps | 403 / 284 | 578 / 403 | 291 / 209 | phase_test |
-| bandwidth_low, bandwidth_high: loop bandwidth on every lock band at the window ends and the lock point | 2 to 4 MHz | 2.80 to 3.72 | 2.19 to 3.27 | 2.99 to 3.46 | model (linear model on the schematic's parameters, with the pump's charge share measured at each point) |
-| peaking | at most 1.5 dB | 1.34 | 1.34 | 1.47 | model |
-| start_state (own): short deck from the recorded levels less the long run | within 0.5 MHz | +0.09 | +0.28 | -0.26 | model |
-| table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.46 | -0.21 | -0.67 | model |
+| bandwidth_low, bandwidth_high: loop bandwidth on every lock band at the window ends and the lock point | 2 to 4 MHz | 2.82 to 3.66 | 2.20 to 3.00 | 3.01 to 3.29 | model (linear model on the measured parameters, with the pump's charge share measured at each point) |
+| peaking | at most 1.5 dB | 1.33 | 1.34 | 1.47 | model |
+| start_state (own): short deck from the recorded levels less the long run | within 0.5 MHz | +0.01 | +0.44 | -0.62 (missed) | model |
+| table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.16 | -0.22 | -0.01 | model |
 | parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0 | 0 | 0 | model |
-| lock_time (stretch) | at most 20 us | 16.21 | 16.21 | 19.70 (a tie of the band search) | model (RTL against the model) |
+| lock_time (stretch) | at most 20 us | 19.70 | 19.70 | 19.70 (close pairs counted again) | model (RTL against the model) |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 19, 0 (RTL against the model) | | | logic |
-| lock_settle_phase: worse settling run | at most 10 ps | 1.27 | 4.01 | 1.53 | loop (schematic detector, pump, filter, bias; behavioural oscillator and divider) |
-| lock_settle_frequency | at most 100 ppm | 7.66 | 3.17 | 0.90 | loop |
-| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 0.0, 1.1 | 5.9, 0.6 | 0.0, 6.8 | loop |
-| lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9998 | 31.9989 | loop (whole loop, schematic) |
-| lock_correction | at least 1 mV | 20.87 | 21.98 | 19.96 | loop |
+| lock_settle_phase: worse settling run | at most 10 ps | 1.40 | 2.52 | 0.85 | loop (detector, pump, filter, bias on transistors; behavioural oscillator and divider) |
+| lock_settle_frequency | at most 100 ppm | 4.64 | 4.10 | 0.98 | loop |
+| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 0.0, 3.1 | 5.6, 2.3 | 6.7, 9.6 | loop |
+| lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9997 | 31.9989 | loop (whole loop on transistors) |
+| lock_correction | at least 1 mV | 22.42 | 21.33 | 19.59 | loop |
 | power | at most 36 mW | 14.12 | | | loop |
-| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 5.55 ps, 5.7 ppm | | | lock_tt (whole loop on transistors, 1.0 us) |
-| model_lock_tt: model from lock_tt's start | at most 20% | 17.3 | | | lock_tt |
+| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 5.92 ps, 5.7 ppm | | | lock_tt (whole loop on transistors, 1.0 us) |
+| model_lock_tt: model from lock_tt's start | at most 20% | 20.03 (missed) | | | lock_tt |
 
-Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured on the schematic at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision adcb103 (the circuits, benches and model of e64780f, which parameter_drift holds against the present ones). The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
+Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision 8f3cade (the extracted banks and the coil as now drawn; parameter_drift holds them against the present circuits). The range rows (range_low, range_high, range_overlap) have no bench in the sign-off yet. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
 ## Running
 
