@@ -3,7 +3,7 @@ import re
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -35,14 +35,24 @@ CYCLES = 16
 
 # oscillator-only runs
 OSC_STEP = 4e-12
-OSC_STOP = 6e-9
-DIVIDER_STOP = 11e-9
+# The varactor's gate and channel nodes lose their start-up step within about 10 ns, so short
+# decks are read from 10 to 14 ns.
+OSC_WINDOW = (10e-9, 14e-9)
+OSC_STOP = OSC_WINDOW[1]
+DIVIDER_STOP = 19e-9
 TANK_KICK = 0.025
 
 # The off-bit switch nodes and vbank settle with a time constant of 85 ns at typical and
 # up to 130 ns at slow, so the long run lasts about three of them before its levels are read.
 LONG_STOP = 400e-9
 LONG_WINDOW = 40e-9
+
+# The start-up lifts the tail gate, behind 5 kohm and 2 pF, by about 2 mV in its first cycles, and
+# the gate takes some 40 ns to return. Short decks therefore start it below its running level by
+# that lift, found from two onset runs read over OSC_WINDOW.
+TAIL_GATE = "xvco.xcore.gate"
+ONSET_SLOPE = (0.2, 2.0)
+ONSET_SAME = 1e-6
 
 # nodes of the whole-loop deck
 REFD = "v(xpll.xpfd.refd)"
@@ -147,38 +157,37 @@ class StartState:
     drift: float = 0.0
     cpu: float = 0.0
     window: tuple = field(default=(0.0, 0.0))
+    offsets: dict = None
+
+
+def recorded(state, table, node):
+    """Value of table for an off-bit node, or the mean over the recorded nodes of its kind."""
+    nodes = set(off_nodes(state.code))
+    if node in nodes:
+        if node not in table:
+            raise SimulationError(f"the start state of code {state.code} holds no entry for {node}")
+        return table[node]
+    kind = [value for name, value in table.items() if name[:2] == node[:2] and name in nodes]
+    if not kind:
+        raise SimulationError(f"the start state of code {state.code} holds no {node[:2]} node for {node}")
+    return float(np.mean(kind))
 
 
 def start_entries(state, code, prefix=""):
-    """.ic entries that set the off-bit nodes of code and vbank, for a deck whose oscillator sits at prefix.
+    """.ic entries that set the off-bit nodes of code, the tail gate and vbank, for a deck whose oscillator sits at prefix.
 
-    A bit that was on in the long run has no recorded level, and its nodes then take the
-    mean of the recorded nodes of their own kind (da, db, cp or cn). Each node is also moved by
-    the step from the running mean of its own tank side to that side's kicked start (da and cp
-    hang on outp), so that its mim starts with its running charge. Without that the start leaves
-    up to 23 mV on the nodes of bit 4, which the keepers take some 100 ns to remove.
+    Each node starts at its running level plus its onset offset. A bit that was on in the long run
+    has neither, and its nodes then take the mean of the recorded nodes of their own kind (da, db, cp or cn).
     """
-    for side in ("outp", "outn"):
-        if side not in state.levels:
-            raise SimulationError(f"the start state of code {state.code} holds no level for {side}")
-    shift = {True: state.supply + TANK_KICK - state.levels["outp"],
-             False: state.supply - TANK_KICK - state.levels["outn"]}
+    if state.offsets is None:
+        raise SimulationError(f"the start state of code {state.code} holds no onset offsets")
     entries = {}
-    recorded = set(off_nodes(state.code))
     for node in off_nodes(code):
-        if node in recorded:
-            if node not in state.levels:
-                raise SimulationError(f"the start state of code {state.code} holds no level for {node}")
-            value = state.levels[node]
-        else:
-            kind = [level for name, level in state.levels.items() if name[:2] == node[:2] and name in recorded]
-            if not kind:
-                raise SimulationError(f"the start state of code {state.code} holds no {node[:2]} node for {node}")
-            value = float(np.mean(kind))
-        entries[f"{prefix}{BANKS}{node}"] = value + shift[node[1] in "ap"]
-    if "vbank" not in state.levels:
-        raise SimulationError(f"the start state of code {state.code} holds no level for vbank")
-    entries[f"{prefix}vbank"] = state.levels["vbank"]
+        entries[f"{prefix}{BANKS}{node}"] = recorded(state, state.levels, node) + recorded(state, state.offsets, node)
+    for name, node, offset in (("vbank", "vbank", False), ("tail_gate", TAIL_GATE, True)):
+        if name not in state.levels or offset and name not in state.offsets:
+            raise SimulationError(f"the start state of code {state.code} holds no level for {name}")
+        entries[f"{prefix}{node}"] = state.levels[name] + (state.offsets[name] if offset else 0.0)
     for node, value in entries.items():
         if not np.isfinite(value) or not 0 < value < 2 * state.supply:
             raise SimulationError(f"start level {value!r} V for {node}")
@@ -186,7 +195,22 @@ def start_entries(state, code, prefix=""):
 
 
 def level_vectors(code):
-    return [f"v({BANKS}{node})" for node in off_nodes(code)] + ["v(vbank)"]
+    return [f"v({BANKS}{node})" for node in off_nodes(code)] + ["v(vbank)", f"v({TAIL_GATE})"]
+
+
+def level_name(vector):
+    name = vector[2:-1].removeprefix(BANKS)
+    return "tail_gate" if name == TAIL_GATE else name
+
+
+def tank_cycles(data, start, stop):
+    """Rising zero crossings of outp - outn in [start, stop], at least five of them."""
+    time, positive = data[OSC_TANKP]
+    crossings = edges.crossings(time, positive - data[OSC_TANKN][1], 0.0, "rise")
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(crossings) < 5:
+        raise edges.MeasurementError(f"{len(crossings)} tank cycles between {start:g} and {stop:g} s")
+    return crossings
 
 
 def running_levels(data, code, start, stop):
@@ -196,11 +220,7 @@ def running_levels(data, code, start, stop):
     frequency of the window's two halves.
     """
     time, positive = data[OSC_TANKP]
-    tank = positive - data[OSC_TANKN][1]
-    crossings = edges.crossings(time, tank, 0.0, "rise")
-    crossings = crossings[(crossings >= start) & (crossings <= stop)]
-    if len(crossings) < 5:
-        raise edges.MeasurementError(f"{len(crossings)} tank cycles between {start:g} and {stop:g} s")
+    crossings = tank_cycles(data, start, stop)
     first, last = crossings[0], crossings[-1]
     frequency = (len(crossings) - 1) / (last - first)
     levels = {"outp": edges.average(time, positive, first, last),
@@ -208,8 +228,7 @@ def running_levels(data, code, start, stop):
     for vector in level_vectors(code):
         if vector not in data:
             raise edges.MeasurementError(f"the long run holds no {vector}")
-        name = vector[2:-1].removeprefix(BANKS)
-        levels[name] = edges.average(*data[vector], first, last)
+        levels[level_name(vector)] = edges.average(*data[vector], first, last)
     middle = len(crossings) // 2
     early = middle / (crossings[middle] - first)
     late = (len(crossings) - 1 - middle) / (last - crossings[middle])
@@ -230,11 +249,69 @@ def long_run(folder, includes, code, vtune, supply, divider, name, stop=LONG_STO
     data = edges.read_wrdata(folder / f"{name}_0.txt", saved)
     frequency, levels, drift, window = running_levels(data, code, record, stop)
     state = StartState(code, vtune, supply, frequency, levels, drift, cpu, window)
+    state = onset(folder, includes, state, divider, name)
     shown = ", ".join(f"{node} {value:.4f}" for node, value in levels.items())
     print(f"{name}: code {code}, vtune {vtune:.4f} V, {frequency / 1e6:.3f} MHz at {window[0] * 1e9:.0f} to "
-          f"{window[1] * 1e9:.0f} ns, drift {drift / 1e12:.3f} MHz/us, {cpu:.1f} s cpu, {steps} steps; {shown}",
-          file=sys.stderr)
+          f"{window[1] * 1e9:.0f} ns, drift {drift / 1e12:.3f} MHz/us, {cpu:.1f} s cpu, {steps} steps; {shown}; "
+          f"onset offsets " + ", ".join(f"{node} {value * 1e3:+.2f}" for node, value in state.offsets.items())
+          + " mV", file=sys.stderr)
     return state
+
+
+def onset_level(data):
+    """Tail gate averaged over the whole tank cycles of OSC_WINDOW."""
+    vector = f"v({TAIL_GATE})"
+    if vector not in data:
+        raise edges.MeasurementError(f"the onset run holds no {vector}")
+    crossings = tank_cycles(data, *OSC_WINDOW)
+    return edges.average(*data[vector], crossings[0], crossings[-1])
+
+
+def onset_offset(target, first, first_level, second, second_level):
+    """Start offset whose onset average meets target, on the line through two onset runs.
+
+    first and second are the offsets of the runs from target, and each level is that run's onset average.
+    """
+    values = (target, first, first_level, second, second_level)
+    if not all(np.isfinite(value) for value in values):
+        raise edges.MeasurementError(f"onset runs {values!r} give no line")
+    if abs(second - first) < ONSET_SAME:
+        return float(second)
+    slope = (second_level - first_level) / (second - first)
+    if not ONSET_SLOPE[0] < slope < ONSET_SLOPE[1]:
+        raise edges.MeasurementError(f"an onset average moves {slope:.3f} V a volt of its start")
+    return float(first + (target - first_level) / slope)
+
+
+def first_offsets(state):
+    """Start offsets from the running levels: each off-bit node moves with its tank side from the running
+    mean to the kicked start (da and cp hang on outp), and the tail gate starts at its running level."""
+    for side in ("outp", "outn"):
+        if side not in state.levels:
+            raise SimulationError(f"the start state of code {state.code} holds no level for {side}")
+    shift = {True: state.supply + TANK_KICK - state.levels["outp"],
+             False: state.supply - TANK_KICK - state.levels["outn"]}
+    offsets = {node: shift[node[1] in "ap"] for node in off_nodes(state.code)}
+    return offsets | {"tail_gate": 0.0}
+
+
+def onset(folder, includes, state, divider, name):
+    """state with its start offsets, the tail gate's from two onset runs and a line through them."""
+    target = state.levels["tail_gate"]
+    offsets = first_offsets(state)
+    trials, found, cpu = [0.0], [], state.cpu
+    for attempt in range(2):
+        trial = replace(state, offsets=offsets | {"tail_gate": trials[-1]})
+        run = f"{name}_onset{attempt}"
+        text, saved = oscillator_deck(f"onset {attempt} of {name}", includes, run,
+                                      [(state.code, state.vtune, state.supply)], divider, trial, OSC_STOP,
+                                      extra=[f"v({TAIL_GATE})"])
+        _, used, _ = simulate(folder, run, text, saved)
+        cpu += used
+        found.append(onset_level(edges.read_wrdata(folder / f"{run}_0.txt", saved)))
+        trials.append(trials[-1] - (found[-1] - target))
+    offsets["tail_gate"] = onset_offset(target, trials[0], found[0], trials[1], found[1])
+    return replace(state, offsets=offsets, cpu=cpu)
 
 
 def start_figures(state, prefix):

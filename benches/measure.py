@@ -23,7 +23,7 @@ RATIO = 32
 PERIOD = 1 / F_REF
 
 # oscillator runs: 6 ns at 4 ps, frequency over the last 4 ns (20 cycles)
-OSC_WINDOW = (2e-9, 6e-9)
+OSC_WINDOW = decks.OSC_WINDOW
 MAP_CODES = (0, 10, 20, 31)
 MAP_VTUNE = (0.3, 0.6, 0.9)
 # 50 mV apart, so that the gain at each end of the monitor's window (about 0.35 and 0.84 V)
@@ -237,12 +237,13 @@ def lock_point_runs(folder, includes, vdd, parameters, rows, seed):
     frequency, data = run_oscillator(folder, includes, "divider", [(band, vtune, vdd)], [state], divider=True)[0]
     delay = divider_delay(data, vdd)
     # vbank is 0.7 of the supply and the off-bit nodes sit a fixed drop below it, so both supplies
-    # start from those levels moved by 0.7 of their step and the tank by the whole step, as a slow
-    # supply change would leave them
+    # start from those levels moved by 0.7 of their step, the tank by the whole step and the tail
+    # gate by the bias's own move, as a slow supply change would leave them
+    gate = tail_bias(folder, includes, [vdd - PUSHING_STEP_V, vdd, vdd + PUSHING_STEP_V])
     results = []
     for step in (-PUSHING_STEP_V, PUSHING_STEP_V):
-        levels = {node: level + (1 if node in ("outp", "outn") else VBANK_SHARE) * step
-                  for node, level in state.levels.items()}
+        shares = {"outp": step, "outn": step, "tail_gate": gate[vdd + step] - gate[vdd]}
+        levels = {node: level + shares.get(node, VBANK_SHARE * step) for node, level in state.levels.items()}
         moved = replace(state, levels=levels)
         name = "pushing_low" if step < 0 else "pushing_high"
         results.append(run_oscillator(folder, includes, name, [(band, vtune, vdd + step)], [moved])[0][0])
@@ -250,6 +251,29 @@ def lock_point_runs(folder, includes, vdd, parameters, rows, seed):
     pushing = (high - low) / (2 * PUSHING_STEP_V)
     return {"band": band, "vtune": vtune, "delay": delay, "pushing": pushing, "frequency": frequency,
             "start_check": check, "state": state}
+
+
+def tail_bias(folder, includes, supplies):
+    """Operating point of the oscillator's tail bias at each supply."""
+    lines = header("bench model, tail bias against the supply", includes) + [
+        "",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 0 ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=16",
+    ]
+    for index, supply in enumerate(supplies):
+        lines += [f"alter vsupply dc = {supply:.6f}", "op", f"print v(ib_vco) > tailbias{index}.txt"]
+    lines += ["rusage all", ".endc", ".end"]
+    for index in range(len(supplies)):
+        (folder / f"tailbias{index}.txt").unlink(missing_ok=True)
+    decks.simulate(folder, "tailbias", "\n".join(lines) + "\n", [], transient=False)
+    found = {}
+    for index, supply in enumerate(supplies):
+        found[supply] = read_operating_point(folder / f"tailbias{index}.txt", ["v(ib_vco)"])["v(ib_vco)"]
+    return found
 
 
 # pump, filter and monitor

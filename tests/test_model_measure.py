@@ -26,7 +26,7 @@ def square(time, edges_at, width, vdd=VDD, rise=20e-12):
 # oscillator
 
 def test_tank_frequency_of_a_known_sine():
-    time = np.arange(0, 6e-9, 4e-12)
+    time = np.arange(0, 14e-9, 4e-12)
     data = {"v(outp)": (time, 1.2 + 0.3 * np.sin(2 * np.pi * 5.013e9 * time)),
             "v(outn)": (time, 1.2 - 0.3 * np.sin(2 * np.pi * 5.013e9 * time))}
     assert measure.tank_frequency(data) == pytest.approx(5.013e9, rel=2e-5)
