@@ -782,14 +782,20 @@ model_lock_tt missed on the extracted banks
    not found yet, and the row is not met.
 
 Start-state check missed at fast on the extracted banks
-   In the same whole run bench model's start_state read -0.62 MHz at fast
-   (at most 0.5) and +0.44 MHz at slow, where the schematic banks gave
-   -0.26 and +0.28 MHz. At fast the lock band is code 20 and the long run at
-   its lock point starts from the seed run's levels on code 14, and it was
-   still drifting by -0.153 MHz/us in its last window (260 to 300 ns). A
-   bench model run at fast with that long run lengthened to 450 ns
-   (revision 23f4342 with LOCK_STOP changed, not kept) read the same late
-   frequency (5000.571 MHz at 410 to 450 ns, drift +0.086 MHz/us) and the
-   same start_state (-0.620 MHz), so the long run had settled and the
-   difference lies in the short deck's start. The cause is not found, and
-   the row is not met.
+   In the whole run of revision e5631f4 bench model's start_state read
+   -0.62 MHz at fast (at most 0.5) and +0.44 MHz at slow. A longer long run
+   (450 ns) read the same late frequency and the same check, so the fault
+   lay in the short deck's start. Oscillator runs of 300 ns from that start,
+   with the averages of every bias node of the core and the varactor in
+   windows (revision 3acbef6 decks, run by hand at fast and slow), showed two
+   causes. The tail gate (5 kohm and 2 pF) is lifted about 2 mV by the
+   start-up and takes some 40 ns to return, and the extra tail current holds
+   the frequency 0.6 MHz low at fast over the 2 to 6 ns window. The
+   varactor's gate and channel nodes (ga, gc and vc) start up to 9 mV off
+   their running levels and return within about 10 ns, which held the window
+   0.5 MHz high at slow. Setting ga by .ic does not serve, because the
+   operating point then pulls the 10 pF divider node vb, which takes 350 ns
+   to return. The tail gate now starts from the level that two onset runs
+   find, and short decks are read from 10 to 14 ns. Runs of seed, long run
+   and check by hand at revision cb009db read +0.03, +0.06 and +0.00 MHz at
+   typ, slow and fast.

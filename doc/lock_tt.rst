@@ -54,13 +54,23 @@ kick leaves up to 23 mV on the nodes of bit 4, which the keepers take about
 100 ns to remove. Nodes of bits that are on sit at vss from the operating
 point and are not set.
 
+The tail gate of the core (xvco.xcore.gate, behind 5 kohm and 2 pF) is set
+too. The start-up lifts it by about 2 mV within its first cycles, through the
+tail's gate-drain capacitance at twice the carrier, and it takes some 40 ns to
+return, during which the extra tail current raises the amplitude and the
+frequency (0.6 MHz at fast). Two onset runs of 14 ns follow the long run, the
+first with the gate started at its running level and the second started lower
+by the lift that the first showed over 10 to 14 ns. A straight line through
+the two gives the start level whose average over that window equals the
+running level, and every deck after it starts the gate there.
+
 An open-loop deck of 150 ns built this way (code 13 at vtune 0.328 V, the
 levels from a long run at that vtune, run by hand on the bench's decks at
 revision c072464, schematic, typical) rises by 0.11 MHz over its first 50 ns
 and then stays within 0.01 MHz of 5000.277 MHz, which is 0.14 MHz/us between
-the windows at 30 to 50 ns and 130 to 150 ns. The switch nodes and vbank are
-within 1 mV of their levels by 30 ns, so the node behind the first 50 ns has
-not been found.
+the windows at 30 to 50 ns and 130 to 150 ns. That deck still started the
+tail gate from the operating point, and the rise over the first 50 ns is the
+gate losing its start-up lift (above).
 
 The oscillator's frequency is then found with the loop open. The deck is run
 with en tied low, which holds the detector in reset, and with both filter nodes

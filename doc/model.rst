@@ -274,12 +274,12 @@ bias block.
      - threshold of each sign, halfway between the last passing and the first flagged skew. The detector retimes phase_ok on the falling edge of ref, so a fall belongs to the latest cycle whose reference edge lies half a period before it. A sign that is never flagged has no threshold
    * - bandmap
      - oscillator (vco with cml_div2 and cml_buffer input stages, their wire loads and the serializer load) at codes 0, 10, 20 and 31 and vtune 0.3, 0.6 and 0.9 V
-     - frequency over the last 4 ns of a 6 ns run at a 4 ps step
+     - frequency from 10 to 14 ns of a 14 ns run at a 4 ps step, after the varactor's gate and channel nodes have lost their start-up step
    * - bands
      - the same at every code that the table so far shows reaching 5.000 GHz inside the monitor window, at vtune 0.3 to 0.9 V in 50 mV steps, repeated until no new code appears
      - rows of the tuning table
    * - divider
-     - the oscillator with the whole fb_divider at the best band's 5.000 GHz tune voltage, 11 ns from the divider start state of lock_tt
+     - the oscillator with the whole fb_divider at the best band's 5.000 GHz tune voltage, 19 ns from the divider start state of lock_tt
      - delay walked back from the last fb edge, stage by stage, to the tank crossing that caused it
    * - pushing
      - the oscillator at the same point with the supply 30 mV below and above the corner's
@@ -383,11 +383,14 @@ of 300 ns at the best band's 5.000 GHz point, started from the seed's levels so
 that it begins near its running state, then gives the levels for every deck at
 the lock point. The best band's row is measured again from them, and the
 divider and pushing decks run at its new 5.000 GHz point. The pushing decks
-start from the levels moved by 0.7 of their supply step (vbank is 0.7 vdd) and
-from tank means moved by the whole step. The bench fails when the best band
-changes with its own row.
+start from the levels moved by 0.7 of their supply step (vbank is 0.7 vdd),
+from tank means moved by the whole step, and from the tail gate moved as the
+bias block's ib_vco moves between the two supplies (an operating point of the
+bias block at each). Both long runs are followed by the two onset runs of
+lock_tt ("Whole-loop lock at typical"), which set the start of the tail gate.
+The bench fails when the best band changes with its own row.
 
-Two figures check the scheme. model.start_check_mhz is the frequency of a 6 ns
+Two figures check the scheme. model.start_check_mhz is the frequency of a 14 ns
 deck at the long run's code and vtune, started from its levels, less the long
 run's frequency over its last 40 ns (start_state, within 0.5 MHz).
 model.table_offset_mhz is the frequency of the divider deck less 5000 MHz,
