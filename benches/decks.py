@@ -236,18 +236,20 @@ def running_levels(data, code, start, stop):
     return float(frequency), levels, float(drift), (float(first), float(last))
 
 
-def long_run(folder, includes, code, vtune, supply, divider, name, stop=LONG_STOP, start=None):
-    """Oscillator-only run from the operating point and the tank kick, long enough for the keepers to settle.
+def long_deck(includes, code, vtune, supply, divider, name, stop=LONG_STOP, start=None):
+    """Oscillator-only deck from the operating point and the tank kick, long enough for the keepers to settle.
 
     divider selects the loads: the whole divider chain for whole-loop decks, or its input stage.
-    A start state, when given, sets the off-bit nodes and vbank at its levels from the outset.
+    A start state, when given, sets the off-bit nodes, the tail gate and vbank from the outset.
     """
-    record = stop - LONG_WINDOW
-    text, saved = oscillator_deck(f"long run {name}, code {code}, vtune {vtune:.6f} V", includes, name,
-                                  [(code, vtune, supply)], divider, start, stop, record, level_vectors(code))
-    _, cpu, steps = simulate(folder, name, text, saved)
+    return oscillator_deck(f"long run {name}, code {code}, vtune {vtune:.6f} V", includes, name,
+                           [(code, vtune, supply)], divider, start, stop, stop - LONG_WINDOW, level_vectors(code))
+
+
+def settled_state(folder, includes, code, vtune, supply, divider, name, stop, saved, cpu, steps):
+    """Start state from the late window of a finished long deck, with its onset offsets."""
     data = edges.read_wrdata(folder / f"{name}_0.txt", saved)
-    frequency, levels, drift, window = running_levels(data, code, record, stop)
+    frequency, levels, drift, window = running_levels(data, code, stop - LONG_WINDOW, stop)
     state = StartState(code, vtune, supply, frequency, levels, drift, cpu, window)
     state = onset(folder, includes, state, divider, name)
     shown = ", ".join(f"{node} {value:.4f}" for node, value in levels.items())
@@ -256,6 +258,13 @@ def long_run(folder, includes, code, vtune, supply, divider, name, stop=LONG_STO
           f"onset offsets " + ", ".join(f"{node} {value * 1e3:+.2f}" for node, value in state.offsets.items())
           + " mV", file=sys.stderr)
     return state
+
+
+def long_run(folder, includes, code, vtune, supply, divider, name, stop=LONG_STOP, start=None):
+    """Long oscillator-only run and the start state from its late window."""
+    text, saved = long_deck(includes, code, vtune, supply, divider, name, stop, start)
+    _, cpu, steps = simulate(folder, name, text, saved)
+    return settled_state(folder, includes, code, vtune, supply, divider, name, stop, saved, cpu, steps)
 
 
 def onset_level(data):
@@ -404,17 +413,62 @@ def simulate(folder, name, text, vectors, transient=True):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
-    report = log.read_text(errors="replace")
-    failures = LOG_FAILURES.findall(report)
-    if done.returncode != 0 or failures:
-        found = [line.strip() for line in report.splitlines() if LOG_FAILURES.search(line)][:3]
-        raise SimulationError(f"{path.name} failed (exit {done.returncode}): {'; '.join(found)}; see {log}")
+    steps = check_log(path, log, done.returncode, transient)
     if not transient:
         return None, cpu, 0
+    return edges.read_wrdata(output, vectors), cpu, steps
+
+
+def check_log(path, log, status, transient=True):
+    """Accepted time points of a finished ngspice run, or SimulationError when its log or exit shows a failure."""
+    report = log.read_text(errors="replace")
+    failures = LOG_FAILURES.findall(report)
+    if status != 0 or failures:
+        found = [line.strip() for line in report.splitlines() if LOG_FAILURES.search(line)][:3]
+        raise SimulationError(f"{path.name} failed (exit {status}): {'; '.join(found)}; see {log}")
+    if not transient:
+        return 0
     steps = re.findall(r"Accepted timepoints\s*=\s*(\d+)", report)
     if not steps:
         raise SimulationError(f"{log}: no transient statistics")
-    return edges.read_wrdata(output, vectors), cpu, sum(int(count) for count in steps)
+    return sum(int(count) for count in steps)
+
+
+def simulate_many(folder, runs, most):
+    """Runs decks (name, text, vectors) in up to most ngspice children at once.
+
+    Returns {name: (cpu, steps)}, with the CPU time of each child alone, and leaves each
+    NAME.txt to the caller. Plain child processes are used because a process pool needs
+    shared-memory semaphores, which some hosts do not provide. The first failure stops the rest.
+    """
+    if most < 1:
+        raise SimulationError(f"{most} parallel runs")
+    waiting = list(runs)
+    running = {}
+    results = {}
+    try:
+        while waiting or running:
+            while waiting and len(running) < most:
+                name, text, _ = waiting.pop(0)
+                path = folder / f"{name}.sp"
+                (folder / f"{name}.txt").unlink(missing_ok=True)
+                path.write_text(text)
+                with open(folder / f"{name}.log", "w") as handle:
+                    process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
+                                               stderr=subprocess.STDOUT)
+                running[process.pid] = (process, name)
+            pid, status, usage = os.wait4(-1, 0)
+            if pid not in running:
+                continue
+            process, name = running.pop(pid)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            steps = check_log(folder / f"{name}.sp", folder / f"{name}.log", process.returncode)
+            results[name] = (usage.ru_utime + usage.ru_stime, steps)
+    finally:
+        for process, _ in running.values():
+            process.kill()
+            process.wait()
+    return results
 
 
 def supply(data):

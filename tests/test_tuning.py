@@ -1,0 +1,269 @@
+import math
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import decks  # noqa: E402
+import tuning  # noqa: E402
+from edges import MeasurementError  # noqa: E402
+
+STEP = 29e6
+SPAN = 60e6
+
+
+def known_map(top=5.45e9, step=STEP, width=SPAN):
+    """Each code 60 MHz wide, 29 MHz below the one before: every overlap is 31 MHz."""
+    return {code: (top - code * step - width, top - code * step) for code in range(32)}
+
+
+# band map
+
+def test_range_and_overlap_of_a_known_map():
+    figures = tuning.summary(known_map())
+    assert figures["fmax_ghz"] == pytest.approx(5.45)
+    assert figures["fmin_ghz"] == pytest.approx((5.45e9 - 31 * STEP - SPAN) / 1e9)
+    assert figures["overlap_mhz"] == pytest.approx(31.0)
+    # code 14 spans 4.984 to 5.044 GHz and code 15 4.955 to 5.015 GHz
+    assert figures["lock_code_low"] == 14 and figures["lock_code_high"] == 15
+    assert figures["lock_bands"] == 2
+
+
+def test_pairs_outside_the_band_are_left_out():
+    band_map = known_map()
+    pairs = tuning.overlaps(band_map)
+    for low, high in pairs:
+        joint = (min(band_map[low][0], band_map[high][0]), max(band_map[low][1], band_map[high][1]))
+        assert joint[0] <= 5.10e9 and joint[1] >= 4.90e9
+    assert (0, 1) not in pairs and (30, 31) not in pairs
+    assert (13, 14) in pairs and (18, 19) in pairs
+
+
+def test_a_gap_gives_a_negative_overlap():
+    band_map = known_map()
+    for code in range(16, 32):
+        low, high = band_map[code]
+        band_map[code] = (low - 100e6, high - 100e6)
+    figures = tuning.summary(band_map)
+    assert figures["overlap_mhz"] == pytest.approx(31.0 - 100.0)
+    assert figures["overlap_code"] == 15
+
+
+def test_a_gap_outside_the_band_does_not_count():
+    band_map = known_map()
+    for code in range(1, 32):
+        low, high = band_map[code]
+        band_map[code] = (low - 100e6, high - 100e6)
+    assert tuning.summary(band_map)["overlap_mhz"] == pytest.approx(31.0)
+
+
+def test_a_gap_wider_than_the_band_counts():
+    band_map = known_map()
+    for code in range(32):
+        shift = 160e6 if code <= 15 else -100e6
+        band_map[code] = tuple(value + shift for value in band_map[code])
+    assert band_map[15][0] > 5.10e9 and band_map[16][1] < 4.90e9
+    figures = tuning.summary(band_map)
+    assert figures["overlap_mhz"] == pytest.approx(31.0 - 260.0)
+    assert figures["lock_bands"] == 0 and figures["lock_code_low"] == -1
+
+
+@pytest.mark.parametrize("worse", [14, 17])
+def test_the_least_overlap_is_picked_in_both_orders(worse):
+    band_map = known_map()
+    for code, shift in ((14, 10e6 if worse == 14 else 5e6), (17, 10e6 if worse == 17 else 5e6)):
+        for lower in range(code + 1, 32):
+            low, high = band_map[lower]
+            band_map[lower] = (low - shift, high - shift)
+    figures = tuning.summary(band_map)
+    assert figures["overlap_mhz"] == pytest.approx(21.0)
+    assert figures["overlap_code"] == worse
+
+
+def test_codes_and_window_ends_in_either_order():
+    band_map = known_map()
+    reversed_map = {code: (high, low) for code, (low, high) in reversed(list(band_map.items()))}
+    assert tuning.summary(reversed_map) == tuning.summary(band_map)
+
+
+def test_a_missing_code_fails():
+    band_map = known_map()
+    del band_map[20]
+    with pytest.raises(MeasurementError, match="lacks codes \\[20\\]"):
+        tuning.summary(band_map)
+
+
+def test_an_extra_code_fails():
+    band_map = known_map()
+    band_map[32] = (4.3e9, 4.4e9)
+    with pytest.raises(MeasurementError):
+        tuning.summary(band_map)
+
+
+@pytest.mark.parametrize("entry", [(5.0e9,), ("five", 5.0e9), (math.nan, 5.0e9), (5.0e9, math.inf), None,
+                                   (0.0, 5.0e9), (5.0, 5.03)])
+def test_a_garbled_entry_fails(entry):
+    band_map = known_map()
+    band_map[7] = entry
+    with pytest.raises(MeasurementError, match="code 7"):
+        tuning.summary(band_map)
+
+
+# band map file
+
+def test_the_band_map_file_reads_back(tmp_path):
+    path = tmp_path / "band_map.csv"
+    tuning.write_map(path, known_map(), "test map")
+    band_map = tuning.read_map(path)
+    for code, (low, high) in known_map().items():
+        assert band_map[code] == pytest.approx((low, high), abs=1e3)
+
+
+@pytest.mark.parametrize("edit", ["drop", "twice", "garble", "header"])
+def test_a_damaged_band_map_file_fails(tmp_path, edit):
+    path = tmp_path / "band_map.csv"
+    tuning.write_map(path, known_map(), "test map")
+    lines = path.read_text().splitlines()
+    if edit == "drop":
+        del lines[10]
+    elif edit == "twice":
+        lines[10] = lines[11]
+    elif edit == "garble":
+        lines[10] = lines[10].replace(".", ",", 1)
+    else:
+        lines[1] = "code,f_ghz"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        tuning.read_map(path)
+
+
+def test_a_missing_band_map_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        tuning.read_map(tmp_path / "band_map.csv")
+
+
+# short runs
+
+def tank(frequency, stop=14e-9, step=4e-12):
+    time = np.arange(0, stop + step / 2, step)
+    phase = 2 * np.pi * frequency * time
+    return time, 1.2 + 0.35 * np.sin(phase), 1.2 - 0.35 * np.sin(phase)
+
+
+def write_runs(folder, name, frequencies, stop=14e-9):
+    for index, frequency in enumerate(frequencies):
+        time, positive, negative = tank(frequency, stop)
+        rows = np.column_stack([time, positive, time, negative])
+        np.savetxt(folder / f"{name}_{index}.txt", rows, header="time v(outp) time v(outn)", comments="")
+
+
+def test_each_run_is_read_at_its_own_frequency(tmp_path):
+    write_runs(tmp_path, "code3", [5.08e9, 5.02e9])
+    found = tuning.frequencies(tmp_path, "code3", [decks.OSC_TANKP, decks.OSC_TANKN], 2)
+    assert found == pytest.approx([5.08e9, 5.02e9], abs=0.05e6)
+
+
+def test_a_run_that_ends_before_its_window_fails(tmp_path):
+    write_runs(tmp_path, "code3", [5.08e9], stop=8e-9)
+    with pytest.raises(MeasurementError):
+        tuning.frequencies(tmp_path, "code3", [decks.OSC_TANKP, decks.OSC_TANKN], 1)
+
+
+def test_a_missing_run_or_an_implausible_frequency_fails(tmp_path):
+    write_runs(tmp_path, "code3", [5.08e9])
+    with pytest.raises((MeasurementError, OSError)):
+        tuning.frequencies(tmp_path, "code3", [decks.OSC_TANKP, decks.OSC_TANKN], 2)
+    write_runs(tmp_path, "code4", [2.5e9])
+    with pytest.raises(MeasurementError, match="2.500 GHz"):
+        tuning.frequencies(tmp_path, "code4", [decks.OSC_TANKP, decks.OSC_TANKN], 1)
+
+
+# start states
+
+def test_every_code_starts_from_the_nearest_long_run():
+    assert [tuning.state_code(code) for code in (0, 7, 8, 9, 16, 23, 24, 30, 31)] == [0, 0, 15, 15, 15, 30, 30, 30, 30]
+    # every code lies within half the reach of its start
+    for code in tuning.CODES:
+        assert abs(code - tuning.state_code(code)) * 2 <= min(abs(code - state) for code, state in tuning.REACH)
+
+
+def test_the_worst_check_keeps_its_sign_in_either_order():
+    assert tuning.worst([0.2, -0.31, 0.3]) == -0.31
+    assert tuning.worst([0.3, -0.31, 0.2][::-1]) == -0.31
+    assert tuning.worst([-0.1, 0.4]) == 0.4 and tuning.worst([0.4, -0.1]) == 0.4
+    with pytest.raises(MeasurementError):
+        tuning.worst([])
+
+
+# parallel runs, with a stand-in for ngspice on the path
+
+STAND_IN = """#!/bin/sh
+case "$(head -n 1 "$2")" in
+  *broken*) echo "Error: no such vector v(x)"; exit 1 ;;
+esac
+i=0
+while [ $i -lt 200000 ]; do i=$((i + 1)); done
+echo "Accepted timepoints = 1234"
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(STAND_IN)
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_parallel_runs_report_each_child(stand_in):
+    runs = [(f"run{index}", f"* run {index}\n", []) for index in range(5)]
+    results = decks.simulate_many(stand_in, runs, 2)
+    assert sorted(results) == [f"run{index}" for index in range(5)]
+    for cpu, steps in results.values():
+        assert steps == 1234 and 0 < cpu < 60
+
+
+def test_a_failed_parallel_run_fails(stand_in):
+    runs = [("good", "* good\n", []), ("bad", "* broken\n", []), ("later", "* later\n", [])]
+    with pytest.raises(decks.SimulationError, match="bad.sp failed"):
+        decks.simulate_many(stand_in, runs, 2)
+
+
+# tuning curves file of the datasheet plot
+
+def curves_file(path, drop=None):
+    lines = ["# test curves", "code,vtune_v,f_ghz"]
+    for code in (0, 7, 13, 14, 21, 31):
+        for vtune in tuning.CURVE_VTUNE:
+            if (code, vtune) != drop:
+                lines.append(f"{code},{vtune:.2f},{5.45 - 0.029 * code + 0.12 * (vtune - 0.35):.6f}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def plot_tuning():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc" / "plots"))
+    import plot_tuning as module
+    return module
+
+
+def test_the_curves_file_reads_in_vtune_order(tmp_path):
+    module = plot_tuning()
+    assert module.CODES == tuning.CURVE_CODES and module.VTUNE == tuning.CURVE_VTUNE
+    curves = module.read_curves(curves_file(tmp_path / "tuning_curves.csv"))
+    assert [vtune for vtune, _ in curves[13]] == list(tuning.CURVE_VTUNE)
+    assert dict(curves[13])[0.85] == pytest.approx(5.45 - 0.029 * 13 + 0.06)
+
+
+def test_a_missing_curve_point_fails(tmp_path):
+    module = plot_tuning()
+    with pytest.raises(module.CurveError, match="code 21 at 0.9 V"):
+        module.read_curves(curves_file(tmp_path / "tuning_curves.csv", drop=(21, 0.9)))
