@@ -120,8 +120,8 @@ uses the bench.
      - 41 min at typical (a 400 ns long run of 296 s of CPU, three search runs, a loop run of 1.0 us and 1,905 s, and the model's parameters in a process beside the loop run)
      - 90
    * - model
-     - 12 to 13 min a corner (the seed and lock-point long runs, three share decks)
-     - 25
+     - 18 min at slow beside other simulations (the seed and lock-point long runs with their onset runs, three share decks, and about 60 short decks of 14 ns at 8 to 11 s each; revision cb009db)
+     - 45
    * - loop
      - 31 to 33 min a corner (block measurements, two 1.6 us settling runs of 269 to 320 s, a long run of about 300 s, two search runs and the ten-cycle run)
      - 60
@@ -137,9 +137,9 @@ uses the bench.
    * - buffer
      - 10 to 17 s a sample, 20 mismatch samples at slow (block runs at revision ba69013)
      - 2
-   * - tuning_curves
-     - 5.6 min (first oscillator; no row uses the bench)
-     - 25
+   * - tuning
+     - 9 to 18 min a corner with two or three ngspice children (three long runs of 400 ns at 240 to 260 s of CPU each at slow, then 64 short runs, 1,400 to 1,900 CPU-s in all; revision d6237af)
+     - 60
    * - bias, loop_filter, vtune_monitor, tank, varactor
      - under 20 s each
      - 2

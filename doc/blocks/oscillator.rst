@@ -233,9 +233,10 @@ The decks take vdd from the corner and define no vdd of their own.
        code, frequency and alignment at codes 0, 15 and 31 at both window
        edges, gain and amplitude across the window on every lock band, band
        step, oxide voltages
-   * - tuning_curves
-     - assembly on the same loads: frequency at codes 0, 7, 13, 14, 21 and
-       31 for vtune from 0.2 to 1.0 V
+   * - tuning
+     - assembly on the same loads: both ends of the tune window on all 32
+       codes at every corner (band map, range and overlap), and at typical
+       the tuning curves of codes 0, 7, 13, 14, 21 and 31 from 0.2 to 1.0 V
    * - tank
      - banks alone: capacitance per code (differential at 5 GHz, common mode
        at 10 GHz), LSB values, step ratio and Q
@@ -313,6 +314,60 @@ coil's K element in place. Any deck that runs an operating point or ac
 analysis after a transient on this assembly must run it first. The deck
 drops each transient once its figures are taken, so that memory stays flat
 over its 60 or so runs.
+
+Tuning bench
+------------
+
+The tuning bench (benches/tuning.py, a command bench on the deck builders of
+benches/decks.py) gives the band map, the range and the overlap at every
+corner, on the loads of osc and the bias block. Three long runs of 400 ns at
+vtune 0.6 V, on codes 0, 15 and 30, settle the off-bit switch nodes, vbank and
+the tail gate, and each is followed by the two onset runs of the start state
+("Whole-loop lock at typical", Procedure). Every code then runs short
+decks from the long run nearest to it (codes 0 to 7 from code 0, 8 to 22 from
+code 15 and 23 to 31 from code 30), one run at 0.35 V and one at 0.85 V, each
+read from 10 to 14 ns like every short deck of bench model. A node of a bit
+that was on in the long run takes the mean level of that run's nodes of its
+kind. At typical the codes 0, 7, 13, 14, 21 and 31 also run at 0.2, 0.3, 0.4,
+0.5, 0.6, 0.7, 0.8, 0.9 and 1.0 V, which gives the tuning curves of the
+datasheet plot.
+
+Two figures hold the start. start_check_mhz is the worst difference between a
+short deck at a long run's own code and vtune and that run's late frequency
+(row tuning_start_state, within 0.5 MHz, the bound of the start state in bench
+model). start_reach_mhz is the same difference on a code 15 codes from the
+long run that starts it (code 15 from code 0, 0 from 15 and 30 from 15), more
+than twice as far as any code of the band map lies from its start (row
+tuning_start_reach, within 2 MHz, which cannot carry a range row across its
+limit). The decks run as up to three ngspice children at once
+(TUNING_PARALLEL sets fewer). The bench writes band_map.csv (every code at
+0.35 and 0.85 V) and, at typical, tuning_curves.csv in its run folder.
+
+.. list-table:: Figures of the tuning bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - fmin_ghz, fmax_ghz
+     - lowest and highest frequency of the band map
+   * - overlap_mhz, overlap_code
+     - least overlap of adjacent codes (below), and the lower code of that
+       pair
+   * - lock_bands, lock_code_low, lock_code_high
+     - number and range of the codes whose span holds 5.000 GHz
+   * - start_check_mhz, start_reach_mhz
+     - start checks, above
+   * - long_drift_mhz_per_us
+     - the largest frequency drift of the three long runs over their last
+       40 ns
+   * - cpu_total_s, wall_s
+     - CPU time of every run and wall time of the bench
+
+The span of a code is the range between its frequencies at 0.35 and 0.85 V.
+The overlap of two adjacent codes is the lower of their two upper
+frequencies less the higher of their two lower frequencies, so a gap between
+them gives a negative overlap. Only the pairs whose joint span reaches into
+4.90 to 5.10 GHz count, and overlap_mhz is the least overlap of those pairs.
 
 Results
 -------
@@ -497,6 +552,67 @@ and the least from 107.8 to 107.9 MHz/V, so the difference is not the
 varactor settling within a step, and its cause is open. The bench keeps the
 20 ns steps.
 
+The band map below comes from ``signoff sim signoff/txpll.toml tuning`` at
+revision d6237af, on the schematic with the tank banks from their extracted
+layout: slow in one run with three children, typ and fast in another with two
+children each, beside other simulations. The datasheet plot band_map.png draws it.
+
+.. list-table:: Band map (tuning, extracted banks)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Target
+   * - lowest frequency, code 31 at 0.35 V (GHz)
+     - 4.5424
+     - 4.3731
+     - 4.7188
+     - at most 4.90
+   * - highest frequency, code 0 at 0.85 V (GHz)
+     - 5.4788
+     - 5.3327
+     - 5.6159
+     - at least 5.10
+   * - least overlap in 4.90 to 5.10 GHz, and its codes (MHz)
+     - 28.6 (15 and 16)
+     - 25.2 (12 and 13)
+     - 31.2 (25 and 26)
+     - at least 1
+   * - lock codes
+     - 13 and 14
+     - 8 and 9
+     - 19 to 21
+     -
+   * - start_check_mhz
+     - +0.077
+     - +0.103
+     - +0.070
+     - within 0.5
+   * - start_reach_mhz
+     - +0.499
+     - +0.745
+     - +0.365
+     - within 2
+   * - long_drift_mhz_per_us
+     - -0.37
+     - -0.89
+     - -0.19
+     -
+   * - CPU of all runs (s), and wall time (s)
+     - 1,864 and 1,067
+     - 1,484 and 547
+     - 1,415 and 837
+     -
+
+The largest reach difference is code 0 started from the long run of code 15
+at slow. The long run on code 0 at slow still drifts by -0.89 MHz/us over its
+last 40 ns, which with the keepers' time constant of about 140 ns there leaves
+it some 0.1 MHz above its settled frequency. One settled run on every code,
+the bench's first form, measured about 8,000 CPU-s a corner on the schematic
+banks, so three long runs serve every code here.
+
 .. list-table:: Banks alone (tank, typ, revision 2438b47, keepers in)
    :header-rows: 1
 
@@ -570,5 +686,4 @@ on the varactor in common, which modulates the frequency like vtune itself.
 The osc bench takes about 24 minutes of one core at typical and at slow and 26 at fast
 on a loaded machine (``minutes = 60``), most of it in the three settled runs of
 920 ns. The tune points of the settled run read the slopes up to 2.6% low
-against separate short decks (Results). tuning_curves still starts every
-run from the operating point.
+against separate short decks (Results).

@@ -1,15 +1,16 @@
 # Datasheet plots
 
-The plots in this folder are generated files. Each PNG is drawn by the Python script beside it and is committed together with that script. The simulation plots come from the output of one simulation of the schematic (no plot uses an extracted netlist yet) at the typical corner (tt, 1.2 V, 25 C), and the layout view comes from the drawn GDS. A plot must be redrawn with its script, never edited by hand. The simulation scripts run in the project venv (`build/venv/bin/python3`, with matplotlib from requirements.txt), and every script is started from the repository root.
+The plots in this folder are generated files. Each PNG is drawn by the Python script beside it and is committed together with that script. The simulation plots come from the benches named in the table below, with the netlist and corner given there, and the layout view comes from the drawn GDS. A plot must be redrawn with its script, never edited by hand. The simulation scripts run in the project venv (`build/venv/bin/python3`, with matplotlib from requirements.txt), and every script is started from the repository root.
 
 | Plot | Generator | Command | Data source | Netlist and corner |
 | --- | --- | --- | --- | --- |
 | lock_tt.png | plot_lock.py | `signoff sim signoff/txpll.toml lock_tt --corner typ`, then `build/venv/bin/python3 doc/plots/plot_lock.py build/signoff/txpll.sim.lock_tt/spec/lock_tt/typ/loop.txt` | wrdata file of the closed-loop run (loop.txt) | schematic, typical |
 | loop_settling.png | plot_loop.py | `signoff sim signoff/txpll.toml loop --corner C` at typ, slow and fast, then `build/venv/bin/python3 doc/plots/plot_loop.py build/signoff/txpll.sim.loop/spec/loop` | phase errors of the settling runs and of the model, written by the bench (phase_step_errors.txt, frequency_step_errors.txt and their model_ counterparts) | schematic detector, pump, filter and bias with the behavioural oscillator and divider, and the model, at typ, slow and fast |
 | tank_banks_layout.png | plot_layout.py | `make layout`, then `$PYTHON_EXE doc/plots/plot_layout.py` | build/gds/tank_banks.gds, written by layout/tank_banks.py | drawn layout of tank_banks, no corner |
-| tuning_typ.png | plot_tuning.py | `signoff sim signoff/txpll.toml tuning_curves --corner typ`, then `build/venv/bin/python3 doc/plots/plot_tuning.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves/typ/run.log` | ngspice output of the tuning deck | schematic, typical |
+| tuning_typ.png | plot_tuning.py | `signoff sim signoff/txpll.toml tuning --corner typ`, then `build/venv/bin/python3 doc/plots/plot_tuning.py build/signoff/txpll.sim.tuning/spec/tuning/typ/tuning_curves.csv` | tuning_curves.csv, written by the tuning bench at typical | schematic with the tank banks from their extracted layout, typical |
+| band_map.png | plot_band_map.py | `signoff sim -j 3 signoff/txpll.toml tuning --corner typ,slow,fast`, then `build/venv/bin/python3 doc/plots/plot_band_map.py build/signoff/txpll.sim.tuning/spec/tuning` | band_map.csv of each corner, written by the tuning bench | schematic with the tank banks from their extracted layout, typ, slow and fast |
 
-lock_tt.png and loop_settling.png in this folder were drawn from the run folders of lock_tt and bench loop of one whole `.ci/run` on a clean clone of revision e64780f (the same decks as `signoff sim`), and tuning_typ.png from an earlier tuning_curves run, before the keepers and the larger pmos varactor slice.
+lock_tt.png and loop_settling.png in this folder were drawn from the run folders of lock_tt and bench loop of one whole `.ci/run` on a clean clone of revision e64780f (the same decks as `signoff sim`), on the schematic banks. tuning_typ.png and band_map.png were drawn from `signoff sim` runs of the tuning bench at revision d6237af (slow in one run, typ and fast in another).
 
 ## Tank banks layout
 
@@ -21,9 +22,11 @@ The upper trace is the phase error at the detector flip-flop inputs (refd and fb
 
 ## Tuning curves
 
-The tuning deck sweeps vtune from 0.2 to 1.0 V in 0.1 V steps, plus the window edges 0.35 and 0.85 V, at band codes 0, 7, 13, 14, 21 and 31. It loads the tank with one cml_div2 and one cml_buffer, with their outputs loaded as in the loop (10 fF on the divider outputs, 90 fF on the buffer outputs), and biases the oscillator and both stages from the bias block. The frequency at each point is taken from 30 zero crossings of the tank voltage after 4 ns of a 12 ns transient. The plot shades the vtune window (0.35 to 0.85 V) and the 4.90 to 5.10 GHz band. The script fails when any of the 66 points is missing or the log reports an error, and prints the frequencies at 0.35, 0.6 and 0.85 V of every code with the 5 GHz crossing where there is one.
+The tuning bench writes the frequency of codes 0, 7, 13, 14, 21 and 31 at vtune 0.2 to 1.0 V in 0.1 V steps, plus the window ends 0.35 and 0.85 V, at typical (tuning_curves.csv). Each point is a short run started from the nearest of the bench's three settled long runs and read from 10 to 14 ns (Oscillator, Tuning bench). The plot shades the vtune window (0.35 to 0.85 V) and the 4.90 to 5.10 GHz band. The script fails when any of the 66 points is missing or a line is garbled, and prints the frequencies at 0.35, 0.6 and 0.85 V of every code with the 5 GHz crossing where there is one.
 
-The deck is registered as the bench tuning_curves, which no row uses yet, so it runs only by `signoff sim` (about 12 minutes of one core on a loaded machine). The plot in this folder was drawn from that run.
+## Band map
+
+The band map draws the span of every code between vtune 0.35 and 0.85 V at slow, typ and fast, from band_map.csv of each corner folder of the tuning bench, over the 4.90 to 5.10 GHz band. The script fails when a corner folder or a code is missing.
 
 ## Settling runs against the model
 
