@@ -768,18 +768,19 @@ Band search kept the farther code on the extracted banks
 
 model_lock_tt missed on the extracted banks
    With the banks simulated from their extracted layout, lock_tt's model
-   comparison reads 20.03% against at most 20% (whole clean-clone run of
-   revision e5631f4; 19.58% in a single lock_tt run of revision 8b9e360,
-   before the coil's T equivalent; 17.34% on the schematic banks). The
-   transistor loop's peak after the first zero crossing is -23.72 ps and the
-   model's -18.97 ps, while the half-peak times agree within 3% (138.3 and
-   142.4 ns) and the loop gain that fits the transistor trace best is the
-   model's own (pump scale 0.996, rms misfit 2.7 ps). About 2 ps of the
-   4.75 ps gap is the settled offset, -5.92 ps on transistors against
-   -3.89 ps in the model, so the model's static phase offset (detector
-   offset, pump mismatch and charge share at the lock point) is read wrong
-   on these banks; the rest is in the shape of the overshoot. The cause is
-   not found yet, and the row is not met.
+   comparison read 20.03% against at most 20% (whole clean-clone run of
+   revision e5631f4; 17.34% on the schematic banks). The transistor loop's
+   peak after the first zero crossing was -23.72 ps and the model's
+   -18.97 ps, while the half-peak times agreed within 3% and the loop gain
+   that fits the transistor trace best was the model's own (pump scale
+   0.996). The search runs, which set the model's start offset, were read
+   while the oscillator was still speeding up: the tail gate, lifted about
+   2 mV by the start-up, took some 40 ns to return (Start-state check, below),
+   so the transistor oscillator ran faster than the model's start offset
+   said for the whole step. With the tail gate started at its onset level,
+   a lock_tt run at revision cb009db reads 16.23% (peak -22.47 ps against
+   -18.82 ps, half-peak times 139.7 and 146.0 ns, pump scale 1.022, rms
+   misfit 2.04 ps) and lock_tt_phase 5.71 ps.
 
 Start-state check missed at fast on the extracted banks
    In the whole run of revision e5631f4 bench model's start_state read

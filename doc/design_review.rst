@@ -96,7 +96,9 @@ Review of the plan
      - The oscillator bench, with the real divider and buffer input stages
        on the tank, prints the alignment at codes 0, 15 and 31 at both window
        edges. Six alignment rows of the project's own hold it within 5% at
-       every corner. The tuning bench on the drawn banks is not built yet.
+       every corner. The tuning bench on the extracted banks gives range
+       and overlap at every corner (least overlap 25.2 MHz at slow,
+       revision d6237af).
    * - 7
      - A varactor from each drain to vtune loads only the common mode at
        10 GHz, and alignment reached -5.8% and +6.2% at the capacitor
@@ -226,8 +228,10 @@ The first loop on transistors was read as at a design review (netlists, bench re
        largest band step by 10%.
      - Row window_over_step of the project's own (osc bench, every
        corner, 1.33 at slow). Row bank_steps on the extracted banks
-       (bench banks of signoff/tank_banks.toml, every corner, 0.126 at
-       fast) and the range rows of the tuning bench on the extracted banks.
+       (bench banks of the tank banks' configuration, every corner, 0.126
+       at fast). Rows range_low, range_high and range_overlap (tuning bench
+       on the extracted banks, every corner, revision d6237af: 4.37 GHz,
+       5.33 GHz and 25.2 MHz at slow).
    * - 15
      - When 5.000 GHz falls between two codes, steps before first lock
        cycled between them for ever.
@@ -298,14 +302,18 @@ The landed control logic, loop model and three-corner loop were read as at a des
        loop was compared with the model.
      - medium
      - One start state for every oscillator deck: the operating point with
-       25 mV each way on the tank, and the off-bit nodes and vbank at the
-       running levels of a long oscillator-only run on the same code.
-       lock_tt runs the model from its own start.
+       25 mV each way on the tank, and the off-bit nodes, vbank and the
+       core's tail gate at the running levels of a long oscillator-only run
+       on the same code (the tail gate less its start-up lift, from two
+       onset runs). Short decks are read from 10 to 14 ns. lock_tt runs the
+       model from its own start.
      - Rows start_state and table_offset of the project's own (bench
-       model, every corner, within 0.28 and 0.67 MHz). model_lock_tt
-       (lock_tt at typical), met at 17.3% with the oscillator tuned by the
-       varactor gate (records, "Whole-loop model
-       comparison attempts").
+       model, every corner; +0.064 and -0.060 MHz at slow, revision
+       cb009db). Rows tuning_start_state and tuning_start_reach of the
+       project's own (tuning bench, every corner, at most 0.103 and
+       0.745 MHz, revision d6237af). model_lock_tt (lock_tt at typical),
+       met at 16.2% on the extracted banks (revision cb009db; records,
+       "Whole-loop model comparison attempts").
    * - 21
      - The logic bench closed its loops on parameter files written outside
        CI, so it passed on 16 kohm with the planted filter fault applied.

@@ -196,3 +196,41 @@ Two effects of the whole-loop deck are left.
   of them carries the current was not found.
 
 The row is met at revision be9bf58 with 17.3%.
+
+On the extracted banks
+----------------------
+
+With the tank banks simulated from their extracted layout, the whole
+clean-clone run of revision e5631f4 read 20.03% (peak -23.72 ps against the
+model's -18.97 ps). The first effect above was the cause: the tail gate of
+the core, behind 5 kohm and 2 pF, is lifted about 2 mV by the start-up and
+takes some 40 ns to return, so the search window read the oscillator before
+it had reached its running frequency. The start state now sets the tail gate
+at the level that two onset runs find, and every short deck is read from 10
+to 14 ns. A lock_tt run at revision cb009db (``signoff sim signoff/txpll.toml
+lock_tt --corner typ``, extracted banks) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - e5631f4
+     - cb009db
+   * - model.model_error_pct
+     - 20.03
+     - 16.23
+   * - peak after the first crossing, transistors and model (ps)
+     - -23.72 and -18.97
+     - -22.47 and -18.82
+   * - half-peak time, transistors and model (ns)
+     - 138.3 and 142.4
+     - 139.7 and 146.0
+   * - fitted pump scale, rms misfit (ps)
+     - 0.996, 2.7
+     - 1.022, 2.04
+   * - settled error, transistors and model (ps)
+     - -5.92 and -3.89
+     - -5.71 and -3.98
+
+The second effect, the settled error about 1.7 ps larger on transistors, is
+still open.

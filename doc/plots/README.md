@@ -4,13 +4,13 @@ The plots in this folder are generated files. Each PNG is drawn by the Python sc
 
 | Plot | Generator | Command | Data source | Netlist and corner |
 | --- | --- | --- | --- | --- |
-| lock_tt.png | plot_lock.py | `signoff sim signoff/txpll.toml lock_tt --corner typ`, then `build/venv/bin/python3 doc/plots/plot_lock.py build/signoff/txpll.sim.lock_tt/spec/lock_tt/typ/loop.txt` | wrdata file of the closed-loop run (loop.txt) | schematic, typical |
+| lock_tt.png | plot_lock.py | `signoff sim signoff/txpll.toml lock_tt --corner typ`, then `build/venv/bin/python3 doc/plots/plot_lock.py build/signoff/txpll.sim.lock_tt/spec/lock_tt/typ/loop.txt` | wrdata file of the closed-loop run (loop.txt) | schematic with the tank banks from their extracted layout, typical |
 | loop_settling.png | plot_loop.py | `signoff sim signoff/txpll.toml loop --corner C` at typ, slow and fast, then `build/venv/bin/python3 doc/plots/plot_loop.py build/signoff/txpll.sim.loop/spec/loop` | phase errors of the settling runs and of the model, written by the bench (phase_step_errors.txt, frequency_step_errors.txt and their model_ counterparts) | schematic detector, pump, filter and bias with the behavioural oscillator and divider, and the model, at typ, slow and fast |
 | tank_banks_layout.png | plot_layout.py | `make layout`, then `$PYTHON_EXE doc/plots/plot_layout.py` | build/gds/tank_banks.gds, written by layout/tank_banks.py | drawn layout of tank_banks, no corner |
 | tuning_typ.png | plot_tuning.py | `signoff sim signoff/txpll.toml tuning --corner typ`, then `build/venv/bin/python3 doc/plots/plot_tuning.py build/signoff/txpll.sim.tuning/spec/tuning/typ/tuning_curves.csv` | tuning_curves.csv, written by the tuning bench at typical | schematic with the tank banks from their extracted layout, typical |
 | band_map.png | plot_band_map.py | `signoff sim -j 3 signoff/txpll.toml tuning --corner typ,slow,fast`, then `build/venv/bin/python3 doc/plots/plot_band_map.py build/signoff/txpll.sim.tuning/spec/tuning` | band_map.csv of each corner, written by the tuning bench | schematic with the tank banks from their extracted layout, typ, slow and fast |
 
-lock_tt.png and loop_settling.png in this folder were drawn from the run folders of lock_tt and bench loop of one whole `.ci/run` on a clean clone of revision e64780f (the same decks as `signoff sim`), on the schematic banks. tuning_typ.png and band_map.png were drawn from `signoff sim` runs of the tuning bench at revision d6237af (slow in one run, typ and fast in another).
+lock_tt.png was drawn from a `signoff sim` run of lock_tt at revision cb009db, on the schematic with the tank banks from their extracted layout. loop_settling.png was drawn from the run folder of bench loop of one whole `.ci/run` on a clean clone of revision e64780f (the same decks as `signoff sim`), on the schematic banks. tuning_typ.png and band_map.png were drawn from `signoff sim` runs of the tuning bench at revision d6237af (slow in one run, typ and fast in another).
 
 ## Tank banks layout
 
