@@ -397,36 +397,40 @@ model.table_offset_mhz is the frequency of the divider deck less 5000 MHz,
 which is how far the table's 5.000 GHz point lies from the transistors in the
 same start state (table_offset, within 1 MHz).
 
-.. list-table:: Start state at revision c072464 (``signoff sim signoff/txpll.toml model``, schematic)
+.. list-table:: Start state at revision b4bb742 (``make corners``, that is ``signoff sim -j 3 signoff/txpll.toml model``, schematic with the tank banks from their extracted layout)
    :header-rows: 1
 
    * - Figure
      - typ
      - slow
+     - fast
    * - best band and its 5.000 GHz point
-     - 14 at 0.601 V
-     - 9 at 0.602 V
+     - 14 at 0.617 V
+     - 9 at 0.691 V
+     - 20 at 0.612 V
    * - model.start_check_mhz
-     - -0.083
-     - 0.007
+     - +0.030
+     - +0.064
+     - +0.005
    * - model.table_offset_mhz
-     - -0.153
-     - 0.082
+     - -0.087
+     - -0.060
+     - -0.055
    * - drift of the long run over its last 40 ns (MHz/us)
-     - -0.04
-     - -0.50
+     - -0.03
+     - -0.22
+     - +0.05
    * - model.pushing_mhz_per_v
-     - -80.4
-     - -63.7
+     - -92.8
+     - -82.2
+     - -90.7
    * - whole bench, wall time
-     - 532 s
-     - 538 s
+     - 16 min
+     - 16 min
+     - 19 min
 
-Both corners ran one after the other beside five to seven other simulations.
-The bench's ngspice CPU time was 522 s at typ, of which the two long runs took
-274 s. The fast corner was not run. The pushing figures are larger than those
-of the present corner files (-61.4 and -30.8 MHz/V), which come from the banks
-before the keepers held the off-bit nodes at vbank.
+The three corners ran side by side while lock_tt and a test run shared the
+machine. The corner files in tests/cases/corners come from this run.
 
 Drift from the corner files
 ---------------------------
