@@ -173,7 +173,15 @@ still the longest bench. A whole ``.ci/run`` on a clean clone of revision e5631f
 the tank banks simulated from their extracted layout and with the drawn
 banks' own configuration, took 4,244 s (70.7 minutes) to its verdict:
 pytest 542 s, the banks' configuration under a minute, the PLL's spec check
-2,853 s and its faults 808 s. The budget is 120 minutes and the aim 30. The aim
-is missed by lock_tt (41 minutes with its loop run shortened to 1.0 us), by
-the osc bench's settled runs beside it and by the fault's reruns of bench
-model after them.
+2,853 s and its faults 808 s. A whole ``.ci/run`` on a clean clone of
+revision 60dd784, which adds the tuning bench and reads every short deck
+from 10 to 14 ns, took about 99 minutes to its SIGNOFF OPEN verdict (started
+at 02:41 and ended at 04:20 by the machine's clock): pytest 470 s, the banks'
+configuration under a minute, the PLL's spec check 4,114 s and its faults
+1,257 s. The tuning bench's ngspice children share the machine with lock_tt,
+loop and osc, so every bench ran slower than alone, and the fault
+filter_resistor_length reruns bench model at every corner, which now takes
+16 to 19 minutes a corner. The budget is 120 minutes and the aim 30. The aim
+is missed by lock_tt (41 minutes alone with its loop run shortened to
+1.0 us), by the osc bench's settled runs and the tuning bench beside it, and
+by the fault's reruns of bench model after them.

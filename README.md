@@ -24,11 +24,15 @@ The block marked * (tank_banks, the differential and common-mode banks) is drawn
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision e5631f4. The tank banks are simulated from their extracted layout in every bench that holds them (osc, model, loop and lock_tt); every other block is simulated from its schematic, and the logic rows come from the RTL against the loop model. The tank banks' configuration ended SIGNOFF PASS. The PLL's configuration ended SIGNOFF FAIL, because two rows that were met on the schematic banks were missed on the extracted ones: model_lock_tt (20.03% against at most 20%) and start_state at fast (-0.62 MHz against 0.5 MHz). What is known of their causes is in doc/design_notes.rst; neither is mended yet. Every other row of the specification that is not met, and every row whose bench does not run on the present design, is listed with its reason in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 60dd784. The tank banks are simulated from their extracted layout in every bench that holds them (osc, tuning, model, loop and lock_tt); every other block is simulated from its schematic, and the logic rows come from the RTL against the loop model. The tank banks' configuration ended SIGNOFF PASS, and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom, reference_spur and the six rows of the logic flow, none of which has its bench yet). Every row of the specification that is not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
 | bank_steps: largest step deviation of the extracted banks | at most 0.25 of a mean step | 0.118 | 0.120 | 0.126 | banks (extracted banks alone) |
+| range_low: lowest frequency of the band map | at most 4.90 GHz | 4.542 | 4.373 | 4.719 | tuning (extracted banks) |
+| range_high: highest frequency of the band map | at least 5.10 GHz | 5.479 | 5.333 | 5.616 | tuning (extracted banks) |
+| range_overlap: least overlap of adjacent codes in 4.90 to 5.10 GHz | at least 1 MHz | 28.6 | 25.2 | 31.2 | tuning (extracted banks) |
+| tuning_start_state, tuning_start_reach (own): short decks against the long runs | within 0.5 MHz, within 2 MHz | +0.08, +0.50 | +0.10, +0.74 | +0.07, +0.36 | tuning |
 | osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 112.7 to 130.6 | 109.5 to 125.9 | 106.9 to 128.4 | osc |
 | window_over_step (own) | at least 1.1 | 1.88 | 1.62 | 2.08 | osc |
 | startup margin at codes 0 / 31 (own) | at least 1.5 | 2.94 / 2.04 | 2.43 / 1.60 | 3.40 / 2.47 | osc |
@@ -43,23 +47,23 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tan
 | pump_overlap_offset (own): overlap times worst pump mismatch, real bias | at most 3 ps | 1.72 | 1.78 | 1.12 | pfd_cp |
 | duty_cycle: buffer output, 20 mismatch samples of the buffer and bias, set at slow | 48 to 52% | | 49.07 to 51.12 | | buffer |
 | phase_threshold_ref / _fb (own) | 100 to 1000 ps | 403 / 284 | 578 / 403 | 291 / 209 | phase_test |
-| bandwidth_low, bandwidth_high: loop bandwidth on every lock band at the window ends and the lock point | 2 to 4 MHz | 2.82 to 3.66 | 2.20 to 3.00 | 3.01 to 3.29 | model (linear model on the measured parameters, with the pump's charge share measured at each point) |
-| peaking | at most 1.5 dB | 1.33 | 1.34 | 1.47 | model |
-| start_state (own): short deck from the recorded levels less the long run | within 0.5 MHz | +0.01 | +0.44 | -0.62 (missed) | model |
-| table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.16 | -0.22 | -0.01 | model |
+| bandwidth_low, bandwidth_high: loop bandwidth on every lock band at the window ends and the lock point | 2 to 4 MHz | 2.91 to 3.56 | 2.28 to 2.94 | 3.05 to 3.22 | model (linear model on the measured parameters, with the pump's charge share measured at each point) |
+| peaking | at most 1.5 dB | 1.31 | 1.32 | 1.45 | model |
+| start_state (own): short deck from the recorded levels less the long run | within 0.5 MHz | +0.03 | +0.06 | +0.00 | model |
+| table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.09 | -0.06 | -0.05 | model |
 | parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0 | 0 | 0 | model |
-| lock_time (stretch) | at most 20 us | 19.70 | 19.70 | 19.70 (close pairs counted again) | model (RTL against the model) |
+| lock_time (stretch) | at most 20 us | 19.70 | 19.70 | 19.70 | model (RTL against the model) |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 19, 0 (RTL against the model) | | | logic |
-| lock_settle_phase: worse settling run | at most 10 ps | 1.40 | 2.52 | 0.85 | loop (detector, pump, filter, bias on transistors; behavioural oscillator and divider) |
-| lock_settle_frequency | at most 100 ppm | 4.64 | 4.10 | 0.98 | loop |
-| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 0.0, 3.1 | 5.6, 2.3 | 6.7, 9.6 | loop |
+| lock_settle_phase: worse settling run | at most 10 ps | 1.62 | 2.50 | 0.84 | loop (detector, pump, filter, bias on transistors; behavioural oscillator and divider) |
+| lock_settle_frequency | at most 100 ppm | 9.53 | 4.15 | 1.20 | loop |
+| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 6.7, 2.9 | 5.6, 2.2 | 0.0, 9.6 | loop |
 | lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9997 | 31.9989 | loop (whole loop on transistors) |
-| lock_correction | at least 1 mV | 22.42 | 21.33 | 19.59 | loop |
-| power | at most 36 mW | 14.12 | | | loop |
-| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 5.92 ps, 5.7 ppm | | | lock_tt (whole loop on transistors, 1.0 us) |
-| model_lock_tt: model from lock_tt's start | at most 20% | 20.03 (missed) | | | lock_tt |
+| lock_correction | at least 1 mV | 22.09 | 22.02 | 21.21 | loop |
+| power | at most 36 mW | 14.11 | | | loop |
+| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 5.71 ps, 5.3 ppm | | | lock_tt (whole loop on transistors, 1.0 us) |
+| model_lock_tt: model from lock_tt's start | at most 20% | 16.23 | | | lock_tt |
 
-Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision 8f3cade (the extracted banks and the coil as now drawn; parameter_drift holds them against the present circuits). The range rows (range_low, range_high, range_overlap) have no bench in the sign-off yet. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
+Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision b4bb742 (parameter_drift holds them against the present circuits). The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
 ## Running
 
@@ -83,7 +87,7 @@ The project needs the `signoff` command, which judges the benches against the sp
 |---|---|
 | doc/blocks/ | design and bench results of each block |
 | doc/lock_tt.rst | the whole-loop lock bench at typical, its procedure and results |
-| doc/plots/ | tuning curves and lock transient, with the scripts that draw them |
+| doc/plots/ | tuning curves, band map, lock transient, loop settling and the banks' layout, with the scripts that draw them |
 | doc/design_review.rst | findings of the design reviews, their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix |
 | doc/simulation_rates.rst | measured ngspice rates and the bench budgets set from them |
