@@ -318,7 +318,8 @@ def onset(folder, includes, state, divider, name):
         _, used, _ = simulate(folder, run, text, saved)
         cpu += used
         found.append(onset_level(edges.read_wrdata(folder / f"{run}_0.txt", saved)))
-        trials.append(trials[-1] - (found[-1] - target))
+        if attempt == 0:
+            trials.append(-(found[0] - target))
     offsets["tail_gate"] = onset_offset(target, trials[0], found[0], trials[1], found[1])
     return replace(state, offsets=offsets, cpu=cpu)
 

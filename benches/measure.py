@@ -22,7 +22,7 @@ F_REF = 156.25e6
 RATIO = 32
 PERIOD = 1 / F_REF
 
-# oscillator runs: 6 ns at 4 ps, frequency over the last 4 ns (20 cycles)
+# oscillator runs: 14 ns at 4 ps, frequency from 10 to 14 ns (20 cycles)
 OSC_WINDOW = decks.OSC_WINDOW
 MAP_CODES = (0, 10, 20, 31)
 MAP_VTUNE = (0.3, 0.6, 0.9)
