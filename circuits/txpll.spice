@@ -1,4 +1,4 @@
-.subckt txpll vdd vss ref pd en preset b0 b1 b2 b3 b4 outp outn vt_low vt_high clk_ref2 clk_fb2 phase_ok
+.subckt txpll vdd vss ref pd en preset b0 b1 b2 b3 b4 outp outn vt_low vt_high clk_ref2 clk_fb2 clk_fb2b phase_ok
 
 * bias and references
 xbias vdd vss pd ib_cp ib_vco ib_cml ib_buf vref_mid vbank bias

@@ -1,6 +1,7 @@
 module txpll_ctrl (
     input  logic       clk_ref2,
     input  logic       clk_fb2,
+    input  logic       clk_fb2b,
     input  logic       rst_n,
     input  logic       vt_low,
     input  logic       vt_high,
@@ -68,7 +69,7 @@ module txpll_ctrl (
     );
 
     txpll_fb_clock #(.COUNT_BITS(COUNT_BITS)) fb_clock (
-        .clk_fb2(clk_fb2), .rst_n(rst_n),
+        .clk_fb2(clk_fb2), .clk_fb2b(clk_fb2b), .rst_n(rst_n),
         .ref_alive(ref_alive), .arm(arm), .ack(ack),
         .gray_rise(gray_rise), .gray_fall(gray_fall), .ref_lost(ref_lost)
     );

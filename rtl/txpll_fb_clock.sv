@@ -3,6 +3,7 @@ module txpll_fb_clock #(
     parameter int WATCHDOG_CYCLES = 16
 ) (
     input  logic                  clk_fb2,
+    input  logic                  clk_fb2b,
     input  logic                  rst_n,
     input  logic [1:0]            ref_alive,
     input  logic                  arm,
@@ -32,8 +33,9 @@ module txpll_fb_clock #(
             gray_rise  <= next_rise ^ (next_rise >> 1);
         end
 
-    // the falling-edge counter leaves reset half a cycle after the rising one
-    always_ff @(negedge clk_fb2 or negedge rst_fb_n)
+    // the falling-edge counter runs on the analog side's complement of clk_fb2, because the
+    // library has no negative-edge flip-flop; it leaves reset half a cycle after the rising one
+    always_ff @(posedge clk_fb2b or negedge rst_fb_n)
         if (!rst_fb_n) begin
             count_fall <= '0;
             gray_fall  <= '0;

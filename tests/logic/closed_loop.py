@@ -68,6 +68,7 @@ class ClosedLoop:
         self.phase_hold = 0
         dut.clk_ref2.value = 0
         dut.clk_fb2.value = 0
+        dut.clk_fb2b.value = 1
         dut.vt_low.value = 0
         dut.vt_high.value = 0
         dut.phase_ok.value = 0
@@ -151,6 +152,7 @@ class ClosedLoop:
                 else:
                     self.fb_level ^= 1
                     self.dut.clk_fb2.value = self.fb_level
+                    self.dut.clk_fb2b.value = 1 - self.fb_level
                 last_ps = get_sim_time("ps")
 
             # inputs change away from any clock edge

@@ -9,6 +9,7 @@ module reset_tb;
 
     logic       clk_ref2 = 1'b0;
     logic       clk_fb2 = 1'b0;
+    wire        clk_fb2b = ~clk_fb2;
     logic       rst_n = 1'b1;
     logic       vt_low = 1'b0;
     logic       vt_high = 1'b0;
