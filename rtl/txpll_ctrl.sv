@@ -41,6 +41,7 @@ module txpll_ctrl (
     localparam logic [8:0] SETTLE_CYCLES = 9'd128;
     localparam logic [8:0] GUARD_CYCLES  = 9'd8;
     localparam logic [7:0] LEAST_WINDOW  = 8'd16;
+    localparam logic [4:0] TRACK_LIMIT   = 5'd16;
 
     localparam logic [4:0] FIRST_TRIAL = 5'd16;
     localparam logic [4:0] LAST_CODE   = 5'd31;
@@ -59,7 +60,7 @@ module txpll_ctrl (
     );
 
     logic [COUNT_BITS-1:0] gray_rise, gray_fall, gray_rise_s, gray_fall_s;
-    logic                  ref_lost, ref_lost_s;
+    logic                  ref_lost, ref_lost_s, ref_stalled;
     logic [1:0]            ref_alive;
     logic                  arm, ack;
 
@@ -71,7 +72,7 @@ module txpll_ctrl (
     txpll_fb_clock #(.COUNT_BITS(COUNT_BITS)) fb_clock (
         .clk_fb2(clk_fb2), .clk_fb2b(clk_fb2b), .rst_n(rst_n),
         .ref_alive(ref_alive), .arm(arm), .ack(ack),
-        .gray_rise(gray_rise), .gray_fall(gray_fall), .ref_lost(ref_lost)
+        .gray_rise(gray_rise), .gray_fall(gray_fall), .ref_lost(ref_lost), .ref_stalled(ref_stalled)
     );
 
     // feedback edge count
@@ -94,7 +95,7 @@ module txpll_ctrl (
     // registers
     logic       ctrl_pd, ctrl_override, ctrl_auto_recal;
     logic [4:0] band_ovr;
-    logic [7:0] window_reg;
+    logic [7:0] window_reg, window_run;
     logic [3:0] lock_cfg;
     logic       restart, override_now, clear_lol, clear_margin;
 
@@ -126,10 +127,11 @@ module txpll_ctrl (
     logic [8:0]  timer;
     logic [2:0]  step;
     logic [4:0]  code, sar, first_code, other_code, last_code;
-    logic signed [10:0] first_err, other_err, last_err, cum_err;
+    logic signed [10:0] first_err, other_err, last_err, cum_err, lower_err, upper_err;
     logic [COUNT_BITS-1:0] mark, pair_mark;
     logic        override_mode, good, lock_reg, ever_locked, stepped;
-    logic        win_out, win_low, win_high, win_phase, prev_low, prev_high;
+    logic        win_low, win_high, win_phase, prev_low, prev_high;
+    logic [4:0]  track_windows;
     logic [3:0]  phase_run;
     logic        lol, cal_done, cal_fail, tune_margin;
     logic [7:0]  count_err;
@@ -152,7 +154,7 @@ module txpll_ctrl (
         return value[7:0];
     endfunction
 
-    assign window_cycles = window_reg < LEAST_WINDOW ? LEAST_WINDOW : window_reg;
+    assign window_cycles = window_run < LEAST_WINDOW ? LEAST_WINDOW : window_run;
     assign target        = {window_cycles, 1'b0};
     assign count         = edge_total - mark;
     assign err           = $signed({1'b0, count}) - $signed({2'b0, target});
@@ -163,7 +165,7 @@ module txpll_ctrl (
     assign cum_size      = magnitude(cum_next);
 
     // samples of the window in progress
-    logic win_out_n, win_low_n, win_high_n, win_phase_n;
+    logic win_low_n, win_high_n, win_phase_n, window_low, window_high;
     logic window_end, search_end, mark_search;
     logic good_window, phase_lol, count_lol, lol_event, lock_event;
     logic steps_allowed, step_down, step_up, margin_event;
@@ -171,17 +173,20 @@ module txpll_ctrl (
     logic [4:0] wanted;
     logic       at_edge, returning, go_back;
 
-    assign win_out_n   = win_out | vt_low_s | vt_high_s;
-    assign win_low_n   = win_low & vt_low_s;
-    assign win_high_n  = win_high & vt_high_s;
+    assign win_low_n   = win_low | vt_low_s;
+    assign win_high_n  = win_high | vt_high_s;
     assign win_phase_n = win_phase & phase_ok_s;
+
+    // a comparator seen once counts, unless the other one was seen too
+    assign window_low  = win_low_n && !win_high_n;
+    assign window_high = win_high_n && !win_low_n;
 
     assign window_end  = timer >= {1'b0, window_cycles} - 1'b1;
     assign mark_search = timer == GUARD_CYCLES - 1'b1;
     assign search_end  = timer >= {1'b0, window_cycles} + GUARD_CYCLES - 1'b1;
 
     assign run_length  = lock_cfg == 4'd0 ? 4'd1 : lock_cfg;
-    assign good_window = err_size <= 1 && !win_out_n && win_phase_n;
+    assign good_window = err_size <= 1 && !win_low_n && !win_high_n && win_phase_n;
     assign phase_lol   = lock_reg && !phase_ok_s && phase_run >= run_length - 1'b1;
     assign count_lol   = lock_reg && window_end && (err_size >= 2 || cum_size >= 2);
     assign lol_event   = state == TRACK && (phase_lol || count_lol);
@@ -190,9 +195,9 @@ module txpll_ctrl (
     // vt_low: the tune voltage sits below the window, so the band runs fast and a
     // higher code (more capacitance) is wanted
     assign steps_allowed = !override_mode && !cal_fail && (!ever_locked || ctrl_auto_recal);
-    assign step_down     = window_end && steps_allowed && win_low_n && prev_low;
-    assign step_up       = window_end && steps_allowed && win_high_n && prev_high && !step_down;
-    assign margin_event  = window_end && (win_low_n || win_high_n)
+    assign step_down     = window_end && steps_allowed && window_low && prev_low;
+    assign step_up       = window_end && steps_allowed && window_high && prev_high;
+    assign margin_event  = window_end && (window_low || window_high)
                            && (ever_locked || override_mode || cal_fail);
 
     assign wanted    = step_down ? code + 1'b1 : code - 1'b1;
@@ -203,9 +208,10 @@ module txpll_ctrl (
     // end of the search
     logic [COUNT_BITS-1:0]        span_target;
     logic signed [COUNT_BITS-1:0] span_err;
-    logic                         pair_tie, remeasured, keep_other, edge_fail;
+    logic                         pair_tie, remeasured, keep_other, edge_fail, upper_nearer;
     logic [4:0]                   kept_code;
     logic signed [10:0]           kept_err;
+    logic signed [17:0]           kept_scaled, edge_limit;
 
     // The four windows of a close pair and the guards between them are read as one
     // count, so their quantisation errors cancel but for one count. 8W + 48 is kept
@@ -215,12 +221,19 @@ module txpll_ctrl (
     assign span_target = {window_cycles[6:0], 3'b0} + COUNT_BITS'(48);
     assign span_err    = $signed(edge_total - pair_mark - span_target);
 
+    assign upper_nearer = magnitude(upper_err) < magnitude(lower_err);
     assign pair_tie   = err_size - first_size <= 11'sd1 && first_size - err_size <= 11'sd1;
     assign remeasured = step == 3'd7;
     assign keep_other = remeasured ? (span_err >= 0) == (other_code > first_code) : err_size < first_size;
     assign kept_code  = !keep_other ? first_code : remeasured ? other_code : code;
     assign kept_err   = !keep_other ? first_err : remeasured ? other_err : err;
-    assign edge_fail  = (kept_code == LAST_CODE && kept_err >= 2) || (kept_code == 5'd0 && kept_err <= -2);
+
+    // An end code is out of reach when its error exceeds two counts at W = 128 (39 MHz),
+    // whatever the window, since one count is 5 GHz / 2W.
+    assign kept_scaled = $signed({kept_err[10], kept_err, 6'b0});
+    assign edge_limit  = $signed({10'd0, window_cycles});
+    assign edge_fail   = (kept_code == LAST_CODE && kept_scaled >= edge_limit)
+                         || (kept_code == 5'd0 && -kept_scaled >= edge_limit);
 
     // sequencer
     logic lost_event;
@@ -238,6 +251,8 @@ module txpll_ctrl (
             first_err     <= '0;
             other_code    <= '0;
             other_err     <= '0;
+            lower_err     <= '0;
+            upper_err     <= '0;
             pair_mark     <= '0;
             last_code     <= '0;
             last_err      <= '0;
@@ -248,10 +263,11 @@ module txpll_ctrl (
             lock_reg      <= 1'b0;
             ever_locked   <= 1'b0;
             stepped       <= 1'b0;
-            win_out       <= 1'b0;
-            win_low       <= 1'b1;
-            win_high      <= 1'b1;
+            win_low       <= 1'b0;
+            win_high      <= 1'b0;
             win_phase     <= 1'b1;
+            track_windows <= '0;
+            window_run    <= 8'd128;
             prev_low      <= 1'b0;
             prev_high     <= 1'b0;
             phase_run     <= '0;
@@ -271,11 +287,14 @@ module txpll_ctrl (
                 tune_margin <= 1'b0;
 
             // window samples, restarted below at each window's end
-            win_out   <= win_out_n;
             win_low   <= win_low_n;
             win_high  <= win_high_n;
             win_phase <= win_phase_n;
             phase_run <= (lock_reg && !phase_ok_s && phase_run != 4'd15) ? phase_run + 1'b1 : 4'd0;
+
+            // no window runs before SEARCH, so WINDOW is taken while a calibration starts
+            if (state == OFF || state == START)
+                window_run <= window_reg;
 
             if (lost_event && state != OFF) begin
                 // reference came back after the watchdog fired
@@ -287,6 +306,7 @@ module txpll_ctrl (
                     state         <= START;
                     cal_done      <= 1'b0;
                     cal_fail      <= 1'b0;
+                    track_windows <= '0;
                     ever_locked   <= 1'b0;
                     stepped       <= 1'b0;
                     override_mode <= ctrl_override;
@@ -304,6 +324,7 @@ module txpll_ctrl (
                 timer         <= '0;
                 cal_done      <= 1'b0;
                 cal_fail      <= 1'b0;
+                track_windows <= '0;
                 ever_locked   <= 1'b0;
                 stepped       <= 1'b0;
                 lock_reg      <= 1'b0;
@@ -319,10 +340,12 @@ module txpll_ctrl (
                                 cal_done <= 1'b1;
                                 state    <= SETTLE;
                             end else begin
-                                state <= SEARCH;
-                                step  <= '0;
-                                sar   <= '0;
-                                code  <= FIRST_TRIAL;
+                                state     <= SEARCH;
+                                step      <= '0;
+                                sar       <= '0;
+                                code      <= FIRST_TRIAL;
+                                lower_err <= 11'sd1023;
+                                upper_err <= -11'sd1023;
                             end
                         end
 
@@ -339,13 +362,18 @@ module txpll_ctrl (
                             if (step < 3'd4) begin
                                 sar  <= err > 0 ? code : sar;
                                 code <= (err > 0 ? code : sar) | (FIRST_TRIAL >> (step + 1'b1));
+                                if (err > 0)
+                                    lower_err <= err;
+                                else
+                                    upper_err <= err;
                             end else if (step == 3'd4) begin
                                 first_code <= code;
                                 first_err  <= err;
-                                if (err <= 0)
+                                // A zero count error leaves the side open. The trials left the
+                                // codes either side with errors, and the pair is taken toward the
+                                // smaller.
+                                if (err < 0 || (err == 0 && !upper_nearer) || code == LAST_CODE)
                                     code <= code - 1'b1;
-                                else if (code == LAST_CODE)
-                                    code <= LAST_CODE - 1'b1;
                                 else
                                     code <= code + 1'b1;
                             end else if (step == 3'd5 && pair_tie) begin
@@ -371,9 +399,8 @@ module txpll_ctrl (
                             state     <= TRACK;
                             timer     <= '0;
                             mark      <= edge_total;
-                            win_out   <= 1'b0;
-                            win_low   <= 1'b1;
-                            win_high  <= 1'b1;
+                            win_low   <= 1'b0;
+                            win_high  <= 1'b0;
                             win_phase <= 1'b1;
                             prev_low  <= 1'b0;
                             prev_high <= 1'b0;
@@ -386,17 +413,23 @@ module txpll_ctrl (
                             timer     <= '0;
                             mark      <= edge_total;
                             count_err <= saturate(err);
-                            win_out   <= 1'b0;
-                            win_low   <= 1'b1;
-                            win_high  <= 1'b1;
+                            win_low   <= 1'b0;
+                            win_high  <= 1'b0;
                             win_phase <= 1'b1;
-                            prev_low  <= win_low_n;
-                            prev_high <= win_high_n;
+                            prev_low  <= window_low;
+                            prev_high <= window_high;
                             good      <= good_window;
                             if (lock_reg)
                                 cum_err <= cum_next;
                             if (margin_event)
                                 tune_margin <= 1'b1;
+
+                            // a loop that never passes the lock test must not stay in TRACK unreported
+                            if (!ever_locked && !lock_event && track_windows != TRACK_LIMIT) begin
+                                track_windows <= track_windows + 1'b1;
+                                if (track_windows == TRACK_LIMIT - 1'b1)
+                                    cal_fail <= 1'b1;
+                            end
                         end
 
                         if (lock_event) begin
@@ -416,6 +449,7 @@ module txpll_ctrl (
                                 timer         <= '0;
                                 cal_done      <= 1'b0;
                                 cal_fail      <= 1'b0;
+                                track_windows <= '0;
                                 ever_locked   <= 1'b0;
                                 stepped       <= 1'b0;
                                 override_mode <= ctrl_override;
@@ -442,6 +476,10 @@ module txpll_ctrl (
                                 state     <= SETTLE;
                                 lock_reg  <= 1'b0;
                                 good      <= 1'b0;
+
+                                // the output moves by a step, but only a lock-loss cause starts a search
+                                if (ever_locked)
+                                    lol <= 1'b1;
                             end
                         end
                     end
@@ -473,8 +511,8 @@ module txpll_ctrl (
     assign band   = code;
     assign pd     = pd_q;
     assign preset = preset_q;
-    assign pfd_en = en_q && !ref_lost;
-    assign lock   = lock_reg && !ref_lost;
+    assign pfd_en = en_q && !ref_lost && !ref_stalled;
+    assign lock   = lock_reg && !ref_lost && !ref_stalled;
 
     // register reads
     always_ff @(posedge clk_ref2 or negedge rst_ref_n)

@@ -10,7 +10,8 @@ module txpll_fb_clock #(
     input  logic                  ack,
     output logic [COUNT_BITS-1:0] gray_rise,
     output logic [COUNT_BITS-1:0] gray_fall,
-    output logic                  ref_lost
+    output logic                  ref_lost,
+    output logic                  ref_stalled
 );
 
     logic rst_fb_n;
@@ -56,18 +57,21 @@ module txpll_fb_clock #(
 
     always_ff @(posedge clk_fb2 or negedge rst_fb_n)
         if (!rst_fb_n) begin
-            alive_last <= '0;
-            idle       <= '0;
-            ref_lost   <= 1'b0;
+            alive_last  <= '0;
+            idle        <= '0;
+            ref_lost    <= 1'b0;
+            ref_stalled <= 1'b0;
         end else begin
-            alive_last <= alive_sync;
+            alive_last  <= alive_sync;
+            ref_stalled <= alive_sync == alive_last && idle >= WATCHDOG_CYCLES[4:0] - 1'b1;
 
             if (alive_sync != alive_last)
                 idle <= '0;
             else if (idle != WATCHDOG_CYCLES[4:0])
                 idle <= idle + 1'b1;
 
-            // four-phase handshake: held until the reference domain has seen it
+            // Four-phase handshake, held until the reference domain has seen it. A reference that
+            // stops again while ack is high can't raise ref_lost, so ref_stalled gates the outputs.
             if (ref_lost && ack_sync)
                 ref_lost <= 1'b0;
             else if (!ref_lost && !ack_sync && arm_sync && alive_sync == alive_last

@@ -11,6 +11,7 @@ from closed_loop import (BAND, BAND_OVR, COUNT_ERR, CTRL, CTRL_AUTO_RECAL, CTRL_
                          TRACK, WINDOW, ClosedLoop, level)
 from model import parameters as model_parameters
 from model import tuning
+from search_sweep import SearchRig, band_grid, far_pick
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -37,6 +38,16 @@ BAND_RESET = 16
 TIE_FRACTIONS = (0.14, 0.16, 0.18, 0.2, 0.22)
 TIE_WINDOW, TIE_GUARD = 128, 8
 TIE_SEARCH_WAIT_S = 20e-6
+SWEEP_ALIGNMENTS = 80
+SWEEP_GAINS_HZ_PER_V = (100e6, 135e6)
+DITHER_REACH_V = 0.02
+DITHER_ABOVE_V = 0.005
+# inside the tuning table, which is held flat below 0.3 V
+BELOW_WINDOW_V = 0.03
+WINDOW_S = 128 * 12.8e-9
+TRACK_LIMIT = 16
+# past the reach of the table below code 31, as a count error at W = 255
+EDGE_NEAR_HZ, EDGE_FAR_HZ = 22e6, 50e6
 
 
 def corner_parameters(corner):
@@ -481,22 +492,29 @@ async def open_loop_dead_pump(dut):
 
 # 5.000 GHz between two mid-range codes
 
-def gap_parameters(parameters):
-    """Each band squeezed to half a step over the whole tune range, 5.000 GHz midway between two."""
+def gap_parameters(parameters, share=0.5, spread=1.0, place=0.5):
+    """Each band squeezed to share of a step over the whole tune range, 5.000 GHz in the gap of 15 and 16.
+
+    spread widens the steps about code 15, and place puts 5.000 GHz that far across the gap
+    from the reach of code 15 toward that of code 16.
+    """
     changed = copy.deepcopy(parameters)
     table = changed["tuning"]
     middle = centre_v(parameters)
     frequencies = np.array(table["freq_hz"], dtype=float)
     span = max(float(row[-1] - row[0]) for row in frequencies)
     smallest_step = min(band_step_hz(parameters, code) for code in range(1, 32))
-    squeeze = 0.5 * smallest_step / span
+    squeeze = share * smallest_step / span
+    anchor = float(tuning.frequency(parameters, 15, middle))
     for index, row in enumerate(frequencies):
         at_middle = np.interp(middle, table["vtune_v"], row)
-        frequencies[index] = at_middle + squeeze * (row - at_middle)
+        frequencies[index] = anchor + spread * (at_middle - anchor) + squeeze * (row - at_middle)
     table["freq_hz"] = frequencies
     lower, upper = 15, 16
-    gap = (float(tuning.frequency(changed, lower, middle)) + float(tuning.frequency(changed, upper, middle))) / 2
-    table["freq_hz"] = frequencies * target_hz(parameters) / gap
+    vdd = parameters["vdd_v"]
+    slowest = float(tuning.frequency(changed, lower, 0.0))
+    fastest = float(tuning.frequency(changed, upper, vdd))
+    table["freq_hz"] = frequencies * target_hz(parameters) / (slowest + place * (fastest - slowest))
     return changed, (lower, upper)
 
 
@@ -661,4 +679,341 @@ async def registers(dut):
     signed = value - 256 if value is not None and value > 127 else value
     checks.check("count error in lock", signed is not None and abs(signed) <= 1, value)
     closing_checks(checks, bench)
+    checks.finish()
+
+
+# search picks over the band grid's alignment
+
+@cocotb.test(timeout_time=5, timeout_unit="ms")
+async def search_alignment_sweep(dut):
+    """80 placements of 5.000 GHz across one step at two gains, on the typical table at vref_mid.
+
+    The steps scale with the gain, because both come from df/dC of the same tank.
+    """
+    checks = Checks("search_alignment_sweep")
+    parameters = typical()
+    target = target_hz(parameters)
+    best = tuning.best_band(parameters, target)
+    preset = parameters["preset_v"]
+    frequencies = [float(tuning.frequency(parameters, code, preset)) for code in range(32)]
+    typical_gain = tuning.gain(parameters, best, preset)
+    rig = SearchRig(dut, parameters["reference_hz"])
+    rig.start()
+
+    far, worst, ties, unfinished, outside = 0, 0.0, 0, [], []
+    for gain in SWEEP_GAINS_HZ_PER_V:
+        base = band_grid(frequencies, best, gain / typical_gain, target)
+        step = base[best - 1] - base[best]
+        for index in range(SWEEP_ALIGNMENTS):
+            grid = [frequency - (index + 0.5) / SWEEP_ALIGNMENTS * step for frequency in base]
+            label = f"{gain / 1e6:.0f} MHz/V, {index}"
+            found = await rig.search(grid)
+            if found is None:
+                unfinished.append(label)
+                continue
+            kept, windows = found
+            is_far, off = far_pick(grid, kept, target)
+            far += is_far
+            worst = max(worst, off)
+            ties += windows == 8
+            if kept not in (best - 1, best):
+                outside.append(f"{label}: code {kept}")
+    rig.stop()
+
+    checks.check("every search ended", not unfinished, unfinished[:5])
+    checks.check("kept code one of the pair around 5.000 GHz", not outside, outside[:5])
+    checks.figure("search_far_picks", far)
+    checks.figure("search_worst_step", worst)
+    checks.figure("search_alignments", len(SWEEP_GAINS_HZ_PER_V) * SWEEP_ALIGNMENTS)
+    checks.figure("search_ties_measured_again", ties)
+    checks.finish()
+
+
+# a comparator dithering at its threshold
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def vt_low_dithering(dut):
+    """The oscillator drifts during SETTLE until the loop holds vtune just above vt_low's threshold."""
+    checks = Checks("vt_low_dithering")
+    parameters = typical()
+    target = target_hz(parameters)
+    best = tuning.best_band(parameters, target)
+    lock_v = tuning.tune_voltage(parameters, best, target)
+    low = parameters["monitor"]["low_v"]
+
+    bench = ClosedLoop(dut, parameters)
+    bench.dither_low = lambda model: abs(model.vtune - low) < DITHER_REACH_V
+    await bench.start()
+    await bench.release_reset()
+    settling = await bench.wait_for(lambda: level(dut.state) == SETTLE, LOCK_WAIT_S, poll_s=10e-9)
+    checks.check("search ended on the best band", settling and level(dut.band) == best, f"band {level(dut.band)}")
+    settled = bench.now_s()
+    bench.offset = push_offset(parameters, best, lock_v, low + DITHER_ABOVE_V)
+
+    locked = await bench.wait_for(lambda: bench.lock_rises, LOCK_WAIT_S)
+    checks.check("lock asserted", locked, f"no lock within {LOCK_WAIT_S * 1e6:.0f} us, band {level(dut.band)}")
+    after = [code for time, code in bench.bands if time > settled]
+    checks.check("one band step toward the window", after == [best + 1], f"codes after the search {after}")
+    if locked:
+        checks.figure("dithering_lock_after_search_us", (bench.lock_rises[0] - settled) * 1e6)
+        await bench.wait(HOLD_S)
+        checks.check("lock held", not bench.lock_falls, f"lock fell at {bench.lock_falls}")
+    status = await bench.status()
+    checks.check("no cal_fail or loss of lock", not status["cal_fail"] and not status["lol"], status)
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# a loop that never passes the lock test
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def never_locks(dut):
+    checks = Checks("never_locks")
+    parameters = typical()
+    bench = ClosedLoop(dut, parameters)
+    bench.phase_ok_stuck_low = True
+    await bench.start()
+    await bench.release_reset()
+    tracking = await bench.wait_for(lambda: level(dut.state) == TRACK, LOCK_WAIT_S, poll_s=10e-9)
+    checks.check("TRACK reached", tracking, f"state {level(dut.state)}")
+    entered = bench.now_s()
+    band = level(dut.band)
+
+    await bench.wait((TRACK_LIMIT - 0.5) * WINDOW_S)
+    early = await bench.status()
+    checks.check("no cal_fail before the 16th window", not early["cal_fail"], early)
+    await bench.wait(1.5 * WINDOW_S)
+    late = await bench.status()
+    checks.check("cal_fail after 16 windows", late["cal_fail"], late)
+    checks.check("still in TRACK with pfd en", late["state"] == TRACK and level(dut.pfd_en) == 1,
+                 f"{late}, pfd_en {level(dut.pfd_en)}")
+    checks.check("band held", level(dut.band) == band and not [t for t, _ in bench.bands if t > entered],
+                 bench.bands)
+    checks.check("lock never asserted", not bench.lock_rises, f"lock at {bench.lock_rises}")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# vtune pushed out of the window after lock
+
+def push_offset(parameters, band, lock_v, to_v):
+    """Frequency offset that moves the locked loop's vtune from lock_v to to_v on band."""
+    return float(tuning.frequency(parameters, band, lock_v) - tuning.frequency(parameters, band, to_v))
+
+
+async def push(bench, offset_hz, ramp_s=4e-6):
+    start = bench.offset if not callable(bench.offset) else bench.offset(bench.now_s())
+    began = bench.now_s()
+    bench.offset = lambda now: start + (offset_hz - start) * min(1.0, (now - began) / ramp_s)
+    await bench.wait(ramp_s)
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def step_after_lock(dut):
+    checks = Checks("step_after_lock")
+    parameters = typical()
+    bench, lock_time = await locked_case(dut, checks, parameters)
+    band = level(dut.band)
+    lock_v = bench.model.vtune
+    await bench.write(CTRL, CTRL_AUTO_RECAL)
+    bench.states_seen.clear()
+    changes, rises = len(bench.bands), len(bench.lock_rises)
+
+    low = parameters["monitor"]["low_v"]
+    await push(bench, push_offset(parameters, band, lock_v, low - BELOW_WINDOW_V))
+    stepped = await bench.wait_for(lambda: len(bench.bands) > changes, 8e-6)
+    checks.check("band step toward the window", stepped and level(dut.band) == band + 1,
+                 f"codes {[code for _, code in bench.bands[changes:]]}")
+    status = await bench.status()
+    checks.check("loss of lock set by the step", status["lol"], status)
+    relocked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, 8e-6)
+    checks.check("lock on the new band", relocked, "no lock")
+    checks.check("no search", not {"START", "SEARCH"} & bench.states_seen, sorted(bench.states_seen))
+    checks.check("one band step", len(bench.bands) == changes + 1, bench.bands[changes:])
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def tune_margin_clear(dut):
+    checks = Checks("tune_margin_clear")
+    parameters = typical()
+    bench, lock_time = await locked_case(dut, checks, parameters)
+    band = level(dut.band)
+    lock_v = bench.model.vtune
+    low = parameters["monitor"]["low_v"]
+
+    await push(bench, push_offset(parameters, band, lock_v, low - BELOW_WINDOW_V))
+    await bench.wait(4 * WINDOW_S)
+    status = await bench.status()
+    checks.check("tune margin set below the window", status["margin"] and status["lock"] and not status["lol"],
+                 f"{status}, lock falls {bench.lock_falls}, vtune {bench.model.vtune:.3f} V")
+    checks.check("band held without auto_recal", level(dut.band) == band, f"band {level(dut.band)}")
+
+    await push(bench, 0.0)
+    await bench.wait(4 * WINDOW_S)
+    status = await bench.status()
+    checks.check("tune margin held back in the window", status["margin"] and not status["lol"],
+                 f"{status}, lock falls {bench.lock_falls}, vtune {bench.model.vtune:.3f} V")
+    await bench.write(STATUS, STATUS_MARGIN)
+    status = await bench.status()
+    checks.check("tune margin cleared by writing it", not status["margin"] and status["lock"]
+                 and not status["lol"], status)
+    await bench.wait(4 * WINDOW_S)
+    status = await bench.status()
+    checks.check("tune margin stays clear inside the window", not status["margin"], status)
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# register writes during operation
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def window_write_in_window(dut):
+    checks = Checks("window_write_in_window")
+    parameters = typical()
+    bench, lock_time = await locked_case(dut, checks, parameters)
+    falls = len(bench.lock_falls)
+    await bench.wait_for(lambda: level(dut.timer) == 96, 2 * WINDOW_S, poll_s=5e-9)
+    await bench.write(WINDOW, 64)
+    await bench.wait(4 * WINDOW_S)
+    status = await bench.status()
+    checks.check("window runs out at W = 128", not status["lol"] and status["lock"]
+                 and len(bench.lock_falls) == falls, status)
+    value = await bench.read(COUNT_ERR)
+    signed = value - 256 if value is not None and value > 127 else value
+    checks.check("count error in lock", signed is not None and abs(signed) <= 1, value)
+
+    await bench.write(CTRL, CTRL_RESTART)
+    restarted = bench.now_s()
+    rises = len(bench.lock_rises)
+    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, LOCK_WAIT_S)
+    checks.check("lock after restart", locked, "no lock")
+    searches = [time for time, state in bench.transitions if time > restarted and state == SEARCH]
+    settles = [time for time, state in bench.transitions if time > restarted and state == SETTLE]
+    if searches and settles:
+        search_s = settles[0] - searches[0]
+        checks.check("search at W = 64 after restart", search_s < 8 * 72 * 12.8e-9 + 0.1e-6,
+                     f"{search_s * 1e6:.2f} us")
+    else:
+        checks.check("search at W = 64 after restart", False, "no search seen")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def lock_config(dut):
+    checks = Checks("lock_config")
+    parameters = typical()
+    bench, lock_time = await locked_case(dut, checks, parameters)
+
+    async def burst(cycles):
+        falls = len(bench.lock_falls)
+        bench.phase_ok_low_steps = 2 * cycles
+        await bench.wait(0.2e-6)
+        return len(bench.lock_falls) > falls
+
+    async def relock():
+        await bench.write(STATUS, STATUS_LOL)
+        rises = len(bench.lock_rises)
+        return await bench.wait_for(lambda: len(bench.lock_rises) > rises, 6e-6)
+
+    for setting, run in ((4, 4), (8, 8), (0, 1)):
+        if setting != 4:
+            await bench.write(LOCK_CFG, setting)
+        held = not await burst(run - 1)
+        checks.check(f"lock held over {run - 1} failing cycles at LOCK_CFG {setting}", held, bench.lock_falls)
+        lost = await burst(run)
+        checks.check(f"lock lost over {run} failing cycles at LOCK_CFG {setting}", lost, bench.lock_falls)
+        status = await bench.status()
+        checks.check(f"loss of lock at LOCK_CFG {setting}", status["lol"] or not lost, status)
+        if lost:
+            checks.check(f"lock again after LOCK_CFG {setting}", await relock(), "no lock")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# reference stopped again while the watchdog's handshake runs
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def reference_stopped_twice(dut):
+    checks = Checks("reference_stopped_twice")
+    parameters = typical()
+    bench, lock_time = await locked_case(dut, checks, parameters)
+    bench.reference_hz = None
+    fired = await bench.wait_for(lambda: level(dut.ref_lost) == 1, STOP_S, poll_s=5e-9)
+    checks.check("watchdog fired", fired, "no ref_lost")
+
+    bench.reference_hz = parameters["reference_hz"]
+    acknowledged = await bench.wait_for(lambda: level(dut.ack) == 1, 1e-6, poll_s=1e-9)
+    checks.check("handshake under way", acknowledged, "ack never rose")
+    bench.reference_hz = None
+    stopped = bench.now_s()
+    en_falls = len(bench.en_falls)
+    await bench.wait(WATCHDOG_LIMIT_S)
+    checks.check("pfd en low on the second stop", level(dut.pfd_en) == 0 and level(dut.lock) == 0,
+                 f"pfd_en {level(dut.pfd_en)}, lock {level(dut.lock)}, ack {level(dut.ack)}")
+    if len(bench.en_falls) > en_falls:
+        checks.figure("second_stop_en_fall_us", (bench.en_falls[en_falls] - stopped) * 1e6)
+
+    rises = len(bench.lock_rises)
+    bench.reference_hz = parameters["reference_hz"]
+    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, 12e-6)
+    status = await bench.status()
+    checks.check("loss of lock set", status["lol"], status)
+    checks.check("lock after the reference returns", locked, "no lock")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# end code out of reach at the longest window
+
+async def edge_search(dut, checks, below_hz):
+    base = typical()
+    parameters = with_reference(base, float(tuning.frequency(base, 31, base["preset_v"])) - below_hz)
+    bench = await begin(dut, parameters)
+    await bench.wait(0.2e-6)
+    await bench.write(WINDOW, 255)
+    await bench.write(CTRL, CTRL_RESTART)
+    restarted = bench.now_s()
+    settling = await bench.wait_for(
+        lambda: any(time > restarted and state == SETTLE for time, state in bench.transitions), 40e-6, poll_s=20e-9)
+    checks.check(f"search ended, {below_hz / 1e6:.0f} MHz", settling, f"state {level(dut.state)}")
+    status = await bench.status()
+    return bench, status
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def edge_fail_long_window(dut):
+    checks = Checks("edge_fail_long_window")
+    bench, status = await edge_search(dut, checks, EDGE_NEAR_HZ)
+    checks.check("code 31 kept", level(dut.band) == 31, f"band {level(dut.band)}")
+    checks.check(f"no cal_fail {EDGE_NEAR_HZ / 1e6:.0f} MHz past code 31", not status["cal_fail"], status)
+    rises = len(bench.lock_rises)
+    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, 12e-6)
+    status = await bench.status()
+    checks.check("lock on code 31", locked and not status["cal_fail"], status)
+    closing_checks(checks, bench)
+
+    bench, status = await edge_search(dut, checks, EDGE_FAR_HZ)
+    checks.check(f"cal_fail at the search's end {EDGE_FAR_HZ / 1e6:.0f} MHz past code 31",
+                 status["cal_fail"] and status["state"] == SETTLE, status)
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# which code is kept when 5.000 GHz lies in a gap
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def go_back_keeps_nearer(dut):
+    checks = Checks("go_back_keeps_nearer")
+    for place, nearer in ((0.15, 15), (0.85, 16)):
+        parameters, pair = gap_parameters(typical(), share=0.2, spread=2.0, place=place)
+        bench = await begin(dut, parameters)
+        await bench.wait(45e-6)
+        status = await bench.status()
+        checks.check(f"cal_fail set, gap at {place}", status["cal_fail"], status)
+        checks.check(f"nearer code kept, gap at {place}", level(dut.band) == nearer,
+                     f"band {level(dut.band)}, codes {[code for _, code in bench.bands]}")
+        closing_checks(checks, bench)
     checks.finish()

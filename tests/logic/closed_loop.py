@@ -31,6 +31,9 @@ STATUS_LOCK, STATUS_LOL, STATUS_CAL_DONE, STATUS_CAL_FAIL, STATUS_MARGIN = 1, 2,
 
 # The detector holds a failing cycle's low phase_ok until the next-but-one reference edge.
 PHASE_HOLD_EDGES = 2
+# a comparator at its threshold: high for one clk_ref2 cycle (two model steps) in 64
+DITHER_CYCLES = 64
+DITHER_STEPS = 2 * DITHER_CYCLES
 
 
 def level(signal):
@@ -59,6 +62,11 @@ class ClosedLoop:
         self.reference_hz = self.parameters["reference_hz"]
         self.enable_stuck_low = False
         self.phase_ok_stuck_high = False
+        self.phase_ok_stuck_low = False
+        self.phase_ok_low_steps = 0
+        # vt_low raised for one clk_ref2 cycle in DITHER_CYCLES while this holds for the model
+        self.dither_low = None
+        self.steps = 0
         self.pump_scale = 1.0
         self.offset = 0.0
 
@@ -201,16 +209,23 @@ class ClosedLoop:
             self.transitions.append((now, state))
         if state in OUTPUTS_BY_STATE:
             self.states_seen.add(STATE_NAMES[state])
-            if self._state_steps >= STATE_SETTLED_STEPS and not level(dut.ref_lost):
+            if self._state_steps >= STATE_SETTLED_STEPS and not level(dut.ref_lost) and not level(dut.ref_stalled):
                 for name, wanted in OUTPUTS_BY_STATE[state].items():
                     if values[name] != wanted and len(self.state_violations) < 5:
                         self.state_violations.append(f"{name} {values[name]} in {STATE_NAMES[state]} at {now * 1e6:.3f} us")
 
     def _write_inputs(self):
         model, dut = self.model, self.dut
-        dut.vt_low.value = int(model.vt_low)
+        self.steps += 1
+        dither = self.dither_low is not None and self.dither_low(model) and self.steps % DITHER_STEPS < 2
+        dut.vt_low.value = int(model.vt_low or dither)
         dut.vt_high.value = int(model.vt_high)
-        if self.phase_ok_stuck_high:
+        if self.phase_ok_low_steps:
+            self.phase_ok_low_steps -= 1
+            dut.phase_ok.value = 0
+        elif self.phase_ok_stuck_low:
+            dut.phase_ok.value = 0
+        elif self.phase_ok_stuck_high:
             dut.phase_ok.value = 1
         elif not model.phase_ok:
             self.phase_hold = PHASE_HOLD_EDGES

@@ -18,7 +18,12 @@ CASES = [
     "power_down_wake", "loss_of_lock_reference_step", "railed_off_frequency", "railed_count_only",
     "reset_in_search", "supply_drift", "open_loop_enable_low", "open_loop_dead_pump",
     "gap_between_codes", "search_ties", "reference_stopped", "registers",
+    "search_alignment_sweep", "vt_low_dithering", "never_locks", "step_after_lock", "tune_margin_clear",
+    "window_write_in_window", "lock_config", "reference_stopped_twice", "edge_fail_long_window",
+    "go_back_keeps_nearer",
 ]
+# figures of the alignment sweep, printed for the project's own row
+SWEEP_FIGURES = {"search_far_picks": "{:d}", "search_worst_step": "{:.3f}"}
 SOURCES = ["rtl/txpll_sync.sv", "rtl/txpll_reset_sync.sv", "rtl/txpll_fb_clock.sv", "rtl/txpll_ctrl.sv"]
 TOP = "txpll_ctrl"
 
@@ -161,6 +166,13 @@ def main():
         print(f"note: {note}")
     for failure in failures:
         print(f"failed check: {failure}".replace("=", ":"))
+    if "search_alignment_sweep" in cases:
+        missing = [name for name in SWEEP_FIGURES if not isinstance(figures.get(name), (int, float))]
+        if missing:
+            print(f"logic bench: the alignment sweep gave no {', '.join(missing)}", file=sys.stderr)
+            return 1
+        for name, form in SWEEP_FIGURES.items():
+            print(f"{name} = {form.format(figures[name])}")
     if options.case == "lock_from_reset":
         if "lock_time_us" not in figures:
             print("logic bench: no lock from reset", file=sys.stderr)
