@@ -8,9 +8,12 @@ flip-flop, no initial blocks and no delays, and it is meant for the kit's
 sg13g2_stdcell flow.
 
 Most of the logic runs on clk_ref2, the reference halved by a tspc_div2 stage
-(78.125 MHz, 12.8 ns). Two Gray counters run on clk_fb2, the feedback halved,
-one on its rising and one on its falling edge, so together they count every
-feedback edge. Each counter is read in the clk_ref2 domain through a two-stage
+(78.125 MHz, 12.8 ns). Two Gray counters count the feedback halved, one on
+the rising edge of clk_fb2 and one on the rising edge of clk_fb2b, its
+complement from the same tspc_div2 stage, so together they count every
+feedback edge. The library has no negative-edge flip-flop, and an inverter in
+the logic would make an unconstrained generated clock, so the complement comes
+in as a port. Each counter is read in the clk_ref2 domain through a two-stage
 synchroniser, converted to binary and summed. Over a window of W clk_ref2
 cycles the target count is 2W, so one count is 5 GHz / 2W (19.5 MHz at
 W = 128). The count error of a window is its count less 2W.
@@ -28,7 +31,10 @@ while the sequencer is in SETTLE or TRACK. ref_lost clears lock and pfd_en at
 the outputs directly. It is held until the clk_ref2 domain has acknowledged it
 (a four-phase handshake), so the returning reference always sees it and sets
 lol. The sequencer then restarts SETTLE on the same band, or starts a new
-calibration when auto_recal is set.
+calibration when auto_recal is set. A reference that stops again while the
+acknowledge is high would freeze it high, and ref_lost could not rise again.
+A second flag, ref_stalled, is therefore raised whenever the count has not
+moved for 16 cycles, whatever the handshake, and gates lock and pfd_en too.
 
 rst_n is asserted asynchronously and released through a two-flip-flop reset
 synchroniser in each clock domain (rtl/txpll_reset_sync.sv). The clk_fb2
@@ -42,15 +48,16 @@ between them passes a two-flip-flop synchroniser:
 ==========================  ==============  ==============  ========================================
 Signal                      From            To              Form
 ==========================  ==============  ==============  ========================================
-rising and falling counts   clk_fb2         clk_ref2        10-bit Gray counts, one bit moves at a time
+rising count                clk_fb2         clk_ref2        10-bit Gray count, one bit moves at a time
+falling count               clk_fb2b        clk_ref2        10-bit Gray count, one bit moves at a time
 ref_lost                    clk_fb2         clk_ref2        level, held until acknowledged
 ref_alive                   clk_ref2        clk_fb2         2-bit Gray count
 arm, ack                    clk_ref2        clk_fb2         levels
 vt_low, vt_high, phase_ok   analog          clk_ref2        levels
 ==========================  ==============  ==============  ========================================
 
-lock and pfd_en are each a clk_ref2 flip-flop gated by ref_lost, so they
-carry both clocks to the outputs.
+lock and pfd_en are each a clk_ref2 flip-flop gated by ref_lost and
+ref_stalled, so they carry both clocks to the outputs.
 
 Ports
 -----
@@ -59,7 +66,8 @@ Ports
 Port        Direction  Width  Function
 ==========  =========  =====  ==========================================================
 clk_ref2    in         1      reference halved, clock of the sequencer and register bus
-clk_fb2     in         1      feedback halved, clock of the counters and the watchdog
+clk_fb2     in         1      feedback halved, clock of the rising count and the watchdog
+clk_fb2b    in         1      complement of clk_fb2, clock of the falling count
 rst_n       in         1      reset, asserted low asynchronously
 vt_low      in         1      vtune below the window (vtune_monitor, asynchronous)
 vt_high     in         1      vtune above the window (vtune_monitor, asynchronous)
@@ -96,8 +104,8 @@ Address  Register   Bits    Reset  Access  Function
 4        STATUS     0       0      r       lock
 4        STATUS     1       0      r/w1c   lol: loss of lock, sticky, cleared by writing 1
 4        STATUS     2       0      r       cal_done: the band is chosen or applied
-4        STATUS     3       0      r       cal_fail: calibration can't reach 5.000 GHz
-4        STATUS     4       0      r/w1c   tune margin: vtune outside the window for a whole window, sticky
+4        STATUS     3       0      r       cal_fail: calibration can't reach 5.000 GHz or can't lock
+4        STATUS     4       0      r/w1c   tune margin: a window counted low or high, sticky
 4        STATUS     7:5     0      r       state (0 OFF, 1 START, 2 SEARCH, 3 SETTLE, 4 TRACK)
 5        BAND       4:0     16     r       band code in use
 5        BAND       5       0      r       vt_low, synchronised
@@ -107,9 +115,9 @@ Address  Register   Bits    Reset  Access  Function
 =======  =========  ======  =====  ======  ===========================================================
 
 Changes of override, BAND_OVR and WINDOW are applied by the next calibration
-(restart, wake-up from pd, or a new search after loss of lock). WINDOW should
-only be changed with a restart, because a window in progress is judged against
-the new length.
+(restart, wake-up from pd, or a new search after loss of lock). The window
+length in use is copied from WINDOW in OFF and START only, where no window
+runs, so a write never cuts a window in progress short.
 
 Sequence
 --------
@@ -141,7 +149,16 @@ last trial code and its neighbour on the other side of 5.000 GHz straddle the
 target. The sixth step counts that neighbour, and the code whose count error is
 smaller is kept.
 
-A band step is only about 1.4 to 1.6 counts at W = 128, so the two errors are
+The neighbour lies on the side that the trial code's count error gives. An
+error of zero leaves the side open, since a window can read one count off.
+The earlier trials bracket the last one between the code below it, whose
+count read above target, and the code above it, which read at or below, and
+the search takes the neighbour on the side whose bracketing code read the
+smaller error. Without this rule the alignment sweep below kept the farther
+code when 5.000 GHz lay beyond the trial code's other neighbour (7 far picks
+of 160, against 4 with it).
+
+A band step is only about 1.2 to 1.7 counts at W = 128, so the two errors are
 often equal in size (+1 and -1) or one count apart. On such a close pair
 (errors within one count in size) the neighbour is counted again over W, in
 place, and then the trial code. Errors one count apart are treated as close
@@ -155,13 +172,16 @@ window, so its error has the sign of the two codes' summed errors unless it
 reads exactly on target. When the count lies above its target, the pair's
 midpoint lies above 5.000 GHz and the higher code (the one running slow) is
 nearer. Below the target the lower code is kept. Exactly on target the higher
-code is kept. The count reads on target only when 5.000 GHz lies within about
-0.15 of a step of the pair's midpoint, where the count cannot tell the codes
-apart.
+code is kept. The count reads on target only when 5.000 GHz lies within one
+count of the span of the pair's midpoint, about 0.22 of a step at 100 MHz/V
+and 0.16 at 135 MHz/V, where the count cannot tell the codes apart.
 
-If the kept code is 31 with a count error of +2 or more in its first window,
-or 0 with -2 or less, the target lies beyond the bank and cal_fail is set. The
-band is then held and TRACK only reports.
+If the kept code is 31 and runs fast, or 0 and runs slow, by two counts at
+W = 128 (39 MHz, more than the band's reach from vref_mid within the window),
+the target lies beyond the bank and cal_fail is set. The test scales with the
+window (a count error of at least W / 64 in size), so a longer window does not
+fail a code that the loop can still pull in. The band is then held and TRACK
+only reports.
 
 Lock and loss of lock
 ---------------------
@@ -190,19 +210,27 @@ two good windows. lol stays set until it is written with 1.
 
 vtune outside the window after lock is not a loss of lock, since the loop
 still holds the frequency there (a supply rising from 1.14 to 1.26 V moves
-vtune by about 0.1 V). A window with vt_low or vt_high in every sample sets
-the sticky tune-margin flag once lock has been asserted, in override, or after
-cal_fail.
+vtune by about 0.1 V). A window counted low or high (below) sets the sticky
+tune-margin flag once lock has been asserted, in override, or after cal_fail.
 
 Band steps in TRACK
 -------------------
 
-Two windows in a row with vt_low in every sample step the band one code up
-(more capacitance), and two with vt_high step it one code down. The
-sequencer then returns to SETTLE with pfd_en high. Steps are automatic until
-lock is first asserted. After that they need auto_recal, because a step moves
-the 5 GHz output by about 29.5 MHz (5900 ppm) and breaks the serial link. In
-override and after cal_fail the band never steps.
+A window counts as low when vt_low was seen in any of its samples and vt_high
+in none, and as high for the converse. A comparator that dithers at its
+threshold then still steps the band, where a test on every sample would leave
+the loop neither locked nor stepping. Two low windows in a row step the band
+one code up (more capacitance), and two high windows step it one code down.
+The sequencer then returns to SETTLE with pfd_en high. Steps are automatic
+until lock is first asserted. After that they need auto_recal, because a step
+moves the 5 GHz output by about 29.5 MHz (5900 ppm) and breaks the serial
+link. A step taken after lock sets lol for that reason, but it starts no
+search. Only the lock-loss causes above start one. In override and after
+cal_fail the band never steps.
+
+Sixteen windows in TRACK without a first lock set cal_fail, so a loop that
+never passes the lock test is reported. The count runs over the whole
+calibration, band steps included.
 
 cal_fail is set, and the step not taken, when a step would pass code 0 or 31,
 or when it would return to the code just left while no lock has been asserted
@@ -241,7 +269,7 @@ and closes the loop around the edge-by-edge loop model (model.loop.Loop). The
 model is advanced one reference period (6.4 ns) at a time. Before each step its
 band, preset, enable and power_down inputs are taken from the RTL's outputs.
 Its ref and fb edges toggle clk_ref2 and clk_fb2, the two halved clocks, at
-their own times. After each step vt_low, vt_high and phase_ok are driven from
+their own times, and clk_fb2b with the complement of clk_fb2. After each step vt_low, vt_high and phase_ok are driven from
 the model, with a failing phase_ok held low for the next two reference edges as
 the detector holds it. Every case also checks pd, preset and pfd_en against the
 sequencer state throughout, and that no output is unknown after reset.
@@ -253,6 +281,22 @@ verdict (an exception or a time-out) counts as one failed check.
 cases_run. ``python3 tests/logic/run.py --case lock_from_reset --parameters
 FILE`` runs one lock from reset and prints lock_time_us and band. Unless noted,
 a case uses the typical corner's parameters (tests/cases/corners/typ.json).
+
+The alignment sweep (search_alignment_sweep) needs 160 searches, too many for
+the loop model, so it drives the clocks from a frequency per code instead
+(tests/logic/search_sweep.py). The preset holds vtune during the search, so
+the band alone sets the feedback rate, and the fed-back phase runs on without
+a break across band changes, as the oscillator's would. The grid is the
+typical table at vref_mid, scaled about the best band by the ratio of the
+sweep's gain to the table's, since the band steps and the varactor gain both
+follow df/dC of the same tank. Its steps are then 22.5 MHz (1.15 counts at
+W = 128) at 100 MHz/V and 30.4 MHz (1.56 counts) at 135 MHz/V. Each gain has
+80 placements of 5.000 GHz spread evenly over the step between the best band
+and the code below it, and each search starts from reset. A far pick is a
+kept code that is the farther of the two codes around 5.000 GHz while
+5.000 GHz lies more than a tenth of a step from their midpoint, or any other
+code. The sweep prints search_far_picks and search_worst_step (the largest
+distance of a kept code from 5.000 GHz, in steps of its pair).
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +351,7 @@ a case uses the typical corner's parameters (tests/cases/corners/typ.json).
      - TRACK reached, lock never asserted
    * - gap_between_codes
      - every band squeezed to half the smallest step over the whole tune
-       range, 5.000 GHz midway between codes 15 and 16
+       range, 5.000 GHz midway between the reaches of codes 15 and 16
      - cal_fail set, lock never asserted, one of the two codes kept, at most
        two band changes after SEARCH, none in the last 15 us of a 45 us run
    * - search_ties
@@ -330,6 +374,55 @@ a case uses the typical corner's parameters (tests/cases/corners/typ.json).
      - reset values and ID, written values and their widths, writes to ID,
        BAND and COUNT_ERR ignored, STATUS unchanged by a write of ones, restart
        self-clearing, lock within 12.5 us at W = 64
+   * - search_alignment_sweep
+     - 80 placements of 5.000 GHz over one step at 100 and at 135 MHz/V, on a
+       frequency per code
+     - every search ends, the kept code is one of the two around 5.000 GHz,
+       and the figures search_far_picks and search_worst_step
+   * - vt_low_dithering
+     - after the search the oscillator drifts until the loop holds vtune 5 mV
+       above vt_low's threshold, and vt_low is high for one cycle in 64 while
+       vtune lies within 20 mV of it
+     - lock asserted, exactly one band step after the search (one code up),
+       lock held 4 us, no cal_fail or lol
+   * - never_locks
+     - phase_ok held low by the bench throughout
+     - TRACK reached, cal_fail clear after 15.5 windows and set after 17,
+       still in TRACK with pfd_en high, band held, lock never asserted
+   * - step_after_lock
+     - after lock, auto_recal set and vtune pushed over 4 us to 30 mV below
+       the window
+     - a step one code up, lol set by it, lock again within 8 us, no START or
+       SEARCH, one band change
+   * - tune_margin_clear
+     - after lock without auto_recal, vtune pushed 30 mV below the window and
+       back
+     - tune margin set with lock held and no lol, still set back in the
+       window, cleared by writing 1 with lock and lol unchanged, clear for
+       four more windows
+   * - window_write_in_window
+     - after lock, WINDOW written with 64 at cycle 96 of a window of 128
+     - lock held and no lol for four windows, count error within one, then
+       after a restart a search at W = 64 (at most 8 x 72 cycles) and lock
+   * - lock_config
+     - after lock, phase_ok forced low for n cycles at LOCK_CFG 4, 8 and 0
+     - lock held over LOCK_CFG - 1 cycles (0 acting as 1) and lost over
+       LOCK_CFG, with lol, then lock again
+   * - reference_stopped_twice
+     - reference stopped until ref_lost rises, restarted, and stopped again
+       as soon as the acknowledge rises
+     - pfd_en and lock low within 0.5 us of the second stop, then lol and
+       lock again after the reference returns
+   * - edge_fail_long_window
+     - W = 255, 5.000 GHz placed 22 MHz and then 50 MHz below code 31 at
+       vref_mid
+     - 22 MHz: code 31 kept, no cal_fail at the search's end or in lock;
+       50 MHz: cal_fail at the search's end
+   * - go_back_keeps_nearer
+     - bands squeezed to 0.2 of the smallest step and their spacing doubled,
+       5.000 GHz 0.15 and then 0.85 of the gap from code 15's reach toward
+       code 16's
+     - cal_fail set, and code 15 and then code 16 kept
 
 The reset test (``python3 tests/logic/reset.py``, tests/logic/reset_tb.sv) is a
 plain Icarus testbench. It asserts rst_n, releases it at a time unrelated to
@@ -339,65 +432,86 @@ cycles after the release for 2000 cycles. It prints unknown_outputs, the number
 of output ports that were x or z at any sample.
 
 Both scripts run as the command bench logic in signoff/txpll.toml, which gives
-the figures logic.failed_checks, logic.cases_run and logic.unknown_outputs.
-The planted fault lock_without_phase_test (tests/faults/) drops the phase_ok
-term from the lock test, and the open-loop cases catch it.
+the figures logic.failed_checks, logic.cases_run, logic.unknown_outputs,
+logic.search_far_picks and logic.search_worst_step. The row search_far_picks
+of the project's own holds the far picks at 2 of 160 at most. The planted
+fault lock_without_phase_test (tests/faults/) drops the phase_ok term from the
+lock test, and the open-loop cases catch it.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/txpll.toml logic --corner
-typ`` (the bench logic, run.py then reset.py) on the RTL and bench at
-revision 90611f6, with the loop model's corner files written from bench model
-on the schematic at revision adcb103 (tests/cases/corners/, each naming its
-run in generated_by). They are figures of the RTL against the model, not of
-transistors. Each corner file carries the phase_ok threshold that bench model
-measured on the detector, and a file without one stops the bench.
+The figures below come from ``python3 tests/logic/run.py`` and
+``python3 tests/logic/reset.py`` (the commands of the bench logic) on the RTL
+and bench at revision 7ca07cb, with the loop model's corner files written by
+``make corners`` from bench model at revision b4bb742, on the schematic with
+the tank banks from their extracted layout (tests/cases/corners/, each naming
+its run in generated_by). They are figures of the RTL against the model, not
+of transistors. Each corner file carries the phase_ok threshold that bench
+model measured on the detector, and a file without one stops the bench.
 
-=======================  =====  ===================================
-Figure                   Value  Limit
-=======================  =====  ===================================
-logic.failed_checks      0      at most 0
-logic.cases_run          19     at least 6
-logic.unknown_outputs    0      at most 0
-=======================  =====  ===================================
+===========================  =====  ===================================
+Figure                       Value  Limit
+===========================  =====  ===================================
+logic.failed_checks          0      at most 0
+logic.cases_run              29     at least 6
+logic.unknown_outputs        0      at most 0
+logic.search_far_picks       4      at most 2 (row of the project's own)
+logic.search_worst_step      0.656  none
+===========================  =====  ===================================
+
+search_far_picks is not met, and it is listed in signoff/pending with its
+attempts (records, "Band search far-pick attempts"). All four far picks lie at
+100 MHz/V, 0.12 to 0.16 of a step from the pair's midpoint, inside the one
+count of the span, where a span count on target keeps the higher code. 142 of the 160 searches measured their pair again.
 
 Lock from reset, W = 128:
 
 ======  ===========  ====  ==========================  ===============
 Corner  Lock time    Band  model.tuning.best_band      Lock bands
 ======  ===========  ====  ==========================  ===============
-typ     16.21 us     14    14                          13, 14
-slow    16.21 us     9     9                           9
-fast    19.70 us     20    20                          19, 20
+typ     19.70 us     14    14                          13, 14
+slow    19.70 us     9     9                           8, 9
+fast    19.70 us     20    20                          19, 20, 21
 ======  ===========  ====  ==========================  ===============
 
-At every corner the loop settles within SETTLE and the first two windows in
-TRACK pass, so the lock time is the fixed sequence. At fast the search ties,
-which adds the two windows of the second count. The ties that decided a
-failing case before the second count was built are these (count errors of
-each window, span count against its target of 1072):
+At every corner the search ties and measures its pair again, the loop
+settles within SETTLE and the first two windows in TRACK pass, so the lock
+time is the fixed sequence with a tie (19.70 us, against the stretch figure of
+20 us). In supply_drift the search keeps code 14, which sits half a step
+above 5.000 GHz at 1.14 V by the case's construction, and locks with vtune at
+0.713 V. The rise to 1.26 V carries vtune to 0.802 V with the band, lock and
+lol unchanged. In railed_off_frequency the lock flag falls 5.3 us into the
+pull, when vtune reaches 1.12 V and the loop starts to slip. With the phase
+test held high (railed_count_only) the running count difference clears lock
+4.4 us after vtune reaches the rail. In vt_low_dithering the loop locks on
+code 15 9.8 us after the search ends, and in reference_stopped_twice pfd_en
+falls 0.24 us after the second stop.
 
-=================================  ============  ============  ============  ====
-Search                             Trial code    Neighbour     Span count    Kept
-=================================  ============  ============  ============  ====
-lock_from_reset_fast               19: +1, +1    20: -1, -1    1072 (on)     20
-loss_of_lock_reference_step, 2nd   11: -1, -1    10: +1, 0     1071 (below)  10
-=================================  ============  ============  ============  ====
+Every new case was also run on the logic before these repairs (revision
+a8bd3c4, with the bench at 7ca07cb), and on three single-line changes of the
+repaired logic made in a copy for the purpose:
 
-In lock_from_reset_fast 5.000 GHz lies 0.065 of a step from the midpoint of
-codes 19 and 20 at vref_mid, too close for the count, and the rule for a count
-on target keeps code 20. search_ties measured 5 of its 10 searches again and
-kept the best band in all of them. In supply_drift the search ties between
-codes 13 and 14, which sit half a step either side of 5.000 GHz at 1.14 V by
-the case's construction. It keeps code 14, locks with vtune at 0.72 V, and
-the rise to 1.26 V carries vtune to 0.80 V with the band, lock and lol
-unchanged. In railed_off_frequency the lock flag falls 5.3 us into the pull,
-when vtune reaches 1.12 V and the loop starts to slip. With the phase test
-held high (railed_count_only) the running count difference clears lock 4.4 us
-after vtune reaches the rail.
+==========================  =================================================
+Case                        Result on the logic before the repairs
+==========================  =================================================
+search_alignment_sweep      7 far picks, worst 0.756 of a step
+vt_low_dithering            no lock within 30 us, no band step
+never_locks                 cal_fail never set
+step_after_lock             lol not set by the step
+window_write_in_window      lol set by the shortened window
+reference_stopped_twice     pfd_en high after the second stop
+edge_fail_long_window       cal_fail at the search's end at 22 MHz, then lock
+                            with cal_fail set
+tune_margin_clear           passes (unchanged); fails with the clear taken
+                            from bit 3
+lock_config                 passes (unchanged); fails with a run one longer
+go_back_keeps_nearer        passes (unchanged); fails with the comparison of
+                            the two codes reversed
+==========================  =================================================
 
 With the planted fault lock_without_phase_test applied to a copy of revision
-90611f6, run.py gives failed_checks = 2: open_loop_enable_low and
-open_loop_dead_pump both assert lock. The full bench takes about 2.5 minutes
-on one core, nearly all of it in the loop model.
+7ca07cb, run.py gives failed_checks = 4: open_loop_enable_low,
+open_loop_dead_pump and never_locks all assert lock, and never_locks then
+never sets cal_fail. The full bench takes 6.7 minutes on one core, the sweep
+about one minute of it.

@@ -493,6 +493,34 @@ Band search keeping the farther code of a tie
    192 to the planned 128 cycles so that lock after a tie stays within
    20 us (19.70 us at fast, logic bench on the model at revision 90611f6).
 
+Band search compared the wrong neighbour on a zero error
+   The alignment sweep (160 searches on a frequency per code, revision
+   a8bd3c4) kept the farther code 7 times. Four of them had a trial code
+   that read zero while 5.000 GHz lay beyond its other neighbour: at
+   100 MHz/V code 13 ran 0.87 counts fast and code 14 0.28 counts slow, code
+   13 read 0, a zero counted as below target, and the search compared code 13
+   with code 12 and kept it. A step of 1.15 counts leaves a zero reading on
+   either side. The earlier trials bracket the last one between a code that
+   read above target and one that read at or below, so on a zero error the
+   search now takes the neighbour on the side whose bracketing code read the
+   smaller error (4 far picks at revision 7ca07cb). The other far picks are
+   the span count's quantisation (records, "Band search far-pick attempts").
+
+Cases of the logic bench that did not test what they named
+   Two new cases passed on the logic before its repairs at first.
+   window_write_in_window wrote WINDOW at cycle 60 of a window, and the old
+   logic then ended the window at 64 cycles and judged it against 128
+   counts, exactly on target. The write now comes at cycle 96.
+   edge_fail_long_window wrote WINDOW and restart right after the reset
+   release, while the reference domain's reset synchroniser still held
+   the registers, so both writes were lost and the search ran at W = 128.
+   The case now waits 0.2 us first. Both then fail on the old logic and pass
+   on the repaired one. vt_low_dithering first dithered vt_low at the loop's
+   own lock point near the window centre, so the step moved vtune to
+   0.853 V, above the window, and the case failed on a sound design. It now
+   drifts the loop to 5 mV above vt_low's threshold after the search, as a
+   loop within noise of the threshold would sit.
+
 Filter fit of bench model after the oscillator repair
    With the two-slice varactor merged, bench model stopped at every corner.
    The upper slice hangs its gate capacitance (the PMOS gate in series with

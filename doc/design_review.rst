@@ -332,14 +332,17 @@ The landed control logic, loop model and three-corner loop were read as at a des
      - Each candidate of a tie, or of a pair whose errors differ by one
        count, is measured again over W, and the four windows of the pair
        are read as one count against 8W + 48. Exactly on target the higher
-       code is kept.
-     - logic bench on the model at revision 90611f6, and with one-count
-       pairs counted again on the extracted banks' parameter files
-       (0 failed checks at typical): lock_from_reset_fast,
-       loss_of_lock_reference_step and search_ties (10 placements 0.14 to
-       0.22 of a step past a pair's midpoint) keep the best band, and lock
-       after a tie takes 19.70 us. The sweep over 80 alignments at two
-       gains is not built.
+       code is kept. On a zero error the neighbour is taken on the side whose
+       bracketing trial read the smaller error.
+     - Logic bench at revision 7ca07cb on the extracted banks' parameter
+       files (0 failed checks of 29 cases): search_ties and the lock from
+       reset at each corner keep the best band, and lock after a tie takes
+       19.70 us. The alignment sweep (search_alignment_sweep, 80 placements
+       at 100 and at 135 MHz/V) gives 4 far picks of 160 against the row
+       search_far_picks of the project's own (at most 2). The row is not
+       met and stays in signoff/pending after three attempts (records,
+       "Band search far-pick attempts"). The logic before the repair gave
+       7.
    * - 23
      - A comparator dithering at its threshold passed neither the lock test
        nor the step test, and TRACK had no time-out.
@@ -347,9 +350,11 @@ The landed control logic, loop model and three-corner loop were read as at a des
      - A window counts as low when vt_low was seen in any sample and
        vt_high in none, and the converse. 16 TRACK windows without a first
        lock set cal_fail.
-     - Not built yet. The logic's repairs come next, with logic bench
-       cases for a dithering comparator and a loop that never meets the
-       lock test.
+     - Logic bench cases vt_low_dithering (vt_low high one cycle in 64
+       with vtune 5 mV above its threshold: one band step, then lock) and
+       never_locks (phase_ok held low: cal_fail after 16 windows, not
+       before 15.5), revision 7ca07cb. Both fail on the logic before the
+       repair (no lock within 30 us, and no cal_fail).
    * - 24
      - pfd_cp.sp, buffer.sp and divider.sp fed their blocks from an ideal
        50 uA, where the bias block gives 44.4 uA at slow and 56.7 uA at
@@ -377,8 +382,13 @@ The landed control logic, loop model and three-corner loop were read as at a des
      - cal_fail test in frequency, pfd en gated by a stalled-reference flag,
        WINDOW latched at calibration start, lol on a step after lock, the
        counter clocked by clk_fb2b through a port.
-     - Not built yet. The logic's repairs come next, with a logic bench
-       case for each.
+     - Logic bench cases edge_fail_long_window (W = 255, 22 MHz past code
+       31: no cal_fail, lock; 50 MHz: cal_fail), reference_stopped_twice
+       (pfd_en low 0.24 us after a second stop during the handshake),
+       window_write_in_window (no lol, the next search at W = 64) and
+       step_after_lock (lol set, no search), revision 7ca07cb. Each fails on
+       the logic before the repair. The falling count runs on clk_fb2b, a
+       port from the top level's halving stage.
    * - 27
      - The divider's sensitivity was read at 5.45 GHz only, pump_icp_r_low
        had 0.1% of margin at ss and -40 C, and the peaking at fast rested
@@ -428,5 +438,7 @@ The landed control logic, loop model and three-corner loop were read as at a des
      - Tie re-measure over W added to the first count, one keeper time
        constant with a 400 ns recovery, and only the lock-loss causes start
        a search.
-     - lock_time from the model at every corner. The logic's part is not
-       built yet.
+     - lock_time from the model at every corner (bench model). The logic's
+       part: step_after_lock (lol set, no START or SEARCH, lock again on the
+       next code within 8 us) and the lock from reset at each corner, 19.70
+       us with a tie, logic bench at revision 7ca07cb.
