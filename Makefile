@@ -8,7 +8,7 @@ comma := ,
 space := $(subst ,, )
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup icarus lock logic test unit signoff layout bench corners clean
+.PHONY: setup icarus lock logic flow test unit signoff layout bench corners clean
 
 # python packages, in a venv of the project's own, and Icarus Verilog for the logic
 setup: $(VENV)/.installed icarus
@@ -28,6 +28,10 @@ lock: setup layout
 # the control logic's bench around the loop model, and its reset test
 logic: setup
 	signoff sim signoff/txpll.toml logic --corner typ
+
+# the control logic through the stock OpenROAD flow, timed at the slow and fast Liberty corners
+flow: setup
+	signoff sim signoff/txpll.toml flow --corner typ
 
 # one bench at one corner, while designing
 bench: setup layout

@@ -1,0 +1,235 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+WORK = ROOT / "build" / "flow"
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM = "ihp-sg13g2"
+RESULTS = WORK / "results" / PLATFORM / "txpll_ctrl" / "base"
+LOGS = WORK / "logs" / PLATFORM / "txpll_ctrl" / "base"
+
+# Liberty of each corner; slack is judged with one loaded at a time
+LIBRARIES = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C",
+    "typ": "sg13g2_stdcell_typ_1p20V_25C",
+}
+
+NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+
+
+class FlowError(Exception):
+    pass
+
+
+# report sections
+def sections(text):
+    found = {}
+    current = None
+    for line in text.splitlines():
+        match = re.fullmatch(r"== (\w+)", line.strip())
+        if match:
+            current = match.group(1)
+            if current in found:
+                raise FlowError(f"section {current} appears twice")
+            found[current] = []
+        elif current is not None:
+            found[current].append(line)
+    return found
+
+
+def section(found, name):
+    if name not in found:
+        raise FlowError(f"no {name} section")
+    lines = [line.strip() for line in found[name] if line.strip()]
+    if not lines:
+        raise FlowError(f"empty {name} section")
+    return lines
+
+
+def library(found, corner):
+    names = section(found, "library")
+    if names != [LIBRARIES[corner]]:
+        raise FlowError(f"the {corner} report was timed with {', '.join(names)}")
+
+
+def worst_slack(found, name, side):
+    lines = section(found, name)
+    if len(lines) != 1:
+        raise FlowError(f"{name}: one line expected, found {len(lines)}")
+    match = re.fullmatch(rf"worst slack (max|min) ({NUMBER})", lines[0])
+    if not match:
+        raise FlowError(f"{name}: unreadable line: {lines[0]}")
+    if match.group(1) != side:
+        raise FlowError(f"{name}: a {match.group(1)} slack where {side} was expected")
+    return float(match.group(2))
+
+
+def derate_pct(found):
+    # a line without -cell_delay or -net_delay sets both, and one without -clock or -data sets both
+    factors = {}
+    for line in section(found, "constraints"):
+        words = line.split()
+        if words[0] != "set_timing_derate" or not re.fullmatch(NUMBER, words[-1]):
+            raise FlowError(f"constraints: unreadable line: {line}")
+        flags = set(words[1:-1])
+        if flags - {"-early", "-late", "-cell_delay", "-net_delay", "-cell_check", "-clock", "-data", "-rise", "-fall"}:
+            raise FlowError(f"constraints: unreadable line: {line}")
+        sides = flags & {"-early", "-late"}
+        if len(sides) != 1:
+            raise FlowError(f"constraints: neither early nor late in: {line}")
+        side = sides.pop()
+        kinds = flags & {"-cell_delay", "-net_delay", "-cell_check"} or {"-cell_delay", "-net_delay"}
+        paths = flags & {"-clock", "-data"} or {"-clock", "-data"}
+        edges = flags & {"-rise", "-fall"} or {"-rise", "-fall"}
+        for kind in kinds:
+            for path in paths:
+                for edge in edges:
+                    factors[(side, kind, path, edge)] = float(words[-1])
+    margins = []
+    for side in ("-early", "-late"):
+        for kind in ("-cell_delay", "-net_delay"):
+            for path in ("-clock", "-data"):
+                for edge in ("-rise", "-fall"):
+                    key = (side, kind, path, edge)
+                    if key not in factors:
+                        raise FlowError(f"constraints: no {' '.join(key)} derate")
+                    margins.append(1 - factors[key] if side == "-early" else factors[key] - 1)
+    return round(100 * min(margins), 3)
+
+
+def check_setup(found):
+    lines = section(found, "check_setup")
+    if lines != ["end of check_setup"]:
+        raise FlowError(f"check_setup: {lines[0]}")
+
+
+def gray_endpoints(found, name):
+    # the bus is timed only if OpenSTA reports its paths under the max_delay bound
+    lines = section(found, name)
+    if any(line.startswith("No paths found") for line in lines):
+        raise FlowError(f"{name}: the Gray bus is not timed")
+    if not any(line.startswith("max_delay/setup") for line in lines):
+        raise FlowError(f"{name}: the Gray bus is not timed by its max_delay")
+    endpoints = [line for line in lines if re.search(r"\((MET|VIOLATED)\)$", line)]
+    if not endpoints:
+        raise FlowError(f"{name}: no endpoint read")
+    return len(endpoints)
+
+
+def design(found):
+    area = None
+    usage = {}
+    for line in section(found, "design"):
+        match = re.fullmatch(rf"Design area ({NUMBER}) um\^2 {NUMBER}% utilization\.", line)
+        if match:
+            area = float(match.group(1))
+            continue
+        match = re.fullmatch(rf"([A-Za-z][A-Za-z -]*?)\s+(\d+)\s+{NUMBER}", line)
+        if match:
+            usage[match.group(1)] = int(match.group(2))
+        elif not line.startswith("Cell type report:"):
+            raise FlowError(f"design: unreadable line: {line}")
+    if area is None:
+        raise FlowError("design: no area")
+    if "Total" not in usage or "Fill cell" not in usage:
+        raise FlowError("design: no cell count")
+    # fillers aside
+    return area, usage["Total"] - usage["Fill cell"]
+
+
+def power_mw(found):
+    totals = [line for line in section(found, "power") if line.split()[0] == "Total"]
+    if len(totals) != 1:
+        raise FlowError("power: no single Total row")
+    match = re.fullmatch(rf"Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+100\.0%", totals[0])
+    if not match:
+        raise FlowError(f"power: unreadable line: {totals[0]}")
+    return 1000 * float(match.group(4))
+
+
+def route_violations(metrics):
+    try:
+        value = json.loads(metrics)["detailedroute__route__drc_errors"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"route metrics: no violation count ({error})") from None
+    if not isinstance(value, int) or value < 0:
+        raise FlowError(f"route metrics: violation count {value!r}")
+    return value
+
+
+def figures(reports, metrics):
+    found = {corner: sections(text) for corner, text in reports.items()}
+    result = {}
+    for corner in ("slow", "fast"):
+        library(found[corner], corner)
+        gray_endpoints(found[corner], "gray_rise")
+        gray_endpoints(found[corner], "gray_fall")
+        check_setup(found[corner])
+        result[f"setup_slack_{corner}_ns"] = worst_slack(found[corner], "setup", "max")
+        result[f"hold_slack_{corner}_ns"] = worst_slack(found[corner], "hold", "min")
+    derates = {derate_pct(found[corner]) for corner in ("slow", "fast")}
+    result["derate_pct"] = min(derates)
+    result["route_violations"] = route_violations(metrics)
+    library(found["typ"], "typ")
+    result["power_mw"] = power_mw(found["typ"])
+    result["area_um2"], result["cells"] = design(found["typ"])
+    return result
+
+
+# flow and sign-off timing runs
+def run_flow():
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    command = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}"]
+    with open(WORK / "flow.log", "w") as log:
+        done = subprocess.run(command, cwd=WORK, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise FlowError(f"the flow stopped (exit {done.returncode}), see {WORK / 'flow.log'}")
+
+
+def time_corner(corner):
+    environment = dict(
+        os.environ,
+        TXPLL_RESULTS=str(RESULTS),
+        TXPLL_LIB=str(FLOW_HOME / "platforms" / PLATFORM / "lib" / f"{LIBRARIES[corner]}.lib"),
+        TXPLL_SDC=str(FLOW / "txpll_ctrl.sdc"),
+        TXPLL_WRITTEN_SDC=str(WORK / f"timing_{corner}.sdc"),
+    )
+    report = WORK / f"timing_{corner}.rpt"
+    with open(report, "w") as output:
+        done = subprocess.run(["openroad", "-no_splash", "-exit", str(FLOW / "timing.tcl")],
+                              cwd=WORK, env=environment, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise FlowError(f"timing at {corner} stopped (exit {done.returncode}), see {report}")
+    return report.read_text()
+
+
+def main():
+    try:
+        run_flow()
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            reports = dict(zip(LIBRARIES, pool.map(time_corner, LIBRARIES)))
+        metrics = LOGS / "5_2_route.json"
+        if not metrics.exists():
+            raise FlowError(f"no {metrics}")
+        result = figures(reports, metrics.read_text())
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+    print("note: power at typical with the clocks at their SDC rates, inputs at an activity of 0.1 and a duty of 0.5, "
+          "the rest propagated by OpenSTA")
+    for name, value in result.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

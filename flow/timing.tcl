@@ -1,0 +1,51 @@
+# one Liberty corner, the routed layout and its extracted parasitics
+set results $::env(TXPLL_RESULTS)
+
+read_liberty $::env(TXPLL_LIB)
+read_db $results/6_final.odb
+read_spef $results/6_final.spef
+
+set ::clock_tree_built 1
+source $::env(TXPLL_SDC)
+
+# loads from the SDC count only once the parasitics are read again
+read_spef $results/6_final.spef
+
+puts "== library"
+foreach library [get_libs *] { puts [get_name $library] }
+
+puts "== constraints"
+write_sdc -no_timestamp $::env(TXPLL_WRITTEN_SDC)
+set written [open $::env(TXPLL_WRITTEN_SDC)]
+foreach line [split [read $written] "\n"] {
+    if {[string match "set_timing_derate*" $line]} { puts $line }
+}
+close $written
+
+puts "== setup"
+report_worst_slack -max -digits 3
+
+puts "== hold"
+report_worst_slack -min -digits 3
+
+puts "== gray_rise"
+report_checks -from [get_cells fb_clock.gray_rise*] -path_delay max -format end -group_path_count 100
+
+puts "== gray_fall"
+report_checks -from [get_cells fb_clock.gray_fall*] -path_delay max -format end -group_path_count 100
+
+puts "== check_setup"
+check_setup -verbose
+puts "end of check_setup"
+
+puts "== design"
+report_design_area
+report_cell_usage
+
+puts "== power"
+set_power_activity -input -activity 0.1 -duty 0.5
+report_power
+
+puts "== paths"
+report_checks -path_delay max -group_path_count 3 -digits 3
+report_checks -path_delay min -group_path_count 3 -digits 3
