@@ -22,8 +22,9 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.6
+# at 40% the detailed router took 347 s against 208 s here
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.5
 
 # Liberty's fanout limit of 8 holds on the clock tree too
 export CTS_CLUSTER_SIZE = 8

@@ -26,7 +26,7 @@ set_max_fanout 8 [current_design]
 # crossings
 # The feedback clocks and clk_ref2 are unrelated. -allow_paths keeps the crossings timed
 # under the bounds below; a plain asynchronous group removes them in OpenSTA.
-set_clock_groups -asynchronous -allow_paths -group {clk_ref2} -group {clk_fb2 clk_fb2b}
+set_clock_groups -name crossings -asynchronous -allow_paths -group {clk_ref2} -group {clk_fb2 clk_fb2b}
 
 # Every path from the feedback clocks into clk_ref2 starts at a Gray count or at ref_lost,
 # and is bounded by one clk_fb2 period. The bound is set clock to clock because synthesis
