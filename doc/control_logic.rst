@@ -401,3 +401,97 @@ With the planted fault lock_without_phase_test applied to a copy of revision
 90611f6, run.py gives failed_checks = 2: open_loop_enable_low and
 open_loop_dead_pump both assert lock. The full bench takes about 2.5 minutes
 on one core, nearly all of it in the loop model.
+
+Implementation
+--------------
+
+txpll_ctrl and its three submodules go through the kit's stock OpenROAD flow
+(ORFS in $FLOW_HOME, platform ihp-sg13g2), set up in flow/config.mk, with the
+SystemVerilog read by slang. ``python3 flow/run_flow.py`` runs the flow into
+build/flow/, times the routed layout, and prints the figures of the bench
+flow (``make flow``).
+
+The flow repairs at the slow and fast Liberty corners together, with setup and
+hold margins of 0.1 ns. Timing repair waits until the clock tree is built and
+the SDC is read again (flow/post_cts.tcl), so that the port delays count from
+the tree's mean arrival. Liberty's fanout limit of 8 holds on the clock nets
+too, so each leaf of the tree drives at most 8 sinks and its buffers are
+placed at most 100 um apart. The routing tracks lie on the cells' grid
+(flow/tracks.tcl), the global router's layer adjustment is 0.3, the core is
+30% utilised, and no decap cell is used as a filler.
+
+Constraints
+~~~~~~~~~~~
+
+flow/txpll_ctrl.sdc holds these constraints:
+
+=====================================  ===============================================
+Item                                   Constraint
+=====================================  ===============================================
+clk_ref2                               12.8 ns (78.125 MHz)
+clk_fb2                                11.628 ns (86 MHz, the band search's fastest)
+clk_fb2b                               as clk_fb2, shifted by half a period
+uncertainty                            0.2 ns setup, 0.05 ns hold
+derate                                 0.95 early, 1.05 late, on cells and nets
+addr, wdata, we                        arrive 0.5 to 4.0 ns after clk_ref2
+band, preset, pfd_en, pd, lock, rdata  needed 4.0 ns before the next clk_ref2 edge
+vt_low, vt_high, phase_ok, rst_n       at most 12.8 ns to the synchroniser, no hold check
+feedback clocks to clk_ref2            at most 11.63 ns, no hold check
+clk_ref2 to the feedback clocks        at most 11.63 ns, no hold check
+ports                                  driven by sg13g2_buf_4, 10 fF load, fanout 8
+=====================================  ===============================================
+
+The feedback clocks and clk_ref2 are declared as asynchronous clock groups
+with -allow_paths. A plain asynchronous group removes the crossings from
+OpenSTA's timing altogether, their set_max_delay included, and report_checks
+from the gray_rise registers then finds no path. With -allow_paths each crossing is
+timed against its set_max_delay bound without clock latency, and
+set_false_path -hold removes its hold check. The bound is set from clock to
+clock because synthesis merges the top bit of each Gray count with the top bit
+of its binary count (fb_clock.count_rise[9] and count_fall[9]), so no
+register of that bit keeps the gray_rise or gray_fall name. The same bound
+holds the path from ref_lost through the output gates to lock and pfd_en.
+
+Timing
+~~~~~~
+
+After the flow, one OpenROAD session for each Liberty corner
+(flow/timing.tcl) reads that corner's Liberty alone, the routed layout, the
+SPEF that the flow extracted with OpenRCX, and the SDC with its derate. The
+bench reads the worst setup and hold slack from that report, the derate from
+the constraints as OpenSTA writes them back, and the router's violation count
+from the flow's detailed-route metrics. Each session must also report both
+Gray buses under their max_delay bound and a clean check_setup. A missing,
+empty or unreadable section stops the bench. A third session at typical gives
+the area, the cell count and the power.
+
+Note that the kit's OpenRCX rules hold one corner, so the slow and fast
+sessions both see nominal parasitics.
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff sim signoff/txpll.toml flow --corner
+typ`` at revision 8a09714, on the routed layout with its extracted parasitics.
+
+=========================  =======  ==========
+Figure                     Value    Limit
+=========================  =======  ==========
+flow.setup_slack_slow_ns   3.589    at least 0
+flow.hold_slack_slow_ns    0.300    at least 0
+flow.setup_slack_fast_ns   5.091    at least 0
+flow.hold_slack_fast_ns    0.098    at least 0
+flow.derate_pct            5        at least 5
+flow.route_violations      0        at most 0
+flow.area_um2              39703
+flow.cells                 2604
+flow.power_mw              4.15
+=========================  =======  ==========
+
+The worst setup path at slow runs from the sequencer's mark register to
+last_err. Nine endpoints of each Gray bus are timed, with 11.16 ns of slack at
+slow. The cell count leaves out the fillers. The power is an estimate for the
+logic alone at typical, with the clocks at their SDC rates (clk_fb2 at 86 MHz
+rather than the 78.125 MHz of lock) and the inputs at an activity of 0.1. It
+is well above the 0.5 mW that the architecture's power table gives the logic.
+The bench took 5.0 minutes on 3 cores, 208 s of it in the detailed router.

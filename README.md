@@ -73,6 +73,7 @@ Two commands set up and run everything on a fresh machine of this kind (ngspice 
 make lock     # the main job: the whole loop on transistors, locking at typical
 make test     # every test: the measurement tests, then signoff run on each configuration
 make logic    # the control logic's bench and reset test alone (Icarus and cocotb)
+make flow     # the control logic through the stock OpenROAD flow, timed at slow and fast
 ```
 
 Both create a Python venv in build/venv with the packages of requirements.txt first. CI runs `.ci/run`, which installs make and then runs `make setup` and `make test`. One bench at one corner runs with `make bench BENCH=osc CORNER=slow`. `make corners` writes the logic bench's parameter files (tests/cases/corners/) from bench model at every corner on a clean tree; the row parameter_drift fails when they no longer match the circuits.
