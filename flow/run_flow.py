@@ -15,7 +15,7 @@ PLATFORM = "ihp-sg13g2"
 RESULTS = WORK / "results" / PLATFORM / "txpll_ctrl" / "base"
 LOGS = WORK / "logs" / PLATFORM / "txpll_ctrl" / "base"
 
-# Liberty of each corner; slack is judged with one loaded at a time
+# Liberty of each corner, loaded one at a time
 LIBRARIES = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C",
@@ -184,7 +184,7 @@ def figures(reports, metrics):
     return result
 
 
-# flow and sign-off timing runs
+# flow and timing sessions
 def run_flow():
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
@@ -221,7 +221,7 @@ def main():
         if not metrics.exists():
             raise FlowError(f"no {metrics}")
         result = figures(reports, metrics.read_text())
-    except FlowError as error:
+    except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
     print("note: power at typical with the clocks at their SDC rates, inputs at an activity of 0.1 and a duty of 0.5, "
