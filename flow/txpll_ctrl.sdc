@@ -25,7 +25,7 @@ set_max_fanout 8 [current_design]
 
 # crossings
 # The feedback clocks and clk_ref2 are unrelated. -allow_paths keeps the crossings timed
-# under the bounds below; a plain asynchronous group removes them in OpenSTA.
+# under the bounds below, because a plain asynchronous group removes them in OpenSTA.
 set_clock_groups -name crossings -asynchronous -allow_paths -group {clk_ref2} -group {clk_fb2 clk_fb2b}
 
 # Every path from the feedback clocks into clk_ref2 starts at a Gray count or at ref_lost,
@@ -55,8 +55,7 @@ set_max_delay 12.8 -ignore_clock_latency -from $levels
 set_false_path -hold -from $levels
 
 # outputs
-# The bank switches, preset, pd and the detector enable settle within 4.0 ns of a clk_ref2 edge
-# on the analog side, and the bus master samples rdata with the same budget.
+# The analog side and the bus master need every output 4.0 ns before the next clk_ref2 edge.
 set outputs [get_ports {band[*] preset pfd_en pd lock rdata[*]}]
 set_output_delay {*}$reference -max 4.0 $outputs
 set_output_delay {*}$reference -min 0.0 $outputs
