@@ -472,7 +472,7 @@ Results
 ~~~~~~~
 
 The figures below come from ``signoff sim signoff/txpll.toml flow --corner
-typ`` at revision 8a09714, on the routed layout with its extracted parasitics.
+typ`` at revision afb0c4e, on the routed layout with its extracted parasitics.
 
 =========================  =======  ==========
 Figure                     Value    Limit
@@ -494,4 +494,4 @@ slow. The cell count leaves out the fillers. The power is an estimate for the
 logic alone at typical, with the clocks at their SDC rates (clk_fb2 at 86 MHz
 rather than the 78.125 MHz of lock) and the inputs at an activity of 0.1. It
 is well above the 0.5 mW that the architecture's power table gives the logic.
-The bench took 5.0 minutes on 3 cores, 208 s of it in the detailed router.
+The bench took about 5 minutes on 3 cores, 208 s of it in the detailed router.
