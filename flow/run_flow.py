@@ -4,7 +4,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -195,28 +194,37 @@ def run_flow():
         raise FlowError(f"the flow stopped (exit {done.returncode}), see {WORK / 'flow.log'}")
 
 
-def time_corner(corner):
-    environment = dict(
-        os.environ,
-        TXPLL_RESULTS=str(RESULTS),
-        TXPLL_LIB=str(FLOW_HOME / "platforms" / PLATFORM / "lib" / f"{LIBRARIES[corner]}.lib"),
-        TXPLL_SDC=str(FLOW / "txpll_ctrl.sdc"),
-        TXPLL_WRITTEN_SDC=str(WORK / f"timing_{corner}.sdc"),
-    )
-    report = WORK / f"timing_{corner}.rpt"
-    with open(report, "w") as output:
-        done = subprocess.run(["openroad", "-no_splash", "-exit", str(FLOW / "timing.tcl")],
-                              cwd=WORK, env=environment, stdout=output, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise FlowError(f"timing at {corner} stopped (exit {done.returncode}), see {report}")
-    return report.read_text()
+def time_corners():
+    """One OpenROAD session for each Liberty corner, run side by side."""
+    sessions = {}
+    for corner, name in LIBRARIES.items():
+        environment = dict(
+            os.environ,
+            TXPLL_RESULTS=str(RESULTS),
+            TXPLL_LIB=str(FLOW_HOME / "platforms" / PLATFORM / "lib" / f"{name}.lib"),
+            TXPLL_SDC=str(FLOW / "txpll_ctrl.sdc"),
+            TXPLL_WRITTEN_SDC=str(WORK / f"timing_{corner}.sdc"),
+        )
+        report = WORK / f"timing_{corner}.rpt"
+        output = open(report, "w")
+        process = subprocess.Popen(["openroad", "-no_splash", "-exit", str(FLOW / "timing.tcl")],
+                                   cwd=WORK, env=environment, stdout=output, stderr=subprocess.STDOUT)
+        sessions[corner] = (process, output, report)
+
+    reports = {}
+    for corner, (process, output, report) in sessions.items():
+        code = process.wait()
+        output.close()
+        if code:
+            raise FlowError(f"timing at {corner} stopped (exit {code}), see {report}")
+        reports[corner] = report.read_text()
+    return reports
 
 
 def main():
     try:
         run_flow()
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            reports = dict(zip(LIBRARIES, pool.map(time_corner, LIBRARIES)))
+        reports = time_corners()
         metrics = LOGS / "5_2_route.json"
         if not metrics.exists():
             raise FlowError(f"no {metrics}")
