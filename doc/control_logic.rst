@@ -586,26 +586,32 @@ Flow results
 ~~~~~~~~~~~~
 
 The figures below come from ``signoff sim signoff/txpll.toml flow --corner
-typ`` at revision afb0c4e, on the routed layout with its extracted parasitics.
+typ`` at revision 5c61c42 (the repaired logic), on the routed layout with its
+extracted parasitics.
 
 =========================  =======  ==========
 Figure                     Value    Limit
 =========================  =======  ==========
-flow.setup_slack_slow_ns   3.589    at least 0
-flow.hold_slack_slow_ns    0.300    at least 0
-flow.setup_slack_fast_ns   5.091    at least 0
-flow.hold_slack_fast_ns    0.098    at least 0
+flow.setup_slack_slow_ns   3.803    at least 0
+flow.hold_slack_slow_ns    0.308    at least 0
+flow.setup_slack_fast_ns   5.031    at least 0
+flow.hold_slack_fast_ns    0.100    at least 0
 flow.derate_pct            5        at least 5
 flow.route_violations      0        at most 0
-flow.area_um2              39703
-flow.cells                 2604
-flow.power_mw              4.15
+flow.area_um2              42863
+flow.cells                 2820
+flow.power_mw              5.04
 =========================  =======  ==========
 
-The worst setup path at slow runs from the sequencer's mark register to
-last_err. Nine endpoints of each Gray bus are timed, with 11.16 ns of slack at
-slow. The cell count leaves out the fillers. The power is an estimate for the
-logic alone at typical, with the clocks at their SDC rates (clk_fb2 at 86 MHz
-rather than the 78.125 MHz of lock) and the inputs at an activity of 0.1. It
-is well above the 0.5 mW that the architecture's power table gives the logic.
-The bench took about 5 minutes on 3 cores, 208 s of it in the detailed router.
+The worst setup path at slow runs from the sequencer's mark register through
+the count arithmetic to the band register. The worst hold path at both
+corners is the two-bit ref_alive count that the watchdog samples, one
+register into the next, and it sits on the flow's 0.1 ns hold margin at fast.
+Nine endpoints of each Gray bus are timed against their bound, with at least
+11.15 ns of slack at slow. The cell count leaves out the fillers. The power is
+an estimate for the logic alone at typical, with the clocks at their SDC rates
+(clk_fb2 at 86 MHz rather than the 78.125 MHz of lock) and the inputs at an
+activity of 0.1 (the Sequential, Combinational and Clock groups give 1.54,
+2.20 and 1.30 mW). It is well above the 0.5 mW that the architecture's power
+table gives the logic, and it is added to the loop's power in "Lock at every
+corner", Power at typical. The bench took 4.2 minutes on 3 cores.

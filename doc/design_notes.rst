@@ -521,6 +521,32 @@ Cases of the logic bench that did not test what they named
    drifts the loop to 5 mV above vt_low's threshold after the search, as a
    loop within noise of the threshold would sit.
 
+Gray buses dropped from the flow's timing
+   With the feedback clocks and clk_ref2 in plain asynchronous clock groups,
+   OpenSTA removed every crossing from its timing, the set_max_delay on the
+   Gray buses included, and report_checks from the gray_fall registers found
+   no path. The groups now carry -allow_paths, each direction is bounded by a
+   clock-to-clock set_max_delay of one clk_fb2 period without clock latency,
+   and set_false_path -hold removes the hold checks. The bench fails when a
+   Gray bus is reported without its max_delay bound.
+
+Top Gray bit merged with its binary count
+   Synthesis merges gray_rise[9] with count_rise[9] (and the falling pair
+   likewise), since the top bits of a binary and a Gray count are equal, so
+   an exception written on the gray_* register names missed bit 9. The bound
+   is set from clock to clock, and the timing report is read for the gray_*
+   paths.
+
+Router held on one spacing violation
+   At 40% core utilisation one Metal3 spacing violation, the clk_fb2 pin at
+   the die edge against VDD, lasted from router iteration 6 to 19, and the
+   flow took 7.5 minutes, 347 s of it in the detailed router. At 30% with a
+   placement density of 0.5 the router finishes clean in 208 s.
+
+Clock group read twice
+   Reading the SDC again after the clock tree was built added a second copy
+   of the clock group. The group is named, so the second reading replaces it.
+
 Filter fit of bench model after the oscillator repair
    With the two-slice varactor merged, bench model stopped at every corner.
    The upper slice hangs its gate capacitance (the PMOS gate in series with

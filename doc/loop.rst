@@ -302,6 +302,23 @@ share the model agreed within 12% (revision fc5d1db), and it now carries the
 share measured at the lock point and at both window ends. The attempts are
 recorded in "Model phase-step attempts" (doc/records).
 
+Power at typical
+----------------
+
+The row power holds the supply power of the ten-cycle run, which covers every
+analog block but not the control logic. The logic's own figure is the flow's
+estimate from its routed layout.
+
+=============================  ======  ===========================================================
+Part                           mW      Source
+=============================  ======  ===========================================================
+analog blocks                  14.11   bench loop at typ, transistors, whole clean-clone run of
+                                       revision 60dd784
+txpll_ctrl                     5.04    bench flow, routed layout at typical Liberty, revision
+                                       5c61c42 (clocks at their SDC rates, inputs at activity 0.1)
+total                          19.15   specification: at most 36
+=============================  ======  ===========================================================
+
 Whole loop against the model
 ----------------------------
 
