@@ -140,6 +140,12 @@ uses the bench.
    * - tuning
      - 9 to 18 min a corner with two or three ngspice children (three long runs of 400 ns at 240 to 260 s of CPU each at slow, then 64 short runs, 1,400 to 1,900 CPU-s in all; revision d6237af)
      - 60
+   * - logic
+     - 6.7 min on one core alone (29 cases in Icarus, the alignment sweep about 1 min of it, then the reset test; revision 7ca07cb)
+     - 20
+   * - flow
+     - 4.2 min on 3 cores alone (the stock flow, 208 s of it in the detailed router at revision afb0c4e, then three timing sessions side by side; revision 5c61c42)
+     - 20
    * - bias, loop_filter, vtune_monitor, tank, varactor
      - under 20 s each
      - 2

@@ -92,7 +92,7 @@ The project needs the `signoff` command, which judges the benches against the sp
 | doc/design_review.rst | findings of the design reviews, their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix |
 | doc/simulation_rates.rst | measured ngspice rates and the bench budgets set from them |
-| doc/control_logic.rst | the control logic as built, its registers, sequence and bench |
+| doc/control_logic.rst | the control logic as built, its registers, sequence, bench and its OpenROAD flow |
 | doc/model.rst | the loop model's equations, parameters and bench |
 | doc/loop.rst | bench loop, its settling runs, the ten-cycle run and the comparison with the model |
 | doc/records/ | recorded design attempts at rows that are still open |
