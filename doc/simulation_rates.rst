@@ -191,3 +191,13 @@ filter_resistor_length reruns bench model at every corner, which now takes
 is missed by lock_tt (41 minutes alone with its loop run shortened to
 1.0 us), by the osc bench's settled runs and the tuning bench beside it, and
 by the fault's reruns of bench model after them.
+
+The latest whole ``.ci/run``, on a clean clone of revision a7d1ce5 (the
+repaired control logic with its new cases and the flow bench), took 5,500 s
+(91.7 minutes, from 07:18 to 08:50 by the machine's clock) to its SIGNOFF
+OPEN verdict: pytest 483 s, the banks' configuration under a minute, the
+PLL's spec check 3,869 s and its faults 1,111 s. In its spec check lock_tt
+took 48.9 minutes, bench loop up to 46 minutes a corner, the logic bench
+5.9 minutes and the flow bench 5.6 minutes. The flow started 25 minutes after
+lock_tt and ended 18 minutes before it, so it added no wall time. The budget
+is 120 minutes and the aim 30, which is still missed for the reasons above.

@@ -24,7 +24,7 @@ The block marked * (tank_banks, the differential and common-mode banks) is drawn
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 60dd784. The tank banks are simulated from their extracted layout in every bench that holds them (osc, tuning, model, loop and lock_tt); every other block is simulated from its schematic, and the logic rows come from the RTL against the loop model. The tank banks' configuration ended SIGNOFF PASS, and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom, reference_spur and the six rows of the logic flow, none of which has its bench yet). Every row of the specification that is not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision a7d1ce5. The tank banks are simulated from their extracted layout in every bench that holds them (osc, tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS, and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom and reference_spur, whose benches are not built yet, and search_far_picks, a row of the project's own that is not met). Every row of the specification that is not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -53,17 +53,21 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tan
 | table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.09 | -0.06 | -0.05 | model |
 | parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0 | 0 | 0 | model |
 | lock_time (stretch) | at most 20 us | 19.70 | 19.70 | 19.70 | model (RTL against the model) |
-| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 19, 0 (RTL against the model) | | | logic |
-| lock_settle_phase: worse settling run | at most 10 ps | 1.62 | 2.50 | 0.84 | loop (detector, pump, filter, bias on transistors; behavioural oscillator and divider) |
-| lock_settle_frequency | at most 100 ppm | 9.53 | 4.15 | 1.20 | loop |
-| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 6.7, 2.9 | 5.6, 2.2 | 0.0, 9.6 | loop |
+| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 29, 0 (RTL against the model) | | | logic |
+| search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 4 (not met, in signoff/pending) | | | logic (RTL against a frequency per code) |
+| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner, 5% derate | at least 0 ns | 3.803, 0.308 | | | flow (routed layout of txpll_ctrl) |
+| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner, 5% derate | at least 0 ns | 5.031, 0.100 | | | flow |
+| logic_derate, logic_routing | at least 5%, 0 violations | 5, 0 | | | flow |
+| lock_settle_phase: worse settling run | at most 10 ps | 1.27 | 2.62 | 0.80 | loop (detector, pump, filter, bias on transistors; behavioural oscillator and divider) |
+| lock_settle_frequency | at most 100 ppm | 4.35 | 5.30 | 1.23 | loop |
+| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 6.7, 4.9 | 5.6, 3.2 | 0.0, 10.2 | loop |
 | lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9997 | 31.9989 | loop (whole loop on transistors) |
-| lock_correction | at least 1 mV | 22.09 | 22.02 | 21.21 | loop |
-| power | at most 36 mW | 14.11 | | | loop |
-| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 5.71 ps, 5.3 ppm | | | lock_tt (whole loop on transistors, 1.0 us) |
-| model_lock_tt: model from lock_tt's start | at most 20% | 16.23 | | | lock_tt |
+| lock_correction | at least 1 mV | 22.10 | 22.04 | 21.21 | loop |
+| power | at most 36 mW | 14.11 (analog blocks; the logic adds 5.04 by the flow's estimate) | | | loop |
+| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 5.74 ps, 5.3 ppm | | | lock_tt (whole loop on transistors, 1.0 us) |
+| model_lock_tt: model from lock_tt's start | at most 20% | 16.33 | | | lock_tt |
 
-Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision b4bb742 (parameter_drift holds them against the present circuits). The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
+Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision b4bb742 (parameter_drift holds them against the present circuits), and the flow rows from `python3 flow/run_flow.py`, which runs the kit's stock OpenROAD flow on txpll_ctrl and times its routed layout at each Liberty corner alone. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
 ## Running
 
