@@ -440,14 +440,16 @@ def simulate_many(folder, runs, most):
     """Runs decks (name, text, vectors) in up to most ngspice children at once.
 
     Returns {name: (cpu, steps)}, with the CPU time of each child alone, and leaves each
-    NAME.txt to the caller. Plain child processes are used because a process pool needs
-    shared-memory semaphores, which some hosts do not provide. The first failure stops the rest.
+    NAME.txt to the caller. A deck whose vectors are None has no transient and reports 0 steps.
+    Plain child processes are used because a process pool needs shared-memory semaphores,
+    which some hosts do not provide. The first failure stops the rest.
     """
     if most < 1:
         raise SimulationError(f"{most} parallel runs")
     waiting = list(runs)
     running = {}
     results = {}
+    transient = {name: vectors is not None for name, _, vectors in waiting}
     try:
         while waiting or running:
             while waiting and len(running) < most:
@@ -464,7 +466,7 @@ def simulate_many(folder, runs, most):
                 continue
             process, name = running.pop(pid)
             process.returncode = os.waitstatus_to_exitcode(status)
-            steps = check_log(folder / f"{name}.sp", folder / f"{name}.log", process.returncode)
+            steps = check_log(folder / f"{name}.sp", folder / f"{name}.log", process.returncode, transient[name])
             results[name] = (usage.ru_utime + usage.ru_stime, steps)
     finally:
         for process, _ in running.values():

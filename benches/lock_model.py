@@ -25,10 +25,6 @@ PERIOD_TOLERANCE = 0.25
 FIT_SCALES = (0.25, 4.0)
 
 
-def neighbour(code):
-    return code + 1 if code < 31 else code - 1
-
-
 def measure_parameters(folder, includes, corner, code, vtune, state):
     """Model parameters for one band code, from decks in a subfolder of folder, started from state."""
     try:
@@ -84,29 +80,29 @@ def measured_parameters(folder, includes, corner, code, vtune, state):
     vdd = decks.corner_supply()
     lock_test = measure.detector_has_lock_test()
 
-    # filter, monitor and preset
-    filter_values, monitor, preset = measure.measure_filter(folder, includes, vdd, lock_test)
+    # The model never leaves its code, so only that code's row is measured, on the points around
+    # the start vtune that the loop reaches, with the divider delay and the share at the start.
+    runs = [(code, point, vdd) for point in sorted(measure.bracket(vtune + measure.LOOP_SPAN[0],
+                                                                   vtune + measure.LOOP_SPAN[1]))]
+    row_jobs, row_files = measure.oscillator_runs(includes, "bands", runs, state)
+    divider_runs = [(code, vtune, vdd)]
+    divider_jobs, divider_files = measure.oscillator_runs(includes, "divider", divider_runs, state, divider=True)
+    filter_job = measure.filter_run(folder, includes, lock_test)
+    pump_job, pump_times = measure.pump_run(includes, vdd, lock_test)
+    detector_job = measure.detector_run(includes, vdd, lock_test)
+    share_job = measure.share_run(includes, vdd, lock_test, vtune)
+    # one deck at a time, since the loop run of lock_tt shares the machine with them
+    measure.run_decks(folder, {"filter": [filter_job], "pump": [pump_job], "detector": [detector_job],
+                               "share": [share_job], "bands": row_jobs, "divider": divider_jobs}, most=1)
 
-    # pump, detector and charge share
-    pump = measure.measure_pump(folder, includes, vdd, lock_test)
+    filter_values, monitor, preset = measure.filter_result(folder, vdd)
+    pump = measure.pump_result(folder, pump_job, pump_times)
     up_at_offset, _ = model_pump.currents(pump, OFFSET_VTUNE_V)
-    offset, overlap = measure.measure_detector(folder, includes, vdd, up_at_offset, lock_test)
-    # one share at the start vtune, since the loop run never leaves its neighbourhood
-    share, _ = measure.measure_share(folder, includes, vdd, pump, lock_test, vtune)
-    pump["filter_share"] = share
-
-    # The parameter format needs two codes, so the neighbouring code is measured on the
-    # band map's three points. The model never leaves the code it is started on.
-    other = neighbour(code)
-    runs = [(code, point, vdd) for point in measure.BAND_VTUNE] + [(other, point, vdd) for point in measure.MAP_VTUNE]
-    results = measure.run_oscillator(folder, includes, "bands", runs, [state])
-    rows = {code: {}, other: {}}
-    for (band, point, _), (frequency, _) in zip(runs, results):
-        rows[band][point] = frequency
-
-    # divider delay at the lock point
-    _, data = measure.run_oscillator(folder, includes, "divider", [(code, vtune, vdd)], [state], divider=True)[0]
-    delay = measure.divider_delay(data, vdd)
+    offset, overlap = measure.detector_result(folder, detector_job, vdd, up_at_offset)
+    pump["filter_share"], _ = measure.share_result(folder, share_job, vdd, pump)
+    results = measure.oscillator_results(folder, runs, row_files)
+    row = {point: frequency for (_, point, _), (frequency, _) in zip(runs, results)}
+    (_, data), = measure.oscillator_results(folder, divider_runs, divider_files, divider=True)
 
     # no pushing runs, because lock_tt holds the supply and the loop model never reads the figure
     parameters = model_parameters.check({
@@ -116,12 +112,12 @@ def measured_parameters(folder, includes, corner, code, vtune, state):
         "vdd_v": vdd,
         "reference_hz": measure.F_REF,
         "ratio": measure.RATIO,
-        "tuning": measure.table(rows, measure.BAND_VTUNE),
+        "tuning": measure.table({code: row}, sorted(row)),
         "pushing_hz_per_v": 0.0,
         "pump": pump,
         "filter": filter_values,
         "detector": {"reset_delay_s": overlap, "offset_s": offset},
-        "divider": {"delay_s": delay},
+        "divider": {"delay_s": measure.divider_delay(data, vdd)},
         "monitor": monitor,
         "preset_v": preset,
     })
@@ -154,14 +150,23 @@ def start_offset(parameters, code, vtune, start_frequency_error_hz):
     return float(target + start_frequency_error_hz - tuning.frequency(parameters, code, vtune))
 
 
-def model_trace(parameters, code, vtune, start_phase_error_s, offset_hz, length_s, pump_scale=1.0):
-    """The model's error trace over length_s from its first reference edge, both filter nodes at vtune."""
+def model_trace(parameters, code, vtune, start_phase_error_s, offset_hz, length_s, pump_scale=1.0, inside_table=False):
+    """The model's error trace over length_s from its first reference edge, both filter nodes at vtune.
+
+    With inside_table, a varactor gate that leaves the tuning table's tune voltages fails, since the
+    table is held flat beyond its ends.
+    """
     loop = Loop(parameters, code, vtune, c1_v=vtune, phase_error_s=start_phase_error_s, frequency_offset_hz=offset_hz)
     loop.pump_scale = pump_scale
     first = 1 / parameters["reference_hz"]
     loop.advance(first + length_s + first / 2)
     if not loop.errors:
         raise MeasurementError("the model gives no edge pairs")
+    grid = parameters["tuning"]["vtune_v"]
+    low, high = loop.gate_range
+    if inside_table and not grid[0] <= low <= high <= grid[-1]:
+        raise MeasurementError(f"the model's varactor gate spans {low:.3f} to {high:.3f} V, beyond the tuning "
+                               f"table's {grid[0]:.2f} to {grid[-1]:.2f} V")
     times, errors = (np.array(column, dtype=float) for column in zip(*loop.errors))
     times = times - times[0]
     inside = times <= length_s + first / 2
@@ -176,7 +181,8 @@ def model_comparison(parameters, code, vtune, start_phase_error_s, start_frequen
     if not grid[0] <= vtune <= grid[-1]:
         raise MeasurementError(f"start vtune {vtune:.3f} V lies outside the tuning table's {grid[0]:.2f} to {grid[-1]:.2f} V")
     offset = start_offset(parameters, code, vtune, start_frequency_error_hz)
-    model_times, model_errors = model_trace(parameters, code, vtune, start_phase_error_s, offset, times[-1])
+    model_times, model_errors = model_trace(parameters, code, vtune, start_phase_error_s, offset, times[-1],
+                                            inside_table=True)
     check_trace(model_times, model_errors)
 
     model = settling.peak_response(model_times, model_errors, after_crossing=True)

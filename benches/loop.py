@@ -158,12 +158,15 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise decks.SimulationError("SIGNOFF_CORNER not set")
-    parameters, figures = model_figures(folder, includes, corner, with_lock_time=mode == "model",
-                                        with_drift=mode == "model")
-    if mode == "loop":
+    if mode == "model":
+        _, figures = model_figures(folder, includes, corner)
+    else:
         import loop_runs
 
-        figures = loop_runs.run(folder, includes, parameters)
+        parameters, state = measure.measure_loop(folder, includes, corner)
+        parameters["generated_by"] += f", revision {revision()}"
+        parameters = model_parameters.save(parameters, folder / "parameters.json")
+        figures = loop_runs.run(folder, includes, parameters, state)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -251,11 +251,13 @@ def correction(time, vtune, start_vtune, reference, start_error, gain, cycles=TE
     return change * math.copysign(1, start_error) * math.copysign(1, gain)
 
 
-def ten_cycle_run(folder, includes, parameters, code):
+def ten_cycle_run(folder, includes, parameters, code, state):
+    """Ten reference cycles of the whole loop on transistors, started from the bench's own long run on code."""
     from model import tuning
 
+    if state.code != code:
+        raise SimulationError(f"the long run is on code {state.code}, the ten-cycle run on code {code}")
     first = tune_voltage(parameters, code, F_TARGET)
-    state = decks.long_run(folder, includes, code, first, decks.corner_supply(), True, "ten_long")
     vtune, frequency, data, iterations = decks.search(folder, includes, state, first, None, "ten_search",
                                                       tuning.gain(parameters, code, first))
     delay, first_fb, _ = decks.place_reference(data, frequency, TEN_OFFSET)
@@ -289,13 +291,21 @@ def ten_cycle_run(folder, includes, parameters, code):
         "ten_search_iterations": iterations,
         "ten_cpu_s": cpu,
         "ten_timepoints": steps,
-        **decks.start_figures(state, "ten_long"),
+        **decks.start_figures(state, "long"),
     }
 
 
 # bench loop
 
-def run(folder, includes, parameters):
+def curve_reach(folder, name, grid):
+    """Fails when the settling run's vtune left the fitted curve, which is held flat beyond the table's ends."""
+    _, vtune = edges.read_wrdata(Path(folder) / f"{name}.txt", SETTLE_VECTORS)[VTUNE]
+    if vtune.min() < grid[0] or vtune.max() > grid[-1]:
+        raise edges.MeasurementError(f"{name}: vtune spans {vtune.min():.3f} to {vtune.max():.3f} V, beyond the "
+                                     f"fitted curve's {grid[0]:.2f} to {grid[-1]:.2f} V")
+
+
+def run(folder, includes, parameters, state):
     from model import tuning
 
     if isinstance(parameters, (str, Path)):
@@ -319,6 +329,8 @@ def run(folder, includes, parameters):
         raise edges.MeasurementError(f"the phase step starts at {phase['errors'][0] * 1e12:.1f} ps")
     frequency = settling_run(folder, includes, parameters, code, curve, "frequency_step", low_voltage, 0.0,
                              FREQUENCY_STEP_STOP)
+    for name in ("phase_step", "frequency_step"):
+        curve_reach(folder, name, parameters["tuning"]["vtune_v"])
 
     runs = (("phase_step", "phase_step", phase, lock_voltage), ("freq_step", "frequency_step", frequency, low_voltage))
     traces = {}
@@ -373,5 +385,5 @@ def run(folder, includes, parameters):
     figures["settle_phase_ps"] = abs(worse(phase["residual"], frequency["residual"])) * 1e12
     figures["settle_freq_ppm"] = abs(worse(phase["ratio_error"], frequency["ratio_error"])) * 1e6
 
-    figures |= ten_cycle_run(folder, includes, parameters, code)
+    figures |= ten_cycle_run(folder, includes, parameters, code, state)
     return figures

@@ -21,20 +21,30 @@ F_TARGET = 5.0e9
 F_REF = 156.25e6
 RATIO = 32
 PERIOD = 1 / F_REF
+PARALLEL = 3
 
 # oscillator runs: 14 ns at 4 ps, frequency from 10 to 14 ns (20 cycles)
 OSC_WINDOW = decks.OSC_WINDOW
-MAP_CODES = (0, 10, 20, 31)
-MAP_VTUNE = (0.3, 0.6, 0.9)
+RUNS_PER_DECK = 3
+# the range ends, which also give the first guess of the lock bands
+RANGE_CODES = (0, 31)
+RANGE_VTUNE = (0.3, 0.9)
 # 50 mV apart, so that the gain at each end of the monitor's window (about 0.35 and 0.84 V)
 # comes from points no more than 50 mV away from it
 BAND_VTUNE = tuple(round(0.3 + 0.05 * index, 2) for index in range(13))
 MOST_BAND_PASSES = 3
+MOST_CENTRE_PASSES = 4
 
-# start states: a shorter run on the preset code seeds the band map and the band passes, and a
-# run at the lock point, started from the seed's levels, seeds every deck at the lock point
-SEED_STOP = 200e-9
-LOCK_STOP = 300e-9
+# The gain guess only places the long run and the first points of each lock band, whose own
+# rows then give the lock point.
+GAIN_GUESS = 120e6
+STEP_GUESS = 30e6
+LOCK_MARGIN = 0.05
+# vtune of bench loop's settling runs stays within 40 mV below and 80 mV above the lock point
+LOOP_SPAN = (-0.04, 0.08)
+
+# one long run at the best band's lock point
+LONG_STOP = 150e-9
 PUSHING_STEP_V = 0.03
 VBANK_SHARE = 33.6 / 48
 
@@ -69,15 +79,15 @@ LOCK_TEST_SKEWS = tuple(200e-12 + 40e-12 * index for index in range(14))
 LOCK_TEST_RECOVERY = 5
 LOCK_TEST_TMAX = 50e-12
 
-# charge into the filter: blocks of cycles at one skew, lagging then leading
+# charge into the filter: a block of cycles lagging, then one leading. The share moves by 3% when
+# the maximum step goes from 20 to 50 ps, so the step stays at 20 ps.
 SHARE_SKEW = 60e-12
 SHARE_BLOCK = 8
-SHARE_REPEATS = 2
+SHARE_REPEATS = 1
 SHARE_SKIP = 4
 SHARE_TMAX = 20e-12
 
 TANKP, TANKN = decks.OSC_TANKP, decks.OSC_TANKN
-
 
 
 def netlist_source():
@@ -88,6 +98,7 @@ def netlist_source():
     if not drawn:
         return "schematic"
     return f"schematic, with {', '.join(drawn)} from the extracted layout"
+
 
 def ensure(condition, message):
     if not condition:
@@ -108,6 +119,18 @@ def header(title, includes):
     return [f"* {title}"] + [f".include {path}" for path in includes]
 
 
+# running decks
+
+def run_decks(folder, groups, most=PARALLEL):
+    """Runs every deck of groups ({label: [(name, text, vectors)]}) side by side and prints each group's CPU."""
+    used = decks.simulate_many(folder, [deck for group in groups.values() for deck in group], most)
+    for label, group in groups.items():
+        if group:
+            cpu = sum(used[name][0] for name, _, _ in group)
+            print(f"{label}: {len(group)} decks, {cpu:.1f} s cpu", file=sys.stderr)
+    return used
+
+
 # oscillator
 
 def tank_frequency(data, window=OSC_WINDOW):
@@ -115,30 +138,35 @@ def tank_frequency(data, window=OSC_WINDOW):
     return edges.frequency(time, positive - data[TANKN][1], *window)
 
 
-def nearest(states, code):
-    """The start state on code, or else the one on the nearest code."""
-    ensure(len(states) > 0, "no start state")
-    return min(states, key=lambda state: (abs(state.code - code), state.code))
+def oscillator_runs(includes, name, runs, state=None, divider=False, per_deck=RUNS_PER_DECK):
+    """Decks of oscillator runs (code, vtune, supply), one code and at most per_deck runs a deck.
 
-
-def run_oscillator(folder, includes, name, runs, states, divider=False):
-    """Oscillator runs, one deck for each code, each deck started from the nearest start state."""
-    results = [None] * len(runs)
-    cpu = 0.0
+    Every run starts from state, or from the operating point without one. Returns the decks and,
+    for each run, the file that holds it and its vectors.
+    """
+    found, files = [], [None] * len(runs)
     for code in dict.fromkeys(code for code, _, _ in runs):
         indices = [index for index, run in enumerate(runs) if run[0] == code]
-        part = f"{name}_c{code}"
-        text, saved = decks.oscillator_deck(f"bench model, oscillator runs {part}", includes, part,
-                                            [runs[index] for index in indices], divider, nearest(states, code))
-        _, used, _ = decks.simulate(folder, part, text, saved)
-        cpu += used
-        for order, index in enumerate(indices):
-            data = edges.read_wrdata(folder / f"{part}_{order}.txt", saved)
-            frequency = tank_frequency(data, (OSC_WINDOW[0], DIVIDER_STOP) if divider else OSC_WINDOW)
-            ensure(4e9 < frequency < 6.5e9,
-                   f"{name} run {index} {runs[index]}: the tank runs at {frequency / 1e9:.3f} GHz")
-            results[index] = (frequency, data)
-    print(f"{name}: {len(runs)} runs, {cpu:.1f} s cpu", file=sys.stderr)
+        for part in range(0, len(indices), per_deck):
+            chunk = indices[part:part + per_deck]
+            deck = f"{name}_c{code}" if len(indices) <= per_deck else f"{name}_c{code}_{part // per_deck}"
+            text, saved = decks.oscillator_deck(f"bench model, oscillator runs {deck}", includes, deck,
+                                                [runs[index] for index in chunk], divider, state)
+            found.append((deck, text, saved))
+            for order, index in enumerate(chunk):
+                files[index] = (f"{deck}_{order}.txt", saved)
+    return found, files
+
+
+def oscillator_results(folder, runs, files, divider=False):
+    """(frequency, data) of every run, read from its file."""
+    window = (OSC_WINDOW[0], DIVIDER_STOP) if divider else OSC_WINDOW
+    results = []
+    for run, (name, saved) in zip(runs, files):
+        data = edges.read_wrdata(Path(folder) / name, saved)
+        frequency = tank_frequency(data, window)
+        ensure(4e9 < frequency < 6.5e9, f"{name} {run}: the tank runs at {frequency / 1e9:.3f} GHz")
+        results.append((frequency, data))
     return results
 
 
@@ -168,93 +196,134 @@ def divider_delay(data, vdd):
     return float(delay)
 
 
-def band_map(folder, includes, vdd, states):
-    runs = [(code, vtune, vdd) for code in MAP_CODES for vtune in MAP_VTUNE]
-    results = run_oscillator(folder, includes, "bandmap", runs, states)
-    rows = {code: {} for code in MAP_CODES}
-    for (code, vtune, _), (frequency, _) in zip(runs, results):
-        rows[code][vtune] = frequency
-    return rows
-
-
 def table(rows, grid):
-    """Tuning table on one grid; rows measured on fewer points are filled by linear interpolation."""
+    """Tuning table on one grid; rows measured on fewer points are filled by linear interpolation, and
+    measured marks the points that were simulated."""
     codes = sorted(rows)
     frequency = []
     for code in codes:
         points = sorted(rows[code])
         frequency.append(np.interp(grid, points, [rows[code][vtune] for vtune in points]))
-    return {"codes": codes, "vtune_v": list(grid), "freq_hz": np.array(frequency)}
+    measured = [[vtune in rows[code] for vtune in grid] for code in codes]
+    return {"codes": codes, "vtune_v": list(grid), "freq_hz": np.array(frequency), "measured": measured}
 
 
 def provisional(rows, monitor):
     return {"tuning": table(rows, BAND_VTUNE), "monitor": monitor}
 
 
-def tuning_table(folder, includes, vdd, monitor, states):
-    """Band map, then every code that can hold lock at 5 GHz on the whole grid."""
-    rows = band_map(folder, includes, vdd, states)
-    measured = set()
-    for attempt in range(MOST_BAND_PASSES):
-        candidates = set(tuning.lock_bands(provisional(rows, monitor), F_TARGET))
-        needed = sorted(candidates - measured)
-        if not needed:
-            break
-        runs = [(code, vtune, vdd) for code in needed for vtune in BAND_VTUNE]
-        results = run_oscillator(folder, includes, f"bands{attempt}", runs, states)
-        for (code, vtune, _), (frequency, _) in zip(runs, results):
-            rows.setdefault(code, {})[vtune] = frequency
-        measured |= set(needed)
-    else:
-        raise MeasurementError("the lock bands did not settle after the band passes")
-    return rows, sorted(measured)
+def bracket(low, high, grid=BAND_VTUNE):
+    """Both ends of every grid segment that meets [low, high], or of the end segment beyond the grid."""
+    found = set()
+    for left, right in zip(grid[:-1], grid[1:]):
+        if right >= low and left <= high:
+            found |= {left, right}
+    if not found:
+        found = set(grid[:2]) if high < grid[0] else set(grid[-2:])
+    return found
 
 
-def seed_state(folder, includes, vdd):
-    return decks.long_run(folder, includes, decks.PRESET_CODE, decks.VTUNE_FIRST, vdd, False, "long_seed", SEED_STOP)
+def read_points(monitor, preset, lock=None):
+    """Grid points whose frequencies the model's figures read on a lock band.
 
-
-def lock_point_runs(folder, includes, vdd, parameters, rows, seed):
-    """Long run at the best band's lock point, then its row, divider delay and pushing from its levels.
-
-    The start check compares a short deck at the long run's own code and vtune with its late frequency.
+    They are the segments that the gain reads at both window ends and at the lock point, the
+    grid point nearest the preset level (the band search counts there) and both ends of the grid,
+    so that no row is held flat inside the grid.
     """
-    band = tuning.best_band(parameters, F_TARGET)
-    vtune = tuning.tune_voltage(parameters, band, F_TARGET)
-    state = decks.long_run(folder, includes, band, vtune, vdd, False, "long_lock", LOCK_STOP, seed)
-    (short, _), = run_oscillator(folder, includes, "startcheck", [(band, vtune, vdd)], [state])
-    check = short - state.frequency
+    step = tuning.GAIN_STEP_V
+    points = {BAND_VTUNE[0], BAND_VTUNE[-1], min(BAND_VTUNE, key=lambda vtune: abs(vtune - preset))}
+    for vtune in (monitor["low_v"], monitor["high_v"]) + (() if lock is None else (lock,)):
+        points |= bracket(vtune - step, vtune + step)
+    return points
 
-    # the best band's row again from its own levels
-    runs = [(band, point, vdd) for point in BAND_VTUNE]
-    for (_, point, _), (frequency, _) in zip(runs, run_oscillator(folder, includes, "lockband", runs, [state])):
-        rows[band][point] = frequency
-    parameters = model_parameters.check(parameters | {"tuning": table(rows, BAND_VTUNE)})
-    moved = tuning.best_band(parameters, F_TARGET)
-    ensure(moved == band, f"the best band moved from {band} to {moved} with its own levels")
-    vtune = tuning.tune_voltage(parameters, band, F_TARGET)
 
-    frequency, data = run_oscillator(folder, includes, "divider", [(band, vtune, vdd)], [state], divider=True)[0]
-    delay = divider_delay(data, vdd)
-    # vbank is 0.7 of the supply and the off-bit nodes sit a fixed drop below it, so both supplies
-    # start from those levels moved by 0.7 of their step, the tank by the whole step and the tail
-    # gate by the bias's own move, as a slow supply change would leave them
-    gate = tail_bias(folder, includes, [vdd - PUSHING_STEP_V, vdd, vdd + PUSHING_STEP_V])
-    results = []
+def estimate(centre, frequency):
+    """Tune voltage that the gain guess gives for 5.000 GHz from a frequency at the window centre."""
+    return centre + (F_TARGET - frequency) / GAIN_GUESS
+
+
+def crossing(found):
+    """The pair of codes around 5.000 GHz that the frequencies found point to.
+
+    Capacitance grows with the code, so a higher code runs slower. Two codes or more give the crossing
+    with 1/f^2 linear in the code through the two nearest the target, and one code the band step guess.
+    """
+    codes = sorted(found, key=lambda code: (abs(found[code] - F_TARGET), code))
+    if len(codes) == 1:
+        code = codes[0]
+        where = code + (found[code] - F_TARGET) / STEP_GUESS
+    else:
+        first, second = codes[:2]
+        slope = (found[second] ** -2 - found[first] ** -2) / (second - first)
+        ensure(slope > 0, f"codes {first} and {second} run at {found[first] / 1e6:.1f} and "
+                          f"{found[second] / 1e6:.1f} MHz, not slower with the code")
+        where = first + (F_TARGET ** -2 - found[first] ** -2) / slope
+    lower = int(np.clip(np.floor(where), 0, 30))
+    return [lower, lower + 1]
+
+
+def centre_runs(folder, includes, vdd, centre, codes):
+    """Frequency at the window centre on codes, from the operating point, and then on the codes that
+    crossing names, until the codes found lie on both sides of 5.000 GHz. Returns {code: frequency}."""
+    found = {}
+    codes = list(codes)
+    for attempt in range(MOST_CENTRE_PASSES):
+        runs = [(code, centre, vdd) for code in codes if code not in found]
+        jobs, files = oscillator_runs(includes, f"centre{attempt}", runs, per_deck=1)
+        run_decks(folder, {f"centre{attempt}": jobs})
+        for (code, _, _), (frequency, _) in zip(runs, oscillator_results(folder, runs, files)):
+            found[code] = frequency
+        above = [code for code, frequency in found.items() if frequency >= F_TARGET]
+        below = [code for code, frequency in found.items() if frequency < F_TARGET]
+        if above and below:
+            return found
+        codes = [code for code in crossing(found) if code not in found]
+        if not codes:
+            # the pair is known already and does not bracket the target, so step one code outward
+            code = max(found) + 1 if above else min(found) - 1
+            ensure(0 <= code <= 31, f"no band code brackets {F_TARGET / 1e6:.0f} MHz at vtune {centre:.3f} V")
+            codes = [code]
+    raise MeasurementError(f"the codes at the window centre did not bracket {F_TARGET / 1e6:.0f} MHz: {found}")
+
+
+def nearest_code(found):
+    """The code whose frequency lies nearest 5.000 GHz, the lower code on a tie."""
+    ensure(len(found) > 0, "no code measured at the window centre")
+    return min(found, key=lambda code: (abs(found[code] - F_TARGET), code))
+
+
+def long_run_deck(includes, code, vtune, vdd, name="long_lock", start=None):
+    text, saved = decks.long_deck(includes, code, vtune, vdd, False, name, LONG_STOP, start)
+    return name, text, saved
+
+
+def settled(folder, includes, deck, code, vtune, vdd, used):
+    """Start state of a finished long run deck, with its onset runs."""
+    name, _, saved = deck
+    cpu, steps = used[name]
+    return decks.settled_state(folder, includes, code, vtune, vdd, False, name, LONG_STOP, saved, cpu, steps)
+
+
+def pushing_runs(includes, band, vtune, vdd, state, gate):
+    """Decks of the oscillator at vtune with the supply PUSHING_STEP_V below and above vdd.
+
+    vbank is 0.7 of the supply and the off-bit nodes sit a fixed drop below it, so both supplies
+    start from those levels moved by 0.7 of their step, the tank by the whole step and the tail
+    gate by the bias's own move (gate holds ib_vco at each supply), as a slow supply change would leave them.
+    """
+    found, files = [], []
     for step in (-PUSHING_STEP_V, PUSHING_STEP_V):
         shares = {"outp": step, "outn": step, "tail_gate": gate[vdd + step] - gate[vdd]}
         levels = {node: level + shares.get(node, VBANK_SHARE * step) for node, level in state.levels.items()}
-        moved = replace(state, levels=levels)
         name = "pushing_low" if step < 0 else "pushing_high"
-        results.append(run_oscillator(folder, includes, name, [(band, vtune, vdd + step)], [moved])[0][0])
-    low, high = results
-    pushing = (high - low) / (2 * PUSHING_STEP_V)
-    return {"band": band, "vtune": vtune, "delay": delay, "pushing": pushing, "frequency": frequency,
-            "start_check": check, "state": state}
+        jobs, run_files = oscillator_runs(includes, name, [(band, vtune, vdd + step)], replace(state, levels=levels))
+        found += jobs
+        files += run_files
+    return found, files
 
 
-def tail_bias(folder, includes, supplies):
-    """Operating point of the oscillator's tail bias at each supply."""
+def tail_bias_run(folder, includes, supplies):
+    """Operating points of the oscillator's tail bias at each supply."""
     lines = header("bench model, tail bias against the supply", includes) + [
         "",
         "vsupply vdd 0 {vdd}",
@@ -266,14 +335,14 @@ def tail_bias(folder, includes, supplies):
     ]
     for index, supply in enumerate(supplies):
         lines += [f"alter vsupply dc = {supply:.6f}", "op", f"print v(ib_vco) > tailbias{index}.txt"]
+        (Path(folder) / f"tailbias{index}.txt").unlink(missing_ok=True)
     lines += ["rusage all", ".endc", ".end"]
-    for index in range(len(supplies)):
-        (folder / f"tailbias{index}.txt").unlink(missing_ok=True)
-    decks.simulate(folder, "tailbias", "\n".join(lines) + "\n", [], transient=False)
-    found = {}
-    for index, supply in enumerate(supplies):
-        found[supply] = read_operating_point(folder / f"tailbias{index}.txt", ["v(ib_vco)"])["v(ib_vco)"]
-    return found
+    return "tailbias", "\n".join(lines) + "\n", None
+
+
+def tail_bias_result(folder, supplies):
+    return {supply: read_operating_point(Path(folder) / f"tailbias{index}.txt", ["v(ib_vco)"])["v(ib_vco)"]
+            for index, supply in enumerate(supplies)}
 
 
 # pump, filter and monitor
@@ -498,25 +567,30 @@ def monitor_thresholds(path, vdd):
     return {"low_v": low_v, "high_v": high_v}
 
 
-def measure_filter(folder, includes, vdd, lock_test):
+def filter_run(folder, includes, lock_test):
     for name in ("filter.txt", "monitor.txt"):
-        (folder / name).unlink(missing_ok=True)
-    text = filter_deck("bench model, filter and monitor", includes, lock_test)
-    _, cpu, _ = decks.simulate(folder, "filterdeck", text, None, transient=False)
-    print(f"filter: {cpu:.1f} s cpu", file=sys.stderr)
+        (Path(folder) / name).unlink(missing_ok=True)
+    return "filterdeck", filter_deck("bench model, filter and monitor", includes, lock_test), None
+
+
+def filter_result(folder, vdd):
+    """Filter values, monitor thresholds and preset level from the filter deck."""
+    folder = Path(folder)
     point = read_operating_point(folder / "filterdeck.txt", ["v(vref_mid)", "v(vtune)"])
     ensure(abs(point["v(vtune)"] - FILTER_VTUNE) < 0.01, f"vtune sits at {point['v(vtune)']:.4f} V in the filter deck")
-    preset = point["v(vref_mid)"]
     filter_values = fit_filter(*read_filter(folder / "filter.txt"))
-    monitor = monitor_thresholds(folder / "monitor.txt", vdd)
-    return filter_values, monitor, preset
+    return filter_values, monitor_thresholds(folder / "monitor.txt", vdd), point["v(vref_mid)"]
 
 
-def measure_pump(folder, includes, vdd, lock_test):
+def pump_run(includes, vdd, lock_test):
+    """The pump deck and the start times of its up and down phases."""
     text, start_up, start_down, vectors = pump_deck("bench model, pump currents", includes, vdd, lock_test)
-    data, cpu, _ = decks.simulate(folder, "pump", text, vectors)
-    print(f"pump: {cpu:.1f} s cpu", file=sys.stderr)
-    up, down = pump_currents(data, start_up, start_down)
+    return ("pump", text, vectors), (start_up, start_down)
+
+
+def pump_result(folder, deck, times):
+    name, _, vectors = deck
+    up, down = pump_currents(edges.read_wrdata(Path(folder) / f"{name}.txt", vectors), *times)
     return {"vtune_v": list(PUMP_VTUNE), "up_a": up.tolist(), "down_a": down.tolist()}
 
 
@@ -610,11 +684,14 @@ def detector_sweep(data, vdd, period, up_a):
     return float(offset), overlap
 
 
-def measure_detector(folder, includes, vdd, up_a, lock_test):
+def detector_run(includes, vdd, lock_test):
     text, vectors = detector_deck("bench model, detector skew sweep", includes, vdd, lock_test)
-    data, cpu, _ = decks.simulate(folder, "detector", text, vectors)
-    print(f"detector: {cpu:.1f} s cpu", file=sys.stderr)
-    return detector_sweep(data, vdd, PERIOD, up_a)
+    return "detector", text, vectors
+
+
+def detector_result(folder, deck, vdd, up_a):
+    name, _, vectors = deck
+    return detector_sweep(edges.read_wrdata(Path(folder) / f"{name}.txt", vectors), vdd, PERIOD, up_a)
 
 
 # charge into the filter: the pump on its own filter, where vtune jumps with every pulse
@@ -689,25 +766,26 @@ def filter_share(data, vdd, period, pump, skip=SHARE_SKIP):
     return share, level
 
 
-def measure_share(folder, includes, vdd, pump, lock_test, vtune=OFFSET_VTUNE_V, name="share"):
+def share_run(includes, vdd, lock_test, vtune, name="share"):
     text, vectors = share_deck(f"bench model, pump charge into the filter from vtune {vtune:.4f} V", includes, vdd,
                                lock_test, vtune, name)
-    data, cpu, _ = decks.simulate(folder, name, text, vectors)
-    share, level = filter_share(data, vdd, PERIOD, pump)
-    print(f"{name}: {share:.4f} at vtune {level:.4f} V, {cpu:.1f} s cpu", file=sys.stderr)
+    return name, text, vectors
+
+
+def share_result(folder, deck, vdd, pump):
+    name, _, vectors = deck
+    share, level = filter_share(edges.read_wrdata(Path(folder) / f"{name}.txt", vectors), vdd, PERIOD, pump)
+    print(f"{name}: {share:.4f} at vtune {level:.4f} V", file=sys.stderr)
     return share, level
 
 
-def share_table(folder, includes, vdd, pump, lock_test, points):
-    """Share at each named start vtune, the table over the measured vtune levels, and the lock point's share."""
-    found = {where: measure_share(folder, includes, vdd, pump, lock_test, vtune, f"share_{where}")
-             for where, vtune in points.items()}
+def share_table(found):
+    """The share table over the measured vtune levels and the lock point's share, from {where: (share, level)}."""
     rows = sorted(found.values(), key=lambda row: row[1])
     levels = [level for _, level in rows]
     ensure(all(later > earlier for earlier, later in zip(levels, levels[1:])),
            f"the share decks settled at vtune {', '.join(f'{level:.4f}' for level in levels)} V, not in order")
-    shares = {"filter_share": found["lock"][0], "share_vtune_v": levels, "share_table": [share for share, _ in rows]}
-    return shares, found
+    return {"filter_share": found["lock"][0], "share_vtune_v": levels, "share_table": [share for share, _ in rows]}
 
 
 def edge_train(rises, width, vdd):
@@ -777,26 +855,61 @@ def model_threshold(lag, lead):
     return min(found) if found else None
 
 
-def measure_lock_test(folder, includes, vdd):
+def lock_test_run(includes, vdd):
     text, vectors = lock_test_deck("bench model, detector lock test", includes, vdd)
-    data, cpu, _ = decks.simulate(folder, "locktest", text, vectors)
-    print(f"locktest: {cpu:.1f} s cpu", file=sys.stderr)
+    return "locktest", text, vectors
+
+
+def lock_test_result(folder, deck, vdd):
+    name, _, vectors = deck
+    data = edges.read_wrdata(Path(folder) / f"{name}.txt", vectors)
     return lock_test_threshold(data, vdd, lock_test_skews(), PERIOD)
 
 
-# all blocks
+# bench model
 
 def measure(folder, includes, corner):
+    """Every parameter of the loop model at the corner, and the notes that bench model prints."""
     vdd = decks.corner_supply()
     lock_test = detector_has_lock_test()
-    filter_values, monitor, preset = measure_filter(folder, includes, vdd, lock_test)
-    pump = measure_pump(folder, includes, vdd, lock_test)
+
+    # filter, pump and the range ends, which start from the operating point since they place the long run
+    ends = [(code, vtune, vdd) for code in RANGE_CODES for vtune in RANGE_VTUNE]
+    range_jobs, range_files = oscillator_runs(includes, "range", ends, per_deck=1)
+    filter_job = filter_run(folder, includes, lock_test)
+    pump_job, pump_times = pump_run(includes, vdd, lock_test)
+    run_decks(folder, {"filter": [filter_job], "pump": [pump_job], "range": range_jobs})
+    filter_values, monitor, preset = filter_result(folder, vdd)
+    pump = pump_result(folder, pump_job, pump_times)
+    rows = {}
+    for (code, vtune, _), (frequency, _) in zip(ends, oscillator_results(folder, ends, range_files)):
+        rows.setdefault(code, {})[vtune] = frequency
+
+    # the likely lock bands at the window centre, also from the operating point
+    centre = (monitor["low_v"] + monitor["high_v"]) / 2
+    candidates = tuning.lock_bands(provisional(rows, monitor), F_TARGET)
+    ensure(candidates, f"no code between the range ends reaches {F_TARGET / 1e6:.0f} MHz inside the window")
+    at_centre = centre_runs(folder, includes, vdd, centre, candidates)
+    guesses = {code: estimate(centre, frequency) for code, frequency in at_centre.items()}
+    band = nearest_code(at_centre)
+
+    # the long run on that band beside the detector, lock test and share decks
+    long_job = long_run_deck(includes, band, guesses[band], vdd)
+    detector_job = detector_run(includes, vdd, lock_test)
+    share_jobs = {where: share_run(includes, vdd, lock_test, vtune, f"share_{where}")
+                  for where, vtune in (("low", monitor["low_v"]), ("lock", guesses[band]), ("high", monitor["high_v"]))}
+    groups = {"long_lock": [long_job], "detector": [detector_job], "share": list(share_jobs.values())}
+    if lock_test:
+        groups["locktest"] = [lock_test_run(includes, vdd)]
+    used = run_decks(folder, groups)
+    state = settled(folder, includes, long_job, band, guesses[band], vdd, used)
+
     up_at_offset, _ = model_pump.currents(pump, OFFSET_VTUNE_V)
-    offset, overlap = measure_detector(folder, includes, vdd, up_at_offset, lock_test)
+    offset, overlap = detector_result(folder, detector_job, vdd, up_at_offset)
     detector = {"reset_delay_s": overlap, "offset_s": offset}
     notes = {}
     if lock_test:
-        lag, lead = measure_lock_test(folder, includes, vdd)
+        lag, lead = lock_test_result(folder, groups["locktest"][0], vdd)
         threshold = model_threshold(lag, lead)
         if threshold is not None:
             detector["phase_ok_threshold_s"] = threshold
@@ -805,18 +918,11 @@ def measure(folder, includes, corner):
                 print(f"phase_ok never fell with fb {name} by up to {LOCK_TEST_SKEWS[-1] * 1e12:.0f} ps",
                       file=sys.stderr)
         notes["lock_test"] = (lag, lead)
+    found = {where: share_result(folder, job, vdd, pump) for where, job in share_jobs.items()}
+    pump |= share_table(found)
+    notes["filter_share"] = found
 
-    seed = seed_state(folder, includes, vdd)
-    rows, fine = tuning_table(folder, includes, vdd, monitor, [seed])
-
-    # pump share at both window ends and at the lock point of the band that bench loop uses
-    window = provisional(rows, monitor)
-    lock_vtune = tuning.tune_voltage(window, tuning.best_band(window, F_TARGET), F_TARGET)
-    share_points = {"low": monitor["low_v"], "lock": lock_vtune, "high": monitor["high_v"]}
-    shares, notes["filter_share"] = share_table(folder, includes, vdd, pump, lock_test, share_points)
-    pump |= shares
-
-    grid = BAND_VTUNE
+    lock = lock_point(folder, includes, vdd, monitor, preset, rows, guesses, state)
     source = netlist_source()
     parameters = {
         "generated_by": f"bench model at the {corner} corner, {source}",
@@ -825,20 +931,174 @@ def measure(folder, includes, corner):
         "vdd_v": vdd,
         "reference_hz": F_REF,
         "ratio": RATIO,
-        "tuning": table(rows, grid),
-        "pushing_hz_per_v": 0.0,
+        "tuning": table(rows, lock["grid"]),
+        "pushing_hz_per_v": lock["pushing"],
         "pump": pump,
         "filter": filter_values,
         "detector": detector,
-        "divider": {"delay_s": 0.0},
+        "divider": {"delay_s": lock["delay"]},
         "monitor": monitor,
         "preset_v": preset,
     }
-    lock = lock_point_runs(folder, includes, vdd, model_parameters.check(parameters), rows, seed)
-    parameters["tuning"] = table(rows, grid)
-    parameters["divider"]["delay_s"] = lock["delay"]
-    parameters["pushing_hz_per_v"] = lock["pushing"]
-    notes |= {"fine_codes": fine, "map_codes": list(MAP_CODES),
+    notes |= {"fine_codes": lock["fine_codes"], "range_codes": list(RANGE_CODES),
               "lock_point": (lock["band"], lock["vtune"], lock["frequency"]),
               "start_check": lock["start_check"], "table_offset": lock["frequency"] - F_TARGET}
     return parameters, notes
+
+
+def lock_point(folder, includes, vdd, monitor, preset, rows, guesses, state):
+    """Rows of the lock bands from the long run's levels, then the divider delay and pushing at the
+    best band's 5.000 GHz point.
+
+    The first pass measures every guessed lock band at its read points, beside the start check and
+    the tail bias. Each further pass adds the points and codes that the rows so far call for. A best
+    band other than the long run's gets a long run of its own, and its row again from there.
+    """
+    low, high = monitor["low_v"] - LOCK_MARGIN, monitor["high_v"] + LOCK_MARGIN
+    wanted = {code: read_points(monitor, preset, guess) for code, guess in guesses.items() if low <= guess <= high}
+    measured = {}
+    supplies = [vdd - PUSHING_STEP_V, vdd, vdd + PUSHING_STEP_V]
+    extra = {"tailbias": [tail_bias_run(folder, includes, supplies)]}
+    check, checking, moved = None, True, False
+    for attempt in range(2 * MOST_BAND_PASSES):
+        if checking:
+            check_runs = [(state.code, state.vtune, vdd)]
+            check_jobs, check_files = oscillator_runs(includes, "startcheck", check_runs, state)
+            extra["startcheck"] = check_jobs
+        runs = [(code, vtune, vdd) for code in sorted(wanted)
+                for vtune in sorted(wanted[code] - measured.get(code, set()))]
+        jobs, files = oscillator_runs(includes, f"bands{attempt}", runs, state)
+        run_decks(folder, {f"bands{attempt}": jobs, **extra})
+        extra = {}
+        for (code, vtune, _), (frequency, _) in zip(runs, oscillator_results(folder, runs, files)):
+            rows.setdefault(code, {})[vtune] = frequency
+            measured.setdefault(code, set()).add(vtune)
+        if checking:
+            (short, _), = oscillator_results(folder, check_runs, check_files)
+            check, checking = short - state.frequency, False
+
+        view = provisional(rows, monitor)
+        bands = tuning.lock_bands(view, F_TARGET)
+        ensure(bands, f"no measured code reaches {F_TARGET / 1e6:.0f} MHz inside the window")
+        wanted = {code: read_points(monitor, preset, tuning.tune_voltage(view, code, F_TARGET)) for code in bands}
+        if any(wanted[code] - measured.get(code, set()) for code in bands):
+            continue
+        best = tuning.best_band(view, F_TARGET)
+        if best == state.code:
+            break
+        ensure(not moved, f"the best band moved from {state.code} to {best} after its own long run")
+
+        # the best band is not the long run's, so it gets one of its own, started from these levels
+        moved = True
+        vtune = tuning.tune_voltage(view, best, F_TARGET)
+        job = long_run_deck(includes, best, vtune, vdd, "long_best", state)
+        used = run_decks(folder, {"long_best": [job]})
+        state = settled(folder, includes, job, best, vtune, vdd, used)
+        del rows[best]
+        measured.pop(best, None)
+        checking = True
+    else:
+        raise MeasurementError("the lock bands did not settle after the band passes")
+
+    grid = sorted(set(RANGE_VTUNE).union(*measured.values()))
+    band = state.code
+    vtune = tuning.tune_voltage({"tuning": table(rows, grid), "monitor": monitor}, band, F_TARGET)
+    gate = tail_bias_result(folder, supplies)
+    divider_runs = [(band, vtune, vdd)]
+    divider_jobs, divider_files = oscillator_runs(includes, "divider", divider_runs, state, divider=True)
+    pushing_jobs, pushing_files = pushing_runs(includes, band, vtune, vdd, state, gate)
+    run_decks(folder, {"divider": divider_jobs, "pushing": pushing_jobs})
+    (frequency, data), = oscillator_results(folder, divider_runs, divider_files, divider=True)
+    pushed = [(band, vtune, vdd - PUSHING_STEP_V), (band, vtune, vdd + PUSHING_STEP_V)]
+    (slower, _), (faster, _) = oscillator_results(folder, pushed, pushing_files)
+    return {"band": band, "vtune": vtune, "delay": divider_delay(data, vdd), "frequency": frequency,
+            "pushing": (faster - slower) / (2 * PUSHING_STEP_V), "start_check": check, "state": state, "grid": grid,
+            "fine_codes": sorted(measured)}
+
+
+# bench loop
+
+def loop_band(folder, includes, vdd, monitor, lock_test, pump):
+    """The best band, its guessed 5.000 GHz point and the long run there, with the share at that point.
+
+    The centre runs start on the preset code and go on to the pair of codes around 5.000 GHz, whose
+    frequencies at the window centre give the code nearest it, as in bench model.
+    """
+    centre = (monitor["low_v"] + monitor["high_v"]) / 2
+    at_centre = centre_runs(folder, includes, vdd, centre, [decks.PRESET_CODE])
+    band = nearest_code(at_centre)
+    guess = estimate(centre, at_centre[band])
+
+    long_job = long_run_deck(includes, band, guess, vdd)
+    share_job = share_run(includes, vdd, lock_test, guess, "share_lock")
+    used = run_decks(folder, {"long_lock": [long_job], "share": [share_job]})
+    state = settled(folder, includes, long_job, band, guess, vdd, used)
+    share, _ = share_result(folder, share_job, vdd, pump)
+    return band, guess, state, share
+
+
+def loop_row(folder, includes, vdd, band, guess, state, monitor):
+    """The band's frequencies on the grid points that span LOOP_SPAN around its 5.000 GHz point."""
+    row, lock = {}, guess
+    for attempt in range(MOST_BAND_PASSES):
+        points = bracket(lock + LOOP_SPAN[0], lock + LOOP_SPAN[1]) - set(row)
+        if not points:
+            return row, lock
+        runs = [(band, vtune, vdd) for vtune in sorted(points)]
+        jobs, files = oscillator_runs(includes, f"bands{attempt}", runs, state)
+        run_decks(folder, {f"bands{attempt}": jobs})
+        for (_, vtune, _), (frequency, _) in zip(runs, oscillator_results(folder, runs, files)):
+            row[vtune] = frequency
+        grid = sorted(row)
+        found = tuning.tune_voltage({"tuning": table({band: row}, grid), "monitor": monitor}, band, F_TARGET)
+        if found is not None:
+            lock = found
+        else:
+            # the gain is positive, so a row that ends below 5.000 GHz needs higher tune voltages
+            lock = grid[-1] + 0.05 if row[grid[-1]] < F_TARGET else grid[0] - 0.05
+    raise MeasurementError(f"code {band} has no 5.000 GHz point inside its row after {MOST_BAND_PASSES} passes")
+
+
+def measure_loop(folder, includes, corner):
+    """The parameters that bench loop's runs and their model read, and the long run that starts them.
+
+    Only the best band is measured, on the points around its lock point that the settling runs
+    reach, and only the share at that point. There is no lock test, pushing or tail bias.
+    """
+    vdd = decks.corner_supply()
+    lock_test = detector_has_lock_test()
+
+    filter_job = filter_run(folder, includes, lock_test)
+    pump_job, pump_times = pump_run(includes, vdd, lock_test)
+    detector_job = detector_run(includes, vdd, lock_test)
+    run_decks(folder, {"filter": [filter_job], "pump": [pump_job], "detector": [detector_job]})
+    filter_values, monitor, preset = filter_result(folder, vdd)
+    pump = pump_result(folder, pump_job, pump_times)
+    up_at_offset, _ = model_pump.currents(pump, OFFSET_VTUNE_V)
+    offset, overlap = detector_result(folder, detector_job, vdd, up_at_offset)
+
+    band, guess, state, pump["filter_share"] = loop_band(folder, includes, vdd, monitor, lock_test, pump)
+    row, vtune = loop_row(folder, includes, vdd, band, guess, state, monitor)
+    divider_runs = [(band, vtune, vdd)]
+    jobs, files = oscillator_runs(includes, "divider", divider_runs, state, divider=True)
+    run_decks(folder, {"divider": jobs})
+    (_, data), = oscillator_results(folder, divider_runs, files, divider=True)
+
+    source = netlist_source()
+    parameters = model_parameters.check({
+        "generated_by": f"bench loop at the {corner} corner, {source}, band code {band} alone",
+        "corner": corner,
+        "source": source,
+        "vdd_v": vdd,
+        "reference_hz": F_REF,
+        "ratio": RATIO,
+        "tuning": table({band: row}, sorted(row)),
+        "pushing_hz_per_v": 0.0,
+        "pump": pump,
+        "filter": filter_values,
+        "detector": {"reset_delay_s": overlap, "offset_s": offset},
+        "divider": {"delay_s": divider_delay(data, vdd)},
+        "monitor": monitor,
+        "preset_v": preset,
+    })
+    return parameters, state

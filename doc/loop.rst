@@ -4,15 +4,53 @@ Lock at every corner
 A whole-transistor settling run takes about 25 CPU minutes at typical
 ("Whole-loop lock at typical"), too long for every corner. Bench loop therefore shows lock
 at each corner in two runs of its own and compares the first with the loop
-model. The bench is ``python3 benches/loop.py loop``. It first measures every
-block at the corner through the sign-off netlist (the same measurements as
-bench model, written to parameters.json in its run folder) and then runs
-``run()`` of benches/loop_runs.py with those parameters. Benches share no
-results, so bench loop repeats the measurements that bench model makes.
+model. The bench is ``python3 benches/loop.py loop``. It first measures, through
+the sign-off netlist of the corner, what its runs and their model read, and
+writes it to parameters.json in its run folder. It then runs ``run()`` of
+benches/loop_runs.py with those parameters and its own long run. Benches
+share no results, so bench loop makes these measurements itself.
 
-The preset band is the code whose 5.000 GHz tune voltage lies nearest the
-centre of the monitor window in the measured tuning table
-(``model.tuning.best_band``).
+Measurements
+------------
+
+The decks are those of bench model ("Loop model"), run in up to three ngspice
+children at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+   * - filter, monitor thresholds, preset level
+     - filterdeck
+   * - pump currents against vtune
+     - pump
+   * - share of the pump's charge on the filter, at the band's guessed 5.000 GHz point
+     - one share deck
+   * - detector offset and overlap
+     - detector
+   * - the band, and the start state of every oscillator deck
+     - centre runs, then one long run of 150 ns and its onset runs
+   * - tuning curve of the band
+     - its grid points from 40 mV below to 80 mV above its 5.000 GHz point
+   * - divider delay
+     - divider
+
+The band is the code whose frequency at the centre of the monitor window lies
+nearest 5.000 GHz. The centre runs start from the operating point on the
+preset code (14) and go on to the pair of codes around 5.000 GHz that its
+frequency and a band step of 30 MHz point to. Bench model takes the code whose
+5.000 GHz point in its table lies nearest the centre, which is the same code
+unless the gains of the two codes around 5.000 GHz differ widely. The long
+run lasts 150 ns at the code's guessed 5.000 GHz point, the centre plus the
+frequency error over 120 MHz/V, and its levels start the band's row, the
+divider deck, the whole-loop searches and the ten-cycle run. The band's row is
+simulated on the 50 mV grid points that span 40 mV below to 80 mV above its
+5.000 GHz point, and again around a new point when the first guess missed.
+The settling runs stay inside that span (0.596 to 0.679 V about the 0.617 V
+point at typ), and a run whose vtune leaves it fails the bench, because the
+fitted curve is held flat beyond the row. The tuning table holds that one code.
+Bench loop makes no lock test, pushing or tail-bias run.
 
 Settling runs
 -------------
@@ -131,12 +169,15 @@ Ten cycles on transistors
 -------------------------
 
 Every analog block is a transistor schematic (circuits/txpll.spice), with the
-testbench of lock_tt and its start states. The oscillator is first run alone
-on the same netlist, corner and 4 ps step to find the vtune that gives
-5.000 GHz on the preset code within 0.5 MHz (secant steps on vtune, starting
-from the tuning table's voltage and its gain). Both filter nodes, the tank
-and the divider then start from .ic, and the reference is placed 50 ps ahead
-of the first feedback edge. The run lasts ten reference cycles.
+testbench of lock_tt. The off-bit switch nodes, vbank and the tail gate start
+from the bench's own long run on the band, with the loads of the oscillator
+decks (the divider's input stage and the output buffer), and no second long
+run is made. The whole loop is first run open on the same netlist, corner and
+4 ps step to find the vtune that gives 5.000 GHz on the band within 0.5 MHz
+(secant steps on vtune, starting from the tuning table's voltage and its
+gain). Both filter nodes, the tank and the divider then start from .ic, and
+the reference is placed 50 ps ahead of the first feedback edge. The run lasts
+ten reference cycles.
 
 .. list-table::
    :header-rows: 1

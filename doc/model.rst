@@ -210,8 +210,8 @@ revision.
      - Meaning
      - Deck of bench model
    * - tuning
-     - f(code, vtune), rows for the measured codes on one vtune grid
-     - bandmap, bands (oscillator with its bias and loads)
+     - f(code, vtune), rows for the measured codes on one vtune grid, with tuning.measured marking the points that were simulated
+     - range, bands (oscillator with its bias and loads)
    * - pushing_hz_per_v
      - df/dvdd at the lock point of the best band
      - pushing
@@ -267,23 +267,42 @@ bias block.
      - pfd and cp at vtune 0.6 V, fb 5 ps a cycle slower than ref, so the skew at the flip-flop inputs walks from -20 to +55 ps over the cycles used
      - straight line of the charge of each cycle against its skew; its zero is the static offset. The overlap is the width of the shorter pump pulse near zero skew
    * - share
-     - pfd and cp at their bias, the pump output through an ammeter into the vtune node of the loop (loop_filter, vtune_monitor, varactor with its tank nodes at vdd, 5 fF of wire), both filter nodes started at 0.6 V; fb lagging by 60 ps for 8 cycles, then leading by 60 ps for 8 cycles, twice, at a 20 ps maximum time step
+     - pfd and cp at their bias, the pump output through an ammeter into the vtune node of the loop (loop_filter, vtune_monitor, varactor with its tank nodes at vdd, 5 fF of wire), both filter nodes started at 0.6 V; fb lagging by 60 ps for 8 cycles, then leading by 60 ps for 8 cycles, at a 20 ps maximum time step
      - share of the pump's charge that stays on the filter: the straight-line slope of each cycle's charge against its skew, over the last 4 cycles of each block, divided by the mean static up and down current at the mean vtune of those cycles. Printed as model.pump_filter_share and used by the model and its linear response (see below)
    * - locktest
      - pfd and cp at vtune 0.6 V: five cycles in step, fb lagging by 200 to 720 ps in 40 ps steps, five cycles in step, then fb leading by the same skews, at a 50 ps maximum time step
      - threshold of each sign, halfway between the last passing and the first flagged skew. The detector retimes phase_ok on the falling edge of ref, so a fall belongs to the latest cycle whose reference edge lies half a period before it. A sign that is never flagged has no threshold
-   * - bandmap
-     - oscillator (vco with cml_div2 and cml_buffer input stages, their wire loads and the serializer load) at codes 0, 10, 20 and 31 and vtune 0.3, 0.6 and 0.9 V
-     - frequency from 10 to 14 ns of a 14 ns run at a 4 ps step, after the varactor's gate and channel nodes have lost their start-up step
+   * - range
+     - oscillator (vco with cml_div2 and cml_buffer input stages, their wire loads and the serializer load) at codes 0 and 31 and vtune 0.3 and 0.9 V, from the operating point
+     - frequency from 10 to 14 ns of a 14 ns run at a 4 ps step, after the varactor's gate and channel nodes have lost their start-up step. The rows of the range ends, and from them a first list of lock bands
+   * - centre
+     - the same on each band of that list at the centre of the monitor window, from the operating point, with further codes one at a time until the frequencies lie on both sides of 5.000 GHz
+     - the code nearest 5.000 GHz at the centre, which takes the long run, and a guess of each code's 5.000 GHz point (the centre plus the frequency error over 120 MHz/V)
+   * - long_lock
+     - the same for 150 ns at that code's guessed point, then its two onset runs
+     - the start state of every later oscillator deck (see below)
    * - bands
-     - the same at every code that the table so far shows reaching 5.000 GHz inside the monitor window, at vtune 0.3 to 0.9 V in 50 mV steps, repeated until no new code appears
+     - the same on every lock band at its read points (below), from the start state, repeated until no new code or point is called for
      - rows of the tuning table
+   * - startcheck
+     - the same for 14 ns at the long run's own code and vtune, from the start state
+     - model.start_check_mhz
    * - divider
      - the oscillator with the whole fb_divider at the best band's 5.000 GHz tune voltage, 19 ns from the divider start state of lock_tt
      - delay walked back from the last fb edge, stage by stage, to the tank crossing that caused it
    * - pushing
      - the oscillator at the same point with the supply 30 mV below and above the corner's
      - pushing
+   * - tailbias
+     - the bias block alone at the corner's supply and 30 mV either side, operating points
+     - ib_vco at each supply, which moves the pushing decks' tail gate
+
+The decks run in up to three ngspice children at once. The filter, pump and
+range decks come first, then the centre runs, then the long run beside the
+detector, lock test and share decks, then the band rows beside the start check
+and the tail bias, and last the divider and pushing decks. At typ the whole
+bench takes about 8 CPU minutes and 4 minutes of wall time (see Results by
+corner).
 
 The pump deck holds each output at a fixed voltage, so it gives the pump's
 static currents. In the loop each pulse lifts vtune by the pulse's charge over
@@ -335,9 +354,29 @@ which the four elements leave out. The fits miss their sweeps by at most 0.25% a
 typ, 0.55% at slow and 0.16% at fast, against 7.6%, 9.5% and 5.7% for the
 three-element filter over 1 kHz to 10 MHz.
 
-The band map rows are measured at three tune voltages only. They are filled
-onto the 50 mV grid by linear interpolation, which is what the model would do
-between their own points, so they add no information of their own.
+The share deck makes one lagging and one leading block. A second pair of
+blocks, as the deck made before, moved the share by 0.2% at typ. The maximum
+step stays at 20 ps, because 50 ps moved the share by -2.8% and 100 ps by
++2.8% (hand runs of the lock point's deck at typ, revision 4488a89).
+
+The rows of the lock bands are simulated only at the grid points that a figure
+reads. On each lock band these are both ends of every 50 mV segment that the
+gain takes at the monitor's two thresholds and at the band's 5.000 GHz point,
+the grid point nearest the preset level, where the band search counts, and
+0.3 and 0.9 V, so that no row is held flat inside the table. The 1 mV central
+difference of the gain reaches into both neighbouring segments when a
+threshold lies on a grid point, as 0.350 and 0.850 V do at typ. The first pass
+takes each band's 5.000 GHz point from the centre runs, and a further pass
+adds the segment that the band's own row then gives, and any code that the
+rows now show as a lock band. At typ the two lock bands take 15 points, where
+the full grid would take 26. The table's grid is the union of the points
+simulated. A row's other points are filled in by linear interpolation, which
+the model applies between points anyway, and are marked false in
+tuning.measured. The range ends are filled in the same way, and the codes
+between the measured ones are interpolated with 1/f^2 linear in the code. If
+the best band of the rows is not the long run's code, that band gets a long
+run of its own, started from the first run's levels, and its row and the
+start check are simulated again from there. A second move fails the bench.
 
 The bench then runs the linear model on every band that reaches 5.000 GHz
 inside the monitor window, at three tune voltages: the band's 5.000 GHz point
@@ -372,23 +411,31 @@ node is moved from its level by the step from the running mean of its own side
 of the tank to that side's start, as in lock_tt ("Whole-loop lock at
 typical").
 
-A full run on every code of the table would cost about 4 CPU minutes each, so
-two runs serve the bench. A seed run of 200 ns on the preset code (14; 13 at revision c072464, where the table below was made) at vtune
-0.6 V, from the operating point, gives the levels for the band map and the
-band passes. A code whose bits differ from the seed's takes, for each node that
-the seed did not record, the mean level of the seed's nodes of the same kind
-(da, db, cp or cn). These decks choose the lock bands and give the gain, which
-a residual common offset of a few tenths of a megahertz leaves unchanged. A run
-of 300 ns at the best band's 5.000 GHz point, started from the seed's levels so
-that it begins near its running state, then gives the levels for every deck at
-the lock point. The best band's row is measured again from them, and the
-divider and pushing decks run at its new 5.000 GHz point. The pushing decks
-start from the levels moved by 0.7 of their supply step (vbank is 0.7 vdd),
-from tank means moved by the whole step, and from the tail gate moved as the
-bias block's ib_vco moves between the two supplies (an operating point of the
-bias block at each). Both long runs are followed by the two onset runs of
-lock_tt ("Whole-loop lock at typical"), which set the start of the tail gate.
-The bench fails when the best band changes with its own row.
+One long run serves the bench. It lasts 150 ns from the operating point, on the
+code that the centre runs find nearest 5.000 GHz and at that code's guessed
+5.000 GHz point, and the two onset runs of lock_tt ("Whole-loop lock at
+typical") follow it to set the start of the tail gate. Its levels start every
+later oscillator deck. A code whose bits differ from the long run's takes, for
+each node that the run did not record, the mean level of the run's nodes of
+the same kind (da, db, cp or cn). The divider and pushing decks run at the best
+band's 5.000 GHz point in the final table. The pushing decks start from the
+levels moved by 0.7 of their supply step (vbank is 0.7 vdd), from tank means
+moved by the whole step, and from the tail gate moved as the bias block's
+ib_vco moves between the two supplies (an operating point of the bias block at
+each).
+
+The levels are still moving when they are read. In a 400 ns run at slow on
+code 9 at 0.691 V the frequency over 40 ns windows fell from 5000.21 MHz at 20
+to 60 ns to 4999.99 MHz at 100 to 140 ns and 4999.77 MHz at 360 to 400 ns,
+while the switch nodes of bit 4 fell by 22 mV (hand run of the bench's own
+deck at revision 4488a89). A 150 ns run therefore leaves the table about
+0.2 MHz above fully settled levels at slow, a tenth of the table's drift
+tolerance, while each figure that the start state serves compares decks that
+start from the same levels. The same run read 5000.38 MHz over 10 to 14 ns, as
+a short deck from the operating point does. The range ends and the centre runs
+start from the operating point because no levels exist when they run, so they
+stand within about a megahertz of their running frequency, which is enough to
+place the long run.
 
 Two figures check the scheme. model.start_check_mhz is the frequency of a 14 ns
 deck at the long run's code and vtune, started from its levels, less the long
@@ -441,8 +488,8 @@ parameter's tolerance, as model.parameter_drift. The row parameter_drift holds
 it to at most 1, so the logic bench cannot pass on files that the circuits
 have left behind. The parameter that sets the figure is named on the error
 output. Deviations of R, C1, the currents and the share are taken relative to
-the file's value. Bench loop measures the same parameters but makes no
-comparison.
+the file's value. Bench loop measures only the best band's parameters and
+makes no comparison.
 
 .. list-table:: Tolerances of parameter_drift
    :header-rows: 1
@@ -460,14 +507,17 @@ comparison.
      - the single value, or every point of either set's share table
      - 2%
    * - tuning table
-     - every lock band of either set, at the grid points that both tables share
+     - every lock band of either set, at the grid points that both tables share and both simulated
      - 2 MHz
    * - gain
-     - the slope of those rows between neighbouring shared grid points
+     - the slope of those rows between neighbouring points of that set
      - 5 MHz/V
 
 A missing or garbled corner file fails the bench, and so does a lock band of
-either set that has no row in the other's tuning table. Because the comparison
+either set that has no row in the other's tuning table or fewer than two
+points that both simulated. A point that either table filled in by
+interpolation is left out, because its slope to the next point would compare
+the interpolation and not the circuit. Because the comparison
 comes last, a run that fails only on it has made every other check, and
 ``make corners`` still takes its parameters. This is how the files are renewed
 after a change moves a lock band to a code that the old files never measured.

@@ -19,7 +19,7 @@ def drift(fresh, committed):
 
     The pump is compared on its table's up and down currents at every point of
     either table, and the tuning table on the rows of the lock bands of either set,
-    at the grid points that both tables share.
+    at the grid points that both tables share and both simulated.
     """
     found = filter_deviations(fresh, committed)
     found += pump_deviations(fresh, committed)
@@ -73,18 +73,23 @@ def tuning_deviations(fresh, committed):
 
     found = []
     for band in sorted(bands):
-        rows = []
+        rows, simulated = [], np.ones(len(common), dtype=bool)
         for view, grid, label in zip(sets, grids, ("fresh", "committed")):
             table = view["tuning"]
             index = np.nonzero(table["codes"] == band)[0]
             if len(index) == 0:
                 raise ParameterError(f"lock band {band} has no row in the {label} tuning table")
-            rows.append(np.array([table["freq_hz"][index[0]][np.nonzero(grid == vtune)[0][0]] for vtune in common]))
-        new, old = rows
-        for vtune, difference in zip(common, np.abs(new - old)):
+            columns = [np.nonzero(grid == vtune)[0][0] for vtune in common]
+            rows.append(table["freq_hz"][index[0]][columns])
+            simulated &= table["measured"][index[0]][columns]
+        if np.count_nonzero(simulated) < 2:
+            raise ParameterError(f"lock band {band} has fewer than two points that both tables simulated")
+        points = common[simulated]
+        new, old = (row[simulated] for row in rows)
+        for vtune, difference in zip(points, np.abs(new - old)):
             found.append((difference / TABLE_HZ, f"tuning code {band} at {vtune:.3f} V"))
-        slopes = [np.diff(row) / np.diff(common) for row in rows]
-        for low, high, difference in zip(common[:-1], common[1:], np.abs(slopes[0] - slopes[1])):
+        slopes = [np.diff(row) / np.diff(points) for row in (new, old)]
+        for low, high, difference in zip(points[:-1], points[1:], np.abs(slopes[0] - slopes[1])):
             found.append((difference / GAIN_HZ_PER_V, f"gain of code {band} from {low:.3f} to {high:.3f} V"))
     return found
 
@@ -166,5 +171,12 @@ def _tuning_view(data):
     frequency = _vector(data, "tuning", "freq_hz", dimensions=2)
     if frequency.shape != (len(codes), len(vtune)) or np.any(frequency <= 0):
         raise ParameterError("tuning.freq_hz must hold one positive row for each code on the tune grid")
+    measured = np.ones(frequency.shape, dtype=bool)
+    raw = data["tuning"].get("measured")
+    if raw is not None:
+        measured = np.array(raw)
+        if measured.shape != frequency.shape or measured.dtype != bool:
+            raise ParameterError("tuning.measured must hold one boolean for each entry of tuning.freq_hz")
     monitor = {key: _number(data, "monitor", key) for key in ("low_v", "high_v")}
-    return {"tuning": {"codes": codes, "vtune_v": vtune, "freq_hz": frequency}, "monitor": monitor}
+    return {"tuning": {"codes": codes, "vtune_v": vtune, "freq_hz": frequency, "measured": measured},
+            "monitor": monitor}

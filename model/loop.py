@@ -54,6 +54,7 @@ class Loop:
         # branch capacitors: C1, then the varactor gate (C3), which starts settled at vtune
         self._branch = np.array([vtune if c1_v is None else c1_v, vtune], dtype=float)
         self._v2 = float(vtune)
+        self.gate_range = [float(vtune), float(vtune)]
         self.errors = []
         self.phase_ok = None if self._threshold is None else False
 
@@ -195,6 +196,7 @@ class Loop:
         return vtune[..., None] - across, vtune
 
     def _instant_frequency(self, gate):
+        self.gate_range = [min(self.gate_range[0], float(np.min(gate))), max(self.gate_range[1], float(np.max(gate)))]
         gate = np.clip(gate, 0.0, self._vdd)
         return tuning.frequency(self.parameters, self.band, gate) + self.frequency_offset_hz
 

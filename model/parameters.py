@@ -151,7 +151,9 @@ def _tuning(block):
     if not isinstance(raw, list) or not all(isinstance(code, int) and not isinstance(code, bool) for code in raw):
         raise ParameterError("tuning.codes must be a list of integers")
     codes = np.array(raw, dtype=int)
-    _ascending(codes, "tuning.codes")
+    # a bench that runs on one code may measure that code alone
+    if len(codes) == 0 or np.any(np.diff(codes) <= 0):
+        raise ParameterError("tuning.codes must hold at least one code in ascending order")
     if codes[0] < 0 or codes[-1] > 31:
         raise ParameterError("tuning.codes must lie within 0 to 31")
     vtune = _array(block, "vtune_v", "tuning", 1)
@@ -162,7 +164,17 @@ def _tuning(block):
                              f"expected {len(codes)} codes by {len(vtune)} tune voltages")
     if np.any(frequency <= 0):
         raise ParameterError("tuning.freq_hz must be positive")
-    return {"codes": codes, "vtune_v": vtune, "freq_hz": frequency}
+    result = {"codes": codes, "vtune_v": vtune, "freq_hz": frequency}
+
+    # Points filled in by interpolation are marked false. A table without the mask was simulated at every point.
+    if "measured" in block:
+        raw = block["measured"]
+        if (not isinstance(raw, list) or len(raw) != len(codes)
+                or not all(isinstance(row, list) and len(row) == len(vtune) for row in raw)
+                or not all(isinstance(value, bool) for row in raw for value in row)):
+            raise ParameterError("tuning.measured must hold a list of booleans for each code, one for each tune voltage")
+        result["measured"] = np.array(raw, dtype=bool)
+    return result
 
 
 def _pump(block):

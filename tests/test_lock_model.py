@@ -127,11 +127,6 @@ def test_start_outside_the_table_fails(hand, own, vtune):
         lock_model.model_comparison(hand, CODE, vtune, STEP, START_ERROR, *own)
 
 
-def test_neighbour_stays_inside_the_codes():
-    assert lock_model.neighbour(13) == 14
-    assert lock_model.neighbour(31) == 30
-
-
 # parameter assembly, with the decks replaced by fixed answers
 
 @pytest.fixture
@@ -139,47 +134,53 @@ def stand_ins(monkeypatch, hand):
     import decks
     import measure
 
-    used = {}
-    row = dict(zip(measure.BAND_VTUNE, 4.9e9 + 0.1e9 * np.array(measure.BAND_VTUNE)))
+    used = {"runs": {}}
 
-    def oscillator(folder, includes, name, runs, states, divider=False):
-        assert states == [STATE]
-        used.setdefault("folders", set()).add(folder)
-        used[name] = runs
+    def oscillator_runs(includes, name, runs, state=None, divider=False, per_deck=measure.RUNS_PER_DECK):
+        assert state is STATE
+        used["runs"][name] = (runs, divider)
+        return [(name, "", None)], [(name, None)] * len(runs)
+
+    def oscillator_results(folder, runs, files, divider=False):
         if divider:
             return [(5e9, None)]
-        return [(row[vtune] - (0 if code == CODE else 30e6), None) for code, vtune, _ in runs]
+        return [(4.9e9 + 0.1e9 * vtune, None) for _, vtune, _ in runs]
 
-    def record(result):
-        def stand_in(folder, *arguments):
-            used.setdefault("folders", set()).add(folder)
-            used.setdefault("arguments", []).append(arguments)
-            return result() if callable(result) else result
-        return stand_in
+    def run_decks(folder, groups, most=measure.PARALLEL):
+        used.update(folder=folder, most=most, groups=groups)
+        return {}
 
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setattr(measure, "detector_has_lock_test", lambda: True)
-    monkeypatch.setattr(measure, "measure_filter", record((dict(hand["filter"]), dict(hand["monitor"]), 0.61)))
-    monkeypatch.setattr(measure, "measure_pump", record(lambda: {key: list(value) for key, value in hand["pump"].items()
-                                                                 if key != "filter_share"}))
-    monkeypatch.setattr(measure, "measure_detector", record((-3e-12, 140e-12)))
-    monkeypatch.setattr(measure, "measure_share", record((0.85, 0.6)))
-    monkeypatch.setattr(measure, "run_oscillator", oscillator)
+    monkeypatch.setattr(measure, "oscillator_runs", oscillator_runs)
+    monkeypatch.setattr(measure, "oscillator_results", oscillator_results)
+    monkeypatch.setattr(measure, "run_decks", run_decks)
+    monkeypatch.setattr(measure, "filter_result",
+                        lambda folder, vdd: (dict(hand["filter"]), dict(hand["monitor"]), 0.61))
+    monkeypatch.setattr(measure, "pump_result", lambda folder, deck, times: {
+        key: list(value) for key, value in hand["pump"].items() if key != "filter_share"})
+    monkeypatch.setattr(measure, "detector_result", lambda folder, deck, vdd, up: (-3e-12, 140e-12))
+    monkeypatch.setattr(measure, "share_result", lambda folder, deck, vdd, pump: (0.85, 0.6))
     monkeypatch.setattr(measure, "divider_delay", lambda data, vdd: 310e-12)
     return used, decks
 
 
-def test_parameters_of_the_preset_code(tmp_path, stand_ins):
+def test_parameters_of_the_preset_code_alone(tmp_path, stand_ins):
     used, _ = stand_ins
     found = lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52, STATE)
-    assert used["folders"] == {tmp_path / lock_model.SUBFOLDER}
-    assert list(found["tuning"]["codes"]) == [CODE, CODE + 1]
+    assert used["folder"] == tmp_path / lock_model.SUBFOLDER and used["most"] == 1
+    runs, divider = used["runs"]["bands"]
+    assert not divider and {code for code, _, _ in runs} == {CODE}
+    assert list(found["tuning"]["codes"]) == [CODE]
+    # the points span 40 mV below and 80 mV above the start vtune, out to whole grid segments
+    assert found["tuning"]["vtune_v"] == pytest.approx([0.45, 0.5, 0.55, 0.6, 0.65])
     assert found["tuning"]["freq_hz"][0] == pytest.approx(4.9e9 + 0.1e9 * found["tuning"]["vtune_v"])
-    assert used["divider"] == [(CODE, 0.52, 1.2)]
+    assert used["runs"]["divider"] == ([(CODE, 0.52, 1.2)], True)
     assert found["divider"]["delay_s"] == 310e-12
     assert (found["detector"]["offset_s"], found["detector"]["reset_delay_s"]) == (-3e-12, 140e-12)
     assert found["pump"]["filter_share"] == 0.85
-    assert used["arguments"][-1][-1] == 0.52
+    share, = used["groups"]["share"]
+    assert ".ic v(vtune)=0.520000 v(vint)=0.520000" in share[1].splitlines()
     assert found["preset_v"] == 0.61
     assert found["detector"]["phase_ok_threshold_s"] is None
 
@@ -189,11 +190,20 @@ def test_deck_failure_comes_back_as_a_measurement_error(tmp_path, stand_ins, mon
 
     _, decks = stand_ins
 
-    def failing(*_):
+    def failing(*_, **__):
         raise decks.SimulationError("share.sp failed (exit 1)")
-    monkeypatch.setattr(measure, "measure_share", failing)
+    monkeypatch.setattr(measure, "run_decks", failing)
     with pytest.raises(MeasurementError, match="share.sp"):
         lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52, STATE)
+
+
+def test_a_model_gate_beyond_the_table_fails(hand, own):
+    # the same line between 0.595 and 0.605 V, which the gate leaves after a 100 ps step
+    grid = np.array([0.595, 0.605])
+    rows = np.array([np.interp(grid, hand["tuning"]["vtune_v"], row) for row in hand["tuning"]["freq_hz"]])
+    narrow = hand | {"tuning": {"codes": hand["tuning"]["codes"], "vtune_v": grid, "freq_hz": rows}}
+    with pytest.raises(MeasurementError, match="beyond the tuning table"):
+        compare(narrow, *own)
 
 
 # loop-gain fit

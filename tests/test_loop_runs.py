@@ -198,3 +198,40 @@ def test_correction_without_sign_or_edges_fails():
 def test_garbled_run_file_fails():
     with pytest.raises(edges.MeasurementError):
         edges.read_wrdata(CASES / "garbled.txt", loop_runs.SETTLE_VECTORS)
+
+
+# the settling runs against the fitted curve's span
+
+def settling_file(folder, name, vtune):
+    """A wrdata file of the settling deck's vectors, vtune as given and the rest flat."""
+    time = np.linspace(0, 1e-6, len(vtune))
+    columns = []
+    for vector in loop_runs.SETTLE_VECTORS:
+        columns += [time, np.asarray(vtune) if vector == loop_runs.VTUNE else np.full_like(time, 1.2)]
+    header = " ".join(f"time {vector}" for vector in loop_runs.SETTLE_VECTORS)
+    np.savetxt(folder / f"{name}.txt", np.column_stack(columns), header=header, comments="")
+
+
+def test_a_settling_run_inside_the_curve_passes(tmp_path):
+    settling_file(tmp_path, "phase_step", [0.617, 0.679, 0.610, 0.617])
+    loop_runs.curve_reach(tmp_path, "phase_step", [0.55, 0.6, 0.65, 0.7])
+
+
+@pytest.mark.parametrize("vtune", [[0.617, 0.71, 0.617], [0.617, 0.54, 0.617]])
+def test_a_settling_run_beyond_the_curve_fails(tmp_path, vtune):
+    settling_file(tmp_path, "phase_step", vtune)
+    with pytest.raises(edges.MeasurementError, match="beyond the fitted curve"):
+        loop_runs.curve_reach(tmp_path, "phase_step", [0.55, 0.6, 0.65, 0.7])
+
+
+def test_a_missing_settling_run_fails(tmp_path):
+    with pytest.raises(edges.MeasurementError):
+        loop_runs.curve_reach(tmp_path, "phase_step", [0.55, 0.7])
+
+
+def test_the_ten_cycle_run_needs_a_long_run_on_its_code(tmp_path):
+    import decks
+
+    state = decks.StartState(13, 0.6, 1.2, 5e9, {})
+    with pytest.raises(decks.SimulationError, match="code 13"):
+        loop_runs.ten_cycle_run(tmp_path, [], parameters.load(CASES / "model_hand.json"), 14, state)

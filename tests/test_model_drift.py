@@ -207,4 +207,43 @@ def test_the_corner_files_name_their_generator():
         data = parameters.load(path)
         assert data["corner"] == path.stem
         assert "bench model" in data["generated_by"] and "revision" in data["generated_by"]
-        assert np.all(np.diff(data["tuning"]["vtune_v"]) == pytest.approx(0.05))
+        grid = np.asarray(data["tuning"]["vtune_v"])
+        assert np.all(np.diff(grid) > 0) and np.allclose((grid - 0.3) / 0.05, np.round((grid - 0.3) / 0.05))
+
+
+# points that the fresh table filled in
+
+def masked(data, code_index, point_index):
+    result = copy.deepcopy(data)
+    mask = [[True] * len(result["tuning"]["vtune_v"]) for _ in result["tuning"]["codes"]]
+    mask[code_index][point_index] = False
+    result["tuning"]["measured"] = mask
+    return result
+
+
+@pytest.mark.parametrize("side", ["fresh", "committed"])
+def test_a_point_filled_in_by_interpolation_is_not_compared(hand, side):
+    filled = masked(moved(hand, shift_row(1, [0, 5e6, 0])), 1, 1)
+    pair = (filled, hand) if side == "fresh" else (hand, filled)
+    assert drift.drift(*pair)[0] == 0
+
+
+def test_a_simulated_point_beside_a_filled_one_is_compared(hand):
+    filled = masked(moved(hand, shift_row(1, [0, 0, 3e6])), 1, 1)
+    # the gain from 0.3 to 0.9 V moves by 5 MHz/V, the row by 1.5 tolerances at 0.9 V
+    assert drift.drift(filled, hand) == (pytest.approx(1.5), "tuning code 13 at 0.900 V")
+
+
+def test_a_lock_band_with_one_simulated_point_fails(hand):
+    filled = masked(masked(hand, 1, 0), 1, 1)
+    filled["tuning"]["measured"][1][0] = False
+    with pytest.raises(parameters.ParameterError, match="fewer than two points"):
+        drift.drift(filled, hand)
+
+
+@pytest.mark.parametrize("mask", [[[1, 1, 1]] * 4, [[True, True]] * 4, "all"])
+def test_a_garbled_mask_fails(hand, mask):
+    garbled = copy.deepcopy(hand)
+    garbled["tuning"]["measured"] = mask
+    with pytest.raises(parameters.ParameterError):
+        drift.drift(garbled, hand)

@@ -442,26 +442,208 @@ def test_share_deck_starts_the_filter_at_the_asked_vtune():
     assert any(line.startswith("wrdata share_low.txt ") for line in lines)
 
 
-def fake_shares(levels):
-    def measure_share(folder, includes, vdd, pump, lock_test, vtune, name):
-        return levels[name], vtune + 0.002
-    return measure_share
-
-
 @pytest.mark.parametrize("order", [1, -1])
-def test_share_table_is_ordered_by_vtune(monkeypatch, order):
-    names = [("low", 0.35), ("lock", 0.55), ("high", 0.84)][::order]
-    levels = {"share_low": 0.75, "share_lock": 0.8, "share_high": 0.86}
-    monkeypatch.setattr(measure, "measure_share", fake_shares(levels))
-    table, found = measure.share_table(None, [], VDD, PUMP, True, dict(names))
+def test_share_table_is_ordered_by_vtune(order):
+    found = [("low", (0.75, 0.352)), ("lock", (0.8, 0.552)), ("high", (0.86, 0.842))][::order]
+    table = measure.share_table(dict(found))
     assert table["share_vtune_v"] == pytest.approx([0.352, 0.552, 0.842])
     assert table["share_table"] == pytest.approx([0.75, 0.8, 0.86])
     assert table["filter_share"] == 0.8
-    assert found["lock"] == pytest.approx((0.8, 0.552))
 
 
-def test_share_decks_on_one_vtune_fail(monkeypatch):
-    levels = {"share_low": 0.75, "share_lock": 0.8, "share_high": 0.86}
-    monkeypatch.setattr(measure, "measure_share", fake_shares(levels))
+def test_share_decks_on_one_vtune_fail():
     with pytest.raises(edges.MeasurementError):
-        measure.share_table(None, [], VDD, PUMP, True, {"low": 0.35, "lock": 0.35, "high": 0.84})
+        measure.share_table({"low": (0.75, 0.352), "lock": (0.8, 0.352), "high": (0.86, 0.842)})
+
+
+# points and codes that bench model and bench loop simulate
+
+def test_bracket_inside_one_segment():
+    assert measure.bracket(0.361, 0.363) == {0.35, 0.4}
+
+
+def test_bracket_across_a_grid_point_takes_both_segments():
+    assert measure.bracket(0.349, 0.351) == {0.3, 0.35, 0.4}
+
+
+def test_bracket_beyond_the_grid_takes_the_end_segment():
+    assert measure.bracket(0.1, 0.2) == {0.3, 0.35}
+    assert measure.bracket(1.0, 1.1) == {0.85, 0.9}
+
+
+def test_read_points_of_a_lock_band():
+    monitor = {"low_v": 0.362, "high_v": 0.878}
+    assert measure.read_points(monitor, 0.603, 0.612) == {0.3, 0.35, 0.4, 0.6, 0.65, 0.85, 0.9}
+    assert measure.read_points(monitor, 0.598) == {0.3, 0.35, 0.4, 0.6, 0.85, 0.9}
+
+
+def test_estimate_moves_toward_the_target():
+    assert measure.estimate(0.6, 5.012e9) == pytest.approx(0.5)
+    assert measure.estimate(0.6, 4.988e9) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_code_in_both_orders(order):
+    found = dict(list({13: 5.026e9, 14: 4.998e9, 15: 4.970e9}.items())[::order])
+    assert measure.nearest_code(found) == 14
+
+
+def test_nearest_code_of_a_tie_is_the_lower_code():
+    assert measure.nearest_code({15: 4.99e9, 14: 5.01e9}) == 14
+
+
+def test_nearest_code_of_nothing_fails():
+    with pytest.raises(edges.MeasurementError):
+        measure.nearest_code({})
+
+
+def test_oscillator_runs_take_one_code_and_a_few_runs_a_deck():
+    runs = [(13, 0.3, VDD), (14, 0.3, VDD), (13, 0.35, VDD), (13, 0.4, VDD), (13, 0.6, VDD)]
+    jobs, files = measure.oscillator_runs([], "bands0", runs, per_deck=3)
+    assert [name for name, _, _ in jobs] == ["bands0_c13_0", "bands0_c13_1", "bands0_c14"]
+    assert [name for name, _ in files] == ["bands0_c13_0_0.txt", "bands0_c14_0.txt", "bands0_c13_0_1.txt",
+                                           "bands0_c13_0_2.txt", "bands0_c13_1_0.txt"]
+    first = jobs[0][1].splitlines()
+    assert [line for line in first if line.startswith("alter vtune")] == [
+        "alter vtune dc = 0.300000", "alter vtune dc = 0.350000", "alter vtune dc = 0.400000"]
+    # without a start state only the tank is kicked
+    assert "xbanks" not in jobs[0][1]
+
+
+def test_table_marks_the_simulated_points():
+    rows = {0: {0.3: 5.4e9, 0.9: 5.52e9}, 13: {0.3: 5.0e9, 0.6: 5.03e9, 0.9: 5.06e9}}
+    result = measure.table(rows, [0.3, 0.6, 0.9])
+    assert result["measured"] == [[True, False, True], [True, True, True]]
+    assert result["freq_hz"][0][1] == pytest.approx(5.46e9)
+
+
+def circuit(code, vtune, supply=VDD):
+    """A band map with 30 MHz steps, 120 MHz/V and -90 MHz/V of pushing: 5.000 GHz lies between
+    codes 13 (0.517 V) and 14 (0.767 V)."""
+    return 5.4e9 - 30e6 * code + 120e6 * (vtune - 0.6) - 90e6 * (supply - VDD)
+
+
+@pytest.fixture
+def stand_ins(monkeypatch):
+    import decks
+
+    used = {"runs": [], "groups": [], "long": []}
+
+    def oscillator_runs(includes, name, runs, state=None, divider=False, per_deck=measure.RUNS_PER_DECK):
+        used["runs"].append((name, list(runs), None if state is None else state.code))
+        return [(name, "", None)], list(runs)
+
+    def oscillator_results(folder, runs, files, divider=False):
+        return [(circuit(*run), None) for run in runs]
+
+    def state(code, vtune):
+        levels = {node: 0.75 for node in decks.off_nodes(code)} | {"outp": VDD, "outn": VDD, "vbank": 0.82,
+                                                                     "tail_gate": 0.58}
+        return decks.StartState(code, vtune, VDD, circuit(code, vtune) - 0.02e6, levels)
+
+    def settled(folder, includes, deck, code, vtune, vdd, usage):
+        used["long"].append((code, vtune))
+        return state(code, vtune)
+
+    monkeypatch.setattr(measure, "oscillator_runs", oscillator_runs)
+    monkeypatch.setattr(measure, "oscillator_results", oscillator_results)
+    monkeypatch.setattr(measure, "run_decks", lambda folder, groups, most=measure.PARALLEL: used["groups"].append(
+        list(groups)) or {})
+    monkeypatch.setattr(measure, "long_run_deck", lambda includes, code, vtune, vdd, name="long_lock", start=None:
+                        (name, "", None))
+    monkeypatch.setattr(measure, "settled", settled)
+    monkeypatch.setattr(measure, "tail_bias_run", lambda folder, includes, supplies: ("tailbias", "", None))
+    monkeypatch.setattr(measure, "tail_bias_result",
+                        lambda folder, supplies: {supply: 0.5 * supply for supply in supplies})
+    monkeypatch.setattr(measure, "divider_delay", lambda data, vdd: 500e-12)
+    return used, state
+
+
+MONITOR = {"low_v": 0.35, "high_v": 0.85}
+RANGE_ROWS = {0: {0.3: circuit(0, 0.3), 0.9: circuit(0, 0.9)}, 31: {0.3: circuit(31, 0.3), 0.9: circuit(31, 0.9)}}
+
+
+def measured_points(used, code):
+    return {vtune for name, runs, _ in used["runs"] if name.startswith("bands") for run_code, vtune, _ in runs
+            if run_code == code}
+
+
+def test_lock_point_measures_the_read_points_of_every_lock_band(stand_ins):
+    used, state = stand_ins
+    rows = {code: dict(row) for code, row in RANGE_ROWS.items()}
+    found = measure.lock_point(None, [], VDD, MONITOR, 0.6, rows, {13: 0.517, 14: 0.767}, state(13, 0.517))
+    assert used["long"] == [] and found["band"] == 13
+    assert measured_points(used, 13) == {0.3, 0.35, 0.4, 0.5, 0.55, 0.6, 0.8, 0.85, 0.9}
+    assert measured_points(used, 14) == {0.3, 0.35, 0.4, 0.6, 0.75, 0.8, 0.85, 0.9}
+    assert found["grid"] == [0.3, 0.35, 0.4, 0.5, 0.55, 0.6, 0.75, 0.8, 0.85, 0.9]
+    assert found["vtune"] == pytest.approx(0.6 - 10 / 120, abs=1e-6)
+    assert found["start_check"] == pytest.approx(0.02e6)
+    assert found["pushing"] == pytest.approx(-90e6)
+    assert found["frequency"] == pytest.approx(5e9)
+    assert {"startcheck", "tailbias"} <= set(used["groups"][0])
+
+
+def test_lock_point_adds_the_lock_segment_that_a_guess_missed(stand_ins):
+    used, state = stand_ins
+    rows = {code: dict(row) for code, row in RANGE_ROWS.items()}
+    found = measure.lock_point(None, [], VDD, MONITOR, 0.6, rows, {13: 0.66, 14: 0.767}, state(13, 0.66))
+    assert len([name for name, _, _ in used["runs"] if name.startswith("bands")]) == 2
+    assert {0.5, 0.55} <= measured_points(used, 13) and found["band"] == 13
+
+
+def test_lock_point_moves_the_long_run_to_the_best_band(stand_ins):
+    used, state = stand_ins
+    rows = {code: dict(row) for code, row in RANGE_ROWS.items()}
+    found = measure.lock_point(None, [], VDD, MONITOR, 0.6, rows, {13: 0.517, 14: 0.767}, state(14, 0.767))
+    assert used["long"] == [(13, pytest.approx(0.6 - 10 / 120, abs=1e-6))]
+    assert found["band"] == 13 and found["state"].code == 13
+    # the best band's row and the start check are simulated again from its own long run
+    last = [(name, runs, code) for name, runs, code in used["runs"] if name.startswith(("bands", "startcheck"))][-2:]
+    assert [code for _, _, code in last] == [13, 13]
+    assert {run[0] for run in last[1][1]} == {13}
+
+
+def test_loop_row_follows_the_target_beyond_its_first_points(stand_ins):
+    used, state = stand_ins
+    row, lock = measure.loop_row(None, [], VDD, 14, 0.6, state(14, 0.6), MONITOR)
+    assert lock == pytest.approx(0.6 + 20 / 120, abs=1e-6)
+    assert sorted(row) == [0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85]
+    assert row[0.75] == pytest.approx(circuit(14, 0.75))
+
+
+def test_loop_row_without_a_target_fails(stand_ins):
+    _, state = stand_ins
+    with pytest.raises(edges.MeasurementError):
+        measure.loop_row(None, [], VDD, 20, 0.6, state(20, 0.6), MONITOR)
+
+
+def test_crossing_from_one_code_takes_the_step_guess():
+    # 45 MHz low on code 14 is one and a half band steps of capacitance too many
+    assert measure.crossing({14: 4.955e9}) == [12, 13]
+    assert measure.crossing({14: 5.005e9}) == [14, 15]
+
+
+def test_crossing_from_two_codes_takes_their_own_step():
+    found = {code: circuit(code, 0.6) for code in (11, 12)}
+    assert measure.crossing(found) == [13, 14]
+    assert measure.crossing(dict(reversed(list(found.items())))) == [13, 14]
+
+
+def test_crossing_of_codes_that_do_not_slow_fails():
+    with pytest.raises(edges.MeasurementError):
+        measure.crossing({11: 5.0e9, 12: 5.1e9})
+
+
+@pytest.mark.parametrize("first, asked", [([11, 12], [[11, 12], [13, 14]]), ([14], [[14], [13]]),
+                                          ([20], [[20], [13, 14]])])
+def test_centre_runs_go_on_until_they_bracket_the_target(stand_ins, first, asked):
+    used, _ = stand_ins
+    found = measure.centre_runs(None, [], VDD, 0.6, first)
+    assert [[code for code, _, _ in runs] for name, runs, _ in used["runs"]] == asked
+    assert measure.nearest_code(found) == 13
+
+
+def test_centre_runs_that_never_bracket_fail(stand_ins):
+    # every code runs above 5.000 GHz at this supply
+    with pytest.raises(edges.MeasurementError):
+        measure.centre_runs(None, [], -5.0, 0.6, [29, 30])

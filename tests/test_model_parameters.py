@@ -55,6 +55,10 @@ def test_garbled_file_fails(tmp_path, text):
     lambda data: data["tuning"].update(vtune_v=[0.9, 0.6, 0.3]),
     lambda data: data["tuning"].update(codes=[0, 13, 13, 31]),
     lambda data: data["tuning"].update(codes=[0, 13, 14, 32]),
+    lambda data: data["tuning"].update(codes=[], freq_hz=[]),
+    lambda data: data["tuning"].update(measured=[[True, True, True]] * 3),
+    lambda data: data["tuning"].update(measured=[[1, 1, 1]] * 4),
+    lambda data: data["tuning"].update(measured=[[True, True]] * 4),
     lambda data: data["pump"].update(up_a=[250e-6, 250e-6]),
     lambda data: data["pump"].update(down_a=[250e-6, 0.0, 250e-6]),
     lambda data: data["pump"].pop("filter_share"),
@@ -69,6 +73,15 @@ def test_damaged_field_fails(tmp_path, raw, damage):
     damage(raw)
     with pytest.raises(parameters.ParameterError):
         parameters.load(write(tmp_path, raw))
+
+
+def test_one_code_and_the_measured_mask_are_read(tmp_path, raw):
+    raw["tuning"] |= {"codes": [13], "freq_hz": raw["tuning"]["freq_hz"][1:2], "measured": [[True, False, True]]}
+    loaded = parameters.load(write(tmp_path, raw))
+    assert list(loaded["tuning"]["codes"]) == [13]
+    assert loaded["tuning"]["measured"].tolist() == [[True, False, True]]
+    written = json.loads(write(tmp_path, parameters.plain(loaded)).read_text())
+    assert written["tuning"]["measured"] == [[True, False, True]]
 
 
 def test_threshold_may_be_absent(tmp_path, raw):
