@@ -28,7 +28,7 @@ OSC_WINDOW = decks.OSC_WINDOW
 RUNS_PER_DECK = 3
 # the range ends, which also give the first guess of the lock bands
 RANGE_CODES = (0, 31)
-RANGE_VTUNE = (0.3, 0.9)
+RANGE_VTUNE = (0.3, 0.6, 0.9)
 # 50 mV apart, so that the gain at each end of the monitor's window (about 0.35 and 0.84 V)
 # comes from points no more than 50 mV away from it
 BAND_VTUNE = tuple(round(0.3 + 0.05 * index, 2) for index in range(13))

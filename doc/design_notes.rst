@@ -854,3 +854,26 @@ Start-state check missed at fast on the extracted banks
    find, and short decks are read from 10 to 14 ns. Runs of seed, long run
    and check by hand at revision cb009db read +0.03, +0.06 and +0.00 MHz at
    typ, slow and fast.
+Parameter drift read points that were never simulated
+   With the lock bands simulated only where the model reads them, the first
+   run of bench model at typ read parameter_drift 0.755, set by the gain of
+   code 13 from 0.60 to 0.65 V. Code 13 was never simulated at 0.65 V. The
+   point came onto the table's grid with code 14's lock segment, and code 13's
+   value there was interpolated from 0.60 and 0.80 V, so the comparison measured
+   the interpolation against the corner file's simulated point (bench model at
+   typ on the tree that followed revision 4488a89). The table now marks its
+   simulated points in tuning.measured, and the drift compares a row only at
+   points that both tables simulated. The next run read 0.098, set by the charge
+   share, which one pair of blocks in the share deck in place of two moves by
+   0.2%.
+
+Lock on code 31 lost with a two-point range end
+   With codes 0 and 31 simulated at 0.3 and 0.9 V only, the corner files of
+   revision 6144785 failed the logic bench's case edge_fail_long_window: the
+   reference 22 MHz below code 31's frequency at the preset level asks for a
+   lock near 0.37 V on code 31, and lock was not asserted within 12 us. A
+   straight row from 0.3 to 0.9 V gives code 31 97 MHz/V below 0.6 V, where
+   the point at 0.6 V of the earlier files showed 89 MHz/V. The same file
+   with code 31's row through a third point at 0.6 V passed the case (logic
+   bench's case run by hand on edited copies of the files). The range ends are
+   now simulated at 0.3, 0.6 and 0.9 V, as the band map was before.

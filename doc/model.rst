@@ -273,7 +273,7 @@ bias block.
      - pfd and cp at vtune 0.6 V: five cycles in step, fb lagging by 200 to 720 ps in 40 ps steps, five cycles in step, then fb leading by the same skews, at a 50 ps maximum time step
      - threshold of each sign, halfway between the last passing and the first flagged skew. The detector retimes phase_ok on the falling edge of ref, so a fall belongs to the latest cycle whose reference edge lies half a period before it. A sign that is never flagged has no threshold
    * - range
-     - oscillator (vco with cml_div2 and cml_buffer input stages, their wire loads and the serializer load) at codes 0 and 31 and vtune 0.3 and 0.9 V, from the operating point
+     - oscillator (vco with cml_div2 and cml_buffer input stages, their wire loads and the serializer load) at codes 0 and 31 and vtune 0.3, 0.6 and 0.9 V, from the operating point
      - frequency from 10 to 14 ns of a 14 ns run at a 4 ps step, after the varactor's gate and channel nodes have lost their start-up step. The rows of the range ends, and from them a first list of lock bands
    * - centre
      - the same on each band of that list at the centre of the monitor window, from the operating point, with further codes one at a time until the frequencies lie on both sides of 5.000 GHz
