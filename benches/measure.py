@@ -29,6 +29,9 @@ RUNS_PER_DECK = 3
 # the range ends, which also give the first guess of the lock bands
 RANGE_CODES = (0, 31)
 RANGE_VTUNE = (0.3, 0.6, 0.9)
+# The logic bench's search sweep reads every code of the table, so the band map keeps two codes
+# between the ends, simulated from the long run's levels.
+MAP_CODES = (10, 20)
 # 50 mV apart, so that the gain at each end of the monitor's window (about 0.35 and 0.84 V)
 # comes from points no more than 50 mV away from it
 BAND_VTUNE = tuple(round(0.3 + 0.05 * index, 2) for index in range(13))
@@ -940,7 +943,7 @@ def measure(folder, includes, corner):
         "monitor": monitor,
         "preset_v": preset,
     }
-    notes |= {"fine_codes": lock["fine_codes"], "range_codes": list(RANGE_CODES),
+    notes |= {"fine_codes": lock["fine_codes"], "map_codes": sorted(RANGE_CODES + MAP_CODES),
               "lock_point": (lock["band"], lock["vtune"], lock["frequency"]),
               "start_check": lock["start_check"], "table_offset": lock["frequency"] - F_TARGET}
     return parameters, notes
@@ -950,12 +953,15 @@ def lock_point(folder, includes, vdd, monitor, preset, rows, guesses, state):
     """Rows of the lock bands from the long run's levels, then the divider delay and pushing at the
     best band's 5.000 GHz point.
 
-    The first pass measures every guessed lock band at its read points, beside the start check and
-    the tail bias. Each further pass adds the points and codes that the rows so far call for. A best
-    band other than the long run's gets a long run of its own, and its row again from there.
+    The first pass measures every guessed lock band at its read points and the band map's inner codes,
+    beside the start check and the tail bias. Each further pass adds the points and codes that the rows
+    so far call for. A best band other than the long run's gets a long run of its own, and its row again
+    from there.
     """
     low, high = monitor["low_v"] - LOCK_MARGIN, monitor["high_v"] + LOCK_MARGIN
     wanted = {code: read_points(monitor, preset, guess) for code, guess in guesses.items() if low <= guess <= high}
+    for code in MAP_CODES:
+        wanted.setdefault(code, set(RANGE_VTUNE))
     measured = {}
     supplies = [vdd - PUSHING_STEP_V, vdd, vdd + PUSHING_STEP_V]
     extra = {"tailbias": [tail_bias_run(folder, includes, supplies)]}
@@ -981,7 +987,9 @@ def lock_point(folder, includes, vdd, monitor, preset, rows, guesses, state):
         bands = tuning.lock_bands(view, F_TARGET)
         ensure(bands, f"no measured code reaches {F_TARGET / 1e6:.0f} MHz inside the window")
         wanted = {code: read_points(monitor, preset, tuning.tune_voltage(view, code, F_TARGET)) for code in bands}
-        if any(wanted[code] - measured.get(code, set()) for code in bands):
+        for code in MAP_CODES:
+            wanted.setdefault(code, set(RANGE_VTUNE))
+        if any(wanted[code] - measured.get(code, set()) for code in wanted):
             continue
         best = tuning.best_band(view, F_TARGET)
         if best == state.code:

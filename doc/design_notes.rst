@@ -877,3 +877,14 @@ Lock on code 31 lost with a two-point range end
    with code 31's row through a third point at 0.6 V passed the case (logic
    bench's case run by hand on edited copies of the files). The range ends are
    now simulated at 0.3, 0.6 and 0.9 V, as the band map was before.
+
+Search sweep on a thinner band map
+   With codes 10 and 20 left out of bench model's band map, the corner file
+   of typ from revision 3302152 gave search_far_picks 2 in the logic bench,
+   where the files of revision b4bb742 gave 4. The sweep builds its band grid
+   from the table's frequency of every code at the preset level, and the codes
+   between 0 and 13 and between 14 and 31 were then interpolated with 1/f^2
+   linear in the code, which smooths the bank's uneven steps out of the grid.
+   The same file with codes 10 and 20 of the earlier file put back read 3 (the
+   case run by hand). Codes 10 and 20 are simulated again, from the long
+   run's levels, so that the row is not met by a thinner table.

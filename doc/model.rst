@@ -282,7 +282,7 @@ bias block.
      - the same for 150 ns at that code's guessed point, then its two onset runs
      - the start state of every later oscillator deck (see below)
    * - bands
-     - the same on every lock band at its read points (below), from the start state, repeated until no new code or point is called for
+     - the same on every lock band at its read points (below) and on codes 10 and 20 at 0.3, 0.6 and 0.9 V, from the start state, repeated until no new code or point is called for
      - rows of the tuning table
    * - startcheck
      - the same for 14 ns at the long run's own code and vtune, from the start state
@@ -369,7 +369,9 @@ threshold lies on a grid point, as 0.350 and 0.850 V do at typ. The first pass
 takes each band's 5.000 GHz point from the centre runs, and a further pass
 adds the segment that the band's own row then gives, and any code that the
 rows now show as a lock band. At typ the two lock bands take 15 points, where
-the full grid would take 26. The table's grid is the union of the points
+the full grid would take 26. Codes 10 and 20 stay in the band map because the
+logic bench's search sweep reads every code of the table, and codes
+interpolated over a wider span hide the bank's uneven steps from it. The table's grid is the union of the points
 simulated. A row's other points are filled in by linear interpolation, which
 the model applies between points anyway, and are marked false in
 tuning.measured. The range ends are filled in the same way, and the codes
@@ -526,16 +528,13 @@ Results by corner
 -----------------
 
 The tables below come from the corner files tests/cases/corners/typ.json,
-slow.json and fast.json, written by ``make corners`` from bench model at
-each corner at revision adcb103 on the schematic (nothing is extracted yet),
-and bench model of the clean-clone ``.ci/run`` of revision e64780f read the
-same parameters (parameter_drift 0 at every corner), as did bench model at
-revision be9bf58. The tables are printed by
+slow.json and fast.json, written by ``make corners`` from bench model at each
+corner in turn at revision 3302152, on the schematic with the tank banks from
+their extracted layout, and bench model at revision 14816fd read the same
+parameters (parameter_drift 0 at every corner). The tables are printed by
 ``python3 -m model.summary tests/cases/corners/typ.json
-tests/cases/corners/slow.json tests/cases/corners/fast.json`` from those
-files with the model of revision be9bf58, whose oscillator is tuned by the
-varactor gate. Every bandwidth and peaking is a model figure computed from parameters
-measured on the schematic.
+tests/cases/corners/slow.json tests/cases/corners/fast.json``. Every bandwidth
+and peaking is a model figure computed from these parameters.
 
 .. list-table:: Parameters by corner (schematic)
    :header-rows: 1
@@ -577,9 +576,9 @@ measured on the schematic.
      - 221.8 / 220.2 / 206.3
      - 290.0 / 286.7 / 278.3
    * - share of the pump's charge on the filter
-     - 0.950
-     - 0.902
-     - 0.886
+     - 0.954
+     - 0.883
+     - 0.905
    * - reset overlap (ps)
      - 424
      - 600
@@ -597,9 +596,9 @@ measured on the schematic.
      - 725
      - 396
    * - pushing (MHz/V)
-     - -84
-     - -66
-     - -98
+     - -93
+     - -82
+     - -91
    * - monitor thresholds (V)
      - 0.350 / 0.850
      - 0.346 / 0.840
@@ -609,19 +608,19 @@ measured on the schematic.
      - 0.598
      - 0.603
    * - measured codes
-     - 0, 10, 13, 14, 20, 31
-     - 0, 9, 10, 20, 31
-     - 0, 10, 19, 20, 31
+     - 0, 13, 14, 31
+     - 0, 8, 9, 31
+     - 0, 19, 20, 21, 31
    * - lock bands
      - 13, 14
-     - 9
-     - 19, 20
+     - 8, 9
+     - 19, 20, 21
 
-typ: written by make corners from bench model at the typ corner, revision adcb103, on the schematic
+typ: written by make corners from bench model at the typ corner, revision 3302152, on the schematic with the tank banks from their extracted layout
 
-slow: written by make corners from bench model at the slow corner, revision adcb103, on the schematic
+slow: written by make corners from bench model at the slow corner, revision 3302152, on the schematic with the tank banks from their extracted layout
 
-fast: written by make corners from bench model at the fast corner, revision adcb103, on the schematic
+fast: written by make corners from bench model at the fast corner, revision 3302152, on the schematic with the tank banks from their extracted layout
 
 .. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from the schematic's parameters)
    :header-rows: 1
@@ -634,34 +633,46 @@ fast: written by make corners from bench model at the fast corner, revision adcb
      - Peaking (dB)
    * - typ
      - 13
-     - 0.364
-     - 116 / 113 / 113
-     - 3.05 / 3.00 / 2.80
-     - 1.28 / 1.29 / 1.34
+     - 0.381
+     - 115 / 115 / 118
+     - 3.03 / 3.06 / 2.94
+     - 1.28 / 1.28 / 1.30
    * - typ
      - 14
-     - 0.630
-     - 114 / 136 / 113
-     - 3.01 / 3.72 / 2.81
-     - 1.29 / 1.18 / 1.33
+     - 0.616
+     - 114 / 129 / 117
+     - 3.01 / 3.56 / 2.92
+     - 1.29 / 1.19 / 1.31
+   * - slow
+     - 8
+     - 0.423
+     - 117 / 121 / 106
+     - 2.56 / 2.74 / 2.30
+     - 1.23 / 1.20 / 1.31
    * - slow
      - 9
-     - 0.631
-     - 110 / 129 / 102
-     - 2.41 / 3.27 / 2.19
-     - 1.27 / 1.13 / 1.34
+     - 0.691
+     - 116 / 119 / 106
+     - 2.54 / 2.96 / 2.29
+     - 1.24 / 1.16 / 1.31
    * - fast
      - 19
-     - 0.449
-     - 113 / 110 / 126
-     - 3.09 / 2.99 / 3.07
-     - 1.44 / 1.47 / 1.45
+     - 0.409
+     - 113 / 112 / 128
+     - 3.09 / 3.07 / 3.11
+     - 1.44 / 1.45 / 1.44
    * - fast
      - 20
-     - 0.706
-     - 112 / 132 / 126
-     - 3.08 / 3.46 / 3.06
-     - 1.45 / 1.35 / 1.45
+     - 0.612
+     - 112 / 119 / 127
+     - 3.08 / 3.22 / 3.10
+     - 1.45 / 1.41 / 1.44
+   * - fast
+     - 21
+     - 0.818
+     - 111 / 128 / 126
+     - 3.05 / 3.20 / 3.08
+     - 1.45 / 1.41 / 1.45
 
 .. list-table:: Rows of the loop response (model)
    :header-rows: 1
@@ -671,17 +682,26 @@ fast: written by make corners from bench model at the fast corner, revision adcb
      - bw_max_mhz (at most 4)
      - peaking_db (at most 1.5)
    * - typ
-     - 2.80
-     - 3.72
-     - 1.34
+     - 2.92
+     - 3.56
+     - 1.31
    * - slow
-     - 2.19
-     - 3.27
-     - 1.34
+     - 2.29
+     - 2.96
+     - 1.31
    * - fast
-     - 2.99
-     - 3.46
-     - 1.47
+     - 3.05
+     - 3.22
+     - 1.45
+
+Against bench model at revision 4488a89, which simulated the whole 50 mV grid
+from two long runs and made two pairs of blocks in its share decks, every
+bandwidth and peaking of the tables moves by less than 0.7% and every gain by
+less than 0.15%, the shares rise by up to 0.55%, the 5.000 GHz points move by
+less than 2 mV and lock_time_us reads 19.695 us at every corner, as before.
+start_check_mhz reads +0.021, +0.046 and +0.004 MHz at typ, slow and fast
+(+0.030, +0.064 and +0.005 before) and table_offset_mhz -0.090, -0.062 and
+-0.055 MHz (-0.087, -0.060 and -0.055).
 
 Planted fault
 -------------

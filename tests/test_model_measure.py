@@ -575,6 +575,9 @@ def test_lock_point_measures_the_read_points_of_every_lock_band(stand_ins):
     assert used["long"] == [] and found["band"] == 13
     assert measured_points(used, 13) == {0.3, 0.35, 0.4, 0.5, 0.55, 0.6, 0.8, 0.85, 0.9}
     assert measured_points(used, 14) == {0.3, 0.35, 0.4, 0.6, 0.75, 0.8, 0.85, 0.9}
+    # the band map's inner codes come from the long run's levels in the first pass
+    assert measured_points(used, 10) == measured_points(used, 20) == {0.3, 0.6, 0.9}
+    assert {code for name, runs, code in used["runs"] if name == "bands0"} == {13}
     assert found["grid"] == [0.3, 0.35, 0.4, 0.5, 0.55, 0.6, 0.75, 0.8, 0.85, 0.9]
     assert found["vtune"] == pytest.approx(0.6 - 10 / 120, abs=1e-6)
     assert found["start_check"] == pytest.approx(0.02e6)
