@@ -300,9 +300,8 @@ bias block.
 The decks run in up to three ngspice children at once. The filter, pump and
 range decks come first, then the centre runs, then the long run beside the
 detector, lock test and share decks, then the band rows beside the start check
-and the tail bias, and last the divider and pushing decks. At typ the whole
-bench takes about 8 CPU minutes and 4 minutes of wall time (see Results by
-corner).
+and the tail bias, and last the divider and pushing decks. The run times are
+in the table of the start state (below).
 
 The pump deck holds each output at a fixed voltage, so it gives the pump's
 static currents. In the loop each pulse lifts vtune by the pulse's charge over
@@ -446,7 +445,7 @@ model.table_offset_mhz is the frequency of the divider deck less 5000 MHz,
 which is how far the table's 5.000 GHz point lies from the transistors in the
 same start state (table_offset, within 1 MHz).
 
-.. list-table:: Start state at revision b4bb742 (``make corners``, that is ``signoff sim -j 3 signoff/txpll.toml model``, schematic with the tank banks from their extracted layout)
+.. list-table:: Start state and run time of bench model at revision 8f3225d (``signoff sim signoff/txpll.toml model``, one corner at a time beside other simulations, schematic with the tank banks from their extracted layout)
    :header-rows: 1
 
    * - Figure
@@ -454,32 +453,37 @@ same start state (table_offset, within 1 MHz).
      - slow
      - fast
    * - best band and its 5.000 GHz point
-     - 14 at 0.617 V
+     - 14 at 0.616 V
      - 9 at 0.691 V
      - 20 at 0.612 V
+   * - long run, its code and vtune
+     - 14 at 0.617 V
+     - 9 at 0.689 V
+     - 20 at 0.615 V
    * - model.start_check_mhz
-     - +0.030
-     - +0.064
-     - +0.005
+     - +0.021
+     - +0.046
+     - +0.004
    * - model.table_offset_mhz
-     - -0.087
-     - -0.060
+     - -0.090
+     - -0.062
      - -0.055
    * - drift of the long run over its last 40 ns (MHz/us)
-     - -0.03
-     - -0.22
-     - +0.05
+     - -0.90
+     - -1.79
+     - +0.09
    * - model.pushing_mhz_per_v
      - -92.8
-     - -82.2
+     - -82.4
      - -90.7
+   * - whole bench, CPU (user and system, every child)
+     - 9.1 min
+     - 10.0 min
+     - 10.1 min
    * - whole bench, wall time
-     - 16 min
-     - 16 min
-     - 19 min
-
-The three corners ran side by side while lock_tt and a test run shared the
-machine. The corner files in tests/cases/corners come from this run.
+     - 4.2 min
+     - 4.4 min
+     - 4.3 min
 
 Drift from the corner files
 ---------------------------
@@ -529,8 +533,8 @@ Results by corner
 
 The tables below come from the corner files tests/cases/corners/typ.json,
 slow.json and fast.json, written by ``make corners`` from bench model at each
-corner in turn at revision 3302152, on the schematic with the tank banks from
-their extracted layout, and bench model at revision 14816fd read the same
+corner in turn at revision 2b6f72b, on the schematic with the tank banks from
+their extracted layout, and bench model at revision 8f3225d read the same
 parameters (parameter_drift 0 at every corner). The tables are printed by
 ``python3 -m model.summary tests/cases/corners/typ.json
 tests/cases/corners/slow.json tests/cases/corners/fast.json``. Every bandwidth
@@ -608,19 +612,19 @@ and peaking is a model figure computed from these parameters.
      - 0.598
      - 0.603
    * - measured codes
-     - 0, 13, 14, 31
-     - 0, 8, 9, 31
-     - 0, 19, 20, 21, 31
+     - 0, 10, 13, 14, 20, 31
+     - 0, 8, 9, 10, 20, 31
+     - 0, 10, 19, 20, 21, 31
    * - lock bands
      - 13, 14
      - 8, 9
      - 19, 20, 21
 
-typ: written by make corners from bench model at the typ corner, revision 3302152, on the schematic with the tank banks from their extracted layout
+typ: written by make corners from bench model at the typ corner, revision 2b6f72b, on the schematic with the tank banks from their extracted layout
 
-slow: written by make corners from bench model at the slow corner, revision 3302152, on the schematic with the tank banks from their extracted layout
+slow: written by make corners from bench model at the slow corner, revision 2b6f72b, on the schematic with the tank banks from their extracted layout
 
-fast: written by make corners from bench model at the fast corner, revision 3302152, on the schematic with the tank banks from their extracted layout
+fast: written by make corners from bench model at the fast corner, revision 2b6f72b, on the schematic with the tank banks from their extracted layout
 
 .. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from the schematic's parameters)
    :header-rows: 1
@@ -708,11 +712,13 @@ Planted fault
 
 The fault filter_resistor_length (tests/faults/filter_resistor_length.patch)
 draws the filter's zero resistor 26 um long where 62 um was meant, which
-leaves less than half of the resistance. It must fail bandwidth_low. With R
-scaled by 26/62 in the present corner files, the linear model of revision
-be9bf58 gives a least bandwidth of 1.48 MHz at typ, 1.17 MHz at slow and
-1.66 MHz at fast, with 3.9 to 4.3 dB of peaking. Without the
+leaves less than half of the resistance. It must fail bandwidth_low, and the
+sign-off reruns bench model at every corner to see it. With the patch applied
+to a clone of revision 8f3225d, bench model at typ read a least bandwidth of
+1.58 MHz (at least 2), 3.70 dB of peaking (at most 1.5) and parameter_drift
+28.9, set by R, in 10.3 CPU minutes and 4.7 minutes of wall time. Without the
 fault bandwidth_low is met at every corner, so the row the fault must break
-passes in the design. Scaled the same way, R lies 29 tolerances from the
-corner files' value, so the fault also fails parameter_drift (by that scaling,
-not run with the fault).
+passes in the design. With R scaled by 26/62 in the corner files of revision
+8f3225d, the linear model gives a least bandwidth of 1.53 MHz at typ,
+1.21 MHz at slow and 1.68 MHz at fast, with up to 3.8 to 4.3 dB of peaking,
+so the row fails at slow and fast as well.
