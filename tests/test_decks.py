@@ -1,3 +1,5 @@
+import os
+import stat
 import sys
 from pathlib import Path
 
@@ -283,3 +285,26 @@ def test_a_long_run_that_fails_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "simulate", broken)
     with pytest.raises(decks.SimulationError):
         decks.long_run(tmp_path, [], 13, 0.6, 1.2, True, "long")
+
+
+# decks side by side, with a stand-in for ngspice that makes no transient
+
+@pytest.fixture
+def operating_point_only(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\necho \"print of the operating point\"\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path
+
+
+def test_a_deck_without_vectors_needs_no_transient(operating_point_only):
+    results = decks.simulate_many(operating_point_only, [("tailbias", "* op\n", None)], 1)
+    assert results["tailbias"][1] == 0
+
+
+def test_a_transient_deck_without_its_statistics_fails(operating_point_only):
+    with pytest.raises(decks.SimulationError, match="no transient statistics"):
+        decks.simulate_many(operating_point_only, [("long", "* long\n", ["v(outp)"])], 1)
