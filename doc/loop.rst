@@ -327,9 +327,59 @@ transistors. The corners are typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V,
      - 16.49
      - at most 36, at typ
 
-Every row of bench loop is met at every corner. The ten-cycle run starts from
-a long oscillator-only run on its band at the model's vtune, like lock_tt
-("Whole-loop lock at typical"), and its search then needs two runs.
+Every row of bench loop is met at every corner. The tables above are from an
+earlier revision, when the ten-cycle run started from a long run of its own
+and its search needed two runs.
+
+.. list-table:: Bench loop at revision 228e3ed, one corner at a time beside other simulations (schematic, tank banks from their extracted layout)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - band and its 5.000 GHz point in the band's row (V)
+     - 14, 0.616
+     - 9, 0.691
+     - 20, 0.612
+   * - settle_phase_ps, settle_freq_ppm
+     - 1.32, 4.48
+     - 2.62, 4.92
+     - 0.80, 1.23
+   * - phase_step_error_pct, freq_step_error_pct
+     - 6.67, 1.75
+     - 5.55, 4.09
+     - 0.00, 10.19
+   * - divide_ratio, correction_mv
+     - 31.9992, 22.15
+     - 31.9997, 22.12
+     - 31.9989, 21.21
+   * - start_freq_error_mhz, search runs
+     - -0.335, 1
+     - -0.238, 1
+     - -0.191, 1
+   * - power_mw
+     - 14.11
+     - 11.95
+     - 16.47
+   * - measurements, CPU (the decks of the measurement table, onset runs included)
+     - 4.2 min
+     - 4.9 min
+     - 4.6 min
+   * - whole bench, CPU and wall time
+     - 15.8 and 14.9 min
+     - 18.5 and 17.1 min
+     - 18.3 and 17.3 min
+
+The ten-cycle run now starts from the bench's own long run, and its search
+met 5.000 GHz within 0.5 MHz on its first run at every corner. Against the
+runs of revision 4488a89 at typ, the rows move by less than 4% except
+freq_step_error_pct, which falls from 4.86 to 1.75%. The frequency step's
+first error pair is 1.22 ps where it was 0.55 ps, and the schematic's
+half-peak time moves from 35.76 to 32.58 ns while the model's moves from 34.02
+to 32.51 ns. The band's row, the divider delay and the share at the lock point
+now come from a 150 ns long run and one pair of share blocks, and they move
+the start of the run by that much.
 
 With the oscillator of the model tuned by the varactor gate (revision
 be9bf58), bench loop at fast gives model_phase_step 0.0% and
@@ -379,8 +429,7 @@ the model overshot less (-17.59 ps, 23.9% at revision e64780f).
 Run times
 ---------
 
-The runs above were made beside every other bench of the sign-off run. Each
-settling run of 1.6 us took 269 to 320 s of CPU, the long oscillator-only run
-of the ten-cycle run 299 to 322 s and the ten-cycle run itself 132 to 184 s,
-on top of the block measurements of bench model. Its budget is
-``minutes = 60``.
+In the runs of revision 228e3ed each settling run of 1.6 us took 244 to
+289 s of CPU, the ten-cycle run 131 to 151 s and its search run 55 to 87 s,
+on top of the measurements (table above). The ten-cycle run needs no long run
+of its own. The bench's budget is ``minutes = 45``.
