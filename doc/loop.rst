@@ -48,8 +48,9 @@ divider deck, the whole-loop searches and the ten-cycle run. The band's row is
 simulated on the 50 mV grid points that span 40 mV below to 80 mV above its
 5.000 GHz point, and again around a new point when the first guess missed.
 The settling runs stay inside that span (0.596 to 0.679 V about the 0.617 V
-point at typ), and a run whose vtune leaves it fails the bench, because the
-fitted curve is held flat beyond the row. The tuning table holds that one code.
+point at typ in bench loop at revision 4488a89), and a run whose vtune leaves
+it fails the bench, because the fitted curve is held flat beyond the row. The
+tuning table holds that one code.
 Bench loop makes no lock test, pushing or tail-bias run.
 
 Settling runs
