@@ -41,21 +41,22 @@ set num_threads=1
 let bad = 0
 let iup = vector(3)
 let idn = vector(3)
-let lag = vector(5)
-let icp = vector(5)
+let lag = vector(3)
+let icp = vector(3)
 let zero = vector(5)
 
 * up alone and dn alone at three tune voltages
 * The edge of the other input is pushed past the run, so one output stays high from 1 ns on.
 * The dummy node rails on such a long pulse and kicks the up source's gate, which takes some
-* tens of nanoseconds to return, so the average is taken from 80 ns.
+* tens of nanoseconds to return, so the average is taken from 80 ns. Only the input buffers
+* switch after the first edge, and steps of up to 100 ps read the same currents within 0.1 nA.
 let k = 0
 foreach vt 0.35 0.6 0.85
   alterparam vtune = $vt
   alterparam tref = 1n
   alterparam tfb = 100n
   reset
-  tran 10p 96n
+  tran 10p 96n 0 100p
   let i_avg = 1e30
   meas tran i_avg avg i(vo) from=80n to=96n
   if i_avg > 1e29
@@ -66,7 +67,7 @@ foreach vt 0.35 0.6 0.85
   alterparam tref = 100n
   alterparam tfb = 1n
   reset
-  tran 10p 96n
+  tran 10p 96n 0 100p
   let i_avg = 1e30
   meas tran i_avg avg i(vo) from=80n to=96n
   if i_avg > 1e29
@@ -79,13 +80,15 @@ end
 * phase sweep at vtune = 0.6 V
 * 26 ns lets the replica servo settle against the steering kicks, then three whole
 * reference cycles are averaged. The zero-skew run goes last for the figures read after it.
+* The current lies within 0.01 uA of a straight line over the sweep, so the two ends and the
+* middle set the fit. Steps of 5 ps move the offset by under 0.1 ps against steps of 2 ps.
 alterparam vtune = 0.6
 alterparam tref = 1n
 let k = 0
-foreach start 0.98n 0.99n 1.01n 1.02n 1n
+foreach start 0.98n 1.02n 1n
   alterparam tfb = $start
   reset
-  tran 2p 45.6n
+  tran 5p 45.6n
   let charge = 1e30
   meas tran charge integ i(vo) from=26.2n to=45.4n
   let delay = 1e30

@@ -60,34 +60,77 @@ let r3 = -1
 let r4 = -1
 let r5 = -1
 
-* Each run reads phase_ok at 13 ns, after the samples of cycles 0 and 1 (ref falling at 4.4 and
-* 10.8 ns, up to 0.8 ns later when fb leads). A level between 10% and 90% of the supply fails
-* the bench.
+* Steps of 10 ps give the same thresholds as steps of 5 ps and move the edge delays by under 1 ps.
 
-* zero skew: phase_ok must rise and then stay high
-alterparam lag = 0
-reset
-tran 5p 13.1n
-let vsup = 0
-meas tran vsup avg v(vdd) from=1n to=12n
-let supply = vsup
-if supply < 1 | supply > 1.4
-  echo "supply reads $&supply V"
-  let bad = 1
+* hold: cycle 2 fails by 1 ns, fb late and then ref late
+* phase_ok must be high at the rising edge of ref in cycle 2, low in cycles 3 and 4, and high in
+* cycle 5. Its edges are read against the falling edges of ref in cycles 2 and 4. Both inputs are
+* in step until fb is held back at 14 ns, so the first run also holds the zero-skew checks.
+let side = 0
+foreach which fb ref
+  if side = 0
+    alterparam hold_fb = 1
+    alterparam hold_ref = 0
+  else
+    alterparam hold_fb = 0
+    alterparam hold_ref = 1
+  end
+  reset
+  tran 10p 33.6n
+
+  * zero skew: phase_ok must rise and then stay high
+  if side = 0
+    let vsup = 0
+    meas tran vsup avg v(vdd) from=1n to=12n
+    let supply = vsup
+    if supply < 1 | supply > 1.4
+      echo "supply reads $&supply V"
+      let bad = 1
+    end
+    let level = -1
+    meas tran level find v(phase_ok) at=13n
+    let low = -1
+    meas tran low min v(phase_ok) from=11.8n to=13.1n
+    if level < 0.9 * supply | low < 0.8 * supply
+      echo "phase_ok not high at zero skew: $&level V"
+      let bad = 1
+    end
+  end
+
+  let t_fail = -1
+  let t_pass = -1
+  let f2 = -1
+  let f4 = -1
+  let r2 = -1
+  let r3 = -1
+  let r4 = -1
+  let r5 = -1
+  meas tran t_fail when v(phase_ok)=$&half fall=1
+  meas tran t_pass when v(phase_ok)=$&half rise=2
+  meas tran f2 when v(ref)=$&half fall=3
+  meas tran f4 when v(ref)=$&half fall=5
+  meas tran r2 when v(ref)=$&half rise=3
+  meas tran r3 when v(ref)=$&half rise=4
+  meas tran r4 when v(ref)=$&half rise=5
+  meas tran r5 when v(ref)=$&half rise=6
+  if t_fail < r2 | t_fail > r3 | t_pass < r4 | t_pass > r5 | f2 < 0 | f4 < 0
+    echo "phase_ok low from $&t_fail to $&t_pass s, ref rising at $&r2 $&r3 $&r4 $&r5 s"
+    let bad = 1
+  end
+  let hold[2 * side] = 1e12 * (t_fail - f2)
+  let hold[2 * side + 1] = 1e12 * (t_pass - f4)
+  let side = side + 1
 end
-let level = -1
-meas tran level find v(phase_ok) at=13n
-let low = -1
-meas tran low min v(phase_ok) from=11.8n to=13.1n
-if level < 0.9 * supply | low < 0.8 * supply
-  echo "phase_ok not high at zero skew: $&level V"
-  let bad = 1
-end
+alterparam hold_ref = 0
+
+* The remaining runs read phase_ok at 13 ns, after the samples of cycles 0 and 1 (ref falling at
+* 4.4 and 10.8 ns, up to 0.8 ns later when fb leads). A level between 10% and 90% of the supply
+* fails the bench.
 
 * en low throughout
 alterparam ten = 1
 reset
-tran 5p 13.1n
+tran 10p 13.1n
 let high = 2
 meas tran high max v(phase_ok) from=0.5n to=13.1n
 if high > 0.1 * supply | high < -0.1
@@ -112,7 +155,7 @@ foreach sign 1 -1
     let lagnow = $sign * mid
     alterparam lag = $&lagnow
     reset
-    tran 5p 13.1n
+    tran 10p 13.1n
     let level = -1
     meas tran level find v(phase_ok) at=13n
     if level > 0.9 * supply
@@ -132,46 +175,6 @@ foreach sign 1 -1
     let k = k + 1
   end
   let lead[side] = 1e12 * (lo + hi) / 2
-  let side = side + 1
-end
-alterparam lag = 0
-
-* hold: cycle 2 fails by 1 ns, fb late and then ref late
-* phase_ok must be high at the rising edge of ref in cycle 2, low in cycles 3 and 4, and high in
-* cycle 5. Its edges are read against the falling edges of ref in cycles 2 and 4.
-let side = 0
-foreach which fb ref
-  if side = 0
-    alterparam hold_fb = 1
-    alterparam hold_ref = 0
-  else
-    alterparam hold_fb = 0
-    alterparam hold_ref = 1
-  end
-  reset
-  tran 5p 33.6n
-  let t_fail = -1
-  let t_pass = -1
-  let f2 = -1
-  let f4 = -1
-  let r2 = -1
-  let r3 = -1
-  let r4 = -1
-  let r5 = -1
-  meas tran t_fail when v(phase_ok)=$&half fall=1
-  meas tran t_pass when v(phase_ok)=$&half rise=2
-  meas tran f2 when v(ref)=$&half fall=3
-  meas tran f4 when v(ref)=$&half fall=5
-  meas tran r2 when v(ref)=$&half rise=3
-  meas tran r3 when v(ref)=$&half rise=4
-  meas tran r4 when v(ref)=$&half rise=5
-  meas tran r5 when v(ref)=$&half rise=6
-  if t_fail < r2 | t_fail > r3 | t_pass < r4 | t_pass > r5 | f2 < 0 | f4 < 0
-    echo "phase_ok low from $&t_fail to $&t_pass s, ref rising at $&r2 $&r3 $&r4 $&r5 s"
-    let bad = 1
-  end
-  let hold[2 * side] = 1e12 * (t_fail - f2)
-  let hold[2 * side + 1] = 1e12 * (t_pass - f4)
   let side = side + 1
 end
 

@@ -42,14 +42,15 @@ let rdn = vector(3)
 
 * up alone, then dn alone, switched on at 1 ns and held
 * The other side's dummy node rails on such a pulse and kicks the up source's gate, which takes
-* some tens of nanoseconds to return, so the average is taken from 80 ns.
+* some tens of nanoseconds to return, so the average is taken from 80 ns. Nothing switches after
+* the first edge, so the runs step at up to 100 ps.
 let k = 0
 foreach vt 0.35 0.6 0.85
   alterparam vtune = $vt
   alterparam tup = 1n
   alterparam tdn = 100n
   reset
-  tran 10p 96n
+  tran 10p 96n 0 100p
   let i_avg = 1e30
   let i_r = 1e30
   meas tran i_avg avg i(vo) from=80n to=96n
@@ -64,7 +65,7 @@ foreach vt 0.35 0.6 0.85
   alterparam tup = 100n
   alterparam tdn = 1n
   reset
-  tran 10p 96n
+  tran 10p 96n 0 100p
   let i_avg = 1e30
   let i_r = 1e30
   meas tran i_avg avg i(vo) from=80n to=96n

@@ -282,6 +282,16 @@ cases_run. ``python3 tests/logic/run.py --case lock_from_reset --parameters
 FILE`` runs one lock from reset and prints lock_time_us and band. Unless noted,
 a case uses the typical corner's parameters (tests/cases/corners/typ.json).
 
+The RTL is compiled once, and the cases are shared out between four Icarus
+processes side by side (``--processes`` sets the number). Each case carries
+its CPU seconds in one process in the CASES table of run.py, and the cases are
+handed out longest first to the process with the least CPU so far, so that
+the four finish close together. Every case starts from reset with its own
+bench, so a case gives the same checks in any process and in any company. The
+results and check records of all processes are read as one run. A case that
+did not run in any process, a case run in two, and a process that crashed or
+wrote no results each stop the bench.
+
 The alignment sweep (search_alignment_sweep) needs 160 searches, too many for
 the loop model, so it drives the clocks from a frequency per code instead
 (tests/logic/search_sweep.py). The preset holds vtune during the search, so

@@ -12,7 +12,7 @@ FIGURES = ["iup_ua_at_0p35", "idn_ua_at_0p35", "mismatch_pct_at_0p35", "iup_ua_a
            "reset_pulse_ps", "overlap_offset_ps", "static_offset_ps", "ua_per_ps", "ua_per_ps_ideal", "pfd_ua",
            "pfd_uw", "cp_ua"]
 VOLTAGES = ["0p35", "0p6", "0p85"]
-LAGS_PS = np.array([-20.0, -10.0, 10.0, 20.0, 0.0])
+LAGS_PS = np.array([-20.0, 20.0, 0.0])
 
 # known answers of pfd_ideal.spice and cp_ideal.spice
 PERIOD_PS = 6400.0
@@ -42,7 +42,7 @@ def run_deck(tmp_path, up, dn, leak=0.0, pfd_lines=()):
                  r"xpfd vddp vss ref fb en up upb dn dnb phase_ok pfd", r"xcp vddc vss ib up upb dn dnb vout vout cp",
                  r"vref refs 0 pulse\(0 \{vdd\} \{tref\} 40p 40p 3\.16n 6\.4n\)",
                  r"vfb fbs 0 pulse\(0 \{vdd\} \{tfb\} 40p 40p 3\.16n 6\.4n\)",
-                 r"vo vout 0 \{vtune\}", r"foreach vt 0\.35 0\.6 0\.85", r"foreach start 0\.98n 0\.99n 1\.01n 1\.02n 1n",
+                 r"vo vout 0 \{vtune\}", r"foreach vt 0\.35 0\.6 0\.85", r"foreach start 0\.98n 1\.02n 1n",
                  r"set num_threads=1"]:
         require_line(text, line, DECK.name)
 
@@ -119,7 +119,7 @@ def test_unequal_pumps_at_the_sweep_point(tmp_path):
     up, dn = [250.0, 255.0, 250.0], [250.0, 250.0, 250.0]
     figures, _ = run_deck(tmp_path, up, dn)
     answer = expected(up, dn, 0.0)
-    assert answer["static_offset_ps"] == pytest.approx(-6.06, abs=0.01)
+    assert answer["static_offset_ps"] == pytest.approx(-6.07, abs=0.01)
     assert figures["static_offset_ps"] == pytest.approx(answer["static_offset_ps"], abs=0.01)
     assert figures["ua_per_ps"] == pytest.approx(answer["ua_per_ps"], rel=1e-4)
     assert figures["mismatch_pct_at_0p6"] == pytest.approx(1.980, abs=0.001)

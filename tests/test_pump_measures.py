@@ -82,4 +82,4 @@ def test_open_resistor_fails(tmp_path):
 
 
 def test_run_shorter_than_the_window_fails(tmp_path):
-    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, lines=[(r"  tran 10p 96n", "  tran 10p 70n")]))
+    assert_failed(*run_deck(tmp_path, [250] * 3, [250] * 3, lines=[(r"  tran 10p 96n 0 100p", "  tran 10p 70n 0 100p")]))

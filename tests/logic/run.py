@@ -1,27 +1,32 @@
 #!/usr/bin/env python3
 import argparse
+import copy
 import json
 import logging
 import os
+import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python3"
 
-CASES = [
-    "lock_from_reset_typ", "lock_from_reset_slow", "lock_from_reset_fast",
-    "cal_fail_above_code_0", "cal_fail_below_code_31",
-    "override_lock", "override_unreachable",
-    "power_down_wake", "loss_of_lock_reference_step", "railed_off_frequency", "railed_count_only",
-    "reset_in_search", "supply_drift", "open_loop_enable_low", "open_loop_dead_pump",
-    "gap_between_codes", "search_ties", "reference_stopped", "registers",
-    "search_alignment_sweep", "vt_low_dithering", "never_locks", "step_after_lock", "tune_margin_clear",
-    "window_write_in_window", "lock_config", "reference_stopped_twice", "edge_fail_long_window",
-    "go_back_keeps_nearer",
-]
+# every case, with its CPU seconds in one Icarus process, which sets how the cases are shared out
+CASES = {
+    "lock_from_reset_typ": 6, "lock_from_reset_slow": 6, "lock_from_reset_fast": 6,
+    "cal_fail_above_code_0": 11, "cal_fail_below_code_31": 7,
+    "override_lock": 3, "override_unreachable": 7,
+    "power_down_wake": 10, "loss_of_lock_reference_step": 16, "railed_off_frequency": 8, "railed_count_only": 10,
+    "reset_in_search": 7, "supply_drift": 12, "open_loop_enable_low": 7, "open_loop_dead_pump": 11,
+    "gap_between_codes": 13, "search_ties": 39, "reference_stopped": 7, "registers": 4,
+    "search_alignment_sweep": 48, "vt_low_dithering": 7, "never_locks": 11, "step_after_lock": 8,
+    "tune_margin_clear": 12, "window_write_in_window": 10, "lock_config": 9, "reference_stopped_twice": 6,
+    "edge_fail_long_window": 13, "go_back_keeps_nearer": 33,
+}
+PROCESSES = 4
 # figures of the alignment sweep, printed for the project's own row
 SWEEP_FIGURES = {"search_far_picks": "{:d}", "search_worst_step": "{:.3f}"}
 SOURCES = ["rtl/txpll_sync.sv", "rtl/txpll_reset_sync.sv", "rtl/txpll_fb_clock.sv", "rtl/txpll_ctrl.sv"]
@@ -37,6 +42,8 @@ def arguments():
     parser.add_argument("--case", help="run one case (lock_from_reset takes --parameters)")
     parser.add_argument("--parameters", help="parameter file for --case lock_from_reset")
     parser.add_argument("--corners", help="folder of corner parameter files (default tests/cases/corners)")
+    parser.add_argument("--processes", type=int, default=PROCESSES,
+                        help=f"Icarus processes side by side (default {PROCESSES})")
     return parser.parse_args()
 
 
@@ -46,11 +53,18 @@ def work_folder():
     return folder.resolve()
 
 
-def read_results(results, record, cases):
-    """Cases run and failed checks from the xUnit file and the check record.
+def share_out(cases, processes):
+    """Groups of cases of about equal CPU, longest first, each group in the order of CASES."""
+    groups = [[] for _ in range(max(1, min(processes, len(cases))))]
+    loads = [0] * len(groups)
+    for case in sorted(cases, key=lambda case: -CASES.get(case, 0)):
+        index = loads.index(min(loads))
+        groups[index].append(case)
+        loads[index] += CASES.get(case, 0)
+    return [sorted(group, key=cases.index) for group in groups]
 
-    A case that fails without a recorded failed check (a crash or a time-out) counts one.
-    """
+
+def read_outcomes(results):
     if not results.is_file():
         raise BenchError(f"{results}: no results written")
     try:
@@ -65,10 +79,10 @@ def read_results(results, record, cases):
         failed = any(child.tag in ("failure", "error") for child in testcase)
         skipped = any(child.tag == "skipped" for child in testcase)
         outcome[name] = "skipped" if skipped else "failed" if failed else "passed"
-    missing = [case for case in cases if case not in outcome or outcome[case] == "skipped"]
-    if missing:
-        raise BenchError(f"cases not run: {', '.join(missing)}")
+    return outcome
 
+
+def read_record(record):
     entries = []
     if record.is_file():
         for number, line in enumerate(record.read_text().splitlines(), 1):
@@ -79,6 +93,28 @@ def read_results(results, record, cases):
             if not isinstance(entry, dict) or "case" not in entry:
                 raise BenchError(f"{record}:{number}: garbled record")
             entries.append(entry)
+    return entries
+
+
+def read_results(parts, cases):
+    """Cases run and failed checks from the xUnit file and the check record of each process.
+
+    A case that fails without a recorded failed check (a crash or a time-out) counts one.
+    """
+    outcome = {}
+    entries = []
+    for results, record in parts:
+        for name, result in read_outcomes(results).items():
+            if result == "skipped":
+                outcome.setdefault(name, result)
+            elif outcome.get(name, "skipped") != "skipped":
+                raise BenchError(f"{name}: run in two processes")
+            else:
+                outcome[name] = result
+        entries += read_record(record)
+    missing = [case for case in cases if case not in outcome or outcome[case] == "skipped"]
+    if missing:
+        raise BenchError(f"cases not run: {', '.join(missing)}")
 
     failures = []
     figures = {}
@@ -98,7 +134,23 @@ def read_results(results, record, cases):
     return len(cases), failures, figures, notes
 
 
-def run(cases, folder, environment):
+def run_group(runner, cases, build, folder, environment):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    record = folder / "checks.jsonl"
+    results = folder / "results.xml"
+    environment = dict(environment, LOGIC_RECORD=str(record))
+    try:
+        runner.test(test_module="cases", hdl_toplevel=TOP, test_filter=f"(^|\\.)({'|'.join(cases)})$", build_dir=build,
+                    test_dir=folder, extra_env=environment, results_xml=str(results), log_file=folder / "run.log",
+                    timescale=("1ps", "1ps"))
+    except (Exception, SystemExit) as error:
+        raise BenchError(f"simulation failed ({error!r}); see {folder / 'run.log'}") from None
+    return results, record
+
+
+def run(cases, folder, environment, processes=PROCESSES):
     os.environ.setdefault("COCOTB_LOG_LEVEL", "WARNING")
     for path in (str(HERE), str(ROOT)):
         if path not in sys.path:
@@ -114,18 +166,23 @@ def run(cases, folder, environment):
     except Exception as error:
         raise BenchError(f"build failed ({error}); see {folder / 'build.log'}") from None
 
-    record = folder / "checks.jsonl"
-    results = folder / "results.xml"
-    for stale in (record, results):
-        stale.unlink(missing_ok=True)
-    environment = dict(environment, LOGIC_RECORD=str(record))
-    try:
-        runner.test(test_module="cases", hdl_toplevel=TOP, test_filter=f"(^|\\.)({'|'.join(cases)})$", build_dir=build, test_dir=folder,
-                    extra_env=environment, results_xml=str(results), log_file=folder / "run.log",
-                    timescale=("1ps", "1ps"))
-    except Exception as error:
-        raise BenchError(f"simulation failed ({error}); see {folder / 'run.log'}") from None
-    return read_results(results, record, cases)
+    for stale in folder.glob("process_*"):
+        shutil.rmtree(stale)
+    groups = share_out(cases, processes)
+    with ThreadPoolExecutor(len(groups)) as pool:
+        # each process gets a copy of the runner that built the image, since test() keeps its settings on it
+        futures = [pool.submit(run_group, copy.copy(runner), group, build, folder / f"process_{index}", environment)
+                   for index, group in enumerate(groups, 1)]
+        errors = []
+        parts = []
+        for future in futures:
+            try:
+                parts.append(future.result())
+            except BenchError as error:
+                errors.append(str(error))
+    if errors:
+        raise BenchError("; ".join(errors))
+    return read_results(parts, cases)
 
 
 def main():
@@ -154,10 +211,10 @@ def main():
             return 2
         cases = [options.case]
     else:
-        cases = CASES
+        cases = list(CASES)
 
     try:
-        count, failures, figures, notes = run(cases, work_folder(), environment)
+        count, failures, figures, notes = run(cases, work_folder(), environment, options.processes)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
