@@ -41,7 +41,7 @@ bench: setup layout
 test: unit signoff
 
 unit: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 tests
 
 # drawn blocks, from their klayout.db scripts
 layout: build/extracted/tank_banks.reduced.spice

@@ -41,7 +41,8 @@ ac lin 1 10G 10G
 let cin_cm_ff = -1e15 * imag(i(vsrcp) / v(inp)) / (2 * pi * 10e9)
 print cin_cm_ff
 
-tran 0.5p 6n
+* 100 steps a cycle read the duty cycle within 0.001 points of steps of 0.5 ps
+tran 2p 6n
 let vd = v(outp) - v(outn)
 let bad = 0
 

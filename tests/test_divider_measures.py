@@ -39,6 +39,8 @@ def run_deck(tmp_path, thresholds, ratio_below=31):
     text = substitute(text, r"^\.(ic|nodeset) .*\n(\+.*\n)*", "", 4, DECK.name)
     text = substitute(text, r"(?s)^\* full runs at 5\.000 GHz.*?(?=^\* a sweep run passes)", "", 1, DECK.name)
     text = substitute(text, r"(?s)^\* top input frequency.*?(?=^\.endc)", "", 1, DECK.name)
+    # the stand-in's edges are straight ramps between breakpoints, so five steps a cycle read them exactly
+    text = replace_line(text, r"    let tstep = 1 / \(50 \* \$f\)", "    let tstep = 1 / (5 * $f)", DECK.name)
 
     for line in [r"xdiv vdd 0 inp inn ib fb fb_divider", r"xbias vddb 0 pd ib_cp ib_vco ib ibs vref_mid vbank bias",
                  r"foreach f 4\.3e9 4\.5e9 4\.7e9 4\.9e9 5\.1e9 5\.3e9 5\.5e9 5\.7e9", r"set num_threads=1"]:
