@@ -523,8 +523,19 @@ go_back_keeps_nearer        passes (unchanged); fails with the comparison of
 With the planted fault lock_without_phase_test applied to a copy of revision
 7ca07cb, run.py gives failed_checks = 4: open_loop_enable_low,
 open_loop_dead_pump and never_locks all assert lock, and never_locks then
-never sets cal_fail. The full bench takes 6.7 minutes on one core, the sweep
-about one minute of it.
+never sets cal_fail. The same fault applied to a copy of revision 89ea43b,
+whose bench shares the cases out between processes, gives the same four
+failed checks.
+
+The 29 cases take about 6 minutes of CPU, the alignment sweep 43 to 48 s of
+it. On a machine that other simulations shared, run.py took 6.05 minutes of
+CPU and 3.0 minutes of wall time in two processes (revision 89ea43b) and
+5.98 minutes of CPU in one (revision fc7d120, the same bench), against
+5.86 minutes for the single run of revision 4488a89. The printed figures of
+the three runs are identical, and the two-process run wrote the same check
+records, case by case, as the run of 4488a89. With four processes each holds 86 to 88 of the 348
+CPU-seconds in the CASES table, so the bench ends about 1.5 minutes after
+its build.
 
 Implementation
 --------------

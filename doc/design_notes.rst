@@ -854,3 +854,19 @@ Start-state check missed at fast on the extracted banks
    find, and short decks are read from 10 to 14 ns. Runs of seed, long run
    and check by hand at revision cb009db read +0.03, +0.06 and +0.00 MHz at
    typ, slow and fast.
+
+Phase sweep in one run
+   To cut the CPU of pfd_cp, the five skews of the phase sweep were run in
+   one 218 ns transient, with fb made of five chained pulse sources of
+   fixed pulse counts (hand run at typical, revision 4488a89, 5 ps steps).
+   After each 10 ps change of skew the average pump current took about four
+   reference cycles to settle within 0.001 uA again, as long as from the
+   operating point, because the dummy node's slow settling sets both. The
+   run saved no time over separate runs and was dropped. The sweep now has
+   three runs (-20, +20 and 0 ps) at 5 ps steps.
+
+Logic cases in several Icarus processes
+   A fresh cocotb runner could not run the cases on the image that another
+   runner object had built: its test() stopped on an attribute that only
+   build() sets (AttributeError on _vhdl_sources). Each process of the logic
+   bench now runs on a copy of the runner that built the image.

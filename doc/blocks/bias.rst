@@ -43,7 +43,7 @@ When pd is high the PMOS gate line is pulled to vdd, the start-up is disabled an
 Bias results
 ~~~~~~~~~~~~
 
-Runs: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``fast``) at revision e8e0baf, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V). The unit current is measured in a w=2u l=0.5u receiver with its drain held at 0.6 V. icp_r_v is five unit currents times a 16 kohm rppd of the filter's geometry in the same deck. The supply current includes the four unit diodes. Start-up time is measured from a 1 us supply ramp to 95% of the unit current settled before pd is raised at 5 us, and restart from the release of pd to 95% of the unit current at the end of the run. Either time is printed only when its reference current is at least half a unit (25 uA).
+Runs: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``fast``) at revision fc7d120, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V). The unit current is measured in a w=2u l=0.5u receiver with its drain held at 0.6 V. icp_r_v is five unit currents times a 16 kohm rppd of the filter's geometry in the same deck. The supply current includes the four unit diodes. Start-up time is measured from a 1 us supply ramp to 95% of the unit current settled before pd is raised at 5 us, and restart from the release of pd to 95% of the unit current at the end of the run. Either time is printed only when its reference current is at least half a unit (25 uA).
 
 .. list-table::
    :header-rows: 1
@@ -59,9 +59,9 @@ Runs: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``
      - 56.74
      - 50 at typical
    * - ib_vco current (uA)
-     - 55.00
-     - 60.47
-     - 51.98
+     - 55.60
+     - 61.35
+     - 52.68
      - PTAT, 55 at typical
    * - icp_r_v (V)
      - 4.011
@@ -74,14 +74,14 @@ Runs: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``
      - 0.603
      - 0.60
    * - Supply current (uA)
-     - 368
-     - 345
-     - 400
+     - 394
+     - 367
+     - 430
      - 500 at typical
    * - Supply current with pd high (uA)
      - 0.002
-     - 0.023
-     - 0.001
+     - 0.028
+     - 0.002
      - a few uA
    * - Start-up from the supply ramp (us)
      - 0.95

@@ -61,7 +61,7 @@ Testbench
 
 ``benches/buffer.sp`` drives the buffer from a tank stand-in: each input is fed through 50 ohm from a 5.000 GHz sine of 0.35 V peak (0.7 V peak differential) in antiphase, on a common mode of vdd with a 10 GHz component of 0.1 V peak. The 10 GHz component is phased to peak at the differential zero crossings, because that phase moves the duty cycle most when mismatch converts it to a differential signal. Each output is loaded by 90 fF of ``cparasitic``. ``ib`` is the ``ib_buf`` output of the bias block, which has a supply source of its own, so the tails follow the bias block's unit at each corner and the supply current is that of the buffer alone.
 
-The deck first runs two AC points at the operating point, then a 6 ns transient with steps of at most 0.5 ps. Figures are taken from 1.6 ns onward.
+The deck first runs two AC points at the operating point, then a 6 ns transient with steps of at most 2 ps (100 a cycle). Figures are taken from 1.6 ns onward. Against steps of 0.5 ps the duty cycle moves by less than 0.001 points, the edges by 0.01 ps and the swing by 0.05%, at a quarter of the CPU.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ Every measure starts from a value that it can't return, and the deck prints its 
 Results
 -------
 
-All figures are from the schematic (nothing is drawn), with junction areas and estimated wire loads. The first table is the nominal run, from ``signoff sim signoff/txpll.toml buffer --corner CORNER --samples 0`` at revision ba69013, each corner at its own supply (1.2, 1.14 and 1.26 V), with the buffer fed from the bias block.
+All figures are from the schematic (the buffer is not drawn), with junction areas and estimated wire loads. The first table is the nominal run, from ``signoff sim signoff/txpll.toml buffer --corner CORNER --samples 0`` at revision fc7d120, each corner at its own supply (1.2, 1.14 and 1.26 V), with the buffer fed from the bias block.
 
 .. list-table::
    :header-rows: 1
@@ -113,12 +113,12 @@ All figures are from the schematic (nothing is drawn), with junction areas and e
      - 1.6
    * - ``rise_ps``
      - 35.5
-     - 38.5
+     - 38.6
      - 32.6
      - 25
    * - ``fall_ps``
      - 35.5
-     - 38.5
+     - 38.6
      - 32.6
      - 25
    * - ``i_buf_ma``
@@ -132,7 +132,7 @@ All figures are from the schematic (nothing is drawn), with junction areas and e
      - 50.0
      - 50 +- 2
 
-The duty cycle under mismatch comes from ``signoff sim signoff/txpll.toml buffer --corner CORNER`` at revision ba69013, which runs the row's 20 samples, with the kit's mismatch models and 20 fixed seeds, untrimmed. The mismatch models apply to every device of the deck, so each sample draws the bias block's mismatch as well as the buffer's. The specification's row (Specification: 5 GHz transmit-clock PLL on IHP SG13G2, Binding rows) holds it to 50 +- 2% at the slow corner.
+The duty cycle under mismatch comes from ``signoff sim signoff/txpll.toml buffer --corner CORNER`` at revision fc7d120, which runs the row's 20 samples in about 60 s of CPU, with the kit's mismatch models and 20 fixed seeds, untrimmed. The mismatch models apply to every device of the deck, so each sample draws the bias block's mismatch as well as the buffer's. The specification's row (Specification: 5 GHz transmit-clock PLL on IHP SG13G2, Binding rows) holds it to 50 +- 2% at the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -153,12 +153,12 @@ The duty cycle under mismatch comes from ``signoff sim signoff/txpll.toml buffer
      - 0.46
      - 50.93, sample 10
    * - fast
-     - 49.09
+     - 49.10
      - 50.81
      - 0.44
-     - 49.09, sample 2
+     - 49.10, sample 2
 
-The row is met at the slow corner with about 0.9% to spare. With the earlier ideal 50 uA unit the same seeds gave 49.13 to 50.93% at the slow corner (revision e8e0baf). Over the same samples the supply current spans 5.32 to 5.87 mA at typical.
+The row is met at the slow corner with about 0.9% to spare. At steps of 0.5 ps (revision 4488a89) the slow samples gave the same 49.07 to 51.12% for 256 s of CPU. With the earlier ideal 50 uA unit the same seeds gave 49.13 to 50.93% at the slow corner (revision e8e0baf). Over the same samples the supply current spans 5.32 to 5.87 mA at typical.
 
 Offset budget
 -------------

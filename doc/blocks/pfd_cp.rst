@@ -1,7 +1,7 @@
 Phase-frequency detector and charge pump
 ========================================
 
-The detector compares the 156.25 MHz reference with the feedback clock from the divider and drives a current-steering charge pump of 250 uA into the loop filter. Both blocks are hand-written SPICE on the kit's low-voltage devices (``circuits/pfd.spice`` and ``circuits/cp.spice``). Every figure below comes from the schematic with estimated wire loads (nothing is extracted yet) and names the run that made it.
+The detector compares the 156.25 MHz reference with the feedback clock from the divider and drives a current-steering charge pump of 250 uA into the loop filter. Both blocks are hand-written SPICE on the kit's low-voltage devices (``circuits/pfd.spice`` and ``circuits/cp.spice``). Neither block is drawn, so every figure below comes from the schematic with estimated wire loads, and each names the run that made it.
 
 Detector
 --------
@@ -77,8 +77,8 @@ Testbenches
 
 ``benches/pfd_cp.sp`` (bench ``pfd_cp``) drives ref and fb from 156.25 MHz pulse sources with 40 ps edges through 100 ohm and holds vout with a voltage source that serves as the ammeter. The pump's ``ib`` is the ``ib_cp`` output of the bias block, so its currents follow the bias block's own unit at each corner. The detector, the pump and the bias block have separate supply sources.
 
-* Pump currents: one input is delayed past the end of the run, so one output stays on. The current is averaged from 80 to 96 ns, because the dummy node rails on such a pulse and the up source's gate must return first. The mismatch is (iup - idn) divided by their mean.
-* Phase sweep at vout = 0.6 V: fb is moved by -20, -10, 0, +10 and +20 ps against ref, and after 26 ns of settling the current is averaged over three whole reference cycles. A straight-line fit of the average current against the skew measured between the rising edges of refd and fbd gives the gain (ua_per_ps) and the skew of zero current (static_offset_ps). A positive offset means that fbd lags refd in lock.
+* Pump currents: one input is delayed past the end of the run, so one output stays on. The current is averaged from 80 to 96 ns, because the dummy node rails on such a pulse and the up source's gate must return first (the dn-alone current is still 0.02 uA from its final value at 80 ns, the up-alone current settles by 40 ns). Only the input buffers switch after the first edge, so these runs step at up to 100 ps, which reads the same currents as steps of 10 ps within 0.1 nA. The mismatch is (iup - idn) divided by their mean.
+* Phase sweep at vout = 0.6 V: fb is moved by -20, +20 and 0 ps against ref in three runs with steps of at most 5 ps, and after 26 ns of settling the current is averaged over three whole reference cycles. The dummy node needs about four reference cycles to settle to 0.001 uA of average current, from the operating point and equally after a change of skew within one run, so each skew has a run of its own. A straight-line fit of the average current against the skew measured between the rising edges of refd and fbd gives the gain (ua_per_ps) and the skew of zero current (static_offset_ps). A positive offset means that fbd lags refd in lock. At typical the current at -10 and +10 ps lies within 0.01 uA of the line through the other three points, and a five-point fit at 2 ps steps gave -2.20 ps and 0.04248 uA/ps against -2.21 ps and 0.04243 uA/ps (revision 4488a89).
 * Overlap: the width of the upb low pulse at zero skew (reset_pulse_ps), and the reset delay from the NAND of the requests to ``rst`` (reset_delay_ps), both read at half the supply. overlap_offset_ps is the overlap times the largest mismatch of the three tune voltages.
 
 ``benches/pump.sp`` (bench ``pump``) feeds the pump from the bias block's ``ib_cp`` and drives the four switch gates from pulse sources with 40 ps edges through 100 ohm. Up alone and dn alone are switched on at 1 ns and held, and the output current is averaged from 80 to 96 ns at vout = 0.35, 0.6 and 0.85 V. The same run reads the current of an rppd of the filter resistor's geometry (w=1u, l=62u) at 0.1 V. icp_r_min_v and icp_r_max_v are the least and greatest product of current and resistance over both currents and the three voltages, each current times the resistor of its own run.
@@ -86,7 +86,7 @@ Testbenches
 Results
 -------
 
-Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` and ``--corner fast`` at revision ba69013, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V), with the pump fed from the bias block.
+Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` and ``--corner fast`` at revision fc7d120, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V), with the pump fed from the bias block. Each corner took 110 to 123 s of CPU.
 
 .. list-table::
    :header-rows: 1
@@ -97,54 +97,54 @@ Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` 
      - fast
      - Budget or target
    * - iup / idn at vout = 0.35 V (uA)
-     - 253.3 / 254.1
-     - 221.5 / 221.3
+     - 253.3 / 254.3
+     - 221.5 / 222.1
      - 288.0 / 289.0
      - 250
    * - iup / idn at vout = 0.6 V (uA)
      - 251.9 / 252.0
-     - 220.2 / 220.1
+     - 220.2 / 220.2
      - 286.2 / 286.7
      - 250
    * - iup / idn at vout = 0.85 V (uA)
      - 245.8 / 246.1
-     - 212.9 / 212.6
-     - 279.7 / 280.2
+     - 212.9 / 212.7
+     - 279.7 / 280.3
      - 250
    * - Mismatch at 0.35 / 0.6 / 0.85 V (%)
-     - -0.31 / -0.05 / -0.10
-     - 0.07 / 0.03 / 0.13
-     - -0.34 / -0.17 / -0.21
+     - -0.39 / -0.06 / -0.11
+     - -0.28 / -0.01 / 0.12
+     - -0.36 / -0.17 / -0.21
      - none
    * - Reset delay (ps)
-     - 149
-     - 214
-     - 104
+     - 149.1
+     - 213.9
+     - 103.9
      - about 150 at typical
    * - Overlap, upb low (ps)
-     - 445
-     - 630
-     - 314
+     - 445.4
+     - 630.1
+     - 314.7
      - none
    * - Overlap times largest mismatch (ps)
-     - 1.39
-     - 0.84
-     - 1.08
+     - 1.72
+     - 1.78
+     - 1.12
      - at most 3
    * - Static offset, refd to fbd (ps)
-     - -2.9
-     - -6.9
-     - -1.4
+     - -2.21
+     - -6.35
+     - -0.86
      - none
    * - Gain (uA/ps)
-     - 0.0419
-     - 0.0367
-     - 0.0473
+     - 0.0424
+     - 0.0368
+     - 0.0481
      - Icp / 6.4 ns (0.0394 at typical)
    * - Detector supply (uA / uW)
-     - 90.4 / 108.5
+     - 90.5 / 108.5
      - 84.5 / 96.3
-     - 97.6 / 122.9
+     - 97.6 / 123.0
      - 0.2 mW
    * - Pump supply (uA)
      - 498
@@ -152,7 +152,9 @@ Runs: ``signoff sim signoff/txpll.toml pfd_cp --corner typ``, ``--corner slow`` 
      - 566
      - 600
 
-Runs: ``signoff sim signoff/txpll.toml pump --corner typ``, ``--corner slow`` and ``--corner fast`` at revision e8e0baf, schematic, each corner at its own supply, with the bias block's own unit current.
+Before the phase sweep was cut to three runs and the steps were widened (revision 4488a89, five skews at 2 ps steps, pump-current runs at 10 ps steps, 460 to 506 s of CPU a corner), the same bench read identical pump currents, overlap products of 1.720, 1.784 and 1.120 ps, static offsets of -2.20, -6.34 and -0.88 ps, and gains of 0.04248, 0.03683 and 0.04838 uA/ps at typ, slow and fast. The gain at fast moves by -0.5%, because the fit no longer holds the points at -10 and +10 ps, the static offsets by at most 0.02 ps, and every other figure by less than 0.2%.
+
+Runs: ``signoff sim signoff/txpll.toml pump --corner typ``, ``--corner slow`` and ``--corner fast`` at revision fc7d120, schematic, each corner at its own supply, with the bias block's own unit current. The switch gates are held after 1 ns, so the runs step at up to 100 ps. Each corner took about 7 s of CPU, against 41 to 56 s at 10 ps steps (revision 4488a89), with the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -163,19 +165,19 @@ Runs: ``signoff sim signoff/txpll.toml pump --corner typ``, ``--corner slow`` an
      - fast
      - Limit
    * - iup / idn at vout = 0.35 V (uA)
-     - 253.3 / 254.1
-     - 221.5 / 221.3
+     - 253.3 / 254.3
+     - 221.5 / 222.1
      - 288.0 / 289.0
      - none
    * - iup / idn at vout = 0.6 V (uA)
      - 251.9 / 252.0
-     - 220.2 / 220.1
+     - 220.2 / 220.2
      - 286.2 / 286.7
      - none
    * - iup / idn at vout = 0.85 V (uA)
      - 245.8 / 246.1
-     - 212.9 / 212.6
-     - 279.7 / 280.2
+     - 212.9 / 212.7
+     - 279.7 / 280.3
      - none
    * - Filter rppd (kohm)
      - 15.99
@@ -184,22 +186,22 @@ Runs: ``signoff sim signoff/txpll.toml pump --corner typ``, ``--corner slow`` an
      - none
    * - icp_r_min_v (V)
      - 3.932
-     - 3.815
+     - 3.816
      - 3.991
      - at least 3.72
    * - icp_r_max_v (V)
-     - 4.064
-     - 3.974
+     - 4.066
+     - 3.985
      - 4.125
      - at most 4.28
 
 The pump's output current times the filter's rppd stays between 3.82 and 4.12 V over both currents, the three tune voltages and the three corners, inside 4.0 V within 7%. The pump current falls by about 3% from 0.6 V to 0.85 V at every corner, where the up source's headroom is least, and the spread between corners comes mostly from the bias block (3.98 to 4.05 V for five units) and from the receiver's remaining drain-voltage error.
 
-On the bias block the pump current follows the bias unit, 220.2 uA at the slow corner and 286.2 uA at the fast corner at vout = 0.6 V, because the bias holds Icp times R rather than Icp (pump bench above). The pump meets its supply budget and the detector uses well under its power budget. The mismatch stays below 0.35% over the window at every corner, and the overlap product meets 3 ps at every corner, with 1.39 ps at typical as its largest. With the earlier ideal 50 uA unit the slow corner gave 2.60 ps (revision e8e0baf). The design attempts at that product are recorded in Pump overlap offset attempts.
+On the bias block the pump current follows the bias unit, 220.2 uA at the slow corner and 286.2 uA at the fast corner at vout = 0.6 V, because the bias holds Icp times R rather than Icp (pump bench above). The pump meets its supply budget and the detector uses well under its power budget. The mismatch stays below 0.4% over the window at every corner, and the overlap product meets 3 ps at every corner, with 1.78 ps at the slow corner as its largest. With the earlier ideal 50 uA unit the slow corner gave 2.60 ps (revision e8e0baf). The design attempts at that product are recorded in Pump overlap offset attempts.
 
-The static offset at the slow corner is -6.9 ps on the bias block, against -9.1 ps with the ideal 50 uA unit (revision e8e0baf). With that unit and without the phase test it was -6.7 ps, and -2.8 ps with the earlier 100 um up source. The wider source raised it, the two-stage dummy buffer recovered part of that, and the phase test's taps add about -2.5 ps. The static offset adds directly to the residual phase in lock, so the loop benches must allow for it.
+The static offset at the slow corner is -6.3 ps on the bias block (revision fc7d120), against -9.1 ps with the ideal 50 uA unit (revision e8e0baf). With that unit and without the phase test it was -6.7 ps, and -2.8 ps with the earlier 100 um up source. The wider source raised it, the two-stage dummy buffer recovered part of that, and the phase test's taps add about -2.5 ps. The static offset adds directly to the residual phase in lock, so the loop benches must allow for it.
 
-The gain is about 6% above the up current divided by the reference period at every corner. The fit spans ±20 ps at the pins, and the cause of the excess has not been traced.
+The gain is 7 to 8% above the up current divided by the reference period at every corner. The fit spans ±20 ps at the pins, and the cause of the excess has not been traced.
 
 Phase test
 ----------
@@ -255,9 +257,9 @@ clk_ref2 rises a TSPC delay after a rising edge of ref and samples one of every 
 Testbench
 ~~~~~~~~~
 
-``benches/phase_test.sp`` (bench ``phase_test``) drives ref and fb with 156.25 MHz pulses with 40 ps edges through 100 ohm, raises en at 0.3 ns, and loads up, upb, dn and dnb with 20 fF each (a pump switch gate and 30 um of wire) and phase_ok with 5 fF. The leading input always starts at 1.2 ns. Every run reads phase_ok at 13 ns, after the samples of the first two reference cycles, and a level between 10% and 90% of the supply fails the bench.
+``benches/phase_test.sp`` (bench ``phase_test``) drives ref and fb with 156.25 MHz pulses with 40 ps edges through 100 ohm, raises en at 0.3 ns, and loads up, upb, dn and dnb with 20 fF each (a pump switch gate and 30 um of wire) and phase_ok with 5 fF. The leading input always starts at 1.2 ns. Every run steps at most 10 ps. Apart from the hold runs, every run reads phase_ok at 13 ns, after the samples of the first two reference cycles, and a level between 10% and 90% of the supply fails the bench.
 
-* Zero skew: phase_ok must be high at 13 ns and stay above 80% of the supply from 11.8 ns.
+* Zero skew: phase_ok must be high at 13 ns and stay above 80% of the supply from 11.8 ns. This is read in the first hold run, whose inputs stay in step until fb is held back at 14 ns.
 * en held low: phase_ok must stay below 10% of the supply.
 * Thresholds: in each direction, a lead of 800 ps must clear phase_ok, and seven halvings of the bracket from 0 to 800 ps follow. The threshold printed is the middle of the last bracket, within 3.1 ps of the true value. The skew is set at the pins, where it equals the skew at refd and fbd because the input buffers are matched.
 * Hold: fb (and in a second run ref) is held back by 1 ns in reference cycle 2 only. phase_ok must be high at the rising edge of ref in cycles 2 and 5 and low in cycles 3 and 4. The delays of its falling and rising edges after the falling edges of ref in cycles 2 and 4 are printed, each edge read at half the supply.
@@ -265,7 +267,7 @@ Testbench
 Results
 ~~~~~~~
 
-Runs: ``signoff sim signoff/txpll.toml phase_test --corner typ``, ``--corner slow`` and ``--corner fast`` at revision e8e0baf, schematic, each corner at its own supply. The rows of the project's own on the two thresholds hold them between 100 ps, ten times the residual phase error allowed in lock, and 1000 ps, less than a third of half the reference period.
+Runs: ``signoff sim signoff/txpll.toml phase_test --corner typ``, ``--corner slow`` and ``--corner fast`` at revision fc7d120, schematic, each corner at its own supply. Each corner took 70 to 77 s of CPU, against 124 to 132 s at 5 ps steps with a zero-skew run of its own (revision 4488a89), which gave the same thresholds and edge delays 0.1 to 0.9 ps shorter. The rows of the project's own on the two thresholds hold them between 100 ps, ten times the residual phase error allowed in lock, and 1000 ps, less than a third of half the reference period.
 
 .. list-table::
    :header-rows: 1
@@ -286,19 +288,19 @@ Runs: ``signoff sim signoff/txpll.toml phase_test --corner typ``, ``--corner slo
      - 209.4
      - 100 to 1000
    * - Falling edge of phase_ok after ref falls, ref / fb leading (ps)
-     - 337.6 / 337.1
-     - 475.4 / 474.6
-     - 244.8 / 244.5
+     - 338.0 / 337.5
+     - 475.5 / 474.8
+     - 245.7 / 245.3
      - none
    * - Rising edge of phase_ok after ref falls, ref / fb leading (ps)
-     - 315.6 / 315.6
-     - 446.8 / 446.8
-     - 226.9 / 226.9
+     - 315.9 / 315.9
+     - 446.9 / 446.9
+     - 227.6 / 227.6
      - none
    * - Highest phase_ok with en low (mV)
-     - 7.1
+     - 7.0
      - 6.7
-     - 8.2
+     - 8.0
      - below 10% of the supply
 
 Both thresholds lie well inside their bounds at every corner, and phase_ok held low over the two rising edges of ref after a failing cycle in both directions at every corner. The ref-lead threshold is about 40% above the fb-lead threshold at every corner. The tap on the up side sits on up, the gate of the dummy switch, which rises only after upb has fallen through the NOR pair, while dn is the gate of the output switch of the dn pump. The clock of the ref-lead flag starts from up and its data is released by dn, and the reverse holds for the fb-lead flag, so the lag counts twice. The lag itself was not measured on its own. Tapping upb instead would balance the two thresholds, at the cost of one more inversion on one side.
