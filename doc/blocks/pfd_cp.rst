@@ -78,7 +78,7 @@ Testbenches
 ``benches/pfd_cp.sp`` (bench ``pfd_cp``) drives ref and fb from 156.25 MHz pulse sources with 40 ps edges through 100 ohm and holds vout with a voltage source that serves as the ammeter. The pump's ``ib`` is the ``ib_cp`` output of the bias block, so its currents follow the bias block's own unit at each corner. The detector, the pump and the bias block have separate supply sources.
 
 * Pump currents: one input is delayed past the end of the run, so one output stays on. The current is averaged from 80 to 96 ns, because the dummy node rails on such a pulse and the up source's gate must return first (the dn-alone current is still 0.02 uA from its final value at 80 ns, the up-alone current settles by 40 ns). Only the input buffers switch after the first edge, so these runs step at up to 100 ps, which reads the same currents as steps of 10 ps within 0.1 nA. The mismatch is (iup - idn) divided by their mean.
-* Phase sweep at vout = 0.6 V: fb is moved by -20, +20 and 0 ps against ref in three runs with steps of at most 5 ps, and after 26 ns of settling the current is averaged over three whole reference cycles. The dummy node needs about four reference cycles to settle to 0.001 uA of average current, from the operating point and equally after a change of skew within one run, so each skew has a run of its own. A straight-line fit of the average current against the skew measured between the rising edges of refd and fbd gives the gain (ua_per_ps) and the skew of zero current (static_offset_ps). A positive offset means that fbd lags refd in lock. At typical the current at -10 and +10 ps lies within 0.01 uA of the line through the other three points, and a five-point fit at 2 ps steps gave -2.20 ps and 0.04248 uA/ps against -2.21 ps and 0.04243 uA/ps (revision 4488a89).
+* Phase sweep at vout = 0.6 V: fb is moved by -20, +20 and 0 ps against ref in three runs with steps of at most 5 ps, and after 26 ns of settling the current is averaged over three whole reference cycles. The dummy node needs about four reference cycles to settle to 0.001 uA of average current, from the operating point and equally after a change of skew within one run, so each skew has a run of its own. A straight-line fit of the average current against the skew measured between the rising edges of refd and fbd gives the gain (ua_per_ps) and the skew of zero current (static_offset_ps). A positive offset means that fbd lags refd in lock. At typical the current at -10 and +10 ps lies within 0.01 uA of the line through the three points (hand runs at revision 4488a89), so those two skews are not run.
 * Overlap: the width of the upb low pulse at zero skew (reset_pulse_ps), and the reset delay from the NAND of the requests to ``rst`` (reset_delay_ps), both read at half the supply. overlap_offset_ps is the overlap times the largest mismatch of the three tune voltages.
 
 ``benches/pump.sp`` (bench ``pump``) feeds the pump from the bias block's ``ib_cp`` and drives the four switch gates from pulse sources with 40 ps edges through 100 ohm. Up alone and dn alone are switched on at 1 ns and held, and the output current is averaged from 80 to 96 ns at vout = 0.35, 0.6 and 0.85 V. The same run reads the current of an rppd of the filter resistor's geometry (w=1u, l=62u) at 0.1 V. icp_r_min_v and icp_r_max_v are the least and greatest product of current and resistance over both currents and the three voltages, each current times the resistor of its own run.
