@@ -62,6 +62,7 @@ TANKN = "v(xpll.tankn)"
 VTUNE = "v(xpll.vtune)"
 SUPPLY_NODE = "v(vdd_pad)"
 SUPPLY_CURRENT = "i(vsupply)"
+SEARCH_VECTORS = [TANKP, TANKN, REFD, FBD, SUPPLY_NODE]
 
 # nodes of the oscillator-only deck
 OSC_TANKP, OSC_TANKN = "v(outp)", "v(outn)"
@@ -487,40 +488,71 @@ def rising(data, name, level):
 
 # open-loop search and reference placement
 
-def search_run(folder, includes, index, vtune, start, prefix="search"):
-    vectors = [TANKP, TANKN, REFD, FBD, SUPPLY_NODE]
+def search_deck(folder, includes, index, vtune, start, prefix="search"):
     text = deck(f"{prefix} {index} on code {start.code}, vtune {vtune:.6f} V", includes, start, vtune, False,
-                SEARCH_REF_DELAY, SEARCH_STOP, vectors, folder / f"{prefix}{index}.txt")
-    data, cpu, steps = simulate(folder, f"{prefix}{index}", text, vectors)
+                SEARCH_REF_DELAY, SEARCH_STOP, SEARCH_VECTORS, folder / f"{prefix}{index}.txt")
+    return f"{prefix}{index}", text, SEARCH_VECTORS
+
+
+def search_frequency(folder, name, vtune, cpu, steps):
+    data = edges.read_wrdata(folder / f"{name}.txt", SEARCH_VECTORS)
     time, tankp = data[TANKP]
-    tank = tankp - data[TANKN][1]
-    frequency = edges.frequency(time, tank, *SEARCH_WINDOW)
-    print(f"search {index}: vtune {vtune:.6f} V, {frequency / 1e6:.3f} MHz, {cpu:.1f} s cpu, {steps} steps",
-          file=sys.stderr)
+    frequency = edges.frequency(time, tankp - data[TANKN][1], *SEARCH_WINDOW)
+    print(f"{name}: vtune {vtune:.6f} V, {frequency / 1e6:.3f} MHz, {cpu:.1f} s cpu, {steps} steps", file=sys.stderr)
     return frequency, data
 
 
+def search_runs(folder, includes, start, voltages, prefix, first_index):
+    """Open-loop runs at each of voltages side by side, as (vtune, frequency, data) in order."""
+    runs = [search_deck(folder, includes, first_index + offset, vtune, start, prefix)
+            for offset, vtune in enumerate(voltages)]
+    used = simulate_many(folder, runs, len(runs))
+    return [(vtune, *search_frequency(folder, name, vtune, *used[name]))
+            for vtune, (name, _, _) in zip(voltages, runs)]
+
+
+def next_vtune(points, gain=None, second=VTUNE_SECOND):
+    """Tune voltage of the next search run from the (vtune, frequency) points so far.
+
+    One point and no gain gives the fixed second voltage, one point and a gain a Newton step,
+    and two or more points a secant through the last two.
+    """
+    if not points:
+        raise SimulationError("no search point to step from")
+    if len(points) == 1 and gain is None:
+        return second
+    if len(points) == 1:
+        vtune, frequency = points[0]
+        if not gain:
+            raise SimulationError(f"the search cannot step with a gain of {gain!r}")
+        return vtune - (frequency - F_TARGET) / gain
+    (v_old, f_old), (v_new, f_new) = points[-2:]
+    if f_new == f_old:
+        raise SimulationError(f"the oscillator does not tune between {v_old:.4f} and {v_new:.4f} V")
+    return v_new - (f_new - F_TARGET) * (v_new - v_old) / (f_new - f_old)
+
+
 def search(folder, includes, start, first=VTUNE_FIRST, second=VTUNE_SECOND, prefix="search", gain=None):
+    """vtune within SEARCH_TOLERANCE of F_TARGET on the code of start, from open-loop whole-loop runs.
+
+    Without a gain the first two voltages are fixed, so their runs go side by side.
+    Returns the vtune, its frequency, the data of its run and the number of runs.
+    """
+    voltages = [first] if gain is not None else [first, second]
     points = []
-    vtune = first
-    for index in range(1, SEARCH_RUNS + 1):
-        frequency, data = search_run(folder, includes, index, vtune, start, prefix)
+    for vtune, frequency, data in search_runs(folder, includes, start, voltages, prefix, 1):
         points.append((vtune, frequency))
         if abs(frequency - F_TARGET) <= SEARCH_TOLERANCE:
-            return vtune, frequency, data, index
-        if len(points) == 1 and gain is None:
-            vtune = second
-            continue
-        if len(points) == 1:
-            vtune -= (frequency - F_TARGET) / gain
-            continue
-        (v_old, f_old), (v_new, f_new) = points[-2:]
-        if f_new == f_old:
-            raise SimulationError(f"the oscillator does not tune between {v_old:.4f} and {v_new:.4f} V")
-        vtune = v_new - (f_new - F_TARGET) * (v_new - v_old) / (f_new - f_old)
+            return vtune, frequency, data, len(points)
+    while len(points) < SEARCH_RUNS:
+        vtune = next_vtune(points, gain, second)
         if not VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
             raise SimulationError(f"the search asks for vtune {vtune:.3f} V, outside {VTUNE_LIMITS} "
                                   f"(band code {start.code} may not reach {F_TARGET / 1e6:.0f} MHz)")
+        (_, frequency, data), = search_runs(folder, includes, start, [vtune], prefix, len(points) + 1)
+        points.append((vtune, frequency))
+        if abs(frequency - F_TARGET) <= SEARCH_TOLERANCE:
+            return vtune, frequency, data, len(points)
     raise SimulationError(f"no vtune within {SEARCH_TOLERANCE / 1e6:g} MHz of {F_TARGET / 1e6:.0f} MHz "
                           f"after {SEARCH_RUNS} runs: {points}")
 

@@ -10,7 +10,9 @@ import edges  # noqa: E402
 import lock_model  # noqa: E402
 from decks import F_REF, F_TARGET, FBD, REFD, SUPPLY_CURRENT, SUPPLY_NODE, VTUNE  # noqa: E402
 
-LOOP_STOP = 1.0e-6
+# The error still carries the filter zero's tail (time constant about 0.37 us) at the end, so the
+# residual depends on this length: 0.8 us leaves about 3.5 ps of tail over the static error.
+LOOP_STOP = 0.8e-6
 CYCLES = decks.CYCLES
 
 
@@ -18,7 +20,10 @@ def main():
     folder, includes = decks.environment()
 
     # start state on the preset code, then the open-loop search from it
-    state = decks.long_run(folder, includes, decks.PRESET_CODE, decks.VTUNE_FIRST, decks.corner_supply(), True, "long")
+    # The tank sees the divider's input stage alone, as in the whole chain, at about three quarters
+    # of the chain's cost.
+    state = decks.long_run(folder, includes, decks.PRESET_CODE, decks.VTUNE_FIRST, decks.corner_supply(), False,
+                           "long")
     vtune, frequency, data, iterations = decks.search(folder, includes, state)
     delay, first_fb, ratio = decks.place_reference(data, frequency)
 

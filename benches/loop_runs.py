@@ -25,8 +25,11 @@ FIRST_FB = 3.0e-9
 CALIBRATION_STOP = 6.0e-9
 CALIBRATION_REF_DELAY = 1.0e-9
 PHASE_STEP_STOP = 1.6e-6
-FREQUENCY_STEP_STOP = 1.6e-6
+# The frequency step serves the model comparison alone, whose peak falls near 130 ns.
+FREQUENCY_STEP_STOP = 0.4e-6
 SETTLE_TMAX = 200e-12
+# The default truncation tolerance (7) moves the phase error by up to 6 ps within 30 cycles
+# against a run at a 5 ps step.
 SETTLE_OPTIONS = "trtol=1"
 CURVE_STEP = 0.01
 CYCLES = decks.CYCLES
@@ -199,14 +202,6 @@ def step_error_pct(model, schematic):
     return (model - schematic) / schematic * 100
 
 
-def worse(first, second):
-    """The value of larger magnitude, either sign."""
-    values = [float(first), float(second)]
-    if not all(math.isfinite(value) for value in values):
-        raise edges.MeasurementError(f"cannot pick the worse of {first!r} and {second!r}")
-    return max(values, key=abs)
-
-
 # model runs
 
 def model_run(parameters, code, vtune, phase_error, stop):
@@ -370,8 +365,9 @@ def run(folder, includes, parameters):
         figures["freq_step_error_pct"] = difference
 
     figures["freq_step_start_mhz"] = start_offset / 1e6
-    figures["settle_phase_ps"] = abs(worse(phase["residual"], frequency["residual"])) * 1e12
-    figures["settle_freq_ppm"] = abs(worse(phase["ratio_error"], frequency["ratio_error"])) * 1e6
+    # the lock rows read the run from a phase error, which runs until its tail has settled
+    figures["settle_phase_ps"] = abs(phase["residual"]) * 1e12
+    figures["settle_freq_ppm"] = abs(phase["ratio_error"]) * 1e6
 
     figures |= ten_cycle_run(folder, includes, parameters, code)
     return figures

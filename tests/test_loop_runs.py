@@ -96,17 +96,6 @@ def test_step_error_bad_input_fails(model, schematic):
         loop_runs.step_error_pct(model, schematic)
 
 
-@pytest.mark.parametrize("first, second, worst", [(3e-12, -8e-12, -8e-12), (-8e-12, 3e-12, -8e-12),
-                                                  (8e-12, -3e-12, 8e-12), (-3e-12, 8e-12, 8e-12)])
-def test_worse_in_either_order(first, second, worst):
-    assert loop_runs.worse(first, second) == worst
-
-
-def test_worse_of_nan_fails():
-    with pytest.raises(edges.MeasurementError):
-        loop_runs.worse(float("nan"), 1.0)
-
-
 # fitted curve
 
 def test_fitted_curve_follows_the_table():
