@@ -2,13 +2,14 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 CORNER ?= typ
 CORNERS ?= typ slow fast
 comma := ,
 space := $(subst ,, )
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup icarus lock logic flow test unit signoff layout bench corners clean
+.PHONY: setup icarus lock logic flow test unit pending signoff $(RUNS) layout bench corners clean
 
 # python packages, in a venv of the project's own, and Icarus Verilog for the logic
 setup: $(VENV)/.installed icarus
@@ -37,8 +38,9 @@ flow: setup
 bench: setup layout
 	signoff sim signoff/txpll.toml $(BENCH) --corner $(CORNER)
 
-# every test: the project's own, then the sign-off of each configuration
-test: unit signoff
+# every test: the project's own beside the sign-off of each configuration
+test: setup layout pending
+	@$(MAKE) --no-print-directory -j$(words unit $(RUNS)) --output-sync=line unit $(RUNS)
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -54,9 +56,15 @@ build/extracted/tank_banks.reduced.spice: build/gds/tank_banks.gds circuits/tank
 	signoff extract -D banks_netlist= signoff/tank_banks.toml tank_banks
 	python3 layout/reduce_extracted.py build/extracted/tank_banks.spice $@
 
-signoff: setup layout
+pending:
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the configurations side by side
+signoff: setup layout pending
+	@$(MAKE) --no-print-directory -j$(words $(RUNS)) --output-sync=line $(RUNS)
+
+$(RUNS): signoff-%: setup layout
+	signoff run signoff/$*.toml
 
 # parameter files of the loop model at each corner from bench model, the logic bench's test inputs
 # signoff sim exits non-zero while a row of the bench is missed, so the bench's own log is checked instead,
