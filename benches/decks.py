@@ -16,6 +16,9 @@ import edges  # noqa: E402
 PRESET_CODE = 14
 VTUNE_FIRST = 0.60
 VTUNE_SECOND = 0.65
+# a third first-round run is placed from the long run's own frequency at the gain rows' centre
+GUESS_GAIN = 120e6
+GUESS_APART = 0.005
 VTUNE_LIMITS = (0.15, 1.05)
 
 # targets and lengths
@@ -515,7 +518,7 @@ def next_vtune(points, gain=None, second=VTUNE_SECOND):
     """Tune voltage of the next search run from the (vtune, frequency) points so far.
 
     One point and no gain gives the fixed second voltage, one point and a gain a Newton step,
-    and two or more points a secant through the last two.
+    and two or more points a secant through the two nearest the target.
     """
     if not points:
         raise SimulationError("no search point to step from")
@@ -526,35 +529,51 @@ def next_vtune(points, gain=None, second=VTUNE_SECOND):
         if not gain:
             raise SimulationError(f"the search cannot step with a gain of {gain!r}")
         return vtune - (frequency - F_TARGET) / gain
-    (v_old, f_old), (v_new, f_new) = points[-2:]
+    (v_old, f_old), (v_new, f_new) = sorted(points, key=lambda point: abs(point[1] - F_TARGET))[:2]
     if f_new == f_old:
         raise SimulationError(f"the oscillator does not tune between {v_old:.4f} and {v_new:.4f} V")
     return v_new - (f_new - F_TARGET) * (v_new - v_old) / (f_new - f_old)
 
 
+def first_round(start, first, second, gain):
+    """Tune voltages of the first search runs, which go side by side.
+
+    With a gain, one run at first. Without one, runs at first and second and a third guessed
+    from the start state's own frequency, unless that guess lies next to one of them.
+    """
+    if gain is not None:
+        return [first]
+    voltages = [first, second]
+    guess = start.vtune + (F_TARGET - start.frequency) / GUESS_GAIN
+    if VTUNE_LIMITS[0] <= guess <= VTUNE_LIMITS[1] and min(abs(guess - first), abs(guess - second)) > GUESS_APART:
+        voltages.append(guess)
+    return voltages
+
+
 def search(folder, includes, start, first=VTUNE_FIRST, second=VTUNE_SECOND, prefix="search", gain=None):
     """vtune within SEARCH_TOLERANCE of F_TARGET on the code of start, from open-loop whole-loop runs.
 
-    Without a gain the first two voltages are fixed, so their runs go side by side.
     Returns the vtune, its frequency, the data of its run and the number of runs.
     """
-    voltages = [first] if gain is not None else [first, second]
-    points = []
-    for vtune, frequency, data in search_runs(folder, includes, start, voltages, prefix, 1):
-        points.append((vtune, frequency))
-        if abs(frequency - F_TARGET) <= SEARCH_TOLERANCE:
-            return vtune, frequency, data, len(points)
-    while len(points) < SEARCH_RUNS:
+    points, data = [], {}
+    found = search_runs(folder, includes, start, first_round(start, first, second, gain), prefix, 1)
+    while True:
+        for vtune, frequency, run in found:
+            points.append((vtune, frequency))
+            data[vtune] = run
+        inside = [point for point in points if abs(point[1] - F_TARGET) <= SEARCH_TOLERANCE]
+        if inside:
+            vtune, frequency = min(inside, key=lambda point: abs(point[1] - F_TARGET))
+            return vtune, frequency, data[vtune], len(points)
+        if len(points) >= SEARCH_RUNS:
+            break
         vtune = next_vtune(points, gain, second)
         if not VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
             raise SimulationError(f"the search asks for vtune {vtune:.3f} V, outside {VTUNE_LIMITS} "
                                   f"(band code {start.code} may not reach {F_TARGET / 1e6:.0f} MHz)")
-        (_, frequency, data), = search_runs(folder, includes, start, [vtune], prefix, len(points) + 1)
-        points.append((vtune, frequency))
-        if abs(frequency - F_TARGET) <= SEARCH_TOLERANCE:
-            return vtune, frequency, data, len(points)
+        found = search_runs(folder, includes, start, [vtune], prefix, len(points) + 1)
     raise SimulationError(f"no vtune within {SEARCH_TOLERANCE / 1e6:g} MHz of {F_TARGET / 1e6:.0f} MHz "
-                          f"after {SEARCH_RUNS} runs: {points}")
+                          f"after {len(points)} runs: {points}")
 
 
 def place_reference(data, frequency, offset=START_OFFSET):
