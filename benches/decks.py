@@ -93,6 +93,9 @@ DETECTOR_IC = {
     "xpll.xpfd.xd": "{vdd}", "xpll.xpfd.yd": "{vdd}", "xpll.dn": "0", "xpll.dnb": "{vdd}",
 }
 
+# niceness of a critical run, against 0 for every other process
+RAISED_NICE = -5
+
 LOG_FAILURES = re.compile(
     r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|ic on non-existent node|"
     r"no such vector|unable to open|is not a valid|undefined parameter|unknown subckt|can't find",
@@ -405,17 +408,29 @@ def transient(vectors, step, stop, output, options=""):
     ]
 
 
-def simulate(folder, name, text, vectors, transient=True):
-    """Runs the deck in folder and reads NAME.txt, or leaves that file to the caller for a deck with no transient."""
+def raise_priority():
+    os.nice(RAISED_NICE)
+
+
+def simulate(folder, name, text, vectors, transient=True, critical=False):
+    """Runs the deck in folder and reads NAME.txt, or leaves that file to the caller for a deck with no transient.
+
+    A critical run, the longest single simulation of a sign-off, gets a raised scheduling priority
+    where the user may set one, so that the benches beside it on a full machine do not stretch it.
+    """
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     output = folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     path.write_text(text)
 
+    raised = critical and os.geteuid() == 0
+    if critical and not raised:
+        print(f"{name}: run at the normal priority, which only root may raise", file=sys.stderr)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              preexec_fn=raise_priority if raised else None)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 

@@ -38,7 +38,7 @@ def main():
         raise decks.SimulationError("SIGNOFF_CORNER not set")
     measuring, answer = lock_model.start_measuring(folder, includes, corner, decks.PRESET_CODE, vtune, state)
     try:
-        data, cpu, steps = decks.simulate(folder, "loop", text, vectors)
+        data, cpu, steps = decks.simulate(folder, "loop", text, vectors, critical=True)
     except BaseException:
         measuring.kill()
         measuring.wait()
