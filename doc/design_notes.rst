@@ -870,3 +870,38 @@ Logic cases in several Icarus processes
    runner object had built: its test() stopped on an attribute that only
    build() sets (AttributeError on _vhdl_sources). Each process of the logic
    bench now runs on a copy of the runner that built the image.
+
+Parameter drift read points that were never simulated
+   With the lock bands simulated only where the model reads them, the first
+   run of bench model at typ read parameter_drift 0.755, set by the gain of
+   code 13 from 0.60 to 0.65 V. Code 13 was never simulated at 0.65 V. The
+   point came onto the table's grid with code 14's lock segment, and code 13's
+   value there was interpolated from 0.60 and 0.80 V, so the comparison measured
+   the interpolation against the corner file's simulated point (bench model at
+   typ on the tree that followed revision 4488a89). The table now marks its
+   simulated points in tuning.measured, and the drift compares a row only at
+   points that both tables simulated. The next run read 0.098, set by the charge
+   share, which one pair of blocks in the share deck in place of two moves by
+   0.2%.
+
+Lock on code 31 lost with a two-point range end
+   With codes 0 and 31 simulated at 0.3 and 0.9 V only, the corner files of
+   revision 6144785 failed the logic bench's case edge_fail_long_window: the
+   reference 22 MHz below code 31's frequency at the preset level asks for a
+   lock near 0.37 V on code 31, and lock was not asserted within 12 us. A
+   straight row from 0.3 to 0.9 V gives code 31 97 MHz/V below 0.6 V, where
+   the point at 0.6 V of the earlier files showed 89 MHz/V. The same file
+   with code 31's row through a third point at 0.6 V passed the case (logic
+   bench's case run by hand on edited copies of the files). The range ends are
+   now simulated at 0.3, 0.6 and 0.9 V, as the band map was before.
+
+Search sweep on a thinner band map
+   With codes 10 and 20 left out of bench model's band map, the corner file
+   of typ from revision 3302152 gave search_far_picks 2 in the logic bench,
+   where the files of revision b4bb742 gave 4. The sweep builds its band grid
+   from the table's frequency of every code at the preset level, and the codes
+   between 0 and 13 and between 14 and 31 were then interpolated with 1/f^2
+   linear in the code, which smooths the bank's uneven steps out of the grid.
+   The same file with codes 10 and 20 of the earlier file put back read 3 (the
+   case run by hand). Codes 10 and 20 are simulated again, from the long
+   run's levels, so that the row is not met by a thinner table.

@@ -210,8 +210,8 @@ revision.
      - Meaning
      - Deck of bench model
    * - tuning
-     - f(code, vtune), rows for the measured codes on one vtune grid
-     - bandmap, bands (oscillator with its bias and loads)
+     - f(code, vtune), rows for the measured codes on one vtune grid, with tuning.measured marking the points that were simulated
+     - range, bands (oscillator with its bias and loads)
    * - pushing_hz_per_v
      - df/dvdd at the lock point of the best band
      - pushing
@@ -267,23 +267,41 @@ bias block.
      - pfd and cp at vtune 0.6 V, fb 5 ps a cycle slower than ref, so the skew at the flip-flop inputs walks from -20 to +55 ps over the cycles used
      - straight line of the charge of each cycle against its skew; its zero is the static offset. The overlap is the width of the shorter pump pulse near zero skew
    * - share
-     - pfd and cp at their bias, the pump output through an ammeter into the vtune node of the loop (loop_filter, vtune_monitor, varactor with its tank nodes at vdd, 5 fF of wire), both filter nodes started at 0.6 V; fb lagging by 60 ps for 8 cycles, then leading by 60 ps for 8 cycles, twice, at a 20 ps maximum time step
+     - pfd and cp at their bias, the pump output through an ammeter into the vtune node of the loop (loop_filter, vtune_monitor, varactor with its tank nodes at vdd, 5 fF of wire), both filter nodes started at 0.6 V; fb lagging by 60 ps for 8 cycles, then leading by 60 ps for 8 cycles, at a 20 ps maximum time step
      - share of the pump's charge that stays on the filter: the straight-line slope of each cycle's charge against its skew, over the last 4 cycles of each block, divided by the mean static up and down current at the mean vtune of those cycles. Printed as model.pump_filter_share and used by the model and its linear response (see below)
    * - locktest
      - pfd and cp at vtune 0.6 V: five cycles in step, fb lagging by 200 to 720 ps in 40 ps steps, five cycles in step, then fb leading by the same skews, at a 50 ps maximum time step
      - threshold of each sign, halfway between the last passing and the first flagged skew. The detector retimes phase_ok on the falling edge of ref, so a fall belongs to the latest cycle whose reference edge lies half a period before it. A sign that is never flagged has no threshold
-   * - bandmap
-     - oscillator (vco with cml_div2 and cml_buffer input stages, their wire loads and the serializer load) at codes 0, 10, 20 and 31 and vtune 0.3, 0.6 and 0.9 V
-     - frequency from 10 to 14 ns of a 14 ns run at a 4 ps step, after the varactor's gate and channel nodes have lost their start-up step
+   * - range
+     - oscillator (vco with cml_div2 and cml_buffer input stages, their wire loads and the serializer load) at codes 0 and 31 and vtune 0.3, 0.6 and 0.9 V, from the operating point
+     - frequency from 10 to 14 ns of a 14 ns run at a 4 ps step, after the varactor's gate and channel nodes have lost their start-up step. The rows of the range ends, and from them a first list of lock bands
+   * - centre
+     - the same on each band of that list at the centre of the monitor window, from the operating point, with further codes one at a time until the frequencies lie on both sides of 5.000 GHz
+     - the code nearest 5.000 GHz at the centre, which takes the long run, and a guess of each code's 5.000 GHz point (the centre plus the frequency error over 120 MHz/V)
+   * - long_lock
+     - the same for 150 ns at that code's guessed point, then its two onset runs
+     - the start state of every later oscillator deck (see below)
    * - bands
-     - the same at every code that the table so far shows reaching 5.000 GHz inside the monitor window, at vtune 0.3 to 0.9 V in 50 mV steps, repeated until no new code appears
+     - the same on every lock band at its read points (below) and on codes 10 and 20 at 0.3, 0.6 and 0.9 V, from the start state, repeated until no new code or point is called for
      - rows of the tuning table
+   * - startcheck
+     - the same for 14 ns at the long run's own code and vtune, from the start state
+     - model.start_check_mhz
    * - divider
      - the oscillator with the whole fb_divider at the best band's 5.000 GHz tune voltage, 19 ns from the divider start state of lock_tt
      - delay walked back from the last fb edge, stage by stage, to the tank crossing that caused it
    * - pushing
      - the oscillator at the same point with the supply 30 mV below and above the corner's
      - pushing
+   * - tailbias
+     - the bias block alone at the corner's supply and 30 mV either side, operating points
+     - ib_vco at each supply, which moves the pushing decks' tail gate
+
+The decks run in up to three ngspice children at once. The filter, pump and
+range decks come first, then the centre runs, then the long run beside the
+detector, lock test and share decks, then the band rows beside the start check
+and the tail bias, and last the divider and pushing decks. The run times are
+in the table of the start state (below).
 
 The pump deck holds each output at a fixed voltage, so it gives the pump's
 static currents. In the loop each pulse lifts vtune by the pulse's charge over
@@ -335,9 +353,31 @@ which the four elements leave out. The fits miss their sweeps by at most 0.25% a
 typ, 0.55% at slow and 0.16% at fast, against 7.6%, 9.5% and 5.7% for the
 three-element filter over 1 kHz to 10 MHz.
 
-The band map rows are measured at three tune voltages only. They are filled
-onto the 50 mV grid by linear interpolation, which is what the model would do
-between their own points, so they add no information of their own.
+The share deck makes one lagging and one leading block. A second pair of
+blocks, as the deck made before, moved the share by 0.2% at typ. The maximum
+step stays at 20 ps, because 50 ps moved the share by -2.8% and 100 ps by
++2.8% (hand runs of the lock point's deck at typ, revision 4488a89).
+
+The rows of the lock bands are simulated only at the grid points that a figure
+reads. On each lock band these are both ends of every 50 mV segment that the
+gain takes at the monitor's two thresholds and at the band's 5.000 GHz point,
+the grid point nearest the preset level, where the band search counts, and
+0.3 and 0.9 V, so that no row is held flat inside the table. The 1 mV central
+difference of the gain reaches into both neighbouring segments when a
+threshold lies on a grid point, as 0.350 and 0.850 V do at typ. The first pass
+takes each band's 5.000 GHz point from the centre runs, and a further pass
+adds the segment that the band's own row then gives, and any code that the
+rows now show as a lock band. At typ the two lock bands take 15 points, where
+the full grid would take 26. Codes 10 and 20 stay in the band map because the
+logic bench's search sweep reads every code of the table, and codes
+interpolated over a wider span hide the bank's uneven steps from it. The table's grid is the union of the points
+simulated. A row's other points are filled in by linear interpolation, which
+the model applies between points anyway, and are marked false in
+tuning.measured. The range ends are filled in the same way, and the codes
+between the measured ones are interpolated with 1/f^2 linear in the code. If
+the best band of the rows is not the long run's code, that band gets a long
+run of its own, started from the first run's levels, and its row and the
+start check are simulated again from there. A second move fails the bench.
 
 The bench then runs the linear model on every band that reaches 5.000 GHz
 inside the monitor window, at three tune voltages: the band's 5.000 GHz point
@@ -372,23 +412,31 @@ node is moved from its level by the step from the running mean of its own side
 of the tank to that side's start, as in lock_tt ("Whole-loop lock at
 typical").
 
-A full run on every code of the table would cost about 4 CPU minutes each, so
-two runs serve the bench. A seed run of 200 ns on the preset code (14; 13 at revision c072464, where the table below was made) at vtune
-0.6 V, from the operating point, gives the levels for the band map and the
-band passes. A code whose bits differ from the seed's takes, for each node that
-the seed did not record, the mean level of the seed's nodes of the same kind
-(da, db, cp or cn). These decks choose the lock bands and give the gain, which
-a residual common offset of a few tenths of a megahertz leaves unchanged. A run
-of 300 ns at the best band's 5.000 GHz point, started from the seed's levels so
-that it begins near its running state, then gives the levels for every deck at
-the lock point. The best band's row is measured again from them, and the
-divider and pushing decks run at its new 5.000 GHz point. The pushing decks
-start from the levels moved by 0.7 of their supply step (vbank is 0.7 vdd),
-from tank means moved by the whole step, and from the tail gate moved as the
-bias block's ib_vco moves between the two supplies (an operating point of the
-bias block at each). Both long runs are followed by the two onset runs of
-lock_tt ("Whole-loop lock at typical"), which set the start of the tail gate.
-The bench fails when the best band changes with its own row.
+One long run serves the bench. It lasts 150 ns from the operating point, on the
+code that the centre runs find nearest 5.000 GHz and at that code's guessed
+5.000 GHz point, and the two onset runs of lock_tt ("Whole-loop lock at
+typical") follow it to set the start of the tail gate. Its levels start every
+later oscillator deck. A code whose bits differ from the long run's takes, for
+each node that the run did not record, the mean level of the run's nodes of
+the same kind (da, db, cp or cn). The divider and pushing decks run at the best
+band's 5.000 GHz point in the final table. The pushing decks start from the
+levels moved by 0.7 of their supply step (vbank is 0.7 vdd), from tank means
+moved by the whole step, and from the tail gate moved as the bias block's
+ib_vco moves between the two supplies (an operating point of the bias block at
+each).
+
+The levels are still moving when they are read. In a 400 ns run at slow on
+code 9 at 0.691 V the frequency over 40 ns windows fell from 5000.21 MHz at 20
+to 60 ns to 4999.99 MHz at 100 to 140 ns and 4999.77 MHz at 360 to 400 ns,
+while the switch nodes of bit 4 fell by 22 mV (hand run of the bench's own
+deck at revision 4488a89). A 150 ns run therefore leaves the table about
+0.2 MHz above fully settled levels at slow, a tenth of the table's drift
+tolerance, while each figure that the start state serves compares decks that
+start from the same levels. The same run read 5000.38 MHz over 10 to 14 ns, as
+a short deck from the operating point does. The range ends and the centre runs
+start from the operating point because no levels exist when they run, so they
+stand within about a megahertz of their running frequency, which is enough to
+place the long run.
 
 Two figures check the scheme. model.start_check_mhz is the frequency of a 14 ns
 deck at the long run's code and vtune, started from its levels, less the long
@@ -397,7 +445,7 @@ model.table_offset_mhz is the frequency of the divider deck less 5000 MHz,
 which is how far the table's 5.000 GHz point lies from the transistors in the
 same start state (table_offset, within 1 MHz).
 
-.. list-table:: Start state at revision b4bb742 (``make corners``, that is ``signoff sim -j 3 signoff/txpll.toml model``, schematic with the tank banks from their extracted layout)
+.. list-table:: Start state and run time of bench model at revision 8f3225d (``signoff sim signoff/txpll.toml model``, one corner at a time beside other simulations, schematic with the tank banks from their extracted layout)
    :header-rows: 1
 
    * - Figure
@@ -405,32 +453,37 @@ same start state (table_offset, within 1 MHz).
      - slow
      - fast
    * - best band and its 5.000 GHz point
-     - 14 at 0.617 V
+     - 14 at 0.616 V
      - 9 at 0.691 V
      - 20 at 0.612 V
+   * - long run, its code and vtune
+     - 14 at 0.617 V
+     - 9 at 0.689 V
+     - 20 at 0.615 V
    * - model.start_check_mhz
-     - +0.030
-     - +0.064
-     - +0.005
+     - +0.021
+     - +0.046
+     - +0.004
    * - model.table_offset_mhz
-     - -0.087
-     - -0.060
+     - -0.090
+     - -0.062
      - -0.055
    * - drift of the long run over its last 40 ns (MHz/us)
-     - -0.03
-     - -0.22
-     - +0.05
+     - -0.90
+     - -1.79
+     - +0.09
    * - model.pushing_mhz_per_v
      - -92.8
-     - -82.2
+     - -82.4
      - -90.7
+   * - whole bench, CPU (user and system, every child)
+     - 9.1 min
+     - 10.0 min
+     - 10.1 min
    * - whole bench, wall time
-     - 16 min
-     - 16 min
-     - 19 min
-
-The three corners ran side by side while lock_tt and a test run shared the
-machine. The corner files in tests/cases/corners come from this run.
+     - 4.2 min
+     - 4.4 min
+     - 4.3 min
 
 Drift from the corner files
 ---------------------------
@@ -441,8 +494,8 @@ parameter's tolerance, as model.parameter_drift. The row parameter_drift holds
 it to at most 1, so the logic bench cannot pass on files that the circuits
 have left behind. The parameter that sets the figure is named on the error
 output. Deviations of R, C1, the currents and the share are taken relative to
-the file's value. Bench loop measures the same parameters but makes no
-comparison.
+the file's value. Bench loop measures only the best band's parameters and
+makes no comparison.
 
 .. list-table:: Tolerances of parameter_drift
    :header-rows: 1
@@ -460,14 +513,17 @@ comparison.
      - the single value, or every point of either set's share table
      - 2%
    * - tuning table
-     - every lock band of either set, at the grid points that both tables share
+     - every lock band of either set, at the grid points that both tables share and both simulated
      - 2 MHz
    * - gain
-     - the slope of those rows between neighbouring shared grid points
+     - the slope of those rows between neighbouring points of that set
      - 5 MHz/V
 
 A missing or garbled corner file fails the bench, and so does a lock band of
-either set that has no row in the other's tuning table. Because the comparison
+either set that has no row in the other's tuning table or fewer than two
+points that both simulated. A point that either table filled in by
+interpolation is left out, because its slope to the next point would compare
+the interpolation and not the circuit. Because the comparison
 comes last, a run that fails only on it has made every other check, and
 ``make corners`` still takes its parameters. This is how the files are renewed
 after a change moves a lock band to a code that the old files never measured.
@@ -476,16 +532,13 @@ Results by corner
 -----------------
 
 The tables below come from the corner files tests/cases/corners/typ.json,
-slow.json and fast.json, written by ``make corners`` from bench model at
-each corner at revision adcb103 on the schematic (nothing is extracted yet),
-and bench model of the clean-clone ``.ci/run`` of revision e64780f read the
-same parameters (parameter_drift 0 at every corner), as did bench model at
-revision be9bf58. The tables are printed by
+slow.json and fast.json, written by ``make corners`` from bench model at each
+corner in turn at revision 2b6f72b, on the schematic with the tank banks from
+their extracted layout, and bench model at revision 8f3225d read the same
+parameters (parameter_drift 0 at every corner). The tables are printed by
 ``python3 -m model.summary tests/cases/corners/typ.json
-tests/cases/corners/slow.json tests/cases/corners/fast.json`` from those
-files with the model of revision be9bf58, whose oscillator is tuned by the
-varactor gate. Every bandwidth and peaking is a model figure computed from parameters
-measured on the schematic.
+tests/cases/corners/slow.json tests/cases/corners/fast.json``. Every bandwidth
+and peaking is a model figure computed from these parameters.
 
 .. list-table:: Parameters by corner (schematic)
    :header-rows: 1
@@ -527,9 +580,9 @@ measured on the schematic.
      - 221.8 / 220.2 / 206.3
      - 290.0 / 286.7 / 278.3
    * - share of the pump's charge on the filter
-     - 0.950
-     - 0.902
-     - 0.886
+     - 0.954
+     - 0.883
+     - 0.905
    * - reset overlap (ps)
      - 424
      - 600
@@ -547,9 +600,9 @@ measured on the schematic.
      - 725
      - 396
    * - pushing (MHz/V)
-     - -84
-     - -66
-     - -98
+     - -93
+     - -82
+     - -91
    * - monitor thresholds (V)
      - 0.350 / 0.850
      - 0.346 / 0.840
@@ -560,18 +613,18 @@ measured on the schematic.
      - 0.603
    * - measured codes
      - 0, 10, 13, 14, 20, 31
-     - 0, 9, 10, 20, 31
-     - 0, 10, 19, 20, 31
+     - 0, 8, 9, 10, 20, 31
+     - 0, 10, 19, 20, 21, 31
    * - lock bands
      - 13, 14
-     - 9
-     - 19, 20
+     - 8, 9
+     - 19, 20, 21
 
-typ: written by make corners from bench model at the typ corner, revision adcb103, on the schematic
+typ: written by make corners from bench model at the typ corner, revision 2b6f72b, on the schematic with the tank banks from their extracted layout
 
-slow: written by make corners from bench model at the slow corner, revision adcb103, on the schematic
+slow: written by make corners from bench model at the slow corner, revision 2b6f72b, on the schematic with the tank banks from their extracted layout
 
-fast: written by make corners from bench model at the fast corner, revision adcb103, on the schematic
+fast: written by make corners from bench model at the fast corner, revision 2b6f72b, on the schematic with the tank banks from their extracted layout
 
 .. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from the schematic's parameters)
    :header-rows: 1
@@ -584,34 +637,46 @@ fast: written by make corners from bench model at the fast corner, revision adcb
      - Peaking (dB)
    * - typ
      - 13
-     - 0.364
-     - 116 / 113 / 113
-     - 3.05 / 3.00 / 2.80
-     - 1.28 / 1.29 / 1.34
+     - 0.381
+     - 115 / 115 / 118
+     - 3.03 / 3.06 / 2.94
+     - 1.28 / 1.28 / 1.30
    * - typ
      - 14
-     - 0.630
-     - 114 / 136 / 113
-     - 3.01 / 3.72 / 2.81
-     - 1.29 / 1.18 / 1.33
+     - 0.616
+     - 114 / 129 / 117
+     - 3.01 / 3.56 / 2.92
+     - 1.29 / 1.19 / 1.31
+   * - slow
+     - 8
+     - 0.423
+     - 117 / 121 / 106
+     - 2.56 / 2.74 / 2.30
+     - 1.23 / 1.20 / 1.31
    * - slow
      - 9
-     - 0.631
-     - 110 / 129 / 102
-     - 2.41 / 3.27 / 2.19
-     - 1.27 / 1.13 / 1.34
+     - 0.691
+     - 116 / 119 / 106
+     - 2.54 / 2.96 / 2.29
+     - 1.24 / 1.16 / 1.31
    * - fast
      - 19
-     - 0.449
-     - 113 / 110 / 126
-     - 3.09 / 2.99 / 3.07
-     - 1.44 / 1.47 / 1.45
+     - 0.409
+     - 113 / 112 / 128
+     - 3.09 / 3.07 / 3.11
+     - 1.44 / 1.45 / 1.44
    * - fast
      - 20
-     - 0.706
-     - 112 / 132 / 126
-     - 3.08 / 3.46 / 3.06
-     - 1.45 / 1.35 / 1.45
+     - 0.612
+     - 112 / 119 / 127
+     - 3.08 / 3.22 / 3.10
+     - 1.45 / 1.41 / 1.44
+   * - fast
+     - 21
+     - 0.818
+     - 111 / 128 / 126
+     - 3.05 / 3.20 / 3.08
+     - 1.45 / 1.41 / 1.45
 
 .. list-table:: Rows of the loop response (model)
    :header-rows: 1
@@ -621,28 +686,39 @@ fast: written by make corners from bench model at the fast corner, revision adcb
      - bw_max_mhz (at most 4)
      - peaking_db (at most 1.5)
    * - typ
-     - 2.80
-     - 3.72
-     - 1.34
+     - 2.92
+     - 3.56
+     - 1.31
    * - slow
-     - 2.19
-     - 3.27
-     - 1.34
+     - 2.29
+     - 2.96
+     - 1.31
    * - fast
-     - 2.99
-     - 3.46
-     - 1.47
+     - 3.05
+     - 3.22
+     - 1.45
+
+Against bench model at revision 4488a89, which simulated the whole 50 mV grid
+from two long runs and made two pairs of blocks in its share decks, every
+bandwidth and peaking of the tables moves by less than 0.7% and every gain by
+less than 0.15%, the shares rise by up to 0.55%, the 5.000 GHz points move by
+less than 2 mV and lock_time_us reads 19.695 us at every corner, as before.
+start_check_mhz reads +0.021, +0.046 and +0.004 MHz at typ, slow and fast
+(+0.030, +0.064 and +0.005 before) and table_offset_mhz -0.090, -0.062 and
+-0.055 MHz (-0.087, -0.060 and -0.055).
 
 Planted fault
 -------------
 
 The fault filter_resistor_length (tests/faults/filter_resistor_length.patch)
 draws the filter's zero resistor 26 um long where 62 um was meant, which
-leaves less than half of the resistance. It must fail bandwidth_low. With R
-scaled by 26/62 in the present corner files, the linear model of revision
-be9bf58 gives a least bandwidth of 1.48 MHz at typ, 1.17 MHz at slow and
-1.66 MHz at fast, with 3.9 to 4.3 dB of peaking. Without the
+leaves less than half of the resistance. It must fail bandwidth_low, and the
+sign-off reruns bench model at every corner to see it. With the patch applied
+to a clone of revision 8f3225d, bench model at typ read a least bandwidth of
+1.58 MHz (at least 2), 3.70 dB of peaking (at most 1.5) and parameter_drift
+28.9, set by R, in 10.3 CPU minutes and 4.7 minutes of wall time. Without the
 fault bandwidth_low is met at every corner, so the row the fault must break
-passes in the design. Scaled the same way, R lies 29 tolerances from the
-corner files' value, so the fault also fails parameter_drift (by that scaling,
-not run with the fault).
+passes in the design. With R scaled by 26/62 in the corner files of revision
+8f3225d, the linear model gives a least bandwidth of 1.53 MHz at typ,
+1.21 MHz at slow and 1.68 MHz at fast, with up to 3.8 to 4.3 dB of peaking,
+so the row fails at slow and fast as well.
