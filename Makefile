@@ -8,7 +8,7 @@ comma := ,
 space := $(subst ,, )
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup icarus lock logic flow test unit signoff layout bench corners clean
+.PHONY: setup icarus lock logic flow test unit signoff layout bench corners curves clean
 
 # python packages, in a venv of the project's own, and Icarus Verilog for the logic
 setup: $(VENV)/.installed icarus
@@ -74,6 +74,12 @@ corners: setup
 	  $(PYTHON) -m model.parameters $$run/parameters.json tests/cases/corners/$$corner.json \
 	    "written by make corners from bench model at the $$corner corner, revision $$revision, on the schematic with the tank banks from their extracted layout" || exit 1; \
 	done
+
+# the whole band map at each corner and the tuning curves at typical, drawn into doc/plots
+curves: setup layout
+	signoff sim signoff/txpll.toml tuning_curves --corner typ,slow,fast
+	$(PYTHON) doc/plots/plot_tuning.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves/typ/tuning_curves.csv
+	$(PYTHON) doc/plots/plot_band_map.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves
 
 clean:
 	rm -rf build

@@ -30,8 +30,8 @@ def test_range_and_overlap_of_a_known_map():
     assert figures["fmin_ghz"] == pytest.approx((5.45e9 - 31 * STEP - SPAN) / 1e9)
     assert figures["overlap_mhz"] == pytest.approx(31.0)
     # code 14 spans 4.984 to 5.044 GHz and code 15 4.955 to 5.015 GHz
-    assert figures["lock_code_low"] == 14 and figures["lock_code_high"] == 15
-    assert figures["lock_bands"] == 2
+    assert figures["map_lock_low"] == 14 and figures["map_lock_high"] == 15
+    assert figures["map_lock_bands"] == 2
 
 
 def test_pairs_outside_the_band_are_left_out():
@@ -70,7 +70,7 @@ def test_a_gap_wider_than_the_band_counts():
     assert band_map[15][0] > 5.10e9 and band_map[16][1] < 4.90e9
     figures = tuning.summary(band_map)
     assert figures["overlap_mhz"] == pytest.approx(31.0 - 260.0)
-    assert figures["lock_bands"] == 0 and figures["lock_code_low"] == -1
+    assert figures["map_lock_bands"] == 0 and figures["map_lock_low"] == -1
 
 
 @pytest.mark.parametrize("worse", [14, 17])
@@ -91,11 +91,32 @@ def test_codes_and_window_ends_in_either_order():
     assert tuning.summary(reversed_map) == tuning.summary(band_map)
 
 
-def test_a_missing_code_fails():
+def test_a_missing_code_fails_where_it_bounds_the_band():
     band_map = known_map()
-    del band_map[20]
-    with pytest.raises(MeasurementError, match="lacks codes \\[20\\]"):
+    del band_map[19]
+    # code 18 spans 4.868 to 4.928 GHz and reaches into the band, so its neighbour must be mapped
+    with pytest.raises(MeasurementError, match="lacks codes \\[19\\]"):
         tuning.summary(band_map)
+    with pytest.raises(MeasurementError, match="lacks codes \\[19\\]"):
+        tuning.check_map(band_map, full=True)
+
+
+def test_a_partial_map_gives_the_figures_of_the_whole():
+    band_map = known_map()
+    partial = {code: band_map[code] for code in [0, 31] + list(range(9, 20))}
+    assert tuning.summary(partial) | {"map_codes": 32} == tuning.summary(band_map)
+    for end in (0, 31):
+        lacking = dict(partial)
+        del lacking[end]
+        with pytest.raises(MeasurementError, match=f"lacks codes \\[{end}\\]"):
+            tuning.summary(lacking)
+
+
+def test_unmapped_neighbours_of_codes_in_the_band():
+    band_map = known_map()
+    partial = {code: band_map[code] for code in [0, 31] + list(range(12, 16))}
+    assert tuning.unmapped_neighbours(partial) == [11, 16]
+    assert tuning.unmapped_neighbours(band_map) == []
 
 
 def test_an_extra_code_fails():
@@ -139,7 +160,7 @@ def test_a_damaged_band_map_file_fails(tmp_path, edit):
         lines[1] = "code,f_ghz"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
-        tuning.read_map(path)
+        tuning.read_map(path, full=True)
 
 
 def test_a_missing_band_map_file_fails(tmp_path):
@@ -183,13 +204,35 @@ def test_a_missing_run_or_an_implausible_frequency_fails(tmp_path):
         tuning.frequencies(tmp_path, "code4", [decks.OSC_TANKP, decks.OSC_TANKN], 1)
 
 
-# start states
+# start states and the codes of the map
 
-def test_every_code_starts_from_the_nearest_long_run():
-    assert [tuning.state_code(code) for code in (0, 7, 8, 9, 16, 23, 24, 30, 31)] == [0, 0, 15, 15, 15, 30, 30, 30, 30]
-    # every code lies within half the reach of its start
-    for code in tuning.CODES:
-        assert abs(code - tuning.state_code(code)) * 2 <= min(abs(code - state) for code, state in tuning.REACH)
+def test_every_code_starts_from_the_nearest_state():
+    assert [tuning.nearest({14, 15}, code) for code in (0, 14, 15, 16, 31)] == [14, 14, 15, 15, 15]
+    assert tuning.nearest({9, 15}, 12) == 9 and tuning.nearest({9, 15}, 13) == 15
+    with pytest.raises(MeasurementError):
+        tuning.nearest(set(), 3)
+
+
+def scan_of(step=29e6):
+    return {code: 5.44e9 - step * code for code in range(32)}
+
+
+def test_map_codes_from_the_scan():
+    scan = scan_of()
+    near = [code for code in range(32) if 4.84e9 <= scan[code] <= 5.16e9]
+    assert tuning.map_codes(scan) == sorted({0, 15, 31} | set(near))
+    assert near == list(range(10, 21))
+
+
+@pytest.mark.parametrize("code", [1, 17, 31])
+def test_a_scan_that_does_not_fall_fails(code):
+    scan = scan_of()
+    scan[code] = scan[code - 1] + 1e6
+    with pytest.raises(MeasurementError, match=f"codes \\[{code}\\]"):
+        tuning.map_codes(scan)
+    del scan[code]
+    with pytest.raises(MeasurementError, match="lacks"):
+        tuning.map_codes(scan)
 
 
 def test_the_worst_check_keeps_its_sign_in_either_order():
@@ -224,17 +267,38 @@ def stand_in(tmp_path, monkeypatch):
 
 
 def test_parallel_runs_report_each_child(stand_in):
-    runs = [(f"run{index}", f"* run {index}\n", []) for index in range(5)]
-    results = decks.simulate_many(stand_in, runs, 2)
-    assert sorted(results) == [f"run{index}" for index in range(5)]
-    for cpu, steps in results.values():
+    runs = tuning.Runs(stand_in, 2)
+    for index in range(5):
+        runs.queue(f"run{index}", f"* run {index}\n")
+    runs.run()
+    assert sorted(runs.used) == [f"run{index}" for index in range(5)]
+    for cpu, steps in runs.used.values():
         assert steps == 1234 and 0 < cpu < 60
+    assert runs.cpu() == pytest.approx(sum(cpu for cpu, _ in runs.used.values()))
 
 
-def test_a_failed_parallel_run_fails(stand_in):
-    runs = [("good", "* good\n", []), ("bad", "* broken\n", []), ("later", "* later\n", [])]
+def test_a_follow_up_queues_more_runs(stand_in):
+    runs = tuning.Runs(stand_in, 2)
+    order = []
+
+    def first():
+        order.append("first")
+        runs.queue("second", "* second\n", lambda: order.append("second"), first=True)
+
+    runs.queue("first", "* first\n", first)
+    runs.queue("other", "* other\n", lambda: order.append("other"))
+    runs.run()
+    assert sorted(order) == ["first", "other", "second"] and order.index("first") < order.index("second")
+    with pytest.raises(decks.SimulationError):
+        runs.queue("first", "* again\n")
+
+
+def test_a_failed_run_fails(stand_in):
+    runs = tuning.Runs(stand_in, 2)
+    for name in ("good", "bad", "later"):
+        runs.queue(name, "* broken\n" if name == "bad" else f"* {name}\n")
     with pytest.raises(decks.SimulationError, match="bad.sp failed"):
-        decks.simulate_many(stand_in, runs, 2)
+        runs.run()
 
 
 # tuning curves file of the datasheet plot
