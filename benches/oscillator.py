@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import decks  # noqa: E402
 import edges  # noqa: E402
+from decks import SimulationError  # noqa: E402
 from edges import MeasurementError  # noqa: E402
 
 TARGET = 5.0e9
@@ -427,8 +427,6 @@ def vtune_levels(steps):
             points += [(time, points[-1][1]), (time + 0.1e-9, vtune)]
     return points
 
-
-SimulationError = decks.SimulationError
 
 
 def netlist(includes, title, bits, vtune, pd="0", meter=False, probes=False):

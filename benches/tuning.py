@@ -411,9 +411,6 @@ class Bench:
 
         attempt(0, first | {"tail_gate": 0.0}, [])
 
-    def state_for(self, code):
-        return self.states[nearest(self.states, code)]
-
     # bit-4 run: code 0 from the kick, then code 15, whose state starts the step to code 16
 
     def queue_bit4(self):

@@ -854,3 +854,46 @@ Start-state check missed at fast on the extracted banks
    find, and short decks are read from 10 to 14 ns. Runs of seed, long run
    and check by hand at revision cb009db read +0.03, +0.06 and +0.00 MHz at
    typ, slow and fast.
+
+Restart from a settled state read as drift
+   Runs of the tuning bench that start from a recorded state at slow drifted
+   by -0.22 MHz/us 60 ns after the start and still by -0.03 MHz/us at
+   300 ns, while the run that recorded the state (code 9, 800 ns from the
+   kick) read -0.02 MHz/us at its end (hand runs of the bench's decks at
+   revision 4488a89). The first guess of the start offsets, each switch node
+   moved with its tank side by the kick, left the nodes of bit 4 5 to 7 mV
+   above their running level, and that error decays with the keepers' time
+   constant of about 130 ns. The two onset runs of each state now also fit
+   the offset of every switch node whose 10 to 14 ns average follows its
+   start, on the same line as the tail gate's. A restart of code 9 then read
+   -0.02 to +0.01 MHz/us from 60 ns on. Fitting every node failed at first,
+   because the nodes of bits 0 and 1 settle within the onset window whatever
+   their start (an average moving -0.08 V per volt of start), so they keep
+   the first guess.
+
+Bit lines from a logic cell moved the frequency
+   Driving the band bits from sg13g2_buf_2 through 50 ohm raised the
+   frequency of code 9 at slow by about 6 MHz against ideal sources
+   (4994.70 against 4988.74 MHz at 760 to 800 ns), because the cell's output
+   resistance lets the switch gates follow the swing through their
+   overlap capacitance. The runs that recorded a state and the short decks
+   started from it then disagreed by 6 MHz. Every oscillator deck now drives
+   the bits from ideal sources, and the band steps ramp them over 100 ps.
+   The dip of the step from code 15 to 16 at slow was 0.321 V with the cell
+   and is 0.305 V with the ideal source.
+
+Drift after a bit turns off
+   A step that turns a bit off leaves its switch nodes at 0 V, and the weak
+   keeper recharges them from vbank over hundreds of nanoseconds. After the
+   step from code 9 to 8 at slow (bit 0 off) the frequency rose by 0.3 to
+   0.5 MHz/us for 300 ns, against 0.02 MHz/us on a settled code, and after
+   the step from 15 to 16 (bits 0 to 3 off) vbank fell by 66 mV and the
+   frequency still rose by 1.4 MHz/us 420 ns later (bench tuning at slow).
+   The drift of a second lock band is therefore read in a run started from
+   the lock code's state, not after the band step.
+
+A coarser time step for the long runs
+   A long run with a maximum step of 10 ps in place of 4 ps (code 9 at slow,
+   800 ns from the kick) took 148,263 time points and 566 s of CPU against
+   200,019 and 600 s, because the truncation error held the step near 5 ps.
+   The long runs keep the 4 ps step.

@@ -331,3 +331,62 @@ def test_a_missing_curve_point_fails(tmp_path):
     module = plot_tuning()
     with pytest.raises(module.CurveError, match="code 21 at 0.9 V"):
         module.read_curves(curves_file(tmp_path / "tuning_curves.csv", drop=(21, 0.9)))
+
+
+# figures of one corner
+
+def filled_bench(tmp_path, order="base"):
+    bench = tuning.Bench(tmp_path, [], 1.2)
+    bench.margins = {code: 3.0 - 0.03 * code for code in range(32)}
+    bench.cm = {0: 10.9e9, 15: 9.9e9, 31: 9.1e9}
+    bench.scan = {code: 5.44e9 - 29e6 * code for code in range(32)}
+    bench.scan_amplitude = {code: 0.7 - 0.004 * code for code in range(32)}
+    bench.scan_current = {code: 3.6e-3 for code in range(32)}
+    bench.oxides = {"pair": [0.9, 0.93], "var": [1.2, 1.23], "bank": [1.24, 1.1]}
+    bench.amplitudes = list(bench.scan_amplitude.values())
+    rising = {vtune: (4.97e9 + 120e6 * (vtune - 0.35), 0.7) for vtune in tuning.osc.TUNE_POINTS}
+    bench.sweeps = {14: rising, 15: {vtune: (value[0] - 40e6, 0.69) for vtune, value in rising.items()}}
+    bench.drifts = {14: 0.001e12}
+    bench.band_map = {code: (5.40e9 - 29e6 * code, 5.46e9 - 29e6 * code) for code in range(32)}
+    steps = [{"before": 5.0e9, "after": 5.03e9, "dip": 0.66, "count": 0.5e-9, "fine": 9e-9},
+             {"before": 4.97e9, "after": 4.94e9, "dip": 0.35, "count": 12e-9, "fine": 180e-9}]
+    if order == "reversed":
+        steps[0]["dip"], steps[1]["dip"] = 0.34, 0.7
+        steps[0]["count"], steps[1]["count"] = 20e-9, 1e-9
+    bench.steps = {"mid": (14, 13, steps[0]), "bit4": (15, 16, steps[1])}
+    bench.checks = {"own": [0.01, -0.02], "reach": [0.3]}
+    return bench
+
+
+@pytest.mark.parametrize("order", ["base", "reversed"])
+def test_the_worse_band_step_is_kept(tmp_path, order):
+    figures = filled_bench(tmp_path, order).figures()
+    assert figures["step_settle_ns"] == pytest.approx(12.0 if order == "base" else 20.0)
+    assert figures["step_dip_vpk"] == pytest.approx(0.35 if order == "base" else 0.34)
+    assert figures["step_mid_to"] == 13 and figures["step_bit4_to"] == 16
+
+
+def test_table_codes_read_the_tune_points_of_a_candidate(tmp_path):
+    figures = filled_bench(tmp_path).figures()
+    # code 15 is a candidate, codes 0 and 31 come from the band map
+    assert figures["f_c15_v085_ghz"] == pytest.approx((4.97e9 + 60e6 - 40e6) / 1e9)
+    assert figures["f_c0_v035_ghz"] == pytest.approx(5.40)
+    assert figures["align_c0_v035_pct"] == pytest.approx((10.9e9 / (2 * 5.40e9) - 1) * 100)
+    assert figures["oxide_pair_v"] == 0.93 and figures["oxide_bank_v"] == 1.24
+    assert figures["amp_min_vpk"] == pytest.approx(0.7 - 0.004 * 31)
+    assert figures["start_check_mhz"] == -0.02 and figures["start_reach_mhz"] == 0.3
+
+
+@pytest.mark.parametrize("loss", ["margin", "cm", "step", "oxide"])
+def test_a_missing_result_fails(tmp_path, loss):
+    bench = filled_bench(tmp_path)
+    if loss == "margin":
+        bench.margins[7] = None
+    elif loss == "cm":
+        bench.cm[31] = None
+    elif loss == "step":
+        del bench.steps["bit4"]
+    else:
+        bench.oxides["var"] = []
+    with pytest.raises(MeasurementError):
+        bench.figures()

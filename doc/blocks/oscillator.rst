@@ -79,7 +79,7 @@ bench at revision e8e0baf, each corner at its own supply). A unit that follows t
 bandgap falls to 44.4 uA at slow, where the pair's transconductance is also
 lowest, and rises to 56.7 uA at fast, where the amplitude is highest. With
 the ptat unit the oscillator draws 3.62, 3.83 and 3.54 mA at typical, slow
-and fast (osc), so the start-up margin holds at 125 C and the amplitude stays
+and fast (the former osc bench), so the start-up margin holds at 125 C and the amplitude stays
 below 0.8 V at -40 C with one pair size. A wider pair alone gains little,
 because at 0.13 um it runs near velocity saturation (twice the width raised
 the margin by 1.25 times). Amplitude control was not needed.
@@ -218,25 +218,24 @@ bias from the bias block, as at the top level: ib_vco for the core, ib_cml
 for the divider input stage and ib_buf for the buffer. The tank is loaded by
 the real input stages: one cml_div2 with 8 fF of wire a side to the tank and
 10 fF on each output, and one cml_buffer with 90 fF on each output for the
-serializer clock pins. In osc.sp the oscillator is fed through a 0 V source
-of its own (vmeter), so that its current is read without the input stages.
-The decks take vdd from the corner and define no vdd of their own.
+serializer clock pins. The decks take vdd from the corner and define no vdd
+of their own. The band bits are ideal sources, as in every deck of the
+project.
 
 .. list-table:: Benches
    :header-rows: 1
 
    * - Bench
      - Contents
-   * - osc
-     - assembly: start-up margin at every code, common-mode resonance at
-       codes 0, 15 and 31, amplitude and frequency at vtune 0.6 V on every
-       code, frequency and alignment at codes 0, 15 and 31 at both window
-       edges, gain and amplitude across the window on every lock band, band
-       step, oxide voltages
    * - tuning
-     - assembly on the same loads: both ends of the tune window on all 32
-       codes at every corner (band map, range and overlap), and at typical
-       the tuning curves of codes 0, 7, 13, 14, 21 and 31 from 0.2 to 1.0 V
+     - assembly: start-up margin, common-mode resonance, amplitude and
+       oxide over every code, band map near the band with range and
+       overlap, alignment, gain and amplitude across the window on the lock
+       bands, drift, the two band steps, start checks
+   * - tuning_curves
+     - the same runs with the whole band map at each corner and, at
+       typical, the tuning curves of codes 0, 7, 13, 14, 21 and 31 from 0.2
+       to 1.0 V, for the datasheet plots (``make curves``); no row reads it
    * - tank
      - banks alone: capacitance per code (differential at 5 GHz, common mode
        at 10 GHz), LSB values, step ratio and Q
@@ -246,145 +245,186 @@ The decks take vdd from the corner and define no vdd of their own.
        in the window, and the oxide voltage at 0.4 V a side with vtune at
        either rail
 
-osc.sp runs in this order, because every ac run must come before the first
-transient (see below):
-
-#. Start-up margin at every code: the pair's small-signal negative
-   conductance over the tank loss, from ac runs at the quiescent point with
-   pd low and high.
-#. Common-mode resonance f_cm at codes 0, 15 and 31: the frequency at which
-   the common-mode impedance of the tank is real, with the core biased on.
-#. A 7 ns transient at vtune 0.6 V on every code. The amplitude is the
-   largest outp - outn from 4 to 7 ns, and the frequency comes from 10 zero
-   crossings after 3 ns.
-#. 10 ns transients at codes 0, 15 and 31 at both window edges, with the
-   frequency from 24 zero crossings after 3.5 ns.
-#. One settled run on every code that lies within 40 MHz of 5.000 GHz at
-   0.6 V (the window adds about 30 MHz either side), which replaces that
-   code's edge runs. vtune is held at 0.6 V for 800 ns and then steps to
-   0.35, 0.45 ... 0.85 V for 20 ns each (source vstep, in series with
-   vtune). The drift and each tune point are read from this run without a
-   restart, as described below.
-#. Code 0 with vtune at 0 V and at vdd, for the varactor oxide.
-
-A lock band is a code whose frequency at 0.35 V is at most 5.000 GHz and at
-0.85 V at least 5.000 GHz. The gain figures are the least and greatest slope
-between adjacent points 0.1 V apart over all lock bands. The band step is the
-largest frequency difference at 0.6 V between a lock band and either
-neighbour, and window_over_step is 0.5 V times the least gain over that step.
-The lock code is the lock band whose 5.000 GHz crossing lies nearest 0.6 V.
-The alignment is f_cm / (2 f_dm) - 1 with f_dm from the transient at the same
-code. With the core off (pd high), f_cm reads 2.0 to 2.9% higher at typical
-(codes 31 and 0, from a hand run of the first design), because the pair's
-capacitance falls with its tail off. The alignment was therefore centred
-slightly below zero, so that it stays within 5% on either reading.
-
-The settled run starts from the operating point and the kick like every
-other run, and the off-bit switch nodes and vbank reach their running levels
-in it (time constants up to about 140 ns at slow). Its samples are kept
-from 600 ns on. The frequency of each window is a least-squares fit of the
-period to every rising zero crossing of outp - outn in it, interpolated
-from the samples, because meas keeps 7 digits of a time (0.1 ps at
-800 ns). The drift is the frequency of the window from 720 to 800 ns less
-that of the window from 620 to 700 ns, over the time between their mean
-crossings. A tune point is read over the last 6.5 ns of its step (the
-varactor's gate feed settles with about 2.4 ns) and its amplitude over the
-last 6 ns. The figure drift_mhz_per_us is the largest magnitude of the
-drift over the lock bands, and every candidate prints its own signed
-drift (drift_c13_mhz_per_us, for example) and its six tune points.
-
-Frequencies are read with trap integration at a 4 ps step. They are
-therefore about 0.13% low, and frequencies are only compared at the same
-step. The amplitude floor over all codes is read 7 ns after the start-up
-kick, so a band that starts slowly reads low there.
-
-Oxide voltages are the largest values from 2 ns on. The NQS varactor model
-starts every transient with a spike of its own in the first time step
-(1.38 V on the gate in 45 fs at typical), which is left out. The pair and
-bank oxides are taken over every transient, the varactor oxide over the
-window runs and the two rail runs.
-
-osc.sp sets ``.options chgtol=1e-16``. With the default, the NQS varactor
-model collapsed the time step in the first cycle at fast. The frequency was
-unchanged (5.21468 against 5.21466 GHz).
-
-After a transient, ngspice returned a wrong operating point for the assembly
-(outp at -0.94 V in place of 1.19 V), and it did so only with the coupled
-coil's K element in place. Any deck that runs an operating point or ac
-analysis after a transient on this assembly must run it first. The deck
-drops each transient once its figures are taken, so that memory stays flat
-over its 60 or so runs.
-
 Tuning bench
 ------------
 
-The tuning bench (benches/tuning.py, a command bench on the deck builders of
-benches/decks.py) gives the band map, the range and the overlap at every
-corner, on the loads of osc and the bias block. Three long runs of 400 ns at
-vtune 0.6 V, on codes 0, 15 and 30, settle the off-bit switch nodes, vbank and
-the tail gate, and each is followed by the two onset runs of the start state
-("Whole-loop lock at typical", Procedure). Every code then runs short
-decks from the long run nearest to it (codes 0 to 7 from code 0, 8 to 22 from
-code 15 and 23 to 31 from code 30), one run at 0.35 V and one at 0.85 V, each
-read from 10 to 14 ns like every short deck of bench model. A node of a bit
-that was on in the long run takes the mean level of that run's nodes of its
-kind. At typical the codes 0, 7, 13, 14, 21 and 31 also run at 0.2, 0.3, 0.4,
-0.5, 0.6, 0.7, 0.8, 0.9 and 1.0 V, which gives the tuning curves of the
-datasheet plot.
+benches/tuning.py is a command bench. It writes plain decks for the
+oscillator assembly (benches/oscillator.py and the deck builders of
+benches/decks.py), runs them as up to three ngspice children at once
+(TUNING_PARALLEL sets fewer) and reads their wrdata files in Python. A run
+is queued as soon as the runs it starts from have ended.
 
-Two figures hold the start. start_check_mhz is the worst difference between a
-short deck at a long run's own code and vtune and that run's late frequency
-(row tuning_start_state, within 0.5 MHz, the bound of the start state in bench
-model). start_reach_mhz is the same difference on a code 15 codes from the
-long run that starts it (code 15 from code 0, 0 from 15 and 30 from 15), more
-than twice as far as any code of the band map lies from its start (row
-tuning_start_reach, within 2 MHz, which cannot carry a range row across its
-limit). The decks run as up to three ngspice children at once
-(TUNING_PARALLEL sets fewer). The bench writes band_map.csv (every code at
-0.35 and 0.85 V) and, at typical, tuning_curves.csv in its run folder.
+.. list-table:: Runs of the tuning bench at each corner
+   :header-rows: 1
 
-.. list-table:: Figures of the tuning bench
+   * - Run
+     - Start
+     - Contents
+   * - ac
+     - operating point
+     - start-up margin at every code, pd low and high; common-mode
+       resonance at codes 0, 15 and 31
+   * - scan0, scan1
+     - operating point and the kick
+     - 7 ns at vtune 0.6 V on every code; code 0 for 6 ns with vtune at
+       0 V and at vdd
+   * - bit4
+     - operating point and the kick
+     - code 0 to 300 ns, then bits 0 to 3 on and code 15 to 500 ns
+   * - bit4step
+     - state of code 15 from bit4
+     - code 15 to 60 ns, then code 16 to 560 ns
+   * - lock
+     - operating point and the kick
+     - the lock code (the code nearest 5.000 GHz in the scan) to 800 ns,
+       then its neighbour nearer 5.000 GHz to 950 ns
+   * - plateausN
+     - state of the lock code
+     - every candidate: 14 ns at 0.6 V, then the six tune points
+   * - driftN
+     - state of the lock code
+     - the lock code's neighbour, and every other lock band: 400 ns at
+       0.6 V
+   * - codeN
+     - nearest state
+     - band map: 0.35 V and 0.85 V, read from 10 to 14 ns
+   * - checks, onsets
+     - a state
+     - start checks and the onset runs of each state
+
+Runs from the operating point start with the 25 mV kick on the tank. The
+ac runs stand in a deck of their own, because an operating point after a
+transient of this assembly has come out wrong (below).
+
+Every state is recorded over the 40 ns before a run's step or end (code 15
+at 460 to 500 ns in bit4, the lock code at 760 to 800 ns in lock), as the
+levels of the off-bit switch nodes, vbank and the tail gate averaged over
+whole tank cycles. A run from a state sets those nodes by .ic with the kick.
+Two onset runs of 14 ns find each start offset on the line through them
+("Whole-loop lock at typical", Procedure): the tail gate's, and that of
+every off-bit node whose average over 10 to 14 ns follows its start (bits 2
+to 4 in practice). The nodes of bits 0 and 1 settle within that window
+whatever their start and keep the first guess, in which each node moves with
+its tank side by the kick. A node of a bit that is on in the state's code
+takes the mean level of the recorded nodes of its kind. A run from a state
+then continues the recorded run without a visible step (Results).
+
+Candidates are the codes within 40 MHz of 5.000 GHz in the scan at 0.6 V.
+A lock band is a candidate whose tune point at 0.35 V lies at most at
+5.000 GHz and at 0.85 V at least at 5.000 GHz. The six tune points are
+plateaus of 20 ns at 0.35, 0.45 ... 0.85 V, each read over its last 6.5 ns
+for the frequency (a least-squares fit of the period to every rising zero
+crossing of outp - outn, interpolated between samples) and over its last
+6 ns for the amplitude. The gain figures are the least and greatest slope
+between adjacent tune points over the lock bands. The band step is the
+largest difference in the scan between a lock band and either neighbour,
+and window_over_step is 0.5 V times the least gain over that step. The lock
+code of the figures is the lock band whose 5.000 GHz crossing lies nearest
+0.6 V.
+
+The drift is the frequency change between two windows of 80 ns whose ends
+lie 100 ns apart: 620 to 700 ns and 720 to 800 ns after the kick in lock,
+and 220 to 300 ns and 320 to 400 ns after the start in driftN. The figure
+drift_mhz_per_us is the largest magnitude over the lock bands, and each run
+prints its own signed drift (drift_c9_mhz_per_us, for example).
+
+The band map holds codes 0, 15 and 31 (range and alignment), every code
+whose scan frequency lies within 60 MHz of 4.90 to 5.10 GHz, and then each
+neighbour of a mapped code whose span reaches into that band, until no such
+neighbour is missing. The scan must fall with the code, because the map
+leaves out codes beyond its ends. Each code starts from the state of the
+nearer of code 15 and the lock code. The span of a code is the range between
+its frequencies at 0.35 and 0.85 V. The overlap of two adjacent codes is the
+lower of their two upper frequencies less the higher of their two lower
+frequencies, so a gap between them gives a negative overlap. Only the pairs
+whose joint span reaches into 4.90 to 5.10 GHz count, and overlap_mhz is
+the least overlap of those pairs. The alignment is f_cm / (2 f_dm) - 1 with
+f_dm at the same code and window edge, from the tune points where the code
+is a candidate and from the band map otherwise. With the core off (pd
+high), f_cm reads 2.0 to 2.9% higher at typical (codes 31 and 0, from a hand
+run of the first design), because the pair's capacitance falls with its tail
+off. The alignment was therefore centred slightly below zero, so that it
+stays within 5% on either reading.
+
+The two band steps ramp the bit sources over 100 ps inside one continuing
+transient: the lock code to its neighbour at 800 ns in lock, from the
+lock code's own settled run, and code 15 to code 16 at 60 ns in bit4step,
+which turns bit 4 on and bits 0 to 3 off. For each step the bench prints the
+frequency over the 40 ns before it and over the last 40 ns of the run (the
+late value), the least cycle peak of outp - outn from the step to the end
+(the dip), and the times from the step until the frequency over every five
+tank cycles stays within one count (19.5 MHz at W = 128) and within 1 MHz
+of the late value.
+
+Two figures hold the starts. start_check_mhz is the worse of the short
+decks on each state's own code at 0.6 V less the frequency that the state's
+run read over the same window (row tuning_start_state). start_reach_mhz is
+the same difference for code 0 started from the state of code 15, against
+code 0's frequency at 260 to 300 ns in bit4 (row tuning_start_reach). Code 0
+has every switch node off, so all twenty of its nodes take the levels of
+code 15's four, and no code of the map with off-bit nodes is started farther
+from its state. Code 31 has no off-bit node, so its start sets only vbank
+and the tail gate.
+
+Oxide voltages are the largest values from 2 ns on. The pair and bank
+oxides are taken over the scan and every run at 0.6 V, the varactor oxide
+over the tune plateaus, the band-map runs of codes 0, 15 and 31 and the two
+rail runs. The NQS varactor model starts every transient with a spike of its
+own in the first time step (1.38 V on the gate in 45 fs at typical), which
+is left out. The amplitude floor over all codes is read 4 to 7 ns after the
+kick in the scan, so a band that starts slowly reads low there.
+
+Frequencies are read with trap integration at a 4 ps step. They are
+therefore about 0.13% low, and frequencies are only compared at the same
+step. The decks set ``.options chgtol=1e-16``. With the default, the NQS
+varactor model collapsed the time step in the first cycle at fast. The
+frequency was unchanged (5.21468 against 5.21466 GHz).
+
+After a transient, ngspice returned a wrong operating point for the assembly
+(outp at -0.94 V in place of 1.19 V) while coil_diff held a K element. Any
+deck that runs an operating point or ac analysis after a transient on this
+assembly must run it first.
+
+The bench writes band_map.csv (the mapped codes at 0.35 and 0.85 V) in its
+run folder, and tuning_curves writes every code there and, at typical,
+tuning_curves.csv.
+
+.. list-table:: Figures of the tuning bench that no row reads
    :header-rows: 1
 
    * - Figure
      - Meaning
-   * - fmin_ghz, fmax_ghz
-     - lowest and highest frequency of the band map
-   * - overlap_mhz, overlap_code
-     - least overlap of adjacent codes (below), and the lower code of that
-       pair
-   * - lock_bands, lock_code_low, lock_code_high
-     - number and range of the codes whose span holds 5.000 GHz
-   * - start_check_mhz, start_reach_mhz
-     - start checks, above
-   * - long_drift_mhz_per_us
-     - the largest frequency drift of the three long runs over their last
-       40 ns
+   * - f_cN_vT_ghz
+     - frequency of code N at tune point T (0.35 V is 035) from the tune
+       points or the band map
+   * - lock_bands, lock_code, lock_vtune_v, band_step_mhz, i_core_ma
+     - number of lock bands, the lock code and its vtune at 5.000 GHz, the
+       band step above, and the oscillator's own supply current in the scan
+       at the lock code
+   * - amp_max_vpk
+     - largest amplitude of the scan and the tune points
+   * - step_mid_*, step_bit4_*
+     - codes, frequencies, dip and settling times of each band step
+   * - bit4_start_drift_mhz_per_us, bit4_late_drift_mhz_per_us
+     - drift of code 15 before its state is recorded, and of code 16 over
+       the last 80 ns of bit4step
+   * - overlap_code, map_codes, map_lock_bands, map_lock_low, map_lock_high
+     - lower code of the least overlap, codes mapped, and the codes whose
+       span holds 5.000 GHz
    * - cpu_total_s, wall_s
      - CPU time of every run and wall time of the bench
-
-The span of a code is the range between its frequencies at 0.35 and 0.85 V.
-The overlap of two adjacent codes is the lower of their two upper
-frequencies less the higher of their two lower frequencies, so a gap between
-them gives a negative overlap. Only the pairs whose joint span reaches into
-4.90 to 5.10 GHz count, and overlap_mhz is the least overlap of those pairs.
 
 Results
 -------
 
-All figures come from the schematic (nothing is extracted yet). The
-oscillator figures are from ``signoff sim signoff/txpll.toml osc`` at each
-corner on revision 1cd3f91, with the bias block and the real divider and
-buffer input stages on the tank. The lock bands are read in their settled
-runs. The 32-code scan and the window edges of codes 0, 15 and 31 still
-start from the operating point, where the off-bit switch nodes sit near
-vbank and not 60 to 75 mV lower, so those frequencies read a few tenths of
-a megahertz high. The band step also comes from the scan. The banks alone are from
-``signoff sim signoff/txpll.toml tank --corner typ`` at revision 2438b47, and
-the varactor alone from ``signoff sim signoff/txpll.toml varactor`` at
-revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
+The figures below come from ``signoff sim signoff/txpll.toml tuning`` at each
+corner, one corner at a time, at revision 5e600f4. The tank banks are
+simulated from their extracted layout and every other block from its
+schematic. The earlier figures are those of the whole clean-clone run of
+revision a7d1ce5, from the osc bench (every settled run from the kick) and the
+former tuning bench (three long runs of 400 ns on codes 0, 15 and 30).
 
-.. list-table:: Oscillator (osc, revision 1cd3f91)
+.. list-table:: Oscillator (tuning, revision 5e600f4, extracted banks)
    :header-rows: 1
 
    * - Figure
@@ -393,121 +433,192 @@ revision e8e0baf (before the pmos slice grew from 25 to 27 fingers).
      - fast
      - Target
    * - f at code 0, vtune 0.35 / 0.85 V (GHz)
-     - 5.466 / 5.542
-     - 5.314 / 5.382
-     - 5.612 / 5.694
+     - 5.4049 / 5.4792
+     - 5.2659 / 5.3331
+     - 5.5382 / 5.6161
      -
    * - f at code 15, vtune 0.35 / 0.85 V (GHz)
-     - 4.936 / 4.996
-     - 4.767 / 4.821
-     - 5.107 / 5.171
+     - 4.9399 / 4.9997
+     - 4.7793 / 4.8335
+     - 5.0996 / 5.1625
      -
    * - f at code 31, vtune 0.35 / 0.85 V (GHz)
-     - 4.497 / 4.544
-     - 4.323 / 4.364
-     - 4.681 / 4.731
+     - 4.5423 / 4.5904
+     - 4.3731 / 4.4158
+     - 4.7188 / 4.7697
      -
-   * - lock bands (codes that reach 5.000 GHz in the window)
-     - 2
-     - 2
-     - 2
-     -
-   * - lock code and its vtune at 5.000 GHz (V)
-     - 14, 0.634
-     - 9, 0.635
-     - 20, 0.709
+   * - lock bands, and the lock code with its vtune at 5.000 GHz (V)
+     - 13 and 14; 14, 0.618
+     - 8 and 9; 9, 0.695
+     - 19 to 21; 20, 0.611
      -
    * - gain over the window on the lock bands (MHz/V)
-     - 112.5 to 131.0
-     - 109.3 to 126.5
-     - 107.8 to 128.2
+     - 112.7 to 130.6
+     - 109.5 to 125.8
+     - 106.8 to 128.4
      - 100 to 135
    * - largest band step next to a lock band (MHz)
-     - 32.7
-     - 41.5
      - 30.0
+     - 33.7
+     - 25.7
      -
    * - window at the least gain over that step
-     - 1.72
-     - 1.32
-     - 1.80
+     - 1.88
+     - 1.62
+     - 2.08
      - at least 1.1
    * - start-up margin at code 0 / code 31
-     - 2.98 / 2.02
-     - 2.46 / 1.58
-     - 3.45 / 2.45
+     - 2.94 / 2.04
+     - 2.43 / 1.60
+     - 3.40 / 2.47
      - at least 1.5
    * - least start-up margin on the lock bands
      - 2.44
-     - 2.10
-     - 2.71
+     - 2.09
+     - 2.69
      - at least 2
    * - amplitude on the lock bands over the window (V peak differential)
-     - 0.692 to 0.715
-     - 0.680 to 0.706
-     - 0.705 to 0.726
+     - 0.691 to 0.713
+     - 0.676 to 0.703
+     - 0.701 to 0.726
      - 0.5 to 0.8
    * - least amplitude over all codes at vtune 0.6 V (V)
-     - 0.559
-     - 0.476
-     - 0.642
+     - 0.567
+     - 0.484
+     - 0.649
      - at least 0.3
-   * - largest amplitude over every run (V)
-     - 0.878
-     - 0.834
-     - 0.918
-     -
    * - oscillator supply current at the lock code (mA)
      - 3.65
-     - 3.89
+     - 3.88
      - 3.59
      - 4.0 at typical
    * - alignment over codes 0, 15, 31 and both window edges (%)
-     - -2.02 to +2.64
-     - -1.29 to +2.37
-     - -2.81 to +2.86
+     - -1.09 to +1.28
+     - -0.32 to +1.33
+     - -1.94 to +1.17
      - within 5
-   * - oxide, pair (V)
-     - 0.93
-     - 0.92
-     - 0.96
+   * - oxide, pair / varactor / outer bank switches (V)
+     - 0.92 / 1.23 / 1.24
+     - 0.91 / 1.19 / 1.19
+     - 0.94 / 1.22 / 1.31
      - at most 1.32
-   * - oxide, varactor, window and vtune at 0 V and vdd (V)
-     - 1.23
-     - 1.19
-     - 1.22
-     - at most 1.32
-   * - oxide, outer bank switches (V)
-     - 1.24
-     - 1.18
-     - 1.30
-     - at most 1.32
-   * - drift on the lock bands after 800 ns, largest magnitude (MHz/us)
-     - 0.0027
-     - 0.0440
-     - 0.0022
+   * - drift on each lock band (MHz/us)
+     - 13: -0.0011, 14: +0.0001
+     - 8: -0.0225, 9: -0.0211
+     - 19: -0.0007, 20: -0.0003, 21: +0.0005
      - at most 0.1
+   * - lowest and highest frequency of the band map (GHz)
+     - 4.5423, 5.4792
+     - 4.3731, 5.3331
+     - 4.7188, 5.6161
+     - at most 4.90, at least 5.10
+   * - least overlap in 4.90 to 5.10 GHz, and its codes (MHz)
+     - 28.6 (15 and 16)
+     - 25.2 (12 and 13)
+     - 31.3 (25 and 26)
+     - at least 1
+   * - codes mapped
+     - 13
+     - 13
+     - 15
+     -
+   * - start_check_mhz, start_reach_mhz
+     - +0.006, +0.328
+     - +0.008, +0.426
+     - -0.006, +0.270
+     - within 0.5, within 2
 
-Before the settled runs (revision e64780f, every run from the operating
-point) the greatest gain at typical was 134.6 MHz/V, 0.4% inside its limit,
-since the pmos slice grew to 27 fingers for the loop bandwidth at the top of
-the window at slow (Design notes, "Pump charge share at the ends of the tune
-window"). The settled runs read it lower (131.0 MHz/V), and the comparison
-below shows that the steps of the settled run compress the tune points by
-up to 2.6% of a slope, so that figure is optimistic by about that much. The alignment now spans
-about 4.6% from code 31 to code 0 at every corner, against about 2% before
-the keepers, because the keepers lower the common-mode bank's off
-capacitance more than the differential bank's, so the step ratio of the banks
-no longer matches the coils. It is centred and stays within 5%; the step
-ratio is set again with the drawn banks. The supply current is the
-oscillator's alone and includes the 8 uA of the lower slice's gate-bias
-divider.
+Every figure lies within a few tenths of a megahertz, 0.1 MHz/V or 0.01 V
+of the earlier runs. The pair oxide at typ reads 0.92 in place of 0.93 V
+because the window edges of codes 0, 15 and 31 now start from a settled
+state, not from the operating point. The gain floor at fast reads 106.8 in
+place of 106.9 MHz/V, and the lock bands at fast are three (19 to 21) where
+the osc bench found two, since the plateaus of the codes next to the lock
+code now start from its settled state. The drift of the lock code, read
+from the kick as before, moves by less than 0.003 MHz/us. The drift of the
+other lock bands is read in runs from the lock code's state. At slow the
+drift of code 8 from that state (-0.0225 MHz/us) is the figure of the row
+against -0.024 MHz/us before. The start checks are smaller because the
+onset runs now fit the bank nodes' offsets, and the far check is code 0
+from code 15's state, +0.50, +0.74 and +0.36 MHz before at the same
+distance.
 
-The settled run was checked once against separate short decks. A long
+A run of code 8 at slow from the kick for 800 ns, on the bench's own deck
+builder at revision 5e600f4 outside CI, reads -0.0244 MHz/us between 620 to
+700 ns and 720 to 800 ns, against -0.0225 MHz/us from the state of code 9 in
+the bench. The same run drifts by -2.8, -1.25, -0.58, -0.27 and -0.13 MHz/us
+in windows centred 100 to 500 ns after the kick, so the drift of a run from
+a settled state measures the settled oscillator and not its start. A node
+that crept for microseconds would still creep from a recorded state, since
+the levels are recorded and not extrapolated.
+
+.. list-table:: Band steps (tuning, revision 5e600f4, extracted banks)
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Target
+   * - step in the lock bands
+     - 14 to 13
+     - 9 to 8
+     - 20 to 19
+     -
+   * - frequency before / late after the step (MHz)
+     - 4997.78 / 5026.38
+     - 4988.74 / 5021.93
+     - 4998.56 / 5021.24
+     -
+   * - least amplitude from the step on (V)
+     - 0.668
+     - 0.682
+     - 0.615
+     - at least 0.3
+   * - time to within one count / within 1 MHz (ns)
+     - 0.3 / 9.8
+     - 0.5 / 3.9
+     - 0.0 / 26.6
+     - at most 410 (one count)
+   * - step across bit 4, frequency before / late after (MHz)
+     - 4968.85 / 4937.75
+     - 4806.07 / 4774.22
+     - 5129.19 / 5099.68
+     -
+   * - least amplitude from the step on (V)
+     - 0.355
+     - 0.305
+     - 0.391
+     - at least 0.3
+   * - time to within one count / within 1 MHz (ns)
+     - 11.8 / 179.8
+     - 23.1 / 275.3
+     - 7.1 / 119.9
+     - at most 410 (one count)
+   * - drift of code 16 over the last 80 ns (MHz/us)
+     - +0.26
+     - +1.43
+     - +0.04
+     -
+
+At the step from code 15 to 16 the switches of bits 0 to 3 open at once,
+while bit 4's switch conducts only as its pull-down discharges the switch
+nodes from about 0.72 V. For some 15 ns at slow the tank holds the
+capacitance of neither, so the frequency first rises by about 350 MHz, and
+bit 4's half-on switch loads the tank, which takes the amplitude down to 0.305 V, 2% above the floor. The
+frequency is within one count 23 ns after the step. The nodes of bits 0 to 3
+then charge from 0 V through their keepers from vbank, which falls by some
+66 mV at slow, so the frequency creeps upwards for hundreds of
+nanoseconds. At slow code 16 still rises by 1.4 MHz/us at the end of the run,
+and its late value lies about 0.3 MHz below its settled frequency, so the
+time to within 1 MHz is somewhat longer than 275 ns. A step within the lock
+bands changes one or two small bits and settles within a count at once.
+
+The tune plateaus were checked once against separate short decks. A long
 oscillator-only run of 800 ns at vtune 0.6 V on code 13 (bench model's
 deck builders, typical, revision 1cd3f91, schematic, outside the
 repository) recorded the switch-node and vbank levels, and six 10 ns decks
-started from them by .ic, each read as the edge runs of osc are read.
+started from them by .ic, each read over 24 cycles from 3.5 ns.
 
 .. list-table:: Settled run against short decks (typ, code 13)
    :header-rows: 1
@@ -546,72 +657,11 @@ the slopes differ by up to 3.5 MHz/V (131.0 against 134.5 MHz/V between
 0.55 and 0.65 V). The settled run reads each step 13.5 ns after it, and a
 part of the varactor's response is slower than that. The gain rows are
 therefore read with about 3% less margin than they show. Steps of 40 ns in
-place of 20 ns (osc bench at typ, slow and fast on a scratch copy of revision
+place of 20 ns (the former osc bench at typ, slow and fast on a scratch copy of revision
 1cd3f91, schematic) moved the greatest gain only from 131.0 to 131.2 MHz/V
 and the least from 107.8 to 107.9 MHz/V, so the difference is not the
 varactor settling within a step, and its cause is open. The bench keeps the
 20 ns steps.
-
-The band map below comes from ``signoff sim signoff/txpll.toml tuning`` at
-revision d6237af, on the schematic with the tank banks from their extracted
-layout: slow in one run with three children, typ and fast in another with two
-children each, beside other simulations. The datasheet plot band_map.png draws it.
-
-.. list-table:: Band map (tuning, extracted banks)
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - fast
-     - Target
-   * - lowest frequency, code 31 at 0.35 V (GHz)
-     - 4.5424
-     - 4.3731
-     - 4.7188
-     - at most 4.90
-   * - highest frequency, code 0 at 0.85 V (GHz)
-     - 5.4788
-     - 5.3327
-     - 5.6159
-     - at least 5.10
-   * - least overlap in 4.90 to 5.10 GHz, and its codes (MHz)
-     - 28.6 (15 and 16)
-     - 25.2 (12 and 13)
-     - 31.2 (25 and 26)
-     - at least 1
-   * - lock codes
-     - 13 and 14
-     - 8 and 9
-     - 19 to 21
-     -
-   * - start_check_mhz
-     - +0.077
-     - +0.103
-     - +0.070
-     - within 0.5
-   * - start_reach_mhz
-     - +0.499
-     - +0.745
-     - +0.365
-     - within 2
-   * - long_drift_mhz_per_us
-     - -0.37
-     - -0.89
-     - -0.19
-     -
-   * - CPU of all runs (s), and wall time (s)
-     - 1,864 and 1,067
-     - 1,484 and 547
-     - 1,415 and 837
-     -
-
-The largest reach difference is code 0 started from the long run of code 15
-at slow. The long run on code 0 at slow still drifts by -0.89 MHz/us over its
-last 40 ns, which with the keepers' time constant of about 140 ns there leaves
-it some 0.1 MHz above its settled frequency. One settled run on every code,
-the bench's first form, measured about 8,000 CPU-s a corner on the schematic
-banks, so three long runs serve every code here.
 
 .. list-table:: Banks alone (tank, typ, revision 2438b47, keepers in)
    :header-rows: 1
@@ -639,9 +689,9 @@ channel on each off node also lowers the banks' Q at code 0 from 1542 to
 373 (differential) and from 565 to 173 (common mode), still far above the
 coils' Q of 11. The fixed floating capacitor is now 17.66 um square.
 
-At typical, f_cm at code 0 is 10.86 GHz (osc, typ). With the nominal L_CM
-this is 461 fF from each drain to ground at the top band, 4 fF above the
-plan's 457 fF. The alignment rows at code 0 are the requirement and hold at
+At typical, f_cm at code 0 is 10.95 GHz (tuning, typ, revision 5e600f4, from
+the alignment at 0.35 V). With the nominal L_CM this is 454 fF from each
+drain to ground at the top band, 3 fF below the plan's 457 fF. The alignment rows at code 0 are the requirement and hold at
 every corner.
 
 .. list-table:: Varactor alone (varactor)
@@ -674,8 +724,8 @@ every corner.
 
 The varactor capacitances are small-signal values at the quiescent point. In
 the oscillator the swing spreads each slice's transition over several
-hundred millivolts, and the gain from osc is the figure to use. The varactor
-bench, like osc, now takes vdd from the corner.
+hundred millivolts, and the gain from the tuning bench is the figure to use.
+The varactor bench, like the tuning bench, takes vdd from the corner.
 
 Open items
 ----------
@@ -683,7 +733,14 @@ Open items
 Phase noise has not been estimated. The lower slice's gate-bias divider and
 10 kohm gate resistors, and the upper slice's 10 kohm channel feed, add noise
 on the varactor in common, which modulates the frequency like vtune itself.
-The osc bench takes about 24 minutes of one core at typical and at slow and 26 at fast
-on a loaded machine (``minutes = 60``), most of it in the three settled runs of
-920 ns. The tune points of the settled run read the slopes up to 2.6% low
-against separate short decks (Results).
+The tune plateaus read the slopes up to 2.6% low against separate short
+decks (Results). The step across bit 4 leaves 2% of margin on the amplitude
+floor at slow, and the frequency after it still creeps while the keepers
+recharge bits 0 to 3.
+
+The tuning bench took 41.5, 39.5 and 44.5 minutes of CPU and 18.4, 17.2 and
+17.5 minutes of wall time at typ, slow and fast (``signoff sim`` one corner
+at a time, revision 5e600f4, with other simulations on the machine), about
+three milliseconds of CPU a time point. The long runs take most of it: the
+lock code's 950 ns from the kick, code 15 with its step (1,060 ns in two runs)
+and 400 ns for every other lock band.

@@ -73,3 +73,8 @@ the first run after a reset, its fast run exceeded the bench's 20 minutes,
 and its typical run took 21.2 CPU-minutes against about 5 before. The
 bench of attempt 4 ran whole at every corner and took about 24 minutes of
 one core at typical and at slow and 26 at fast, beside other simulations.
+
+The osc bench has since been folded into the tuning bench, and the row reads
+``tuning.drift_mhz_per_us``. The lock code's drift is still read 620 to
+800 ns after the kick, and the other lock bands' drift in runs from the lock
+code's settled state (Oscillator, Results).
