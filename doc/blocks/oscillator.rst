@@ -614,6 +614,13 @@ and its late value lies about 0.3 MHz below its settled frequency, so the
 time to within 1 MHz is somewhat longer than 275 ns. A step within the lock
 bands changes one or two small bits and settles within a count at once.
 
+The datasheet plot tuning_typ.png was drawn by doc/plots/plot_tuning.py from
+``signoff sim signoff/txpll.toml tuning_curves --corner typ`` (the typ part
+of ``make curves``) at revision 3d4a074, whose whole band map at typ agrees
+with the mapped codes of the tuning bench within 0.4 MHz (codes 0 to 7 start
+from the lock code's state, 7 to 14 codes away). band_map.png still comes
+from the former tuning bench at revision d6237af.
+
 The tune plateaus were checked once against separate short decks. A long
 oscillator-only run of 800 ns at vtune 0.6 V on code 13 (bench model's
 deck builders, typical, revision 1cd3f91, schematic, outside the
