@@ -948,3 +948,31 @@ A coarser time step for the long runs
    800 ns from the kick) took 148,263 time points and 566 s of CPU against
    200,019 and 600 s, because the truncation error held the step near 5 ps.
    The long runs keep the 4 ps step.
+
+Settling runs at 7 ms a time step
+   The two settling runs of bench loop took 7 ms of CPU a time step, as much
+   as the whole-loop deck with three times their transistors. In a 200 ns
+   slice at typ (revision 4488a89) the detector's and pump's edges took about
+   150 accepted and 50 rejected time points in every reference cycle at
+   trtol=1, with 3.7 Newton iterations a point. The default trtol halved the
+   points but moved the phase error by up to 6 ps within 30 cycles against a
+   run at a 5 ps step, and neither a 50 or 100 ps maximum step nor a phase
+   node started at zero (its offset moved into the divider) took points away.
+   The frequency-step run, which only the model comparison reads, now ends at
+   0.4 us, after its peak near 130 ns, and the lock rows read the phase-step
+   run, which still runs 1.6 us.
+
+Whole-loop run length and the wall time of the sign-off
+   The loop run of lock_tt is the longest single simulation of the sign-off,
+   about 8 ms of CPU a time step at 4 ps (1,618 s for 201,624 points), so
+   with its long run and search it set the whole run's wall time (44.6
+   minutes for the bench at revision 4488a89 beside the other workers'
+   simulations). Its error still carries the filter zero's tail at the end: a
+   fit to the 1.0 us run of 4488a89 gives a static error of -3.68 ps and a
+   tail of -22.6 ps times exp(-t / 0.375 us), and the worst error over the last
+   16 cycles read 9.6 ps at 0.6 us, 7.2 ps at 0.8 us and 5.7 ps at 1.0 us. The
+   run now ends at 0.8 us, the long run loads the tank with the divider's input
+   stage alone (257 s of CPU against 325 s with the whole chain, and the search
+   found 0.619484 V against 0.619488 V), the first search runs go side by side,
+   and the loop run asks for a raised scheduling priority, so that the benches
+   beside it on a full machine do not stretch it.

@@ -103,14 +103,30 @@ starts with the wanted error. The filter nodes start at the same voltage.
    * - frequency step
      - vtune where the fitted curve gives 4997.5 MHz (2.5 MHz low), edges
        aligned
-     - 1.6 us
+     - 0.4 us
 
-Both runs last 1.6 us because the last part of either step decays with the
-filter zero (R times C1, 0.48 us at typ and 0.58 us at slow). At 1.0 us the
-phase step at slow still had about 5 ps of that tail left. The time step was chosen on a 100 ns slice at
-typical: with trtol=1 and a 200 ps maximum step the phase errors of every
-cycle stay within about 1 ps of a run at a fixed 10 ps step, while the
-default trtol with a 50 ps step was off by up to 8 ps.
+The phase step is the settling run of the lock rows (lock_settle_phase and
+lock_settle_frequency read its last 16 reference cycles), since it starts from
+a phase error as the specification's settling run does. It lasts 1.6 us
+because its last part decays with the filter zero (R times C1, 0.48 us at typ
+and 0.58 us at slow): in the run of revision 4488a89 at typ its worst error
+over the last 16 cycles was 14.2 ps at 0.4 us, 3.0 ps at 1.0 us and 1.3 ps at
+1.6 us. The frequency step serves the model comparison alone. Its peak falls
+near 130 ns (128 ns at typ), so it ends at 0.4 us, and its residual at that
+time is printed (freq_step_settle_phase_ps) but judged by no row.
+
+The time step was chosen on a 100 ns slice at typical: with trtol=1 and a
+200 ps maximum step the phase errors of every cycle stay within about 1 ps of
+a run at a fixed 10 ps step, while the default trtol with a 50 ps step was off
+by up to 8 ps. A step of the settling run costs about as much CPU as a step of
+the whole-loop deck, although the deck holds fewer transistors, because the
+detector's and pump's edges in each reference cycle take about 150 accepted
+and 50 rejected time points at that tolerance, with 3.7 Newton iterations a
+point (hand runs of a 200 ns slice at typ, revision 4488a89). The default
+tolerance takes about half the points but moves the error by up to 6 ps within
+30 cycles against a run at a 5 ps step, and neither a smaller maximum step
+nor a phase node started at zero (its offset moved into the divider) took
+points away.
 
 Model comparison
 ----------------
