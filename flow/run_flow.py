@@ -188,8 +188,13 @@ def run_flow():
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
     command = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={WORK}"]
+    # the stock flow's make runs its steps one at a time: a parallel make above it (make -j in the
+    # project's test target) must not hand it -j and its job server, under which the floorplan
+    # step is asked for before synthesis has written it
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(WORK / "flow.log", "w") as log:
-        done = subprocess.run(command, cwd=WORK, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=WORK, env=environment, stdout=log, stderr=subprocess.STDOUT)
     if done.returncode:
         raise FlowError(f"the flow stopped (exit {done.returncode}), see {WORK / 'flow.log'}")
 

@@ -113,3 +113,34 @@ def test_cell_count_missing():
     texts = reports(typ=("  Fill cell                             15074   53250.83\n", ""))
     with pytest.raises(run_flow.FlowError, match="no cell count"):
         run_flow.figures(texts, metrics())
+
+
+def test_flow_make_runs_without_the_parent_make_flags(monkeypatch, tmp_path):
+    """A make -j above the flow must not reach the stock flow's make."""
+    seen = {}
+
+    class Done:
+        returncode = 0
+
+    def fake_run(command, cwd, env, stdout, stderr):
+        seen["env"] = env
+        return Done()
+
+    monkeypatch.setattr(run_flow, "WORK", tmp_path / "flow")
+    monkeypatch.setattr(run_flow.subprocess, "run", fake_run)
+    monkeypatch.setenv("MAKEFLAGS", "-j3 -Oline")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("TXPLL_KEPT", "yes")
+    run_flow.run_flow()
+    assert "MAKEFLAGS" not in seen["env"] and "MAKELEVEL" not in seen["env"]
+    assert seen["env"]["TXPLL_KEPT"] == "yes"
+
+
+def test_flow_stop_is_an_error(monkeypatch, tmp_path):
+    class Done:
+        returncode = 2
+
+    monkeypatch.setattr(run_flow, "WORK", tmp_path / "flow")
+    monkeypatch.setattr(run_flow.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(run_flow.FlowError, match="exit 2"):
+        run_flow.run_flow()
