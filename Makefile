@@ -2,13 +2,14 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 CORNER ?= typ
 CORNERS ?= typ slow fast
 comma := ,
 space := $(subst ,, )
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup icarus lock logic flow test unit signoff layout bench corners clean
+.PHONY: setup icarus lock logic flow test unit pending signoff $(RUNS) layout bench corners curves clean
 
 # python packages, in a venv of the project's own, and Icarus Verilog for the logic
 setup: $(VENV)/.installed icarus
@@ -37,11 +38,12 @@ flow: setup
 bench: setup layout
 	signoff sim signoff/txpll.toml $(BENCH) --corner $(CORNER)
 
-# every test: the project's own, then the sign-off of each configuration
-test: unit signoff
+# every test: the project's own beside the sign-off of each configuration
+test: setup layout pending
+	@$(MAKE) --no-print-directory -j$(words unit $(RUNS)) --output-sync=line unit $(RUNS)
 
 unit: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 tests
 
 # drawn blocks, from their klayout.db scripts
 layout: build/extracted/tank_banks.reduced.spice
@@ -54,9 +56,15 @@ build/extracted/tank_banks.reduced.spice: build/gds/tank_banks.gds circuits/tank
 	signoff extract -D banks_netlist= signoff/tank_banks.toml tank_banks
 	python3 layout/reduce_extracted.py build/extracted/tank_banks.spice $@
 
-signoff: setup layout
+pending:
 	@echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the configurations side by side
+signoff: setup layout pending
+	@$(MAKE) --no-print-directory -j$(words $(RUNS)) --output-sync=line $(RUNS)
+
+$(RUNS): signoff-%: setup layout
+	signoff run signoff/$*.toml
 
 # parameter files of the loop model at each corner from bench model, the logic bench's test inputs
 # signoff sim exits non-zero while a row of the bench is missed, so the bench's own log is checked instead,
@@ -74,6 +82,12 @@ corners: setup
 	  $(PYTHON) -m model.parameters $$run/parameters.json tests/cases/corners/$$corner.json \
 	    "written by make corners from bench model at the $$corner corner, revision $$revision, on the schematic with the tank banks from their extracted layout" || exit 1; \
 	done
+
+# the whole band map at each corner and the tuning curves at typical, drawn into doc/plots
+curves: setup layout
+	signoff sim signoff/txpll.toml tuning_curves --corner typ,slow,fast
+	$(PYTHON) doc/plots/plot_tuning.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves/typ/tuning_curves.csv
+	$(PYTHON) doc/plots/plot_band_map.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves
 
 clean:
 	rm -rf build

@@ -16,6 +16,9 @@ import edges  # noqa: E402
 PRESET_CODE = 14
 VTUNE_FIRST = 0.60
 VTUNE_SECOND = 0.65
+# a third first-round run is placed from the long run's own frequency at the gain rows' centre
+GUESS_GAIN = 120e6
+GUESS_APART = 0.005
 VTUNE_LIMITS = (0.15, 1.05)
 
 # targets and lengths
@@ -62,6 +65,7 @@ TANKN = "v(xpll.tankn)"
 VTUNE = "v(xpll.vtune)"
 SUPPLY_NODE = "v(vdd_pad)"
 SUPPLY_CURRENT = "i(vsupply)"
+SEARCH_VECTORS = [TANKP, TANKN, REFD, FBD, SUPPLY_NODE]
 
 # nodes of the oscillator-only deck
 OSC_TANKP, OSC_TANKN = "v(outp)", "v(outn)"
@@ -88,6 +92,9 @@ DETECTOR_IC = {
     "xpll.xpfd.xu": "{vdd}", "xpll.xpfd.yu": "{vdd}", "xpll.up": "0", "xpll.upb": "{vdd}",
     "xpll.xpfd.xd": "{vdd}", "xpll.xpfd.yd": "{vdd}", "xpll.dn": "0", "xpll.dnb": "{vdd}",
 }
+
+# niceness of a critical run, against 0 for every other process
+RAISED_NICE = -5
 
 LOG_FAILURES = re.compile(
     r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|ic on non-existent node|"
@@ -401,17 +408,29 @@ def transient(vectors, step, stop, output, options=""):
     ]
 
 
-def simulate(folder, name, text, vectors, transient=True):
-    """Runs the deck in folder and reads NAME.txt, or leaves that file to the caller for a deck with no transient."""
+def raise_priority():
+    os.nice(RAISED_NICE)
+
+
+def simulate(folder, name, text, vectors, transient=True, critical=False):
+    """Runs the deck in folder and reads NAME.txt, or leaves that file to the caller for a deck with no transient.
+
+    A critical run, the longest single simulation of a sign-off, gets a raised scheduling priority
+    where the user may set one, so that the benches beside it on a full machine do not stretch it.
+    """
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     output = folder / f"{name}.txt"
     output.unlink(missing_ok=True)
     path.write_text(text)
 
+    raised = critical and os.geteuid() == 0
+    if critical and not raised:
+        print(f"{name}: run at the normal priority, which only root may raise", file=sys.stderr)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              preexec_fn=raise_priority if raised else None)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
@@ -489,42 +508,89 @@ def rising(data, name, level):
 
 # open-loop search and reference placement
 
-def search_run(folder, includes, index, vtune, start, prefix="search"):
-    vectors = [TANKP, TANKN, REFD, FBD, SUPPLY_NODE]
+def search_deck(folder, includes, index, vtune, start, prefix="search"):
     text = deck(f"{prefix} {index} on code {start.code}, vtune {vtune:.6f} V", includes, start, vtune, False,
-                SEARCH_REF_DELAY, SEARCH_STOP, vectors, folder / f"{prefix}{index}.txt")
-    data, cpu, steps = simulate(folder, f"{prefix}{index}", text, vectors)
+                SEARCH_REF_DELAY, SEARCH_STOP, SEARCH_VECTORS, folder / f"{prefix}{index}.txt")
+    return f"{prefix}{index}", text, SEARCH_VECTORS
+
+
+def search_frequency(folder, name, vtune, cpu, steps):
+    data = edges.read_wrdata(folder / f"{name}.txt", SEARCH_VECTORS)
     time, tankp = data[TANKP]
-    tank = tankp - data[TANKN][1]
-    frequency = edges.frequency(time, tank, *SEARCH_WINDOW)
-    print(f"search {index}: vtune {vtune:.6f} V, {frequency / 1e6:.3f} MHz, {cpu:.1f} s cpu, {steps} steps",
-          file=sys.stderr)
+    frequency = edges.frequency(time, tankp - data[TANKN][1], *SEARCH_WINDOW)
+    print(f"{name}: vtune {vtune:.6f} V, {frequency / 1e6:.3f} MHz, {cpu:.1f} s cpu, {steps} steps", file=sys.stderr)
     return frequency, data
 
 
+def search_runs(folder, includes, start, voltages, prefix, first_index):
+    """Open-loop runs at each of voltages side by side, as (vtune, frequency, data) in order."""
+    runs = [search_deck(folder, includes, first_index + offset, vtune, start, prefix)
+            for offset, vtune in enumerate(voltages)]
+    used = simulate_many(folder, runs, len(runs))
+    return [(vtune, *search_frequency(folder, name, vtune, *used[name]))
+            for vtune, (name, _, _) in zip(voltages, runs)]
+
+
+def next_vtune(points, gain=None, second=VTUNE_SECOND):
+    """Tune voltage of the next search run from the (vtune, frequency) points so far.
+
+    One point and no gain gives the fixed second voltage, one point and a gain a Newton step,
+    and two or more points a secant through the two nearest the target.
+    """
+    if not points:
+        raise SimulationError("no search point to step from")
+    if len(points) == 1 and gain is None:
+        return second
+    if len(points) == 1:
+        vtune, frequency = points[0]
+        if not gain:
+            raise SimulationError(f"the search cannot step with a gain of {gain!r}")
+        return vtune - (frequency - F_TARGET) / gain
+    (v_old, f_old), (v_new, f_new) = sorted(points, key=lambda point: abs(point[1] - F_TARGET))[:2]
+    if f_new == f_old:
+        raise SimulationError(f"the oscillator does not tune between {v_old:.4f} and {v_new:.4f} V")
+    return v_new - (f_new - F_TARGET) * (v_new - v_old) / (f_new - f_old)
+
+
+def first_round(start, first, second, gain):
+    """Tune voltages of the first search runs, which go side by side.
+
+    With a gain, one run at first. Without one, runs at first and second and a third guessed
+    from the start state's own frequency, unless that guess lies next to one of them.
+    """
+    if gain is not None:
+        return [first]
+    voltages = [first, second]
+    guess = start.vtune + (F_TARGET - start.frequency) / GUESS_GAIN
+    if VTUNE_LIMITS[0] <= guess <= VTUNE_LIMITS[1] and min(abs(guess - first), abs(guess - second)) > GUESS_APART:
+        voltages.append(guess)
+    return voltages
+
+
 def search(folder, includes, start, first=VTUNE_FIRST, second=VTUNE_SECOND, prefix="search", gain=None):
-    points = []
-    vtune = first
-    for index in range(1, SEARCH_RUNS + 1):
-        frequency, data = search_run(folder, includes, index, vtune, start, prefix)
-        points.append((vtune, frequency))
-        if abs(frequency - F_TARGET) <= SEARCH_TOLERANCE:
-            return vtune, frequency, data, index
-        if len(points) == 1 and gain is None:
-            vtune = second
-            continue
-        if len(points) == 1:
-            vtune -= (frequency - F_TARGET) / gain
-            continue
-        (v_old, f_old), (v_new, f_new) = points[-2:]
-        if f_new == f_old:
-            raise SimulationError(f"the oscillator does not tune between {v_old:.4f} and {v_new:.4f} V")
-        vtune = v_new - (f_new - F_TARGET) * (v_new - v_old) / (f_new - f_old)
+    """vtune within SEARCH_TOLERANCE of F_TARGET on the code of start, from open-loop whole-loop runs.
+
+    Returns the vtune, its frequency, the data of its run and the number of runs.
+    """
+    points, data = [], {}
+    found = search_runs(folder, includes, start, first_round(start, first, second, gain), prefix, 1)
+    while True:
+        for vtune, frequency, run in found:
+            points.append((vtune, frequency))
+            data[vtune] = run
+        inside = [point for point in points if abs(point[1] - F_TARGET) <= SEARCH_TOLERANCE]
+        if inside:
+            vtune, frequency = min(inside, key=lambda point: abs(point[1] - F_TARGET))
+            return vtune, frequency, data[vtune], len(points)
+        if len(points) >= SEARCH_RUNS:
+            break
+        vtune = next_vtune(points, gain, second)
         if not VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
             raise SimulationError(f"the search asks for vtune {vtune:.3f} V, outside {VTUNE_LIMITS} "
                                   f"(band code {start.code} may not reach {F_TARGET / 1e6:.0f} MHz)")
+        found = search_runs(folder, includes, start, [vtune], prefix, len(points) + 1)
     raise SimulationError(f"no vtune within {SEARCH_TOLERANCE / 1e6:g} MHz of {F_TARGET / 1e6:.0f} MHz "
-                          f"after {SEARCH_RUNS} runs: {points}")
+                          f"after {len(points)} runs: {points}")
 
 
 def place_reference(data, frequency, offset=START_OFFSET):

@@ -282,6 +282,16 @@ cases_run. ``python3 tests/logic/run.py --case lock_from_reset --parameters
 FILE`` runs one lock from reset and prints lock_time_us and band. Unless noted,
 a case uses the typical corner's parameters (tests/cases/corners/typ.json).
 
+The RTL is compiled once, and the cases are shared out between four Icarus
+processes side by side (``--processes`` sets the number). Each case carries
+its CPU seconds in one process in the CASES table of run.py, and the cases are
+handed out longest first to the process with the least CPU so far, so that
+the four finish close together. Every case starts from reset with its own
+bench, so a case gives the same checks in any process and in any company. The
+results and check records of all processes are read as one run. A case that
+did not run in any process, a case run in two, and a process that crashed or
+wrote no results each stop the bench.
+
 The alignment sweep (search_alignment_sweep) needs 160 searches, too many for
 the loop model, so it drives the clocks from a frequency per code instead
 (tests/logic/search_sweep.py). The preset holds vtune during the search, so
@@ -513,8 +523,19 @@ go_back_keeps_nearer        passes (unchanged); fails with the comparison of
 With the planted fault lock_without_phase_test applied to a copy of revision
 7ca07cb, run.py gives failed_checks = 4: open_loop_enable_low,
 open_loop_dead_pump and never_locks all assert lock, and never_locks then
-never sets cal_fail. The full bench takes 6.7 minutes on one core, the sweep
-about one minute of it.
+never sets cal_fail. The same fault applied to a copy of revision 89ea43b,
+whose bench shares the cases out between processes, gives the same four
+failed checks.
+
+The 29 cases take about 6 minutes of CPU, the alignment sweep 43 to 48 s of
+it. On a machine that other simulations shared, run.py took 6.05 minutes of
+CPU and 3.0 minutes of wall time in two processes (revision 89ea43b) and
+5.98 minutes of CPU in one (revision fc7d120, the same bench), against
+5.86 minutes for the single run of revision 4488a89. The printed figures of
+the three runs are identical, and the two-process run wrote the same check
+records, case by case, as the run of 4488a89. With four processes each holds 86 to 88 of the 348
+CPU-seconds in the CASES table, so the bench ends about 1.5 minutes after
+its build.
 
 Implementation
 --------------

@@ -854,6 +854,23 @@ Start-state check missed at fast on the extracted banks
    find, and short decks are read from 10 to 14 ns. Runs of seed, long run
    and check by hand at revision cb009db read +0.03, +0.06 and +0.00 MHz at
    typ, slow and fast.
+
+Phase sweep in one run
+   To cut the CPU of pfd_cp, the five skews of the phase sweep were run in
+   one 218 ns transient, with fb made of five chained pulse sources of
+   fixed pulse counts (hand run at typical, revision 4488a89, 5 ps steps).
+   After each 10 ps change of skew the average pump current took about four
+   reference cycles to settle within 0.001 uA again, as long as from the
+   operating point, because the dummy node's slow settling sets both. The
+   run saved no time over separate runs and was dropped. The sweep now has
+   three runs (-20, +20 and 0 ps) at 5 ps steps.
+
+Logic cases in several Icarus processes
+   A fresh cocotb runner could not run the cases on the image that another
+   runner object had built: its test() stopped on an attribute that only
+   build() sets (AttributeError on _vhdl_sources). Each process of the logic
+   bench now runs on a copy of the runner that built the image.
+
 Parameter drift read points that were never simulated
    With the lock bands simulated only where the model reads them, the first
    run of bench model at typ read parameter_drift 0.755, set by the gain of
@@ -888,3 +905,74 @@ Search sweep on a thinner band map
    The same file with codes 10 and 20 of the earlier file put back read 3 (the
    case run by hand). Codes 10 and 20 are simulated again, from the long
    run's levels, so that the row is not met by a thinner table.
+
+Restart from a settled state read as drift
+   Runs of the tuning bench that start from a recorded state at slow drifted
+   by -0.22 MHz/us 60 ns after the start and still by -0.03 MHz/us at
+   300 ns, while the run that recorded the state (code 9, 800 ns from the
+   kick) read -0.02 MHz/us at its end (hand runs of the bench's decks at
+   revision 4488a89). The first guess of the start offsets, each switch node
+   moved with its tank side by the kick, left the nodes of bit 4 5 to 7 mV
+   above their running level, and that error decays with the keepers' time
+   constant of about 130 ns. The two onset runs of each state now also fit
+   the offset of every switch node whose 10 to 14 ns average follows its
+   start, on the same line as the tail gate's. A restart of code 9 then read
+   -0.02 to +0.01 MHz/us from 60 ns on. Fitting every node failed at first,
+   because the nodes of bits 0 and 1 settle within the onset window whatever
+   their start (an average moving -0.08 V per volt of start), so they keep
+   the first guess.
+
+Bit lines from a logic cell moved the frequency
+   Driving the band bits from sg13g2_buf_2 through 50 ohm raised the
+   frequency of code 9 at slow by about 6 MHz against ideal sources
+   (4994.70 against 4988.74 MHz at 760 to 800 ns), because the cell's output
+   resistance lets the switch gates follow the swing through their
+   overlap capacitance. The runs that recorded a state and the short decks
+   started from it then disagreed by 6 MHz. Every oscillator deck now drives
+   the bits from ideal sources, and the band steps ramp them over 100 ps.
+   The dip of the step from code 15 to 16 at slow was 0.321 V with the cell
+   and is 0.305 V with the ideal source.
+
+Drift after a bit turns off
+   A step that turns a bit off leaves its switch nodes at 0 V, and the weak
+   keeper recharges them from vbank over hundreds of nanoseconds. After the
+   step from code 9 to 8 at slow (bit 0 off) the frequency rose by 0.3 to
+   0.5 MHz/us for 300 ns, against 0.02 MHz/us on a settled code, and after
+   the step from 15 to 16 (bits 0 to 3 off) vbank fell by 66 mV and the
+   frequency still rose by 1.4 MHz/us 420 ns later (bench tuning at slow).
+   The drift of a second lock band is therefore read in a run started from
+   the lock code's state, not after the band step.
+
+A coarser time step for the long runs
+   A long run with a maximum step of 10 ps in place of 4 ps (code 9 at slow,
+   800 ns from the kick) took 148,263 time points and 566 s of CPU against
+   200,019 and 600 s, because the truncation error held the step near 5 ps.
+   The long runs keep the 4 ps step.
+
+Settling runs at 7 ms a time step
+   The two settling runs of bench loop took 7 ms of CPU a time step, as much
+   as the whole-loop deck with three times their transistors. In a 200 ns
+   slice at typ (revision 4488a89) the detector's and pump's edges took about
+   150 accepted and 50 rejected time points in every reference cycle at
+   trtol=1, with 3.7 Newton iterations a point. The default trtol halved the
+   points but moved the phase error by up to 6 ps within 30 cycles against a
+   run at a 5 ps step, and neither a 50 or 100 ps maximum step nor a phase
+   node started at zero (its offset moved into the divider) took points away.
+   The frequency-step run, which only the model comparison reads, now ends at
+   0.4 us, after its peak near 130 ns, and the lock rows read the phase-step
+   run, which still runs 1.6 us.
+
+Whole-loop run length and the wall time of the sign-off
+   The loop run of lock_tt is the longest single simulation of the sign-off,
+   about 8 ms of CPU a time step at 4 ps (1,618 s for 201,624 points), so
+   with its long run and search it set the whole run's wall time (44.6
+   minutes for the bench at revision 4488a89 beside the other workers'
+   simulations). Its error still carries the filter zero's tail at the end: a
+   fit to the 1.0 us run of 4488a89 gives a static error of -3.68 ps and a
+   tail of -22.6 ps times exp(-t / 0.375 us), and the worst error over the last
+   16 cycles read 9.6 ps at 0.6 us, 7.2 ps at 0.8 us and 5.7 ps at 1.0 us. The
+   run now ends at 0.8 us, the long run loads the tank with the divider's input
+   stage alone (257 s of CPU against 325 s with the whole chain, and the search
+   found 0.619484 V against 0.619488 V), the first search runs go side by side,
+   and the loop run asks for a raised scheduling priority, so that the benches
+   beside it on a full machine do not stretch it.
