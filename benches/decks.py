@@ -253,12 +253,12 @@ def long_deck(includes, code, vtune, supply, divider, name, stop=LONG_STOP, star
                            [(code, vtune, supply)], divider, start, stop, stop - LONG_WINDOW, level_vectors(code))
 
 
-def settled_state(folder, includes, code, vtune, supply, divider, name, stop, saved, cpu, steps):
+def settled_state(folder, includes, code, vtune, supply, divider, name, stop, saved, cpu, steps, critical=False):
     """Start state from the late window of a finished long deck, with its onset offsets."""
     data = edges.read_wrdata(folder / f"{name}_0.txt", saved)
     frequency, levels, drift, window = running_levels(data, code, stop - LONG_WINDOW, stop)
     state = StartState(code, vtune, supply, frequency, levels, drift, cpu, window)
-    state = onset(folder, includes, state, divider, name)
+    state = onset(folder, includes, state, divider, name, critical)
     shown = ", ".join(f"{node} {value:.4f}" for node, value in levels.items())
     print(f"{name}: code {code}, vtune {vtune:.4f} V, {frequency / 1e6:.3f} MHz at {window[0] * 1e9:.0f} to "
           f"{window[1] * 1e9:.0f} ns, drift {drift / 1e12:.3f} MHz/us, {cpu:.1f} s cpu, {steps} steps; {shown}; "
@@ -267,11 +267,12 @@ def settled_state(folder, includes, code, vtune, supply, divider, name, stop, sa
     return state
 
 
-def long_run(folder, includes, code, vtune, supply, divider, name, stop=LONG_STOP, start=None):
+def long_run(folder, includes, code, vtune, supply, divider, name, stop=LONG_STOP, start=None, critical=False):
     """Long oscillator-only run and the start state from its late window."""
     text, saved = long_deck(includes, code, vtune, supply, divider, name, stop, start)
-    _, cpu, steps = simulate(folder, name, text, saved)
-    return settled_state(folder, includes, code, vtune, supply, divider, name, stop, saved, cpu, steps)
+    _, cpu, steps = simulate(folder, name, text, saved, critical=critical)
+    return settled_state(folder, includes, code, vtune, supply, divider, name, stop, saved, cpu, steps,
+                         critical)
 
 
 def onset_level(data):
@@ -311,7 +312,7 @@ def first_offsets(state):
     return offsets | {"tail_gate": 0.0}
 
 
-def onset(folder, includes, state, divider, name):
+def onset(folder, includes, state, divider, name, critical=False):
     """state with its start offsets, the tail gate's from two onset runs and a line through them."""
     target = state.levels["tail_gate"]
     offsets = first_offsets(state)
@@ -322,7 +323,7 @@ def onset(folder, includes, state, divider, name):
         text, saved = oscillator_deck(f"onset {attempt} of {name}", includes, run,
                                       [(state.code, state.vtune, state.supply)], divider, trial, OSC_STOP,
                                       extra=[f"v({TAIL_GATE})"])
-        _, used, _ = simulate(folder, run, text, saved)
+        _, used, _ = simulate(folder, run, text, saved, critical=critical)
         cpu += used
         found.append(onset_level(edges.read_wrdata(folder / f"{run}_0.txt", saved)))
         if attempt == 0:
@@ -412,6 +413,14 @@ def raise_priority():
     os.nice(RAISED_NICE)
 
 
+def priority(name, critical):
+    """Whether the run of name gets the raised priority: asked for, and allowed to the user."""
+    raised = critical and os.geteuid() == 0
+    if critical and not raised:
+        print(f"{name}: run at the normal priority, which only root may raise", file=sys.stderr)
+    return raised
+
+
 def simulate(folder, name, text, vectors, transient=True, critical=False):
     """Runs the deck in folder and reads NAME.txt, or leaves that file to the caller for a deck with no transient.
 
@@ -424,9 +433,7 @@ def simulate(folder, name, text, vectors, transient=True, critical=False):
     output.unlink(missing_ok=True)
     path.write_text(text)
 
-    raised = critical and os.geteuid() == 0
-    if critical and not raised:
-        print(f"{name}: run at the normal priority, which only root may raise", file=sys.stderr)
+    raised = priority(name, critical)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
@@ -455,7 +462,7 @@ def check_log(path, log, status, transient=True):
     return sum(int(count) for count in steps)
 
 
-def simulate_many(folder, runs, most):
+def simulate_many(folder, runs, most, critical=False):
     """Runs decks (name, text, vectors) in up to most ngspice children at once.
 
     Returns {name: (cpu, steps)}, with the CPU time of each child alone, and leaves each
@@ -476,9 +483,11 @@ def simulate_many(folder, runs, most):
                 path = folder / f"{name}.sp"
                 (folder / f"{name}.txt").unlink(missing_ok=True)
                 path.write_text(text)
+                raised = priority(name, critical)
                 with open(folder / f"{name}.log", "w") as handle:
                     process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=handle,
-                                               stderr=subprocess.STDOUT)
+                                               stderr=subprocess.STDOUT,
+                                               preexec_fn=raise_priority if raised else None)
                 running[process.pid] = (process, name)
             pid, status, usage = os.wait4(-1, 0)
             if pid not in running:
@@ -522,11 +531,11 @@ def search_frequency(folder, name, vtune, cpu, steps):
     return frequency, data
 
 
-def search_runs(folder, includes, start, voltages, prefix, first_index):
+def search_runs(folder, includes, start, voltages, prefix, first_index, critical=False):
     """Open-loop runs at each of voltages side by side, as (vtune, frequency, data) in order."""
     runs = [search_deck(folder, includes, first_index + offset, vtune, start, prefix)
             for offset, vtune in enumerate(voltages)]
-    used = simulate_many(folder, runs, len(runs))
+    used = simulate_many(folder, runs, len(runs), critical)
     return [(vtune, *search_frequency(folder, name, vtune, *used[name]))
             for vtune, (name, _, _) in zip(voltages, runs)]
 
@@ -567,13 +576,14 @@ def first_round(start, first, second, gain):
     return voltages
 
 
-def search(folder, includes, start, first=VTUNE_FIRST, second=VTUNE_SECOND, prefix="search", gain=None):
+def search(folder, includes, start, first=VTUNE_FIRST, second=VTUNE_SECOND, prefix="search", gain=None,
+           critical=False):
     """vtune within SEARCH_TOLERANCE of F_TARGET on the code of start, from open-loop whole-loop runs.
 
     Returns the vtune, its frequency, the data of its run and the number of runs.
     """
     points, data = [], {}
-    found = search_runs(folder, includes, start, first_round(start, first, second, gain), prefix, 1)
+    found = search_runs(folder, includes, start, first_round(start, first, second, gain), prefix, 1, critical)
     while True:
         for vtune, frequency, run in found:
             points.append((vtune, frequency))
@@ -588,7 +598,7 @@ def search(folder, includes, start, first=VTUNE_FIRST, second=VTUNE_SECOND, pref
         if not VTUNE_LIMITS[0] <= vtune <= VTUNE_LIMITS[1]:
             raise SimulationError(f"the search asks for vtune {vtune:.3f} V, outside {VTUNE_LIMITS} "
                                   f"(band code {start.code} may not reach {F_TARGET / 1e6:.0f} MHz)")
-        found = search_runs(folder, includes, start, [vtune], prefix, len(points) + 1)
+        found = search_runs(folder, includes, start, [vtune], prefix, len(points) + 1, critical)
     raise SimulationError(f"no vtune within {SEARCH_TOLERANCE / 1e6:g} MHz of {F_TARGET / 1e6:.0f} MHz "
                           f"after {len(points)} runs: {points}")
 

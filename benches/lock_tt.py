@@ -21,10 +21,11 @@ def main():
 
     # start state on the preset code, then the open-loop search from it
     # The tank sees the divider's input stage alone, as in the whole chain, at about three quarters
-    # of the chain's cost.
+    # of the chain's cost. Every run ahead of the loop run is on the sign-off's longest chain, so
+    # each gets the loop run's raised priority.
     state = decks.long_run(folder, includes, decks.PRESET_CODE, decks.VTUNE_FIRST, decks.corner_supply(), False,
-                           "long")
-    vtune, frequency, data, iterations = decks.search(folder, includes, state)
+                           "long", critical=True)
+    vtune, frequency, data, iterations = decks.search(folder, includes, state, critical=True)
     delay, first_fb, ratio = decks.place_reference(data, frequency)
 
     # closed loop from 100 ps of phase error, reference leading

@@ -76,7 +76,7 @@ def test_first_round_drops_a_guess_outside_the_limits():
 
 
 def fake_runs(curve, log):
-    def runs(folder, includes, start, voltages, prefix, first_index):
+    def runs(folder, includes, start, voltages, prefix, first_index, critical=False):
         log.append(list(voltages))
         return [(vtune, curve(vtune), f"data at {vtune}") for vtune in voltages]
     return runs
