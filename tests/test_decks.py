@@ -279,7 +279,7 @@ def test_a_failed_run_fails(tmp_path):
 
 
 def test_a_long_run_that_fails_raises(tmp_path, monkeypatch):
-    def broken(folder, name, text, vectors, transient=True):
+    def broken(folder, name, text, vectors, transient=True, critical=False):
         raise decks.SimulationError(f"{name} failed")
 
     monkeypatch.setattr(decks, "simulate", broken)
