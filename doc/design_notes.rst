@@ -975,4 +975,18 @@ Whole-loop run length and the wall time of the sign-off
    stage alone (257 s of CPU against 325 s with the whole chain, and the search
    found 0.619484 V against 0.619488 V), the first search runs go side by side,
    and the loop run asks for a raised scheduling priority, so that the benches
-   beside it on a full machine do not stretch it.
+   beside it on a full machine do not stretch it. In the next clean-clone run
+   (revision f76cc31) the loop run kept its pace (1,680 s of wall time for
+   1,672 s of CPU), but the long run ahead of it took 633 s of wall time for
+   307 s of CPU beside the other benches, so the long run, its onset runs and
+   the search runs now take the same priority.
+
+The flow under a parallel make
+   The flow bench failed in a whole CI run (the stock flow stopped with no
+   rule to make 2_1_floorplan.sdc), although it passed when run alone. The
+   project's test target runs the sign-off under ``make -j`` with
+   ``--output-sync``, and the flags and job server of that make reached the
+   stock flow's own make through MAKEFLAGS, which then ran its floorplan
+   steps out of order. The flow script now starts the stock make without
+   MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES, and the flow passed under
+   ``MAKEFLAGS="-j3 -Oline" MAKELEVEL=1`` in 5 minutes.
