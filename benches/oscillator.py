@@ -156,13 +156,14 @@ def settle_time(stamps, frequencies, target, tolerance, start):
     return float(stamps[last] - start)
 
 
-def band_step(time, difference, step, before, late):
+def band_step(time, difference, step, before, late, fine=True):
     """Frequencies, amplitude dip and settling of a band step at time step.
 
     before and late are the (start, stop) windows of the frequencies before the step and late
     after it. The dip is the least cycle peak of outp - outn from the step to the end of the late
     window, and the settling times run from the step until the frequency of every five-cycle
-    window stays within one count and within FINE of the late frequency.
+    window stays within one count and, unless fine is false, within FINE of the late frequency.
+    A late window that lies while the frequency still creeps by more than FINE gives no fine time.
     """
     if not before[1] <= step < late[0] < late[1]:
         raise MeasurementError("the step does not lie between its two windows")
@@ -175,13 +176,15 @@ def band_step(time, difference, step, before, late):
     if len(after) == 0:
         raise MeasurementError("no tank cycle after the step")
     stamps, frequencies = window_frequencies(crossings)
-    return {
+    found = {
         "before": old,
         "after": new,
         "dip": float(after.min()),
         "count": settle_time(stamps, frequencies, new, COUNT, step),
-        "fine": settle_time(stamps, frequencies, new, FINE, step),
     }
+    if fine:
+        found["fine"] = settle_time(stamps, frequencies, new, FINE, step)
+    return found
 
 
 def read_run(path, names):

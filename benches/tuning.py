@@ -26,15 +26,12 @@ SETTLE_VTUNE = osc.SETTLE_VTUNE
 # band, and then each neighbour of a mapped code whose span reaches into the band.
 MAP_REACH = 60e6
 
-# The bit-4 run starts code 0 from the kick and turns bits 0 to 3 on at 300 ns. Code 0's late
-# frequency is the reference of the far start check, and code 15's state at 500 ns starts the
-# step to code 16.
-BIT4_CODES = ((0.0, 0), (300e-9, 15))
-BIT4_STOP = 500e-9
+# The bit-4 run starts code 0 from the kick, turns bits 0 to 3 on at 300 ns and steps to code 16
+# at 500 ns. Code 0's late frequency is the reference of the far start check, and code 15's state
+# is recorded over the 40 ns before the step.
+BIT4_CODES = ((0.0, 0), (300e-9, 15), (500e-9, 16))
+BIT4_STOP = 650e-9
 BIT4_RECORD = 250e-9
-BIT4_NEXT = 16
-BIT4_STEP = 60e-9
-BIT4_STEP_STOP = 560e-9
 
 # the lock code's settled run from the kick: drift windows, then the step to its neighbour
 LOCK_SETTLE = 800e-9
@@ -48,6 +45,7 @@ RESTART_STOP = 400e-9
 PLATEAU_SETTLE = decks.OSC_STOP
 
 STATE_WINDOW = 40e-9
+SCAN_PARTS = 3
 LATE_WINDOW = 40e-9
 
 CURVE_CODES = (0, 7, 13, 14, 21, 31)
@@ -310,17 +308,16 @@ class Bench:
     # small-signal runs and the scan from the kick
 
     def start(self):
-        self.queue_bit4()
-        half = len(CODES) // 2
-        parts = ([(code, SETTLE_VTUNE, osc.SCAN_STOP, ("pair", "bank")) for code in list(CODES)[:half]]
-                 + [(0, 0.0, osc.RAIL_STOP, ("var",))],
-                 [(code, SETTLE_VTUNE, osc.SCAN_STOP, ("pair", "bank")) for code in list(CODES)[half:]]
-                 + [(0, self.supply, osc.RAIL_STOP, ("var",))])
-        for index, runs in enumerate(parts):
+        # the lock run waits for every scan, so the scans go first in three decks
+        runs = [(code, SETTLE_VTUNE, osc.SCAN_STOP, ("pair", "bank")) for code in CODES]
+        runs += [(0, 0.0, osc.RAIL_STOP, ("var",)), (0, self.supply, osc.RAIL_STOP, ("var",))]
+        for index in range(SCAN_PARTS):
             name = f"scan{index}"
-            text, saved = osc.scan_deck(self.includes, name, runs, self.supply)
+            part = runs[index::SCAN_PARTS]
+            text, saved = osc.scan_deck(self.includes, name, part, self.supply)
             self.pending_scans += 1
-            self.runs.queue(name, text, lambda name=name, runs=runs, saved=saved: self.read_scan(name, runs, saved))
+            self.runs.queue(name, text, lambda name=name, part=part, saved=saved: self.read_scan(name, part, saved))
+        self.queue_bit4()
         self.runs.queue("ac", osc.ac_deck(self.includes, "ac", self.supply), self.read_ac)
 
     def read_ac(self):
@@ -411,48 +408,34 @@ class Bench:
 
         attempt(0, first | {"tail_gate": 0.0}, [])
 
-    # bit-4 run: code 0 from the kick, then code 15, whose state starts the step to code 16
+    # bit-4 run: code 0 from the kick, code 15, whose state is recorded, then the step to code 16
 
     def queue_bit4(self):
-        (_, first), (_, before) = BIT4_CODES
-        extra = state_vectors(before) + osc.oxide_vectors(("pair", "bank"))
-        text, saved = osc.run_deck(self.includes, "bit4", f"bit-4 run, codes {first} and {before}", list(BIT4_CODES),
-                                   [(0.0, SETTLE_VTUNE)], self.supply, BIT4_STOP, BIT4_RECORD, extra=extra)
+        codes = [code for _, code in BIT4_CODES]
+        extra = state_vectors(codes[1]) + osc.oxide_vectors(("pair", "bank"))
+        text, saved = osc.run_deck(self.includes, "bit4", "bit-4 run, codes {}, {} and {}".format(*codes),
+                                   list(BIT4_CODES), [(0.0, SETTLE_VTUNE)], self.supply, BIT4_STOP, BIT4_RECORD,
+                                   extra=extra)
         self.runs.queue("bit4", text, lambda: self.read_bit4(saved))
 
     def read_bit4(self, saved):
-        (_, first), (middle, before) = BIT4_CODES
+        (_, far), (middle, before), (step, after) = BIT4_CODES
         data = osc.read_run(self.folder / "bit4.txt", saved)
         time, difference = tank(data)
         crossings = osc.rising(time, difference)
-        self.references["bit4", first], _ = osc.fitted_frequency(crossings, middle - STATE_WINDOW, middle)
-        self.references["bit4", before], _ = osc.fitted_frequency(crossings, BIT4_STOP - STATE_WINDOW, BIT4_STOP)
+        recorded = (step - STATE_WINDOW, step)
+        late = (BIT4_STOP - LATE_WINDOW, BIT4_STOP)
+        self.references["bit4", far], _ = osc.fitted_frequency(crossings, middle - STATE_WINDOW, middle)
+        self.references["bit4", before], _ = osc.fitted_frequency(crossings, *recorded)
         self.keep_oxide(osc.oxide(data, ("pair", "bank")))
         self.extra["bit4_start_drift_mhz_per_us"] = osc.drift(
-            crossings, (BIT4_STOP - 2 * STATE_WINDOW, BIT4_STOP - STATE_WINDOW), (BIT4_STOP - STATE_WINDOW, BIT4_STOP)
-        ) / 1e12
-        self.settle("state15", before, data, (BIT4_STOP - STATE_WINDOW, BIT4_STOP),
-                    lambda state: self.add_state("bit4", state))
+            crossings, (recorded[0] - STATE_WINDOW, recorded[0]), recorded) / 1e12
 
-    def queue_bit4_step(self):
-        before, after = BIT4_CODES[1][1], BIT4_NEXT
-        extra = osc.oxide_vectors(("pair", "bank"))
-        text, saved = osc.run_deck(self.includes, "bit4step", f"band step from code {before} to code {after}",
-                                   [(0.0, before), (BIT4_STEP, after)], [(0.0, SETTLE_VTUNE)], self.supply,
-                                   BIT4_STEP_STOP, start=self.sources["bit4"], extra=extra)
-
-        def done():
-            data = osc.read_run(self.folder / "bit4step.txt", saved)
-            time, difference = tank(data)
-            self.keep_oxide(osc.oxide(data, ("pair", "bank")))
-            late = (BIT4_STEP_STOP - LATE_WINDOW, BIT4_STEP_STOP)
-            self.steps["bit4"] = (before, after, osc.band_step(time, difference, BIT4_STEP,
-                                                               (BIT4_STEP - STATE_WINDOW, BIT4_STEP), late))
-            crossings = osc.rising(time, difference)
-            self.extra["bit4_late_drift_mhz_per_us"] = osc.drift(
-                crossings, (late[0] - LATE_WINDOW, late[0]), late) / 1e12
-
-        self.runs.queue("bit4step", text, done, first=True)
+        # 150 ns after the step the keepers still pull code 16 up by more than 1 MHz, so its late
+        # value gives no time to within 1 MHz
+        self.steps["bit4"] = (before, after, osc.band_step(time, difference, step, recorded, late, fine=False))
+        self.extra["bit4_late_drift_mhz_per_us"] = osc.drift(crossings, (late[0] - LATE_WINDOW, late[0]), late) / 1e12
+        self.settle("state15", before, data, recorded, lambda state: self.add_state("bit4", state))
 
     # the lock code's settled run from the kick
 
@@ -496,15 +479,23 @@ class Bench:
         self.queue_check(code, source, code, "own")
         if source == "lock":
             self.states[code] = state
-            self.queue_drift(self.neighbour)
-            for candidate in self.candidates:
+            for candidate in self.plateau_order()[::-1]:
                 self.queue_plateaus(candidate)
+            self.queue_drift(self.neighbour)
         else:
             if code != self.lock:
                 self.states[code] = state
-            self.queue_bit4_step()
             self.queue_check(BIT4_CODES[0][1], source, code, "reach")
         self.queue_map(sorted(self.mapping - set(self.band_map) - self.mapped))
+
+    def plateau_order(self):
+        """Candidates in the order their plateaus start, after the neighbour's drift run.
+
+        A candidate other than the lock code and its neighbour goes first, because it queues a
+        400 ns drift run of its own when it turns out to be a lock band.
+        """
+        return sorted(self.candidates, key=lambda code: (code in (self.lock, self.neighbour),
+                                                         self.candidates.index(code)))
 
     def planned(self, code):
         return nearest({BIT4_CODES[1][1], self.lock}, code)
@@ -644,7 +635,8 @@ class Bench:
             figures[f"step_{label}_after_mhz"] = step["after"] / 1e6
             figures[f"step_{label}_dip_vpk"] = step["dip"]
             figures[f"step_{label}_count_ns"] = step["count"] * 1e9
-            figures[f"step_{label}_fine_ns"] = step["fine"] * 1e9
+            if "fine" in step:
+                figures[f"step_{label}_fine_ns"] = step["fine"] * 1e9
         figures["step_settle_ns"] = max(self.steps[label][2]["count"] for label in self.steps) * 1e9
         figures["step_dip_vpk"] = min(self.steps[label][2]["dip"] for label in self.steps)
         figures |= self.extra

@@ -118,6 +118,18 @@ def test_band_step_figures():
     assert step["fine"] == pytest.approx(25e-9 * math.log(30e6 / osc.FINE), abs=2e-9)
 
 
+def test_a_band_step_without_its_fine_time():
+    time, value = stepped(5.030e9, 5.0e9, 60e-9, 400e-9, tau=25e-9)
+    settled = osc.band_step(time, value, 60e-9, (20e-9, 60e-9), (360e-9, 400e-9))
+    assert osc.band_step(time, value, 60e-9, (20e-9, 60e-9), (360e-9, 400e-9), fine=False) == {
+        name: value for name, value in settled.items() if name != "fine"}
+    time, value = stepped(5.030e9, 5.0e9, 60e-9, 210e-9, tau=100e-9)
+    with pytest.raises(MeasurementError, match="still"):
+        osc.band_step(time, value, 60e-9, (20e-9, 60e-9), (170e-9, 210e-9))
+    step = osc.band_step(time, value, 60e-9, (20e-9, 60e-9), (170e-9, 210e-9), fine=False)
+    assert "fine" not in step and 0 < step["count"] < 20e-9
+
+
 def test_band_step_windows_must_bracket_the_step():
     time, value = stepped(5.030e9, 5.0e9, 60e-9, 400e-9)
     with pytest.raises(MeasurementError):

@@ -333,6 +333,64 @@ def test_a_missing_curve_point_fails(tmp_path):
         module.read_curves(curves_file(tmp_path / "tuning_curves.csv", drop=(21, 0.9)))
 
 
+# the bit-4 run and the order of the runs from the lock code's state
+
+def bit4_run(folder, step=10e-12):
+    """A bit-4 run at 5.44, 4.97 and 4.94 GHz, code 16 creeping up by 3 MHz with 100 ns."""
+    (_, far), (middle, before), (jump, after) = tuning.BIT4_CODES
+    time = np.arange(tuning.BIT4_RECORD, tuning.BIT4_STOP + step / 2, step)
+    late = np.clip(time - jump, 0, None)
+    frequency = np.select([time < middle, time < jump], [5.44e9, 4.97e9], 4.94e9 - 3e6 * np.exp(-late / 100e-9))
+    phase = 2 * np.pi * np.cumsum(frequency) * step
+    envelope = 0.35 - np.where(time < jump, 0.0, 0.15 * np.exp(-late / 5e-9))
+    extra = tuning.state_vectors(before) + tuning.osc.oxide_vectors(("pair", "bank"))
+    saved = [decks.OSC_TANKP, decks.OSC_TANKN] + extra
+    columns = [1.2 + envelope * np.sin(phase), 1.2 - envelope * np.sin(phase)] + [np.full_like(time, 0.8)
+                                                                                  for _ in extra]
+    rows = np.column_stack([item for column in columns for item in (time, column)])
+    header = " ".join(f"time {name}" for name in saved)
+    np.savetxt(folder / "bit4.txt", rows, header=header, comments="", fmt="%.12e")
+    return saved
+
+
+def test_the_bit4_run_gives_both_references_the_state_and_the_step(tmp_path):
+    bench = tuning.Bench(tmp_path, [], 1.2)
+    recorded = []
+    bench.settle = lambda name, code, data, window, then: recorded.append((name, code, window))
+    bench.read_bit4(bit4_run(tmp_path))
+    assert bench.references["bit4", 0] == pytest.approx(5.44e9, abs=0.1e6)
+    assert bench.references["bit4", 15] == pytest.approx(4.97e9, abs=0.1e6)
+    assert recorded == [("state15", 15, pytest.approx((460e-9, 500e-9)))]
+    before, after, step = bench.steps["bit4"]
+    assert (before, after) == (15, 16) and "fine" not in step
+    assert step["before"] == pytest.approx(4.97e9, abs=0.1e6)
+    assert step["after"] == pytest.approx(4.94e9 - 3e6 * math.exp(-1.3), abs=0.1e6)
+    assert step["dip"] == pytest.approx(0.4, abs=0.02)
+    assert bench.extra["bit4_late_drift_mhz_per_us"] > 0
+
+
+def test_a_bit4_run_that_ends_early_fails(tmp_path):
+    saved = bit4_run(tmp_path)
+    lines = (tmp_path / "bit4.txt").read_text().splitlines()
+    (tmp_path / "bit4.txt").write_text("\n".join(lines[:len(lines) * 2 // 3]) + "\n")
+    bench = tuning.Bench(tmp_path, [], 1.2)
+    bench.settle = lambda *args: None
+    with pytest.raises(MeasurementError):
+        bench.read_bit4(saved)
+
+
+@pytest.mark.parametrize("candidates, lock, neighbour, expected", [
+    ([14, 13, 15], 14, 13, [15, 14, 13]),
+    ([20, 21, 19], 20, 19, [21, 20, 19]),
+    ([20, 19, 21], 20, 19, [21, 20, 19]),
+    ([9, 8], 9, 8, [9, 8]),
+])
+def test_a_candidate_that_may_queue_a_drift_run_starts_first(tmp_path, candidates, lock, neighbour, expected):
+    bench = tuning.Bench(tmp_path, [], 1.2)
+    bench.candidates, bench.lock, bench.neighbour = candidates, lock, neighbour
+    assert bench.plateau_order() == expected
+
+
 # figures of one corner
 
 def filled_bench(tmp_path, order="base"):
@@ -375,6 +433,14 @@ def test_table_codes_read_the_tune_points_of_a_candidate(tmp_path):
     assert figures["oxide_pair_v"] == 0.93 and figures["oxide_bank_v"] == 1.24
     assert figures["amp_min_vpk"] == pytest.approx(0.7 - 0.004 * 31)
     assert figures["start_check_mhz"] == -0.02 and figures["start_reach_mhz"] == 0.3
+
+
+def test_a_step_without_a_fine_time_prints_none(tmp_path):
+    bench = filled_bench(tmp_path)
+    del bench.steps["bit4"][2]["fine"]
+    figures = bench.figures()
+    assert "step_bit4_fine_ns" not in figures and figures["step_mid_fine_ns"] == pytest.approx(9.0)
+    assert figures["step_settle_ns"] == pytest.approx(12.0)
 
 
 @pytest.mark.parametrize("loss", ["margin", "cm", "step", "oxide"])

@@ -270,10 +270,8 @@ is queued as soon as the runs it starts from have ended.
        0 V and at vdd
    * - bit4
      - operating point and the kick
-     - code 0 to 300 ns, then bits 0 to 3 on and code 15 to 500 ns
-   * - bit4step
-     - state of code 15 from bit4
-     - code 15 to 60 ns, then code 16 to 560 ns
+     - code 0 to 300 ns, then bits 0 to 3 on and code 15 to 500 ns, then
+       code 16 to 650 ns
    * - lock
      - operating point and the kick
      - the lock code (the code nearest 5.000 GHz in the scan) to 800 ns,
@@ -347,14 +345,17 @@ off. The alignment was therefore centred slightly below zero, so that it
 stays within 5% on either reading.
 
 The two band steps ramp the bit sources over 100 ps inside one continuing
-transient: the lock code to its neighbour at 800 ns in lock, from the
-lock code's own settled run, and code 15 to code 16 at 60 ns in bit4step,
-which turns bit 4 on and bits 0 to 3 off. For each step the bench prints the
-frequency over the 40 ns before it and over the last 40 ns of the run (the
-late value), the least cycle peak of outp - outn from the step to the end
-(the dip), and the times from the step until the frequency over every five
-tank cycles stays within one count (19.5 MHz at W = 128) and within 1 MHz
-of the late value.
+transient: the lock code to its neighbour at 800 ns in lock, and code 15 to
+code 16 at 500 ns in bit4, which turns bit 4 on and bits 0 to 3 off. Each
+starts from the settled run of its first code. For each step the bench
+prints the frequency over the 40 ns before it and over the last 40 ns of the
+run (the late value), the least cycle peak of outp - outn from the step to
+the end (the dip), and the time from the step until the frequency over
+every five tank cycles stays within one count (19.5 MHz at W = 128) of the
+late value. The step in the lock bands also prints the time to within 1 MHz.
+The step across bit 4 does not, because code 16 still creeps by tens of
+MHz/us 150 ns after the step, while its keepers charge the nodes of bits 0
+to 3.
 
 Two figures hold the starts. start_check_mhz is the worse of the short
 decks on each state's own code at 0.6 V less the frequency that the state's
@@ -407,7 +408,7 @@ tuning_curves.csv.
      - codes, frequencies, dip and settling times of each band step
    * - bit4_start_drift_mhz_per_us, bit4_late_drift_mhz_per_us
      - drift of code 15 before its state is recorded, and of code 16 over
-       the last 80 ns of bit4step
+       the last 80 ns of bit4
    * - overlap_code, map_codes, map_lock_bands, map_lock_low, map_lock_high
      - lower code of the least overlap, codes mapped, and the codes whose
        span holds 5.000 GHz
