@@ -527,15 +527,20 @@ never sets cal_fail. The same fault applied to a copy of revision 89ea43b,
 whose bench shares the cases out between processes, gives the same four
 failed checks.
 
-The 29 cases take about 6 minutes of CPU, the alignment sweep 43 to 48 s of
-it. On a machine that other simulations shared, run.py took 6.05 minutes of
-CPU and 3.0 minutes of wall time in two processes (revision 89ea43b) and
-5.98 minutes of CPU in one (revision fc7d120, the same bench), against
-5.86 minutes for the single run of revision 4488a89. The printed figures of
-the three runs are identical, and the two-process run wrote the same check
-records, case by case, as the run of 4488a89. With four processes each holds 86 to 88 of the 348
-CPU-seconds in the CASES table, so the bench ends about 1.5 minutes after
-its build.
+The 29 cases take about 2.6 minutes of CPU, the alignment sweep 49 s of it.
+Before the loop model's event step was rewritten in scalar arithmetic (the
+same operations in the same order, with the last state, phase and frequency
+kept, since each event asks for them more than once), they took about 6
+minutes. The rewritten model was run beside the one before it, each on a
+clean clone of revision 9cbf044 on a machine that also ran the other:
+run.py took 2.62 minutes of CPU and 1.1 minutes of wall time in four
+processes, against 6.34 and 1.65 minutes before, and printed the same
+figures; the check records of every process are byte for byte the same, and
+the run logs differ only in times and paths. The fault
+lock_without_phase_test applied to a copy of the rewritten model gives the
+same four failed checks. The CASES table holds each case's seconds from that
+run; the alignment sweep alone takes 49 of the 144, so the bench ends about
+50 seconds after its build.
 
 Implementation
 --------------

@@ -1,3 +1,4 @@
+import bisect
 import copy
 import math
 
@@ -10,8 +11,12 @@ OFFSET_VTUNE_V = 0.6
 
 # Gauss-Legendre nodes for the phase integral, one panel for every 10 mV that the gate moves
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(4)
+NODE_LIST, WEIGHT_LIST = NODES.tolist(), WEIGHTS.tolist()
 PANEL_V = 0.01
 MOST_PANELS = 64
+
+# frequencies kept by gate voltage before the store starts again
+KNOWN_FREQUENCIES = 4096
 
 ROOT_TOLERANCE_S = 1e-16
 START_ITERATIONS = 8
@@ -52,9 +57,10 @@ class Loop:
 
         self.time_s = 0.0
         # branch capacitors: C1, then the varactor gate (C3), which starts settled at vtune
-        self._branch = np.array([vtune if c1_v is None else c1_v, vtune], dtype=float)
+        self._branch = (float(vtune if c1_v is None else c1_v), float(vtune))
         self._v2 = float(vtune)
         self.gate_range = [float(vtune), float(vtune)]
+        self._response_of = self._state_of = self._gain_of = self._tuning_of = self._frequency_of = (None, None)
         self.errors = []
         self.phase_ok = None if self._threshold is None else False
 
@@ -181,38 +187,113 @@ class Loop:
             columns.append(first if np.abs(first).sum() >= np.abs(second).sum() else second)
         self._vectors = np.column_stack(columns)
         self._inverse = np.linalg.inv(self._vectors)
+        self._c1, self._c3 = c1, c3
+        self._rate_list = self._rates.tolist()
 
     def _state(self, elapsed, current):
         """Branch capacitor voltages (last axis) and vtune after elapsed seconds of constant pump current.
 
         elapsed may be an array, and the results then have its shape in front.
         """
+        if np.ndim(elapsed) == 0:
+            branch, vtune = self._state_at(float(elapsed), current)
+            return np.array(branch), vtune
         elapsed = np.asarray(elapsed, dtype=float)
-        charge = self._capacitance @ self._branch + self._c2 * self._v2 + current * elapsed
-        settled = self._settled * current
-        modes = self._inverse @ (self._v2 - self._branch - settled)
-        across = settled + (np.exp(elapsed[..., None] * self._rates) * modes) @ self._vectors.T
-        vtune = (charge + across @ self._capacitance) / self._total
-        return vtune[..., None] - across, vtune
+        across, vtune = self._states(elapsed.ravel().tolist(), current)
+        vtune = np.array(vtune).reshape(elapsed.shape)
+        return vtune[..., None] - np.array(across).reshape(elapsed.shape + (2,)), vtune
+
+    def _response(self, current):
+        """Charge, settled d and mode amplitudes under a constant current from the present state."""
+        key = (current, *self._branch, self._v2)
+        if self._response_of[0] != key:
+            v1, v3 = self._branch
+            charge = self._c1 * v1 + self._c3 * v3 + self._c2 * self._v2
+            settled = self._settled * current
+            modes = self._inverse @ (self._v2 - np.array([v1, v3]) - settled)
+            self._response_of = (key, (charge, settled, modes.tolist()))
+        return self._response_of[1]
+
+    def _states(self, times, current):
+        """Voltages across R and R3, and vtune, at a list of times, as lists."""
+        charge, settled, modes = self._response(current)
+        spread = [[math.exp(time * rate) * mode for rate, mode in zip(self._rate_list, modes)] for time in times]
+        across = settled + np.array(spread) @ self._vectors.T
+        dots = (across @ self._capacitance).tolist()
+        return across.tolist(), [(charge + current * time + dot) / self._total for time, dot in zip(times, dots)]
+
+    def _state_at(self, elapsed, current):
+        """_state at one time, as ((C1, gate), vtune), with the last one kept.
+
+        BLAS rounds the product with one row differently from that with a matrix, so
+        one time keeps the vector product rather than going through _states.
+        """
+        key = (elapsed, current, *self._branch, self._v2)
+        if self._state_of[0] != key:
+            charge, settled, modes = self._response(current)
+            if self._at_rest(current):
+                # every product with a mode or a settled level is zero, so BLAS has nothing to add
+                across = [0.0, 0.0]
+            else:
+                spread = np.array([math.exp(elapsed * rate) * mode for rate, mode in zip(self._rate_list, modes)])
+                across = (settled + spread @ self._vectors.T).tolist()
+            vtune = (charge + current * elapsed + (across[0] * self._c1 + across[1] * self._c3)) / self._total
+            self._state_of = (key, ((vtune - across[0], vtune - across[1]), vtune))
+        return self._state_of[1]
+
+    def _at_rest(self, current):
+        """Whether the filter holds still: no current, and every node at one level."""
+        return current == 0 and not any(self._response(current)[2])
+
+    def _frequencies(self, gates):
+        """Oscillator frequencies at a list of gate voltages."""
+        self.gate_range = [min(self.gate_range[0], *gates), max(self.gate_range[1], *gates)]
+        return [self._frequency(gate) for gate in gates]
 
     def _instant_frequency(self, gate):
-        self.gate_range = [min(self.gate_range[0], float(np.min(gate))), max(self.gate_range[1], float(np.max(gate)))]
-        gate = np.clip(gate, 0.0, self._vdd)
-        return tuning.frequency(self.parameters, self.band, gate) + self.frequency_offset_hz
+        self.gate_range = [min(self.gate_range[0], gate), max(self.gate_range[1], gate)]
+        return self._frequency(gate)
+
+    def _frequency(self, gate):
+        key = (gate, self.band, self.frequency_offset_hz)
+        if self._frequency_of[0] != key:
+            grid, rows, share = self._tuning_rows()
+            frequencies = _interpolate(min(max(gate, 0.0), self._vdd), grid, rows)
+            frequency = frequencies[0] if share is None else tuning.between(*frequencies, share)
+            self._frequency_of = (key, frequency + self.frequency_offset_hz)
+        return self._frequency_of[1]
+
+    def _tuning_rows(self):
+        """The band's rows of the tuning table as lists, looked up again only when the band changes."""
+        if self._tuning_of[0] != self.band:
+            table = self.parameters["tuning"]
+            lower, upper, share = tuning.rows(self.parameters, self.band)
+            rows = [table["freq_hz"][index].tolist() for index in (lower, upper) if index is not None]
+            self._tuning_of = (self.band, (table["vtune_v"].tolist(), rows, share))
+        return self._tuning_of[1]
 
     def _phase_gain(self, elapsed, current):
-        """Oscillator cycles over elapsed seconds from the present state."""
+        """Oscillator cycles over elapsed seconds from the present state.
+
+        Each event asks for the span to its time twice, for a count edge and then to move, so the last answer is kept.
+        """
         if elapsed <= 0:
             return 0.0
-        branch, _ = self._state(elapsed, current)
-        panels = min(MOST_PANELS, 1 + int(abs(branch[1] - self._branch[1]) / PANEL_V))
-        edges = np.linspace(0.0, elapsed, panels + 1)
-        middle = (edges[:-1] + edges[1:]) / 2
-        half = (edges[1] - edges[0]) / 2
-        times = (middle[:, None] + half * NODES[None, :]).ravel()
-        branch, _ = self._state(times, current)
-        values = self._instant_frequency(branch[:, 1]).reshape(panels, len(NODES))
-        return float(half * np.sum(values * WEIGHTS[None, :]))
+        key = (elapsed, current, *self._branch, self._v2, self.band, self.frequency_offset_hz)
+        if self._gain_of[0] != key:
+            (_, gate), _ = self._state_at(elapsed, current)
+            panels = min(MOST_PANELS, 1 + int(abs(gate - self._branch[1]) / PANEL_V))
+            width = elapsed / panels
+            if self._at_rest(current):
+                frequencies = [self._instant_frequency(gate)] * (panels * len(NODE_LIST))
+            else:
+                edges = [panel * width for panel in range(panels)] + [elapsed]
+                times = [(start + end) / 2 + width / 2 * node for start, end in zip(edges, edges[1:]) for node in NODE_LIST]
+                across, vtune = self._states(times, current)
+                frequencies = self._frequencies([level - gate for level, (_, gate) in zip(vtune, across)])
+            values = [frequency * weight for frequency, weight in zip(frequencies, WEIGHT_LIST * panels)]
+            self._gain_of = (key, width / 2 * _sum(values))
+        return self._gain_of[1]
 
     def _count_edge(self, span, current):
         """Seconds from now to the next divider count, or None when it lies beyond span."""
@@ -220,15 +301,15 @@ class Loop:
         if self._phase_gain(span, current) < needed:
             return None
         low, high = 0.0, span
-        guess = min(span, max(0.0, needed / max(float(self._instant_frequency(self._branch[1])), 1.0)))
+        guess = min(span, max(0.0, needed / max(self._instant_frequency(self._branch[1]), 1.0)))
         for _ in range(100):
             miss = self._phase_gain(guess, current) - needed
             if miss < 0:
                 low = guess
             else:
                 high = guess
-            branch, _ = self._state(guess, current)
-            step = miss / float(self._instant_frequency(branch[1]))
+            (_, gate), _ = self._state_at(guess, current)
+            step = miss / self._instant_frequency(gate)
             following = guess - step
             if not low <= following <= high:
                 following = (low + high) / 2
@@ -244,9 +325,8 @@ class Loop:
             if self.preset:
                 self._hold_preset()
             else:
-                branch, vtune = self._state(elapsed, current)
-                self._branch = branch
-                self._v2 = min(max(float(vtune), 0.0), self._vdd)
+                self._branch, vtune = self._state_at(elapsed, current)
+                self._v2 = min(max(vtune, 0.0), self._vdd)
         elif self.preset:
             self._hold_preset()
         self.time_s += elapsed
@@ -261,7 +341,7 @@ class Loop:
     # inputs changed between calls
 
     def _apply_inputs(self):
-        tuning.frequency(self.parameters, self.band, self._v2)
+        self._tuning_rows()
         if self.reference_hz != self._seen["reference_hz"]:
             if self.reference_hz is None:
                 self._next_ref = None
@@ -288,7 +368,7 @@ class Loop:
 
     def _hold_preset(self):
         """The switches hold C1 and vtune at the preset level, and the gate follows within nanoseconds."""
-        self._branch = np.full(len(self._branch), self.parameters["preset_v"])
+        self._branch = (self.parameters["preset_v"],) * 2
         self._v2 = self.parameters["preset_v"]
 
     # events
@@ -393,3 +473,26 @@ class Loop:
             self.phase_ok = all(self._verdicts)
         elif self.power_down or self.reference_hz is None:
             self.phase_ok = False
+
+
+def _interpolate(x, points, rows):
+    """np.interp at one point for each row, with the same arithmetic."""
+    index = bisect.bisect_right(points, x) - 1
+    if index < 0:
+        return [values[0] for values in rows]
+    if index >= len(points) - 1:
+        return [values[-1] for values in rows]
+    if points[index] == x:
+        return [values[index] for values in rows]
+    offset, span = x - points[index], points[index + 1] - points[index]
+    return [(values[index + 1] - values[index]) / span * offset + values[index] for values in rows]
+
+
+def _sum(values):
+    """np.sum of a list, which adds fewer than eight values in order and more in pairs."""
+    if len(values) >= 8:
+        return float(np.sum(values))
+    total = 0.0
+    for value in values:
+        total += value
+    return total

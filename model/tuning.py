@@ -9,22 +9,39 @@ SEARCH_POINTS = 601
 def frequency(parameters, code, vtune):
     """Oscillator frequency in Hz at a band code and tune voltage (scalar or array).
 
-    Measured codes are linear in vtune and held at the table ends. Between
-    measured codes 1/f^2 is linear in the code, since the bank adds capacitance
-    in equal steps.
+    Measured codes are linear in vtune and held at the table ends.
     """
     table = parameters["tuning"]
-    codes = table["codes"]
+    lower, upper, share = rows(parameters, code)
+    vtune = np.asarray(vtune, dtype=float)
+    if upper is None:
+        return _row(table, lower, vtune)
+    return between(_row(table, lower, vtune), _row(table, upper, vtune), share)
+
+
+def rows(parameters, code):
+    """Table rows that give a code's frequency, as (lower, upper, share).
+
+    A measured code is its own row, with upper and share None. Any other code
+    lies the share of the way from the measured code below to the one above.
+    """
+    codes = parameters["tuning"]["codes"]
     if not codes[0] <= code <= codes[-1] or int(code) != code:
         raise ValueError(f"band code {code} outside the measured {codes[0]} to {codes[-1]}")
-    vtune = np.asarray(vtune, dtype=float)
     upper = int(np.searchsorted(codes, code))
     if codes[upper] == code:
-        return _row(table, upper, vtune)
+        return upper, None, None
     lower = upper - 1
-    share = (code - codes[lower]) / (codes[upper] - codes[lower])
-    below = _row(table, lower, vtune) ** -2
-    above = _row(table, upper, vtune) ** -2
+    return lower, upper, float((code - codes[lower]) / (codes[upper] - codes[lower]))
+
+
+def between(below_hz, above_hz, share):
+    """Frequency a share of the way between two codes.
+
+    1/f^2 is linear in the code, since the bank adds capacitance in equal steps.
+    """
+    below = below_hz ** -2
+    above = above_hz ** -2
     return (below + share * (above - below)) ** -0.5
 
 

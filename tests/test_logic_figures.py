@@ -86,9 +86,20 @@ def test_every_case_in_exactly_one_group(processes):
 
 
 def test_groups_of_about_equal_cpu():
-    loads = [sum(run.CASES[case] for case in group) for group in run.share_out(list(run.CASES), 4)]
-    assert max(loads) - min(loads) <= max(run.CASES.values()) / 4
-    assert max(loads) < sum(run.CASES.values()) / 3
+    """With the committed table the alignment sweep outweighs a quarter of the CPU:
+    it runs alone and the bench ends with it, while the other three groups end together."""
+    loads = sorted(sum(run.CASES[case] for case in group) for group in run.share_out(list(run.CASES), 4))
+    longest = max(run.CASES.values())
+    second = sorted(run.CASES.values())[-2]
+    assert loads[-1] == longest
+    assert loads[-2] - loads[0] <= second / 4
+
+
+def test_shares_out_longest_first(monkeypatch):
+    """A table with a known best share: longest first fills two groups to 8 each."""
+    monkeypatch.setattr(run, "CASES", {"a": 2, "b": 4, "c": 3, "d": 2, "e": 3, "f": 2})
+    groups = run.share_out(list(run.CASES), 2)
+    assert sorted(sum(run.CASES[case] for case in group) for group in groups) == [8, 8]
 
 
 def test_reads_unknown_outputs():

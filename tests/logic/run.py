@@ -16,15 +16,15 @@ VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python3"
 
 # every case, with its CPU seconds in one Icarus process, which sets how the cases are shared out
 CASES = {
-    "lock_from_reset_typ": 6, "lock_from_reset_slow": 6, "lock_from_reset_fast": 6,
-    "cal_fail_above_code_0": 11, "cal_fail_below_code_31": 7,
-    "override_lock": 3, "override_unreachable": 7,
-    "power_down_wake": 10, "loss_of_lock_reference_step": 16, "railed_off_frequency": 8, "railed_count_only": 10,
-    "reset_in_search": 7, "supply_drift": 12, "open_loop_enable_low": 7, "open_loop_dead_pump": 11,
-    "gap_between_codes": 13, "search_ties": 39, "reference_stopped": 7, "registers": 4,
-    "search_alignment_sweep": 48, "vt_low_dithering": 7, "never_locks": 11, "step_after_lock": 8,
-    "tune_margin_clear": 12, "window_write_in_window": 10, "lock_config": 9, "reference_stopped_twice": 6,
-    "edge_fail_long_window": 13, "go_back_keeps_nearer": 33,
+    "lock_from_reset_typ": 2, "lock_from_reset_slow": 2, "lock_from_reset_fast": 2,
+    "cal_fail_above_code_0": 3, "cal_fail_below_code_31": 2,
+    "override_lock": 1, "override_unreachable": 4,
+    "power_down_wake": 2, "loss_of_lock_reference_step": 5, "railed_off_frequency": 5, "railed_count_only": 4,
+    "reset_in_search": 2, "supply_drift": 5, "open_loop_enable_low": 1, "open_loop_dead_pump": 2,
+    "gap_between_codes": 6, "search_ties": 7, "reference_stopped": 2, "registers": 1,
+    "search_alignment_sweep": 49, "vt_low_dithering": 2, "never_locks": 4, "step_after_lock": 2,
+    "tune_margin_clear": 5, "window_write_in_window": 3, "lock_config": 3, "reference_stopped_twice": 2,
+    "edge_fail_long_window": 3, "go_back_keeps_nearer": 15,
 }
 PROCESSES = 4
 # figures of the alignment sweep, printed for the project's own row
