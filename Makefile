@@ -82,6 +82,8 @@ corners: setup
 	  $(PYTHON) -m model.parameters $$run/parameters.json tests/cases/corners/$$corner.json \
 	    "written by make corners from bench model at the $$corner corner, revision $$revision, on the schematic with the tank banks from their extracted layout" || exit 1; \
 	done
+	@echo "make corners: the logic bench on the new files; compare its figures with signoff/pending before committing them"
+	signoff sim signoff/txpll.toml logic --corner typ
 
 # the whole band map at each corner and the tuning curves at typical, drawn into doc/plots
 curves: setup layout

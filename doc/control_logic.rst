@@ -173,8 +173,9 @@ reads exactly on target. When the count lies above its target, the pair's
 midpoint lies above 5.000 GHz and the higher code (the one running slow) is
 nearer. Below the target the lower code is kept. Exactly on target the higher
 code is kept. The count reads on target only when 5.000 GHz lies within one
-count of the span of the pair's midpoint, about 0.22 of a step at 100 MHz/V
-and 0.16 at 135 MHz/V, where the count cannot tell the codes apart.
+count of the span of the pair's midpoint: one count of the span is
+5 GHz / (8W + 48) = 4.66 MHz, 0.207 of a step at 100 MHz/V and 0.153 at
+135 MHz/V, where the count cannot tell the codes apart.
 
 If the kept code is 31 and runs fast, or 0 and runs slow, by two counts at
 W = 128 (39 MHz, more than the band's reach from vref_mid within the window),
@@ -452,11 +453,11 @@ Results
 -------
 
 The figures below come from ``python3 tests/logic/run.py`` and
-``python3 tests/logic/reset.py`` (the commands of the bench logic) on the RTL
-and bench at revision 7ca07cb, with the loop model's corner files written by
-``make corners`` from bench model at revision b4bb742, on the schematic with
-the tank banks from their extracted layout (tests/cases/corners/, each naming
-its run in generated_by). They are figures of the RTL against the model, not
+``python3 tests/logic/reset.py`` (the commands of the bench logic) in the
+clean-clone CI run of revision ef747c5, with the loop model's corner files
+written by ``make corners`` from bench model at revision 2b6f72b, on the
+schematic with the tank banks from their extracted layout
+(tests/cases/corners/, each naming its run in generated_by). They are figures of the RTL against the model, not
 of transistors. Each corner file carries the phase_ok threshold that bench
 model measured on the detector, and a file without one stops the bench.
 
@@ -466,14 +467,23 @@ Figure                       Value  Limit
 logic.failed_checks          0      at most 0
 logic.cases_run              29     at least 6
 logic.unknown_outputs        0      at most 0
-logic.search_far_picks       4      at most 2 (row of the project's own)
-logic.search_worst_step      0.656  none
+logic.search_far_picks       1      at most 2 (row of the project's own)
+logic.search_worst_step      0.606  none
 ===========================  =====  ===================================
 
-search_far_picks is not met, and it is listed in signoff/pending with its
-attempts (records, "Band search far-pick attempts"). All four far picks lie at
+search_far_picks is met with these corner files: 1 far pick of 160. With
+the corner files of revision b4bb742 the same RTL and bench gave 4 (revision
+7ca07cb), and with the files of revision 3302152, whose band map left out
+codes 10 and 20, 2 (Design notes, "Search sweep on a thinner band map"). The
+sweep builds its band grid from the typical file's frequency of every code,
+so the count moves with the bank's uneven steps in that file; the attempts
+and the count-level reasons are in the records ("Band search far-pick
+attempts"). With the files of revision b4bb742 all four far picks lay at
 100 MHz/V, 0.12 to 0.16 of a step from the pair's midpoint, inside the one
-count of the span, where a span count on target keeps the higher code. 142 of the 160 searches measured their pair again.
+count of the span, where a span count on target keeps the higher code, and
+142 of the 160 searches measured their pair again; the run of revision
+ef747c5 prints the two figures alone, and where its far pick lies was not
+read.
 
 Lock from reset, W = 128:
 

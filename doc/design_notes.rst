@@ -990,3 +990,14 @@ The flow under a parallel make
    steps out of order. The flow script now starts the stock make without
    MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES, and the flow passed under
    ``MAKEFLAGS="-j3 -Oline" MAKELEVEL=1`` in 5 minutes.
+
+A met row left on the pending list
+   The clean-clone CI run of revision ef747c5 ended SIGNOFF FAIL with every
+   row met or pending: the alignment sweep gave 1 far pick of 160 on the
+   corner files written at revision 2b6f72b, and signoff fails a pending row
+   under which nothing fails ("remove the row"). The corner files had been
+   written again (revision 8f3225d) without the logic bench being run whole on
+   them, and its figure was read from the sign-off only. The row has left
+   signoff/pending. ``make corners`` now ends by running the logic bench on
+   the new files and asks for its figures to be compared with signoff/pending
+   before the files are committed.

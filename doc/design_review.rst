@@ -74,7 +74,7 @@ Review of the plan
      - Amplitude at most 0.8 V peak differential at the fast corner. The
        1.32 V limit applies to every gate oxide.
      - The rows oxide_pair, oxide_varactor and oxide_bank of the project's
-       own (oscillator bench, every corner).
+       own (tuning bench, every corner).
    * - 5
      - Nothing disabled the pump during START and SEARCH, so the detector
        pushed about 125 uA into the preset path and moved the search
@@ -153,7 +153,7 @@ Review of the plan
        common-mode current from coil_cm's vdd end to the banks' vss locally.
        Oscillator benches and lock_tt feed vdd through a stated supply
        connection of 0.5 nH and 0.2 ohm.
-     - The alignment rows of the project's own (osc bench, codes 0, 15 and
+     - The alignment rows of the project's own (tuning bench, codes 0, 15 and
        31 at both window edges, every corner) and lock_tt, both fed through
        0.5 nH.
    * - S3
@@ -167,7 +167,7 @@ Review of the plan
        and biased at 0.71 vdd from an rppd divider, so the oxide peak stays
        at 1.18 V at the fast corner with vtune at either rail. The varactor
        gains a vdd port for the divider.
-     - The row oxide_varactor of the project's own (osc bench, vtune at 0 V
+     - The row oxide_varactor of the project's own (tuning bench, vtune at 0 V
        and at vdd included, every corner).
 
 Review of the first loop on transistors
@@ -192,8 +192,10 @@ The first loop on transistors was read as at a design review (netlists, bench re
      - Two varactor slices, an NMOS slice with its gate at 0.63 vdd and a
        PMOS slice with its gate on vtune, give an even gain across the
        window. The PMOS slice's channel is clamped for the oxide.
-     - Rows osc_gain_min and osc_gain_max of the project's own (osc
-       bench, every corner, 102.0 to 126.0 MHz/V). The model's bandwidth
+     - Rows osc_gain_min and osc_gain_max of the project's own (the
+       osc bench then, now the tuning bench; every corner; 102.0 to
+       126.0 MHz/V then, 106.8 to 130.6 MHz/V in the clean-clone CI run of
+       revision ef747c5). The model's bandwidth
        and peaking rows (bench model, every corner, on the tree of revision
        c02cbd4), whose points include both ends of the window on every lock
        band: 2.10 to 2.88 MHz and at most 1.46 dB, met at every corner
@@ -208,7 +210,7 @@ The first loop on transistors was read as at a design review (netlists, bench re
        is 2 x 100 um.
      - Rows startup_margin_c0, startup_margin_c31, startup_margin_all,
        startup_margin_lock, amplitude_lock_low, amplitude_lock_high and
-       amplitude_floor of the project's own (osc bench, every corner).
+       amplitude_floor of the project's own (tuning bench, every corner).
    * - 13
      - A loop left open after SETTLE, or railed 10 MHz off, read a count
        error of 0 or 1 and was reported locked.
@@ -226,7 +228,7 @@ The first loop on transistors was read as at a design review (netlists, bench re
      - medium
      - Gain floor 100 MHz/V, and the window at the gain floor exceeds the
        largest band step by 10%.
-     - Row window_over_step of the project's own (osc bench, every
+     - Row window_over_step of the project's own (tuning bench, every
        corner, 1.33 at slow). Row bank_steps on the extracted banks
        (bench banks of the tank banks' configuration, every corner, 0.126
        at fast). Rows range_low, range_high and range_overlap (tuning bench
@@ -280,9 +282,10 @@ The landed control logic, loop model and three-corner loop were read as at a des
        14 is now the typical lock code, and the varactor's pmos slice was
        made 4% larger to hold the gain floor at the top of the window at
        slow.
-     - lock_tt_phase, met with 5.55 ps (lock_tt at typical, clean-clone
-       run of revision e64780f). Row osc_drift of the project's own, open:
-       the osc bench's start state for it was not merged (records,
+     - lock_tt_phase, met with 6.85 ps at the end of a 0.8 us loop run
+       (lock_tt at typical, clean-clone CI run of revision ef747c5). Row
+       osc_drift of the project's own, met with 0.0011, 0.023 and 0.0007
+       MHz/us at typ, slow and fast (tuning bench, the same run; records,
        "Oscillator drift attempts").
    * - 19
      - The frequency-step comparison of model and settling run used the
@@ -339,10 +342,11 @@ The landed control logic, loop model and three-corner loop were read as at a des
        reset at each corner keep the best band, and lock after a tie takes
        19.70 us. The alignment sweep (search_alignment_sweep, 80 placements
        at 100 and at 135 MHz/V) gives 4 far picks of 160 against the row
-       search_far_picks of the project's own (at most 2). The row is not
-       met and stays in signoff/pending after three attempts (records,
-       "Band search far-pick attempts"). The logic before the repair gave
-       7.
+       search_far_picks of the project's own (at most 2), and the row
+       stayed in signoff/pending after three attempts (records, "Band
+       search far-pick attempts"). With the corner files written at
+       revision 2b6f72b it gives 1 and the row is met (clean-clone CI run
+       of revision ef747c5). The logic before the repair gave 7.
    * - 23
      - A comparator dithering at its threshold passed neither the lock test
        nor the step test, and TRACK had no time-out.
@@ -364,7 +368,7 @@ The landed control logic, loop model and three-corner loop were read as at a des
        sensitivity is swept over 4.3 to 5.7 GHz.
      - The benches themselves. duty_cycle (buffer, slow, 20 samples),
        pump_overlap_offset (pfd_cp, every corner) and amplitude_floor
-       (osc, every corner, on the divider's swept sensitivity).
+       (tuning bench, every corner, on the divider's swept sensitivity).
    * - 25
      - The oscillator gain left 100 to 135 MHz/V at the crossings of the
        specification's ranges.
@@ -442,3 +446,136 @@ The landed control logic, loop model and three-corner loop were read as at a des
        part: step_after_lock (lol set, no START or SEARCH, lock again on the
        next code within 8 us) and the lock from reset at each corner, 19.70
        us with a tie, logic bench at revision 7ca07cb.
+
+Review of the drawn banks, the logic's repairs and its flow
+-----------------------------------------------------------
+
+The landed tank-bank layout, keepers, start state, logic repairs and flow were read as at a design review, with a clean-clone CI run of revision 4488a89 (83.3 min wall and 437 CPU-minutes on 8 cores). Findings 34 and 38 are covered by the clean-clone run of revision ef747c5, and findings 35 and 40 in part; the others are not built yet and name the test or run that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - A reference that stops during the band search is not seen: the
+       watchdog is armed only in SETTLE and TRACK, so a 1 us stop in a
+       search window can keep the wrong bit 4 and end in cal_fail with the
+       loop never locked.
+     - high
+     - Arm the watchdog in SEARCH too.
+     - Not built yet: logic bench cases with the reference stopped during
+       a search window and during the four-window span.
+   * - 34
+     - CI cost 437 CPU-minutes and 83 minutes on 8 cores: long oscillator
+       runs repeated inside one bench, osc and tuning each settling three
+       long runs a corner on nearby codes, bench model's 51 short decks
+       repeated by bench loop and by the filter fault at every corner, and
+       settling runs at 7 ms a time step.
+     - high
+     - One tuning bench on shared settled states replaces osc and tuning;
+       bench model and bench loop take their long runs once a code and
+       corner and simulate only the decks that a row or the model reads;
+       the frequency-step settling run ends at 0.4 us; lock_tt's long run
+       loads the tank with the divider's input stage alone and its loop
+       run ends at 0.8 us; block benches on coarser steps; the logic cases
+       share their Icarus processes and the loop model's event step runs
+       in scalar arithmetic; the unit tests run in four processes beside
+       the sign-off. The filter fault still reruns bench model at every
+       corner.
+     - doc/simulation_rates.rst, table "CPU by bench, corner and fault",
+       from the clean-clone run of revision ef747c5: 306 CPU-minutes and
+       40.5 minutes on 8 cores.
+       Both bars are missed (240 CPU-minutes and 40 minutes); the limit
+       stays in signoff/pending as ci_cpu_budget, with four attempts in the
+       records ("CI budget attempts").
+   * - 35
+     - The far-pick row's reason is wrong: one count of the span is
+       4.66 MHz, 0.207 of a step at 100 MHz/V, not 0.22, and the analysis
+       rules out only a longer span.
+     - medium
+     - Correct the reason; a fourth attempt on timing the phase crossings
+       once the rest of the specification stands.
+     - The reason's figures are corrected in Control logic, "Band
+       search". The row search_far_picks is met with the corner files
+       written at revision 2b6f72b (1 far pick of 160, clean-clone CI run
+       of revision ef747c5) and has left signoff/pending; the crossing
+       timing is not built.
+   * - 36
+     - Both commands of the README fail on a machine without PYTHON_EXE,
+       and the README names neither klayout, the OpenROAD flow nor Icarus.
+     - medium
+     - The project's venv interpreter with klayout from the package
+       registry; the README lists every tool and variable.
+     - Not built yet: a clean-clone run with PYTHON_EXE unset.
+   * - 37
+     - The planted layout fault skips one unit on a four-way condition, a
+       slip no designer makes.
+     - medium
+     - A slip of the layout script's own kind.
+     - Not built yet; the present layout fault stays until it is replaced.
+   * - 38
+     - A band step on transistors was not simulated: a differential bit
+       that turns on starts with its switch nodes near the switch's
+       threshold, and bit 4 may load the tank with about 420 ohm
+       differential while its pull-downs discharge.
+     - medium
+     - The tuning bench steps the code by one in the middle of the lock
+       bands and across bit 4 from a settled run at every corner, and
+       prints the amplitude through the step and the time until the
+       frequency is within one count of its new value.
+     - Rows band_step_settle (at most 410 ns, a quarter of SETTLE) and
+       band_step_amplitude (at least 0.3 V) of the tuning bench at every
+       corner, schematic with the extracted tank banks, clean-clone run of
+       revision ef747c5: 11.9, 23.4 and 7.2 ns and 0.355, 0.305
+       and 0.391 V at typ, slow and fast, the worse of the two steps each
+       time being the step across bit 4. Both rows are met, the amplitude
+       with 2% of margin at slow.
+   * - 39
+     - Smaller faults of the logic and flow: a tie ends 142 of 160
+       searches; lock and cal_fail can be set together; the flow's power
+       comes from activity 0.1 on every input and ABC's speed script.
+     - low
+     - Lock requires cal_fail clear or the document says both can be set;
+       power from the locked run's activity and the area script.
+     - Not built yet: a logic bench case and the flow's power figure.
+   * - 40
+     - Stale or false text in several documents, and a divider bench that
+       no row runs.
+     - low
+     - Rewrite each from the last whole run, naming it.
+     - In part: doc/simulation_rates.rst, the README's results, the
+       oscillator's results and band steps, the control logic's results and
+       the status of finding 18 are rewritten from the run of revision
+       ef747c5. The rest is not built yet.
+   * - 41
+     - parameter_drift reads only the lock-point charge share, so a table
+       scaled by 0.9 at both window ends reads no drift.
+     - high
+     - Compare the share at every point of the table.
+     - Not built yet: the parameter_drift row and its tests.
+   * - 42
+     - model_phase_step cannot see a large gain error: a loop with 3.3 to
+       4 times the pump current passes.
+     - high
+     - Compare the peak error after the first zero crossing and the
+       half-peak time, as lock_tt does.
+     - Not built yet: a test over 0.25 to 4 times the pump current on each
+       committed corner file.
+   * - 43
+     - Figures name the schematic where the tank banks are extracted.
+     - medium
+     - One function names the netlist a deck used.
+     - Not built yet: a test on the netlist source.
+   * - 44
+     - lock_tt's settled error exceeds the model's by a static offset of
+       1.7 ps that no bench looks for.
+     - low
+     - Print the steady current into vtune at the lock point and carry it
+       in the model.
+     - Not built yet: model_lock_tt and the static phase error beside
+       lock_tt's.

@@ -1,7 +1,7 @@
 Simulation rates
 ================
 
-Every transistor run of the loop uses trap integration with a maximum step of 4 ps (50 steps in a 5 GHz cycle) and one ngspice thread. At that step the rate of a deck is set by its device count, and the 5 GHz waveform keeps the step at its maximum for the whole run. The figures below were measured on the schematic (nothing is extracted yet) at the typical corner (tt, 1.2 V, 25 C) on the project's build machine. The minutes given to each bench in the sign-off configuration are set from these rates.
+Every transistor run of the loop uses trap integration with a maximum step of 4 ps (50 steps in a 5 GHz cycle) and one ngspice thread. At that step the rate of a deck is set by its device count, and the 5 GHz waveform keeps the step at its maximum for the whole run. The figures of "Measured rates" were measured at the typical corner (tt, 1.2 V, 25 C) on the project's build machine, on the schematic banks before the tank banks were extracted, except where a line names the extracted banks. The minutes given to each bench in the sign-off configuration are set from the wall times of the whole run in "CPU by bench, corner and fault", with room for a loaded machine.
 
 Measured rates
 --------------
@@ -93,111 +93,167 @@ The whole-loop slice is the first search deck of lock_tt (``search1.sp`` in buil
 
 The closed-loop figures are printed by the bench itself as ``loop_cpu_s`` and ``loop_timepoints`` (CPU time of the ngspice process of the loop run, from the operating system's accounting of child processes).
 
-Budget of lock_tt
------------------
+CPU by bench, corner and fault
+------------------------------
 
-The bench makes up to six open-loop search runs of 30 ns and one closed-loop run of 1.2 us. From the whole-loop slice the loop run was projected at 1,200 ns / 45 ns per minute = 27 minutes, and with the first oscillator it measured 23 minutes (1,375 s). The present whole loop (two-slice varactor, repaired pump, the detector's phase test and buffered halving stages) took 1,897 s of CPU for 302,660 time points, and the whole bench 34.5 minutes of wall time with three search runs, while five other simulations shared the machine (revision cacc280). An earlier run of the loop on a more heavily loaded machine took 3,485 s. With the pump's servo on the filter's C1 node (revision b244939) the loop run took 2,128 s for 302,655 time points and the whole bench 39 minutes, alone on the machine. ``minutes = 90`` leaves about 2.3 times that for the full sign-off load.
+The figures below come from one whole ``.ci/run`` on a clean clone of
+revision ef747c5 with an empty HOME on the 8-core build machine, started at
+00:42 UTC on 25 December 2026 with nothing else running. The tank banks are
+simulated from their extracted layout in every bench that holds them (tuning,
+model, loop and lock_tt), every other block from its schematic; the logic
+bench runs the RTL against the loop model, and the flow the control logic's
+routed layout. The run took 18,367 s of CPU (18,265 s user and 102 s system,
+from ``/usr/bin/time -v``), that is 306 CPU-minutes, and 40 minutes 28 s of
+wall time. Its verdict was SIGNOFF PASS for the tank banks and, for the PLL,
+SIGNOFF FAIL with 60 of 64 items passed: jitter, oscillator_fom and
+reference_spur, which are on the pending list, and the pending row of
+search_far_picks, which the run met (1 far pick of 160) and which was
+therefore removed from the list.
 
-The loop figures come from the schematic in ``signoff sim signoff/txpll.toml lock_tt --corner typ``.
-
-Bench budgets
--------------
-
-Each bench's ``minutes`` in the sign-off configuration is about two to three
-times its measured run at the slowest corner, rounded up. The run times below
-are wall times of each bench in one whole ``.ci/run`` on a clean clone of
-revision e64780f on the schematic, with the benches sharing the eight cores of
-the build machine, and from the block runs of ``signoff sim`` where no row
-uses the bench.
+Each bench's CPU is the user and system time of its process and every process
+below it, read from the operating system's process accounting of the run
+(``accton``, version-3 records): each direct child of the sign-off process
+is one bench at one corner, or one planted fault, and its run folder is the
+one whose newest file was written within 10 s of the child's exit. The
+accounting's total, 306.1 CPU-minutes, equals the time of the run. The
+budget is that of txpll architecture, "Verification", a guide for each bench; the
+bar is the total.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Measured run (one corner or sample)
-     - minutes
-   * - lock_tt
-     - 41 min at typical (a 400 ns long run of 296 s of CPU, three search runs, a loop run of 1.0 us and 1,905 s, and the model's parameters in a process beside the loop run)
-     - 90
+   * - Bench or fault
+     - typ
+     - slow
+     - fast
+     - All corners
+     - Budget
+     - Wall time of the slowest corner (min)
+   * - tuning (oscillator rows, band map, band steps)
+     - 39.1
+     - 37.4
+     - 46.1
+     - 122.5
+     - 20 a corner
+     - 34.3
+   * - loop (settling runs, ten-cycle run, long run)
+     - 16.3
+     - 16.6
+     - 16.8
+     - 49.7
+     - 20 a corner
+     - 27.8
+   * - lock_tt (typical only)
+     - 38.9
+     -
+     -
+     - 38.9
+     - 35
+     - 35.0
    * - model
-     - 18 min at slow beside other simulations (the seed and lock-point long runs with their onset runs, three share decks, and about 60 short decks of 14 ns at 8 to 11 s each; revision cb009db)
-     - 45
-   * - loop
-     - 31 to 33 min a corner (block measurements, two 1.6 us settling runs of 269 to 320 s, a long run of about 300 s, two search runs and the ten-cycle run)
-     - 60
-   * - pfd_cp
-     - 8 min a corner
-     - 25
-   * - osc
-     - 24 min at typical and at slow and 26 at fast, three settled runs of 920 ns a corner (block runs at revision 1cd3f91 beside other simulations)
-     - 60
-   * - divider
-     - 10 to 11 min a corner with the sensitivity bisected over 4.3 to 5.7 GHz (block runs at revision afffee8; no row uses the bench)
-     - 30
-   * - buffer
-     - 10 to 17 s a sample, 20 mismatch samples at slow (block runs at revision ba69013)
-     - 2
-   * - tuning
-     - 9 to 18 min a corner with two or three ngspice children (three long runs of 400 ns at 240 to 260 s of CPU each at slow, then 64 short runs, 1,400 to 1,900 CPU-s in all; revision d6237af)
-     - 60
-   * - logic
-     - 6.7 min on one core alone (29 cases in Icarus, the alignment sweep about 1 min of it, then the reset test; revision 7ca07cb)
-     - 20
-   * - flow
-     - 4.2 min on 3 cores alone (the stock flow, 208 s of it in the detailed router at revision afb0c4e, then three timing sessions side by side; revision 5c61c42)
-     - 20
-   * - bias, loop_filter, vtune_monitor, tank, varactor
-     - under 20 s each
-     - 2
+     - 10.9
+     - 11.4
+     - 12.7
+     - 35.0
+     - 8 a corner
+     - 9.9
+   * - pfd_cp, phase_test, pump, bias
+     - 3.6
+     - 3.7
+     - 3.6
+     - 10.9
+     - 7 a corner
+     - 3.7
+   * - buffer (20 mismatch samples at slow)
+     -
+     - 1.0
+     -
+     - 1.0
+     - 3
+     - 0.1 a sample
+   * - logic (one run, no corner)
+     - 2.7
+     -
+     -
+     - 2.7
+     - 7
+     - 1.9
+   * - flow (one run, slow and fast Liberty corners)
+     - 10.4
+     -
+     -
+     - 10.4
+     - about 8
+     - 7.5
+   * - fault filter_resistor_length (bench model at every corner)
+     - 9.8
+     - 9.8
+     - 10.7
+     - 30.3
+     - 30 for the faults
+     - 4.9
+   * - fault lock_without_phase_test (logic bench)
+     - 2.7
+     -
+     -
+     - 2.7
+     -
+     - 1.3
+   * - unit tests (four processes, beside the sign-off)
+     -
+     -
+     -
+     - 0.7
+     - 3
+     - 0.8
+   * - tank banks' configuration (DRC, LVS, extraction, bank steps)
+     -
+     -
+     -
+     - 0.5
+     -
+     - 0.8
+   * - set-up, the sign-off's own processes
+     -
+     -
+     -
+     - 0.8
+     -
+     -
+   * - whole run
+     -
+     -
+     -
+     - 306.1
+     - 240
+     - 40.5 (bar 40)
 
-CI wall time
-------------
+Both bars are missed: 306 CPU-minutes against 240, and 40.5 minutes against
+40. The limit stays in signoff/pending as ci_cpu_budget, with its attempts in
+the records ("CI budget attempts"). The tuning bench alone is 62 CPU-minutes
+over its guide; bench model (11 over, and 30 more when the filter fault reruns
+it at every corner), lock_tt (4 over) and the flow (2 over) make up the rest.
+The wall time is the spec check, 2,100 s, which ends with lock_tt (35.0
+minutes for the bench, its loop run 1,746 s of CPU), then the two faults side
+by side, 299 s.
 
-The whole ``.ci/run`` on a clean clone of revision e64780f, with an empty
-HOME on the 8-core build machine, took 3,382 s (56.4 minutes) from start to
-its verdict: set-up and the project's tests about 3 minutes (pytest 149 s),
-the spec check 2,486 s (41.4 minutes, set by lock_tt, the longest bench,
-whose loop run is the longest single simulation), and the two planted faults
-701 s. The faults take three times their former 224 s because
-filter_resistor_length reruns bench model at every corner, and bench model
-now makes two long oscillator runs and three share decks a corner. A second whole ``.ci/run`` on a clean clone of revision 0eb6924, whose circuits,
-benches and model are those of e64780f (it changes the pending list, one
-test file and documents), took 2,883 s (48.1 minutes)
-to its SIGNOFF OPEN verdict: the spec check 2,134 s (35.6 minutes, with no
-other simulation on the machine), the faults 603 s and pytest 124 s, with
-the same figures.
+Leads that were not tried in this run:
 
-The latest whole ``.ci/run``, on a clean clone of revision ce6d0d7 (the
-repaired banks with their keepers, the settled osc bench and the band
-search's tie rule), took 3,655 s (60.9 minutes) to its SIGNOFF OPEN verdict:
-pytest 454 s (the osc deck tests alone take about 7 minutes), the spec check
-2,532 s and the faults 644 s. In its spec check lock_tt took 2,449 s
-(40.8 minutes), bench loop 31 to 33 minutes a corner, the osc bench 31
-minutes a corner (started after bench model, beside lock_tt and loop), bench
-model 10 to 11 minutes and pfd_cp 7 to 10 minutes a corner, so lock_tt is
-still the longest bench. A whole ``.ci/run`` on a clean clone of revision e5631f4, the first with
-the tank banks simulated from their extracted layout and with the drawn
-banks' own configuration, took 4,244 s (70.7 minutes) to its verdict:
-pytest 542 s, the banks' configuration under a minute, the PLL's spec check
-2,853 s and its faults 808 s. A whole ``.ci/run`` on a clean clone of
-revision 60dd784, which adds the tuning bench and reads every short deck
-from 10 to 14 ns, took about 99 minutes to its SIGNOFF OPEN verdict (started
-at 02:41 and ended at 04:20 by the machine's clock): pytest 470 s, the banks'
-configuration under a minute, the PLL's spec check 4,114 s and its faults
-1,257 s. The tuning bench's ngspice children share the machine with lock_tt,
-loop and osc, so every bench ran slower than alone, and the fault
-filter_resistor_length reruns bench model at every corner, which now takes
-16 to 19 minutes a corner. The budget is 120 minutes and the aim 30. The aim
-is missed by lock_tt (41 minutes alone with its loop run shortened to
-1.0 us), by the osc bench's settled runs and the tuning bench beside it, and
-by the fault's reruns of bench model after them.
+- the tuning bench simulates about 3.1 us of the oscillator a corner at
+  about 3 ms of CPU a step of 4 ps; the drift of each lock band other than
+  the lock code has a 400 ns run of its own (281 to 305 s of CPU, two at
+  fast), which could be read from the tail of the lock-code run after its
+  step within the lock bands, if the drift there is shown to be that of a
+  settled start;
+- a cheaper bench model would also cut the filter fault, which reruns it at
+  every corner to move bandwidth_low;
+- lock_tt's loop run (201,616 points at about 8.7 ms of CPU each) sets the
+  wall time of the spec check, and the faults run after it.
 
-The latest whole ``.ci/run``, on a clean clone of revision a7d1ce5 (the
-repaired control logic with its new cases and the flow bench), took 5,500 s
-(91.7 minutes, from 07:18 to 08:50 by the machine's clock) to its SIGNOFF
-OPEN verdict: pytest 483 s, the banks' configuration under a minute, the
-PLL's spec check 3,869 s and its faults 1,111 s. In its spec check lock_tt
-took 48.9 minutes, bench loop up to 46 minutes a corner, the logic bench
-5.9 minutes and the flow bench 5.6 minutes. The flow started 25 minutes after
-lock_tt and ended 18 minutes before it, so it added no wall time. The budget
-is 120 minutes and the aim 30, which is still missed for the reasons above.
+Figures that moved since the run of revision a7d1ce5 (README, "Results")
+are those whose runs changed length or load: lock_tt's residual is now read
+at the end of a 0.8 us run (6.85 ps against 5.74 ps at 1.0 us, limit 10 ps;
+Design notes, "Whole-loop run length and the wall time of the sign-off"), and
+the settling run's frequency error at slow now comes from the phase-step run.
+Every other row is within a few hundredths of its figure in that run or the
+same.

@@ -421,9 +421,11 @@ Results
 The figures below come from ``signoff sim signoff/txpll.toml tuning`` at each
 corner, one corner at a time, at revision 5e600f4. The tank banks are
 simulated from their extracted layout and every other block from its
-schematic. The earlier figures are those of the whole clean-clone run of
-revision a7d1ce5, from the osc bench (every settled run from the kick) and the
-former tuning bench (three long runs of 400 ns on codes 0, 15 and 30).
+schematic. The clean-clone CI run of revision ef747c5 printed the same
+figures at every corner to the digits shown. The earlier figures are those of
+the whole clean-clone run of revision a7d1ce5, from the osc bench (every
+settled run from the kick) and the former tuning bench (three long runs of
+400 ns on codes 0, 15 and 30).
 
 .. list-table:: Oscillator (tuning, revision 5e600f4, extracted banks)
    :header-rows: 1
@@ -553,7 +555,7 @@ a settled state measures the settled oscillator and not its start. A node
 that crept for microseconds would still creep from a recorded state, since
 the levels are recorded and not extrapolated.
 
-.. list-table:: Band steps (tuning, revision 5e600f4, extracted banks)
+.. list-table:: Band steps (tuning, clean-clone CI run of revision ef747c5, extracted banks)
    :header-rows: 1
 
    * - Figure
@@ -582,37 +584,48 @@ the levels are recorded and not extrapolated.
      - 0.0 / 26.6
      - at most 410 (one count)
    * - step across bit 4, frequency before / late after (MHz)
-     - 4968.85 / 4937.75
-     - 4806.07 / 4774.22
-     - 5129.19 / 5099.68
+     - 4968.85 / 4935.50
+     - 4806.06 / 4769.86
+     - 5129.17 / 5098.86
      -
    * - least amplitude from the step on (V)
      - 0.355
      - 0.305
      - 0.391
      - at least 0.3
-   * - time to within one count / within 1 MHz (ns)
-     - 11.8 / 179.8
-     - 23.1 / 275.3
-     - 7.1 / 119.9
-     - at most 410 (one count)
-   * - drift of code 16 over the last 80 ns (MHz/us)
-     - +0.26
-     - +1.43
-     - +0.04
+   * - time to within one count (ns)
+     - 11.9
+     - 23.4
+     - 7.2
+     - at most 410
+   * - drift of code 16 over the last 80 ns of the run, 70 to 150 ns after the step (MHz/us)
+     - +40.6
+     - +45.4
+     - +27.6
      -
+
+The rows band_step_settle and band_step_amplitude take the worse of the two
+steps at each corner: 11.9, 23.4 and 7.2 ns, and 0.355, 0.305 and 0.391 V at
+typ, slow and fast. The step in the lock bands is the same as in the runs of
+revision 5e600f4. The step across bit 4 now continues the bit-4 run at
+500 ns and the run ends 150 ns later, where at revision 5e600f4 it was a run
+of its own from the recorded state of code 15 that went on for longer, so its
+late value is read while code 16 still creeps upwards: 0.8 to 4.4 MHz below
+the late values of that run (4937.75, 4774.22 and 5099.68 MHz), and its time
+to within one count 0.1 to 0.3 ns longer (11.8, 23.1 and 7.1 ns then).
 
 At the step from code 15 to 16 the switches of bits 0 to 3 open at once,
 while bit 4's switch conducts only as its pull-down discharges the switch
 nodes from about 0.72 V. For some 15 ns at slow the tank holds the
 capacitance of neither, so the frequency first rises by about 350 MHz, and
 bit 4's half-on switch loads the tank, which takes the amplitude down to 0.305 V, 2% above the floor. The
-frequency is within one count 23 ns after the step. The nodes of bits 0 to 3
+frequency is within one count 23.4 ns after the step. The nodes of bits 0 to 3
 then charge from 0 V through their keepers from vbank, which falls by some
 66 mV at slow, so the frequency creeps upwards for hundreds of
-nanoseconds. At slow code 16 still rises by 1.4 MHz/us at the end of the run,
-and its late value lies about 0.3 MHz below its settled frequency, so the
-time to within 1 MHz is somewhat longer than 275 ns. A step within the lock
+nanoseconds. In the longer step run of revision 5e600f4 code 16 at slow still
+rose by 1.4 MHz/us at the end of its run, and its late value lay about
+0.3 MHz below its settled frequency, so no time to within 1 MHz is given for
+this step. A step within the lock
 bands changes one or two small bits and settles within a count at once.
 
 The datasheet plot tuning_typ.png was drawn by doc/plots/plot_tuning.py from
@@ -746,9 +759,9 @@ decks (Results). The step across bit 4 leaves 2% of margin on the amplitude
 floor at slow, and the frequency after it still creeps while the keepers
 recharge bits 0 to 3.
 
-The tuning bench took 41.5, 39.5 and 44.5 minutes of CPU and 18.4, 17.2 and
-17.5 minutes of wall time at typ, slow and fast (``signoff sim`` one corner
-at a time, revision 5e600f4, with other simulations on the machine), about
-three milliseconds of CPU a time point. The long runs take most of it: the
-lock code's 950 ns from the kick, code 15 with its step (1,060 ns in two runs)
-and 400 ns for every other lock band.
+The tuning bench took 39.1, 37.4 and 46.1 minutes of CPU and 31.4, 31.0 and
+34.3 minutes of wall time at typ, slow and fast in the clean-clone CI run of
+revision ef747c5, beside every other bench (Simulation rates, "CPU by bench,
+corner and fault"), about three milliseconds of CPU a time point. The long
+runs take most of it: the lock code's 950 ns from the kick, codes 0, 15 and
+16 in one run of 650 ns, and 400 ns for every other lock band.

@@ -51,4 +51,17 @@ the span read exactly on target where its true value was about -0.6 counts.
 Attempt 3 adds the quantisation of four separate windows, so its decisions are
 coarser than the span's.
 
-The row stays in signoff/pending, printed as unmet with its best figure, 4.
+After the three attempts the row stayed in signoff/pending, printed as unmet
+with its best figure, 4, on the corner files of revision b4bb742.
+
+Result with the present corner files
+------------------------------------
+
+The corner files written by ``make corners`` at revision 2b6f72b (bench model
+with codes 10 and 20 simulated from the long run's levels, as for the other
+codes) give 1 far pick of 160 and a worst step of 0.606, with the RTL of
+attempt 2 unchanged: the clean-clone CI run of revision ef747c5 and a run of
+the case alone on the same clone printed the same two figures. The row is
+met and has left signoff/pending. The count rests on the typical file's band
+grid, so a new corner file can move it by a few picks either way; a miss
+after a change of the files fails CI, since the row has been met.

@@ -24,50 +24,52 @@ The block marked * (tank_banks, the differential and common-mode banks) is drawn
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision a7d1ce5. The tank banks are simulated from their extracted layout in every bench that holds them (osc, tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS, and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom and reference_spur, whose benches are not built yet, and search_far_picks, a row of the project's own that is not met). Every row of the specification that is not met, and every part not built yet, is listed with its reason in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision ef747c5. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS. The PLL's configuration ended SIGNOFF FAIL in that run for one reason: the pending list still held search_far_picks, which the run met, and signoff fails a pending row under which nothing fails; the row has since been removed from the list. Every other row that failed is on the pending list (jitter, oscillator_fom and reference_spur, whose benches are not built yet). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (306 CPU-minutes and 40.5 minutes against 240 and 40; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
 | bank_steps: largest step deviation of the extracted banks | at most 0.25 of a mean step | 0.118 | 0.120 | 0.126 | banks (extracted banks alone) |
 | range_low: lowest frequency of the band map | at most 4.90 GHz | 4.542 | 4.373 | 4.719 | tuning (extracted banks) |
 | range_high: highest frequency of the band map | at least 5.10 GHz | 5.479 | 5.333 | 5.616 | tuning (extracted banks) |
-| range_overlap: least overlap of adjacent codes in 4.90 to 5.10 GHz | at least 1 MHz | 28.6 | 25.2 | 31.2 | tuning (extracted banks) |
-| tuning_start_state, tuning_start_reach (own): short decks against the long runs | within 0.5 MHz, within 2 MHz | +0.08, +0.50 | +0.10, +0.74 | +0.07, +0.36 | tuning |
-| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 112.7 to 130.6 | 109.5 to 125.9 | 106.9 to 128.4 | osc |
-| window_over_step (own) | at least 1.1 | 1.88 | 1.62 | 2.08 | osc |
-| startup margin at codes 0 / 31 (own) | at least 1.5 | 2.94 / 2.04 | 2.43 / 1.60 | 3.40 / 2.47 | osc |
-| startup margin on the lock bands (own) | at least 2 | 2.44 | 2.09 | 2.69 | osc |
-| amplitude on the lock bands (own) | 0.5 to 0.8 V | 0.691 to 0.713 | 0.676 to 0.703 | 0.701 to 0.726 | osc |
-| amplitude_floor (own): every code, 7 ns after the kick | at least 0.3 V | 0.567 | 0.484 | 0.649 | osc |
-| oxide pair / varactor / bank (own) | at most 1.32 V | 0.93 / 1.23 / 1.24 | 0.91 / 1.19 / 1.19 | 0.95 / 1.22 / 1.30 | osc |
-| alignment (own) | within 5% | -1.10 to +1.28 | -0.33 to +1.31 | -1.94 to +1.17 | osc |
-| osc_drift (own) | at most 0.1 MHz/us | 0.0003 | 0.024 | 0.0003 | osc |
+| range_overlap: least overlap of adjacent codes in 4.90 to 5.10 GHz | at least 1 MHz | 28.6 | 25.2 | 31.3 | tuning (extracted banks) |
+| tuning_start_state, tuning_start_reach (own): short decks against the settled runs | within 0.5 MHz, within 2 MHz | +0.01, +0.33 | +0.01, +0.43 | -0.01, +0.27 | tuning |
+| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 112.7 to 130.6 | 109.5 to 125.8 | 106.8 to 128.4 | tuning |
+| window_over_step (own) | at least 1.1 | 1.88 | 1.62 | 2.08 | tuning |
+| startup margin at codes 0 / 31 (own) | at least 1.5 | 2.94 / 2.04 | 2.43 / 1.60 | 3.40 / 2.47 | tuning |
+| startup margin on the lock bands (own) | at least 2 | 2.44 | 2.09 | 2.69 | tuning |
+| amplitude on the lock bands (own) | 0.5 to 0.8 V | 0.691 to 0.713 | 0.676 to 0.703 | 0.701 to 0.726 | tuning |
+| amplitude_floor (own): every code, 7 ns after the kick | at least 0.3 V | 0.567 | 0.484 | 0.649 | tuning |
+| oxide pair / varactor / bank (own) | at most 1.32 V | 0.92 / 1.23 / 1.24 | 0.91 / 1.19 / 1.19 | 0.94 / 1.22 / 1.31 | tuning |
+| alignment (own) | within 5% | -1.09 to +1.28 | -0.32 to +1.33 | -1.94 to +1.17 | tuning |
+| osc_drift (own) | at most 0.1 MHz/us | 0.0011 | 0.023 | 0.0007 | tuning |
+| band_step_settle (own): time to within one count of the new frequency, worse of a step of one code in the lock bands and the step across bit 4 | at most 410 ns | 11.9 | 23.4 | 7.2 | tuning (from a settled run) |
+| band_step_amplitude (own): least amplitude from the step on, worse of the two steps | at least 0.3 V | 0.355 | 0.305 | 0.391 | tuning |
 | icp_r (own): five bias units times rppd | 3.72 to 4.28 V | 4.011 | 3.979 | 4.049 | bias |
 | pump_icp_r (own): pump output current times rppd, real bias | 3.72 to 4.28 V | 3.93 to 4.07 | 3.82 to 3.98 | 3.99 to 4.13 | pump |
 | pump_overlap_offset (own): overlap times worst pump mismatch, real bias | at most 3 ps | 1.72 | 1.78 | 1.12 | pfd_cp |
 | duty_cycle: buffer output, 20 mismatch samples of the buffer and bias, set at slow | 48 to 52% | | 49.07 to 51.12 | | buffer |
 | phase_threshold_ref / _fb (own) | 100 to 1000 ps | 403 / 284 | 578 / 403 | 291 / 209 | phase_test |
-| bandwidth_low, bandwidth_high: loop bandwidth on every lock band at the window ends and the lock point | 2 to 4 MHz | 2.91 to 3.56 | 2.28 to 2.94 | 3.05 to 3.22 | model (linear model on the measured parameters, with the pump's charge share measured at each point) |
-| peaking | at most 1.5 dB | 1.31 | 1.32 | 1.45 | model |
-| start_state (own): short deck from the recorded levels less the long run | within 0.5 MHz | +0.03 | +0.06 | +0.00 | model |
+| bandwidth_low, bandwidth_high: loop bandwidth on every lock band at the window ends and the lock point | 2 to 4 MHz | 2.92 to 3.56 | 2.29 to 2.96 | 3.05 to 3.22 | model (linear model on the measured parameters, with the pump's charge share measured at each point) |
+| peaking | at most 1.5 dB | 1.31 | 1.31 | 1.45 | model |
+| start_state (own): short deck from the recorded levels less the long run | within 0.5 MHz | +0.02 | +0.05 | +0.00 | model |
 | table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.09 | -0.06 | -0.05 | model |
 | parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0 | 0 | 0 | model |
 | lock_time (stretch) | at most 20 us | 19.70 | 19.70 | 19.70 | model (RTL against the model) |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 29, 0 (RTL against the model) | | | logic |
-| search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 4 (not met, in signoff/pending) | | | logic (RTL against a frequency per code) |
+| search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 1 | | | logic (RTL against a frequency per code) |
 | logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner, 5% derate | at least 0 ns | 3.803, 0.308 | | | flow (routed layout of txpll_ctrl) |
 | logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner, 5% derate | at least 0 ns | 5.031, 0.100 | | | flow |
 | logic_derate, logic_routing | at least 5%, 0 violations | 5, 0 | | | flow |
-| lock_settle_phase: worse settling run | at most 10 ps | 1.27 | 2.62 | 0.80 | loop (detector, pump, filter, bias on transistors; behavioural oscillator and divider) |
-| lock_settle_frequency | at most 100 ppm | 4.35 | 5.30 | 1.23 | loop |
-| model_phase_step, model_frequency_step: model against the settling run | at most 20% | 6.7, 4.9 | 5.6, 3.2 | 0.0, 10.2 | loop |
+| lock_settle_phase: settling run from a phase step | at most 10 ps | 1.32 | 2.62 | 0.19 | loop (detector, pump, filter, bias on transistors; behavioural oscillator and divider) |
+| lock_settle_frequency | at most 100 ppm | 2.53 | 2.71 | 0.92 | loop |
+| model_phase_step, model_frequency_step: model against the settling runs | at most 20% | 6.7, 1.7 | 5.6, 4.1 | 0.0, 10.2 | loop |
 | lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9997 | 31.9989 | loop (whole loop on transistors) |
-| lock_correction | at least 1 mV | 22.10 | 22.04 | 21.21 | loop |
+| lock_correction | at least 1 mV | 22.15 | 22.12 | 21.21 | loop |
 | power | at most 36 mW | 14.11 (analog blocks; the logic adds 5.04 by the flow's estimate) | | | loop |
-| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 5.74 ps, 5.3 ppm | | | lock_tt (whole loop on transistors, 1.0 us) |
-| model_lock_tt: model from lock_tt's start | at most 20% | 16.33 | | | lock_tt |
+| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 6.85 ps, 7.9 ppm | | | lock_tt (whole loop on transistors, 0.8 us) |
+| model_lock_tt: model from lock_tt's start | at most 20% | 17.45 | | | lock_tt |
 
-Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision b4bb742 (parameter_drift holds them against the present circuits), and the flow rows from `python3 flow/run_flow.py`, which runs the kit's stock OpenROAD flow on txpll_ctrl and times its routed layout at each Liberty corner alone. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
+Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision 2b6f72b (parameter_drift holds them against the present circuits), and the flow rows from `python3 flow/run_flow.py`, which runs the kit's stock OpenROAD flow on txpll_ctrl and times its routed layout at each Liberty corner alone. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
 ## Running
 
@@ -80,7 +82,7 @@ make logic    # the control logic's bench and reset test alone (Icarus and cocot
 make flow     # the control logic through the stock OpenROAD flow, timed at slow and fast
 ```
 
-Both create a Python venv in build/venv with the packages of requirements.txt first. CI runs `.ci/run`, which installs make and then runs `make setup` and `make test`. One bench at one corner runs with `make bench BENCH=osc CORNER=slow`. `make corners` writes the logic bench's parameter files (tests/cases/corners/) from bench model at every corner on a clean tree; the row parameter_drift fails when they no longer match the circuits.
+Both create a Python venv in build/venv with the packages of requirements.txt first. CI runs `.ci/run`, which installs make and then runs `make setup` and `make test`. One bench at one corner runs with `make bench BENCH=tuning CORNER=slow`. `make corners` writes the logic bench's parameter files (tests/cases/corners/) from bench model at every corner on a clean tree; the row parameter_drift fails when they no longer match the circuits.
 
 ## Sign-off
 
@@ -95,8 +97,8 @@ The project needs the `signoff` command, which judges the benches against the sp
 | doc/plots/ | tuning curves, band map, lock transient, loop settling and the banks' layout, with the scripts that draw them |
 | doc/design_review.rst | findings of the design reviews, their fixes and the runs that cover them |
 | doc/design_notes.rst | design failures met while building, with cause and fix |
-| doc/simulation_rates.rst | measured ngspice rates and the bench budgets set from them |
+| doc/simulation_rates.rst | measured ngspice rates, and the CPU of every bench, corner and fault in a whole CI run beside the budget |
 | doc/control_logic.rst | the control logic as built, its registers, sequence, bench and its OpenROAD flow |
 | doc/model.rst | the loop model's equations, parameters and bench |
 | doc/loop.rst | bench loop, its settling runs, the ten-cycle run and the comparison with the model |
-| doc/records/ | recorded design attempts at rows that are still open |
+| doc/records/ | recorded design attempts at rows and at the CI budget, open or since met |
