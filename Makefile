@@ -9,7 +9,10 @@ comma := ,
 space := $(subst ,, )
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup icarus lock logic flow test unit pending signoff $(RUNS) layout bench corners curves clean
+.PHONY: setup icarus kit orfs lock logic flow test unit pending signoff $(RUNS) layout bench corners curves clean
+
+# tools from outside the project, each named when it is missing
+require = @for tool in $(1); do command -v $$tool >/dev/null || { echo "make: $$tool not found"; exit 1; }; done
 
 # python packages, in a venv of the project's own, and Icarus Verilog for the logic
 setup: $(VENV)/.installed icarus
@@ -18,41 +21,62 @@ icarus:
 	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 
 $(VENV)/.installed: requirements.txt
+	$(call require,python3)
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+kit:
+	@[ -d "$$PDK_ROOT/ihp-sg13g2" ] || { echo "make: the ihp-sg13g2 kit not found under PDK_ROOT ($${PDK_ROOT:-unset})"; exit 1; }
+
+orfs:
+	$(call require,yosys openroad klayout)
+	@[ -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || \
+	  { echo "make: OpenROAD-flow-scripts not found at FLOW_HOME ($${FLOW_HOME:-/opt/orfs/flow})"; exit 1; }
+
 # the main job: the whole loop on transistors, locking at typical
-lock: setup layout
+lock: setup kit layout
+	$(call require,signoff ngspice)
 	signoff sim signoff/txpll.toml lock_tt --corner typ
 
 # the control logic's bench around the loop model, and its reset test
 logic: setup
+	$(call require,signoff)
 	signoff sim signoff/txpll.toml logic --corner typ
 
 # the control logic through the stock OpenROAD flow, timed at the slow and fast Liberty corners
-flow: setup
+flow: setup orfs
+	$(call require,signoff)
 	signoff sim signoff/txpll.toml flow --corner typ
 
 # one bench at one corner, while designing
-bench: setup layout
+bench: setup kit layout
+	$(call require,signoff ngspice)
 	signoff sim signoff/txpll.toml $(BENCH) --corner $(CORNER)
 
 # every test: the project's own beside the sign-off of each configuration
-test: setup layout pending
+test: setup kit orfs layout pending
+	$(call require,signoff ngspice)
 	@$(MAKE) --no-print-directory -j$(words unit $(RUNS)) --output-sync=line unit $(RUNS)
 
 unit: setup
+	$(call require,ngspice)
 	$(PYTHON) -m pytest -q -n 4 tests
 
 # drawn blocks, from their klayout.db scripts
 layout: build/extracted/tank_banks.reduced.spice
 
-build/gds/tank_banks.gds: layout/tank_banks.py
-	$(PYTHON_EXE) layout/tank_banks.py
+# PYTHON_EXE, where it is set, runs the scripts in place of the venv, and must have klayout too
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),$(PYTHON))
+
+build/gds/tank_banks.gds: layout/tank_banks.py | $(VENV)/.installed kit
+	@$(LAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null || \
+	  { echo "make: the klayout module not found by $(LAYOUT_PYTHON)"; exit 1; }
+	$(LAYOUT_PYTHON) layout/tank_banks.py
 
 # the benches simulate the extracted banks with their fingers as multipliers
 build/extracted/tank_banks.reduced.spice: build/gds/tank_banks.gds circuits/tank_banks.spice layout/reduce_extracted.py
+	$(call require,signoff)
 	signoff extract -D banks_netlist= signoff/tank_banks.toml tank_banks
 	python3 layout/reduce_extracted.py build/extracted/tank_banks.spice $@
 

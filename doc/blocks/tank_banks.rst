@@ -4,7 +4,8 @@ Tank banks layout
 The differential and common-mode banks of circuits/tank_banks.spice are drawn
 by layout/tank_banks.py, a klayout.db script that places the kit's PCells
 (cmim, nmos, pmos, ptap1, ntap1 and via_stack) and draws the wiring between
-them. ``make layout`` runs it with $PYTHON_EXE and writes
+them. ``make layout`` runs it on the venv's interpreter, with the klayout
+package of requirements.txt, or on $PYTHON_EXE where that is set, and writes
 build/gds/tank_banks.gds, a single flat cell named tank_banks. The GDS is
 built on every run and is not committed.
 

@@ -5,19 +5,32 @@ txpll is a 5.000 GHz transmit-clock PLL for the half-rate serializer of a 10 Gb/
 ## Block diagram
 
 ```
-                 +-----+  up/dn  +----+        +-------------+ vtune  +------------------------------+
- ref 156.25M --->| pfd |-------->| cp |------->| loop_filter |------->| vco: vco_core, tank_banks*,  |---> tankp/tankn
-        |        +-----+         +----+        +-------------+   |    | varactor, coil_diff, coil_cm,|       |
-        |           ^ fb                                          |    | cm_decap                     |       |
-        |           |                                             |    +------------------------------+       |
-        |   +-----------------------------------------------+     +--> vtune_monitor --> vt_low, vt_high      |
-        |   | fb_divider: cml_div2, cml_to_cmos, tspc_div2 x4 |<-------------------------------------------------+
-        |   +-----------------------------------------------+                                               |
-        |           | fb                                          cml_buffer --> outp/outn (90 fF each) <---+
-        v           v
-   tspc_div2    tspc_div2          bias: bandgap current in rppd, mirrored as ib_cp, ib_vco, ib_cml, ib_buf; vref_mid and the banks' keeper level vbank
-   clk_ref2     clk_fb2   ---> txpll_ctrl (rtl/): sequencer, band search, lock detection, registers
-                                  <--- phase_ok from pfd; band, preset, pfd en, pd back to the analog side
+ ref 156.25 MHz
+   |          +-----+ up/dn   +----+      +-------------+  vtune   +------------------------+
+   +--------->| pfd |-------->| cp |----->| loop_filter |---+----->| vco: vco_core,         |------+--> tankp/tankn
+   |          +-----+         +----+      +-------------+   |      | tank_banks*, varactor, |      |
+   |           |   ^                                        |      | coil_diff, coil_cm,    |      |
+   |  phase_ok |   | fb                                     |      | cm_decap               |      |
+   |           |   |                                        |      +------------------------+      |
+   |           |   |                                        v                                      +--> cml_buffer --> outp/outn
+   |           |   |                                  vtune_monitor                                |
+   |           |   |                                        |                                      v
+   |           |   |                                        | vt_low, vt_high   +-----------------------------------+
+   |           |   |                                        |                   | fb_divider: cml_div2,             |
+   |           |   |                                        |                   | cml_to_cmos, tspc_div2 x4         |
+   |           |   |                                        |                   +-----------------------------------+
+   |           |   |                                        |                       |
+   |           |   |                                        |                       | fb
+   |           |   +----------------------------------------|-----------------------+
+   v           |   v                                        |
+ tspc_div2     | tspc_div2                                  |
+   | clk_ref2  |   | clk_fb2, clk_fb2b                      |
+   v           v   v                                        v
+ +------------------------------------------------------------------------------------------+
+ | txpll_ctrl (rtl/): sequencer, band search, lock detection, registers                     |
+ +------------------------------------------------------------------------------------------+
+   band (b0 to b4), pfd_en (en), preset and pd back to the analog side; lock and the register bus to the host
+   bias: bandgap current in rppd, mirrored as ib_cp, ib_vco, ib_cml, ib_buf; vref_mid and the banks' keeper level vbank
 ```
 
 The block marked * (tank_banks, the differential and common-mode banks) is drawn by layout/tank_banks.py, checked by DRC and LVS in signoff/tank_banks.toml, and simulated from its extracted layout in every bench that holds it; every other block is simulated from its schematic. The top level is circuits/txpll.spice. The oscillator assembly (circuits/vco.spice) and the divider chain (circuits/fb_divider.spice) are included by the benches. The block designs and their bench results are in doc/blocks/.
@@ -73,7 +86,7 @@ Each figure comes from the bench named in its row, at the corner of its column, 
 
 ## Running
 
-Two commands set up and run everything on a fresh machine of this kind (ngspice 45, the ihp-sg13g2 kit under $PDK_ROOT and the signoff command installed):
+Two commands set up and run everything on a fresh machine of this kind:
 
 ```
 make lock     # the main job: the whole loop on transistors, locking at typical
@@ -82,7 +95,26 @@ make logic    # the control logic's bench and reset test alone (Icarus and cocot
 make flow     # the control logic through the stock OpenROAD flow, timed at slow and fast
 ```
 
-Both create a Python venv in build/venv with the packages of requirements.txt first. CI runs `.ci/run`, which installs make and then runs `make setup` and `make test`. One bench at one corner runs with `make bench BENCH=tuning CORNER=slow`. `make corners` writes the logic bench's parameter files (tests/cases/corners/) from bench model at every corner on a clean tree; the row parameter_drift fails when they no longer match the circuits.
+Both create a Python venv in build/venv with the packages of requirements.txt first, and draw and extract the tank banks. CI runs `.ci/run`, which installs make and Icarus Verilog and then runs `make setup` and `make test`. One bench at one corner runs with `make bench BENCH=tuning CORNER=slow`. `make corners` writes the logic bench's parameter files (tests/cases/corners/) from bench model at every corner on a clean tree; the row parameter_drift fails when they no longer match the circuits.
+
+The tools and variables below must be present. Make checks each of them before the target that needs it and stops with a message that names the one missing.
+
+| Tool or variable | Used for | Needed by | Installed by | On the build machine |
+|---|---|---|---|---|
+| make | every target | both | .ci/run (Debian's package) | /usr/bin/make, GNU Make 4.4.1 |
+| python3 with its venv module | the venv in build/venv | both | not installed | Python 3.11.7 on PATH |
+| numpy, scipy, pytest, pytest-xdist, matplotlib, cocotb, klayout, psutil | benches, model, measurement tests, logic bench, the layout script | both | `make setup`, into build/venv at the versions of requirements.txt | build/venv |
+| ngspice 45 | every analog bench and the measurement tests | both | not installed | /usr/local/bin/ngspice |
+| ihp-sg13g2 kit in $PDK_ROOT | device models, standard cells, the PCells of layout/tank_banks.py | both | not installed | PDK_ROOT=/opt/pdk |
+| signoff | benches, extraction, DRC and LVS (it runs the kit's KLayout deck, Magic and Netgen) | both | not installed | /usr/local/bin/signoff |
+| Icarus Verilog (iverilog, vvp) | logic bench and reset test | make test | `make setup` and .ci/run, Debian's package when iverilog is missing (as root) | /usr/local/bin, version 13.0 |
+| Yosys with read_slang built in | synthesis in the flow (SYNTH_HDL_FRONTEND = slang) | make test | not installed | /usr/local/bin/yosys, 0.69 |
+| OpenROAD | the flow and its timing sessions | make test | not installed | /usr/local/bin/openroad, 26Q2 |
+| OpenROAD-flow-scripts in $FLOW_HOME | the stock flow, default /opt/orfs/flow | make test | not installed | FLOW_HOME=/opt/orfs/flow |
+| KLayout application | the flow's final GDS | make test | not installed | /usr/local/bin/klayout, 0.30.8 |
+| PYTHON_EXE (optional) | an interpreter with the klayout module that runs the layout script in place of build/venv | neither | not installed | /opt/eda/bin/python3, klayout 0.30.12 |
+
+PDK_PLACEHOLDER
 
 ## Sign-off
 
