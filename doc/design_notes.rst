@@ -1001,3 +1001,15 @@ A met row left on the pending list
    signoff/pending. ``make corners`` now ends by running the logic bench on
    the new files and asks for its figures to be compared with signoff/pending
    before the files are committed.
+
+The layout recipe without PYTHON_EXE
+   Both commands of the README stopped with error 126 on a machine without
+   PYTHON_EXE. The recipe ran ``$(PYTHON_EXE) layout/tank_banks.py``, which
+   then tried to execute the script itself, a file with neither a shebang nor
+   a run bit, and klayout was not among the venv's packages. klayout 0.30.12
+   is now pinned in requirements.txt with psutil, which the kit's PCell
+   library reads and without which it prints twelve warnings, one for each
+   PCell module with conditional code. The recipe runs on PYTHON_EXE where it is set and on build/venv
+   otherwise, and stops with a message naming klayout when the interpreter
+   lacks it. A clean clone of revision e056dab with PYTHON_EXE unset drew
+   the same layout, shape by shape, as $PYTHON_EXE did at revision d77a745.

@@ -511,13 +511,24 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
      - medium
      - The project's venv interpreter with klayout from the package
        registry; the README lists every tool and variable.
-     - Not built yet: a clean-clone run with PYTHON_EXE unset.
+     - klayout 0.30.12 and psutil in requirements.txt, the layout script
+       on build/venv unless PYTHON_EXE is set, and make's own check of every
+       tool that the project does not install; the README's table of tools
+       and variables. A clean clone of revision e056dab with PYTHON_EXE and
+       PDK unset ran ``make setup layout`` and ended SIGNOFF PASS in
+       ``signoff run signoff/tank_banks.toml``, with the layout, extracted
+       netlist, DRC, LVS and bank figures of the run on $PYTHON_EXE at
+       revision d77a745. ``make lock`` and ``make test`` were not run whole
+       on it; the next whole CI run covers them.
    * - 37
      - The planted layout fault skips one unit on a four-way condition, a
        slip no designer makes.
      - medium
      - A slip of the layout script's own kind.
-     - Not built yet; the present layout fault stays until it is replaced.
+     - layout_keeper_drain_open: the keeper's drain stack deleted from
+       keeper(), caught by lvs (50 nets in the layout against 30) on the
+       clean clone of revision e056dab. DRC does not see it, and the
+       extraction stops on it before bank_steps.
    * - 38
      - A band step on transistors was not simulated: a differential bit
        that turns on starts with its switch nodes near the switch's

@@ -182,7 +182,7 @@ the layout of revision 8b9e360 (extracted layout, capacitance only).
    * - spec
      - bank_steps met at typ, slow and fast (table below)
    * - faults
-     - layout_missing_cm_unit caught by lvs
+     - layout_keeper_drain_open caught by lvs (revision e056dab, below)
 
 The extracted netlist keeps the schematic's net names, so a deck can set the
 switch nodes by name (for example ``.ic v(xbanks.da0)``).
@@ -351,6 +351,26 @@ against 803.4 fF differential, 418.3 against 418.6 fF common mode), which
 keeps 5.000 GHz at code 14 and the common-mode tank on twice the carrier
 there.
 
-A planted fault, tests/faults/layout_missing_cm_unit.patch, leaves one
-common-mode unit of bit 4 off the outn side. lvs fails on it in the fault
-run of ``signoff run signoff/tank_banks.toml``.
+Planted fault
+-------------
+
+The planted fault, tests/faults/layout_keeper_drain_open.patch, deletes the
+Metal1 to Metal5 stack from keeper(), the slip of a via left out while the
+keeper is edited. The drain strip of every keeper, and of the pull-down that
+shares it, then stops short of its switch-node plate, and each of the 20
+switch nodes splits in two.
+
+In ``signoff run signoff/tank_banks.toml`` on a clean clone of revision
+e056dab (PYTHON_EXE and PDK unset), the fault was caught by lvs, which read
+50 nets in the layout against 30 in the schematic. A switch node of the
+schematic holds a bottom plate, the switch, the pull-down and the keeper
+(da0: one cap_cmim, two nmos and one pmos), while in the layout the plate
+and the switch are one net (da4: one cap_cmim and one nmos) and the drains
+another. The same patch applied to a copy and run whole gave no
+DRC violation, since the open drain strip breaks no rule. ``make layout``
+stopped there at the extraction, which fails on the same mismatch, so
+bank_steps cannot be simulated on the faulty layout.
+
+In that fault run the build log shows the script run on $PYTHON_EXE
+(/opt/eda/bin/python3), which the fault's build found set although the caller
+had unset it.

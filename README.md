@@ -97,7 +97,7 @@ make flow     # the control logic through the stock OpenROAD flow, timed at slow
 
 Both create a Python venv in build/venv with the packages of requirements.txt first, and draw and extract the tank banks. CI runs `.ci/run`, which installs make and Icarus Verilog and then runs `make setup` and `make test`. One bench at one corner runs with `make bench BENCH=tuning CORNER=slow`. `make corners` writes the logic bench's parameter files (tests/cases/corners/) from bench model at every corner on a clean tree; the row parameter_drift fails when they no longer match the circuits.
 
-The tools and variables below must be present. Make checks each of them before the target that needs it and stops with a message that names the one missing.
+The tools and variables below must be present. Make checks every tool that the project does not install before the target that needs it, and stops with a message that names the one missing.
 
 | Tool or variable | Used for | Needed by | Installed by | On the build machine |
 |---|---|---|---|---|
@@ -114,7 +114,9 @@ The tools and variables below must be present. Make checks each of them before t
 | KLayout application | the flow's final GDS | make test | not installed | /usr/local/bin/klayout, 0.30.8 |
 | PYTHON_EXE (optional) | an interpreter with the klayout module that runs the layout script in place of build/venv | neither | not installed | /opt/eda/bin/python3, klayout 0.30.12 |
 
-PDK_PLACEHOLDER
+No file of the project reads PDK. The decks name the kit as ihp-sg13g2 under $PDK_ROOT, and signoff writes a .spiceinit of its own with the kit's paths. A deck run by hand with the kit's own .spiceinit needs PDK=ihp-sg13g2, and note that the build machine sets PDK=sky130A.
+
+The layout script runs on $PYTHON_EXE where that is set and on build/venv otherwise. On a clean clone of revision e056dab with PYTHON_EXE and PDK unset and an empty HOME, `make setup layout` took 24 s and `signoff run signoff/tank_banks.toml` ended SIGNOFF PASS. Its layout equals the one drawn on $PYTHON_EXE at revision d77a745 shape by shape, and the extracted netlist, DRC, LVS (172 devices and 10 ports) and every figure of bench banks at typ, slow and fast are the same. `make lock` and `make test` were not run whole on that clone.
 
 ## Sign-off
 
