@@ -78,7 +78,7 @@ xcr vref_mid vss cap_cmim w=36.5u l=36.5u  $ 2 pF keeps the buffer's unity-gain 
 * keeper level of the bank switch nodes
 * kept apart from the varactor's bias, so that a bit switching off never kicks the tuning curve
 xpvk vkt pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ opens the divider in power-down
-xrvk1 vkt vbank vss rppd w=0.5u l=27.4u  $ 14.4 kohm, with xrvk2 sets vbank at 0.7 vdd
+xrvk1 vkt vbank vss rppd w=0.5u l=27.4u  $ 14.4 kohm, with xrvk2 and xpvk sets vbank at 0.685 vdd
 xrvk2 vbank vss vss rppd w=0.5u l=64.3u  $ 33.6 kohm, 25 uA keeps the keepers' leakage droop small
-xcvk vbank vss cap_cmim w=57.7u l=57.7u  $ 5 pF absorbs the charge of a bit switching off
+xcvk vbank vss cap_cmim w=57.7u l=57.7u  $ 5 pF holds vbank against the keepers' carrier-rate current and slows the dip of a bit switching off
 .ends bias

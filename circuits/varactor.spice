@@ -26,8 +26,8 @@ xrgc vtune gc vss rppd w=0.5u l=9.3u  $ 5 kohm, tuning pole near 65 MHz with the
 xrgd vtune gd vss rppd w=0.5u l=9.3u  $ matched side
 
 * oxide clamp of the upper slice
-* with vtune near 0 V the channel would sit a full vdd above the gate. Two pmos diodes from vc to a
-* follower on vtune pull vc down to about vtune + 0.9 V. Only gates touch vtune, so the clamp puts no
+* with vtune near 0 V the channel would sit a full vdd above the gate. A pmos diode from vc into a
+* pmos follower on vtune pulls vc down to about vtune + 0.9 V. Only gates touch vtune, so the clamp puts no
 * current on the loop filter, and in the window it is off.
 xcl1 vc ncl ncl vc sg13_lv_pmos w=20u l=0.13u ng=10  $ wide, so vsg stays near the threshold
 xcl2 ncl vtune vss ncl sg13_lv_pmos w=20u l=0.13u ng=10  $ follower on vtune

@@ -277,7 +277,7 @@ The landed control logic, loop model and three-corner loop were read as at a des
        error of 13 to 15 ps, which was lock_tt's 16.57 ps.
      - high
      - A pmos keeper on every switch node, gated by its bit, holds an off
-       node at vbank (0.7 vdd from the bias block, on its own 5 pF
+       node at vbank (0.685 vdd from the bias block, on its own 5 pF
        cap_cmim). The keepers raised the bands by about 20 MHz, so code
        14 is now the typical lock code, and the varactor's pmos slice was
        made 4% larger to hold the gain floor at the top of the window at

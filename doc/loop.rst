@@ -220,7 +220,7 @@ Results
 
 The figures below come from one whole run of ``.ci/run`` on a clean clone of
 revision e64780f (bench loop at each corner), on the schematic with
-estimated wire loads (nothing is extracted yet). The settling runs are the
+estimated wire loads, before the tank banks were extracted. The settling runs are the
 schematic detector, pump, filter and bias around the behavioural oscillator
 and divider, the model figures come from ``model.loop.Loop`` with the
 corner's measured parameters, and the ten-cycle run is the whole loop on

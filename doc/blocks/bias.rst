@@ -1,7 +1,7 @@
 Bias, loop filter and tune-voltage monitor
 ==========================================
 
-These three blocks set the currents of the loop, hold its filter and watch the tune voltage. Every figure below comes from the schematic (nothing is extracted yet) with estimated wire loads, and names the run that made it.
+These three blocks set the currents of the loop, hold its filter and watch the tune voltage. Every figure below comes from the schematic with estimated wire loads (these blocks have no layout; only the tank banks are drawn and extracted), and names the run that made it.
 
 Bias
 ----
@@ -12,7 +12,7 @@ The core current is mirrored by PMOS devices to three unit outputs (ib_cp, ib_cm
 
 A further 25 uA mirror into 24 kohm of rppd gives 0.6 V, which a unity-gain amplifier (NMOS pair, 50 uA tail) drives onto vref_mid. A 2 pF MIM capacitor on vref_mid keeps the amplifier stable when the filter's preset switches are open.
 
-vbank is the level at which the keepers of the tank banks hold the switch nodes of the bits that are off (Oscillator, Banks). An rppd divider of 14.4 kohm over 33.6 kohm sets it at 0.7 vdd (0.84 V at typical with no swing) and draws 25 uA, and a 5 pF cap_cmim of its own absorbs the charge of a bit switching off. It is kept apart from the varactor's gate bias, so that a bit switching off does not move the tuning curve. A pmos device opens the divider in power-down. While the oscillator runs, the keepers draw the off nodes' pumped current from vbank and it settles about 20 mV below its operating point (0.821 V at typical, lock_tt's long run at revision 12438ff).
+vbank is the level at which the keepers of the tank banks hold the switch nodes of the bits that are off (Oscillator, Banks). An rppd divider drawn as 14.4 kohm over 33.6 kohm, with the power-down pmos in series at its top, sets it at 0.685 vdd and draws 25 uA (0.8225, 0.7781 and 0.8673 V at typ, slow and fast, operating point of the bias block alone at each corner's supply, revision d77a745). A 5 pF cap_cmim of its own holds vbank against the current that the keepers draw at the carrier, and with the divider's 10 kohm it slows the dip when a bit switches off and its nodes charge from vbank through their keepers. It is kept apart from the varactor's gate bias, so that a bit switching off does not move the tuning curve. A pmos device opens the divider in power-down. While the oscillator runs at a fixed code vbank stays within 3 mV of its operating point (0.8211 V in lock_tt's long run and 0.8234 V in bench loop's at typical, 0.7806 and 0.8662 V in bench loop's at slow and fast; clean-clone CI run of revision ef747c5, schematic with the extracted tank banks).
 
 With both bipolars off, the two branches are plain resistors and any current balances the amplifier. To remove that state the second R1 is made 5% shorter, so the amplifier sees vb below va and raises the current until the bipolars conduct. A start-up device also pulls the PMOS gate line down while va is below about one threshold voltage and turns off once the core runs.
 
@@ -36,7 +36,7 @@ With both bipolars off, the two branches are plain resistors and any current bal
      - 0.60 V preset voltage for the loop filter
    * - vbank
      - output
-     - 0.7 vdd keeper level for the switch nodes of the tank banks
+     - 0.685 vdd keeper level for the switch nodes of the tank banks
 
 When pd is high the PMOS gate line is pulled to vdd, the start-up is disabled and every ib node is pulled to vss.
 

@@ -3,7 +3,7 @@ Feedback divider
 
 The feedback divider divides the 5.000 GHz tank signal by 32 and gives the detector a rail-to-rail 156.25 MHz clock on fb. A CML divide-by-two (cml_div2) takes its clock directly from the tank, a converter (cml_to_cmos) turns its 2.5 GHz output into a CMOS clock, and four TSPC divide-by-two stages (tspc_div2) follow in a ripple chain. The chain is the subcircuit fb_divider, which is a level above the cells and holds the instances xcml, xconv, xt1, xt2, xt3 and xt4 together with estimated wire loads at about 0.1 fF/um. Two further tspc_div2 instances at the top level halve ref and fb for the control logic.
 
-Every figure below comes from the schematic (nothing is extracted yet) with estimated wire loads, and names the run that made it.
+Every figure below comes from the schematic of the divider with estimated wire loads (the divider has no layout), and names the run that made it.
 
 .. list-table:: Ports
    :header-rows: 1

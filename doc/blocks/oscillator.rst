@@ -113,7 +113,7 @@ code 0 is the highest band.
 Every switch node has a DC path in both states. While its bit is on it is
 pulled to vss by the switch or the pull-down. While the bit is off a pmos
 keeper, its gate on the bit, its source on vbank and its well on vdd, holds
-the node near vbank, which the bias block sets at 0.7 vdd on its own 5 pF
+the node near vbank, which the bias block sets at 0.685 vdd on its own 5 pF
 cap_cmim. A node left floating is pumped by the swing through the off
 devices and creeps for microseconds, which drifts the oscillator by about
 2 MHz/us and leaves a standing phase error in lock (design notes, "Bank
@@ -186,8 +186,9 @@ the gain. The slice has 26 fingers because with the keepers 25 gave
 99.5 MHz/V at the top of the window on code 9 at slow.
 
 With vtune at 0 V the upper slice's oxide would see vdd plus the gate swing.
-Two pmos diodes (20 um / 0.13 um) from vc to a pmos follower whose gate is
-vtune pull vc down to about vtune + 0.9 V, which keeps the oxide below 1.32 V.
+A diode-connected pmos (xcl1, 20 um / 0.13 um) from vc into a pmos source
+follower of the same size (xcl2) whose gate is vtune pulls vc down to about
+vtune + 0.9 V, which keeps the oxide below 1.32 V.
 From vtune 0.6 V up, where the upper slice tunes, vc stays within 25 mV of
 vdd. Near 0.35 V the clamp already pulls vc 80 to 130 mV down, where the
 upper slice is almost fully inverted and adds little gain. Since only gates

@@ -4,8 +4,8 @@ Whole-loop residual phase attempts
 The row lock_tt_phase (figure ``lock_tt.residual_phase_ps``) takes the worst
 phase error between the detector's flip-flop inputs over the last 16
 reference cycles of the 1.2 us closed-loop run of lock_tt, and it must be at
-most 10 ps. Every figure below comes from the schematic (nothing is extracted
-yet) and from ``signoff sim signoff/txpll.toml lock_tt --corner typ``.
+most 10 ps. Every figure below comes from the schematic (the runs were made before
+the tank banks were extracted) and from ``signoff sim signoff/txpll.toml lock_tt --corner typ``.
 
 Attempt 1: oscillator with an even gain
 ---------------------------------------
