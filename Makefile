@@ -9,7 +9,7 @@ comma := ,
 space := $(subst ,, )
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup icarus kit orfs lock logic flow test unit pending signoff $(RUNS) layout bench corners curves clean
+.PHONY: setup icarus kit orfs lock logic flow test unit pending signoff $(RUNS) layout bench corners divider curves clean
 
 # tools from outside the project, each named when it is missing
 require = @for tool in $(1); do command -v $$tool >/dev/null || { echo "make: $$tool not found"; exit 1; }; done
@@ -108,6 +108,11 @@ corners: setup
 	done
 	@echo "make corners: the logic bench on the new files; compare its figures with signoff/pending before committing them"
 	signoff sim signoff/txpll.toml logic --corner typ
+
+# the divider's sensitivity swept over 4.3 to 5.7 GHz at every corner, recorded in doc/blocks/divider.rst
+divider: setup kit
+	$(call require,signoff ngspice)
+	signoff sim -j 3 signoff/txpll.toml divider --corner typ,slow,fast
 
 # the whole band map at each corner and the tuning curves at typical, drawn into doc/plots
 curves: setup layout
