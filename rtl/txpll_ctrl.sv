@@ -190,7 +190,7 @@ module txpll_ctrl (
     assign phase_lol   = lock_reg && !phase_ok_s && phase_run >= run_length - 1'b1;
     assign count_lol   = lock_reg && window_end && (err_size >= 2 || cum_size >= 2);
     assign lol_event   = state == TRACK && (phase_lol || count_lol);
-    assign lock_event  = state == TRACK && window_end && !lock_reg && good && good_window;
+    assign lock_event  = state == TRACK && window_end && !lock_reg && !cal_fail && good && good_window;
 
     // vt_low: the tune voltage sits below the window, so the band runs fast and a
     // higher code (more capacitance) is wanted
@@ -457,7 +457,13 @@ module txpll_ctrl (
                             end
                         end else if (step_down || step_up) begin
                             if (at_edge) begin
+                                // lock is never reported beside cal_fail, so a lock held here is
+                                // dropped as a loss of lock
                                 cal_fail <= 1'b1;
+                                lock_reg <= 1'b0;
+                                good     <= 1'b0;
+                                if (lock_reg)
+                                    lol <= 1'b1;
                             end else if (returning) begin
                                 // 5.000 GHz lies between two codes: keep the one whose
                                 // count came nearer and report from TRACK
@@ -504,7 +510,7 @@ module txpll_ctrl (
             pd_q      <= state == OFF;
             preset_q  <= state == OFF || state == START || state == SEARCH;
             en_q      <= state == SETTLE || state == TRACK;
-            arm       <= state == SETTLE || state == TRACK;
+            arm       <= state == SEARCH || state == SETTLE || state == TRACK;
             ref_alive <= {ref_alive[0], ~ref_alive[1]};
         end
 

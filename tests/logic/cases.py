@@ -1,4 +1,5 @@
 import copy
+import json
 import os
 from pathlib import Path
 
@@ -25,6 +26,10 @@ FREQUENCY_TOLERANCE = 100e-6
 
 WATCHDOG_LIMIT_S = 0.5e-6
 STOP_S = 3e-6
+# a stop inside a search window, from its cycle 72 of 136
+SEARCH_STOP_S = 1e-6
+STOP_CYCLE = 72
+TIE_STOP_FRACTION = 0.2
 RESET_HOLD_S = 200e-9
 DRIFT_S = 24e-6
 DRIFT_FROM_V, DRIFT_TO_V = 1.14, 1.26
@@ -48,6 +53,11 @@ WINDOW_S = 128 * 12.8e-9
 TRACK_LIMIT = 16
 # past the reach of the table below code 31, as a count error at W = 255
 EDGE_NEAR_HZ, EDGE_FAR_HZ = 22e6, 50e6
+# the flow's activity window, whole lock windows starting after the lock
+ACTIVITY_WINDOWS = 4
+ACTIVITY_LEAD_S = 0.5e-6
+# inside the reach of code 31 at W = 128
+EDGE_LOCK_BELOW_HZ = 10e6
 
 
 def corner_parameters(corner):
@@ -100,6 +110,8 @@ def closing_checks(checks, bench):
     checks.check("outputs by state", not bench.state_violations, "; ".join(bench.state_violations))
     checks.check("outputs known after reset", bench.unknown_outputs == 0,
                  f"{bench.unknown_outputs} unknown output samples")
+    checks.check("lock never read with cal_fail", not bench.lock_with_cal_fail,
+                 f"both set at {', '.join(bench.lock_with_cal_fail)}")
     bench.stop()
 
 
@@ -158,6 +170,34 @@ async def lock_from_reset_fast(dut):
 async def lock_from_reset(dut):
     """One lock from reset on the parameter file named by LOGIC_PARAMETERS."""
     await lock_at_corner(dut, "lock_from_reset", model_parameters.load(os.environ["LOGIC_PARAMETERS"]))
+
+
+# activity in lock for the flow's power figure
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def locked_activity(dut):
+    """Lock from reset at typical and ACTIVITY_WINDOWS windows in lock, with every input change written
+    to the file named by LOGIC_STIMULUS, beside a summary of the run in JSON."""
+    checks = Checks("locked_activity")
+    parameters = typical()
+    bench = ClosedLoop(dut, parameters, record=True)
+    await bench.start()
+    await bench.release_reset()
+    locked = await bench.wait_for(lambda: bench.lock_rises, LOCK_WAIT_S)
+    checks.check("lock asserted from reset", locked, f"no lock within {LOCK_WAIT_S * 1e6:.0f} us")
+    if locked:
+        begin_s = bench.now_s() + ACTIVITY_LEAD_S
+        end_s = begin_s + ACTIVITY_WINDOWS * WINDOW_S
+        await bench.wait(end_s + ACTIVITY_LEAD_S - bench.now_s())
+        checks.check("lock held", not bench.lock_falls, f"lock fell at {bench.lock_falls}")
+        path = Path(os.environ["LOGIC_STIMULUS"])
+        path.write_text("".join(f"{time} {name} {value}\n" for time, name, value in bench.record))
+        to_ps = lambda seconds: round(bench.start_ps + seconds / 1e-12)
+        summary = {"lock_ps": to_ps(bench.lock_rises[0]), "band": level(dut.band),
+                   "window_ps": [to_ps(begin_s), to_ps(end_s)], "parameters": parameters["corner"]}
+        path.with_suffix(".json").write_text(json.dumps(summary, indent=1) + "\n")
+    closing_checks(checks, bench)
+    checks.finish()
 
 
 # calibrations that can't succeed
@@ -714,6 +754,9 @@ async def search_alignment_sweep(dut):
             kept, windows = found
             is_far, off = far_pick(grid, kept, target)
             far += is_far
+            if is_far:
+                checks.note(f"far pick at {label}: code {kept}, {off:.3f} of a step from 5.000 GHz, "
+                            f"{windows} windows")
             worst = max(worst, off)
             ties += windows == 8
             if kept not in (best - 1, best):
@@ -790,6 +833,57 @@ async def never_locks(dut):
     checks.check("band held", level(dut.band) == band and not [t for t, _ in bench.bands if t > entered],
                  bench.bands)
     checks.check("lock never asserted", not bench.lock_rises, f"lock at {bench.lock_rises}")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+# lock after cal_fail
+
+@cocotb.test(timeout_time=160, timeout_unit="us")
+async def cal_fail_blocks_lock(dut):
+    """A loop that passes the lock test only after the 16-window limit, and a lock on code 31 whose
+    band step would pass the end of the bank."""
+    checks = Checks("cal_fail_blocks_lock")
+    parameters = typical()
+    bench = ClosedLoop(dut, parameters)
+    bench.phase_ok_stuck_low = True
+    await bench.start()
+    await bench.release_reset()
+    tracking = await bench.wait_for(lambda: level(dut.state) == TRACK, LOCK_WAIT_S, poll_s=10e-9)
+    checks.check("TRACK reached", tracking, f"state {level(dut.state)}")
+    await bench.wait((TRACK_LIMIT + 1) * WINDOW_S)
+    status = await bench.status()
+    checks.check("cal_fail after 16 windows", status["cal_fail"], status)
+
+    # the phase test passes from here on
+    bench.phase_ok_stuck_low = False
+    await bench.wait(8 * WINDOW_S)
+    status = await bench.status()
+    checks.check("no lock after cal_fail", not bench.lock_rises and not status["lock"] and status["cal_fail"]
+                 and status["state"] == TRACK, f"{status}, lock at {bench.lock_rises}")
+    rises = len(bench.lock_rises)
+    await bench.write(CTRL, CTRL_RESTART)
+    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, LOCK_WAIT_S)
+    status = await bench.status()
+    checks.check("lock after a restart", locked and status["lock"] and not status["cal_fail"], status)
+    closing_checks(checks, bench)
+
+    # code 31, with 5.000 GHz below its frequency at vref_mid, then vtune pushed below the window
+    base = typical()
+    edge = with_reference(base, float(tuning.frequency(base, 31, base["preset_v"])) - EDGE_LOCK_BELOW_HZ)
+    # the loop settles away from vref_mid here, so the lock time is not judged
+    bench, lock_time = await reset_and_lock(dut, checks, edge)
+    checks.check("lock on code 31", lock_time is not None and level(dut.band) == 31, f"band {level(dut.band)}")
+    await bench.write(CTRL, CTRL_AUTO_RECAL)
+    falls = len(bench.lock_falls)
+    low = edge["monitor"]["low_v"]
+    await push(bench, push_offset(edge, 31, bench.model.vtune, low - BELOW_WINDOW_V))
+    await bench.wait(4 * WINDOW_S)
+    status = await bench.status()
+    checks.check("cal_fail at the end of the bank", status["cal_fail"] and level(dut.band) == 31,
+                 f"{status}, band {level(dut.band)}")
+    checks.check("lock cleared with loss of lock", len(bench.lock_falls) > falls and not status["lock"]
+                 and status["lol"], f"{status}, lock falls {bench.lock_falls[falls:]}")
     closing_checks(checks, bench)
     checks.finish()
 
@@ -963,6 +1057,89 @@ async def reference_stopped_twice(dut):
     checks.check("loss of lock set", status["lol"], status)
     checks.check("lock after the reference returns", locked, "no lock")
     closing_checks(checks, bench)
+    checks.finish()
+
+
+# reference stopped during the band search
+
+async def stop_reference(bench, parameters, seconds):
+    """Stops the reference for seconds and returns the time it came back."""
+    bench.reference_hz = None
+    await bench.wait(seconds)
+    bench.reference_hz = parameters["reference_hz"]
+    return bench.now_s()
+
+
+async def wait_in_search(dut, bench, step, cycle):
+    """Waits for the given search step and cycle of its window; returns whether they came."""
+    searching = await bench.wait_for(lambda: level(dut.state) == SEARCH, LOCK_WAIT_S, poll_s=20e-9)
+    return searching and await bench.wait_for(
+        lambda: level(dut.state) == SEARCH and level(dut.step) == step and level(dut.timer) == cycle,
+        TIE_SEARCH_WAIT_S, poll_s=2e-9)
+
+
+async def recovery(dut, checks, bench, parameters, returned, label):
+    """lol, then a lock on the best band held for HOLD_S, after the reference returns."""
+    rises = len(bench.lock_rises)
+    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, LOCK_WAIT_S)
+    checks.check(f"lock after the reference returns, {label}", locked,
+                 f"no lock within {LOCK_WAIT_S * 1e6:.0f} us, band {level(dut.band)}")
+    if locked:
+        checks.figure(f"relock_after_return_us, {label}", (bench.lock_rises[rises] - returned) * 1e6)
+        await bench.wait(HOLD_S)
+        checks.check(f"lock held, {label}", len(bench.lock_falls) == len(bench.lock_rises) - 1
+                     and level(dut.lock) == 1, f"lock fell at {bench.lock_falls}")
+    status = await bench.status()
+    checks.check(f"loss of lock set, {label}", status["lol"], status)
+    checks.check(f"status in lock, {label}", status["lock"] and status["cal_done"] and not status["cal_fail"],
+                 status)
+    best = tuning.best_band(parameters, target_hz(parameters))
+    checks.check(f"band against best_band, {label}", level(dut.band) == best, f"band {level(dut.band)}, best {best}")
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def reference_stopped_in_search(dut):
+    """At slow, whose best band is 9, the reference stops in the first search window, on code 16."""
+    checks = Checks("reference_stopped_in_search")
+    parameters = corner_parameters("slow")
+    bench = await begin(dut, parameters)
+    inside = await wait_in_search(dut, bench, 0, STOP_CYCLE)
+    checks.check("first search window under way", inside and level(dut.band) == BAND_RESET,
+                 f"state {level(dut.state)}, step {level(dut.step)}, band {level(dut.band)}")
+    returned = await stop_reference(bench, parameters, SEARCH_STOP_S)
+    await recovery(dut, checks, bench, parameters, returned, "first window")
+    closing_checks(checks, bench)
+    checks.finish()
+
+
+def nearer_lower_code(parameters, fraction):
+    """Frequency offset that puts 5.000 GHz fraction of a step from the midpoint of codes 13 and 14, toward code 13."""
+    high = float(tuning.frequency(parameters, 13, parameters["preset_v"]))
+    low = float(tuning.frequency(parameters, 14, parameters["preset_v"]))
+    return target_hz(parameters) - ((high + low) / 2 + fraction * (high - low))
+
+
+@cocotb.test(timeout_time=160, timeout_unit="us")
+async def reference_stopped_in_tie(dut):
+    """The reference stops inside the span of a tie, once in the neighbour's second window and once
+    in the span's last cycle. 5.000 GHz lies nearer code 13, and a count that gains the stop's edges
+    keeps code 14."""
+    checks = Checks("reference_stopped_in_tie")
+    parameters = typical()
+    offset = nearer_lower_code(parameters, TIE_STOP_FRACTION)
+    shifted = with_reference(parameters, target_hz(parameters) - offset)
+    for label, step, cycle in (("neighbour again", 6, STOP_CYCLE), ("last cycle", 7, TIE_WINDOW + TIE_GUARD - 1)):
+        bench = ClosedLoop(dut, parameters)
+        bench.offset = offset
+        await bench.start()
+        await bench.release_reset()
+        inside = await wait_in_search(dut, bench, step, cycle)
+        checks.check(f"tie measured again, {label}", inside,
+                     f"state {level(dut.state)}, step {level(dut.step)}, timer {level(dut.timer)}")
+        if inside:
+            returned = await stop_reference(bench, parameters, SEARCH_STOP_S)
+            await recovery(dut, checks, bench, shifted, returned, label)
+        closing_checks(checks, bench)
     checks.finish()
 
 

@@ -47,7 +47,7 @@ def level(signal):
 class ClosedLoop:
     """The loop model driven by txpll_ctrl, with clk_ref2 and clk_fb2 made from its edges."""
 
-    def __init__(self, dut, parameters):
+    def __init__(self, dut, parameters, record=False):
         self.dut = dut
         self.parameters = copy.deepcopy(parameters)
         if self.parameters["detector"].get("phase_ok_threshold_s") is None:
@@ -70,20 +70,24 @@ class ClosedLoop:
         self.pump_scale = 1.0
         self.offset = 0.0
 
+        # input changes in order, kept when the case asks for them
+        self.record = [] if record else None
+        self._driven = {}
+
         # clocks and inputs
         self.ref_level = 0
         self.fb_level = 0
         self.phase_hold = 0
-        dut.clk_ref2.value = 0
-        dut.clk_fb2.value = 0
-        dut.clk_fb2b.value = 1
-        dut.vt_low.value = 0
-        dut.vt_high.value = 0
-        dut.phase_ok.value = 0
-        dut.addr.value = 0
-        dut.wdata.value = 0
-        dut.we.value = 0
-        dut.rst_n.value = 0
+        self.drive("clk_ref2", 0)
+        self.drive("clk_fb2", 0)
+        self.drive("clk_fb2b", 1)
+        self.drive("vt_low", 0)
+        self.drive("vt_high", 0)
+        self.drive("phase_ok", 0)
+        self.drive("addr", 0)
+        self.drive("wdata", 0)
+        self.drive("we", 0)
+        self.drive("rst_n", 0)
 
         # records
         self.release_s = None
@@ -94,6 +98,7 @@ class ClosedLoop:
         self.en_falls = []
         self.unknown_outputs = 0
         self.state_violations = []
+        self.lock_with_cal_fail = []
         self.states_seen = set()
         self.transitions = []
         self._lock = 0
@@ -101,6 +106,12 @@ class ClosedLoop:
         self._state = None
         self._state_steps = 0
         self.task = None
+
+    def drive(self, name, value):
+        getattr(self.dut, name).value = value
+        if self.record is not None and self._driven.get(name) != value:
+            self._driven[name] = value
+            self.record.append((round(get_sim_time("ps")), name, value))
 
     # time
 
@@ -114,7 +125,7 @@ class ClosedLoop:
 
     async def start(self):
         """Puts the logic in reset with its clocks stopped, then starts the model at time zero."""
-        self.dut.rst_n.value = 0
+        self.drive("rst_n", 0)
         await Timer(RESET_SETTLE_PS, unit="ps")
         self.start_ps = get_sim_time("ps")
         self.task = cocotb.start_soon(self._run())
@@ -125,9 +136,9 @@ class ClosedLoop:
             self.task = None
 
     async def release_reset(self, hold_s=100e-9):
-        self.dut.rst_n.value = 0
+        self.drive("rst_n", 0)
         await Timer(round(hold_s / PS), unit="ps")
-        self.dut.rst_n.value = 1
+        self.drive("rst_n", 1)
         self.release_s = self.now_s()
 
     async def wait(self, seconds):
@@ -154,13 +165,13 @@ class ClosedLoop:
                     await Timer(edge_ps - now_ps, unit="ps")
                 if kind == "ref":
                     self.ref_level ^= 1
-                    self.dut.clk_ref2.value = self.ref_level
+                    self.drive("clk_ref2", self.ref_level)
                     if self.phase_hold:
                         self.phase_hold -= 1
                 else:
                     self.fb_level ^= 1
-                    self.dut.clk_fb2.value = self.fb_level
-                    self.dut.clk_fb2b.value = 1 - self.fb_level
+                    self.drive("clk_fb2", self.fb_level)
+                    self.drive("clk_fb2b", 1 - self.fb_level)
                 last_ps = get_sim_time("ps")
 
             # inputs change away from any clock edge
@@ -200,6 +211,10 @@ class ClosedLoop:
             self.en_falls.append(now)
         self._en = en
 
+        # STATUS must never read lock and cal_fail together
+        if level(dut.lock_reg) and level(dut.cal_fail) and len(self.lock_with_cal_fail) < 5:
+            self.lock_with_cal_fail.append(f"{now * 1e6:.3f} us")
+
         # outputs against the sequencer state, unless the watchdog holds pfd_en low
         state = level(dut.state)
         if state == self._state:
@@ -215,37 +230,37 @@ class ClosedLoop:
                         self.state_violations.append(f"{name} {values[name]} in {STATE_NAMES[state]} at {now * 1e6:.3f} us")
 
     def _write_inputs(self):
-        model, dut = self.model, self.dut
+        model = self.model
         self.steps += 1
         dither = self.dither_low is not None and self.dither_low(model) and self.steps % DITHER_STEPS < 2
-        dut.vt_low.value = int(model.vt_low or dither)
-        dut.vt_high.value = int(model.vt_high)
+        self.drive("vt_low", int(model.vt_low or dither))
+        self.drive("vt_high", int(model.vt_high))
         if self.phase_ok_low_steps:
             self.phase_ok_low_steps -= 1
-            dut.phase_ok.value = 0
+            self.drive("phase_ok", 0)
         elif self.phase_ok_stuck_low:
-            dut.phase_ok.value = 0
+            self.drive("phase_ok", 0)
         elif self.phase_ok_stuck_high:
-            dut.phase_ok.value = 1
+            self.drive("phase_ok", 1)
         elif not model.phase_ok:
             self.phase_hold = PHASE_HOLD_EDGES
-            dut.phase_ok.value = 0
+            self.drive("phase_ok", 0)
         elif not self.phase_hold:
-            dut.phase_ok.value = 1
+            self.drive("phase_ok", 1)
 
     # register bus
 
     async def write(self, address, value):
         await FallingEdge(self.dut.clk_ref2)
-        self.dut.addr.value = address
-        self.dut.wdata.value = value
-        self.dut.we.value = 1
+        self.drive("addr", address)
+        self.drive("wdata", value)
+        self.drive("we", 1)
         await FallingEdge(self.dut.clk_ref2)
-        self.dut.we.value = 0
+        self.drive("we", 0)
 
     async def read(self, address):
         await FallingEdge(self.dut.clk_ref2)
-        self.dut.addr.value = address
+        self.drive("addr", address)
         await RisingEdge(self.dut.clk_ref2)
         await FallingEdge(self.dut.clk_ref2)
         return level(self.dut.rdata)

@@ -24,11 +24,12 @@ CASES = {
     "gap_between_codes": 6, "search_ties": 7, "reference_stopped": 2, "registers": 1,
     "search_alignment_sweep": 49, "vt_low_dithering": 2, "never_locks": 4, "step_after_lock": 2,
     "tune_margin_clear": 5, "window_write_in_window": 3, "lock_config": 3, "reference_stopped_twice": 2,
-    "edge_fail_long_window": 3, "go_back_keeps_nearer": 15,
+    "edge_fail_long_window": 3, "go_back_keeps_nearer": 15, "reference_stopped_in_search": 2,
+    "reference_stopped_in_tie": 6, "cal_fail_blocks_lock": 12,
 }
 PROCESSES = 4
 # figures of the alignment sweep, printed for the project's own row
-SWEEP_FIGURES = {"search_far_picks": "{:d}", "search_worst_step": "{:.3f}"}
+SWEEP_FIGURES = {"search_far_picks": "{:d}", "search_worst_step": "{:.3f}", "search_ties_measured_again": "{:d}"}
 SOURCES = ["rtl/txpll_sync.sv", "rtl/txpll_reset_sync.sv", "rtl/txpll_fb_clock.sv", "rtl/txpll_ctrl.sv"]
 TOP = "txpll_ctrl"
 
@@ -42,6 +43,7 @@ def arguments():
     parser.add_argument("--case", help="run one case (lock_from_reset takes --parameters)")
     parser.add_argument("--parameters", help="parameter file for --case lock_from_reset")
     parser.add_argument("--corners", help="folder of corner parameter files (default tests/cases/corners)")
+    parser.add_argument("--stimulus", help="run the case locked_activity and write its input changes to this file")
     parser.add_argument("--processes", type=int, default=PROCESSES,
                         help=f"Icarus processes side by side (default {PROCESSES})")
     return parser.parse_args()
@@ -200,7 +202,13 @@ def main():
     environment = {}
     if options.corners:
         environment["LOGIC_CORNERS"] = str(Path(options.corners).resolve())
-    if options.case:
+    if options.stimulus:
+        if options.case:
+            print("--stimulus runs its own case", file=sys.stderr)
+            return 2
+        environment["LOGIC_STIMULUS"] = str(Path(options.stimulus).resolve())
+        cases = ["locked_activity"]
+    elif options.case:
         if options.case == "lock_from_reset":
             if not options.parameters:
                 print("--case lock_from_reset needs --parameters FILE", file=sys.stderr)
