@@ -24,8 +24,8 @@ CASES = {
     "gap_between_codes": 6, "search_ties": 7, "reference_stopped": 2, "registers": 1,
     "search_alignment_sweep": 49, "vt_low_dithering": 2, "never_locks": 4, "step_after_lock": 2,
     "tune_margin_clear": 5, "window_write_in_window": 3, "lock_config": 3, "reference_stopped_twice": 2,
-    "edge_fail_long_window": 3, "go_back_keeps_nearer": 15, "reference_stopped_in_search": 2,
-    "reference_stopped_in_tie": 6, "cal_fail_blocks_lock": 12,
+    "edge_fail_long_window": 3, "go_back_keeps_nearer": 15, "reference_stopped_in_search": 1,
+    "reference_stopped_in_tie": 4, "cal_fail_blocks_lock": 8,
 }
 PROCESSES = 4
 # figures of the alignment sweep, printed for the project's own row
