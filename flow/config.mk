@@ -15,6 +15,9 @@ export TXPLL_SDC = $(flow_dir)/txpll_ctrl.sdc
 # the fastest clock, clk_fb2 at 86 MHz
 export ABC_CLOCK_PERIOD_IN_PS = 11628
 
+# ABC's area script, since the speed script left 3.8 ns of setup slack at slow with 2,816 cells
+export ABC_AREA = 1
+
 # repair at both Liberty corners, not only the typical one
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -13,6 +13,10 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM = "ihp-sg13g2"
 RESULTS = WORK / "results" / PLATFORM / "txpll_ctrl" / "base"
 LOGS = WORK / "logs" / PLATFORM / "txpll_ctrl" / "base"
+ACTIVITY = WORK / "activity"
+LOGIC_BENCH = ROOT / "tests" / "logic" / "run.py"
+# the netlist's lock may differ from the bench's by the bench's sampling, well within one clk_ref2 cycle
+LOCK_TOLERANCE_PS = 12800
 
 # Liberty of each corner, loaded one at a time
 LIBRARIES = {
@@ -154,6 +158,30 @@ def power_mw(found):
     return 1000 * float(match.group(4))
 
 
+def activity_pins(found):
+    """Pins annotated from the VCD, and clock pins, whose activity comes from clocks at the VCD's rates.
+
+    Every other signal pin of the netlist must be annotated.
+    """
+    counts = {}
+    names = []
+    for line in section(found, "activity"):
+        match = re.fullmatch(r"(Annotated|clock pins|unannotated) (\d+)(?: pin activities\.)?", line)
+        if match and match.group(1) not in counts:
+            counts[match.group(1)] = int(match.group(2))
+        elif line.startswith("unannotated pin "):
+            names.append(line.split()[-1])
+        elif line.startswith("[WARNING STA-1452]"):
+            raise FlowError(f"activity: the VCD's clock rate differs from the power report's: {line}")
+        else:
+            raise FlowError(f"activity: unreadable line: {line}")
+    if len(counts) != 3:
+        raise FlowError("activity: no pin count")
+    if counts["unannotated"] or not counts["Annotated"]:
+        raise FlowError(f"activity: {counts['unannotated']} pins without activity from the VCD ({', '.join(names)})")
+    return counts["Annotated"], counts["clock pins"]
+
+
 def route_violations(metrics):
     try:
         value = json.loads(metrics)["detailedroute__route__drc_errors"]
@@ -178,6 +206,7 @@ def figures(reports, metrics):
     result["derate_pct"] = min(derates)
     result["route_violations"] = route_violations(metrics)
     library(found["typ"], "typ")
+    activity_pins(found["typ"])
     result["power_mw"] = power_mw(found["typ"])
     result["area_um2"], result["cells"] = design(found["typ"])
     return result
@@ -199,8 +228,65 @@ def run_flow():
         raise FlowError(f"the flow stopped (exit {done.returncode}), see {WORK / 'flow.log'}")
 
 
-def time_corners():
-    """One OpenROAD session for each Liberty corner, run side by side."""
+# activity of the routed netlist in lock
+def replay_figures(log, summary):
+    """Checks the netlist's replay against the bench's run: the same lock and band, and lock held."""
+    found = {}
+    for name in ("lock_rise_ps", "lock_low_in_window", "band"):
+        values = re.findall(rf"^{name} = (-?\d+)$", log, re.M)
+        if len(values) != 1:
+            raise FlowError(f"replay: expected one {name} line, found {len(values)}")
+        found[name] = int(values[0])
+    if found["lock_rise_ps"] < 0:
+        raise FlowError("replay: the netlist never locked")
+    if abs(found["lock_rise_ps"] - summary["lock_ps"]) > LOCK_TOLERANCE_PS:
+        raise FlowError(f"replay: the netlist locked at {found['lock_rise_ps']} ps, the bench at {summary['lock_ps']} ps")
+    if found["band"] != summary["band"]:
+        raise FlowError(f"replay: band {found['band']} in the netlist, {summary['band']} in the bench")
+    if found["lock_low_in_window"]:
+        raise FlowError(f"replay: lock low in {found['lock_low_in_window']} cycles of the window")
+    return found
+
+
+def run_logged(command, log, failure):
+    done = subprocess.run(command, cwd=ACTIVITY, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise FlowError(f"{failure} (exit {done.returncode}), see {log}")
+    return done.stdout
+
+
+def activity():
+    """VCD of the routed netlist over whole windows in lock, replaying the logic bench's locked run."""
+    shutil.rmtree(ACTIVITY, ignore_errors=True)
+    ACTIVITY.mkdir(parents=True)
+    stimulus = ACTIVITY / "stimulus.txt"
+    output = run_logged([sys.executable, str(LOGIC_BENCH), "--stimulus", str(stimulus)], ACTIVITY / "stimulus.log",
+                        "the logic bench's locked run stopped")
+    if "failed_checks = 0" not in output.splitlines() or not stimulus.is_file():
+        raise FlowError(f"the logic bench's locked run failed, see {ACTIVITY / 'stimulus.log'}")
+    summary = json.loads(stimulus.with_suffix(".json").read_text())
+
+    # The kit's Verilog models use specify forms that Icarus rejects, and their zero-delay flip-flops
+    # would race along the clock tree. Models read from the Liberty update like RTL registers.
+    models = ACTIVITY / "cells.v"
+    liberty = FLOW_HOME / "platforms" / PLATFORM / "lib" / f"{LIBRARIES['typ']}.lib"
+    run_logged(["yosys", "-q", "-p", f"read_liberty -ignore_miss_func {liberty}; write_verilog -noattr {models}"],
+               ACTIVITY / "models.log", "the cell models were not written")
+
+    image = ACTIVITY / "replay.vvp"
+    run_logged(["iverilog", "-g2012", "-o", str(image), str(FLOW / "activity_tb.sv"), str(RESULTS / "6_final.v"),
+                str(models)], ACTIVITY / "build.log", "the replay did not compile")
+    vcd = ACTIVITY / "locked.vcd"
+    start, end = summary["window_ps"]
+    output = run_logged(["vvp", "-n", str(image), f"+stimulus={stimulus}", f"+vcd={vcd}", f"+window_start={start}",
+                         f"+window_end={end}"], ACTIVITY / "replay.log", "the replay stopped")
+    replay_figures(output, summary)
+    return vcd
+
+
+def time_corners(vcd):
+    """One OpenROAD session for each Liberty corner, run side by side; the typical one gives the power."""
     sessions = {}
     for corner, name in LIBRARIES.items():
         environment = dict(
@@ -210,6 +296,8 @@ def time_corners():
             TXPLL_SDC=str(FLOW / "txpll_ctrl.sdc"),
             TXPLL_WRITTEN_SDC=str(WORK / f"timing_{corner}.sdc"),
         )
+        if corner == "typ":
+            environment["TXPLL_VCD"] = str(vcd)
         report = WORK / f"timing_{corner}.rpt"
         output = open(report, "w")
         process = subprocess.Popen(["openroad", "-no_splash", "-exit", str(FLOW / "timing.tcl")],
@@ -229,7 +317,7 @@ def time_corners():
 def main():
     try:
         run_flow()
-        reports = time_corners()
+        reports = time_corners(activity())
         metrics = LOGS / "5_2_route.json"
         if not metrics.exists():
             raise FlowError(f"no {metrics}")
@@ -237,8 +325,9 @@ def main():
     except (FlowError, OSError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    print("note: power at typical with the clocks at their SDC rates, inputs at an activity of 0.1 and a duty of 0.5, "
-          "the rest propagated by OpenSTA")
+    print("note: power at typical from the VCD of the routed netlist replaying the logic bench's locked run "
+          "(tests/logic/run.py --stimulus) over four windows in lock; the clock network's pins take the clocks, "
+          "all at 78.125 MHz as in lock")
     for name, value in result.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

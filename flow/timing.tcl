@@ -42,9 +42,34 @@ puts "== design"
 report_design_area
 report_cell_usage
 
-puts "== power"
-set_power_activity -input -activity 0.1 -duty 0.5
-report_power
+# power at typical alone, from the routed netlist's own activity in lock
+if {[info exists ::env(TXPLL_VCD)]} {
+    # Pins of the clock network take their activity from the clocks and not from the VCD, so the
+    # feedback clocks are set to their rate in lock (5 GHz / 64) for the power report.
+    create_clock -name clk_fb2 -period 12.8 [get_ports clk_fb2]
+    create_clock -name clk_fb2b -period 12.8 -waveform {6.4 12.8} [get_ports clk_fb2b]
+    set_propagated_clock [get_clocks {clk_fb2 clk_fb2b}]
+
+    puts "== activity"
+    read_vcd -scope activity_tb/dut $::env(TXPLL_VCD)
+    set clocked 0
+    set missing {}
+    foreach pin [get_pins -hierarchical *] {
+        if {[get_property $pin direction] ni {input output}} { continue }
+        set origin [lindex [get_property $pin activity] 2]
+        if {$origin eq "clock"} {
+            incr clocked
+        } elseif {$origin ne "vcd"} {
+            lappend missing [get_full_name $pin]
+        }
+    }
+    puts "clock pins $clocked"
+    puts "unannotated [llength $missing]"
+    foreach name [lrange $missing 0 9] { puts "unannotated pin $name" }
+
+    puts "== power"
+    report_power
+}
 
 puts "== paths"
 report_checks -path_delay max -group_path_count 3 -digits 3

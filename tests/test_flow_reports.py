@@ -31,9 +31,9 @@ def test_figures_read_back():
         "hold_slack_fast_ns": -0.042,
         "derate_pct": 5.0,
         "route_violations": 3,
-        "power_mw": pytest.approx(3.95),
-        "area_um2": 39066.0,
-        "cells": 2585,
+        "power_mw": pytest.approx(2.87),
+        "area_um2": 37634.0,
+        "cells": 2492,
     }
 
 
@@ -104,13 +104,13 @@ def test_route_count_missing():
 
 
 def test_garbled_power():
-    texts = reports(typ=("Total                  2.62e-03", "Total                  2.62e-0x"))
+    texts = reports(typ=("Total                  2.43e-03", "Total                  2.43e-0x"))
     with pytest.raises(run_flow.FlowError, match="power: unreadable line"):
         run_flow.figures(texts, metrics())
 
 
 def test_cell_count_missing():
-    texts = reports(typ=("  Fill cell                             15074   53250.83\n", ""))
+    texts = reports(typ=("  Fill cell                             20192   71915.56\n", ""))
     with pytest.raises(run_flow.FlowError, match="no cell count"):
         run_flow.figures(texts, metrics())
 
@@ -144,3 +144,89 @@ def test_flow_stop_is_an_error(monkeypatch, tmp_path):
     monkeypatch.setattr(run_flow.subprocess, "run", lambda *args, **kwargs: Done())
     with pytest.raises(run_flow.FlowError, match="exit 2"):
         run_flow.run_flow()
+
+
+# activity of the routed netlist
+
+SUMMARY = {"lock_ps": 19805202, "band": 14, "window_ps": [20310000, 26863600]}
+
+
+def replay_log(lock_rise=19805200, low=0, band=14):
+    return f"VCD info: dumpfile locked.vcd opened for output.\nlock_rise_ps = {lock_rise}\n" \
+           f"lock_low_in_window = {low}\nband = {band}\n"
+
+
+def test_replay_read_back():
+    assert run_flow.replay_figures(replay_log(), SUMMARY) == {"lock_rise_ps": 19805200, "lock_low_in_window": 0,
+                                                              "band": 14}
+
+
+@pytest.mark.parametrize("lock_rise", [19805202 - 25600, 19805202 + 25600])
+def test_replay_lock_two_cycles_off_fails(lock_rise):
+    with pytest.raises(run_flow.FlowError, match="locked at"):
+        run_flow.replay_figures(replay_log(lock_rise=lock_rise), SUMMARY)
+
+
+def test_replay_without_lock_fails():
+    with pytest.raises(run_flow.FlowError, match="never locked"):
+        run_flow.replay_figures(replay_log(lock_rise=-1), SUMMARY)
+
+
+@pytest.mark.parametrize("band", [13, 15])
+def test_replay_other_band_fails(band):
+    with pytest.raises(run_flow.FlowError, match="band"):
+        run_flow.replay_figures(replay_log(band=band), SUMMARY)
+
+
+def test_replay_lock_lost_in_window_fails():
+    with pytest.raises(run_flow.FlowError, match="lock low in 3 cycles"):
+        run_flow.replay_figures(replay_log(low=3), SUMMARY)
+
+
+@pytest.mark.parametrize("log", ["", replay_log().replace("band = 14", "band = x"), replay_log() + "band = 14\n"])
+def test_replay_missing_or_garbled_fails(log):
+    with pytest.raises(run_flow.FlowError, match="expected one"):
+        run_flow.replay_figures(log, SUMMARY)
+
+
+ACTIVITY = ["Annotated 7971 pin activities.", "clock pins 545", "unannotated 0"]
+
+
+def test_activity_read_back():
+    assert run_flow.activity_pins({"activity": ACTIVITY}) == (7971, 545)
+
+
+def test_activity_pins_left_out_fail():
+    lines = ACTIVITY[:2] + ["unannotated 2", "unannotated pin _123_/A", "unannotated pin _124_/B"]
+    with pytest.raises(run_flow.FlowError, match="2 pins without activity from the VCD \\(_123_/A, _124_/B\\)"):
+        run_flow.activity_pins({"activity": lines})
+
+
+def test_activity_nothing_annotated_fails():
+    with pytest.raises(run_flow.FlowError, match="0 pins without"):
+        run_flow.activity_pins({"activity": ["Annotated 0 pin activities.", "clock pins 545", "unannotated 0"]})
+
+
+def test_activity_clock_rate_off_the_vcd_fails():
+    lines = ["[WARNING STA-1452] clock clk_fb2 vcd period 12.800 differs from SDC clock period 11.628"] + ACTIVITY
+    with pytest.raises(run_flow.FlowError, match="clock rate differs"):
+        run_flow.activity_pins({"activity": lines})
+
+
+@pytest.mark.parametrize("lines", [ACTIVITY[1:], ACTIVITY[:2], [ACTIVITY[0], ACTIVITY[2]],
+                                   ACTIVITY + ["[WARNING STA-1450] VCD max time is zero."],
+                                   ACTIVITY + ["unannotated 3"]])
+def test_activity_missing_or_garbled_fails(lines):
+    with pytest.raises(run_flow.FlowError, match="activity"):
+        run_flow.activity_pins({"activity": lines})
+
+
+def test_figures_need_the_activity_section():
+    texts = reports(typ=("== activity\n", "== unread\n"))
+    with pytest.raises(run_flow.FlowError, match="no activity section"):
+        run_flow.figures(texts, metrics())
+
+
+def test_activity_section_missing_fails():
+    with pytest.raises(run_flow.FlowError, match="no activity section"):
+        run_flow.activity_pins({})
