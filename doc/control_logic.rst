@@ -27,14 +27,25 @@ A reference watchdog (rtl/txpll_fb_clock.sv) runs on clk_fb2, because every
 other part of the logic stops with the reference. The clk_ref2 domain drives a
 two-bit Gray count that advances every cycle. The watchdog samples it through a
 synchroniser and raises ref_lost when it has not moved for 16 clk_fb2 cycles
-while the sequencer is in SETTLE or TRACK. ref_lost clears lock and pfd_en at
-the outputs directly. It is held until the clk_ref2 domain has acknowledged it
-(a four-phase handshake), so the returning reference always sees it and sets
-lol. The sequencer then restarts SETTLE on the same band, or starts a new
-calibration when auto_recal is set. A reference that stops again while the
-acknowledge is high would freeze it high, and ref_lost could not rise again.
-A second flag, ref_stalled, is therefore raised whenever the count has not
-moved for 16 cycles, whatever the handshake, and gates lock and pfd_en too.
+while the sequencer is in SEARCH, SETTLE or TRACK. ref_lost clears lock and
+pfd_en at the outputs directly. It is held until the clk_ref2 domain has
+acknowledged it (a four-phase handshake), so the returning reference always
+sees it and sets lol. A stop during SEARCH starts a new calibration, because
+the window it fell in went on counting feedback edges while its timer stood
+still. A stop in SETTLE or TRACK restarts SETTLE on the same band, or starts a
+new calibration when auto_recal is set. A reference that stops again while
+the acknowledge is high would freeze it high, and ref_lost could not rise
+again. A second flag, ref_stalled, is therefore raised whenever the count has
+not moved for 16 cycles, whatever the handshake, and gates lock and pfd_en
+too.
+
+The edge total is registered behind its synchroniser, so a count that holds
+the stop's edges reaches the sequencer one cycle after ref_lost does. A window
+that ends in the first two cycles after the reference returns is therefore
+judged on the edges counted before the stop, and no decision is taken on a
+count that includes it. A stop shorter than the watchdog's 16 clk_fb2 cycles
+(0.2 us in lock) is not seen, and a search window it falls in reads up to 32
+counts high.
 
 rst_n is asserted asynchronously and released through a two-flip-flop reset
 synchroniser in each clock domain (rtl/txpll_reset_sync.sv). The clk_fb2
@@ -187,8 +198,9 @@ only reports.
 Lock and loss of lock
 ---------------------
 
-Windows in TRACK follow each other without a gap. Lock is asserted at the end
-of the second of two windows in a row that each have:
+Windows in TRACK follow each other without a gap. While cal_fail is clear,
+lock is asserted at the end of the second of two windows in a row that each
+have:
 
 - a count error of -1, 0 or +1,
 - vt_low and vt_high low in every sample,
@@ -241,6 +253,13 @@ railed that code's frequency, and so its tune voltage, ended nearer the
 window. The vtune monitor gives only the side, so the count error is the
 logic's measure of the distance. It then reports from TRACK.
 
+Lock is never asserted while cal_fail is set, so STATUS never reads the two
+together. A loop that would pass the lock test only after cal_fail is not
+reported as locked, and software then restarts the calibration (CTRL.restart)
+or powers the loop down. With auto_recal set after lock, a step that would
+pass code 0 or 31 sets cal_fail, clears lock and sets lol, since the band can
+no longer follow the drift.
+
 Override and power-down
 -----------------------
 
@@ -258,9 +277,14 @@ Timing from reset
 At W = 128 the lock flag rises 2 cycles of reset synchroniser, 1 cycle in OFF,
 64 in START, 816 in SEARCH, 128 in SETTLE and two windows of 128 after the
 release, 1267 cycles or 16.22 us, when the loop has settled within SETTLE. A
-tie at the end of SEARCH adds 272 cycles (3.48 us, 19.70 us in all). Each
-further window adds 1.64 us. A band step before lock adds SETTLE and two
-windows (4.92 us).
+tie at the end of SEARCH adds 272 cycles (3.48 us, 19.70 us in all), and a tie
+is the normal case. In the alignment sweep on the corner files of revision
+2b6f72b, 143 of the 160 searches measured their pair again (logic bench at
+revision a5ef954, against 142 on the files of revision b4bb742), and the lock
+from reset ties at all three corners, so lock from reset takes 19.70 us on
+almost every start, 0.3 us inside the stretch figure of 20 us. Each further
+window adds 1.64 us. A band step before lock adds SETTLE and two windows
+(4.92 us).
 
 Testbench
 ---------
@@ -273,7 +297,8 @@ Its ref and fb edges toggle clk_ref2 and clk_fb2, the two halved clocks, at
 their own times, and clk_fb2b with the complement of clk_fb2. After each step vt_low, vt_high and phase_ok are driven from
 the model, with a failing phase_ok held low for the next two reference edges as
 the detector holds it. Every case also checks pd, preset and pfd_en against the
-sequencer state throughout, and that no output is unknown after reset.
+sequencer state throughout, that no output is unknown after reset, and that
+lock and cal_fail are never set together.
 
 Each case is a separate cocotb test and the checks in it are soft, so a case
 runs to its end and every failed check is counted. A case that stops without a
@@ -307,7 +332,16 @@ and the code below it, and each search starts from reset. A far pick is a
 kept code that is the farther of the two codes around 5.000 GHz while
 5.000 GHz lies more than a tenth of a step from their midpoint, or any other
 code. The sweep prints search_far_picks and search_worst_step (the largest
-distance of a kept code from 5.000 GHz, in steps of its pair).
+distance of a kept code from 5.000 GHz, in steps of its pair), and
+search_ties_measured_again, the number of its searches that counted their pair
+again. Each far pick is named in a note with its gain, placement and code.
+
+``python3 tests/logic/run.py --stimulus FILE`` runs one more case,
+locked_activity, which is not part of the bench. It locks from reset on the
+typical corner file, holds lock for 0.5 us and four windows more, and writes
+every input change of the run to FILE, one ``time_ps port value`` line each,
+with the lock time, the band and the four windows' span beside it in
+FILE.json. The flow takes the power figure from this run (Implementation).
 
 .. list-table::
    :header-rows: 1
@@ -434,6 +468,26 @@ distance of a kept code from 5.000 GHz, in steps of its pair).
        5.000 GHz 0.15 and then 0.85 of the gap from code 15's reach toward
        code 16's
      - cal_fail set, and code 15 and then code 16 kept
+   * - reference_stopped_in_search
+     - slow corner file (best band 9), reference stopped for 1 us from cycle
+       72 of the first search window, on code 16
+     - lock again within 30 us of the return, then lock held 4 us, lol set,
+       cal_done without cal_fail, band equal to model.tuning.best_band
+   * - reference_stopped_in_tie
+     - 5.000 GHz 0.2 of a step from the midpoint of codes 13 and 14 toward
+       code 13, so that the pair ties and a count holding the stop's edges
+       keeps code 14. The reference is stopped for 1 us from cycle 72 of the
+       neighbour's second window, and after a new reset in the last cycle of
+       the span
+     - for each stop, a tie measured again, then the checks of
+       reference_stopped_in_search with code 13 as the best band
+   * - cal_fail_blocks_lock
+     - phase_ok held low until 17 windows into TRACK and then released, then a
+       restart. After a new reset, 5.000 GHz 10 MHz below code 31 at
+       vref_mid, lock, auto_recal set and vtune pushed 30 mV below the window
+     - cal_fail after 16 windows, no lock over 8 windows after the release,
+       lock after the restart with cal_fail clear; lock on code 31, then
+       cal_fail set, lock cleared and lol set
 
 The reset test (``python3 tests/logic/reset.py``, tests/logic/reset_tb.sv) is a
 plain Icarus testbench. It asserts rst_n, releases it at a time unrelated to
@@ -444,32 +498,36 @@ of output ports that were x or z at any sample.
 
 Both scripts run as the command bench logic in signoff/txpll.toml, which gives
 the figures logic.failed_checks, logic.cases_run, logic.unknown_outputs,
-logic.search_far_picks and logic.search_worst_step. The row search_far_picks
-of the project's own holds the far picks at 2 of 160 at most. The planted
-fault lock_without_phase_test (tests/faults/) drops the phase_ok term from the
-lock test, and the open-loop cases catch it.
+logic.search_far_picks, logic.search_worst_step and
+logic.search_ties_measured_again. The row search_far_picks of the project's
+own holds the far picks at 2 of 160 at most. The planted fault
+lock_without_phase_test (tests/faults/) drops the phase_ok term from the lock
+test, and the open-loop cases and cal_fail_blocks_lock catch it.
 
 Results
 -------
 
 The figures below come from ``python3 tests/logic/run.py`` and
-``python3 tests/logic/reset.py`` (the commands of the bench logic) in the
-clean-clone CI run of revision ef747c5, with the loop model's corner files
-written by ``make corners`` from bench model at revision 2b6f72b, on the
-schematic with the tank banks from their extracted layout
-(tests/cases/corners/, each naming its run in generated_by). They are figures of the RTL against the model, not
-of transistors. Each corner file carries the phase_ok threshold that bench
-model measured on the detector, and a file without one stops the bench.
+``python3 tests/logic/reset.py`` (the commands of the bench logic) at
+revision a5ef954, run in a worktree on a machine shared with other work. The
+loop model's corner files are those written by ``make corners`` from bench
+model at revision 2b6f72b, on the schematic with the tank banks from their
+extracted layout (tests/cases/corners/, each naming its run in generated_by).
+They are figures of the RTL against the model, not of transistors. Each corner
+file carries the phase_ok threshold that bench model measured on the
+detector, and a file without one stops the bench. The clean-clone CI run of
+revision ef747c5 gave the same figures for the 29 cases it held.
 
-===========================  =====  ===================================
-Figure                       Value  Limit
-===========================  =====  ===================================
-logic.failed_checks          0      at most 0
-logic.cases_run              29     at least 6
-logic.unknown_outputs        0      at most 0
-logic.search_far_picks       1      at most 2 (row of the project's own)
-logic.search_worst_step      0.606  none
-===========================  =====  ===================================
+================================  =====  ===================================
+Figure                            Value  Limit
+================================  =====  ===================================
+logic.failed_checks               0      at most 0
+logic.cases_run                   32     at least 6
+logic.unknown_outputs             0      at most 0
+logic.search_far_picks            1      at most 2 (row of the project's own)
+logic.search_worst_step           0.606  none
+logic.search_ties_measured_again  143    none
+================================  =====  ===================================
 
 search_far_picks is met with these corner files: 1 far pick of 160. With
 the corner files of revision b4bb742 the same RTL and bench gave 4 (revision
@@ -481,9 +539,11 @@ and the count-level reasons are in the records ("Band search far-pick
 attempts"). With the files of revision b4bb742 all four far picks lay at
 100 MHz/V, 0.12 to 0.16 of a step from the pair's midpoint, inside the one
 count of the span, where a span count on target keeps the higher code, and
-142 of the 160 searches measured their pair again; the run of revision
-ef747c5 prints the two figures alone, and where its far pick lies was not
-read.
+142 of the 160 searches measured their pair again. With the present files
+the one far pick lies at 100 MHz/V, 5.000 GHz 0.106 of a step from the
+midpoint of codes 13 and 14 toward code 13, also inside the one count of the
+span. The pair was measured again and code 14 was kept, 0.606 of a step from
+5.000 GHz.
 
 Lock from reset, W = 128:
 
@@ -506,7 +566,12 @@ pull, when vtune reaches 1.12 V and the loop starts to slip. With the phase
 test held high (railed_count_only) the running count difference clears lock
 4.4 us after vtune reaches the rail. In vt_low_dithering the loop locks on
 code 15 9.8 us after the search ends, and in reference_stopped_twice pfd_en
-falls 0.24 us after the second stop.
+falls 0.24 us after the second stop. In reference_stopped_in_search and at the
+first stop of reference_stopped_in_tie the loop locks 19.70 us after the
+reference returns, which is a whole calibration with a tie. The stop in the
+span's last cycle leaves the pair decision to the counts taken before it, and
+the loop locks 4.96 us after the return, SETTLE and two windows on the same
+band.
 
 Every new case was also run on the logic before these repairs (revision
 a8bd3c4, with the bench at 7ca07cb), and on three single-line changes of the
@@ -530,6 +595,25 @@ go_back_keeps_nearer        passes (unchanged); fails with the comparison of
                             the two codes reversed
 ==========================  =================================================
 
+The three cases added with the watchdog and cal_fail repairs were run on the
+logic before them, rtl/txpll_ctrl.sv of revision d77a745 in a copy of the
+tree at revision a5ef954:
+
+===========================  =================================================
+Case                         Result on the logic before the repairs
+===========================  =================================================
+reference_stopped_in_search  no lol, and no lock within 30 us of the return,
+                             with the band at code 13 against a best band of 9
+                             (4 failed checks)
+reference_stopped_in_tie     first stop: code 14 kept and locked, no lol;
+                             stop in the last cycle: lock on code 13, no lol
+                             (3 failed checks)
+cal_fail_blocks_lock         lock asserted with cal_fail set 49.3 us into
+                             the run; on code 31, lock held beside cal_fail
+                             after the step past the bank's end (4 failed
+                             checks)
+===========================  =================================================
+
 With the planted fault lock_without_phase_test applied to a copy of revision
 7ca07cb, run.py gives failed_checks = 4: open_loop_enable_low,
 open_loop_dead_pump and never_locks all assert lock, and never_locks then
@@ -537,7 +621,12 @@ never sets cal_fail. The same fault applied to a copy of revision 89ea43b,
 whose bench shares the cases out between processes, gives the same four
 failed checks.
 
-The 29 cases take about 2.6 minutes of CPU, the alignment sweep 49 s of it.
+At revision 925126f the same fault gives failed_checks = 6: the same four,
+and in cal_fail_blocks_lock the loop locks before the 16-window limit, so
+cal_fail is never set and lock is asserted while phase_ok is held low.
+
+The 29 cases of revision ef747c5 take about 2.6 minutes of CPU, the
+alignment sweep 49 s of it.
 Before the loop model's event step was rewritten in scalar arithmetic (the
 same operations in the same order, with the last state, phase and frequency
 kept, since each event asks for them more than once), they took about 6
@@ -552,14 +641,25 @@ same four failed checks. The CASES table holds each case's seconds from that
 run; the alignment sweep alone takes 49 of the 144, so the bench ends about
 50 seconds after its build.
 
+The run of revision a5ef954 took 3.3 minutes of CPU and 1.2 minutes of wall
+time in four processes on a machine running other work (load average about
+14). There the 29 earlier cases took 225 s against their 146 s in the table,
+and the three new ones 2.0, 5.8 and 12.6 s. The table holds the new cases at
+those times scaled by 146/225 (1, 4 and 8 s), so the 32 cases come to about
+2.7 minutes of CPU, and the alignment sweep still sets the bench's length.
+
 Implementation
 --------------
 
 txpll_ctrl and its three submodules go through the kit's stock OpenROAD flow
 (ORFS in $FLOW_HOME, platform ihp-sg13g2), set up in flow/config.mk, with the
 SystemVerilog read by slang. ``python3 flow/run_flow.py`` runs the flow into
-build/flow/, times the routed layout, and prints the figures of the bench
-flow (``make flow``).
+build/flow/, times the routed layout, estimates its power in lock, and prints
+the figures of the bench flow (``make flow``).
+
+Synthesis maps with ABC's area script (ABC_AREA). The speed script gave 2,820
+cells and 3.80 ns of setup slack at slow, and the area script gives 2,492
+cells with 3.03 ns, so the slack still holds.
 
 The flow repairs at the slow and fast Liberty corners together, with setup and
 hold margins of 0.1 ns. Timing repair waits until the clock tree is built and
@@ -618,36 +718,74 @@ the area, the cell count and the power.
 Note that the kit's OpenRCX rules hold one corner, so the slow and fast
 sessions both see nominal parasitics.
 
+Power
+~~~~~
+
+The power figure is the typical session's report_power with the activity of
+every pin taken from the routed netlist in lock. run_flow.py first runs the
+logic bench's case locked_activity (``tests/logic/run.py --stimulus``), which
+locks from reset on the typical corner file and writes every input change.
+flow/activity_tb.sv replays those changes into the routed netlist (6_final.v)
+in Icarus and writes a VCD of every pin over four whole windows in lock,
+starting 0.5 us after the lock. The bus, reset and analog inputs are static
+there, as they are in lock, and both halved clocks run at 78.125 MHz.
+
+The cells are simulated from functional models that yosys writes from the
+typical Liberty. Icarus rejects the specify blocks of the kit's Verilog
+models, and their flip-flops switch in zero time through primitives, so the
+clock tree's buffers would race the data. The Liberty models update their
+registers the way RTL does.
+
+The replay must lock within one clk_ref2 cycle of the bench's lock time, on
+the bench's band, and hold lock through the window, or the bench stops. The
+typical session reads the VCD and stops the bench when any signal pin of the
+netlist is left without an activity. OpenSTA takes the activity of the clock
+network's pins from the clocks and not from the VCD, so that session sets
+clk_fb2 and clk_fb2b to their period in lock (12.8 ns) before it reads the
+VCD, and a clock whose rate in the VCD differs from its own by more than 10%
+stops the bench too.
+
 Flow results
 ~~~~~~~~~~~~
 
-The figures below come from ``signoff sim signoff/txpll.toml flow --corner
-typ`` at revision 5c61c42 (the repaired logic), on the routed layout with its
-extracted parasitics.
+The figures below come from ``make flow`` (``signoff sim signoff/txpll.toml
+flow --corner typ``) on the files of revision cdb2d68, on the routed layout
+with its extracted parasitics. The earlier figures are those of revision
+5c61c42, with ABC's speed script and the power at an activity of 0.1 on every
+input.
 
-=========================  =======  ==========
-Figure                     Value    Limit
-=========================  =======  ==========
-flow.setup_slack_slow_ns   3.803    at least 0
-flow.hold_slack_slow_ns    0.308    at least 0
-flow.setup_slack_fast_ns   5.031    at least 0
-flow.hold_slack_fast_ns    0.100    at least 0
-flow.derate_pct            5        at least 5
-flow.route_violations      0        at most 0
-flow.area_um2              42863
-flow.cells                 2820
-flow.power_mw              5.04
-=========================  =======  ==========
+=========================  ========  ========  ==========
+Figure                     cdb2d68   5c61c42   Limit
+=========================  ========  ========  ==========
+flow.setup_slack_slow_ns   3.032     3.803     at least 0
+flow.hold_slack_slow_ns    0.300     0.308     at least 0
+flow.setup_slack_fast_ns   5.017     5.031     at least 0
+flow.hold_slack_fast_ns    0.097     0.100     at least 0
+flow.derate_pct            5         5         at least 5
+flow.route_violations      0         0         at most 0
+flow.area_um2              37634     42863
+flow.cells                 2492      2820
+flow.power_mw              2.87      5.04
+=========================  ========  ========  ==========
 
-The worst setup path at slow runs from the sequencer's mark register through
-the count arithmetic to the band register. The worst hold path at both
-corners is the two-bit ref_alive count that the watchdog samples, one
-register into the next, and it sits on the flow's 0.1 ns hold margin at fast.
-Nine endpoints of each Gray bus are timed against their bound, with at least
-11.15 ns of slack at slow. The cell count leaves out the fillers. The power is
-an estimate for the logic alone at typical, with the clocks at their SDC rates
-(clk_fb2 at 86 MHz rather than the 78.125 MHz of lock) and the inputs at an
-activity of 0.1 (the Sequential, Combinational and Clock groups give 1.54,
-2.20 and 1.30 mW). It is well above the 0.5 mW that the architecture's power
-table gives the logic, and it is added to the loop's power in "Lock at every
-corner", Power at typical. The bench took 4.2 minutes on 3 cores.
+The worst setup path at slow runs from the register bus (addr[2], arriving
+4.0 ns after clk_ref2) through the sequencer's next-state logic to the
+lower_err register. The worst hold path at both corners is the two-bit
+ref_alive count that the watchdog samples, one register into the next, and it
+sits on the flow's 0.1 ns hold margin at fast. Nine endpoints of each Gray
+bus are timed against their bound, with at least 11.15 ns of slack at slow.
+The cell count leaves out the fillers.
+
+The power is an estimate for the logic alone at typical, over four windows in
+lock with every clock at 78.125 MHz. The Sequential, Combinational and Clock
+groups give 1.47, 0.10 and 1.31 mW. In lock only the counters, the
+synchronisers and the window's timer switch, so nearly all of it is the
+internal power of the 317 flip-flops on each clock edge and the clock tree
+that drives them (84 clock buffers and 30 clock inverters). An OpenROAD
+session by hand on the same layout with the old estimate (SDC clock rates,
+activity 0.1 on every input) gives 4.80 mW, so the area script saves about
+0.24 mW and the activity of lock about 1.9 mW. The figure is still well above
+the 0.5 mW that the architecture's power table gives the logic, and it is
+added to the loop's power in "Lock at every corner", Power at typical. The
+bench took 3.7 minutes of wall time and 7.0 minutes of CPU (the flow on 3
+cores), about 20 s of it for the locked run and its replay.

@@ -521,6 +521,28 @@ Cases of the logic bench that did not test what they named
    drifts the loop to 5 mV above vt_low's threshold after the search, as a
    loop within noise of the threshold would sit.
 
+Reference stopped during the band search
+   The watchdog was armed in SETTLE and TRACK only. A reference stopped for
+   1 us in the first search window at slow froze the window's timer while
+   the feedback counters ran on, the window read about 156 counts high and
+   the search kept a code above the best band. No lol was set, and
+   30 us after the reference returned the loop was still stepping down, on
+   code 13 against a best band of 9 (reference_stopped_in_search on the
+   logic of revision d77a745). A stop in the neighbour's second window of a
+   tie kept the farther code in the same way. The watchdog is now armed in
+   SEARCH too, and the lost-reference branch starts a new calibration from
+   there. A stop in the span's last cycle needs nothing more, since the
+   count that holds the stop's edges reaches the sequencer one cycle after
+   ref_lost.
+
+Lock reported beside cal_fail
+   cal_fail from the 16-window limit did not block a later lock, so a loop
+   that passed the lock test after the limit read lock and cal_fail
+   together (49.3 us into cal_fail_blocks_lock on the logic of revision
+   d77a745), and a lock on code 31 kept lock beside the cal_fail of a step
+   past the bank's end. Lock now needs cal_fail clear, and that step clears
+   lock and sets lol.
+
 Gray buses dropped from the flow's timing
    With the feedback clocks and clk_ref2 in plain asynchronous clock groups,
    OpenSTA removed every crossing from its timing, the set_max_delay on the
@@ -546,6 +568,31 @@ Router held on one spacing violation
 Clock group read twice
    Reading the SDC again after the clock tree was built added a second copy
    of the clock group. The group is named, so the second reading replaces it.
+
+Replay of the routed netlist in Icarus
+   The kit's Verilog models of sg13g2_stdcell did not compile in Icarus 13
+   ("ifnone with an edge-sensitive path is not supported"), and their
+   flip-flops switch in zero time through primitives behind $setuphold's
+   delayed nets, which a replay without timing leaves undriven. The replay
+   now simulates the cells from the models that yosys writes from the
+   typical Liberty, whose registers update like RTL. The netlist then locks
+   on the same clk_ref2 edge as the RTL replayed from the same stimulus
+   (19.8052 us, band 14, files of revision cdb2d68).
+
+Replay held unknown after reset
+   The first replay testbench declared its inputs with initial values, so
+   rst_n started low without an edge, the asynchronous resets never fired,
+   and the RTL stayed unknown (band x). The inputs now start unknown, and
+   the stimulus's first rst_n low at time zero is an edge.
+
+Clock pins left out of the VCD's activity
+   In the first run of the power step, 545 pins of the clock network
+   (every clock buffer and every flip-flop's clock pin) took their activity
+   from the SDC's clocks, not from the VCD, so clk_fb2 and clk_fb2b ran at
+   86 MHz in the power report while the VCD held 78.125 MHz. The typical
+   session now sets the feedback clocks to their period in lock before it
+   reads the VCD, and a clock whose VCD rate differs from its own stops the
+   bench.
 
 Filter fit of bench model after the oscillator repair
    With the two-slice varactor merged, bench model stopped at every corner.

@@ -468,8 +468,9 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
        loop never locked.
      - high
      - Arm the watchdog in SEARCH too.
-     - Not built yet: logic bench cases with the reference stopped during
-       a search window and during the four-window span.
+     - Logic bench cases reference_stopped_in_search and
+       reference_stopped_in_tie, which fail on the logic before the repair
+       and pass on the logic of revision a5ef954 (Control logic, Results).
    * - 34
      - CI cost 437 CPU-minutes and 83 minutes on 8 cores: long oscillator
        runs repeated inside one bench, osc and tuning each settling three
@@ -542,7 +543,13 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
      - low
      - Lock requires cal_fail clear or the document says both can be set;
        power from the locked run's activity and the area script.
-     - Not built yet: a logic bench case and the flow's power figure.
+     - Lock requires cal_fail clear (case cal_fail_blocks_lock, and a check
+       in every case that lock and cal_fail are never set together). The
+       tie is documented as the normal case, 143 of 160 sweep searches on
+       the corner files of revision 2b6f72b. The flow maps with ABC's area
+       script and takes its power from the locked run replayed on the routed
+       netlist: 2.87 mW at revision cdb2d68 against 0.5 mW in the
+       architecture's power table (Control logic, Flow results).
    * - 40
      - Stale or false text in several documents, and a divider bench that
        no row runs.

@@ -422,9 +422,10 @@ Part                           mW      Source
 =============================  ======  ===========================================================
 analog blocks                  14.11   bench loop at typ, transistors, whole clean-clone run of
                                        revision 60dd784
-txpll_ctrl                     5.04    bench flow, routed layout at typical Liberty, revision
-                                       5c61c42 (clocks at their SDC rates, inputs at activity 0.1)
-total                          19.15   specification: at most 36
+txpll_ctrl                     2.87    bench flow, routed layout at typical Liberty, files of
+                                       revision cdb2d68 (activity of the locked run, clocks at
+                                       78.125 MHz)
+total                          16.98   specification: at most 36
 =============================  ======  ===========================================================
 
 Whole loop against the model
