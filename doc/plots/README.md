@@ -4,13 +4,13 @@ The plots in this folder are generated files. Each PNG is drawn by the Python sc
 
 | Plot | Generator | Command | Data source | Netlist and corner |
 | --- | --- | --- | --- | --- |
-| lock_tt.png | plot_lock.py | `signoff sim signoff/txpll.toml lock_tt --corner typ`, then `build/venv/bin/python3 doc/plots/plot_lock.py build/signoff/txpll.sim.lock_tt/spec/lock_tt/typ/loop.txt` | wrdata file of the closed-loop run (loop.txt) | schematic with the tank banks from their extracted layout, typical |
-| loop_settling.png | plot_loop.py | `signoff sim signoff/txpll.toml loop --corner C` at typ, slow and fast, then `build/venv/bin/python3 doc/plots/plot_loop.py build/signoff/txpll.sim.loop/spec/loop` | phase errors of the settling runs and of the model, written by the bench (phase_step_errors.txt, frequency_step_errors.txt and their model_ counterparts) | schematic detector, pump, filter and bias with the behavioural oscillator and divider, and the model, at typ, slow and fast |
+| lock_tt.png | plot_lock.py | `signoff sim signoff/txpll.toml lock_tt --corner typ`, then `build/venv/bin/python3 doc/plots/plot_lock.py build/signoff/txpll.sim.lock_tt/spec/lock_tt/typ/loop.txt --revision REV` | wrdata file of the closed-loop run (loop.txt) | schematic with the tank banks from their extracted layout, typical |
+| loop_settling.png | plot_loop.py | `signoff sim signoff/txpll.toml loop --corner C` at typ, slow and fast, then `build/venv/bin/python3 doc/plots/plot_loop.py build/signoff/txpll.sim.loop/spec/loop --revision REV` | phase errors of the settling runs and of the model, written by the bench (phase_step_errors.txt, frequency_step_errors.txt and their model_ counterparts) | schematic detector, pump, filter and bias with the behavioural oscillator and divider, and the model, at typ, slow and fast |
 | tank_banks_layout.png | plot_layout.py | `make layout`, then `$PYTHON_EXE doc/plots/plot_layout.py` | build/gds/tank_banks.gds, written by layout/tank_banks.py | drawn layout of tank_banks, no corner |
 | tuning_typ.png | plot_tuning.py | `make curves` (bench tuning_curves at typ, slow and fast, then both plot scripts) | tuning_curves.csv, written by bench tuning_curves at typical | schematic with the tank banks from their extracted layout, typical |
 | band_map.png | plot_band_map.py | `make curves`, or `build/venv/bin/python3 doc/plots/plot_band_map.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves` after it | band_map.csv of each corner, written by bench tuning_curves with all 32 codes | schematic with the tank banks from their extracted layout, typ, slow and fast |
 
-lock_tt.png was drawn from a `signoff sim` run of lock_tt at revision cb009db, on the schematic with the tank banks from their extracted layout. loop_settling.png was drawn from the run folder of bench loop of one whole `.ci/run` on a clean clone of revision e64780f (the same decks as `signoff sim`), on the schematic banks. tuning_typ.png was drawn from bench tuning_curves at typ, revision 5e600f4. band_map.png was drawn from `signoff sim` runs of the former tuning bench at revision d6237af (slow in one run, typ and fast in another), on the same decks for the map, and has not been redrawn by `make curves`.
+lock_tt.png was drawn from the lock_tt run folder of a whole `.ci/run` on a clean clone of revision d77a745, on the schematic with the tank banks from their extracted layout, with `--run "a clean-clone CI run"`. Both simulation plots print the revision given by `--revision` in their footers. loop_settling.png was drawn from the run folder of bench loop of one whole `.ci/run` on a clean clone of revision e64780f (the same decks as `signoff sim`), on the schematic banks. tuning_typ.png was drawn from bench tuning_curves at typ, revision 5e600f4. band_map.png was drawn from `signoff sim` runs of the former tuning bench at revision d6237af (slow in one run, typ and fast in another), on the same decks for the map, and has not been redrawn by `make curves`.
 
 ## Tank banks layout
 
