@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import edges  # noqa: E402
 import decks  # noqa: E402
 from decks import F_REF, F_TARGET, RATIO, REF_EDGE, SimulationError  # noqa: E402
-from settling import larger_difference_pct, peak_response, settling_time  # noqa: E402
+from settling import larger_difference_pct, peak_response  # noqa: E402
 
 BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural"
 PERIOD = 1 / F_REF
@@ -27,6 +27,9 @@ CALIBRATION_REF_DELAY = 1.0e-9
 PHASE_STEP_STOP = 1.6e-6
 # The frequency step serves the model comparison alone, whose peak falls near 130 ns.
 FREQUENCY_STEP_STOP = 0.4e-6
+# The model runs at least this long after either step, so that a model slower than the circuit still
+# shows its peak after the short frequency step.
+MODEL_STOP = 1.6e-6
 SETTLE_TMAX = 200e-12
 # The default truncation tolerance (7) moves the phase error by up to 6 ps within 30 cycles
 # against a run at a 5 ps step.
@@ -196,10 +199,30 @@ def settling_run(folder, includes, parameters, code, curve, name, vtune, offset,
 
 # step comparisons
 
-def step_error_pct(model, schematic):
-    if not schematic > 0 or not model > 0:
-        raise edges.MeasurementError(f"settling times {model!r} (model) and {schematic!r} (schematic)")
-    return (model - schematic) / schematic * 100
+# The phase step starts from its largest error, so its peak is the overshoot after the first zero crossing.
+AFTER_CROSSING = {"phase_step": True, "freq_step": False}
+
+
+def step_comparison(step, transistor, model):
+    """Larger difference of the model from the transistor run in peak and half-peak time, in percent of the
+    transistor run's figure, with each run's (peak, half-peak time).
+
+    transistor and model are (times, errors) from the first reference edge of each run.
+    """
+    if step not in AFTER_CROSSING:
+        raise edges.MeasurementError(f"no comparison for a step named {step!r}")
+    runs = []
+    for run in (transistor, model):
+        if not isinstance(run, (tuple, list)) or len(run) != 2:
+            raise edges.MeasurementError(f"{step}: each run needs its times and errors")
+        runs.append(peak_response(*run, after_crossing=AFTER_CROSSING[step]))
+    measured, modelled = runs
+    return larger_difference_pct(modelled, measured), measured, modelled
+
+
+def model_stop(times):
+    """Stop of the model run compared with a transistor run whose edge pairs come at times."""
+    return max(float(times[-1]) + PERIOD / 2, MODEL_STOP)
 
 
 # model runs
@@ -332,7 +355,7 @@ def run(folder, includes, parameters, state):
     for prefix, name, result, vtune in runs:
         times = result["ref_times"] - result["ref_times"][0]
         model_times, model_errors = model_run(parameters, code, vtune, float(result["errors"][0]),
-                                              times[-1] + PERIOD / 2)
+                                              model_stop(times))
         model_times = model_times - model_times[0]
         np.savetxt(folder / f"{name}_model_errors.txt", np.column_stack((model_times, model_errors)),
                    header="time_s fb_minus_ref_s (model)")
@@ -346,35 +369,16 @@ def run(folder, includes, parameters, state):
 
     # A comparison that cannot be measured leaves its figures out, so that its row fails for want of
     # a figure while the other runs still report.
-    schematic, model = traces["phase_step"]
-    try:
-        schematic_settle = settling_time(*schematic)
-        model_settle = settling_time(*model)
-    except edges.MeasurementError as error:
-        print(f"phase_step: no settling time ({error})", file=sys.stderr)
-        figures["phase_step_settled"] = 0
-    else:
-        error = step_error_pct(model_settle, schematic_settle)
-        figures |= {
-            "phase_step_settled": 1,
-            "phase_step_settle_ns": schematic_settle * 1e9,
-            "phase_step_model_settle_ns": model_settle * 1e9,
-            "phase_step_error_signed_pct": error,
-            "phase_step_error_pct": abs(error),
-        }
-
-    schematic, model = traces["freq_step"]
-    try:
-        schematic_response = peak_response(*schematic)
-        model_response = peak_response(*model)
-        difference = larger_difference_pct(model_response, schematic_response)
-    except edges.MeasurementError as error:
-        print(f"frequency_step: no peak response ({error})", file=sys.stderr)
-    else:
-        for label, (peak, half_time) in (("", schematic_response), ("model_", model_response)):
-            figures[f"freq_step_{label}peak_ps"] = peak * 1e12
-            figures[f"freq_step_{label}half_ns"] = half_time * 1e9
-        figures["freq_step_error_pct"] = difference
+    for prefix, (transistor, model) in traces.items():
+        try:
+            difference, *responses = step_comparison(prefix, transistor, model)
+        except edges.MeasurementError as error:
+            print(f"{prefix}: no comparison with the model ({error})", file=sys.stderr)
+            continue
+        for label, (peak, half_time) in zip(("", "model_"), responses):
+            figures[f"{prefix}_{label}peak_ps"] = peak * 1e12
+            figures[f"{prefix}_{label}half_ns"] = half_time * 1e9
+        figures[f"{prefix}_error_pct"] = difference
 
     figures["freq_step_start_mhz"] = start_offset / 1e6
     # the lock rows read the run from a phase error, which runs until its tail has settled

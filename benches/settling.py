@@ -8,39 +8,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import edges  # noqa: E402
 
-SETTLE_BAND = 0.2
-SETTLE_CYCLES = 16
-
 
 def trace(times, errors, least):
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
+    try:
+        times = np.asarray(times, dtype=float)
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise edges.MeasurementError("the errors or their times are not numbers") from None
     if times.shape != errors.shape or times.ndim != 1 or len(times) < least:
         raise edges.MeasurementError(f"{len(errors)} errors, at least {least} needed")
     if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
         raise edges.MeasurementError("the errors hold nan, or their times do not increase")
     return times, errors
-
-
-def settling_time(times, errors, band=SETTLE_BAND, cycles=SETTLE_CYCLES):
-    """Time from the first error after which every error stays within band times the largest deviation.
-
-    The final value is the mean of the last cycles errors, and the largest deviation is taken from it.
-    A run whose errors enter the band less than three times cycles before its end has not settled.
-    """
-    times, errors = trace(times, errors, 3 * cycles + 2)
-    if not 0 < band < 1:
-        raise edges.MeasurementError(f"band {band} must lie between 0 and 1")
-    deviation = np.abs(errors - np.mean(errors[-cycles:]))
-    limit = band * deviation.max()
-    if limit <= 0:
-        raise edges.MeasurementError("the errors never move")
-    outside = np.nonzero(deviation > limit)[0]
-    last = outside[-1]
-    if last >= len(errors) - 3 * cycles:
-        raise edges.MeasurementError(f"the errors stay within the band for {len(errors) - last - 1} cycles only, "
-                                     f"{3 * cycles} needed")
-    return float(times[last + 1] - times[0])
 
 
 def peak_response(times, errors, after_crossing=False):

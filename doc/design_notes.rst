@@ -1001,3 +1001,27 @@ A met row left on the pending list
    signoff/pending. ``make corners`` now ends by running the logic bench on
    the new files and asks for its figures to be compared with signoff/pending
    before the files are committed.
+
+Phase-step comparison blind to the loop gain
+   model_phase_step compared settling times, which move by a whole ringing
+   cycle when a peak crosses the settling band. On the typical corner file a
+   model with 3.3 and 4 times the pump current read 18.8% and 6.3% against
+   the unscaled model and passed. The phase step is now compared on the peak
+   error after the first zero crossing and the half-peak time, which read
+   more than 90% at 4 times on every corner file.
+
+Frequency-step comparison cut before a slow model's peak
+   With a quarter of the pump current, the model's peak after the frequency
+   step falls at 390 to 461 ns on the corner files, past the end of the
+   0.4 us settling run. The model's trace, cut at the same length, ended on
+   its largest error and the comparison gave no figure. The model now runs
+   1.6 us after either step, since it costs well under a second, and the
+   settling run keeps its length.
+
+Share table left out of parameter_drift
+   The drift read only pump.filter_share, the lock point's share, so the
+   typical table scaled by 0.9 at both window ends read no drift, although
+   those points set the least bandwidth at typical and the peaking at fast.
+   Its tests gave the share as a list, a format that the parameter check
+   rejects. The drift now passes both sets through that check and compares
+   the share at every point of either table, as the model reads it.

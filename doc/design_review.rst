@@ -294,10 +294,9 @@ The landed control logic, loop model and three-corner loop were read as at a des
      - medium
      - The frequency step is compared on its peak phase error and on the
        time at which the error first reaches half that peak (finding 30).
-       The phase step keeps its settling time.
-     - model_frequency_step (bench loop, every corner). The model test
-       tests/test_settling.py scales the pump current by 0.5 and by 2 and
-       moves every compared figure by 40% or more.
+       The phase step is now compared the same way (finding 42).
+     - model_frequency_step (bench loop, every corner), and
+       tests/test_model_comparison.py (finding 42).
    * - 20
      - The model's tuning table sat about 3 MHz below the whole-loop
        oscillator at the same code and vtune, because the two decks started
@@ -450,7 +449,7 @@ The landed control logic, loop model and three-corner loop were read as at a des
 Review of the drawn banks, the logic's repairs and its flow
 -----------------------------------------------------------
 
-The landed tank-bank layout, keepers, start state, logic repairs and flow were read as at a design review, with a clean-clone CI run of revision 4488a89 (83.3 min wall and 437 CPU-minutes on 8 cores). Findings 34 and 38 are covered by the clean-clone run of revision ef747c5, and findings 35 and 40 in part; the others are not built yet and name the test or run that will cover them.
+The landed tank-bank layout, keepers, start state, logic repairs and flow were read as at a design review, with a clean-clone CI run of revision 4488a89 (83.3 min wall and 437 CPU-minutes on 8 cores). Findings 34 and 38 are covered by the clean-clone run of revision ef747c5, and findings 35 and 40 in part. Findings 41 and 42 are built and covered by their tests, without a new bench run. The others are not built yet and name the test or run that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -557,15 +556,25 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
        scaled by 0.9 at both window ends reads no drift.
      - high
      - Compare the share at every point of the table.
-     - Not built yet: the parameter_drift row and its tests.
+     - Row parameter_drift (bench model, every corner), which now reads
+       pump.share_table as the model does. tests/test_model_drift.py uses
+       the corner files' own format: the typical, slow and fast tables
+       scaled by 0.9 at both window ends read 5.0 tolerances, and each
+       committed file against itself reads 0. Bench model was not rerun.
    * - 42
      - model_phase_step cannot see a large gain error: a loop with 3.3 to
        4 times the pump current passes.
      - high
      - Compare the peak error after the first zero crossing and the
        half-peak time, as lock_tt does.
-     - Not built yet: a test over 0.25 to 4 times the pump current on each
-       committed corner file.
+     - tests/test_model_comparison.py: on each committed corner file the
+       row's own function reads more than 20% at 0.25, 0.5, 2 and 4 times
+       the pump current, on both steps, and grows with the error. The
+       frequency step needed the model to run past the 0.4 us settling run
+       (design notes, "Frequency-step comparison cut before a slow model's
+       peak"). From the traces of the clean-clone CI run of revision
+       ef747c5, model_phase_step reads 9.13, 18.90 and 4.47% at typ, slow
+       and fast (Lock at every corner, "Results").
    * - 43
      - Figures name the schematic where the tank banks are extracted.
      - medium

@@ -134,53 +134,82 @@ Model comparison
 
 ``model.loop.Loop`` runs each step with the same corner's parameters, on the
 preset band, from the same vtune on both filter nodes and with the first
-edge pair's error taken from the schematic run. The phase error is feedback
+edge pair's error taken from the settling run. The phase error is feedback
 minus reference, once per reference cycle, and every time is counted from the
-first reference edge. Each figure below is computed the same way on the
-schematic run and on the model run.
+first reference edge. The model runs for 1.6 us after either step, or as long
+as the settling run where that is longer, so that a model slower than the
+circuit still shows its peak after the 0.4 us frequency step. Both steps are
+compared by ``step_comparison()`` in benches/loop_runs.py, and the tests call
+the same function.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Definition
-   * - settling time (phase step)
-     - time to the first reference edge after which the error stays within
-       20% of its largest deviation from the final value, the final value
-       being the mean over the last 16 reference cycles. A run whose error
-       enters that band less than 48 cycles before its end has not settled
-       and fails
-   * - peak (frequency step)
-     - the error of largest magnitude, with its sign. A peak on the last
-       cycle of the run fails
-   * - half-peak time (frequency step)
-     - time at which the error first reaches half the peak, interpolated
-       linearly between the two reference cycles that straddle it
-   * - phase_step_error_pct
-     - model settling time less the schematic's, in percent of the
-       schematic's
-   * - freq_step_error_pct
+   * - peak
+     - the error of largest magnitude, with its sign, taken after the error
+       first crosses zero for the phase step and over the whole run for the
+       frequency step. A run that never crosses zero after the phase step,
+       or whose peak is its last cycle, fails
+   * - half-peak time
+     - time at which the error first reaches half the peak (after the first
+       crossing for the phase step), interpolated linearly between the two
+       reference cycles that straddle it
+   * - phase_step_error_pct, freq_step_error_pct
      - the larger magnitude of the two differences in peak and in half-peak
-       time, model less schematic, each in percent of the schematic's figure
+       time, model less settling run, each in percent of the settling run's
+       figure
 
-The settling band is a fifth of the step because the filter zero leaves a
-slow tail that holds about a tenth of the step (an overshoot of -9.5 ps after
-a 98 ps step in lock_tt). With a band near the tail's size, a small change of
-its amplitude would move the settling time by hundreds of nanoseconds.
+Bench loop prints the figures of each step as ``<step>_peak_ps`` and
+``<step>_half_ns`` for the settling run and ``<step>_model_peak_ps`` and
+``<step>_model_half_ns`` for the model, with ``phase_step`` or ``freq_step``
+as the step. A comparison that cannot be measured prints no error figure, so
+its row fails.
 
-The frequency step is not compared on its settling time, because that time is
-set by the same tail and hardly moves with the loop gain. With the pump current
-doubled the model's settling time moved by only -7.6% at typ, so a model with
-twice the bandwidth would have passed. The time of the peak itself is no
-better, since the error is flat there and a 1 ps difference between two traces
-moved it by -24% to +28%. The half-peak time lies on the steep rising edge of
-the error, where the same difference moved it by about 2.7 ns of 38 ns.
+The phase step starts from its largest error, so its peak is the overshoot
+after the crossing. The overshoot grows as the loop's damping falls, and the
+half-peak time after the crossing falls as its bandwidth rises, so a loop
+gain error moves at least one of them. The settling time, which the
+comparison used before, jumps by a whole ringing cycle when a peak crosses the
+settling band. On the typical corner file, against the unscaled model, a
+model with 3.3 and 4 times the pump current read 18.8% and 6.3% by settling
+time and passed. The time of the peak itself is not used,
+since the error is flat there and a 1 ps difference between two traces moved
+it by -24% to +28% after the frequency step.
 
-The tests of the step measurements run the model on the hand-written test
-loop with the pump current halved and doubled. Every compared figure then
-moves by 40% or more (model, both steps), and a 1 ps change of the whole
-frequency-step trace, or of any one of its cycles, moves the half-peak time by
-less than 6%.
+The tests run the model from bench loop's starts on each corner file, with
+every pump current scaled by 0.25 to 4 as the model and the unscaled model as
+the settling run. Both figures read more than 20% at half and at twice the
+pump current and at 0.25 and 4 times, and grow with the error on each side.
+
+.. list-table:: Model with scaled pump current against the unscaled model, in percent (model only, on the corner files written at revision 2b6f72b)
+   :header-rows: 1
+
+   * - Scale of the pump current
+     - 0.25
+     - 0.5
+     - 0.8
+     - 1.25
+     - 2
+     - 4
+   * - phase step, typ / slow / fast
+     - 227 / 220 / 207
+     - 88 / 84 / 84
+     - 22.0 / 21.3 / 23.2
+     - 16.9 / 16.7 / 19.0
+     - 44 / 41 / 46
+     - 118 / 96 / 100
+   * - frequency step, typ / slow / fast
+     - 192 / 210 / 184
+     - 70 / 77 / 69
+     - 18.3 / 20.0 / 18.2
+     - 15.1 / 16.3 / 15.0
+     - 39 / 42 / 38
+     - 61 / 66 / 60
+
+A 1 ps change of the whole frequency-step trace, or of any one of its cycles,
+moves its half-peak time by less than 6% on the hand-written test loop.
 
 Ten cycles on transistors
 -------------------------
@@ -218,7 +247,59 @@ ten reference cycles.
 Results
 -------
 
-The figures below come from one whole run of ``.ci/run`` on a clean clone of
+The comparison with the model as defined above gives the figures below. They
+are computed from the traces of the clean-clone CI run of revision ef747c5
+(schematic with the extracted tank banks; model on that run's parameters),
+phase_step_errors.txt and frequency_step_errors.txt against their model files
+in each corner's run folder. That run printed the earlier settling-time
+figure. The model, run again by hand with the present comparison on the same
+parameters and to 1.6 us, repeats the saved model traces exactly and gives
+the same figures. No settling run was repeated.
+
+.. list-table:: Settling run against the model, computed from the traces of the clean-clone CI run of revision ef747c5
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - Limit
+   * - phase step peak after the crossing, settling run / model (ps)
+     - -19.05 / -20.79
+     - -21.86 / -25.99
+     - -17.23 / -17.61
+     -
+   * - phase step half-peak time, settling run / model (ns)
+     - 149.52 / 146.07
+     - 169.05 / 172.72
+     - 154.99 / 161.92
+     -
+   * - phase_step_error_pct
+     - 9.13
+     - 18.90
+     - 4.47
+     - at most 20
+   * - frequency step peak, settling run / model (ps)
+     - 31.59 / 32.15
+     - 36.41 / 35.00
+     - 32.85 / 36.20
+     -
+   * - frequency step half-peak time, settling run / model (ns)
+     - 32.58 / 32.51
+     - 32.93 / 31.59
+     - 34.72 / 38.09
+     -
+   * - freq_step_error_pct
+     - 1.75
+     - 4.09
+     - 10.19
+     - at most 20
+
+model_phase_step is met at every corner, by 1.1 points at slow, where the
+model overshoots 4.1 ps more than the settling run. The same run read 6.67,
+5.55 and 0.00% by settling time.
+
+The remaining tables come from one whole run of ``.ci/run`` on a clean clone of
 revision e64780f (bench loop at each corner), on the schematic with
 estimated wire loads (nothing is extracted yet). The settling runs are the
 schematic detector, pump, filter and bias around the behavioural oscillator
@@ -265,40 +346,6 @@ transistors. The corners are typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V,
      - 3.17
      - 0.90
      - at most 100
-
-.. list-table:: Schematic settling run against the model
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - fast
-     - Limit
-   * - phase step settling time, schematic / model (ns)
-     - 96.0 / 96.0
-     - 108.8 / 115.2
-     - 96.0 / 96.0
-     -
-   * - phase_step_error_pct
-     - 0.0
-     - 5.9
-     - 0.0
-     - at most 20
-   * - frequency step peak, schematic / model (ps)
-     - 30.81 / 30.39
-     - 32.00 / 31.20
-     - 31.82 / 33.02
-     -
-   * - frequency step half-peak time, schematic / model (ns)
-     - 32.21 / 32.14
-     - 47.01 / 47.09
-     - 32.76 / 34.77
-     -
-   * - freq_step_error_pct
-     - 1.3
-     - 2.5
-     - 6.1
-     - at most 20
 
 .. list-table:: Ten cycles on transistors (whole loop, schematic)
    :header-rows: 1
@@ -363,7 +410,7 @@ and its search needed two runs.
      - 1.32, 4.48
      - 2.62, 4.92
      - 0.80, 1.23
-   * - phase_step_error_pct, freq_step_error_pct
+   * - phase_step_error_pct by settling time, freq_step_error_pct
      - 6.67, 1.75
      - 5.55, 4.09
      - 0.00, 10.19
@@ -399,14 +446,14 @@ now come from a 150 ns long run and one pair of share blocks, and they move
 the start of the run by that much.
 
 With the oscillator of the model tuned by the varactor gate (revision
-be9bf58), bench loop at fast gives model_phase_step 0.0% and
+be9bf58), bench loop at fast gives model_phase_step 0.0% by settling time and
 model_frequency_step 6.8%, and every row of the bench is met. Typ and slow
 were not rerun with that model.
 
 Before the pump's share was measured, the model with the pump's static
 currents settled 17.6% faster than the schematic at typ, 11.8% at slow and
 25.0% at fast after the phase step (revision 2287997). With the measured
-share the model agreed within 12% (revision fc5d1db), and it now carries the
+share the model agreed within 12% in settling time (revision fc5d1db), and it now carries the
 share measured at the lock point and at both window ends. The attempts are
 recorded in "Model phase-step attempts" (doc/records).
 

@@ -510,7 +510,9 @@ makes no comparison.
      - the pump table's static up and down currents, at every point of either table
      - 2%
    * - charge share
-     - the single value, or every point of either set's share table
+     - the lock point's share (pump.filter_share), and the share at every
+       point of either set's table (pump.share_table), read as the model
+       reads it. A set without a table holds its one share at every point
      - 2%
    * - tuning table
      - every lock band of either set, at the grid points that both tables share and both simulated
@@ -519,6 +521,8 @@ makes no comparison.
      - the slope of those rows between neighbouring points of that set
      - 5 MHz/V
 
+Both sets must pass the parameter check that loads every parameter file, so
+a share table without its tune voltages, or a share given as a list, fails.
 A missing or garbled corner file fails the bench, and so does a lock band of
 either set that has no row in the other's tuning table or fewer than two
 points that both simulated. A point that either table filled in by

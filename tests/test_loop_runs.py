@@ -1,3 +1,4 @@
+import copy
 import sys
 from pathlib import Path
 
@@ -15,85 +16,79 @@ CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 6.4e-9
 
 
-def decaying(step, overshoot=0.0, cycles=200, tau=40e-9, offset=0.0):
-    """Phase errors of a first-order decay from step, with a slower overshoot of the other sign."""
-    times = np.arange(cycles) * PERIOD
-    errors = step * np.exp(-times / tau) - overshoot * (np.exp(-times / (4 * tau)) - np.exp(-times / tau))
-    return times, errors + offset
+def trace(values, stretch=1.0, scale=1.0):
+    """Phase errors in ps, one a reference cycle, with the times stretched and the errors scaled."""
+    values = np.asarray(values, dtype=float) * 1e-12 * scale
+    return np.arange(len(values)) * PERIOD * stretch, values
 
 
-# settling time
-
-def test_settling_time_of_a_decay():
-    times, errors = decaying(100e-12)
-    # 10% of the step is reached after tau ln 10 = 92.1 ns, so at the next reference edge
-    expected = np.ceil(40e-9 * np.log(10) / PERIOD) * PERIOD
-    assert loop_runs.settling_time(times, errors, band=0.1) == pytest.approx(expected, abs=1e-15)
-    assert loop_runs.settling_time(times, errors, band=0.05) == pytest.approx(
-        np.ceil(40e-9 * np.log(20) / PERIOD) * PERIOD, abs=1e-15)
+PHASE_STEP = [100, 60, 20, -4, -10, -12, -8, -4, -2, -1]
+FREQUENCY_STEP = [0, 8, 16, 24, 30, 32, 28, 20, 12, 6]
 
 
-def test_default_band_is_a_fifth_of_the_step():
-    times, errors = decaying(100e-12)
-    expected = np.ceil(40e-9 * np.log(5) / PERIOD) * PERIOD
-    assert loop_runs.settling_time(times, errors) == pytest.approx(expected, abs=1e-15)
+# comparison with the model
+
+def test_phase_step_compares_the_overshoot():
+    difference, transistor, model = loop_runs.step_comparison("phase_step", trace(PHASE_STEP),
+                                                              trace(PHASE_STEP, scale=2))
+    # the start is scaled too, so only the overshoot after the crossing tells the two apart
+    assert transistor == pytest.approx((-12e-12, (3 + 1 / 3) * PERIOD))
+    assert model == pytest.approx((-24e-12, (3 + 1 / 3) * PERIOD))
+    assert difference == pytest.approx(100)
 
 
-def test_settling_time_ignores_sign_and_final_offset():
-    times, errors = decaying(100e-12)
-    reference = loop_runs.settling_time(times, errors)
-    assert loop_runs.settling_time(times, -errors) == pytest.approx(reference)
-    assert loop_runs.settling_time(times, errors + 7e-12) == pytest.approx(reference)
-    assert loop_runs.settling_time(times + 3e-9, errors) == pytest.approx(reference)
+def test_frequency_step_compares_the_whole_trace():
+    difference, transistor, model = loop_runs.step_comparison("freq_step", trace(FREQUENCY_STEP),
+                                                              trace(FREQUENCY_STEP, stretch=2))
+    assert transistor == pytest.approx((32e-12, 2 * PERIOD))
+    assert model == pytest.approx((32e-12, 4 * PERIOD))
+    assert difference == pytest.approx(100)
 
 
-def test_settling_time_waits_for_overshoot():
-    times, errors = decaying(100e-12, overshoot=40e-12)
-    deviation = np.abs(errors - errors[-16:].mean())
-    last_outside = np.nonzero(deviation > 0.1 * deviation.max())[0][-1]
-    assert errors[last_outside] < 0
-    settle = loop_runs.settling_time(times, errors, band=0.1)
-    assert settle == pytest.approx(times[last_outside + 1])
-    assert settle > 2 * loop_runs.settling_time(*decaying(100e-12), band=0.1)
+@pytest.mark.parametrize("step, values", [("phase_step", PHASE_STEP), ("freq_step", FREQUENCY_STEP)])
+def test_the_difference_is_over_the_transistor_figure(step, values):
+    assert loop_runs.step_comparison(step, trace(values), trace(values, scale=2))[0] == pytest.approx(100)
+    assert loop_runs.step_comparison(step, trace(values, scale=2), trace(values))[0] == pytest.approx(50)
 
 
-def test_settling_time_scales_with_the_loop():
-    fast = loop_runs.settling_time(*decaying(100e-12, tau=40e-9, cycles=400))
-    slow = loop_runs.settling_time(*decaying(100e-12, tau=160e-9, cycles=400))
-    assert slow / fast == pytest.approx(4, rel=0.1)
+@pytest.mark.parametrize("step, values", [("phase_step", PHASE_STEP), ("freq_step", FREQUENCY_STEP)])
+@pytest.mark.parametrize("stretch, scale, expected", [(1.3, 1.1, 30), (1.1, 1.3, 30), (0.9, 1.25, 25),
+                                                      (1.25, 0.9, 25)])
+def test_the_larger_difference_wins_in_both_orders(step, values, stretch, scale, expected):
+    found = loop_runs.step_comparison(step, trace(values), trace(values, stretch, scale))[0]
+    assert found == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("errors", [np.zeros(100), np.full(100, np.nan), np.ones(10)])
-def test_settling_time_bad_input_fails(errors):
+def test_an_overshoot_of_the_wrong_sign_reads_large():
+    model = trace([-value for value in PHASE_STEP])
+    assert loop_runs.step_comparison("phase_step", trace(PHASE_STEP), model)[0] == pytest.approx(200)
+
+
+def test_identical_runs_read_zero():
+    assert loop_runs.step_comparison("phase_step", trace(PHASE_STEP), trace(PHASE_STEP))[0] == 0
+    assert loop_runs.step_comparison("freq_step", trace(FREQUENCY_STEP), trace(FREQUENCY_STEP))[0] == 0
+
+
+@pytest.mark.parametrize("step, transistor, model", [
+    ("phase_step", trace([100, 60, 30, 10, 5, 2]), trace(PHASE_STEP)),
+    ("phase_step", trace(PHASE_STEP), trace([100, 60, 20, -4, -10, -12, -14])),
+    ("freq_step", trace(FREQUENCY_STEP), trace([0, 8, 16, 24, 30])),
+    ("freq_step", trace([0, 0, 0, 0, 0]), trace(FREQUENCY_STEP)),
+    ("freq_step", trace([0, 4, float("nan"), 8, 2]), trace(FREQUENCY_STEP)),
+    ("freq_step", (np.arange(3) * PERIOD, np.array([0, 4e-12, 8e-12, 2e-12])), trace(FREQUENCY_STEP)),
+    ("freq_step", (["0", "6.4n", "12.8n"], ["0", "4p", "2p"]), trace(FREQUENCY_STEP)),
+    ("freq_step", trace(FREQUENCY_STEP), None),
+    ("freq_step", trace(FREQUENCY_STEP), trace(FREQUENCY_STEP) + (0.0,)),
+    ("lock_step", trace(FREQUENCY_STEP), trace(FREQUENCY_STEP)),
+])
+def test_a_missing_or_garbled_run_fails(step, transistor, model):
     with pytest.raises(edges.MeasurementError):
-        loop_runs.settling_time(np.arange(len(errors)) * PERIOD, errors)
+        loop_runs.step_comparison(step, transistor, model)
 
 
-def test_unsettled_errors_fail():
-    times, errors = decaying(100e-12, tau=20e-6, cycles=100)
-    with pytest.raises(edges.MeasurementError):
-        loop_runs.settling_time(times, errors)
-
-
-def test_settling_time_rejects_unordered_times():
-    times, errors = decaying(100e-12)
-    times[50] = times[49]
-    with pytest.raises(edges.MeasurementError):
-        loop_runs.settling_time(times, errors)
-
-
-# comparison and worst picks
-
-def test_step_error_is_relative_to_the_schematic():
-    assert loop_runs.step_error_pct(120e-9, 100e-9) == pytest.approx(20)
-    assert loop_runs.step_error_pct(100e-9, 125e-9) == pytest.approx(-20)
-    assert loop_runs.step_error_pct(200e-9, 100e-9) == pytest.approx(100)
-
-
-@pytest.mark.parametrize("model, schematic", [(0, 100e-9), (100e-9, 0), (float("nan"), 100e-9), (-1e-9, 1e-9)])
-def test_step_error_bad_input_fails(model, schematic):
-    with pytest.raises(edges.MeasurementError):
-        loop_runs.step_error_pct(model, schematic)
+def test_the_model_runs_past_a_short_transistor_run():
+    assert loop_runs.model_stop(np.arange(63) * PERIOD) == pytest.approx(1.6e-6)
+    assert loop_runs.model_stop(np.arange(400) * PERIOD) == pytest.approx(399.5 * PERIOD)
 
 
 # fitted curve
@@ -224,3 +219,57 @@ def test_the_ten_cycle_run_needs_a_long_run_on_its_code(tmp_path):
     state = decks.StartState(13, 0.6, 1.2, 5e9, {})
     with pytest.raises(decks.SimulationError, match="code 13"):
         loop_runs.ten_cycle_run(tmp_path, [], parameters.load(CASES / "model_hand.json"), 14, state)
+
+
+# the bench's comparison figures
+
+@pytest.fixture
+def bench_steps(monkeypatch):
+    """run() on the typical corner file, with settling runs that are the model at twice the pump current."""
+    data = parameters.load(CASES / "corners" / "typ.json")
+    doubled = copy.deepcopy(data)
+    for key in ("up_a", "down_a"):
+        doubled["pump"][key] = doubled["pump"][key] * 2
+    runs = {}
+
+    def settling_run(folder, includes, parameters, code, curve, name, vtune, offset, stop):
+        times, errors = loop_runs.model_run(doubled, code, vtune, offset, stop)
+        runs[name] = (times - times[0], errors)
+        return {"ref_times": times, "errors": errors, "residual": errors[-1], "ratio_error": 0.0, "cpu": 1.0,
+                "steps": 1}
+
+    monkeypatch.setattr(loop_runs, "settling_run", settling_run)
+    monkeypatch.setattr(loop_runs, "curve_reach", lambda folder, name, grid: None)
+    monkeypatch.setattr(loop_runs, "ten_cycle_run", lambda *arguments: {})
+    return data, runs
+
+
+def test_the_bench_prints_the_rows_own_figures(tmp_path, bench_steps):
+    data, runs = bench_steps
+    figures = loop_runs.run(tmp_path, [], data, None)
+    for prefix, name in (("phase_step", "phase_step"), ("freq_step", "frequency_step")):
+        model = np.loadtxt(tmp_path / f"{name}_model_errors.txt").T
+        expected, transistor, _ = loop_runs.step_comparison(prefix, runs[name], tuple(model))
+        assert figures[f"{prefix}_error_pct"] == pytest.approx(expected)
+        assert figures[f"{prefix}_peak_ps"] == pytest.approx(transistor[0] * 1e12)
+        assert figures[f"{prefix}_half_ns"] == pytest.approx(transistor[1] * 1e9)
+        # half the pump current of the settling run
+        assert figures[f"{prefix}_error_pct"] > 20
+        assert model[0][-1] >= loop_runs.MODEL_STOP - 2 * PERIOD
+
+
+def test_a_comparison_that_cannot_be_measured_prints_no_figure(tmp_path, bench_steps, monkeypatch):
+    data, _ = bench_steps
+    settling_run = loop_runs.settling_run
+
+    def flat_phase_step(*arguments):
+        result = settling_run(*arguments)
+        if arguments[5] == "phase_step":
+            # the error decays without ever crossing zero
+            result["errors"] = np.abs(result["errors"])
+        return result
+
+    monkeypatch.setattr(loop_runs, "settling_run", flat_phase_step)
+    figures = loop_runs.run(tmp_path, [], data, None)
+    assert "phase_step_error_pct" not in figures and "phase_step_peak_ps" not in figures
+    assert figures["freq_step_error_pct"] > 20

@@ -90,22 +90,85 @@ def test_the_worst_wins_in_both_orders(hand, pair, order):
     assert found == (second_name if order == 1 else first_name)
 
 
-# share against vtune
+# share against vtune, as bench model writes it
 
-def test_a_share_list_against_a_number(hand):
-    fresh = copy.deepcopy(hand)
-    fresh["pump"]["filter_share"] = [1.0, 1.03, 1.0]
-    fresh["pump"]["share_vtune_v"] = [0.35, 0.6, 0.85]
-    assert drift.drift(fresh, hand) == (pytest.approx(1.5), "pump.filter_share at 0.600 V")
-    assert drift.drift(hand, fresh) == (pytest.approx(0.03 / 1.03 / 0.02), "pump.filter_share at 0.600 V")
+@pytest.fixture
+def table():
+    return json.loads((CASES / "model_share_table.json").read_text())
 
 
-def test_share_lists_on_different_grids(hand):
-    fresh, committed = copy.deepcopy(hand), copy.deepcopy(hand)
-    fresh["pump"] |= {"filter_share": [0.9, 0.96], "share_vtune_v": [0.4, 0.8]}
-    committed["pump"] |= {"filter_share": [0.9, 0.9, 0.88], "share_vtune_v": [0.35, 0.6, 0.85]}
-    # the fresh share is held at 0.96 beyond its last point
-    assert drift.drift(fresh, committed) == (pytest.approx(0.08 / 0.88 / 0.02), "pump.filter_share at 0.850 V")
+def corner_file(name):
+    return json.loads((CASES / "corners" / f"{name}.json").read_text())
+
+
+@pytest.mark.parametrize("index, vtune", [(0, "0.350"), (1, "0.600"), (2, "0.850")])
+def test_a_share_table_point_moved_by_one_and_a_half_tolerances(table, index, vtune):
+    fresh = moved(table, scale("pump", "share_table", 1.03, index))
+    assert drift.drift(fresh, table) == (pytest.approx(1.5), f"pump.share_table at {vtune} V")
+    assert drift.drift(table, fresh) == (pytest.approx(0.03 / 1.03 / 0.02), f"pump.share_table at {vtune} V")
+
+
+def test_the_lock_share_is_compared_beside_the_table(table):
+    assert drift.drift(moved(table, scale("pump", "filter_share", 1.03)), table) == (pytest.approx(1.5),
+                                                                                       "pump.filter_share")
+
+
+def test_share_tables_on_different_grids(table):
+    fresh = copy.deepcopy(table)
+    fresh["pump"] |= {"share_vtune_v": [0.4, 0.8], "share_table": [0.75, 0.88]}
+    # the fresh share is held at 0.75 below its first point, against 0.7 in the committed table
+    assert drift.drift(fresh, table) == (pytest.approx(0.05 / 0.7 / 0.02), "pump.share_table at 0.350 V")
+
+
+def test_a_single_share_holds_at_every_point_of_the_other_table(table):
+    single = copy.deepcopy(table)
+    for key in ("share_vtune_v", "share_table"):
+        del single["pump"][key]
+    assert drift.drift(single, table) == (pytest.approx(0.1 / 0.7 / 0.02), "pump.share_table at 0.350 V")
+    assert drift.drift(table, single) == (pytest.approx(0.1 / 0.8 / 0.02), "pump.share_table at 0.350 V")
+
+
+@pytest.mark.parametrize("row_shift, share_factor, expected", [
+    (2.4e6, 0.964, "pump.share_table at 0.350 V"),
+    (3.6e6, 0.976, "tuning code 13 at 0.300 V"),
+])
+def test_the_worse_of_a_share_point_and_a_tuning_row_wins(table, row_shift, share_factor, expected):
+    fresh = moved(moved(table, shift_row(1, [row_shift] * 3)), scale("pump", "share_table", share_factor, 0))
+    assert drift.drift(fresh, table) == (pytest.approx(1.8), expected)
+
+
+@pytest.mark.parametrize("name", ["typ", "slow", "fast"])
+def test_a_corner_table_scaled_at_both_window_ends(name):
+    committed = corner_file(name)
+    fresh = moved(moved(committed, scale("pump", "share_table", 0.9, 0)), scale("pump", "share_table", 0.9, -1))
+    ends = {f"pump.share_table at {committed['pump']['share_vtune_v'][index]:.3f} V" for index in (0, -1)}
+    worst, found = drift.drift(fresh, committed)
+    assert worst == pytest.approx(0.1 / 0.02) and found in ends
+    worst, found = drift.drift(committed, fresh)
+    assert worst == pytest.approx(0.1 / 0.9 / 0.02) and found in ends
+
+
+@pytest.mark.parametrize("name", ["typ", "slow", "fast"])
+def test_a_raw_corner_file_against_its_loaded_self_is_zero(name):
+    assert drift.drift(corner_file(name), parameters.load(CASES / "corners" / f"{name}.json"))[0] == 0
+
+
+@pytest.mark.parametrize("change", [
+    lambda pump: pump.update(filter_share=[0.7, 0.8, 0.9]),
+    lambda pump: pump.pop("share_vtune_v"),
+    lambda pump: pump.pop("share_table"),
+    lambda pump: pump.update(share_table=[0.7, 0.8]),
+    lambda pump: pump.update(share_vtune_v=[0.85, 0.6, 0.35]),
+    lambda pump: pump.update(share_table=[0.7, "0.8", 0.9]),
+    lambda pump: pump.update(share_table=[0.7, 0.8, 1.25]),
+])
+@pytest.mark.parametrize("side", ["fresh", "committed"])
+def test_a_garbled_share_table_fails(table, change, side):
+    garbled = copy.deepcopy(table)
+    change(garbled["pump"])
+    pair = (garbled, table) if side == "fresh" else (table, garbled)
+    with pytest.raises(parameters.ParameterError, match=f"the {side} parameters"):
+        drift.drift(*pair)
 
 
 # missing and garbled input

@@ -78,6 +78,11 @@ def test_peak_response_rejects_unordered_times():
         settling.peak_response(times, errors)
 
 
+def test_peak_response_rejects_text():
+    with pytest.raises(edges.MeasurementError):
+        settling.peak_response(["0", "6.4n", "12.8n"], ["0", "3p", "1p"])
+
+
 def test_peak_response_rejects_unequal_lengths():
     times, errors = trace([0, 4, 9, 6, 2])
     with pytest.raises(edges.MeasurementError):
@@ -118,35 +123,31 @@ def test_larger_difference_bad_input_fails(model, schematic):
         settling.larger_difference_pct(model, schematic)
 
 
-# the model's figures against the pump current
+# the model's frequency-step figures against the pump current
 
 STOP = 1.6e-6
-PHASE_STEP = 110e-12
 FREQUENCY_STEP = -2.5e6
 SCALES = (0.5, 2.0)
 
 
-def compared(hand, scale):
+def frequency_step(hand, scale):
     scaled = copy.deepcopy(hand)
     for key in ("up_a", "down_a"):
         scaled["pump"][key] = scaled["pump"][key] * scale
-    lock = tuning.tune_voltage(hand, 13, 5e9)
     low = tuning.tune_voltage(hand, 13, 5e9 + FREQUENCY_STEP)
-    times, errors = loop_runs.model_run(scaled, 13, lock, PHASE_STEP, STOP)
-    settle = settling.settling_time(times - times[0], errors)
     times, errors = loop_runs.model_run(scaled, 13, low, 0.0, STOP)
     peak, half_time = settling.peak_response(times - times[0], errors)
-    return {"phase_settle": settle, "freq_peak": peak, "freq_half_time": half_time, "freq_trace": (times, errors)}
+    return {"freq_peak": peak, "freq_half_time": half_time, "freq_trace": (times, errors)}
 
 
 @pytest.fixture(scope="module")
 def runs():
     hand = parameters.load(CASES / "model_hand.json")
-    return {scale: compared(hand, scale) for scale in (1.0, *SCALES)}
+    return {scale: frequency_step(hand, scale) for scale in (1.0, *SCALES)}
 
 
 @pytest.mark.parametrize("scale", SCALES)
-@pytest.mark.parametrize("figure", ["phase_settle", "freq_peak", "freq_half_time"])
+@pytest.mark.parametrize("figure", ["freq_peak", "freq_half_time"])
 def test_compared_figures_follow_the_pump_current(runs, figure, scale):
     change = runs[scale][figure] / runs[1.0][figure] - 1
     assert abs(change) > 0.2

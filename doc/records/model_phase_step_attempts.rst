@@ -1,16 +1,20 @@
 Model phase-step attempts
 =========================
 
-The row model_phase_step (figure ``loop.phase_step_error_pct``) compares the
+The row model_phase_step (figure ``loop.phase_step_error_pct``) compared the
 settling time of the loop model after a phase step of at least 100 ps with
 that of the schematic settling run of bench loop (detector, pump, filter and
 bias on transistors, behavioural oscillator and divider fitted at the corner),
-and the two must agree within 20% at every corner. Settling time and the
-comparison are defined in doc/loop.rst. Figures come from
+and the two had to agree within 20% at every corner. Figures come from
 ``signoff sim signoff/txpll.toml loop --corner C`` on the schematic unless a
 line says otherwise.
 
-In every run so far the model settles faster than the schematic.
+The row now compares the peak error after the first zero crossing and the
+half-peak time (Lock at every corner, "Model comparison"), because the
+settling time let a model with four times the pump current pass. Every
+attempt below was judged by the settling time.
+
+In the first runs below the model settled faster than the schematic.
 
 Attempt 1: the pump's dummy buffer and replica servo
 ----------------------------------------------------

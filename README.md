@@ -62,7 +62,7 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tan
 | logic_derate, logic_routing | at least 5%, 0 violations | 5, 0 | | | flow |
 | lock_settle_phase: settling run from a phase step | at most 10 ps | 1.32 | 2.62 | 0.19 | loop (detector, pump, filter, bias on transistors; behavioural oscillator and divider) |
 | lock_settle_frequency | at most 100 ppm | 2.53 | 2.71 | 0.92 | loop |
-| model_phase_step, model_frequency_step: model against the settling runs | at most 20% | 6.7, 1.7 | 5.6, 4.1 | 0.0, 10.2 | loop |
+| model_phase_step, model_frequency_step: model against the settling runs, peak and half-peak time | at most 20% | 9.1, 1.7 | 18.9, 4.1 | 4.5, 10.2 | loop (model_phase_step computed from that run's traces with the present comparison) |
 | lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9997 | 31.9989 | loop (whole loop on transistors) |
 | lock_correction | at least 1 mV | 22.15 | 22.12 | 21.21 | loop |
 | power | at most 36 mW | 14.11 (analog blocks; the logic adds 5.04 by the flow's estimate) | | | loop |
