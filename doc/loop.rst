@@ -299,6 +299,13 @@ model_phase_step is met at every corner, by 1.1 points at slow, where the
 model overshoots 4.1 ps more than the settling run. The same run read 6.67,
 5.55 and 0.00% by settling time.
 
+Bench loop at typ on revision 07ffe00, run alone after these figures were
+computed (schematic with the extracted tank banks, about 16 CPU minutes),
+printed the same figures to the last digit: phase_step_error_pct 9.13
+(peaks -19.05 and -20.79 ps, half-peak times 149.53 and 146.07 ns) and
+freq_step_error_pct 1.75, and met every row of the bench. Slow and fast were
+not rerun.
+
 The remaining tables come from one whole run of ``.ci/run`` on a clean clone of
 revision e64780f (bench loop at each corner), on the schematic with
 estimated wire loads (nothing is extracted yet). The settling runs are the
