@@ -205,6 +205,8 @@ The sensitivity over the band, in mV peak differential, from the same runs:
      - 113
      - 71
 
+No row reads the divider bench, so CI does not run it. ``make divider`` runs it at the three corners side by side; at revision 13d238e (the circuits and bench of revision d77a745) it printed the same sensitivities at every frequency and corner as the table above, and the same fmax_ghz.
+
 The band search counts the divider output on every code, and the least amplitude over all codes (the oscillator's amplitude_floor row, 0.3 V peak differential) must be at least 1.5 times the worst sensitivity. The worst is 155 mV at 4.3 GHz at the fast corner, so 233 mV would do and the row's 0.3 V holds it with margin. The sensitivity falls towards the top of the band at typical and fast, and at the slow corner it rises again at 5.7 GHz, nearer the corner's top input frequency.
 
 The delay is the total from the input crossing to the fb edge and is more than two input periods, so the model must carry it as a time and not as a phase. Duty cycles at the band edges are within 0.3% of those at 5.000 GHz. The two extra tspc_div2 stages at the top level run at 156.25 MHz and are not in the power figure, and at half the clock rate of xt4 they add little to it. At the slow corner the chain divides at 6.5 GHz and not at 7.5 GHz, so at least 14% is left above 5.7 GHz. At the fast corner it divides at 10.5 GHz, the last point of the sweep.
