@@ -67,6 +67,7 @@ $(RUNS): signoff-%: setup layout
 	signoff run signoff/$*.toml
 
 # parameter files of the loop model at each corner from bench model, the logic bench's test inputs
+# model.parameters adds the netlist that the run's own file names to the note
 # signoff sim exits non-zero while a row of the bench is missed, so the bench's own log is checked instead,
 # and a run that failed only on its comparison with the old files still gives new ones
 corners: setup
@@ -80,7 +81,7 @@ corners: setup
 	  run=$$runs/$$corner; \
 	  if grep "loop.py failed" $$run/command.log | grep -qv "loop.py failed: parameter drift:"; then exit 1; fi; \
 	  $(PYTHON) -m model.parameters $$run/parameters.json tests/cases/corners/$$corner.json \
-	    "written by make corners from bench model at the $$corner corner, revision $$revision, on the schematic with the tank banks from their extracted layout" || exit 1; \
+	    "written by make corners from bench model at the $$corner corner, revision $$revision" || exit 1; \
 	done
 	@echo "make corners: the logic bench on the new files; compare its figures with signoff/pending before committing them"
 	signoff sim signoff/txpll.toml logic --corner typ

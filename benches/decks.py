@@ -101,6 +101,9 @@ LOG_FAILURES = re.compile(
     r"no such vector|unable to open|is not a valid|undefined parameter|unknown subckt|can't find",
     re.I | re.M)
 
+# signoff names each cell that it took from an extracted layout in a comment line of its netlist
+EXTRACTED = re.compile(r"^\*\s+(\S+?),\s+extracted\b", re.M)
+
 
 class SimulationError(RuntimeError):
     pass
@@ -127,6 +130,72 @@ def environment():
     if not cells.is_file():
         raise SimulationError(f"{cells}: no such file")
     return folder, [header, netlist, *levels, cells]
+
+
+# what a deck holds
+
+def spice_lines(text):
+    """Statements of a SPICE text, continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        line = re.split(r"\s[$;]", line, maxsplit=1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuit_calls(text):
+    """{subcircuit: the subcircuits its instances name}, with the top level under None."""
+    calls, current = {None: set()}, None
+    for line in spice_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            calls.setdefault(current, set())
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("x"):
+            names = [word for word in words[1:] if "=" not in word]
+            if names:
+                calls.setdefault(current, set()).add(names[-1].lower())
+    return calls
+
+
+def extracted_cells(text):
+    """Cells that a netlist of signoff takes from their extracted layout (a line "* CELL, extracted ...")."""
+    return {match.lower() for match in EXTRACTED.findall(text)}
+
+
+def netlist_source(deck):
+    """What the deck (its text) holds, read from the files it includes: every drawn block that its
+    instances reach, from its extracted layout, and the rest schematic."""
+    paths = [Path(path.strip("'\"")) for path in re.findall(r"^\s*\.include\s+(\S+)", deck, re.I | re.M)]
+    if not paths:
+        raise SimulationError("the deck includes no netlist")
+    calls, drawn = {}, set()
+    for path in paths:
+        if not path.is_file():
+            raise SimulationError(f"{path}: no such file")
+        text = path.read_text(errors="replace")
+        drawn |= extracted_cells(text)
+        for name, called in subcircuit_calls(text).items():
+            if name is not None:
+                calls.setdefault(name, set()).update(called)
+    reached, waiting = set(), list(subcircuit_calls(deck)[None])
+    while waiting:
+        name = waiting.pop()
+        if name not in reached:
+            reached.add(name)
+            waiting += calls.get(name, ())
+    if not reached & set(calls):
+        raise SimulationError("the deck instantiates no subcircuit of the files it includes")
+    held = sorted(drawn & reached)
+    if not held:
+        return "schematic"
+    return f"schematic, with {', '.join(held)} from the extracted layout"
 
 
 def corner_supply():

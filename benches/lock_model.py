@@ -23,6 +23,9 @@ CYCLES = decks.CYCLES
 LEAST_CYCLES = 2 * CYCLES
 PERIOD_TOLERANCE = 0.25
 FIT_SCALES = (0.25, 4.0)
+# the model's settled error: the loop zero's tail (about 0.37 us) is gone well within 6 us
+STATIC_LENGTH = 6e-6
+STATIC_SETTLED = 0.01e-12
 
 
 def measure_parameters(folder, includes, corner, code, vtune, state):
@@ -105,10 +108,11 @@ def measured_parameters(folder, includes, corner, code, vtune, state):
     (_, data), = measure.oscillator_results(folder, divider_runs, divider_files, divider=True)
 
     # no pushing runs, because lock_tt holds the supply and the loop model never reads the figure
+    source = decks.netlist_source(row_jobs[0][1])
     parameters = model_parameters.check({
-        "generated_by": f"lock_tt at the {corner} corner on the schematic, band code {code} alone",
+        "generated_by": f"lock_tt at the {corner} corner on the {source}, band code {code} alone",
         "corner": corner,
-        "source": "schematic",
+        "source": source,
         "vdd_v": vdd,
         "reference_hz": measure.F_REF,
         "ratio": measure.RATIO,
@@ -120,6 +124,7 @@ def measured_parameters(folder, includes, corner, code, vtune, state):
         "divider": {"delay_s": measure.divider_delay(data, vdd)},
         "monitor": monitor,
         "preset_v": preset,
+        "vtune_current_a": measure.steady_current(folder, vtune),
     })
     return model_parameters.save(parameters, folder / "parameters.json")
 
@@ -174,7 +179,7 @@ def model_trace(parameters, code, vtune, start_phase_error_s, offset_hz, length_
 
 
 def model_comparison(parameters, code, vtune, start_phase_error_s, start_frequency_error_hz, times, errors):
-    """Model from the schematic run's start against the schematic's error trace, as figures."""
+    """Model from the transistor run's start against that run's error trace, as figures."""
     times, errors = check_trace(times, errors)
     times = times - times[0]
     grid = parameters["tuning"]["vtune_v"]
@@ -186,23 +191,72 @@ def model_comparison(parameters, code, vtune, start_phase_error_s, start_frequen
     check_trace(model_times, model_errors)
 
     model = settling.peak_response(model_times, model_errors, after_crossing=True)
-    schematic = settling.peak_response(times, errors, after_crossing=True)
+    transistor = settling.peak_response(times, errors, after_crossing=True)
     last = model_errors[-CYCLES:]
     return {
-        "model_error_pct": settling.larger_difference_pct(model, schematic),
+        "model_error_pct": settling.larger_difference_pct(model, transistor),
         "model_peak_ps": model[0] * 1e12,
-        "schematic_peak_ps": schematic[0] * 1e12,
+        "transistor_peak_ps": transistor[0] * 1e12,
         "model_half_time_ns": model[1] * 1e9,
-        "schematic_half_time_ns": schematic[1] * 1e9,
+        "transistor_half_time_ns": transistor[1] * 1e9,
         "model_residual_phase_ps": float(last[np.argmax(np.abs(last))]) * 1e12,
         "model_start_offset_mhz": offset / 1e6,
     }
 
 
-def fitted_bandwidth(parameters, code, vtune, start_phase_error_s, start_frequency_error_hz, times, errors):
-    """Linear bandwidth at the start vtune for the loop gain that fits the schematic trace best.
+def static_phase(parameters, code, vtune, start_phase_error_s, offset_hz):
+    """The model's settled phase error, the mean over the last cycles of a long run from the given start.
 
-    The model is run from the schematic's start with its pump current scaled by k, and k is chosen to
+    The run must have settled: the mean over the last CYCLES cycles may not move by more than
+    STATIC_SETTLED between STATIC_LENGTH less one microsecond and STATIC_LENGTH.
+    """
+    loop = Loop(parameters, code, vtune, c1_v=vtune, phase_error_s=start_phase_error_s, frequency_offset_hz=offset_hz)
+    means = []
+    for length in (STATIC_LENGTH - 1e-6, STATIC_LENGTH):
+        loop.advance(length)
+        last = np.array([error for _, error in loop.errors[-CYCLES:]], dtype=float)
+        if len(last) < CYCLES or not np.all(np.isfinite(last)):
+            raise MeasurementError(f"the model gives {len(last)} usable edge pairs at {length * 1e6:.0f} us")
+        means.append(float(np.mean(last)))
+    if abs(means[1] - means[0]) > STATIC_SETTLED:
+        raise MeasurementError(f"the model has not settled after {STATIC_LENGTH * 1e6:.0f} us: "
+                               f"{means[0] * 1e12:.3f} then {means[1] * 1e12:.3f} ps")
+    return means[1]
+
+
+def static_comparison(parameters, code, vtune, start_phase_error_s, start_frequency_error_hz, times, errors):
+    """The model's settled phase error, the transistor trace less the model's over the last CYCLES cycles,
+    and from the two the transistor loop's own settled error, all as figures.
+
+    Once both traces carry the same decaying tail the difference between them is the static part that
+    the model lacks, so the transistor loop settles at the model's error plus that difference.
+    """
+    times, errors = check_trace(times, errors)
+    times = times - times[0]
+    offset = start_offset(parameters, code, vtune, start_frequency_error_hz)
+    model_times, model_errors = model_trace(parameters, code, vtune, start_phase_error_s, offset, times[-1])
+    if len(model_errors) < len(errors):
+        raise MeasurementError(f"the model gives {len(model_errors)} edge pairs against {len(errors)}")
+    if np.max(np.abs(model_times[:len(times)] - times)) > 0.1 / parameters["reference_hz"]:
+        raise MeasurementError("the model's edge pairs do not fall on the transistor trace's cycles")
+    difference = float(np.mean(errors[-CYCLES:] - model_errors[len(errors) - CYCLES:len(errors)]))
+    settled = static_phase(parameters, code, vtune, start_phase_error_s, offset)
+    figures = {
+        "model_static_phase_ps": settled * 1e12,
+        "transistor_static_phase_ps": (settled + difference) * 1e12,
+        "static_phase_difference_ps": difference * 1e12,
+    }
+    current = parameters.get("vtune_current_a")
+    if current is not None:
+        without = static_phase(parameters | {"vtune_current_a": None}, code, vtune, start_phase_error_s, offset)
+        figures |= {"model_vtune_current_na": current * 1e9, "model_static_phase_without_current_ps": without * 1e12}
+    return figures
+
+
+def fitted_bandwidth(parameters, code, vtune, start_phase_error_s, start_frequency_error_hz, times, errors):
+    """Linear bandwidth at the start vtune for the loop gain that fits the transistor trace best.
+
+    The model is run from the transistor run's start with its pump current scaled by k, and k is chosen to
     minimise the rms difference between the two error traces. The linear response at the start vtune
     then gives the bandwidth at k and at 1, so the fit reads the loop gain of the transistor loop.
     """

@@ -32,6 +32,7 @@ def main():
     vectors = [REFD, FBD, VTUNE, SUPPLY_NODE, SUPPLY_CURRENT]
     text = decks.deck(f"lock_tt loop, vtune {vtune:.6f} V", includes, state, vtune, True, delay, LOOP_STOP, vectors,
                       folder / "loop.txt")
+    print(f"loop deck on the {decks.netlist_source(text)}", file=sys.stderr)
     # The model's parameters for the preset code are measured in a process of their own while the
     # loop runs, so that the bench takes no longer. A thread would add their decks to the loop's CPU.
     corner = os.environ.get("SIGNOFF_CORNER")
@@ -72,6 +73,8 @@ def main():
                                             ref_times, errors)
         model |= lock_model.fitted_bandwidth(parameters, decks.PRESET_CODE, vtune, errors[0], frequency - F_TARGET,
                                              ref_times, errors)
+        model |= lock_model.static_comparison(parameters, decks.PRESET_CODE, vtune, errors[0], frequency - F_TARGET,
+                                              ref_times, errors)
     except edges.MeasurementError as error:
         print(f"no model comparison: {error}", file=sys.stderr)
 

@@ -83,8 +83,7 @@ def revision():
 
 def model_figures(folder, includes, corner, with_lock_time=True, with_drift=True):
     parameters, notes = measure.measure(folder, includes, corner)
-    parameters["generated_by"] = (f"bench model (benches/loop.py) at the {corner} corner on the schematic, "
-                                  f"revision {revision()}")
+    parameters["generated_by"] += f", revision {revision()}"
     path = folder / "parameters.json"
     parameters = model_parameters.save(parameters, path)
 
@@ -120,6 +119,8 @@ def model_figures(folder, includes, corner, with_lock_time=True, with_drift=True
         "monitor_high_v": parameters["monitor"]["high_v"],
         "preset_v": parameters["preset_v"],
     }
+    if parameters["vtune_current_a"] is not None:
+        figures["vtune_current_na"] = parameters["vtune_current_a"] * 1e9
     # a sign whose flag never falls is printed as not flagged, since no threshold exists for it
     if "lock_test" in notes:
         for name, value in zip(("lag", "lead"), notes["lock_test"]):

@@ -43,8 +43,10 @@ REFD = "v(xpfd.refd)"
 FBD = "v(xpfd.fbd)"
 VTUNE = "v(vtune)"
 C1 = "v(vint)"
+# the upper varactor slice's gate, behind its 5 kohm feed from vtune, which the model tunes from
+GATE = "v(xvar.gc)"
 PHASE = "v(phase)"
-SETTLE_VECTORS = [REFD, FBD, VTUNE, C1, decks.SUPPLY_NODE]
+SETTLE_VECTORS = [REFD, FBD, VTUNE, C1, GATE, decks.SUPPLY_NODE]
 TEN_VECTORS = [decks.TANKP, decks.TANKN, decks.REFD, decks.FBD, decks.VTUNE, "v(xpll.vint)",
                decks.SUPPLY_NODE, decks.SUPPLY_CURRENT]
 
@@ -90,11 +92,11 @@ def tune_voltage(parameters, code, target):
 
 
 def curve_source(voltages, frequencies):
-    """pwl of the frequency offset from F_TARGET in MHz, held flat beyond the table's ends."""
+    """pwl of the frequency offset from F_TARGET in MHz at the varactor gate, held flat beyond the table's ends."""
     points = [(voltages[0] - 10, frequencies[0])] + list(zip(voltages, frequencies))
     points.append((voltages[-1] + 10, frequencies[-1]))
     pairs = ", ".join(f"{voltage:.6f}, {(frequency - F_TARGET) / 1e6:.6f}" for voltage, frequency in points)
-    return f"bfit fit vss v = pwl(v(vtune), {pairs})"
+    return f"bfit fit vss v = pwl({GATE}, {pairs})"
 
 
 # settling deck
@@ -185,7 +187,7 @@ def settling_run(folder, includes, parameters, code, curve, name, vtune, offset,
     if abs(ref_times[0] - ref_edges[0]) > PERIOD / 4:
         raise edges.MeasurementError(f"{name}: the first reference edge has no feedback edge")
     np.savetxt(folder / f"{name}_errors.txt", np.column_stack((ref_times - ref_times[0], errors)),
-               header="time_s fb_minus_ref_s (schematic, behavioural oscillator and divider)")
+               header=f"time_s fb_minus_ref_s ({decks.netlist_source(text)}, behavioural oscillator and divider)")
     residual = edges.worst_phase_error(ref_edges, fb_edges, PERIOD, CYCLES)
     ratio_error = edges.frequency_error(ref_edges, fb_edges, CYCLES)
     print(f"{name}: {len(errors)} cycles, start {errors[0] * 1e12:.2f} ps, residual {residual * 1e12:.2f} ps, "
@@ -260,6 +262,7 @@ def ten_cycle_run(folder, includes, parameters, code, state):
     stop = first_fb + TEN_CYCLES * PERIOD + 0.5e-9
     text = decks.deck(f"loop ten cycles, code {code}, vtune {vtune:.6f} V", includes, state, vtune, True, delay,
                       stop, TEN_VECTORS, folder / "ten.txt")
+    print(f"ten-cycle deck on the {decks.netlist_source(text)}", file=sys.stderr)
     data, cpu, steps = decks.simulate(folder, "ten", text, TEN_VECTORS)
     ref_edges, fb_edges = detector_edges(data, decks.REFD, decks.FBD)
     ref_times, errors = edges.phase_errors(ref_edges, fb_edges, PERIOD)
@@ -293,11 +296,11 @@ def ten_cycle_run(folder, includes, parameters, code, state):
 # bench loop
 
 def curve_reach(folder, name, grid):
-    """Fails when the settling run's vtune left the fitted curve, which is held flat beyond the table's ends."""
-    _, vtune = edges.read_wrdata(Path(folder) / f"{name}.txt", SETTLE_VECTORS)[VTUNE]
-    if vtune.min() < grid[0] or vtune.max() > grid[-1]:
-        raise edges.MeasurementError(f"{name}: vtune spans {vtune.min():.3f} to {vtune.max():.3f} V, beyond the "
-                                     f"fitted curve's {grid[0]:.2f} to {grid[-1]:.2f} V")
+    """Fails when the settling run's varactor gate left the fitted curve, which is held flat beyond the table's ends."""
+    _, gate = edges.read_wrdata(Path(folder) / f"{name}.txt", SETTLE_VECTORS)[GATE]
+    if gate.min() < grid[0] or gate.max() > grid[-1]:
+        raise edges.MeasurementError(f"{name}: the varactor gate spans {gate.min():.3f} to {gate.max():.3f} V, "
+                                     f"beyond the fitted curve's {grid[0]:.2f} to {grid[-1]:.2f} V")
 
 
 def run(folder, includes, parameters, state):

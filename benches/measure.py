@@ -1,4 +1,3 @@
-import os
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -68,6 +67,9 @@ FILTER_RESIDUAL = 0.02
 FILTER_GATE_STARTS = (0.3, 1.0, 3.0)
 FILTER_BRANCH_LEAST = 0.05
 MONITOR_SWEEP = (0.2, 1.0)
+# steady current into vtune, swept on the held vtune node with the pump idle
+CURRENT_SWEEP = (0.3, 0.9)
+CURRENT_STEP = 0.025
 
 # detector sweep: fb runs 5 ps a cycle slower than ref, so the skew walks across zero
 SWEEP_START = -40e-12
@@ -91,16 +93,6 @@ SHARE_SKIP = 4
 SHARE_TMAX = 20e-12
 
 TANKP, TANKN = decks.OSC_TANKP, decks.OSC_TANKN
-
-
-def netlist_source():
-    """Which blocks of the netlist that signoff hands over are drawn."""
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        drawn = sorted({line.split()[1].rstrip(",") for line in handle
-                        if line.startswith("* ") and ", extracted" in line})
-    if not drawn:
-        return "schematic"
-    return f"schematic, with {', '.join(drawn)} from the extracted layout"
 
 
 def ensure(condition, message):
@@ -520,6 +512,8 @@ def filter_deck(title, includes, lock_test):
         "wrdata filter.txt y_re y_im",
         f"dc vramp {MONITOR_SWEEP[0]} {MONITOR_SWEEP[1]} 0.004",
         "wrdata monitor.txt v(vt_low) v(vt_high)",
+        f"dc vset {CURRENT_SWEEP[0]} {CURRENT_SWEEP[1]} {CURRENT_STEP}",
+        "wrdata vtune_current.txt i(vset)",
         "rusage all",
         ".endc",
         ".end",
@@ -570,8 +564,39 @@ def monitor_thresholds(path, vdd):
     return {"low_v": low_v, "high_v": high_v}
 
 
+def current_grid():
+    count = int(round((CURRENT_SWEEP[1] - CURRENT_SWEEP[0]) / CURRENT_STEP)) + 1
+    return np.linspace(CURRENT_SWEEP[0], CURRENT_SWEEP[1], count)
+
+
+def steady_currents(path):
+    """Tune voltages of the sweep and the steady current into vtune at each, positive when it raises vtune.
+
+    The holding source takes whatever the node's other branches push into vtune, so its own
+    current (into its positive terminal) is the current into the node.
+    """
+    data = edges.read_wrdata(path, ["i(vset)"])
+    voltages, currents = data["i(vset)"]
+    grid = current_grid()
+    ensure(len(voltages) == len(grid) and np.allclose(voltages, grid, atol=1e-6),
+           f"{path}: the current sweep holds {len(voltages)} points from {voltages[0]:g} V, not {len(grid)} "
+           f"from {grid[0]:g} V")
+    return voltages, currents
+
+
+def steady_current(folder, vtune):
+    """Steady current into vtune at vtune, interpolated on the sweep of the filter deck."""
+    voltages, currents = steady_currents(Path(folder) / "vtune_current.txt")
+    ensure(voltages[0] <= vtune <= voltages[-1],
+           f"vtune {vtune:.3f} V lies outside the current sweep's {voltages[0]:.2f} to {voltages[-1]:.2f} V")
+    current = float(np.interp(vtune, voltages, currents))
+    print(f"steady current into vtune: {current * 1e9:+.3f} nA at {vtune:.4f} V, {currents.min() * 1e9:+.3f} to "
+          f"{currents.max() * 1e9:+.3f} nA over {voltages[0]:.2f} to {voltages[-1]:.2f} V", file=sys.stderr)
+    return current
+
+
 def filter_run(folder, includes, lock_test):
-    for name in ("filter.txt", "monitor.txt"):
+    for name in ("filter.txt", "monitor.txt", "vtune_current.txt"):
         (Path(folder) / name).unlink(missing_ok=True)
     return "filterdeck", filter_deck("bench model, filter and monitor", includes, lock_test), None
 
@@ -926,9 +951,9 @@ def measure(folder, includes, corner):
     notes["filter_share"] = found
 
     lock = lock_point(folder, includes, vdd, monitor, preset, rows, guesses, state)
-    source = netlist_source()
+    source = decks.netlist_source(range_jobs[0][1])
     parameters = {
-        "generated_by": f"bench model at the {corner} corner, {source}",
+        "generated_by": f"bench model at the {corner} corner on the {source}",
         "corner": corner,
         "source": source,
         "vdd_v": vdd,
@@ -942,6 +967,7 @@ def measure(folder, includes, corner):
         "divider": {"delay_s": lock["delay"]},
         "monitor": monitor,
         "preset_v": preset,
+        "vtune_current_a": steady_current(folder, lock["vtune"]),
     }
     notes |= {"fine_codes": lock["fine_codes"], "map_codes": sorted(RANGE_CODES + MAP_CODES),
               "lock_point": (lock["band"], lock["vtune"], lock["frequency"]),
@@ -1092,9 +1118,9 @@ def measure_loop(folder, includes, corner):
     run_decks(folder, {"divider": jobs})
     (_, data), = oscillator_results(folder, divider_runs, files, divider=True)
 
-    source = netlist_source()
+    source = decks.netlist_source(jobs[0][1])
     parameters = model_parameters.check({
-        "generated_by": f"bench loop at the {corner} corner, {source}, band code {band} alone",
+        "generated_by": f"bench loop at the {corner} corner on the {source}, band code {band} alone",
         "corner": corner,
         "source": source,
         "vdd_v": vdd,
@@ -1108,5 +1134,6 @@ def measure_loop(folder, includes, corner):
         "divider": {"delay_s": divider_delay(data, vdd)},
         "monitor": monitor,
         "preset_v": preset,
+        "vtune_current_a": steady_current(folder, vtune),
     })
     return parameters, state

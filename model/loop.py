@@ -27,6 +27,7 @@ class Loop:
 
     The oscillator is tuned by the varactor gate node (C3 behind R3), not by vtune
     itself, so each pump pulse reaches the frequency through the gate feed's pole.
+    The steady current of the parameters flows into vtune at all times except in preset.
     The caller may change band, enable, preset, power_down, reference_hz,
     pump_scale and frequency_offset_hz between calls of advance().
     """
@@ -50,6 +51,7 @@ class Loop:
         self._reset_delay = parameters["detector"]["reset_delay_s"]
         self._threshold = parameters["detector"]["phase_ok_threshold_s"]
         self._divider_delay = parameters["divider"]["delay_s"]
+        self._steady_current = parameters.get("vtune_current_a") or 0.0
         self._skew = parameters["detector"]["offset_s"] - self.pump_offset(OFFSET_VTUNE_V)
         if self._skew > self._divider_delay:
             raise ValueError("the detector offset exceeds the divider delay, so the model can't place it")
@@ -332,11 +334,14 @@ class Loop:
         self.time_s += elapsed
 
     def _pump_current(self):
-        if self.preset or self.power_down or not self.enable:
+        """Current into vtune: the pump's share on the filter and the steady current."""
+        if self.preset:
             return 0.0
+        if self.power_down or not self.enable:
+            return self._steady_current
         up, down = self.pump_currents(self._v2)
         share = pump.filter_share(self.parameters["pump"], self._v2)
-        return self.pump_scale * share * (up * self._up - down * self._down)
+        return self.pump_scale * share * (up * self._up - down * self._down) + self._steady_current
 
     # inputs changed between calls
 

@@ -24,6 +24,10 @@ GROUPS = {
 # loop model has no phase_ok output (it reads None).
 OPTIONAL = {"detector": ("phase_ok_threshold_s",)}
 
+# Steady current into the vtune node at the lock point, positive when it raises vtune. The corner
+# files written before it was measured lack it, so it reads None and the model takes no current.
+OPTIONAL_SCALARS = ("vtune_current_a",)
+
 
 def load(path):
     path = Path(path)
@@ -76,6 +80,8 @@ def check(data):
     for key in POSITIVE:
         if result[key] <= 0:
             raise ParameterError(f"{key} must be positive")
+    for key in OPTIONAL_SCALARS:
+        result[key] = _number(data, key) if key in data else None
     ratio = data.get("ratio")
     if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio < 2:
         raise ParameterError("ratio must be an integer of at least 2")
@@ -217,9 +223,9 @@ def _pump(block):
 
 
 def copy(source, target, note):
-    """Checked copy of a parameter file with note as its generated_by."""
+    """Checked copy of a parameter file whose generated_by is note and the netlist that the file names."""
     data = load(source)
-    data["generated_by"] = note
+    data["generated_by"] = f"{note}, on the {data['source']}"
     return save(data, target)
 
 

@@ -52,15 +52,23 @@ def parameter_rows(sets):
         each("monitor thresholds (V)",
              lambda data: f"{data['monitor']['low_v']:.3f} / {data['monitor']['high_v']:.3f}"),
         each("preset level (V)", lambda data: f"{data['preset_v']:.3f}"),
+        each("steady current into vtune (nA)", lambda data: ("not measured" if data["vtune_current_a"] is None
+                                                             else f"{data['vtune_current_a'] * 1e9:+.2f}")),
         each("measured codes", lambda data: ", ".join(str(code) for code in data["tuning"]["codes"])),
         each("lock bands", lambda data: ", ".join(str(code) for code in tuning.lock_bands(data, TARGET_HZ))),
     ]
 
 
+def netlists(sets):
+    """The netlists that the parameter sets name, each once, in the order of the sets."""
+    return "; ".join(dict.fromkeys(data["source"] for data in sets))
+
+
 def main(paths):
     sets = [parameters.load(path) for path in paths]
     corners = [data["corner"] for data in sets]
-    print(table("Parameters by corner (schematic)", ["Parameter"] + corners, parameter_rows(sets)))
+    source = netlists(sets)
+    print(table(f"Parameters by corner ({source})", ["Parameter"] + corners, parameter_rows(sets)))
     for data in sets:
         print(f"{data['corner']}: {data['generated_by']}\n")
 
@@ -74,7 +82,7 @@ def main(paths):
                          " / ".join(f"{point[4] / 1e6:.2f}" for point in mine),
                          " / ".join(f"{point[5]:.2f}" for point in mine)])
     print(table("Loop response on the lock bands at the low window end, the lock point and the high window end "
-                "(model, from the schematic's parameters)",
+                f"(model, from parameters measured on the {source})",
                 ["Corner", "Code", "Lock point (V)", "Gain (MHz/V)", "Bandwidth (MHz)", "Peaking (dB)"], rows))
 
     rows = []

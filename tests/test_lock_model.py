@@ -19,8 +19,8 @@ VTUNE = 0.6
 STEP = 100e-12
 START_ERROR = 0.4e6
 LENGTH = 0.8e-6
-# schematic edges carry the search run's delay, so the trace does not start at zero
-SCHEMATIC_START = 41.3e-9
+# transistor edges carry the search run's delay, so the trace does not start at zero
+TRANSISTOR_START = 41.3e-9
 # stands for the long run's start state, which the stand-in decks only pass on
 STATE = object()
 
@@ -35,7 +35,7 @@ def trace_at_scale(hand, scale):
     model.pump_scale = scale
     model.advance(LENGTH)
     times, errors = (np.array(column) for column in zip(*model.errors))
-    return times - times[0] + SCHEMATIC_START, errors
+    return times - times[0] + TRANSISTOR_START, errors
 
 
 @pytest.fixture(scope="module")
@@ -58,7 +58,7 @@ def after_crossing(errors, factor):
 def test_own_trace_gives_no_difference(hand, own):
     figures = compare(hand, *own)
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["model_peak_ps"] == pytest.approx(figures["schematic_peak_ps"], rel=1e-9)
+    assert figures["model_peak_ps"] == pytest.approx(figures["transistor_peak_ps"], rel=1e-9)
     assert figures["model_peak_ps"] < -5
     assert figures["model_start_offset_mhz"] == pytest.approx(0.4, abs=1e-9)
 
@@ -67,20 +67,20 @@ def test_model_peak_larger_by_a_third(hand, own):
     times, errors = own
     figures = compare(hand, times, after_crossing(errors, 1 / 1.3))
     assert figures["model_error_pct"] == pytest.approx(30.0, rel=1e-6)
-    assert figures["model_half_time_ns"] == pytest.approx(figures["schematic_half_time_ns"], rel=1e-9)
+    assert figures["model_half_time_ns"] == pytest.approx(figures["transistor_half_time_ns"], rel=1e-9)
 
 
-def test_schematic_peak_larger_by_a_third(hand, own):
+def test_transistor_peak_larger_by_a_third(hand, own):
     times, errors = own
     figures = compare(hand, times, after_crossing(errors, 1.3))
     assert figures["model_error_pct"] == pytest.approx(100 * 0.3 / 1.3, rel=1e-6)
 
 
-def test_schematic_settling_faster(hand, own):
+def test_transistor_settling_faster(hand, own):
     times, errors = own
-    times = SCHEMATIC_START + (times - SCHEMATIC_START) / 1.25
+    times = TRANSISTOR_START + (times - TRANSISTOR_START) / 1.25
     figures = compare(hand, times, errors)
-    assert figures["model_peak_ps"] == pytest.approx(figures["schematic_peak_ps"], rel=1e-9)
+    assert figures["model_peak_ps"] == pytest.approx(figures["transistor_peak_ps"], rel=1e-9)
     assert figures["model_error_pct"] == pytest.approx(25.0, rel=1e-3)
 
 
@@ -95,6 +95,68 @@ def test_model_residual_is_the_worst_of_the_last_cycles(hand, own):
     figures = compare(hand, times, errors)
     last = errors[-lock_model.CYCLES:]
     assert figures["model_residual_phase_ps"] == pytest.approx(last[np.argmax(np.abs(last))] * 1e12, rel=1e-9)
+
+
+def test_no_figure_names_the_schematic(hand, own):
+    assert not [name for name in compare(hand, *own) if "schematic" in name]
+
+
+# settled error
+
+def static(parameters_set, times, errors):
+    return lock_model.static_comparison(parameters_set, CODE, VTUNE, STEP, START_ERROR, times, errors)
+
+
+def with_current(hand, current):
+    return hand | {"vtune_current_a": current}
+
+
+def leaky_trace(parameters_set):
+    model = loop.Loop(parameters_set, CODE, VTUNE, c1_v=VTUNE, phase_error_s=STEP, frequency_offset_hz=START_ERROR)
+    model.advance(LENGTH)
+    times, errors = (np.array(column) for column in zip(*model.errors))
+    return times - times[0] + TRANSISTOR_START, errors
+
+
+@pytest.mark.parametrize("current", [60e-9, -60e-9])
+def test_static_error_of_the_model_own_trace(hand, current):
+    leaky = with_current(hand, current)
+    figures = static(leaky, *leaky_trace(leaky))
+    # 60 nA over a 6.4 ns period against 250 uA of pump current
+    expected = -current * 6.4e-9 / 250e-6
+    assert figures["model_static_phase_ps"] == pytest.approx(expected * 1e12, abs=0.02)
+    assert figures["model_static_phase_without_current_ps"] == pytest.approx(0.0, abs=0.02)
+    assert figures["static_phase_difference_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["transistor_static_phase_ps"] == pytest.approx(figures["model_static_phase_ps"], abs=1e-6)
+    assert figures["model_vtune_current_na"] == pytest.approx(current * 1e9)
+
+
+@pytest.mark.parametrize("shift", [1.7e-12, -1.7e-12])
+def test_a_static_shift_of_the_trace_is_the_difference(hand, own, shift):
+    times, errors = own
+    figures = static(hand, times, errors + shift)
+    assert figures["static_phase_difference_ps"] == pytest.approx(shift * 1e12, rel=1e-6)
+    assert figures["transistor_static_phase_ps"] == pytest.approx(figures["model_static_phase_ps"] + shift * 1e12,
+                                                                  rel=1e-6)
+
+
+def test_a_trace_from_a_model_with_the_current_shows_it_against_one_without(hand):
+    figures = static(with_current(hand, None), *leaky_trace(with_current(hand, 60e-9)))
+    assert "model_vtune_current_na" not in figures
+    # 60 nA settles 1.54 ps lower, and at 0.8 us its own tail is within 0.1 ps of that
+    assert figures["static_phase_difference_ps"] == pytest.approx(-1.536, abs=0.1)
+
+
+def test_a_model_that_has_not_settled_fails(hand, own, monkeypatch):
+    monkeypatch.setattr(lock_model, "STATIC_LENGTH", 1.5e-6)
+    with pytest.raises(MeasurementError, match="not settled"):
+        static(hand, *own)
+
+
+@pytest.mark.parametrize("kind", ["nan", "short", "text"])
+def test_static_comparison_of_a_garbled_trace_fails(hand, own, kind):
+    with pytest.raises(MeasurementError):
+        static(hand, *garbled(*own, kind))
 
 
 def garbled(times, errors, kind):
@@ -162,6 +224,8 @@ def stand_ins(monkeypatch, hand):
     monkeypatch.setattr(measure, "detector_result", lambda folder, deck, vdd, up: (-3e-12, 140e-12))
     monkeypatch.setattr(measure, "share_result", lambda folder, deck, vdd, pump: (0.85, 0.6))
     monkeypatch.setattr(measure, "divider_delay", lambda data, vdd: 310e-12)
+    monkeypatch.setattr(measure, "steady_current", lambda folder, vtune: 60e-9 * (vtune - 0.5) / 0.1)
+    monkeypatch.setattr(decks, "netlist_source", lambda deck: "schematic, with tank_banks from the extracted layout")
     return used, decks
 
 
@@ -183,6 +247,10 @@ def test_parameters_of_the_preset_code_alone(tmp_path, stand_ins):
     assert ".ic v(vtune)=0.520000 v(vint)=0.520000" in share[1].splitlines()
     assert found["preset_v"] == 0.61
     assert found["detector"]["phase_ok_threshold_s"] is None
+    # the steady current at the start vtune, and the netlist that the rows' decks hold
+    assert found["vtune_current_a"] == pytest.approx(12e-9)
+    assert found["source"] == "schematic, with tank_banks from the extracted layout"
+    assert found["generated_by"].startswith("lock_tt at the typ corner on the schematic, with tank_banks")
 
 
 def test_deck_failure_comes_back_as_a_measurement_error(tmp_path, stand_ins, monkeypatch):

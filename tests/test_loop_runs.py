@@ -110,7 +110,7 @@ def test_fitted_curve_follows_the_table():
 
 def test_curve_source_holds_ends():
     line = loop_runs.curve_source([0.35, 0.85], [4.99e9, 5.02e9])
-    assert line.startswith("bfit fit vss v = pwl(v(vtune), -9.650000, -10.000000, 0.350000, -10.000000, ")
+    assert line.startswith("bfit fit vss v = pwl(v(xvar.gc), -9.650000, -10.000000, 0.350000, -10.000000, ")
     assert line.endswith("0.850000, 20.000000, 10.850000, 20.000000)")
 
 
@@ -191,12 +191,13 @@ def test_garbled_run_file_fails():
 
 # the settling runs against the fitted curve's span
 
-def settling_file(folder, name, vtune):
-    """A wrdata file of the settling deck's vectors, vtune as given and the rest flat."""
-    time = np.linspace(0, 1e-6, len(vtune))
+def settling_file(folder, name, gate, vtune=None):
+    """A wrdata file of the settling deck's vectors, the varactor gate and vtune as given and the rest flat."""
+    time = np.linspace(0, 1e-6, len(gate))
+    given = {loop_runs.GATE: gate, loop_runs.VTUNE: gate if vtune is None else vtune}
     columns = []
     for vector in loop_runs.SETTLE_VECTORS:
-        columns += [time, np.asarray(vtune) if vector == loop_runs.VTUNE else np.full_like(time, 1.2)]
+        columns += [time, np.asarray(given[vector]) if vector in given else np.full_like(time, 1.2)]
     header = " ".join(f"time {vector}" for vector in loop_runs.SETTLE_VECTORS)
     np.savetxt(folder / f"{name}.txt", np.column_stack(columns), header=header, comments="")
 
@@ -206,10 +207,19 @@ def test_a_settling_run_inside_the_curve_passes(tmp_path):
     loop_runs.curve_reach(tmp_path, "phase_step", [0.55, 0.6, 0.65, 0.7])
 
 
-@pytest.mark.parametrize("vtune", [[0.617, 0.71, 0.617], [0.617, 0.54, 0.617]])
-def test_a_settling_run_beyond_the_curve_fails(tmp_path, vtune):
-    settling_file(tmp_path, "phase_step", vtune)
+@pytest.mark.parametrize("gate", [[0.617, 0.71, 0.617], [0.617, 0.54, 0.617]])
+def test_a_settling_run_beyond_the_curve_fails(tmp_path, gate):
+    settling_file(tmp_path, "phase_step", gate)
     with pytest.raises(edges.MeasurementError, match="beyond the fitted curve"):
+        loop_runs.curve_reach(tmp_path, "phase_step", [0.55, 0.6, 0.65, 0.7])
+
+
+def test_the_curve_is_read_at_the_varactor_gate(tmp_path):
+    # a pump pulse lifts vtune past the table for a moment while the gate stays inside it
+    settling_file(tmp_path, "phase_step", [0.617, 0.66, 0.617], vtune=[0.617, 0.72, 0.617])
+    loop_runs.curve_reach(tmp_path, "phase_step", [0.55, 0.6, 0.65, 0.7])
+    settling_file(tmp_path, "phase_step", [0.617, 0.72, 0.617], vtune=[0.617, 0.66, 0.617])
+    with pytest.raises(edges.MeasurementError, match="varactor gate"):
         loop_runs.curve_reach(tmp_path, "phase_step", [0.55, 0.6, 0.65, 0.7])
 
 

@@ -283,6 +283,43 @@ def test_detector_offset_appears_in_lock(hand):
     assert model.errors[-1][1] == pytest.approx(15e-12, abs=0.2e-12)
 
 
+@pytest.mark.parametrize("current, share", [(60e-9, 1.0), (-120e-9, 1.0), (60e-9, 0.5)])
+def test_steady_current_settles_at_its_static_error(hand, current, share):
+    # the pump must take current times a period off the filter each cycle
+    leaky = copy.deepcopy(hand)
+    leaky["vtune_current_a"] = current
+    leaky["pump"]["filter_share"] = share
+    model = loop.Loop(leaky, 13, 0.6)
+    model.advance(6e-6)
+    expected = -current * PERIOD / (share * PUMP)
+    assert model.errors[-1][1] == pytest.approx(expected, abs=0.02e-12)
+
+
+@pytest.mark.parametrize("current", [100e-9, -50e-9])
+def test_steady_current_moves_vtune_with_the_detector_held(hand, current):
+    leaky = copy.deepcopy(hand)
+    leaky["vtune_current_a"] = current
+    model = loop.Loop(leaky, 13, 0.6)
+    model.enable = False
+    model.advance(1e-6)
+    # every node ramps at current over the total capacitance, vtune ahead by the drop across R and R3
+    values = hand["filter"]
+    total = values["c1_f"] + values["c2_f"] + values["c3_f"]
+    across = [values["r_ohm"] * values["c1_f"] * current / total, values["r3_ohm"] * values["c3_f"] * current / total]
+    expected = (current * model.time_s + values["c1_f"] * across[0] + values["c3_f"] * across[1]) / total
+    assert model.vtune - 0.6 == pytest.approx(expected, rel=1e-3)
+    assert model.c1_v == pytest.approx(model.vtune - across[0], abs=1e-7)
+
+
+def test_preset_holds_against_the_steady_current(hand):
+    leaky = copy.deepcopy(hand)
+    leaky["vtune_current_a"] = 1e-6
+    model = loop.Loop(leaky, 13, 0.45, c1_v=0.8)
+    model.preset = True
+    model.advance(0.5e-6)
+    assert (model.vtune, model.c1_v, model.gate_v) == (0.6, 0.6, 0.6)
+
+
 def test_pump_mismatch_offset_in_both_orders(hand):
     # with no offset measured the skew cancels the mismatch at 0.6 V
     for up, down in ((260e-6, 240e-6), (240e-6, 260e-6)):

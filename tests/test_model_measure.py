@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -201,6 +202,55 @@ def test_filter_deck_reads_the_quiescent_point_without_a_transient():
     commands = [line.split()[0] for line in text[text.index(".control"):].splitlines() if line.strip()]
     assert "op" in commands and "ac" in commands and "tran" not in commands
     assert "print v(vref_mid) v(vtune) > filterdeck.txt" in text
+
+
+# steady current into vtune
+
+def current_file(path, currents, grid=None):
+    grid = measure.current_grid() if grid is None else grid
+    np.savetxt(path, np.column_stack((grid, currents)))
+    return path
+
+
+def test_steady_current_of_the_filter_deck_on_stand_ins(tmp_path):
+    # 1 Mohm from vdd and 2 Mohm to vss on vtune give (1.2 - v) / 1 Mohm - v / 2 Mohm
+    text = measure.filter_deck("filter", [str(CASES / "vtune_node_stub.spice")], True)
+    deck = tmp_path / "filterdeck.sp"
+    deck.write_text(text.replace("\n", "\n.param vdd=1.2\n", 1))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    voltages, currents = measure.steady_currents(tmp_path / "vtune_current.txt")
+    assert currents == pytest.approx((1.2 - voltages) / 1e6 - voltages / 2e6, abs=1e-12)
+    assert measure.steady_current(tmp_path, 0.6) == pytest.approx(0.3e-6, abs=1e-12)
+    assert measure.steady_current(tmp_path, 0.9) == pytest.approx(-0.15e-6, abs=1e-12)
+
+
+def test_steady_current_between_sweep_points(tmp_path):
+    grid = measure.current_grid()
+    current_file(tmp_path / "vtune_current.txt", 40e-9 + 100e-9 * (grid - 0.6))
+    assert measure.steady_current(tmp_path, 0.6125) == pytest.approx(41.25e-9, rel=1e-9)
+    assert measure.steady_current(tmp_path, 0.3) == pytest.approx(10e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("vtune", [0.29, 0.91])
+def test_steady_current_outside_the_sweep_fails(tmp_path, vtune):
+    current_file(tmp_path / "vtune_current.txt", np.zeros(len(measure.current_grid())))
+    with pytest.raises(edges.MeasurementError, match="outside the current sweep"):
+        measure.steady_current(tmp_path, vtune)
+
+
+@pytest.mark.parametrize("grid", [np.linspace(0.3, 0.9, 13), np.linspace(0.2, 0.8, 25), np.logspace(3, 9, 25)])
+def test_a_sweep_on_other_points_fails(tmp_path, grid):
+    # a failed sweep leaves the previous analysis' vectors, which wrdata would write instead
+    path = current_file(tmp_path / "vtune_current.txt", np.zeros(len(grid)), grid)
+    with pytest.raises(edges.MeasurementError, match="current sweep holds"):
+        measure.steady_currents(path)
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "nan.txt", "absent.txt"])
+def test_bad_current_file_fails(name):
+    with pytest.raises(edges.MeasurementError):
+        measure.steady_currents(CASES / name)
 
 
 @pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "nan.txt", "absent.txt"])

@@ -68,6 +68,10 @@ def test_garbled_file_fails(tmp_path, text):
     lambda data: data["pump"].update(filter_share="0.7"),
     lambda data: data["monitor"].update(low_v=0.9),
     lambda data: data["detector"].update(phase_ok_threshold_s=0.0),
+    lambda data: data.update(vtune_current_a="60n"),
+    lambda data: data.update(vtune_current_a=True),
+    lambda data: data.update(vtune_current_a=[60e-9]),
+    lambda data: data.pop("source"),
 ])
 def test_damaged_field_fails(tmp_path, raw, damage):
     damage(raw)
@@ -87,6 +91,31 @@ def test_one_code_and_the_measured_mask_are_read(tmp_path, raw):
 def test_threshold_may_be_absent(tmp_path, raw):
     raw["detector"].pop("phase_ok_threshold_s")
     assert parameters.load(write(tmp_path, raw))["detector"]["phase_ok_threshold_s"] is None
+
+
+@pytest.mark.parametrize("current", [-61.5e-9, 0.0, 2e-9])
+def test_steady_current_keeps_its_sign(tmp_path, raw, current):
+    raw["vtune_current_a"] = current
+    loaded = parameters.load(write(tmp_path, raw))
+    assert loaded["vtune_current_a"] == current
+    parameters.save(loaded, tmp_path / "copy.json")
+    assert parameters.load(tmp_path / "copy.json")["vtune_current_a"] == current
+
+
+def test_steady_current_may_be_absent(tmp_path, raw):
+    raw.pop("vtune_current_a", None)
+    loaded = parameters.load(write(tmp_path, raw))
+    assert loaded["vtune_current_a"] is None
+    parameters.save(loaded, tmp_path / "copy.json")
+    assert "vtune_current_a" not in json.loads((tmp_path / "copy.json").read_text())
+
+
+@pytest.mark.parametrize("source", ["schematic", "schematic, with tank_banks from the extracted layout"])
+def test_a_copy_names_the_netlist_of_its_source(tmp_path, raw, source):
+    raw["source"] = source
+    copied = parameters.copy(write(tmp_path, raw), tmp_path / "typ.json", "written by make corners at typ")
+    assert copied["generated_by"] == f"written by make corners at typ, on the {source}"
+    assert parameters.load(tmp_path / "typ.json")["source"] == source
 
 
 @pytest.fixture
