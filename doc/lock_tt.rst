@@ -2,10 +2,12 @@ Whole-loop lock at typical
 ==========================
 
 The bench lock_tt runs the whole loop on transistors at the typical corner
-(tt, 1.2 V, 25 C). Every analog block of circuits/txpll.spice is the
-schematic of its cell, with estimated wire loads. Nothing is behavioural and no
-control logic acts during the run, so en is tied high, preset and pd are tied
-low and the band code is tied to the preset code.
+(tt, 1.2 V, 25 C). The tank banks are simulated from their extracted layout
+and every other analog block of circuits/txpll.spice from the schematic of its
+cell, with estimated wire loads. The bench prints the netlist that its loop
+deck holds on its error output (``loop deck on the ...``). Nothing is
+behavioural and no control logic acts during the run, so en is tied high,
+preset and pd are tied low and the band code is tied to the preset code.
 
 Testbench
 ---------
@@ -107,9 +109,9 @@ While the loop runs, a second process measures the loop model's parameters
 for the preset code alone, in decks of its own under the run folder's
 subfolder model/: the filter, the pump currents, the detector's offset and
 overlap, the pump's charge share at the start vtune, the monitor thresholds,
-the preset code's tuning row on the model's 50 mV grid and the divider delay
-at the lock point, every oscillator deck started from the bench's long-run
-levels. The model then runs from the loop run's start: the start vtune on
+the steady current into vtune at the start vtune, the preset code's tuning
+row on the model's 50 mV grid and the divider delay at the lock point, every
+oscillator deck started from the bench's long-run levels. The model then runs from the loop run's start: the start vtune on
 both filter nodes, the first edge pair's phase error, and the oscillator's
 offset from the tuning table (the search's frequency less the table's at the
 start vtune). Its error trace is compared with the loop run's on the peak
@@ -123,6 +125,15 @@ scaled by a free factor (least rms difference between the traces), and the
 linear response at the start vtune is printed at the fitted factor
 (fit_bandwidth_mhz) and at the measured one (model_bandwidth_mhz). The
 comparison is recorded in "Lock at every corner".
+
+The loop run ends while both traces still carry the filter zero's tail, so
+its settled error is not read directly. The model is run on from the same
+start for 6 us, by which time the tail is gone, and the mean of its last 16
+errors is its settled error. Once the two traces carry the same tail, the loop
+run's error less the model's over the last 16 cycles is the static part that
+the model lacks, and the loop run settles at the model's error plus that
+difference. The model's settled error is also printed without the steady
+current, which shows how much of it the current sets.
 
 Figures
 -------
@@ -157,6 +168,20 @@ in tests/test_edges.py). Phase errors are fb minus ref, positive when fb lags.
    * - model_error_pct
      - larger difference of the model's peak after the crossing and
        half-peak time from the loop run's, in percent of the loop run's
+       (model_peak_ps against transistor_peak_ps, model_half_time_ns
+       against transistor_half_time_ns)
+   * - model_static_phase_ps
+     - the model's settled error, the mean over the last 16 cycles of a 6 us
+       run from the loop run's start; the mean may move by at most 0.01 ps
+       over the run's last microsecond, or the figure fails
+   * - static_phase_difference_ps
+     - the loop run's error less the model's, averaged over the last 16
+       cycles
+   * - transistor_static_phase_ps
+     - model_static_phase_ps plus static_phase_difference_ps
+   * - model_vtune_current_na, model_static_phase_without_current_ps
+     - the steady current into vtune that the model carries, and the model's
+       settled error without it
    * - model_bandwidth_mhz, fit_bandwidth_mhz
      - linear bandwidth at the start vtune with the measured loop gain and
        with the gain that fits the loop run's trace best

@@ -35,6 +35,8 @@ children at once.
      - its grid points from 40 mV below to 80 mV above its 5.000 GHz point
    * - divider delay
      - divider
+   * - steady current into vtune at the band's 5.000 GHz point
+     - filterdeck
 
 The band is the code whose frequency at the centre of the monitor window lies
 nearest 5.000 GHz. The centre runs start from the operating point on the
@@ -48,9 +50,9 @@ divider deck, the whole-loop searches and the ten-cycle run. The band's row is
 simulated on the 50 mV grid points that span 40 mV below to 80 mV above its
 5.000 GHz point, and again around a new point when the first guess missed.
 The settling runs stay inside that span (0.596 to 0.679 V about the 0.617 V
-point at typ in bench loop at revision 4488a89), and a run whose vtune leaves
-it fails the bench, because the fitted curve is held flat beyond the row. The
-tuning table holds that one code.
+point at typ in bench loop at revision 4488a89), and a run whose varactor gate
+leaves it fails the bench, because the fitted curve is held flat beyond the
+row. The tuning table holds that one code.
 Bench loop makes no lock test, pushing or tail-bias run.
 
 Settling runs
@@ -67,7 +69,9 @@ oscillator and divider are behavioural and fitted at the corner.
    * - Oscillator
      - phase integrator (benches/behavioural/vco_phase.spice) driven by the
        measured f(vtune) of the preset band, a piecewise-linear source on a
-       10 mV grid over the tuning table, held flat beyond its ends
+       10 mV grid over the tuning table, held flat beyond its ends. It reads
+       the gate of the upper varactor slice (xvar.gc, behind its 5 kohm feed
+       from vtune), the node from which the model tunes
    * - Divider
      - benches/behavioural/divider_phase.spice, ratio 32, with the divider
        delay measured at the corner, 50 ps edges through 200 ohm. The only

@@ -3,9 +3,10 @@ Loop model
 
 The loop model is an edge-by-edge simulation of the charge-pump loop in Python
 (package ``model/``), with a linear model of the same loop beside it. Every
-parameter is measured on the schematic at the corner by bench model, which
-then computes the loop bandwidth and peaking on every band that can hold lock
-at 5.000 GHz. The control logic's bench closes its loops around the same
+parameter is measured at the corner by bench model on the sign-off netlist,
+which holds the tank banks from their extracted layout and every other block
+from its schematic. The bench then computes the loop bandwidth and peaking on
+every band that can hold lock at 5.000 GHz. The control logic's bench closes its loops around the same
 model, and the loop bench compares it with the settling run on transistors.
 
 Edge-by-edge model
@@ -84,15 +85,20 @@ the reset delay. While they are set the pump delivers
 
 .. math::
 
-   I = s_{pump} \, k_f \left( u \, I_{up}(v_2) - d \, I_{dn}(v_2) \right)
+   I = s_{pump} \, k_f \left( u \, I_{up}(v_2) - d \, I_{dn}(v_2) \right) + I_s
 
 with the up and down currents measured at the present vtune, k_f the share of
-the pump's charge that stays on the filter (pump.filter_share, below) and
-s_pump the pump_scale input. The pump's own mismatch over the overlap already gives a
-static offset of t_rd (I_dn - I_up) / I_up (fb lagging). The detector sees the
-feedback edge earlier by the rest of the measured static offset (its value at
-vtune 0.6 V less that of the mismatch), so that the loop settles at the
-measured offset at 0.6 V and follows the pump's mismatch elsewhere.
+the pump's charge that stays on the filter (pump.filter_share, below), s_pump
+the pump_scale input and I_s the steady current into vtune (vtune_current_a,
+positive when it raises vtune). I_s flows at all times except while preset
+holds the nodes, so with the detector held vtune drifts at I_s over
+C1 + C2 + C3. In lock the pump takes that charge off the filter again, which
+costs a static phase error of about -I_s T_ref / (k_f I_cp). The pump's own
+mismatch over the overlap already gives a static offset of
+t_rd (I_dn - I_up) / I_up (fb lagging). The detector sees the feedback edge
+earlier by the rest of the measured static offset (its value at vtune 0.6 V
+less that of the mismatch), so that the loop settles at the measured offset
+at 0.6 V and follows the pump's mismatch elsewhere.
 
 Every reference edge is paired with the nearest feedback edge within half a
 reference period, as the lock benches pair them. Each pair is recorded in
@@ -239,9 +245,17 @@ revision.
    * - preset_v
      - vref_mid of the bias block
      - filterdeck
+   * - vtune_current_a
+     - steady current into the vtune node at the best band's lock point with the pump idle, positive when it raises vtune (optional)
+     - filterdeck
    * - vdd_v, reference_hz, ratio
      - the corner's supply, 156.25 MHz and 32
      - corner
+
+The steady current is optional in the parameter check. A file without it is
+read with the current as None, which the model takes as no current and the
+summary prints as not measured. Bench model, bench loop and the model part of
+lock_tt always write it.
 
 Bench model
 -----------
@@ -258,8 +272,8 @@ bias block.
      - Circuit and stimulus
      - Result
    * - filterdeck
-     - loop_filter with an idle pump (its detector held by en low), vtune_monitor, varactor (tank nodes at vdd) and 5 fF of wire on vtune, held at 0.6 V through a 1 MH inductor; an operating point, then ac from 1 kHz to 1 GHz. A second monitor on a swept input, 0.2 to 1.0 V in 4 mV steps
-     - R, C1, C2, R3 and C3 fitted over 1 kHz to 30 MHz; monitor thresholds; preset level (vref_mid at the operating point)
+     - loop_filter with an idle pump (its detector held by en low), vtune_monitor, varactor (tank nodes at vdd) and 5 fF of wire on vtune, held at 0.6 V through a 1 MH inductor; an operating point, then ac from 1 kHz to 1 GHz. A second monitor on a swept input, 0.2 to 1.0 V in 4 mV steps. Last a dc sweep of the holding source from 0.3 to 0.9 V in 25 mV steps
+     - R, C1, C2, R3 and C3 fitted over 1 kHz to 30 MHz; monitor thresholds; preset level (vref_mid at the operating point); the steady current into vtune, the holding source's current, interpolated at the lock point
    * - pump
      - one detector switching five pumps on one bias, each pump output held by its ammeter at 0.3, 0.45, 0.6, 0.75 or 0.9 V. One ref edge latches up, en then resets the detector and one fb edge latches down, each for 90 ns
      - currents averaged over the last 10 ns of each phase. A phase whose two halves differ by more than 0.5% fails, because the replica servo is still moving (at slow it rings for about 60 ns after the request latches)
@@ -352,6 +366,16 @@ branch's corner is seen. Above about 50 MHz the lower slice's channel feed
 which the four elements leave out. The fits miss their sweeps by at most 0.25% at
 typ, 0.55% at slow and 0.16% at fast, against 7.6%, 9.5% and 5.7% for the
 three-element filter over 1 kHz to 10 MHz.
+
+The filter deck ends with a dc sweep of the source that holds vtune, with the
+pump idle and its detector in reset. The holding source then carries whatever
+the other branches on the node push into it: the pump output with both
+switches off, the monitor's input gates, the varactor's gate feed and lower
+slice, and the filter's capacitors and preset switches. Its current, positive
+when it raises vtune, is read at the best band's lock point by linear
+interpolation on the 25 mV grid and printed as model.vtune_current_na. The
+varactor's tank nodes sit at vdd in this deck, so a current that only the
+tank's swing would draw is not in the figure.
 
 The share deck makes one lagging and one leading block. A second pair of
 blocks, as the deck made before, moved the share by 0.2% at typ. The maximum
@@ -538,9 +562,11 @@ their extracted layout, and bench model at revision 8f3225d read the same
 parameters (parameter_drift 0 at every corner). The tables are printed by
 ``python3 -m model.summary tests/cases/corners/typ.json
 tests/cases/corners/slow.json tests/cases/corners/fast.json``. Every bandwidth
-and peaking is a model figure computed from these parameters.
+and peaking is a model figure computed from these parameters. The files were
+written before the steady current into vtune was measured, so they do not hold
+it, and the model run on them takes no steady current.
 
-.. list-table:: Parameters by corner (schematic)
+.. list-table:: Parameters by corner (schematic, with tank_banks from the extracted layout)
    :header-rows: 1
 
    * - Parameter
@@ -611,6 +637,10 @@ and peaking is a model figure computed from these parameters.
      - 0.601
      - 0.598
      - 0.603
+   * - steady current into vtune (nA)
+     - not measured
+     - not measured
+     - not measured
    * - measured codes
      - 0, 10, 13, 14, 20, 31
      - 0, 8, 9, 10, 20, 31
@@ -626,7 +656,7 @@ slow: written by make corners from bench model at the slow corner, revision 2b6f
 
 fast: written by make corners from bench model at the fast corner, revision 2b6f72b, on the schematic with the tank banks from their extracted layout
 
-.. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from the schematic's parameters)
+.. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from parameters measured on the schematic, with tank_banks from the extracted layout)
    :header-rows: 1
 
    * - Corner

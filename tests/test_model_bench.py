@@ -95,3 +95,19 @@ def test_response_points_take_the_share_at_each_point():
         assert entry["pump_a"] == pytest.approx(pump)
         response = linear.response(shares, entry["gain_hz_per_v"], pump)
         assert (entry["bandwidth_hz"], entry["peaking_db"]) == pytest.approx(response)
+
+
+@pytest.mark.parametrize("current", [-61.5e-9, 2.5e-9])
+def test_the_bench_prints_the_steady_current_and_names_the_netlist(tmp_path, monkeypatch, hand, current):
+    import measure
+
+    measured = parameters.plain(hand) | {"vtune_current_a": current, "generated_by": "bench model at the typ corner",
+                                         "source": "schematic, with tank_banks from the extracted layout"}
+    notes = {"lock_point": (13, 0.6, 5e9), "filter_share": {"lock": (1.0, 0.6)}, "start_check": 0.0,
+             "table_offset": 0.0}
+    monkeypatch.setattr(measure, "measure", lambda folder, includes, corner: (parameters.check(measured), notes))
+    saved, figures = bench.model_figures(tmp_path, [], "typ", with_lock_time=False, with_drift=False)
+    assert figures["vtune_current_na"] == pytest.approx(current * 1e9)
+    assert parameters.load(tmp_path / "parameters.json")["vtune_current_a"] == current
+    assert saved["source"] == "schematic, with tank_banks from the extracted layout"
+    assert "schematic" not in " ".join(figures)
