@@ -375,7 +375,10 @@ slice, and the filter's capacitors and preset switches. Its current, positive
 when it raises vtune, is read at the best band's lock point by linear
 interpolation on the 25 mV grid and printed as model.vtune_current_na. The
 varactor's tank nodes sit at vdd in this deck, so a current that only the
-tank's swing would draw is not in the figure.
+tank's swing would draw is not in the figure. Hand runs of the varactor alone
+with its tank nodes swinging put that current below about 12 nA, drawn out of
+vtune, but it did not converge with the time step (records, "Static phase
+offset of lock_tt"), so it was left out of the bench.
 
 The share deck makes one lagging and one leading block. A second pair of
 blocks, as the deck made before, moved the share by 0.2% at typ. The maximum

@@ -18,8 +18,9 @@ CELLS = ["bias", "pfd", "cp", "loop_filter", "vco_core", "tank_banks", "varactor
 LEVELS = [ROOT / "circuits" / name for name in ("vco.spice", "fb_divider.spice", "txpll.spice")]
 EXTRACTED = "schematic, with tank_banks from the extracted layout"
 
-# a drawn cell as signoff hands it over: its comment line, then the extracted subcircuit
-EXTRACTED_BANKS = """* tank_banks, extracted from build/gds/tank_banks.gds (parasitics c)
+# a drawn cell as signoff's cells file holds it: its comment lines, then the extracted subcircuit
+EXTRACTED_BANKS = """* tank_banks, extracted by the project
+* tank_banks
 .subckt tank_banks outp outn vdd vss vbank b0 b1 b2 b3 b4
 c1 outp outn 60f
 c2 outp vss 70f
@@ -29,13 +30,13 @@ c3 outn vss 70f
 
 
 def cells_file(folder, extracted):
-    """A cells file of every block, the tank banks from their schematic or as extracted."""
-    parts = []
+    """A cells file of every block in the layout of signoff's, the tank banks from their schematic or as extracted."""
+    parts = ["* The cells of bench model"]
     for cell in CELLS:
         if cell == "tank_banks" and extracted:
             parts.append(EXTRACTED_BANKS)
         else:
-            parts.append((ROOT / "circuits" / f"{cell}.spice").read_text())
+            parts.append(f"* {cell}\n" + (ROOT / "circuits" / f"{cell}.spice").read_text())
     path = folder / ("extracted.spice" if extracted else "schematic.spice")
     path.write_text("\n".join(parts))
     return path
@@ -78,7 +79,7 @@ def test_decks_without_the_oscillator_are_schematic(tmp_path, extracted):
 
 def test_a_cell_named_in_a_comment_of_another_cell_does_not_count(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(EXTRACTED_BANKS.replace("* tank_banks, extracted", "* tank_banks is extracted"))
+    path.write_text(EXTRACTED_BANKS.replace("* tank_banks, extracted", "* tank_banks was extracted"))
     deck = f"* title\n.include {path}\nxbanks a b vdd 0 vb 0 0 0 0 0 tank_banks\n.end\n"
     assert decks.netlist_source(deck) == "schematic"
 
