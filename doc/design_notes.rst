@@ -1001,3 +1001,25 @@ A met row left on the pending list
    signoff/pending. ``make corners`` now ends by running the logic bench on
    the new files and asks for its figures to be compared with signoff/pending
    before the files are committed.
+
+Figures that named the schematic
+   After the tank banks were drawn, lock_tt's model part still wrote its
+   parameter source as the schematic and printed schematic_peak_ps, bench
+   model wrote "on the schematic" over its parameter file's origin, and the
+   model's summary wrote "(schematic)" into its captions, while every deck
+   that holds the oscillator included the extracted banks. Each name was a
+   constant. One function (``netlist_source`` in benches/decks.py) now reads
+   the files that a deck includes, follows its instances through them and
+   names every drawn block that the deck reaches. Parameter files, the
+   captions and ``make corners`` take their text from it, and the figures of
+   lock_tt's comparison are named transistor_peak_ps and
+   transistor_half_time_ns.
+
+The settling runs' oscillator on vtune
+   The behavioural oscillator of bench loop's settling runs read its curve at
+   vtune, while the model tunes from the upper varactor slice's gate behind
+   its 5 kohm feed, so every pump pulse reached the settling run's frequency
+   at once and the model's late. It now reads the gate of the varactor that
+   the deck holds (xvar.gc). At typ the phase step's settling time moved from
+   96.0 to 102.4 ns, the model's own, and phase_step_error_pct from 6.67 to
+   0.00% (bench loop, revision e08f0d5).

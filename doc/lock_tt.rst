@@ -249,6 +249,47 @@ feed. With the oscillator tuned from the gate node the model's peak is
 -19.12 ps and model_lock_tt is met with 17.3% (records, "Whole-loop model
 comparison attempts", attempt 2).
 
+Settled error against the model
+-------------------------------
+
+From ``make bench BENCH=lock_tt CORNER=typ`` at revision 67624ad, with the
+tank banks from their extracted layout (printed as ``loop deck on the
+schematic, with tank_banks from the extracted layout``). The loop trace and
+every lock figure repeat the clean-clone run of revision ef747c5 to the last
+printed digit. The run took 35 minutes of wall time and about 38 CPU-minutes,
+1,647 s of them in the loop run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - residual_phase_ps
+     - 6.85 (fb leading)
+     - at most 10
+   * - model_error_pct (transistor_peak_ps -20.96 against model_peak_ps
+       -17.31, transistor_half_time_ns 142.2 against model_half_time_ns 148.8)
+     - 17.44, met
+     - at most 20
+   * - model_vtune_current_na (at the start vtune, 0.6185 V)
+     - 0.082
+     -
+   * - model_static_phase_ps, model_static_phase_without_current_ps
+     - -1.499, -1.497
+     -
+   * - static_phase_difference_ps
+     - -1.749
+     -
+   * - transistor_static_phase_ps
+     - -3.248
+     -
+
+The loop on transistors settles about 1.75 ps further on the fb-leading side
+than the model. The steady current into vtune that the model now carries
+moves its settled error by 0.002 ps, so that current is not the cause
+(records, "Static phase offset of lock_tt").
+
 Behavioural oscillator and divider
 ----------------------------------
 
@@ -258,4 +299,5 @@ only waveform is the 156.25 MHz feedback, and the divider as a delay of that
 feedback. They closed the loop around the detector, pump and filter before the
 transistor oscillator and divider were ready, and bench loop's settling runs
 use them at each corner with the oscillator curve and divider delay measured
-there ("Lock at every corner").
+there ("Lock at every corner"). There the curve is read at the gate of the
+upper varactor slice, the node from which the model tunes.

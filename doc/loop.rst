@@ -402,6 +402,43 @@ to 32.51 ns. The band's row, the divider delay and the share at the lock point
 now come from a 150 ns long run and one pair of share blocks, and they move
 the start of the run by that much.
 
+The settling runs' oscillator now reads the upper varactor slice's gate, as
+the model does, and the model carries the steady current into vtune (0.083 nA
+at typ). Bench loop at typ (``make bench BENCH=loop CORNER=typ``, revision
+e08f0d5, extracted banks in the ten-cycle run, schematic blocks in the
+settling runs) meets every row. Against the clean-clone run of revision
+ef747c5 the figures below moved, and the ten-cycle run and the measurements
+read the same to the last printed digit.
+
+.. list-table:: Bench loop at typ, oscillator of the settling runs on vtune (ef747c5) and on the varactor gate (e08f0d5)
+   :header-rows: 1
+
+   * - Figure
+     - ef747c5
+     - e08f0d5
+   * - phase step settling time, settling run / model (ns)
+     - 96.0 / 102.4
+     - 102.4 / 102.4
+   * - phase_step_error_pct
+     - 6.67
+     - 0.00
+   * - frequency step peak, settling run / model (ps)
+     - 31.59 / 32.15
+     - 32.56 / 32.14
+   * - frequency step half-peak time, settling run / model (ns)
+     - 32.58 / 32.51
+     - 33.32 / 32.50
+   * - freq_step_error_pct
+     - 1.75
+     - 2.45
+   * - settle_phase_ps, settle_freq_ppm
+     - 1.32, 2.53
+     - 1.38, 2.03
+
+The bench took about 16 CPU-minutes and 18 minutes of wall time, the phase
+step 309 s of CPU, the frequency step 91 s and the ten-cycle run 182 s after
+a search run of 75 s.
+
 With the oscillator of the model tuned by the varactor gate (revision
 be9bf58), bench loop at fast gives model_phase_step 0.0% and
 model_frequency_step 6.8%, and every row of the bench is met. Typ and slow

@@ -373,9 +373,13 @@ the other branches on the node push into it: the pump output with both
 switches off, the monitor's input gates, the varactor's gate feed and lower
 slice, and the filter's capacitors and preset switches. Its current, positive
 when it raises vtune, is read at the best band's lock point by linear
-interpolation on the 25 mV grid and printed as model.vtune_current_na. The
-varactor's tank nodes sit at vdd in this deck, so a current that only the
-tank's swing would draw is not in the figure. Hand runs of the varactor alone
+interpolation on the 25 mV grid and printed as model.vtune_current_na. At typ
+it reads +0.083 nA at the lock point (0.616 V), and -0.005 to +0.297 nA over
+the sweep (``make bench BENCH=model CORNER=typ``, revision e08f0d5, extracted
+banks), while every other figure of the bench read as in the clean-clone run
+of revision ef747c5. Slow and fast were not run. The varactor's tank nodes
+sit at vdd in this deck, so a current that only the tank's swing would draw is
+not in the figure. Hand runs of the varactor alone
 with its tank nodes swinging put that current below about 12 nA, drawn out of
 vtune, but it did not converge with the time step (records, "Static phase
 offset of lock_tt"), so it was left out of the bench.
