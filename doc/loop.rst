@@ -35,6 +35,8 @@ children at once.
      - its grid points from 40 mV below to 80 mV above its 5.000 GHz point
    * - divider delay
      - divider
+   * - steady current into vtune at the band's 5.000 GHz point
+     - filterdeck
 
 The band is the code whose frequency at the centre of the monitor window lies
 nearest 5.000 GHz. The centre runs start from the operating point on the
@@ -48,9 +50,9 @@ divider deck, the whole-loop searches and the ten-cycle run. The band's row is
 simulated on the 50 mV grid points that span 40 mV below to 80 mV above its
 5.000 GHz point, and again around a new point when the first guess missed.
 The settling runs stay inside that span (0.596 to 0.679 V about the 0.617 V
-point at typ in bench loop at revision 4488a89), and a run whose vtune leaves
-it fails the bench, because the fitted curve is held flat beyond the row. The
-tuning table holds that one code.
+point at typ in bench loop at revision 4488a89), and a run whose varactor gate
+leaves it fails the bench, because the fitted curve is held flat beyond the
+row. The tuning table holds that one code.
 Bench loop makes no lock test, pushing or tail-bias run.
 
 Settling runs
@@ -67,7 +69,9 @@ oscillator and divider are behavioural and fitted at the corner.
    * - Oscillator
      - phase integrator (benches/behavioural/vco_phase.spice) driven by the
        measured f(vtune) of the preset band, a piecewise-linear source on a
-       10 mV grid over the tuning table, held flat beyond its ends
+       10 mV grid over the tuning table, held flat beyond its ends. It reads
+       the gate of the upper varactor slice (xvar.gc, behind its 5 kohm feed
+       from vtune), the node from which the model tunes
    * - Divider
      - benches/behavioural/divider_phase.spice, ratio 32, with the divider
        delay measured at the corner, 50 ps edges through 200 ohm. The only
@@ -451,6 +455,43 @@ half-peak time moves from 35.76 to 32.58 ns while the model's moves from 34.02
 to 32.51 ns. The band's row, the divider delay and the share at the lock point
 now come from a 150 ns long run and one pair of share blocks, and they move
 the start of the run by that much.
+
+The settling runs' oscillator now reads the upper varactor slice's gate, as
+the model does, and the model carries the steady current into vtune (0.083 nA
+at typ). Bench loop at typ (``make bench BENCH=loop CORNER=typ``, revision
+e08f0d5, extracted banks in the ten-cycle run, schematic blocks in the
+settling runs) meets every row. Against the clean-clone run of revision
+ef747c5 the figures below moved, and the ten-cycle run and the measurements
+read the same to the last printed digit.
+
+.. list-table:: Bench loop at typ, oscillator of the settling runs on vtune (ef747c5) and on the varactor gate (e08f0d5)
+   :header-rows: 1
+
+   * - Figure
+     - ef747c5
+     - e08f0d5
+   * - phase step settling time, settling run / model (ns)
+     - 96.0 / 102.4
+     - 102.4 / 102.4
+   * - phase_step_error_pct
+     - 6.67
+     - 0.00
+   * - frequency step peak, settling run / model (ps)
+     - 31.59 / 32.15
+     - 32.56 / 32.14
+   * - frequency step half-peak time, settling run / model (ns)
+     - 32.58 / 32.51
+     - 33.32 / 32.50
+   * - freq_step_error_pct
+     - 1.75
+     - 2.45
+   * - settle_phase_ps, settle_freq_ppm
+     - 1.32, 2.53
+     - 1.38, 2.03
+
+The bench took about 16 CPU-minutes and 18 minutes of wall time, the phase
+step 309 s of CPU, the frequency step 91 s and the ten-cycle run 182 s after
+a search run of 75 s.
 
 With the oscillator of the model tuned by the varactor gate (revision
 be9bf58), bench loop at fast gives model_phase_step 0.0% by settling time and
