@@ -190,7 +190,10 @@ Results
 -------
 
 From bench lock_tt of one whole ``.ci/run`` on a clean clone of revision
-e64780f, schematic, typical, beside every other bench of the sign-off run.
+ef747c5, typical, with the tank banks from their extracted layout and every
+other block from its schematic, beside every other bench of the sign-off run.
+The loop run ends at 0.8 us (Run length). The clean-clone run of revision
+d77a745 drew doc/plots/lock_tt.png from the same circuits and bench.
 
 .. list-table::
    :header-rows: 1
@@ -199,22 +202,22 @@ e64780f, schematic, typical, beside every other bench of the sign-off run.
      - Value
      - Limit
    * - residual_phase_ps
-     - 5.55 (fb leading)
+     - 6.85 (fb leading)
      - at most 10
    * - freq_error_ppm
-     - 5.7 (fb slow)
+     - 7.9
      - at most 100
    * - start_freq_error_mhz
-     - 0.006
+     - -0.126
      - within 0.5
    * - start_phase_error_ps
      - 99.5 (reference leading)
      -
    * - vtune at the start and at the end (V)
-     - 0.636 and 0.635
+     - 0.6185 and 0.6188
      -
    * - long run: frequency at vtune 0.6 V, vbank (MHz, V)
-     - 4995.62, 0.821
+     - 4997.79, 0.821
      -
    * - power_mw
      - 14.1
@@ -223,31 +226,28 @@ e64780f, schematic, typical, beside every other bench of the sign-off run.
      - 3
      -
    * - CPU of the loop run
-     - 1,905 s for 252,020 time points
+     - 1,746 s for 201,616 time points
      -
-   * - model_error_pct (peak -23.13 ps against the model's -17.59 ps; half-peak time 140.1 ns against 142.7 ns)
-     - 23.9, missed, with the oscillator tuned from vtune itself
-     - at most 20
-   * - model_error_pct with the oscillator tuned by the varactor gate (peak -23.13 ps against -19.12 ps; half-peak time 140.1 ns against 140.7 ns), bench lock_tt alone at revision be9bf58
-     - 17.3, met
+   * - model_error_pct (peak -20.96 ps against the model's -17.31 ps; half-peak time 142.2 ns against 148.8 ns)
+     - 17.45, met
      - at most 20
    * - model's residual phase at the end of the run
-     - -3.87 ps
+     - -5.10 ps
      -
    * - bandwidth at the start vtune, model / fitted to the trace
-     - 3.58 / 3.49 MHz (fitted pump scale 0.97, rms difference 2.66 ps)
+     - 3.56 / 3.65 MHz (fitted pump scale 1.026, rms difference 2.12 ps)
      -
 
-The loop ends at the search's vtune within 1 mV, so the oscillator no longer
-drifts between the search and the loop run, and lock_tt_phase is met with
-5.55 ps after 1.0 us (records, "Whole-loop residual phase attempts",
-attempt 4). The transistor loop overshoots about a quarter further than the
-model from the same start, while its loop gain, fitted, is within 3% of the
-model's. Most of that difference came from the model tuning its oscillator
-from vtune, where the upper varactor slice sees vtune through the R3 C3 gate
-feed. With the oscillator tuned from the gate node the model's peak is
--19.12 ps and model_lock_tt is met with 17.3% (records, "Whole-loop model
-comparison attempts", attempt 2).
+The loop ends at the search's vtune within 1 mV, so the oscillator does not
+drift between the search and the loop run. At 1.0 us the same loop read
+5.74 ps (clean-clone run of revision a7d1ce5), and the 0.8 us run keeps the
+filter zero's tail in its last cycles (Design notes, "Whole-loop run length
+and the wall time of the sign-off"). The transistor loop overshoots about a
+fifth further than the model from the same start, while its loop gain,
+fitted, is within 3% of the model's. With the model's oscillator tuned from
+vtune itself, model_lock_tt read 23.9% (revision e64780f); tuned from the
+varactor gate, as now, it is met (records, "Whole-loop model comparison
+attempts", attempt 2).
 
 Settled error against the model
 -------------------------------

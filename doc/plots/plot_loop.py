@@ -38,7 +38,7 @@ def main():
             folder = Path(arguments.runs) / corner
             time, schematic = errors(folder / f"{name}_errors.txt")
             model_time, model = errors(folder / f"{name}_model_errors.txt")
-            axis.plot(time * 1e6, schematic * 1e12, ".-", markersize=2, linewidth=0.6, label="schematic")
+            axis.plot(time * 1e6, schematic * 1e12, ".-", markersize=2, linewidth=0.6, label="settling run")
             axis.plot(model_time * 1e6, model * 1e12, linewidth=1.0, color="darkorange", label="model")
             axis.axhline(0, color="grey", linewidth=0.5)
             axis.set_title(f"{title}, {corner}", fontsize=9)
@@ -50,8 +50,8 @@ def main():
     axes[0, 0].legend(fontsize=7, loc="upper right")
     figure.suptitle("Settling runs of bench loop: behavioural oscillator and divider against the model",
                     fontsize=10)
-    figure.text(0.5, 0.01, "phase error per reference cycle at the detector inputs (schematic blocks, behavioural "
-                f"oscillator) and at the model's edges, from {arguments.run} at revision {arguments.revision}",
+    figure.text(0.5, 0.01, f"phase error per reference cycle at the detector inputs and at the model's edges, "
+                f"{arguments.run} at revision {arguments.revision}",
                 ha="center", fontsize=7, color="dimgrey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     note = NOTE.format(run=arguments.run, revision=arguments.revision)

@@ -10,7 +10,7 @@ The plots in this folder are generated files. Each PNG is drawn by the Python sc
 | tuning_typ.png | plot_tuning.py | `make curves` (bench tuning_curves at typ, slow and fast, then both plot scripts) | tuning_curves.csv, written by bench tuning_curves at typical | schematic with the tank banks from their extracted layout, typical |
 | band_map.png | plot_band_map.py | `make curves`, or `build/venv/bin/python3 doc/plots/plot_band_map.py build/signoff/txpll.sim.tuning_curves/spec/tuning_curves` after it | band_map.csv of each corner, written by bench tuning_curves with all 32 codes | schematic with the tank banks from their extracted layout, typ, slow and fast |
 
-lock_tt.png was drawn from the lock_tt run folder of a whole `.ci/run` on a clean clone of revision d77a745, on the schematic with the tank banks from their extracted layout, with `--run "a clean-clone CI run"`. Both simulation plots print the revision given by `--revision` in their footers. loop_settling.png was drawn from the run folder of bench loop of one whole `.ci/run` on a clean clone of revision e64780f (the same decks as `signoff sim`), on the schematic banks. tuning_typ.png was drawn from bench tuning_curves at typ, revision 5e600f4. band_map.png was drawn from `signoff sim` runs of the former tuning bench at revision d6237af (slow in one run, typ and fast in another), on the same decks for the map, and has not been redrawn by `make curves`.
+lock_tt.png was drawn from the lock_tt run folder of a whole `.ci/run` on a clean clone of revision d77a745, on the schematic with the tank banks from their extracted layout, with `--run "a clean-clone CI run"`. Both simulation plots print the revision given by `--revision` in their footers. loop_settling.png was drawn from `signoff sim` runs of bench loop at typ, slow and fast on the benches, model and circuits of revision 16090c8, their three corner folders copied side by side, with `--run "bench loop"`. tuning_typ.png was drawn from bench tuning_curves at typ, revision 5e600f4. band_map.png was drawn from `signoff sim` runs of the former tuning bench at revision d6237af (slow in one run, typ and fast in another), on the same decks for the map, and has not been redrawn by `make curves`.
 
 ## Tank banks layout
 
