@@ -449,7 +449,7 @@ The landed control logic, loop model and three-corner loop were read as at a des
 Review of the drawn banks, the logic's repairs and its flow
 -----------------------------------------------------------
 
-The landed tank-bank layout, keepers, start state, logic repairs and flow were read as at a design review, with a clean-clone CI run of revision 4488a89 (83.3 min wall and 437 CPU-minutes on 8 cores). Findings 34 and 38 are covered by the clean-clone run of revision ef747c5, and findings 35 and 40 in part. Findings 41 and 42 are built and covered by their tests, without a new bench run. The others are not built yet and name the test or run that will cover them.
+The landed tank-bank layout, keepers, start state, logic repairs and flow were read as at a design review, with a clean-clone CI run of revision 4488a89 (83.3 min wall and 437 CPU-minutes on 8 cores). Each finding names the test or run that covers it. The CI budget of finding 34 is not met and stays in signoff/pending, and the cause of the static offset of finding 44 is not found.
 
 .. list-table::
    :header-rows: 1
@@ -565,10 +565,17 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
        no row runs.
      - low
      - Rewrite each from the last whole run, naming it.
-     - In part: doc/simulation_rates.rst, the README's results, the
-       oscillator's results and band steps, the control logic's results and
-       the status of finding 18 are rewritten from the run of revision
-       ef747c5. The rest is not built yet.
+     - doc/simulation_rates.rst, the README's results, the oscillator's
+       results and band steps, the control logic's results, lock_tt's
+       results and the status of finding 18 are rewritten from the
+       clean-clone run of revision ef747c5, and bench loop's results from
+       its runs at revision 16090c8. The corner files' tables in the loop
+       model document name revision 2b6f72b. vbank is documented at 0.685
+       vdd with no droop, the varactor's clamp as a diode into a follower,
+       and no document says that nothing is extracted. lock_tt.png and
+       loop_settling.png carry their revisions (d77a745, 16090c8). The
+       divider's sweep is the make target divider, recorded in Feedback
+       divider, Bench, whose run amplitude_floor's reason names.
    * - 41
      - parameter_drift reads only the lock-point charge share, so a table
        scaled by 0.9 at both window ends reads no drift.
@@ -590,19 +597,32 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
        the pump current, on both steps, and grows with the error. The
        frequency step needed the model to run past the 0.4 us settling run
        (design notes, "Frequency-step comparison cut before a slow model's
-       peak"). From the traces of the clean-clone CI run of revision
-       ef747c5, model_phase_step reads 9.13, 18.90 and 4.47% at typ, slow
-       and fast (Lock at every corner, "Results").
+       peak"). Bench loop at revision 16090c8, with the settling runs'
+       oscillator tuned from the varactor gate as the model is, reads
+       model_phase_step 2.39, 9.48 and 5.82% at typ, slow and fast (Lock at
+       every corner, "Results").
    * - 43
      - Figures name the schematic where the tank banks are extracted.
      - medium
      - One function names the netlist a deck used.
-     - Not built yet: a test on the netlist source.
+     - netlist_source in benches/decks.py reads the deck's includes and
+       names each extracted block that the deck reaches; the parameter
+       files, lock_tt's model part, the model's summary captions and make
+       corners take their text from it, and lock_tt prints
+       transistor_peak_ps where it printed schematic_peak_ps.
+       tests/test_netlist_source.py builds cells files with the schematic
+       and with the extracted banks and checks the name of each deck.
    * - 44
      - lock_tt's settled error exceeds the model's by a static offset of
        1.7 ps that no bench looks for.
      - low
      - Print the steady current into vtune at the lock point and carry it
        in the model.
-     - Not built yet: model_lock_tt and the static phase error beside
-       lock_tt's.
+     - Bench model prints vtune_current_na from a DC sweep of the filter
+       deck (+0.083 nA at the lock point at typ), the model carries it, and
+       lock_tt prints the model's static phase error beside the
+       transistor's (-1.499 and -3.248 ps, lock_tt at revision 67624ad).
+       The current moves the model by 0.002 ps, so the 1.75 ps offset has
+       another cause, not found yet (records, "Static phase offset of
+       lock_tt"). The settling runs' oscillator tunes from the varactor
+       gate, as the model does.

@@ -251,16 +251,17 @@ ten reference cycles.
 Results
 -------
 
-The comparison with the model as defined above gives the figures below. They
-are computed from the traces of the clean-clone CI run of revision ef747c5
-(schematic with the extracted tank banks; model on that run's parameters),
-phase_step_errors.txt and frequency_step_errors.txt against their model files
-in each corner's run folder. That run printed the earlier settling-time
-figure. The model, run again by hand with the present comparison on the same
-parameters and to 1.6 us, repeats the saved model traces exactly and gives
-the same figures. No settling run was repeated.
+The figures below come from ``signoff sim signoff/txpll.toml loop`` at each
+corner on the benches, model and circuits of revision 16090c8 (typ alone,
+slow and fast side by side). The settling runs are the schematic detector,
+pump, filter and bias around the behavioural oscillator, tuned from the upper
+varactor slice's gate, and divider; the model figures come from
+``model.loop.Loop`` with the corner's measured parameters; the ten-cycle run
+is the whole loop on transistors, the tank banks from their extracted layout.
+The corners are typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V, 125 C) and fast
+(ff, 1.26 V, -40 C).
 
-.. list-table:: Settling run against the model, computed from the traces of the clean-clone CI run of revision ef747c5
+.. list-table:: Bench loop, revision 16090c8
    :header-rows: 1
 
    * - Figure
@@ -268,235 +269,71 @@ the same figures. No settling run was repeated.
      - slow
      - fast
      - Limit
-   * - phase step peak after the crossing, settling run / model (ps)
-     - -19.05 / -20.79
-     - -21.86 / -25.99
-     - -17.23 / -17.61
-     -
-   * - phase step half-peak time, settling run / model (ns)
-     - 149.52 / 146.07
-     - 169.05 / 172.72
-     - 154.99 / 161.92
-     -
-   * - phase_step_error_pct
-     - 9.13
-     - 18.90
-     - 4.47
-     - at most 20
-   * - frequency step peak, settling run / model (ps)
-     - 31.59 / 32.15
-     - 36.41 / 35.00
-     - 32.85 / 36.20
-     -
-   * - frequency step half-peak time, settling run / model (ns)
-     - 32.58 / 32.51
-     - 32.93 / 31.59
-     - 34.72 / 38.09
-     -
-   * - freq_step_error_pct
-     - 1.75
-     - 4.09
-     - 10.19
-     - at most 20
-
-model_phase_step is met at every corner, by 1.1 points at slow, where the
-model overshoots 4.1 ps more than the settling run. The same run read 6.67,
-5.55 and 0.00% by settling time.
-
-Bench loop at typ on revision 07ffe00, run alone after these figures were
-computed (schematic with the extracted tank banks, about 16 CPU minutes),
-printed the same figures to the last digit: phase_step_error_pct 9.13
-(peaks -19.05 and -20.79 ps, half-peak times 149.53 and 146.07 ns) and
-freq_step_error_pct 1.75, and met every row of the bench. Slow and fast were
-not rerun.
-
-The remaining tables come from one whole run of ``.ci/run`` on a clean clone of
-revision e64780f (bench loop at each corner), on the schematic with
-estimated wire loads, before the tank banks were extracted. The settling runs are the
-schematic detector, pump, filter and bias around the behavioural oscillator
-and divider, the model figures come from ``model.loop.Loop`` with the
-corner's measured parameters, and the ten-cycle run is the whole loop on
-transistors. The corners are typ (tt, 1.20 V, 25 C), slow (ss, 1.14 V,
-125 C) and fast (ff, 1.26 V, -40 C).
-
-.. list-table:: Settling runs (schematic detector, pump, filter and bias; behavioural oscillator and divider)
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - fast
-     - Limit
-   * - preset band, 5.000 GHz vtune of the fitted curve (V)
-     - 14, 0.630
-     - 9, 0.631
-     - 20, 0.706
-     -
-   * - phase step: start error (ps)
-     - 110.5
-     - 106.2
-     - 109.4
-     - at least 100
-   * - phase step: residual phase (ps)
-     - 1.27
-     - 4.01
-     - 1.18
-     -
-   * - frequency step: residual phase (ps), start offset -2.5 MHz
-     - 0.90
-     - 1.24
-     - 1.53
-     -
-   * - settle_phase_ps (the worse run)
-     - 1.27
-     - 4.01
-     - 1.53
-     - at most 10
-   * - settle_freq_ppm (the worse run)
-     - 7.66
-     - 3.17
-     - 0.90
-     - at most 100
-
-.. list-table:: Ten cycles on transistors (whole loop, schematic)
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - fast
-     - Limit
-   * - start_freq_error_mhz
-     - -0.028
-     - -0.029
-     - -0.022
-     - within 0.5
-   * - start_phase_error_ps
-     - 49.6
-     - 51.5
-     - 49.8
-     -
-   * - search runs, start vtune (V)
-     - 2, 0.636
-     - 2, 0.635
-     - 2, 0.710
-     -
-   * - divide_ratio
-     - 31.9992
-     - 31.9998
-     - 31.9989
-     - 31.99 to 32.01
-   * - correction_mv
-     - 20.87
-     - 21.98
-     - 19.96
-     - at least 1
-   * - C1 change over the ten cycles (mV)
-     - 2.02
-     - 1.62
-     - 2.52
-     -
-   * - power_mw
-     - 14.12
-     - 11.96
-     - 16.49
-     - at most 36, at typ
-
-Every row of bench loop is met at every corner. The tables above are from an
-earlier revision, when the ten-cycle run started from a long run of its own
-and its search needed two runs.
-
-.. list-table:: Bench loop at revision 228e3ed, one corner at a time beside other simulations (schematic, tank banks from their extracted layout)
-   :header-rows: 1
-
-   * - Figure
-     - typ
-     - slow
-     - fast
    * - band and its 5.000 GHz point in the band's row (V)
      - 14, 0.616
      - 9, 0.691
      - 20, 0.612
-   * - settle_phase_ps, settle_freq_ppm
-     - 1.32, 4.48
-     - 2.62, 4.92
-     - 0.80, 1.23
-   * - phase_step_error_pct by settling time, freq_step_error_pct
-     - 6.67, 1.75
-     - 5.55, 4.09
-     - 0.00, 10.19
-   * - divide_ratio, correction_mv
-     - 31.9992, 22.15
-     - 31.9997, 22.12
-     - 31.9989, 21.21
-   * - start_freq_error_mhz, search runs
-     - -0.335, 1
-     - -0.238, 1
-     - -0.191, 1
+     -
+   * - phase step: start error (ps)
+     - 111.4
+     - 115.1
+     - 110.3
+     - at least 100
+   * - phase step peak after the crossing, settling run / model (ps)
+     - -20.31 / -20.79
+     - -23.76 / -26.01
+     - -18.02 / -17.62
+     -
+   * - phase step half-peak time, settling run / model (ns)
+     - 147.89 / 146.06
+     - 168.31 / 172.70
+     - 153.00 / 161.91
+     -
+   * - phase_step_error_pct (row model_phase_step)
+     - 2.39
+     - 9.48
+     - 5.82
+     - at most 20
+   * - freq_step_error_pct (row model_frequency_step)
+     - 2.45
+     - 7.56
+     - 9.43
+     - at most 20
+   * - settle_phase_ps, settle_freq_ppm (the phase-step run)
+     - 1.38, 2.03
+     - 2.63, 3.22
+     - 0.19, 0.92
+     - at most 10, at most 100
+   * - ten cycles: start frequency error (MHz), start phase error (ps), search runs
+     - -0.335, 49.6, 1
+     - -0.238, 51.5, 1
+     - -0.191, 49.8, 1
+     -
+   * - divide_ratio
+     - 31.9992
+     - 31.9997
+     - 31.9989
+     - 31.99 to 32.01
+   * - correction_mv, of which C1 (mV)
+     - 22.15, 2.08
+     - 22.12, 1.59
+     - 21.21, 2.59
+     - at least 1
    * - power_mw
      - 14.11
      - 11.95
      - 16.47
-   * - measurements, CPU (the decks of the measurement table, onset runs included)
-     - 4.2 min
-     - 4.9 min
-     - 4.6 min
-   * - whole bench, CPU and wall time
-     - 15.8 and 14.9 min
-     - 18.5 and 17.1 min
-     - 18.3 and 17.3 min
+     - at most 36, at typ
 
-The ten-cycle run now starts from the bench's own long run, and its search
-met 5.000 GHz within 0.5 MHz on its first run at every corner. Against the
-runs of revision 4488a89 at typ, the rows move by less than 4% except
-freq_step_error_pct, which falls from 4.86 to 1.75%. The frequency step's
-first error pair is 1.22 ps where it was 0.55 ps, and the schematic's
-half-peak time moves from 35.76 to 32.58 ns while the model's moves from 34.02
-to 32.51 ns. The band's row, the divider delay and the share at the lock point
-now come from a 150 ns long run and one pair of share blocks, and they move
-the start of the run by that much.
-
-The settling runs' oscillator now reads the upper varactor slice's gate, as
-the model does, and the model carries the steady current into vtune (0.083 nA
-at typ). Bench loop at typ (``make bench BENCH=loop CORNER=typ``, revision
-e08f0d5, extracted banks in the ten-cycle run, schematic blocks in the
-settling runs) meets every row. Against the clean-clone run of revision
-ef747c5 the figures below moved, and the ten-cycle run and the measurements
-read the same to the last printed digit.
-
-.. list-table:: Bench loop at typ, oscillator of the settling runs on vtune (ef747c5) and on the varactor gate (e08f0d5)
-   :header-rows: 1
-
-   * - Figure
-     - ef747c5
-     - e08f0d5
-   * - phase step settling time, settling run / model (ns)
-     - 96.0 / 102.4
-     - 102.4 / 102.4
-   * - phase_step_error_pct
-     - 6.67
-     - 0.00
-   * - frequency step peak, settling run / model (ps)
-     - 31.59 / 32.15
-     - 32.56 / 32.14
-   * - frequency step half-peak time, settling run / model (ns)
-     - 32.58 / 32.51
-     - 33.32 / 32.50
-   * - freq_step_error_pct
-     - 1.75
-     - 2.45
-   * - settle_phase_ps, settle_freq_ppm
-     - 1.32, 2.53
-     - 1.38, 2.03
-
-The bench took about 16 CPU-minutes and 18 minutes of wall time, the phase
-step 309 s of CPU, the frequency step 91 s and the ten-cycle run 182 s after
-a search run of 75 s.
-
-With the oscillator of the model tuned by the varactor gate (revision
-be9bf58), bench loop at fast gives model_phase_step 0.0% by settling time and
-model_frequency_step 6.8%, and every row of the bench is met. Typ and slow
-were not rerun with that model.
+Every row of bench loop is met at every corner. The ten-cycle run and the
+measurements print the same figures as the clean-clone CI run of revision
+ef747c5. The settling runs moved when their oscillator was moved from vtune
+to the varactor gate, the node from which the model tunes: from the traces
+of that CI run, with the oscillator on vtune, the present comparison reads
+9.13, 18.90 and 4.47% for the phase step and 1.75, 4.09 and 10.19% for the
+frequency step at typ, slow and fast, so the phase step at slow now keeps
+10 points of margin where it kept 1.1. Bench loop took about 16 CPU-minutes
+a corner.
 
 Before the pump's share was measured, the model with the pump's static
 currents settled 17.6% faster than the schematic at typ, 11.8% at slow and
