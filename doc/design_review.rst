@@ -489,8 +489,8 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
        corner.
      - doc/simulation_rates.rst, table "CPU by bench, corner and fault",
        from the clean-clone run of revision ef747c5: 306 CPU-minutes and
-       40.5 minutes on 8 cores.
-       Both bars are missed (240 CPU-minutes and 40 minutes); the limit
+       40.5 minutes on 8 cores; the run of revision 4ff3f93 took 318 and
+       41.9. Both bars are missed (240 CPU-minutes and 40 minutes); the limit
        stays in signoff/pending as ci_cpu_budget, with four attempts in the
        records ("CI budget attempts").
    * - 35

@@ -237,7 +237,19 @@ The wall time is the spec check, 2,100 s, which ends with lock_tt (35.0
 minutes for the bench, its loop run 1,746 s of CPU), then the two faults side
 by side, 299 s.
 
-Leads that were not tried in this run:
+A later whole ``.ci/run`` on a clean clone of revision 4ff3f93, with
+PYTHON_EXE unset and nothing else running, ended SIGNOFF OPEN in 19,085 s of
+CPU (318.1 CPU-minutes) and 41 minutes 53 s. That revision adds the logic's
+repairs and three cases, the flow's area script and power from the locked
+run, the new model comparisons, the settling runs' oscillator on the
+varactor gate and the steady current into vtune. From the same accounting:
+tuning 40.7, 37.9 and 48.0 CPU-minutes at typ, slow and fast (126.6); loop
+16.5, 17.2 and 17.4 (51.1); lock_tt 39.9; model 11.5, 11.7 and 13.1 (36.3);
+pfd_cp, phase_test, pump and bias 11.7; logic 3.0; flow 7.0; the filter
+fault 35.7 and the logic fault 3.5. The spec check took 2,132 s and the
+faults 352 s.
+
+Leads that were not tried in these runs:
 
 - the tuning bench simulates about 3.1 us of the oscillator a corner at
   about 3 ms of CPU a step of 4 ps; the drift of each lock band other than

@@ -37,7 +37,7 @@ The block marked * (tank_banks, the differential and common-mode banks) is drawn
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision ef747c5. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS. The PLL's configuration ended SIGNOFF FAIL in that run for one reason: the pending list still held search_far_picks, which the run met, and signoff fails a pending row under which nothing fails; the row has since been removed from the list. Every other row that failed is on the pending list (jitter, oscillator_fom and reference_spur, whose benches are not built yet). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (306 CPU-minutes and 40.5 minutes against 240 and 40; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 4ff3f93, with PYTHON_EXE unset. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom and reference_spur, whose benches are not built yet). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (318 CPU-minutes and 41.9 minutes against 240 and 40; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -68,19 +68,19 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tan
 | table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.09 | -0.06 | -0.05 | model |
 | parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0 | 0 | 0 | model |
 | lock_time (stretch) | at most 20 us | 19.70 | 19.70 | 19.70 | model (RTL against the model) |
-| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 29, 0 (RTL against the model) | | | logic |
+| logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 32, 0 (RTL against the model) | | | logic |
 | search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 1 | | | logic (RTL against a frequency per code) |
-| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner, 5% derate | at least 0 ns | 3.803, 0.308 | | | flow (routed layout of txpll_ctrl) |
-| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner, 5% derate | at least 0 ns | 5.031, 0.100 | | | flow |
+| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner, 5% derate | at least 0 ns | 3.032, 0.300 | | | flow (routed layout of txpll_ctrl) |
+| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner, 5% derate | at least 0 ns | 5.017, 0.097 | | | flow |
 | logic_derate, logic_routing | at least 5%, 0 violations | 5, 0 | | | flow |
-| lock_settle_phase: settling run from a phase step | at most 10 ps | 1.32 | 2.62 | 0.19 | loop (detector, pump, filter, bias on transistors; behavioural oscillator and divider) |
-| lock_settle_frequency | at most 100 ppm | 2.53 | 2.71 | 0.92 | loop |
-| model_phase_step, model_frequency_step: model against the settling runs, peak and half-peak time | at most 20% | 9.1, 1.7 | 18.9, 4.1 | 4.5, 10.2 | loop (model_phase_step computed from that run's traces with the present comparison) |
+| lock_settle_phase: settling run from a phase step | at most 10 ps | 1.38 | 2.63 | 0.19 | loop (detector, pump, filter, bias on transistors; behavioural oscillator, tuned from the varactor gate, and divider) |
+| lock_settle_frequency | at most 100 ppm | 2.03 | 3.22 | 0.92 | loop |
+| model_phase_step, model_frequency_step: model against the settling runs, peak and half-peak time | at most 20% | 2.4, 2.5 | 9.5, 7.6 | 5.8, 9.4 | loop |
 | lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9997 | 31.9989 | loop (whole loop on transistors) |
 | lock_correction | at least 1 mV | 22.15 | 22.12 | 21.21 | loop |
-| power | at most 36 mW | 14.11 (analog blocks; the logic adds 5.04 by the flow's estimate) | | | loop |
+| power | at most 36 mW | 14.11 (analog blocks; the logic adds 2.87 by the flow's estimate from the locked run's activity) | | | loop |
 | lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 6.85 ps, 7.9 ppm | | | lock_tt (whole loop on transistors, 0.8 us) |
-| model_lock_tt: model from lock_tt's start | at most 20% | 17.45 | | | lock_tt |
+| model_lock_tt: model from lock_tt's start | at most 20% | 17.44 | | | lock_tt |
 
 Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision 2b6f72b (parameter_drift holds them against the present circuits), and the flow rows from `python3 flow/run_flow.py`, which runs the kit's stock OpenROAD flow on txpll_ctrl and times its routed layout at each Liberty corner alone. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
