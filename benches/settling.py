@@ -55,17 +55,17 @@ def peak_response(times, errors, after_crossing=False):
     return peak, float(half_time - times[0])
 
 
-def larger_difference_pct(model, schematic):
-    """Larger magnitude of the model's differences from the schematic in peak and half-peak time, in percent."""
+def larger_difference_pct(model, transistor):
+    """Larger magnitude of the model's differences from the transistor in peak and half-peak time, in percent."""
     try:
-        pairs = [(float(first), float(second)) for first, second in zip(model, schematic, strict=True)]
+        pairs = [(float(first), float(second)) for first, second in zip(model, transistor, strict=True)]
     except (TypeError, ValueError):
         pairs = []
     if len(pairs) != 2:
-        raise edges.MeasurementError(f"a peak and a half-peak time of each run needed, not {model!r} and {schematic!r}")
+        raise edges.MeasurementError(f"a peak and a half-peak time of each run needed, not {model!r} and {transistor!r}")
     differences = []
-    for name, (model_value, schematic_value) in zip(("peak", "half-peak time"), pairs):
-        if not math.isfinite(model_value) or not math.isfinite(schematic_value) or schematic_value == 0:
-            raise edges.MeasurementError(f"{name}: {model_value!r} (model) against {schematic_value!r} (schematic)")
-        differences.append((model_value - schematic_value) / schematic_value * 100)
+    for name, (model_value, transistor_value) in zip(("peak", "half-peak time"), pairs):
+        if not math.isfinite(model_value) or not math.isfinite(transistor_value) or transistor_value == 0:
+            raise edges.MeasurementError(f"{name}: {model_value!r} (model) against {transistor_value!r} (transistor)")
+        differences.append((model_value - transistor_value) / transistor_value * 100)
     return max(abs(value) for value in differences)
