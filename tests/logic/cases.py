@@ -809,16 +809,21 @@ async def vt_low_dithering(dut):
 
 # a loop that never passes the lock test
 
-@cocotb.test(timeout_time=80, timeout_unit="us")
-async def never_locks(dut):
-    checks = Checks("never_locks")
-    parameters = typical()
-    bench = ClosedLoop(dut, parameters)
+async def tracking_without_phase_ok(dut, checks):
+    """The typical loop from reset into TRACK with phase_ok held low."""
+    bench = ClosedLoop(dut, typical())
     bench.phase_ok_stuck_low = True
     await bench.start()
     await bench.release_reset()
     tracking = await bench.wait_for(lambda: level(dut.state) == TRACK, LOCK_WAIT_S, poll_s=10e-9)
     checks.check("TRACK reached", tracking, f"state {level(dut.state)}")
+    return bench
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def never_locks(dut):
+    checks = Checks("never_locks")
+    bench = await tracking_without_phase_ok(dut, checks)
     entered = bench.now_s()
     band = level(dut.band)
 
@@ -844,13 +849,7 @@ async def cal_fail_blocks_lock(dut):
     """A loop that passes the lock test only after the 16-window limit, and a lock on code 31 whose
     band step would pass the end of the bank."""
     checks = Checks("cal_fail_blocks_lock")
-    parameters = typical()
-    bench = ClosedLoop(dut, parameters)
-    bench.phase_ok_stuck_low = True
-    await bench.start()
-    await bench.release_reset()
-    tracking = await bench.wait_for(lambda: level(dut.state) == TRACK, LOCK_WAIT_S, poll_s=10e-9)
-    checks.check("TRACK reached", tracking, f"state {level(dut.state)}")
+    bench = await tracking_without_phase_ok(dut, checks)
     await bench.wait((TRACK_LIMIT + 1) * WINDOW_S)
     status = await bench.status()
     checks.check("cal_fail after 16 windows", status["cal_fail"], status)
