@@ -249,6 +249,16 @@ pfd_cp, phase_test, pump and bias 11.7; logic 3.0; flow 7.0; the filter
 fault 35.7 and the logic fault 3.5. The spec check took 2,132 s and the
 faults 352 s.
 
+The last whole ``.ci/run``, on a clean clone of revision dd64994 (the same
+circuits, benches and model as 4ff3f93, with documents and one test helper
+changed), with PYTHON_EXE unset and nothing else running, ended SIGNOFF OPEN
+in 17,438 s of CPU (17,342 s user and 95 s system), that is 290.6
+CPU-minutes, and 38 minutes 37 s: the spec check 1,934 s and the faults
+359 s. Its wall time is within the 40 minutes, where the runs of ef747c5 and
+4ff3f93 were not, so the wall time of equal runs spreads by about 3 minutes;
+its CPU misses the 240 CPU-minutes by 51. The CPU of each bench was not
+attributed in this run.
+
 Leads that were not tried in these runs:
 
 - the tuning bench simulates about 3.1 us of the oscillator a corner at

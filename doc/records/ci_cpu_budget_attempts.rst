@@ -103,7 +103,9 @@ system's process accounting of the run (Simulation rates).
 
 A later clean-clone run of revision 4ff3f93, which adds the logic's repairs,
 the new model comparisons and the steady current into vtune but no CPU
-attempt, took 318 CPU-minutes and 41.9 minutes (Simulation rates).
+attempt, took 318 CPU-minutes and 41.9 minutes, and one of revision dd64994,
+with the same circuits, benches and model, 291 CPU-minutes and 38.6 minutes
+(Simulation rates).
 
 The limit is not met, and ``ci_cpu_budget`` stays in signoff/pending. What is
 left over the budget:

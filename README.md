@@ -37,7 +37,7 @@ The block marked * (tank_banks, the differential and common-mode banks) is drawn
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 4ff3f93, with PYTHON_EXE unset. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom and reference_spur, whose benches are not built yet). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (318 CPU-minutes and 41.9 minutes against 240 and 40; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 4ff3f93, with PYTHON_EXE unset. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom and reference_spur, whose benches are not built yet). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (318 CPU-minutes and 41.9 minutes against 240 and 40; the run of revision dd64994 took 291 CPU-minutes and 38.6 minutes; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
