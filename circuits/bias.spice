@@ -33,12 +33,12 @@ xpnb nb pg vdd vdd sg13_lv_pmos w=1.6u l=1u ng=1  $ one fifth of xpc1, 5 uA
 xnb nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1  $ 5 uA diode for the amplifier tails
 
 * start-up
-* sup stays high until the bipolar share of the core current, copied from pv, outruns a
-* 1/16 copy of the whole core current. Sensing va alone released pg at a false point near
-* va = 0.3 V, where the amplifier's offset outweighs the two branches' small imbalance.
+* holds pg low until the bipolar branch current, copied from pv, outruns a 1/16 copy of the
+* core current. A sense on va alone lets pg go near va = 0.3 V, where the amplifier's offset
+* under mismatch can outweigh the branches' imbalance.
 xsu1 sup pd vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1  $ long weak pull-up, below 1 uA, starts sup with the core off
 xsu7 sup pg vdd vdd sg13_lv_pmos w=1u l=2u ng=1  $ 1/16 of the core current, 1.6 uA
-xsu5 sn pv vdd vdd sg13_lv_pmos w=1u l=1u ng=1  $ 1/12 of pv, one sixth of the bipolar share, 1.5 uA
+xsu5 sn pv vdd vdd sg13_lv_pmos w=1u l=1u ng=1  $ 1/12 of pv, one sixth of the bipolar branch current, 1.5 uA
 xsu6 sn sn vss vss sg13_lv_nmos w=1u l=1u ng=1  $ diode of the sense mirror
 xsu2 sup sn vss vss sg13_lv_nmos w=4u l=1u ng=2  $ four times xsu6, releases pg at a bipolar share near 0.1
 xsu3 pg sup vss vss sg13_lv_nmos w=0.5u l=2u ng=1  $ long, only pulls pg far enough to start the core

@@ -17,9 +17,29 @@ Bandgap core held at a false operating point
    With both bipolars off, the two branches of the current-mode core are plain
    resistors, and any current balances the amplifier. The core rested near
    0.39 V on both inputs at about 19 uA, where the start-up sense had already
-   switched off. The R1 on the vb side is 5% shorter, so the amplifier always
-   raises the current from that state. The core now starts at every corner
-   and at the crossings tried by hand, and R1/R2 was tuned again afterwards.
+   switched off. The R1 on the vb side was made 5% shorter, so that the
+   amplifier raises the current from that state, and R1/R2 was tuned again
+   afterwards. That held only without mismatch.
+
+False operating point under mismatch
+   After a 20 us supply ramp with pd low, 2 of 10 fixed-seed mismatch samples
+   at typ and at fast, and 1 of 10 at slow, rested with va near 0.3 V, vref_mid
+   near 0.18 V, ib_vco near zero and 70 to 100 uA of supply current (bench
+   bias_ramp, revision 4a99d20). Hand runs of 100 samples at five conditions
+   found 7 such samples in 500, and of 700 runs of other start cases, 15 supply
+   dips to 0.3 to 0.7 V with pd low and 2 releases of pd at 0.6 vdd ended
+   there. The start-up sense was an nmos on va, which outran its weak pull-up
+   near va = 0.3 V and let the gate line go while the bipolars barely
+   conducted. There the shorter R1 gives about 15 mV of imbalance, and the
+   offset of the core amplifier and of the matched pmos sources can outweigh
+   it. The core then rested with the start-up node at 0.12 V and the start-up
+   device drawing 3.5 nA from the gate line (typ, sample 1). The sense now
+   compares the bipolar branch's current, copied from pv, with a 1/16 copy of
+   the core current, so the start-up holds until the bipolar share passes about
+   0.1, where the branches are 29 to 49 mV apart. The same 500 samples and 700
+   runs all started (revision f360b43), the supply current rose by 4 uA, and
+   start-up from the 1 us ramp became faster (0.69 us at typ instead of 0.95
+   us).
 
 Monitor thresholds moving with process
    The first mirror from ib in vtune_monitor was two w=0.4u devices in

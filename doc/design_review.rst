@@ -626,3 +626,10 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
        another cause, not found yet (records, "Static phase offset of
        lock_tt"). The settling runs' oscillator tunes from the varactor
        gate, as the model does.
+   * - 45
+     - After a 20 us supply ramp with pd low, 2 of 10 mismatch samples
+       rest at the bias core's false point.
+     - high
+     - Start-up holds until the bipolar share of the core current passes
+       0.1.
+     - Rows ramp_start_unit and ramp_start_vref_mid (bench bias_ramp).

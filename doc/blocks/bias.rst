@@ -14,7 +14,7 @@ A further 25 uA mirror into 24 kohm of rppd gives 0.6 V, which a unity-gain ampl
 
 vbank is the level at which the keepers of the tank banks hold the switch nodes of the bits that are off (Oscillator, Banks). An rppd divider drawn as 14.4 kohm over 33.6 kohm, with the power-down pmos in series at its top, sets it at 0.685 vdd and draws 25 uA (0.8225, 0.7781 and 0.8673 V at typ, slow and fast, operating point of the bias block alone at each corner's supply, revision d77a745). A 5 pF cap_cmim of its own holds vbank against the current that the keepers draw at the carrier, and with the divider's 10 kohm it slows the dip when a bit switches off and its nodes charge from vbank through their keepers. It is kept apart from the varactor's gate bias, so that a bit switching off does not move the tuning curve. A pmos device opens the divider in power-down. While the oscillator runs at a fixed code vbank stays within 3 mV of its operating point (0.8211 V in lock_tt's long run and 0.8234 V in bench loop's at typical, 0.7806 and 0.8662 V in bench loop's at slow and fast; clean-clone CI run of revision ef747c5, schematic with the extracted tank banks).
 
-With both bipolars off, the two branches are plain resistors and any current balances the amplifier. To remove that state the second R1 is made 5% shorter, so the amplifier sees vb below va and raises the current until the bipolars conduct. A start-up device also pulls the PMOS gate line down while va is below about one threshold voltage and turns off once the core runs.
+With both bipolars off, the two branches are plain resistors and any current balances the amplifier. The second R1 is made 5% shorter, so that in this state vb sits below va and the amplifier raises the current. Near va = 0.3 V that imbalance is only about 15 mV, which the amplifier's offset under mismatch can outweigh, so the start-up circuit holds the PMOS gate line low until the bipolars carry their share of the core current. A pmos copy of pv (one sixth of the bipolar branch current) drives an nmos mirror that pulls the start-up node down against a 1/16 copy of the core current and a weak pull-up. The gate line is released when the bipolar share of the core current passes 0.10 to 0.12, against 0.30 to 0.48 in operation. At that share the two branches are 29 to 49 mV apart, close to the largest imbalance they reach, so any amplifier offset that leaves the core an operating point lets it reach that point. These shares and imbalances come from a DC sweep of the gate line with the amplifier's output opened, at typ, slow and fast and at ff, 125 C, 1.14 V and ss, -40 C, 1.14 V, nominal devices (hand run at revision f360b43, schematic).
 
 .. list-table:: Bias ports
    :header-rows: 1
@@ -38,12 +38,12 @@ With both bipolars off, the two branches are plain resistors and any current bal
      - output
      - 0.685 vdd keeper level for the switch nodes of the tank banks
 
-When pd is high the PMOS gate line is pulled to vdd, the start-up is disabled and every ib node is pulled to vss.
+When pd is high the PMOS gate line and pv are pulled to vdd, the start-up node is held low and every ib node is pulled to vss.
 
 Bias results
 ~~~~~~~~~~~~
 
-Runs: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``fast``) at revision fc7d120, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V). The unit current is measured in a w=2u l=0.5u receiver with its drain held at 0.6 V. icp_r_v is five unit currents times a 16 kohm rppd of the filter's geometry in the same deck. The supply current includes the four unit diodes. Start-up time is measured from a 1 us supply ramp to 95% of the unit current settled before pd is raised at 5 us, and restart from the release of pd to 95% of the unit current at the end of the run. Either time is printed only when its reference current is at least half a unit (25 uA).
+Runs: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``fast``) at revision f360b43, schematic, each corner at its own supply (1.2, 1.14 and 1.26 V). The unit current is measured in a w=2u l=0.5u receiver with its drain held at 0.6 V. icp_r_v is five unit currents times a 16 kohm rppd of the filter's geometry in the same deck. The supply current includes the four unit diodes. Start-up time is measured from a 1 us supply ramp to 95% of the unit current settled before pd is raised at 5 us, and restart from the release of pd to 95% of the unit current at the end of the run. Either time is printed only when its reference current is at least half a unit (25 uA).
 
 .. list-table::
    :header-rows: 1
@@ -55,17 +55,17 @@ Runs: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``
      - Budget or target
    * - Unit current (uA)
      - 50.16
-     - 44.35
+     - 44.36
      - 56.74
      - 50 at typical
    * - ib_vco current (uA)
-     - 55.60
-     - 61.35
+     - 55.61
+     - 61.38
      - 52.68
      - PTAT, 55 at typical
    * - icp_r_v (V)
      - 4.011
-     - 3.979
+     - 3.980
      - 4.049
      - 4.0, within 7%
    * - vref_mid (V)
@@ -74,9 +74,9 @@ Runs: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``
      - 0.603
      - 0.60
    * - Supply current (uA)
-     - 394
-     - 367
-     - 430
+     - 398
+     - 371
+     - 434
      - 500 at typical
    * - Supply current with pd high (uA)
      - 0.002
@@ -84,17 +84,45 @@ Runs: ``signoff sim signoff/txpll.toml bias --corner typ`` (also ``slow`` and ``
      - 0.002
      - a few uA
    * - Start-up from the supply ramp (us)
-     - 0.95
-     - 1.31
-     - 0.85
+     - 0.69
+     - 0.82
+     - 0.59
      -
    * - Restart after pd (us)
-     - 0.20
-     - 0.42
-     - 0.11
+     - 0.06
+     - 0.10
+     - 0.03
      -
 
-Icp times R therefore holds within -0.8% and +0.9% of its typical value over the three corners. A hand run outside signoff of the same circuit at the crossings (ss at -40 C and 1.14 V, ff at 125 C and 1.14 V, tt with the wcs and bcs passives) gave icp_r_v from 3.97 to 4.06 V, and the core started in every case. These crossing runs are not part of any registered bench.
+Icp times R therefore holds within -0.8% and +0.9% of its typical value over the three corners. At the crossings ss, -40 C, 1.14 V and ff, 125 C, 1.14 V the same bench gave icp_r_v of 3.981 and 4.047 V, and start-up and restart times of 0.75 and 0.06 us and 0.77 and 0.08 us (``signoff sim`` with ``--at``, revision f360b43). These crossing runs are not part of any registered bench.
+
+Start-up under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs: ``signoff sim signoff/txpll.toml bias_ramp --corner typ`` (also ``slow`` and ``fast``) at revision f360b43, schematic, ten fixed-seed mismatch samples at each corner. The bench ramps the supply from 0 V to the corner's vdd in 20 us with pd low and reads the block 20 us later. Each output drives its receivers as in txpll (the pump's four units, the oscillator tail through its gate filter, the divider's 32 units and the buffer's 130), and the unit current of an output is its receivers' current over their unit count. A core at its false operating point leaves ib_vco near zero, the other units below 17 uA and vref_mid below 0.2 V, so the rows ramp_start_unit and ramp_start_vref_mid require half a unit (25 uA) and half of 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, least of ten samples
+     - typ
+     - slow
+     - fast
+     - Row
+   * - Least unit current of the four outputs (uA)
+     - 38.61
+     - 40.61
+     - 36.01
+     - at least 25
+   * - vref_mid (V)
+     - 0.561
+     - 0.557
+     - 0.565
+     - at least 0.3
+
+The least unit is ib_vco at typ and fast and ib_buf at slow. The PTAT current of ib_vco follows the share of the core current in the bipolar branch, which moves with the amplifier's offset, so under mismatch it spreads from 36 to 93 uA over these thirty samples.
+
+Hand runs of the same deck outside signoff, at revision f360b43, took 100 fixed-seed samples (seeds 1 to 100) at typ, slow, fast, ff at 125 C and 1.14 V, and ss at -40 C and 1.14 V. Every one of the 500 started, with vref_mid from 0.546 to 0.692 V and the least unit current 27.5 uA (ss, -40 C). Seeds 1 to 20 at the same five conditions also started in every case of a 10 ns ramp, pd held high through the ramp and released 2 us after it, pd released at 0.6 vdd during the ramp, a 25 ns pd pulse after the ramp, and a supply dip to 0.3, 0.5 or 0.7 V over 10 us, held for 2 us and back over 10 us (700 runs). These hand runs used a maximum time step of 2 ns, because with 10 ns steps ngspice stopped on a time step too small in the bipolar copies on 9 of the 200 runs of the pd pulse and the 0.3 V dip.
 
 Loop filter
 -----------
