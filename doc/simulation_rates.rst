@@ -249,7 +249,7 @@ pfd_cp, phase_test, pump and bias 11.7; logic 3.0; flow 7.0; the filter
 fault 35.7 and the logic fault 3.5. The spec check took 2,132 s and the
 faults 352 s.
 
-The last whole ``.ci/run``, on a clean clone of revision dd64994 (the same
+A whole ``.ci/run`` on a clean clone of revision dd64994 (the same
 circuits, benches and model as 4ff3f93, with documents and one test helper
 changed), with PYTHON_EXE unset and nothing else running, ended SIGNOFF OPEN
 in 17,438 s of CPU (17,342 s user and 95 s system), that is 290.6
@@ -258,6 +258,33 @@ CPU-minutes, and 38 minutes 37 s: the spec check 1,934 s and the faults
 4ff3f93 were not, so the wall time of equal runs spreads by about 3 minutes;
 its CPU misses the 240 CPU-minutes by 51. The CPU of each bench was not
 attributed in this run.
+
+Three whole ``.ci/run`` on clean clones followed the bias block's new
+start-up and the bench bias_ramp (30 runs of the bias block alone, about 3.3 s
+of CPU each in hand runs, so about 2 CPU-minutes in all), each with
+PYTHON_EXE set to /opt/eda/bin/python3 and an empty HOME, timed by
+``/usr/bin/time``:
+
+- revision 9a03969, first run: SIGNOFF FAIL after 68 minutes 20 s and 27,786 s
+  of CPU (463 CPU-minutes). Bench model at typ and fast passed its 15-minute
+  time-out and bench loop at every corner its 45-minute time-out, so their
+  rows gave no value and the filter fault found its row failing without the
+  fault. Every deck ran slower in that run, with the same decks and step
+  counts as in the next: the long lock deck of bench model took 163 to 174 s
+  of CPU for 37,519 steps against 90 to 104 s in the two runs below, and the divider deck at
+  slow 40.1 s against 17.0 s in a hand run on the idle machine;
+- revision 9a03969, second run: SIGNOFF OPEN (62 of 65 spec items, the three
+  pending rows open), faults 2 of 2, in 44 minutes 58 s and 18,776 s of CPU
+  (313 CPU-minutes);
+- revision 3a94fb4 (the ramp rows at every corner in place of typ alone):
+  SIGNOFF OPEN with the same figures as the second run of 9a03969 but for the
+  ramp rows, faults 2 of 2, in 38 minutes 30 s and 16,690 s of CPU
+  (16,595 s user and 95 s system, 278 CPU-minutes).
+
+The CPU of each bench was not attributed in these runs. Equal circuits and
+decks therefore ran in 278 to 463 CPU-minutes, and the wall time of each run rests
+on the time-outs of bench model (15 minutes) and bench loop (45 minutes)
+when the machine is slow.
 
 Leads that were not tried in these runs:
 

@@ -37,7 +37,7 @@ The block marked * (tank_banks, the differential and common-mode banks) is drawn
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 4ff3f93, with PYTHON_EXE unset. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom and reference_spur, whose benches are not built yet). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (318 CPU-minutes and 41.9 minutes against 240 and 40; the run of revision dd64994 took 291 CPU-minutes and 38.6 minutes; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 3a94fb4, with PYTHON_EXE set to /opt/eda/bin/python3. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom and reference_spur, whose benches are not built yet). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (278 CPU-minutes and 38.5 minutes against 240 and 40; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tan
 | range_high: highest frequency of the band map | at least 5.10 GHz | 5.479 | 5.333 | 5.616 | tuning (extracted banks) |
 | range_overlap: least overlap of adjacent codes in 4.90 to 5.10 GHz | at least 1 MHz | 28.6 | 25.2 | 31.3 | tuning (extracted banks) |
 | tuning_start_state, tuning_start_reach (own): short decks against the settled runs | within 0.5 MHz, within 2 MHz | +0.01, +0.33 | +0.01, +0.43 | -0.01, +0.27 | tuning |
-| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 112.7 to 130.6 | 109.5 to 125.8 | 106.8 to 128.4 | tuning |
+| osc_gain_min, osc_gain_max (own): gain over the window on the lock bands | 100 to 135 MHz/V | 112.7 to 130.6 | 109.4 to 125.8 | 106.8 to 128.4 | tuning |
 | window_over_step (own) | at least 1.1 | 1.88 | 1.62 | 2.08 | tuning |
 | startup margin at codes 0 / 31 (own) | at least 1.5 | 2.94 / 2.04 | 2.43 / 1.60 | 3.40 / 2.47 | tuning |
 | startup margin on the lock bands (own) | at least 2 | 2.44 | 2.09 | 2.69 | tuning |
@@ -57,25 +57,26 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tan
 | osc_drift (own) | at most 0.1 MHz/us | 0.0011 | 0.023 | 0.0007 | tuning |
 | band_step_settle (own): time to within one count of the new frequency, worse of a step of one code in the lock bands and the step across bit 4 | at most 410 ns | 11.9 | 23.4 | 7.2 | tuning (from a settled run) |
 | band_step_amplitude (own): least amplitude from the step on, worse of the two steps | at least 0.3 V | 0.355 | 0.305 | 0.391 | tuning |
-| icp_r (own): five bias units times rppd | 3.72 to 4.28 V | 4.011 | 3.979 | 4.049 | bias |
+| icp_r (own): five bias units times rppd | 3.72 to 4.28 V | 4.011 | 3.980 | 4.049 | bias |
+| ramp_start_unit, ramp_start_vref_mid (own): least bias unit and vref_mid 20 us after a 20 us supply ramp with pd low, ten mismatch samples | at least 25 uA, at least 0.3 V | 38.61, 0.561 | 40.61, 0.557 | 36.01, 0.565 | bias_ramp |
 | pump_icp_r (own): pump output current times rppd, real bias | 3.72 to 4.28 V | 3.93 to 4.07 | 3.82 to 3.98 | 3.99 to 4.13 | pump |
 | pump_overlap_offset (own): overlap times worst pump mismatch, real bias | at most 3 ps | 1.72 | 1.78 | 1.12 | pfd_cp |
-| duty_cycle: buffer output, 20 mismatch samples of the buffer and bias, set at slow | 48 to 52% | | 49.07 to 51.12 | | buffer |
+| duty_cycle: buffer output, 20 mismatch samples of the buffer and bias, set at slow | 48 to 52% | | 49.34 to 50.43 | | buffer |
 | phase_threshold_ref / _fb (own) | 100 to 1000 ps | 403 / 284 | 578 / 403 | 291 / 209 | phase_test |
 | bandwidth_low, bandwidth_high: loop bandwidth on every lock band at the window ends and the lock point | 2 to 4 MHz | 2.92 to 3.56 | 2.29 to 2.96 | 3.05 to 3.22 | model (linear model on the measured parameters, with the pump's charge share measured at each point) |
 | peaking | at most 1.5 dB | 1.31 | 1.31 | 1.45 | model |
 | start_state (own): short deck from the recorded levels less the long run | within 0.5 MHz | +0.02 | +0.05 | +0.00 | model |
 | table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.09 | -0.06 | -0.05 | model |
-| parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0 | 0 | 0 | model |
+| parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0.002 | 0.020 | 0.002 | model |
 | lock_time (stretch) | at most 20 us | 19.70 | 19.70 | 19.70 | model (RTL against the model) |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 32, 0 (RTL against the model) | | | logic |
 | search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 1 | | | logic (RTL against a frequency per code) |
 | logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner, 5% derate | at least 0 ns | 3.032, 0.300 | | | flow (routed layout of txpll_ctrl) |
 | logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner, 5% derate | at least 0 ns | 5.017, 0.097 | | | flow |
 | logic_derate, logic_routing | at least 5%, 0 violations | 5, 0 | | | flow |
-| lock_settle_phase: settling run from a phase step | at most 10 ps | 1.38 | 2.63 | 0.19 | loop (detector, pump, filter, bias on transistors; behavioural oscillator, tuned from the varactor gate, and divider) |
-| lock_settle_frequency | at most 100 ppm | 2.03 | 3.22 | 0.92 | loop |
-| model_phase_step, model_frequency_step: model against the settling runs, peak and half-peak time | at most 20% | 2.4, 2.5 | 9.5, 7.6 | 5.8, 9.4 | loop |
+| lock_settle_phase: settling run from a phase step | at most 10 ps | 1.43 | 2.72 | 0.06 | loop (detector, pump, filter, bias on transistors; behavioural oscillator, tuned from the varactor gate, and divider) |
+| lock_settle_frequency | at most 100 ppm | 1.78 | 4.01 | 0.48 | loop |
+| model_phase_step, model_frequency_step: model against the settling runs, peak and half-peak time | at most 20% | 1.7, 5.4 | 13.5, 6.5 | 5.9, 9.0 | loop |
 | lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9997 | 31.9989 | loop (whole loop on transistors) |
 | lock_correction | at least 1 mV | 22.15 | 22.12 | 21.21 | loop |
 | power | at most 36 mW | 14.11 (analog blocks; the logic adds 2.87 by the flow's estimate from the locked run's activity) | | | loop |
