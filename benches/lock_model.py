@@ -86,7 +86,8 @@ def measured_parameters(folder, includes, corner, code, vtune, state):
     # The model never leaves its code, so only that code's row is measured, on the points around
     # the start vtune that the loop reaches, with the divider delay and the share at the start.
     runs = [(code, point, vdd) for point in sorted(measure.bracket(vtune + measure.LOOP_SPAN[0],
-                                                                   vtune + measure.LOOP_SPAN[1]))]
+                                                                   vtune + measure.LOOP_SPAN[1],
+                                                                   measure.LOOP_VTUNE))]
     row_jobs, row_files = measure.oscillator_runs(includes, "bands", runs, state)
     divider_runs = [(code, vtune, vdd)]
     divider_jobs, divider_files = measure.oscillator_runs(includes, "divider", divider_runs, state, divider=True)

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -19,19 +20,28 @@ from model import parameters as model_parameters  # noqa: E402
 
 LOGIC_RUNNER = Path("tests/logic/run.py")
 COMMITTED = Path(__file__).resolve().parents[1] / "tests" / "cases" / "corners"
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "txpll.limits.toml"
+
+
+def window_points(parameters, lock):
+    """(name, vtune) of a lock band: both window ends, the lock point, and the middle of every
+    segment of the tuning table that lies inside the window, where the gain is that segment's slope."""
+    low, high = parameters["monitor"]["low_v"], parameters["monitor"]["high_v"]
+    grid = parameters["tuning"]["vtune_v"]
+    inside = [((left + right) / 2) for left, right in zip(grid[:-1], grid[1:]) if low <= left and right <= high]
+    return [("low", low), ("lock", lock), ("high", high)] + [(f"v{middle * 1e3:.1f}mv", middle) for middle in inside]
 
 
 def response_points(parameters, target_hz=measure.F_TARGET):
-    """Loop response on every lock band at its lock point and at both ends of the window.
+    """Loop response on every lock band across the window: its ends, the lock point and between.
 
     Before first lock the logic keeps a band while vtune stays inside the window,
-    and after lock a drifting supply can carry vtune to either end, so both ends count.
+    and after lock a drifting supply or temperature can carry vtune anywhere inside it.
     """
-    low, high = parameters["monitor"]["low_v"], parameters["monitor"]["high_v"]
     points = []
     for band in tuning.lock_bands(parameters, target_hz):
         lock = tuning.tune_voltage(parameters, band, target_hz)
-        for name, vtune in (("low", low), ("lock", lock), ("high", high)):
+        for name, vtune in window_points(parameters, lock):
             gain = tuning.gain(parameters, band, vtune)
             share = model_pump.filter_share(parameters["pump"], vtune)
             pump = model_pump.gain(parameters["pump"], vtune)
@@ -76,13 +86,41 @@ def lock_time(path):
     return value
 
 
+def own_conditions(corner, limits=LIMITS):
+    """True when the run's supply and temperature are the corner's own, as the limits file names them.
+
+    A run at a crossing of the ranges (the at key of a row) has no corner file to be held against.
+    """
+    try:
+        entries = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{limits}: {error}") from None
+    found = [entry for entry in entries if entry.get("name") == corner]
+    if len(found) != 1 or not {"vdd", "temp"} <= set(found[0]):
+        raise MeasurementError(f"{limits} names no supply and temperature for the corner {corner!r}")
+    conditions = []
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        try:
+            conditions.append(float(os.environ[name]))
+        except (KeyError, ValueError):
+            raise MeasurementError(f"{name} reads {os.environ.get(name)!r}") from None
+    vdd, temp = conditions
+    return abs(vdd - found[0]["vdd"]) < 1e-6 and abs(temp - found[0]["temp"]) < 1e-6
+
+
 def revision():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
 def model_figures(folder, includes, corner, with_lock_time=True, with_drift=True):
-    parameters, notes = measure.measure(folder, includes, corner)
+    # A run at a crossing of the ranges gives the loop response alone: the detector's lock test, the
+    # lock time and the drift against the corner file belong to the corner's own conditions.
+    own = own_conditions(corner)
+    if not own:
+        print(f"{os.environ['SIGNOFF_VDD']} V and {os.environ['SIGNOFF_TEMP']} C are not the {corner} corner's own "
+              "conditions: no lock test, lock time or parameter drift", file=sys.stderr)
+    parameters, notes = measure.measure(folder, includes, corner, with_lock_test=own)
     parameters["generated_by"] += f", revision {revision()}"
     path = folder / "parameters.json"
     parameters = model_parameters.save(parameters, path)
@@ -91,7 +129,20 @@ def model_figures(folder, includes, corner, with_lock_time=True, with_drift=True
     figures = extremes(points)
     bands = sorted({point["band"] for point in points})
     figures |= {"lock_bands": len(bands), "lock_band_low": bands[0], "lock_band_high": bands[-1]}
+    for band in bands:
+        # the weakest point of each band across the window, which sets the peaking
+        worst = max((point for point in points if point["band"] == band), key=lambda point: point["peaking_db"])
+        figures[f"peaking_c{band}_worst_db"] = worst["peaking_db"]
+        figures[f"vtune_c{band}_worst_v"] = worst["vtune_v"]
+        figures[f"gain_c{band}_worst_mhz_per_v"] = worst["gain_hz_per_v"] / 1e6
+        figures[f"pump_c{band}_worst_ua"] = worst["pump_a"] * 1e6
+        figures[f"gain_c{band}_least_mhz_per_v"] = min(point["gain_hz_per_v"] for point in points
+                                                       if point["band"] == band) / 1e6
+    figures["response_points"] = len(points)
+    figures["monitor_high_switched"] = int(notes["monitor_high_switched"])
     for point in points:
+        if point["where"] not in ("low", "lock", "high"):
+            continue
         tag = f"c{point['band']}_{point['where']}"
         figures[f"vtune_{tag}_v"] = point["vtune_v"]
         figures[f"gain_{tag}_mhz_per_v"] = point["gain_hz_per_v"] / 1e6
@@ -132,15 +183,15 @@ def model_figures(folder, includes, corner, with_lock_time=True, with_drift=True
         figures["phase_ok_threshold_ps"] = threshold * 1e12
     # the logic's lock needs the detector's lock test, which the model lacks without its threshold
     lock_test = parameters["detector"]["phase_ok_threshold_s"] is not None
-    if with_lock_time and not lock_test:
+    if with_lock_time and own and not lock_test:
         print("no lock time: the detector has no phase_ok output, so the model has no lock test", file=sys.stderr)
-    elif with_lock_time:
+    elif with_lock_time and own:
         time = lock_time(path)
         if time is not None:
             figures["lock_time_us"] = time
 
     # last, so that make corners can take the parameters of a run that failed only here
-    if with_drift:
+    if with_drift and own:
         try:
             worst, source = drift.drift(parameters, model_parameters.load(COMMITTED / f"{corner}.json"))
         except model_parameters.ParameterError as error:

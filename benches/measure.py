@@ -31,9 +31,13 @@ RANGE_VTUNE = (0.3, 0.6, 0.9)
 # The logic bench's search sweep reads every code of the table, so the band map keeps two codes
 # between the ends, simulated from the long run's levels.
 MAP_CODES = (10, 20)
-# 50 mV apart, so that the gain at each end of the monitor's window (about 0.35 and 0.84 V)
-# comes from points no more than 50 mV away from it
-BAND_VTUNE = tuple(round(0.3 + 0.05 * index, 2) for index in range(13))
+# The lock bands are simulated at every point 25 mV apart across the monitor's window, so that
+# the gain between and across the varactor slices' transitions (a dip of 10 to 15 MHz/V over
+# about 100 mV) is resolved, and each end's gain comes from points within 25 mV of it. The grid
+# reaches 0.95 V, since on ff transistors at 125 C the window's top lies at 0.87 to 0.91 V.
+BAND_VTUNE = tuple(round(0.3 + 0.025 * index, 3) for index in range(27))
+# bench loop reads the band's row around its lock point on the coarser grid of 50 mV
+LOOP_VTUNE = tuple(round(0.3 + 0.05 * index, 2) for index in range(13))
 MOST_BAND_PASSES = 3
 MOST_CENTRE_PASSES = 4
 
@@ -221,14 +225,16 @@ def bracket(low, high, grid=BAND_VTUNE):
 def read_points(monitor, preset, lock=None):
     """Grid points whose frequencies the model's figures read on a lock band.
 
-    They are the segments that the gain reads at both window ends and at the lock point, the
-    grid point nearest the preset level (the band search counts there) and both ends of the grid,
+    They are every grid point of the segments that meet the monitor's window, since the loop
+    response is read across the whole window, the segments that the gain reads at the lock point,
+    the grid point nearest the preset level (the band search counts there) and both ends of the grid,
     so that no row is held flat inside the grid.
     """
     step = tuning.GAIN_STEP_V
     points = {BAND_VTUNE[0], BAND_VTUNE[-1], min(BAND_VTUNE, key=lambda vtune: abs(vtune - preset))}
-    for vtune in (monitor["low_v"], monitor["high_v"]) + (() if lock is None else (lock,)):
-        points |= bracket(vtune - step, vtune + step)
+    points |= bracket(monitor["low_v"] - step, monitor["high_v"] + step)
+    if lock is not None:
+        points |= bracket(lock - step, lock + step)
     return points
 
 
@@ -504,7 +510,7 @@ def filter_deck(title, includes, lock_test):
         "set num_threads=1",
         "set numdgt=16",
         "op",
-        "print v(vref_mid) v(vtune) > filterdeck.txt",
+        "print v(vref_mid) v(vtune) v(xmon2.vth) > filterdeck.txt",
         "ac dec 20 1e3 1e9",
         "let y = 1/v(vtune)",
         "let y_re = real(y)",
@@ -549,19 +555,30 @@ def read_filter(path):
     return frequency, real + 1j * data["y_im"][1]
 
 
-def monitor_thresholds(path, vdd):
-    """Input voltages at which vt_low falls and vt_high rises on the rising sweep."""
+def monitor_thresholds(path, vdd, high_tap=None):
+    """Input voltages at which vt_low falls and vt_high rises on the rising sweep.
+
+    On ff transistors at 125 C vt_high never rises (Loop filter, bias and monitor document, monitor
+    ports), and the loop's window then ends where the design places it, at the high comparator's
+    tap high_tap. Only that case takes the tap: vt_high low over the whole sweep, vt_low switching
+    once, and a tap given. high_from_tap says which was taken.
+    """
     data = edges.read_wrdata(path, ["v(vt_low)", "v(vt_high)"])
     ramp, low = data["v(vt_low)"]
     high = data["v(vt_high)"][1]
     falls = edges.crossings(ramp, low, vdd / 2, "fall")
     rises = edges.crossings(ramp, high, vdd / 2, "rise")
-    ensure(len(falls) == 1 and len(rises) == 1,
+    stuck = len(rises) == 0 and high_tap is not None and bool(np.all(high < vdd / 2))
+    ensure(len(falls) == 1 and (len(rises) == 1 or stuck),
            f"the monitor switched {len(falls)} and {len(rises)} times on the sweep, once each expected")
-    ensure(low[0] > vdd / 2 and high[-1] > vdd / 2, "the monitor outputs have the wrong sense")
-    low_v, high_v = float(falls[0]), float(rises[0])
+    ensure(low[0] > vdd / 2 and (stuck or high[-1] > vdd / 2), "the monitor outputs have the wrong sense")
+    low_v = float(falls[0])
+    high_v = float(high_tap) if stuck else float(rises[0])
     ensure(low_v < high_v, f"monitor thresholds {low_v:.3f} and {high_v:.3f} V are out of order")
-    return {"low_v": low_v, "high_v": high_v}
+    if stuck:
+        print(f"vt_high never rose on the sweep to {ramp[-1]:.2f} V: the window ends at its tap, {high_v:.4f} V",
+              file=sys.stderr)
+    return {"low_v": low_v, "high_v": high_v, "high_from_tap": stuck}
 
 
 def current_grid():
@@ -604,10 +621,11 @@ def filter_run(folder, includes, lock_test):
 def filter_result(folder, vdd):
     """Filter values, monitor thresholds and preset level from the filter deck."""
     folder = Path(folder)
-    point = read_operating_point(folder / "filterdeck.txt", ["v(vref_mid)", "v(vtune)"])
+    point = read_operating_point(folder / "filterdeck.txt", ["v(vref_mid)", "v(vtune)", "v(xmon2.vth)"])
     ensure(abs(point["v(vtune)"] - FILTER_VTUNE) < 0.01, f"vtune sits at {point['v(vtune)']:.4f} V in the filter deck")
     filter_values = fit_filter(*read_filter(folder / "filter.txt"))
-    return filter_values, monitor_thresholds(folder / "monitor.txt", vdd), point["v(vref_mid)"]
+    monitor = monitor_thresholds(folder / "monitor.txt", vdd, point["v(xmon2.vth)"])
+    return filter_values, monitor, point["v(vref_mid)"]
 
 
 def pump_run(includes, vdd, lock_test):
@@ -896,8 +914,11 @@ def lock_test_result(folder, deck, vdd):
 
 # bench model
 
-def measure(folder, includes, corner):
-    """Every parameter of the loop model at the corner, and the notes that bench model prints."""
+def measure(folder, includes, corner, with_lock_test=True):
+    """Every parameter of the loop model at the corner, and the notes that bench model prints.
+
+    Without with_lock_test the detector's lock test is not run, and the parameters carry no threshold.
+    """
     vdd = decks.corner_supply()
     lock_test = detector_has_lock_test()
 
@@ -908,6 +929,7 @@ def measure(folder, includes, corner):
     pump_job, pump_times = pump_run(includes, vdd, lock_test)
     run_decks(folder, {"filter": [filter_job], "pump": [pump_job], "range": range_jobs})
     filter_values, monitor, preset = filter_result(folder, vdd)
+    high_from_tap = monitor.pop("high_from_tap")
     pump = pump_result(folder, pump_job, pump_times)
     rows = {}
     for (code, vtune, _), (frequency, _) in zip(ends, oscillator_results(folder, ends, range_files)):
@@ -927,7 +949,7 @@ def measure(folder, includes, corner):
     share_jobs = {where: share_run(includes, vdd, lock_test, vtune, f"share_{where}")
                   for where, vtune in (("low", monitor["low_v"]), ("lock", guesses[band]), ("high", monitor["high_v"]))}
     groups = {"long_lock": [long_job], "detector": [detector_job], "share": list(share_jobs.values())}
-    if lock_test:
+    if lock_test and with_lock_test:
         groups["locktest"] = [lock_test_run(includes, vdd)]
     used = run_decks(folder, groups)
     state = settled(folder, includes, long_job, band, guesses[band], vdd, used)
@@ -936,7 +958,7 @@ def measure(folder, includes, corner):
     offset, overlap = detector_result(folder, detector_job, vdd, up_at_offset)
     detector = {"reset_delay_s": overlap, "offset_s": offset}
     notes = {}
-    if lock_test:
+    if lock_test and with_lock_test:
         lag, lead = lock_test_result(folder, groups["locktest"][0], vdd)
         threshold = model_threshold(lag, lead)
         if threshold is not None:
@@ -969,7 +991,8 @@ def measure(folder, includes, corner):
         "preset_v": preset,
         "vtune_current_a": steady_current(folder, lock["vtune"]),
     }
-    notes |= {"fine_codes": lock["fine_codes"], "map_codes": sorted(RANGE_CODES + MAP_CODES),
+    notes |= {"monitor_high_switched": not high_from_tap,
+              "fine_codes": lock["fine_codes"], "map_codes": sorted(RANGE_CODES + MAP_CODES),
               "lock_point": (lock["band"], lock["vtune"], lock["frequency"]),
               "start_check": lock["start_check"], "table_offset": lock["frequency"] - F_TARGET}
     return parameters, notes
@@ -1075,7 +1098,7 @@ def loop_row(folder, includes, vdd, band, guess, state, monitor):
     """The band's frequencies on the grid points that span LOOP_SPAN around its 5.000 GHz point."""
     row, lock = {}, guess
     for attempt in range(MOST_BAND_PASSES):
-        points = bracket(lock + LOOP_SPAN[0], lock + LOOP_SPAN[1]) - set(row)
+        points = bracket(lock + LOOP_SPAN[0], lock + LOOP_SPAN[1], LOOP_VTUNE) - set(row)
         if not points:
             return row, lock
         runs = [(band, vtune, vdd) for vtune in sorted(points)]
@@ -1107,6 +1130,7 @@ def measure_loop(folder, includes, corner):
     detector_job = detector_run(includes, vdd, lock_test)
     run_decks(folder, {"filter": [filter_job], "pump": [pump_job], "detector": [detector_job]})
     filter_values, monitor, preset = filter_result(folder, vdd)
+    monitor.pop("high_from_tap")
     pump = pump_result(folder, pump_job, pump_times)
     up_at_offset, _ = model_pump.currents(pump, OFFSET_VTUNE_V)
     offset, overlap = detector_result(folder, detector_job, vdd, up_at_offset)

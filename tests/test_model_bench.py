@@ -14,6 +14,13 @@ from model import linear, parameters  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+@pytest.fixture(autouse=True)
+def typical_conditions(monkeypatch):
+    # the typical corner's own supply and temperature, as the limits file names them
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+
+
 @pytest.fixture
 def hand():
     return parameters.load(CASES / "model_hand.json")
@@ -104,10 +111,83 @@ def test_the_bench_prints_the_steady_current_and_names_the_netlist(tmp_path, mon
     measured = parameters.plain(hand) | {"vtune_current_a": current, "generated_by": "bench model at the typ corner",
                                          "source": "schematic, with tank_banks from the extracted layout"}
     notes = {"lock_point": (13, 0.6, 5e9), "filter_share": {"lock": (1.0, 0.6)}, "start_check": 0.0,
-             "table_offset": 0.0}
-    monkeypatch.setattr(measure, "measure", lambda folder, includes, corner: (parameters.check(measured), notes))
+             "table_offset": 0.0, "monitor_high_switched": True}
+    monkeypatch.setattr(measure, "measure",
+                        lambda folder, includes, corner, with_lock_test=True: (parameters.check(measured), notes))
     saved, figures = bench.model_figures(tmp_path, [], "typ", with_lock_time=False, with_drift=False)
     assert figures["vtune_current_na"] == pytest.approx(current * 1e9)
     assert parameters.load(tmp_path / "parameters.json")["vtune_current_a"] == current
     assert saved["source"] == "schematic, with tank_banks from the extracted layout"
     assert "schematic" not in " ".join(figures)
+
+
+def dipped(hand, dip_at):
+    """The hand loop's band 13 on a 25 mV grid at 100 MHz/V, with one segment at 80 MHz/V whose
+    middle lies at dip_at."""
+    grid = np.round(np.arange(0.3, 0.9001, 0.025), 3)
+    slopes = np.where(np.isclose((grid[:-1] + grid[1:]) / 2, dip_at), 80e6, 100e6)
+    row = 4.97e9 + np.concatenate([[0.0], np.cumsum(slopes * 0.025)])
+    table = copy.deepcopy(hand)
+    table["tuning"]["vtune_v"] = grid
+    table["tuning"]["freq_hz"] = np.array([row + 450e6, row, row - 30e6, row - 450e6])
+    table["tuning"]["measured"] = np.ones((4, len(grid)), dtype=bool)
+    return table
+
+
+@pytest.mark.parametrize("dip_at", [0.4625, 0.7625])
+def test_the_window_points_find_a_dip_between_grid_points(hand, dip_at):
+    table = dipped(hand, dip_at)
+    points = [entry for entry in bench.response_points(table) if entry["band"] == 13]
+    # window 0.35 to 0.85 V: its ends, the lock point and the middles of the 20 segments inside it
+    assert len(points) == 23
+    worst = max(points, key=lambda entry: entry["peaking_db"])
+    assert worst["vtune_v"] == pytest.approx(dip_at)
+    assert worst["gain_hz_per_v"] == pytest.approx(80e6, rel=1e-6)
+    assert worst["peaking_db"] == pytest.approx(linear.response(table, 80e6, 250e-6)[1])
+    others = [entry["gain_hz_per_v"] for entry in points if entry is not worst and entry["where"] != "lock"]
+    assert others == pytest.approx([100e6] * len(others), rel=1e-6)
+
+
+def test_the_window_points_keep_the_segments_inside_the_window(hand):
+    table = dipped(hand, 0.4625)
+    table["monitor"] = {"low_v": 0.362, "high_v": 0.878}
+    middles = [vtune for name, vtune in bench.window_points(table, 0.6) if name not in ("low", "lock", "high")]
+    assert middles[0] == pytest.approx(0.3875) and middles[-1] == pytest.approx(0.8625)
+    assert len(middles) == 20
+
+
+@pytest.mark.parametrize("switched", [True, False])
+def test_the_bench_prints_whether_vt_high_switched(tmp_path, monkeypatch, hand, switched):
+    import measure
+
+    measured = parameters.plain(hand) | {"generated_by": "bench model at the typ corner",
+                                         "source": "schematic, with tank_banks from the extracted layout"}
+    notes = {"lock_point": (13, 0.6, 5e9), "filter_share": {"lock": (1.0, 0.6)}, "start_check": 0.0,
+             "table_offset": 0.0, "monitor_high_switched": switched}
+    monkeypatch.setattr(measure, "measure",
+                        lambda folder, includes, corner, with_lock_test=True: (parameters.check(measured), notes))
+    _, figures = bench.model_figures(tmp_path, [], "typ", with_lock_time=False, with_drift=False)
+    assert figures["monitor_high_switched"] == int(switched)
+    assert figures["response_points"] == 3
+
+
+@pytest.mark.parametrize("temp, own", [("25", True), ("125", False)])
+def test_a_run_at_a_crossing_has_no_lock_test_or_lock_time(tmp_path, monkeypatch, hand, temp, own):
+    import measure
+
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    measured = parameters.plain(hand) | {"generated_by": "bench model at the typ corner",
+                                         "source": "schematic, with tank_banks from the extracted layout"}
+    notes = {"lock_point": (13, 0.6, 5e9), "filter_share": {"lock": (1.0, 0.6)}, "start_check": 0.0,
+             "table_offset": 0.0, "monitor_high_switched": True}
+    asked = []
+
+    def measured_with(folder, includes, corner, with_lock_test=True):
+        asked.append(with_lock_test)
+        return parameters.check(measured), notes
+
+    monkeypatch.setattr(measure, "measure", measured_with)
+    monkeypatch.setattr(bench, "lock_time", lambda path: 12.5)
+    _, figures = bench.model_figures(tmp_path, [], "typ", with_drift=False)
+    assert asked == [own]
+    assert ("lock_time_us" in figures) is own

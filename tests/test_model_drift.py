@@ -225,8 +225,13 @@ def test_garbled_sets_fail(hand, change, side):
 
 @pytest.fixture
 def measured(monkeypatch, hand, tmp_path):
-    notes = {"lock_point": (13, 0.6, 5e9), "filter_share": {"lock": (0.86, 0.6)}, "start_check": 0.0, "table_offset": 0.0}
-    monkeypatch.setattr(measure, "measure", lambda folder, includes, corner: (copy.deepcopy(hand), notes))
+    notes = {"lock_point": (13, 0.6, 5e9), "filter_share": {"lock": (0.86, 0.6)}, "start_check": 0.0, "table_offset": 0.0,
+             "monitor_high_switched": True}
+    monkeypatch.setattr(measure, "measure",
+                        lambda folder, includes, corner, with_lock_test=True: (copy.deepcopy(hand), notes))
+    # the typical corner's own conditions, as the limits file names them
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
     committed = tmp_path / "committed"
     committed.mkdir()
     monkeypatch.setattr(bench, "COMMITTED", committed)
@@ -310,3 +315,59 @@ def test_a_garbled_mask_fails(hand, mask):
     garbled["tuning"]["measured"] = mask
     with pytest.raises(parameters.ParameterError):
         drift.drift(garbled, hand)
+
+
+def test_a_run_at_a_crossing_is_held_against_no_corner_file(measured, monkeypatch, capsys):
+    run, _ = measured
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    _, figures = bench.model_figures(run, [], "typ", with_lock_time=False)
+    assert "parameter_drift" not in figures
+    assert "not the typ corner's own conditions" in capsys.readouterr().err
+
+
+LIMITS_TEXT = """
+[[corner]]
+name = "typ"
+vdd = 1.2
+temp = 25
+
+[[corner]]
+name = "fast"
+vdd = 1.26
+temp = -40
+"""
+
+
+@pytest.mark.parametrize("corner, vdd, temp, own", [
+    ("typ", "1.2", "25", True), ("fast", "1.26", "-40", True), ("fast", "1.26", "125", False),
+    ("fast", "1.14", "-40", False), ("typ", "1.26", "-40", False), ("fast", "1.2", "25", False)])
+def test_own_conditions_of_a_corner(tmp_path, monkeypatch, corner, vdd, temp, own):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    assert bench.own_conditions(corner, limits) is own
+
+
+@pytest.mark.parametrize("text, corner, temp", [
+    (LIMITS_TEXT, "slow", "25"), ("[[corner]\nname = ", "typ", "25"), (None, "typ", "25"),
+    (LIMITS_TEXT, "typ", None), (LIMITS_TEXT, "typ", "warm")])
+def test_own_conditions_that_cannot_be_read_fail(tmp_path, monkeypatch, text, corner, temp):
+    limits = tmp_path / "limits.toml"
+    if text is not None:
+        limits.write_text(text)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    if temp is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", temp)
+    with pytest.raises(MeasurementError):
+        bench.own_conditions(corner, limits)
+
+
+def test_the_project_limits_name_every_corner_file(monkeypatch):
+    for path in sorted(bench.COMMITTED.glob("*.json")):
+        data = parameters.load(path)
+        monkeypatch.setenv("SIGNOFF_VDD", str(data["vdd_v"]))
+        monkeypatch.setenv("SIGNOFF_TEMP", {"typ": "25", "slow": "125", "fast": "-40"}[data["corner"]])
+        assert bench.own_conditions(data["corner"])

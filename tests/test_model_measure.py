@@ -201,7 +201,7 @@ def test_filter_deck_reads_the_quiescent_point_without_a_transient():
     text = measure.filter_deck("filter", ["header.spice"], True)
     commands = [line.split()[0] for line in text[text.index(".control"):].splitlines() if line.strip()]
     assert "op" in commands and "ac" in commands and "tran" not in commands
-    assert "print v(vref_mid) v(vtune) > filterdeck.txt" in text
+    assert "print v(vref_mid) v(vtune) v(xmon2.vth) > filterdeck.txt" in text
 
 
 # steady current into vtune
@@ -270,9 +270,35 @@ def monitor_case(tmp_path, low_v, high_v, flip=False):
 
 
 def test_monitor_thresholds_of_a_known_sweep(tmp_path):
-    found = measure.monitor_thresholds(monitor_case(tmp_path, 0.351, 0.849), VDD)
+    found = measure.monitor_thresholds(monitor_case(tmp_path, 0.351, 0.849), VDD, 0.83)
     assert found["low_v"] == pytest.approx(0.351, abs=0.003)
     assert found["high_v"] == pytest.approx(0.849, abs=0.003)
+    assert found["high_from_tap"] is False
+
+
+def test_a_vt_high_that_never_rises_gives_the_tap(tmp_path):
+    # vt_high low over the whole sweep, as on ff transistors at 125 C
+    found = measure.monitor_thresholds(monitor_case(tmp_path, 0.351, 2.0), VDD, 0.8412)
+    assert found["low_v"] == pytest.approx(0.351, abs=0.003)
+    assert found["high_v"] == 0.8412
+    assert found["high_from_tap"] is True
+
+
+def test_a_vt_high_that_never_rises_without_a_tap_fails(tmp_path):
+    with pytest.raises(edges.MeasurementError):
+        measure.monitor_thresholds(monitor_case(tmp_path, 0.351, 2.0), VDD)
+
+
+@pytest.mark.parametrize("low_v, high_v", [(0.351, 0.0), (-1.0, 2.0), (2.0, 0.849)])
+def test_a_monitor_stuck_otherwise_fails_with_a_tap(tmp_path, low_v, high_v):
+    # vt_high high from the start, vt_low never high, vt_low never falling
+    with pytest.raises(edges.MeasurementError):
+        measure.monitor_thresholds(monitor_case(tmp_path, low_v, high_v), VDD, 0.84)
+
+
+def test_a_tap_below_the_low_threshold_fails(tmp_path):
+    with pytest.raises(edges.MeasurementError):
+        measure.monitor_thresholds(monitor_case(tmp_path, 0.351, 2.0), VDD, 0.3)
 
 
 def test_monitor_of_the_wrong_sense_fails(tmp_path):
@@ -509,22 +535,37 @@ def test_share_decks_on_one_vtune_fail():
 # points and codes that bench model and bench loop simulate
 
 def test_bracket_inside_one_segment():
-    assert measure.bracket(0.361, 0.363) == {0.35, 0.4}
+    assert measure.bracket(0.361, 0.363) == {0.35, 0.375}
+    assert measure.bracket(0.361, 0.363, measure.LOOP_VTUNE) == {0.35, 0.4}
 
 
 def test_bracket_across_a_grid_point_takes_both_segments():
-    assert measure.bracket(0.349, 0.351) == {0.3, 0.35, 0.4}
+    assert measure.bracket(0.349, 0.351) == {0.325, 0.35, 0.375}
+    assert measure.bracket(0.349, 0.351, measure.LOOP_VTUNE) == {0.3, 0.35, 0.4}
 
 
 def test_bracket_beyond_the_grid_takes_the_end_segment():
-    assert measure.bracket(0.1, 0.2) == {0.3, 0.35}
-    assert measure.bracket(1.0, 1.1) == {0.85, 0.9}
+    assert measure.bracket(0.1, 0.2) == {0.3, 0.325}
+    assert measure.bracket(1.0, 1.1) == {0.925, 0.95}
 
 
 def test_read_points_of_a_lock_band():
     monitor = {"low_v": 0.362, "high_v": 0.878}
-    assert measure.read_points(monitor, 0.603, 0.612) == {0.3, 0.35, 0.4, 0.6, 0.65, 0.85, 0.9}
-    assert measure.read_points(monitor, 0.598) == {0.3, 0.35, 0.4, 0.6, 0.85, 0.9}
+    window = {round(0.35 + 0.025 * index, 3) for index in range(23)}
+    assert measure.read_points(monitor, 0.603, 0.612) == window | {0.3, 0.95}
+    assert measure.read_points({"low_v": 0.41, "high_v": 0.79}, 0.598) == {
+        0.3, 0.4, 0.425, 0.45, 0.475, 0.5, 0.525, 0.55, 0.575, 0.6, 0.625, 0.65, 0.675, 0.7, 0.725, 0.75, 0.775,
+        0.8, 0.95}
+
+
+def test_read_points_take_a_lock_point_outside_the_window():
+    # while the passes look for the lock bands, a guessed lock point may lie outside the window
+    assert measure.read_points({"low_v": 0.41, "high_v": 0.59}, 0.5, 0.812) == {
+        0.3, 0.4, 0.425, 0.45, 0.475, 0.5, 0.525, 0.55, 0.575, 0.6, 0.8, 0.825, 0.95}
+
+
+def test_bench_loop_reads_its_row_on_the_coarser_grid():
+    assert measure.bracket(0.612 - 0.04, 0.612 + 0.08, measure.LOOP_VTUNE) == {0.55, 0.6, 0.65, 0.7}
 
 
 def test_estimate_moves_toward_the_target():
@@ -623,12 +664,14 @@ def test_lock_point_measures_the_read_points_of_every_lock_band(stand_ins):
     rows = {code: dict(row) for code, row in RANGE_ROWS.items()}
     found = measure.lock_point(None, [], VDD, MONITOR, 0.6, rows, {13: 0.517, 14: 0.767}, state(13, 0.517))
     assert used["long"] == [] and found["band"] == 13
-    assert measured_points(used, 13) == {0.3, 0.35, 0.4, 0.5, 0.55, 0.6, 0.8, 0.85, 0.9}
-    assert measured_points(used, 14) == {0.3, 0.35, 0.4, 0.6, 0.75, 0.8, 0.85, 0.9}
+    # every point of the window's segments (0.35 to 0.85 V) and both grid ends, on both lock bands
+    window = {round(0.325 + 0.025 * index, 3) for index in range(23)} | {0.3, 0.95}
+    assert measured_points(used, 13) == window
+    assert measured_points(used, 14) == window
     # the band map's inner codes come from the long run's levels in the first pass
     assert measured_points(used, 10) == measured_points(used, 20) == {0.3, 0.6, 0.9}
     assert {code for name, runs, code in used["runs"] if name == "bands0"} == {13}
-    assert found["grid"] == [0.3, 0.35, 0.4, 0.5, 0.55, 0.6, 0.75, 0.8, 0.85, 0.9]
+    assert found["grid"] == sorted(window | {0.9})
     assert found["vtune"] == pytest.approx(0.6 - 10 / 120, abs=1e-6)
     assert found["start_check"] == pytest.approx(0.02e6)
     assert found["pushing"] == pytest.approx(-90e6)
@@ -636,12 +679,14 @@ def test_lock_point_measures_the_read_points_of_every_lock_band(stand_ins):
     assert {"startcheck", "tailbias"} <= set(used["groups"][0])
 
 
-def test_lock_point_adds_the_lock_segment_that_a_guess_missed(stand_ins):
+def test_lock_point_adds_the_band_that_a_guess_missed(stand_ins):
     used, state = stand_ins
     rows = {code: dict(row) for code, row in RANGE_ROWS.items()}
-    found = measure.lock_point(None, [], VDD, MONITOR, 0.6, rows, {13: 0.66, 14: 0.767}, state(13, 0.66))
-    assert len([name for name, _, _ in used["runs"] if name.startswith("bands")]) == 2
-    assert {0.5, 0.55} <= measured_points(used, 13) and found["band"] == 13
+    # code 14 guessed outside the window is left out of the first pass, and its row follows in the second
+    found = measure.lock_point(None, [], VDD, MONITOR, 0.6, rows, {13: 0.517, 14: 0.95}, state(13, 0.517))
+    passes = [(name, runs) for name, runs, _ in used["runs"] if name.startswith("bands")]
+    assert len(passes) == 2 and {run[0] for run in passes[1][1]} == {14}
+    assert 0.775 in measured_points(used, 14) and found["band"] == 13
 
 
 def test_lock_point_moves_the_long_run_to_the_best_band(stand_ins):
