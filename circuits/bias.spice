@@ -78,7 +78,7 @@ xbn1 bd vr bt vss sg13_lv_nmos w=10u l=0.5u ng=2  $ wide for low vgs, keeps the 
 xbn2 vref_mid vref_mid bt vss sg13_lv_nmos w=10u l=0.5u ng=2  $ matched to xbn1
 xbp1 bd bd vdd vdd sg13_lv_pmos w=8u l=1u ng=1  $ 25 uA, same density as the core
 xbp2 vref_mid bd vdd vdd sg13_lv_pmos w=8u l=1u ng=1  $ matched to xbp1
-xbt bt nb vss vss sg13_lv_nmos w=20u l=1u ng=4  $ ten times xnb, 50 uA so 30 pF slews 0.4 V in 0.25 us
+xbt bt nb vss vss sg13_lv_nmos w=20u l=1u ng=4  $ ten times xnb, 50 uA so the filter's 60 pF slews 0.4 V in 0.5 us
 xcr vref_mid vss cap_cmim w=36.5u l=36.5u  $ 2 pF keeps the buffer's unity-gain bandwidth below its mirror pole
 
 * keeper level of the bank switch nodes
