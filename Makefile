@@ -5,8 +5,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 CORNER ?= typ
 CORNERS ?= typ slow fast
-comma := ,
-space := $(subst ,, )
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: setup icarus kit orfs lock logic flow test unit pending signoff $(RUNS) layout bench corners divider curves clean
@@ -93,18 +91,24 @@ $(RUNS): signoff-%: setup layout
 # parameter files of the loop model at each corner from bench model, the logic bench's test inputs
 # model.parameters adds the netlist that the run's own file names to the note
 # signoff sim exits non-zero while a row of the bench is missed, so the bench's own log is checked instead,
-# and a run that failed only on its comparison with the old files still gives new ones
+# and a run that failed only on its comparison with the old files still gives new ones.
+# Each corner runs alone at its own supply and temperature, given as at values (benches/loop.py at C), so
+# that the rows holding bench model at a crossing of the ranges through their at key do not run as well.
 corners: setup
 	@if [ -n "$$(git status --porcelain -- circuits benches model)" ]; then \
 	  echo "make corners: circuits, benches or model differ from the revision that the files would name"; exit 1; fi
 	@revision=$$(git rev-parse --short HEAD); \
-	runs=build/signoff/txpll.sim.model/spec/model; \
-	rm -f $(foreach corner,$(CORNERS),$$runs/$(corner)/parameters.json); \
-	signoff sim -j 3 signoff/txpll.toml model --corner $(subst $(space),$(comma),$(strip $(CORNERS))); \
 	for corner in $(CORNERS); do \
-	  run=$$runs/$$corner; \
-	  if grep "loop.py failed" $$run/command.log | grep -qv "loop.py failed: parameter drift:"; then exit 1; fi; \
-	  $(PYTHON) -m model.parameters $$run/parameters.json tests/cases/corners/$$corner.json \
+	  at=$$($(PYTHON) benches/loop.py at $$corner) || exit 1; \
+	  rm -rf build/signoff/txpll.corners.$$corner; \
+	  signoff sim signoff/txpll.toml model --corner $$corner $$at --out build/signoff/txpll.corners.$$corner \
+	    > build/signoff/txpll.corners.$$corner.log 2>&1 & \
+	done; wait; \
+	for corner in $(CORNERS); do \
+	  runs=$$(ls -d build/signoff/txpll.corners.$$corner/spec/model/*/); \
+	  if [ $$(echo "$$runs" | wc -w) -ne 1 ]; then echo "make corners: $$corner ran as '$$runs'"; exit 1; fi; \
+	  if grep "loop.py failed" $$runs/command.log | grep -qv "loop.py failed: parameter drift:"; then exit 1; fi; \
+	  $(PYTHON) -m model.parameters $$runs/parameters.json tests/cases/corners/$$corner.json \
 	    "written by make corners from bench model at the $$corner corner, revision $$revision" || exit 1; \
 	done
 	@echo "make corners: the logic bench on the new files; compare its figures with signoff/pending before committing them"

@@ -86,11 +86,8 @@ def lock_time(path):
     return value
 
 
-def own_conditions(corner, limits=LIMITS):
-    """True when the run's supply and temperature are the corner's own, as the limits file names them.
-
-    A run at a crossing of the ranges (the at key of a row) has no corner file to be held against.
-    """
+def corner_conditions(corner, limits=LIMITS):
+    """(vdd, temp) of a corner, as the limits file names them."""
     try:
         entries = tomllib.loads(Path(limits).read_text()).get("corner", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
@@ -98,6 +95,15 @@ def own_conditions(corner, limits=LIMITS):
     found = [entry for entry in entries if entry.get("name") == corner]
     if len(found) != 1 or not {"vdd", "temp"} <= set(found[0]):
         raise MeasurementError(f"{limits} names no supply and temperature for the corner {corner!r}")
+    return float(found[0]["vdd"]), float(found[0]["temp"])
+
+
+def own_conditions(corner, limits=LIMITS):
+    """True when the run's supply and temperature are the corner's own, as the limits file names them.
+
+    A run at a crossing of the ranges (the at key of a row) has no corner file to be held against.
+    """
+    own_vdd, own_temp = corner_conditions(corner, limits)
     conditions = []
     for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
         try:
@@ -105,7 +111,7 @@ def own_conditions(corner, limits=LIMITS):
         except (KeyError, ValueError):
             raise MeasurementError(f"{name} reads {os.environ.get(name)!r}") from None
     vdd, temp = conditions
-    return abs(vdd - found[0]["vdd"]) < 1e-6 and abs(temp - found[0]["temp"]) < 1e-6
+    return abs(vdd - own_vdd) < 1e-6 and abs(temp - own_temp) < 1e-6
 
 
 def revision():
@@ -202,9 +208,14 @@ def model_figures(folder, includes, corner, with_lock_time=True, with_drift=True
 
 
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "at":
+        # the signoff sim options that run one corner at its own supply and temperature (make corners)
+        vdd, temp = corner_conditions(sys.argv[2])
+        print(f"--at vdd={vdd:g} --at temp={temp:g}")
+        return 0
     mode = sys.argv[1] if len(sys.argv) == 2 else None
     if mode not in ("model", "loop"):
-        print("usage: loop.py model | loop", file=sys.stderr)
+        print("usage: loop.py model | loop | at CORNER", file=sys.stderr)
         return 2
     folder, includes = decks.environment()
     corner = os.environ.get("SIGNOFF_CORNER")

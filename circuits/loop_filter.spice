@@ -1,9 +1,9 @@
 .subckt loop_filter vdd vss vtune preset vref_mid c1
 
 * zero resistor and c1
-* c1 is 60 pF, twice the plan's 30 pF: the damping grows with the square root of c1 while the
-* bandwidth hardly moves, and on ff transistors at 125 C the oscillator gain falls to about 85 MHz/V
-* at the window's top, where 30 pF left 1.8 to 1.9 dB of peaking
+* c1 is 60 pF, twice the plan's 30 pF. The damping grows with the square root of c1 while the
+* bandwidth hardly moves, and on ff transistors at 125 C, where the oscillator gain falls to about
+* 85 MHz/V at the window's top and the pump keeps less of its charge, 30 pF left 1.8 to 1.9 dB of peaking.
 xr1 vtune c1 vss rppd w=1u l=62u  $ 16.0 kohm, 1 um wide like every bias rppd so icp times r tracks the sheet
 xc1a c1 vss cap_cmim w=70.7u l=70.7u  $ 7.5 pF, one eighth of c1 (one mim stays below 5625 um2)
 xc1b c1 vss cap_cmim w=70.7u l=70.7u  $ 7.5 pF, one eighth of c1
@@ -15,12 +15,12 @@ xc1g c1 vss cap_cmim w=70.7u l=70.7u  $ 7.5 pF, one eighth of c1
 xc1h c1 vss cap_cmim w=70.7u l=70.7u  $ 7.5 pF, one eighth of c1
 
 * c2 on vtune
-* c2 is about 2.2 pF in all, the mim and about 0.17 pF of the node itself. Each pump pulse lifts
+* c2 is about 1.4 pF in all, the mim and about 0.17 pF of the node itself. Each pump pulse lifts
 * vtune by its charge over c2, and the pump's switch nodes carry part of that jump's charge away,
-* so a larger c2 keeps more of the pump's charge on the filter at the ends of the window (0.83 to
-* 0.85 in place of 0.73 to 0.76 on ff transistors at 125 C). Its pole with r stays near 4.5 MHz,
-* which the larger c1 keeps from peaking.
-xc2 vtune vss cap_cmim w=36.5u l=36.5u  $ 2.0 pF
+* so a larger c2 keeps more of the pump's charge on the filter at the ends of the window. Its pole
+* with r lowers the phase margin where the loop gain is highest (ss at -40 C): 2.0 pF there gave
+* 2.3 dB of peaking, 1.2 pF keeps it near 1.3 dB.
+xc2 vtune vss cap_cmim w=28.3u l=28.3u  $ 1.2 pF
 xcw1 vtune vss cparasitic c=5f  $ 50 um of vtune wire to the pump and monitor
 
 * preset complement

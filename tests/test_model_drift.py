@@ -371,3 +371,12 @@ def test_the_project_limits_name_every_corner_file(monkeypatch):
         monkeypatch.setenv("SIGNOFF_VDD", str(data["vdd_v"]))
         monkeypatch.setenv("SIGNOFF_TEMP", {"typ": "25", "slow": "125", "fast": "-40"}[data["corner"]])
         assert bench.own_conditions(data["corner"])
+
+
+def test_the_bench_prints_the_signoff_options_of_a_corner():
+    import subprocess
+
+    done = subprocess.run([sys.executable, str(Path(bench.__file__)), "at", "slow"], capture_output=True, text=True)
+    assert done.returncode == 0 and done.stdout.strip() == "--at vdd=1.14 --at temp=125"
+    done = subprocess.run([sys.executable, str(Path(bench.__file__)), "at", "warm"], capture_output=True, text=True)
+    assert done.returncode != 0
