@@ -53,16 +53,16 @@ let fz_mhz = 1/(2*pi*r_kohm*1e3*c1_pf*1e-12)/1e6
 let fp_mhz = ctot_pf/(2*pi*r_kohm*1e3*c1_pf*c2_pf*1e-12)/1e6
 print r_kohm c1_pf c2_pf fz_mhz fp_mhz
 
-* preset from vtune at 0.1 V and c1 at 1.0 V
-tran 1n 1u
+* preset from vtune at 0.1 V and c1 at 1.0 V, over 2 us since the 60 pF of c1 takes about 1 us at slow
+tran 1n 2u
 let e_c1 = abs(v(vint) - v(vref_mid))
 let e_vt = abs(v(vtune) - v(vref_mid))
 let t_c1 = 0
 let t_vt = 0
 meas tran t_c1 when e_c1=5m cross=last
 meas tran t_vt when e_vt=5m cross=last
-meas tran e_c1_end find e_c1 at=1u
-meas tran e_vt_end find e_vt at=1u
+meas tran e_c1_end find e_c1 at=2u
+meas tran e_vt_end find e_vt at=2u
 let preset_c1_us = (t_c1 - 0)*1e6
 let preset_vtune_us = (t_vt - 0)*1e6
 if e_c1_end < 5m & t_c1 > 0

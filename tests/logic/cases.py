@@ -1166,7 +1166,10 @@ async def edge_fail_long_window(dut):
     checks.check("code 31 kept", level(dut.band) == 31, f"band {level(dut.band)}")
     checks.check(f"no cal_fail {EDGE_NEAR_HZ / 1e6:.0f} MHz past code 31", not status["cal_fail"], status)
     rises = len(bench.lock_rises)
-    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, 12e-6)
+    # Lock takes SETTLE and at least two windows of W = 255 (3.4 us each). The loop pulls 22 MHz in
+    # from vref_mid, and with C1 at 60 pF its first window still reads more than one count off
+    # (lock 12.6 us after the search, against 9.0 us with 30 pF), so the wait allows four windows.
+    locked = await bench.wait_for(lambda: len(bench.lock_rises) > rises, 16e-6)
     status = await bench.status()
     checks.check("lock on code 31", locked and not status["cal_fail"], status)
     closing_checks(checks, bench)
