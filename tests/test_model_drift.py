@@ -276,7 +276,9 @@ def test_the_corner_files_name_their_generator():
         assert data["corner"] == path.stem
         assert "bench model" in data["generated_by"] and "revision" in data["generated_by"]
         grid = np.asarray(data["tuning"]["vtune_v"])
-        assert np.all(np.diff(grid) > 0) and np.allclose((grid - 0.3) / 0.05, np.round((grid - 0.3) / 0.05))
+        # bench model's 25 mV grid from 0.3 V
+        assert np.all(np.diff(grid) > 0) and np.allclose((grid - 0.3) / 0.025, np.round((grid - 0.3) / 0.025))
+        assert 0.3 <= grid[0] and grid[-1] <= 0.95
 
 
 # points that the fresh table filled in
