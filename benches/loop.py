@@ -23,15 +23,6 @@ COMMITTED = Path(__file__).resolve().parents[1] / "tests" / "cases" / "corners"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "txpll.limits.toml"
 
 
-def window_points(parameters, lock):
-    """(name, vtune) of a lock band: both window ends, the lock point, and the middle of every
-    segment of the tuning table that lies inside the window, where the gain is that segment's slope."""
-    low, high = parameters["monitor"]["low_v"], parameters["monitor"]["high_v"]
-    grid = parameters["tuning"]["vtune_v"]
-    inside = [((left + right) / 2) for left, right in zip(grid[:-1], grid[1:]) if low <= left and right <= high]
-    return [("low", low), ("lock", lock), ("high", high)] + [(f"v{middle * 1e3:.1f}mv", middle) for middle in inside]
-
-
 def response_points(parameters, target_hz=measure.F_TARGET):
     """Loop response on every lock band across the window: its ends, the lock point and between.
 
@@ -41,7 +32,7 @@ def response_points(parameters, target_hz=measure.F_TARGET):
     points = []
     for band in tuning.lock_bands(parameters, target_hz):
         lock = tuning.tune_voltage(parameters, band, target_hz)
-        for name, vtune in window_points(parameters, lock):
+        for name, vtune in tuning.window_points(parameters, lock):
             gain = tuning.gain(parameters, band, vtune)
             share = model_pump.filter_share(parameters["pump"], vtune)
             pump = model_pump.gain(parameters["pump"], vtune)

@@ -461,8 +461,10 @@ FILE.json. The flow takes the power figure from this run (Implementation).
    * - edge_fail_long_window
      - W = 255, 5.000 GHz placed 22 MHz and then 50 MHz below code 31 at
        vref_mid
-     - 22 MHz: code 31 kept, no cal_fail at the search's end or in lock;
-       50 MHz: cal_fail at the search's end
+     - 22 MHz: code 31 kept, no cal_fail at the search's end, and lock
+       without cal_fail within 16 us of the search's end (four windows of
+       W = 255; the loop with 60 pF of C1 locks after 12.6 us); 50 MHz:
+       cal_fail at the search's end
    * - go_back_keeps_nearer
      - bands squeezed to 0.2 of the smallest step and their spacing doubled,
        5.000 GHz 0.15 and then 0.85 of the gap from code 15's reach toward
@@ -507,16 +509,15 @@ test, and the open-loop cases and cal_fail_blocks_lock catch it.
 Results
 -------
 
-The figures below come from ``python3 tests/logic/run.py`` and
-``python3 tests/logic/reset.py`` (the commands of the bench logic) at
-revision a5ef954, run in a worktree on a machine shared with other work. The
-loop model's corner files are those written by ``make corners`` from bench
-model at revision 2b6f72b, on the schematic with the tank banks from their
-extracted layout (tests/cases/corners/, each naming its run in generated_by).
-They are figures of the RTL against the model, not of transistors. Each corner
-file carries the phase_ok threshold that bench model measured on the
-detector, and a file without one stops the bench. The clean-clone CI run of
-revision ef747c5 gave the same figures for the 29 cases it held.
+The figures below come from ``signoff sim signoff/txpll.toml logic --corner
+typ`` (the commands ``python3 tests/logic/run.py`` and ``python3
+tests/logic/reset.py``) on the tree of revision ea6e65b. The loop model's
+corner files are those written by ``make corners`` from bench model at
+revision 7e05731, on the schematic with the tank banks from their extracted
+layout (tests/cases/corners/, each naming its run in generated_by). They are
+figures of the RTL against the model, not of transistors. Each corner file
+carries the phase_ok threshold that bench model measured on the detector, and
+a file without one stops the bench.
 
 ================================  =====  ===================================
 Figure                            Value  Limit
@@ -524,26 +525,25 @@ Figure                            Value  Limit
 logic.failed_checks               0      at most 0
 logic.cases_run                   32     at least 6
 logic.unknown_outputs             0      at most 0
-logic.search_far_picks            1      at most 2 (row of the project's own)
-logic.search_worst_step           0.606  none
-logic.search_ties_measured_again  143    none
+logic.search_far_picks            3      at most 2 (row of the project's own,
+                                         in signoff/pending)
+logic.search_worst_step           0.656  none
+logic.search_ties_measured_again  136    none
 ================================  =====  ===================================
 
-search_far_picks is met with these corner files: 1 far pick of 160. With
-the corner files of revision b4bb742 the same RTL and bench gave 4 (revision
-7ca07cb), and with the files of revision 3302152, whose band map left out
-codes 10 and 20, 2 (Design notes, "Search sweep on a thinner band map"). The
-sweep builds its band grid from the typical file's frequency of every code,
-so the count moves with the bank's uneven steps in that file; the attempts
-and the count-level reasons are in the records ("Band search far-pick
-attempts"). With the files of revision b4bb742 all four far picks lay at
-100 MHz/V, 0.12 to 0.16 of a step from the pair's midpoint, inside the one
-count of the span, where a span count on target keeps the higher code, and
-142 of the 160 searches measured their pair again. With the present files
-the one far pick lies at 100 MHz/V, 5.000 GHz 0.106 of a step from the
-midpoint of codes 13 and 14 toward code 13, also inside the one count of the
-span. The pair was measured again and code 14 was kept, 0.606 of a step from
-5.000 GHz.
+search_far_picks is not met with these corner files: 3 far picks of 160
+(placements 48, 49 and 52 at 100 MHz/V, code 14 kept 0.606, 0.619 and 0.656
+of a step from 5.000 GHz, each after the pair was measured again). The files
+of revision 2b6f72b gave 1, with the files of revision b4bb742 the same RTL
+and bench gave 4 (revision 7ca07cb), and with the files of revision 3302152,
+whose band map left out codes 10 and 20, 2 (Design notes, "Search sweep on a
+thinner band map"). The sweep builds its band grid from the typical file's
+frequency of every code and its gain at the preset level, so the count moves
+with that file: the files of 2b6f72b with only their typical preset moved by
+-20 to +40 uV give 1 to 3. The attempts and the count-level reasons are in
+the records ("Band search far-pick attempts"). Every far pick so far lies at
+100 MHz/V, 0.1 to 0.16 of a step from the pair's midpoint, inside the one
+count of the span, where a span count on target keeps the higher code.
 
 Lock from reset, W = 128:
 

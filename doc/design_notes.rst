@@ -480,6 +480,36 @@ Leading zeros lost in a control list
    much. The oscillator bench uses a plain foreach over the tags with a test
    for the table points.
 
+Peaking at ff and 125 C
+   The model rows ran at typ, slow (ss, 125 C) and fast (ff, -40 C) only, and
+   read the gain of each lock band at three points on a table simulated
+   50 mV apart. Bench model now reads the response at the middle of every
+   25 mV segment inside the window and runs at ff, 125 C, 1.14 and 1.26 V
+   (rows bandwidth_*_fast_hot and peaking_fast_hot). On the filter of 30 pF
+   and 0.8 pF (revision 8840834) fast read 1.500 dB, code 21 at 0.5375 V with
+   106 MHz/V in the dip between the varactor slices, where the 50 mV table
+   had read 1.45 dB; ff 125 C read 1.91 dB and 1.86 MHz at 1.14 V and
+   1.83 dB and 1.98 MHz at 1.26 V. Cause: at the window's top on ff at 125 C
+   the gain falls to 84 to 89 MHz/V and the pump keeps 0.73 to 0.80 of its
+   charge (the share decks), so the loop gain and its damping fall together.
+   The window's top lies at the high comparator's tap there (0.869 and
+   0.905 V), since vt_high never rises. Fix: C1 doubled to 60 pF (eight
+   repeated 7.5 pF MIMs), which raises the damping with the square root of
+   C1 while the bandwidth hardly moves, and C2's MIM raised from 0.8 to
+   1.2 pF, which keeps more of the pump's charge at the window's ends. 2.0 pF
+   of MIM raised the share at ff 125 C 1.14 V from 0.734 to 0.834 at the top,
+   but its pole with R lowered the phase margin where the gain is highest:
+   1.51 dB at slow and 2.27 dB at ss, -40 C, 1.26 V (154 MHz/V). No change of
+   the pump (dummy node 9.6 pF, switches twice or half as wide, up source at
+   half length) raised the share at the top (hand runs of the share deck at
+   ff 125 C 1.14 V: 0.570 to 0.742 against 0.734). At revision 7e05731
+   peaking is 0.78, 0.79 and 0.81 dB at typ, slow and fast, 1.03 and 0.98 dB
+   at ff 125 C, and 1.33 dB at ss -40 C 1.26 V; the least bandwidth at ff
+   125 C stays below 2 MHz (1.88 and 1.99 MHz) and stands in the open items.
+   With C1 at 60 pF the loop pulls a 22 MHz error in more slowly: the logic
+   bench's band-edge case locks one window of W = 255 later (12.6 us after
+   the search, against 9.0 us).
+
 Control logic
 -------------
 
@@ -726,7 +756,8 @@ Pump charge share at the ends of the tune window
    0.198 V against a vdsat of 0.195 V), and at 0.35 V the sink does the
    same. Three changes now hold the rows. The dummy node carries 4.7 pF in
    place of 0.6 pF. C2 is about 1.0 pF in place of 0.47 pF (0.8 pF of
-   cap_cmim; the node itself gives about 0.17 pF, not the 0.3 pF assumed),
+   cap_cmim, since raised to 1.2 pF, "Peaking at ff and 125 C"; the node
+   itself gives about 0.17 pF, not the 0.3 pF assumed),
    so each pulse lifts vtune by half as much. The varactor's pmos slice has
    27 fingers, which raises the gain at the top of the window at slow.
    Putting the up switches' wells on vdd raised the share at typ a little

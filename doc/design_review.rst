@@ -128,7 +128,7 @@ Review of the plan
      - C1 = 30 pF as one cap_cmim is 20,000 um2, above the 5,625 um2 that
        one MIM may have.
      - low
-     - Four repeated 7.5 pF instances.
+     - Repeated 7.5 pF instances, eight since C1 became 60 pF.
      - The loop_filter netlist. Its layout is not drawn.
    * - S1
      - TRACK stepped the band under a healthy, locked link. A slow supply
@@ -501,10 +501,10 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
      - Correct the reason; a fourth attempt on timing the phase crossings
        once the rest of the specification stands.
      - The reason's figures are corrected in Control logic, "Band
-       search". The row search_far_picks is met with the corner files
+       search". The row search_far_picks was met with the corner files
        written at revision 2b6f72b (1 far pick of 160, clean-clone CI run
-       of revision ef747c5) and has left signoff/pending; the crossing
-       timing is not built.
+       of revision ef747c5); with those of revision 7e05731 it reads 3 and
+       stands in signoff/pending again. The crossing timing is not built.
    * - 36
      - Both commands of the README fail on a machine without PYTHON_EXE,
        and the README names neither klayout, the OpenROAD flow nor Icarus.
@@ -633,3 +633,9 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
      - Start-up holds until the bipolar share of the core current passes
        0.1.
      - Rows ramp_start_unit and ramp_start_vref_mid (bench bias_ramp).
+   * - 46
+     - Peaking reached 1.8 to 1.9 dB at ff, 125 C, where gain and pump
+       share are lowest.
+     - medium
+     - C1 60 pF, C2's MIM 1.2 pF.
+     - Rows peaking_fast_hot and bandwidth_*_fast_hot (bench model).

@@ -110,7 +110,7 @@ for the preset code alone, in decks of its own under the run folder's
 subfolder model/: the filter, the pump currents, the detector's offset and
 overlap, the pump's charge share at the start vtune, the monitor thresholds,
 the steady current into vtune at the start vtune, the preset code's tuning
-row on the model's 50 mV grid and the divider delay at the lock point, every
+row on a 50 mV grid and the divider delay at the lock point, every
 oscillator deck started from the bench's long-run levels. The model then runs from the loop run's start: the start vtune on
 both filter nodes, the first edge pair's phase error, and the oscillator's
 offset from the tuning table (the search's frequency less the table's at the
@@ -237,6 +237,21 @@ d77a745 drew doc/plots/lock_tt.png from the same circuits and bench.
    * - bandwidth at the start vtune, model / fitted to the trace
      - 3.56 / 3.65 MHz (fitted pump scale 1.026, rms difference 2.12 ps)
      -
+
+In the clean-clone run of revision 5d44205, with C1 at 60 pF and C2's MIM at
+1.2 pF (Design notes, "Peaking at ff and 125 C"), the loop read 6.75 ps and
+3.7 ppm, and model_error_pct 21.72, not met: the transistor peak -18.72 ps
+against the model's -14.65 ps, the half-peak time 145.6 against 152.2 ns, with
+the fitted pump scale 1.036. The larger C1 damps both traces, so the peak is
+smaller and the model's long-standing shortfall of about 4 ps of overshoot is
+a larger share of it. In that run the model's static comparison stopped
+("the model has not settled after 6 us: -1.525 then -1.507 ps"), since the
+filter zero's tail is twice as slow, so it printed no static figures. Rerun
+on that run's saved trace and parameters, the model reads 11.2% with its C2
+raised by a fifth and 8.5% with C3 raised by half: the loop on transistors
+behaves as if its vtune node carried more capacitance than the filter deck,
+whose varactor does not oscillate, measures. This is not built into the model
+yet.
 
 The loop ends at the search's vtune within 1 mV, so the oscillator does not
 drift between the search and the loop run. At 1.0 us the same loop read

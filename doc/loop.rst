@@ -113,8 +113,9 @@ starts with the wanted error. The filter nodes start at the same voltage.
 The phase step is the settling run of the lock rows (lock_settle_phase and
 lock_settle_frequency read its last 16 reference cycles), since it starts from
 a phase error as the specification's settling run does. It lasts 1.6 us
-because its last part decays with the filter zero (R times C1, 0.48 us at typ
-and 0.58 us at slow): in the run of revision 4488a89 at typ its worst error
+because its last part decays with the filter zero (R times C1, 0.96 us at typ
+and 1.19 us at slow with C1 at 60 pF; 0.48 and 0.58 us with the 30 pF of
+earlier revisions): in the run of revision 4488a89 at typ its worst error
 over the last 16 cycles was 14.2 ps at 0.4 us, 3.0 ps at 1.0 us and 1.3 ps at
 1.6 us. The frequency step serves the model comparison alone. Its peak falls
 near 130 ns (128 ns at typ), so it ends at 0.4 us, and its residual at that

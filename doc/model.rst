@@ -389,17 +389,20 @@ blocks, as the deck made before, moved the share by 0.2% at typ. The maximum
 step stays at 20 ps, because 50 ps moved the share by -2.8% and 100 ps by
 +2.8% (hand runs of the lock point's deck at typ, revision 4488a89).
 
-The rows of the lock bands are simulated only at the grid points that a figure
-reads. On each lock band these are both ends of every 50 mV segment that the
-gain takes at the monitor's two thresholds and at the band's 5.000 GHz point,
-the grid point nearest the preset level, where the band search counts, and
-0.3 and 0.9 V, so that no row is held flat inside the table. The 1 mV central
-difference of the gain reaches into both neighbouring segments when a
-threshold lies on a grid point, as 0.350 and 0.850 V do at typ. The first pass
-takes each band's 5.000 GHz point from the centre runs, and a further pass
-adds the segment that the band's own row then gives, and any code that the
-rows now show as a lock band. At typ the two lock bands take 15 points, where
-the full grid would take 26. Codes 10 and 20 stay in the band map because the
+The rows of the lock bands are simulated on a grid of 25 mV from 0.3 to
+0.95 V, at every point of the segments that meet the monitor's window, the
+segments that the gain takes at the band's 5.000 GHz point, the grid point
+nearest the preset level, where the band search counts, and both ends of the
+grid, so that no row is held flat inside the table. The step resolves the gain
+between and across the varactor slices' transitions: at fast the gain of codes
+19 to 21 dips to 106 to 110 MHz/V over 0.5 to 0.55 V, which a 50 mV grid read
+only at the segments it happened to simulate (Design notes, "Peaking at ff and
+125 C"). The grid reaches 0.95 V because on ff transistors at 125 C the
+window's top lies at 0.87 to 0.91 V. The first pass takes each band's
+5.000 GHz point from the centre runs, and a further pass adds the segment that
+the band's own row then gives, and any code that the rows now show as a lock
+band. A lock band takes about 25 points, so the bands pass simulates about 75
+runs at fast. Codes 10 and 20 stay in the band map because the
 logic bench's search sweep reads every code of the table, and codes
 interpolated over a wider span hide the bank's uneven steps from it. The table's grid is the union of the points
 simulated. A row's other points are filled in by linear interpolation, which
@@ -411,20 +414,44 @@ run of its own, started from the first run's levels, and its row and the
 start check are simulated again from there. A second move fails the bench.
 
 The bench then runs the linear model on every band that reaches 5.000 GHz
-inside the monitor window, at three tune voltages: the band's 5.000 GHz point
-and both window ends (the measured monitor thresholds). Before first lock the
-logic keeps a band while vtune stays inside the window, and after lock a
-drifting supply can carry vtune to either end, so the response must hold over
-the whole window. The gain is the slope of the tuning table there and the pump
-current is the mean of the up and down currents times the share on the
-filter. It prints model.bw_min_mhz,
-model.bw_max_mhz and model.peaking_db over all of these points, each point's
-gain, pump current, bandwidth and peaking, the lock bands, and the measured
+inside the monitor window, at both window ends (the measured monitor
+thresholds), at the band's 5.000 GHz point and at the middle of every 25 mV
+segment of the table inside the window, where the gain is that segment's
+slope. Before first lock the logic keeps a band while vtune stays inside the
+window, and after lock a drifting supply or temperature can carry vtune
+anywhere inside it, so the response must hold over the whole window. The gain
+is the slope of the tuning table there and the pump current is the mean of the
+up and down currents times the share on the filter, interpolated between the
+three share decks. It prints model.bw_min_mhz, model.bw_max_mhz and
+model.peaking_db over all of these points; for each lock band the point of
+greatest peaking (peaking_cN_worst_db with its tune voltage, gain and pump
+current) and the least gain (gain_cN_least_mhz_per_v); each band's gain, pump
+current, bandwidth and peaking at the window ends and the lock point; the
+number of points (response_points); the lock bands; and the measured
 parameters. model.lock_time_us comes from the logic bench's lock-from-reset
 case (``python3 tests/logic/run.py --case lock_from_reset --parameters
 parameters.json``) with the corner's parameter file. It is left out, with a
 note on the error output, when the parameter file has no lock-test threshold,
 because the logic cannot assert lock without the detector's phase_ok.
+
+Runs at a crossing of the ranges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows bandwidth_low_fast_hot, bandwidth_high_fast_hot and peaking_fast_hot
+run the bench at the fast corner (ff, bcs passives) moved to 125 C, at 1.14 V
+and at 1.26 V, through their at key. The bench reads the corner's own supply
+and temperature from the limits file (signoff/txpll.limits.toml); a run away
+from them skips the detector's lock test, the lock time and the drift against
+the corner file, since no row reads them there and no corner file holds those
+conditions, and says so on its error output. At ff and 125 C vt_high never
+rises on the monitor's sweep to 1.0 V, so the window's top is then the high
+comparator's tap, read at the filter deck's operating point (0.869 V at
+1.14 V, 0.905 V at 1.26 V); the bench prints monitor_high_switched = 0 and
+the tap as monitor_high_v. At fast (-40 C) the comparator switches 13 mV above
+its tap. Any other monitor that does not switch once on each side fails the
+bench. ``make corners`` runs each corner alone with its own supply and
+temperature as at values (``python3 benches/loop.py at CORNER`` prints them),
+so that these rows do not run beside it.
 
 Any failed simulation or measure stops the bench with a non-zero exit. It does
 not print the noise figures (model.jitter_ps, model.vco_fom_db), because the
@@ -568,14 +595,13 @@ Results by corner
 
 The tables below come from the corner files tests/cases/corners/typ.json,
 slow.json and fast.json, written by ``make corners`` from bench model at each
-corner in turn at revision 2b6f72b, on the schematic with the tank banks from
-their extracted layout, and bench model at revision 8f3225d read the same
-parameters (parameter_drift 0 at every corner). The tables are printed by
+corner alone at revision 7e05731, on the schematic with the tank banks from
+their extracted layout. The tables are printed by
 ``python3 -m model.summary tests/cases/corners/typ.json
 tests/cases/corners/slow.json tests/cases/corners/fast.json``. Every bandwidth
-and peaking is a model figure computed from these parameters. The files were
-written before the steady current into vtune was measured, so they do not hold
-it, and the model run on them takes no steady current.
+and peaking is a model figure computed from these parameters. The last table
+reads every point that bench model reads across the window, and gives the same
+three rows as bench model printed in those runs.
 
 .. list-table:: Parameters by corner (schematic, with tank_banks from the extracted layout)
    :header-rows: 1
@@ -593,13 +619,13 @@ it, and the model run on them takes no steady current.
      - 17.95
      - 14.27
    * - C1 (pF)
-     - 30.06
-     - 33.07
-     - 27.05
+     - 60.09
+     - 66.11
+     - 54.08
    * - C2 (pF)
-     - 0.984
-     - 1.025
-     - 0.927
+     - 1.386
+     - 1.467
+     - 1.289
    * - R3 (kohm)
      - 3.01
      - 2.99
@@ -614,19 +640,19 @@ it, and the model run on them takes no steady current.
      - 288.1 / 286.2 / 277.4
    * - down current at 0.3 / 0.6 / 0.9 V (uA)
      - 255.3 / 252.0 / 243.8
-     - 221.8 / 220.2 / 206.3
+     - 221.9 / 220.2 / 206.3
      - 290.0 / 286.7 / 278.3
    * - share of the pump's charge on the filter
-     - 0.954
-     - 0.883
-     - 0.905
+     - 0.973
+     - 0.903
+     - 0.928
    * - reset overlap (ps)
      - 424
      - 600
      - 301
    * - static offset (ps)
      - -1.50
-     - -5.54
+     - -5.55
      - 0.82
    * - phase_ok threshold (ps)
      - 300
@@ -649,9 +675,9 @@ it, and the model run on them takes no steady current.
      - 0.598
      - 0.603
    * - steady current into vtune (nA)
-     - not measured
-     - not measured
-     - not measured
+     - +0.08
+     - +0.57
+     - +0.25
    * - measured codes
      - 0, 10, 13, 14, 20, 31
      - 0, 8, 9, 10, 20, 31
@@ -661,11 +687,11 @@ it, and the model run on them takes no steady current.
      - 8, 9
      - 19, 20, 21
 
-typ: written by make corners from bench model at the typ corner, revision 2b6f72b, on the schematic with the tank banks from their extracted layout
+typ: written by make corners from bench model at the typ corner, revision 7e05731, on the schematic, with tank_banks from the extracted layout
 
-slow: written by make corners from bench model at the slow corner, revision 2b6f72b, on the schematic with the tank banks from their extracted layout
+slow: written by make corners from bench model at the slow corner, revision 7e05731, on the schematic, with tank_banks from the extracted layout
 
-fast: written by make corners from bench model at the fast corner, revision 2b6f72b, on the schematic with the tank banks from their extracted layout
+fast: written by make corners from bench model at the fast corner, revision 7e05731, on the schematic, with tank_banks from the extracted layout
 
 .. list-table:: Loop response on the lock bands at the low window end, the lock point and the high window end (model, from parameters measured on the schematic, with tank_banks from the extracted layout)
    :header-rows: 1
@@ -680,73 +706,113 @@ fast: written by make corners from bench model at the fast corner, revision 2b6f
      - 13
      - 0.381
      - 115 / 115 / 118
-     - 3.03 / 3.06 / 2.94
-     - 1.28 / 1.28 / 1.30
+     - 3.07 / 3.09 / 3.01
+     - 0.71 / 0.71 / 0.71
    * - typ
      - 14
      - 0.616
      - 114 / 129 / 117
-     - 3.01 / 3.56 / 2.92
-     - 1.29 / 1.19 / 1.31
+     - 3.04 / 3.57 / 2.99
+     - 0.71 / 0.76 / 0.71
    * - slow
      - 8
      - 0.423
-     - 117 / 121 / 106
-     - 2.56 / 2.74 / 2.30
-     - 1.23 / 1.20 / 1.31
+     - 117 / 121 / 104
+     - 2.65 / 2.79 / 2.32
+     - 0.69 / 0.70 / 0.71
    * - slow
      - 9
      - 0.691
-     - 116 / 119 / 106
-     - 2.54 / 2.96 / 2.29
-     - 1.24 / 1.16 / 1.31
+     - 116 / 118 / 104
+     - 2.63 / 2.96 / 2.32
+     - 0.69 / 0.74 / 0.71
    * - fast
      - 19
      - 0.409
-     - 113 / 112 / 128
-     - 3.09 / 3.07 / 3.11
-     - 1.44 / 1.45 / 1.44
+     - 112 / 113 / 127
+     - 3.11 / 3.11 / 3.19
+     - 0.78 / 0.78 / 0.77
    * - fast
      - 20
      - 0.612
-     - 112 / 119 / 127
-     - 3.08 / 3.22 / 3.10
-     - 1.45 / 1.41 / 1.44
+     - 112 / 118 / 126
+     - 3.09 / 3.22 / 3.17
+     - 0.78 / 0.77 / 0.77
    * - fast
      - 21
      - 0.818
      - 111 / 128 / 126
-     - 3.05 / 3.20 / 3.08
-     - 1.45 / 1.41 / 1.45
+     - 3.07 / 3.28 / 3.16
+     - 0.79 / 0.76 / 0.77
 
-.. list-table:: Rows of the loop response (model)
+.. list-table:: Rows of the loop response across the window (model)
    :header-rows: 1
 
    * - Corner
      - bw_min_mhz (at least 2)
      - bw_max_mhz (at most 4)
      - peaking_db (at most 1.5)
+     - Greatest peaking at
    * - typ
-     - 2.92
-     - 3.56
-     - 1.31
+     - 2.99
+     - 3.63
+     - 0.78
+     - 13 at 0.6125 V, 132 MHz/V
    * - slow
-     - 2.29
-     - 2.96
-     - 1.31
+     - 2.32
+     - 3.08
+     - 0.79
+     - 8 at 0.5875 V, 128 MHz/V
    * - fast
-     - 3.05
-     - 3.22
-     - 1.45
+     - 2.92
+     - 3.41
+     - 0.81
+     - 21 at 0.5375 V, 106 MHz/V
 
-Against bench model at revision 4488a89, which simulated the whole 50 mV grid
-from two long runs and made two pairs of blocks in its share decks, every
-bandwidth and peaking of the tables moves by less than 0.7% and every gain by
-less than 0.15%, the shares rise by up to 0.55%, the 5.000 GHz points move by
-less than 2 mV and lock_time_us reads 19.695 us at every corner, as before.
-start_check_mhz reads +0.021, +0.046 and +0.004 MHz at typ, slow and fast
-(+0.030, +0.064 and +0.005 before) and table_offset_mhz -0.090, -0.062 and
--0.055 MHz (-0.087, -0.060 and -0.055).
+
+At ff and 125 C the same bench, run by hand at revision 7e05731 with
+``signoff sim signoff/txpll.toml model --corner fast --at temp=125 --at
+vdd=1.14,1.26`` (the conditions of the rows bandwidth_low_fast_hot,
+bandwidth_high_fast_hot and peaking_fast_hot), and at ss, wcs passives,
+-40 C and 1.26 V with ``--corner slow --at temp=-40 --at vdd=1.26``, read:
+
+.. list-table:: Loop response across the window at the crossings (model, schematic with tank_banks from the extracted layout)
+   :header-rows: 1
+
+   * - Conditions
+     - Lock bands
+     - Window (V)
+     - Least gain, gain at the top (MHz/V)
+     - bw_min_mhz
+     - bw_max_mhz
+     - peaking_db
+   * - ff, 125 C, 1.14 V
+     - 18, 19, 20
+     - 0.366 to 0.869 (tap)
+     - 88, 88 to 89
+     - 1.88
+     - 3.01
+     - 1.03
+   * - ff, 125 C, 1.26 V
+     - 18, 19
+     - 0.382 to 0.905 (tap)
+     - 84, 84
+     - 1.99
+     - 2.82
+     - 0.98
+   * - ss, -40 C, 1.26 V
+     - 8, 9
+     - 0.330 to 0.797
+     - 89, 149 to 150
+     - 2.44
+     - 3.91
+     - 1.33
+
+bandwidth_low_fast_hot is not met at either supply and stands in
+signoff/pending (records, "Loop bandwidth and peaking attempts"). At ss, -40 C
+and 1.14 V the bench stops: its pump deck finds no operating point, at the
+bias block's bipolar xq1; no row holds that crossing, and it stands with the
+crossings in signoff/pending.
 
 Planted fault
 -------------

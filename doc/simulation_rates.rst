@@ -281,6 +281,15 @@ PYTHON_EXE set to /opt/eda/bin/python3 and an empty HOME, timed by
   ramp rows, faults 2 of 2, in 38 minutes 30 s and 16,690 s of CPU
   (16,595 s user and 95 s system, 278 CPU-minutes).
 
+One whole ``.ci/run`` followed the 25 mV table of bench model and its rows at
+ff and 125 C (two more runs of the bench, about 75 oscillator runs on the lock
+bands where the 50 mV table took about 24) and the filter of 60 pF and 1.2 pF:
+
+- revision 5d44205: SIGNOFF FAIL (model_lock_tt 21.72% against 20%; every
+  other failed row pending), faults 2 of 2 in 544 s, in 48 minutes 16 s and
+  21,416 s of CPU (21,304 s user and 112 s system, 357 CPU-minutes); the
+  spec check took 2,331 s.
+
 The CPU of each bench was not attributed in these runs. Equal circuits and
 decks therefore ran in 278 to 463 CPU-minutes, and the wall time of each run rests
 on the time-outs of bench model (15 minutes) and bench loop (45 minutes)

@@ -7,11 +7,13 @@ from . import linear, parameters, pump, tuning
 TARGET_HZ = 5.0e9
 
 
-def points(data):
-    low, high = data["monitor"]["low_v"], data["monitor"]["high_v"]
+def points(data, across=False):
+    """Each lock band's response at the window ends and the lock point, and with across at the middle
+    of every table segment inside the window too, as bench model reads it."""
     for band in tuning.lock_bands(data, TARGET_HZ):
         lock = tuning.tune_voltage(data, band, TARGET_HZ)
-        for where, vtune in (("low end", low), ("lock", lock), ("high end", high)):
+        found = tuning.window_points(data, lock)
+        for where, vtune in (found if across else found[:3]):
             gain = tuning.gain(data, band, vtune)
             bandwidth, peaking = linear.response(data, gain, pump.gain(data["pump"], vtune))
             yield band, where, vtune, gain, bandwidth, peaking
@@ -87,11 +89,14 @@ def main(paths):
 
     rows = []
     for data in sets:
-        found = list(points(data))
+        found = list(points(data, across=True))
+        worst = max(found, key=lambda point: point[5])
         rows.append([data["corner"], f"{min(point[4] for point in found) / 1e6:.2f}",
-                     f"{max(point[4] for point in found) / 1e6:.2f}", f"{max(point[5] for point in found):.2f}"])
-    print(table("Rows of the loop response (model)", ["Corner", "bw_min_mhz (at least 2)",
-                                                     "bw_max_mhz (at most 4)", "peaking_db (at most 1.5)"], rows))
+                     f"{max(point[4] for point in found) / 1e6:.2f}", f"{worst[5]:.2f}",
+                     f"{worst[0]} at {worst[2]:.4f} V, {worst[3] / 1e6:.0f} MHz/V"])
+    print(table("Rows of the loop response across the window (model)",
+                ["Corner", "bw_min_mhz (at least 2)", "bw_max_mhz (at most 4)", "peaking_db (at most 1.5)",
+                 "Greatest peaking at"], rows))
 
 
 if __name__ == "__main__":

@@ -107,3 +107,12 @@ def best_band(parameters, target_hz):
     if best is None:
         raise ValueError(f"no band reaches {target_hz / 1e6:.3f} MHz")
     return best[1]
+
+
+def window_points(parameters, lock):
+    """(name, vtune) of a lock band: both window ends, the lock point, and the middle of every
+    segment of the tuning table that lies inside the window, where the gain is that segment's slope."""
+    low, high = parameters["monitor"]["low_v"], parameters["monitor"]["high_v"]
+    grid = parameters["tuning"]["vtune_v"]
+    inside = [((left + right) / 2) for left, right in zip(grid[:-1], grid[1:]) if low <= left and right <= high]
+    return [("low", low), ("lock", lock), ("high", high)] + [(f"v{middle * 1e3:.1f}mv", middle) for middle in inside]

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loop as bench  # noqa: E402
 from edges import MeasurementError  # noqa: E402
-from model import linear, parameters  # noqa: E402
+from model import linear, parameters, tuning  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -104,16 +104,26 @@ def test_response_points_take_the_share_at_each_point():
         assert (entry["bandwidth_hz"], entry["peaking_db"]) == pytest.approx(response)
 
 
-@pytest.mark.parametrize("current", [-61.5e-9, 2.5e-9])
-def test_the_bench_prints_the_steady_current_and_names_the_netlist(tmp_path, monkeypatch, hand, current):
+def stand_in(monkeypatch, hand, extra=None, switched=True, asked=None):
+    """measure.measure replaced by the hand loop's parameters; asked collects each call's with_lock_test."""
     import measure
 
-    measured = parameters.plain(hand) | {"vtune_current_a": current, "generated_by": "bench model at the typ corner",
-                                         "source": "schematic, with tank_banks from the extracted layout"}
+    measured = parameters.plain(hand) | {"generated_by": "bench model at the typ corner",
+                                         "source": "schematic, with tank_banks from the extracted layout"} | (extra or {})
     notes = {"lock_point": (13, 0.6, 5e9), "filter_share": {"lock": (1.0, 0.6)}, "start_check": 0.0,
-             "table_offset": 0.0, "monitor_high_switched": True}
-    monkeypatch.setattr(measure, "measure",
-                        lambda folder, includes, corner, with_lock_test=True: (parameters.check(measured), notes))
+             "table_offset": 0.0, "monitor_high_switched": switched}
+
+    def measured_with(folder, includes, corner, with_lock_test=True):
+        if asked is not None:
+            asked.append(with_lock_test)
+        return parameters.check(measured), notes
+
+    monkeypatch.setattr(measure, "measure", measured_with)
+
+
+@pytest.mark.parametrize("current", [-61.5e-9, 2.5e-9])
+def test_the_bench_prints_the_steady_current_and_names_the_netlist(tmp_path, monkeypatch, hand, current):
+    stand_in(monkeypatch, hand, {"vtune_current_a": current})
     saved, figures = bench.model_figures(tmp_path, [], "typ", with_lock_time=False, with_drift=False)
     assert figures["vtune_current_na"] == pytest.approx(current * 1e9)
     assert parameters.load(tmp_path / "parameters.json")["vtune_current_a"] == current
@@ -151,21 +161,14 @@ def test_the_window_points_find_a_dip_between_grid_points(hand, dip_at):
 def test_the_window_points_keep_the_segments_inside_the_window(hand):
     table = dipped(hand, 0.4625)
     table["monitor"] = {"low_v": 0.362, "high_v": 0.878}
-    middles = [vtune for name, vtune in bench.window_points(table, 0.6) if name not in ("low", "lock", "high")]
+    middles = [vtune for name, vtune in tuning.window_points(table, 0.6) if name not in ("low", "lock", "high")]
     assert middles[0] == pytest.approx(0.3875) and middles[-1] == pytest.approx(0.8625)
     assert len(middles) == 20
 
 
 @pytest.mark.parametrize("switched", [True, False])
 def test_the_bench_prints_whether_vt_high_switched(tmp_path, monkeypatch, hand, switched):
-    import measure
-
-    measured = parameters.plain(hand) | {"generated_by": "bench model at the typ corner",
-                                         "source": "schematic, with tank_banks from the extracted layout"}
-    notes = {"lock_point": (13, 0.6, 5e9), "filter_share": {"lock": (1.0, 0.6)}, "start_check": 0.0,
-             "table_offset": 0.0, "monitor_high_switched": switched}
-    monkeypatch.setattr(measure, "measure",
-                        lambda folder, includes, corner, with_lock_test=True: (parameters.check(measured), notes))
+    stand_in(monkeypatch, hand, switched=switched)
     _, figures = bench.model_figures(tmp_path, [], "typ", with_lock_time=False, with_drift=False)
     assert figures["monitor_high_switched"] == int(switched)
     assert figures["response_points"] == 3
@@ -173,20 +176,9 @@ def test_the_bench_prints_whether_vt_high_switched(tmp_path, monkeypatch, hand, 
 
 @pytest.mark.parametrize("temp, own", [("25", True), ("125", False)])
 def test_a_run_at_a_crossing_has_no_lock_test_or_lock_time(tmp_path, monkeypatch, hand, temp, own):
-    import measure
-
     monkeypatch.setenv("SIGNOFF_TEMP", temp)
-    measured = parameters.plain(hand) | {"generated_by": "bench model at the typ corner",
-                                         "source": "schematic, with tank_banks from the extracted layout"}
-    notes = {"lock_point": (13, 0.6, 5e9), "filter_share": {"lock": (1.0, 0.6)}, "start_check": 0.0,
-             "table_offset": 0.0, "monitor_high_switched": True}
     asked = []
-
-    def measured_with(folder, includes, corner, with_lock_test=True):
-        asked.append(with_lock_test)
-        return parameters.check(measured), notes
-
-    monkeypatch.setattr(measure, "measure", measured_with)
+    stand_in(monkeypatch, hand, asked=asked)
     monkeypatch.setattr(bench, "lock_time", lambda path: 12.5)
     _, figures = bench.model_figures(tmp_path, [], "typ", with_drift=False)
     assert asked == [own]

@@ -127,7 +127,7 @@ Hand runs of the same deck outside signoff, at revision f360b43, took 100 fixed-
 Loop filter
 -----------
 
-The filter is the passive second-order network of the loop. R is 16 kohm of 1 um wide rppd from vtune to node c1. C1 is 30 pF from c1 to vss, built from four repeated 7.5 pF cap_cmim instances of 70.7 by 70.7 um, because one MIM may not exceed 5,625 um2. C2 is about 1.0 pF in all on vtune. The filter holds 0.8 pF of it as a cap_cmim, and the rest (about 0.17 pF, bench model's filter fit) is the vtune node's own capacitance (varactor channel and feed, pump output, switches, monitor gates and wiring). The plan had 0.6 pF, with 0.3 pF of the node's own. C2 was raised because each pump pulse lifts vtune by its charge over C2, and the pump keeps less of its charge on the filter at the ends of the window the larger that jump (Design notes, "Pump charge share at the ends of the tune window").
+The filter is the passive second-order network of the loop. R is 16 kohm of 1 um wide rppd from vtune to node c1. C1 is 60 pF from c1 to vss, built from eight repeated 7.5 pF cap_cmim instances of 70.7 by 70.7 um, because one MIM may not exceed 5,625 um2. The plan had 30 pF; the damping grows with the square root of C1 while the bandwidth hardly moves, and 30 pF left 1.8 to 1.9 dB of peaking on ff transistors at 125 C (Design notes, "Peaking at ff and 125 C"). C2 is about 1.4 pF in all on vtune. The filter holds 1.2 pF of it as a cap_cmim, and the rest (about 0.17 pF, bench model's filter fit) is the vtune node's own capacitance (varactor channel and feed, pump output, switches, monitor gates and wiring). The plan had 0.6 pF, with 0.3 pF of the node's own. C2 was raised because each pump pulse lifts vtune by its charge over C2, and the pump keeps less of its charge on the filter at the ends of the window the larger that jump (Design notes, "Pump charge share at the ends of the tune window"); 2.0 pF of MIM lowered the phase margin where the oscillator gain is highest.
 
 Two CMOS transmission gates connect c1 and vtune to vref_mid while preset is high, and an inverter inside the block makes the complement. The c1 gate is 4u/8u (NMOS/PMOS) with about 1.2 kohm of on-resistance at mid-rail, and the vtune gate is 1u/2u. All switch devices have l=0.13u.
 
@@ -156,7 +156,7 @@ Two CMOS transmission gates connect c1 and vtune to vref_mid while preset is hig
 Loop filter results
 ~~~~~~~~~~~~~~~~~~~
 
-Runs: ``signoff sim signoff/txpll.toml loop_filter --corner typ`` (also ``slow`` and ``fast``) at revision e8e0baf, schematic, each corner at its own supply. The testbench drives vtune with an AC current and reads the admittance. The low-frequency capacitance gives C1 plus C2, and the admittance at 300 MHz gives C2 and 1/R. The rest of the vtune node is represented by a 0.3 pF cap_cmim in the testbench. The preset run starts from vtune at 0.1 V and c1 at 1.0 V, with vref_mid driven by the bias block itself, and reports the time until each node stays within 5 mV of vref_mid. Leakage is the current into a filter held at 0.35 V or 0.85 V with preset low.
+Runs: ``signoff sim signoff/txpll.toml loop_filter --corner typ`` (also ``slow`` and ``fast``) at revision ea6e65b, schematic, each corner at its own supply. The testbench drives vtune with an AC current and reads the admittance. The low-frequency capacitance gives C1 plus C2, and the admittance at 300 MHz gives C2 and 1/R; the rest of the vtune node is a 0.3 pF cap_cmim in this testbench, so its C2 is not the loop's, and the table gives C2 as bench model's filter fit reads it on the real vtune node (the corner files of revision 7e05731, tests/cases/corners). The preset run starts from vtune at 0.1 V and c1 at 1.0 V, with vref_mid driven by the bias block itself, and reports the time until each node stays within 5 mV of vref_mid, over a 2 us run. Leakage is the current into a filter held at 0.35 V or 0.85 V with preset low.
 
 .. list-table::
    :header-rows: 1
@@ -167,39 +167,34 @@ Runs: ``signoff sim signoff/txpll.toml loop_filter --corner typ`` (also ``slow``
      - fast
      - Target
    * - R (kohm)
-     - 15.98
-     - 17.93
-     - 14.27
+     - 15.91
+     - 17.82
+     - 14.22
      - 16
    * - C1 (pF)
-     - 30.05
-     - 33.06
-     - 27.04
-     - 30
-   * - C2 with the node load (pF)
-     - 0.613
-     - 0.673
-     - 0.552
-     - 0.6
+     - 60.08
+     - 66.10
+     - 54.07
+     - 60
    * - Zero (MHz)
-     - 0.331
-     - 0.269
-     - 0.413
-     - 0.33
-   * - Third pole (MHz)
-     - 16.6
-     - 13.5
-     - 20.6
-     - 17
+     - 0.166
+     - 0.135
+     - 0.207
+     -
+   * - C2 on the vtune node, bench model's fit (pF)
+     - 1.386
+     - 1.467
+     - 1.289
+     -
    * - Preset settling of c1 (us)
-     - 0.35
-     - 0.52
-     - 0.22
-     - about 0.5
+     - 0.69
+     - 1.03
+     - 0.44
+     - within START and SEARCH (about 11 us)
    * - Preset settling of vtune (us)
-     - 0.22
-     - 0.33
-     - 0.12
+     - 0.44
+     - 0.67
+     - 0.25
      -
    * - Leakage at 0.35 V (nA)
      - 0.004
@@ -212,7 +207,7 @@ Runs: ``signoff sim signoff/txpll.toml loop_filter --corner typ`` (also ``slow``
      - 0.0002
      -
 
-The zero and pole move with the rppd and MIM corners as expected. Icp times R is held by the bias block, and C1 and C2 follow the cap_cmim spread.
+The zero moves with the rppd and MIM corners as expected. Icp times R is held by the bias block, and C1 and C2 follow the cap_cmim spread.
 
 Tune-voltage monitor
 --------------------

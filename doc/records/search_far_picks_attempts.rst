@@ -65,3 +65,37 @@ the case alone on the same clone printed the same two figures. The row is
 met and has left signoff/pending. The count rests on the typical file's band
 grid, so a new corner file can move it by a few picks either way; a miss
 after a change of the files fails CI, since the row has been met.
+
+Result with the corner files of revision 7e05731
+------------------------------------------------
+
+``make corners`` at revision 7e05731 (the filter of 60 pF and 1.2 pF of C2's
+MIM, and bench model's 25 mV table) gives 3 far picks and a worst step of
+0.656 (``signoff sim signoff/txpll.toml logic --corner typ``), with the RTL
+unchanged. The typical file's preset level is 0.6006313 V, where the files
+of 2b6f72b held 0.6006207 V; a fresh typical file of revision af89c82 (bench
+model at typ at the start of this work, 50 mV table, the filter of 30 pF)
+holds the same 0.6006313 V and gives 2 far picks. The files of 2b6f72b with
+only their typical preset changed give 2, 1, 1, 2, 3 and 3 far picks at
+-20, -10, -5, +5, +20 and +40 uV, and 3 at +10.6 uV (the present level):
+the sweep's typical gain is a 1 mV difference across the table's 0.6 V
+point, and a tie at W = 128 rests on one count of the pair's span, so a few
+placements 0.1 to 0.16 of a step from the midpoint change sides with a few
+microvolts of the preset.
+
+Four changes of the tie decision were run on the same files (the files of
+2b6f72b, the new files, and the presets above), none kept:
+
+==================================================  ===========================
+Change                                              Far picks over those files
+==================================================  ===========================
+a span that reads zero decided by the sizes of the  1 to 3, as without it
+two first windows where they differ
+a span that reads zero counted as short (keep the   1 to 6
+lower code)
+ties only on errors of equal size                   1 to 9
+ties on errors within two counts                    1 to 3, every search a tie
+==================================================  ===========================
+
+The row stands in signoff/pending again with 3, its figure on the present
+files.

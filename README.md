@@ -37,7 +37,7 @@ The block marked * (tank_banks, the differential and common-mode banks) is drawn
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 3a94fb4, with PYTHON_EXE set to /opt/eda/bin/python3. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom and reference_spur, whose benches are not built yet). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (278 CPU-minutes and 38.5 minutes against 240 and 40; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 5d44205, with PYTHON_EXE set to /opt/eda/bin/python3. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF FAIL: model_lock_tt, met before, read 21.72% against 20% after the loop filter's C1 was doubled, and is not mended yet; every other row that failed is on the pending list (jitter, oscillator_fom, reference_spur, bandwidth_low_fast_hot and search_far_picks). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (357 CPU-minutes and 48.3 minutes against 240 and 40; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -63,27 +63,28 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tan
 | pump_overlap_offset (own): overlap times worst pump mismatch, real bias | at most 3 ps | 1.72 | 1.78 | 1.12 | pfd_cp |
 | duty_cycle: buffer output, 20 mismatch samples of the buffer and bias, set at slow | 48 to 52% | | 49.34 to 50.43 | | buffer |
 | phase_threshold_ref / _fb (own) | 100 to 1000 ps | 403 / 284 | 578 / 403 | 291 / 209 | phase_test |
-| bandwidth_low, bandwidth_high: loop bandwidth on every lock band at the window ends and the lock point | 2 to 4 MHz | 2.92 to 3.56 | 2.29 to 2.96 | 3.05 to 3.22 | model (linear model on the measured parameters, with the pump's charge share measured at each point) |
-| peaking | at most 1.5 dB | 1.31 | 1.31 | 1.45 | model |
+| bandwidth_low, bandwidth_high: loop bandwidth on every lock band across the window (its ends, the lock point and every 25 mV segment) | 2 to 4 MHz | 2.99 to 3.63 | 2.32 to 3.08 | 2.92 to 3.41 | model (linear model on the measured parameters, with the pump's charge share measured at each point) |
+| peaking | at most 1.5 dB | 0.78 | 0.79 | 0.81 | model |
+| bandwidth_low_fast_hot, bandwidth_high_fast_hot, peaking_fast_hot (own): the same at ff, bcs passives, 125 C, 1.14 V / 1.26 V | 2 to 4 MHz, at most 1.5 dB | | | 1.88 to 3.01, 1.03 / 1.99 to 2.82, 0.98 (bandwidth_low_fast_hot not met, pending) | model |
 | start_state (own): short deck from the recorded levels less the long run | within 0.5 MHz | +0.02 | +0.05 | +0.00 | model |
-| table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.09 | -0.06 | -0.05 | model |
-| parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0.002 | 0.020 | 0.002 | model |
+| table_offset (own): divider deck at the table's 5.000 GHz point | within 1 MHz | -0.09 | -0.07 | -0.03 | model |
+| parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0.000 | 0.000 | 0.000 | model |
 | lock_time (stretch) | at most 20 us | 19.70 | 19.70 | 19.70 | model (RTL against the model) |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 32, 0 (RTL against the model) | | | logic |
-| search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 1 | | | logic (RTL against a frequency per code) |
+| search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 3 (not met, pending) | | | logic (RTL against a frequency per code) |
 | logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner, 5% derate | at least 0 ns | 3.032, 0.300 | | | flow (routed layout of txpll_ctrl) |
 | logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner, 5% derate | at least 0 ns | 5.017, 0.097 | | | flow |
 | logic_derate, logic_routing | at least 5%, 0 violations | 5, 0 | | | flow |
-| lock_settle_phase: settling run from a phase step | at most 10 ps | 1.43 | 2.72 | 0.06 | loop (detector, pump, filter, bias on transistors; behavioural oscillator, tuned from the varactor gate, and divider) |
-| lock_settle_frequency | at most 100 ppm | 1.78 | 4.01 | 0.48 | loop |
-| model_phase_step, model_frequency_step: model against the settling runs, peak and half-peak time | at most 20% | 1.7, 5.4 | 13.5, 6.5 | 5.9, 9.0 | loop |
+| lock_settle_phase: settling run from a phase step | at most 10 ps | 2.25 | 4.08 | 1.16 | loop (detector, pump, filter, bias on transistors; behavioural oscillator, tuned from the varactor gate, and divider) |
+| lock_settle_frequency | at most 100 ppm | 1.57 | 1.72 | 1.86 | loop |
+| model_phase_step, model_frequency_step: model against the settling runs, peak and half-peak time | at most 20% | 1.3, 5.7 | 7.5, 5.4 | 10.5, 9.8 | loop |
 | lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9997 | 31.9989 | loop (whole loop on transistors) |
-| lock_correction | at least 1 mV | 22.15 | 22.12 | 21.21 | loop |
+| lock_correction | at least 1 mV | 21.62 | 21.27 | 20.90 | loop |
 | power | at most 36 mW | 14.11 (analog blocks; the logic adds 2.87 by the flow's estimate from the locked run's activity) | | | loop |
-| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 6.85 ps, 7.9 ppm | | | lock_tt (whole loop on transistors, 0.8 us) |
-| model_lock_tt: model from lock_tt's start | at most 20% | 17.44 | | | lock_tt |
+| lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 6.75 ps, 3.7 ppm | | | lock_tt (whole loop on transistors, 0.8 us) |
+| model_lock_tt: model from lock_tt's start | at most 20% | 21.72 (missed: peak -14.65 ps against -18.72 ps) | | | lock_tt |
 
-Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision 2b6f72b (parameter_drift holds them against the present circuits), and the flow rows from `python3 flow/run_flow.py`, which runs the kit's stock OpenROAD flow on txpll_ctrl and times its routed layout at each Liberty corner alone. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
+Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision 7e05731 (parameter_drift holds them against the present circuits), and the flow rows from `python3 flow/run_flow.py`, which runs the kit's stock OpenROAD flow on txpll_ctrl and times its routed layout at each Liberty corner alone. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
 ## Running
 
