@@ -526,7 +526,7 @@ logic.failed_checks               0      at most 0
 logic.cases_run                   32     at least 6
 logic.unknown_outputs             0      at most 0
 logic.search_far_picks            3      at most 2 (row of the project's own,
-                                         in signoff/pending)
+                                         missed, not mended yet)
 logic.search_worst_step           0.656  none
 logic.search_ties_measured_again  136    none
 ================================  =====  ===================================

@@ -503,8 +503,8 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
      - The reason's figures are corrected in Control logic, "Band
        search". The row search_far_picks was met with the corner files
        written at revision 2b6f72b (1 far pick of 160, clean-clone CI run
-       of revision ef747c5); with those of revision 7e05731 it reads 3 and
-       stands in signoff/pending again. The crossing timing is not built.
+       of revision ef747c5); with those of revision 7e05731 it reads 3, a miss
+       that fails CI until it is mended. The crossing timing is not built.
    * - 36
      - Both commands of the README fail on a machine without PYTHON_EXE,
        and the README names neither klayout, the OpenROAD flow nor Icarus.

@@ -97,5 +97,6 @@ ties only on errors of equal size                   1 to 9
 ties on errors within two counts                    1 to 3, every search a tie
 ==================================================  ===========================
 
-The row stands in signoff/pending again with 3, its figure on the present
-files.
+The row reads 3 on the present files. Since it has been met, the miss fails
+CI and is not listed in signoff/pending; it waits for a change that holds the
+count at 2 or below over such shifts of the preset.

@@ -37,7 +37,7 @@ The block marked * (tank_banks, the differential and common-mode banks) is drawn
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 5d44205, with PYTHON_EXE set to /opt/eda/bin/python3. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF FAIL: model_lock_tt, met before, read 21.72% against 20% after the loop filter's C1 was doubled, and is not mended yet; every other row that failed is on the pending list (jitter, oscillator_fom, reference_spur, bandwidth_low_fast_hot and search_far_picks). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (357 CPU-minutes and 48.3 minutes against 240 and 40; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 5d44205, with PYTHON_EXE set to /opt/eda/bin/python3. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF FAIL: model_lock_tt, met before, read 21.72% against 20% after the loop filter's C1 was doubled, and is not mended yet; search_far_picks, met before on older corner files, read 3 against 2 on the corner files written for the new filter, was put on the pending list in that run, and has since left it, since a row once met is mended rather than listed; every other row that failed is on the pending list (jitter, oscillator_fom, reference_spur and bandwidth_low_fast_hot). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (357 CPU-minutes and 48.3 minutes against 240 and 40; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -71,7 +71,7 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tan
 | parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0.000 | 0.000 | 0.000 | model |
 | lock_time (stretch) | at most 20 us | 19.70 | 19.70 | 19.70 | model (RTL against the model) |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 32, 0 (RTL against the model) | | | logic |
-| search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 3 (not met, pending) | | | logic (RTL against a frequency per code) |
+| search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 3 (missed, not mended yet) | | | logic (RTL against a frequency per code) |
 | logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner, 5% derate | at least 0 ns | 3.032, 0.300 | | | flow (routed layout of txpll_ctrl) |
 | logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner, 5% derate | at least 0 ns | 5.017, 0.097 | | | flow |
 | logic_derate, logic_routing | at least 5%, 0 violations | 5, 0 | | | flow |
