@@ -249,9 +249,12 @@ a larger share of it. In that run the model's static comparison stopped
 filter zero's tail is twice as slow, so it printed no static figures. Rerun
 on that run's saved trace and parameters, the model reads 11.2% with its C2
 raised by a fifth and 8.5% with C3 raised by half: the loop on transistors
-behaves as if its vtune node carried more capacitance than the filter deck,
-whose varactor does not oscillate, measures. This is not built into the model
-yet.
+overshoots as if its vtune node carried more capacitance than the filter
+deck measures. The oscillating varactor is not that capacitance: a hand run
+(outside the repository) of bench model's oscillator deck at typ on code 14,
+vtune at 0.6185 V with 5 mV at 20 MHz, read 0.973 pF into vtune with the tank
+swinging 0.35 V a side, against 0.982 pF for a second varactor whose tank
+nodes sit at vdd. The cause is not found, and model_lock_tt is not mended.
 
 The loop ends at the search's vtune within 1 mV, so the oscillator does not
 drift between the search and the loop run. At 1.0 us the same loop read
