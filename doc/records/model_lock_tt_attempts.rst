@@ -250,14 +250,13 @@ Read from that run's saved trace and parameters (the model reruns in
 seconds), cycle by cycle from the 99.5 ps start: the transistor loop's error
 falls faster from the first cycles (92.0 against 96.3 ps after 3 cycles,
 58.4 against 65.7 ps after 9, 21.2 against 29.0 ps after 15), crosses zero
-about 3 cycles earlier and then runs 2 to 6 ps beyond the model. Rerun on the
+about 2 cycles earlier and then runs 2 to 7 ps beyond the model. Rerun on the
 same trace, the model reads 11.2% with C2 raised by a fifth, 8.5% with C3
 raised by half, 19.5% with the pump's charge share at 1, and 18.1% with C1
 lowered by a tenth. A hand run of bench model's oscillator deck at typ
 (code 14, vtune 0.6185 V with 5 mV at 20 MHz) read 0.973 pF into vtune with
 the tank swinging, against 0.982 pF into a second varactor with its tank
 nodes at vdd, so the oscillating varactor does not add the capacitance that
-the C2 and C3 reruns stand for. Leads not yet run: the pump's charge for
-pulses near 100 ps (the share deck uses 60 ps), and the start offset that the
-model takes from the tuning table (-0.313 MHz against the search's
--0.117 MHz; 0.2 MHz is about 0.26 ps of phase a reference cycle).
+the C2 and C3 reruns stand for. A lead not yet run: the pump's charge for
+pulses near 100 ps, where the share deck uses 60 ps, since the transistor
+loop gains on the model while its errors are largest.
