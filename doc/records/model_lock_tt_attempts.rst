@@ -257,6 +257,7 @@ lowered by a tenth. A hand run of bench model's oscillator deck at typ
 (code 14, vtune 0.6185 V with 5 mV at 20 MHz) read 0.973 pF into vtune with
 the tank swinging, against 0.982 pF into a second varactor with its tank
 nodes at vdd, so the oscillating varactor does not add the capacitance that
-the C2 and C3 reruns stand for. A lead not yet run: the pump's charge for
-pulses near 100 ps, where the share deck uses 60 ps, since the transistor
-loop gains on the model while its errors are largest.
+the C2 and C3 reruns stand for. With the model's pump current scaled by 1.036 (the scale fitted to the
+trace), 1.08 and 1.15 it reads 19.0%, 15.7% and 10.3%. A lead not yet run:
+the pump's charge for pulses near 100 ps, where the share deck uses 60 ps,
+since the transistor loop gains on the model while its errors are largest.
