@@ -14,8 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import decks  # noqa: E402
 import measure  # noqa: E402
 from edges import MeasurementError  # noqa: E402
-from model import drift, linear, tuning  # noqa: E402
-from model import pump as model_pump  # noqa: E402
+from model import drift, linear  # noqa: E402
 from model import parameters as model_parameters  # noqa: E402
 
 LOGIC_RUNNER = Path("tests/logic/run.py")
@@ -24,24 +23,11 @@ LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "txpll.limits.toml"
 
 
 def response_points(parameters, target_hz=measure.F_TARGET):
-    """Loop response on every lock band across the window: its ends, the lock point and between.
-
-    Before first lock the logic keeps a band while vtune stays inside the window,
-    and after lock a drifting supply or temperature can carry vtune anywhere inside it.
-    """
-    points = []
-    for band in tuning.lock_bands(parameters, target_hz):
-        lock = tuning.tune_voltage(parameters, band, target_hz)
-        for name, vtune in tuning.window_points(parameters, lock):
-            gain = tuning.gain(parameters, band, vtune)
-            share = model_pump.filter_share(parameters["pump"], vtune)
-            pump = model_pump.gain(parameters["pump"], vtune)
-            if gain <= 0:
-                raise MeasurementError(f"band {band} does not tune at {vtune:.3f} V ({gain / 1e6:.1f} MHz/V)")
-            bandwidth, peaking = linear.response(parameters, gain, pump)
-            points.append({"band": band, "where": name, "vtune_v": vtune, "gain_hz_per_v": gain,
-                           "filter_share": share, "pump_a": pump, "bandwidth_hz": bandwidth,
-                           "peaking_db": peaking})
+    """Loop response on every lock band across the window (linear.window_response)."""
+    try:
+        points = linear.window_response(parameters, target_hz)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
     if not points:
         raise MeasurementError(f"no band reaches {target_hz / 1e6:.0f} MHz inside the tune window")
     return points

@@ -558,8 +558,8 @@ def read_filter(path):
 def monitor_thresholds(path, vdd, high_tap=None):
     """Input voltages at which vt_low falls and vt_high rises on the rising sweep.
 
-    On ff transistors at 125 C vt_high never rises (Loop filter, bias and monitor document, monitor
-    ports), and the loop's window then ends where the design places it, at the high comparator's
+    On ff transistors at 125 C vt_high never rises (Design notes, "Peaking at ff and 125 C"), and
+    the loop's window then ends where the design places it, at the high comparator's
     tap high_tap. Only that case takes the tap: vt_high low over the whole sweep, vt_low switching
     once, and a tap given. high_from_tap says which was taken.
     """

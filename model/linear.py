@@ -1,6 +1,9 @@
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 
+from . import pump as model_pump
+from . import tuning
+
 SWEEP_DECADES = (3, 10)
 SWEEP_POINTS = 2001
 
@@ -97,3 +100,25 @@ def phase_step(parameters, gain_hz_per_v, pump_a, times_s):
     closed = np.polyadd(denominator, numerator)
     _, error = signal.step((denominator, closed), T=np.asarray(times_s, dtype=float))
     return error
+
+
+def window_response(parameters, target_hz):
+    """Loop response on every lock band across the window: its ends, the lock point and the middle of
+    every table segment inside it (tuning.window_points), as dicts in that order for each band.
+
+    Before first lock the logic keeps a band while vtune stays inside the window,
+    and after lock a drifting supply or temperature can carry vtune anywhere inside it.
+    """
+    points = []
+    for band in tuning.lock_bands(parameters, target_hz):
+        lock = tuning.tune_voltage(parameters, band, target_hz)
+        for name, vtune in tuning.window_points(parameters, lock):
+            gain = tuning.gain(parameters, band, vtune)
+            if gain <= 0:
+                raise ValueError(f"band {band} does not tune at {vtune:.3f} V ({gain / 1e6:.1f} MHz/V)")
+            pump = model_pump.gain(parameters["pump"], vtune)
+            bandwidth, peaking = response(parameters, gain, pump)
+            points.append({"band": band, "where": name, "vtune_v": vtune, "gain_hz_per_v": gain,
+                           "filter_share": model_pump.filter_share(parameters["pump"], vtune), "pump_a": pump,
+                           "bandwidth_hz": bandwidth, "peaking_db": peaking})
+    return points

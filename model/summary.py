@@ -10,13 +10,10 @@ TARGET_HZ = 5.0e9
 def points(data, across=False):
     """Each lock band's response at the window ends and the lock point, and with across at the middle
     of every table segment inside the window too, as bench model reads it."""
-    for band in tuning.lock_bands(data, TARGET_HZ):
-        lock = tuning.tune_voltage(data, band, TARGET_HZ)
-        found = tuning.window_points(data, lock)
-        for where, vtune in (found if across else found[:3]):
-            gain = tuning.gain(data, band, vtune)
-            bandwidth, peaking = linear.response(data, gain, pump.gain(data["pump"], vtune))
-            yield band, where, vtune, gain, bandwidth, peaking
+    for point in linear.window_response(data, TARGET_HZ):
+        if across or point["where"] in ("low", "lock", "high"):
+            yield (point["band"], point["where"], point["vtune_v"], point["gain_hz_per_v"], point["bandwidth_hz"],
+                   point["peaking_db"])
 
 
 def table(title, header, rows):
