@@ -290,6 +290,16 @@ bands where the 50 mV table took about 24) and the filter of 60 pF and 1.2 pF:
   21,416 s of CPU (21,304 s user and 112 s system, 357 CPU-minutes); the
   spec check took 2,331 s.
 
+- revision ea48086 (documents, and the loop response computed once in
+  model.linear, the same circuits and decks): SIGNOFF FAIL, 27 of 68 spec
+  items, faults 2 of 2 in 906 s, in 90 minutes 33 s and 20,780 s of CPU
+  (20,661 s user and 119 s system, 346 CPU-minutes). Bench tuning passed its
+  60-minute time-out and bench loop its 45-minute time-out at every corner,
+  so their rows gave no value; the rows that ran read as in the run of
+  5d44205 (model_lock_tt 21.72%, bench model's rows to the last digit). The
+  machine ran slower throughout (tank_banks' DRC 51 s against 25 s), as in the
+  first run of 9a03969; the README's figures stay those of 5d44205.
+
 The CPU of each bench was not attributed in these runs. Equal circuits and
 decks therefore ran in 278 to 463 CPU-minutes, and the wall time of each run rests
 on the time-outs of bench model (15 minutes) and bench loop (45 minutes)
