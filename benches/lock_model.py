@@ -1,4 +1,5 @@
 import pickle
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import decks  # noqa: E402
+import edges  # noqa: E402
 import measure  # noqa: E402
 import settling  # noqa: E402
 from edges import MeasurementError  # noqa: E402
@@ -23,20 +25,34 @@ CYCLES = decks.CYCLES
 LEAST_CYCLES = 2 * CYCLES
 PERIOD_TOLERANCE = 0.25
 FIT_SCALES = (0.25, 4.0)
-# the model's settled error: the loop zero's tail (about 0.37 us) is gone well within 6 us
-STATIC_LENGTH = 6e-6
+# the model's settled error: the loop zero's tail (R C1, about 1 us) is gone well within 12 us
+STATIC_LENGTH = 12e-6
 STATIC_SETTLED = 0.01e-12
 
+# whole chip with ref and fb in step, the pump's output through an ammeter
+STEP_NAME = "in_step"
+STEP_STOP = 40e-9
+STEP_CURRENT = "i(v.xpll.vpump)"
+STEP_VECTORS = [decks.REFD, decks.FBD, decks.SUPPLY_NODE, STEP_CURRENT]
+# the first cycle carries the start's own charge (about 1 fC)
+STEP_SKIP = 1
+STEP_LEAST = 3
+STEP_SKEW_LIMIT = 20e-12
+PUMP_LINE = re.compile(r"^(xcp(?:[ \t]+\S+){7}[ \t]+)vtune([ \t]+vint[ \t]+cp[ \t]*)$", re.M)
 
-def measure_parameters(folder, includes, corner, code, vtune, state):
-    """Model parameters for one band code, from decks in a subfolder of folder, started from state."""
+
+def measure_parameters(folder, includes, corner, code, vtune, state, step_delay):
+    """Model parameters for one band code, from decks in a subfolder of folder, started from state.
+
+    step_delay is the reference source's delay that puts ref in step with fb from that start.
+    """
     try:
-        return measured_parameters(Path(folder) / SUBFOLDER, includes, corner, code, vtune, state)
+        return measured_parameters(Path(folder) / SUBFOLDER, includes, corner, code, vtune, state, step_delay)
     except (decks.SimulationError, model_parameters.ParameterError) as error:
         raise MeasurementError(f"loop model parameters: {error}") from None
 
 
-def start_measuring(folder, includes, corner, code, vtune, state):
+def start_measuring(folder, includes, corner, code, vtune, state, step_delay):
     """Starts measure_parameters in a Python process of its own and returns (process, answer file).
 
     A plain child process needs no shared-memory semaphores, which a process pool does and which
@@ -47,7 +63,7 @@ def start_measuring(folder, includes, corner, code, vtune, state):
     answer = folder / "model_answer.pickle"
     answer.unlink(missing_ok=True)
     with open(job, "wb") as handle:
-        pickle.dump((str(folder), includes, corner, code, vtune, state), handle)
+        pickle.dump((str(folder), includes, corner, code, vtune, state, step_delay), handle)
     with open(folder / "model_job.log", "w") as log:
         process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), str(job), str(answer)],
                                    stdout=log, stderr=subprocess.STDOUT)
@@ -69,16 +85,71 @@ def collect(process, answer):
 
 def measure_job(job, answer):
     with open(job, "rb") as handle:
-        folder, includes, corner, code, vtune, state = pickle.load(handle)
+        folder, includes, corner, code, vtune, state, step_delay = pickle.load(handle)
     try:
-        outcome = ("parameters", measure_parameters(folder, includes, corner, code, vtune, state))
+        outcome = ("parameters", measure_parameters(folder, includes, corner, code, vtune, state, step_delay))
     except MeasurementError as error:
         outcome = ("error", str(error))
     with open(answer, "wb") as handle:
         pickle.dump(outcome, handle)
 
 
-def measured_parameters(folder, includes, corner, code, vtune, state):
+def pump_ammeter(includes, folder):
+    """includes with the top level replaced by a copy in folder whose pump drives vtune through an ammeter."""
+    tops = [path for path in includes if Path(path).name == "txpll.spice"]
+    if len(tops) != 1:
+        raise decks.SimulationError(f"{len(tops)} top-level netlists among the includes, one expected")
+    text, count = PUMP_LINE.subn(r"\1pumpout\2\nvpump pumpout vtune 0", Path(tops[0]).read_text())
+    if count != 1:
+        raise decks.SimulationError(f"{tops[0]}: {count} pump instances on vtune, one expected")
+    copy = Path(folder) / "txpll_pump_ammeter.spice"
+    copy.write_text(text)
+    return [copy if path == tops[0] else path for path in includes]
+
+
+def in_step_deck(folder, includes, state, vtune, step_delay):
+    """The whole chip from the loop run's start with ref in step with fb, the pump's current recorded."""
+    text = decks.deck(f"lock_tt in step, vtune {vtune:.6f} V", pump_ammeter(includes, folder), state, vtune, True,
+                      step_delay, STEP_STOP, STEP_VECTORS, Path(folder) / f"{STEP_NAME}.txt")
+    return STEP_NAME, text, STEP_VECTORS
+
+
+def in_step_offset(data, period, slope):
+    """fb minus ref at which the whole chip's pump leaves no charge, from a run with ref and fb in step.
+
+    Each reference cycle after the first STEP_SKIP gives its skew and the charge through the ammeter over
+    the period centred on its edge, and the charge over slope (charge per second of skew) moves the skew
+    to where no charge would flow. The detector deck holds the pump's output at a fixed voltage and
+    drives the detector from ideal sources. In the whole chip at typ the pump leaves about 0.5 fC a
+    cycle more than that deck predicts (Design notes, "Static offset of the whole chip").
+    """
+    missing = [name for name in STEP_VECTORS if name not in data]
+    if missing:
+        raise MeasurementError(f"the in-step run lacks {', '.join(missing)}")
+    if not slope > 0:
+        raise MeasurementError(f"charge per second of skew {slope!r}")
+    vdd = decks.supply(data)
+    ref_times, skews = edges.phase_errors(decks.rising(data, decks.REFD, vdd / 2),
+                                          decks.rising(data, decks.FBD, vdd / 2), period)
+    time, current = data[STEP_CURRENT]
+    found = []
+    for edge, skew in list(zip(ref_times, skews))[STEP_SKIP:]:
+        if edge - period / 2 < time[0] or edge + period / 2 > time[-1]:
+            continue
+        if abs(skew) > STEP_SKEW_LIMIT:
+            raise MeasurementError(f"fb is {skew * 1e12:.1f} ps from ref in the in-step run")
+        inside = (time >= edge - period / 2) & (time <= edge + period / 2)
+        found.append(skew - float(np.trapezoid(current[inside], time[inside])) / slope)
+    if len(found) < STEP_LEAST or not np.all(np.isfinite(found)):
+        raise MeasurementError(f"{len(found)} usable cycles in the in-step run, {STEP_LEAST} needed")
+    return float(np.mean(found))
+
+
+def in_step_result(folder, period, slope):
+    return in_step_offset(edges.read_wrdata(Path(folder) / f"{STEP_NAME}.txt", STEP_VECTORS), period, slope)
+
+
+def measured_parameters(folder, includes, corner, code, vtune, state, step_delay):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = decks.corner_supply()
     lock_test = measure.detector_has_lock_test()
@@ -95,15 +166,22 @@ def measured_parameters(folder, includes, corner, code, vtune, state):
     pump_job, pump_times = measure.pump_run(includes, vdd, lock_test)
     detector_job = measure.detector_run(includes, vdd, lock_test)
     share_job = measure.share_run(includes, vdd, lock_test, vtune)
+    step_job = in_step_deck(folder, includes, state, vtune, step_delay)
     # one deck at a time, since the loop run of lock_tt shares the machine with them
     measure.run_decks(folder, {"filter": [filter_job], "pump": [pump_job], "detector": [detector_job],
-                               "share": [share_job], "bands": row_jobs, "divider": divider_jobs}, most=1)
+                               "share": [share_job], "bands": row_jobs, "divider": divider_jobs,
+                               "in step": [step_job]}, most=1)
 
     filter_values, monitor, preset = measure.filter_result(folder, vdd)
     pump = measure.pump_result(folder, pump_job, pump_times)
     up_at_offset, _ = model_pump.currents(pump, OFFSET_VTUNE_V)
-    offset, overlap = measure.detector_result(folder, detector_job, vdd, up_at_offset)
+    deck_offset, overlap = measure.detector_result(folder, detector_job, vdd, up_at_offset)
     pump["filter_share"], _ = measure.share_result(folder, share_job, vdd, pump)
+    # the model places the offset at OFFSET_VTUNE_V and adds the pump's own mismatch at its vtune
+    in_step = in_step_result(folder, 1 / measure.F_REF, model_pump.gain(pump, vtune))
+    offset = in_step - model_pump.offset(pump, overlap, vtune) + model_pump.offset(pump, overlap, OFFSET_VTUNE_V)
+    print(f"detector offset {deck_offset * 1e12:.2f} ps from the detector deck, {offset * 1e12:.2f} ps from "
+          f"the whole chip in step ({in_step * 1e12:.2f} ps at vtune {vtune:.4f} V)", file=sys.stderr)
     results = measure.oscillator_results(folder, runs, row_files)
     row = {point: frequency for (_, point, _), (frequency, _) in zip(runs, results)}
     (_, data), = measure.oscillator_results(folder, divider_runs, divider_files, divider=True)

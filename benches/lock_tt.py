@@ -27,6 +27,7 @@ def main():
                            "long", critical=True)
     vtune, frequency, data, iterations = decks.search(folder, includes, state, critical=True)
     delay, first_fb, ratio = decks.place_reference(data, frequency)
+    in_step, _, _ = decks.place_reference(data, frequency, offset=0.0)
 
     # closed loop from 100 ps of phase error, reference leading
     vectors = [REFD, FBD, VTUNE, SUPPLY_NODE, SUPPLY_CURRENT]
@@ -38,7 +39,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise decks.SimulationError("SIGNOFF_CORNER not set")
-    measuring, answer = lock_model.start_measuring(folder, includes, corner, decks.PRESET_CODE, vtune, state)
+    measuring, answer = lock_model.start_measuring(folder, includes, corner, decks.PRESET_CODE, vtune, state,
+                                                    in_step)
     try:
         data, cpu, steps = decks.simulate(folder, "loop", text, vectors, critical=True)
     except BaseException:

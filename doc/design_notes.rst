@@ -480,6 +480,27 @@ Leading zeros lost in a control list
    much. The oscillator bench uses a plain foreach over the tags with a test
    for the table points.
 
+Static offset of the whole chip
+   At revision 5d44205 lock_tt read model_error_pct 21.72: the transistor
+   loop reached -18.72 ps after its first crossing against the model's
+   -14.65 ps, and settled about 1.7 ps further on the fb-leading side. Hand
+   runs of the whole chip at typ from lock_tt's start (scratch decks, 40 ns)
+   found the cause. With vtune held by a source the oscillator ran at
+   4999.961, 4999.964 and 4999.963 MHz with the detector off, with 100 ps
+   pulses and in step, so the pump does not pull the oscillator through the
+   bias or the supply. With the pump's output through an ammeter and ref in
+   step with fb (-1.5 ps at refd and fbd), the pump left 0.42 to 0.53 fC a
+   cycle on the filter, where the detector deck's offset (-1.50 ps) predicts
+   none. That charge, about 80 nA, holds vtune about 1.3 mV above c1 through
+   R, so while the loop pulls in the oscillator runs about 0.16 MHz faster
+   than the model, and the error falls faster and overshoots further. Fix:
+   lock_tt measures the offset on the whole chip with ref in step (a 40 ns
+   run from the loop run's start, the pump's output through an ammeter in a
+   copy of the top level) and gives it to the model in place of the detector
+   deck's, -3.59 ps at typ against -1.50 ps. Why the whole chip leaves more
+   charge than the detector deck (ideal 40 ps edges, the pump's output held
+   at 0.6 V) was not found.
+
 Peaking at ff and 125 C
    The model rows ran at typ, slow (ss, 125 C) and fast (ff, -40 C) only, and
    read the gain of each lock band at three points on a table simulated

@@ -98,7 +98,11 @@ mismatch over the overlap already gives a static offset of
 t_rd (I_dn - I_up) / I_up (fb lagging). The detector sees the feedback edge
 earlier by the rest of the measured static offset (its value at vtune 0.6 V
 less that of the mismatch), so that the loop settles at the measured offset
-at 0.6 V and follows the pump's mismatch elsewhere.
+at 0.6 V and follows the pump's mismatch elsewhere. lock_tt, which compares
+the model with the transistor loop from the same start, measures the offset
+on the whole chip instead, with ref in step with fb, because there the pump
+leaves about 0.5 fC a cycle more at typ than the detector deck predicts
+(Design notes, "Static offset of the whole chip").
 
 Every reference edge is paired with the nearest feedback edge within half a
 reference period, as the lock benches pair them. Each pair is recorded in

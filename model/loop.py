@@ -125,10 +125,7 @@ class Loop:
 
     def pump_offset(self, vtune):
         """fb minus ref at which the pump's own mismatch over the reset pulse leaves no net charge."""
-        up, down = self.pump_currents(vtune)
-        if down >= up:
-            return self._reset_delay * (down - up) / up
-        return self._reset_delay * (down - up) / down
+        return pump.offset(self.parameters["pump"], self._reset_delay, vtune)
 
     # first edge
 

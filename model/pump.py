@@ -24,6 +24,14 @@ def currents(pump, vtune):
     return float(up), float(down)
 
 
+def offset(pump, reset_delay, vtune):
+    """fb minus ref at which the pump's own mismatch over the reset pulse leaves no net charge."""
+    up, down = currents(pump, vtune)
+    if down >= up:
+        return reset_delay * (down - up) / up
+    return reset_delay * (down - up) / down
+
+
 def static_mean(pump, vtune):
     """(I_up + I_dn) / 2 at vtune."""
     up, down = currents(pump, vtune)

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import lock_model  # noqa: E402
 from edges import MeasurementError  # noqa: E402
-from model import loop, parameters  # noqa: E402
+from model import loop, parameters, pump  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 CODE = 13
@@ -23,6 +23,8 @@ LENGTH = 0.8e-6
 TRANSISTOR_START = 41.3e-9
 # stands for the long run's start state, which the stand-in decks only pass on
 STATE = object()
+STEP_DELAY = 3.36e-9
+IN_STEP = -4e-12
 
 
 @pytest.fixture(scope="module")
@@ -226,12 +228,24 @@ def stand_ins(monkeypatch, hand):
     monkeypatch.setattr(measure, "divider_delay", lambda data, vdd: 310e-12)
     monkeypatch.setattr(measure, "steady_current", lambda folder, vtune: 60e-9 * (vtune - 0.5) / 0.1)
     monkeypatch.setattr(decks, "netlist_source", lambda deck: "schematic, with tank_banks from the extracted layout")
+
+    def in_step_deck(folder, includes, state, vtune, step_delay):
+        assert state is STATE
+        used["in step"] = (vtune, step_delay)
+        return lock_model.STEP_NAME, "", lock_model.STEP_VECTORS
+
+    def in_step_result(folder, period, slope):
+        used["slope"] = (period, slope)
+        return IN_STEP
+
+    monkeypatch.setattr(lock_model, "in_step_deck", in_step_deck)
+    monkeypatch.setattr(lock_model, "in_step_result", in_step_result)
     return used, decks
 
 
 def test_parameters_of_the_preset_code_alone(tmp_path, stand_ins):
     used, _ = stand_ins
-    found = lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52, STATE)
+    found = lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52, STATE, STEP_DELAY)
     assert used["folder"] == tmp_path / lock_model.SUBFOLDER and used["most"] == 1
     runs, divider = used["runs"]["bands"]
     assert not divider and {code for code, _, _ in runs} == {CODE}
@@ -241,8 +255,13 @@ def test_parameters_of_the_preset_code_alone(tmp_path, stand_ins):
     assert found["tuning"]["freq_hz"][0] == pytest.approx(4.9e9 + 0.1e9 * found["tuning"]["vtune_v"])
     assert used["runs"]["divider"] == ([(CODE, 0.52, 1.2)], True)
     assert found["divider"]["delay_s"] == 310e-12
-    assert (found["detector"]["offset_s"], found["detector"]["reset_delay_s"]) == (-3e-12, 140e-12)
+    assert found["detector"]["reset_delay_s"] == 140e-12
     assert found["pump"]["filter_share"] == 0.85
+    # the offset from the whole chip in step, moved from the start vtune to the offset's own vtune
+    assert used["in step"] == (0.52, STEP_DELAY) and "in step" in used["groups"]
+    assert used["slope"] == (pytest.approx(6.4e-9), pytest.approx(pump.gain(found["pump"], 0.52)))
+    moved = pump.offset(found["pump"], 140e-12, loop.OFFSET_VTUNE_V) - pump.offset(found["pump"], 140e-12, 0.52)
+    assert found["detector"]["offset_s"] == pytest.approx(IN_STEP + moved)
     share, = used["groups"]["share"]
     assert ".ic v(vtune)=0.520000 v(vint)=0.520000" in share[1].splitlines()
     assert found["preset_v"] == 0.61
@@ -262,7 +281,7 @@ def test_deck_failure_comes_back_as_a_measurement_error(tmp_path, stand_ins, mon
         raise decks.SimulationError("share.sp failed (exit 1)")
     monkeypatch.setattr(measure, "run_decks", failing)
     with pytest.raises(MeasurementError, match="share.sp"):
-        lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52, STATE)
+        lock_model.measure_parameters(tmp_path, [], "typ", CODE, 0.52, STATE, STEP_DELAY)
 
 
 def test_a_model_gate_beyond_the_table_fails(hand, own):
@@ -311,7 +330,7 @@ def test_fit_outside_its_range_fails(hand):
 
 def test_measuring_process_reports_its_error(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    process, answer = lock_model.start_measuring(tmp_path, [], "typ", CODE, 0.52, STATE)
+    process, answer = lock_model.start_measuring(tmp_path, [], "typ", CODE, 0.52, STATE, STEP_DELAY)
     with pytest.raises(lock_model.MeasurementError, match="SIGNOFF_VDD"):
         lock_model.collect(process, answer)
     assert process.returncode == 0
@@ -326,3 +345,99 @@ def test_measuring_process_with_a_garbled_job_fails(tmp_path):
     with pytest.raises(lock_model.MeasurementError, match="no answer"):
         lock_model.collect(process, answer)
     assert process.returncode != 0
+
+
+# whole chip in step
+
+PERIOD = 6.4e-9
+SLOPE = 250e-6
+
+
+def square(time, first):
+    """1.2 V square wave of PERIOD with 20 ps ramps, its first rise starting at first."""
+    phase = np.mod(time - first, PERIOD)
+    level = np.where(phase < PERIOD / 2, np.clip(phase / 20e-12, 0, 1), np.clip(1 - (phase - PERIOD / 2) / 20e-12, 0, 1))
+    return np.where(time >= first, 1.2 * level, 0.0)
+
+
+def in_step_run(skew, charge, cycles=6, first_charge=None, stop=None):
+    """Ref and fb square waves fb skew after ref, and a 100 ps pulse of charge through the ammeter at each ref edge."""
+    time = np.arange(0.0, stop or (cycles + 0.5) * PERIOD, 1e-12)
+    rises = 3.4e-9 + PERIOD * np.arange(cycles)
+    ref, fb = (square(time, 3.4e-9 + delay) for delay in (0.0, skew))
+    current = np.zeros_like(time)
+    for index, rise in enumerate(rises):
+        pulse = first_charge if index == 0 and first_charge is not None else charge
+        current[(time >= rise) & (time < rise + 100e-12)] = pulse / 100e-12
+    supply = np.full_like(time, 1.2)
+    return {lock_model.decks.REFD: (time, ref), lock_model.decks.FBD: (time, fb),
+            lock_model.decks.SUPPLY_NODE: (time, supply), lock_model.STEP_CURRENT: (time, current)}
+
+
+@pytest.mark.parametrize("skew, charge, offset", [(-1.5e-12, 0.5e-15, -3.5e-12), (-1.5e-12, -0.5e-15, 0.5e-12),
+                                                  (2e-12, 1e-15, -2e-12)])
+def test_in_step_offset_moves_the_skew_by_the_charge(skew, charge, offset):
+    found = lock_model.in_step_offset(in_step_run(skew, charge), PERIOD, SLOPE)
+    assert found == pytest.approx(offset, abs=0.05e-12)
+
+
+def test_in_step_offset_leaves_out_the_first_cycle():
+    found = lock_model.in_step_offset(in_step_run(0.0, 0.5e-15, first_charge=5e-15), PERIOD, SLOPE)
+    assert found == pytest.approx(-2e-12, abs=0.05e-12)
+
+
+def test_in_step_run_out_of_step_fails():
+    with pytest.raises(MeasurementError, match="from ref"):
+        lock_model.in_step_offset(in_step_run(60e-12, 0.5e-15), PERIOD, SLOPE)
+
+
+def test_in_step_run_too_short_fails():
+    with pytest.raises(MeasurementError, match="usable cycles"):
+        lock_model.in_step_offset(in_step_run(0.0, 0.5e-15, cycles=3), PERIOD, SLOPE)
+
+
+def test_in_step_run_without_the_ammeter_fails():
+    data = in_step_run(0.0, 0.5e-15)
+    del data[lock_model.STEP_CURRENT]
+    with pytest.raises(MeasurementError, match="lacks"):
+        lock_model.in_step_offset(data, PERIOD, SLOPE)
+
+
+@pytest.mark.parametrize("slope", [0.0, -250e-6, float("nan")])
+def test_in_step_offset_without_a_slope_fails(slope):
+    with pytest.raises(MeasurementError, match="per second of skew"):
+        lock_model.in_step_offset(in_step_run(0.0, 0.5e-15), PERIOD, slope)
+
+
+TOP = """.subckt txpll vdd vss ref
+xcp vdd vss ib_cp up upb dn dnb vtune vint cp
+xfilter vdd vss vtune preset vref_mid vint loop_filter
+.ends txpll
+"""
+
+
+def test_pump_ammeter_copies_the_top_level(tmp_path):
+    top = tmp_path / "circuits" / "txpll.spice"
+    top.parent.mkdir()
+    top.write_text(TOP)
+    includes = [tmp_path / "header.spice", top, tmp_path / "cells.spice"]
+    found = lock_model.pump_ammeter(includes, tmp_path)
+    assert found[0] == includes[0] and found[2] == includes[2] and found[1] != top
+    lines = found[1].read_text().splitlines()
+    assert lines[1:4] == ["xcp vdd vss ib_cp up upb dn dnb pumpout vint cp", "vpump pumpout vtune 0",
+                          "xfilter vdd vss vtune preset vref_mid vint loop_filter"]
+    assert top.read_text() == TOP
+
+
+@pytest.mark.parametrize("text", [TOP.replace(" vtune vint cp", " vout vint cp"),
+                                  TOP.replace("xfilter", "xcp vdd vss ib_cp up upb dn dnb vtune vint cp\nxfilter")])
+def test_pump_ammeter_without_one_pump_on_vtune_fails(tmp_path, text):
+    top = tmp_path / "txpll.spice"
+    top.write_text(text)
+    with pytest.raises(lock_model.decks.SimulationError, match="pump instances"):
+        lock_model.pump_ammeter([top], tmp_path / "out")
+
+
+def test_pump_ammeter_without_the_top_level_fails(tmp_path):
+    with pytest.raises(lock_model.decks.SimulationError, match="top-level"):
+        lock_model.pump_ammeter([tmp_path / "header.spice"], tmp_path)

@@ -67,3 +67,19 @@ def test_single_share_holds_for_every_vtune(table):
 def test_table_wins_over_the_single_share(shares):
     shares["filter_share"] = 0.5
     assert pump.filter_share(shares, 0.35) == pytest.approx(0.7)
+
+
+# offset of the pump's own mismatch over the reset pulse
+
+@pytest.mark.parametrize("up, down, offset", [(100e-6, 110e-6, 40e-12), (110e-6, 100e-6, -40e-12)])
+def test_offset_in_both_orders(table, up, down, offset):
+    skewed = copy.deepcopy(table)
+    skewed["up_a"] = np.full(3, up)
+    skewed["down_a"] = np.full(3, down)
+    assert pump.offset(skewed, 400e-12, 0.6) == pytest.approx(offset)
+
+
+def test_offset_of_a_matched_pump_is_zero(table):
+    matched = copy.deepcopy(table)
+    matched["up_a"] = matched["down_a"] = np.full(3, 250e-6)
+    assert pump.offset(matched, 400e-12, 0.6) == 0.0
