@@ -43,6 +43,10 @@ module txpll_ctrl (
     localparam logic [7:0] LEAST_WINDOW  = 8'd16;
     localparam logic [4:0] TRACK_LIMIT   = 5'd16;
 
+    // the edge count sees a band change about 2.75 cycles late, and the toggle filter
+    // adds a cycle
+    localparam logic [8:0] CROSS_DELAY   = 9'd4;
+
     localparam logic [4:0] FIRST_TRIAL = 5'd16;
     localparam logic [4:0] LAST_CODE   = 5'd31;
     localparam int         COUNT_BITS  = 10;
@@ -221,10 +225,78 @@ module txpll_ctrl (
     assign span_target = {window_cycles[6:0], 3'b0} + COUNT_BITS'(48);
     assign span_err    = $signed(edge_total - pair_mark - span_target);
 
+    // phase crossings of the running count
+    logic [1:0]         total_low, stride;
+    logic [2:0]         seen_step;
+    logic               rise_now, fall_now, pending_rise, pending_fall, cross_event;
+    logic               span_live, last_before, cross_armed, cross_waiting, cross_rising, mean_low;
+    logic signed [10:0] cross_lead;
+    logic signed [11:0] lead_half;
+    logic signed [12:0] cross_sum;
+
+    assign stride    = edge_total[1:0] - total_low;
+    assign rise_now  = stride == 2'd3;
+    assign fall_now  = stride == 2'd1;
+
+    // A step of the count that is undone in the next cycle is a toggle, not a crossing,
+    // so both are dropped and every crossing is taken one cycle late.
+    assign cross_event = (pending_rise && !fall_now) || (pending_fall && !rise_now);
+
+    assign seen_step   = timer < CROSS_DELAY ? step - 1'b1 : step;
+    assign span_live   = state == SEARCH && step >= 3'd4 && seen_step >= 3'd4;
+    assign last_before = (step == 3'd5 || step == 3'd7) && timer == CROSS_DELAY - 1'b1;
+
+    // The lead counts up from the last crossing before a band change and down from the
+    // change to the first crossing after it. lead_half, twice the lead plus one, is the
+    // difference of the two times with the change taken 2.75 cycles after the band moved,
+    // so a lone pair never ties.
+    assign lead_half = {cross_lead, 1'b1};
+    assign mean_low  = cross_sum > 0;
+
+    always_ff @(posedge clk_ref2 or negedge rst_ref_n)
+        if (!rst_ref_n) begin
+            total_low     <= '0;
+            pending_rise  <= 1'b0;
+            pending_fall  <= 1'b0;
+            cross_armed   <= 1'b0;
+            cross_waiting <= 1'b0;
+            cross_rising  <= 1'b0;
+            cross_lead    <= '0;
+            cross_sum     <= '0;
+        end else if (state == SEARCH) begin
+            total_low    <= edge_total[1:0];
+            pending_rise <= rise_now && !pending_fall;
+            pending_fall <= fall_now && !pending_rise;
+
+            if (!span_live) begin
+                cross_armed   <= 1'b0;
+                cross_waiting <= 1'b0;
+                cross_sum     <= '0;
+            end else begin
+                if (cross_event) begin
+                    // the time on the fast code counts positive
+                    if (cross_waiting && pending_rise != cross_rising)
+                        cross_sum <= cross_rising ? cross_sum + lead_half : cross_sum - lead_half;
+                    cross_armed   <= 1'b1;
+                    cross_waiting <= 1'b0;
+                    cross_rising  <= pending_rise;
+                    cross_lead    <= '0;
+                end else begin
+                    cross_lead <= cross_waiting ? cross_lead - 1'b1 : cross_lead + 1'b1;
+                end
+
+                if (last_before) begin
+                    cross_armed   <= 1'b0;
+                    cross_waiting <= cross_armed || cross_event;
+                end
+            end
+        end
+
     assign upper_nearer = magnitude(upper_err) < magnitude(lower_err);
     assign pair_tie   = err_size - first_size <= 11'sd1 && first_size - err_size <= 11'sd1;
     assign remeasured = step == 3'd7;
-    assign keep_other = remeasured ? (span_err >= 0) == (other_code > first_code) : err_size < first_size;
+    assign keep_other = remeasured ? (span_err > 0 || (span_err == 0 && !mean_low)) == (other_code > first_code)
+                                   : err_size < first_size;
     assign kept_code  = !keep_other ? first_code : remeasured ? other_code : code;
     assign kept_err   = !keep_other ? first_err : remeasured ? other_err : err;
 
@@ -384,7 +456,8 @@ module txpll_ctrl (
                                 code <= first_code;
                             end else begin
                                 // keep the nearer of the found code and its neighbour; after a
-                                // close pair, the higher code unless the span count fell short
+                                // close pair, the higher code unless the span count fell short, or
+                                // read on target while the crossings put the pair's mean below it
                                 cal_done <= 1'b1;
                                 state    <= SETTLE;
                                 code     <= kept_code;
