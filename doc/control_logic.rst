@@ -182,11 +182,43 @@ mark to the end of its second window, 4W + 24 cycles with a target of
 window, so its error has the sign of the two codes' summed errors unless it
 reads exactly on target. When the count lies above its target, the pair's
 midpoint lies above 5.000 GHz and the higher code (the one running slow) is
-nearer. Below the target the lower code is kept. Exactly on target the higher
-code is kept. The count reads on target only when 5.000 GHz lies within one
-count of the span of the pair's midpoint: one count of the span is
-5 GHz / (8W + 48) = 4.66 MHz, 0.207 of a step at 100 MHz/V and 0.153 at
-135 MHz/V, where the count cannot tell the codes apart.
+nearer. Below the target the lower code is kept. The count reads on target
+only when 5.000 GHz lies within one count of the span of the pair's midpoint:
+one count of the span is 5 GHz / (8W + 48) = 4.66 MHz, 0.207 of a step at
+100 MHz/V and 0.153 at 135 MHz/V, where the count cannot tell the codes apart.
+A reading one count off target already has the sign of the true count, which
+lies within one count of it, so only a reading exactly on target is decided
+from the crossings below.
+
+The edge total is read every cycle, so the running count (the edge total less
+two counts for each cycle of the span) follows the feedback phase against the
+reference in whole counts. Over the span the phase climbs on the code that runs
+fast, falls on the other, and turns at each of the two band changes (after the
+first and after the third window). When the running count steps across a level
+before a band change and back across the same level after it, both codes moved
+the phase by the same amount, so the code with the shorter time between its
+crossing and the change has the steeper ramp. If that is the fast code, the
+pair's mean frequency lies above 5.000 GHz and the higher code is kept, as for
+a count above target. Otherwise the lower code is kept. At each change the
+crossings nearest to it are used, and when both changes give a pair, the fast
+code's two times are added, and so are the slow code's, before they are
+compared. Equal sums, or no pair at either change, keep the higher code.
+
+The count sees a band change 2.5 to 3 cycles late (two synchroniser stages, the
+edge total's register, and up to half a cycle until the next feedback edge),
+and the comparison takes the change 2.75 cycles after the band moved. The
+crossing times are whole cycles, so any delay in that range gives the same
+decision on a lone pair, and with a pair at both changes the delay cancels. A
+step of the count that is undone in the next cycle is a toggle at a sampling
+edge rather than a crossing, and both steps are dropped. Every crossing is
+therefore seen one cycle late, and the band change is placed a cycle later to
+match. The timing takes 31 flip-flops and adds no cycle to the search.
+
+In the alignment sweep (``python3 tests/logic/run.py --case
+search_alignment_sweep`` at revision e14f474, the RTL against a frequency per
+code) this rule gives 0 far picks of 160, on the present corner files and with
+their typical preset moved by -20 to +40 uV, where the span count alone gave 3
+on each (Results, and the records, "Band search far-pick attempts").
 
 If the kept code is 31 and runs fast, or 0 and runs slow, by two counts at
 W = 128 (39 MHz, more than the band's reach from vref_mid within the window),
@@ -511,7 +543,7 @@ Results
 
 The figures below come from ``signoff sim signoff/txpll.toml logic --corner
 typ`` (the commands ``python3 tests/logic/run.py`` and ``python3
-tests/logic/reset.py``) on the tree of revision ea6e65b. The loop model's
+tests/logic/reset.py``) on the tree of revision e14f474. The loop model's
 corner files are those written by ``make corners`` from bench model at
 revision 7e05731, on the schematic with the tank banks from their extracted
 layout (tests/cases/corners/, each naming its run in generated_by). They are
@@ -525,25 +557,27 @@ Figure                            Value  Limit
 logic.failed_checks               0      at most 0
 logic.cases_run                   32     at least 6
 logic.unknown_outputs             0      at most 0
-logic.search_far_picks            3      at most 2 (row of the project's own,
-                                         missed, not mended yet)
-logic.search_worst_step           0.656  none
-logic.search_ties_measured_again  136    none
+logic.search_far_picks            0      at most 2 (row of the project's own)
+logic.search_worst_step           0.494  none
+logic.search_ties_measured_again  141    none
 ================================  =====  ===================================
 
-search_far_picks is not met with these corner files: 3 far picks of 160
-(placements 48, 49 and 52 at 100 MHz/V, code 14 kept 0.606, 0.619 and 0.656
-of a step from 5.000 GHz, each after the pair was measured again). The files
-of revision 2b6f72b gave 1, with the files of revision b4bb742 the same RTL
-and bench gave 4 (revision 7ca07cb), and with the files of revision 3302152,
-whose band map left out codes 10 and 20, 2 (Design notes, "Search sweep on a
-thinner band map"). The sweep builds its band grid from the typical file's
-frequency of every code and its gain at the preset level, so the count moves
-with that file: the files of 2b6f72b with only their typical preset moved by
--20 to +40 uV give 1 to 3. The attempts and the count-level reasons are in
-the records ("Band search far-pick attempts"). Every far pick so far lies at
-100 MHz/V, 0.1 to 0.16 of a step from the pair's midpoint, inside the one
-count of the span, where a span count on target keeps the higher code.
+search_far_picks is met with 0 far picks of 160, and the worst step of 0.494
+puts every kept code within half a step of 5.000 GHz. The same command at
+revision d6aa9a2, whose close pairs were decided by the span count alone, gave
+3 far picks (placements 48, 49 and 52 at 100 MHz/V, code 14 kept 0.606, 0.619
+and 0.656 of a step from 5.000 GHz, each after the pair was measured again), a
+worst step of 0.656 and 136 ties measured again. Every other figure and check
+was the same, but for gap_between_codes, which kept code 15 where it now keeps
+code 16. The sweep builds its band grid from the typical file's frequency of
+every code and its gain at the preset level, so the count moves with that file.
+With only the typical preset moved by -20, -10, +10, +20 and +40 uV, the sweep
+run alone (``python3 tests/logic/run.py --case search_alignment_sweep
+--corners`` with a copy of the files) gives 0 far picks on every file, against
+3 on each with the span count alone. Earlier corner files gave 1 to 4 with the
+span count alone (Design notes, "Search sweep on a thinner band map"). The
+attempts and the count-level reasons are in the records ("Band search far-pick
+attempts").
 
 Lock from reset, W = 128:
 
@@ -749,43 +783,47 @@ Flow results
 ~~~~~~~~~~~~
 
 The figures below come from ``make flow`` (``signoff sim signoff/txpll.toml
-flow --corner typ``) on the files of revision cdb2d68, on the routed layout
-with its extracted parasitics. The earlier figures are those of revision
-5c61c42, with ABC's speed script and the power at an activity of 0.1 on every
-input.
+flow --corner typ``) on the files of revision e14f474, on the routed layout
+with its extracted parasitics. Two runs gave the same figures. The earlier
+figures are those of revision cdb2d68, before the band search timed its
+crossings (revision d6aa9a2 gave the same), and of revision 5c61c42, with
+ABC's speed script and the power at an activity of 0.1 on every input.
 
-=========================  ========  ========  ==========
-Figure                     cdb2d68   5c61c42   Limit
-=========================  ========  ========  ==========
-flow.setup_slack_slow_ns   3.032     3.803     at least 0
-flow.hold_slack_slow_ns    0.300     0.308     at least 0
-flow.setup_slack_fast_ns   5.017     5.031     at least 0
-flow.hold_slack_fast_ns    0.097     0.100     at least 0
-flow.derate_pct            5         5         at least 5
-flow.route_violations      0         0         at most 0
-flow.area_um2              37634     42863
-flow.cells                 2492      2820
-flow.power_mw              2.87      5.04
-=========================  ========  ========  ==========
+=========================  ========  ========  ========  ==========
+Figure                     e14f474   cdb2d68   5c61c42   Limit
+=========================  ========  ========  ========  ==========
+flow.setup_slack_slow_ns   3.910     3.032     3.803     at least 0
+flow.hold_slack_slow_ns    0.304     0.300     0.308     at least 0
+flow.setup_slack_fast_ns   5.123     5.017     5.031     at least 0
+flow.hold_slack_fast_ns    0.099     0.097     0.100     at least 0
+flow.derate_pct            5         5         5         at least 5
+flow.route_violations      0         0         0         at most 0
+flow.area_um2              41758     37634     42863
+flow.cells                 2805      2492      2820
+flow.power_mw              3.17      2.87      5.04
+=========================  ========  ========  ========  ==========
 
 The worst setup path at slow runs from the register bus (addr[2], arriving
 4.0 ns after clk_ref2) through the sequencer's next-state logic to the
-lower_err register. The worst hold path at both corners is the two-bit
-ref_alive count that the watchdog samples, one register into the next, and it
-sits on the flow's 0.1 ns hold margin at fast. Nine endpoints of each Gray
-bus are timed against their bound, with at least 11.15 ns of slack at slow.
-The cell count leaves out the fillers.
+count_err register (lower_err at revision cdb2d68). The worst hold path at
+both corners is the two-bit ref_alive count that the watchdog samples, one
+register into the next, and it sits on the flow's 0.1 ns hold margin at fast.
+Nine endpoints of each Gray bus are timed against their bound, with at least
+11.17 ns of slack at slow. The cell count leaves out the fillers. The crossing
+timing of the band search adds 31 flip-flops, 313 cells, 4124 um2 and 0.30 mW.
 
 The power is an estimate for the logic alone at typical, over four windows in
 lock with every clock at 78.125 MHz. The Sequential, Combinational and Clock
-groups give 1.47, 0.10 and 1.31 mW. In lock only the counters, the
+groups give 1.61, 0.10 and 1.46 mW. In lock only the counters, the
 synchronisers and the window's timer switch, so nearly all of it is the
-internal power of the 317 flip-flops on each clock edge and the clock tree
-that drives them (84 clock buffers and 30 clock inverters). An OpenROAD
-session by hand on the same layout with the old estimate (SDC clock rates,
-activity 0.1 on every input) gives 4.80 mW, so the area script saves about
-0.24 mW and the activity of lock about 1.9 mW. The figure is still well above
-the 0.5 mW that the architecture's power table gives the logic, and it is
-added to the loop's power in "Lock at every corner", Power at typical. The
-bench took 3.7 minutes of wall time and 7.0 minutes of CPU (the flow on 3
-cores), about 20 s of it for the locked run and its replay.
+internal power of the 348 flip-flops on each clock edge and the clock tree
+that drives them (97 clock buffers and 26 clock inverters). The crossing
+timing's registers hold still outside SEARCH, so its share is their clock
+load. An OpenROAD session by hand on the layout of revision cdb2d68 with the
+old estimate (SDC clock rates, activity 0.1 on every input) gives 4.80 mW, so
+the area script saves about 0.24 mW and the activity of lock about 1.9 mW.
+The figure is still well above the 0.5 mW that the architecture's power table
+gives the logic, and it is added to the loop's power in "Lock at every
+corner", Power at typical. The bench took 3.2 to 3.8 minutes of wall time and
+6.4 to 7.4 minutes of CPU (the flow on 3 cores), about 20 s of it for the
+locked run and its replay.

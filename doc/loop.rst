@@ -355,10 +355,10 @@ Part                           mW      Source
 =============================  ======  ===========================================================
 analog blocks                  14.11   bench loop at typ, transistors, whole clean-clone run of
                                        revision 60dd784
-txpll_ctrl                     2.87    bench flow, routed layout at typical Liberty, files of
-                                       revision cdb2d68 (activity of the locked run, clocks at
+txpll_ctrl                     3.17    bench flow, routed layout at typical Liberty, files of
+                                       revision e14f474 (activity of the locked run, clocks at
                                        78.125 MHz)
-total                          16.98   specification: at most 36
+total                          17.28   specification: at most 36
 =============================  ======  ===========================================================
 
 Whole loop against the model

@@ -39,7 +39,14 @@ Attempt    Change                                           Revision    Far pick
 3          as 2, but a close pair is decided by each        not kept    5           0.781
            code's two window counts added and compared in
            size, the comparison of the plan's wording
+4          as 2, but a span that reads exactly on target    e14f474     0           0.494
+           is decided by the times of the running count's
+           level crossings at the two band changes (kept)
 =========  ===============================================  ==========  ==========  ==========
+
+Attempts 1 to 3 ran on earlier corner files (attempt 2 on those of revision
+b4bb742), and attempt 4 on those of revision 7e05731, where attempt 2 gives 3
+far picks (below).
 
 In attempt 1, four far picks came from a trial code that read zero while
 5.000 GHz lay beyond its other neighbour (true errors +0.87 and -0.28 counts
@@ -97,6 +104,64 @@ ties only on errors of equal size                   1 to 9
 ties on errors within two counts                    1 to 3, every search a tie
 ==================================================  ===========================
 
-The row reads 3 on the present files. Since it has been met, the miss fails
-CI and is not listed in signoff/pending; it waits for a change that holds the
-count at 2 or below over such shifts of the preset.
+With the RTL of attempt 2 the row read 3 on the present files. Since the row
+had been met, the miss failed CI and was not listed in signoff/pending.
+Attempt 4 below holds the count at 0 over these shifts of the preset.
+
+Attempt 4: crossing timing
+--------------------------
+
+The edge total is read every cycle, so the running count over the span follows
+the feedback phase in whole counts, and the phase turns at each of the span's
+two band changes. A crossing of one level before a change and back across it
+after the change gives the ratio of the two codes' slopes from the two times.
+The times are read to a cycle and run to some 240 cycles (53 in the median, in
+the model below), where the span count is quantised to a whole count. Only a
+span that reads exactly on target is decided this way, since a reading one
+count off already has the true count's sign. The rule is described in Control
+logic, "Band search".
+
+A count-level model of the sweep was written first, outside the tree. It
+follows the rig edge by edge (feedback half periods set by the band seen at
+each feedback edge, the phase carried across band changes) and samples the
+edge total as the logic does, two cycles behind the reference edge. Over 32
+start phases for each of the 160 placements, on the typical file of revision
+7e05731, it gave 2.5 expected far picks of 160 with the span count alone and
+none in the 5,120 searches with the crossing timing. Placing the band change
+a whole cycle early or late in the comparison gave 0.06 to 0.09 expected far
+picks, and deciding spans that read one off target from the crossings as well
+gave 0.03. With an rms jitter of 20, 100 and 300 ps added to every feedback
+edge, the rule gave 0, 0.19 and 0.38 expected far picks, and without the
+toggle filter 0.12, 0.19 and 0.81. A register-level copy of the RTL's timer in
+the same model matched its decision on all of 852 recorded spans. The
+jitter figures are over 16 start phases for each placement. In a copy of the
+tree whose sweep rig added a seeded 100 ps rms of jitter to every feedback
+edge, the sweep gave 1 far pick with the crossing timing, 1 without its toggle
+filter, and 4 with the span count alone (the RTL of revision d6aa9a2).
+
+Every count below comes from ``python3 tests/logic/run.py --case
+search_alignment_sweep``, with ``--corners`` naming a copy of
+tests/cases/corners/ (revision 7e05731's files) in which only the typical
+preset was moved. The counts of attempt 2 come from the RTL of revision
+d6aa9a2, those of attempt 4 from the RTL of revision e14f474.
+
+==============  ==========  ==========  ====================
+Typical preset  Attempt 2   Attempt 4   Attempt 4 worst step
+==============  ==========  ==========  ====================
+-20 uV          3           0           0.494
+-10 uV          3           0           0.531
+as written      3           0           0.494
++10 uV          3           0           0.494
++20 uV          3           0           0.494
++40 uV          3           0           0.531
+==============  ==========  ==========  ====================
+
+With attempt 2 every file gives the far picks at placements 48, 49 and 52 at
+100 MHz/V (code 14, 0.606, 0.619 and 0.656 of a step from 5.000 GHz). With
+attempt 4 the worst step of 0.531 is a kept code 0.031 of a step past the
+pair's midpoint, inside the tenth of a step that the row allows. The whole
+logic bench (``signoff sim signoff/txpll.toml logic --corner typ``) at
+revision e14f474 gives failed_checks 0, search_far_picks 0 and lock from
+reset in 19.70 us at all three corners, as before. Its only other change is
+in gap_between_codes, whose search keeps code 16 where it kept code 15, both
+codes the case accepts.
