@@ -501,10 +501,11 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
      - Correct the reason; a fourth attempt on timing the phase crossings
        once the rest of the specification stands.
      - The reason's figures are corrected in Control logic, "Band
-       search". The row search_far_picks was met with the corner files
-       written at revision 2b6f72b (1 far pick of 160, clean-clone CI run
-       of revision ef747c5); with those of revision 7e05731 it reads 3, a miss
-       that fails CI until it is mended. The crossing timing is not built.
+       search". A span that reads on target is decided by timing the
+       running count's crossings at the two band changes. search_far_picks
+       reads 0 of 160 on the corner files of revision 7e05731 and with
+       their typical preset moved by -20 to +40 uV (logic bench, revision
+       e14f474).
    * - 36
      - Both commands of the README fail on a machine without PYTHON_EXE,
        and the README names neither klayout, the OpenROAD flow nor Icarus.

@@ -107,8 +107,8 @@ Model from the same start
 
 While the loop runs, a second process measures the loop model's parameters
 for the preset code alone, in decks of its own under the run folder's
-subfolder model/: the filter, the pump currents, the detector's offset and
-overlap, the pump's charge share at the start vtune, the monitor thresholds,
+subfolder model/: the filter, the pump currents, the detector's overlap, the
+pump's charge share at the start vtune, the static offset of the whole chip, the monitor thresholds,
 the steady current into vtune at the start vtune, the preset code's tuning
 row on a 50 mV grid and the divider delay at the lock point, every
 oscillator deck started from the bench's long-run levels. The model then runs from the loop run's start: the start vtune on
@@ -120,6 +120,18 @@ first reaches half that peak (interpolated between cycles). model_error_pct
 is the larger of the two differences in percent of the transistor figure,
 held by the row model_lock_tt at 20%.
 
+The detector deck finds the static offset with the pump's output held at
+0.6 V and the detector driven by ideal 40 ps edges. In the whole chip the
+pump leaves about 0.5 fC a cycle more at that skew (Design notes, "Static
+offset of the whole chip"), which holds vtune about 1.3 mV above c1 and runs
+the oscillator about 0.16 MHz fast while the loop pulls in. The bench
+therefore also runs the whole chip for 40 ns from the loop run's start with
+ref in step with fb, the pump's output through an ammeter in a copy of the
+top level. Every cycle after the first gives its skew and its charge, the
+charge over the model's pump gain moves the skew to where no charge would
+flow, and the mean over the cycles is the model's detector.offset_s. The
+subfolder's model_job.log prints both offsets.
+
 The same model is also fitted to the transistor trace with its pump current
 scaled by a free factor (least rms difference between the traces), and the
 linear response at the start vtune is printed at the fitted factor
@@ -128,7 +140,7 @@ comparison is recorded in "Lock at every corner".
 
 The loop run ends while both traces still carry the filter zero's tail, so
 its settled error is not read directly. The model is run on from the same
-start for 6 us, by which time the tail is gone, and the mean of its last 16
+start for 12 us, by which time the tail is gone, and the mean of its last 16
 errors is its settled error. Once the two traces carry the same tail, the loop
 run's error less the model's over the last 16 cycles is the static part that
 the model lacks, and the loop run settles at the model's error plus that
@@ -171,7 +183,7 @@ in tests/test_edges.py). Phase errors are fb minus ref, positive when fb lags.
        (model_peak_ps against transistor_peak_ps, model_half_time_ns
        against transistor_half_time_ns)
    * - model_static_phase_ps
-     - the model's settled error, the mean over the last 16 cycles of a 6 us
+     - the model's settled error, the mean over the last 16 cycles of a 12 us
        run from the loop run's start; the mean may move by at most 0.01 ps
        over the run's last microsecond, or the figure fails
    * - static_phase_difference_ps
@@ -189,11 +201,11 @@ in tests/test_edges.py). Phase errors are fb minus ref, positive when fb lags.
 Results
 -------
 
-From bench lock_tt of one whole ``.ci/run`` on a clean clone of revision
-ef747c5, typical, with the tank banks from their extracted layout and every
-other block from its schematic, beside every other bench of the sign-off run.
-The loop run ends at 0.8 us (Run length). The clean-clone run of revision
-d77a745 drew doc/plots/lock_tt.png from the same circuits and bench.
+From ``signoff sim signoff/txpll.toml lock_tt --corner typ`` on the code of
+revision 4b8508b, typical, with the tank banks from their extracted layout
+and every other block from its schematic. The loop run ends at 0.8 us (Run
+length). The clean-clone run of revision d77a745 drew doc/plots/lock_tt.png
+from an earlier filter (C1 30 pF) on the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -202,22 +214,22 @@ d77a745 drew doc/plots/lock_tt.png from the same circuits and bench.
      - Value
      - Limit
    * - residual_phase_ps
-     - 6.85 (fb leading)
+     - 6.75 (fb leading)
      - at most 10
    * - freq_error_ppm
-     - 7.9
+     - 3.7
      - at most 100
    * - start_freq_error_mhz
-     - -0.126
+     - -0.117
      - within 0.5
    * - start_phase_error_ps
      - 99.5 (reference leading)
      -
    * - vtune at the start and at the end (V)
-     - 0.6185 and 0.6188
+     - 0.6185 and 0.6189
      -
    * - long run: frequency at vtune 0.6 V, vbank (MHz, V)
-     - 4997.79, 0.821
+     - 4997.78, 0.821
      -
    * - power_mw
      - 14.1
@@ -226,87 +238,54 @@ d77a745 drew doc/plots/lock_tt.png from the same circuits and bench.
      - 3
      -
    * - CPU of the loop run
-     - 1,746 s for 201,616 time points
+     - 1,802 s for 201,573 time points
      -
-   * - model_error_pct (peak -20.96 ps against the model's -17.31 ps; half-peak time 142.2 ns against 148.8 ns)
-     - 17.45, met
+   * - detector offset, detector deck and whole chip in step (ps)
+     - -1.50 and -3.59
+     -
+   * - model_error_pct (peak -18.72 ps against the model's -17.05 ps; half-peak time 145.6 ns against 149.0 ns)
+     - 8.91, met
      - at most 20
    * - model's residual phase at the end of the run
-     - -5.10 ps
+     - -6.69 ps
      -
    * - bandwidth at the start vtune, model / fitted to the trace
-     - 3.56 / 3.65 MHz (fitted pump scale 1.026, rms difference 2.12 ps)
+     - 3.57 / 3.64 MHz (fitted pump scale 1.024, rms difference 0.56 ps)
      -
 
-In the clean-clone run of revision 5d44205, with C1 at 60 pF and C2's MIM at
-1.2 pF (Design notes, "Peaking at ff and 125 C"), the loop read 6.75 ps and
-3.7 ppm, and model_error_pct 21.72, not met: the transistor peak -18.72 ps
-against the model's -14.65 ps, the half-peak time 145.6 against 152.2 ns, with
-the fitted pump scale 1.036. The larger C1 damps both traces, so the peak is
-smaller and the model's long-standing shortfall of about 4 ps of overshoot is
-a larger share of it. In that run the model's static comparison stopped
-("the model has not settled after 6 us: -1.525 then -1.507 ps"), since the
-filter zero's tail is twice as slow, so it printed no static figures. Rerun
-on that run's saved trace and parameters, the model reads 11.2% with its C2
-raised by a fifth and 8.5% with C3 raised by half: the loop on transistors
-overshoots as if its vtune node carried more capacitance than the filter
-deck measures. The oscillating varactor is not that capacitance: a hand run
-(outside the repository) of bench model's oscillator deck at typ on code 14,
-vtune at 0.6185 V with 5 mV at 20 MHz, read 0.973 pF into vtune with the tank
-swinging 0.35 V a side, against 0.982 pF for a second varactor whose tank
-nodes sit at vdd. The cause is not found, and model_lock_tt is not mended.
+With the detector deck's offset the same loop read model_error_pct 21.72 in
+the clean-clone run of revision 5d44205 (the model's peak -14.65 ps, its
+half-peak time 152.2 ns, fitted pump scale 1.036 with 2.42 ps rms). The
+records ("Whole-loop model comparison attempts") hold the runs that led to
+the whole chip's offset.
 
 The loop ends at the search's vtune within 1 mV, so the oscillator does not
-drift between the search and the loop run. At 1.0 us the same loop read
-5.74 ps (clean-clone run of revision a7d1ce5), and the 0.8 us run keeps the
-filter zero's tail in its last cycles (Design notes, "Whole-loop run length
-and the wall time of the sign-off"). The transistor loop overshoots about a
-fifth further than the model from the same start, while its loop gain,
-fitted, is within 3% of the model's. With the model's oscillator tuned from
-vtune itself, model_lock_tt read 23.9% (revision e64780f); tuned from the
-varactor gate, as now, it is met (records, "Whole-loop model comparison
-attempts", attempt 2).
+drift between the search and the loop run. The 0.8 us run keeps the filter
+zero's tail in its last cycles (Design notes, "Whole-loop run length and the
+wall time of the sign-off").
 
 Settled error against the model
 -------------------------------
 
-From ``make bench BENCH=lock_tt CORNER=typ`` at revision 67624ad, with the
-tank banks from their extracted layout (printed as ``loop deck on the
-schematic, with tank_banks from the extracted layout``). The loop trace and
-every lock figure repeat the clean-clone run of revision ef747c5 to the last
-printed digit. The run took 35 minutes of wall time and about 38 CPU-minutes,
-1,647 s of them in the loop run.
+From the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-     - Limit
-   * - residual_phase_ps
-     - 6.85 (fb leading)
-     - at most 10
-   * - model_error_pct (transistor_peak_ps -20.96 against model_peak_ps
-       -17.31, transistor_half_time_ns 142.2 against model_half_time_ns 148.8)
-     - 17.44, met
-     - at most 20
    * - model_vtune_current_na (at the start vtune, 0.6185 V)
      - 0.082
-     -
    * - model_static_phase_ps, model_static_phase_without_current_ps
-     - -1.499, -1.497
-     -
+     - -3.592, -3.590
    * - static_phase_difference_ps
-     - -1.749
-     -
+     - -0.044
    * - transistor_static_phase_ps
-     - -3.248
-     -
+     - -3.635
 
-The loop on transistors settles about 1.75 ps further on the fb-leading side
-than the model. The steady current into vtune that the model now carries
-moves its settled error by 0.002 ps, so that current is not the cause
-(records, "Static phase offset of lock_tt").
+With the whole chip's offset the model settles within 0.05 ps of the loop on
+transistors. With the detector deck's offset the difference was -1.75 ps
+(revision 67624ad, records, "Static phase offset of lock_tt").
 
 Behavioural oscillator and divider
 ----------------------------------

@@ -244,7 +244,7 @@ peak -18.72 ps on transistors against -14.65 ps in the model, half-peak time
 145.6 against 152.2 ns, fitted pump scale 1.036, rms misfit 2.42 ps. The
 difference of about 4 ps at the peak is the one seen before; the larger C1
 damps both loops, so the peak is smaller and the difference a larger share of
-it. The row is missed and not mended yet.
+it. The row was missed until the model took the whole chip's offset (below).
 
 Read from that run's saved trace and parameters (the model reruns in
 seconds), cycle by cycle from the 99.5 ps start: the transistor loop's error
@@ -261,3 +261,54 @@ the C2 and C3 reruns stand for. With the model's pump current scaled by 1.036 (t
 trace), 1.08 and 1.15 it reads 19.0%, 15.7% and 10.3%. A lead not yet run:
 the pump's charge for pulses near 100 ps, where the share deck uses 60 ps,
 since the transistor loop gains on the model while its errors are largest.
+
+The whole chip's static offset
+------------------------------
+
+Hand runs of 40 ns (scratch decks, not in the repository) from the loop run's
+start of revision 5d44205 at typ, the whole chip on the schematic with the
+extracted banks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - vtune held at 0.61846 V by a source through 1 ohm; detector off, with
+       ref 99.5 ps ahead of fb, and in step
+     - 4999.961, 4999.964 and 4999.963 MHz over 10 to 38 ns, so the pump's
+       pulses do not pull the oscillator through the bias or the supply
+   * - the same, charge into the holding source per cycle
+     - 26.7 fC at 99.5 ps, 0.6 fC in step
+   * - vtune on its filter, the pump's output through an ammeter, ref 99.5 ps
+       ahead of fb and ref in step
+     - 23.4 to 23.7 fC at 95 to 97.5 ps (the model: 24.2 fC at 97.5 ps), and
+       0.42 to 0.53 fC at -1.5 ps, where the detector deck's offset
+       (-1.50 ps) gives none
+
+The charge in step, about 80 nA, flows through R and holds vtune about 1.3 mV
+above c1, so the oscillator runs about 0.16 MHz faster than the model while
+the loop pulls in. Read against the trace of the loop run, the oscillator's
+offset from the tuning table behind a 3 ns gate lag is about -0.16 MHz in the
+first 50 ns and -0.27 MHz once settled, where the model holds the search's
+-0.31 MHz. This is the current that the replay above lacked ("What
+remains": about 200 nA more reaching the filter from cycle 6 on).
+
+Rerun on the saved trace of revision 5d44205, the model reads:
+
+==========================================  ===============
+Change of the model                         model_error_pct
+==========================================  ===============
+none                                        21.72
+40, 78 and 110 nA more into vtune           15.31, 9.22, 4.09
+detector offset -3.24, -3.59 and -3.75 ps   11.08, 8.94, 7.96
+==========================================  ===============
+
+lock_tt now measures the offset on the whole chip in step and gives it to the
+model (lock_tt, "Model from the same start"). ``signoff sim
+signoff/txpll.toml lock_tt --corner typ`` on the code of revision 4b8508b
+reads an offset of -3.59 ps, model_error_pct 8.91 (peak -18.72 ps against
+-17.05 ps, half-peak time 145.6 against 149.0 ns), fitted pump scale 1.024
+with 0.56 ps rms, and a static difference of -0.04 ps against -1.75 ps
+before. The row is met. Why the whole chip leaves more charge in step than
+the detector deck was not found.
