@@ -505,7 +505,7 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
        running count's crossings at the two band changes. search_far_picks
        reads 0 of 160 on the corner files of revision 7e05731 and with
        their typical preset moved by -20 to +40 uV (logic bench, revision
-       e14f474).
+       e14f474, and the clean-clone CI run of revision efc557b).
    * - 36
      - Both commands of the README fail on a machine without PYTHON_EXE,
        and the README names neither klayout, the OpenROAD flow nor Icarus.

@@ -201,10 +201,13 @@ in tests/test_edges.py). Phase errors are fb minus ref, positive when fb lags.
 Results
 -------
 
-From ``signoff sim signoff/txpll.toml lock_tt --corner typ`` on the code of
-revision 4b8508b, typical, with the tank banks from their extracted layout
-and every other block from its schematic. The loop run ends at 0.8 us (Run
-length). The clean-clone run of revision d77a745 drew doc/plots/lock_tt.png
+From bench lock_tt of one whole ``.ci/run`` on a clean clone of revision
+efc557b, typical, with the tank banks from their extracted layout and every
+other block from its schematic, beside every other bench of the sign-off run
+(the loop run's CPU is that of a machine about 1.3 times slower than usual).
+A run of the bench alone on the code of revision 4b8508b gave every figure
+below to the last printed digit but the CPU (1,802 s). The loop run ends at
+0.8 us (Run length). The clean-clone run of revision d77a745 drew doc/plots/lock_tt.png
 from an earlier filter (C1 30 pF) on the same bench.
 
 .. list-table::
@@ -238,7 +241,7 @@ from an earlier filter (C1 30 pF) on the same bench.
      - 3
      -
    * - CPU of the loop run
-     - 1,802 s for 201,573 time points
+     - 2,122 s for 201,573 time points
      -
    * - detector offset, detector deck and whole chip in step (ps)
      - -1.50 and -3.59

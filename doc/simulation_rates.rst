@@ -298,7 +298,17 @@ bands where the 50 mV table took about 24) and the filter of 60 pF and 1.2 pF:
   so their rows gave no value; the rows that ran read as in the run of
   5d44205 (model_lock_tt 21.72%, bench model's rows to the last digit). The
   machine ran slower throughout (tank_banks' DRC 51 s against 25 s), as in the
-  first run of 9a03969; the README's figures stay those of 5d44205.
+  first run of 9a03969.
+
+- revision efc557b (lock_tt's 40 ns run of the whole chip in step, about
+  90 s of CPU, and the band search's crossing timing): SIGNOFF OPEN, 64 of 68
+  spec items (the four pending rows open), faults 2 of 2 in 656 s, in
+  62 minutes 2 s and 27,554 s of CPU (27,412 s user and 142 s system,
+  459 CPU-minutes); the spec check took 3,036 s. The same decks ran about
+  1.3 times slower than in the run of 5d44205 (lock_tt's loop run 2,122 s
+  against 1,658 s, bench loop's phase step at typ 382 s against 288 s,
+  tank_banks' DRC 36 s against 25 s). The README's figures are those of
+  this run.
 
 The CPU of each bench was not attributed in these runs. Equal circuits and
 decks therefore ran in 278 to 463 CPU-minutes, and the wall time of each run rests

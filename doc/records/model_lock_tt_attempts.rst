@@ -310,5 +310,6 @@ signoff/txpll.toml lock_tt --corner typ`` on the code of revision 4b8508b
 reads an offset of -3.59 ps, model_error_pct 8.91 (peak -18.72 ps against
 -17.05 ps, half-peak time 145.6 against 149.0 ns), fitted pump scale 1.024
 with 0.56 ps rms, and a static difference of -0.04 ps against -1.75 ps
-before. The row is met. Why the whole chip leaves more charge in step than
+before. The clean-clone CI run of revision efc557b read the same figures.
+The row is met. Why the whole chip leaves more charge in step than
 the detector deck was not found.

@@ -37,7 +37,7 @@ The block marked * (tank_banks, the differential and common-mode banks) is drawn
 
 ## Results
 
-Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision 5d44205, with PYTHON_EXE set to /opt/eda/bin/python3. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF FAIL: model_lock_tt, met before, read 21.72% against 20% after the loop filter's C1 was doubled, and is not mended yet; search_far_picks, met before on older corner files, read 3 against 2 on the corner files written for the new filter, was put on the pending list in that run, and has since left it, since a row once met is mended rather than listed; every other row that failed is on the pending list (jitter, oscillator_fom, reference_spur and bandwidth_low_fast_hot). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (357 CPU-minutes and 48.3 minutes against 240 and 40; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
+Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tank_banks.toml`, then `signoff run signoff/txpll.toml`) on a clean clone of revision efc557b, with PYTHON_EXE set to /opt/eda/bin/python3. The tank banks are simulated from their extracted layout in every bench that holds them (tuning, model, loop and lock_tt); every other block is simulated from its schematic, the logic rows come from the RTL against the loop model, and the flow rows from the control logic's routed layout. The tank banks' configuration ended SIGNOFF PASS and the PLL's configuration SIGNOFF OPEN: every row that failed is on the pending list (jitter, oscillator_fom, reference_spur and bandwidth_low_fast_hot). Every row of the specification that is not met, every part not built yet, and the CI budget, which that run missed (459 CPU-minutes and 62.0 minutes against 240 and 40, on a machine that ran the same decks about 1.3 times slower than in the run of revision 5d44205, 357 and 48.3; doc/simulation_rates.rst), are listed with their reasons in signoff/pending, which CI prints.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -71,18 +71,18 @@ Figures by corner, all from one whole run of `.ci/run` (`signoff run signoff/tan
 | parameter_drift (own): fresh parameters against the logic bench's corner files | at most 1 | 0.000 | 0.000 | 0.000 | model |
 | lock_time (stretch) | at most 20 us | 19.70 | 19.70 | 19.70 | model (RTL against the model) |
 | logic_bench, logic_cases, logic_reset | 0 failed, at least 6 cases, 0 unknown | 0, 32, 0 (RTL against the model) | | | logic |
-| search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 3 (missed, not mended yet) | | | logic (RTL against a frequency per code) |
-| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner, 5% derate | at least 0 ns | 3.032, 0.300 | | | flow (routed layout of txpll_ctrl) |
-| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner, 5% derate | at least 0 ns | 5.017, 0.097 | | | flow |
+| search_far_picks (own): farther code kept, 160 searches over the band grid's alignment | at most 2 | 0 | | | logic (RTL against a frequency per code) |
+| logic_setup_slow, logic_hold_slow: slack at the slow Liberty corner, 5% derate | at least 0 ns | 3.910, 0.304 | | | flow (routed layout of txpll_ctrl) |
+| logic_setup_fast, logic_hold_fast: slack at the fast Liberty corner, 5% derate | at least 0 ns | 5.123, 0.099 | | | flow |
 | logic_derate, logic_routing | at least 5%, 0 violations | 5, 0 | | | flow |
 | lock_settle_phase: settling run from a phase step | at most 10 ps | 2.25 | 4.08 | 1.16 | loop (detector, pump, filter, bias on transistors; behavioural oscillator, tuned from the varactor gate, and divider) |
 | lock_settle_frequency | at most 100 ppm | 1.57 | 1.72 | 1.86 | loop |
 | model_phase_step, model_frequency_step: model against the settling runs, peak and half-peak time | at most 20% | 1.3, 5.7 | 7.5, 5.4 | 10.5, 9.8 | loop |
 | lock_count: ten cycles on transistors | 31.99 to 32.01 | 31.9992 | 31.9997 | 31.9989 | loop (whole loop on transistors) |
 | lock_correction | at least 1 mV | 21.62 | 21.27 | 20.90 | loop |
-| power | at most 36 mW | 14.11 (analog blocks; the logic adds 2.87 by the flow's estimate from the locked run's activity) | | | loop |
+| power | at most 36 mW | 14.11 (analog blocks; the logic adds 3.17 by the flow's estimate from the locked run's activity) | | | loop |
 | lock_tt_phase, lock_tt_frequency | 10 ps, 100 ppm | 6.75 ps, 3.7 ppm | | | lock_tt (whole loop on transistors, 0.8 us) |
-| model_lock_tt: model from lock_tt's start | at most 20% | 21.72 (missed: peak -14.65 ps against -18.72 ps) | | | lock_tt |
+| model_lock_tt: model from lock_tt's start | at most 20% | 8.91 (peak -17.05 ps against -18.72 ps) | | | lock_tt |
 
 Each figure comes from the bench named in its row, at the corner of its column, in that one run; the model rows are model figures computed from parameters that bench model measured at the same corner, and the logic rows come from the RTL against the loop model with the corner files in tests/cases/corners, written by `make corners` at revision 7e05731 (parameter_drift holds them against the present circuits), and the flow rows from `python3 flow/run_flow.py`, which runs the kit's stock OpenROAD flow on txpll_ctrl and times its routed layout at each Liberty corner alone. The open rows, with their reasons and best figures, are in signoff/pending, and the recorded attempts at them in doc/records/.
 
