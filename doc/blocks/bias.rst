@@ -127,7 +127,7 @@ Hand runs of the same deck outside signoff, at revision f360b43, took 100 fixed-
 Loop filter
 -----------
 
-The filter is the passive second-order network of the loop. R is 16 kohm of 1 um wide rppd from vtune to node c1. C1 is 60 pF from c1 to vss, built from eight repeated 7.5 pF cap_cmim instances of 70.7 by 70.7 um, because one MIM may not exceed 5,625 um2. The plan had 30 pF; the damping grows with the square root of C1 while the bandwidth hardly moves, and 30 pF left 1.8 to 1.9 dB of peaking on ff transistors at 125 C (Design notes, "Peaking at ff and 125 C"). C2 is about 1.4 pF in all on vtune. The filter holds 1.2 pF of it as a cap_cmim, and the rest (about 0.17 pF, bench model's filter fit) is the vtune node's own capacitance (varactor channel and feed, pump output, switches, monitor gates and wiring). The plan had 0.6 pF, with 0.3 pF of the node's own. C2 was raised because each pump pulse lifts vtune by its charge over C2, and the pump keeps less of its charge on the filter at the ends of the window the larger that jump (Design notes, "Pump charge share at the ends of the tune window"); 2.0 pF of MIM lowered the phase margin where the oscillator gain is highest.
+The filter is the passive second-order network of the loop. R is 16 kohm of 1 um wide rppd from vtune to node c1. C1 is 60 pF from c1 to vss, built from eight repeated 7.5 pF cap_cmim instances of 70.7 by 70.7 um, because one MIM may not exceed 5,625 um2. The plan had 30 pF; the damping grows with the square root of C1 while the bandwidth hardly moves, and 30 pF left 1.8 to 1.9 dB of peaking on ff transistors at 125 C (Design notes, "Peaking at ff and 125 C"). C2 is about 1.4 pF in all on vtune, and behind about 3 kohm the gates of the varactor's upper slice add a further 0.85 to 1.07 pF, which the loop sees as capacitance on vtune below their corner of 50 to 63 MHz (C3 and R3 of the corner files in tests/cases/corners, written by ``make corners`` at revision 7e05731; Loop model, "Edge-by-edge model"). The filter holds 1.2 pF of C2 as a cap_cmim, and the rest (about 0.17 pF, bench model's filter fit) is the vtune node's own capacitance (varactor channel and feed, pump output, switches, monitor gates and wiring). The plan had 0.6 pF, with 0.3 pF of the node's own. C2 was raised because each pump pulse lifts vtune by its charge over C2, and the pump keeps less of its charge on the filter at the ends of the window the larger that jump (Design notes, "Pump charge share at the ends of the tune window"); 2.0 pF of MIM lowered the phase margin where the oscillator gain is highest.
 
 Two CMOS transmission gates connect c1 and vtune to vref_mid while preset is high, and an inverter inside the block makes the complement. The c1 gate is 4u/8u (NMOS/PMOS) with about 1.2 kohm of on-resistance at mid-rail, and the vtune gate is 1u/2u. All switch devices have l=0.13u.
 
@@ -236,7 +236,7 @@ The low comparator has a PMOS input pair, because its threshold is too close to 
      - high while vtune is below 0.35 V
    * - vt_high
      - output
-     - high while vtune is above 0.85 V
+     - high while vtune is above 0.85 V. At ff and 125 C (1.14 V and 1.26 V) it fails and never rises.
 
 Monitor results
 ~~~~~~~~~~~~~~~

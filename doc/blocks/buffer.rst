@@ -193,4 +193,4 @@ The swing and edge aims are not met. Each output carries 48 fF of its own (pair 
 
 A hand run at the slow corner with the tank amplitude at its lowest (0.25 V peak a side) gave 0.81 V peak-to-peak differential and 39.5 ps edges, without mismatch (schematic). The mismatch run at that amplitude was not made.
 
-At the fast corner with 0.4 V peak a side and the 10 GHz component, the largest gate-to-source voltage is 1.17 V on the input pair, below the 1.32 V oxide limit (hand run, schematic). The crossings (ss at -40 C, ff at 125 C and 1.14 V, and the passive extremes) were not run.
+At the fast corner with 0.4 V peak a side and the 10 GHz component, the largest gate-to-source voltage on the input pair is 1.17 V, below the 1.32 V oxide limit (hand run, schematic). That figure holds up to 0.4 V a side only. The tank swings further on the low codes (up to 0.898 V peak differential, 0.45 V a side, at fast in the tuning bench, clean-clone CI run of revision efc557b), and there the input pair comes closer to the limit. At ff and 125 C with 1.26 V, on code 0 with vtune at 0 V, the input pair exceeds 1.32 V. The lock bands swing less and stay below the limit. The other crossings (ss at -40 C, ff at 125 C and 1.14 V, and the passive extremes) were not run.
