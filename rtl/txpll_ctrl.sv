@@ -246,8 +246,8 @@ module txpll_ctrl (
     assign span_live   = state == SEARCH && step >= 3'd4 && seen_step >= 3'd4;
     assign last_before = (step == 3'd5 || step == 3'd7) && timer == CROSS_DELAY - 1'b1;
 
-    // The lead counts up from the last crossing before a band change and down from the
-    // change to the first crossing after it. lead_half, twice the lead plus one, is the
+    // cross_lead counts up from the last crossing before a band change and down from the
+    // change to the first crossing after it. lead_half, twice cross_lead plus one, is the
     // difference of the two times with the change taken 2.75 cycles after the band moved,
     // so a lone pair never ties.
     assign lead_half = {cross_lead, 1'b1};
