@@ -310,6 +310,13 @@ bands where the 50 mV table took about 24) and the filter of 60 pF and 1.2 pF:
   tank_banks' DRC 36 s against 25 s). The README's figures are those of
   this run.
 
+- revision 1b7196e (documents, and a comment of the control logic): SIGNOFF
+  OPEN with every row's figure as in the run of efc557b, faults 2 of 2 in
+  633 s, in 69 minutes 46 s and 31,157 s of CPU (30,995 s user and 163 s
+  system, 519 CPU-minutes); the spec check took 3,517 s. The machine ran
+  slower again (lock_tt's loop run 2,507 s, bench loop's phase step at typ
+  408 s, tank_banks' DRC 47 s).
+
 The CPU of each bench was not attributed in these runs. Equal circuits and
 decks therefore ran in 278 to 463 CPU-minutes, and the wall time of each run rests
 on the time-outs of bench model (15 minutes) and bench loop (45 minutes)
