@@ -253,6 +253,11 @@ With auto_recal set, loss of lock starts a new calibration from START. Without
 it the sequencer stays in TRACK, keeps the band, and asserts lock again after
 two good windows. lol stays set until it is written with 1.
 
+At ff and 125 C the detector's phase test fails (1.26 V) or is marginal
+(1.14 V) with the loop settled, so lock may not be asserted or held there, and
+with auto_recal set each loss of lock starts a new calibration (Detector, port
+table).
+
 vtune outside the window after lock is not a loss of lock, since the loop
 still holds the frequency there (a supply rising from 1.14 to 1.26 V moves
 vtune by about 0.1 V). A window counted low or high (below) sets the sticky

@@ -640,3 +640,9 @@ The landed tank-bank layout, keepers, start state, logic repairs and flow were r
      - medium
      - C1 60 pF, C2's MIM 1.2 pF.
      - Rows peaking_fast_hot and bandwidth_*_fast_hot (bench model).
+   * - 47
+     - At ff and 125 C the phase test fails (1.26 V) or is marginal
+       (1.14 V) at the settled loop, so lock may fail or drop.
+     - high
+     - None yet; stated in the detector and lock sections.
+     - Open: signoff/pending, crossings.
