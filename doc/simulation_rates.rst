@@ -317,6 +317,13 @@ bands where the 50 mV table took about 24) and the filter of 60 pF and 1.2 pF:
   slower again (lock_tt's loop run 2,507 s, bench loop's phase step at typ
   408 s, tank_banks' DRC 47 s).
 
+- revision 5bec325 (documents only): SIGNOFF OPEN with 64 of 68 spec items
+  (the four open rows all pending; figures not compared row by row with
+  the run of 1b7196e), faults 2 of 2 in 368 s,
+  in 39 minutes 54 s and 17,731 s of CPU (17,635 s user and 96 s system,
+  296 CPU-minutes); the spec check took 2,004 s (lock_tt's loop run 1,398 s,
+  bench loop's phase step at typ 487 s, tank_banks' DRC 30 s).
+
 The CPU of each bench was not attributed in these runs. Equal circuits and
 decks therefore ran in 278 to 463 CPU-minutes, and the wall time of each run rests
 on the time-outs of bench model (15 minutes) and bench loop (45 minutes)
