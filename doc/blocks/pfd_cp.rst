@@ -37,7 +37,7 @@ The dynamic node of each flip-flop floats while it waits for a clock edge with t
      - gate of the output and of the dummy switch of the dn pump
    * - phase_ok
      - output
-     - high when neither request led the other by more than the phase-test threshold in the last two reference cycles, low while en is low. At ff and 125 C the threshold for fb leading collapses: at 1.26 V phase_ok stays low with ref and fb in step (bench model's lock-test deck, schematic, read by hand at revision 8840834), and at 1.14 V it fails with fb only slightly ahead, far below the thresholds under Results, which hold at typ, slow and fast at their own supplies and temperatures. No bench of the project measures the test at ff and 125 C (signoff/pending, crossings)
+     - high when neither request led the other by more than the phase-test threshold in the last two reference cycles, low while en is low. At ff and 125 C the threshold for fb leading collapses: at 1.26 V phase_ok stays low with ref and fb in step (bench model's lock-test deck, schematic, read by hand at revision 8840834), and at 1.14 V it fails with fb only slightly ahead, far below the thresholds under Results, which hold at typ, slow and fast at their own supplies and temperatures. No bench prints the test's thresholds at ff and 125 C, where bench model skips its lock test (signoff/pending, crossings)
 
 Charge pump
 -----------
