@@ -324,6 +324,13 @@ bands where the 50 mV table took about 24) and the filter of 60 pF and 1.2 pF:
   296 CPU-minutes); the spec check took 2,004 s (lock_tt's loop run 1,398 s,
   bench loop's phase step at typ 487 s, tank_banks' DRC 30 s).
 
+- revision 53a35f0 (one sentence of the detector's port table): SIGNOFF OPEN
+  with a results table equal, row by row, to that of the run of 5bec325,
+  faults 2 of 2 in 411 s, in 44 minutes 46 s and 19,871 s of CPU (19,762 s
+  user and 109 s system, 331 CPU-minutes); the spec check took 2,253 s
+  (lock_tt's loop run 1,686 s, bench loop's phase step at typ 530 s,
+  tank_banks' DRC 35 s).
+
 The CPU of each bench was not attributed in these runs. Equal circuits and
 decks therefore ran in 278 to 463 CPU-minutes, and the wall time of each run rests
 on the time-outs of bench model (15 minutes) and bench loop (45 minutes)
